@@ -29,7 +29,7 @@ signoff: tools
 
 # Closed loop on behavioural oscillator and dividers, for tuning the logic
 behavioural: build/cosim/sscg_cosim.so
-	sim/behavioural/run.sh build/behavioural
+	sim/run_loop.sh build/behavioural
 
 # Longer sweeps, recorded under runs/
 divider-corners:

@@ -1,0 +1,52 @@
+Closed loop on transistors from preloaded codes, with a reference phase step
+* Filled in and run by scripts/loop-bench, which replaces the @ names
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/coil.spice
+.include @ROOT@/cells/analog_top.spice
+.include @PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include @ROOT@/benches/phy_load.spice
+.include @ROOT@/benches/loop_top.spice
+
+* Reference and reset
+.include reference.spice
+rref ref_source ref_in 50
+vreset reset_source 0 pwl(0 0 70n 0 70.1n {vdd})
+rreset reset_source reset 1k
+venable enable_source 0 {vdd}
+renable enable_source d_en 1k
+
+* Logic
+aadc [clk_logic reset early0 early1 early2 early3] [l_clk l_reset l_e0 l_e1 l_e2 l_e3] adc
+.model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+alogic [l_clk l_reset l_e0 l_e1 l_e2 l_e3]
++ [l_mc0 l_mc1 l_mc2 l_mc3 l_ra0 l_ra1 l_ra2 l_ra3
++  l_c0 l_c1 l_c2 l_c3 l_c4 l_c5
++  l_f0 l_f1 l_f2 l_f3 l_f4 l_f5 l_f6 l_f7 l_f8 l_f9
++  l_lock l_acquire l_s0 l_s1 l_s2 l_s3] sscg
+.model sscg d_cosim simulation="./sscg_cosim.so" delay=10p
+adac [l_mc0 l_mc1 l_mc2 l_mc3 l_ra0 l_ra1 l_ra2 l_ra3 l_c0 l_c1 l_c2 l_c3 l_c4 l_c5
++ l_f0 l_f1 l_f2 l_f3 l_f4 l_f5 l_f6 l_f7 l_f8 l_f9 l_lock]
++ [d_mc0 d_mc1 d_mc2 d_mc3 d_realign0 d_realign1 d_realign2 d_realign3
++ d_coarse0 d_coarse1 d_coarse2 d_coarse3 d_coarse4 d_coarse5
++ d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5 d_fine6 d_fine7 d_fine8 d_fine9 lock] dac
+.model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p)
+
+* Tank preload
+.ic v(xtop.tank_p)=@TANK_P@ v(xtop.tank_n)=@TANK_N@
+
+* Analysis
+.options method=trap
+.tran 1p @END@ 0 12.5p
+.save v(xtop.ref) v(xtop.out0) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.clk_int) v(lock) i(vdd)
++ v(d_fine0) v(d_fine1) v(d_fine2) v(d_fine3) v(d_fine4) v(d_fine5) v(d_fine6) v(d_fine7) v(d_fine8) v(d_fine9)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata loop.dat v(xtop.ref) v(xtop.out0) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.clk_int) v(lock) i(vdd) v(d_fine0) v(d_fine1) v(d_fine2) v(d_fine3) v(d_fine4) v(d_fine5) v(d_fine6) v(d_fine7) v(d_fine8) v(d_fine9)
+echo loop_done
+.endc
+.end

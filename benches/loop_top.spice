@@ -1,0 +1,53 @@
+* Analog top with the logic's output drivers, its input pins and the PHY load
+* Nodes named d_* are the logic's side of its drivers; the deck that includes this file drives them.
+
+* Supplies: vdd feeds the IP and is measured; vddd feeds the logic's drivers and the PHY tree
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+
+* Analog top
+xtop vdd 0 en ref_in clk_logic early0 early1 early2 early3 mc0 mc1 mc2 mc3
++ realign0 realign1 realign2 realign3 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 clk_mon clk_out analog_top
+xphy clk_out vddd 0 phy_load
+
+* Logic output drivers
+xden d_en 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+xdmc0 d_mc0 0 0 vddd vddd mc0 sky130_fd_sc_hd__buf_2
+xdmc1 d_mc1 0 0 vddd vddd mc1 sky130_fd_sc_hd__buf_2
+xdmc2 d_mc2 0 0 vddd vddd mc2 sky130_fd_sc_hd__buf_2
+xdmc3 d_mc3 0 0 vddd vddd mc3 sky130_fd_sc_hd__buf_2
+xdra0 d_realign0 0 0 vddd vddd realign0 sky130_fd_sc_hd__buf_2
+xdra1 d_realign1 0 0 vddd vddd realign1 sky130_fd_sc_hd__buf_2
+xdra2 d_realign2 0 0 vddd vddd realign2 sky130_fd_sc_hd__buf_2
+xdra3 d_realign3 0 0 vddd vddd realign3 sky130_fd_sc_hd__buf_2
+xdc0 d_coarse0 0 0 vddd vddd coarse0 sky130_fd_sc_hd__buf_2
+xdc1 d_coarse1 0 0 vddd vddd coarse1 sky130_fd_sc_hd__buf_2
+xdc2 d_coarse2 0 0 vddd vddd coarse2 sky130_fd_sc_hd__buf_2
+xdc3 d_coarse3 0 0 vddd vddd coarse3 sky130_fd_sc_hd__buf_2
+xdc4 d_coarse4 0 0 vddd vddd coarse4 sky130_fd_sc_hd__buf_2
+xdc5 d_coarse5 0 0 vddd vddd coarse5 sky130_fd_sc_hd__buf_2
+xdf0 d_fine0 0 0 vddd vddd fine0 sky130_fd_sc_hd__buf_2
+xdf1 d_fine1 0 0 vddd vddd fine1 sky130_fd_sc_hd__buf_2
+xdf2 d_fine2 0 0 vddd vddd fine2 sky130_fd_sc_hd__buf_2
+xdf3 d_fine3 0 0 vddd vddd fine3 sky130_fd_sc_hd__buf_2
+xdf4 d_fine4 0 0 vddd vddd fine4 sky130_fd_sc_hd__buf_2
+xdf5 d_fine5 0 0 vddd vddd fine5 sky130_fd_sc_hd__buf_2
+xdf6 d_fine6 0 0 vddd vddd fine6 sky130_fd_sc_hd__buf_2
+xdf7 d_fine7 0 0 vddd vddd fine7 sky130_fd_sc_hd__buf_2
+xdf8 d_fine8 0 0 vddd vddd fine8 sky130_fd_sc_hd__buf_2
+xdf9 d_fine9 0 0 vddd vddd fine9 sky130_fd_sc_hd__buf_2
+
+* Logic input pins
+xpclk clk_logic 0 0 vddd vddd pin_clk sky130_fd_sc_hd__clkbuf_4
+xpmon clk_mon 0 0 vddd vddd pin_mon sky130_fd_sc_hd__clkbuf_4
+xpe0 early0 0 0 vddd vddd pin_e0 sky130_fd_sc_hd__buf_2
+xpe1 early1 0 0 vddd vddd pin_e1 sky130_fd_sc_hd__buf_2
+xpe2 early2 0 0 vddd vddd pin_e2 sky130_fd_sc_hd__buf_2
+xpe3 early3 0 0 vddd vddd pin_e3 sky130_fd_sc_hd__buf_2
+cwire_clk_logic clk_logic 0 30f   $ 300 um of met2 to the logic's clock root
+cwire_early0 early0 0 10f         $ 100 um of met2 to the logic
+cwire_early1 early1 0 10f
+cwire_early2 early2 0 10f
+cwire_early3 early3 0 10f
+cwire_clk_mon clk_mon 0 30f       $ 300 um of met2 to the monitor's clock root

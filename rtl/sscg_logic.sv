@@ -1,0 +1,165 @@
+// Loop logic of the spread-spectrum clock generator, clk_logic domain.
+// Each cycle the four tap decisions are summed and drive the PI loop filter
+// that sets fine[9:0], while the modulator's bit runs down a delay line to the
+// four dividers. After reset, start or a realignment request the dividers are
+// released tap by tap and the filter resumes once every tap decides again.
+module sscg_logic (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [3:0]  early,
+
+  input  logic        start,
+  input  logic        realign_request,
+  input  logic        fir_mode,
+  input  logic [23:0] fraction,
+
+  input  logic [5:0]  coarse_preload,
+  input  logic [17:0] integral_preload,
+  input  logic        gear_preload,
+
+  input  logic [7:0]  kp_track,
+  input  logic [7:0]  ki_track,
+  input  logic [7:0]  kp_acquire,
+  input  logic [7:0]  ki_acquire,
+  input  logic [2:0]  iir_shift,
+
+  output logic [3:0]  mc,
+  output logic [3:0]  realign,
+  output logic [5:0]  coarse,
+  output logic [9:0]  fine,
+  output logic        lock,
+  output logic        acquire,
+  output logic signed [3:0] tap_sum,
+  output logic [9:0]  integral_code,
+  output logic        modulator_overload
+);
+
+  // Reset release
+  logic rst_sync_n;
+
+  reset_sync u_reset_sync (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .rst_sync_n (rst_sync_n)
+  );
+
+  // Tap sum, positive when the dividers are late
+  always_comb begin
+    tap_sum = '0;
+    for (int k = 0; k < 4; k++)
+      tap_sum = early[k] ? tap_sum - 4'sd1 : tap_sum + 4'sd1;
+  end
+
+  // Idle for the first cycle after reset and while start is low, which is
+  // when the preloads are taken
+  logic fresh, idle;
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) fresh <= 1'b1;
+    else             fresh <= 1'b0;
+
+  assign idle = fresh || !start;
+
+  // Modulator and taps
+  logic y, run;
+
+  sigma_delta u_sigma_delta (
+    .clk      (clk),
+    .rst_n    (rst_sync_n),
+    .fraction (fraction),
+    .y        (y),
+    .overload (modulator_overload)
+  );
+
+  tap_control u_tap_control (
+    .clk      (clk),
+    .rst_n    (rst_sync_n),
+    .hold     (idle || realign_request),
+    .y        (y),
+    .fir_mode (fir_mode),
+    .mc       (mc),
+    .realign  (realign),
+    .run      (run)
+  );
+
+  // Coarse code, only the preload for now
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) coarse <= '0;
+    else if (idle)   coarse <= coarse_preload;
+
+  // Gear: acquisition ends after GEAR_REVERSALS sign reversals of the tap
+  // sum, each within GEAR_GAP cycles of the previous one. A realignment
+  // always resumes in the tracking gear.
+  localparam logic [3:0] GEAR_REVERSALS = 4'd8;
+  localparam logic [4:0] GEAR_GAP       = 5'd16;
+
+  logic       last_positive, seen_sign;
+  logic [3:0] reversals;
+  logic [4:0] gap;
+  logic       reversal;
+
+  assign reversal = seen_sign && tap_sum != 0 && ((tap_sum > 0) != last_positive);
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      acquire       <= 1'b0;
+      seen_sign     <= 1'b0;
+      last_positive <= 1'b0;
+      reversals     <= '0;
+      gap           <= '0;
+    end else if (idle || realign_request) begin
+      acquire       <= idle ? gear_preload : 1'b0;
+      seen_sign     <= 1'b0;
+      reversals     <= '0;
+      gap           <= '0;
+    end else if (run && acquire) begin
+      if (tap_sum != 0) begin
+        seen_sign     <= 1'b1;
+        last_positive <= tap_sum > 0;
+      end
+
+      if (reversal) begin
+        reversals <= (gap < GEAR_GAP || reversals == 0) ? reversals + 1'b1 : 4'd1;
+        gap       <= '0;
+      end else if (gap != GEAR_GAP) begin
+        gap <= gap + 1'b1;
+      end
+
+      if (reversal && reversals == GEAR_REVERSALS - 4'd1 && gap < GEAR_GAP)
+        acquire <= 1'b0;
+    end
+
+  // Loop filter
+  logic [17:0] integral;
+  logic        integral_at_end;
+
+  loop_filter u_loop_filter (
+    .clk              (clk),
+    .rst_n            (rst_sync_n),
+    .load             (idle),
+    .run              (run),
+    .tap_sum          (tap_sum),
+    .kp               (acquire ? kp_acquire : kp_track),
+    .ki               (acquire ? ki_acquire : ki_track),
+    .iir_shift        (iir_shift),
+    .integral_preload (integral_preload),
+    .integral         (integral),
+    .integral_at_end  (integral_at_end),
+    .fine             (fine)
+  );
+
+  assign integral_code = integral[17:8];
+
+  // Lock detector, cleared while the loop is held
+  lock_detector u_lock_detector (
+    .clk         (clk),
+    .rst_n       (rst_sync_n),
+    .clear       (!run),
+    .run         (run),
+    .code        (integral_code),
+    .code_at_end (integral_at_end),
+    .tap_sum     (tap_sum),
+    .lock        (lock)
+  );
+
+endmodule

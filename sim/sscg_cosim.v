@@ -1,0 +1,71 @@
+// d_cosim wrapper around sscg_logic, simulation only
+module sscg_cosim (
+  input  wire [5:0]  din,
+  output wire [29:0] dout
+);
+
+  // vlnggen maps the first node of each A-line vector to its MSB, so the
+  // vectors are laid out MSB first in A-line order.
+  wire       clk   = din[5];
+  wire       rst_n = din[4];
+  wire [3:0] early = {din[0], din[1], din[2], din[3]};
+
+  // Preloads and settings, defaults overridden by preload.mem
+  reg [31:0] preload [0:9];
+
+  initial begin
+    preload[0] = 32'h0;       // coarse code
+    preload[1] = 32'h20000;   // integral code, 10 integer and 8 fraction bits
+    preload[2] = 32'h0;       // gear, 1 = acquisition
+    preload[3] = 32'haaaaab;  // modulator input fraction
+    preload[4] = 32'h1;       // FIR mode
+    preload[5] = 32'd20;      // kp tracking, 1/4 LSB
+    preload[6] = 32'd20;      // ki tracking, 1/256 LSB
+    preload[7] = 32'd40;      // kp acquisition
+    preload[8] = 32'd80;      // ki acquisition
+    preload[9] = 32'd2;       // IIR shift
+    $readmemh("preload.mem", preload);
+  end
+
+  wire [3:0] mc, realign;
+  wire [5:0] coarse;
+  wire [9:0] fine, integral_code;
+  wire       lock, acquire, overload;
+  wire [3:0] tap_sum;
+
+  sscg_logic logic_core (
+    .clk                (clk),
+    .rst_n              (rst_n),
+    .early              (early),
+    .start              (1'b1),
+    .realign_request    (1'b0),
+    .fir_mode           (preload[4][0]),
+    .fraction           (preload[3][23:0]),
+    .coarse_preload     (preload[0][5:0]),
+    .integral_preload   (preload[1][17:0]),
+    .gear_preload       (preload[2][0]),
+    .kp_track           (preload[5][7:0]),
+    .ki_track           (preload[6][7:0]),
+    .kp_acquire         (preload[7][7:0]),
+    .ki_acquire         (preload[8][7:0]),
+    .iir_shift          (preload[9][2:0]),
+    .mc                 (mc),
+    .realign            (realign),
+    .coarse             (coarse),
+    .fine               (fine),
+    .lock               (lock),
+    .acquire            (acquire),
+    .tap_sum            (tap_sum),
+    .integral_code      (integral_code),
+    .modulator_overload (overload)
+  );
+
+  // A-line order: mc0..3 realign0..3 coarse0..5 fine0..9 lock acquire tap_sum0..3
+  function [29:0] reverse30(input [29:0] value);
+    integer i;
+    for (i = 0; i < 30; i = i + 1) reverse30[i] = value[29 - i];
+  endfunction
+
+  assign dout = reverse30({tap_sum, acquire, lock, fine, coarse, realign, mc});
+
+endmodule

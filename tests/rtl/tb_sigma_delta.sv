@@ -1,0 +1,107 @@
+// Modulator: bit-exact against the documented equations, mean and bounds
+`timescale 1ns/1ps
+module tb_sigma_delta;
+
+  logic        clk = 0;
+  logic        rst_n;
+  logic [23:0] fraction;
+  logic        y, overload;
+  int          failures = 0;
+
+  sigma_delta dut (.clk(clk), .rst_n(rst_n), .fraction(fraction), .y(y), .overload(overload));
+
+  always #8.333 clk = !clk;
+
+  // Reference model of the structure, unbounded integrators
+  localparam longint ONE = 64'sd1 <<< 25;
+  longint x1, x2, x3, n1, n2, n3;
+  logic   model_y;
+  logic [22:0] lfsr;
+
+  task automatic model_reset();
+    x1 = 0; x2 = 0; x3 = 0; model_y = 0; lfsr = 23'h5a3c96;
+  endtask
+
+  task automatic model_step(input logic [23:0] u);
+    longint dither, feedback;
+    dither   = lfsr[0] ? 1 : -1;
+    feedback = model_y ? -2 * ONE : 2 * ONE;
+    n1 = x1 + (longint'(u) <<< 1) + dither - (model_y ? ONE : 0);
+    n2 = x2 + x1 + feedback;
+    n3 = x3 + (x2 >>> 2) + feedback;
+    x1 = n1; x2 = n2; x3 = n3;
+    model_y = (x3 >= 0);
+    lfsr = {lfsr[21:0], lfsr[22] ^ lfsr[17]};
+  endtask
+
+  function automatic real magnitude(input longint value);
+    return (value < 0 ? -value : value) / real'(ONE);
+  endfunction
+
+  // One run of cycles at a fixed input. Returns the mean of y, the worst
+  // integrator magnitudes, and whether the design overloaded or left the model.
+  task automatic run(input real u, input int cycles, output real mean, output real worst1,
+                     output real worst2, output real worst3, output bit overloaded, output bit mismatch);
+    longint ones;
+    fraction = 24'(longint'(u * 16777216.0 + 0.5));
+    rst_n = 0;
+    model_reset();
+    @(negedge clk);
+    rst_n = 1;
+    ones = 0; worst1 = 0; worst2 = 0; worst3 = 0; overloaded = 0; mismatch = 0;
+    repeat (cycles) begin
+      @(posedge clk);
+      model_step(fraction);
+      #1;
+      if (overload) overloaded = 1;
+      if (!overloaded && y !== model_y) mismatch = 1;
+      ones += y;
+      if (magnitude(x1) > worst1) worst1 = magnitude(x1);
+      if (magnitude(x2) > worst2) worst2 = magnitude(x2);
+      if (magnitude(x3) > worst3) worst3 = magnitude(x3);
+    end
+    mean = real'(ones) / cycles;
+  endtask
+
+  real inside_inputs[4] = '{0.2, 0.5333, 0.6667, 0.8};
+  real outside_inputs[2] = '{0.05, 0.95};
+
+  initial begin
+    real mean, worst1, worst2, worst3, u, error;
+    bit  overloaded, mismatch;
+    int  cycles;
+
+    cycles = 100000;
+    foreach (inside_inputs[i]) begin
+      u = inside_inputs[i];
+      run(u, cycles, mean, worst1, worst2, worst3, overloaded, mismatch);
+      error = mean - real'(fraction) / 16777216.0;
+      $display("input = %.4f mean_error = %.2e x1_max = %.2f x2_max = %.2f x3_max = %.2f overload = %0d",
+               u, error, worst1, worst2, worst3, overloaded);
+      // mean(y) differs from the input by the change of x1 over the run
+      if ((error < 0 ? -error : error) > (worst1 * 2 + 1e-3) / cycles) begin
+        $display("FAIL mean at %.4f", u); failures++;
+      end
+      if (overloaded || worst1 > 4 || worst2 > 16 || worst3 > 8) begin
+        $display("FAIL bound at %.4f", u); failures++;
+      end
+      if (mismatch) begin
+        $display("FAIL model mismatch at %.4f", u); failures++;
+      end
+    end
+
+    // Outside the stable range the integrators must run away
+    foreach (outside_inputs[i]) begin
+      u = outside_inputs[i];
+      run(u, 20000, mean, worst1, worst2, worst3, overloaded, mismatch);
+      $display("input = %.4f mean = %.4f x1_max = %.2e overload = %0d", u, mean, worst1, overloaded);
+      if (!overloaded) begin
+        $display("FAIL no overload at %.4f", u); failures++;
+      end
+    end
+
+    $display("RESULT tb_sigma_delta %0d", failures);
+    $finish;
+  end
+
+endmodule
