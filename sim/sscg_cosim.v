@@ -19,11 +19,11 @@ module sscg_cosim (
     preload[2] = 32'h0;       // gear, 1 = acquisition
     preload[3] = 32'haaaaab;  // modulator input fraction
     preload[4] = 32'h1;       // FIR mode
-    preload[5] = 32'd20;      // kp tracking, 1/4 LSB
-    preload[6] = 32'd20;      // ki tracking, 1/256 LSB
-    preload[7] = 32'd40;      // kp acquisition
-    preload[8] = 32'd80;      // ki acquisition
-    preload[9] = 32'd2;       // IIR shift
+    preload[5] = 32'd14;      // kp tracking, 1/4 LSB
+    preload[6] = 32'd4;       // ki tracking, 1/256 LSB
+    preload[7] = 32'd28;      // kp acquisition
+    preload[8] = 32'd16;      // ki acquisition
+    preload[9] = 32'd3;       // IIR shift
     $readmemh("preload.mem", preload);
   end
 

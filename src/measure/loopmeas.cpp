@@ -37,13 +37,14 @@ const char* const usage =
     "  --supply COLUMN        supply current, negative when sourcing\n"
     "  --power-window T1,T2   power window (default the last 32 reference cycles)\n"
     "  --step-time SECONDS    phase step\n"
-    "  --band-ps PS           settling band of the tap-averaged phase error\n"
+    "  --band-ps PS           settling band of the tap-averaged phase error, averaged over\n"
+    "                         --settle-span cycles (default 3), about its last-32-cycle mean\n"
     "  --fine COLUMN,...      fine code bits, LSB first\n"
     "  --table FILE           phase-error table per reference cycle\n";
 
 const std::set<std::string> known_options = {
     "wave", "ref", "taps", "vdd", "vth", "clk", "target", "lock", "supply",
-    "power-window", "step-time", "band-ps", "fine", "table"};
+    "power-window", "step-time", "band-ps", "settle-span", "fine", "table"};
 
 class Options {
  public:
@@ -250,7 +251,11 @@ std::string measure_loop(const Options& options) {
     }
 
     if (options.has("band-ps")) {
-      const int settled = settle_cycles(mean_error, step, options.number("band-ps") * 1e-12);
+      const double span = options.has("settle-span") ? options.number("settle-span") : 3;
+      if (!(span >= 1 && span <= 32 && span == std::floor(span)))
+        throw std::runtime_error("--settle-span takes a whole number of cycles from 1 to 32");
+      const Signal distance = settling_error(mean_error, static_cast<std::size_t>(span), frequency_cycles);
+      const int settled = settle_cycles(distance, step, options.number("band-ps") * 1e-12);
       if (settled < 0)
         report.figure("settle_cycles", undefined);
       else

@@ -123,6 +123,25 @@ int settle_cycles(const Signal& mean_error, std::size_t start, double band) {
   return static_cast<int>(settled - start);
 }
 
+Signal settling_error(const Signal& mean_error, std::size_t span, std::size_t tail) {
+  // The modulator's pattern rides on the tap average, so we average over span
+  // cycles and judge the distance from the mean of the last tail cycles
+  if (span == 0 || tail == 0 || mean_error.size() < std::max(span, tail))
+    throw std::runtime_error("too few reference cycles to judge settling");
+
+  double final_mean = 0;
+  for (std::size_t k = mean_error.size() - tail; k < mean_error.size(); ++k) final_mean += mean_error[k];
+  final_mean /= static_cast<double>(tail);
+
+  Signal distance(mean_error.size(), undefined);
+  for (std::size_t k = span - 1; k < mean_error.size(); ++k) {
+    double sum = 0;
+    for (std::size_t j = k + 1 - span; j <= k; ++j) sum += mean_error[j];
+    distance[k] = sum / static_cast<double>(span) - final_mean;
+  }
+  return distance;
+}
+
 double mean_frequency(const Signal& clock_edges, double begin, double end) {
   // Whole clock periods between the first and last edges in the window,
   // which avoids the one-count error of counting edges over the window

@@ -34,6 +34,7 @@ Signal phase_errors(const std::vector<Cycle>& cycles, const Signal& tap_edges);
 Signal tap_average(const std::vector<Signal>& errors);
 int count_slips(const std::vector<Cycle>& cycles, const Signal& tap_edges);
 int settle_cycles(const Signal& mean_error, std::size_t start, double band);
+Signal settling_error(const Signal& mean_error, std::size_t span, std::size_t tail);
 
 double mean_frequency(const Signal& clock_edges, double begin, double end);
 Lock lock_state(const Signal& time, const Signal& flag, double threshold);

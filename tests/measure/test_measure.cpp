@@ -302,6 +302,20 @@ void settling_band() {
   check(settle_cycles(mean, 10, 30e-12) < 0, "last cycle out of band");
 }
 
+void settling_through_pattern() {
+  // A 300 ps error for ten cycles, a mean-free pattern and a 50 ps offset on top
+  Signal mean(60, 50e-12);
+  const double pattern[3] = {90e-12, -45e-12, -45e-12};
+  for (std::size_t k = 0; k < mean.size(); ++k) mean[k] += pattern[k % 3] + (k >= 10 && k < 20 ? 300e-12 : 0);
+  check(settle_cycles(settling_error(mean, 3, 32), 10, 30e-12) == 12, "averaged error settles 12 cycles after the step");
+  check(settle_cycles(settling_error(mean, 1, 32), 10, 30e-12) < 0, "the pattern alone keeps it out of band");
+
+  for (auto& value : mean) value = -value;
+  check(settle_cycles(settling_error(mean, 3, 32), 10, 30e-12) == 12, "negative error settles alike");
+
+  throws([&] { settling_error(Signal(20, 0.0), 3, 32); }, "too few cycles for the final mean");
+}
+
 void frequency_over_window() {
   const double frequency = 1.6e9 * (1 - 75e-6);
   const Signal edges = periodic(0.3e-9, 1 / frequency, 2000);
@@ -475,7 +489,8 @@ void loop_locked() {
   near(figure(run, "power_mw"), 10.8, 1e-4, "power_mw");
   near(figure(run, "step_correction_ps"), 100 * (1 - std::pow(0.7, 10)), 1e-3, "step_correction_ps");
   near(figure(run, "step_fine_lsb"), 165, 0, "step_fine_lsb");
-  near(figure(run, "settle_cycles"), 4, 0, "settle_cycles");
+  // 100 ps x 0.7^n averaged over three cycles is 149 ps x 0.7^n: 36 ps at n = 4, 25 ps at n = 5
+  near(figure(run, "settle_cycles"), 5, 0, "settle_cycles");
 
   std::ifstream table(scratch + "loop_table.txt");
   std::string header, row;
@@ -489,6 +504,16 @@ void loop_locked() {
   near(e0, 6 + 49, 1e-3, "table e0");
   near(mean, 49, 1e-3, "table mean");
   near(fine, 506, 0, "table fine");
+}
+
+void loop_bad_settle_span() {
+  const Loop loop = synthetic_loop(1.6e9, 0);
+  write_wrdata(loop.wave, scratch + "loop_span.dat");
+  std::vector<std::string> arguments = loop_arguments(scratch + "loop_span.dat", loop);
+  arguments.insert(arguments.end(), {"--settle-span", "0"});
+  fails_cleanly(arguments, "settle span of zero");
+  arguments.back() = "2.5";
+  fails_cleanly(arguments, "settle span not whole");
 }
 
 void loop_lock_falls() {
@@ -549,6 +574,7 @@ int main() {
       {"phase_error_undefined_before_release", phase_error_undefined_before_release},
       {"slip_planted_in_one_tap", slip_planted_in_one_tap},
       {"settling_band", settling_band},
+      {"settling_through_pattern", settling_through_pattern},
       {"frequency_over_window", frequency_over_window},
       {"lock_flag", lock_flag},
       {"supply_current_mean", supply_current_mean},
@@ -558,6 +584,7 @@ int main() {
       {"program_failures", program_failures},
       {"loop_locked", loop_locked},
       {"loop_lock_falls", loop_lock_falls},
+      {"loop_bad_settle_span", loop_bad_settle_span},
       {"loop_frequency_off", loop_frequency_off},
       {"loop_too_short", loop_too_short},
       {"tank_clock", tank_clock},

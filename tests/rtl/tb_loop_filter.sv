@@ -109,6 +109,17 @@ module tb_loop_filter;
     cycles(40);
     check(fine == 512 + 64, $sformatf("IIR settled, fine = %0d", fine));
 
+    // IIR with the default shift 3: an eighth of the way a cycle
+    kp = 64; ki = 0; shift = 3;
+    reload(18'h20000);
+    sum = 4;
+    cycles(1);
+    check(fine == 512 + 8, $sformatf("IIR shift 3 first cycle, fine = %0d", fine));
+    cycles(1);
+    check(fine == 512 + 15, $sformatf("IIR shift 3 second cycle, fine = %0d", fine));
+    cycles(60);
+    check(fine == 512 + 64, $sformatf("IIR shift 3 settled, fine = %0d", fine));
+
     // Clamp at the top: no wrap, integral held at its end
     kp = 255; ki = 255; shift = 0;
     reload({10'd1015, 8'd0});

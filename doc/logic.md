@@ -53,19 +53,31 @@ A ki of 1 moves the integral by 1/64 LSB a cycle at a full sum, so Ki well below
 
 | Setting | Default | Value |
 |---|---|---|
-| kp_track | 20 | 5 LSB per unit of tap sum |
-| ki_track | 20 | 0.078 LSB per unit and cycle |
-| kp_acquire | 40 | 10 LSB |
-| ki_acquire | 80 | 0.31 LSB |
-| iir_shift | 2 | pole at 0.75, about 2.4 MHz |
+| kp_track | 14 | 3.5 LSB per unit of tap sum |
+| ki_track | 4 | 1/64 LSB per unit and cycle |
+| kp_acquire | 28 | 7 LSB |
+| ki_acquire | 16 | 1/16 LSB |
+| iir_shift | 3 | pole at 7/8, about 1.3 MHz |
 
 The acquisition gear doubles the bandwidth (kp times 2, ki times 4 keeps the damping). It ends after eight sign reversals of the tap sum, each within 16 cycles of the previous one, which happens once the frequency error is small enough for the phase to cross zero regularly. A realignment request always resumes in the tracking gear.
 
-### How the tracking gains were estimated
+### How the tracking gains were chosen
 
-We linearise the four sign detectors around zero phase error. The modulator's accumulated phase error at 2/3 has a nearly flat distribution of about ±0.8 DCO cycle with a density of 1.0 per DCO cycle at zero (100 000 cycles of the modulator model). One tap then has a gain of 2 × 1.0 per DCO cycle, and four taps 8 / 625 ps = 1.28e10 per second. A fine step held for one reference cycle moves the divider phase by 94 kHz / 1.6 GHz × 16.67 ns = 0.98 ps. The proportional loop gain per cycle is therefore G = 1.28e10 × 0.98 ps × Kp = 0.0125 × Kp, and the bandwidth is about f_ref × G / 2π. For 0.6 MHz, G = 0.063 and Kp = 5 LSB. Ki is set a quarter of the crossover below Kp, Ki = Kp × G / 4 = 0.078 LSB. The IIR pole sits four times above the bandwidth.
+A fine step held for one reference cycle moves the divider phase by 94 kHz / 1.6 GHz × 16.67 ns = 0.98 ps. Each cycle the reference edge falls between two DCO edges, and every tap lands on one of the two, so a tap says early or late depending on which edge its count reached. At 2/3 the reference's position between DCO edges turns by two thirds of a DCO cycle every cycle, and the modulator runs in a near 0, 1, 1 pattern, so over three cycles each tap compares the DCO phase against three thresholds a third of a DCO cycle (208 ps) apart. The four taps start on different edges of tap 0 after a release (see below), which staggers their thresholds, so the detector averaged over three cycles is a staircase of about twelve steps across one DCO cycle (we see the tap average move in steps of about 52 ps). Its mean slope is that of four taps over one DCO cycle, 8 / 625 ps = 0.0128 per ps, but there is no gain between two steps.
 
-The bandwidth scales with the fine gain, so Kp and Ki must scale inversely with the DCO's measured fine step (for example a 70 kHz step needs Kp = 6.7 LSB, kp = 27, and ki = 36 to keep 0.6 MHz and the damping). The DCO's own figure was not yet documented when these defaults were set, so they assume 94 kHz.
+Two things follow. For errors of several steps the detector is linear with that slope, and the loop gain per cycle is G = 0.0128 × 0.98 × Kp, or 0.044 at Kp = 3.5 LSB, about 0.4 MHz. For errors inside one step the detector is a plain bang-bang one, its gain is higher and the loop is faster. Near lock the DCO phase also drifts between neighbouring steps at a rate set by Kp and the pattern, which is the ±25 ps wander that we saw with the first gains. Over the 533 ns window of the frequency check that wander is worth up to 94 ppm, whatever Kp is, so the gains cannot remove it. What they can do is keep the integral from pushing the phase across several steps in a slow limit cycle. The integral zero sits at Ki / (64 Kp) = 0.0045 a cycle (43 kHz), fourteen times below the bandwidth, and the IIR pole at 7/8 cuts the 20 MHz ripple that the pattern puts on the proportional path. A Ki of 5 and above lets the integral wander more than the lock window allows, and a Kp well below 3 LSB leaves the proportional path too little room to hold a 300 ppm offset while the integral is still moving.
+
+We measured the bandwidth from the step response, averaged over 96 runs (48 DCO start phases, both signs) of the event model of the loop below, so that the staircase averages out. The DCO phase follows the reference step, and the time τ to 63 % of the step gives f = 1/(2π τ). The result depends on the step size, as it must for a bang-bang loop:
+
+| Step | τ (cycles) | 10 to 90 % (cycles) | Bandwidth | Overshoot |
+|---|---|---|---|---|
+| 20 ps | 8 | 8 | 1.2 MHz | 38 % |
+| 60 ps | 16 | 16 | 0.6 MHz | 11 % |
+| 250 ps | 30 | 39 | 0.3 MHz (slew) | 5 % |
+
+The 250 ps step is slewed, since its mean tap sum is only about 2 and the phase recovers by about 7 ps a cycle. For errors of 20 to 60 ps the loop sits between 0.6 and 1.2 MHz, inside 0.5 to 2 MHz. The 38 % overshoot at 20 ps means peaking near or above 3 dB at small amplitude, which the model's transfer measurement must check.
+
+Kp and Ki must scale inversely with the DCO's measured fine step. The sweep was done at 94 kHz. With the same codes, a 70 kHz DCO behaves like Kp = 2.6 LSB here and misses 50 ppm in 14 of 72 runs (worst 143 ppm), so for a 70 kHz step kp = 19 and ki = 5 are needed. A DCO faster than assumed is less critical (at 120 kHz the worst run gives 64 ppm).
 
 ## Modulator
 
@@ -78,7 +90,7 @@ x3[n+1] = x3[n] + x2[n] / b1 + a2 * (1/2 - y[n])
 y[n+1]  = (x3[n+1] >= 0)
 ```
 
-with a0, a1, a2 = 1, 4, 4 and b1 = 4 (a two-bit arithmetic shift). The feedback to the inner stages is centred on 1/2, which keeps them near zero at any input. In the linear model the noise transfer function is (z - 1)^3 / ((z - 1)^3 + k(4(z - 1)^2 + (z - 1) + 1/4)), where k is the quantizer's effective gain. Because x1 integrates u - y exactly, mean(y) equals the input up to the change of x1 over the run. The dither d is ±2^-25 (half an input LSB) from a 23-bit LFSR (x^23 + x^18 + 1, seed 5A3C96), so its mean is exactly zero.
+with a0, a1, a2 = 1, 4, 4 and b1 = 4 (a two-bit arithmetic shift). The feedback to the inner stages is centred on 1/2, which keeps them near zero at any input. In the linear model the noise transfer function is (z - 1)^3 / ((z - 1)^3 + k(4(z - 1)^2 + (z - 1) + 1/4)), where k is the quantizer's effective gain. Because x1 integrates u - y exactly, mean(y) equals the input up to the change of x1 over the run. The dither d is ±2^-25 (half an input LSB) from a 23-bit LFSR (x^23 + x^18 + 1, seed 5A3C96), so its mean is exactly zero. Such a dither cannot break the 0, 1, 1 pattern at 2/3 within a run, and we kept it. Larger dithers (a ±2^-9 to ±2^-5 input dither, a first-differenced input dither so that its sum stays bounded, and a differenced dither of ±1/32 to ±2 at the quantizer input) all made the tap decisions less pattern-bound but did not make the loop quieter, because their noise reaches the detector below the bandwidth while the pattern's ripple sits at 20 MHz. None lowered the rms of the 32-cycle frequency in the event model by more than a tenth, and the larger ones raised it severalfold.
 
 We arrived at this placement by simulating the candidates with the same four numbers. With b1 as a divider between the second and third integrator the structure is stable from 0.15 to 0.85 and diverges at 0.10 and 0.90. With b1 between the first and second integrator it diverges everywhere, and with b1 on both inner stages it stays stable down to 0.05, which would make the range test meaningless.
 
@@ -144,23 +156,37 @@ At time zero the wrapper reads `preload.mem` from the current folder with $readm
 | 2 | gear, 1 = acquisition | 0 |
 | 3 | modulator fraction | aaaaab |
 | 4 | FIR mode | 1 |
-| 5 | kp tracking | 14 |
-| 6 | ki tracking | 14 |
-| 7 | kp acquisition | 28 |
-| 8 | ki acquisition | 50 |
-| 9 | IIR shift | 2 |
+| 5 | kp tracking | 0e |
+| 6 | ki tracking | 04 |
+| 7 | kp acquisition | 1c |
+| 8 | ki acquisition | 10 |
+| 9 | IIR shift | 3 |
 
 `sim/build_cosim.sh OUTDIR` builds `OUTDIR/sscg_cosim.so` with `ngspice vlnggen` from the sources, in OUTDIR. `sim/cosim_demo.sp`, run in that folder, drives clk, rst_n and early through adc_bridge and shows the release and the filter responding: realign[3] falls three cycles after realign[0], fine first moves two cycles after that, and with all taps late from then to 600 ns the fine code climbs from 512 to 538.
 
 ## Behavioural closed loop
 
-`sim/run_loop.sh OUTDIR` builds the logic and `sim/loop_dividers.v`, then runs `sim/loop_behavioural.sp`. The DCO is a d_osc at 1.6 GHz + (fine - 515) × 94 kHz, driven from fine[9:0] through dac_bridges and a weighted sum. The four dividers are behavioural 26/27 counters in a second Verilated library that capture mc on their own output edge and retime realign like the analog top. Four d_dff detectors are clocked by a 60 MHz d_osc reference. The loop starts in the tracking gear from the preloaded code 512, which is 3 LSB (176 ppm) below the DCO's centre, and the reference is advanced by 200 ps at 1.5 µs. The phase error is the DCO's phase against an ideal 1.6 GHz clock less the reference's shift, sampled once a reference cycle.
+`sim/run_loop.sh OUTDIR [OFFSET_PPM STEP_PS START_DEG]` builds the logic and `sim/loop_dividers.v`, then runs `sim/loop_behavioural.sp` through the same case as the transistor loop (170 reference cycles, tracking gear, preloaded code 512, a reference phase step at cycle 24). The DCO is a d_osc at 1.6 GHz + (fine - fine0) × 94 kHz, with fine0 set so that code 512 is OFFSET_PPM fast, and it starts at START_DEG of its cycle. The four dividers are behavioural 26/27 counters in a second Verilated library that capture mc on their own output edge and retime realign like the analog top. Four d_dff detectors are clocked by a 60 MHz PWL reference, whose edges from cycle 24 on are delayed by STEP_PS. With LOOP_REUSE=1 the libraries already in OUTDIR are kept. The run takes about 25 s.
 
-| Figure | Default gains | Run |
-|---|---|---|
-| cycles after the step until the error stays within 20 ps of its final mean | 108 of 125 run (not settled) | behavioural loop, ngspice |
-| largest excursion after the step | 287 ps | behavioural loop |
-| lock rise, cycles after the loop starts | 63, held to the end | behavioural loop |
-| mean frequency error over the last 32 cycles | 56 ppm | behavioural loop |
+The script reads the waveforms with loopmeas, as the transistor bench does, and prints its figures (lock, slips, the last-32-cycle frequency from DCO edges). The tap-averaged phase still carries the modulator's pattern of ±100 ps or more, so loopmeas' settling figure (30 ps band on the raw tap average) never settles here. The deck therefore also prints `dco_settle_cycles`, the cycles after the step until the DCO's own phase error (the tap average less the modulator's share) stays within 20 ps of its mean over the last 32 cycles.
 
-The loop pulls the 200 ps step back to within about 40 ps in about 70 cycles, but then wanders by ±30 ps over tens of cycles, so it misses "well under 100 cycles" with little ringing. Higher gains (kp 64, ki 40) remove the step in about 12 cycles and turn the wander into a limit cycle of about ±80 ps with a period near 22 cycles. The detector gain seen in the loop is clearly lower than the linear estimate above. The likely cause is that taps 1 to 3 start on whole DCO edges (27, 53 and 80 cycles after tap 0), which offsets each tap's threshold by the modulator's phase error at its release, in thirds of a DCO cycle at 2/3. The gains are not final until this is understood.
+Twelve runs with the defaults above, start phase 137.5° × seed:
+
+| Seed | Start (°) | Offset (ppm) | Step (ps) | Lock rise (cycle) | Settle (cycles) | Last 32 cycles (ppm) |
+|---|---|---|---|---|---|---|
+| 1 | 137.5 | -300 | +250 | 76 | 77 | 1.2 |
+| 2 | 275.0 | 0 | +250 | 76 | 85 | -12.7 |
+| 3 | 52.5 | +300 | +250 | 76 | 68 | -12.3 |
+| 4 | 190.0 | -300 | -250 | 76 | 43 | -3.4 |
+| 5 | 327.5 | 0 | -250 | 76 | 85 | 22.1 |
+| 6 | 105.0 | +300 | -250 | 76 | 46 | -10.1 |
+| 7 | 242.6 | -300 | -250 | 76 | 6 | -7.9 |
+| 8 | 20.1 | 0 | +250 | 76 | 69 | 20.0 |
+| 9 | 157.6 | +300 | +250 | 76 | 74 | -13.2 |
+| 10 | 295.1 | -300 | +250 | 76 | 54 | 2.0 |
+| 11 | 72.6 | 0 | -250 | 76 | 77 | 6.2 |
+| 12 | 210.1 | +300 | -250 | 76 | 44 | 19.2 |
+
+Lock rose at cycle 76 and stayed high in every run, with no slip. The worst frequency error is 22 ppm. The event model (below) gives the same picture over 72 runs (12 start phases, three offsets, both steps): worst 42 ppm, rms 16.5 ppm, against 217 ppm worst and lock as late as cycle 158 with the first gains (kp 20, ki 20, shift 2). Settling is the weak point. Five of the twelve runs settle within 60 cycles of the step and the slowest take 85, because the 250 ps step is slewed at about 7 ps a cycle and the phase then has to find its step of the staircase. The largest excursion after the step reaches 680 ps in some runs, more than the step itself, and its cause has not been traced yet.
+
+For sweeps we use an event model of the same loop in C++ around the Verilated logic, with the DCO phase integrated exactly between code changes. It runs a case in about 10 ms, so that gains, IIR placement and dither variants could be compared over hundreds of runs. It agrees with the deck on the lock cycle and on the spread of the frequency error (rms 16.5 ppm there, 12.9 ppm over the twelve deck runs), not run by run, because the deck's d_osc moves its edges by up to a time step.
