@@ -9,7 +9,7 @@ vddd vddd 0 {vdd}
 xtop vdd 0 en ref_in clk_logic early0 early1 early2 early3 mc0 mc1 mc2 mc3
 + realign0 realign1 realign2 realign3 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 clk_mon clk_out analog_top
-xphy clk_out vddd 0 phy_load
+xphy clk_out clk_phy vddd 0 phy_load
 
 * Logic output drivers
 xden d_en 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
