@@ -45,9 +45,3 @@ xpe0 early0 0 0 vddd vddd pin_e0 sky130_fd_sc_hd__buf_2
 xpe1 early1 0 0 vddd vddd pin_e1 sky130_fd_sc_hd__buf_2
 xpe2 early2 0 0 vddd vddd pin_e2 sky130_fd_sc_hd__buf_2
 xpe3 early3 0 0 vddd vddd pin_e3 sky130_fd_sc_hd__buf_2
-cwire_clk_logic clk_logic 0 30f   $ 300 um of met2 to the logic's clock root
-cwire_early0 early0 0 10f         $ 100 um of met2 to the logic
-cwire_early1 early1 0 10f
-cwire_early2 early2 0 10f
-cwire_early3 early3 0 10f
-cwire_clk_mon clk_mon 0 30f       $ 300 um of met2 to the monitor's clock root

@@ -40,12 +40,10 @@ xhold3 out0 realign3 nreq3 vss vss vdd vdd hold3 sky130_fd_sc_hd__dfstp_1
 xpre vdd vss clk_int clk_mon prescaler
 
 * Wire loads
-cwire_ref ref vss 25f                $ 300 um of met2 along the SAFF row
 cwire_clk_int clk_int vss 40f        $ 450 um of met3 to four dividers and the prescaler
 cwire_out0 out0 vss 20f              $ 200 um of met2 to the SAFF and the retiming flops
 cwire_out1 out1 vss 12f              $ 120 um of met2 to the SAFF
 cwire_out2 out2 vss 12f              $ 120 um of met2 to the SAFF
 cwire_out3 out3 vss 12f              $ 120 um of met2 to the SAFF
-cwire_ibias_dco ibias_dco vss 15f    $ 150 um of met2 from the bias block
 cwire_ibias_buf ibias_buf vss 15f    $ 150 um of met2 from the bias block
 .ends
