@@ -1,0 +1,75 @@
+DCO start-up from rest with supply and bias ramped
+
+.param vdd=1.8
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/coil.spice
+.include ../cells/dco.spice
+.include ../cells/cml2cmos.spice
+.include phy_load.spice
+
+* Sources
+* Supply up in 100 ns, then the bias block's current in 100 ns
+vdco vdd_dco_src 0 pwl(0 0 100n {vdd})
+rdco vdd_dco_src vdd_dco 0.1
+vlogic vdd_logic_src 0 pwl(0 0 100n {vdd})
+rlogic vdd_logic_src vdd_logic 0.1
+vbuffer vdd_buffer_src 0 pwl(0 0 100n {vdd})
+rbuffer vdd_buffer_src vdd_buffer 0.1
+ibias_src ibias 0 pwl(0 0 100n 0 200n 100u)
+rbias_src ibias 0 1meg
+ibuffer_src ibias_buffer 0 pwl(0 0 100n 0 200n 40u)
+rbuffer_bias ibias_buffer 0 1meg
+
+* Band-search start code, coarse 32 and fine 512, tied through resistors
+.subckt dco_startup_bit out vdd tie
+rtie tie in 1k
+xbuf in 0 0 vdd vdd out sky130_fd_sc_hd__buf_2
+.ends dco_startup_bit
+xcoarse0 coarse0 vdd_logic 0 dco_startup_bit
+xcoarse1 coarse1 vdd_logic 0 dco_startup_bit
+xcoarse2 coarse2 vdd_logic 0 dco_startup_bit
+xcoarse3 coarse3 vdd_logic 0 dco_startup_bit
+xcoarse4 coarse4 vdd_logic 0 dco_startup_bit
+xcoarse5 coarse5 vdd_logic vdd_logic dco_startup_bit
+xfine0 fine0 vdd_logic 0 dco_startup_bit
+xfine1 fine1 vdd_logic 0 dco_startup_bit
+xfine2 fine2 vdd_logic 0 dco_startup_bit
+xfine3 fine3 vdd_logic 0 dco_startup_bit
+xfine4 fine4 vdd_logic 0 dco_startup_bit
+xfine5 fine5 vdd_logic 0 dco_startup_bit
+xfine6 fine6 vdd_logic 0 dco_startup_bit
+xfine7 fine7 vdd_logic 0 dco_startup_bit
+xfine8 fine8 vdd_logic 0 dco_startup_bit
+xfine9 fine9 vdd_logic vdd_logic dco_startup_bit
+
+* Device under test
+xdco vdd_dco 0 tank_p tank_n ct ibias coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 dco
+xcoil tank_p tank_n ct coil
+
+* Routing mismatch between the tank wires. A noiseless run needs it to leave the balanced state.
+cwire_mismatch tank_p 0 2f
+
+* Next stage: the CML-to-CMOS buffer with its own loads
+xbuffer vdd_buffer 0 tank_p tank_n ibias_buffer clk_int clk_out cml2cmos
+cwire_clk_int clk_int 0 80f   $ flop clocks of the four dividers and the prescaler, with their route
+xphy clk_out clk_phy vdd_buffer 0 phy_load
+
+* Analysis
+.options method=trap
+.control
+tran 5p 500n 0 12.5p
+
+* Measures
+* Time to 90 % of the final swing, counted from the start of the supply ramp
+let vdiff = v(tank_p)-v(tank_n)
+meas tran final_swing_pp pp vdiff from=480n to=500n
+meas tran final_ct avg v(ct) from=480n to=500n
+let threshold = 0.45*final_swing_pp
+meas tran startup_time when vdiff=$&threshold rise=1
+echo "final_swing_diff_pp = $&final_swing_pp"
+echo "final_ct_v = $&final_ct"
+echo "startup_time = $&startup_time"
+.endc
+.end

@@ -1,0 +1,108 @@
+* LC DCO core with coarse and fine banks
+.subckt dco vdd vss tank_p tank_n ct ibias coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
+
+* Coarse unit: MIM, series switch, MIM
+* The switch sits at the virtual ground between the two MIMs. An open unit has both sides pulled to vdd
+* through poly, so the switch junctions stay reverse biased and the off capacitance small.
+.subckt dco_coarse_unit tank_p tank_n switch_gate side_bias vss copies=1
+xcp tank_p side_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult={copies}   $ 34 fF, span set by the MIM corners
+xcn tank_n side_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult={copies}
+xsw side_p switch_gate side_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult={copies} ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 155 ohm on, unit Q near 37
+xrp side_p side_bias vss sky130_fd_pr__res_xhigh_po w=0.35 l=40 mult={copies}   $ 300 kohm, under 5 % of the tank loss with every unit open
+xrn side_n side_bias vss sky130_fd_pr__res_xhigh_po w=0.35 l=40 mult={copies}
+.ends dco_coarse_unit
+
+* Fine unit: one MOS capacitor a side
+* Source and drain sit on the tank. A gate at vdd inverts the channel, a gate at vss leaves overlap only.
+.subckt dco_fine_unit tank_p tank_n gate vss copies=1
+xmp tank_p gate tank_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 mult={copies} ad=0.12 as=0.12 pd=1.42 ps=1.42   $ 0.7 fF change a side, +-3 % over 1024 codes at the fast corner
+xmn tank_n gate tank_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 mult={copies} ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends dco_fine_unit
+
+* Bank driver
+.subckt dco_inverter in out vdd vss copies=1
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult={copies} ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, copies scaled with the bank load
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 mult={copies} ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends dco_inverter
+
+* Tail mirror, 100 uA in, 3.1 mA out
+xpref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.35 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 1.15 V gate drive at 100 uA, L 2.3 x minimum against flicker noise
+xptail ct ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.35 m=124 mult=124 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 31 copies, 0.21 V saturation under 1 V of headroom at the slow corner
+xcbias ibias vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, a pole near 200 MHz with the reference diode
+cwire_ibias ibias vss 20f   $ 250 um of met2 from the bias block
+cwire_ct ct vss 15f   $ 100 um of met5 to the coil centre tap
+
+* Cross-coupled pair
+xnp tank_p tank_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=32 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 21 mS at 1.5 mA, loop gain 4 on the coil alone at typical
+xnn tank_n tank_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=32 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwire_tank_p tank_p vss 20f   $ 150 um of 4 um met4 bus along the banks
+cwire_tank_n tank_n vss 20f
+
+* Fixed tank capacitance
+xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4 m=2 mult=2   $ 1.23 pF across the tank, sets the top of the band
+
+* Coarse bank
+xcu0 tank_p tank_n coarse_switch0 coarse_bias0 vss dco_coarse_unit m=1 copies=1
+xcu1 tank_p tank_n coarse_switch1 coarse_bias1 vss dco_coarse_unit m=2 copies=2
+xcu2 tank_p tank_n coarse_switch2 coarse_bias2 vss dco_coarse_unit m=4 copies=4
+xcu3 tank_p tank_n coarse_switch3 coarse_bias3 vss dco_coarse_unit m=8 copies=8
+xcu4 tank_p tank_n coarse_switch4 coarse_bias4 vss dco_coarse_unit m=16 copies=16
+xcu5 tank_p tank_n coarse_switch5 coarse_bias5 vss dco_coarse_unit m=32 copies=32
+
+* Coarse drivers
+* A high bit opens the switch and lifts the sides, so higher code = higher frequency
+xcd0 coarse0 coarse_switch0 vdd vss dco_inverter m=1 copies=1
+xcd1 coarse1 coarse_switch1 vdd vss dco_inverter m=1 copies=1
+xcd2 coarse2 coarse_switch2 vdd vss dco_inverter m=1 copies=1
+xcd3 coarse3 coarse_switch3 vdd vss dco_inverter m=1 copies=1
+xcd4 coarse4 coarse_switch4 vdd vss dco_inverter m=2 copies=2
+xcd5 coarse5 coarse_switch5 vdd vss dco_inverter m=4 copies=4
+xcb0 coarse_switch0 coarse_bias0 vdd vss dco_inverter m=1 copies=1
+xcb1 coarse_switch1 coarse_bias1 vdd vss dco_inverter m=1 copies=1
+xcb2 coarse_switch2 coarse_bias2 vdd vss dco_inverter m=1 copies=1
+xcb3 coarse_switch3 coarse_bias3 vdd vss dco_inverter m=1 copies=1
+xcb4 coarse_switch4 coarse_bias4 vdd vss dco_inverter m=1 copies=1
+xcb5 coarse_switch5 coarse_bias5 vdd vss dco_inverter m=1 copies=1
+cwire_coarse_switch0 coarse_switch0 vss 4f   $ 50 um of met1 across its units
+cwire_coarse_switch1 coarse_switch1 vss 4f
+cwire_coarse_switch2 coarse_switch2 vss 4f
+cwire_coarse_switch3 coarse_switch3 vss 8f   $ 100 um of met1 across its units
+cwire_coarse_switch4 coarse_switch4 vss 8f
+cwire_coarse_switch5 coarse_switch5 vss 15f   $ 200 um of met1 across its units
+
+* Fine bank
+xfu0 tank_p tank_n fine_gate0 vss dco_fine_unit m=1 copies=1
+xfu1 tank_p tank_n fine_gate1 vss dco_fine_unit m=2 copies=2
+xfu2 tank_p tank_n fine_gate2 vss dco_fine_unit m=4 copies=4
+xfu3 tank_p tank_n fine_gate3 vss dco_fine_unit m=8 copies=8
+xfu4 tank_p tank_n fine_gate4 vss dco_fine_unit m=16 copies=16
+xfu5 tank_p tank_n fine_gate5 vss dco_fine_unit m=32 copies=32
+xfu6 tank_p tank_n fine_gate6 vss dco_fine_unit m=64 copies=64
+xfu7 tank_p tank_n fine_gate7 vss dco_fine_unit m=128 copies=128
+xfu8 tank_p tank_n fine_gate8 vss dco_fine_unit m=256 copies=256
+xfu9 tank_p tank_n fine_gate9 vss dco_fine_unit m=512 copies=512
+
+* Fine drivers
+* A high bit pulls the gates low and empties the channel, so higher code = higher frequency
+xfd0 fine0 fine_gate0 vdd vss dco_inverter m=1 copies=1
+xfd1 fine1 fine_gate1 vdd vss dco_inverter m=1 copies=1
+xfd2 fine2 fine_gate2 vdd vss dco_inverter m=1 copies=1
+xfd3 fine3 fine_gate3 vdd vss dco_inverter m=1 copies=1
+xfd4 fine4 fine_gate4 vdd vss dco_inverter m=1 copies=1
+xfd5 fine5 fine_gate5 vdd vss dco_inverter m=2 copies=2
+xfd6 fine6 fine_gate6 vdd vss dco_inverter m=4 copies=4
+xfd7 fine7 fine_gate7 vdd vss dco_inverter m=8 copies=8
+xfd8 fine8 fine_gate8 vdd vss dco_inverter m=16 copies=16
+xfd9 fine9 fine_gate9 vdd vss dco_inverter m=32 copies=32
+cwire_fine_gate0 fine_gate0 vss 2f   $ 20 um of met1 across its units
+cwire_fine_gate1 fine_gate1 vss 2f
+cwire_fine_gate2 fine_gate2 vss 2f
+cwire_fine_gate3 fine_gate3 vss 2f
+cwire_fine_gate4 fine_gate4 vss 2f
+cwire_fine_gate5 fine_gate5 vss 8f   $ 100 um of met1 across its units
+cwire_fine_gate6 fine_gate6 vss 8f
+cwire_fine_gate7 fine_gate7 vss 8f
+cwire_fine_gate8 fine_gate8 vss 20f   $ 250 um of met1 across its units
+cwire_fine_gate9 fine_gate9 vss 20f
+.ends dco
