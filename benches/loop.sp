@@ -11,7 +11,7 @@ Closed loop on transistors from preloaded codes, with a reference phase step
 * Reference and reset
 .include reference.spice
 rref ref_source ref_in 50
-vreset reset_source 0 pwl(0 0 70n 0 70.1n {vdd})
+vreset reset_source 0 pwl(0 0 3n 0 3.1n {vdd})
 rreset reset_source reset 1k
 venable enable_source 0 {vdd}
 renable enable_source d_en 1k
@@ -36,7 +36,7 @@ adac [l_mc0 l_mc1 l_mc2 l_mc3 l_ra0 l_ra1 l_ra2 l_ra3 l_c0 l_c1 l_c2 l_c3 l_c4 l
 .ic v(xtop.tank_p)=@TANK_P@ v(xtop.tank_n)=@TANK_N@
 
 * Analysis
-.options method=trap
+.options method=trap klu
 .tran 1p @END@ 0 12.5p
 .save v(xtop.ref) v(xtop.out0) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.clk_int) v(lock) i(vdd)
 + v(d_fine0) v(d_fine1) v(d_fine2) v(d_fine3) v(d_fine4) v(d_fine5) v(d_fine6) v(d_fine7) v(d_fine8) v(d_fine9)

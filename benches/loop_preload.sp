@@ -1,12 +1,26 @@
-Analog top at fixed codes, for the loop's preload
+Oscillator and clock buffer at fixed codes, for the loop's preload
 * Filled in and run by scripts/loop-preload, which replaces the @ names
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/coil.spice
-.include @ROOT@/cells/analog_top.spice
 .include @PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include @ROOT@/benches/phy_load.spice
-.include @ROOT@/benches/loop_top.spice
+.include @ROOT@/benches/loop_codes.spice
+
+* Supplies
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+
+* The tank and its loads as in the analog top: the taps and the prescaler lie behind the buffer,
+* so their clock inputs stand as a wire load on clk_int
+xbias vdd 0 en ibias_dco ibias_buf bias
+xdco vdd 0 tank_p tank_n ct ibias_dco coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 dco
+xcoil tank_p tank_n ct coil
+xbuf vdd 0 tank_p tank_n ibias_buf clk_int clk_out cml2cmos
+xphy clk_out clk_phy vddd 0 phy_load
+cwire_clk_int clk_int 0 80f   $ four divider and one prescaler clock inputs with their wire
+cwire_ibias_buf ibias_buf 0 15f   $ 150 um of met2 from the bias block
 
 * Codes and static logic levels, through the drivers' input resistance
 .param coarse=@COARSE@ fine=@FINE@
@@ -43,30 +57,21 @@ vf8 sf8 0 {bit(fine, 8)}
 rf8 sf8 d_fine8 1k
 vf9 sf9 0 {bit(fine, 9)}
 rf9 sf9 d_fine9 1k
-vhold hold_source 0 {vdd}
-rra0 hold_source d_realign0 1k
-rra1 hold_source d_realign1 1k
-rra2 hold_source d_realign2 1k
-rra3 hold_source d_realign3 1k
-rmc0 0 d_mc0 1k
-rmc1 0 d_mc1 1k
-rmc2 0 d_mc2 1k
-rmc3 0 d_mc3 1k
-ren hold_source d_en 1k
-rref 0 ref_in 50
+venable enable_source 0 {vdd}
+renable enable_source en 1k
 
 * Tank kick
-.ic v(xtop.tank_p)=@TANK_P@ v(xtop.tank_n)=@TANK_N@
+.ic v(tank_p)=@TANK_P@ v(tank_n)=@TANK_N@
 
 * Analysis
-.options method=trap
+.options method=trap klu
 .tran 1p 60n 0 12.5p
 
 * Measures
-.meas tran edge_first when v(xtop.clk_int)={vdd/2} rise=40
-.meas tran edge_last when v(xtop.clk_int)={vdd/2} rise=90
+.meas tran edge_first when v(clk_int)={vdd/2} rise=40
+.meas tran edge_last when v(clk_int)={vdd/2} rise=90
 .meas tran frequency param='50 / (edge_last - edge_first)'
-.meas tran ct_mean avg v(xtop.ct) from=40n to=60n
-.meas tran swing_p pp v(xtop.tank_p) from=40n to=60n
+.meas tran ct_mean avg v(ct) from=40n to=60n
+.meas tran swing_p pp v(tank_p) from=40n to=60n
 .meas tran current avg i(vdd) from=40n to=60n
 .end

@@ -12,6 +12,7 @@ xtop vdd 0 en ref_in clk_logic early0 early1 early2 early3 mc0 mc1 mc2 mc3
 xphy clk_out clk_phy vddd 0 phy_load
 
 * Logic output drivers
+.include loop_codes.spice
 xden d_en 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 xdmc0 d_mc0 0 0 vddd vddd mc0 sky130_fd_sc_hd__buf_2
 xdmc1 d_mc1 0 0 vddd vddd mc1 sky130_fd_sc_hd__buf_2
@@ -21,22 +22,6 @@ xdra0 d_realign0 0 0 vddd vddd realign0 sky130_fd_sc_hd__buf_2
 xdra1 d_realign1 0 0 vddd vddd realign1 sky130_fd_sc_hd__buf_2
 xdra2 d_realign2 0 0 vddd vddd realign2 sky130_fd_sc_hd__buf_2
 xdra3 d_realign3 0 0 vddd vddd realign3 sky130_fd_sc_hd__buf_2
-xdc0 d_coarse0 0 0 vddd vddd coarse0 sky130_fd_sc_hd__buf_2
-xdc1 d_coarse1 0 0 vddd vddd coarse1 sky130_fd_sc_hd__buf_2
-xdc2 d_coarse2 0 0 vddd vddd coarse2 sky130_fd_sc_hd__buf_2
-xdc3 d_coarse3 0 0 vddd vddd coarse3 sky130_fd_sc_hd__buf_2
-xdc4 d_coarse4 0 0 vddd vddd coarse4 sky130_fd_sc_hd__buf_2
-xdc5 d_coarse5 0 0 vddd vddd coarse5 sky130_fd_sc_hd__buf_2
-xdf0 d_fine0 0 0 vddd vddd fine0 sky130_fd_sc_hd__buf_2
-xdf1 d_fine1 0 0 vddd vddd fine1 sky130_fd_sc_hd__buf_2
-xdf2 d_fine2 0 0 vddd vddd fine2 sky130_fd_sc_hd__buf_2
-xdf3 d_fine3 0 0 vddd vddd fine3 sky130_fd_sc_hd__buf_2
-xdf4 d_fine4 0 0 vddd vddd fine4 sky130_fd_sc_hd__buf_2
-xdf5 d_fine5 0 0 vddd vddd fine5 sky130_fd_sc_hd__buf_2
-xdf6 d_fine6 0 0 vddd vddd fine6 sky130_fd_sc_hd__buf_2
-xdf7 d_fine7 0 0 vddd vddd fine7 sky130_fd_sc_hd__buf_2
-xdf8 d_fine8 0 0 vddd vddd fine8 sky130_fd_sc_hd__buf_2
-xdf9 d_fine9 0 0 vddd vddd fine9 sky130_fd_sc_hd__buf_2
 
 * Logic input pins
 xpclk clk_logic 0 0 vddd vddd pin_clk sky130_fd_sc_hd__clkbuf_4
