@@ -1,7 +1,7 @@
 # Clock generator: tools, benches and sign-off
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
-.PHONY: all tools loop test unit signoff behavioural divider-corners blocks clean
+.PHONY: all tools loop test unit signoff behavioural divider-corners dco-corners blocks plots clean
 
 CONFIG := signoff/sscg.toml
 
@@ -14,7 +14,10 @@ tools: build/bin/loopmeas build/bin/test_measure build/cosim/sscg_cosim.so
 
 # Closed loop on transistors at the typical corner
 loop: tools
-	signoff sim $(CONFIG) loop --corner tt
+	set -o pipefail; signoff sim $(CONFIG) loop --corner tt | tee build/loop-tt.txt
+	mkdir -p runs/loop-tt
+	cp build/loop-tt.txt runs/loop-tt/summary.txt
+	cp build/signoff/sscg.sim.loop/spec/loop/tt/figures.txt build/signoff/sscg.sim.loop/spec/loop/tt/phase.txt runs/loop-tt/
 
 # What CI runs
 test: tools
@@ -33,10 +36,17 @@ behavioural: build/cosim/sscg_cosim.so
 
 # Longer sweeps, recorded under runs/
 divider-corners:
-	signoff sim $(CONFIG) divider --corner tt,ss,ff | tee runs/divider-corners.txt
+	set -o pipefail; signoff sim $(CONFIG) divider --corner tt,ss,ff | tee runs/divider-corners.txt
+
+dco-corners:
+	set -o pipefail; signoff sim $(CONFIG) dco_tuning --corner tt,ss,ff | tee runs/dco-tuning.txt
+
+# Plots in doc/plots, from the recorded runs above
+plots:
+	scripts/plots
 
 blocks:
-	for bench in dco_tuning dco_startup bias cml2cmos refbuf saff prescaler divider_top; do \
+	set -o pipefail; for bench in dco_tuning dco_startup bias cml2cmos refbuf saff prescaler divider_top; do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done | tee runs/blocks-tt.txt
 

@@ -6,11 +6,12 @@ Divider 26/27 with the mc edge swept around its capture point
 .param vdd=1.8
 
 * Timing
-* mc pattern 0000011 (mean 2/7), so the reference period is (26 + 2/7) clk periods and each
-* reference edge moves 2/7 of a clk period against clk. Divider k is released on reference edge
-* k + 1, which gives five release phases, each with mc = 0.
+* The reference period is (26 + 2/7) clk periods. Divider k has its own copy of the reference,
+* delayed by k/5 of a clk period, and is released on its first edge, which gives five release
+* phases in one reference period. The mc pattern is 0000011, 0 at the release, and the five
+* periods after the first edge take the bits 0 0 1 1 0, so every transition is seen at every offset.
 .param fclk=1.94e9 tclk={1/fclk} tref={tclk*(26+2/7)} tstart=3n
-.param tslot={tstart-1.5n} tstop={tstart+19*tref+3n}
+.param tslot={tstart-1.5n} tstop={tstart+7*tref+2n}
 .csparam tclk={tclk}
 .csparam tref={tref}
 .csparam tstart={tstart}
@@ -22,92 +23,97 @@ vclk clk_src 0 pulse(0 {vdd} 0 40p 40p {tclk/2-40p} {tclk})
 rclk clk_src clk_in 50
 xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_16
 
-* Reference with 45 % and 55 % duty on alternate periods, two pulse sources in series
-vrefa ref_src ref_mid pulse(0 {vdd} {tstart-25p} 50p 50p {0.45*tref-50p} {2*tref})
-vrefb ref_mid 0 pulse(0 {vdd} {tstart+tref-25p} 50p 50p {0.55*tref-50p} {2*tref})
-rref ref_src ref 100
-
-* mc pattern, set 1.5 ns before each reference rising edge
-vpattern pattern_src 0 pulse(0 {vdd} {tslot+5*tref} 50p 50p {2*tref-50p} {7*tref})
+* mc pattern, set 1.5 ns before each reference rising edge, and the release
+vpattern pattern_src 0 pulse(0 {vdd} {tslot+3*tref} 50p 50p {2*tref-50p} {7*tref})
 rpattern pattern_src pattern 1k
+vrelease release_src 0 pwl(0 {vdd} {tslot+tref} {vdd} {tslot+tref+50p} 0)
+rrelease release_src release 1k
 
 * Device under test with its loads, one copy for each mc edge offset
-* The mc flop is clocked by the inverted reference delayed by the offset. The loads on out are the
-* SAFF's first data inverter, the clock inverters of the three realign flops on tap 0, and the wire.
-* offset -2 ns
-vdly0a dly0_src dly0_mid pulse(0 {vdd} {tstart+0n-2n-25p} 50p 50p {0.45*tref-50p} {2*tref})
-vdly0b dly0_mid 0 pulse(0 {vdd} {tstart+0n-2n+tref-25p} 50p 50p {0.55*tref-50p} {2*tref})
+* Each reference copy has 45 % and 55 % duty on alternate periods, two pulse sources in series.
+* Copies 0, 2 and 4 start with 55 %, so that mc changes in 45 % periods, and 1 and 3 with 45 %.
+* The mc flop is clocked by the inverted reference copy delayed by the offset. The loads on out
+* are the SAFF's first data inverter, the clock inverters of the three realign flops on tap 0,
+* and the wire.
+* offset -2 ns, release phase 0/5
+vref0a ref0_src ref0_mid pulse(0 {vdd} {tstart+0*tclk/5-25p} 50p 50p {0.55*tref-50p} {2*tref})
+vref0b ref0_mid 0 pulse(0 {vdd} {tstart+0*tclk/5+tref-25p} 50p 50p {0.45*tref-50p} {2*tref})
+rref0 ref0_src ref0 100
+vdly0a dly0_src dly0_mid pulse(0 {vdd} {tstart+0*tclk/5-2n-25p} 50p 50p {0.55*tref-50p} {2*tref})
+vdly0b dly0_mid 0 pulse(0 {vdd} {tstart+0*tclk/5-2n+tref-25p} 50p 50p {0.45*tref-50p} {2*tref})
 rdly0 dly0_src dly0 100
 xrefinv0 dly0 0 0 vdd vdd mcclk0 sky130_fd_sc_hd__inv_1
 xmcflop0 mcclk0 pattern 0 0 vdd vdd mcq0 sky130_fd_sc_hd__dfxtp_1
 xmcbuf0 mcq0 0 0 vdd vdd mc0 sky130_fd_sc_hd__buf_2
-vrelease0 release0_src 0 pwl(0 {vdd} {tslot+1*tref} {vdd} {tslot+1*tref+50p} 0)
-rrelease0 release0_src release0 1k
-xrealign0 ref release0 0 0 vdd vdd realign0 sky130_fd_sc_hd__dfxtp_1
+xrealign0 ref0 release 0 0 vdd vdd realign0 sky130_fd_sc_hd__dfxtp_1
 xdiv0 vdd 0 clk mc0 realign0 out0 divider
 xsaffp0 saff0 out0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.395 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsaffn0 saff0 out0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.395 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xflopp0 flop0 out0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 m=3
 xflopn0 flop0 out0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=3
 cwire_out0 out0 0 20f
-* offset -1 ns
-vdly1a dly1_src dly1_mid pulse(0 {vdd} {tstart+1n-2n-25p} 50p 50p {0.45*tref-50p} {2*tref})
-vdly1b dly1_mid 0 pulse(0 {vdd} {tstart+1n-2n+tref-25p} 50p 50p {0.55*tref-50p} {2*tref})
+* offset -1 ns, release phase 1/5
+vref1a ref1_src ref1_mid pulse(0 {vdd} {tstart+1*tclk/5-25p} 50p 50p {0.45*tref-50p} {2*tref})
+vref1b ref1_mid 0 pulse(0 {vdd} {tstart+1*tclk/5+tref-25p} 50p 50p {0.55*tref-50p} {2*tref})
+rref1 ref1_src ref1 100
+vdly1a dly1_src dly1_mid pulse(0 {vdd} {tstart+1*tclk/5-1n-25p} 50p 50p {0.45*tref-50p} {2*tref})
+vdly1b dly1_mid 0 pulse(0 {vdd} {tstart+1*tclk/5-1n+tref-25p} 50p 50p {0.55*tref-50p} {2*tref})
 rdly1 dly1_src dly1 100
 xrefinv1 dly1 0 0 vdd vdd mcclk1 sky130_fd_sc_hd__inv_1
 xmcflop1 mcclk1 pattern 0 0 vdd vdd mcq1 sky130_fd_sc_hd__dfxtp_1
 xmcbuf1 mcq1 0 0 vdd vdd mc1 sky130_fd_sc_hd__buf_2
-vrelease1 release1_src 0 pwl(0 {vdd} {tslot+2*tref} {vdd} {tslot+2*tref+50p} 0)
-rrelease1 release1_src release1 1k
-xrealign1 ref release1 0 0 vdd vdd realign1 sky130_fd_sc_hd__dfxtp_1
+xrealign1 ref1 release 0 0 vdd vdd realign1 sky130_fd_sc_hd__dfxtp_1
 xdiv1 vdd 0 clk mc1 realign1 out1 divider
 xsaffp1 saff1 out1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.395 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsaffn1 saff1 out1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.395 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xflopp1 flop1 out1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 m=3
 xflopn1 flop1 out1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=3
 cwire_out1 out1 0 20f
-* offset +0 ns
-vdly2a dly2_src dly2_mid pulse(0 {vdd} {tstart+2n-2n-25p} 50p 50p {0.45*tref-50p} {2*tref})
-vdly2b dly2_mid 0 pulse(0 {vdd} {tstart+2n-2n+tref-25p} 50p 50p {0.55*tref-50p} {2*tref})
+* offset +0 ns, release phase 2/5
+vref2a ref2_src ref2_mid pulse(0 {vdd} {tstart+2*tclk/5-25p} 50p 50p {0.55*tref-50p} {2*tref})
+vref2b ref2_mid 0 pulse(0 {vdd} {tstart+2*tclk/5+tref-25p} 50p 50p {0.45*tref-50p} {2*tref})
+rref2 ref2_src ref2 100
+vdly2a dly2_src dly2_mid pulse(0 {vdd} {tstart+2*tclk/5+0n-25p} 50p 50p {0.55*tref-50p} {2*tref})
+vdly2b dly2_mid 0 pulse(0 {vdd} {tstart+2*tclk/5+0n+tref-25p} 50p 50p {0.45*tref-50p} {2*tref})
 rdly2 dly2_src dly2 100
 xrefinv2 dly2 0 0 vdd vdd mcclk2 sky130_fd_sc_hd__inv_1
 xmcflop2 mcclk2 pattern 0 0 vdd vdd mcq2 sky130_fd_sc_hd__dfxtp_1
 xmcbuf2 mcq2 0 0 vdd vdd mc2 sky130_fd_sc_hd__buf_2
-vrelease2 release2_src 0 pwl(0 {vdd} {tslot+3*tref} {vdd} {tslot+3*tref+50p} 0)
-rrelease2 release2_src release2 1k
-xrealign2 ref release2 0 0 vdd vdd realign2 sky130_fd_sc_hd__dfxtp_1
+xrealign2 ref2 release 0 0 vdd vdd realign2 sky130_fd_sc_hd__dfxtp_1
 xdiv2 vdd 0 clk mc2 realign2 out2 divider
 xsaffp2 saff2 out2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.395 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsaffn2 saff2 out2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.395 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xflopp2 flop2 out2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 m=3
 xflopn2 flop2 out2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=3
 cwire_out2 out2 0 20f
-* offset +1 ns
-vdly3a dly3_src dly3_mid pulse(0 {vdd} {tstart+3n-2n-25p} 50p 50p {0.45*tref-50p} {2*tref})
-vdly3b dly3_mid 0 pulse(0 {vdd} {tstart+3n-2n+tref-25p} 50p 50p {0.55*tref-50p} {2*tref})
+* offset +1 ns, release phase 3/5
+vref3a ref3_src ref3_mid pulse(0 {vdd} {tstart+3*tclk/5-25p} 50p 50p {0.45*tref-50p} {2*tref})
+vref3b ref3_mid 0 pulse(0 {vdd} {tstart+3*tclk/5+tref-25p} 50p 50p {0.55*tref-50p} {2*tref})
+rref3 ref3_src ref3 100
+vdly3a dly3_src dly3_mid pulse(0 {vdd} {tstart+3*tclk/5+1n-25p} 50p 50p {0.45*tref-50p} {2*tref})
+vdly3b dly3_mid 0 pulse(0 {vdd} {tstart+3*tclk/5+1n+tref-25p} 50p 50p {0.55*tref-50p} {2*tref})
 rdly3 dly3_src dly3 100
 xrefinv3 dly3 0 0 vdd vdd mcclk3 sky130_fd_sc_hd__inv_1
 xmcflop3 mcclk3 pattern 0 0 vdd vdd mcq3 sky130_fd_sc_hd__dfxtp_1
 xmcbuf3 mcq3 0 0 vdd vdd mc3 sky130_fd_sc_hd__buf_2
-vrelease3 release3_src 0 pwl(0 {vdd} {tslot+4*tref} {vdd} {tslot+4*tref+50p} 0)
-rrelease3 release3_src release3 1k
-xrealign3 ref release3 0 0 vdd vdd realign3 sky130_fd_sc_hd__dfxtp_1
+xrealign3 ref3 release 0 0 vdd vdd realign3 sky130_fd_sc_hd__dfxtp_1
 xdiv3 vdd 0 clk mc3 realign3 out3 divider
 xsaffp3 saff3 out3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.395 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsaffn3 saff3 out3 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.395 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xflopp3 flop3 out3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 m=3
 xflopn3 flop3 out3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=3
 cwire_out3 out3 0 20f
-* offset +2 ns
-vdly4a dly4_src dly4_mid pulse(0 {vdd} {tstart+4n-2n-25p} 50p 50p {0.45*tref-50p} {2*tref})
-vdly4b dly4_mid 0 pulse(0 {vdd} {tstart+4n-2n+tref-25p} 50p 50p {0.55*tref-50p} {2*tref})
+* offset +2 ns, release phase 4/5
+vref4a ref4_src ref4_mid pulse(0 {vdd} {tstart+4*tclk/5-25p} 50p 50p {0.55*tref-50p} {2*tref})
+vref4b ref4_mid 0 pulse(0 {vdd} {tstart+4*tclk/5+tref-25p} 50p 50p {0.45*tref-50p} {2*tref})
+rref4 ref4_src ref4 100
+vdly4a dly4_src dly4_mid pulse(0 {vdd} {tstart+4*tclk/5+2n-25p} 50p 50p {0.55*tref-50p} {2*tref})
+vdly4b dly4_mid 0 pulse(0 {vdd} {tstart+4*tclk/5+2n+tref-25p} 50p 50p {0.45*tref-50p} {2*tref})
 rdly4 dly4_src dly4 100
 xrefinv4 dly4 0 0 vdd vdd mcclk4 sky130_fd_sc_hd__inv_1
 xmcflop4 mcclk4 pattern 0 0 vdd vdd mcq4 sky130_fd_sc_hd__dfxtp_1
 xmcbuf4 mcq4 0 0 vdd vdd mc4 sky130_fd_sc_hd__buf_2
-vrelease4 release4_src 0 pwl(0 {vdd} {tslot+5*tref} {vdd} {tslot+5*tref+50p} 0)
-rrelease4 release4_src release4 1k
-xrealign4 ref release4 0 0 vdd vdd realign4 sky130_fd_sc_hd__dfxtp_1
+xrealign4 ref4 release 0 0 vdd vdd realign4 sky130_fd_sc_hd__dfxtp_1
 xdiv4 vdd 0 clk mc4 realign4 out4 divider
 xsaffp4 saff4 out4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.395 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsaffn4 saff4 out4 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.395 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -120,20 +126,21 @@ cwire_out4 out4 0 20f
 .tran 10p {tstop}
 
 * Measures
-* Every output period counts 26 + the pattern bit of the reference period before the one it starts in.
-* A missing edge counts as an error.
+* Each first edge is compared with the next edge of the divider's own reference copy, and each of
+* the five periods after it with 26 plus the bit of the reference period before the one it starts
+* in. A missing edge counts as an error.
 .control
 run
-compose pattern values 0 0 0 0 0 1 1
 let half = supply/2
 let errors = 0
 let worst = 0
 let k = 0
 while k < 5
-  let trelease = tstart + (k + 1)*tref
+  let shift = k*tclk/5
+  let trelease = tstart + tref + shift
   let j = 1
   let previous = -1
-  while j <= 17 - k
+  while j <= 6
     let edge = -1
     meas tran edge when v(out$&k)=$&half rise=$&j from=$&trelease > /dev/null
     if edge < 0
@@ -146,8 +153,13 @@ while k < 5
         end
       end
       if previous > 0
-        let slot = floor((previous - tstart)/tref + 0.5) - 1
-        let bit = pattern[slot - 7*floor(slot/7)]
+        let slot = floor((previous - tstart - shift)/tref + 0.5) - 1
+        let phase = slot - 3
+        let phase = phase - 7*floor(phase/7)
+        let bit = 0
+        if phase < 2
+          let bit = 1
+        end
         let count = floor((edge - previous)/tclk + 0.5)
         if count <> 26 + bit
           let errors = errors + 1

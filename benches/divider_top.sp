@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 0 40p 40p {0.5/fclk-40p} {1/fclk})
 rclk clk_src clk_in 50
 xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
-vmc mc_src 0 pwl(0 0 64n 0 64.1n {vdd})
+vmc mc_src 0 pwl(0 0 38n 0 38.1n {vdd})
 rmc mc_src mc_in 1k
 xmcbuf mc_in 0 0 vdd vdd mc sky130_fd_sc_hd__buf_2
 vrealign realign_src 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
@@ -44,17 +44,17 @@ cwire_pout pout 0 20f
 
 * Analysis
 .options method=trap
-.tran 10p 130n
+.tran 10p 75n
 
 * Measures
 .control
 run
-meas tran mc0_start when v(out)={vdd/2} rise=2 > /dev/null
-meas tran mc0_end when v(out)={vdd/2} rise=3 > /dev/null
-meas tran mc1_start when v(out)={vdd/2} rise=6 > /dev/null
-meas tran mc1_end when v(out)={vdd/2} rise=7 > /dev/null
+meas tran mc0_start when v(out)={vdd/2} rise=1 > /dev/null
+meas tran mc0_end when v(out)={vdd/2} rise=2 > /dev/null
+meas tran mc1_start when v(out)={vdd/2} rise=3 > /dev/null
+meas tran mc1_end when v(out)={vdd/2} rise=4 > /dev/null
 meas tran power_start when v(pout)={vdd/2} rise=2 > /dev/null
-meas tran power_end when v(pout)={vdd/2} rise=6 > /dev/null
+meas tran power_end when v(pout)={vdd/2} rise=4 > /dev/null
 meas tran idd avg i(vpdiv) from=power_start to=power_end > /dev/null
 let count_mc0 = floor((mc0_end - mc0_start)*fclk + 0.5)
 let count_mc1 = floor((mc1_end - mc1_start)*fclk + 0.5)

@@ -28,12 +28,30 @@ alogic [l_clk l_reset l_e0 l_e1 l_e2 l_e3]
 adac [l_mc0 l_mc1 l_mc2 l_mc3 l_ra0 l_ra1 l_ra2 l_ra3 l_c0 l_c1 l_c2 l_c3 l_c4 l_c5
 + l_f0 l_f1 l_f2 l_f3 l_f4 l_f5 l_f6 l_f7 l_f8 l_f9 l_lock]
 + [d_mc0 d_mc1 d_mc2 d_mc3 d_realign0 d_realign1 d_realign2 d_realign3
-+ d_coarse0 d_coarse1 d_coarse2 d_coarse3 d_coarse4 d_coarse5
-+ d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5 d_fine6 d_fine7 d_fine8 d_fine9 lock] dac
++ a_coarse0 a_coarse1 a_coarse2 a_coarse3 a_coarse4 a_coarse5
++ a_fine0 a_fine1 a_fine2 a_fine3 a_fine4 a_fine5 a_fine6 a_fine7 a_fine8 a_fine9 lock] dac
+* The code bridges reach the drivers through 1 kohm, so that the preload's .ic can set their inputs
+rcoarse0 a_coarse0 d_coarse0 1k
+rcoarse1 a_coarse1 d_coarse1 1k
+rcoarse2 a_coarse2 d_coarse2 1k
+rcoarse3 a_coarse3 d_coarse3 1k
+rcoarse4 a_coarse4 d_coarse4 1k
+rcoarse5 a_coarse5 d_coarse5 1k
+rfine0 a_fine0 d_fine0 1k
+rfine1 a_fine1 d_fine1 1k
+rfine2 a_fine2 d_fine2 1k
+rfine3 a_fine3 d_fine3 1k
+rfine4 a_fine4 d_fine4 1k
+rfine5 a_fine5 d_fine5 1k
+rfine6 a_fine6 d_fine6 1k
+rfine7 a_fine7 d_fine7 1k
+rfine8 a_fine8 d_fine8 1k
+rfine9 a_fine9 d_fine9 1k
 .model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p)
 
-* Tank preload
+* Tank and code preload
 .ic v(xtop.tank_p)=@TANK_P@ v(xtop.tank_n)=@TANK_N@
+.include codes.spice
 
 * Analysis
 .options method=trap klu

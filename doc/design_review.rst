@@ -35,8 +35,10 @@ so, and the item is on the list of open items (``signoff/pending``).
      - high
      - At the fraction 2/3 with no spreading the modulator repeats 0,1,1 and the detector gain jumps.
      - Seeded LSB dither on the modulator input and background gain calibration.
-     - The dither is in the logic, and its unit test checks the modulator mean at 2/3. The phase transfer at
-       every corner needs the model (``model``, ``sscg:spec:peaking``).
+     - The dither is in the logic, and its unit test checks the modulator mean at 2/3. A one-LSB dither on a
+       24-bit input does not break the 0,1,1 pattern within a run, and larger dithers tried in the behavioural
+       loop did not make it quieter (failure note on the larger dither). The phase transfer at every corner
+       needs the model (``model``, ``sscg:spec:peaking``).
    * - R4
      - high
      - The triangle reaches the DCO only through the integral path, so the loop slips or trips loss of lock.

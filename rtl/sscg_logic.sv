@@ -83,9 +83,21 @@ module sscg_logic (
   );
 
   // Coarse code, only the preload for now
+  logic [5:0] coarse_held;
+
   always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) coarse <= '0;
-    else if (idle)   coarse <= coarse_preload;
+    if (!rst_sync_n) coarse_held <= '0;
+    else if (idle)   coarse_held <= coarse_preload;
+
+  // The DCO sees the preloaded codes in reset and the first cycle after it, so
+  // that its banks have settled on them before the first tap is released.
+  // The coarse bank's slowest nodes take a few hundred nanoseconds.
+  logic [9:0] fine_filtered, fine_preload;
+
+  assign fine_preload = (integral_preload[17:8] == 10'h3ff) ? 10'h3ff
+                                                            : integral_preload[17:8] + integral_preload[7];
+  assign coarse = (fresh || !rst_sync_n) ? coarse_preload : coarse_held;
+  assign fine   = (fresh || !rst_sync_n) ? fine_preload   : fine_filtered;
 
   // Gear: acquisition ends after GEAR_REVERSALS sign reversals of the tap
   // sum, each within GEAR_GAP cycles of the previous one. A realignment
@@ -145,7 +157,7 @@ module sscg_logic (
     .integral_preload (integral_preload),
     .integral         (integral),
     .integral_at_end  (integral_at_end),
-    .fine             (fine)
+    .fine             (fine_filtered)
   );
 
   assign integral_code = integral[17:8];
