@@ -65,13 +65,13 @@ renable enable_source en 1k
 
 * Analysis
 .options method=trap klu
-.tran 1p 60n 0 12.5p
+.tran 1p 70n 0 12.5p
 
 * Measures
-.meas tran edge_first when v(clk_int)={vdd/2} rise=40
-.meas tran edge_last when v(clk_int)={vdd/2} rise=90
+.meas tran edge_first when v(clk_int)={vdd/2} rise=30
+.meas tran edge_last when v(clk_int)={vdd/2} rise=80
 .meas tran frequency param='50 / (edge_last - edge_first)'
-.meas tran ct_mean avg v(ct) from=40n to=60n
-.meas tran swing_p pp v(tank_p) from=40n to=60n
-.meas tran current avg i(vdd) from=40n to=60n
+.meas tran ct_mean avg v(ct) from=50n to=70n
+.meas tran swing_p pp v(tank_p) from=50n to=70n
+.meas tran current avg i(vdd) from=50n to=70n
 .end

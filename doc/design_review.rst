@@ -21,10 +21,10 @@ so, and the item is on the list of open items (``signoff/pending``).
      - The divider sampled mc at mid-count while the logic changed mc near the reference's falling edge, so
        with a 45/55 % reference duty a tap could use one modulator bit twice and drop another.
      - mc is captured on the divider's own output edge and applies to the next count.
-     - Divider bench ``divider`` at tt, ss and ff (mc edge swept by -2 to +2 ns, 45 % and 55 % duty, DCO at the
-       top of the coarse range plus 10 %), rows ``divider_count_errors`` and ``divider_first_edge``; planted
-       fault ``divider`` on the count row. The model's check that each tap uses each bit once is not built
-       (``model``).
+     - Divider bench ``divider`` at tt, ss and ff (mc edge swept by -2 to +2 ns, 45 % and 55 % duty, DCO at
+       1.94 GHz), rows ``divider_count_errors`` (0 at every corner) and ``divider_first_edge``, schematic. The
+       planted fault ``divider_mc_midcount`` moves the mc capture into the count and is caught by the first-edge
+       row at ss. The model's check that each tap uses each bit once is not built (``model``).
    * - R2
      - high
      - Loop models put the modulator terms at 2.7 to 5 ps at 0.8 MHz bandwidth, over the jitter budget.
@@ -65,7 +65,8 @@ so, and the item is on the list of open items (``signoff/pending``).
      - Relock budgeted inconsistently, and the first divider edge after release came 0.3 to 2.8 ns late.
      - One 64-cycle window, codes held in the tracking gear, release retimed to the reference edge with a
        preset reduced by the release latency.
-     - Divider bench row ``divider_first_edge`` at tt, ss and ff. Model relock is not built (``sscg:spec:relock``).
+     - Divider bench row ``divider_first_edge`` at tt, ss and ff: 0.55, 0.66 and 0.89 DCO periods (schematic).
+       Model relock is not built (``sscg:spec:relock``).
    * - R9
      - medium
      - A common release of all taps leaves tap k offset by up to one DCO cycle.
@@ -82,7 +83,9 @@ so, and the item is on the list of open items (``signoff/pending``).
      - medium
      - The planned transistor loop ran 30 to 60 minutes, over the sign-off limit.
      - Start in the tracking gear from preloaded codes, size the run from a timed ten-cycle run.
-     - Loop bench ``loop``; the ten-cycle timing and the bench's ``minutes`` key are recorded in the README.
+     - The first timed run of twelve reference cycles took 31 ms a time step, five to ten times the plan's
+       estimate, so the run was cut to 80 cycles and the divider redrawn with 99 devices (failure note on the
+       loop run time). The loop bench's ``minutes`` key is set from the timed runs in the README.
    * - S1
      - high
      - A reference dropout shorter than the eight-cycle detector leaves the taps split for good while lock

@@ -22,7 +22,28 @@ none comes from the C++ loop model, which is not built yet.
 
 ## Performance
 
-PERFORMANCE_TABLE
+Each row of the specification, with its limit and where it stands.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| DCO range, 1.56 to 1.64 GHz covered at every corner | covered | covered at tt, ss and ff with fine at its ends and at mid-range | schematic, dco_tuning bench (the model bench and layout are not built) |
+| Adjacent-band overlap | 1 MHz | not measured over every band | model bench not built |
+| Band overlap and fine DNL under mismatch | 1 MHz, 1 LSB | not measured | mismatch bench not built |
+| Cold lock with band search | 25 µs | not measured | model and band search not built |
+| Relock after a 10 µs dropout | 3 µs | not measured | model and dropout handling not built |
+| Loop bandwidth | 0.5 to 2 MHz | not measured | model not built |
+| Peaking | 3 dB | not measured | model not built |
+| Jitter, 1 to 100 MHz, ss, spreading on | 2.5 ps rms | not estimated | model and noise benches not built |
+| Triangle tracking | 500 ppm | not measured | triangle and model not built |
+| Peak power reduction at 100 kHz RBW | 10 dB (15 dB stretch) | not measured | triangle and model not built |
+| Monitor reading, 2048-cycle gate | ±0.05 % | not measured | monitor and model not built |
+| Power at typical, on transistors | 30 mW | 9.9 mW for the analog top in lock, logic not included | schematic, loop bench, tt |
+| Lock on transistors at typical | locked | locked, -76 ppm, no slip | schematic, loop bench, tt |
+| Lock on transistors at every corner | locked | LOCK_CORNERS | schematic, loop bench |
+| Model against transistors on a phase step | 20 % | not compared | model not built |
+| Logic bench and reset test, flow slack and routing | 0 failures, no negative slack | not run | logic bench and flow not built |
+| Divider count against 26 + mc, R1 sweep | 0 errors | 0 at tt, ss and ff | schematic, divider bench |
+| Divider first edge after realign | 1 DCO period | 0.55, 0.66, 0.89 at tt, ss, ff | schematic, divider bench |
 
 ## Power at the typical corner
 
@@ -34,7 +55,7 @@ PERFORMANCE_TABLE
 | prescaler | 1.0 | 0.07 | schematic, prescaler bench at 1.6 GHz |
 | refbuf and four SAFFs | 1.0 | 0.12 | schematic, refbuf and saff benches |
 | bias | 0.5 | 0.33 | schematic, bias bench, with the currents it sinks |
-| whole analog top in lock | 30 (limit with the logic) | LOOP_POWER | schematic, loop bench at tt |
+| whole analog top in lock | 30 (limit with the logic) | 9.9 | schematic, loop bench at tt |
 
 ## Plots
 
