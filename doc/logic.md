@@ -38,7 +38,7 @@ The logic runs on clk_logic, the inverted reference, so every update happens on 
 | integral_code | out | 10 | integer part of the integral, for observation |
 | modulator_overload | out | 1 | a modulator integrator hit its limit |
 
-The preloads are taken in the first cycle after reset and in every cycle while start is low. In reset the fine code sits at 512 so that the DCO stays near the centre of its fine range.
+The preloads are taken in the first cycle after reset and in every cycle while start is low. In reset and in that first cycle, coarse[5:0] and fine[9:0] show the preloaded codes directly, so the DCO's banks settle on them before any tap is released. The coarse bank's side nodes settle through 300 kohm resistors and need a few hundred nanoseconds, which the first transistor loop showed as a slow frequency drift after the codes changed at release.
 
 ## Tap sum and loop filter
 
@@ -166,7 +166,7 @@ At time zero the wrapper reads `preload.mem` from the current folder with $readm
 
 ## Behavioural closed loop
 
-`sim/run_loop.sh OUTDIR [OFFSET_PPM STEP_PS START_DEG]` builds the logic and `sim/loop_dividers.v`, then runs `sim/loop_behavioural.sp` through the same case as the transistor loop (170 reference cycles, tracking gear, preloaded code 512, a reference phase step at cycle 24). The DCO is a d_osc at 1.6 GHz + (fine - fine0) × 94 kHz, with fine0 set so that code 512 is OFFSET_PPM fast, and it starts at START_DEG of its cycle. The four dividers are behavioural 26/27 counters in a second Verilated library that capture mc on their own output edge and retime realign like the analog top. Four d_dff detectors are clocked by a 60 MHz PWL reference, whose edges from cycle 24 on are delayed by STEP_PS. With LOOP_REUSE=1 the libraries already in OUTDIR are kept. The run takes about 25 s.
+`sim/run_loop.sh OUTDIR [OFFSET_PPM STEP_PS START_DEG]` builds the logic and `sim/loop_dividers.v`, then runs `sim/loop_behavioural.sp` through the same case as the transistor loop (170 reference cycles, tracking gear, preloaded code 512, a 250 ps reference phase step at cycle 24; the transistor bench now runs 80 cycles with a 100 ps step at cycle 8). The DCO is a d_osc at 1.6 GHz + (fine - fine0) × 94 kHz, with fine0 set so that code 512 is OFFSET_PPM fast, and it starts at START_DEG of its cycle. The four dividers are behavioural 26/27 counters in a second Verilated library that capture mc on their own output edge and retime realign like the analog top. Four d_dff detectors are clocked by a 60 MHz PWL reference, whose edges from cycle 24 on are delayed by STEP_PS. With LOOP_REUSE=1 the libraries already in OUTDIR are kept. The run takes about 25 s.
 
 The script reads the waveforms with loopmeas, as the transistor bench does, and prints its figures (lock, slips, the last-32-cycle frequency from DCO edges). The tap-averaged phase still carries the modulator's pattern of ±100 ps or more, so loopmeas' settling figure (30 ps band on the raw tap average) never settles here. The deck therefore also prints `dco_settle_cycles`, the cycles after the step until the DCO's own phase error (the tap average less the modulator's share) stays within 20 ps of its mean over the last 32 cycles.
 
