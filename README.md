@@ -48,7 +48,7 @@ phase by 100 ps at cycle 8 and runs 80 reference cycles. At the typical corner t
 no tap slipped a cycle, the mean frequency over the last 32 cycles was 1.599878 GHz (-76 ppm), and the
 tap-averaged phase error, averaged over 12 cycles, stayed within 80 ps of its final mean from 39 cycles after
 the step. The four taps keep the modulator's pattern, so a single cycle's mean swings by about ±150 ps. The
-run took 59 minutes on a loaded machine, 44 s a reference cycle, and the bench's `minutes` key is set to 100 for
+run took 59 minutes on a loaded machine, 44 s a reference cycle, and the bench's `minutes` key is set to 80 for
 that reason.
 
 Every other row of the specification waits for parts that are not built yet: the C++ loop model (lock time,
