@@ -31,8 +31,8 @@ and estimated wire loads; no block is drawn yet, so no figure comes from an extr
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Closed loop on transistors reaches and holds lock | locked | locked, lock at cycle 71 and held | LOCK_SS | LOCK_FF | schematic, loop bench |
-| Mean frequency error over the last 32 reference cycles | 100 ppm | -76 ppm | PPM_SS | PPM_FF | schematic, loop bench |
+| Closed loop on transistors reaches and holds lock | locked | locked, lock at cycle 71 and held | LOCK_SS | no figure, the deck finds no operating point | schematic, loop bench |
+| Mean frequency error over the last 32 reference cycles | 100 ppm | -76 ppm | PPM_SS | no figure | schematic, loop bench |
 | Power of the analog top in lock | 30 mW | 9.9 mW | | | schematic, loop bench |
 | DCO range with the fine code at its ends | 1.56 to 1.64 GHz | 1.406 to 1.831 GHz | 1.319 to 1.746 GHz | 1.478 to 1.886 GHz | schematic, dco_tuning bench |
 | Coarse step near mid-code | about 4 MHz | 5.0 MHz | 5.4 MHz | 4.6 MHz | schematic, dco_tuning bench |
@@ -49,7 +49,8 @@ no tap slipped a cycle, the mean frequency over the last 32 cycles was 1.599878 
 tap-averaged phase error, averaged over 12 cycles, stayed within 80 ps of its final mean from 39 cycles after
 the step. The four taps keep the modulator's pattern, so a single cycle's mean swings by about ±150 ps. The
 run took 59 minutes on a loaded machine, 44 s a reference cycle, and the bench's `minutes` key is set to 80 for
-that reason.
+that reason. The run was sized from a timed run of twelve reference cycles with the first divider, which took
+712 s for 22,757 time steps (31 ms a step, about 1,300 devices).
 
 Every other row of the specification waits for parts that are not built yet: the C++ loop model (lock time,
 relock, bandwidth, peaking, jitter, triangle tracking, peak power reduction, monitor error and the agreement
