@@ -31,8 +31,8 @@ and estimated wire loads; no block is drawn yet, so no figure comes from an extr
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Closed loop on transistors reaches and holds lock | locked | locked, lock at cycle 71 and held | LOCK_SS | no figure, the deck finds no operating point | schematic, loop bench |
-| Mean frequency error over the last 32 reference cycles | 100 ppm | -76 ppm | PPM_SS | no figure | schematic, loop bench |
+| Closed loop on transistors reaches and holds lock | locked | locked, lock at cycle 71 and held | no figure yet, see below | no figure, the deck finds no operating point | schematic, loop bench |
+| Mean frequency error over the last 32 reference cycles | 100 ppm | -76 ppm | no figure yet | no figure | schematic, loop bench |
 | Power of the analog top in lock | 30 mW | 9.9 mW | | | schematic, loop bench |
 | DCO range with the fine code at its ends | 1.56 to 1.64 GHz | 1.406 to 1.831 GHz | 1.319 to 1.746 GHz | 1.478 to 1.886 GHz | schematic, dco_tuning bench |
 | Coarse step near mid-code | about 4 MHz | 5.0 MHz | 5.4 MHz | 4.6 MHz | schematic, dco_tuning bench |
@@ -49,7 +49,10 @@ no tap slipped a cycle, the mean frequency over the last 32 cycles was 1.599878 
 tap-averaged phase error, averaged over 12 cycles, stayed within 80 ps of its final mean from 39 cycles after
 the step. The four taps keep the modulator's pattern, so a single cycle's mean swings by about ±150 ps. The
 run took 59 minutes on a loaded machine, 44 s a reference cycle, and the bench's `minutes` key is set to 80 for
-that reason. The run was sized from a timed run of twelve reference cycles with the first divider, which took
+that reason. At the slow corner the first run stopped in the preload search, whose frequency window did not
+fit the slow DCO (since mended), and a hand run of the mended bench had not finished when these figures were
+written. At the fast corner the deck finds no operating point (failure note on the fast-corner operating point),
+so that corner gives no figure either. The run was sized from a timed run of twelve reference cycles with the first divider, which took
 712 s for 22,757 time steps (31 ms a step, about 1,300 devices).
 
 Every other row of the specification waits for parts that are not built yet: the C++ loop model (lock time,

@@ -39,7 +39,7 @@ Each row of the specification, with its limit and where it stands.
 | Monitor reading, 2048-cycle gate | ±0.05 % | not measured | monitor and model not built |
 | Power at typical, on transistors | 30 mW | 9.9 mW for the analog top in lock, logic not included | schematic, loop bench, tt |
 | Lock on transistors at typical | locked | locked, -76 ppm, no slip | schematic, loop bench, tt |
-| Lock on transistors at every corner | locked | LOCK_CORNERS | schematic, loop bench |
+| Lock on transistors at every corner | locked | tt locked; ss not yet run to the end; ff finds no operating point | schematic, loop bench |
 | Model against transistors on a phase step | 20 % | not compared | model not built |
 | Logic bench and reset test, flow slack and routing | 0 failures, no negative slack | not run | logic bench and flow not built |
 | Divider count against 26 + mc, R1 sweep | 0 errors | 0 at tt, ss and ff | schematic, divider bench |
