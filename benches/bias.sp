@@ -1,6 +1,4 @@
 Bias block: supply ramp, enable toggle and output currents into their real loads
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/bias.spice
 .include ../cells/cml2cmos.spice
 .param vdd=1.8

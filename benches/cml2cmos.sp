@@ -1,6 +1,4 @@
 Tank-to-CMOS buffer with the loop clock and PHY clock-tree loads
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/bias.spice
 .include ../cells/cml2cmos.spice
 .include phy_load.spice

@@ -1,8 +1,6 @@
 DCO start-up from rest with supply and bias ramped
 
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/coil.spice
 .include ../cells/dco.spice
 .include ../cells/cml2cmos.spice

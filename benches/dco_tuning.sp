@@ -2,8 +2,6 @@ DCO tuning at the band edges and mid-range
 
 .param vdd=1.8
 .param coarse=32 fine=512
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/coil.spice
 .include ../cells/dco.spice
 .include ../cells/cml2cmos.spice

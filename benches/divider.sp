@@ -1,7 +1,5 @@
 Divider 26/27 with the mc edge swept around its capture point
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/divider.spice
 .param vdd=1.8
 

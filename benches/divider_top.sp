@@ -1,7 +1,5 @@
 Divider 26/27 at the top of the coarse range, counts and supply power
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/divider.spice
 .include ../cells/saff.spice
 .param vdd=1.8

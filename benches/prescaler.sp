@@ -1,8 +1,6 @@
 Prescaler divide-by-16 at the top of the coarse range with margin, and at 1.6 and 1.4 GHz
 
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/prescaler.spice
 
 .param fclk=1.94g tedge=50p

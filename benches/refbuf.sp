@@ -1,8 +1,6 @@
 Reference buffer with the four SAFF clocks, the realign flop and the logic clock root
 
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/saff.spice
 .include ../cells/refbuf.spice
 

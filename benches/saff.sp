@@ -1,8 +1,6 @@
 SAFF decision and resolution time at 100, 10 and 1 ps from the clock edge
 
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/saff.spice
 
 * Timing
