@@ -1,66 +1,71 @@
 // Proportional-integral loop filter on the sum of the four tap decisions.
-// The integral path carries the frequency error with eight fraction bits, so
-// Ki can sit well below one fine LSB a cycle, and the proportional path sets
+// The integral path carries the frequency error with twelve fraction bits, so
+// Ki can sit far below one fine LSB a cycle, and the proportional path sets
 // the bandwidth. A shift-based one-pole IIR on the sum cuts modulator noise
-// above the bandwidth before the result is rounded and clamped to fine[9:0].
+// above the bandwidth. The two-point feed is added after the IIR, before the
+// result is rounded and clamped to fine[9:0], so the integral holds only the
+// residual that the feed leaves.
 module loop_filter (
-  input  logic              clk,
-  input  logic              rst_n,
+  input  logic               clk,
+  input  logic               rst_n,
 
-  input  logic              load,
-  input  logic              run,
-  input  logic signed [3:0] tap_sum,
+  input  logic               load,
+  input  logic               run,
+  input  logic signed [3:0]  tap_sum,
 
-  input  logic [7:0]        kp,
-  input  logic [7:0]        ki,
-  input  logic [2:0]        iir_shift,
-  input  logic [17:0]       integral_preload,
+  input  logic [9:0]         kp,
+  input  logic [9:0]         ki,
+  input  logic [2:0]         iir_shift,
+  input  logic signed [15:0] feed,
+  input  logic [21:0]        integral_preload,
 
-  output logic [17:0]       integral,
-  output logic              integral_at_end,
-  output logic [9:0]        fine
+  output logic [21:0]        integral,
+  output logic               integral_at_end,
+  output logic [9:0]         fine
 );
 
-  // Fixed point: integral in 1/256 LSB, IIR state in 1/65536 LSB, kp in
-  // 1/4 LSB and ki in 1/256 LSB per unit of tap sum.
-  localparam logic [17:0] INTEGRAL_TOP = 18'h3ffff;
+  // Fixed point: integral and control in 1/4096 LSB, IIR state in 2^-20 LSB,
+  // kp in 1/16 LSB and ki in 1/4096 LSB per unit of tap sum, feed in 1/64 LSB.
+  localparam logic [21:0] INTEGRAL_TOP = 22'h3fffff;
 
   // Mid-range in reset, so that the DCO sits near its centre until the preload
-  localparam logic [17:0] RESET_CODE = 18'h20000;
+  localparam logic [21:0] RESET_CODE = 22'h200000;
 
-  logic signed [19:0] integral_step;
-  logic signed [19:0] integral_sum;
-  logic [17:0]        integral_next;
+  logic signed [23:0] integral_step;
+  logic signed [23:0] integral_sum;
+  logic [21:0]        integral_next;
 
   assign integral_step = $signed({1'b0, ki}) * tap_sum;
   assign integral_sum  = $signed({2'b0, integral}) + integral_step;
 
   // Integral path, clamped to the code range
   always_comb
-    if (integral_sum < 0)                                integral_next = '0;
+    if (integral_sum < 0)                                   integral_next = '0;
     else if (integral_sum > $signed({2'b0, INTEGRAL_TOP})) integral_next = INTEGRAL_TOP;
-    else                                                 integral_next = integral_sum[17:0];
+    else                                                    integral_next = integral_sum[21:0];
 
   // Proportional path
-  logic signed [21:0] proportional;
-  logic signed [21:0] control;
+  logic signed [25:0] proportional;
+  logic signed [25:0] control;
 
-  assign proportional = ($signed({1'b0, kp}) * tap_sum) <<< 6;
+  assign proportional = ($signed({1'b0, kp}) * tap_sum) <<< 8;
   assign control      = $signed({4'b0, integral_next}) + proportional;
 
   // Output IIR
-  logic signed [29:0] iir;
-  logic signed [29:0] iir_target;
-  logic signed [29:0] iir_next;
+  logic signed [33:0] iir;
+  logic signed [33:0] iir_target;
+  logic signed [33:0] iir_next;
 
   assign iir_target = $signed(control) <<< 8;
   assign iir_next   = iir + ((iir_target - iir) >>> iir_shift);
 
-  // Round and clamp
-  logic signed [29:0] rounded;
+  // Feed, round and clamp
+  logic signed [33:0] fed;
+  logic signed [33:0] rounded;
   logic [9:0]         fine_next;
 
-  assign rounded = (iir_next + 30'sd32768) >>> 16;
+  assign fed     = iir_next + (34'(feed) <<< 14);
+  assign rounded = (fed + 34'sd524288) >>> 20;
 
   always_comb
     if (rounded < 0)          fine_next = '0;
@@ -71,12 +76,12 @@ module loop_filter (
     if (!rst_n) begin
       integral <= RESET_CODE;
       iir      <= $signed({4'b0, RESET_CODE}) <<< 8;
-      fine     <= RESET_CODE[17:8];
+      fine     <= RESET_CODE[21:12];
     end else if (load) begin
       integral <= integral_preload;
       iir      <= $signed({4'b0, integral_preload}) <<< 8;
-      fine     <= (integral_preload[17:8] == 10'h3ff) ? 10'h3ff
-                                                    : integral_preload[17:8] + integral_preload[7];
+      fine     <= (integral_preload[21:12] == 10'h3ff) ? 10'h3ff
+                                                       : integral_preload[21:12] + integral_preload[11];
     end else if (run) begin
       integral <= integral_next;
       iir      <= iir_next;

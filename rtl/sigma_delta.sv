@@ -4,19 +4,22 @@
 // takes the second one's state divided by b1 = 4 (a two-bit shift).
 // In units of the input fraction: x1 += u - y, x2 += x1 + 4*(1/2 - y),
 // x3 += x2/4 + 4*(1/2 - y), y = (x3 >= 0). This is stable for inputs of
-// about 0.15 to 0.85 and keeps mean(y) equal to the input exactly.
+// about 0.15 to 0.85 and keeps mean(y) equal to the input exactly. A seeded
+// dither of +-2^-dither_shift is added to the input; 25 gives the smallest.
 module sigma_delta #(
   parameter logic [22:0] SEED = 23'h5a3c96
 ) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [23:0] fraction,
+  input  logic [4:0]  dither_shift,
   output logic        y,
   output logic        overload
 );
 
-  // Integrator states carry 25 fraction bits: the input's 24 and one more
-  // for the dither, which adds +-1/2 LSB so that its mean is exactly zero.
+  // Integrator states carry 25 fraction bits: the input's 24 and one more,
+  // so the smallest dither is +-1/2 input LSB. Its sign is pseudo-random with
+  // a mean of zero, so it leaves mean(y) at the input.
   localparam int FRAC = 25;
   localparam int W1 = FRAC + 5;
   localparam int W2 = FRAC + 7;
@@ -36,11 +39,16 @@ module sigma_delta #(
 
   // Integrator inputs
   logic signed [W2+1:0] input_term, dither, feedback_first, feedback_inner;
-  logic signed [W2+1:0] sum1, sum2, sum3;
+  logic signed [W2+1:0] sum1, sum2, sum3, magnitude;
+  logic [4:0]           shift_used;
+
+  // Shifts under 8 would push the input out of the stable range
+  assign shift_used = (dither_shift < 5'd8) ? 5'd8 : dither_shift;
 
   always_comb begin
     input_term     = (W2+2)'($signed({1'b0, fraction, 1'b0}));
-    dither         = lfsr[0] ? 1 : -1;
+    magnitude      = (W2+2)'(1) <<< (FRAC - int'(shift_used));
+    dither         = lfsr[0] ? magnitude : -magnitude;
     feedback_first = y ? ONE : '0;
     feedback_inner = y ? -(ONE <<< 1) : (ONE <<< 1);
 

@@ -12,15 +12,17 @@ module sscg_logic (
   input  logic        realign_request,
   input  logic        fir_mode,
   input  logic [23:0] fraction,
+  input  logic [4:0]  dither_shift,
+  input  logic signed [15:0] feed,
 
   input  logic [5:0]  coarse_preload,
-  input  logic [17:0] integral_preload,
+  input  logic [21:0] integral_preload,
   input  logic        gear_preload,
 
-  input  logic [7:0]  kp_track,
-  input  logic [7:0]  ki_track,
-  input  logic [7:0]  kp_acquire,
-  input  logic [7:0]  ki_acquire,
+  input  logic [9:0]  kp_track,
+  input  logic [9:0]  ki_track,
+  input  logic [9:0]  kp_acquire,
+  input  logic [9:0]  ki_acquire,
   input  logic [2:0]  iir_shift,
 
   output logic [3:0]  mc,
@@ -64,11 +66,12 @@ module sscg_logic (
   logic y, run;
 
   sigma_delta u_sigma_delta (
-    .clk      (clk),
-    .rst_n    (rst_sync_n),
-    .fraction (fraction),
-    .y        (y),
-    .overload (modulator_overload)
+    .clk          (clk),
+    .rst_n        (rst_sync_n),
+    .fraction     (fraction),
+    .dither_shift (dither_shift),
+    .y            (y),
+    .overload     (modulator_overload)
   );
 
   tap_control u_tap_control (
@@ -94,8 +97,8 @@ module sscg_logic (
   // The coarse bank's slowest nodes take a few hundred nanoseconds.
   logic [9:0] fine_filtered, fine_preload;
 
-  assign fine_preload = (integral_preload[17:8] == 10'h3ff) ? 10'h3ff
-                                                            : integral_preload[17:8] + integral_preload[7];
+  assign fine_preload = (integral_preload[21:12] == 10'h3ff) ? 10'h3ff
+                                                             : integral_preload[21:12] + integral_preload[11];
   assign coarse = (fresh || !rst_sync_n) ? coarse_preload : coarse_held;
   assign fine   = (fresh || !rst_sync_n) ? fine_preload   : fine_filtered;
 
@@ -142,7 +145,7 @@ module sscg_logic (
     end
 
   // Loop filter
-  logic [17:0] integral;
+  logic [21:0] integral;
   logic        integral_at_end;
 
   loop_filter u_loop_filter (
@@ -154,13 +157,14 @@ module sscg_logic (
     .kp               (acquire ? kp_acquire : kp_track),
     .ki               (acquire ? ki_acquire : ki_track),
     .iir_shift        (iir_shift),
+    .feed             (feed),
     .integral_preload (integral_preload),
     .integral         (integral),
     .integral_at_end  (integral_at_end),
     .fine             (fine_filtered)
   );
 
-  assign integral_code = integral[17:8];
+  assign integral_code = integral[21:12];
 
   // Lock detector, cleared while the loop is held
   lock_detector u_lock_detector (

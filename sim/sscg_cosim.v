@@ -11,19 +11,21 @@ module sscg_cosim (
   wire [3:0] early = {din[0], din[1], din[2], din[3]};
 
   // Preloads and settings, defaults overridden by preload.mem
-  reg [31:0] preload [0:9];
+  reg [31:0] preload [0:11];
 
   initial begin
-    preload[0] = 32'h0;       // coarse code
-    preload[1] = 32'h20000;   // integral code, 10 integer and 8 fraction bits
-    preload[2] = 32'h0;       // gear, 1 = acquisition
-    preload[3] = 32'haaaaab;  // modulator input fraction
-    preload[4] = 32'h1;       // FIR mode
-    preload[5] = 32'd14;      // kp tracking, 1/4 LSB
-    preload[6] = 32'd4;       // ki tracking, 1/256 LSB
-    preload[7] = 32'd28;      // kp acquisition
-    preload[8] = 32'd16;      // ki acquisition
-    preload[9] = 32'd3;       // IIR shift
+    preload[0]  = 32'h0;       // coarse code
+    preload[1]  = 32'h200000;  // integral code, 10 integer and 12 fraction bits
+    preload[2]  = 32'h0;       // gear, 1 = acquisition
+    preload[3]  = 32'haaaaab;  // modulator input fraction
+    preload[4]  = 32'h1;       // FIR mode
+    preload[5]  = 32'd56;      // kp tracking, 1/16 LSB
+    preload[6]  = 32'd64;      // ki tracking, 1/4096 LSB
+    preload[7]  = 32'd112;     // kp acquisition
+    preload[8]  = 32'd256;     // ki acquisition
+    preload[9]  = 32'd3;       // IIR shift
+    preload[10] = 32'd25;      // modulator dither, +-2^-shift
+    preload[11] = 32'd0;       // two-point feed, 1/64 LSB
     $readmemh("preload.mem", preload);
   end
 
@@ -41,13 +43,15 @@ module sscg_cosim (
     .realign_request    (1'b0),
     .fir_mode           (preload[4][0]),
     .fraction           (preload[3][23:0]),
+    .dither_shift       (preload[10][4:0]),
+    .feed               (preload[11][15:0]),
     .coarse_preload     (preload[0][5:0]),
-    .integral_preload   (preload[1][17:0]),
+    .integral_preload   (preload[1][21:0]),
     .gear_preload       (preload[2][0]),
-    .kp_track           (preload[5][7:0]),
-    .ki_track           (preload[6][7:0]),
-    .kp_acquire         (preload[7][7:0]),
-    .ki_acquire         (preload[8][7:0]),
+    .kp_track           (preload[5][9:0]),
+    .ki_track           (preload[6][9:0]),
+    .kp_acquire         (preload[7][9:0]),
+    .ki_acquire         (preload[8][9:0]),
     .iir_shift          (preload[9][2:0]),
     .mc                 (mc),
     .realign            (realign),

@@ -5,8 +5,8 @@ module tb_lock;
   logic        clk = 0, rst_n = 0;
   logic [3:0]  early = 4'b0011;
   logic        start = 1, realign_request = 0;
-  logic [7:0]  ki = 0;
-  logic [17:0] preload = 18'h20000;
+  logic [9:0]  ki = 0;
+  logic [21:0] preload = 22'h200000;
   logic [3:0]  mc, realign;
   logic [5:0]  coarse;
   logic [9:0]  fine, integral_code;
@@ -17,9 +17,9 @@ module tb_lock;
 
   sscg_logic dut (
     .clk(clk), .rst_n(rst_n), .early(early),
-    .start(start), .realign_request(realign_request), .fir_mode(1'b1), .fraction(24'haaaaab),
+    .start(start), .realign_request(realign_request), .fir_mode(1'b1), .fraction(24'haaaaab), .dither_shift(5'd25), .feed(16'sd0),
     .coarse_preload(6'd0), .integral_preload(preload), .gear_preload(1'b0),
-    .kp_track(8'd20), .ki_track(ki), .kp_acquire(8'd40), .ki_acquire(8'd80), .iir_shift(3'd2),
+    .kp_track(10'd80), .ki_track(ki), .kp_acquire(10'd160), .ki_acquire(10'd1023), .iir_shift(3'd2),
     .mc(mc), .realign(realign), .coarse(coarse), .fine(fine), .lock(lock), .acquire(acquire),
     .tap_sum(tap_sum), .integral_code(integral_code), .modulator_overload(overload)
   );
@@ -92,7 +92,7 @@ module tb_lock;
 
     // A wandering code never stays in the window
     early = 4'b0001;
-    ki = 255;
+    ki = 1020;
     restart();
     until_edges(200);
     check(!lock, "lock with the code leaving the window");
@@ -100,7 +100,7 @@ module tb_lock;
     // A saturated code never locks
     early = 4'b0011;
     ki = 0;
-    preload = 18'h3ffff;
+    preload = 22'h3fffff;
     restart();
     until_edges(200);
     check(!lock, "lock with the code at its end");

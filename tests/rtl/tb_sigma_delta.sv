@@ -8,7 +8,10 @@ module tb_sigma_delta;
   logic        y, overload;
   int          failures = 0;
 
-  sigma_delta dut (.clk(clk), .rst_n(rst_n), .fraction(fraction), .y(y), .overload(overload));
+  logic [4:0]  dither_shift = 5'd25;
+
+  sigma_delta dut (.clk(clk), .rst_n(rst_n), .fraction(fraction), .dither_shift(dither_shift),
+                   .y(y), .overload(overload));
 
   always #8.333 clk = !clk;
 
@@ -24,7 +27,7 @@ module tb_sigma_delta;
 
   task automatic model_step(input logic [23:0] u);
     longint dither, feedback;
-    dither   = lfsr[0] ? 1 : -1;
+    dither   = (lfsr[0] ? 64'sd1 : -64'sd1) <<< (25 - (dither_shift < 8 ? 8 : dither_shift));
     feedback = model_y ? -2 * ONE : 2 * ONE;
     n1 = x1 + (longint'(u) <<< 1) + dither - (model_y ? ONE : 0);
     n2 = x2 + x1 + feedback;
@@ -89,6 +92,18 @@ module tb_sigma_delta;
         $display("FAIL model mismatch at %.4f", u); failures++;
       end
     end
+
+    // The largest dither, 2^-8, still matches the model and keeps the mean
+    dither_shift = 5'd8;
+    u = 0.6667;
+    run(u, cycles, mean, worst1, worst2, worst3, overloaded, mismatch);
+    error = mean - real'(fraction) / 16777216.0;
+    $display("input = %.4f dither 2^-8 mean_error = %.2e x1_max = %.2f overload = %0d",
+             u, error, worst1, overloaded);
+    if ((error < 0 ? -error : error) > (worst1 * 2 + 1e-3) / cycles || overloaded || mismatch) begin
+      $display("FAIL dither 2^-8 at %.4f", u); failures++;
+    end
+    dither_shift = 5'd25;
 
     // Outside the stable range the integrators must run away
     foreach (outside_inputs[i]) begin
