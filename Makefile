@@ -1,7 +1,7 @@
 # Clock generator: tools, benches and sign-off
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
-.PHONY: all tools loop test unit signoff behavioural divider-corners dco-corners blocks plots clean
+.PHONY: all tools loop test unit signoff behavioural divider-corners dco-corners blocks plots clean model test-model
 
 CONFIG := signoff/sscg.toml
 
@@ -9,8 +9,9 @@ all: loop
 
 include mk/measure.mk
 include mk/cosim.mk
+include mk/model.mk
 
-tools: build/bin/loopmeas build/bin/test_measure build/cosim/sscg_cosim.so
+tools: build/bin/loopmeas build/bin/test_measure build/cosim/sscg_cosim.so build/bin/sscg_model
 
 # Closed loop on transistors at the typical corner
 loop: tools
@@ -29,6 +30,12 @@ unit: build/bin/test_measure
 
 signoff: tools
 	signoff run $(CONFIG)
+
+# Loop model and its tests
+model: build/bin/sscg_model
+
+test-model: build/bin/test_model
+	build/bin/test_model
 
 # Closed loop on behavioural oscillator and dividers, for tuning the logic
 behavioural: build/cosim/sscg_cosim.so

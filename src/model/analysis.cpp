@@ -1,0 +1,118 @@
+#include "analysis.hpp"
+
+#include <cmath>
+#include <stdexcept>
+
+namespace model {
+
+namespace {
+const double pi = 3.14159265358979323846;
+}
+
+void fft(std::vector<std::complex<double>>& data) {
+  const std::size_t n = data.size();
+  if (n == 0 || (n & (n - 1)) != 0) throw std::runtime_error("fft size is not a power of two");
+
+  // Bit reversal
+  for (std::size_t i = 1, j = 0; i < n; ++i) {
+    std::size_t bit = n >> 1;
+    for (; j & bit; bit >>= 1) j ^= bit;
+    j ^= bit;
+    if (i < j) std::swap(data[i], data[j]);
+  }
+
+  // Butterflies
+  for (std::size_t length = 2; length <= n; length <<= 1) {
+    const std::complex<double> step = std::polar(1.0, -2 * pi / length);
+    for (std::size_t start = 0; start < n; start += length) {
+      std::complex<double> twiddle = 1;
+      for (std::size_t k = 0; k < length / 2; ++k) {
+        const auto a = data[start + k];
+        const auto b = data[start + k + length / 2] * twiddle;
+        data[start + k] = a + b;
+        data[start + k + length / 2] = a - b;
+        twiddle *= step;
+      }
+    }
+  }
+}
+
+double band_rms(const std::vector<double>& samples, double sample_rate, double low, double high) {
+  std::size_t n = 1;
+  while (n * 2 <= samples.size()) n *= 2;
+  if (n < 1024) throw std::runtime_error("too few samples for a spectrum");
+  if (!(high <= sample_rate / 2) || !(low > sample_rate / n)) throw std::runtime_error("band outside the spectrum");
+  for (std::size_t i = 0; i < n; ++i)
+    if (!std::isfinite(samples[i])) throw std::runtime_error("a sample is not finite");
+
+  // Straight-line trend
+  double sx = 0, sy = 0, sxx = 0, sxy = 0;
+  for (std::size_t i = 0; i < n; ++i) {
+    sx += i;
+    sy += samples[i];
+    sxx += double(i) * i;
+    sxy += i * samples[i];
+  }
+  const double slope = (n * sxy - sx * sy) / (n * sxx - sx * sx);
+  const double intercept = (sy - slope * sx) / n;
+
+  // Hann window, with the power normalised by the window's mean square
+  std::vector<std::complex<double>> data(n);
+  double window_power = 0;
+  for (std::size_t i = 0; i < n; ++i) {
+    const double w = 0.5 - 0.5 * std::cos(2 * pi * i / n);
+    window_power += w * w;
+    data[i] = w * (samples[i] - intercept - slope * i);
+  }
+  window_power /= n;
+  fft(data);
+
+  double variance = 0;
+  for (std::size_t k = 1; k < n / 2; ++k) {
+    const double frequency = k * sample_rate / n;
+    if (frequency < low || frequency > high) continue;
+    variance += 2 * std::norm(data[k]) / (double(n) * n * window_power);
+  }
+  return std::sqrt(variance);
+}
+
+std::vector<double> edge_errors(const LoopResult& result, int first_cycle) {
+  const CycleRecord& start = result.cycles.at(first_cycle);
+  const double offset = start.dco_phase - start.ideal_phase;
+  std::vector<double> errors;
+  errors.reserve(result.edges.size());
+  for (std::size_t i = 0; i < result.edges.size(); ++i) {
+    const double ideal = result.ideal_time_of(result.first_edge_phase + i - offset);
+    if (std::isnan(ideal)) break;
+    errors.push_back(result.edges[i] - ideal);
+  }
+  return errors;
+}
+
+std::complex<double> tone(const std::vector<double>& samples, const std::vector<double>& times, double frequency,
+                          std::size_t begin, std::size_t end) {
+  std::complex<double> sum = 0;
+  for (std::size_t i = begin; i < end; ++i) sum += samples[i] * std::polar(1.0, -2 * pi * frequency * times[i]);
+  return sum * (2.0 / (end - begin));
+}
+
+double bandwidth(const std::vector<TransferPoint>& sweep) {
+  const double level = 1 / std::sqrt(2.0);
+  for (std::size_t i = 1; i < sweep.size(); ++i) {
+    const auto& a = sweep[i - 1];
+    const auto& b = sweep[i];
+    if (a.magnitude >= level && b.magnitude < level) {
+      const double fraction = (a.magnitude - level) / (a.magnitude - b.magnitude);
+      return std::exp(std::log(a.frequency) + fraction * (std::log(b.frequency) - std::log(a.frequency)));
+    }
+  }
+  return NAN;
+}
+
+double peaking_db(const std::vector<TransferPoint>& sweep) {
+  double peak = 0;
+  for (const auto& point : sweep) peak = std::max(peak, point.magnitude);
+  return peak > 0 ? 20 * std::log10(peak) : NAN;
+}
+
+}  // namespace model

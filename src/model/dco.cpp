@@ -1,0 +1,74 @@
+#include "dco.hpp"
+
+#include <cmath>
+#include <stdexcept>
+#include <string>
+
+namespace model {
+
+DcoTuning::DcoTuning(const Params& params) {
+  for (int k = 0; k < 64; ++k) {
+    const std::string prefix = "f_c" + std::to_string(k) + "_";
+    table_[k][0] = params.get(prefix + "0") * 1e9;
+    table_[k][1] = params.get(prefix + "512") * 1e9;
+    table_[k][2] = params.get(prefix + "1023") * 1e9;
+  }
+  curve_coarse_ = static_cast<int>(params.get("fine_curve_coarse"));
+  if (curve_coarse_ < 0 || curve_coarse_ > 63) throw std::runtime_error("fine_curve_coarse is not a coarse code");
+  for (const auto& name : params.names_with_prefix("fine_curve_")) {
+    if (name == "fine_curve_coarse") continue;
+    std::size_t used = 0;
+    const std::string digits = name.substr(11);
+    int code = -1;
+    try {
+      code = std::stoi(digits, &used);
+    } catch (const std::exception&) {
+    }
+    if (used != digits.size() || code < 0 || code > 1023)
+      throw std::runtime_error(params.origin() + ": " + name + " does not name a fine code");
+    curve_[code] = params.get(name) * 1e9;
+  }
+
+  // The curve reaches the band's ends through the table
+  curve_.emplace(0, table_[curve_coarse_][0]);
+  curve_.emplace(1023, table_[curve_coarse_][2]);
+  double previous = 0;
+  for (const auto& [code, value] : curve_) {
+    if (value <= previous) throw std::runtime_error(params.origin() + ": the fine curve does not rise with the code");
+    previous = value;
+  }
+}
+
+double DcoTuning::frequency(int coarse, int fine) const {
+  if (coarse < 0 || coarse > 63 || fine < 0 || fine > 1023) throw std::runtime_error("code out of range");
+
+  // Piecewise linear on the measured curve
+  if (coarse == curve_coarse_) {
+    auto above = curve_.lower_bound(fine);
+    if (above->first == fine) return above->second;
+    auto below = std::prev(above);
+    return below->second + (above->second - below->second) * (fine - below->first) / (above->first - below->first);
+  }
+
+  // Quadratic through the band's three points
+  const double x0 = 0, x1 = 512, x2 = 1023, x = fine;
+  const auto& f = table_[coarse];
+  return f[0] * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2)) + f[1] * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2)) +
+         f[2] * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1));
+}
+
+double DcoTuning::fine_step(int coarse, int fine) const {
+  const int low = std::max(0, fine - 8), high = std::min(1023, fine + 8);
+  return (frequency(coarse, high) - frequency(coarse, low)) / (high - low);
+}
+
+void DcoTuning::nearest_codes(double target, int& coarse, int& fine) const {
+  coarse = 0;
+  for (int k = 0; k < 64; ++k)
+    if (std::abs(table_[k][1] - target) < std::abs(table_[coarse][1] - target)) coarse = k;
+  fine = 0;
+  for (int code = 0; code < 1024; ++code)
+    if (std::abs(frequency(coarse, code) - target) < std::abs(frequency(coarse, fine) - target)) fine = code;
+}
+
+}  // namespace model

@@ -1,0 +1,55 @@
+// DCO frequency of the codes and its phase, integrated exactly between changes
+#pragma once
+
+#include <map>
+
+#include "params.hpp"
+
+namespace model {
+
+class DcoTuning {
+ public:
+  explicit DcoTuning(const Params& params);
+
+  double frequency(int coarse, int fine) const;   // Hz
+  double fine_step(int coarse, int fine) const;   // Hz per LSB about that code
+
+  // The band whose mid-range frequency is nearest the target, and the fine code nearest it there
+  void nearest_codes(double target, int& coarse, int& fine) const;
+
+ private:
+  double table_[64][3];
+  int curve_coarse_;
+  std::map<int, double> curve_;
+};
+
+// Phase in DCO cycles. Between two calls the frequency is constant, so the
+// phase is a straight line and each edge time is found exactly.
+class DcoPhase {
+ public:
+  DcoPhase(double start_phase, double frequency) : phase_(start_phase), code_frequency_(frequency) {}
+
+  double time() const { return time_; }
+  double phase() const { return phase_; }
+  double frequency() const { return code_frequency_ * scale_ + noise_frequency_; }
+
+  void advance(double time) {
+    phase_ += frequency() * (time - time_);
+    time_ = time;
+  }
+  double phase_at(double time) const { return phase_ + frequency() * (time - time_); }
+  double time_of(double phase) const { return time_ + (phase - phase_) / frequency(); }
+
+  void set_code_frequency(double frequency) { code_frequency_ = frequency; }
+  void set_noise_frequency(double frequency) { noise_frequency_ = frequency; }
+  void set_offset_ppm(double ppm) { scale_ = 1 + ppm * 1e-6; }
+
+ private:
+  double time_ = 0;
+  double phase_;
+  double code_frequency_;
+  double noise_frequency_ = 0;
+  double scale_ = 1;
+};
+
+}  // namespace model

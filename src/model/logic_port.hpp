@@ -1,0 +1,66 @@
+// The Verilated logic as the model sees it. Only logic_port.cpp touches its ports.
+#pragma once
+
+#include <cstdint>
+#include <memory>
+
+namespace model {
+
+struct LogicSettings {
+  std::uint32_t fraction = 0xaaaaab;
+  int dither_shift = 25;
+  int feed = 0;
+  bool fir_mode = true;
+  int coarse_preload = 32;
+  std::uint32_t integral_preload = 512u << 12;
+  bool gear_preload = false;
+  int kp_track = 56;
+  int ki_track = 64;
+  int kp_acquire = 112;
+  int ki_acquire = 256;
+  int iir_shift = 3;
+};
+
+struct LogicOutputs {
+  int mc[4] = {0, 0, 0, 0};
+  int realign[4] = {1, 1, 1, 1};
+  int coarse = 0;
+  int fine = 0;
+  bool lock = false;
+  bool acquire = false;
+  int tap_sum = 0;
+  int integral_code = 0;
+  bool overload = false;
+};
+
+class LogicPort {
+ public:
+  LogicPort();
+  ~LogicPort();
+  LogicPort(const LogicPort&) = delete;
+  LogicPort& operator=(const LogicPort&) = delete;
+
+  // Reset asserted and released before the first clk_logic edge
+  void reset(const LogicSettings& settings);
+
+  // Settings that the model changes while running (triangle on fraction and feed)
+  void set_fraction(std::uint32_t fraction);
+  void set_feed(int feed);
+
+  // One rising clk_logic edge with the SAFF decisions (1 = early)
+  LogicOutputs clock(const int early[4]);
+  LogicOutputs outputs() const;
+
+  // Overwrites the masked bits of the modulator delay line (bit k = line[k]), for the relock check
+  void force_delay_line(unsigned mask, unsigned bits);
+
+  // Domains and ports the logic does not have yet; they report whether they were used
+  bool clk_mon_edge();
+  bool host_write(int address, int data);
+
+ private:
+  struct Core;
+  std::unique_ptr<Core> core_;
+};
+
+}  // namespace model

@@ -1,0 +1,306 @@
+#include "loop.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <memory>
+#include <queue>
+#include <stdexcept>
+
+#include "noise.hpp"
+#include "taps.hpp"
+
+namespace model {
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+const double ps = 1e-12;
+const double fs = 1e-15;
+
+// ref_in's first rising edge, as in the transistor bench
+const double first_reference_edge = 2e-9;
+
+enum Type { ref_rise, saff_decide, ref_fall, code_change, noise_step, divider_out, release, host_write };
+
+struct Event {
+  double time;
+  long order;
+  int type;
+  int index;
+  int value;
+};
+
+struct Later {
+  bool operator()(const Event& a, const Event& b) const {
+    return a.time != b.time ? a.time > b.time : a.order > b.order;
+  }
+};
+
+std::uint32_t fraction_word(double fraction) { return static_cast<std::uint32_t>(std::lround(fraction * 16777216.0)); }
+
+}  // namespace
+
+double Loop::triangle(int cycle) {
+  if (cycle < 0) return 2.0 / 3;
+  const int half = triangle_cycles / 2;
+  const int position = cycle % triangle_cycles;
+  const double depth = 2.0 / 3 - spread_bottom;
+  return position < half ? 2.0 / 3 - depth * position / half : spread_bottom + depth * (position - half) / half;
+}
+
+double LoopResult::ideal_time_of(double phase) const {
+  auto above = std::lower_bound(cycles.begin(), cycles.end(), phase,
+                                [](const CycleRecord& c, double p) { return c.ideal_phase < p; });
+  if (above == cycles.begin() || above == cycles.end()) return NAN;
+  auto below = std::prev(above);
+  return below->ideal_time +
+         (above->ideal_time - below->ideal_time) * (phase - below->ideal_phase) / (above->ideal_phase - below->ideal_phase);
+}
+
+LoopResult Loop::run(const LoopConfig& config) const {
+  const Params& p = params_;
+  const double code_latency = p.get("code_latency_ps") * ps;
+  const double sync = p.get("divider_sync_ps") * ps;
+  const double retime = p.get("retime_delay_ps") * ps;
+  const double saff_threshold = p.get("saff_threshold_ps") * ps;
+  const double refbuf_delay = p.get("refbuf_delay_ps") * ps;
+  const double refbuf_logic_delay = p.get("refbuf_logic_delay_ps") * ps;
+  if (p.get("saff_delay_ps") * ps >= reference_period / 2 + refbuf_logic_delay - refbuf_delay - saff_threshold)
+    throw std::runtime_error("the SAFF decision does not reach the logic before clk_logic");
+
+  LoopResult result;
+  result.nominal_frequency = ratio_top * reference_frequency;
+  const double high_time = 13 / result.nominal_frequency;
+
+  // Logic
+  LogicPort port;
+  LogicSettings settings = config.logic;
+  auto feed_of = [&](int cycle) {
+    return static_cast<int>(std::lround((triangle(cycle) - 2.0 / 3) * reference_frequency / config.feed_step_hz * 64));
+  };
+  if (config.spread) {
+    if (!(config.feed_step_hz > 0)) throw std::runtime_error("spreading needs the fine step for the feed");
+    settings.fraction = fraction_word(triangle(0));
+    settings.feed = feed_of(0);
+  }
+  port.reset(settings);
+  LogicOutputs logic = port.outputs();
+  int coarse = logic.coarse, fine = logic.fine;
+  int mc[4];
+  std::copy(logic.mc, logic.mc + 4, mc);
+
+  // DCO and noise
+  DcoPhase dco(config.start_phase, tuning_.frequency(coarse, fine));
+  dco.set_offset_ppm(config.offset_ppm);
+  std::unique_ptr<DcoNoise> dco_noise;
+  if (config.noise.dco_white || config.noise.dco_flicker)
+    dco_noise = std::make_unique<DcoNoise>(config.noise.dco_white ? p.get("dco_white_fm") : 0.0,
+                                           config.noise.dco_flicker ? p.get("dco_flicker_fm") : 0.0,
+                                           reference_period / config.noise_steps_per_cycle, config.seed);
+  EdgeJitter refbuf_jitter(config.noise.refbuf ? p.get("refbuf_jitter_fs") * fs : 0.0, config.seed, 1);
+  std::vector<EdgeJitter> saff_jitter, divider_jitter;
+  for (int k = 0; k < 4; ++k) {
+    saff_jitter.emplace_back(config.noise.saff ? p.get("saff_jitter_fs") * fs : 0.0, config.seed, 2 + k);
+    divider_jitter.emplace_back(config.noise.divider ? p.get("divider_jitter_fs") * fs : 0.0, config.seed, 6 + k);
+  }
+
+  // Taps
+  Divider taps[4];
+  const double duty = p.get("clk_int_duty");
+  for (int k = 0; k < 4; ++k) {
+    taps[k].delay = p.get("divider_delay_tap" + std::to_string(k) + "_ps") * ps;
+    taps[k].edge_offset = config.stagger && (k == 1 || k == 3) ? duty : 0.0;
+  }
+  BitUseCheck bits;
+  int early[4] = {0, 0, 0, 0};
+
+  // Events
+  std::priority_queue<Event, std::vector<Event>, Later> queue;
+  long order = 0;
+  auto push = [&](double time, int type, int index = 0, int value = 0) {
+    queue.push(Event{time, order++, type, index, value});
+  };
+
+  result.cycles.resize(config.cycles);
+  const double sine_start = first_reference_edge + config.sine_cycle * reference_period;
+  auto schedule_cycle = [&](int n) {
+    CycleRecord& record = result.cycles[n];
+    std::fill(record.tap_edge, record.tap_edge + 4, NAN);
+    record.ideal_time = first_reference_edge + n * reference_period;
+    record.stimulus = (n >= config.step_cycle ? config.step_ps * ps : 0.0);
+    if (config.sine_ps != 0 && n >= config.sine_cycle)
+      record.stimulus += config.sine_ps * ps * std::sin(2 * pi * config.sine_hz * (record.ideal_time - sine_start));
+    const double edge = record.ideal_time + record.stimulus;
+    record.ref_edge = edge + refbuf_delay + refbuf_jitter.draw();
+    push(record.ref_edge, ref_rise, n);
+    for (int k = 0; k < 4; ++k) push(record.ref_edge + saff_threshold + saff_jitter[k].draw(), saff_decide, k, n);
+    push(edge + reference_period / 2 + refbuf_logic_delay + refbuf_jitter.draw(), ref_fall, n);
+  };
+
+  schedule_cycle(0);
+  if (dco_noise) push(0, noise_step);
+  for (std::size_t i = 0; i < config.host_writes.size(); ++i) push(config.host_writes[i].time, host_write, static_cast<int>(i));
+
+  bool recording = false;
+  double next_record = 0;
+  double next_prescaler = std::ceil(dco.phase() / 16) * 16;
+  int current = 0;
+
+  for (bool done = false; !done;) {
+    const Event event = queue.top();
+
+    // DCO edges before the next event: counted divider edges, recorded edges,
+    // prescaler. Each one may queue an earlier event, so the queue is read again.
+    double when = event.time;
+    int what = -1;
+    for (int k = 0; k < 4; ++k) {
+      if (taps[k].held || std::isnan(taps[k].target)) continue;
+      const double time = dco.time_of(taps[k].target);
+      if (time < when) when = time, what = k;
+    }
+    if (recording && dco.time_of(next_record) < when) when = dco.time_of(next_record), what = 4;
+    if (dco.time_of(next_prescaler) < when) when = dco.time_of(next_prescaler), what = 5;
+
+    if (what >= 0) {
+      dco.advance(when);
+      if (what < 4) {
+        taps[what].counted = taps[what].target;
+        taps[what].target = NAN;
+        push(when + taps[what].delay + divider_jitter[what].draw(), divider_out, what);
+      } else if (what == 4) {
+        result.edges.push_back(when);
+        next_record += 1;
+      } else {
+        port.clk_mon_edge();
+        ++result.clk_mon_edges;
+        next_prescaler += 16;
+      }
+      continue;
+    }
+
+    queue.pop();
+    dco.advance(event.time);
+
+    switch (event.type) {
+      case ref_rise: {
+        current = event.index;
+        CycleRecord& record = result.cycles[current];
+        record.fine = fine;
+        record.dco_phase = dco.phase() - dco.frequency() * (event.time - record.ideal_time);
+        if (taps[0].held && taps[0].release_requested && !taps[0].release_scheduled) {
+          push(event.time + retime, release, 0);
+          taps[0].release_scheduled = true;
+        }
+        if (current == config.record_edges_from) {
+          recording = true;
+          next_record = std::ceil(dco.phase());
+          result.first_edge_phase = next_record;
+        }
+        if (current == config.record_edges_to) recording = false;
+        break;
+      }
+
+      case saff_decide:
+        early[event.index] = saff_decision(event.time, taps[event.index].last_out, high_time);
+        result.cycles[event.value].early[event.index] = early[event.index];
+        break;
+
+      case ref_fall: {
+        const int n = event.index;
+        logic = port.clock(early);
+        if (config.force_line_cycle >= 0 && n >= config.force_line_cycle && n < config.force_line_cycle + 3) {
+          port.force_delay_line(1, config.force_line_bits >> (n - config.force_line_cycle));
+          logic = port.outputs();
+        }
+        bits.logic_edge(logic.mc[0]);
+        result.cycles[n].tap_sum = logic.tap_sum;
+        result.cycles[n].lock = logic.lock;
+        if (logic.overload) ++result.modulator_overloads;
+        if (logic.fine != fine || logic.coarse != coarse) push(event.time + code_latency, code_change, logic.coarse, logic.fine);
+        fine = logic.fine;
+        coarse = logic.coarse;
+        std::copy(logic.mc, logic.mc + 4, mc);
+
+        // realign sets the retiming flops at once and is released on their clock
+        for (int k = 0; k < 4; ++k) {
+          if (logic.realign[k]) {
+            if (!taps[k].held || taps[k].release_requested) taps[k].hold();
+          } else if (taps[k].held) {
+            taps[k].release_requested = true;
+          }
+        }
+
+        if (config.spread) {
+          port.set_fraction(fraction_word(triangle(n + 1)));
+          port.set_feed(feed_of(n + 1));
+        }
+        if (n + 1 < config.cycles) schedule_cycle(n + 1);
+        else done = true;
+        break;
+      }
+
+      case code_change:
+        dco.set_code_frequency(tuning_.frequency(event.index, event.value));
+        break;
+
+      case noise_step:
+        dco.set_noise_frequency(dco_noise->step());
+        push(event.time + dco_noise->dt(), noise_step);
+        break;
+
+      case divider_out: {
+        const int k = event.index;
+        bits.capture(k, settings.fir_mode ? k : 0, mc[k], !taps[k].held);
+        taps[k].output_edge(event.time, mc[k]);
+
+        // Table of tap errors against the nearest reference edge
+        for (int n = std::max(0, current - 1); n <= std::min(current + 1, config.cycles - 1); ++n) {
+          CycleRecord& record = result.cycles[n];
+          if (record.ideal_time == 0 && n > 0) continue;
+          const double error = event.time - record.ref_edge;
+          if (std::abs(error) < reference_period / 2 &&
+              (std::isnan(record.tap_edge[k]) || std::abs(error) < std::abs(record.tap_edge[k])))
+            record.tap_edge[k] = error;
+        }
+
+        if (k == 0)
+          for (int j = 1; j < 4; ++j)
+            if (taps[j].held && taps[j].release_requested && !taps[j].release_scheduled) {
+              push(event.time + retime, release, j);
+              taps[j].release_scheduled = true;
+            }
+        break;
+      }
+
+      case release: {
+        const int k = event.index;
+        if (!taps[k].held || !taps[k].release_requested) break;
+        taps[k].release(dco.phase_at(event.time + sync), mc[k]);
+        bits.reset_tap(k);
+        bits.capture(k, settings.fir_mode ? k : 0, mc[k], true);
+        break;
+      }
+
+      case host_write: {
+        const HostWrite& write = config.host_writes[event.index];
+        if (!port.host_write(write.address, write.data)) ++result.host_writes_refused;
+        break;
+      }
+    }
+  }
+
+  // Ideal grid: the DCO phase advances 26 + fraction a reference cycle
+  double ideal = 0;
+  for (int n = 0; n < config.cycles; ++n) {
+    result.cycles[n].ideal_phase = ideal;
+    ideal += 26 + (config.spread ? triangle(n) : settings.fraction / 16777216.0);
+  }
+  for (auto& record : result.cycles)
+    record.dco_error = (record.ideal_phase - record.dco_phase) / result.nominal_frequency;
+
+  result.bit_violations = bits.violations();
+  result.bit_captures = bits.captures();
+  return result;
+}
+
+}  // namespace model

@@ -1,0 +1,555 @@
+#include "scenarios.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <fstream>
+#include <iomanip>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+
+#include "analysis.hpp"
+#include "dco.hpp"
+#include "loop.hpp"
+#include "params.hpp"
+
+namespace model {
+
+namespace {
+
+const double ps = 1e-12;
+
+const char* usage =
+    "usage: sscg_model SCENARIO --params FILE [options]\n"
+    "scenarios: replay step transfer jitter bits relock\n"
+    "  --seed N              noise seed (1)\n"
+    "  --kp LSB, --ki LSB    tracking gains in fine LSB per unit of tap sum (3.5, 0.015625)\n"
+    "  --kp-hz HZ, --ki-hz HZ  the same in DCO hertz, scaled by the corner's fine step\n"
+    "  --iir N               IIR shift (3)\n"
+    "  --dither N            modulator dither shift (25)\n"
+    "  --stagger 0|1         taps 1 and 3 on the falling DCO edge (0)\n"
+    "  --fir 0|1             FIR mode (1)\n"
+    "  --coarse N --fine N   preload codes (nearest to 1.6 GHz)\n"
+    "  --start-phase CYCLES  DCO phase at time zero (0)\n"
+    "  --offset-ppm PPM      DCO frequency offset (0)\n"
+    "  --step-ps PS          reference step of the step scenario (100)\n"
+    "  --noise 0|1           device noise in the transfer scenario (0)\n"
+    "  --phase FILE          recorded phase table for replay (runs/loop-tt/phase.txt)\n"
+    "  --fit 0|1             fit the replay's start phase and offset (1)\n";
+
+class Options {
+ public:
+  Options(const std::vector<std::string>& arguments) {
+    static const std::vector<std::string> known = {
+        "params", "seed", "kp", "ki", "kp-hz", "ki-hz", "iir", "dither", "stagger", "fir", "coarse", "fine",
+        "start-phase", "offset-ppm", "step-ps", "noise", "phase", "fit"};
+    for (std::size_t i = 1; i < arguments.size(); i += 2) {
+      const std::string& flag = arguments[i];
+      if (flag.rfind("--", 0) != 0) throw std::runtime_error("unexpected '" + flag + "'");
+      const std::string name = flag.substr(2);
+      if (std::find(known.begin(), known.end(), name) == known.end()) throw std::runtime_error("unknown option " + flag);
+      if (i + 1 >= arguments.size()) throw std::runtime_error(flag + " needs a value");
+      if (values_.count(name)) throw std::runtime_error(flag + " given twice");
+      values_[name] = arguments[i + 1];
+    }
+  }
+  bool has(const std::string& name) const { return values_.count(name) != 0; }
+  std::string text(const std::string& name) const {
+    if (!has(name)) throw std::runtime_error("--" + name + " is required");
+    return values_.at(name);
+  }
+  double number(const std::string& name, double fallback) const {
+    if (!has(name)) return fallback;
+    const std::string& word = values_.at(name);
+    std::size_t used = 0;
+    double value = NAN;
+    try {
+      value = std::stod(word, &used);
+    } catch (const std::exception&) {
+    }
+    if (used != word.size() || !std::isfinite(value)) throw std::runtime_error("--" + name + ": '" + word + "' is not a number");
+    return value;
+  }
+
+ private:
+  std::map<std::string, std::string> values_;
+};
+
+class Report {
+ public:
+  explicit Report(std::ostream& out) : out_(out) {}
+  void figure(const std::string& name, double value, int digits = 4) {
+    if (!std::isfinite(value)) {
+      failed_ = true;
+      out_ << name << " = nan\n";
+      return;
+    }
+    out_ << name << " = " << std::setprecision(digits) << std::fixed << value << "\n";
+    out_.unsetf(std::ios::floatfield);
+  }
+  void text(const std::string& name, const std::string& value) { out_ << name << " = " << value << "\n"; }
+  void note(const std::string& value) { out_ << "note = " << value << "\n"; }
+  bool failed() const { return failed_; }
+  void fail() { failed_ = true; }
+
+ private:
+  std::ostream& out_;
+  bool failed_ = false;
+};
+
+struct Context {
+  const Options& options;
+  const Params& params;
+  const DcoTuning& tuning;
+  const Loop& loop;
+  Report& report;
+  int coarse = 0;
+  int fine = 0;
+  double fine_step = 0;
+};
+
+// Settings common to every run
+LoopConfig base(const Context& c) {
+  LoopConfig config;
+  const Options& o = c.options;
+  config.seed = static_cast<std::uint64_t>(o.number("seed", 1));
+  config.start_phase = o.number("start-phase", 0);
+  config.offset_ppm = o.number("offset-ppm", 0);
+  config.stagger = o.number("stagger", 0) != 0;
+  config.feed_step_hz = c.fine_step;
+
+  LogicSettings& logic = config.logic;
+  logic.coarse_preload = c.coarse;
+  logic.integral_preload = static_cast<std::uint32_t>(c.fine) << 12;
+  logic.fir_mode = o.number("fir", 1) != 0;
+  logic.iir_shift = static_cast<int>(o.number("iir", 3));
+  logic.dither_shift = static_cast<int>(o.number("dither", 25));
+  logic.kp_track = static_cast<int>(std::lround(o.has("kp-hz") ? 16 * o.number("kp-hz", 0) / c.fine_step
+                                                                 : 16 * o.number("kp", 3.5)));
+  logic.ki_track = static_cast<int>(std::lround(o.has("ki-hz") ? 4096 * o.number("ki-hz", 0) / c.fine_step
+                                                                 : 4096 * o.number("ki", 1.0 / 64)));
+  if (logic.kp_track < 1 || logic.kp_track > 1023 || logic.ki_track < 0 || logic.ki_track > 1023)
+    throw std::runtime_error("gains outside the logic's kp and ki ranges");
+  if (logic.iir_shift < 0 || logic.iir_shift > 7 || logic.dither_shift < 8 || logic.dither_shift > 25)
+    throw std::runtime_error("IIR shift or dither shift outside its range");
+  return config;
+}
+
+void print_settings(const Context& c, const LoopConfig& config) {
+  Report& r = c.report;
+  r.text("params", c.params.origin());
+  r.figure("preload_coarse", c.coarse, 0);
+  r.figure("preload_fine", c.fine, 0);
+  r.figure("fine_step_khz", c.fine_step / 1e3, 2);
+  r.figure("kp_track_sixteenths", config.logic.kp_track, 0);
+  r.figure("ki_track_4096ths", config.logic.ki_track, 0);
+  r.figure("iir_shift", config.logic.iir_shift, 0);
+  r.figure("dither_shift", config.logic.dither_shift, 0);
+  r.figure("stagger", config.stagger, 0);
+  r.figure("fir_mode", config.logic.fir_mode, 0);
+}
+
+std::string placeholder_tag(const Params& params, const NoiseSwitches& noise) {
+  bool placeholder = false;
+  if (noise.dco_white && params.placeholder("dco_white_fm")) placeholder = true;
+  if (noise.dco_flicker && params.placeholder("dco_flicker_fm")) placeholder = true;
+  if (noise.refbuf && params.placeholder("refbuf_jitter_fs")) placeholder = true;
+  if (noise.saff && params.placeholder("saff_jitter_fs")) placeholder = true;
+  if (noise.divider && params.placeholder("divider_jitter_fs")) placeholder = true;
+  return placeholder ? "_placeholder" : "";
+}
+
+// Replay of the recorded transistor run
+
+struct Recorded {
+  std::vector<int> cycle;
+  std::vector<std::vector<double>> errors;   // ps, NaN where the tap had no edge
+  std::vector<int> fine;
+};
+
+Recorded read_phase_table(const std::string& path) {
+  std::ifstream file(path);
+  if (!file) throw std::runtime_error(path + ": cannot open the phase table");
+  Recorded recorded;
+  std::string line;
+  std::getline(file, line);
+  if (line.rfind("cycle time_s e0_ps e1_ps e2_ps e3_ps mean_ps fine", 0) != 0)
+    throw std::runtime_error(path + ": unexpected header");
+  while (std::getline(file, line)) {
+    std::istringstream words(line);
+    std::vector<std::string> w;
+    for (std::string word; words >> word;) w.push_back(word);
+    if (w.size() != 8) throw std::runtime_error(path + ": a row without eight columns");
+    recorded.cycle.push_back(std::stoi(w[0]));
+    std::vector<double> e;
+    for (int k = 0; k < 4; ++k) e.push_back(w[2 + k] == "nan" ? NAN : std::stod(w[2 + k]));
+    recorded.errors.push_back(e);
+    recorded.fine.push_back(std::stoi(w[7]));
+  }
+  if (recorded.cycle.size() < 20) throw std::runtime_error(path + ": too few rows");
+  return recorded;
+}
+
+// The transistor table's cycle c is the model's reference edge c + 1, because
+// loopmeas drops the first edge, whose window starts before the record.
+const int table_shift = 1;
+
+LoopConfig replay_config(const Context& c, int cycles) {
+  LoopConfig config = base(c);
+  config.cycles = cycles;
+  config.step_ps = 100;
+  config.step_cycle = 8;
+  return config;
+}
+
+double replay_cost(const Context& c, const Recorded& recorded, double phase, double ppm, int last_row) {
+  LoopConfig config = replay_config(c, last_row + table_shift + 2);
+  config.start_phase = phase;
+  config.offset_ppm = ppm;
+  const LoopResult result = c.loop.run(config);
+  double cost = 0;
+  for (int row = 0; row <= last_row; ++row)
+    for (int k = 0; k < 4; ++k) {
+      const double seen = recorded.errors[row][k];
+      if (std::isnan(seen)) continue;
+      const double model = result.cycles[row + table_shift].tap_edge[k] / ps;
+      cost += std::isnan(model) ? 1e6 : (model - seen) * (model - seen);
+    }
+  return cost;
+}
+
+int replay(const Context& c) {
+  Report& r = c.report;
+  const Recorded recorded = read_phase_table(c.options.has("phase") ? c.options.text("phase") : "runs/loop-tt/phase.txt");
+
+  // The rows before the loop's first update (fine still at the preload)
+  int last_row = 0;
+  while (last_row + 1 < static_cast<int>(recorded.fine.size()) && recorded.fine[last_row + 1] == recorded.fine[0]) ++last_row;
+
+  double phase = c.options.number("start-phase", 0), ppm = c.options.number("offset-ppm", 0);
+  if (c.options.number("fit", 1) != 0) {
+    // Coarse grid, then two finer ones about the best point
+    double best = INFINITY;
+    double phase_step = 1.0 / 32, ppm_step = 25;
+    double phase_low = 0, phase_high = 1 - phase_step / 2, ppm_low = -1000, ppm_high = 1000;
+    for (int round = 0; round < 3; ++round) {
+      double best_phase = phase, best_ppm = ppm;
+      for (double x = phase_low; x <= phase_high + 1e-12; x += phase_step)
+        for (double y = ppm_low; y <= ppm_high + 1e-9; y += ppm_step) {
+          const double cost = replay_cost(c, recorded, x, y, last_row);
+          if (cost < best) best = cost, best_phase = x, best_ppm = y;
+        }
+      phase = best_phase;
+      ppm = best_ppm;
+      phase_low = phase - 2 * phase_step, phase_high = phase + 2 * phase_step;
+      ppm_low = ppm - 2 * ppm_step, ppm_high = ppm + 2 * ppm_step;
+      phase_step /= 8;
+      ppm_step /= 8;
+    }
+  }
+
+  const int rows = static_cast<int>(recorded.fine.size());
+  LoopConfig config = replay_config(c, rows + table_shift + 1);
+  config.start_phase = phase;
+  config.offset_ppm = ppm;
+  print_settings(c, config);
+  const LoopResult result = c.loop.run(config);
+
+  int match = 0, first_miss = -1, worst = 0;
+  for (int row = 0; row < rows; ++row) {
+    const int model = result.cycles[row + table_shift].fine;
+    if (model == recorded.fine[row]) ++match;
+    else if (first_miss < 0) first_miss = row;
+    worst = std::max(worst, std::abs(model - recorded.fine[row]));
+  }
+  double fit_sum = 0;
+  int fit_count = 0;
+  for (int row = 0; row <= last_row; ++row)
+    for (int k = 0; k < 4; ++k)
+      if (!std::isnan(recorded.errors[row][k])) {
+        const double d = result.cycles[row + table_shift].tap_edge[k] / ps - recorded.errors[row][k];
+        fit_sum += d * d;
+        ++fit_count;
+      }
+
+  r.figure("replay_start_phase_cycles", phase, 5);
+  r.figure("replay_offset_ppm", ppm, 2);
+  r.figure("replay_fit_rows", last_row + 1, 0);
+  r.figure("replay_fit_tap_errors", fit_count, 0);
+  r.figure("replay_fit_rms_ps", std::sqrt(fit_sum / std::max(1, fit_count)), 2);
+  r.text("replay_cycles", std::to_string(match) + " of " + std::to_string(rows));
+  r.figure("replay_fine_match", match, 0);
+  r.figure("replay_first_mismatch_cycle", first_miss, 0);
+  r.figure("replay_worst_fine_difference_lsb", worst, 0);
+
+  // Cycle by cycle, for the record
+  for (int row = 0; row < rows; ++row) {
+    const CycleRecord& m = result.cycles[row + table_shift];
+    std::ostringstream line;
+    line << std::fixed << std::setprecision(1) << row;
+    for (int k = 0; k < 4; ++k) line << " " << m.tap_edge[k] / ps << "/" << recorded.errors[row][k];
+    line << " fine " << m.fine << "/" << recorded.fine[row];
+    r.text("replay_row", line.str());
+  }
+  return 0;
+}
+
+// Step response of the DCO's own phase
+
+int step(const Context& c) {
+  Report& r = c.report;
+  const int settle = 1500, after = 300, before = 200, runs = 8;
+  const double step_ps = c.options.number("step-ps", 100);
+  std::vector<double> response(after, 0.0);
+  LoopConfig config = base(c);
+  print_settings(c, config);
+  for (int run = 0; run < runs; ++run) {
+    config.cycles = settle + after;
+    config.start_phase = run / double(runs);
+    config.step_ps = step_ps;
+    config.step_cycle = settle;
+    const LoopResult result = c.loop.run(config);
+    double mean = 0;
+    for (int n = settle - before; n < settle; ++n) mean += result.cycles[n].dco_error / before;
+    for (int i = 0; i < after; ++i) response[i] += (result.cycles[settle + i].dco_error - mean) / ps / runs;
+  }
+  double final_value = 0;
+  for (int i = after - 100; i < after; ++i) final_value += response[i] / 100;
+  int tau = -1;
+  for (int i = 0; i < after && tau < 0; ++i)
+    if (response[i] >= 0.632 * step_ps) tau = i;
+  double peak = 0;
+  for (double value : response) peak = std::max(peak, value);
+
+  r.note("mean of 8 noiseless runs at start phases k/8, spreading off");
+  r.figure("step_ps", step_ps, 1);
+  for (int i : {1, 2, 3, 5, 10, 20, 40, 80, 160})
+    r.figure("step_dco_phase_" + std::to_string(i) + "_cycles_ps", response[i], 2);
+  r.figure("step_correction_10_cycles_ps", response[10] - response[0], 2);
+  r.figure("step_final_ps", final_value, 2);
+  r.figure("step_overshoot_percent", (peak / step_ps - 1) * 100, 1);
+  r.figure("step_63_percent_cycles", tau, 0);
+  if (tau > 0) r.figure("step_bandwidth_mhz", 1 / (2 * 3.14159265358979 * tau * reference_period) / 1e6, 3);
+  return 0;
+}
+
+// Phase transfer
+
+const std::vector<double> sweep_mhz = {0.105, 0.195, 0.3,   0.405, 0.495, 0.555, 0.615, 0.705, 0.795,
+                                       0.9,   1.005, 1.2,   1.5,   1.995, 3.0,   4.005, 4.995};
+const int transfer_settle = 1500;
+const int transfer_window = 2 * triangle_cycles;
+
+double transfer_point(const Context& c, LoopConfig config, double frequency, double amplitude_ps) {
+  config.cycles = transfer_settle + transfer_window;
+  config.sine_ps = amplitude_ps;
+  config.sine_hz = frequency;
+  config.sine_cycle = transfer_settle / 2;
+  const LoopResult result = c.loop.run(config);
+  std::vector<double> x, s, t;
+  for (const auto& record : result.cycles) {
+    x.push_back(record.dco_error);
+    s.push_back(record.stimulus);
+    t.push_back(record.ideal_time);
+  }
+  const auto dco = tone(x, t, frequency, transfer_settle, x.size());
+  const auto reference = tone(s, t, frequency, transfer_settle, s.size());
+  return std::abs(dco / reference);
+}
+
+std::vector<TransferPoint> transfer_sweep(const Context& c, const LoopConfig& config, double amplitude_ps,
+                                          const std::vector<double>& frequencies_mhz) {
+  std::vector<TransferPoint> sweep;
+  for (double mhz : frequencies_mhz) sweep.push_back({mhz * 1e6, transfer_point(c, config, mhz * 1e6, amplitude_ps)});
+  return sweep;
+}
+
+int transfer(const Context& c) {
+  Report& r = c.report;
+  LoopConfig config = base(c);
+  print_settings(c, config);
+  const bool noise = c.options.number("noise", 0) != 0;
+  if (noise) config.noise = NoiseSwitches{true, true, true, true, true};
+  const std::string tag = noise ? placeholder_tag(c.params, config.noise) : "";
+  r.note(noise ? "device noise on" : "noiseless runs, the detector's own pattern only");
+
+  double low = INFINITY, high = -INFINITY, peaking = -INFINITY;
+  for (bool spread : {false, true})
+    for (double amplitude : {5.0, 20.0}) {
+      config.spread = spread;
+      const std::string name = std::string(spread ? "spread_on_model_triangle" : "spread_off") + "_" +
+                               std::to_string(static_cast<int>(amplitude)) + "ps";
+      if (spread) r.note("triangle driven by the model in the spread_on cases");
+      const auto sweep = transfer_sweep(c, config, amplitude, sweep_mhz);
+      for (const auto& point : sweep) {
+        std::ostringstream label;
+        label << "transfer_" << name << "_" << std::fixed << std::setprecision(3) << point.frequency / 1e6 << "mhz_db";
+        r.figure(label.str(), 20 * std::log10(point.magnitude), 2);
+      }
+      const double bw = bandwidth(sweep) / 1e6, pk = peaking_db(sweep);
+      r.figure("bandwidth_" + name + tag + "_mhz", bw, 3);
+      r.figure("peaking_" + name + tag + "_db", pk, 2);
+      low = std::min(low, bw);
+      high = std::max(high, bw);
+      peaking = std::max(peaking, pk);
+      if (std::isnan(bw)) low = NAN;
+    }
+  r.figure("bandwidth_low" + tag + "_mhz", low, 3);
+  r.figure("bandwidth_high" + tag + "_mhz", high, 3);
+  r.figure("peaking" + tag + "_db", peaking, 2);
+  return 0;
+}
+
+// Integrated jitter, 1 to 100 MHz, from the DCO's own edges
+
+const int jitter_settle = 1500;
+const int jitter_record = 5000;
+
+double jitter_run(const Context& c, LoopConfig config) {
+  config.cycles = jitter_settle + jitter_record + 2;
+  config.record_edges_from = jitter_settle;
+  config.record_edges_to = jitter_settle + jitter_record;
+  const LoopResult result = c.loop.run(config);
+  const auto errors = edge_errors(result, jitter_settle);
+  return band_rms(errors, result.nominal_frequency, 1e6, 100e6);
+}
+
+int jitter(const Context& c) {
+  Report& r = c.report;
+  LoopConfig config = base(c);
+  print_settings(c, config);
+  const Params& p = c.params;
+  r.note("deterministic figures come from noiseless runs and are not random jitter");
+  for (bool spread : {false, true}) {
+    config.spread = spread;
+    const std::string mode = spread ? "spread_on" : "spread_off";
+    if (spread) r.note("triangle driven by the model in the spread_on figures");
+
+    config.noise = NoiseSwitches{};
+    const double deterministic = jitter_run(c, config);
+    r.figure("jitter_deterministic_" + mode + "_ps", deterministic / ps, 3);
+
+    struct Source {
+      const char* name;
+      NoiseSwitches switches;
+    };
+    const Source sources[] = {{"dco_white", {true, false, false, false, false}},
+                              {"dco_flicker", {false, true, false, false, false}},
+                              {"refbuf", {false, false, true, false, false}},
+                              {"saff", {false, false, false, true, false}},
+                              {"divider", {false, false, false, false, true}}};
+    for (const auto& source : sources) {
+      config.noise = source.switches;
+      const double alone = jitter_run(c, config);
+      const std::string tag = placeholder_tag(p, source.switches);
+      r.figure("jitter_with_" + std::string(source.name) + "_" + mode + tag + "_ps", alone / ps, 3);
+      const double excess = alone * alone - deterministic * deterministic;
+      r.figure("jitter_share_" + std::string(source.name) + "_" + mode + tag + "_ps",
+               (excess >= 0 ? 1 : -1) * std::sqrt(std::abs(excess)) / ps, 3);
+    }
+    config.noise = NoiseSwitches{true, true, true, true, true};
+    const double total = jitter_run(c, config);
+    r.figure("jitter_total_" + mode + placeholder_tag(p, config.noise) + "_ps", total / ps, 3);
+  }
+  return 0;
+}
+
+// Model checks
+
+int bits(const Context& c) {
+  Report& r = c.report;
+  LoopConfig config = base(c);
+  print_settings(c, config);
+  long violations = 0, captures = 0;
+  for (bool spread : {false, true}) {
+    config.spread = spread;
+    config.cycles = 3000;
+    const LoopResult result = c.loop.run(config);
+    violations += result.bit_violations;
+    captures += result.bit_captures;
+  }
+  r.note("spreading off and on, 3000 cycles each, triangle driven by the model when on");
+  r.figure("bit_use_captures", captures, 0);
+  r.figure("bit_use_violations", violations, 0);
+  if (captures < 4 * 2 * 2900) r.fail();
+  return violations == 0 ? 0 : 1;
+}
+
+int relock(const Context& c) {
+  Report& r = c.report;
+  LoopConfig config = base(c);
+  print_settings(c, config);
+  const std::vector<double> frequencies = {0.3, 0.405, 0.495, 0.555, 0.615, 0.705, 0.795, 0.9, 1.005, 1.2, 1.5, 1.995};
+  std::vector<double> bandwidths, jitters;
+  for (unsigned state = 0; state < 8; ++state) {
+    config.force_line_cycle = 3;
+    config.force_line_bits = state;
+    const double bw = bandwidth(transfer_sweep(c, config, 20, frequencies)) / 1e6;
+    const double j = jitter_run(c, config) / ps;
+    r.figure("relock_state_" + std::to_string(state) + "_bandwidth_spread_off_20ps_mhz", bw, 3);
+    r.figure("relock_state_" + std::to_string(state) + "_jitter_deterministic_spread_off_ps", j, 3);
+    bandwidths.push_back(bw);
+    jitters.push_back(j);
+  }
+  auto spread = [](const std::vector<double>& v) {
+    double low = INFINITY, high = -INFINITY, sum = 0;
+    for (double x : v) low = std::min(low, x), high = std::max(high, x), sum += x;
+    return (high - low) / (sum / v.size()) * 100;
+  };
+  r.note("line[0] forced after the three clk_logic edges that start the release, bits 0 to 2 of the state");
+  r.figure("relock_bandwidth_spread_percent", spread(bandwidths), 2);
+  r.figure("relock_jitter_spread_percent", spread(jitters), 2);
+  return 0;
+}
+
+}  // namespace
+
+int run_model(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& error) {
+  if (arguments.empty() || arguments[0] == "--help") {
+    (arguments.empty() ? error : out) << usage;
+    return arguments.empty() ? 2 : 0;
+  }
+  try {
+    const Options options(arguments);
+    const Params params = Params::read(options.text("params"));
+    require_keys(params);
+    const DcoTuning tuning(params);
+    const Loop loop(params, tuning);
+    Report report(out);
+    Context context{options, params, tuning, loop, report};
+
+    int coarse = 0, fine = 0;
+    tuning.nearest_codes(ratio_top * reference_frequency, coarse, fine);
+    context.coarse = static_cast<int>(options.number("coarse", coarse));
+    context.fine = static_cast<int>(options.number("fine", fine));
+    if (context.coarse < 0 || context.coarse > 63 || context.fine < 0 || context.fine > 1023)
+      throw std::runtime_error("preload codes out of range");
+    context.fine_step = tuning.fine_step(context.coarse, context.fine);
+
+    const auto start = std::chrono::steady_clock::now();
+    const std::string& scenario = arguments[0];
+    report.text("scenario", scenario);
+    report.text("run", "model");
+    int status = 0;
+    if (scenario == "replay") status = replay(context);
+    else if (scenario == "step") status = step(context);
+    else if (scenario == "transfer") status = transfer(context);
+    else if (scenario == "jitter") status = jitter(context);
+    else if (scenario == "bits") status = bits(context);
+    else if (scenario == "relock") status = relock(context);
+    else throw std::runtime_error("unknown scenario '" + scenario + "'");
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    report.figure("run_time_s", seconds, 1);
+    if (report.failed()) {
+      error << "sscg_model: a figure is not finite or a check could not run\n";
+      return 1;
+    }
+    return status;
+  } catch (const std::exception& failure) {
+    error << "sscg_model: " << failure.what() << "\n";
+    return 1;
+  }
+}
+
+}  // namespace model

@@ -1,0 +1,73 @@
+// Taps: 26/27 dividers with mc capture and realign retiming, and the SAFFs
+#pragma once
+
+#include <cmath>
+#include <limits>
+#include <vector>
+
+namespace model {
+
+constexpr double never = -std::numeric_limits<double>::infinity();
+
+// A divider counts DCO edges at phases n + edge_offset (0 for rising edges,
+// the clk_int high time for a tap staggered onto falling edges). Its output
+// rises delay after the counted edge. mc is captured on that output edge
+// and sets the next count. A released divider rises on the (26 + mc)-th
+// counted edge, taking mc as it is just after the release.
+struct Divider {
+  double edge_offset = 0;
+  double delay = 0;
+  bool held = true;
+  bool release_requested = false;
+  bool release_scheduled = false;
+  double target = NAN;   // DCO phase of the edge that raises the output next
+  double counted = NAN;  // the edge whose output edge is on its way
+  double last_out = never;
+
+  void hold() {
+    held = true;
+    release_requested = release_scheduled = false;
+    target = counted = NAN;
+  }
+
+  // threshold: DCO phase that the first counted edge must pass
+  void release(double threshold, int mc) {
+    held = false;
+    release_scheduled = false;
+    target = std::ceil(threshold - edge_offset) + edge_offset + 25 + mc;
+  }
+
+  void output_edge(double time, int mc) {
+    last_out = time;
+    if (!held) target = counted + 26 + mc;
+    counted = NAN;
+  }
+};
+
+// The SAFF decides at the reference edge plus its threshold offset: early
+// when the divider output is high then, that is, when it rose less than
+// half a divider period before.
+inline int saff_decision(double decision_time, double last_out, double high_time) {
+  const double age = decision_time - last_out;
+  return age >= 0 && age < high_time ? 1 : 0;
+}
+
+// Each tap must use each modulator bit once, in order: tap k's count that
+// starts at a reference cycle whose last clk_logic edge was e uses the bit
+// that mc[0] carried after edge e - k (lag k, or 0 with the FIR mode off).
+class BitUseCheck {
+ public:
+  void logic_edge(int mc0) { history_.push_back(mc0); }
+  void capture(int tap, int lag, int mc, bool counting);
+  void reset_tap(int tap) { last_edge_[tap] = -1; }
+  int violations() const { return violations_; }
+  long captures() const { return captures_; }
+
+ private:
+  std::vector<int> history_;
+  long last_edge_[4] = {-1, -1, -1, -1};
+  int violations_ = 0;
+  long captures_ = 0;
+};
+
+}  // namespace model
