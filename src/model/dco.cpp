@@ -63,12 +63,22 @@ double DcoTuning::fine_step(int coarse, int fine) const {
 }
 
 void DcoTuning::nearest_codes(double target, int& coarse, int& fine) const {
+  auto best_fine = [&](int band) {
+    int best = 0;
+    for (int code = 0; code < 1024; ++code)
+      if (std::abs(frequency(band, code) - target) < std::abs(frequency(band, best) - target)) best = code;
+    return best;
+  };
+
+  // The measured band when the target sits in the middle half of its fine range
+  coarse = curve_coarse_;
+  fine = best_fine(coarse);
+  if (fine >= 256 && fine <= 768) return;
+
   coarse = 0;
   for (int k = 0; k < 64; ++k)
     if (std::abs(table_[k][1] - target) < std::abs(table_[coarse][1] - target)) coarse = k;
-  fine = 0;
-  for (int code = 0; code < 1024; ++code)
-    if (std::abs(frequency(coarse, code) - target) < std::abs(frequency(coarse, fine) - target)) fine = code;
+  fine = best_fine(coarse);
 }
 
 }  // namespace model

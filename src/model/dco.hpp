@@ -14,7 +14,8 @@ class DcoTuning {
   double frequency(int coarse, int fine) const;   // Hz
   double fine_step(int coarse, int fine) const;   // Hz per LSB about that code
 
-  // The band whose mid-range frequency is nearest the target, and the fine code nearest it there
+  // The measured fine curve's band when the target is in its middle half, else the band whose
+  // mid-range frequency is nearest; and the fine code nearest the target there
   void nearest_codes(double target, int& coarse, int& fine) const;
 
  private:

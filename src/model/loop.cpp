@@ -49,8 +49,8 @@ double Loop::triangle(int cycle) {
 }
 
 double LoopResult::ideal_time_of(double phase) const {
-  auto above = std::lower_bound(cycles.begin(), cycles.end(), phase,
-                                [](const CycleRecord& c, double p) { return c.ideal_phase < p; });
+  auto above = std::upper_bound(cycles.begin(), cycles.end(), phase,
+                                [](double p, const CycleRecord& c) { return p < c.ideal_phase; });
   if (above == cycles.begin() || above == cycles.end()) return NAN;
   auto below = std::prev(above);
   return below->ideal_time +
@@ -129,7 +129,8 @@ LoopResult Loop::run(const LoopConfig& config) const {
     record.ideal_time = first_reference_edge + n * reference_period;
     record.stimulus = (n >= config.step_cycle ? config.step_ps * ps : 0.0);
     if (config.sine_ps != 0 && n >= config.sine_cycle)
-      record.stimulus += config.sine_ps * ps * std::sin(2 * pi * config.sine_hz * (record.ideal_time - sine_start));
+      record.stimulus +=
+          config.sine_ps * ps * std::sin(2 * pi * config.sine_hz * (record.ideal_time - sine_start) + config.sine_phase);
     const double edge = record.ideal_time + record.stimulus;
     record.ref_edge = edge + refbuf_delay + refbuf_jitter.draw();
     push(record.ref_edge, ref_rise, n);

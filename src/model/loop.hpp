@@ -48,6 +48,7 @@ struct LoopConfig {
   int step_cycle = 0;
   double sine_ps = 0;
   double sine_hz = 0;
+  double sine_phase = 0;       // radians at sine_cycle
   int sine_cycle = 0;
 
   NoiseSwitches noise;

@@ -341,21 +341,31 @@ const std::vector<double> sweep_mhz = {0.105, 0.195, 0.3,   0.405, 0.495, 0.555,
 const int transfer_settle = 1500;
 const int transfer_window = 2 * triangle_cycles;
 
+// The loop's own wander is not tied to the stimulus, so the ratio is averaged
+// over four runs with the sine a quarter period apart and the DCO started at
+// four phases, and only the part that follows the stimulus adds up.
 double transfer_point(const Context& c, LoopConfig config, double frequency, double amplitude_ps) {
+  const int runs = 4;
   config.cycles = transfer_settle + transfer_window;
   config.sine_ps = amplitude_ps;
   config.sine_hz = frequency;
   config.sine_cycle = transfer_settle / 2;
-  const LoopResult result = c.loop.run(config);
-  std::vector<double> x, s, t;
-  for (const auto& record : result.cycles) {
-    x.push_back(record.dco_error);
-    s.push_back(record.stimulus);
-    t.push_back(record.ideal_time);
+  std::complex<double> sum = 0;
+  for (int run = 0; run < runs; ++run) {
+    config.sine_phase = run * 3.14159265358979323846 / 2;
+    config.start_phase = c.options.number("start-phase", 0) + run / double(runs);
+    const LoopResult result = c.loop.run(config);
+    std::vector<double> x, s, t;
+    for (const auto& record : result.cycles) {
+      x.push_back(record.dco_error);
+      s.push_back(record.stimulus);
+      t.push_back(record.ideal_time);
+    }
+    const auto dco = tone(x, t, frequency, transfer_settle, x.size());
+    const auto reference = tone(s, t, frequency, transfer_settle, s.size());
+    sum += dco / reference;
   }
-  const auto dco = tone(x, t, frequency, transfer_settle, x.size());
-  const auto reference = tone(s, t, frequency, transfer_settle, s.size());
-  return std::abs(dco / reference);
+  return std::abs(sum) / runs;
 }
 
 std::vector<TransferPoint> transfer_sweep(const Context& c, const LoopConfig& config, double amplitude_ps,

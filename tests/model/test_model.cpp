@@ -1,0 +1,264 @@
+// Unit tests of the loop model on cases with known answers
+#include <cmath>
+#include <complex>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "analysis.hpp"
+#include "dco.hpp"
+#include "loop.hpp"
+#include "noise.hpp"
+#include "params.hpp"
+#include "scenarios.hpp"
+#include "taps.hpp"
+
+using namespace model;
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+const std::string cases = "tests/cases/model/";
+
+void check(bool condition, const std::string& what) {
+  if (!condition) throw std::runtime_error(what);
+}
+
+void near(double value, double expected, double tolerance, const std::string& what) {
+  std::ostringstream text;
+  text.precision(10);
+  text << what << " is " << value << ", expected " << expected;
+  check(std::abs(value - expected) <= tolerance, text.str());
+}
+
+std::string read_text(const std::string& path) {
+  std::ifstream file(path);
+  check(static_cast<bool>(file), path + " is missing");
+  std::stringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
+template <typename F>
+bool throws(F body) {
+  try {
+    body();
+  } catch (const std::exception&) {
+    return true;
+  }
+  return false;
+}
+
+// Divider on a DCO of constant frequency: every count is 26 + mc DCO cycles,
+// the first one included, and a staggered tap moves onto the falling edge.
+void divider_count() {
+  const double frequency = 1.6e9, period = 1 / frequency;
+  for (double offset : {0.0, 0.495}) {
+    DcoPhase dco(0.3, frequency);
+    Divider divider;
+    divider.edge_offset = offset;
+    divider.delay = 0;
+    divider.hold();
+    divider.release_requested = true;
+    const int pattern[] = {1, 0, 1, 1, 0, 0, 1};
+    divider.release(dco.phase_at(1e-9), pattern[0]);
+    double first = dco.time_of(divider.target);
+    near(first - 1e-9, (26 + pattern[0]) * period, period, "first edge after release");
+    near(std::fmod(dco.phase_at(first) + 1, 1.0), offset, 1e-6, "edge phase of the counted edge");
+
+    double last = first;
+    for (int n = 1; n < 7; ++n) {
+      divider.counted = divider.target;
+      divider.output_edge(last, pattern[n]);
+      const double next = dco.time_of(divider.target);
+      near((next - last) / period, 26 + pattern[n], 1e-6, "count with mc " + std::to_string(pattern[n]));
+      last = next;
+    }
+  }
+}
+
+// Open loop in slew: a 3 ns reference step leaves every tap early, so with
+// ki = 0 and the IIR bypassed the fine code sits kp * 4 LSB below its lock
+// code and the DCO falls behind the ideal grid by (f0 - f) / f of a reference
+// period each cycle, almost all of it the 4 kp steps of the fine code.
+void open_loop_step() {
+  const Params params = Params::read(cases + "tt_schematic.params");
+  const DcoTuning tuning(params);
+  const Loop loop(params, tuning);
+  LoopConfig config;
+  config.cycles = 60;
+  config.logic.coarse_preload = 32;
+  config.logic.integral_preload = 660u << 12;
+  config.logic.kp_track = 32;   // 2 LSB
+  config.logic.ki_track = 0;
+  config.logic.iir_shift = 0;
+  config.step_ps = 3000;
+  config.step_cycle = 20;
+  const LoopResult result = loop.run(config);
+
+  const int step_fine = 660 - 4 * 2;
+  check(result.cycles[30].tap_sum == -4, "every tap early after the step");
+  check(result.cycles[40].fine == step_fine, "fine code " + std::to_string(result.cycles[40].fine) + " after the step");
+  const double slow = result.nominal_frequency - tuning.frequency(32, step_fine);
+  check(slow > 0.9 * 8 * tuning.fine_step(32, 656), "the step's code is 8 fine steps below the ideal frequency");
+  const double expected = slow / tuning.frequency(32, step_fine) * reference_period;
+  const double slope = (result.cycles[50].dco_error - result.cycles[30].dco_error) / 20;
+  near(slope / expected, 1.0, 0.02, "DCO phase per cycle against 4 kp g / f");
+}
+
+// A known sinusoidal time error integrates to its rms in band, and not out of it
+void sine_integration() {
+  const double rate = ratio_top * reference_frequency;
+  const std::size_t n = 1 << 17;
+  auto samples = [&](double frequency, double amplitude) {
+    std::vector<double> x(n);
+    for (std::size_t i = 0; i < n; ++i) x[i] = amplitude * std::sin(2 * pi * frequency * i / rate + 0.3) + 1e-12 * i / n;
+    return x;
+  };
+  const double amplitude = 3e-12;
+  near(band_rms(samples(10e6, amplitude), rate, 1e6, 100e6) / (amplitude / std::sqrt(2.0)), 1.0, 0.01, "10 MHz sine");
+  near(band_rms(samples(1.5e6, amplitude), rate, 1e6, 100e6) / (amplitude / std::sqrt(2.0)), 1.0, 0.01, "1.5 MHz sine");
+  near(band_rms(samples(90e6, amplitude), rate, 1e6, 100e6) / (amplitude / std::sqrt(2.0)), 1.0, 0.01, "90 MHz sine");
+  check(band_rms(samples(0.5e6, amplitude), rate, 1e6, 100e6) < 0.02 * amplitude, "0.5 MHz sine is out of band");
+  check(band_rms(samples(200e6, amplitude), rate, 1e6, 100e6) < 0.02 * amplitude, "200 MHz sine is out of band");
+  check(throws([&] {
+          auto x = samples(10e6, amplitude);
+          x[5] = NAN;
+          band_rms(x, rate, 1e6, 100e6);
+        }),
+        "a nan sample fails");
+
+  // Through the ideal grid: edges of a DCO with a 4 MHz phase wobble, spreading on
+  LoopResult result;
+  result.nominal_frequency = rate;
+  double phase = 0;
+  for (int c = 0; c < 6000; ++c) {
+    CycleRecord record;
+    record.ideal_time = c * reference_period;
+    record.ideal_phase = phase;
+    record.dco_phase = phase;
+    result.cycles.push_back(record);
+    phase += 26 + Loop::triangle(c);
+  }
+  result.first_edge_phase = 0;
+  for (double m = 0; m < phase - 30; m += 1) {
+    const double ideal = result.ideal_time_of(m);
+    result.edges.push_back(ideal + amplitude * std::sin(2 * pi * 4e6 * ideal));
+  }
+  const auto errors = edge_errors(result, 0);
+  near(band_rms(errors, rate, 1e6, 100e6) / (amplitude / std::sqrt(2.0)), 1.0, 0.01, "edge errors of a 4 MHz wobble");
+}
+
+// White FM: phase increments over tau have a variance of white * tau / 2 cycles^2
+void white_fm() {
+  const double white = 10, dt = reference_period / 32;
+  DcoNoise noise(white, 0, dt, 7);
+  const int steps = 64, runs = 20000;
+  double sum = 0, square = 0;
+  for (int r = 0; r < runs; ++r) {
+    double phase = 0;
+    for (int s = 0; s < steps; ++s) phase += noise.step() * dt;
+    sum += phase;
+    square += phase * phase;
+  }
+  const double variance = square / runs - (sum / runs) * (sum / runs);
+  near(variance / (white * steps * dt / 2), 1.0, 0.05, "white FM phase variance");
+}
+
+// Tone and bandwidth on a first-order response, and peaking picked as the worst
+void transfer_figures() {
+  std::vector<TransferPoint> sweep;
+  for (double f : {0.1e6, 0.2e6, 0.3e6, 0.4e6, 0.5e6, 0.6e6, 0.7e6, 0.8e6, 1e6, 2e6})
+    sweep.push_back({f, 1 / std::abs(std::complex<double>(1, f / 0.55e6))});
+  near(bandwidth(sweep) / 0.55e6, 1.0, 0.03, "first-order bandwidth");
+  near(peaking_db(sweep), 20 * std::log10(sweep[0].magnitude), 1e-9, "first-order peaking");
+  sweep[2].magnitude = 1.3;
+  near(peaking_db(sweep), 20 * std::log10(1.3), 1e-9, "peaking picks the largest");
+  check(std::isnan(bandwidth({{1e5, 1.0}, {1e6, 0.9}})), "a sweep that never falls has no bandwidth");
+
+  std::vector<double> x, t;
+  for (int i = 0; i < 4000; ++i) {
+    t.push_back(i * reference_period);
+    x.push_back(2.0 * std::sin(2 * pi * 0.6e6 * t.back()) + 0.5 * std::sin(2 * pi * 0.9e6 * t.back()));
+  }
+  near(std::abs(tone(x, t, 0.6e6, 0, x.size())), 2.0, 1e-3, "tone amplitude");
+  near(std::arg(tone(x, t, 0.6e6, 0, x.size())), -pi / 2, 1e-3, "tone phase of a sine");
+}
+
+// Parameter files: a missing key, an unparsed line or a non-finite value fails
+void parameter_failures() {
+  const std::string good = read_text(cases + "tt_schematic.params");
+  require_keys(Params::parse(good, "tt"));
+
+  std::string missing = good;
+  const auto at = missing.find("code_latency_ps");
+  missing.erase(at, missing.find('\n', at) - at + 1);
+  check(throws([&] { require_keys(Params::parse(missing, "missing")); }), "a missing key fails");
+  check(throws([&] { Params::read(cases + "garbled.params"); }), "a garbled value fails");
+  check(throws([&] { Params::read(cases + "no_value.params"); }), "a line without a value fails");
+  check(throws([&] { Params::read(cases + "not_finite.params"); }), "a value that is not finite fails");
+  check(throws([&] { Params::parse("a = 1\na = 2\n", "twice"); }), "a key given twice fails");
+  check(throws([&] { Params::parse("a = 1.5 ps\n", "unit"); }), "trailing text fails");
+  check(throws([&] { Params::read(cases + "nokit.params"); }), "a missing file fails");
+
+  std::ostringstream out, error;
+  check(run_model({"jitter", "--params", cases + "garbled.params"}, out, error) != 0, "the program fails on a garbled file");
+  check(run_model({"jitter", "--params", cases + "nokit.params"}, out, error) != 0, "the program fails on a missing file");
+  check(run_model({"jitter", "--params", cases + "tt_schematic.params", "--kp", "two"}, out, error) != 0,
+        "the program fails on a garbled option");
+}
+
+// Each tap uses each modulator bit once, spreading on and off
+void bit_use() {
+  const Params params = Params::read(cases + "tt_schematic.params");
+  const DcoTuning tuning(params);
+  const Loop loop(params, tuning);
+  for (bool spread : {false, true}) {
+    LoopConfig config;
+    config.cycles = 800;
+    config.spread = spread;
+    config.feed_step_hz = 112e3;
+    config.logic.integral_preload = 660u << 12;
+    const LoopResult result = loop.run(config);
+    check(result.bit_captures > 4 * 780, "too few captures");
+    check(result.bit_violations == 0, std::to_string(result.bit_violations) + " bit-use violations");
+  }
+
+  // A tap that saw the same bit twice is caught
+  BitUseCheck bits;
+  bits.logic_edge(1);
+  bits.capture(0, 0, 1, true);
+  bits.capture(0, 0, 1, true);
+  check(bits.violations() == 1, "a repeated bit is a violation");
+}
+
+}  // namespace
+
+int main() {
+  const std::vector<std::pair<std::string, std::function<void()>>> tests = {
+      {"divider count on a constant-frequency DCO", divider_count},
+      {"open-loop answer to a phase step", open_loop_step},
+      {"sinusoidal time error integrates to its rms", sine_integration},
+      {"white FM phase variance", white_fm},
+      {"transfer figures", transfer_figures},
+      {"parameter failures", parameter_failures},
+      {"bit use", bit_use},
+  };
+  int passed = 0, failed = 0;
+  for (const auto& [name, body] : tests) {
+    try {
+      body();
+      std::cout << "pass: " << name << "\n";
+      ++passed;
+    } catch (const std::exception& failure) {
+      std::cout << "FAIL: " << name << ": " << failure.what() << "\n";
+      ++failed;
+    }
+  }
+  std::cout << passed << " passed, " << failed << " failed\n";
+  return failed == 0 ? 0 : 1;
+}
