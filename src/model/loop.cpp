@@ -62,7 +62,7 @@ LoopResult Loop::run(const LoopConfig& config) const {
   const double code_latency = p.get("code_latency_ps") * ps;
   const double sync = p.get("divider_sync_ps") * ps;
   const double retime = p.get("retime_delay_ps") * ps;
-  const double saff_threshold = p.get("saff_threshold_ps") * ps;
+  const double saff_threshold = (std::isnan(config.saff_threshold_ps) ? p.get("saff_threshold_ps") : config.saff_threshold_ps) * ps;
   const double refbuf_delay = p.get("refbuf_delay_ps") * ps;
   const double refbuf_logic_delay = p.get("refbuf_logic_delay_ps") * ps;
   if (p.get("saff_delay_ps") * ps >= reference_period / 2 + refbuf_logic_delay - refbuf_delay - saff_threshold)
@@ -113,6 +113,20 @@ LoopResult Loop::run(const LoopConfig& config) const {
   }
   BitUseCheck bits;
   int early[4] = {0, 0, 0, 0};
+
+  // Release bookkeeping: the bit each tap's running count uses, tap 0's counts
+  // by the reference cycle they end in, and taps waiting for their correction
+  struct Count {
+    int cycle;
+    double counted;
+    int bit;
+  };
+  std::vector<Count> tap0_counts;
+  int bit_in_use[4] = {0, 0, 0, 0};
+  bool first_edge[4] = {false, false, false, false};
+  int pending_cycle[4] = {-1, -1, -1, -1};
+  double pending_counted[4] = {0, 0, 0, 0};
+  double fraction_now = settings.fraction / 16777216.0;
 
   // Events
   std::priority_queue<Event, std::vector<Event>, Later> queue;
@@ -214,6 +228,28 @@ LoopResult Loop::run(const LoopConfig& config) const {
           logic = port.outputs();
         }
         bits.logic_edge(logic.mc[0]);
+
+        // Release correction: once tap k and tap 0 have both risen in the same
+        // cycle m, tap k is moved by the whole cycles that bring its offset
+        // nearest to -sum(b - f) over the bits of tap 0's last k counts, plus the
+        // chosen whole-cycle offset
+        for (int k = 1; k < 4; ++k) {
+          if (pending_cycle[k] < 0 || pending_cycle[k] > n) continue;
+          const int m = pending_cycle[k];
+          pending_cycle[k] = -1;
+          const Count* same = nullptr;
+          double intended = 0;
+          int found = 0;
+          for (const auto& count : tap0_counts) {
+            if (count.cycle == m) same = &count;
+            if (count.cycle > m - k && count.cycle <= m) intended -= count.bit - fraction_now, ++found;
+          }
+          if (!same || found != k) continue;
+          const double actual = pending_counted[k] - same->counted - taps[k].edge_offset;
+          const int correction = static_cast<int>(std::lround(intended + config.release_offsets[k] - actual));
+          taps[k].target += correction;
+          result.release_corrections[k] = correction;
+        }
         result.cycles[n].tap_sum = logic.tap_sum;
         result.cycles[n].lock = logic.lock;
         if (logic.overload) ++result.modulator_overloads;
@@ -232,6 +268,7 @@ LoopResult Loop::run(const LoopConfig& config) const {
         }
 
         if (config.spread) {
+          fraction_now = triangle(n + 1);
           port.set_fraction(fraction_word(triangle(n + 1)));
           port.set_feed(feed_of(n + 1));
         }
@@ -251,6 +288,17 @@ LoopResult Loop::run(const LoopConfig& config) const {
 
       case divider_out: {
         const int k = event.index;
+        const double counted = taps[k].counted;
+        const int cycle = current + static_cast<int>(std::lround((event.time - result.cycles[current].ref_edge) / reference_period));
+        if (!taps[k].held) {
+          if (k == 0) tap0_counts.push_back({cycle, counted, bit_in_use[0]});
+          if (k > 0 && first_edge[k] && config.compensated_release) {
+            pending_cycle[k] = cycle;
+            pending_counted[k] = counted;
+          }
+          first_edge[k] = false;
+          bit_in_use[k] = mc[k];
+        }
         bits.capture(k, settings.fir_mode ? k : 0, mc[k], !taps[k].held);
         taps[k].output_edge(event.time, mc[k]);
 
@@ -277,6 +325,10 @@ LoopResult Loop::run(const LoopConfig& config) const {
         const int k = event.index;
         if (!taps[k].held || !taps[k].release_requested) break;
         taps[k].release(dco.phase_at(event.time + sync), mc[k]);
+        bit_in_use[k] = mc[k];
+        first_edge[k] = true;
+        pending_cycle[k] = -1;
+        if (k == 0) tap0_counts.clear();
         bits.reset_tap(k);
         bits.capture(k, settings.fir_mode ? k : 0, mc[k], true);
         break;

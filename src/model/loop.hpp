@@ -39,6 +39,12 @@ struct LoopConfig {
   double offset_ppm = 0;       // DCO frequency offset on top of the tuning table
   bool stagger = false;        // taps 1 and 3 count falling DCO edges
 
+  // Release of taps 1 to 3 on tap 0's edges, as built, or with each tap's first
+  // count corrected by whole DCO cycles so that its offset from tap 0 is the
+  // one the FIR intends whatever the delay line held (see doc/model.md)
+  bool compensated_release = false;
+  int release_offsets[4] = {0, 0, 0, 0};   // whole DCO cycles added to the intended offsets
+
   // Spreading: the model drives fraction and feed until the logic has its triangle
   bool spread = false;
   double feed_step_hz = 0;     // fine step that scales the feed
@@ -50,6 +56,8 @@ struct LoopConfig {
   double sine_hz = 0;
   double sine_phase = 0;       // radians at sine_cycle
   int sine_cycle = 0;
+
+  double saff_threshold_ps = NAN;   // overrides the parameter file when set
 
   NoiseSwitches noise;
   std::uint64_t seed = 1;
@@ -88,6 +96,7 @@ struct LoopResult {
   long clk_mon_edges = 0;
   int host_writes_refused = 0;
   int modulator_overloads = 0;
+  int release_corrections[4] = {0, 0, 0, 0};   // whole DCO cycles added at each tap's release
   double nominal_frequency = 0;
 
   // Ideal grid: time at which the ideal phase reaches the given value

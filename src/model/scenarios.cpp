@@ -30,6 +30,9 @@ const char* usage =
     "  --dither N            modulator dither shift (25)\n"
     "  --stagger 0|1         taps 1 and 3 on the falling DCO edge (0)\n"
     "  --fir 0|1             FIR mode (1)\n"
+    "  --compensate 0|1      release of taps 1 to 3 corrected by whole DCO cycles (0, as built)\n"
+    "  --offsets A,B,C       whole DCO cycles added to taps 1 to 3 by the corrected release (0,0,0)\n"
+    "  --quick 0|1           jitter: noiseless runs only (0)\n"
     "  --coarse N --fine N   preload codes (nearest to 1.6 GHz)\n"
     "  --start-phase CYCLES  DCO phase at time zero (0)\n"
     "  --offset-ppm PPM      DCO frequency offset (0)\n"
@@ -43,7 +46,7 @@ class Options {
   Options(const std::vector<std::string>& arguments) {
     static const std::vector<std::string> known = {
         "params", "seed", "kp", "ki", "kp-hz", "ki-hz", "iir", "dither", "stagger", "fir", "coarse", "fine",
-        "start-phase", "offset-ppm", "step-ps", "noise", "phase", "fit"};
+        "start-phase", "offset-ppm", "step-ps", "noise", "phase", "fit", "compensate", "offsets", "quick"};
     for (std::size_t i = 1; i < arguments.size(); i += 2) {
       const std::string& flag = arguments[i];
       if (flag.rfind("--", 0) != 0) throw std::runtime_error("unexpected '" + flag + "'");
@@ -117,6 +120,16 @@ LoopConfig base(const Context& c) {
   config.start_phase = o.number("start-phase", 0);
   config.offset_ppm = o.number("offset-ppm", 0);
   config.stagger = o.number("stagger", 0) != 0;
+  config.compensated_release = o.number("compensate", 0) != 0;
+  if (o.has("offsets")) {
+    std::istringstream words(o.text("offsets"));
+    std::string word;
+    for (int k = 1; k < 4; ++k) {
+      if (!std::getline(words, word, ',')) throw std::runtime_error("--offsets takes three whole numbers");
+      config.release_offsets[k] = static_cast<int>(std::stoi(word));
+    }
+    if (!config.compensated_release) throw std::runtime_error("--offsets needs --compensate 1");
+  }
   config.feed_step_hz = c.fine_step;
 
   LogicSettings& logic = config.logic;
@@ -147,6 +160,11 @@ void print_settings(const Context& c, const LoopConfig& config) {
   r.figure("iir_shift", config.logic.iir_shift, 0);
   r.figure("dither_shift", config.logic.dither_shift, 0);
   r.figure("stagger", config.stagger, 0);
+  r.figure("compensated_release", config.compensated_release, 0);
+  if (config.compensated_release)
+    r.text("release_offsets_cycles", std::to_string(config.release_offsets[1]) + "," +
+                                         std::to_string(config.release_offsets[2]) + "," +
+                                         std::to_string(config.release_offsets[3]));
   r.figure("fir_mode", config.logic.fir_mode, 0);
 }
 
@@ -282,6 +300,19 @@ int replay(const Context& c) {
   r.figure("replay_fine_match", match, 0);
   r.figure("replay_first_mismatch_cycle", first_miss, 0);
   r.figure("replay_worst_fine_difference_lsb", worst, 0);
+
+  // The SAFF threshold is the bench's; the replay is repeated with others to
+  // show how far the loop's decisions depend on it
+  for (int threshold = -25; threshold <= 5; threshold += 5) {
+    LoopConfig other = config;
+    other.saff_threshold_ps = threshold;
+    const LoopResult swept = c.loop.run(other);
+    int same = 0;
+    for (int row = 0; row < rows; ++row) same += swept.cycles[row + table_shift].fine == recorded.fine[row];
+    r.figure("replay_fine_match_threshold_" + std::string(threshold < 0 ? "minus" : "plus") +
+                 std::to_string(std::abs(threshold)) + "ps",
+             same, 0);
+  }
 
   // Cycle by cycle, for the record
   for (int row = 0; row < rows; ++row) {
@@ -439,6 +470,7 @@ int jitter(const Context& c) {
     config.noise = NoiseSwitches{};
     const double deterministic = jitter_run(c, config);
     r.figure("jitter_deterministic_" + mode + "_ps", deterministic / ps, 3);
+    if (c.options.number("quick", 0) != 0) continue;
 
     struct Source {
       const char* name;
@@ -490,12 +522,11 @@ int relock(const Context& c) {
   Report& r = c.report;
   LoopConfig config = base(c);
   print_settings(c, config);
-  const std::vector<double> frequencies = {0.3, 0.405, 0.495, 0.555, 0.615, 0.705, 0.795, 0.9, 1.005, 1.2, 1.5, 1.995};
   std::vector<double> bandwidths, jitters;
   for (unsigned state = 0; state < 8; ++state) {
     config.force_line_cycle = 3;
     config.force_line_bits = state;
-    const double bw = bandwidth(transfer_sweep(c, config, 20, frequencies)) / 1e6;
+    const double bw = bandwidth(transfer_sweep(c, config, 20, sweep_mhz)) / 1e6;
     const double j = jitter_run(c, config) / ps;
     r.figure("relock_state_" + std::to_string(state) + "_bandwidth_spread_off_20ps_mhz", bw, 3);
     r.figure("relock_state_" + std::to_string(state) + "_jitter_deterministic_spread_off_ps", j, 3);
