@@ -445,14 +445,18 @@ int transfer(const Context& c) {
 // Integrated jitter, 1 to 100 MHz, from the DCO's own edges
 
 const int jitter_settle = 1500;
-const int jitter_record = 5000;
+const int jitter_record = 20000;
 
-double jitter_run(const Context& c, LoopConfig config) {
+double jitter_run(const Context& c, LoopConfig config, std::vector<double>* bands = nullptr) {
   config.cycles = jitter_settle + jitter_record + 2;
   config.record_edges_from = jitter_settle;
   config.record_edges_to = jitter_settle + jitter_record;
   const LoopResult result = c.loop.run(config);
   const auto errors = edge_errors(result, jitter_settle);
+  if (bands) {
+    const double edges[] = {1e6, 2e6, 5e6, 10e6, 20e6, 100e6};
+    for (int i = 0; i < 5; ++i) bands->push_back(band_rms(errors, result.nominal_frequency, edges[i], edges[i + 1]));
+  }
   return band_rms(errors, result.nominal_frequency, 1e6, 100e6);
 }
 
@@ -468,8 +472,12 @@ int jitter(const Context& c) {
     if (spread) r.note("triangle driven by the model in the spread_on figures");
 
     config.noise = NoiseSwitches{};
-    const double deterministic = jitter_run(c, config);
+    std::vector<double> bands;
+    const double deterministic = jitter_run(c, config, &bands);
     r.figure("jitter_deterministic_" + mode + "_ps", deterministic / ps, 3);
+    const char* band_names[] = {"1_2", "2_5", "5_10", "10_20", "20_100"};
+    for (int i = 0; i < 5; ++i)
+      r.figure("jitter_deterministic_" + mode + "_" + band_names[i] + "mhz_ps", bands[i] / ps, 3);
     if (c.options.number("quick", 0) != 0) continue;
 
     struct Source {
