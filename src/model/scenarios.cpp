@@ -536,6 +536,12 @@ int relock(const Context& c) {
     config.force_line_bits = state;
     const double bw = bandwidth(transfer_sweep(c, config, 20, sweep_mhz)) / 1e6;
     const double j = jitter_run(c, config) / ps;
+    LoopConfig short_run = config;
+    short_run.cycles = 100;
+    const LoopResult release = c.loop.run(short_run);
+    r.text("relock_state_" + std::to_string(state) + "_corrections_cycles",
+           std::to_string(release.release_corrections[1]) + "," + std::to_string(release.release_corrections[2]) + "," +
+               std::to_string(release.release_corrections[3]));
     r.figure("relock_state_" + std::to_string(state) + "_bandwidth_spread_off_20ps_mhz", bw, 3);
     r.figure("relock_state_" + std::to_string(state) + "_jitter_deterministic_spread_off_ps", j, 3);
     bandwidths.push_back(bw);
