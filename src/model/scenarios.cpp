@@ -436,6 +436,8 @@ int transfer(const Context& c) {
       peaking = std::max(peaking, pk);
       if (std::isnan(bw)) low = NAN;
     }
+  r.note("bandwidth_mhz is the lowest of the four cases, the one nearest the floor");
+  r.figure("bandwidth" + tag + "_mhz", low, 3);
   r.figure("bandwidth_low" + tag + "_mhz", low, 3);
   r.figure("bandwidth_high" + tag + "_mhz", high, 3);
   r.figure("peaking" + tag + "_db", peaking, 2);

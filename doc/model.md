@@ -1,0 +1,140 @@
+# Loop model
+
+The loop model is an event-driven C++17 simulator of the whole loop around the Verilated logic. The DCO is a phase that we integrate exactly between code changes, the four taps are dividers and SAFFs that act on the DCO's edges, and the logic is `sscg_logic` itself, built by Verilator from rtl/. Every loop figure that the specification asks of the model (bandwidth, peaking, jitter) comes from here, and the same program replays the typical transistor run to check itself against it.
+
+```
+make model        # build/bin/sscg_model, with the logic Verilated under build/model/
+make test-model   # build/bin/test_model, ends with "N passed, M failed"
+build/bin/sscg_model SCENARIO --params tests/cases/model/ss_schematic.params [settings]
+```
+
+## Events
+
+Time runs from one event to the next in a queue. Between two events the DCO frequency is constant, so the DCO phase φ (in DCO cycles) is a straight line and the time of any edge is found by inverting it.
+
+| Event | Time | Action |
+|---|---|---|
+| ref rising edge | ref_in edge + refbuf delay + refbuf jitter | releases tap 0 when realign[0] is low, starts or stops the edge record |
+| SAFF decision | ref edge + SAFF threshold + SAFF jitter, per tap | early = the tap's output rose less than 13 DCO periods before |
+| ref falling edge (clk_logic) | ref_in falling edge + refbuf logic delay | clocks the logic with the four decisions, takes mc, realign and fine |
+| code change | clk_logic edge + code latency | new DCO frequency |
+| DCO edge counted by a divider | φ = target | output edge queued one divider delay (plus jitter) later |
+| divider output edge | as queued | captures mc for the next count, releases taps 1 to 3 when their realign is low |
+| tap release | retiming edge + retime delay | first count starts |
+| noise step | every 1/32 of a reference period | new DCO frequency deviation |
+| prescaler edge | every 16th DCO edge | clk_mon edge into the logic port |
+| host write | as listed | register write into the logic port |
+
+The logic has no clk_mon domain and no host port yet, so those two calls do nothing and report that. Every access to the Verilated ports is in src/model/logic_port.cpp, so that when the logic's top grows its band search, triangle, monitor, register and clk_mon ports only that file changes.
+
+## Equations
+
+DCO. The frequency at coarse k and fine code c is f(k, c) (1 + offset) + δf(t). For the band of the measured fine curve it is piecewise linear through the curve's points, and for every other band it is the parabola through the band's three table points. The phase is φ(t) = φ0 + ∫ f dt, exact between events, and a divider or recorded edge at phase n is at t = t_now + (n − φ_now) / f.
+
+Noise. Phase noise is S_φ(f) = a_white / f² + a_flicker / f³ (rad²/Hz, one-sided), so the frequency noise is white with a_white Hz²/Hz plus flicker a_flicker / f. The white part is a new Gaussian value every step dt with variance a_white / (2 dt), which makes the phase a random walk. The flicker part is the sum of nine first-order processes with corners two a decade from 10 kHz to 100 MHz, each of variance a_flicker ln √10, which gives 1/f between the corners. Refbuf, SAFF and divider jitter are white Gaussian delays on each edge. Each source has its own seeded stream (xoshiro256**), so a source gives the same sequence alone as in the total run.
+
+Divider. A divider counts DCO edges at phases n + s, where s is 0, or the clk_int high time for a tap staggered onto the falling edge. Released at time t_r, its first counted edge is the first one after t_r + divider_sync, and it rises on the (26 + mc)-th counted edge, taking mc as it is just after the release. After that every output edge captures mc for the next count, so the next edge is the counted edge + 26 + mc. The output follows the counted edge by the tap's divider delay.
+
+Release as built. realign[0] falls on a clk_logic edge and tap 0 is released on the next ref edge. realign[k] falls k edges later, and tap k is released on tap 0's next output edge. With the divider_sync in the parameter files, taps 1 to 3 start on the DCO edge after tap 0's counted edge, as the typical transistor run shows.
+
+Corrected release. Tap k is released as built, and once tap k and tap 0 have both risen in the same reference cycle m, tap k's next count is changed by the whole number of DCO cycles that brings its offset from tap 0 nearest to −Σ(b − f), the sum over the bits of tap 0's last k counts. That is the offset the FIR means tap k to have. Its fractional part is fixed by the fraction (k·f mod 1), so after the correction the offsets are the same at every start. At the slow corner the corrections over the eight delay-line states were −1 to +2 cycles.
+
+Ideal grid. The ideal DCO phase advances 26 + f(n) a reference cycle, with f the fraction (or the model's triangle), and is linear between the unmodulated ref_in edges. The DCO time error at cycle n is (Φ_ideal − φ) / f0 with f0 = 1.6 GHz, positive when the DCO is late. Jitter is taken from the DCO's own rising edges against that grid, never from a tap.
+
+Jitter. The edge errors of 20,000 reference cycles after 1,500 cycles of settling, less their straight-line trend, go through a Hann window and an FFT of the first 2^k edges. The band power from 1 to 100 MHz is summed and normalised by the window's mean square.
+
+Phase transfer. The reference gets A sin(2π f_m t) from cycle 750, and over the 4,000 cycles after cycle 1,500 (two triangle periods) the model projects the DCO time error and the stimulus onto e^(−j2πf_m t). H is their ratio, averaged as a complex number over four runs with the sine a quarter period apart and the DCO started at four phases, so that only the response that follows the stimulus adds up. Every f_m is a multiple of 15 kHz, so the window holds whole periods of both the stimulus and the triangle: 0.105, 0.195, 0.3, 0.405, 0.495, 0.555, 0.615, 0.705, 0.795, 0.9, 1.005, 1.2, 1.5, 1.995, 3.0, 4.005 and 4.995 MHz. The bandwidth is the first fall of |H| through −3 dB, interpolated in log frequency, and a sweep without one prints nan and fails. Peaking is the largest |H| in dB.
+
+Spreading. The logic has no triangle and no two-point feed yet. Until it does, the model drives the fraction input with the 30 kHz triangle (0.6667 down to 0.5333 and back, 2,000 reference cycles a period) and the feed input with (fraction − 2/3) · 60 MHz / fine step, in 1/64 LSB. Every figure made this way says "model_triangle" in its name or has the note "triangle driven by the model".
+
+Gains. `--kp-hz` and `--ki-hz` give the proportional and integral gains in DCO hertz per unit of tap sum, and the model divides them by the corner's fine step at the preload code, as the gain calibration will. `--kp` and `--ki` give them in fine LSB.
+
+## Parameter file
+
+One `name = value` line a key, with # comments. A comment that contains the word placeholder marks the value as one, and every printed figure that depends on a placeholder noise value carries `_placeholder` in its name. A missing key, an unparsed line, a key given twice or a value that is not finite stops the run with a message and exit status 1.
+
+| Key | Unit | Meaning |
+|---|---|---|
+| f_c<k>_0, f_c<k>_512, f_c<k>_1023 | GHz | DCO frequency of coarse k at fine 0, 512 and 1023, k = 0 to 63 |
+| fine_curve_coarse | | band of the fine curve |
+| fine_curve_<code> | GHz | DCO frequency at that fine code in that band, two points or more |
+| drift_ppm_per_c | ppm/°C | DCO temperature drift |
+| bias_startup_ns, dco_startup_ns | ns | start-up times |
+| code_latency_ps | ps | clk_logic edge to the new DCO frequency |
+| divider_delay_tap<k>_ps | ps | counted DCO edge to the output edge of tap k |
+| divider_sync_ps | ps | the first counted edge is the first after the release plus this |
+| retime_delay_ps | ps | retiming flop, clock edge to realign at the divider |
+| saff_delay_ps | ps | SAFF resolution, checked against half a reference period |
+| saff_threshold_ps | ps | decision instant after the ref edge |
+| refbuf_delay_ps | ps | ref_in rising to ref rising |
+| refbuf_logic_delay_ps | ps | ref_in falling to clk_logic rising |
+| clk_int_duty | | high time of clk_int, the stagger's offset |
+| dco_white_fm | rad² Hz | a_white |
+| dco_flicker_fm | rad² Hz² | a_flicker |
+| refbuf_jitter_fs, saff_jitter_fs, divider_jitter_fs | fs rms | white jitter on each edge |
+
+tests/cases/model/tt_schematic.params, ss_schematic.params and ff_schematic.params are written from the recorded schematic runs, and each value's comment names its run. These are placeholders until the block benches that write the file exist:
+
+- the bands other than coarse 0, 31, 32 and 63, interpolated in 1/f² (the slow and fast corners lock on interpolated bands, 51 and 20),
+- every noise value (DCO white and flicker FM, refbuf, SAFF and divider jitter),
+- code latency, retime delay, divider_sync, the tap 0 divider delay at ss and ff, and the temperature drift.
+
+The typical fine curve comes from the transistor loop bench's own preload trials (code 660 measured, 448 and 576 from its measured 112031 Hz/LSB), because the dco_tuning bench's points give a slope of 115 to 118 kHz/LSB above code 576 while the loop run shows 112 kHz/LSB.
+
+## Scenarios
+
+| Scenario | What it runs | Run time (s) |
+|---|---|---|
+| replay | the typical transistor run (coarse 32, fine 660, kp 56, ki 64, IIR shift 3, dither 25, 100 ps step at cycle 8), start phase and frequency offset fitted on the tap errors of the cycles before the first update, then the fine codes compared cycle by cycle | 0.5 |
+| step | 100 ps reference step after 1,500 cycles, the DCO time error averaged over eight start phases | 0.03 |
+| transfer | the four cases at 17 frequencies, four runs each | 3 |
+| jitter | noiseless run, each source alone and all sources, spreading off and on | 5 |
+| bits | 3,000 cycles spreading off and on, bit-use violations | 0.03 |
+| relock | line[0] forced after the three clk_logic edges that start the release, eight states, bandwidth at 20 ps with spreading off and deterministic jitter | 7 |
+
+Run times are wall seconds on one core of this machine, at the slow corner with the chosen settings.
+
+## Tests
+
+`make test-model` runs seven tests, each sized to catch a factor of 2, a swapped sign or the wrong edge:
+
+| Test | Known answer |
+|---|---|
+| divider count | on a constant-frequency DCO every count is 26 + mc periods, the first included, and a staggered tap counts at phase n + 0.495 |
+| open-loop step | a 3 ns step leaves every tap early; with Ki 0 and the IIR bypassed the code sits 4 Kp below the preload and the DCO falls behind by (f0 − f) / f of a reference period a cycle, within 2 % |
+| band integration | 10, 1.5 and 90 MHz sines integrate to A/√2 within 1 %, 0.5 and 200 MHz sines to under 2 % of A, a nan sample fails, and a 4 MHz wobble on DCO edges against the spreading grid gives A/√2 within 1 % |
+| white FM | phase variance over 64 steps is a_white τ / 2 within 5 % |
+| transfer figures | a first-order response gives its corner within 3 %, the largest point sets the peaking, a sweep that never falls gives nan |
+| parameter failures | a missing key, a word for a number, a line without a value, inf, a key given twice, trailing text and a missing file each fail, and the program exits non-zero |
+| bit use | no violation in 800 cycles spreading off and on, and a repeated bit is counted |
+
+## Results
+
+### Replay of the typical transistor run
+
+Fitted on the ten tap errors of cycles 4 to 7 (before the first update): a DCO start phase of 0.314 cycles and a frequency offset of +378 ppm against the preload trial's 1.6 GHz − 18.75 ppm, with 0.6 ps rms residual. The offset agrees with the DCO period seen in the run's own tap errors (about +400 ppm at code 660), so the preload trial on the analog top did not hold in the closed loop.
+
+With the SAFF threshold of the saff bench (0 ps at tt) the model repeats the fine code of 41 of the 79 cycles, every one of cycles 0 to 25, and stays within 3 LSB after that (model, replay, tt, runs/model/replay-tt.txt). The first miss is a cycle where three taps came 19 ps before the reference at the divider output and the transistors still read them late. With a threshold of −15 to −20 ps the match is 62 of 79 and the first miss moves to cycle 32. So in the loop the SAFFs decide about 15 to 20 ps before the ref node's edge, as measured between those two nodes, which the saff bench does not see. The parameter files keep the bench's threshold.
+
+### Loop settings
+
+Four attempts are recorded in runs/model/attempt-1.md to attempt-4.md. All figures are from the model at the three schematic corners, noiseless for the transfer, with the triangle driven by the model when spreading is on.
+
+| Attempt | Release, stagger | Kp, Ki (Hz), IIR, dither | Bandwidth, lowest to highest (MHz) | Worst peaking (dB) | Jitter at ss, spreading on (ps) | Relock spread, bandwidth and jitter (%) |
+|---|---|---|---|---|---|---|
+| 1 | as built, none | 392 k, 1750, 3, 25 | 0.640 to 2.375 | 4.57 | 6.45 deterministic, 6.66 total | nan, 91 |
+| 2 | corrected, taps 1 and 3 | 392 k, 1750, 4, 8 | 0.405 to 1.142 | 1.94 | 2.23 deterministic, 2.27 total | 6.1, 5.8 |
+| 3 | corrected, taps 1 and 3 | 480 k, 1750, 4, 8 | 0.528 to 1.290 | 1.54 | 2.70 deterministic, 2.72 total | 3.7, 8.2 |
+| 4 | corrected, taps 1 and 3 | 621 k, 441, 5, 8 | 0.488 to 0.982 | 3.55 | 1.81 deterministic, 1.89 total | 5.5, 5.5 |
+
+Totals use placeholder device noise. Attempt 1 is the first closed loop's settings and repeats its review figures (8.5 ps with spreading off, 2.2 MHz and 4.6 dB at 5 ps). The corrected release and the stagger take the deterministic jitter from 6.4 to 2.2 ps at the same gains, but the bandwidth with spreading on falls to 0.41 MHz. Raising Kp to hold 0.52 MHz brings the jitter back to 2.7 ps. A slower IIR pole (attempt 4) gets 1.9 ps at 0.52 MHz, but its pole is under the bandwidth and the spread-on cases peak at 3.2 to 3.6 dB at tt and ff.
+
+The settings chosen are those of attempt 3: corrected release, T/2 stagger on taps 1 and 3, Kp 480 kHz and Ki 1750 Hz per unit of tap sum (kp_track 67, 68 and 73 and ki_track 62, 63 and 68 at tt, ss and ff), IIR shift 4 and dither shift 8. They hold every case above 0.52 MHz and under 1.6 dB at every corner. The jitter row is not met: the best figure with the bandwidth floor held is 2.72 ps at the slow corner with spreading on (model, placeholder noise), against 2.5 ps. Two limits of the loop window are missed as well. The spread-off 5 ps case runs at 1.2 to 1.3 MHz, over the 0.64 MHz top of the window though inside the specification's 2 MHz, and the jitter spread over the eight release states is 8 %, of the order of the estimate's own scatter between DCO start phases (6 % spreading off).
+
+Where the jitter comes from: almost all of it is deterministic, 1.9 ps in 1 to 2 MHz and 1.9 ps in 2 to 5 MHz, with 0.4 ps above 5 MHz (model, ss, spreading on, attempt 3). The detector's thresholds sit in steps of a sixth of a DCO period (104 ps) with the stagger, and the loop's bang-bang response to those steps is a wander just above the bandwidth. The placeholder device noise adds about 0.3 ps in quadrature. The levers left are in the logic: a modulator dither larger than ±2^-8 (sigma_delta clamps dither_shift at 8), a second filter pole near 1.5 MHz that cuts 1 to 5 MHz without the phase lag of IIR shift 5, and the background gain calibration, which would let the spread-off and spread-on modes run at the same bandwidth.
+
+The chosen detector needs work outside the model. The stagger needs the analog top to retime taps 1 and 3 on the other clk_int edge and a clk_int duty row of 50 ± 1.5 %. The cml2cmos notes record 47.5 % at clk_int at ss, 1.71 V, −40 °C (schematic), outside that row. The corrected release needs the logic (or the divider's preset) to add −1 to +2 whole DCO cycles to the first count of taps 1 to 3, computed from the delay-line bits at the release and the fraction.
+
+### Model checks
+
+Each tap used each modulator bit exactly once: 0 violations in 23,956 captures at ss, spreading off and on (model, bits). With the release as built the eight delay-line states give 3.9 to 8.6 ps and 0.40 to 2.1 MHz, two with no −3 dB point in the sweep (model, relock, ss, attempt 1), which is review D3. With the corrected release the bandwidth spread is 3.7 % and the jitter spread 8.2 % (attempt 3).
