@@ -79,6 +79,8 @@ tests/cases/model/tt_schematic.params, ss_schematic.params and ff_schematic.para
 - every noise value (DCO white and flicker FM, refbuf, SAFF and divider jitter),
 - code latency, retime delay, divider_sync, the tap 0 divider delay at ss and ff, and the temperature drift.
 
+The drift and start-up keys are read and checked, but no scenario uses them yet, because cold lock and band search are not modelled.
+
 The typical fine curve comes from the transistor loop bench's own preload trials (code 660 measured, 448 and 576 from its measured 112031 Hz/LSB), because the dco_tuning bench's points give a slope of 115 to 118 kHz/LSB above code 576 while the loop run shows 112 kHz/LSB.
 
 ## Scenarios
@@ -118,7 +120,7 @@ With the SAFF threshold of the saff bench (0 ps at tt) the model repeats the fin
 
 ### Loop settings
 
-Four attempts are recorded in runs/model/attempt-1.md to attempt-4.md. All figures are from the model at the three schematic corners, noiseless for the transfer, with the triangle driven by the model when spreading is on.
+Five attempts are recorded in runs/model/attempt-1.md to attempt-5.md. All figures are from the model at the three schematic corners, noiseless for the transfer, with the triangle driven by the model when spreading is on.
 
 | Attempt | Release, stagger | Kp, Ki (Hz), IIR, dither | Bandwidth, lowest to highest (MHz) | Worst peaking (dB) | Jitter at ss, spreading on (ps) | Relock spread, bandwidth and jitter (%) |
 |---|---|---|---|---|---|---|
@@ -126,8 +128,9 @@ Four attempts are recorded in runs/model/attempt-1.md to attempt-4.md. All figur
 | 2 | corrected, taps 1 and 3 | 392 k, 1750, 4, 8 | 0.405 to 1.142 | 1.94 | 2.23 deterministic, 2.27 total | 6.1, 5.8 |
 | 3 | corrected, taps 1 and 3 | 480 k, 1750, 4, 8 | 0.528 to 1.290 | 1.54 | 2.70 deterministic, 2.72 total | 3.7, 8.2 |
 | 4 | corrected, taps 1 and 3 | 621 k, 441, 5, 8 | 0.488 to 0.982 | 3.55 | 1.81 deterministic, 1.89 total | 5.5, 5.5 |
+| 5 | corrected, taps 1 and 3 | 470 k, 1750, 4, 10 | 0.515 to 1.184 | 1.33 | 2.64 deterministic, 2.67 total | 0.4, 4.9 |
 
-Totals use placeholder device noise. Attempt 1 is the first closed loop's settings and repeats its review figures (8.5 ps with spreading off, 2.2 MHz and 4.6 dB at 5 ps). The corrected release and the stagger take the deterministic jitter from 6.4 to 2.2 ps at the same gains, but the bandwidth with spreading on falls to 0.41 MHz. Raising Kp to hold 0.52 MHz brings the jitter back to 2.7 ps. A slower IIR pole (attempt 4) gets 1.9 ps at 0.52 MHz, but its pole is under the bandwidth and the spread-on cases peak at 3.2 to 3.6 dB at tt and ff.
+Totals use placeholder device noise. Attempt 1 is the first closed loop's settings and repeats its review figures (8.5 ps with spreading off, 2.2 MHz and 4.6 dB at 5 ps). The corrected release and the stagger take the deterministic jitter from 6.4 to 2.2 ps at the same gains, but the bandwidth with spreading on falls to 0.41 MHz. Raising Kp to hold 0.52 MHz brings the jitter back to 2.7 ps. A slower IIR pole (attempt 4) gets 1.9 ps at 0.52 MHz, but its pole is under the bandwidth and the spread-on cases peak at 3.2 to 3.6 dB at tt and ff. A sweep of Kp, Ki and dither at IIR shift 4 (attempt 5 is its best point) found no setting that held 0.52 MHz with less than 2.56 ps.
 
 The settings chosen are those of attempt 3: corrected release, T/2 stagger on taps 1 and 3, Kp 480 kHz and Ki 1750 Hz per unit of tap sum (kp_track 67, 68 and 73 and ki_track 62, 63 and 68 at tt, ss and ff), IIR shift 4 and dither shift 8. They hold every case above 0.52 MHz and under 1.6 dB at every corner. The jitter row is not met: the best figure with the bandwidth floor held is 2.72 ps at the slow corner with spreading on (model, placeholder noise), against 2.5 ps. Two limits of the loop window are missed as well. The spread-off 5 ps case runs at 1.2 to 1.3 MHz, over the 0.64 MHz top of the window though inside the specification's 2 MHz, and the jitter spread over the eight release states is 8 %, of the order of the estimate's own scatter between DCO start phases (6 % spreading off).
 
