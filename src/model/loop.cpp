@@ -245,6 +245,9 @@ LoopResult Loop::run(const LoopConfig& config) const {
             if (count.cycle > m - k && count.cycle <= m) intended -= count.bit - fraction_now, ++found;
           }
           if (!same || found != k) continue;
+
+          // With the FIR mode off every tap counts tap 0's bits, so the intended offset is none
+          if (!settings.fir_mode) intended = 0;
           const double actual = pending_counted[k] - same->counted - taps[k].edge_offset;
           const int correction = static_cast<int>(std::lround(intended + config.release_offsets[k] - actual));
           taps[k].target += correction;

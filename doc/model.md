@@ -134,6 +134,8 @@ Totals use placeholder device noise. Attempt 1 is the first closed loop's settin
 
 The settings chosen are those of attempt 3: corrected release, T/2 stagger on taps 1 and 3, Kp 480 kHz and Ki 1750 Hz per unit of tap sum (kp_track 67, 68 and 73 and ki_track 62, 63 and 68 at tt, ss and ff), IIR shift 4 and dither shift 8. They hold every case above 0.52 MHz and under 1.6 dB at every corner. The jitter row is not met: the best figure with the bandwidth floor held is 2.72 ps at the slow corner with spreading on (model, placeholder noise), against 2.5 ps. Two limits of the loop window are missed as well. The spread-off 5 ps case runs at 1.2 to 1.3 MHz, over the 0.64 MHz top of the window though inside the specification's 2 MHz, and the jitter spread over the eight release states is 8 %, of the order of the estimate's own scatter between DCO start phases (6 % spreading off).
 
+For comparison, FIR mode off (every tap on mc[0], where the release as built already gives the same offsets at every start) with the stagger, Kp 280 kHz and dither shift 10 reaches 2.45 ps deterministic and 2.49 ps with placeholder noise at ss with spreading on, at 0.524 MHz and 2.7 dB, but its floor falls to 0.519 MHz at tt and 0.491 MHz at ff (model, runs/model/fir-off-ss.txt). At matched bandwidth the four-tap FIR buys little over four taps on one bit here, because the jitter is set by the threshold steps and the loop's response to them, not by the modulator's noise.
+
 Where the jitter comes from: almost all of it is deterministic, 1.9 ps in 1 to 2 MHz and 1.9 ps in 2 to 5 MHz, with 0.4 ps above 5 MHz (model, ss, spreading on, attempt 3). The detector's thresholds sit in steps of a sixth of a DCO period (104 ps) with the stagger, and the loop's bang-bang response to those steps is a wander just above the bandwidth. The placeholder device noise adds about 0.3 ps in quadrature. The levers left are in the logic: a modulator dither larger than ±2^-8 (sigma_delta clamps dither_shift at 8), a second filter pole near 1.5 MHz that cuts 1 to 5 MHz without the phase lag of IIR shift 5, and the background gain calibration, which would let the spread-off and spread-on modes run at the same bandwidth.
 
 The chosen detector needs work outside the model. The stagger needs the analog top to retime taps 1 and 3 on the other clk_int edge and a clk_int duty row of 50 ± 1.5 %. The cml2cmos notes record 47.5 % at clk_int at ss, 1.71 V, −40 °C (schematic), outside that row. The corrected release needs the logic (or the divider's preset) to add −1 to +2 whole DCO cycles to the first count of taps 1 to 3, computed from the delay-line bits at the release and the fraction.
