@@ -41,7 +41,7 @@ struct LoopConfig {
 
   // Release of taps 1 to 3 on tap 0's edges, as built, or with each tap's first
   // count corrected by whole DCO cycles so that its offset from tap 0 is the
-  // one the FIR intends whatever the delay line held (see doc/model.md)
+  // one the FIR intends whatever the delay line held (loop model notes, Equations)
   bool compensated_release = false;
   int release_offsets[4] = {0, 0, 0, 0};   // whole DCO cycles added to the intended offsets
 

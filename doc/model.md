@@ -130,7 +130,7 @@ Five attempts are recorded in runs/model/attempt-1.md to attempt-5.md. All figur
 | 4 | corrected, taps 1 and 3 | 621 k, 441, 5, 8 | 0.488 to 0.982 | 3.55 | 1.81 deterministic, 1.89 total | 5.5, 5.5 |
 | 5 | corrected, taps 1 and 3 | 470 k, 1750, 4, 10 | 0.515 to 1.184 | 1.33 | 2.64 deterministic, 2.67 total | 0.4, 4.9 |
 
-Totals use placeholder device noise. Attempt 1 is the first closed loop's settings and repeats its review figures (8.5 ps with spreading off, 2.2 MHz and 4.6 dB at 5 ps). The corrected release and the stagger take the deterministic jitter from 6.4 to 2.2 ps at the same gains, but the bandwidth with spreading on falls to 0.41 MHz. Raising Kp to hold 0.52 MHz brings the jitter back to 2.7 ps. A slower IIR pole (attempt 4) gets 1.9 ps at 0.52 MHz, but its pole is under the bandwidth and the spread-on cases peak at 3.2 to 3.6 dB at tt and ff. A sweep of Kp, Ki and dither at IIR shift 4 (attempt 5 is its best point) found no setting that held 0.52 MHz with less than 2.56 ps.
+Totals use placeholder device noise. Attempt 1 is the first closed loop's settings and repeats the figures of row D1 of the design review (8.5 ps with spreading off, 2.2 MHz and 4.6 dB at 5 ps). The corrected release and the stagger take the deterministic jitter from 6.4 to 2.2 ps at the same gains, but the bandwidth with spreading on falls to 0.41 MHz. Raising Kp to hold 0.52 MHz brings the jitter back to 2.7 ps. A slower IIR pole (attempt 4) gets 1.9 ps at 0.52 MHz, but its pole is under the bandwidth and the spread-on cases peak at 3.2 to 3.6 dB at tt and ff. A sweep of Kp, Ki and dither at IIR shift 4 (attempt 5 is its best point) found no setting that held 0.52 MHz with less than 2.56 ps.
 
 The settings chosen are those of attempt 3: corrected release, T/2 stagger on taps 1 and 3, Kp 480 kHz and Ki 1750 Hz per unit of tap sum (kp_track 67, 68 and 73 and ki_track 62, 63 and 68 at tt, ss and ff), IIR shift 4 and dither shift 8. They hold every case above 0.52 MHz and under 1.6 dB at every corner. The jitter row is not met: the best figure with the bandwidth floor held is 2.72 ps at the slow corner with spreading on (model, placeholder noise), against 2.5 ps. Two limits of the loop window are missed as well. The spread-off 5 ps case runs at 1.2 to 1.3 MHz, over the 0.64 MHz top of the window though inside the specification's 2 MHz, and the jitter spread over the eight release states is 8 %, of the order of the estimate's own scatter between DCO start phases (6 % spreading off).
 
@@ -142,4 +142,4 @@ The chosen detector needs work outside the model. The stagger needs the analog t
 
 ### Model checks
 
-Each tap used each modulator bit exactly once: 0 violations in 23,956 captures at ss, spreading off and on (model, bits). With the release as built the eight delay-line states give 3.9 to 8.6 ps and 0.40 to 2.1 MHz, two with no −3 dB point in the sweep (model, relock, ss, attempt 1), which is review D3. With the corrected release the bandwidth spread is 3.7 % and the jitter spread 8.2 % (attempt 3).
+Each tap used each modulator bit exactly once: 0 violations in 23,956 captures at ss, spreading off and on (model, bits). With the release as built the eight delay-line states give 3.9 to 8.6 ps and 0.40 to 2.1 MHz, two with no −3 dB point in the sweep (model, relock, ss, attempt 1), which is the fault of row D3 of the design review. With the corrected release the bandwidth spread is 3.7 % and the jitter spread 8.2 % (attempt 3).
