@@ -11,7 +11,7 @@ include mk/measure.mk
 include mk/cosim.mk
 include mk/model.mk
 
-tools: build/bin/loopmeas build/bin/test_measure build/cosim/sscg_cosim.so build/bin/sscg_model
+tools: build/bin/loopmeas build/bin/test_measure build/cosim/sscg_cosim.so build/bin/sscg_model build/bin/test_model
 
 # Closed loop on transistors at the typical corner
 loop: tools
