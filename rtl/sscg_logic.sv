@@ -3,6 +3,8 @@
 // that sets fine[9:0], while the modulator's bit runs down a delay line to the
 // four dividers. After reset, start or a realignment request the dividers are
 // released tap by tap and the filter resumes once every tap decides again.
+// freeze holds the loop at once, without waiting for a clock edge, so the
+// first edges after a reference dropout feed the filter nothing.
 module sscg_logic (
   input  logic        clk,
   input  logic        rst_n,
@@ -10,6 +12,8 @@ module sscg_logic (
 
   input  logic        start,
   input  logic        realign_request,
+  input  logic        freeze,
+  input  logic        slip,
   input  logic        fir_mode,
   input  logic [23:0] fraction,
   input  logic [4:0]  dither_shift,
@@ -31,6 +35,7 @@ module sscg_logic (
   output logic [9:0]  fine,
   output logic        lock,
   output logic        acquire,
+  output logic        running,
   output logic signed [3:0] tap_sum,
   output logic [9:0]  integral_code,
   output logic        modulator_overload
@@ -44,6 +49,17 @@ module sscg_logic (
     .rst_n      (rst_n),
     .rst_sync_n (rst_sync_n)
   );
+
+  // Asynchronous hold, released through two flops
+  logic thawed, frozen;
+
+  reset_sync u_freeze_sync (
+    .clk        (clk),
+    .rst_n      (rst_sync_n && !freeze),
+    .rst_sync_n (thawed)
+  );
+
+  assign frozen = !thawed;
 
   // Tap sum, positive when the dividers are late
   always_comb begin
@@ -63,7 +79,7 @@ module sscg_logic (
   assign idle = fresh || !start;
 
   // Modulator and taps
-  logic y, run;
+  logic y, run, run_ready;
 
   sigma_delta u_sigma_delta (
     .clk          (clk),
@@ -77,13 +93,16 @@ module sscg_logic (
   tap_control u_tap_control (
     .clk      (clk),
     .rst_n    (rst_sync_n),
-    .hold     (idle || realign_request),
+    .hold     (idle || realign_request || frozen),
     .y        (y),
     .fir_mode (fir_mode),
     .mc       (mc),
     .realign  (realign),
-    .run      (run)
+    .run      (run_ready)
   );
+
+  assign run     = run_ready && thawed;
+  assign running = run;
 
   // Coarse code, only the preload for now
   logic [5:0] coarse_held;
@@ -103,8 +122,8 @@ module sscg_logic (
   assign fine   = (fresh || !rst_sync_n) ? fine_preload   : fine_filtered;
 
   // Gear: acquisition ends after GEAR_REVERSALS sign reversals of the tap
-  // sum, each within GEAR_GAP cycles of the previous one. A realignment
-  // always resumes in the tracking gear.
+  // sum, each within GEAR_GAP cycles of the previous one. A realignment or a
+  // dropout resumes in the gear the loop was in.
   localparam logic [3:0] GEAR_REVERSALS = 4'd8;
   localparam logic [4:0] GEAR_GAP       = 5'd16;
 
@@ -122,8 +141,8 @@ module sscg_logic (
       last_positive <= 1'b0;
       reversals     <= '0;
       gap           <= '0;
-    end else if (idle || realign_request) begin
-      acquire       <= idle ? gear_preload : 1'b0;
+    end else if (idle || realign_request || frozen) begin
+      if (idle) acquire <= gear_preload;
       seen_sign     <= 1'b0;
       reversals     <= '0;
       gap           <= '0;
@@ -167,15 +186,21 @@ module sscg_logic (
   assign integral_code = integral[21:12];
 
   // Lock detector, cleared while the loop is held
+  logic lock_judged;
+
   lock_detector u_lock_detector (
     .clk         (clk),
     .rst_n       (rst_sync_n),
     .clear       (!run),
     .run         (run),
-    .code        (integral_code),
+    .code        (integral[21:6]),
     .code_at_end (integral_at_end),
     .tap_sum     (tap_sum),
-    .lock        (lock)
+    .early       (early),
+    .slip        (slip),
+    .lock        (lock_judged)
   );
+
+  assign lock = lock_judged && thawed;
 
 endmodule

@@ -41,6 +41,8 @@ module sscg_cosim (
     .early              (early),
     .start              (1'b1),
     .realign_request    (1'b0),
+    .freeze             (1'b0),
+    .slip               (1'b0),
     .fir_mode           (preload[4][0]),
     .fraction           (preload[3][23:0]),
     .dither_shift       (preload[10][4:0]),
@@ -59,6 +61,7 @@ module sscg_cosim (
     .fine               (fine),
     .lock               (lock),
     .acquire            (acquire),
+    .running            (),
     .tap_sum            (tap_sum),
     .integral_code      (integral_code),
     .modulator_overload (overload)

@@ -14,7 +14,7 @@ for bench in "$here"/tb_*.sv; do
   name="$(basename "$bench" .sv)"
   log="$build/$name.log"
 
-  if ! iverilog -g2012 -o "$build/$name.vvp" "$rtl"/*.sv "$bench" >"$log" 2>&1; then
+  if ! iverilog -g2012 -I "$here" -o "$build/$name.vvp" "$rtl"/*.sv "$bench" >"$log" 2>&1; then
     echo "$name: does not compile"
     grep -i error "$log" | head -5
     failed=$((failed + 1))

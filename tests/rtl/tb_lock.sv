@@ -1,31 +1,36 @@
-// Lock detector: 64 cycles in the window, loss on one-sided sums and a saturated code
+// Lock detector in a behavioural loop: true lock, slipping dividers, a stuck tap, loss of lock
 `timescale 1ns/1ps
+`include "loop_plant.svh"
 module tb_lock;
 
   logic        clk = 0, rst_n = 0;
-  logic [3:0]  early = 4'b0011;
-  logic        start = 1, realign_request = 0;
-  logic [9:0]  ki = 0;
+  logic        start = 0;
   logic [21:0] preload = 22'h200000;
-  logic [3:0]  mc, realign;
+  logic [3:0]  early, mc, realign;
   logic [5:0]  coarse;
   logic [9:0]  fine, integral_code;
-  logic        lock, acquire, overload;
+  logic        lock, acquire, overload, running, slip;
+  logic        force_taps = 0;
+  logic [3:0]  forced = 4'b0000;
   logic signed [3:0] tap_sum;
   int          failures = 0;
-  int          run_edges = 0;
 
+  loop_plant plant (
+    .clk(clk), .mc(mc), .realign(realign), .coarse(coarse), .fine(fine), .early(early), .slip(slip)
+  );
+
+  // Tracking gains in the current units: kp 56/16 LSB, ki 64/4096 LSB
   sscg_logic dut (
-    .clk(clk), .rst_n(rst_n), .early(early),
-    .start(start), .realign_request(realign_request), .fir_mode(1'b1), .fraction(24'haaaaab), .dither_shift(5'd25), .feed(16'sd0),
-    .coarse_preload(6'd0), .integral_preload(preload), .gear_preload(1'b0),
-    .kp_track(10'd80), .ki_track(ki), .kp_acquire(10'd160), .ki_acquire(10'd1023), .iir_shift(3'd2),
-    .mc(mc), .realign(realign), .coarse(coarse), .fine(fine), .lock(lock), .acquire(acquire),
+    .clk(clk), .rst_n(rst_n), .early(force_taps ? forced : early),
+    .start(start), .realign_request(1'b0), .freeze(1'b0), .slip(slip),
+    .fir_mode(1'b1), .fraction(24'haaaaab), .dither_shift(5'd19), .feed(16'sd0),
+    .coarse_preload(6'd32), .integral_preload(preload), .gear_preload(1'b0),
+    .kp_track(10'd56), .ki_track(10'd64), .kp_acquire(10'd112), .ki_acquire(10'd256), .iir_shift(3'd3),
+    .mc(mc), .realign(realign), .coarse(coarse), .fine(fine), .lock(lock), .acquire(acquire), .running(running),
     .tap_sum(tap_sum), .integral_code(integral_code), .modulator_overload(overload)
   );
 
   always #8.333 clk = !clk;
-
 
   task automatic check(input bit condition, input string message);
     if (!condition) begin
@@ -34,76 +39,99 @@ module tb_lock;
     end
   endtask
 
-  task automatic restart();
+  // Restarts the loop from the preload and counts the cycles it runs.
+  // Returns the running cycle on which lock first rose, or 0, and whether
+  // lock fell again before the end.
+  task automatic run_case(input int cycles, output int rose, output bit fell);
+    int ran;
     @(negedge clk) start = 0;
-    @(negedge clk) start = 1;
-    wait (dut.run);
-    @(negedge clk) run_edges = 0;
+    repeat (2) @(negedge clk);
+    start = 1;
+    ran  = 0;
+    rose = 0;
+    fell = 0;
+    while (ran < cycles) begin
+      @(posedge clk); #1;
+      if (running) ran++;
+      if (lock && rose == 0) rose = ran;
+      if (!lock && rose != 0) fell = 1;
+    end
   endtask
 
-  // Edges at which the loop ran, counted from the last restart
-  task automatic until_edges(input int count);
-    while (run_edges < count) begin
-      @(posedge clk);
-      if (dut.run) run_edges++;
-    end
-    #1;
-  endtask
+  int  rose;
+  bit  fell;
+  real offsets [3] = '{-300.0, 0.0, 300.0};
 
   initial begin
     #20 rst_n = 1;
 
-    // Steady code, balanced taps: lock on the 64th cycle and not before
-    restart();
-    until_edges(63);
-    check(!lock, "lock before 64 cycles");
-    until_edges(64);
-    check(lock, "no lock after 64 cycles");
-
-    // One-sided sum: lock holds for 31 cycles and falls on the 32nd
-    early = 4'b0000;
-    until_edges(64 + 31);
-    check(lock, "lock lost before 32 one-sided cycles");
-    until_edges(64 + 32);
-    check(!lock, "lock held after 32 one-sided cycles");
-
-    // The same with all taps early, after a fresh lock
-    early = 4'b0011;
-    restart();
-    until_edges(64);
-    check(lock, "no relock");
-    early = 4'b1111;
-    until_edges(64 + 31);
-    check(lock, "lock lost before 32 early cycles");
-    until_edges(64 + 32);
-    check(!lock, "lock held after 32 early cycles");
-
-    // A one-sided run broken by a mixed sum restarts the count
-    early = 4'b0011;
-    restart();
-    until_edges(64);
-    for (int i = 0; i < 4; i++) begin
-      early = 4'b0000;
-      until_edges(64 + 30 * i + 29);
-      early = 4'b0001;
-      until_edges(64 + 30 * i + 30);
+    // True lock from a phase step, three offsets, two start phases each
+    for (int i = 0; i < 6; i++) begin
+      plant.offset_ppm = offsets[i % 3];
+      plant.start_ps   = (i < 3) ? 150.0 : -250.0;
+      plant.seed       = 11 + i;
+      run_case(1000, rose, fell);
+      $display("true lock: offset_ppm = %0.0f start_ps = %0.0f lock_cycle = %0d fell = %0d",
+               plant.offset_ppm, plant.start_ps, rose, fell);
+      check(rose >= 64 && rose <= 600, $sformatf("no lock within 600 cycles at %0.0f ppm", plant.offset_ppm));
+      check(!fell, $sformatf("lock fell at %0.0f ppm", plant.offset_ppm));
     end
-    check(lock, "lock lost on broken one-sided runs");
 
-    // A wandering code never stays in the window
-    early = 4'b0001;
-    ki = 1020;
-    restart();
-    until_edges(200);
-    check(!lock, "lock with the code leaving the window");
+    // Dividers slipping at +-20,000 ppm: the tap sum drifts one way, the integral barely moves
+    plant.start_ps = 0.0;
+    foreach (offsets[i]) begin
+      if (i == 1) continue;
+      plant.offset_ppm = offsets[i] / 300.0 * 20000.0;
+      run_case(3000, rose, fell);
+      $display("slipping: offset_ppm = %0.0f lock_cycle = %0d", plant.offset_ppm, rose);
+      check(rose == 0, $sformatf("lock with the dividers slipping at %0.0f ppm", plant.offset_ppm));
+    end
+
+    // Faster slips, where the tap sum changes sign every few cycles
+    plant.offset_ppm = 100000.0;
+    run_case(3000, rose, fell);
+    $display("slipping: offset_ppm = %0.0f lock_cycle = %0d", plant.offset_ppm, rose);
+    check(rose == 0, "lock with the dividers slipping at 100000 ppm");
+
+    // One tap stuck either way: the integrator balances the other three
+    plant.offset_ppm = 0.0;
+    for (int k = 0; k < 4; k++) begin
+      plant.stuck_mask  = 4'b0001 << k;
+      plant.stuck_value = (k % 2) ? 4'b1111 : 4'b0000;
+      run_case(3000, rose, fell);
+      $display("stuck tap %0d at %0d: lock_cycle = %0d", k, k % 2, rose);
+      check(rose == 0, $sformatf("lock with tap %0d stuck", k));
+    end
+    plant.stuck_mask = 4'b0000;
+
+    // Loss of lock: a sum of +4 held for 32 cycles, then -4
+    for (int side = 0; side < 2; side++) begin
+      run_case(700, rose, fell);
+      check(rose != 0 && !fell, "no lock before the one-sided case");
+      @(negedge clk) begin force_taps = 1; forced = side ? 4'b1111 : 4'b0000; end
+      repeat (31) @(posedge clk);
+      #1 check(lock, "lock lost before 32 one-sided cycles");
+      @(posedge clk); #1;
+      check(!lock, "lock held after 32 one-sided cycles");
+      @(negedge clk) force_taps = 0;
+    end
+
+    // A one-sided run broken by a mixed sum keeps lock
+    run_case(700, rose, fell);
+    for (int i = 0; i < 4; i++) begin
+      @(negedge clk) begin force_taps = 1; forced = 4'b0000; end
+      repeat (29) @(negedge clk);
+      forced = 4'b0001;
+      @(negedge clk);
+    end
+    force_taps = 0;
+    #1 check(lock, "lock lost on broken one-sided runs");
 
     // A saturated code never locks
-    early = 4'b0011;
-    ki = 0;
     preload = 22'h3fffff;
-    restart();
-    until_edges(200);
-    check(!lock, "lock with the code at its end");
+    plant.offset_ppm = -40000.0;
+    run_case(1000, rose, fell);
+    check(rose == 0, "lock with the code at its end");
 
     $display("RESULT tb_lock %0d", failures);
     $finish;

@@ -1,0 +1,274 @@
+// Cold-start calibration, clk domain. A binary search over the coarse code,
+// with the fine code at mid-range, compares a 64-cycle monitor count with the
+// target for the current ratio. Two 150-cycle gates at the fine code's ends
+// then give the whole fine range in counts (span), from which the gains and
+// the two-point feed are scaled before the loop is started. The search runs
+// again if the fine code then stays at an end, and cal_fail is set after
+// FAILURES such searches, on a target out of reach, on a dead clk_mon, or on
+// VOIDS gates spoilt by dropouts.
+module calibration #(
+  parameter int SETTLE     = 15,
+  parameter int STEP_GATE  = 150,
+  parameter int ALIVE_WAIT = 255,
+  parameter int REACH      = 2,
+  parameter int MIN_SPAN   = 4,
+  parameter int END_LIMIT  = 1024,
+  parameter int FAILURES   = 3,
+  parameter int VOIDS      = 15,
+  parameter int FEED_UNIT  = 613800
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        restart,
+  input  logic        skip,
+  input  logic [23:0] ratio,
+  input  logic [5:0]  coarse_preload,
+  input  logic [7:0]  span_preload,
+  input  logic [7:0]  gain_reference,
+  input  logic        alive,
+  input  logic        dropout,
+
+  output logic        monitor_start,
+  output logic [16:0] monitor_cycles,
+  input  logic        monitor_busy,
+  input  logic        monitor_done,
+  input  logic [17:0] monitor_count,
+  input  logic        monitor_void,
+  input  logic        monitor_timed_out,
+
+  input  logic [9:0]  fine,
+  input  logic        running,
+  output logic        loop_ready,
+  output logic [5:0]  coarse_code,
+  output logic [9:0]  fine_code,
+
+  output logic [5:0]  band,
+  output logic [7:0]  span,
+  output logic [15:0] gain_scale,
+  output logic [19:0] feed_gain,
+  output logic        scaled,
+  output logic        cal_fail,
+  output logic [1:0]  failures,
+  output logic [3:0]  voids
+);
+
+  typedef enum logic [2:0] {ALIVE, SETTLING, MEASURING, SCALING, RUNNING, FAILED} state_t;
+  typedef enum logic [1:0] {SEARCH, EDGE, STEP_LOW, STEP_HIGH} trial_t;
+
+  state_t      state;
+  trial_t      trial;
+  logic [7:0]  waited;
+  logic [2:0]  bit_index;
+  logic [5:0]  kept;
+  logic [17:0] low_count;
+  logic [10:0] at_end;
+
+  // Trial codes
+  logic [5:0] trial_code;
+
+  assign trial_code = (trial == SEARCH) ? (kept | (6'd1 << bit_index)) : kept;
+
+  always_comb begin
+    coarse_code = (state == RUNNING || state == SCALING) ? band : trial_code;
+    case (trial)
+      STEP_LOW:  fine_code = 10'd0;
+      STEP_HIGH: fine_code = 10'd1023;
+      default:   fine_code = 10'd512;
+    endcase
+    if (state == RUNNING || state == SCALING) fine_code = 10'd512;
+  end
+
+  assign monitor_cycles = (trial == STEP_LOW || trial == STEP_HIGH) ? 17'(STEP_GATE) : 17'd64;
+
+  // Count against the target (26 + ratio) * 64 / 16, both in 2^-22 counts
+  logic [41:0] measured, target;
+  logic        fast, beyond_slow, beyond_fast;
+
+  assign measured    = 42'(monitor_count) << 22;
+  assign target      = {13'd0, 5'd26, ratio};
+  assign fast        = measured > target;
+  assign beyond_slow = !fast && (target - measured) > (42'(REACH) << 22);
+  assign beyond_fast = fast && (measured - target) > (42'(REACH) << 22);
+
+  // Gain and feed scale from the span
+  logic divide_start, gain_done, feed_done, gain_seen, feed_seen;
+  logic [23:0] gain_quotient, feed_quotient;
+
+  serial_divide #(.WIDTH(24)) u_gain_divide (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .start    (divide_start),
+    .dividend ({8'd0, gain_reference, 8'd0} + 24'(span >> 1)),
+    .divisor  ({16'd0, span}),
+    .quotient (gain_quotient),
+    .done     (gain_done)
+  );
+
+  serial_divide #(.WIDTH(24)) u_feed_divide (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .start    (divide_start),
+    .dividend (24'(FEED_UNIT) + 24'(span >> 1)),
+    .divisor  ({16'd0, span}),
+    .quotient (feed_quotient),
+    .done     (feed_done)
+  );
+
+  // Sequence
+  task automatic search_again();
+    state     <= SETTLING;
+    trial     <= SEARCH;
+    bit_index <= 3'd5;
+    kept      <= '0;
+    waited    <= '0;
+  endtask
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state         <= ALIVE;
+      trial         <= SEARCH;
+      waited        <= '0;
+      bit_index     <= 3'd5;
+      kept          <= '0;
+      low_count     <= '0;
+      at_end        <= '0;
+      band          <= '0;
+      span          <= '0;
+      gain_scale    <= 16'd256;
+      feed_gain     <= '0;
+      scaled        <= 1'b0;
+      cal_fail      <= 1'b0;
+      failures      <= '0;
+      voids         <= '0;
+      monitor_start <= 1'b0;
+      divide_start  <= 1'b0;
+      gain_seen     <= 1'b0;
+      feed_seen     <= 1'b0;
+    end else if (restart) begin
+      state    <= ALIVE;
+      trial    <= SEARCH;
+      waited   <= '0;
+      cal_fail <= 1'b0;
+      failures <= '0;
+      voids    <= '0;
+      scaled   <= 1'b0;
+      monitor_start <= 1'b0;
+      divide_start  <= 1'b0;
+    end else begin
+      monitor_start <= 1'b0;
+      divide_start  <= 1'b0;
+      scaled        <= 1'b0;
+
+      case (state)
+        ALIVE:
+          if (skip) begin
+            state        <= SCALING;
+            band         <= coarse_preload;
+            span         <= span_preload;
+            divide_start <= 1'b1;
+            gain_seen    <= 1'b0;
+            feed_seen    <= 1'b0;
+          end else if (alive && !dropout) begin
+            search_again();
+          end else if (waited == 8'(ALIVE_WAIT)) begin
+            state <= FAILED;
+          end else begin
+            waited <= waited + 1'b1;
+          end
+
+        SETTLING:
+          if (waited < 8'(SETTLE)) begin
+            waited <= waited + 1'b1;
+          end else if (!monitor_busy && !dropout) begin
+            state         <= MEASURING;
+            monitor_start <= 1'b1;
+          end
+
+        MEASURING:
+          if (monitor_done) begin
+            waited <= '0;
+            if (monitor_timed_out) begin
+              state <= FAILED;
+            end else if (monitor_void) begin
+              if (voids == 4'(VOIDS - 1)) state <= FAILED;
+              else                        search_again();
+              voids <= voids + 1'b1;
+            end else begin
+              state <= SETTLING;
+              case (trial)
+                SEARCH: begin
+                  if (!fast) kept <= trial_code;
+                  if (bit_index != 0) begin
+                    bit_index <= bit_index - 1'b1;
+                  end else if (!fast && trial_code == 6'd63) begin
+                    if (beyond_slow) state <= FAILED;
+                    else             trial <= STEP_LOW;
+                  end else if (fast && kept == 6'd0) begin
+                    trial <= EDGE;
+                  end else begin
+                    trial <= STEP_LOW;
+                  end
+                end
+
+                EDGE:
+                  if (beyond_fast) state <= FAILED;
+                  else             trial <= STEP_LOW;
+
+                STEP_LOW: begin
+                  low_count <= monitor_count;
+                  trial     <= STEP_HIGH;
+                end
+
+                default:
+                  if (monitor_count < low_count + 18'(MIN_SPAN)) begin
+                    state <= FAILED;
+                  end else begin
+                    state        <= SCALING;
+                    band         <= kept;
+                    span         <= (monitor_count - low_count > 18'd255) ? 8'd255 : 8'(monitor_count - low_count);
+                    divide_start <= 1'b1;
+                    gain_seen    <= 1'b0;
+                    feed_seen    <= 1'b0;
+                  end
+              endcase
+            end
+          end
+
+        SCALING: begin
+          if (gain_done) begin
+            gain_seen  <= 1'b1;
+            gain_scale <= (gain_quotient > 24'hffff) ? 16'hffff : gain_quotient[15:0];
+          end
+          if (feed_done) begin
+            feed_seen <= 1'b1;
+            feed_gain <= (feed_quotient > 24'hfffff) ? 20'hfffff : feed_quotient[19:0];
+          end
+          if (gain_seen && feed_seen) begin
+            state  <= RUNNING;
+            scaled <= 1'b1;
+            at_end <= '0;
+          end
+        end
+
+        RUNNING:
+          if (!skip && running && (fine == 10'd0 || fine == 10'd1023)) begin
+            if (at_end != 11'(END_LIMIT)) begin
+              at_end <= at_end + 1'b1;
+            end else if (failures == 2'(FAILURES - 1)) begin
+              state <= FAILED;
+            end else begin
+              failures <= failures + 1'b1;
+              search_again();
+            end
+          end else begin
+            at_end <= '0;
+          end
+
+        default:
+          cal_fail <= 1'b1;
+      endcase
+    end
+
+  assign loop_ready = state == RUNNING;
+
+endmodule
