@@ -2,7 +2,8 @@
 // with the fine code at mid-range, compares a 64-cycle monitor count with the
 // target for the current ratio. Two 150-cycle gates at the fine code's ends
 // then give the whole fine range in counts (span), from which the gains and
-// the two-point feed are scaled before the loop is started. The search runs
+// the two-point feed are scaled, and the loop starts from the fine code that
+// those two counts put at the target. The search runs
 // again if the fine code then stays at an end, and cal_fail is set after
 // FAILURES such searches, on a target out of reach, on a dead clk_mon, or on
 // VOIDS gates spoilt by dropouts.
@@ -41,6 +42,7 @@ module calibration #(
   output logic        loop_ready,
   output logic [5:0]  coarse_code,
   output logic [9:0]  fine_code,
+  output logic [9:0]  fine_start,
 
   output logic [5:0]  band,
   output logic [7:0]  span,
@@ -75,7 +77,7 @@ module calibration #(
       STEP_HIGH: fine_code = 10'd1023;
       default:   fine_code = 10'd512;
     endcase
-    if (state == RUNNING || state == SCALING) fine_code = 10'd512;
+    if (state == RUNNING || state == SCALING) fine_code = fine_start;
   end
 
   assign monitor_cycles = (trial == STEP_LOW || trial == STEP_HIGH) ? 17'(STEP_GATE) : 17'd64;
@@ -114,6 +116,28 @@ module calibration #(
     .done     (feed_done)
   );
 
+  // Fine code at the target, interpolated between the two step counts in
+  // 1/64 count: (target - low) * 1023 / span
+  logic [31:0] step_target;
+  logic [23:0] above_low, start_dividend, start_quotient;
+  logic        start_done, start_seen;
+
+  assign step_target = 32'((64'({5'd26, ratio}) * 64'(STEP_GATE)) >> 22);
+  assign above_low   = (step_target <= {8'd0, low_count, 6'd0}) ? 24'd0
+                     : (step_target - {8'd0, low_count, 6'd0} > {10'd0, span, 6'd0}) ? {10'd0, span, 6'd0}
+                     : 24'(step_target - {8'd0, low_count, 6'd0});
+  assign start_dividend = 24'(above_low * 24'd1023);
+
+  serial_divide #(.WIDTH(24)) u_start_divide (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .start    (divide_start),
+    .dividend (start_dividend),
+    .divisor  ({10'd0, span, 6'd0}),
+    .quotient (start_quotient),
+    .done     (start_done)
+  );
+
   // Sequence
   task automatic search_again();
     state     <= SETTLING;
@@ -144,6 +168,8 @@ module calibration #(
       divide_start  <= 1'b0;
       gain_seen     <= 1'b0;
       feed_seen     <= 1'b0;
+      start_seen    <= 1'b0;
+      fine_start    <= 10'd512;
     end else if (restart) begin
       state    <= ALIVE;
       trial    <= SEARCH;
@@ -168,6 +194,7 @@ module calibration #(
             divide_start <= 1'b1;
             gain_seen    <= 1'b0;
             feed_seen    <= 1'b0;
+            start_seen   <= 1'b1;
           end else if (alive && !dropout) begin
             search_again();
           end else if (waited == 8'(ALIVE_WAIT)) begin
@@ -229,6 +256,7 @@ module calibration #(
                     divide_start <= 1'b1;
                     gain_seen    <= 1'b0;
                     feed_seen    <= 1'b0;
+                    start_seen   <= 1'b0;
                   end
               endcase
             end
@@ -243,7 +271,11 @@ module calibration #(
             feed_seen <= 1'b1;
             feed_gain <= (feed_quotient > 24'hfffff) ? 20'hfffff : feed_quotient[19:0];
           end
-          if (gain_seen && feed_seen) begin
+          if (start_done) begin
+            start_seen <= 1'b1;
+            fine_start <= (start_quotient > 24'd1023) ? 10'd1023 : start_quotient[9:0];
+          end
+          if (gain_seen && feed_seen && start_seen) begin
             state  <= RUNNING;
             scaled <= 1'b1;
             at_end <= '0;

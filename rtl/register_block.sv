@@ -26,7 +26,7 @@ module register_block #(
   input  logic         busy,
   input  logic         timed_out,
 
-  input  logic [89:0]  status,
+  input  logic [90:0]  status,
   input  logic         lock,
   input  logic         loss_of_lock,
   input  logic         dropout
@@ -71,7 +71,7 @@ module register_block #(
 
   // Writes
   logic apply, refused, refused_ratio, refused_spread, refused_other, refused_busy, lost_handshake;
-  logic loss_seen;
+  logic loss_seen, sent_toggle, settings_waiting;
 
   assign apply = write && addr == CONTROL && wdata[0];
 
@@ -133,11 +133,12 @@ module register_block #(
       refused_busy   <= 1'b0;
       lost_handshake <= 1'b0;
       loss_seen      <= 1'b0;
+      sent_toggle    <= 1'b0;
     end else begin
       send <= 1'b0;
 
       if (asked != 0) begin
-        if (busy || send) begin
+        if (busy || send || (apply && settings_waiting)) begin
           refused_busy <= 1'b1;
         end else if (apply && (ratio_bad || spread_bad || other_bad)) begin
           refused        <= 1'b1;
@@ -147,7 +148,10 @@ module register_block #(
         end else begin
           send    <= 1'b1;
           command <= asked;
-          if (apply) settings <= staged;
+          if (apply) begin
+            settings    <= staged;
+            sent_toggle <= !sent_toggle;
+          end
         end
       end
 
@@ -167,6 +171,7 @@ module register_block #(
 
   // Status from clk, in the order sscg_digital packs it
   logic        cal_fail, loop_ready, acquire, monitor_void, monitor_timed_out, monitor_sequence;
+  logic        applied_toggle;
   logic [1:0]  failures;
   logic [3:0]  voids;
   logic [5:0]  band;
@@ -177,7 +182,10 @@ module register_block #(
   logic [9:0]  fine;
 
   assign {cal_fail, loop_ready, acquire, failures, voids, band, span, gain_scale, feed_gain,
-          monitor_count, monitor_void, monitor_timed_out, monitor_sequence, fine} = status;
+          monitor_count, monitor_void, monitor_timed_out, monitor_sequence, fine, applied_toggle} = status;
+
+  // An accepted copy is waiting in clk until the triangle's top
+  assign settings_waiting = sent_toggle != applied_toggle;
 
   // Reads
   always_comb
@@ -199,7 +207,7 @@ module register_block #(
       INTEGRAL_HIGH:      rdata = {10'd0, integral_preload[21:16]};
       GAIN_REFERENCE:     rdata = {span_preload, gain_reference};
       STATUS:             rdata = {1'b0, lost_handshake, refused_busy, refused_other, refused_spread,
-                                   refused_ratio, refused, loss_seen, 2'd0, acquire, loop_ready,
+                                   refused_ratio, refused, loss_seen, busy, settings_waiting, acquire, loop_ready,
                                    dropout, cal_fail, loss_of_lock, lock};
       CALIBRATION:        rdata = {voids, 2'd0, failures, 2'd0, band};
       FINE_SPAN:          rdata = {8'd0, span};

@@ -67,7 +67,7 @@ module sscg_digital (
   logic         host_send, host_busy, host_timed_out;
   logic [2:0]   host_command;
   logic [170:0] host_settings;
-  logic [89:0]  status_clk, status_pclk;
+  logic [90:0]  status_clk, status_pclk;
   logic         lock_pclk, loss_pclk, dropout_pclk;
   logic         dropout, mon_lock, mon_loss;
 
@@ -113,7 +113,7 @@ module sscg_digital (
   );
 
   // The status word is sent again whenever the last one has arrived
-  handshake #(.WIDTH(90), .TIMEOUT(255)) u_status_crossing (
+  handshake #(.WIDTH(91), .TIMEOUT(255)) u_status_crossing (
     .source_clk   (clk),
     .source_rst_n (rst_clk_n),
     .send         (1'b1),
@@ -133,7 +133,7 @@ module sscg_digital (
   logic [170:0] active, pending;
   logic         pending_ready, step_start, step_done;
   logic [23:0]  step, pending_step, step_quotient;
-  logic         realign_request, restart, host_request, host_start;
+  logic         realign_request, restart, host_request, host_start, applied_toggle;
   logic         top;
 
   logic [23:0] ratio;
@@ -190,6 +190,7 @@ module sscg_digital (
       realign_request <= 1'b0;
       restart         <= 1'b0;
       host_request    <= 1'b0;
+      applied_toggle  <= 1'b0;
     end else begin
       step_start      <= 1'b0;
       realign_request <= 1'b0;
@@ -207,6 +208,7 @@ module sscg_digital (
         pending_ready <= 1'b1;
         pending_step  <= step_quotient;
       end else if (apply_now) begin
+        applied_toggle  <= !applied_toggle;
         pending_ready   <= 1'b0;
         active          <= pending;
         step            <= pending_step;
@@ -354,6 +356,7 @@ module sscg_digital (
     .loop_ready        (loop_ready),
     .coarse_code       (cal_coarse),
     .fine_code         (cal_fine),
+    .fine_start        (),
     .band              (band),
     .span              (span),
     .gain_scale        (gain_scale),
@@ -484,7 +487,7 @@ module sscg_digital (
   assign loss_of_lock = mon_loss || dco_lost;
 
   assign status_clk = {cal_fail, loop_ready, acquire, failures, voids, band, span, gain_scale, feed_trim,
-                       host_count, host_void, host_timeout, host_sequence, fine};
+                       host_count, host_void, host_timeout, host_sequence, fine, applied_toggle};
 
   //--------------------------------------------------------------------------
   // clk_mon: dropout, lock outputs and the monitor counter

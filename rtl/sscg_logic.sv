@@ -55,7 +55,7 @@ module sscg_logic (
 
   reset_sync u_freeze_sync (
     .clk        (clk),
-    .rst_n      (rst_sync_n && !freeze),
+    .rst_n      (rst_n && !freeze),
     .rst_sync_n (thawed)
   );
 
@@ -192,6 +192,7 @@ module sscg_logic (
     .clk         (clk),
     .rst_n       (rst_sync_n),
     .clear       (!run),
+    .forget      (idle),
     .run         (run),
     .code        (integral[21:6]),
     .code_at_end (integral_at_end),
