@@ -3,8 +3,10 @@
 // target for the current ratio. Two 150-cycle gates at the fine code's ends
 // then give the whole fine range in counts (span), from which the gains and
 // the two-point feed are scaled, and the loop starts from the fine code that
-// those two counts put at the target. The search runs
-// again if the fine code then stays at an end, and cal_fail is set after
+// those two counts put at the target. The search runs again if the integral
+// then stays at an end or the loop stays unlocked for too long (a loop that
+// slips far outside its range pulls its integral nowhere), and cal_fail is
+// set after
 // FAILURES such searches, on a target out of reach, on a dead clk_mon, or on
 // VOIDS gates spoilt by dropouts.
 module calibration #(
@@ -14,6 +16,7 @@ module calibration #(
   parameter int REACH      = 2,
   parameter int MIN_SPAN   = 4,
   parameter int END_LIMIT  = 1024,
+  parameter int UNLOCKED_LIMIT = 2048,
   parameter int FAILURES   = 3,
   parameter int VOIDS      = 15,
   parameter int FEED_UNIT  = 613800
@@ -37,7 +40,8 @@ module calibration #(
   input  logic        monitor_void,
   input  logic        monitor_timed_out,
 
-  input  logic [9:0]  fine,
+  input  logic [9:0]  integral_code,
+  input  logic        locked,
   input  logic        running,
   output logic        loop_ready,
   output logic [5:0]  coarse_code,
@@ -64,6 +68,7 @@ module calibration #(
   logic [5:0]  kept;
   logic [17:0] low_count;
   logic [10:0] at_end;
+  logic [11:0] unlocked;
 
   // Trial codes
   logic [5:0] trial_code;
@@ -156,6 +161,7 @@ module calibration #(
       kept          <= '0;
       low_count     <= '0;
       at_end        <= '0;
+      unlocked      <= '0;
       band          <= '0;
       span          <= '0;
       gain_scale    <= 16'd256;
@@ -277,23 +283,35 @@ module calibration #(
           end
           if (gain_seen && feed_seen && start_seen) begin
             state  <= RUNNING;
-            scaled <= 1'b1;
-            at_end <= '0;
+            scaled   <= 1'b1;
+            at_end   <= '0;
+            unlocked <= '0;
           end
         end
 
         RUNNING:
-          if (!skip && running && (fine == 10'd0 || fine == 10'd1023)) begin
-            if (at_end != 11'(END_LIMIT)) begin
-              at_end <= at_end + 1'b1;
-            end else if (failures == 2'(FAILURES - 1)) begin
-              state <= FAILED;
+          if (!skip && running) begin
+            if (integral_code == 10'd0 || integral_code == 10'd1023) begin
+              if (at_end != 11'(END_LIMIT)) at_end <= at_end + 1'b1;
             end else begin
-              failures <= failures + 1'b1;
-              search_again();
+              at_end <= '0;
             end
-          end else begin
-            at_end <= '0;
+            if (!locked) begin
+              if (unlocked != 12'(UNLOCKED_LIMIT)) unlocked <= unlocked + 1'b1;
+            end else begin
+              unlocked <= '0;
+            end
+
+            if (at_end == 11'(END_LIMIT) || unlocked == 12'(UNLOCKED_LIMIT)) begin
+              at_end   <= '0;
+              unlocked <= '0;
+              if (failures == 2'(FAILURES - 1)) begin
+                state <= FAILED;
+              end else begin
+                failures <= failures + 1'b1;
+                search_again();
+              end
+            end
           end
 
         default:

@@ -57,12 +57,13 @@ module dropout_detector #(
       acknowledge_low <= 1'b0;
     end else begin
       missed_last <= missed_seen;
-      if (detected) begin
-        dropout         <= 1'b1;
-        acknowledge_low <= 1'b0;
-      end else if (dropout) begin
-        if (!acknowledge_seen)   acknowledge_low <= 1'b1;
-        else if (acknowledge_low) dropout        <= 1'b0;
+      if (!dropout) begin
+        dropout         <= detected;
+        acknowledge_low <= !acknowledge_seen;
+      end else if (!acknowledge_seen) begin
+        acknowledge_low <= 1'b1;
+      end else if (acknowledge_low && !detected) begin
+        dropout <= 1'b0;
       end
     end
 

@@ -325,6 +325,8 @@ module sscg_digital (
   //--------------------------------------------------------------------------
 
   logic        loop_ready, scaled, running, acquire, overload;
+  logic signed [3:0] tap_sum;
+  logic [9:0]  integral_code;
   logic [5:0]  band, cal_coarse;
   logic [9:0]  cal_fine;
   logic [7:0]  span;
@@ -351,7 +353,8 @@ module sscg_digital (
     .monitor_count     (monitor_count),
     .monitor_void      (monitor_void),
     .monitor_timed_out (monitor_timed_out),
-    .fine              (fine),
+    .integral_code     (integral_code),
+    .locked            (core_lock),
     .running           (running),
     .loop_ready        (loop_ready),
     .coarse_code       (cal_coarse),
@@ -396,8 +399,6 @@ module sscg_digital (
   logic signed [15:0] feed;
   logic [19:0] feed_trim;
   logic signed [19:0] correlation;
-  logic signed [3:0] tap_sum;
-  logic [9:0] integral_code;
 
   triangle u_triangle (
     .clk         (clk),
