@@ -46,7 +46,6 @@ module calibration #(
   output logic        loop_ready,
   output logic [5:0]  coarse_code,
   output logic [9:0]  fine_code,
-  output logic [9:0]  fine_start,
 
   output logic [5:0]  band,
   output logic [7:0]  span,
@@ -66,6 +65,7 @@ module calibration #(
   logic [7:0]  waited;
   logic [2:0]  bit_index;
   logic [5:0]  kept;
+  logic [9:0]  fine_start;
   logic [17:0] low_count;
   logic [10:0] at_end;
   logic [11:0] unlocked;

@@ -26,7 +26,7 @@ module register_block #(
   input  logic         busy,
   input  logic         timed_out,
 
-  input  logic [90:0]  status,
+  input  logic [91:0]  status,
   input  logic         lock,
   input  logic         loss_of_lock,
   input  logic         dropout
@@ -171,7 +171,7 @@ module register_block #(
 
   // Status from clk, in the order sscg_digital packs it
   logic        cal_fail, loop_ready, acquire, monitor_void, monitor_timed_out, monitor_sequence;
-  logic        applied_toggle;
+  logic        applied_toggle, overload_seen;
   logic [1:0]  failures;
   logic [3:0]  voids;
   logic [5:0]  band;
@@ -182,7 +182,7 @@ module register_block #(
   logic [9:0]  fine;
 
   assign {cal_fail, loop_ready, acquire, failures, voids, band, span, gain_scale, feed_gain,
-          monitor_count, monitor_void, monitor_timed_out, monitor_sequence, fine, applied_toggle} = status;
+          monitor_count, monitor_void, monitor_timed_out, monitor_sequence, fine, applied_toggle, overload_seen} = status;
 
   // An accepted copy is waiting in clk until the triangle's top
   assign settings_waiting = sent_toggle != applied_toggle;
@@ -206,7 +206,7 @@ module register_block #(
       INTEGRAL_LOW:       rdata = integral_preload[15:0];
       INTEGRAL_HIGH:      rdata = {10'd0, integral_preload[21:16]};
       GAIN_REFERENCE:     rdata = {span_preload, gain_reference};
-      STATUS:             rdata = {1'b0, lost_handshake, refused_busy, refused_other, refused_spread,
+      STATUS:             rdata = {overload_seen, lost_handshake, refused_busy, refused_other, refused_spread,
                                    refused_ratio, refused, loss_seen, busy, settings_waiting, acquire, loop_ready,
                                    dropout, cal_fail, loss_of_lock, lock};
       CALIBRATION:        rdata = {voids, 2'd0, failures, 2'd0, band};

@@ -15,7 +15,7 @@ module serial_divide #(
   localparam int STEP_BITS = $clog2(WIDTH + 1);
 
   logic [WIDTH-1:0]     remaining, divisor_held;
-  logic [WIDTH:0]       partial;
+  logic [WIDTH-1:0]     partial;
   logic [STEP_BITS-1:0] steps;
   logic [WIDTH:0]       trial;
 
@@ -41,10 +41,10 @@ module serial_divide #(
       steps     <= steps - 1'b1;
       done      <= steps == 1;
       if (trial >= {1'b0, divisor_held}) begin
-        partial  <= trial - {1'b0, divisor_held};
+        partial  <= WIDTH'(trial - {1'b0, divisor_held});
         quotient <= {quotient[WIDTH-2:0], 1'b1};
       end else begin
-        partial  <= trial;
+        partial  <= trial[WIDTH-1:0];
         quotient <= {quotient[WIDTH-2:0], 1'b0};
       end
     end else begin

@@ -67,7 +67,7 @@ module sscg_digital (
   logic         host_send, host_busy, host_timed_out;
   logic [2:0]   host_command;
   logic [170:0] host_settings;
-  logic [90:0]  status_clk, status_pclk;
+  logic [91:0]  status_clk, status_pclk;
   logic         lock_pclk, loss_pclk, dropout_pclk;
   logic         dropout, mon_lock, mon_loss;
 
@@ -97,7 +97,10 @@ module sscg_digital (
   // Settings and commands to clk, status back
   logic [173:0] received;
   logic         received_valid;
+  // The status word is resent whenever it can be, so nothing waits on it
+  // verilator lint_off UNUSEDSIGNAL
   logic         status_busy, status_timed_out, status_valid;
+  // verilator lint_on UNUSEDSIGNAL
 
   handshake #(.WIDTH(174), .TIMEOUT(255)) u_settings_crossing (
     .source_clk   (pclk),
@@ -113,7 +116,7 @@ module sscg_digital (
   );
 
   // The status word is sent again whenever the last one has arrived
-  handshake #(.WIDTH(91), .TIMEOUT(255)) u_status_crossing (
+  handshake #(.WIDTH(92), .TIMEOUT(255)) u_status_crossing (
     .source_clk   (clk),
     .source_rst_n (rst_clk_n),
     .send         (1'b1),
@@ -136,9 +139,13 @@ module sscg_digital (
   logic         realign_request, restart, host_request, host_start, applied_toggle;
   logic         top;
 
+  // The depth acts through the step, worked out from the pending copy
+  // verilator lint_off UNUSEDSIGNAL
+  logic [15:0] depth;
+  // verilator lint_on UNUSEDSIGNAL
   logic [23:0] ratio;
   logic        spread_on, fir_mode, bypass, open_loop, gear;
-  logic [15:0] depth, half_period, gate_less_one;
+  logic [15:0] half_period, gate_less_one;
   logic [9:0]  kp_track, ki_track, kp_acquire, ki_acquire;
   logic [2:0]  iir_shift;
   logic [4:0]  dither_shift;
@@ -274,7 +281,12 @@ module sscg_digital (
   logic        monitor_busy, monitor_done, monitor_void, monitor_timed_out, monitor_gate;
   logic [17:0] monitor_count;
   logic [18:0] mon_result, mon_result_clk;
-  logic        mon_send, mon_result_valid, mon_busy, mon_timed_out;
+  logic        mon_send, mon_result_valid;
+
+  // clk_mon sends a count and forgets it; clk does the waiting and the timeout
+  // verilator lint_off UNUSEDSIGNAL
+  logic        mon_busy, mon_timed_out;
+  // verilator lint_on UNUSEDSIGNAL
   logic        falling, bottom;
 
   assign host_start = host_request && !monitor_busy && !cal_needs_monitor && !cal_monitor_start;
@@ -359,7 +371,6 @@ module sscg_digital (
     .loop_ready        (loop_ready),
     .coarse_code       (cal_coarse),
     .fine_code         (cal_fine),
-    .fine_start        (),
     .band              (band),
     .span              (span),
     .gain_scale        (gain_scale),
@@ -374,9 +385,9 @@ module sscg_digital (
 
   // Gains scaled by the measured fine range
   function automatic logic [9:0] scaled_gain(input logic [9:0] gain, input logic [15:0] scale);
-    logic [26:0] product;
-    product = 27'(gain) * 27'(scale) + 27'd128;
-    return (product[26:8] > 19'd1023) ? 10'd1023 : product[17:8];
+    logic [18:0] product;
+    product = 19'((27'(gain) * 27'(scale) + 27'd128) >> 8);
+    return (product > 19'd1023) ? 10'd1023 : product[9:0];
   endfunction
 
   logic [9:0] kp_track_used, ki_track_used, kp_acquire_used, ki_acquire_used;
@@ -412,11 +423,9 @@ module sscg_digital (
     .bottom      (bottom)
   );
 
-  logic [43:0] feed_product;
   logic [19:0] feed_size;
 
-  assign feed_product = 44'(offset) * 44'(feed_trim) + 44'h800000;
-  assign feed_size    = feed_product[43:24];
+  assign feed_size = 20'((44'(offset) * 44'(feed_trim) + 44'h800000) >> 24);
 
   always_ff @(posedge clk or negedge rst_clk_n)
     if (!rst_clk_n) feed <= '0;
@@ -475,6 +484,13 @@ module sscg_digital (
     .modulator_overload (overload)
   );
 
+  // Modulator overload, held until the next reset
+  logic overload_seen;
+
+  always_ff @(posedge clk or negedge rst_clk_n)
+    if (!rst_clk_n)    overload_seen <= 1'b0;
+    else if (overload) overload_seen <= 1'b1;
+
   // A clk_mon that stops with lock up cannot lower its own lock output, so
   // clk takes it down through the alive flag
   logic dco_lost;
@@ -488,7 +504,7 @@ module sscg_digital (
   assign loss_of_lock = mon_loss || dco_lost;
 
   assign status_clk = {cal_fail, loop_ready, acquire, failures, voids, band, span, gain_scale, feed_trim,
-                       host_count, host_void, host_timeout, host_sequence, fine, applied_toggle};
+                       host_count, host_void, host_timeout, host_sequence, fine, applied_toggle, overload_seen};
 
   //--------------------------------------------------------------------------
   // clk_mon: dropout, lock outputs and the monitor counter

@@ -163,8 +163,11 @@ module sscg_logic (
         acquire <= 1'b0;
     end
 
-  // Loop filter
+  // Loop filter. The integral's six lowest bits are below the lock
+  // detector's resolution.
+  // verilator lint_off UNUSEDSIGNAL
   logic [21:0] integral;
+  // verilator lint_on UNUSEDSIGNAL
   logic        integral_at_end;
 
   loop_filter u_loop_filter (
