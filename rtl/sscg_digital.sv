@@ -433,7 +433,7 @@ module sscg_digital (
 
   // Feed trim: over a period, a feed too small leaves the taps late while the
   // fraction rises and early while it falls
-  localparam logic signed [19:0] TRIM_THRESHOLD = 20'sd256;
+  localparam logic signed [19:0] TRIM_THRESHOLD = 20'sd64;
 
   always_ff @(posedge clk or negedge rst_clk_n)
     if (!rst_clk_n) begin

@@ -1,5 +1,6 @@
 // Digital top around a behavioural DCO: cold lock with band search and fine-step
-// calibration, spreading, a 10 us reference dropout and relock, and a monitor reading
+// calibration, spreading with a mistrimmed feed, a 10 us reference dropout and
+// relock, and a monitor reading
 `timescale 1ns/1ps
 `include "dco_plant.svh"
 module tb_digital;
@@ -52,6 +53,9 @@ module tb_digital;
   logic [9:0]  fine_before;
   logic        gear_before;
   int          expected;
+  real         ideal_trim;
+  real         mistrim [2] = '{0.9, 1.1};
+  logic [19:0] trim_set;
 
   initial begin
     #1 rst_n = 0;
@@ -71,12 +75,23 @@ module tb_digital;
     expected = int'(1023.0 * plant.fine_step_hz / 16.0 * 150.0 * 16.666e-9);
     check(value[7:0] >= expected - 1 && value[7:0] <= expected + 1, $sformatf("fine span %0d, expected %0d", value[7:0], expected));
 
-    // Spreading: lock holds over three triangle periods
+    // Spreading with the feed 10 % off either way: lock holds, and the
+    // background trim moves the feed back towards the plant's own scale
     lock_checked = 1;
-    #100000;
+    ideal_trim = 613800.0 / (1023.0 * plant.fine_step_hz / 16.0 * 150.0 * 16.666e-9);
+    foreach (mistrim[i]) begin
+      wait (dut.top);
+      trim_set = 20'(int'(ideal_trim * mistrim[i]));
+      #1 force dut.feed_trim = trim_set;
+      @(posedge clk) #1 release dut.feed_trim;
+      repeat (3) begin
+        @(posedge clk);
+        wait (dut.top);
+      end
+      #1 $display("feed trim from %0.0f %% of the plant's scale: %0d to %0d", 100.0 * mistrim[i], trim_set, dut.feed_trim);
+      check(mistrim[i] < 1.0 ? dut.feed_trim > trim_set : dut.feed_trim < trim_set, "feed trim moved the wrong way");
+    end
     check(!lock_dropped, "lock fell while spreading");
-    host_read(6'h14, value);
-    $display("feed_gain_after_100us = %0d", value);
     $display("fine_now = %0d", fine);
 
     // Dropout of 10 us
@@ -125,7 +140,7 @@ module tb_digital;
   end
 
   initial begin
-    #400000;
+    #600000;
     $display("FAIL time-out");
     $display("RESULT tb_digital 1");
     $finish;

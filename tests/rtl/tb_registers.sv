@@ -115,7 +115,9 @@ module tb_registers;
 
     // Torn write: half a ratio waits in the staged copy, then both halves land in one cycle
     host_write(6'h02, 16'h5555);
-    repeat (300) @(posedge clk);
+    repeat (100) @(posedge clk);
+    host_write(6'h00, 16'h0002);
+    repeat (200) @(posedge clk);
     check(dut.ratio == 24'haaaaab, "half a ratio reached the loop without apply");
     ratio_new = 24'h955555;
     host_write(6'h03, 16'h0095);
