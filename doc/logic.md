@@ -1,17 +1,227 @@
 # Loop logic
 
-The logic runs on clk_logic, the inverted reference, so every update happens on the reference's falling edge, half a cycle after the four SAFFs have decided. On that edge it sums the four decisions, updates the loop filter and fine[9:0], and advances the modulator and its delay line. The top module is `sscg_logic` in rtl/. Only the clk domain is built so far.
+The logic is the module `sscg_digital` in rtl/, with three clock domains. clk is clk_logic, the inverted 60 MHz reference, so every loop update happens on the reference's falling edge, half a cycle after the four SAFFs have decided. It holds the loop core (`sscg_logic`), the calibration, the triangle and the gate control of the monitor. clk_mon is the prescaler output, 100 MHz at lock. It keeps running when the reference stops, so it holds the monitor counter, the dropout detector and the lock outputs. pclk is the host's register clock. A few flops also run on tap 0's divider output (tap0), to check for cycle slips and missed reference cycles.
 
-| Module | Contents |
+Reset is asserted asynchronously in every domain and released through that domain's own two-flop synchroniser. A domain whose clock is still (clk_mon before the DCO starts, tap0 while its divider is held) therefore stays in reset with known outputs until its clock runs.
+
+| Module | Domain | Contents |
+|---|---|---|
+| sscg_digital | all | top, the settings in force in clk, the clk-side crossings and the two-point feed |
+| register_block | pclk | host registers, staged and accepted settings, range checks, status |
+| handshake | two | held-data crossing with a timeout on the source side |
+| bit_sync | any | two-flop synchroniser for one level |
+| reset_sync | any | asynchronous assert, two-flop release |
+| calibration | clk | band search, fine-step measurement, gain and feed scaling, reruns and cal_fail |
+| serial_divide | clk | one quotient bit a cycle, for the scale factors and the triangle step |
+| monitor_control | clk | monitor gate, aligned or not with the triangle, and the wait for its count |
+| triangle | clk | down-spread triangle offset on the modulator fraction |
+| sscg_logic | clk | loop core: tap sum, gear, preloads, filter, modulator and taps |
+| loop_filter | clk | PI filter, output IIR, two-point feed, clamp to fine[9:0] |
+| sigma_delta | clk | third-order single-loop modulator with dither |
+| tap_control | clk | modulator delay line, FIR mode, tap-by-tap realignment |
+| lock_detector | clk | lock on phase and frequency, loss of lock |
+| monitor_counter | clk_mon | counts clk_mon while the gate is open, flags a void gate |
+| dropout_detector | clk_mon | quiet reference and missed cycles, held dropout, lock outputs, heartbeat |
+| tap_monitor | tap0 | tap 0 toggle and missed-cycle toggle |
+
+## Ports of sscg_digital
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| clk | in | 1 | clk_logic, 60 MHz, the inverted reference |
+| clk_mon | in | 1 | prescaler output, DCO / 16 |
+| pclk | in | 1 | host register clock |
+| rst_n | in | 1 | asynchronous reset of all domains |
+| early | in | 4 | SAFF decisions, 1 = divider edge before the reference edge |
+| tap0 | in | 1 | divider 0's retimed output |
+| addr | in | 6 | register address |
+| wdata | in | 16 | write data, taken on a pclk edge with write high |
+| write | in | 1 | write strobe |
+| rdata | out | 16 | read data for addr, combinational |
+| mc | out | 4 | modulus controls to the four dividers |
+| realign | out | 4 | divider hold, released tap by tap |
+| coarse | out | 6 | coarse code |
+| fine | out | 10 | fine code |
+| lock | out | 1 | lock, from clk_mon, and low whenever clk_mon is not alive |
+| loss_of_lock | out | 1 | rises when lock falls, stays up until lock returns |
+| cal_fail | out | 1 | calibration has given up, lock is never claimed |
+| en | out | 1 | bias and DCO enable, from the MODE register |
+
+tap0 is not among the analog top's logic ports yet. The analog top must bring out divider 0's retimed output (it already drives SAFF 0) for the slip check and the missed-cycle rule.
+
+## Clock-domain crossings
+
+| Signal | From | To | Crossing |
+|---|---|---|---|
+| settings and commands (174 bits) | pclk | clk | handshake, 255 pclk cycles to time out |
+| status (92 bits) | clk | pclk | handshake, sent again as soon as the last word has arrived |
+| lock, loss_of_lock, dropout | clk_mon | pclk | bit_sync each |
+| monitor count and void flag (19 bits) | clk_mon | clk | handshake, the wait timed out in monitor_control |
+| monitor gate | clk | clk_mon | bit_sync, both edges delayed alike |
+| heartbeat (clk_mon / 8) | clk_mon | clk | bit_sync, then the alive flag |
+| held dropout, as freeze | clk_mon | clk | asynchronous assert of the loop hold, two-flop release |
+| held dropout, for the acknowledge | clk_mon | clk | bit_sync |
+| acknowledge (dropout seen and core lock clear) | clk | clk_mon | bit_sync |
+| core lock | clk | clk_mon | bit_sync |
+| reference toggle (clk / 2) | clk | clk_mon, tap0 | bit_sync in each |
+| tap 0 toggle | tap0 | clk | bit_sync |
+| missed-cycle toggle | tap0 | clk_mon | bit_sync |
+
+The reference toggle and the heartbeat are divided down so that a 100 MHz clock can see every change of a 60 MHz one. The held data of a handshake is stable for at least two target cycles when the target copies it, so those paths can take a multicycle or false-path constraint in the flow. The lock output is the AND of the clk_mon lock flop and the clk alive flag, two flops in different domains. It is a status pin, and the AND only moves when one of them changes. clk, clk_mon, pclk and tap0 are asynchronous to each other.
+
+## Registers
+
+A write lands in a staged copy that the loop never sees. Writing 1 to CONTROL bit 0 (apply) checks the staged copy. If every value is in range it becomes the accepted copy and goes to clk whole, with the command bits, through one handshake, so a value split over two words never reaches the loop half written. In clk the settings wait until the triangle is at its top (every cycle with spreading off), and then all of them take effect on the same edge. The triangle step is worked out from the new depth and rate while they wait. A change of FIR mode realigns the dividers, and a change of bypass or open loop restarts the calibration.
+
+Out-of-range values are refused: the accepted copy stays as it was, STATUS bit 9 and a cause bit are set, and nothing is sent. The checks are a ratio of 0.2 to 0.8 of the modulator (0x333333 to 0xcccccc), and with spreading on a depth of at most 1.1 % of the output (19200), a spread bottom (ratio less depth) of at least 0.2 and a half period of at least 16 cycles, and a monitor gate of at least 64 cycles, a gain reference above zero and, in bypass, a span preload above zero. The depth limit is the room that the fine range has left below the band-search result. Of the 3 % below it, the count error, half a coarse step and the temperature drift take 1.87 %. An apply or command written while the last one is still in flight, or an apply while the last accepted copy still waits for the top, is refused with STATUS bit 13.
+
+| Address | Name | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0x00 | CONTROL | 0 | | write 1: check and apply the staged settings |
+| | | 1 | | write 1: a monitor measurement with the gate and alignment in force |
+| | | 2 | | write 1: run the calibration again |
+| | | 3 | | write 1: clear the sticky status bits |
+| | | 0 (read) | | settings handshake busy |
+| 0x01 | MODE | 0 | 1 | spreading on |
+| | | 1 | 1 | FIR mode (0 = every divider gets mc[0]) |
+| | | 2 | 0 | bypass the calibration, start from the preloads |
+| | | 3 | 0 | open loop, codes held at the preloads |
+| | | 4 | 1 | start in the acquisition gear |
+| | | 6:5 | 0 | monitor gate alignment: 0 at once, 1 triangle top, 2 triangle bottom |
+| | | 8 | 1 | en output, takes effect at once |
+| 0x02 | RATIO_LOW | 15:0 | 0xaaab | modulator fraction, 24 bits, low word |
+| 0x03 | RATIO_HIGH | 7:0 | 0xaa | high byte (2/3 = 0xaaaaab) |
+| 0x04 | SPREAD_DEPTH | 15:0 | 8738 | depth in 2^-16 of the fraction (8738 is -5000 ppm at 26.667) |
+| 0x05 | SPREAD_HALF_PERIOD | 15:0 | 1000 | reference cycles from top to bottom (1000 is 30 kHz) |
+| 0x06 | KP_TRACK | 9:0 | 56 | 1/16 LSB per unit of tap sum, at the gain reference span |
+| 0x07 | KI_TRACK | 9:0 | 64 | 1/4096 LSB per unit and cycle |
+| 0x08 | KP_ACQUIRE | 9:0 | 112 | as KP_TRACK |
+| 0x09 | KI_ACQUIRE | 9:0 | 256 | as KI_TRACK |
+| 0x0a | FILTER | 2:0 | 3 | IIR shift |
+| | | 12:8 | 25 | modulator dither, +-2^-shift (8 to 25) |
+| 0x0b | MONITOR_GATE | 15:0 | 2047 | gate length less one, reference cycles (63 to 65535) |
+| 0x0c | COARSE_PRELOAD | 5:0 | 32 | coarse code in bypass and open loop |
+| 0x0d | INTEGRAL_LOW | 15:0 | 0 | integral preload, 10.12 bits, low word |
+| 0x0e | INTEGRAL_HIGH | 5:0 | 0x20 | high bits (512.0) |
+| 0x0f | GAIN_REFERENCE | 7:0 | 15 | fine span in counts at which the gain registers hold |
+| | | 15:8 | 15 | span used in bypass and open loop |
+| 0x10 | STATUS | 0 | | lock |
+| | | 1 | | loss of lock |
+| | | 2 | | cal_fail |
+| | | 3 | | dropout held in clk_mon |
+| | | 4 | | calibration done, loop started |
+| | | 5 | | acquisition gear |
+| | | 6 | | accepted settings waiting for the triangle's top |
+| | | 7 | | settings handshake busy |
+| | | 8 | | loss of lock seen (sticky) |
+| | | 9 | | apply refused (sticky) |
+| | | 12:10 | | cause: other, spread, ratio (sticky) |
+| | | 13 | | command refused while busy (sticky) |
+| | | 14 | | settings handshake timed out (sticky) |
+| | | 15 | | modulator overload seen since reset |
+| 0x11 | CALIBRATION | 5:0 | | band-search result |
+| | | 9:8 | | searches run again |
+| | | 15:12 | | void gates |
+| 0x12 | FINE_SPAN | 7:0 | | measured fine range in counts of a 150-cycle gate |
+| 0x13 | GAIN_SCALE | 15:0 | | gain reference / span, 8 fraction bits |
+| 0x14 | FEED_GAIN_LOW | 15:0 | | two-point feed scale in force, after the trim |
+| 0x15 | FEED_GAIN_HIGH | 3:0 | | high bits |
+| 0x16 | MONITOR_COUNT | 15:0 | | last host monitor count |
+| 0x17 | MONITOR_STATUS | 1:0 | | count bits 17:16 |
+| | | 4 | | void (a dropout overlapped the gate) |
+| | | 5 | | timed out (clk_mon dead) |
+| | | 6 | | toggles with every new result |
+| 0x18 | FINE_CODE | 9:0 | | fine code in force |
+
+Status from clk reaches pclk a few cycles late and stays at its last value while the reference is away. Lock, loss of lock and dropout come straight from clk_mon, so they can be read during a dropout.
+
+## Cold lock
+
+After reset the calibration waits for the clk_mon-alive flag, then searches the coarse code, measures the fine range, scales the gains and the feed, and starts the loop. The figures below are from tb_digital (behavioural DCO with the typical corner's steps, 112 kHz fine and 4.9 MHz coarse, no device noise).
+
+| Step | Cycles | µs |
+|---|---|---|
+| reset release and clk_mon alive | 9 | 0.15 |
+| six search trials: settle 16, gate start 2, gate 64, count back about 7 | 6 × 89 | 8.9 |
+| fine range: fine at 0 and at 1023, 150-cycle gates | 2 × 176 | 5.9 |
+| gain, feed and start-code division | 27 | 0.45 |
+| release of the four taps | 5 | 0.08 |
+| acquisition, gear step-down and the first passing lock window | 65 | 1.1 |
+| total | | 16.5 |
+
+tb_band_search gave 16.5 and 17.3 µs with the bands 4 % high and 4 % low, and 20.3 µs with a 2.5 MHz coarse step and a 70 kHz fine step. The search and the fine-range gates take 15 µs of it against 13.4 µs in the cold-lock budget of the architecture (Budgets), because each trial spends about 9 cycles on the gate's synchronisers and the handshake of its count.
+
+The search is a successive approximation from the MSB with the fine code at 512. A trial keeps its bit when the 64-cycle count is not above the target, (26 + ratio) × 4, about 106.7. One count is 0.94 %, so the result lands within about one count of the target, and the fine range absorbs the rest. If every bit was kept, the count at code 63 is checked, and if every bit was cleared code 0 is measured. A count more than two counts beyond the target there means the target is out of reach, and cal_fail is set.
+
+The two step gates give the fine range in counts (span, about 18 at 112 kHz a step). The loop starts from the fine code that puts the target between the two counts, (target − low) × 1023 / span. One count of a 150-cycle gate is about 57 codes, so the start is within about that of the final code. In tb_digital, starting at mid-range took 37.8 µs to lock against 20.8 µs from the interpolated code, both with an earlier lock detector that judged fixed windows. The gains in force are the registers times gain reference / span, so a DCO with a small fine step gets proportionally larger gains, in steps well under 10 %. The feed scale is 613800 / span, in 2^-24 of the fraction offset per 1/64 LSB of feed.
+
+The search runs again when the integral stays at an end for 1024 cycles or the loop stays unlocked for 2048 cycles. The second rule is needed because a loop far outside its range slips, its tap sum averages to zero, and its integral goes nowhere near an end. After the third search cal_fail is set. cal_fail is also set when clk_mon is not alive within 255 cycles of reset, when a count does not come back within 64 cycles of its gate (clk_mon stopped), when the fine range is under 4 counts, and after 15 void gates. A void gate (one that overlapped a dropout) starts the search again from its first trial. While cal_fail is up the loop is held (start low), so lock is never claimed. Writing CONTROL bit 2 starts again.
+
+## Triangle and two-point feed
+
+The triangle offset grows from 0 at the top by step every cycle for half_period cycles and falls back alike. The modulator gets ratio − offset. The step is (depth × 256 + half_period / 2) / half_period, 2237 for the defaults, so the bottom is 2 237 000 / 2^24 = 0.13334 below 2/3 and the period is 2000 cycles (tb_registers). The triangle runs only once the calibration has started the loop, and sits at its top otherwise.
+
+The feed into the loop filter is −offset × feed gain / 2^24, in 1/64 LSB after the IIR. The feed gain starts from the calibration and is trimmed in the background. Over each period the tap sum is summed with the sign of the ramp (+ while the fraction rises). A feed that is too small leaves the DCO slow on the way up and fast on the way down, so the sum comes out positive. At each top with lock up, a sum above 64 raises the feed gain by 1/128 and one below −64 lowers it alike. In tb_digital a feed set 10 % low or high moved one step the right way within three periods, with lock held throughout. The trim is slow, 0.8 % a period, so a feed 10 % off takes about 13 periods (0.43 ms) to come back.
+
+## Lock detector
+
+Lock is judged on phase and frequency over the last 64 loop cycles, at the end of every 16-cycle part. All of these must hold:
+
+| Rule | Parameter | Default |
+|---|---|---|
+| tap sum over the window, either way | BALANCE | 96 |
+| longest run of one sign of the tap sum | LONGEST_RUN | 16 |
+| every tap's decision has changed within the last | TOGGLE_SPAN | 512 cycles |
+| integral's movement over the window | CODE_SPAN | 128 (2 LSB, in 1/64 LSB) |
+| no slip of tap 0 against the reference | | |
+
+Lock falls when the integral sits at an end, on a slip, or when the sum stays at +4 (or −4) for 32 cycles (ONE_SIDED). The window and thresholds are parameters of lock_detector for the model to size. The defaults were set on tb_lock's behavioural loop (tracking gains kp 56, ki 64, IIR shift 3) and on tb_digital. BALANCE leaves room for a feed 20 % off, which needs a mean tap sum of about one during the ramps, and CODE_SPAN for the integral's ramp in that case (about 1 LSB a window). At kp 56 and ki 64 the integral can move at most 4 LSB in a window, so the code rule alone never catches a slip. The run-length rule catches slips at 20,000 ppm, where the phase turns through a reference cycle every 50 cycles and the sum stays one-sided for about 25 of them. The slip check catches fast slips: in tb_lock with the slip input tied low, a 100,000 ppm slip raised lock at cycle 65. The slip check samples a toggle of tap 0 in clk, which must change in every cycle once the divider runs.
+
+The toggle rule catches a stuck tap, which the integrator otherwise balances with the other three. It counts over 512 cycles rather than the window because after a realignment one tap can sit on one side for several windows while the loop is locked (the release offsets of the taps differ from start to start). Its ages are kept through a hold and cleared when the loop is loaded from its preloads.
+
+| Case (tb_lock, 2/3, no spreading) | Lock |
 |---|---|
-| sscg_logic | tap sum, gear control, preloads, instances below |
-| reset_sync | asynchronous assert, two-flop release of rst_n |
-| sigma_delta | third-order single-loop modulator with dither |
-| tap_control | modulator delay line, FIR mode, tap-by-tap realignment |
-| loop_filter | PI filter, output IIR, clamp to fine[9:0] |
-| lock_detector | lock and loss of lock on the integral code |
+| true lock, ±300 ppm and 0, start phase +150 and −250 ps | cycle 65 to 113, held to cycle 1000 |
+| dividers slipping at ±20,000 ppm and 100,000 ppm, 3000 cycles | never |
+| one tap stuck early or late, each tap, 3000 cycles | never |
+| sum held at +4 or −4 after lock | falls on the 32nd cycle |
+| integral saturated | never |
 
-## Ports
+## Monitor
+
+A host measurement (CONTROL bit 1) opens the gate for MONITOR_GATE + 1 reference cycles, at once or at the next top or bottom of the triangle. clk_mon counts its own cycles while its synchronised copy of the gate is high, so the count is DCO / 16 over the gate within one count. A gate that overlapped a held or detected dropout is void. The count and the flags land in MONITOR_COUNT and MONITOR_STATUS, and bit 6 toggles with each result. Gates at the top and the bottom of the triangle, repeated over several periods, give the spread depth and the modulation rate. The calibration has the monitor first until the loop has started.
+
+| Gate (tb_monitor) | clk_mon | Count | Expected |
+|---|---|---|---|
+| 64 | 9.2 ns | 116 | 116 |
+| 64 | 10.0 ns | 107 | 107 |
+| 65536 | 9.2 ns | 118720 | 118720 |
+| 65536 | 10.0 ns | 109222 | 109222 |
+
+## Dropout and relock
+
+clk_mon sees the reference through a toggle that changes on every clk edge. A dropout is no change for 8 clk_mon cycles at any time, or, while lock is up, a missed reference cycle. The missed-cycle rule runs on tap0: it samples the reference toggle on every divider edge and flags two edges with no reference edge between them. It is armed only while lock is up, because during acquisition the same pattern is an ordinary slip.
+
+The dropout is held in clk_mon. In the same cycle lock falls and loss of lock rises. The held dropout asserts the loop's hold asynchronously (freeze in sscg_logic), so the first returning clk edges find the filter frozen, the realign bits high and the lock detector cleared. Codes and gear are kept. Once the reference is back, clk sees the held dropout, its lock is already clear, and it raises its acknowledge. clk_mon releases the dropout when it has seen the acknowledge low and then high with the reference toggling again. The freeze then lifts two clk cycles later, the taps are released one a cycle and the loop resumes in the gear it was in.
+
+| Step after the reference returns (tb_digital, second run) | clk edge | ns |
+|---|---|---|
+| first edge: frozen, realign high | 1 | 16 |
+| held dropout seen in clk | 2 | 33 |
+| acknowledge raised | 3 | 50 |
+| dropout released in clk_mon | | 71 |
+| freeze lifted | 6 | 100 |
+| realign[0] to realign[3] released | 7 to 10 | 116 to 166 |
+| first filter update | 11 | 183 |
+| lock, after settling and a passing window | 156 | 2613 |
+
+Two runs of tb_digital with the dropout at different points of the triangle gave relock times of 1.27 and 2.61 µs. The settling after the release is most of it, because the first divider edges land anywhere within one DCO cycle of the reference.
+
+In tb_digital lock fell 76 to 80 ns after the reference stopped, the fine code and gear were unchanged when the loop resumed, and the status read during the dropout showed it.
+
+## Loop core: sscg_logic
+
+sscg_logic is the clk-domain loop and keeps its original ports, with freeze, slip and running added. The transistor loop deck uses it directly through the d_cosim wrapper (below).
 
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
@@ -19,53 +229,58 @@ The logic runs on clk_logic, the inverted reference, so every update happens on 
 | rst_n | in | 1 | asynchronous reset, released through reset_sync |
 | early | in | 4 | SAFF decisions, 1 = divider edge before the reference edge (DCO fast) |
 | start | in | 1 | low holds the loop idle, taking the preloads and holding realign high |
-| realign_request | in | 1 | high holds the loop and all realign bits, codes kept |
+| realign_request | in | 1 | high holds the loop and all realign bits, codes and gear kept |
+| freeze | in | 1 | as realign_request, but asserted without a clock edge and released after two |
+| slip | in | 1 | a cycle in which tap 0 did not advance exactly once |
 | fir_mode | in | 1 | 1 = tap k gets y delayed k + 1 cycles, 0 = every tap gets mc[0] |
 | fraction | in | 24 | modulator input, 2/3 = 24'hAAAAAB |
+| dither_shift | in | 5 | modulator dither, ±2^-shift |
+| feed | in | 16 | two-point feed, 1/64 LSB, added after the IIR |
 | coarse_preload | in | 6 | coarse code, passed to coarse[5:0] |
-| integral_preload | in | 18 | integral code, 10 integer and 8 fraction bits |
+| integral_preload | in | 22 | integral code, 10 integer and 12 fraction bits |
 | gear_preload | in | 1 | 1 = start in the acquisition gear |
-| kp_track, kp_acquire | in | 8 | proportional gain, 1/4 LSB per unit of tap sum |
-| ki_track, ki_acquire | in | 8 | integral gain, 1/256 LSB per unit of tap sum and cycle |
+| kp_track, kp_acquire | in | 10 | proportional gain, 1/16 LSB per unit of tap sum |
+| ki_track, ki_acquire | in | 10 | integral gain, 1/4096 LSB per unit of tap sum and cycle |
 | iir_shift | in | 3 | output IIR pole at 1 - 2^-shift, 0 bypasses it |
 | mc | out | 4 | modulus controls to the four dividers |
 | realign | out | 4 | divider hold, released tap by tap |
 | coarse | out | 6 | coarse code |
 | fine | out | 10 | fine code, 0 to 1023 |
-| lock | out | 1 | lock flag |
+| lock | out | 1 | lock flag, low at once with freeze |
 | acquire | out | 1 | 1 while in the acquisition gear |
+| running | out | 1 | the filter updates in this cycle |
 | tap_sum | out | 4 | signed tap sum, for observation |
 | integral_code | out | 10 | integer part of the integral, for observation |
 | modulator_overload | out | 1 | a modulator integrator hit its limit |
 
-The preloads are taken in the first cycle after reset and in every cycle while start is low. In reset and in that first cycle, coarse[5:0] and fine[9:0] show the preloaded codes directly, so the DCO's banks settle on them before any tap is released. The coarse bank's side nodes settle through 300 kohm resistors and need a few hundred nanoseconds, which the first transistor loop showed as a slow frequency drift after the codes changed at release.
+The preloads are taken in the first cycle after reset and in every cycle while start is low. In reset and in that first cycle, coarse[5:0] and fine[9:0] show the preloaded codes directly, so the DCO's banks settle on them before any tap is released. The coarse bank's side nodes settle through 300 kohm resistors and need a few hundred nanoseconds, which the first transistor loop showed as a slow frequency drift after the codes changed at release. In sscg_digital start is low during the calibration, which drives the preloads with its trial codes.
 
-## Tap sum and loop filter
+### Tap sum and loop filter
 
 Each tap adds +1 when late and -1 when early, so the sum runs from -4 to +4 and a positive sum raises the fine code. The filter works in fixed point:
 
-- integral (1/256 LSB): `I += ki * sum`, clamped to 0 to 1023.996
-- control: `u = I + 64 * kp * sum` (kp counts quarter LSBs)
-- output IIR (1/65536 LSB): `v += (256 * u - v) >>> iir_shift`
-- fine = round(v / 65536), clamped to 0 to 1023
+- integral (1/4096 LSB): `I += ki * sum`, clamped to 0 to 1023.9998
+- control: `u = I + 256 * kp * sum` (kp counts sixteenths of an LSB)
+- output IIR (2^-20 LSB): `v += (256 * u - v) >>> iir_shift`
+- fine = round((v + 2^14 * feed) / 2^20), clamped to 0 to 1023
 
-A ki of 1 moves the integral by 1/64 LSB a cycle at a full sum, so Ki well below one LSB a cycle is available. The filter holds its state while the taps are held and until two cycles after realign[3] falls (see below).
+A ki of 1 moves the integral by 1/1024 LSB a cycle at a full sum, so Ki well below one LSB a cycle is available, and both gains have steps far finer than the ±10 % of the calibration. The filter holds its state while the taps are held and until two cycles after realign[3] falls (see below).
 
 | Setting | Default | Value |
 |---|---|---|
-| kp_track | 14 | 3.5 LSB per unit of tap sum |
-| ki_track | 4 | 1/64 LSB per unit and cycle |
-| kp_acquire | 28 | 7 LSB |
-| ki_acquire | 16 | 1/16 LSB |
+| kp_track | 56 | 3.5 LSB per unit of tap sum |
+| ki_track | 64 | 1/64 LSB per unit and cycle |
+| kp_acquire | 112 | 7 LSB |
+| ki_acquire | 256 | 1/16 LSB |
 | iir_shift | 3 | pole at 7/8, about 1.3 MHz |
 
-The acquisition gear doubles the bandwidth (kp times 2, ki times 4 keeps the damping). It ends after eight sign reversals of the tap sum, each within 16 cycles of the previous one, which happens once the frequency error is small enough for the phase to cross zero regularly. A realignment request always resumes in the tracking gear.
+The acquisition gear doubles the bandwidth (kp times 2, ki times 4 keeps the damping). It ends after eight sign reversals of the tap sum, each within 16 cycles of the previous one, which happens once the frequency error is small enough for the phase to cross zero regularly. A realignment request or a dropout resumes in the gear the loop was in.
 
-### How the tracking gains were chosen
+#### How the tracking gains were chosen
 
 A fine step held for one reference cycle moves the divider phase by 94 kHz / 1.6 GHz × 16.67 ns = 0.98 ps. Each cycle the reference edge falls between two DCO edges, and every tap lands on one of the two, so a tap says early or late depending on which edge its count reached. At 2/3 the reference's position between DCO edges turns by two thirds of a DCO cycle every cycle, and the modulator runs in a near 0, 1, 1 pattern, so over three cycles each tap compares the DCO phase against three thresholds a third of a DCO cycle (208 ps) apart. The four taps start on different edges of tap 0 after a release (see below), which staggers their thresholds, so the detector averaged over three cycles is a staircase of about twelve steps across one DCO cycle (we see the tap average move in steps of about 52 ps). Its mean slope is that of four taps over one DCO cycle, 8 / 625 ps = 0.0128 per ps, but there is no gain between two steps.
 
-Two things follow. For errors of several steps the detector is linear with that slope, and the loop gain per cycle is G = 0.0128 × 0.98 × Kp, or 0.044 at Kp = 3.5 LSB, about 0.4 MHz. For errors inside one step the detector is a plain bang-bang one, its gain is higher and the loop is faster. Near lock the DCO phase also drifts between neighbouring steps at a rate set by Kp and the pattern, which is the ±25 ps wander that we saw with the first gains. Over the 533 ns window of the frequency check that wander is worth up to 94 ppm, whatever Kp is, so the gains cannot remove it. What they can do is keep the integral from pushing the phase across several steps in a slow limit cycle. The integral zero sits at Ki / (64 Kp) = 0.0045 a cycle (43 kHz), fourteen times below the bandwidth, and the IIR pole at 7/8 cuts the 20 MHz ripple that the pattern puts on the proportional path. A Ki of 5 and above lets the integral wander more than the lock window allows, and a Kp well below 3 LSB leaves the proportional path too little room to hold a 300 ppm offset while the integral is still moving.
+Two things follow. For errors of several steps the detector is linear with that slope, and the loop gain per cycle is G = 0.0128 × 0.98 × Kp, or 0.044 at Kp = 3.5 LSB, about 0.4 MHz. For errors inside one step the detector is a plain bang-bang one, its gain is higher and the loop is faster. Near lock the DCO phase also drifts between neighbouring steps at a rate set by Kp and the pattern, which is the ±25 ps wander that we saw with the first gains. Over the 533 ns window of the frequency check that wander is worth up to 94 ppm, whatever Kp is, so the gains cannot remove it. What they can do is keep the integral from pushing the phase across several steps in a slow limit cycle. The integral zero sits at Ki / (256 Kp) = 0.0045 a cycle (43 kHz), fourteen times below the bandwidth, and the IIR pole at 7/8 cuts the 20 MHz ripple that the pattern puts on the proportional path. A Ki of 80 and above lets the integral wander more than the lock window allows, and a Kp well below 3 LSB leaves the proportional path too little room to hold a 300 ppm offset while the integral is still moving.
 
 We measured the bandwidth from the step response, averaged over 96 runs (48 DCO start phases, both signs) of the event model of the loop below, so that the staircase averages out. The DCO phase follows the reference step, and the time τ to 63 % of the step gives f = 1/(2π τ). The result depends on the step size, as it must for a bang-bang loop:
 
@@ -77,9 +292,9 @@ We measured the bandwidth from the step response, averaged over 96 runs (48 DCO 
 
 The 250 ps step is slewed, since its mean tap sum is only about 2 and the phase recovers by about 7 ps a cycle. For errors of 20 to 60 ps the loop sits between 0.6 and 1.2 MHz, inside 0.5 to 2 MHz. The 38 % overshoot at 20 ps means peaking near or above 3 dB at small amplitude, which the model's transfer measurement must check.
 
-Kp and Ki must scale inversely with the DCO's measured fine step. The sweep was done at 94 kHz. With the same codes, a 70 kHz DCO behaves like Kp = 2.6 LSB here and misses 50 ppm in 14 of 72 runs (worst 143 ppm), so for a 70 kHz step kp = 19 and ki = 5 are needed. A DCO faster than assumed is less critical (at 120 kHz the worst run gives 64 ppm).
+Kp and Ki must scale inversely with the DCO's measured fine step. The sweep was done at 94 kHz. With the same codes, a 70 kHz DCO behaves like Kp = 2.6 LSB here and misses 50 ppm in 14 of 72 runs (worst 143 ppm), so for a 70 kHz step kp = 76 and ki = 80 are needed. The calibration now does this scaling from the measured fine range. A DCO faster than assumed is less critical (at 120 kHz the worst run gives 64 ppm).
 
-## Modulator
+### Modulator
 
 The modulator is a third-order single-loop structure with three delaying integrators, a 1-bit quantizer and three feedback loops. In units of the input fraction u (0 to 1) and the output bit y:
 
@@ -105,11 +320,11 @@ Integrators carry 25 fraction bits and saturate, which sets modulator_overload.
 
 The integrator ranges are ±16, ±64 and ±32, so x2 has eight times its worst swing in hand. At 0.05 and 0.95 the integrators run into their limits within a few hundred cycles. The figures come from the logic testbench (Icarus), which also checks the bit stream against the equations above.
 
-## Delay line and realignment
+### Delay line and realignment
 
 The modulator bit y is registered, and mc[0] is y delayed by one more cycle, mc[k] by k + 1. With the FIR mode off every divider gets mc[0].
 
-realign[3:0] is high in reset, while start is low and while realign_request is high. On release realign[0] falls on one clk edge and realign[k] k edges later. The analog top retimes tap 0's release to the next reference rising edge and each later tap's to tap 0's next output edge, so tap k's first edge comes two cycles after realign[k] falls, and the sum is whole two edges after realign[3] falls. The loop filter therefore takes its first update on that edge, and the lock detector is cleared until then.
+realign[3:0] is high in reset, while start is low and while realign_request or freeze is high. On release realign[0] falls on one clk edge and realign[k] k edges later. The analog top retimes tap 0's release to the next reference rising edge and each later tap's to tap 0's next output edge, so tap k's first edge comes two cycles after realign[k] falls, and the sum is whole two edges after realign[3] falls. The loop filter therefore takes its first update on that edge, and the lock detector is cleared until then.
 
 | Edge after the first release | realign | loop filter |
 |---|---|---|
@@ -120,19 +335,40 @@ realign[3:0] is high in reset, while start is low and while realign_request is h
 | 4 | 0000 | held |
 | 5 | 0000 | first update |
 
-## Lock detector
+## Testbenches
 
-The detector watches the integral's integer part. It takes a reference code when the code leaves a window of ±4 LSB around the current one, and lock rises on the 64th consecutive cycle inside the window (the cycle that takes the reference counts as the first). Lock falls when the integral sits at either end of its range, or when the tap sum stays at +4, or at -4, for 32 consecutive cycles. Leaving the window alone does not drop lock. The same detector serves cold lock and relock, and it is cleared while the loop is held.
+`tests/rtl/run.sh` compiles every tests/rtl/tb_*.sv with the whole of rtl/ under Icarus and passes a bench only if it prints `RESULT tb_NAME 0`. dco_plant.svh is a behavioural DCO in time (coarse and fine steps, prescaler, four 26/27 dividers released like the analog top, SAFF decisions), loop_plant.svh a cycle model of the DCO phase at each tap, and host_port.svh the register port tasks. The whole set takes about 2.5 minutes on one core.
+
+| Bench | What it checks | Result (commit of this text) |
+|---|---|---|
+| tb_digital | cold lock, spreading with the feed 10 % off either way, 10 µs dropout and relock, monitor reading | 0 failures: cold lock 16.51 µs, span 19 counts, relock 1.27 to 2.61 µs, monitor 3413 of 3413 to 3414 |
+| tb_band_search | bands 4 % off either way, small steps, targets out of reach, clk_mon stopped at trial 3, dropout in a gate, reruns | 0 failures: band error −0.65 and −0.54 %, cal_fail in every failing case, third search gives cal_fail |
+| tb_registers | reset values, refused values with their causes, torn write, settings at the triangle's top, triangle period and depth, FIR-mode realignment | 0 failures |
+| tb_lock | true lock, slips, stuck taps, loss of lock | 0 failures (table above) |
+| tb_dropout | quiet reference, missed cycles armed by lock, hold and acknowledge, stale acknowledge, heartbeat | 0 failures, dropout 99 ns after the reference stopped |
+| tb_monitor | counts at two frequencies and two gates, void gate, dead and stopped clk_mon | 0 failures |
+| tb_reset | sscg_logic outputs never unknown once reset is asserted; sscg_digital with clk_mon and tap0 held still | 0 failures, reset_unknown_outputs = 0, cal_fail after clk_mon never starts |
+| tb_loop_filter, tb_taps, tb_sigma_delta | loop core as before | 0 failures |
+
+We checked that the benches catch planted faults, each in a scratch copy of rtl/: apply without range checks (tb_registers, 2007 failures), any command sending the staged copy (tb_registers, 1), the missed-cycle rule armed without lock (tb_dropout, 5), no toggle rule (tb_lock, 4), no void flag (tb_monitor, 1), the search's comparison inverted (tb_band_search, 10) and loss_of_lock without a reset value in clk_mon (tb_reset, 3).
+
+## Lint and synthesis
+
+`verilator --lint-only -Wall --top-module sscg_digital rtl/*.sv` is clean. Three waivers (lint_off UNUSEDSIGNAL around the declarations) cover signals that are left unused on purpose: the busy, timeout and valid outputs of the status crossing and the clk_mon side of the monitor crossing, where nothing waits on them, the depth in the clk copy of the settings, which acts through the step, and the six lowest integral bits in sscg_logic, below the lock detector's resolution.
+
+`yosys -p "read_slang rtl/*.sv; synth -top sscg_digital"` reads and maps the top with no warning from the reader. The generic netlist has 17 672 cells, 2563 of them flops. The four gain multipliers, the feed multiplier and the wide comparisons of the calibration are most of the logic. They run on settings that change rarely, so one time-shared multiplier would do if the flow shows the area or power is too high.
 
 ## Not built yet
 
-Band search, the triangle and the two-point feed, gain calibration, the monitor, the dropout detector, the register block, and the clk_mon and pclk domains. coarse[5:0] is only the preload for now. These rules hold for them:
-
-- Any missed reference cycle (two tap 0 edges with no reference edge between them, seen in clk_mon) counts as a dropout and leads to realignment.
-- The clk_mon domain holds the dropout state until the clk domain acknowledges that its lock detector is cleared.
-- While the monitor measures spread depth, the triangle runs 2002 cycles a period and 40 periods are averaged.
+- The background correlation that holds the loop gain within ±10 % after the calibration. The gains are scaled once from the measured fine range, to within about one count in 18 (6 %), and then stay.
+- Compensation of the tap release offsets (design review, row D3), which the model must decide. The lock detector's toggle rule counts over 512 cycles partly because of them.
+- A faster feed trim. The present trim moves 1/128 a period.
+- A frequency check against the monitor count in the lock detector. The slip check on tap 0 stands in for it.
+- While the monitor measures spread depth, the triangle runs 2002 cycles a period and 40 periods are averaged. The host can do this with SPREAD_HALF_PERIOD 1001 and aligned gates, but nothing averages for it.
 
 ## d_cosim wrapper
+
+The transistor loop deck runs sscg_logic, not sscg_digital. The deck starts in the tracking gear from preloaded codes, with no band search, calibration or register traffic, and it has no prescaler clock or host clock to give. sscg_logic is the part of the logic that acts during that run, and it is the same module that sscg_digital instantiates. freeze and slip are tied low in the wrapper, so lock there is judged on the tap sum, the toggles and the integral alone.
 
 `sim/sscg_cosim.v` wraps sscg_logic for ngspice's d_cosim with one input and one output vector, because vlnggen orders the ports by Verilator's header. d_cosim maps the first node of each A-line vector to the vector's MSB, and the wrapper lays the bits out so that the A-line reads in port order:
 
@@ -162,7 +398,7 @@ At time zero the wrapper reads `preload.mem` from the current folder with $readm
 | 8 | ki acquisition | 10 |
 | 9 | IIR shift | 3 |
 
-`sim/build_cosim.sh OUTDIR` builds `OUTDIR/sscg_cosim.so` with `ngspice vlnggen` from the sources, in OUTDIR. `sim/cosim_demo.sp`, run in that folder, drives clk, rst_n and early through adc_bridge and shows the release and the filter responding: realign[3] falls three cycles after realign[0], fine first moves two cycles after that, and with all taps late from then to 600 ns the fine code climbs from 512 to 538.
+`sim/build_cosim.sh OUTDIR` builds `OUTDIR/sscg_cosim.so` with `ngspice vlnggen` from the sources, in OUTDIR. `sim/cosim_demo.sp`, run in that folder, drives clk, rst_n and early through adc_bridge and shows the release and the filter responding: realign[3] falls three cycles after realign[0], fine first moves two cycles after that, and with all taps late from then to 600 ns the fine code climbs from 512 to 526 with the preload.mem gains (kp 56, ki 64).
 
 ## Behavioural closed loop
 
