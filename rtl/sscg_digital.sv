@@ -287,7 +287,7 @@ module sscg_digital (
   // verilator lint_off UNUSEDSIGNAL
   logic        mon_busy, mon_timed_out;
   // verilator lint_on UNUSEDSIGNAL
-  logic        falling, bottom;
+  logic        falling, bottom, spreading;
 
   assign host_start = host_request && !monitor_busy && !cal_needs_monitor && !cal_monitor_start;
 
@@ -297,8 +297,8 @@ module sscg_digital (
     .start        (cal_monitor_start || host_start),
     .cycles       (host_start ? 17'(gate_less_one) + 17'd1 : cal_monitor_cycles),
     .align        (host_start ? align : 2'd0),
-    .top          (top && spread_on),
-    .bottom       (bottom),
+    .top          (top),
+    .bottom       (bottom || !spreading),
     .alive        (alive),
     .result_valid (mon_result_valid),
     .result       (mon_result_clk),
@@ -411,10 +411,14 @@ module sscg_digital (
   logic [19:0] feed_trim;
   logic signed [19:0] correlation;
 
+  // A gate aligned with the top or bottom starts at once while the triangle
+  // is still
+  assign spreading = spread_on && loop_ready && !open_loop;
+
   triangle u_triangle (
     .clk         (clk),
     .rst_n       (rst_clk_n),
-    .enable      (spread_on && loop_ready && !open_loop),
+    .enable      (spreading),
     .step        (step),
     .half_period (half_period),
     .offset      (offset),

@@ -1,6 +1,6 @@
 // Band search and fine-step calibration on a behavioural DCO: bands 4 % off either
 // way, targets out of reach, clk_mon stopping at the third trial, a dropout inside
-// a search gate, and reruns when the fine code stays at an end
+// each search trial's gate, and reruns when the loop cannot hold the band
 `timescale 1ns/1ps
 `include "dco_plant.svh"
 module tb_band_search;
@@ -118,18 +118,21 @@ module tb_band_search;
     $display("clk_mon stopped: cal_fail = %0d after %0.2f us", cal_fail, took_us);
     check(cal_fail && !locked, "no cal_fail with clk_mon stopped");
 
-    // A 10 us dropout inside the second trial's gate: void, search again, lock
-    restart(1.4485e9, 4.9e6, 112.0e3);
-    wait (dut.u_calibration.bit_index == 3'd4 && dut.monitor_gate);
-    #300 reference_running = 0;
-    #10000 reference_running = 1;
-    settle(40.0, locked, took_us);
-    host_read(6'h11, value);
-    $display("dropout in a gate: voids = %0d band = %0d", value[15:12], value[5:0]);
-    check(value[15:12] >= 1, "the gate under the dropout was not void");
-    check(locked, "no lock after a void gate");
-    check(band_hz(value[5:0]) / TARGET_HZ - 1.0 < 0.015 && band_hz(value[5:0]) / TARGET_HZ - 1.0 > -0.015,
-          "band more than 1.5 % off after a void gate");
+    // A 10 us dropout inside each trial's gate in turn, at a different point
+    // of the gate each time: void, search again, lock
+    for (int trial = 0; trial < 6; trial++) begin
+      restart(1.4485e9, 4.9e6, 112.0e3);
+      wait (dut.u_calibration.bit_index == 3'(5 - trial) && dut.monitor_gate);
+      #(50 + 173 * trial) reference_running = 0;
+      #10000 reference_running = 1;
+      settle(40.0, locked, took_us);
+      host_read(6'h11, value);
+      $display("dropout in trial %0d: voids = %0d band = %0d locked = %0d", trial + 1, value[15:12], value[5:0], locked);
+      check(value[15:12] >= 1, "the gate under the dropout was not void");
+      check(locked, "no lock after a void gate");
+      check(band_hz(value[5:0]) / TARGET_HZ - 1.0 < 0.015 && band_hz(value[5:0]) / TARGET_HZ - 1.0 > -0.015,
+            "band more than 1.5 % off after a void gate");
+    end
 
     // The DCO drifts 3 % after lock: the fine code runs to its end and the search runs again
     restart(1.4485e9, 4.9e6, 112.0e3);

@@ -118,8 +118,9 @@ module tb_digital;
     check(($realtime - back_ns) / 1000.0 < 3.0, "relock over 3 us");
     check(!loss_of_lock, "loss of lock still up after relock");
 
-    // Monitor with spreading off: a 2048-cycle gate
-    host_write(6'h01, 16'h0112);
+    // Monitor with spreading off: a 2048-cycle gate, asked for at the
+    // triangle's bottom, which starts at once while the triangle is still
+    host_write(6'h01, 16'h0152);
     host_write(6'h00, 16'h0001);
     do host_read(6'h10, value); while (value[6] || value[7]);
     $display("spreading_off_at_us = %0.2f", $realtime / 1000.0);

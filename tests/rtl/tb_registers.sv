@@ -61,6 +61,9 @@ module tb_registers;
     host_write(6'h00, 16'h0008);
   endtask
 
+  logic        top_seen;
+  always @(posedge clk) top_seen <= dut.top;
+
   logic [15:0] value;
   logic [23:0] peak;
   int          cycles, tops [$];
@@ -155,6 +158,19 @@ module tb_registers;
     host_write(6'h00, 16'h0001);
     host_read(6'h10, value);
     check(value[13], "second apply while waiting not flagged");
+
+    // A monitor gate aligned with the triangle's top opens on the top
+    do host_read(6'h10, value); while (value[6] || value[7]);
+    host_write(6'h00, 16'h0008);
+    host_write(6'h01, 16'h0133);
+    apply_and_wait();
+    host_write(6'h00, 16'h0002);
+    @(posedge dut.monitor_gate) #1;
+    check(top_seen, "aligned monitor gate opened away from the triangle's top");
+    wait (!dut.monitor_gate);
+    repeat (100) @(posedge pclk);
+    host_read(6'h17, value);
+    check(!value[4] && !value[5], "aligned monitor reading void or timed out");
 
     $display("RESULT tb_registers %0d", failures);
     $finish;

@@ -189,7 +189,7 @@ The toggle rule catches a stuck tap, which the integrator otherwise balances wit
 
 ## Monitor
 
-A host measurement (CONTROL bit 1) opens the gate for MONITOR_GATE + 1 reference cycles, at once or at the next top or bottom of the triangle. clk_mon counts its own cycles while its synchronised copy of the gate is high, so the count is DCO / 16 over the gate within one count. A gate that overlapped a held or detected dropout is void. The count and the flags land in MONITOR_COUNT and MONITOR_STATUS, and bit 6 toggles with each result. Gates at the top and the bottom of the triangle, repeated over several periods, give the spread depth and the modulation rate. The calibration has the monitor first until the loop has started.
+A host measurement (CONTROL bit 1) opens the gate for MONITOR_GATE + 1 reference cycles, at once or at the next top or bottom of the triangle (at once while the triangle is still). clk_mon counts its own cycles while its synchronised copy of the gate is high, so the count is DCO / 16 over the gate within one count. A gate that overlapped a held or detected dropout is void. The count and the flags land in MONITOR_COUNT and MONITOR_STATUS, and bit 6 toggles with each result. Gates at the top and the bottom of the triangle, repeated over several periods, give the spread depth and the modulation rate. The calibration has the monitor first until the loop has started.
 
 | Gate (tb_monitor) | clk_mon | Count | Expected |
 |---|---|---|---|
@@ -337,26 +337,26 @@ realign[3:0] is high in reset, while start is low and while realign_request or f
 
 ## Testbenches
 
-`tests/rtl/run.sh` compiles every tests/rtl/tb_*.sv with the whole of rtl/ under Icarus and passes a bench only if it prints `RESULT tb_NAME 0`. dco_plant.svh is a behavioural DCO in time (coarse and fine steps, prescaler, four 26/27 dividers released like the analog top, SAFF decisions), loop_plant.svh a cycle model of the DCO phase at each tap, and host_port.svh the register port tasks. The whole set takes about 2.5 minutes on one core.
+`tests/rtl/run.sh` compiles every tests/rtl/tb_*.sv with the whole of rtl/ under Icarus and passes a bench only if it prints `RESULT tb_NAME 0`. dco_plant.svh is a behavioural DCO in time (coarse and fine steps, prescaler, four 26/27 dividers released like the analog top, SAFF decisions), loop_plant.svh a cycle model of the DCO phase at each tap, and host_port.svh the register port tasks. The whole set takes about 2.2 minutes on one core.
 
 | Bench | What it checks | Result (commit of this text) |
 |---|---|---|
-| tb_digital | cold lock, spreading with the feed 10 % off either way, 10 µs dropout and relock, monitor reading | 0 failures: cold lock 16.51 µs, span 19 counts, relock 1.27 to 2.61 µs, monitor 3413 of 3413 to 3414 |
-| tb_band_search | bands 4 % off either way, small steps, targets out of reach, clk_mon stopped at trial 3, dropout in a gate, reruns | 0 failures: band error −0.65 and −0.54 %, cal_fail in every failing case, third search gives cal_fail |
-| tb_registers | reset values, refused values with their causes, torn write, settings at the triangle's top, triangle period and depth, FIR-mode realignment | 0 failures |
+| tb_digital | cold lock, spreading with the feed 10 % off either way, 10 µs dropout and relock, monitor reading with spreading off and the gate asked for at the bottom | 0 failures: cold lock 16.51 µs, span 19 counts, relock 1.27 to 2.61 µs, monitor 3413 of 3413 to 3414 |
+| tb_band_search | bands 4 % off either way, small steps, targets out of reach, clk_mon stopped at trial 3, a dropout in each of the six trials' gates, reruns | 0 failures: band error −0.65 and −0.54 %, every dropout gate void and the search then locked, cal_fail in every failing case, third search gives cal_fail |
+| tb_registers | reset values, refused values with their causes, torn write, settings at the triangle's top, triangle period and depth, FIR-mode realignment, a monitor gate aligned with the top | 0 failures |
 | tb_lock | true lock, slips, stuck taps, loss of lock | 0 failures (table above) |
 | tb_dropout | quiet reference, missed cycles armed by lock, hold and acknowledge, stale acknowledge, heartbeat | 0 failures, dropout 99 ns after the reference stopped |
 | tb_monitor | counts at two frequencies and two gates, void gate, dead and stopped clk_mon | 0 failures |
 | tb_reset | sscg_logic outputs never unknown once reset is asserted; sscg_digital with clk_mon and tap0 held still | 0 failures, reset_unknown_outputs = 0, cal_fail after clk_mon never starts |
 | tb_loop_filter, tb_taps, tb_sigma_delta | loop core as before | 0 failures |
 
-We checked that the benches catch planted faults, each in a scratch copy of rtl/: apply without range checks (tb_registers, 2007 failures), any command sending the staged copy (tb_registers, 1), the missed-cycle rule armed without lock (tb_dropout, 5), no toggle rule (tb_lock, 4), no void flag (tb_monitor, 1), the search's comparison inverted (tb_band_search, 10) and loss_of_lock without a reset value in clk_mon (tb_reset, 3).
+We checked that the benches catch planted faults, each in a scratch copy of rtl/: apply without range checks (tb_registers, 2007 failures), any command sending the staged copy (tb_registers, 1), the missed-cycle rule armed without lock (tb_dropout, 5), no toggle rule (tb_lock, 4), no void flag (tb_monitor, 1), the search's comparison inverted (tb_band_search, 10), loss_of_lock without a reset value in clk_mon (tb_reset, 3) and a monitor gate that ignores its alignment (tb_registers, 1).
 
 ## Lint and synthesis
 
 `verilator --lint-only -Wall --top-module sscg_digital rtl/*.sv` is clean. Three waivers (lint_off UNUSEDSIGNAL around the declarations) cover signals that are left unused on purpose: the busy, timeout and valid outputs of the status crossing and the clk_mon side of the monitor crossing, where nothing waits on them, the depth in the clk copy of the settings, which acts through the step, and the six lowest integral bits in sscg_logic, below the lock detector's resolution.
 
-`yosys -p "read_slang rtl/*.sv; synth -top sscg_digital"` reads and maps the top with no warning from the reader. The generic netlist has 17 672 cells, 2563 of them flops. The four gain multipliers, the feed multiplier and the wide comparisons of the calibration are most of the logic. They run on settings that change rarely, so one time-shared multiplier would do if the flow shows the area or power is too high.
+`yosys -p "read_slang rtl/*.sv; synth -top sscg_digital"` reads and maps the top with no warning from the reader. The generic netlist has 17 788 cells, 2563 of them flops. The only other message is ABC noting that one of its networks is combinational. The four gain multipliers, the feed multiplier and the wide comparisons of the calibration are most of the logic. The gain multipliers work on settings that change rarely, so one time-shared multiplier would do for all four if the flow shows the area or power is too high.
 
 ## Not built yet
 
