@@ -496,16 +496,22 @@ module sscg_digital (
     else if (overload) overload_seen <= 1'b1;
 
   // A clk_mon that stops with lock up cannot lower its own lock output, so
-  // clk takes it down through the alive flag
-  logic dco_lost;
+  // clk takes it down through the alive flag and raises loss of lock. The
+  // clk_mon lock flop is read here only once clk_mon has stopped.
+  logic dco_lost, alive_last;
 
   always_ff @(posedge clk or negedge rst_clk_n)
-    if (!rst_clk_n)              dco_lost <= 1'b0;
-    else if (core_lock && alive) dco_lost <= 1'b0;
-    else if (lock && !alive)     dco_lost <= 1'b1;
+    if (!rst_clk_n) begin
+      dco_lost   <= 1'b0;
+      alive_last <= 1'b0;
+    end else begin
+      alive_last <= alive;
+      if (core_lock && alive)                   dco_lost <= 1'b0;
+      else if (alive_last && !alive && mon_lock) dco_lost <= 1'b1;
+    end
 
   assign lock         = mon_lock && alive;
-  assign loss_of_lock = mon_loss || dco_lost;
+  assign loss_of_lock = mon_loss || dco_lost || (mon_lock && !alive);
 
   assign status_clk = {cal_fail, loop_ready, acquire, failures, voids, band, span, gain_scale, feed_trim,
                        host_count, host_void, host_timeout, host_sequence, fine, applied_toggle, overload_seen};

@@ -1,6 +1,6 @@
 // Digital top around a behavioural DCO: cold lock with band search and fine-step
 // calibration, spreading with a mistrimmed feed, a 10 us reference dropout and
-// relock, and a monitor reading
+// relock, a monitor reading, and the DCO stopping with lock up
 `timescale 1ns/1ps
 `include "dco_plant.svh"
 module tb_digital;
@@ -102,6 +102,7 @@ module tb_digital;
     lock_checked = 0;
     wait (!lock);
     fall_ns = $realtime;
+    #1;
     $display("lock_fall_after_dropout_ns = %0.1f", fall_ns - start_ns);
     check(fall_ns - start_ns < 200.0, "lock fell later than 0.2 us after the dropout");
     check(loss_of_lock, "no loss of lock on a dropout");
@@ -114,7 +115,7 @@ module tb_digital;
     check(fine == fine_before, "fine code moved before realignment");
     check(dut.acquire == gear_before, "gear changed over the dropout");
     wait (lock);
-    $display("relock_us = %0.2f", ($realtime - back_ns) / 1000.0);
+    #1 $display("relock_us = %0.2f", ($realtime - back_ns) / 1000.0);
     check(($realtime - back_ns) / 1000.0 < 3.0, "relock over 3 us");
     check(!loss_of_lock, "loss of lock still up after relock");
 
@@ -135,6 +136,14 @@ module tb_digital;
     check(value >= expected - 3 && value <= expected + 3, "monitor count off by more than 3");
     host_read(6'h17, value);
     check(!value[4] && !value[5], "monitor reading void or timed out");
+
+    // The DCO stops with lock up: clk_mon cannot lower its own lock output
+    check(lock, "no lock before the DCO stops");
+    plant.running = 0;
+    start_ns = $realtime;
+    while (lock && $realtime - start_ns < 2000.0) #10;
+    $display("lock_fall_after_dco_stop_ns = %0.1f", $realtime - start_ns);
+    #1 check(!lock && loss_of_lock, "lock not down or loss of lock not up after the DCO stopped");
 
     $display("RESULT tb_digital %0d", failures);
     $finish;

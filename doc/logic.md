@@ -43,7 +43,7 @@ Reset is asserted asynchronously in every domain and released through that domai
 | coarse | out | 6 | coarse code |
 | fine | out | 10 | fine code |
 | lock | out | 1 | lock, from clk_mon, and low whenever clk_mon is not alive |
-| loss_of_lock | out | 1 | rises when lock falls, stays up until lock returns |
+| loss_of_lock | out | 1 | rises when lock falls, from a dropout, the core or a stopped clk_mon, and stays up until lock returns |
 | cal_fail | out | 1 | calibration has given up, lock is never claimed |
 | en | out | 1 | bias and DCO enable, from the MODE register |
 
@@ -219,6 +219,8 @@ Two runs of tb_digital with the dropout at different points of the triangle gave
 
 In tb_digital lock fell 76 to 80 ns after the reference stopped, the fine code and gear were unchanged when the loop resumed, and the status read during the dropout showed it.
 
+If the DCO itself stops, clk_mon stops with it and cannot lower its own lock flop. clk then sees no heartbeat for 12 cycles, its alive flag falls, and with it the lock output, while loss of lock rises. In tb_digital this took 250 ns.
+
 ## Loop core: sscg_logic
 
 sscg_logic is the clk-domain loop and keeps its original ports, with freeze, slip and running added. The transistor loop deck uses it directly through the d_cosim wrapper (below).
@@ -341,7 +343,7 @@ realign[3:0] is high in reset, while start is low and while realign_request or f
 
 | Bench | What it checks | Result (commit of this text) |
 |---|---|---|
-| tb_digital | cold lock, spreading with the feed 10 % off either way, 10 µs dropout and relock, monitor reading with spreading off and the gate asked for at the bottom | 0 failures: cold lock 16.51 µs, span 19 counts, relock 1.27 to 2.61 µs, monitor 3413 of 3413 to 3414 |
+| tb_digital | cold lock, spreading with the feed 10 % off either way, 10 µs dropout and relock, monitor reading with spreading off and the gate asked for at the bottom, the DCO stopping with lock up | 0 failures: cold lock 16.51 µs, span 19 counts, relock 1.27 to 2.61 µs, monitor 3413 of 3413 to 3414, lock down and loss of lock up 250 ns after the DCO stopped |
 | tb_band_search | bands 4 % off either way, small steps, targets out of reach, clk_mon stopped at trial 3, a dropout in each of the six trials' gates, reruns | 0 failures: band error −0.65 and −0.54 %, every dropout gate void and the search then locked, cal_fail in every failing case, third search gives cal_fail |
 | tb_registers | reset values, refused values with their causes, torn write, settings at the triangle's top, triangle period and depth, FIR-mode realignment, a monitor gate aligned with the top | 0 failures |
 | tb_lock | true lock, slips, stuck taps, loss of lock | 0 failures (table above) |
