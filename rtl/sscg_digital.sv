@@ -169,7 +169,6 @@ module sscg_digital (
   assign pending_open   = pending[45];
 
   // Triangle step for the pending depth and rate, worked out before they apply
-
   serial_divide #(.WIDTH(24)) u_step_divide (
     .clk      (clk),
     .rst_n    (rst_clk_n),

@@ -426,6 +426,8 @@ Twelve runs with the defaults above, start phase 137.5° × seed:
 | 11 | 72.6 | 0 | -250 | 76 | 77 | 6.2 |
 | 12 | 210.1 | +300 | -250 | 76 | 44 | 19.2 |
 
-Lock rose at cycle 76 and stayed high in every run, with no slip. The worst frequency error is 22 ppm. The event model (below) gives the same picture over 72 runs (12 start phases, three offsets, both steps): worst 42 ppm, rms 16.5 ppm, against 217 ppm worst and lock as late as cycle 158 with the first gains (kp 20, ki 20, shift 2). Settling is the weak point. Five of the twelve runs settle within 60 cycles of the step and the slowest take 85, because the 250 ps step is slewed at about 7 ps a cycle and the phase then has to find its step of the staircase. The largest excursion after the step reaches 680 ps in some runs, more than the step itself, and its cause has not been traced yet.
+Lock rose at cycle 76 and stayed high in every run, with no slip. These twelve runs used the earlier lock detector, which watched only the integral's window. The worst frequency error is 22 ppm. The event model (below) gives the same picture over 72 runs (12 start phases, three offsets, both steps): worst 42 ppm, rms 16.5 ppm, against 217 ppm worst and lock as late as cycle 158 with the first gains (kp 20, ki 20, shift 2). Settling is the weak point. Five of the twelve runs settle within 60 cycles of the step and the slowest take 85, because the 250 ps step is slewed at about 7 ps a cycle and the phase then has to find its step of the staircase. The largest excursion after the step reaches 680 ps in some runs, more than the step itself, and its cause has not been traced yet.
+
+With the present lock detector the deck's default case (300 ppm, 250 ps, start 0°) raised lock at cycle 124, after the DCO's phase had settled (cycle 97), with 18 ppm over the last 32 cycles and no slip. Three cases with 100 ps steps (0 ppm at 0°, 300 ppm at 137.5°, -300 ppm and -100 ps at 275°) raised lock at cycles 76, 108 and 76. The detector now needs a settled phase and a whole passing window, so a transistor run of about 80 cycles with its step at cycle 8 can end before lock rises, and the loop bench's length has to allow for it.
 
 For sweeps we use an event model of the same loop in C++ around the Verilated logic, with the DCO phase integrated exactly between code changes. It runs a case in about 10 ms, so that gains, IIR placement and dither variants could be compared over hundreds of runs. It agrees with the deck on the lock cycle and on the spread of the frequency error (rms 16.5 ppm there, 12.9 ppm over the twelve deck runs), not run by run, because the deck's d_osc moves its edges by up to a time step.
