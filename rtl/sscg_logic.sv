@@ -96,6 +96,7 @@ module sscg_logic (
     .hold     (idle || realign_request || frozen),
     .y        (y),
     .fir_mode (fir_mode),
+    .fraction (fraction),
     .mc       (mc),
     .realign  (realign),
     .run      (run_ready)

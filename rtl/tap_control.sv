@@ -1,17 +1,20 @@
 // Modulator delay line and tap-by-tap realignment of the four dividers.
 // Tap k's divider gets the modulator bit delayed by k + 1 cycles, or tap 0's
 // bit in every tap when the FIR mode is off. After a realignment the taps are
-// released one a cycle, tap 0 first, and the loop may run two cycles after
-// the last release, which is the first cycle in which all four taps decide.
+// released one a cycle, tap 0 first. A tap released on tap 0's edge starts
+// off by the sum of (bit - fraction) over tap 0's counts before it, so in FIR
+// mode its first counts swap bits until the whole-cycle part of that is gone,
+// and the loop may run once every tap decides on a corrected count.
 module tap_control (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       hold,
-  input  logic       y,
-  input  logic       fir_mode,
-  output logic [3:0] mc,
-  output logic [3:0] realign,
-  output logic       run
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        hold,
+  input  logic        y,
+  input  logic        fir_mode,
+  input  logic [23:0] fraction,
+  output logic [3:0]  mc,
+  output logic [3:0]  realign,
+  output logic        run
 );
 
   // Delay line
@@ -20,8 +23,6 @@ module tap_control (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) line <= '0;
     else        line <= {line[2:0], y};
-
-  assign mc = fir_mode ? line : {4{line[0]}};
 
   // Release sequence
   logic wait_cycle;
@@ -38,9 +39,53 @@ module tap_control (
       wait_cycle <= realign != 4'b0000;
     end
 
-  // Tap k is released by the analog top at the tap 0 edge after realign[k]
-  // falls and decides one cycle later, so the sum is whole two cycles after
-  // realign[3] falls.
-  assign run = (realign == 4'b0000) && !wait_cycle;
+  // Whole-cycle correction
+  // Tap k released on the edge where realign[k] falls uses line[k] then
+  // line[k-1] ... for its first k counts, the bits tap 0 counted before it
+  // started. Those counts must add round(k * fraction) instead, so the
+  // correction is round(k * fraction) less their sum, taken from line[k-1:0]
+  // just before that edge. It is paid by flipping the tap's own bit on the
+  // first counts where a flip goes the right way, which always fits within
+  // those k counts.
+  logic signed [2:0] correction [4];
+  logic        [3:0] flip;
+
+  always_comb
+    for (int k = 0; k < 4; k++)
+      flip[k] = line[k] ? correction[k] < 0 : correction[k] > 0;
+
+  function automatic logic signed [2:0] release_correction(input int k, input logic [3:0] bits,
+                                                           input logic [23:0] f);
+    logic [1:0] rounded;
+    int         ones;
+    rounded = 2'((26'(k) * f + 26'h800000) >> 24);
+    ones    = 0;
+    for (int j = 0; j < k; j++) ones += int'(bits[j]);
+    return 3'(int'(rounded) - ones);
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      for (int k = 0; k < 4; k++) correction[k] <= '0;
+    end else if (hold) begin
+      for (int k = 0; k < 4; k++) correction[k] <= '0;
+    end else begin
+      for (int k = 1; k < 4; k++)
+        if (realign[k] && !realign[k - 1])
+          correction[k] <= fir_mode ? release_correction(k, line, fraction) : 3'sd0;
+        else if (flip[k])
+          correction[k] <= line[k] ? correction[k] + 3'sd1 : correction[k] - 3'sd1;
+    end
+
+  assign mc = fir_mode ? line ^ flip : {4{line[0]}};
+
+  // Tap k decides one cycle after its release at the tap 0 edge after
+  // realign[k] falls, so the sum is whole two cycles after realign[3] falls.
+  // A bit flipped on one edge is decided two edges later, hence the wait for
+  // the corrections to clear.
+  logic corrected;
+
+  assign corrected = correction[1] == 0 && correction[2] == 0 && correction[3] == 0;
+  assign run       = (realign == 4'b0000) && !wait_cycle && corrected;
 
 endmodule
