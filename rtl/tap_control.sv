@@ -40,13 +40,12 @@ module tap_control (
     end
 
   // Whole-cycle correction
-  // Tap k released on the edge where realign[k] falls uses line[k] then
-  // line[k-1] ... for its first k counts, the bits tap 0 counted before it
-  // started. Those counts must add round(k * fraction) instead, so the
-  // correction is round(k * fraction) less their sum, taken from line[k-1:0]
-  // just before that edge. It is paid by flipping the tap's own bit on the
-  // first counts where a flip goes the right way, which always fits within
-  // those k counts.
+  // Released on tap 0's edge, tap k spends its first k counts on bits that
+  // tap 0 has already counted (line[k-1:0] just before realign[k] falls). The
+  // FIR wants those k counts to add round(k * fraction) cycles, so the
+  // correction is that less their sum. It is paid by flipping the tap's own
+  // bit on the first of those counts where a flip goes the right way, and it
+  // always fits within them.
   logic signed [2:0] correction [4];
   logic        [3:0] flip;
 
