@@ -25,6 +25,7 @@ module loop_plant (
 
   real  phase [4];
   logic held_mc [4];
+  logic started [4];
 
   function automatic real lock_hz();
     return (26.0 + fraction) / (reference_ps * 1.0e-12);
@@ -42,6 +43,7 @@ module loop_plant (
     for (int k = 0; k < 4; k++) begin
       phase[k]   = 0.0;
       held_mc[k] = 1'b0;
+      started[k] = 1'b0;
     end
   end
 
@@ -54,6 +56,10 @@ module loop_plant (
     for (int k = 0; k < 4; k++) begin
       if (realign[k]) begin
         phase[k] = start_ps;
+        started[k] = 1'b0;
+      end else if (!started[k]) begin
+        phase[k] = k == 0 ? start_ps : phase[0];
+        started[k] = 1'b1;
       end else begin
         phase[k] = phase[k] + (26.0 + real'(held_mc[k])) * period_ps - reference_ps + wander_ps;
         if (phase[k] >= reference_ps / 2.0) begin

@@ -108,7 +108,9 @@ module tb_lock;
     for (int side = 0; side < 2; side++) begin
       run_case(700, rose, fell);
       check(rose != 0 && !fell, "no lock before the one-sided case");
-      @(negedge clk) begin force_taps = 1; forced = side ? 4'b1111 : 4'b0000; end
+      // One balanced cycle first, so that the run starts with the forcing and not with the plant
+      @(negedge clk) begin force_taps = 1; forced = 4'b0011; end
+      @(negedge clk) forced = side ? 4'b1111 : 4'b0000;
       repeat (31) @(posedge clk);
       #1 check(lock, "lock lost before 32 one-sided cycles");
       @(posedge clk); #1;
