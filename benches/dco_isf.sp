@@ -130,7 +130,7 @@ ropen_n open_n 0 r=1e-3 noisy=0
 * Analysis
 * KLU breaks .noise, so the sparse solver is kept for the whole deck.
 .options method=trap sparse
-.csparam spacing={spacing} tkick={tkick} qkick={qkick} qtail={qtail}
+.csparam spacing={spacing} tkick={tkick}
 .control
 set num_threads=1
 set noaskquit
@@ -143,12 +143,21 @@ meas tran rise_second when vdiff=0 rise=2 from=10n
 meas tran rise_last when vdiff=0 rise=last from=10n
 let cycles = floor((rise_last-rise_first)/(rise_second-rise_first)+0.5)
 let period_free = (rise_last-rise_first)/cycles
+meas tran swing_free pp vdiff from=$&rise_first to=$&rise_last
+let charge = 0.06*swing_free/2/((2*pi/period_free)^2*4n)
 set tzero = "$&rise_last"
 set tosc = "$&period_free"
+let charge_tail = 2*charge
+set qkick = "$&charge"
+set qtail = "$&charge_tail"
 
 * Kicked run
+* The tank kicks carry 6 % of the tank's charge amplitude, so the amplitude of each corner sees the
+* same relative step.
 alterparam tzero = $tzero
 alterparam tosc = $tosc
+alterparam qkick = $qkick
+alterparam qtail = $qtail
 reset
 let tstop = $tzero + (36*spacing+2)*$tosc
 tran 9p $&tstop 0 9p
@@ -164,6 +173,8 @@ meas tran swing_pp pp vdiff from=$&from to=$&to
 
 * Results kept in the constants plot, so that the noise plots can read them
 setplot const
+let qkick = $qkick
+let qtail = $qtail
 let amplitude = 0
 let frequency = 0
 let tosc = 0
@@ -242,11 +253,32 @@ while i < 24
 end
 let gamma_diff = gamma_tank - gamma_opposite
 let gamma_tail = kick_shift[28,35]*q_max/qtail
-let isf_rms = sqrt(mean(gamma_tank^2))
-let isf_dc = mean(gamma_tank)
-let isf_diff_rms = sqrt(mean(gamma_diff^2))
-let isf_tail_rms = sqrt(mean(gamma_tail^2))
-let isf_tail_dc = mean(gamma_tail)
+
+* Cycle averages weight each kick by half the span to its neighbours, because the kicks drift a
+* little from their nominal points over the run and an even mean would then bias Gamma_dc.
+let tank_phase = kick_phase[0,23]
+let tail_phase = kick_phase[28,35]
+let tank_weight = vector(24)
+let tail_weight = vector(8)
+let i = 0
+while i < 24
+  let next = tank_phase[(i+1)-24*floor((i+1)/24)] + (i eq 23)
+  let previous = tank_phase[(i+23)-24*floor((i+23)/24)] - (i eq 0)
+  let tank_weight[i] = (next - previous)/2
+  let i = i + 1
+end
+let i = 0
+while i < 8
+  let next = tail_phase[(i+1)-8*floor((i+1)/8)] + (i eq 7)
+  let previous = tail_phase[(i+7)-8*floor((i+7)/8)] - (i eq 0)
+  let tail_weight[i] = (next - previous)/2
+  let i = i + 1
+end
+let isf_rms = sqrt(mean(gamma_tank^2*tank_weight)*24)
+let isf_dc = mean(gamma_tank*tank_weight)*24
+let isf_diff_rms = sqrt(mean(gamma_diff^2*tank_weight)*24)
+let isf_tail_rms = sqrt(mean(gamma_tail^2*tail_weight)*8)
+let isf_tail_dc = mean(gamma_tail*tail_weight)*8
 let single = abs(kick_shift[0])+abs(kick_shift[11])+abs(kick_shift[12])+abs(kick_shift[23])
 let doubled = abs(kick_shift[24])+abs(kick_shift[25])+abs(kick_shift[26])+abs(kick_shift[27])
 let kick_linearity = doubled/single
@@ -268,6 +300,7 @@ let coil_held_ct_1m = 0
 let coil_held_ct_10m = 0
 let coil_held_p_carrier = 0
 let coil_loss = 0
+let mean_bias_1m = 0
 let mean_bias_10m = 0
 let mean_bias_carrier = 0
 
@@ -309,6 +342,7 @@ end
 * Tank loss near the carrier
 * The coil's loss comes from the open copy. The banks and the buffer input are what the held tank
 * takes at the carrier beyond the pair's white noise and the held coil, at the cycle's mean bias.
+* That difference is printed with its sign (in pA^2/Hz) and counts only where it is positive.
 let offset = frequency + 1e6
 let offset_end = offset + 1e6
 noise v(open_p) vforce_p lin 2 $&offset $&offset_end
@@ -325,12 +359,14 @@ let value = mean(bias_ct[0,23])
 alter vforce_ct dc = $&value
 noise v(tank_p,force_p) vforce_p dec 1 1e6 1e7
 setplot previous
+let const.mean_bias_1m[0] = onoise_spectrum[0]^2*1e6
 let const.mean_bias_10m[0] = onoise_spectrum[1]^2*1e6
 noise v(tank_p,force_p) vforce_p lin 2 $&offset $&offset_end
 setplot previous
 let const.mean_bias_carrier[0] = onoise_spectrum[0]^2*1e6
 setplot const
-let bank_loss = mean_bias_carrier - coil_held_p_carrier - (mean_bias_10m - coil_held_p_10m)
+let mean_bias_flicker = (mean_bias_1m - mean_bias_10m)/(1/1e6 - 1/1e7)
+let bank_loss = mean_bias_carrier - coil_held_p_carrier - (mean_bias_10m - coil_held_p_10m - mean_bias_flicker/1e7)
 
 * White and flicker parts, from S(f) = S_white*(1 + f_corner/f) through the 1 and 10 MHz points
 let pair_flicker = (pair_1m - pair_10m)/(1/1e6 - 1/1e7)
@@ -348,12 +384,12 @@ let tail_flicker = tail_flicker*(tail_flicker gt 0)
 * losses act across the tank, through the difference of the two sides' sensitivities. Flicker is
 * taken through each source's sensitivity weighted by its own noise amplitude over the cycle.
 let scale = 1/(4*pi^2*q_max^2)
-let a_white_pair = 2*mean(gamma_tank^2*pair_white)*scale
-let a_white_tail = mean(gamma_tail^2*tail_white)*scale
+let a_white_pair = 2*mean(gamma_tank^2*pair_white*tank_weight)*24*scale
+let a_white_tail = mean(gamma_tail^2*tail_white*tail_weight)*8*scale
 let a_white_coil = isf_diff_rms^2*coil_loss*scale
-let a_white_banks = isf_diff_rms^2*bank_loss*scale
-let a_flicker_pair = 2*mean(gamma_tank*sqrt(pair_flicker))^2*scale
-let a_flicker_tail = mean(gamma_tail*sqrt(tail_flicker))^2*scale
+let a_white_banks = isf_diff_rms^2*bank_loss*(bank_loss gt 0)*scale
+let a_flicker_pair = 2*(mean(gamma_tank*sqrt(pair_flicker)*tank_weight)*24)^2*scale
+let a_flicker_tail = (mean(gamma_tail*sqrt(tail_flicker)*tail_weight)*8)^2*scale
 let a_white = a_white_pair + a_white_tail + a_white_coil + a_white_banks
 let a_flicker = a_flicker_pair + a_flicker_tail
 let pn_1m = (a_white/1e12 + a_flicker/1e18)/2
@@ -373,7 +409,7 @@ let tail_1mhz_pa_rthz = sqrt(mean(tail_1m))*1e12
 let tail_10mhz_pa_rthz = sqrt(mean(tail_10m))*1e12
 let tail_corner_mhz = mean(tail_flicker)/mean(tail_white)/1e6
 let coil_loss_pa_rthz = sqrt(coil_loss)*1e12
-let bank_loss_pa_rthz = sqrt(bank_loss)*1e12
+let bank_loss_pa2_hz = bank_loss*1e24
 
 * Figures
 let kicks = 36
@@ -402,7 +438,7 @@ echo "tail_1mhz_pa_rthz = $&tail_1mhz_pa_rthz"
 echo "tail_10mhz_pa_rthz = $&tail_10mhz_pa_rthz"
 echo "tail_corner_mhz = $&tail_corner_mhz"
 echo "coil_loss_pa_rthz = $&coil_loss_pa_rthz"
-echo "bank_loss_pa_rthz = $&bank_loss_pa_rthz"
+echo "bank_loss_pa2_hz = $&bank_loss_pa2_hz"
 echo "a_white = $&a_white"
 echo "a_flicker = $&a_flicker"
 echo "a_white_pair = $&a_white_pair"

@@ -44,6 +44,7 @@ set noaskquit
 setplot const
 let input_trip = 0
 let input_stage_v = 0
+let input_stage_ns_v = 0
 let ref_current = 0
 let ref_noise = 0
 let logic_current = 0
@@ -52,9 +53,11 @@ let sigma_input = 0
 let level = 0
 
 * Input stage
-* The Schmitt stage is taken just below its rising trip, on the branch that the rising edge
-* follows. A bisection of operating points finds the trip, each point started from sch high
-* (the .nodeset below), because a DC sweep through the hysteresis depends on its own history.
+* The Schmitt stage's trip is found by bisection of operating points, each started from the state
+* of the rising edge's branch (the .nodeset below). A DC sweep through the hysteresis depends on its
+* own history and, in the HSPICE-compatible mode, lands on a spurious middle branch. The noise is
+* taken 20 mV below the trip and referred to ref_in from ns, the node between the input nfets where
+* the decision forms, whose gain stays moderate on either branch.
 let lower = 0
 let upper = supply
 let step = 0
@@ -72,15 +75,17 @@ while step < 16
   let step = step + 1
 end
 let const.input_trip[0] = upper
-alter vref dc = $&lower
+let input_bias = upper - 20m
+alter vref dc = $&input_bias
 op
 let const.input_stage_v[0] = v(xdut.sch)
+let const.input_stage_ns_v[0] = v(xdut.ns)
 setplot const
 if input_stage_v lt vdd_half
   echo "noise_refbuf: the input stage is not on the rising edge's branch at its trip"
   quit 1
 end
-noise v(xdut.sch) vref dec 20 1e6 1e10
+noise v(xdut.ns) vref dec 20 1e6 1e10
 setplot previous
 set spectrum_plot = $curplot
 
@@ -161,6 +166,7 @@ let ref_current_ma = ref_current*1e3
 let logic_current_ma = logic_current*1e3
 echo "input_trip_v = $&input_trip_v"
 echo "input_stage_v = $&input_stage_v"
+echo "input_stage_ns_v = $&input_stage_ns_v"
 echo "input_bandwidth_ghz = $&input_bandwidth_ghz"
 echo "input_noise_uv = $&input_noise_uv"
 echo "input_stage_fs = $&input_stage_fs"
@@ -172,5 +178,5 @@ echo "refbuf_jitter_fs = $&refbuf_jitter_fs"
 echo "refbuf_logic_jitter_fs = $&refbuf_logic_jitter_fs"
 .endc
 
-.nodeset v(xdut.sch)=1.6
+.nodeset v(xdut.sch)=1.7 v(xdut.ps)=1.7 v(xdut.ns)=0.45
 .end

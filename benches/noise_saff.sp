@@ -48,14 +48,14 @@ let data_trip = 0
 let sigma = 0
 
 * Threshold
-* A coarse sweep finds where d_true and d_bar cross, and a fine one places it to 10 uV. The DC runs
+* A coarse sweep finds where d_true and d_bar cross, and a fine one places it to 20 uV. The DC runs
 * come first, so that no transient state steers them.
-dc vstatic 0 $&supply 1m
+dc vstatic 0 $&supply 5m
 let split = v(xstatic.d_true) - v(xstatic.d_bar)
 meas dc coarse_trip when split=0 cross=1
 let from = coarse_trip - 5m
 let to = coarse_trip + 5m
-dc vstatic $&from $&to 10u
+dc vstatic $&from $&to 20u
 let split = v(xstatic.d_true) - v(xstatic.d_bar)
 meas dc trip when split=0 cross=1
 let const.data_trip[0] = trip

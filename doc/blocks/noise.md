@@ -1,0 +1,79 @@
+# Noise sources and impulse sensitivity
+
+The loop model adds device noise to the DCO phase and to the edges of the reference buffer, the SAFFs and the dividers, as seeded random processes. Their sizes come from four benches run at the same corner as the model. ngspice has no periodic noise analysis and its devices make no noise in a transient, so every figure on this page is an estimate built from simulated sensitivities and `.noise` at bias points taken from the oscillating or switching circuit. None of them is a measured random jitter.
+
+| Bench | Deck | What it gives the model |
+|---|---|---|
+| dco_isf | benches/dco_isf.sp | impulse sensitivity of the tank and the centre tap, noise sources into the tank, phase noise as a_white and a_flicker |
+| noise_refbuf | benches/noise_refbuf.sp | rms jitter of one ref and one clk_logic edge |
+| noise_saff | benches/noise_saff.sp | rms noise of the decision threshold, in time at the d pin |
+| noise_divider | benches/noise_divider.sp | rms jitter of one out edge |
+
+## DCO impulse sensitivity
+
+The DCO runs on its real bias block, coil and CML-to-CMOS buffer with the PHY load, at coarse 32 and fine 512, with every code bit from a kit buf_2. A first transient of 20 ns, with the tank started near its final amplitude, gives the free-running period and a reference rising zero crossing of tank_p - tank_n. The second transient repeats the first and then applies 36 charge kicks, one every 16 periods:
+
+| Kicks | Node | Charge | Cycle points |
+|---|---|---|---|
+| 0 to 23 | tank_p | 200 fC | (k + 0.5)/24 of a period after a rising crossing |
+| 24 to 27 | tank_p | 400 fC | repeats of kicks 0, 11, 12 and 23 |
+| 28 to 35 | ct | 400 fC | (k + 0.5)/8 |
+
+Each kick is a 10 ps current triangle. The zero crossings from 6.5 periods before the kick and from 8.5 to 15 periods after it (when the amplitude has settled) each give a straight line, and both lines are carried to the kick's centre. Their difference is the phase shift, positive for an advance, and the kick's place in the cycle is measured on the line before it. The time step is capped at 9 ps, about 70 steps a period.
+
+The sensitivity is normalised as Γ(x) = Δφ q_max / q, with q_max = C_tank V_amplitude. C_tank = 1/(ω² L) is the differential tank capacitance for the coil's 4.0 nH, and V_amplitude is the peak of tank_p - tank_n. A charge q into one tank node moves the differential voltage by q/(2 C_tank), so for a sinusoidal tank this Γ is 0.5 cos x and its rms 0.354. We keep that single-node form because every noise source below enters at one node. isf_diff is Γ(x) - Γ(x + π), the sensitivity to a current across the tank, taken from tank kicks half a period apart. isf_tail is the same from the centre-tap kicks. kick_linearity is the sum of the four doubled kicks' shifts over that of the four single ones at the same cycle points, which must be 2.
+
+## DCO noise sources
+
+For `.noise` the three tank nodes are held by noiseless 1 mΩ resistors to voltage sources, which are open (1e12 Ω) during the transients. The held nodes take every device's noise current, and the voltage across a resistor is that current. The bias points are the tank voltages one period before each kick, so they follow the real cycle, including the centre tap's swing. The sources are split by where and at what frequency they enter:
+
+| Source | Node | How it is taken |
+|---|---|---|
+| pair | tank_p | at 1 and 10 MHz at each of the 24 tank points, less a held copy of the coil |
+| tail | ct | at 1 and 10 MHz at each of the 8 centre-tap points, less the held coil copy. This includes the reference diode and the bias block, which reach the tail through the mirror |
+| coil loss | across the tank | a copy of the coil with its ends held and ct open, 1 MHz from the carrier |
+| banks and buffer input | across the tank | what the held tank takes 1 MHz from the carrier beyond the pair's white noise and the held coil, at the cycle's mean bias |
+
+White and flicker parts of each point come from S(f) = S_white (1 + f_c/f) through its 1 and 10 MHz values. The tables give the mean over the cycle points.
+
+## DCO phase noise
+
+Each source goes through Hajimiri's form, L(Δf) = Γ_rms² (i_n²/Δf) / (2 q_max² Δω²), with i_n²/Δf the one-sided density of a current into a node and Γ the sensitivity of that node. Cyclostationary sources are weighted point by point, as the mean of Γ(x)² S(x) for white noise and as the square of the mean of Γ(x) √S(x) for flicker, which then goes through the upconversion of the Γ_dc term. The pair has one device at each tank node, so its tank_p share counts twice. Coil and bank losses act across the tank and use isf_diff. The model takes the one-sided phase PSD
+
+S_φ(f) = a_white/f² + a_flicker/f³, with L(f) = S_φ(f)/2,
+
+where a_white (rad² Hz) and a_flicker (rad² Hz²) are the sums over the sources, a_white = Σ mean(Γ² S_white)/(4π² q_max²) and a_flicker = Σ mean(Γ √K)²/(4π² q_max²) with K = S_white f_c. dco_jitter_fs integrates S_φ from 1 to 100 MHz, before any loop.
+
+The main assumptions: the held-node noise at each bias point is the noise of the moving circuit at that point (the devices' capacitive currents are left out), the white density at the carrier equals the one at 10 MHz for the transistors, the coil's current into ct and the tank's current into tank_p are not correlated, and the bank loss is taken as a differential source.
+
+## Edge jitter
+
+Each edge block is taken at the point where it switches, and its noise there is turned into time by the slope of the edge. Noise below 1 MHz is left out, because it is a slow wander that the loop model does not take per edge.
+
+| Block | Stage | Operating point | Noise | Slope |
+|---|---|---|---|---|
+| refbuf | Schmitt input | ref_in just below the rising trip, found by bisection of operating points started with sch high | input-referred, integrated to 0.5/t(10-90) of the ref_in edge at the pin | ref_in at the pin, 0.8 vdd/t(10-90) |
+| refbuf | ref and clk_logic drivers | output held at mid-swing, ref_in where the transient has it at that output's crossing | held current at 100 MHz over 0.625 t(10-90) of that output, σ_q² = S τ/2 | driver's current into the held output |
+| SAFF | data chain to d_true and d_bar | d where d_true = d_bar, by a 1 mV and a 10 µV sweep | input-referred v(d_true, d_bar), integrated to 0.5/t(10-90) of d | d at the pin, around the threshold |
+| divider | out driver | out held at mid-swing, clk low | as the refbuf drivers | as the refbuf drivers |
+
+refbuf_jitter_fs is the root sum of squares of the input stage and the ref driver, and refbuf_logic_jitter_fs that of the input stage and the clk_logic driver. The reference source and its 50 Ω are taken as noiseless. The middle inverters of each chain have edges many times faster than the input and are not counted.
+
+The SAFF's figure is the threshold's noise as seen at the d pin. The StrongARM pair itself is not counted, because its latch has no DC operating point during the decision.
+
+The divider's clocked stages have no DC operating point at an edge (node a is dynamic), so only the output driver is counted. At DC the output latch settles in the state of a falling out, with x high, so the figure is that of the pull-down driver. The rising edge that the SAFF decides on has an equal-width pull-up, and we use the same figure for it.
+
+## Results
+
+All figures are from the schematic netlists. The DCO figures are at coarse 32 and fine 512 on the real bias.
+
+RESULTS_TABLE
+
+## Running
+
+```
+signoff sim signoff/sscg.toml dco_isf --corner tt
+signoff sim signoff/sscg.toml noise_refbuf --corner ss
+```
+
+The DCO bench's second transient is about 45,000 time steps. The three edge benches are short transients with a handful of DC and noise analyses.
