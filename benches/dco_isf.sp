@@ -94,6 +94,12 @@ xkick33 ct dco_isf_kick at={tzero+(33*spacing+4+0.68750)*tosc} charge={qtail}
 xkick34 ct dco_isf_kick at={tzero+(34*spacing+4+0.81250)*tosc} charge={qtail}
 xkick35 ct dco_isf_kick at={tzero+(35*spacing+4+0.93750)*tosc} charge={qtail}
 
+* Null kicks of a millionth of the charge, for the shift that the kicks' time steps alone make
+xkick36 tank_p dco_isf_kick at={tzero+(36*spacing+4+0.12500)*tosc} charge={qkick*1e-6}
+xkick37 tank_p dco_isf_kick at={tzero+(37*spacing+4+0.37500)*tosc} charge={qkick*1e-6}
+xkick38 tank_p dco_isf_kick at={tzero+(38*spacing+4+0.62500)*tosc} charge={qkick*1e-6}
+xkick39 tank_p dco_isf_kick at={tzero+(39*spacing+4+0.87500)*tosc} charge={qkick*1e-6}
+
 * Device under test with its real bias and loads
 xbias vdd_bias 0 en ibias_dco ibias_buffer bias
 xdco vdd_dco 0 tank_p tank_n ct ibias_dco coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
@@ -144,7 +150,7 @@ meas tran rise_last when vdiff=0 rise=last from=10n
 let cycles = floor((rise_last-rise_first)/(rise_second-rise_first)+0.5)
 let period_free = (rise_last-rise_first)/cycles
 meas tran swing_free pp vdiff from=$&rise_first to=$&rise_last
-let charge = 0.06*swing_free/2/((2*pi/period_free)^2*4n)
+let charge = 0.08*swing_free/2/((2*pi/period_free)^2*4n)
 set tzero = "$&rise_last"
 set tosc = "$&period_free"
 let charge_tail = 2*charge
@@ -152,14 +158,14 @@ set qkick = "$&charge"
 set qtail = "$&charge_tail"
 
 * Kicked run
-* The tank kicks carry 6 % of the tank's charge amplitude, so the amplitude of each corner sees the
+* The tank kicks carry 8 % of the tank's charge amplitude, so the amplitude of each corner sees the
 * same relative step.
 alterparam tzero = $tzero
 alterparam tosc = $tosc
 alterparam qkick = $qkick
 alterparam qtail = $qtail
 reset
-let tstop = $tzero + (36*spacing+2)*$tosc
+let tstop = $tzero + (40*spacing+2)*$tosc
 tran 9p $&tstop 0 9p
 set isf_plot = $curplot
 let vdiff = v(tank_p)-v(tank_n)
@@ -183,12 +189,12 @@ let q_max = 0
 compose phase values 0.02083 0.06250 0.10417 0.14583 0.18750 0.22917 0.27083 0.31250 0.35417 0.39583
 + 0.43750 0.47917 0.52083 0.56250 0.60417 0.64583 0.68750 0.72917 0.77083 0.81250 0.85417 0.89583
 + 0.93750 0.97917 0.02083 0.47917 0.52083 0.97917 0.06250 0.18750 0.31250 0.43750 0.56250 0.68750
-+ 0.81250 0.93750
-let kick_phase = vector(36)
-let kick_shift = vector(36)
-let bias_p = vector(36)
-let bias_n = vector(36)
-let bias_ct = vector(36)
++ 0.81250 0.93750 0.12500 0.37500 0.62500 0.87500
+let kick_phase = vector(40)
+let kick_shift = vector(40)
+let bias_p = vector(40)
+let bias_n = vector(40)
+let bias_ct = vector(40)
 setplot $isf_plot
 let const.amplitude[0] = swing_pp/2
 let const.tosc[0] = tosc
@@ -201,7 +207,7 @@ let const.q_max[0] = swing_pp/2/((2*pi/tosc)^2*4n)
 * after it, when the amplitude has settled. Both are carried to the kick's centre.
 let failed = 0
 let k = 0
-while k < 36
+while k < 40
   let tk = tzero + (k*spacing + 4 + phase[k])*tosc + tkick/2
   let from = tk - 6.5*tosc
   let before_first = -1
@@ -240,6 +246,12 @@ if failed > 0
   quit 1
 end
 setplot const
+
+* Null kicks
+* The time steps that a kick's breakpoints force move the numerical phase a little, the same for
+* every kick. The mean shift of the null kicks is taken off every kick.
+let null_shift = mean(kick_shift[36,39])
+let kick_shift = kick_shift - null_shift
 
 * Impulse sensitivity
 * Tank kicks 0 to 23 cover the cycle, 24 to 27 repeat four of them at twice the charge, 28 to 35
@@ -412,7 +424,8 @@ let coil_loss_pa_rthz = sqrt(coil_loss)*1e12
 let bank_loss_pa2_hz = bank_loss*1e24
 
 * Figures
-let kicks = 36
+let kicks = 40
+let null_shift_mrad = null_shift*1e3
 let frequency_ghz = frequency/1e9
 let amplitude_v = amplitude
 let q_max_fc = q_max*1e15
@@ -423,6 +436,7 @@ echo "amplitude_v = $&amplitude_v"
 echo "c_tank_pf = $&c_tank_pf"
 echo "q_max_fc = $&q_max_fc"
 echo "kicks = $&kicks"
+echo "null_shift_mrad = $&null_shift_mrad"
 echo "kick_fc = $&kick_fc"
 echo "kick_linearity = $&kick_linearity"
 echo "kick_phase_spread = $&phase_spread"

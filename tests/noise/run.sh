@@ -40,6 +40,7 @@ echo "isf_diff_rms = $&isf_diff_rms"
 echo "isf_tail_rms = $&isf_tail_rms"
 echo "kick_linearity = $&kick_linearity"
 echo "first_gamma = $&first_gamma"
+echo "null_shift = $&null_shift"
 .endc
 .end
 END
@@ -61,6 +62,7 @@ check "ideal tank isf_diff_rms" "$(figure isf_diff_rms "$work/ideal.log")" 0.672
 check "ideal tank isf_tail_rms, ct held" "$(figure isf_tail_rms "$work/ideal.log")" 0 0.01
 check "ideal tank kick_linearity" "$(figure kick_linearity "$work/ideal.log")" 1.95 2.05
 check "ideal tank first kick, just after a rising crossing" "$(figure first_gamma "$work/ideal.log")" 0.45 0.52
+check "ideal tank null kicks (rad)" "$(figure null_shift "$work/ideal.log")" -0.002 0.002
 
 # Garbled input: a tank that does not oscillate must stop the bench with an error
 assemble tests/cases/noise/dead_tank.spice "$work/dead.sp" 0

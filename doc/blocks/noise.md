@@ -15,13 +15,17 @@ The DCO runs on its real bias block, coil and CML-to-CMOS buffer with the PHY lo
 
 | Kicks | Node | Charge | Cycle points |
 |---|---|---|---|
-| 0 to 23 | tank_p | 200 fC | (k + 0.5)/24 of a period after a rising crossing |
-| 24 to 27 | tank_p | 400 fC | repeats of kicks 0, 11, 12 and 23 |
-| 28 to 35 | ct | 400 fC | (k + 0.5)/8 |
+| 0 to 23 | tank_p | q, 6 % of q_max from the first run | (k + 0.5)/24 of a period after a rising crossing |
+| 24 to 27 | tank_p | 2q | repeats of kicks 0, 11, 12 and 23 |
+| 28 to 35 | ct | 2q | (k + 0.5)/8 |
 
 Each kick is a 10 ps current triangle. The zero crossings from 6.5 periods before the kick and from 8.5 to 15 periods after it (when the amplitude has settled) each give a straight line, and both lines are carried to the kick's centre. Their difference is the phase shift, positive for an advance, and the kick's place in the cycle is measured on the line before it. The time step is capped at 9 ps, about 70 steps a period.
 
-The sensitivity is normalised as Γ(x) = Δφ q_max / q, with q_max = C_tank V_amplitude. C_tank = 1/(ω² L) is the differential tank capacitance for the coil's 4.0 nH, and V_amplitude is the peak of tank_p - tank_n. A charge q into one tank node moves the differential voltage by q/(2 C_tank), so for a sinusoidal tank this Γ is 0.5 cos x and its rms 0.354. We keep that single-node form because every noise source below enters at one node. isf_diff is Γ(x) - Γ(x + π), the sensitivity to a current across the tank, taken from tank kicks half a period apart. isf_tail is the same from the centre-tap kicks. kick_linearity is the sum of the four doubled kicks' shifts over that of the four single ones at the same cycle points, which must be 2.
+The sensitivity is normalised as Γ(x) = Δφ q_max / q, with q_max = C_tank V_amplitude. C_tank = 1/(ω² L) is the differential tank capacitance for the coil's 4.0 nH, and V_amplitude is the peak of tank_p - tank_n. A charge q into one tank node moves the differential voltage by q/(2 C_tank), so for a sinusoidal tank this Γ is 0.5 cos x and its rms 0.354. We keep that single-node form because every noise source below enters at one node. The usual statement for a differential tank works on the half circuit, with 2 C_tank from each node to the virtual ground and half the differential swing, and its q_max, 2 C_tank × V_amplitude/2, is the same number, so the factor 2 in Hajimiri's form below applies unchanged. isf_diff is Γ(x) - Γ(x + π), the sensitivity to a current across the tank, taken from tank kicks half a period apart. isf_tail is the same from the centre-tap kicks. kick_linearity is the sum of the four doubled kicks' shifts over that of the four single ones at the same cycle points, which must be 2.
+
+The kicks drift a little from their nominal points over the run, so every cycle average weights each kick by half the span to its neighbours on the measured phases. An even mean biased Gamma_dc by -0.03 on an ideal tank (failure note on the impulse sensitivity mean).
+
+The kick analysis is checked by `tests/noise/run.sh` (make target test-noise in mk/noise.mk), which cuts the kicks and the control block from the bench and runs them on an ideal tank of the coil's 4.0 nH, where Γ = 0.5 cos x: isf_rms must be 0.336 to 0.372, isf_dc within ±0.02, isf_diff_rms 0.672 to 0.742, kick_linearity 1.95 to 2.05 and the first kick's Γ 0.45 to 0.52. A tank that does not oscillate must stop the bench with an error.
 
 ## DCO noise sources
 
@@ -52,16 +56,16 @@ Each edge block is taken at the point where it switches, and its noise there is 
 
 | Block | Stage | Operating point | Noise | Slope |
 |---|---|---|---|---|
-| refbuf | Schmitt input | ref_in just below the rising trip, found by bisection of operating points started with sch high | input-referred, integrated to 0.5/t(10-90) of the ref_in edge at the pin | ref_in at the pin, 0.8 vdd/t(10-90) |
+| refbuf | Schmitt input | ref_in 20 mV below the rising trip, found by bisection of operating points started from the rising edge's branch | input-referred from ns, the node between the input nfets, integrated to 0.5/t(10-90) of the ref_in edge at the pin | ref_in at the pin, 0.8 vdd/t(10-90) |
 | refbuf | ref and clk_logic drivers | output held at mid-swing, ref_in where the transient has it at that output's crossing | held current at 100 MHz over 0.625 t(10-90) of that output, σ_q² = S τ/2 | driver's current into the held output |
 | SAFF | data chain to d_true and d_bar | d where d_true = d_bar, by a 1 mV and a 10 µV sweep | input-referred v(d_true, d_bar), integrated to 0.5/t(10-90) of d | d at the pin, around the threshold |
 | divider | out driver | out held at mid-swing, clk low | as the refbuf drivers | as the refbuf drivers |
 
-refbuf_jitter_fs is the root sum of squares of the input stage and the ref driver, and refbuf_logic_jitter_fs that of the input stage and the clk_logic driver. The reference source and its 50 Ω are taken as noiseless. The middle inverters of each chain have edges many times faster than the input and are not counted.
+A DC sweep cannot place the Schmitt stage. Through the hysteresis its result depends on its own history, and in the HSPICE-compatible mode that signoff selects it lands on a spurious middle branch (failure note on the reference buffer's trip search). The noise is therefore read at ns, whose gain from ref_in stays moderate on either branch, rather than at sch, whose gain runs to infinity at the fold. refbuf_jitter_fs is the root sum of squares of the input stage and the ref driver, and refbuf_logic_jitter_fs that of the input stage and the clk_logic driver. The reference source and its 50 Ω are taken as noiseless. The middle inverters of each chain have edges many times faster than the input and are not counted.
 
 The SAFF's figure is the threshold's noise as seen at the d pin. The StrongARM pair itself is not counted, because its latch has no DC operating point during the decision.
 
-The divider's clocked stages have no DC operating point at an edge (node a is dynamic), so only the output driver is counted. At DC the output latch settles in the state of a falling out, with x high, so the figure is that of the pull-down driver. The rising edge that the SAFF decides on has an equal-width pull-up, and we use the same figure for it.
+The divider's clocked stages have no DC operating point at an edge (node a is dynamic), so only the output driver is counted. At DC the output latch settles in the state of a falling out, with x high, so the figure is that of the pull-down driver over the falling edge. The rising edge, on which the SAFF decides, has a pull-up of the same width but needs a held high on a, which no DC operating point gives. Until it is measured, the model takes the falling edge's figure for both. Note that the falling edge is slow at ss (x is restored through a weak keeper), which makes that figure pessimistic there.
 
 ## Results
 
