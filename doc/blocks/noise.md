@@ -11,21 +11,22 @@ The loop model adds device noise to the DCO phase and to the edges of the refere
 
 ## DCO impulse sensitivity
 
-The DCO runs on its real bias block, coil and CML-to-CMOS buffer with the PHY load, at coarse 32 and fine 512, with every code bit from a kit buf_2. A first transient of 20 ns, with the tank started near its final amplitude, gives the free-running period and a reference rising zero crossing of tank_p - tank_n. The second transient repeats the first and then applies 36 charge kicks, one every 16 periods:
+The DCO runs on its real bias block, coil and CML-to-CMOS buffer with the PHY load, at coarse 32 and fine 512, with every code bit from a kit buf_2. A first transient of 20 ns, with the tank started near its final amplitude, gives the free-running period and a reference rising zero crossing of tank_p - tank_n. The second transient repeats the first and then applies 40 charge kicks, one every 16 periods:
 
 | Kicks | Node | Charge | Cycle points |
 |---|---|---|---|
-| 0 to 23 | tank_p | q, 6 % of q_max from the first run | (k + 0.5)/24 of a period after a rising crossing |
+| 0 to 23 | tank_p | q, 8 % of q_max from the first run | (k + 0.5)/24 of a period after a rising crossing |
 | 24 to 27 | tank_p | 2q | repeats of kicks 0, 11, 12 and 23 |
 | 28 to 35 | ct | 2q | (k + 0.5)/8 |
+| 36 to 39 | tank_p | q/10⁶ (null kicks) | (k + 0.5)/4 |
 
-Each kick is a 10 ps current triangle. The zero crossings from 6.5 periods before the kick and from 8.5 to 15 periods after it (when the amplitude has settled) each give a straight line, and both lines are carried to the kick's centre. Their difference is the phase shift, positive for an advance, and the kick's place in the cycle is measured on the line before it. The time step is capped at 9 ps, about 70 steps a period.
+Each kick is a 10 ps current triangle. The zero crossings from 6.5 periods before the kick and from 8.5 to 15 periods after it (when the amplitude has settled) each give a straight line, and both lines are carried to the kick's centre. Their difference is the phase shift, positive for an advance, and the kick's place in the cycle is measured on the line before it. The time step is capped at 9 ps, about 70 steps a period. The breakpoints of each kick force short time steps, which move the numerical phase by about a milliradian on their own. The null kicks measure that shift (null_shift_mrad), and it is taken off every kick. A milliradian is a few percent of a kick's shift, which is why the kicks are as large as 8 % of q_max. The doubled kicks show that this is still linear.
 
 The sensitivity is normalised as Γ(x) = Δφ q_max / q, with q_max = C_tank V_amplitude. C_tank = 1/(ω² L) is the differential tank capacitance for the coil's 4.0 nH, and V_amplitude is the peak of tank_p - tank_n. A charge q into one tank node moves the differential voltage by q/(2 C_tank), so for a sinusoidal tank this Γ is 0.5 cos x and its rms 0.354. We keep that single-node form because every noise source below enters at one node. The usual statement for a differential tank works on the half circuit, with 2 C_tank from each node to the virtual ground and half the differential swing, and its q_max, 2 C_tank × V_amplitude/2, is the same number, so the factor 2 in Hajimiri's form below applies unchanged. isf_diff is Γ(x) - Γ(x + π), the sensitivity to a current across the tank, taken from tank kicks half a period apart. isf_tail is the same from the centre-tap kicks. kick_linearity is the sum of the four doubled kicks' shifts over that of the four single ones at the same cycle points, which must be 2.
 
 The kicks drift a little from their nominal points over the run, so every cycle average weights each kick by half the span to its neighbours on the measured phases. An even mean biased Gamma_dc by -0.03 on an ideal tank (failure note on the impulse sensitivity mean).
 
-The kick analysis is checked by `tests/noise/run.sh` (make target test-noise in mk/noise.mk), which cuts the kicks and the control block from the bench and runs them on an ideal tank of the coil's 4.0 nH, where Γ = 0.5 cos x: isf_rms must be 0.336 to 0.372, isf_dc within ±0.02, isf_diff_rms 0.672 to 0.742, kick_linearity 1.95 to 2.05 and the first kick's Γ 0.45 to 0.52. A tank that does not oscillate must stop the bench with an error.
+The kick analysis is checked by `tests/noise/run.sh` (make target test-noise in mk/noise.mk), which cuts the kicks and the control block from the bench and runs them on an ideal tank of the coil's 4.0 nH, where Γ = 0.5 cos x: isf_rms must be 0.336 to 0.372, isf_dc within ±0.02, isf_diff_rms 0.672 to 0.742, isf_tail_rms under 0.01 with ct held, kick_linearity 1.95 to 2.05, the first kick's Γ 0.45 to 0.52 and the null kicks' shift within ±2 mrad. A tank that does not oscillate must stop the bench with an error. The present version passes all nine cases. With a 10 ps step cap or with 6 % kicks and shorter lines, the held centre tap read 0.014 to 0.018 and the linearity 1.93, which is why the bench keeps 9 ps, 8 % and 16 periods a kick.
 
 ## DCO noise sources
 
@@ -80,4 +81,4 @@ signoff sim signoff/sscg.toml dco_isf --corner tt
 signoff sim signoff/sscg.toml noise_refbuf --corner ss
 ```
 
-The DCO bench's second transient is about 45,000 time steps. The three edge benches are short transients with a handful of DC and noise analyses.
+The DCO bench's second transient is about 45,000 time steps, about five minutes on one core. The three edge benches are short transients with a handful of DC and noise analyses.
