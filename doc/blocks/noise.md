@@ -70,9 +70,63 @@ The divider's clocked stages have no DC operating point at an edge (node a is dy
 
 ## Results
 
-All figures are from the schematic netlists. The DCO figures are at coarse 32 and fine 512 on the real bias.
+All figures are from the schematic netlists, run through `signoff sim` at each locked corner (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). The DCO figures are at coarse 32 and fine 512 on the real bias. Densities are one-sided, and the noise sources' figures are means over the cycle's bias points.
 
-RESULTS_TABLE
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| DCO frequency (GHz) | 1.584 | 1.497 | 1.654 | schematic, dco_isf bench |
+| differential amplitude (V peak) | 0.961 | 0.517 | 1.405 | schematic, dco_isf bench |
+| q_max (fC) | 2425 | 1460 | 3252 | schematic, dco_isf bench |
+| kick charge q (fC) | 194 | 117 | 260 | schematic, dco_isf bench |
+| kick_linearity (2q against q) | 1.991 | 2.024 | 2.171 | schematic, dco_isf bench |
+| isf_rms, tank_p | 0.391 | 0.390 | 0.479 | schematic, dco_isf bench |
+| isf_dc, tank_p | -0.004 | 0.051 | -0.169 | schematic, dco_isf bench |
+| isf_diff_rms, across the tank | 0.701 | 0.700 | 0.840 | schematic, dco_isf bench |
+| isf_tail_rms, ct | 0.164 | 0.126 | 0.388 | schematic, dco_isf bench |
+| isf_tail_dc, ct | -0.036 | 0.027 | -0.458 | schematic, dco_isf bench |
+| pair into tank_p at 1 MHz (pA/√Hz) | 110 | 141 | 95 | schematic, dco_isf bench |
+| pair into tank_p at 10 MHz (pA/√Hz) | 45 | 57 | 42 | schematic, dco_isf bench |
+| pair flicker corner (MHz) | 12.1 | 12.8 | 8.3 | schematic, dco_isf bench |
+| tail into ct at 1 MHz (pA/√Hz) | 2537 | 2381 | 2685 | schematic, dco_isf bench |
+| tail into ct at 10 MHz (pA/√Hz) | 1579 | 1587 | 1569 | schematic, dco_isf bench |
+| tail flicker corner (MHz) | 2.13 | 1.61 | 2.73 | schematic, dco_isf bench |
+| coil loss across the tank (pA/√Hz) | 6.4 | 9.7 | 4.2 | schematic, dco_isf bench |
+| banks and buffer input (pA²/Hz) | 19.1 | -123.1 | 19.5 | schematic, dco_isf bench |
+| a_white (rad² Hz) | 238.3 | 409.6 | 687.1 | schematic, dco_isf bench |
+| of which tail | 237.6 | 406.5 | 686.9 | schematic, dco_isf bench |
+| of which pair | 0.50 | 2.55 | 0.12 | schematic, dco_isf bench |
+| of which coil | 0.09 | 0.54 | 0.03 | schematic, dco_isf bench |
+| of which banks | 0.04 | 0 (negative difference) | 0.03 | schematic, dco_isf bench |
+| a_flicker (rad² Hz²) | 2.55e+07 | 2.93e+07 | 2.62e+09 | schematic, dco_isf bench |
+| of which tail | 2.55e+07 | 2.91e+07 | 2.62e+09 | schematic, dco_isf bench |
+| of which pair | 2.55e+04 | 2.17e+05 | 1.23e+04 | schematic, dco_isf bench |
+| phase noise at 1 MHz (dBc/Hz) | -98.8 | -96.6 | -87.8 | schematic, dco_isf bench |
+| phase noise at 10 MHz (dBc/Hz) | -119.2 | -116.9 | -113.2 | schematic, dco_isf bench |
+| free-running jitter, 1 to 100 MHz (fs) | 1584 | 2179 | 4293 | schematic, dco_isf bench |
+| bench wall time (s) | 292 | 269 | 352 | schematic, dco_isf bench |
+
+At every corner the tail carries almost all of the noise, and most of the tail's noise is the bias block's, multiplied by the mirror (failure note on the DCO phase noise set by the bias block). Free-running, the DCO alone would put 1.6 ps (tt) to 2.2 ps (ss) into the 1 to 100 MHz band, against the 0.8 ps that the jitter budget allows it (SSCG architecture, Budgets). The loop high-passes this only below about 0.6 MHz, so these figures stand as they are for the band.
+
+Two figures are weak. At ss the bank term comes out negative (the pair's white noise at the carrier is below its 10 MHz fit), so the banks count zero there. At ff the swing is 2.8 V peak to peak, the doubled kicks give 2.17 instead of 2, and the kick points drift by 0.11 of a cycle, so the ff sensitivities (above all isf_tail_dc, which sets a_flicker) are outside the linear range that the bench checks and must not be used until the DCO's amplitude at ff is brought down.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| refbuf Schmitt input (fs) | 307 | 1158 | 403 | schematic, noise_refbuf bench |
+| refbuf ref driver (fs) | 22 | 28 | 22 | schematic, noise_refbuf bench |
+| refbuf clk_logic driver (fs) | 42 | 61 | 31 | schematic, noise_refbuf bench |
+| refbuf_jitter_fs, ref edge | 308 | 1159 | 404 | schematic, noise_refbuf bench |
+| refbuf_logic_jitter_fs, clk_logic edge | 310 | 1160 | 404 | schematic, noise_refbuf bench |
+| refbuf bench wall time (s) | 7 | 10 | 21 | schematic, noise_refbuf bench |
+| SAFF threshold noise at d (µV rms) | 1500 | 1791 | 1205 | schematic, noise_saff bench |
+| d slope at the threshold (V/ns) | 18.3 | 14.6 | 20.6 | schematic, noise_saff bench |
+| saff_jitter_fs | 82 | 122 | 59 | schematic, noise_saff bench |
+| SAFF bench wall time (s) | 34 | 47 | 152 | schematic, noise_saff bench |
+| divider out fall, 10-90 % (ps) | 187 | 1203 | 107 | schematic, noise_divider bench |
+| divider out rise, 10-90 % (ps) | 164 | 203 | 136 | schematic, noise_divider bench |
+| divider_jitter_fs, falling out | 244 | 837 | 118 | schematic, noise_divider bench |
+| divider bench wall time (s) | 44 | 35 | 41 | schematic, noise_divider bench |
+
+The reference buffer's figure is set by its Schmitt input on the 1 ns pad edge. At ss it reaches 1.16 ps, which on its own exceeds the 0.8 ps that the same budget allows the refbuf, SAFF and divider together. The divider's figure is for the falling edge, whose 10-90 % time is 1.2 ns at ss.
 
 ## Running
 
@@ -81,4 +135,4 @@ signoff sim signoff/sscg.toml dco_isf --corner tt
 signoff sim signoff/sscg.toml noise_refbuf --corner ss
 ```
 
-The DCO bench's second transient is about 45,000 time steps, about five minutes on one core. The three edge benches are short transients with a handful of DC and noise analyses.
+The DCO bench's second transient is about 45,000 time steps, 4.5 to 6 minutes on one core (ff is the longest). The three edge benches are short transients with a handful of DC and noise analyses.
