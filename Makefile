@@ -10,6 +10,7 @@ all: loop
 include mk/measure.mk
 include mk/cosim.mk
 include mk/model.mk
+include mk/noise.mk
 
 tools: build/bin/loopmeas build/bin/test_measure build/cosim/sscg_cosim.so build/bin/sscg_model build/bin/test_model
 
