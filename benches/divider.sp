@@ -56,7 +56,8 @@ rrelease release_src release 1k
 
 * Four taps, one for each mc edge offset
 * Each reference copy has 45 % and 55 % duty on alternate periods, two pulse sources in series.
-* The mc flop is clocked by the inverted reference copy delayed by the offset. The loads on out are
+* The mc flop is clocked by the inverted reference copy delayed by the offset. realign is retimed as in
+* the analog top, set at once by the request and released on the reference edge. The loads on out are
 * tap 0's: the SAFF's first data inverter, the clock inverters of the three realign flops, and the wire.
 * offset -2 ns, release phase 0/4
 vref0a ref0_src ref0_mid pulse(0 {vdd} {tstart+0*tclk/4-25p} 50p 50p {0.55*tref-50p} {2*tref})
@@ -68,7 +69,8 @@ rdly0 dly0_src dly0 100
 xrefinv0 dly0 0 0 vdd vdd mcclk0 sky130_fd_sc_hd__inv_1
 xmcflop0 mcclk0 pattern 0 0 vdd vdd mcq0 sky130_fd_sc_hd__dfxtp_1
 xmcbuf0 mcq0 0 0 vdd vdd mc0 sky130_fd_sc_hd__buf_2
-xrealign0 ref0 release 0 0 vdd vdd realign0 sky130_fd_sc_hd__dfxtp_1
+xrequest0 release 0 0 vdd vdd request0 sky130_fd_sc_hd__inv_1
+xrealign0 ref0 release request0 0 0 vdd vdd realign0 sky130_fd_sc_hd__dfstp_1
 xdiv0 vdd 0 clk mc0 realign0 out0 divider
 xsaffp0 saff0 out0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.395 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsaffn0 saff0 out0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.395 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -85,7 +87,8 @@ rdly1 dly1_src dly1 100
 xrefinv1 dly1 0 0 vdd vdd mcclk1 sky130_fd_sc_hd__inv_1
 xmcflop1 mcclk1 pattern 0 0 vdd vdd mcq1 sky130_fd_sc_hd__dfxtp_1
 xmcbuf1 mcq1 0 0 vdd vdd mc1 sky130_fd_sc_hd__buf_2
-xrealign1 ref1 release 0 0 vdd vdd realign1 sky130_fd_sc_hd__dfxtp_1
+xrequest1 release 0 0 vdd vdd request1 sky130_fd_sc_hd__inv_1
+xrealign1 ref1 release request1 0 0 vdd vdd realign1 sky130_fd_sc_hd__dfstp_1
 xdiv1 vdd 0 clk mc1 realign1 out1 divider
 xsaffp1 saff1 out1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.395 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsaffn1 saff1 out1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.395 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -102,7 +105,8 @@ rdly2 dly2_src dly2 100
 xrefinv2 dly2 0 0 vdd vdd mcclk2 sky130_fd_sc_hd__inv_1
 xmcflop2 mcclk2 pattern 0 0 vdd vdd mcq2 sky130_fd_sc_hd__dfxtp_1
 xmcbuf2 mcq2 0 0 vdd vdd mc2 sky130_fd_sc_hd__buf_2
-xrealign2 ref2 release 0 0 vdd vdd realign2 sky130_fd_sc_hd__dfxtp_1
+xrequest2 release 0 0 vdd vdd request2 sky130_fd_sc_hd__inv_1
+xrealign2 ref2 release request2 0 0 vdd vdd realign2 sky130_fd_sc_hd__dfstp_1
 xdiv2 vdd 0 clk mc2 realign2 out2 divider
 xsaffp2 saff2 out2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.395 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsaffn2 saff2 out2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.395 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -119,7 +123,8 @@ rdly3 dly3_src dly3 100
 xrefinv3 dly3 0 0 vdd vdd mcclk3 sky130_fd_sc_hd__inv_1
 xmcflop3 mcclk3 pattern 0 0 vdd vdd mcq3 sky130_fd_sc_hd__dfxtp_1
 xmcbuf3 mcq3 0 0 vdd vdd mc3 sky130_fd_sc_hd__buf_2
-xrealign3 ref3 release 0 0 vdd vdd realign3 sky130_fd_sc_hd__dfxtp_1
+xrequest3 release 0 0 vdd vdd request3 sky130_fd_sc_hd__inv_1
+xrealign3 ref3 release request3 0 0 vdd vdd realign3 sky130_fd_sc_hd__dfstp_1
 xdiv3 vdd 0 clk mc3 realign3 out3 divider
 xsaffp3 saff3 out3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.395 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsaffn3 saff3 out3 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.395 ad=0.145 as=0.145 pd=1.58 ps=1.58
