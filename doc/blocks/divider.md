@@ -4,7 +4,7 @@ Each tap divides clk_int by 26 or 27 with a pulse-swallow divider. A TSPC 2/3 pr
 
 We chose twelve steps with two fixed swallows over thirteen steps with one. A search of four-flop counters with up to 16 transistors of next-state logic found no thirteen-state sequence with a single flop or simple gate that is high for half the count, and out must be high for roughly half the period to give the SAFF the right sign over a wide phase error.
 
-The cell has 99 devices: 60 at the top level and three counter flops of 13.
+The cell has 114 devices: 60 at the top level and three counter flops of 18.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -16,13 +16,17 @@ The cell has 99 devices: 60 at the top level and three counter flops of 13.
 
 ## Counter
 
-Each Johnson flop is a master-slave pair of transmission-gate latches on a and abar, with weak keepers in both latches (0.42/2 µm in the master, 0.42/1 µm in the slave), so the counter holds its state with the clock stopped. The bits are j0 = s0, j1 = q1 and j2 = q2, where q is a flop's output inverter and s its slave storage node. The ring takes q2, t0 (an inverter on q0) and q1 into the masters. No master samples another flop's storage node, because a master opening onto a storage node pulls it by up to 0.5 V. The decode and the half flag take storage nodes only on gates.
+Each Johnson flop is a master-slave pair of transmission-gate latches on a and abar. Neither latch has a free-running keeper. Each holds through a clocked gate that is cut off while its own pass gate is open, so a write never has to overpower anything and the latch works at any temperature. The master holds while A is low through a clocked NOR of mb and realign, which gives m = not mb when realign is low and pulls m low when it is high, so the preset costs no extra device on m and fights nothing. The slave holds while A is high through a clocked inverter from q. The clock devices sit next to the storage node, so a gate that is off leaves m or sl alone with its pass gate. The hold gates are minimum size because they only hold. The flop keeps its state with the clock stopped.
+
+An earlier flop held both latches with unclocked weak inverters. In the cold the slave write, from a minimum inverter through a 0.65 µm gate, lost to the keeper and the counter stayed at its preset (see the failure note on the counter keeper in the cold).
+
+The bits are j0 = s0, j1 = q1 and j2 = q2, where q is a flop's output inverter and s its slave storage node. The ring takes q2, t0 (an inverter on q0) and q1 into the masters. No master samples another flop's storage node, because a master opening onto a storage node shares its charge with it. t0 is a minimum inverter, since it no longer drives a master against a keeper. The decode and the half flag take storage nodes only on gates.
 
 ## Half flag and output
 
 The half flag is a master latch (m, mb) and the output latch (x), both passing through nmos stacks. The master opens while j2 is high, once armed, and takes outb. The output latch opens while j2 is low, in the clk-low half of A's high period, and passes mb to x, and out is x inverted by a 3 µm pair. So out toggles once per Johnson cycle, on a falling clk edge.
 
-The counter outputs move 0.15 to 0.40 ns after the clk edge on which A falls at tt, and 0.21 to 0.45 ns at ss (schematic, hand run at 1.94 GHz). State 001 swallows, so after the step that lowers j2 A stays low for two clk periods, and the output latch opens 2.5 clk periods after that edge (1.3 ns at 1.94 GHz). The master's output has been still for a whole prescaler period by then. Out rises 0.26 ns after the falling clk edge at tt and 0.35 ns at ss (same runs).
+State 001 swallows, so after the step that lowers j2 A stays low for two clk periods, and the output latch opens 2.5 clk periods after that edge (1.3 ns at 1.94 GHz). The master's output has been still for a whole prescaler period by then. Out rises 0.26 ns after the falling clk edge at tt and 0.35 ns at ss (schematic, hand run at 1.94 GHz).
 
 The output latch's j2 device is the storage node s2, beside x, and the master's is q2. s2 moves before q2, so at the step that raises j2 the output latch closes before the master opens. At the step that lowers j2 the order is reversed, but A is low for two clk periods after it, and the output latch can't open.
 
@@ -34,26 +38,45 @@ A transmission gate on mc is open while out is low and closes on the rising edge
 
 ## Realignment
 
-realign is the third input of flop A's NOR. While it is high, A is low, so the counter masters hold and the slaves follow them, and realign clears the masters (Johnson state 100), the half-flag master m and the arm node. Flop A is the synchroniser. A rises on the first clk edge after realign has been low through a clk-low half, and the counter steps one clk period later. A release right at that edge can shorten A's first high period. Only one Johnson flop changes on any step, so the counter then leaves either the preset state or the next one, and the first edge moves by one prescaler period.
+realign is the third input of flop A's NOR, through two slow inverters (see below). While it is high, A is low, so the counter masters hold and the slaves follow them. The masters' hold gates then pull m low (Johnson state 100), and realign also clears the half-flag master m and the arm node. A master is cleared only once A has fallen, at most one clk period after realign rises. Flop A is the synchroniser. A rises on the first clk edge after its delayed realign has been low through a clk-low half, and the counter steps one clk period later. A release right at that edge can shorten A's first high period. Only one Johnson flop changes on any step, so the counter then leaves either the preset state or the next one, and the first edge moves by one prescaler period.
 
 The arm node is set in Johnson state 000 and then held by a weak pfet, so the master stays shut through the first j2-high half after release, and out stays low through the first count. Without the keeper, the master's pass gate pumped the floating arm node to 2.45 V. If out was high when realign came, it falls at the first output-latch window after release. While the master is cleared, mb is high and enables the mc swallow, so the first count after release swallows in the first state 011, about three prescaler periods after release. The mc latch is open then (out is low), and the first count uses mc as it was just after release.
 
-The preset state and the output latch's clk-low window are chosen so that the first output edge comes (26 + mc) clk periods after the realign flop's clock edge, to within the spread of the release phase over one clk period.
+The preset state and the output latch's clk-low window are chosen so that the first output edge comes (26 + mc) clk periods after the realign flop's clock edge, to within the spread of the release phase over one clk period. Where in that period it lands depends on delays that are not counted in clk periods: the realign flop's clock-to-output, flop A's setup and the output latch. These add up to about 0.8 ns at tt, which is 1.6 clk periods at 2 GHz, and they move by about ±0.35 clk period between ff and ss. At the lock fraction the first count after release is 26 (the pattern 0 1 1 starts with 0), so the edge is due 2/3 of a period before the reference edge. Without any added delay the first edge came up to 1.12 periods early at ff, 125 °C (see the failure note on the first edge at the lock fraction).
+
+So realign reaches flop A through two inverters with 0.3 µm long devices on the release edge (xd1 to xd4). They add 0.12 ns at ff, 0.15 ns at tt and 0.19 ns at ss, about 0.25 to 0.37 clk period, and move every corner toward the middle of the window. The delay grows at ss, where the edge is already latest, so it cannot centre every corner exactly. The presets take realign directly, because they have no timing to meet.
 
 ## Results
 
 The count testbench (divider_top) drives clk from a source through 50 Ω into a kit clkbuf_4 and loads out like tap 0: the SAFF, the clock pins of the three realign flops (sky130_fd_sc_hd__dfstp_1) and 20 fF of wire. mc comes from a kit buf_2 and steps to 1 at 38 ns. A second copy runs at 1.6 GHz on its own supply for the power figure, which leaves out the charge of the clk pin (that belongs to the clock driver).
 
-The divider testbench runs five dividers at 1.94 GHz from one clkbuf_16, one for each mc edge offset of -2, -1, 0, +1 and +2 ns. Each divider has its own copy of the reference, delayed by k/5 of a clk period for divider k, with a period of (26 + 2/7) clk periods and a duty that alternates 45 % and 55 %. All five are released by their own dfxtp_1 on the first edge of their reference copy, so the releases fall at five phases a fifth of a clk period apart, and the whole run is seven reference periods. Each divider's mc comes from a buf_2 after a dfxtp_1 clocked by a kit inverter on its reference copy delayed by the offset. The mc pattern is 0000011, 0 at the release, and the five periods after the first edge take the bits 0 0 1 1 0, which has every transition. Copies 0, 2 and 4 have 45 % duty in the periods where mc changes, and copies 1 and 3 have 55 %. The loads on out are copies of the SAFF's first data inverter and of the three realign flops' clock inverters, and 20 fF. Each of the five periods is compared with 26 plus the bit meant for it, 25 periods in all, and a missing edge counts as an error. The first-edge figure is measured against the next edge of the divider's reference copy, so it includes the pattern's offset of -2/7 clk period (26 against 26 + 2/7).
+The divider testbench clocks four dividers from the real clock buffer (cml2cmos), biased by the real bias block, so clk carries exactly the analog top's load: four dividers, the monitor prescaler and 40 fF of wire. The buffer is fed with antiphase sines through 175 Ω, at each corner's DCO swing (0.49 V peak a side at tt, 0.26 V at ss and 0.72 V at ff, from the DCO tuning bench) and at 1.1 times each corner's top DCO frequency (2.014 GHz at tt, 1.921 GHz at ss and 2.075 GHz at ff). The deck tells the corner from its supply, which differs at each of the configuration's three corners, so a run with a supply other than 1.71, 1.8 or 1.89 V would pick the wrong clock.
+
+The reference period is (26 + 2/3) clk periods, the lock fraction. Each divider has its own copy of the reference, delayed by k/4 of a clk period for divider k, with a duty that alternates 45 % and 55 %, and its own realign flop, a dfstp_1 set by an inverter on the release request as in the analog top. The four releases therefore fall at four phases a quarter of a clk period apart. Each divider's mc comes from a buf_2 after a dfxtp_1 clocked by a kit inverter on its reference copy, delayed by the mc edge offset of -2, -0.67, +0.67 or +2 ns. The mc pattern repeats 0 1 1, with 0 for the first count, and the six periods after the first edge see each mc transition once in a 45 % and once in a 55 % reference period. The loads on out are copies of the SAFF's first data inverter and of the three realign flops' clock inverters, and 20 fF. Each of the six periods is compared with 26 plus the bit meant for it, 24 periods in all, and a missing edge counts as an error (the bench lists the edge measure as one that may fail). The first-edge figure is the largest distance of a first edge from the next edge of its own reference copy, so it includes the first count's offset of -2/3 clk period. The bench also prints each tap's signed first edge.
+
+The divider testbench's figures, every one from the schematic through `signoff sim` of the divider bench at the corner and temperature of its column (runs/divider-corners.txt):
+
+| Figure | Limit | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C |
+|---|---|---|---|---|---|---|---|
+| clk (GHz) | | 2.014 | 2.014 | 1.921 | 1.921 | 2.075 | 2.075 |
+| count errors of 24 periods | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| worst first edge (clk periods) | 1 | 0.55 | 0.51 | 0.85 | 0.79 | 0.69 | 0.62 |
+| first edge, release phase 0 | | -0.30 | -0.26 | 0.35 | 0.29 | -0.69 | -0.62 |
+| first edge, release phase 1/4 | | -0.55 | -0.51 | 0.10 | 0.04 | 0.06 | 0.13 |
+| first edge, release phase 2/4 | | 0.20 | 0.24 | 0.85 | 0.79 | -0.19 | -0.12 |
+| first edge, release phase 3/4 | | -0.05 | -0.01 | 0.60 | 0.54 | -0.44 | -0.37 |
+
+A first edge is positive when it comes after the reference edge. Each column steps down by 0.25 from one release phase to the next and wraps up by one clk period once, so the bench reads four points of a one-period window. The whole window lies up to a quarter period beyond the outermost points, so at ss -40 °C a release phase between 1/4 and 2/4 can put the first edge up to 1.1 periods late, and at ff -40 °C up to 0.94 early. The window moves by about 0.75 clk period between ff and ss, and the first count's -2/3 offset and the release phase take up the rest of the ±1 period, which leaves little margin at either end.
+
+One run of the divider bench takes 4.2 to 5.4 minutes of CPU on one core and 5 to 6.5 minutes of wall time on this machine with other work running (323 s CPU on average over the six runs above), and the bench's minutes key is 15.
+
+The count testbench figures below came from the earlier counter flop with unclocked keepers, at 1.94 GHz:
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| count at mc = 0, 1.94 GHz | 26 | 26 | 26 | 26 | schematic, divider_top bench |
-| count at mc = 1, 1.94 GHz | 27 | 27 | 27 | 27 | schematic, divider_top bench |
-| supply power at 1.6 GHz (mW) | 1.25 budget | 0.159 | 0.152 | 0.175 | schematic, divider_top bench |
-| count errors of 25 periods | 0 | 0 | 0 | 0 | schematic, divider bench |
-| worst first edge against the next reference edge (clk periods) | 1 | 0.55 | 0.66 | 0.89 | schematic, divider bench |
-| run time through signoff sim (min), three corners at once | | 3.0 | 2.9 | 3.0 | divider bench |
+| count at mc = 0, 1.94 GHz | 26 | 26 | 26 | 26 | schematic, divider_top bench, earlier flop |
+| count at mc = 1, 1.94 GHz | 27 | 27 | 27 | 27 | schematic, divider_top bench, earlier flop |
+| supply power at 1.6 GHz (mW) | 1.25 budget | 0.159 | 0.152 | 0.175 | schematic, divider_top bench, earlier flop |
 
 Hand runs of the count testbench at ss (1.71 V, 125 °C, typical passives) counted 26 and 27 at 2.1 GHz and failed at 2.3 GHz. Out is high for 13 of 26 clk periods at tt and 15 at ss, where x rises through the nmos stack too late for the first output-latch window and out falls at the next one (schematic, hand run at 1.94 GHz). Only the rising edge carries timing.
 
