@@ -16,7 +16,7 @@ The cell has 114 devices: 60 at the top level and three counter flops of 18.
 
 ## Counter
 
-Each Johnson flop is a master-slave pair of transmission-gate latches on a and abar. Neither latch has a free-running keeper. Each holds through a clocked gate that is cut off while its own pass gate is open, so a write never has to overpower anything and the latch works at any temperature. The master holds while A is low through a clocked NOR of mb and realign, which gives m = not mb when realign is low and pulls m low when it is high, so the preset costs no extra device on m and fights nothing. The slave holds while A is high through a clocked inverter from q. The clock devices sit next to the storage node, so a gate that is off leaves m or sl alone with its pass gate. The hold gates are minimum size because they only hold. The flop keeps its state with the clock stopped.
+Each Johnson flop is a master-slave pair of transmission-gate latches on a and abar. Neither latch has a free-running keeper. Each holds through a clocked gate that is cut off while its own pass gate is open, so a write never has to overpower anything and does not rest on the ratio of two devices. The master holds while A is low through a clocked NOR of mb and realign, which gives m = not mb when realign is low and pulls m low when it is high, so the preset costs no extra device on m and fights nothing. The slave holds while A is high through a clocked inverter from q. The clock devices sit next to the storage node, so a gate that is off leaves m or sl alone with its pass gate. The hold gates are minimum size because they only hold. The flop keeps its state with the clock stopped.
 
 An earlier flop held both latches with unclocked weak inverters. In the cold the slave write, from a minimum inverter through a 0.65 µm gate, lost to the keeper and the counter stayed at its preset (see the failure note on the counter keeper in the cold).
 
@@ -30,7 +30,7 @@ State 001 swallows, so after the step that lowers j2 A stays low for two clk per
 
 The output latch's j2 device is the storage node s2, beside x, and the master's is q2. s2 moves before q2, so at the step that raises j2 the output latch closes before the master opens. At the step that lowers j2 the order is reversed, but A is low for two clk periods after it, and the output latch can't open.
 
-The nmos stacks pass a high of about 1.1 V at ss. Weak pfets on m and x restore it, and the inverters after them (mb, and the 3 µm low threshold nmos of the output pair) switch well below it. A low on m and on x is held by charge, for about half a Johnson cycle (3.6 ns at 1.94 GHz) because both are driven again every cycle, and on m for about 7 ns in the first count after release.
+The nmos stacks pass a high of about 1.1 V at ss. Weak pfets on m and x restore it, and the inverters after them (mb, and the 3 µm low threshold nmos of the output pair) switch well below it. A low on m and on x is held by charge, for about half a Johnson cycle (3.6 ns at 1.94 GHz) because both are driven again every cycle, and on m for about 7 ns in the first count after release. Unlike the counter, these two latches are still ratioed: a low is written through 0.65 µm and 1.26 µm low threshold nmos stacks against 0.42/0.5 µm pfets. They work at -40 and 125 °C at every corner in the divider bench.
 
 ## mc capture
 
@@ -42,7 +42,7 @@ realign is the third input of flop A's NOR, through two slow inverters (see belo
 
 The arm node is set in Johnson state 000 and then held by a weak pfet, so the master stays shut through the first j2-high half after release, and out stays low through the first count. Without the keeper, the master's pass gate pumped the floating arm node to 2.45 V. If out was high when realign came, it falls at the first output-latch window after release. While the master is cleared, mb is high and enables the mc swallow, so the first count after release swallows in the first state 011, about three prescaler periods after release. The mc latch is open then (out is low), and the first count uses mc as it was just after release.
 
-The preset state and the output latch's clk-low window are chosen so that the first output edge comes (26 + mc) clk periods after the realign flop's clock edge, to within the spread of the release phase over one clk period. Where in that period it lands depends on delays that are not counted in clk periods: the realign flop's clock-to-output, flop A's setup and the output latch. These add up to about 0.8 ns at tt, which is 1.6 clk periods at 2 GHz, and they move by about ±0.35 clk period between ff and ss. At the lock fraction the first count after release is 26 (the pattern 0 1 1 starts with 0), so the edge is due 2/3 of a period before the reference edge. Without any added delay the first edge came up to 1.12 periods early at ff, 125 °C (see the failure note on the first edge at the lock fraction).
+The preset state and the output latch's clk-low window are chosen so that the first output edge comes (26 + mc) clk periods after the realign flop's clock edge, to within the spread of the release phase over one clk period. Where in that period it lands depends on delays that are not counted in clk periods: the realign flop's clock-to-output, flop A's setup and the output latch. The realign flop (dfstp_1) alone takes 0.21 ns at tt, 0.29 ns at ss and 0.16 ns at ff (schematic, hand run), and out rises 0.26 to 0.35 ns after its clk edge, so the window moves by about 0.75 clk period between ff and ss (schematic, divider bench). At the lock fraction the first count after release is 26 (the pattern 0 1 1 starts with 0), so the edge is due 2/3 of a period before the reference edge. Without any added delay the first edge came up to 1.12 periods early at ff, 125 °C (see the failure note on the first edge at the lock fraction).
 
 So realign reaches flop A through two inverters with 0.3 µm long devices on the release edge (xd1 to xd4). They add 0.12 ns at ff, 0.15 ns at tt and 0.19 ns at ss, about 0.25 to 0.37 clk period, and move every corner toward the middle of the window. The delay grows at ss, where the edge is already latest, so it cannot centre every corner exactly. The presets take realign directly, because they have no timing to meet.
 
@@ -50,7 +50,7 @@ So realign reaches flop A through two inverters with 0.3 µm long devices on the
 
 The count testbench (divider_top) drives clk from a source through 50 Ω into a kit clkbuf_4 and loads out like tap 0: the SAFF, the clock pins of the three realign flops (sky130_fd_sc_hd__dfstp_1) and 20 fF of wire. mc comes from a kit buf_2 and steps to 1 at 38 ns. A second copy runs at 1.6 GHz on its own supply for the power figure, which leaves out the charge of the clk pin (that belongs to the clock driver).
 
-The divider testbench clocks four dividers from the real clock buffer (cml2cmos), biased by the real bias block, so clk carries exactly the analog top's load: four dividers, the monitor prescaler and 40 fF of wire. The buffer is fed with antiphase sines through 175 Ω, at each corner's DCO swing (0.49 V peak a side at tt, 0.26 V at ss and 0.72 V at ff, from the DCO tuning bench) and at 1.1 times each corner's top DCO frequency (2.014 GHz at tt, 1.921 GHz at ss and 2.075 GHz at ff). The deck tells the corner from its supply, which differs at each of the configuration's three corners, so a run with a supply other than 1.71, 1.8 or 1.89 V would pick the wrong clock.
+The divider testbench clocks four dividers from the real clock buffer (cml2cmos), biased by the real bias block, so clk carries exactly the analog top's load: four dividers, the monitor prescaler and 40 fF of wire. The buffer is fed with antiphase sines through 175 Ω, at each corner's DCO swing (0.49 V peak a side at tt, 0.26 V at ss and 0.72 V at ff, from the DCO tuning bench) and at 1.1 times each corner's top DCO frequency (2.014 GHz at tt, 1.921 GHz at ss and 2.075 GHz at ff). The deck tells the corner from its supply, which differs at each of the configuration's three corners: below 1.75 V it takes the ss clock and swing, above 1.85 V the ff ones, so a supply sweep would not move the clock with it. clk_out carries 300 fF for the PHY tree.
 
 The reference period is (26 + 2/3) clk periods, the lock fraction. Each divider has its own copy of the reference, delayed by k/4 of a clk period for divider k, with a duty that alternates 45 % and 55 %, and its own realign flop, a dfstp_1 set by an inverter on the release request as in the analog top. The four releases therefore fall at four phases a quarter of a clk period apart. Each divider's mc comes from a buf_2 after a dfxtp_1 clocked by a kit inverter on its reference copy, delayed by the mc edge offset of -2, -0.67, +0.67 or +2 ns. The mc pattern repeats 0 1 1, with 0 for the first count, and the six periods after the first edge see each mc transition once in a 45 % and once in a 55 % reference period. The loads on out are copies of the SAFF's first data inverter and of the three realign flops' clock inverters, and 20 fF. Each of the six periods is compared with 26 plus the bit meant for it, 24 periods in all, and a missing edge counts as an error (the bench lists the edge measure as one that may fail). The first-edge figure is the largest distance of a first edge from the next edge of its own reference copy, so it includes the first count's offset of -2/3 clk period. The bench also prints each tap's signed first edge.
 
@@ -82,4 +82,4 @@ Hand runs of the count testbench at ss (1.71 V, 125 °C, typical passives) count
 
 ## Faults
 
-tests/faults/divider_mc_midcount.patch clocks the mc latch with the inverted output, so the latch is open while out is high and the swallow takes mc part way through the count. The divider bench then reports count_errors = 0 at tt, ss and ff, and first_edge_cycles = 1.66 at ss, because the latch holds a stale bit through the first count (schematic). The lean divider uses mc 4.4 ns after its edge, and the bench's earliest mc change, at the -2 ns offset in a 45 % period, comes about 4.5 ns after the reference edge, so the wrong capture reads the right bit in the counted periods. With master keepers of 0.42/1 µm the same bench read count_errors = 1 at ff. The fault is caught by the first-edge row, not by the count row.
+tests/faults/divider_mc_midcount.patch clocks the mc latch with the inverted output, so the latch is open while out is high and the swallow takes mc part way through the count. The latch is then closed from the release to the first rising edge of out, and the first count uses whatever bit it held before the release. In the divider bench that bit was 1 at tt -40 °C, ss 125 °C and ff -40 °C, so the first edges moved one clk period later (worst 1.20, 1.79 and 1.05 periods), and one of the 24 periods was miscounted at each (schematic, divider bench on the patched netlist, all three corners at -40 and 125 °C). At tt 125 °C, ss -40 °C and ff 125 °C the held bit was 0 and the figures matched the correct divider. Both rows catch the fault.
