@@ -66,7 +66,7 @@ The divider testbench's figures, every one from the schematic through `signoff s
 | first edge, release phase 2/4 | | 0.20 | 0.24 | 0.85 | 0.79 | -0.19 | -0.12 |
 | first edge, release phase 3/4 | | -0.05 | -0.01 | 0.60 | 0.54 | -0.44 | -0.37 |
 
-A first edge is positive when it comes after the reference edge. Each column steps down by 0.25 from one release phase to the next and wraps up by one clk period once, so the bench reads four points of a one-period window. The whole window lies up to a quarter period beyond the outermost points, so at ss -40 °C a release phase between 1/4 and 2/4 can put the first edge up to 1.1 periods late, and at ff -40 °C up to 0.94 early. The window moves by about 0.75 clk period between ff and ss, and the first count's -2/3 offset and the release phase take up the rest of the ±1 period, which leaves little margin at either end.
+A first edge is positive when it comes after the reference edge. Each column steps down by 0.25 from one release phase to the next and wraps up by one clk period once, so the bench reads four points of a one-period window. The whole window lies up to a quarter period beyond the outermost points. At ss -40 °C a second run with every release phase moved by 1/8 read 0.23, -0.02, 0.73 and 0.48 (schematic, divider bench with shifted phases), which puts the wrap between 3/8 and 1/2 and the latest first edge below 0.98 periods. At ff -40 °C the earliest can reach 0.94 periods. The release phase spreads the first edge over one clk period and the corners move that window by about 0.75 period, which fills most of the ±1 period and leaves little margin at either end.
 
 One run of the divider bench takes 4.2 to 5.4 minutes of CPU on one core and 5 to 6.5 minutes of wall time on this machine with other work running (323 s CPU on average over the six runs above), and the bench's minutes key is 15.
 
@@ -78,7 +78,7 @@ The count testbench figures below came from the earlier counter flop with uncloc
 | count at mc = 1, 1.94 GHz | 27 | 27 | 27 | 27 | schematic, divider_top bench, earlier flop |
 | supply power at 1.6 GHz (mW) | 1.25 budget | 0.159 | 0.152 | 0.175 | schematic, divider_top bench, earlier flop |
 
-Hand runs of the count testbench at ss (1.71 V, 125 °C, typical passives) counted 26 and 27 at 2.1 GHz and failed at 2.3 GHz. Out is high for 13 of 26 clk periods at tt and 15 at ss, where x rises through the nmos stack too late for the first output-latch window and out falls at the next one (schematic, hand run at 1.94 GHz). Only the rising edge carries timing.
+With the earlier flop, hand runs of the count testbench at ss (1.71 V, 125 °C, typical passives) counted 26 and 27 at 2.1 GHz and failed at 2.3 GHz. Out is high for 13 of 26 clk periods at tt and 15 at ss, where x rises through the nmos stack too late for the first output-latch window and out falls at the next one (schematic, hand run at 1.94 GHz). Only the rising edge carries timing.
 
 ## Faults
 

@@ -19,6 +19,6 @@ The added delay is largest at ss, where the window was already latest, so the ma
 ends is small.
 
 The divider bench now reads at most 0.85 clk period, at ss, -40 C, and 0.69 at ff, -40 C (schematic,
-all three corners at -40 and 125 C). The four release phases are a quarter period apart, and a phase
-between them can reach about 1.1 at ss, -40 C, so the first edge still needs a smaller spread over the
-corners.
+all three corners at -40 and 125 C). The four release phases are a quarter period apart. A second run at
+ss, -40 C with the phases moved by an eighth read at most 0.73, so no release phase there passes 0.98,
+but the margin is small at both ends and the spread over the corners should shrink.
