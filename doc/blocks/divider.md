@@ -70,13 +70,13 @@ A first edge is positive when it comes after the reference edge. Each column ste
 
 One run of the divider bench takes 4.2 to 5.4 minutes of CPU on one core and 5 to 6.5 minutes of wall time on this machine with other work running (323 s CPU on average over the six runs above), and the bench's minutes key is 15.
 
-The count testbench figures below came from the earlier counter flop with unclocked keepers, at 1.94 GHz:
+The count testbench figures, each from the schematic through `signoff sim` of the divider_top bench at the corner of its column (the locked corners: tt 27 °C, ss 125 °C, ff -40 °C):
 
-| Figure | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| count at mc = 0, 1.94 GHz | 26 | 26 | 26 | 26 | schematic, divider_top bench, earlier flop |
-| count at mc = 1, 1.94 GHz | 27 | 27 | 27 | 27 | schematic, divider_top bench, earlier flop |
-| supply power at 1.6 GHz (mW) | 1.25 budget | 0.159 | 0.152 | 0.175 | schematic, divider_top bench, earlier flop |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| count at mc = 0, 1.94 GHz | 26 | 26 | 26 | 26 |
+| count at mc = 1, 1.94 GHz | 27 | 27 | 27 | 27 |
+| supply power at 1.6 GHz (mW) | 1.25 budget | 0.142 | 0.139 | 0.153 |
 
 With the earlier flop, hand runs of the count testbench at ss (1.71 V, 125 °C, typical passives) counted 26 and 27 at 2.1 GHz and failed at 2.3 GHz. Out is high for 13 of 26 clk periods at tt and 15 at ss, where x rises through the nmos stack too late for the first output-latch window and out falls at the next one (schematic, hand run at 1.94 GHz). Only the rising edge carries timing.
 
