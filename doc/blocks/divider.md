@@ -4,7 +4,7 @@ Each tap divides clk_int by 26 or 27 with a pulse-swallow divider. A TSPC 2/3 pr
 
 We chose twelve steps with two fixed swallows over thirteen steps with one. A search of four-flop counters with up to 16 transistors of next-state logic found no thirteen-state sequence with a single flop or simple gate that is high for half the count, and out must be high for roughly half the period to give the SAFF the right sign over a wide phase error.
 
-The cell has 114 devices: 60 at the top level and three counter flops of 18.
+The cell has 118 devices: 64 at the top level and three counter flops of 18.
 
 | Port | Direction | Meaning |
 |---|---|---|
