@@ -44,7 +44,7 @@ behavioural: build/cosim/sscg_cosim.so
 
 # Longer sweeps, recorded under runs/
 divider-corners:
-	set -o pipefail; signoff sim $(CONFIG) divider --corner tt,ss,ff | tee runs/divider-corners.txt
+	set -o pipefail; signoff sim $(CONFIG) divider --corner tt,ss,ff --at temp=-40,125 | tee runs/divider-corners.txt
 
 dco-corners:
 	set -o pipefail; signoff sim $(CONFIG) dco_tuning --corner tt,ss,ff | tee runs/dco-tuning.txt
