@@ -4,7 +4,6 @@ Closed loop on transistors from preloaded codes, with a reference phase step
 .include @NETLIST@
 .include @ROOT@/cells/coil.spice
 .include @ROOT@/cells/analog_top.spice
-.include @PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include @ROOT@/benches/phy_load.spice
 .include @ROOT@/benches/loop_top.spice
 
@@ -58,13 +57,16 @@ rfine9 a_fine9 d_fine9 1k
 .tran 1p @END@ 0 12.5p
 .save v(xtop.ref) v(xtop.out0) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.clk_int) v(lock) i(vdd)
 + v(d_fine0) v(d_fine1) v(d_fine2) v(d_fine3) v(d_fine4) v(d_fine5) v(d_fine6) v(d_fine7) v(d_fine8) v(d_fine9)
++ v(mc0) v(mc1) v(mc2) v(mc3) v(early0) v(early1) v(early2) v(early3)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata loop.dat v(xtop.ref) v(xtop.out0) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.clk_int) v(lock) i(vdd) v(d_fine0) v(d_fine1) v(d_fine2) v(d_fine3) v(d_fine4) v(d_fine5) v(d_fine6) v(d_fine7) v(d_fine8) v(d_fine9)
+wrdata loop.dat v(xtop.ref) v(xtop.out0) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.clk_int) v(lock) i(vdd)
++ v(d_fine0) v(d_fine1) v(d_fine2) v(d_fine3) v(d_fine4) v(d_fine5) v(d_fine6) v(d_fine7) v(d_fine8) v(d_fine9)
++ v(mc0) v(mc1) v(mc2) v(mc3) v(early0) v(early1) v(early2) v(early3)
 echo loop_done
 .endc
 .end

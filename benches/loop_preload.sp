@@ -3,7 +3,6 @@ Oscillator and clock buffer at fixed codes, for the loop's preload
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/coil.spice
-.include @PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include @ROOT@/benches/phy_load.spice
 .include @ROOT@/benches/loop_codes.spice
 

@@ -3,11 +3,12 @@ Behavioural closed loop around the logic, tracking gear, reference phase step
 * Run in the build folder beside sscg_cosim.so, loop_dividers.so, preload.mem and loop_case.inc.
 * Behavioural on purpose: DCO, dividers and detectors are XSPICE or Verilog models.
 .param vdd=1.8
-.param fref=60e6 fdco=1.6e9 kfine=94e3
+.param fref=60e6 fdco=1.6e9
 * Case, written by run_loop.sh: DCO offset at the preloaded code 512 (ppm), reference
-* phase step at cycle 24 (ps, positive delays the reference), DCO start phase (degrees)
-* and the reference source vref, rising at (n + 1/2)/fref and later by the step from edge 24 on
-.param offset=0 step=250 start=0
+* phase step at cycle 24 (ps, positive delays the reference), DCO start phase (degrees),
+* fine gain (Hz/LSB), divider and SAFF delays (s), and the reference source vref, rising at
+* (n + 1/2)/fref and later by the step from edge 24 on
+.param offset=0 step=250 start=0 kfine=94e3 divider_delay=10p saff_delay=20p
 .include loop_case.inc
 .param fine0={512 - offset*1e-6*fdco/kfine}
 .param tstep={24/fref}
@@ -31,8 +32,8 @@ alogic [d_clk d_rst d_e0 d_e1 d_e2 d_e3]
 .model sscg d_cosim simulation="./sscg_cosim.so" delay=10p
 
 adac [d_f0 d_f1 d_f2 d_f3 d_f4 d_f5 d_f6 d_f7 d_f8 d_f9 d_lock d_ra3 d_s0 d_s1 d_s2 d_s3
-+ d_ref d_dco d_div0 d_div1 d_div2 d_div3]
-+ [f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 lock ra3 s0 s1 s2 s3 ref dco div0 div1 div2 div3] dac
++ d_ref d_dco d_div0 d_div1 d_div2 d_div3 d_mc0 d_mc1 d_mc2 d_mc3]
++ [f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 lock ra3 s0 s1 s2 s3 ref dco div0 div1 div2 div3 mc0 mc1 mc2 mc3] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} out_undef=0.9 input_load=1f t_rise=10p t_fall=10p)
 
 * DCO, frequency linear in the fine code
@@ -44,13 +45,13 @@ adco code d_dco dco
 
 * Dividers and detectors
 adiv [d_dco d_ref d_mc0 d_mc1 d_mc2 d_mc3 d_ra0 d_ra1 d_ra2 d_ra3] [d_div0 d_div1 d_div2 d_div3] dividers
-.model dividers d_cosim simulation="./loop_dividers.so" delay=10p
+.model dividers d_cosim simulation="./loop_dividers.so" delay={divider_delay}
 + irreversible=2
 asaff0 d_div0 d_ref null null d_e0 null saff
 asaff1 d_div1 d_ref null null d_e1 null saff
 asaff2 d_div2 d_ref null null d_e2 null saff
 asaff3 d_div3 d_ref null null d_e3 null saff
-.model saff d_dff(clk_delay=20p set_delay=20p reset_delay=20p ic=0 rise_delay=20p fall_delay=20p)
+.model saff d_dff(clk_delay={saff_delay} set_delay=20p reset_delay=20p ic=0 rise_delay=20p fall_delay=20p)
 
 * Phase of the DCO and of the reference against their ideal clocks, in ps
 bdco 0 dco_phase i=(({fdco} + (v(code) - {fine0})*{kfine}) - {ftarget}) / {ftarget}
@@ -102,7 +103,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata loop.dat v(ref) v(div0) v(div1) v(div2) v(div3) v(dco) v(lock)
-+ v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9)
++ v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(mc0) v(mc1) v(mc2) v(mc3)
 echo "loop_done = 1"
 .endc
 .end

@@ -1,5 +1,7 @@
 #!/usr/bin/env bash
 # Behavioural closed loop around the Verilated logic: run_loop.sh OUTDIR [OFFSET_PPM STEP_PS START_DEG]
+# A corner's fit comes in LOOP_KFINE (Hz/LSB), LOOP_DIVIDER_DELAY_PS, LOOP_SAFF_DELAY_PS and
+# LOOP_PRELOAD (the logic's preload.mem); without them the deck's typical defaults stand.
 set -euo pipefail
 
 if [ $# -ne 1 ] && [ $# -ne 4 ]; then
@@ -36,8 +38,10 @@ fi
 
 # Run from OUTDIR, where the deck finds both libraries, preload.mem and the case
 cd "$out"
-cp "$here/preload.mem" preload.mem
-printf '.param offset=%s step=%s start=%s\n' "$offset" "$step" "$start" > loop_case.inc
+cp "${LOOP_PRELOAD:-$here/preload.mem}" preload.mem
+printf '.param offset=%s step=%s start=%s kfine=%s divider_delay=%se-12 saff_delay=%se-12\n' \
+  "$offset" "$step" "$start" "${LOOP_KFINE:-94e3}" "${LOOP_DIVIDER_DELAY_PS:-10}" "${LOOP_SAFF_DELAY_PS:-20}" \
+  > loop_case.inc
 awk -v s="$step" '
   BEGIN {
     period = 1 / 60e6
@@ -58,12 +62,14 @@ stdbuf -o0 ngspice -b "$here/loop_behavioural.sp" > loop.log 2>&1 || true
 grep -q '^loop_done = 1' loop.log || { tail -20 loop.log >&2; echo "run_loop: the run did not finish, see $out/loop.log" >&2; exit 1; }
 grep -E '^(dco_settle_cycles|peak_excursion_ps) = ' loop.log
 
-# Lock, slips and the last-32-cycle frequency, measured as on the transistor loop
+# Lock, slips, counts and settling, measured as on the transistor loop: the DCO's own phase
+# error must stay within 40 ps of its last-32-cycle mean through that whole window
 step_time=$(awk 'BEGIN { printf "%.6e", 24 / 60e6 }')
-"$meter" --wave loop.dat --ref 'v(ref)' --taps 'v(div0),v(div1),v(div2),v(div3)' --clk 'v(dco)' \
-  --vdd 1.8 --lock 'v(lock)' --target 1.6e9 --step-time "$step_time" --band-ps 30 \
+"$meter" --wave loop.dat --end 2.84e-6 --ref 'v(ref)' --taps 'v(div0),v(div1),v(div2),v(div3)' \
+  --mc 'v(mc0),v(mc1),v(mc2),v(mc3)' --clk 'v(dco)' --vdd 1.8 --lock 'v(lock)' \
+  --step-time "$step_time" --band-ps 40 --jitter-cycles 64 \
   --fine 'v(f0),v(f1),v(f2),v(f3),v(f4),v(f5),v(f6),v(f7),v(f8),v(f9)' --table phase.txt > figures.txt
 cat figures.txt
-for name in freq_error_ppm lock_rise_cycle lock_held slips locked; do
+for name in freq_error_ppm lock_held slips count_errors settled locked; do
   grep -q "^$name = " figures.txt || { echo "run_loop: $name missing" >&2; exit 1; }
 done

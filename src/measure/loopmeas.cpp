@@ -1,5 +1,6 @@
 #include "loopmeas.hpp"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
@@ -18,33 +19,46 @@ namespace measure {
 
 namespace {
 
-const double undefined = std::numeric_limits<double>::quiet_NaN();
-const double target_default = 80.0 / 3.0 * 60e6;
-const std::size_t frequency_cycles = 32;
-const std::size_t step_cycles = 10;
+const std::size_t window_cycles = 32;
 const double lock_ppm_limit = 100;
+const double reference_default = 60e6;
+const double ratio_default = 26 + 11184811.0 / 16777216;
 
 // The codes change on the reference's falling edge, so 1 ns before the
 // rising edge they have long settled and have not yet reacted to it.
 const double fine_sample_lead = 1e-9;
 
+// A SAFF decision later than this is not a clock-to-q delay
+const double saff_longest = 4e-9;
+
+// Jitter band
+const double jitter_low = 1e6;
+const double jitter_high = 100e6;
+
 const char* const usage =
-    "usage: loopmeas --wave FILE --ref COLUMN --taps COLUMN,... --vdd VOLTS [options]\n"
+    "usage: loopmeas --wave FILE --ref COLUMN --vdd VOLTS [options]\n"
     "  --vth VOLTS            logic threshold (default vdd/2)\n"
+    "  --end SECONDS          end time asked of the simulator; a shorter record fails\n"
     "  --clk COLUMN[,COLUMN]  DCO clock, or two tank columns crossing through zero\n"
-    "  --target HZ            output frequency target (default 26.667 x 60 MHz)\n"
-    "  --lock COLUMN          lock flag\n"
+    "  --ratio N              DCO cycles a reference cycle (default 26 + 0xaaaaab / 2^24)\n"
+    "  --grid-start SECONDS   the DCO grid starts at the first reference edge after this\n"
+    "                         (default one cycle before the step, else the first whole cycle)\n"
+    "  --taps COLUMN,...      divider outputs, for slips and counts\n"
+    "  --mc COLUMN,...        each divider's mc, for the count of DCO cycles a divider period\n"
+    "  --early COLUMN,...     SAFF outputs, for their delay from the reference edge\n"
+    "  --lock COLUMN          lock flag; also judges frequency, slips and settling\n"
     "  --supply COLUMN        supply current, negative when sourcing\n"
     "  --power-window T1,T2   power window (default the last 32 reference cycles)\n"
-    "  --step-time SECONDS    phase step\n"
-    "  --band-ps PS           settling band of the tap-averaged phase error, averaged over\n"
-    "                         --settle-span cycles (default 3), about its last-32-cycle mean\n"
+    "  --step-time SECONDS    reference phase step\n"
+    "  --step-cycles N        cycles over which the step's correction is taken (default 10)\n"
+    "  --band-ps PS           settling band of the DCO's phase error about its last-32-cycle mean\n"
     "  --fine COLUMN,...      fine code bits, LSB first\n"
-    "  --table FILE           phase-error table per reference cycle\n";
+    "  --jitter-cycles N      deterministic jitter of the DCO over the last N reference cycles\n"
+    "  --table FILE           phase table per reference cycle\n";
 
 const std::set<std::string> known_options = {
-    "wave", "ref", "taps", "vdd", "vth", "clk", "target", "lock", "supply",
-    "power-window", "step-time", "band-ps", "settle-span", "fine", "table"};
+    "wave", "ref", "vdd", "vth", "end", "clk", "ratio", "grid-start", "taps", "mc", "early", "lock",
+    "supply", "power-window", "step-time", "step-cycles", "band-ps", "fine", "jitter-cycles", "table"};
 
 class Options {
  public:
@@ -107,10 +121,12 @@ class Options {
 
 class Report {
  public:
+  // A figure that could not be formed stops the whole measurement
   void figure(const std::string& name, double value, int digits = 6) {
+    if (!std::isfinite(value)) throw std::runtime_error(name + " could not be formed");
     char buffer[64];
     std::snprintf(buffer, sizeof buffer, "%.*g", digits, value);
-    text_ << name << " = " << (std::isnan(value) ? "nan" : buffer) << "\n";
+    text_ << name << " = " << buffer << "\n";
   }
 
   void count(const std::string& name, long value) { text_ << name << " = " << value << "\n"; }
@@ -133,25 +149,70 @@ Signal clock_edges(const Waveform& wave, const std::vector<std::string>& names, 
   return crossings(time, difference, 0.0, Direction::rising);
 }
 
-void write_table(const std::string& path, const std::vector<Cycle>& cycles,
-                 const std::vector<Signal>& errors, const Signal& mean_error,
-                 const std::vector<long>& codes) {
+// The DCO's own phase at every reference cycle from the grid's start on. Its
+// lag (late positive) is read from counted clock edges against ideal edges at
+// ratio times the reference from the start edge, never from the taps, which
+// carry the modulator's residual.
+struct Phase {
+  std::size_t start;
+  double grid_period;
+  Signal edge_errors;
+  Signal dco;        // lag of the DCO against the grid, at each nominal reference edge
+  Signal reference;  // lag of the reference against its own grid
+  Signal error;      // dco less reference, positive when the DCO is late
+};
+
+Phase dco_phase(const std::vector<Cycle>& cycles, const Signal& clock, std::size_t start, double reference_period,
+                double ratio) {
+  if (start >= cycles.size()) throw std::runtime_error("the grid starts after the last whole reference cycle");
+  Phase phase{start, reference_period / ratio, {}, {}, {}, {}};
+  const double origin = cycles[start].edge;
+  phase.edge_errors = grid_errors(clock, origin, phase.grid_period);
+  for (std::size_t k = start; k < cycles.size(); ++k) {
+    const double cycle = static_cast<double>(k - start);
+    const double dco = error_at(phase.edge_errors, cycle * ratio);
+    const double reference = cycles[k].edge - (origin + cycle * reference_period);
+    phase.dco.push_back(dco);
+    phase.reference.push_back(reference);
+    phase.error.push_back(dco - reference);
+  }
+  return phase;
+}
+
+void write_table(const std::string& path, const std::vector<Cycle>& cycles, const std::vector<Signal>& taps,
+                 const Phase* phase, const std::vector<long>& codes) {
   std::ofstream file(path);
   if (!file) throw std::runtime_error(path + ": cannot write");
   file.precision(12);
 
   file << "cycle time_s";
-  for (std::size_t j = 0; j < errors.size(); ++j) file << " e" << j << "_ps";
-  file << " mean_ps" << (codes.empty() ? "" : " fine") << "\n";
+  for (std::size_t j = 0; j < taps.size(); ++j) file << " e" << j << "_ps";
+  if (phase) file << " dco_ps ref_ps error_ps";
+  file << (codes.empty() ? "" : " fine") << "\n";
 
+  // A tap with no edge near a cycle, before its release, is written as nan
   for (std::size_t k = 0; k < cycles.size(); ++k) {
     file << k << " " << cycles[k].edge;
-    for (const auto& tap : errors) file << " " << tap[k] * 1e12;
-    file << " " << mean_error[k] * 1e12;
+    for (const auto& tap : taps) file << " " << tap[k] * 1e12;
+    if (phase) {
+      if (k < phase->start)
+        file << " - - -";
+      else
+        file << " " << phase->dco[k - phase->start] * 1e12 << " " << phase->reference[k - phase->start] * 1e12
+             << " " << phase->error[k - phase->start] * 1e12;
+    }
     if (!codes.empty()) file << " " << codes[k];
     file << "\n";
   }
   if (!file) throw std::runtime_error(path + ": write failed");
+}
+
+std::size_t whole_count(const Options& options, const std::string& name, double lowest, double highest) {
+  const double value = options.number(name);
+  if (!(value >= lowest && value <= highest && value == std::floor(value)))
+    throw std::runtime_error("--" + name + " takes a whole number from " + std::to_string(lowest) + " to " +
+                             std::to_string(highest));
+  return static_cast<std::size_t>(value);
 }
 
 std::string measure_loop(const Options& options) {
@@ -161,55 +222,178 @@ std::string measure_loop(const Options& options) {
   const double vdd = options.number("vdd");
   const double threshold = options.has("vth") ? options.number("vth") : vdd / 2;
 
+  // The record must reach the end that the simulator was asked for
+  if (options.has("end")) {
+    const double end = options.number("end");
+    if (time.back() < end - std::max(1e-12, 1e-9 * end))
+      throw std::runtime_error("the record ends at " + std::to_string(time.back()) + " s, before the asked end " +
+                               std::to_string(end) + " s");
+  }
+  report.figure("end_time_s", time.back(), 9);
+
   // Reference cycles
   const Signal reference = crossings(time, wave.column(options.text("ref")), threshold, Direction::rising);
   const std::vector<Cycle> cycles = reference_cycles(reference, time.front(), time.back());
   if (cycles.empty()) throw std::runtime_error("no whole reference cycle in the record");
+  const bool stepped = options.has("step-time");
+  const double step_time = stepped ? options.number("step-time") : 0;
+  const std::size_t step_edge =
+      stepped ? std::lower_bound(reference.begin(), reference.end(), step_time) - reference.begin() : reference.size();
+  const double reference_period = measure::reference_period(reference, step_edge);
+  report.count("ref_edges", static_cast<long>(reference.size()));
   report.count("ref_cycles", static_cast<long>(cycles.size()));
+  report.figure("ref_hz", 1 / reference_period, 10);
 
-  // Tap phase errors and slips
-  std::vector<Signal> errors;
-  int slips = 0;
-  for (const auto& name : options.list("taps")) {
-    const Signal edges = crossings(time, wave.column(name), threshold, Direction::rising);
-    errors.push_back(phase_errors(cycles, edges));
-    slips += count_slips(cycles, edges);
-  }
-  const Signal mean_error = tap_average(errors);
-  report.count("slips", slips);
-
-  // Window of the last 32 reference cycles
-  const bool window_needed = options.has("clk") || (options.has("supply") && !options.has("power-window"));
-  if (window_needed && cycles.size() < frequency_cycles + 1)
+  const bool windowed = options.has("lock") || (options.has("supply") && !options.has("power-window"));
+  if (windowed && cycles.size() < window_cycles + 1)
     throw std::runtime_error("the last-32-cycle window needs 33 reference cycles, found " +
                              std::to_string(cycles.size()));
-  const double window_begin = window_needed ? cycles[cycles.size() - frequency_cycles - 1].edge : 0;
+  const double window_begin = windowed ? cycles[cycles.size() - window_cycles - 1].edge : 0;
   const double window_end = cycles.back().edge;
 
-  // Output frequency
-  double frequency_error = undefined;
-  if (options.has("clk")) {
-    const double target = options.has("target") ? options.number("target") : target_default;
-    const Signal clock = clock_edges(wave, options.list("clk"), threshold);
+  // Step cycle and grid start
+  std::size_t step = 0;
+  if (stepped) {
+    step = first_cycle_after(cycles, step_time);
+    if (step == 0 || step >= cycles.size())
+      throw std::runtime_error("the step needs a whole reference cycle before it and one after it");
+  }
+  std::size_t start = stepped ? step - 1 : 0;
+  if (options.has("grid-start")) start = first_cycle_after(cycles, options.number("grid-start"));
+  if (stepped && start >= step) throw std::runtime_error("the DCO grid must start before the step");
+
+  // DCO phase against the grid
+  const double ratio = options.has("ratio") ? options.number("ratio") : ratio_default;
+  if (!(ratio > 1)) throw std::runtime_error("--ratio must exceed 1");
+  Signal clock;
+  Phase phase;
+  const bool clocked = options.has("clk");
+  if (clocked) {
+    clock = clock_edges(wave, options.list("clk"), threshold);
+    phase = dco_phase(cycles, clock, start, reference_period, ratio);
+    report.count("dco_cycles", static_cast<long>(phase.edge_errors.size() - 1));
+  }
+  if (!clocked && (stepped || options.has("lock") || options.has("jitter-cycles") || options.has("band-ps")))
+    throw std::runtime_error("phase, lock and jitter figures need --clk");
+
+  // Taps: phase errors for the table, slips, counts, delays
+  std::vector<Signal> taps;
+  int slips = 0;
+  if (options.has("taps")) {
+    const auto names = options.list("taps");
+    std::vector<Signal> outputs;
+    for (const auto& name : names) {
+      outputs.push_back(crossings(time, wave.column(name), threshold, Direction::rising));
+      taps.push_back(phase_errors(cycles, outputs.back()));
+      slips += count_slips(cycles, outputs.back());
+    }
+    report.count("slips", slips);
+
+    if (options.has("mc")) {
+      const auto mc = options.list("mc");
+      if (mc.size() != names.size()) throw std::runtime_error("--mc needs one column for each tap");
+      if (!clocked) throw std::runtime_error("--mc needs --clk");
+      CountCheck total{0, 0};
+      for (std::size_t j = 0; j < names.size(); ++j) {
+        const CountCheck tap = check_counts(outputs[j], clock, time, wave.column(mc[j]), threshold);
+        if (tap.checked == 0) throw std::runtime_error(names[j] + " has no whole divider period");
+        total.checked += tap.checked;
+        total.errors += tap.errors;
+      }
+      report.count("count_checked", total.checked);
+      report.count("count_errors", total.errors);
+    }
+
+    if (clocked) {
+      Signal all;
+      for (const auto& output : outputs) all.insert(all.end(), output.begin(), output.end());
+      std::sort(all.begin(), all.end());
+      report.figure("divider_delay_ps", mean_delay(clock, all, 1.5 * phase.grid_period) * 1e12);
+    }
+  } else if (options.has("mc")) {
+    throw std::runtime_error("--mc needs --taps");
+  }
+
+  if (options.has("early")) {
+    Signal all;
+    for (const auto& name : options.list("early")) {
+      const Signal& column = wave.column(name);
+      for (const auto direction : {Direction::rising, Direction::falling}) {
+        const Signal edges = crossings(time, column, threshold, direction);
+        all.insert(all.end(), edges.begin(), edges.end());
+      }
+    }
+    std::sort(all.begin(), all.end());
+    report.figure("saff_delay_ps", mean_delay(reference, all, saff_longest) * 1e12);
+  }
+
+  // Fine code before each reference edge
+  std::vector<long> codes;
+  if (options.has("fine")) {
+    std::vector<Signal> bits;
+    for (const auto& name : options.list("fine")) bits.push_back(wave.column(name));
+    if (bits.size() > 30) throw std::runtime_error("--fine has more than 30 bits");
+    for (const auto& cycle : cycles) codes.push_back(code_at(time, bits, threshold, cycle.edge - fine_sample_lead));
+  }
+
+  // Response to the reference step: the DCO's own phase over the next cycles,
+  // and the fine code summed about its value at the step
+  if (stepped) {
+    const std::size_t span = options.has("step-cycles") ? whole_count(options, "step-cycles", 1, 1000) : 10;
+    if (step + span >= cycles.size())
+      throw std::runtime_error("fewer than " + std::to_string(span) + " reference cycles after the step");
+    const std::size_t at = step - start;
+    report.figure("reference_step_ps", (phase.reference[at] - phase.reference[at - 1]) * 1e12);
+    report.figure("step_correction_ps", (phase.dco[at + span] - phase.dco[at]) * 1e12);
+    report.figure("step_error_before_ps", phase.error[at] * 1e12);
+    report.figure("step_error_after_ps", phase.error[at + span] * 1e12);
+
+    if (!codes.empty()) {
+      long sum = 0;
+      for (std::size_t n = 1; n <= span; ++n) sum += codes[step + n] - codes[step];
+      report.count("fine_correction_lsb", sum);
+      report.count("fine_correction_sign", (sum > 0) - (sum < 0));
+    }
+  }
+
+  // Settling of the DCO's phase error about its last-32-cycle mean. It has
+  // settled when it stays inside the band through that whole window.
+  bool settled = false;
+  if (options.has("band-ps")) {
+    if (!stepped) throw std::runtime_error("--band-ps needs --step-time");
+    const double band = options.number("band-ps") * 1e-12;
+    if (!(band > 0)) throw std::runtime_error("--band-ps must be positive");
+    if (phase.error.size() < window_cycles + 1)
+      throw std::runtime_error("settling needs 33 reference cycles after the grid's start");
+    double final_mean = 0;
+    for (std::size_t k = phase.error.size() - window_cycles; k < phase.error.size(); ++k)
+      final_mean += phase.error[k] / window_cycles;
+    Signal distance;
+    for (const double error : phase.error) distance.push_back(error - final_mean);
+
+    const std::size_t at = step - start;
+    const int cycles_to_settle = settle_cycles(distance, at, band);
+    settled = cycles_to_settle >= 0 && at + cycles_to_settle + window_cycles <= distance.size();
+    report.figure("error_final_ps", final_mean * 1e12);
+    report.count("settled", settled);
+    if (cycles_to_settle >= 0) report.count("settle_cycles", cycles_to_settle);
+  }
+
+  // Frequency and lock over the last 32 reference cycles
+  if (options.has("lock")) {
+    if (!options.has("band-ps")) throw std::runtime_error("--lock needs --band-ps, because lock includes settling");
+    const double target = ratio / reference_period;
     const double frequency = mean_frequency(clock, window_begin, window_end);
-    frequency_error = (frequency / target - 1) * 1e6;
+    const double frequency_error = (frequency / target - 1) * 1e6;
     report.figure("freq_last32_hz", frequency, 10);
     report.figure("freq_error_ppm", frequency_error, 5);
-  }
 
-  // Lock flag
-  Lock lock{false, undefined, false};
-  if (options.has("lock")) {
-    lock = lock_state(time, wave.column(options.text("lock")), threshold);
-    if (lock.rose)
-      report.count("lock_rise_cycle", static_cast<long>(first_cycle_after(cycles, lock.rise_time)));
-    else
-      report.figure("lock_rise_cycle", undefined);
+    const Lock lock = lock_state(time, wave.column(options.text("lock")), threshold);
+    report.count("lock_rose", lock.rose);
+    if (lock.rose) report.count("lock_rise_cycle", static_cast<long>(first_cycle_after(cycles, lock.rise_time)));
     report.count("lock_held", lock.held);
-  }
-
-  if (options.has("clk") && options.has("lock")) {
-    const bool locked = lock.held && std::abs(frequency_error) <= lock_ppm_limit && slips == 0;
+    if (!options.has("taps")) throw std::runtime_error("--lock needs --taps, because lock excludes slips");
+    const bool locked = lock.held && std::abs(frequency_error) <= lock_ppm_limit && slips == 0 && settled;
     report.count("locked", locked);
   }
 
@@ -227,45 +411,21 @@ std::string measure_loop(const Options& options) {
     report.figure("power_mw", -current * vdd * 1e3);
   }
 
-  // Fine code before each reference edge
-  std::vector<long> codes;
-  if (options.has("fine")) {
-    std::vector<Signal> bits;
-    for (const auto& name : options.list("fine")) bits.push_back(wave.column(name));
-    if (bits.size() > 30) throw std::runtime_error("--fine has more than 30 bits");
-    for (const auto& cycle : cycles)
-      codes.push_back(code_at(time, bits, threshold, cycle.edge - fine_sample_lead));
+  // Deterministic jitter of the DCO from this noiseless run
+  if (options.has("jitter-cycles")) {
+    const std::size_t span = whole_count(options, "jitter-cycles", 2, 100000);
+    if (span + start >= cycles.size()) throw std::runtime_error("the jitter window starts before the grid");
+    const double first = static_cast<double>(cycles.size() - 1 - span - start) * ratio;
+    const double last = static_cast<double>(cycles.size() - 1 - start) * ratio;
+    if (last > static_cast<double>(phase.edge_errors.size()) - 1)
+      throw std::runtime_error("the clock stops inside the jitter window");
+    const Signal window(phase.edge_errors.begin() + static_cast<long>(std::ceil(first)),
+                        phase.edge_errors.begin() + static_cast<long>(std::floor(last)) + 1);
+    report.figure("jitter_det_ps", jitter_rms(window, 1 / phase.grid_period, jitter_low, jitter_high) * 1e12);
+    report.figure("jitter_bin_hz", 1 / (phase.grid_period * static_cast<double>(window.size())));
   }
 
-  // Response to the phase step
-  if (options.has("step-time")) {
-    const std::size_t step = first_cycle_after(cycles, options.number("step-time"));
-    if (step + step_cycles >= cycles.size())
-      throw std::runtime_error("fewer than ten reference cycles after the step");
-    report.figure("step_correction_ps", (mean_error[step] - mean_error[step + step_cycles]) * 1e12);
-
-    if (!codes.empty()) {
-      long sum = 0;
-      for (std::size_t n = 1; n <= step_cycles; ++n) sum += codes[step + n] - codes[step];
-      report.count("step_fine_lsb", sum);
-    }
-
-    if (options.has("band-ps")) {
-      const double span = options.has("settle-span") ? options.number("settle-span") : 3;
-      if (!(span >= 1 && span <= 32 && span == std::floor(span)))
-        throw std::runtime_error("--settle-span takes a whole number of cycles from 1 to 32");
-      const Signal distance = settling_error(mean_error, static_cast<std::size_t>(span), frequency_cycles);
-      const int settled = settle_cycles(distance, step, options.number("band-ps") * 1e-12);
-      if (settled < 0)
-        report.figure("settle_cycles", undefined);
-      else
-        report.count("settle_cycles", settled);
-    }
-  } else if (options.has("band-ps")) {
-    throw std::runtime_error("--band-ps needs --step-time");
-  }
-
-  if (options.has("table")) write_table(options.text("table"), cycles, errors, mean_error, codes);
+  if (options.has("table")) write_table(options.text("table"), cycles, taps, clocked ? &phase : nullptr, codes);
   return report.text();
 }
 

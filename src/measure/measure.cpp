@@ -4,6 +4,7 @@
 #include <cmath>
 #include <limits>
 #include <stdexcept>
+#include <string>
 
 namespace measure {
 
@@ -112,34 +113,138 @@ int count_slips(const std::vector<Cycle>& cycles, const Signal& tap_edges) {
   return slips;
 }
 
-int settle_cycles(const Signal& mean_error, std::size_t start, double band) {
-  if (start >= mean_error.size())
+int settle_cycles(const Signal& error, std::size_t start, double band) {
+  if (start >= error.size())
     throw std::runtime_error("no reference cycle after the settling start");
 
   std::size_t settled = start;
-  for (std::size_t k = start; k < mean_error.size(); ++k)
-    if (!(std::abs(mean_error[k]) <= band)) settled = k + 1;
-  if (settled == mean_error.size()) return -1;
+  for (std::size_t k = start; k < error.size(); ++k)
+    if (!(std::abs(error[k]) <= band)) settled = k + 1;
+  if (settled == error.size()) return -1;
   return static_cast<int>(settled - start);
 }
 
-Signal settling_error(const Signal& mean_error, std::size_t span, std::size_t tail) {
-  // The modulator's pattern rides on the tap average, so we average over span
-  // cycles and judge the distance from the mean of the last tail cycles
-  if (span == 0 || tail == 0 || mean_error.size() < std::max(span, tail))
-    throw std::runtime_error("too few reference cycles to judge settling");
+double reference_period(const Signal& edges, std::size_t step) {
+  if (edges.size() < 3) throw std::runtime_error("fewer than three reference edges to take a period from");
 
-  double final_mean = 0;
-  for (std::size_t k = mean_error.size() - tail; k < mean_error.size(); ++k) final_mean += mean_error[k];
-  final_mean /= static_cast<double>(tail);
-
-  Signal distance(mean_error.size(), undefined);
-  for (std::size_t k = span - 1; k < mean_error.size(); ++k) {
-    double sum = 0;
-    for (std::size_t j = k + 1 - span; j <= k; ++j) sum += mean_error[j];
-    distance[k] = sum / static_cast<double>(span) - final_mean;
+  // Least squares over every edge, with its own offset from the step on, so
+  // that neither the step nor the source's rounding of each edge tilts it
+  double slope_sum = 0, weight_sum = 0;
+  for (const bool after : {false, true}) {
+    const std::size_t begin = after ? std::min(step, edges.size()) : 0;
+    const std::size_t end = after ? edges.size() : std::min(step, edges.size());
+    if (end - begin < 2) continue;
+    double mean_index = 0, mean_edge = 0;
+    for (std::size_t k = begin; k < end; ++k) {
+      mean_index += static_cast<double>(k) / (end - begin);
+      mean_edge += edges[k] / (end - begin);
+    }
+    for (std::size_t k = begin; k < end; ++k) {
+      slope_sum += (k - mean_index) * (edges[k] - mean_edge);
+      weight_sum += (k - mean_index) * (k - mean_index);
+    }
   }
-  return distance;
+  if (!(weight_sum > 0)) throw std::runtime_error("too few reference edges on either side of the step");
+  return slope_sum / weight_sum;
+}
+
+Signal grid_errors(const Signal& clock_edges, double grid_start, double grid_period) {
+  if (!(grid_period > 0)) throw std::runtime_error("the grid period is not positive");
+  if (clock_edges.empty()) throw std::runtime_error("the clock has no rising edge");
+
+  // Edge 0 is the clock edge nearest the grid's start, and later edges are
+  // counted from it, so a lost or extra edge shows as a whole period
+  auto nearest = std::lower_bound(clock_edges.begin(), clock_edges.end(), grid_start);
+  if (nearest == clock_edges.end() ||
+      (nearest != clock_edges.begin() && grid_start - *(nearest - 1) <= *nearest - grid_start))
+    --nearest;
+  if (std::abs(*nearest - grid_start) > grid_period)
+    throw std::runtime_error("no clock edge within a period of the grid's start");
+
+  Signal errors;
+  for (auto edge = nearest; edge != clock_edges.end(); ++edge)
+    errors.push_back(*edge - (grid_start + static_cast<double>(edge - nearest) * grid_period));
+  return errors;
+}
+
+double error_at(const Signal& errors, double index) {
+  if (!(index >= 0) || index > static_cast<double>(errors.size()) - 1)
+    throw std::runtime_error("the clock stops before grid edge " + std::to_string(index) + " (" +
+                             std::to_string(errors.size()) + " edges counted)");
+  const std::size_t below = static_cast<std::size_t>(std::floor(index));
+  if (below + 1 == errors.size()) return errors[below];
+  const double fraction = index - static_cast<double>(below);
+  return errors[below] + fraction * (errors[below + 1] - errors[below]);
+}
+
+double jitter_rms(const Signal& errors, double sample_rate, double low, double high) {
+  const std::size_t count = errors.size();
+  if (count < 16) throw std::runtime_error("fewer than 16 clock edges for the jitter");
+
+  // A straight line through the errors is a frequency offset, not jitter
+  double mean_index = 0, mean_error = 0;
+  for (std::size_t n = 0; n < count; ++n) {
+    mean_index += static_cast<double>(n) / count;
+    mean_error += errors[n] / count;
+  }
+  double covariance = 0, variance = 0;
+  for (std::size_t n = 0; n < count; ++n) {
+    covariance += (n - mean_index) * (errors[n] - mean_error);
+    variance += (n - mean_index) * (n - mean_index);
+  }
+  const double slope = covariance / variance;
+  Signal residual(count);
+  for (std::size_t n = 0; n < count; ++n) residual[n] = errors[n] - mean_error - slope * (n - mean_index);
+
+  // One-sided power of the DFT bins inside the band
+  const double pi = 3.14159265358979323846;
+  double power = 0;
+  int bins = 0;
+  for (std::size_t k = 1; 2 * k <= count; ++k) {
+    const double frequency = static_cast<double>(k) * sample_rate / count;
+    if (frequency < low || frequency > high) continue;
+    double real = 0, imaginary = 0;
+    for (std::size_t n = 0; n < count; ++n) {
+      const double angle = 2 * pi * static_cast<double>(k * n % count) / count;
+      real += residual[n] * std::cos(angle);
+      imaginary -= residual[n] * std::sin(angle);
+    }
+    const double weight = 2 * k == count ? 1.0 : 2.0;
+    power += weight * (real * real + imaginary * imaginary) / (static_cast<double>(count) * count);
+    ++bins;
+  }
+  if (bins == 0) throw std::runtime_error("no frequency bin of the record lies in the jitter band");
+  return std::sqrt(power);
+}
+
+CountCheck check_counts(const Signal& tap_edges, const Signal& clock_edges, const Signal& time,
+                        const Signal& mc, double threshold) {
+  // mc is captured on the divider's own rising edge and sets the next count
+  CountCheck result{0, 0};
+  for (std::size_t i = 0; i + 1 < tap_edges.size(); ++i) {
+    const auto first = std::lower_bound(clock_edges.begin(), clock_edges.end(), tap_edges[i]);
+    const auto last = std::lower_bound(clock_edges.begin(), clock_edges.end(), tap_edges[i + 1]);
+    const long expected = 26 + (value_at(time, mc, tap_edges[i]) > threshold ? 1 : 0);
+    ++result.checked;
+    if (last - first != expected) ++result.errors;
+  }
+  return result;
+}
+
+double mean_delay(const Signal& causes, const Signal& effects, double longest) {
+  double sum = 0;
+  int count = 0;
+  for (const double effect : effects) {
+    const auto after = std::upper_bound(causes.begin(), causes.end(), effect);
+    if (after == causes.begin()) continue;
+    const double delay = effect - *(after - 1);
+    if (delay <= longest) {
+      sum += delay;
+      ++count;
+    }
+  }
+  if (count == 0) throw std::runtime_error("no edge follows its cause within " + std::to_string(longest) + " s");
+  return sum / count;
 }
 
 double mean_frequency(const Signal& clock_edges, double begin, double end) {

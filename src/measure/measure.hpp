@@ -33,8 +33,21 @@ std::size_t first_cycle_after(const std::vector<Cycle>& cycles, double instant);
 Signal phase_errors(const std::vector<Cycle>& cycles, const Signal& tap_edges);
 Signal tap_average(const std::vector<Signal>& errors);
 int count_slips(const std::vector<Cycle>& cycles, const Signal& tap_edges);
-int settle_cycles(const Signal& mean_error, std::size_t start, double band);
-Signal settling_error(const Signal& mean_error, std::size_t span, std::size_t tail);
+int settle_cycles(const Signal& error, std::size_t start, double band);
+
+double reference_period(const Signal& edges, std::size_t step);
+Signal grid_errors(const Signal& clock_edges, double grid_start, double grid_period);
+double error_at(const Signal& errors, double index);
+double jitter_rms(const Signal& errors, double sample_rate, double low, double high);
+
+struct CountCheck {
+  int checked;
+  int errors;
+};
+
+CountCheck check_counts(const Signal& tap_edges, const Signal& clock_edges, const Signal& time,
+                        const Signal& mc, double threshold);
+double mean_delay(const Signal& causes, const Signal& effects, double longest);
 
 double mean_frequency(const Signal& clock_edges, double begin, double end);
 Lock lock_state(const Signal& time, const Signal& flag, double threshold);
