@@ -302,20 +302,6 @@ void settling_band() {
   check(settle_cycles(mean, 10, 30e-12) < 0, "last cycle out of band");
 }
 
-void settling_through_pattern() {
-  // A 300 ps error for ten cycles, a mean-free pattern and a 50 ps offset on top
-  Signal mean(60, 50e-12);
-  const double pattern[3] = {90e-12, -45e-12, -45e-12};
-  for (std::size_t k = 0; k < mean.size(); ++k) mean[k] += pattern[k % 3] + (k >= 10 && k < 20 ? 300e-12 : 0);
-  check(settle_cycles(settling_error(mean, 3, 32), 10, 30e-12) == 12, "averaged error settles 12 cycles after the step");
-  check(settle_cycles(settling_error(mean, 1, 32), 10, 30e-12) < 0, "the pattern alone keeps it out of band");
-
-  for (auto& value : mean) value = -value;
-  check(settle_cycles(settling_error(mean, 3, 32), 10, 30e-12) == 12, "negative error settles alike");
-
-  throws([&] { settling_error(Signal(20, 0.0), 3, 32); }, "too few cycles for the final mean");
-}
-
 void frequency_over_window() {
   const double frequency = 1.6e9 * (1 - 75e-6);
   const Signal edges = periodic(0.3e-9, 1 / frequency, 2000);
@@ -368,6 +354,136 @@ void fine_code_bit_order() {
   check(code_at(time, bits, vdd / 2, 0.5e-9) == code, "fine code");
 }
 
+// DCO phase on a grid locked to the reference
+
+void reference_period_through_step() {
+  // Edges rounded to 1 ps as a source's listing would, and 100 ps late from edge 20
+  Signal edges;
+  for (int k = 0; k < 60; ++k) {
+    const double exact = 2e-9 + k * reference_period + (k >= 20 ? 100e-12 : 0);
+    edges.push_back(std::round(exact * 1e12) * 1e-12);
+  }
+  near(measure::reference_period(edges, 20), reference_period, 2e-14, "period around a step");
+  check(std::abs(measure::reference_period(edges, 60) - reference_period) > 2e-13, "a step left in tilts the period");
+  throws([] { measure::reference_period({1e-9, 2e-9}, 2); }, "two edges");
+}
+
+void grid_errors_counted_from_nearest_edge() {
+  const double period = 1 / 1.6e9;
+  const Signal clock = periodic(0.2e-9 + 37e-12, period, 200);
+
+  // The grid starts between two edges: the nearer one is edge 0
+  const Signal errors = grid_errors(clock, 0.2e-9 + 10 * period + 300e-12, period);
+  near(errors.front(), 37e-12 - 300e-12, 1e-16, "first error");
+  near(errors.back(), 37e-12 - 300e-12, 1e-16, "last error");
+  check(errors.size() == 190, "edges counted from the start edge");
+
+  const Signal later = grid_errors(clock, 0.2e-9 + 10 * period + 350e-12, period);
+  near(later.front(), 37e-12 - 350e-12 + period, 1e-16, "nearer edge is the next one");
+
+  // A lost edge shows as a whole period from there on
+  Signal lost = clock;
+  lost.erase(lost.begin() + 100);
+  const Signal slipped = grid_errors(lost, clock[0], period);
+  near(slipped[99], 0, 1e-16, "before the lost edge");
+  near(slipped[100], period, 1e-16, "after the lost edge");
+
+  throws([&] { grid_errors({}, 0, period); }, "no clock edge");
+  throws([&] { grid_errors(clock, 1e-6, period); }, "grid start long after the clock stops");
+}
+
+void error_between_edges() {
+  const Signal errors{0, 10e-12, 30e-12};
+  near(error_at(errors, 0.5), 5e-12, 1e-18, "half way");
+  near(error_at(errors, 1.25), 15e-12, 1e-18, "quarter way");
+  near(error_at(errors, 2), 30e-12, 1e-18, "last edge");
+  throws([&] { error_at(errors, 2.01); }, "past the last edge");
+  throws([&] { error_at(errors, -0.5); }, "before the start edge");
+}
+
+void jitter_of_known_tones() {
+  // 1600 edges at 1.6 GHz: bins 1 MHz apart
+  const double rate = 1.6e9;
+  auto tone = [&](double amplitude, double frequency, double slope) {
+    Signal errors;
+    for (int n = 0; n < 1600; ++n)
+      errors.push_back(amplitude * std::sin(2 * pi * frequency * n / rate + 0.3) + slope * n);
+    return errors;
+  };
+  near(jitter_rms(tone(5e-12, 10e6, 0), rate, 1e6, 100e6), 5e-12 / std::sqrt(2), 0.01e-12, "10 MHz tone");
+  near(jitter_rms(tone(5e-12, 10e6, 0.02e-12), rate, 1e6, 100e6), 5e-12 / std::sqrt(2), 0.01e-12,
+       "tone on a frequency offset");
+  near(jitter_rms(tone(5e-12, 100e6, 0), rate, 1e6, 100e6), 5e-12 / std::sqrt(2), 0.01e-12, "tone at the top edge");
+  check(jitter_rms(tone(5e-12, 200e6, 0), rate, 1e6, 100e6) < 0.05e-12, "200 MHz tone is out of band");
+  check(jitter_rms(tone(0, 0, 0.05e-12), rate, 1e6, 100e6) < 1e-18, "a frequency offset is not jitter");
+
+  // Two tones, one of them out of band, in both orders of size
+  for (const bool swapped : {false, true}) {
+    const double inside = swapped ? 2e-12 : 6e-12;
+    const double outside = swapped ? 6e-12 : 2e-12;
+    Signal both = tone(inside, 40e6, 0);
+    const Signal high = tone(outside, 300e6, 0);
+    for (std::size_t n = 0; n < both.size(); ++n) both[n] += high[n];
+    near(jitter_rms(both, rate, 1e6, 100e6), inside / std::sqrt(2), 0.05e-12, "in-band tone of two");
+  }
+  throws([&] { jitter_rms(Signal(10, 0.0), rate, 1e6, 100e6); }, "ten edges");
+  throws([&] { jitter_rms(tone(1e-12, 10e6, 0), rate, 900e6, 1e9); }, "band above the bins");
+}
+
+// Divider counts
+
+struct Divider {
+  Signal clock;
+  Signal output;
+  Trace mc;
+};
+
+// A divider that rises half a period after its counted clock edge and takes
+// the mc level at its own rising edge for the next count
+Divider divider(const std::vector<int>& bits, int miscount_at) {
+  const double period = 1 / 1.6e9;
+  Divider made;
+  made.clock = periodic(1e-9, period, 30 * static_cast<int>(bits.size()) + 60);
+  std::size_t edge = 5;
+  Signal changes;
+  Signal levels;
+  for (std::size_t i = 0; i < bits.size(); ++i) {
+    made.output.push_back(made.clock[edge] + period / 2);
+    changes.push_back(made.output.back() + 8e-9);
+    levels.push_back(bits[(i + 1) % bits.size()] ? vdd : 0);
+    edge += 26 + bits[i] + (static_cast<int>(i) == miscount_at ? 1 : 0);
+  }
+  made.mc = steps(bits[0] ? vdd : 0, changes, levels);
+  return made;
+}
+
+void divider_counts_against_mc() {
+  const std::vector<int> bits{1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0};
+  auto checked = [&](const Divider& made, bool inverted) {
+    Signal time, mc;
+    for (double t = 0; t < made.output.back() + 20e-9; t += 0.1e-9) {
+      time.push_back(t);
+      const double level = trace_at(made.mc, t);
+      mc.push_back(inverted ? vdd - level : level);
+    }
+    return check_counts(made.output, made.clock, time, mc, vdd / 2);
+  };
+
+  const CountCheck clean = checked(divider(bits, -1), false);
+  check(clean.checked == 11 && clean.errors == 0, "clean divider: " + std::to_string(clean.errors) + " errors");
+  check(checked(divider(bits, 4), false).errors == 1, "one count too long");
+  check(checked(divider(bits, -1), true).errors == 11, "mc read inverted");
+}
+
+void delays_after_causes() {
+  const Signal causes = periodic(1e-9, 1e-9, 20);
+  Signal effects;
+  for (int k = 2; k < 12; ++k) effects.push_back(causes[k] + (k % 2 ? 120e-12 : 80e-12));
+  near(mean_delay(causes, effects, 0.5e-9), 100e-12, 1e-16, "mean delay");
+  throws([&] { mean_delay(causes, effects, 50e-12); }, "no effect within the limit");
+  throws([&] { mean_delay({5e-9}, {1e-9}, 1e-9); }, "no cause before the effect");
+}
+
 // Reader
 
 void reader_ngspice_layout() {
@@ -413,44 +529,88 @@ void program_failures() {
 
 // Whole program on a synthetic closed loop
 
-struct Loop {
-  Waveform wave;
-  double step_time;
+// 60 reference edges from 2 ns, rising 100 ps late from edge 20 with their
+// falling edges left in place, and a DCO at 26.667 times the reference whose
+// rising edges alone lag by dco_lag(t)
+struct Case {
+  double start_lag = 25e-12;
+  double jump = 60e-12;            // DCO lag added from between edges 22 and 23
+  double ppm = 0;                  // DCO frequency offset
+  double wander = 0;               // peak of a 5 MHz wander of the DCO's lag
+  bool pattern = false;            // period-3 modulator residual on the taps
+  double stop = 0;                 // DCO stops here when positive
+  double lock_fall = 0;
 };
 
-// The tap-averaged error steps to 100 ps late at reference edge 20 and decays
-// by 0.7 a cycle, while the fine code climbs 3 a cycle for ten cycles
-Loop synthetic_loop(double frequency, double lock_fall) {
-  const int edges = 60;
-  const Signal reference = periodic(2e-9, reference_period, edges);
-  const double end = reference.back() + 0.6 * reference_period;
-  const Signal offsets{6e-12, -4e-12, 3e-12, -5e-12};
+const int edges = 60;
+const int step_edge = 20;
+const int jump_edge = 23;
 
-  std::vector<std::pair<std::string, Trace>> traces{{"v(ref)", pulses(reference, reference_period / 2)}};
-  for (std::size_t j = 0; j < offsets.size(); ++j) {
+Signal reference_edges() { return periodic(2e-9, reference_period, edges); }
+
+double dco_lag(const Case& loop, double time) {
+  const Signal reference = reference_edges();
+  return loop.start_lag + (time >= reference[jump_edge] - reference_period / 2 ? loop.jump : 0) -
+         loop.ppm * 1e-6 * (time - reference[0]) + loop.wander * std::sin(2 * pi * 5e6 * time);
+}
+
+struct Synthetic {
+  Waveform wave;
+  double step_time;
+  double end;
+};
+
+Synthetic synthetic_loop(const Case& loop) {
+  const Signal reference = reference_edges();
+  const double end = reference.back() + 0.6 * reference_period;
+  const double dco_period = reference_period * 3 / 80;
+
+  Trace ref{{0}, {0}};
+  for (int k = 0; k < edges; ++k) {
+    const double rise = reference[k] + (k >= step_edge ? 100e-12 : 0);
+    const double fall = reference[k] + reference_period / 2;
+    for (const double corner : {rise - ramp / 2, rise + ramp / 2, fall - ramp / 2, fall + ramp / 2}) {
+      ref.time.push_back(corner);
+      ref.value.push_back(corner > rise && corner < fall ? vdd : 0);
+    }
+  }
+  std::vector<std::pair<std::string, Trace>> traces{{"v(ref)", ref}};
+
+  // Taps: the DCO's lag less the reference's, plus each tap's modulator residual
+  const double residual[3] = {416e-12, -208e-12, -208e-12};
+  for (int j = 0; j < 4; ++j) {
     Signal rises;
     for (int k = 1 + j; k < edges; ++k)
-      rises.push_back(reference[k] + offsets[j] + (k >= 20 ? 100e-12 * std::pow(0.7, k - 20) : 0));
+      rises.push_back(reference[k] + dco_lag(loop, reference[k]) + (loop.pattern ? residual[(k + j) % 3] : 0));
     traces.push_back({"v(out" + std::to_string(j) + ")", pulses(rises, reference_period / 2)});
   }
 
-  traces.push_back({"v(clk_int)", pulses(periodic(0.3e-9, 1 / frequency, int(end * frequency) - 1),
-                                         0.5 / frequency)});
+  Trace clock{{0}, {0}};
+  for (double grid = reference[0] - 2 * dco_period; grid < end - dco_period; grid += dco_period) {
+    if (loop.stop > 0 && grid > loop.stop) break;
+    const double rise = grid + dco_lag(loop, grid);
+    const double fall = grid + dco_period / 2;
+    for (const double corner : {rise - ramp / 2, rise + ramp / 2, fall - ramp / 2, fall + ramp / 2}) {
+      clock.time.push_back(corner);
+      clock.value.push_back(corner > rise && corner < fall ? vdd : 0);
+    }
+  }
+  traces.push_back({"v(clk_int)", clock});
 
   Signal lock_instants{reference[30] + 5e-9}, lock_levels{vdd};
-  if (lock_fall > 0) {
-    lock_instants.push_back(lock_fall);
+  if (loop.lock_fall > 0) {
+    lock_instants.push_back(loop.lock_fall);
     lock_levels.push_back(0);
   }
   traces.push_back({"v(lock)", steps(0, lock_instants, lock_levels)});
   traces.push_back({"i(vdd)", steps(-4e-3, {400e-9}, {-8e-3})});
 
-  // Codes change half a cycle before each reference edge
+  // The fine code falls 3 a cycle for ten cycles after the step, half a cycle before each edge
   Signal instants;
   std::vector<long> codes;
-  for (int k = 21; k <= 30; ++k) {
+  for (int k = step_edge + 1; k <= step_edge + 10; ++k) {
     instants.push_back(reference[k] - reference_period / 2);
-    codes.push_back(500 + 3 * (k - 20));
+    codes.push_back(500 - 3 * (k - step_edge));
   }
   for (int i = 0; i < 10; ++i) {
     Signal levels;
@@ -458,92 +618,189 @@ Loop synthetic_loop(double frequency, double lock_fall) {
     traces.push_back({"v(fine" + std::to_string(i) + ")", steps((500 >> i & 1) ? vdd : 0, instants, levels)});
   }
 
-  return {sample(traces, end), reference[20] - 1e-9};
+  return {sample(traces, end), reference[step_edge] - 1e-9, end};
 }
 
-std::vector<std::string> loop_arguments(const std::string& path, const Loop& loop) {
-  std::ostringstream step_time;
-  step_time.precision(17);
-  step_time << loop.step_time;
+std::string text(double value) {
+  std::ostringstream written;
+  written.precision(17);
+  written << value;
+  return written.str();
+}
+
+std::vector<std::string> loop_arguments(const std::string& path, const Synthetic& loop) {
   std::string fine;
   for (int i = 0; i < 10; ++i) fine += (i ? ",v(fine" : "v(fine") + std::to_string(i) + ")";
-  return {"--wave", path, "--ref", "v(ref)", "--taps", "v(out0),v(out1),v(out2),v(out3)",
+  return {"--wave", path, "--end", text(loop.end), "--ref", "v(ref)", "--taps", "v(out0),v(out1),v(out2),v(out3)",
           "--clk", "v(clk_int)", "--vdd", "1.8", "--lock", "v(lock)", "--supply", "i(vdd)",
-          "--power-window", "200.35e-9,599.65e-9", "--target", "1.6e9",
-          "--step-time", step_time.str(), "--band-ps", "30", "--fine", fine,
-          "--table", scratch + "loop_table.txt"};
+          "--power-window", "200.35e-9,599.65e-9", "--step-time", text(loop.step_time), "--band-ps", "40",
+          "--fine", fine, "--jitter-cycles", "16", "--table", scratch + "loop_table.txt"};
 }
 
-void loop_locked() {
-  const Loop loop = synthetic_loop(1.6e9 * (1 + 40e-6), 0);
-  write_wrdata(loop.wave, scratch + "loop.dat");
-  const Run run = run_loopmeas(loop_arguments(scratch + "loop.dat", loop));
+Run run_case(const Case& loop, const std::string& name, std::vector<std::string> extra = {}) {
+  const Synthetic synthetic = synthetic_loop(loop);
+  write_wrdata(synthetic.wave, scratch + name + ".dat");
+  std::vector<std::string> arguments = loop_arguments(scratch + name + ".dat", synthetic);
+  arguments.insert(arguments.end(), extra.begin(), extra.end());
+  return run_loopmeas(arguments);
+}
 
+// The grid starts at edge 19, 506 2/3 DCO periods after the synthetic DCO's
+// own start, so its nearest edge sits a third of a period late
+const double anchor = 625.0 / 3;
+
+void loop_step_on_the_dco() {
+  const Run run = run_case(Case(), "loop");
+
+  near(figure(run, "ref_edges"), 60, 0, "ref_edges");
   near(figure(run, "ref_cycles"), 59, 0, "ref_cycles");
+  near(figure(run, "ref_hz"), 60e6, 1e-3, "ref_hz");
   near(figure(run, "slips"), 0, 0, "slips");
-  near(figure(run, "freq_last32_hz"), 1.6e9 * (1 + 40e-6), 1, "freq_last32_hz");
-  near(figure(run, "freq_error_ppm"), 40, 1e-3, "freq_error_ppm");
+  near(figure(run, "reference_step_ps"), 100, 1e-3, "reference_step_ps");
+  near(figure(run, "step_correction_ps"), 60, 0.01, "step_correction_ps");
+  near(figure(run, "step_error_before_ps"), anchor + 25 - 100, 0.01, "step_error_before_ps");
+  near(figure(run, "step_error_after_ps"), anchor + 25 + 60 - 100, 0.01, "step_error_after_ps");
+  near(figure(run, "fine_correction_lsb"), -165, 0, "fine_correction_lsb");
+  near(figure(run, "fine_correction_sign"), -1, 0, "fine_correction_sign");
+  near(figure(run, "error_final_ps"), anchor + 25 + 60 - 100, 0.01, "error_final_ps");
+  // 60 ps from the final mean until edge 23, three cycles after the step
+  near(figure(run, "settled"), 1, 0, "settled");
+  near(figure(run, "settle_cycles"), 3, 0, "settle_cycles");
+  near(figure(run, "freq_error_ppm"), 0, 0.01, "freq_error_ppm");
   near(figure(run, "lock_rise_cycle"), 30, 0, "lock_rise_cycle");
   near(figure(run, "lock_held"), 1, 0, "lock_held");
   near(figure(run, "locked"), 1, 0, "locked");
   near(figure(run, "power_mw"), 10.8, 1e-4, "power_mw");
-  near(figure(run, "step_correction_ps"), 100 * (1 - std::pow(0.7, 10)), 1e-3, "step_correction_ps");
-  near(figure(run, "step_fine_lsb"), 165, 0, "step_fine_lsb");
-  // 100 ps x 0.7^n averaged over three cycles is 149 ps x 0.7^n: 36 ps at n = 4, 25 ps at n = 5
-  near(figure(run, "settle_cycles"), 5, 0, "settle_cycles");
+  check(figure(run, "jitter_det_ps") < 0.01, "a clean DCO has jitter");
+  // Periods from the edge nearest reference edge 19, the grid's start, to the synthetic clock's
+  // last edge a period before the record's end
+  near(figure(run, "dco_cycles"), std::floor(40.6 * 80 / 3) - 1, 0, "dco_cycles");
 
   std::ifstream table(scratch + "loop_table.txt");
   std::string header, row;
   std::getline(table, header);
-  check(header == "cycle time_s e0_ps e1_ps e2_ps e3_ps mean_ps fine", "table header " + header);
-  for (int k = 0; k <= 21; ++k) std::getline(table, row);
+  check(header == "cycle time_s e0_ps e1_ps e2_ps e3_ps dco_ps ref_ps error_ps fine", "table header " + header);
+  for (int k = 0; k <= 22; ++k) std::getline(table, row);
   std::istringstream fields(row);
-  double cycle, time, e0, e1, e2, e3, mean, fine;
-  fields >> cycle >> time >> e0 >> e1 >> e2 >> e3 >> mean >> fine;
-  near(cycle, 21, 0, "table cycle");
-  near(e0, 6 + 49, 1e-3, "table e0");
-  near(mean, 49, 1e-3, "table mean");
-  near(fine, 506, 0, "table fine");
+  double cycle, time, e0, e1, e2, e3, dco, reference, error, fine;
+  fields >> cycle >> time >> e0 >> e1 >> e2 >> e3 >> dco >> reference >> error >> fine;
+  near(cycle, 22, 0, "table cycle");
+  near(dco, anchor + 85, 0.01, "table dco");
+  near(reference, 100, 0.01, "table ref");
+  near(error, anchor - 15, 0.01, "table error");
+  near(fine, 491, 0, "table fine");
 }
 
-void loop_bad_settle_span() {
-  const Loop loop = synthetic_loop(1.6e9, 0);
-  write_wrdata(loop.wave, scratch + "loop_span.dat");
-  std::vector<std::string> arguments = loop_arguments(scratch + "loop_span.dat", loop);
-  arguments.insert(arguments.end(), {"--settle-span", "0"});
-  fails_cleanly(arguments, "settle span of zero");
-  arguments.back() = "2.5";
-  fails_cleanly(arguments, "settle span not whole");
+void loop_step_signs_both_ways() {
+  Case early;
+  early.jump = -60e-12;
+  const Run run = run_case(early, "loop_early");
+  near(figure(run, "step_correction_ps"), -60, 0.01, "step_correction_ps of an earlier DCO");
+  near(figure(run, "step_error_after_ps"), anchor + 25 - 60 - 100, 0.01, "step_error_after_ps");
+
+  Case none;
+  none.jump = 0;
+  near(figure(run_case(none, "loop_still"), "step_correction_ps"), 0, 0.01, "step_correction_ps of a still DCO");
+}
+
+void loop_pattern_stays_on_the_taps() {
+  Case plain, patterned;
+  patterned.pattern = true;
+  const Run without = run_case(plain, "loop_plain");
+  const Run with = run_case(patterned, "loop_pattern");
+  for (const char* name : {"step_correction_ps", "step_error_before_ps", "step_error_after_ps", "error_final_ps",
+                           "settle_cycles", "jitter_det_ps"})
+    near(figure(with, name), figure(without, name), 1e-3, std::string(name) + " with the pattern");
+  near(figure(with, "step_correction_ps"), 60, 0.01, "step_correction_ps with the pattern");
+}
+
+void loop_not_settled() {
+  // A DCO that wanders 50 ps at 5 MHz never holds the 40 ps band, though its mean frequency is right
+  Case wandering;
+  wandering.jump = 0;
+  wandering.wander = 50e-12;
+  Run run = run_case(wandering, "loop_wander");
+  near(figure(run, "settled"), 0, 0, "wandering DCO settled");
+  near(figure(run, "locked"), 0, 0, "wandering DCO locked");
+  check(figure(run, "jitter_det_ps") > 20, "wandering DCO's jitter");
+
+  Case drifting;
+  drifting.jump = 0;
+  drifting.ppm = 200;
+  run = run_case(drifting, "loop_drift");
+  near(figure(run, "settled"), 0, 0, "drifting DCO settled");
+  near(figure(run, "freq_error_ppm"), (1 / (1 - 200e-6) - 1) * 1e6, 0.01, "freq_error_ppm");
+  near(figure(run, "locked"), 0, 0, "drifting DCO locked");
 }
 
 void loop_lock_falls() {
-  const Loop loop = synthetic_loop(1.6e9, 900e-9);
-  write_wrdata(loop.wave, scratch + "loop_lock_falls.dat");
-  const Run run = run_loopmeas(loop_arguments(scratch + "loop_lock_falls.dat", loop));
+  Case falls;
+  falls.lock_fall = 900e-9;
+  const Run run = run_case(falls, "loop_lock_falls");
   near(figure(run, "lock_held"), 0, 0, "lock_held");
   near(figure(run, "locked"), 0, 0, "locked");
 }
 
 void loop_frequency_off() {
-  const Loop loop = synthetic_loop(1.6e9 * (1 - 150e-6), 0);
-  write_wrdata(loop.wave, scratch + "loop_slow.dat");
-  const Run run = run_loopmeas(loop_arguments(scratch + "loop_slow.dat", loop));
-  near(figure(run, "freq_error_ppm"), -150, 1e-3, "freq_error_ppm");
+  Case slow;
+  slow.ppm = -150;
+  const Run run = run_case(slow, "loop_slow");
+  near(figure(run, "freq_error_ppm"), (1 / (1 + 150e-6) - 1) * 1e6, 0.01, "freq_error_ppm");
   near(figure(run, "locked"), 0, 0, "locked");
 }
 
-void loop_too_short() {
-  Loop loop = synthetic_loop(1.6e9, 0);
+void loop_failures() {
+  Case stops;
+  stops.stop = 2e-9 + 25 * reference_period;
+  const Run stopped = run_case(stops, "loop_stops");
+  check(stopped.status != 0 && stopped.figures.empty(), "a DCO that stops inside the step's ten cycles passed");
+
+  // The record ends 30 cycles early against the asked end
+  Synthetic loop = synthetic_loop(Case());
   Waveform& wave = loop.wave;
   std::size_t keep = 0;
-  while (wave.time()[keep] < 400e-9) ++keep;
+  while (wave.time()[keep] < 2e-9 + 29.5 * reference_period) ++keep;
   for (auto& column : wave.columns) column.resize(keep);
   write_wrdata(wave, scratch + "loop_short.dat");
-  fails_cleanly(loop_arguments(scratch + "loop_short.dat", loop), "record shorter than 33 cycles");
+  fails_cleanly(loop_arguments(scratch + "loop_short.dat", loop), "record that stops before its end");
+
+  // The same short record without the lock window still stops at its end
+  std::vector<std::string> arguments{"--wave", scratch + "loop_short.dat", "--end", text(loop.end), "--ref", "v(ref)",
+                                     "--vdd", "1.8"};
+  fails_cleanly(arguments, "short record, end time alone");
+  arguments[3] = text(wave.time().back());
+  check(run_loopmeas(arguments).status == 0, "short record against its own end");
+
+  const Synthetic whole = synthetic_loop(Case());
+  write_wrdata(whole.wave, scratch + "loop_whole.dat");
+  auto with = [&](std::vector<std::string> extra) {
+    std::vector<std::string> arguments = loop_arguments(scratch + "loop_whole.dat", whole);
+    for (std::size_t i = 0; i + 1 < extra.size(); i += 2) {
+      const auto found = std::find(arguments.begin(), arguments.end(), extra[i]);
+      if (found == arguments.end())
+        arguments.insert(arguments.end(), {extra[i], extra[i + 1]});
+      else
+        *(found + 1) = extra[i + 1];
+    }
+    return arguments;
+  };
+  fails_cleanly(with({"--step-time", "1e-9"}), "step before the first whole cycle");
+  fails_cleanly(with({"--step-time", "2e-6"}), "step after the record");
+  fails_cleanly(with({"--step-cycles", "0"}), "zero step cycles");
+  fails_cleanly(with({"--step-cycles", "2.5"}), "step cycles not whole");
+  fails_cleanly(with({"--step-cycles", "45"}), "more step cycles than the record holds");
+  fails_cleanly(with({"--jitter-cycles", "70"}), "jitter window longer than the record");
+  fails_cleanly(with({"--band-ps", "-5"}), "negative band");
+  fails_cleanly(with({"--grid-start", "5e-7"}), "grid that starts after the step");
+  fails_cleanly(with({"--ratio", "0.5"}), "ratio under one");
+  fails_cleanly(with({"--mc", "v(lock)"}), "one mc column for four taps");
+  fails_cleanly(with({"--mc", "v(mc0),v(mc1),v(mc2),v(mc3)"}), "missing mc columns");
+  fails_cleanly(with({"--early", "v(early0)"}), "missing early column");
+  fails_cleanly(with({"--clk", "v(nothing)"}), "missing clock column");
 }
 
 void tank_clock() {
-  // 200 MHz reference, tank at 1.6 GHz sampled 5 ps apart
+  // 200 MHz reference, tank at 1.6 GHz and 20 ppm fast, sampled 5 ps apart
   const double frequency = 1.6e9 * (1 + 20e-6);
   const Signal reference = periodic(1e-9, 5e-9, 40);
   const double end = reference.back() + 3e-9;
@@ -557,9 +814,11 @@ void tank_clock() {
   }
   write_wrdata(wave, scratch + "tank.dat");
 
-  const Run run = run_loopmeas({"--wave", scratch + "tank.dat", "--ref", "v(ref)", "--taps", "v(out0)",
-                                "--vdd", "1.8", "--clk", "v(tank_p),v(tank_n)"});
-  near(figure(run, "freq_error_ppm"), 20, 0.01, "tank freq_error_ppm");
+  const Run run = run_loopmeas({"--wave", scratch + "tank.dat", "--ref", "v(ref)", "--vdd", "1.8",
+                                "--clk", "v(tank_p),v(tank_n)", "--ratio", "8", "--jitter-cycles", "30"});
+  // Edge 0 is the tank's edge nearest the first whole cycle's reference edge at 6 ns
+  near(figure(run, "dco_cycles"), std::floor((end - 6e-9) * frequency + 0.5) - 1, 1, "tank dco_cycles");
+  check(figure(run, "jitter_det_ps") < 0.01, "tank with a frequency offset has jitter");
 }
 
 }  // namespace
@@ -574,19 +833,26 @@ int main() {
       {"phase_error_undefined_before_release", phase_error_undefined_before_release},
       {"slip_planted_in_one_tap", slip_planted_in_one_tap},
       {"settling_band", settling_band},
-      {"settling_through_pattern", settling_through_pattern},
       {"frequency_over_window", frequency_over_window},
       {"lock_flag", lock_flag},
       {"supply_current_mean", supply_current_mean},
       {"fine_code_bit_order", fine_code_bit_order},
+      {"reference_period_through_step", reference_period_through_step},
+      {"grid_errors_counted_from_nearest_edge", grid_errors_counted_from_nearest_edge},
+      {"error_between_edges", error_between_edges},
+      {"jitter_of_known_tones", jitter_of_known_tones},
+      {"divider_counts_against_mc", divider_counts_against_mc},
+      {"delays_after_causes", delays_after_causes},
       {"reader_ngspice_layout", reader_ngspice_layout},
       {"reader_failures", reader_failures},
       {"program_failures", program_failures},
-      {"loop_locked", loop_locked},
+      {"loop_step_on_the_dco", loop_step_on_the_dco},
+      {"loop_step_signs_both_ways", loop_step_signs_both_ways},
+      {"loop_pattern_stays_on_the_taps", loop_pattern_stays_on_the_taps},
+      {"loop_not_settled", loop_not_settled},
       {"loop_lock_falls", loop_lock_falls},
-      {"loop_bad_settle_span", loop_bad_settle_span},
       {"loop_frequency_off", loop_frequency_off},
-      {"loop_too_short", loop_too_short},
+      {"loop_failures", loop_failures},
       {"tank_clock", tank_clock},
   };
 
