@@ -54,11 +54,13 @@ const char* const usage =
     "  --band-ps PS           settling band of the DCO's phase error about its last-32-cycle mean\n"
     "  --fine COLUMN,...      fine code bits, LSB first\n"
     "  --jitter-cycles N      deterministic jitter of the DCO over the last N reference cycles\n"
+    "  --frequency-window T1,T2  mean DCO frequency between two times\n"
     "  --table FILE           phase table per reference cycle\n";
 
 const std::set<std::string> known_options = {
     "wave", "ref", "vdd", "vth", "end", "clk", "ratio", "grid-start", "taps", "mc", "early", "lock",
-    "supply", "power-window", "step-time", "step-cycles", "band-ps", "fine", "jitter-cycles", "table"};
+    "supply", "power-window", "step-time", "step-cycles", "band-ps", "fine", "jitter-cycles", "frequency-window",
+    "table"};
 
 class Options {
  public:
@@ -273,8 +275,19 @@ std::string measure_loop(const Options& options) {
     phase = dco_phase(cycles, clock, start, reference_period, ratio);
     report.count("dco_cycles", static_cast<long>(phase.edge_errors.size() - 1));
   }
-  if (!clocked && (stepped || options.has("lock") || options.has("jitter-cycles") || options.has("band-ps")))
-    throw std::runtime_error("phase, lock and jitter figures need --clk");
+  if (!clocked && (stepped || options.has("lock") || options.has("jitter-cycles") || options.has("band-ps") ||
+                   options.has("frequency-window")))
+    throw std::runtime_error("phase, frequency, lock and jitter figures need --clk");
+
+  // Mean frequency over a given window, against ratio times the reference
+  if (options.has("frequency-window")) {
+    const auto window = options.numbers("frequency-window");
+    if (window.size() != 2 || !(window[0] < window[1]) || window[1] > time.back())
+      throw std::runtime_error("--frequency-window takes two increasing times inside the record");
+    const double frequency = mean_frequency(clock, window[0], window[1]);
+    report.figure("freq_window_hz", frequency, 10);
+    report.figure("freq_window_ppm", (frequency * reference_period / ratio - 1) * 1e6, 5);
+  }
 
   // Taps: phase errors for the table, slips, counts, delays
   std::vector<Signal> taps;

@@ -747,6 +747,19 @@ void loop_frequency_off() {
   const Run run = run_case(slow, "loop_slow");
   near(figure(run, "freq_error_ppm"), (1 / (1 + 150e-6) - 1) * 1e6, 0.01, "freq_error_ppm");
   near(figure(run, "locked"), 0, 0, "locked");
+
+  // Before the step alone, in both directions
+  for (const double ppm : {-150.0, 320.0}) {
+    Case offset;
+    offset.ppm = ppm;
+    const Run early = run_case(offset, "loop_window", {"--frequency-window", "20e-9,300e-9"});
+    near(figure(early, "freq_window_ppm"), (1 / (1 - ppm * 1e-6) - 1) * 1e6, 0.01, "freq_window_ppm");
+    near(figure(early, "freq_window_hz"), 1.6e9 / (1 - ppm * 1e-6), 20, "freq_window_hz");
+  }
+  Case stops;
+  stops.stop = 100e-9;
+  const Run stopped = run_case(stops, "loop_window_stops", {"--frequency-window", "150e-9,300e-9"});
+  check(stopped.status != 0 && stopped.figures.empty(), "a window with no clock edge gave a frequency");
 }
 
 void loop_failures() {
@@ -797,6 +810,8 @@ void loop_failures() {
   fails_cleanly(with({"--mc", "v(mc0),v(mc1),v(mc2),v(mc3)"}), "missing mc columns");
   fails_cleanly(with({"--early", "v(early0)"}), "missing early column");
   fails_cleanly(with({"--clk", "v(nothing)"}), "missing clock column");
+  fails_cleanly(with({"--frequency-window", "3e-7,2e-7"}), "frequency window backwards");
+  fails_cleanly(with({"--frequency-window", "2e-7,3e-6"}), "frequency window past the record");
 }
 
 void tank_clock() {
