@@ -219,14 +219,27 @@ double jitter_rms(const Signal& errors, double sample_rate, double low, double h
 
 CountCheck check_counts(const Signal& tap_edges, const Signal& clock_edges, const Signal& time,
                         const Signal& mc, double threshold) {
+  // Each divider edge gets its place in the clock's edge count, with the
+  // fraction of a period since the last clock edge, and a period is the
+  // difference rounded. At the slow corner a divider edge can land within a
+  // few ps of a clock edge, where counting the edges in between would flip.
+  // After the last clock edge the last whole period stands in for the next one
+  if (clock_edges.size() < 2) throw std::runtime_error("the clock has fewer than two edges");
+  auto place = [&](double instant) {
+    auto after = std::upper_bound(clock_edges.begin(), clock_edges.end(), instant);
+    if (after == clock_edges.begin()) throw std::runtime_error("a divider edge comes before the first clock edge");
+    const double previous = *(after - 1);
+    const double period = after == clock_edges.end() ? previous - *(after - 2) : *after - previous;
+    return static_cast<double>(after - 1 - clock_edges.begin()) + (instant - previous) / period;
+  };
+
   // mc is captured on the divider's own rising edge and sets the next count
   CountCheck result{0, 0};
   for (std::size_t i = 0; i + 1 < tap_edges.size(); ++i) {
-    const auto first = std::lower_bound(clock_edges.begin(), clock_edges.end(), tap_edges[i]);
-    const auto last = std::lower_bound(clock_edges.begin(), clock_edges.end(), tap_edges[i + 1]);
+    const long count = std::lround(place(tap_edges[i + 1]) - place(tap_edges[i]));
     const long expected = 26 + (value_at(time, mc, tap_edges[i]) > threshold ? 1 : 0);
     ++result.checked;
-    if (last - first != expected) ++result.errors;
+    if (count != expected) ++result.errors;
   }
   return result;
 }

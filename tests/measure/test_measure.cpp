@@ -438,9 +438,11 @@ struct Divider {
   Trace mc;
 };
 
-// A divider that rises half a period after its counted clock edge and takes
-// the mc level at its own rising edge for the next count
-Divider divider(const std::vector<int>& bits, int miscount_at) {
+// A divider that rises a delay after its counted clock edge and takes the mc
+// level at its own rising edge for the next count. A wobble moves every other
+// edge by that much, and a runt adds a short pulse after the first edge.
+Divider divider(const std::vector<int>& bits, int miscount_at, double delay = 312.5e-12, double wobble = 0,
+                bool runt = false) {
   const double period = 1 / 1.6e9;
   Divider made;
   made.clock = periodic(1e-9, period, 30 * static_cast<int>(bits.size()) + 60);
@@ -448,7 +450,8 @@ Divider divider(const std::vector<int>& bits, int miscount_at) {
   Signal changes;
   Signal levels;
   for (std::size_t i = 0; i < bits.size(); ++i) {
-    made.output.push_back(made.clock[edge] + period / 2);
+    made.output.push_back(made.clock[edge] + delay + (i % 2 ? wobble : -wobble));
+    if (runt && i == 0) made.output.push_back(made.output.back() + 1.5e-9);
     changes.push_back(made.output.back() + 8e-9);
     levels.push_back(bits[(i + 1) % bits.size()] ? vdd : 0);
     edge += 26 + bits[i] + (static_cast<int>(i) == miscount_at ? 1 : 0);
@@ -471,8 +474,17 @@ void divider_counts_against_mc() {
 
   const CountCheck clean = checked(divider(bits, -1), false);
   check(clean.checked == 11 && clean.errors == 0, "clean divider: " + std::to_string(clean.errors) + " errors");
-  check(checked(divider(bits, 4), false).errors == 1, "one count too long");
+  const CountCheck long_count = checked(divider(bits, 4), false);
+  check(long_count.errors == 1, "one count too long: " + std::to_string(long_count.errors) + " errors");
   check(checked(divider(bits, -1), true).errors == 11, "mc read inverted");
+
+  // Edges 3 ps either side of a clock edge, as at the slow corner, count alike
+  const CountCheck close = checked(divider(bits, -1, 625e-12, 3e-12), false);
+  check(close.errors == 0, "edges at a clock edge: " + std::to_string(close.errors) + " errors");
+
+  // A runt 1.5 ns after the first edge is a period of about two cycles, and the next one is short
+  const CountCheck runt = checked(divider(bits, -1, 312.5e-12, 0, true), false);
+  check(runt.checked == 12 && runt.errors == 2, "runt: " + std::to_string(runt.errors) + " errors");
 }
 
 void delays_after_causes() {
