@@ -28,9 +28,10 @@ release (tap 1 at 87.5 ns, tap 2 at 104.4 ns, tap 3 at 120.6 ns), which the coun
 typical corner give no runt.
 
 The fine code rose by up to 4 LSB after the step, so the DCO moved 40 ps earlier while the reference moved
-100 ps later. The taps were released with their errors about 250 ps late on average (tap errors at cycles
-7 to 10 in `phase.txt`), and the loop spent the ten cycles pulling that in, so the run did not start in lock
-in the sense the check needs.
+100 ps later. The four tap errors at cycles 7 to 10 average +238 ps, against +125 ps at the same cycles of the
+typical run with the same modulator pattern, so the release left the taps about 110 ps later than at the
+typical corner. The loop spent the ten cycles pulling that in, and the run did not start in lock in the sense
+the check needs.
 
 The divider delay printed by this run (25.3 ps) is measured from the latest rising clock edge. At this corner
 the divider's output lands just after the rising edge that follows the counted one, so the true delay is one
