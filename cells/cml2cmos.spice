@@ -14,6 +14,17 @@ xcn tank_n gn sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ same as the p side
 xrp gp ap vss sky130_fd_pr__res_xhigh_po_0p35 l=14   $ about 100 kOhm, biases each input at its own trip point
 xrn gn an vss sky130_fd_pr__res_xhigh_po_0p35 l=14   $ same as the p side
 
+* DC path for the input nodes
+* Each gate and its feedback resistor otherwise reach the rest of the circuit only through the first
+* inverter's channels, which are both off whenever the tail mirror carries no current (before the bias
+* block starts, or during source stepping). The operating point of the whole loop then had a singular
+* matrix at ap. A 1 Mohm leak to a mid-supply divider keeps the node defined at any bias, and the
+* inverter's gain holds the input within a few millivolts of its trip point.
+xrmid_top vdd input_reference vss sky130_fd_pr__res_xhigh_po_0p35 l=67   $ 500 kOhm, 1.8 uA through the divider
+xrmid_bottom input_reference vss vss sky130_fd_pr__res_xhigh_po_0p35 l=67   $ 500 kOhm
+xrleak_p gp input_reference vss sky130_fd_pr__res_xhigh_po_0p35 l=133   $ 1 MOhm, 10x the feedback resistor
+xrleak_n gn input_reference vss sky130_fd_pr__res_xhigh_po_0p35 l=133   $ same as the p side
+
 * First stage
 xp1p ap gp tail1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 3:1 sets the trip point near mid-supply
 xn1p ap gp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 3:1 sets the trip point near mid-supply
