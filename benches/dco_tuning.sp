@@ -1,4 +1,4 @@
-DCO tuning at the band edges and mid-range
+DCO at mid-code with the real bias: frequency, swing, levels and supply
 
 .param vdd=1.8
 .param coarse=32 fine=512
@@ -14,10 +14,11 @@ vlogic vdd_logic_src 0 {vdd}
 rlogic vdd_logic_src vdd_logic 0.1
 vbuffer vdd_buffer_src 0 {vdd}
 rbuffer vdd_buffer_src vdd_buffer 0.1
-ibias_src ibias 0 100u
-rbias_src ibias 0 1meg
-ibuffer_src ibias_buffer 0 40u
-rbuffer_bias ibias_buffer 0 1meg
+vbias vdd_bias_src 0 {vdd}
+rbias vdd_bias_src vdd_bias 0.1
+ven en_src 0 {vdd}
+ren en_src en_in 1k
+xen en_in 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__buf_2
 
 * Code bits through the logic's output buffers
 .subckt dco_tuning_bit out vdd level=0
@@ -42,7 +43,9 @@ xfine7 fine7 vdd_logic dco_tuning_bit level={vdd*(floor(fine/128)-2*floor(fine/2
 xfine8 fine8 vdd_logic dco_tuning_bit level={vdd*(floor(fine/256)-2*floor(fine/512))}
 xfine9 fine9 vdd_logic dco_tuning_bit level={vdd*(floor(fine/512)-2*floor(fine/1024))}
 
-* Device under test
+* Device under test with the real bias block on its own supply
+xbias vdd_bias 0 en ibias ibias_buffer bias
+cwire_ibias_buffer ibias_buffer 0 15f   $ 150 um of met2 from the bias block
 xdco vdd_dco 0 tank_p tank_n ct ibias coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 dco
 xcoil tank_p tank_n ct coil
@@ -52,70 +55,42 @@ xbuffer vdd_buffer 0 tank_p tank_n ibias_buffer clk_int clk_out cml2cmos
 cwire_clk_int clk_int 0 80f   $ flop clocks of the four dividers and the prescaler, with their route
 xphy clk_out clk_phy vdd_buffer 0 phy_load
 
-* A 0.1 V differential start puts about 25 mA in the coil at time zero, close to the steady peak
-* current, so the tank starts near its final amplitude.
-.ic v(tank_p)=0.63 v(tank_n)=0.53 v(ct)=0.58
+* Kick: 2.5 pC across the tank in the first 120 ps, close to its final amplitude
+ikick tank_n tank_p pwl(0 0 10p 25m 110p 25m 120p 0)
 
 * Analysis
 .options method=trap
 .control
-compose coarse_list values 0 0 0 32 32 32 63 63 63 32 32 31 33
-compose fine_list values 0 512 1023 0 512 1023 0 512 1023 448 576 512 512
-let n = 0
-while n < 13
-  let coarse_value = coarse_list[n]
-  let fine_value = fine_list[n]
-  set c = "$&coarse_value"
-  set f = "$&fine_value"
-  alterparam coarse=$c
-  alterparam fine=$f
-  reset
-  tran 5p 30n 0 12.5p
+set num_threads=1
+tran 5p 30n 0 12.5p
 
-* Measures
-  let vdiff = v(tank_p)-v(tank_n)
-  meas tran t_start when vdiff=0 rise=6
-  meas tran t_stop when vdiff=0 rise=36
-  let freq = 30/(t_stop-t_start)
-  echo "f_c{$c}_f{$f} = $&freq"
-  if n = 4
-    set f_mid = "$&freq"
-    meas tran swing_pp pp vdiff from=t_start to=t_stop
-    meas tran ct_avg avg v(ct) from=t_start to=t_stop
-    meas tran tank_p_avg avg v(tank_p) from=t_start to=t_stop
-    meas tran tank_p_max max v(tank_p) from=t_start to=t_stop
-    meas tran tank_p_min min v(tank_p) from=t_start to=t_stop
-    meas tran tank_n_avg avg v(tank_n) from=t_start to=t_stop
-    meas tran idd avg i(vdco) from=t_start to=t_stop
-    let supply_current = -idd
-    let supply_power = -v(vdd_dco_src)*i(vdco)
-    meas tran power avg supply_power from=t_start to=t_stop
-    echo "swing_diff_pp = $&swing_pp"
-    echo "ct_v = $&ct_avg"
-    echo "tank_p_dc = $&tank_p_avg"
-    echo "tank_p_max = $&tank_p_max"
-    echo "tank_p_min = $&tank_p_min"
-    echo "tank_n_dc = $&tank_n_avg"
-    echo "supply_current = $&supply_current"
-    echo "supply_power = $&power"
-  end
-  if n = 9
-    set f_fine_low = "$&freq"
-  end
-  if n = 10
-    let fine_step = (freq-$f_fine_low)/128
-    echo "fine_step_hz = $&fine_step"
-  end
-  if n = 11
-    set f_coarse_low = "$&freq"
-    let msb_step = $f_mid - freq
-    echo "coarse_step_31_32_hz = $&msb_step"
-  end
-  if n = 12
-    let coarse_step = (freq-$f_coarse_low)/2
-    echo "coarse_step_hz = $&coarse_step"
-  end
-  let n = n + 1
-end
+* Measures over cycles 12 to 42
+let vdiff = v(tank_p) - v(tank_n)
+meas tran t_start when vdiff=0 rise=12
+meas tran t_stop when vdiff=0 rise=42
+let frequency = 30 / (t_stop - t_start) / 1e9
+meas tran swing_pp pp vdiff from=t_start to=t_stop
+meas tran ct_avg avg v(ct) from=t_start to=t_stop
+meas tran tank_max max v(tank_p) from=t_start to=t_stop
+meas tran tank_min min v(tank_p) from=t_start to=t_stop
+meas tran idd avg i(vdco) from=t_start to=t_stop
+meas tran ibias_avg avg i(vbias) from=t_start to=t_stop
+meas tran tail_gate avg v(xdco.tail_gate) from=t_start to=t_stop
+meas tran bank_reference avg v(xdco.bank_reference) from=t_start to=t_stop
+meas tran bank_low avg v(xdco.bank_low) from=t_start to=t_stop
+let supply_ma = -idd * 1000
+let power_mw = -idd * v(vdd_dco)[0] * 1000
+let bias_power_uw = -ibias_avg * v(vdd_bias)[0] * 1e6
+echo "frequency_ghz = $&frequency"
+echo "swing_diff_vpp = $&swing_pp"
+echo "ct_v = $&ct_avg"
+echo "tank_peak_v = $&tank_max"
+echo "tank_trough_v = $&tank_min"
+echo "dco_supply_ma = $&supply_ma"
+echo "dco_power_mw = $&power_mw"
+echo "bias_power_uw = $&bias_power_uw"
+echo "tail_gate_v = $&tail_gate"
+echo "bank_reference_v = $&bank_reference"
+echo "bank_low_v = $&bank_low"
 .endc
 .end

@@ -11,19 +11,11 @@ xtail2 tail2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=
 * Input coupling
 xcp tank_p gp sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 102 fF, 10x the stage input, little loss of swing
 xcn tank_n gn sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ same as the p side
-xrp gp ap vss sky130_fd_pr__res_xhigh_po_0p35 l=14   $ about 100 kOhm, biases each input at its own trip point
-xrn gn an vss sky130_fd_pr__res_xhigh_po_0p35 l=14   $ same as the p side
-
-* DC path for the input nodes
-* Each gate and its feedback resistor otherwise reach the rest of the circuit only through the first
-* inverter's channels, which are both off whenever the tail mirror carries no current (before the bias
-* block starts, or during source stepping). The operating point of the whole loop then had a singular
-* matrix at ap. A 1 Mohm leak to a mid-supply divider keeps the node defined at any bias, and the
-* inverter's gain holds the input within a few millivolts of its trip point.
-xrmid_top vdd input_reference vss sky130_fd_pr__res_xhigh_po_0p35 l=67   $ 500 kOhm, 1.8 uA through the divider
-xrmid_bottom input_reference vss vss sky130_fd_pr__res_xhigh_po_0p35 l=67   $ 500 kOhm
-xrleak_p gp input_reference vss sky130_fd_pr__res_xhigh_po_0p35 l=133   $ 1 MOhm, 10x the feedback resistor
-xrleak_n gn input_reference vss sky130_fd_pr__res_xhigh_po_0p35 l=133   $ same as the p side
+* The feedback resistors are high_po, whose model is a plain resistor. The xhigh_po model's body is a
+* behavioural element, which ngspice scales with the sources during source stepping: the gates were then
+* left floating and the loop deck's operating point failed with a singular matrix at ap.
+xrp gp ap vss sky130_fd_pr__res_high_po_0p35 l=100   $ 100 kOhm, biases each input at its own trip point
+xrn gn an vss sky130_fd_pr__res_high_po_0p35 l=100   $ same as the p side
 
 * First stage
 xp1p ap gp tail1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 3:1 sets the trip point near mid-supply

@@ -53,7 +53,7 @@ cwire_bank_low bank_low vss 10f
 * The tail gate sits behind a 200 kohm and 1.8 pF low-pass at 440 kHz, so bias noise in the loop's
 * jitter band (1 to 100 MHz) does not reach the tail.
 xpref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.35 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 1.15 V gate drive at 100 uA, L 2.3 x minimum against flicker noise
-xrtail ibias tail_gate vss sky130_fd_pr__res_xhigh_po w=0.35 l=27   $ 200 kohm
+xrtail ibias tail_gate vss sky130_fd_pr__res_high_po_0p35 l=200   $ 200 kohm, high_po because the gate has no other DC path
 xctail tail_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF
 xptail ct tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.35 m=88 mult=88 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 22 copies, keeps the fast corner's swing inside 1.95 V a device
 cwire_ibias ibias vss 20f   $ 250 um of met2 from the bias block
