@@ -60,11 +60,11 @@ cwire_clk_int clk_int 0 80f   $ flop clocks of the four dividers and the prescal
 xphy clk_out clk_phy vdd_buffer 0 phy_load
 cwire_ibias_buffer ibias_buffer 0 15f   $ 150 um of met2 from the bias block
 
-* Kick: 2.5 pC across the tank in the first 120 ps, close to its final amplitude
+* Kick: 2.5 pC across the tank in the first 150 ps, close to its final amplitude
 * Each run resets the circuit before its codes are altered: a transient that follows another one
 * otherwise starts from the last state instead of an operating point. A .ic on the tank is avoided for
 * the same reason.
-ikick tank_n tank_p pwl(0 0 10p 25m 110p 25m 120p 0)
+ikick tank_n tank_p pwl(0 0 50p 25m 100p 25m 150p 0)
 
 * Analysis
 .options method=trap
@@ -175,8 +175,10 @@ while k < 63
   let k = k + 1
 end
 
-* Steps about mid-code: fine over codes 480 to 544, coarse over the bands either side of the nearest
-let fine_step = (fine_curve[17] - fine_curve[15]) / 64 * 1e6
+* Steps about mid-code: fine over codes 384 to 640, coarse over the bands either side of the nearest.
+* Each run starts from its own kick, so a single 32-code step carries the amplitude's settling error;
+* the wider span keeps that under 2 % of the step.
+let fine_step = (fine_curve[20] - fine_curve[12]) / 256 * 1e6
 let below = nearest - 1
 let above = nearest + 1
 if nearest = 0
@@ -189,23 +191,6 @@ let coarse_step = (band[3 * above + 1] - band[3 * below + 1]) / (above - below) 
 let fine_up = (fine_curve[32] - fine_curve[16]) / fine_curve[16] * 100
 let fine_down = (fine_curve[16] - fine_curve[0]) / fine_curve[16] * 100
 
-* Evenness of the fine curve: smallest and largest 32-code step, against their mean
-let step_low = 1e12
-let step_high = -1e12
-let k = 0
-while k < 31
-  let this_step = fine_curve[k + 1] - fine_curve[k]
-  if this_step < step_low
-    let step_low = this_step
-  end
-  if this_step > step_high
-    let step_high = this_step
-  end
-  let k = k + 1
-end
-let step_mean = (fine_curve[31] - fine_curve[0]) / 31
-let fine_spread = (step_high - step_low) / step_mean * 100
-
 if pairs > 0
   echo "range_low_ghz = $&low"
   echo "range_high_ghz = $&high"
@@ -216,7 +201,6 @@ if pairs > 0
   echo "nearest_coarse = $&nearest"
   echo "fine_range_up_pct = $&fine_up"
   echo "fine_range_down_pct = $&fine_down"
-  echo "fine_step_spread_pct = $&fine_spread"
 else
   echo "no band pair reaches 1.56 to 1.64 GHz"
 end

@@ -60,11 +60,11 @@ cwire_clk_int clk_int 0 80f   $ flop clocks of the four dividers and the prescal
 xphy clk_out clk_phy vdd_buffer 0 phy_load
 cwire_ibias_buffer ibias_buffer 0 15f   $ 150 um of met2 from the bias block
 
-* Kick: 2.5 pC across the tank in the first 120 ps, close to its final amplitude
+* Kick: 2.5 pC across the tank in the first 150 ps, close to its final amplitude
 * Each run resets the circuit before its codes are altered: a transient that follows another one
 * otherwise starts from the last state instead of an operating point. A .ic on the tank is avoided for
 * the same reason.
-ikick tank_n tank_p pwl(0 0 10p 25m 110p 25m 120p 0)
+ikick tank_n tank_p pwl(0 0 50p 25m 100p 25m 150p 0)
 
 * Analysis
 .options method=trap

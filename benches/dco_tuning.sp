@@ -55,8 +55,8 @@ xbuffer vdd_buffer 0 tank_p tank_n ibias_buffer clk_int clk_out cml2cmos
 cwire_clk_int clk_int 0 80f   $ flop clocks of the four dividers and the prescaler, with their route
 xphy clk_out clk_phy vdd_buffer 0 phy_load
 
-* Kick: 2.5 pC across the tank in the first 120 ps, close to its final amplitude
-ikick tank_n tank_p pwl(0 0 10p 25m 110p 25m 120p 0)
+* Kick: 2.5 pC across the tank in the first 150 ps, close to its final amplitude
+ikick tank_n tank_p pwl(0 0 50p 25m 100p 25m 150p 0)
 
 * Analysis
 .options method=trap

@@ -39,11 +39,13 @@ xp out in reference vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 .ends dco_side_driver
 
 * Bank references for the coarse sides
+* The divider is high_po, a plain resistor model. On xhigh_po, whose body resistance grows with its
+* voltage, the slow corner at 125 C found a false operating point with the sides at 1e8 V.
 * Open sides sit at 0.55 vdd and closed sides at 0.12 vdd. Closed sides follow the tank's common-mode
 * ripple through the MIMs, and with them at vss the switch saw vdd plus that ripple gate to source.
-xrref_top vdd bank_reference vss sky130_fd_pr__res_xhigh_po w=0.35 l=32   $ 245 kohm, 3.3 uA through the divider
-xrref_middle bank_reference bank_low vss sky130_fd_pr__res_xhigh_po w=0.35 l=31   $ 235 kohm
-xrref_bottom bank_low vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.7   $ 65 kohm
+xrref_top vdd bank_reference vss sky130_fd_pr__res_high_po_0p35 l=245   $ 245 kohm, 3.3 uA through the divider
+xrref_middle bank_reference bank_low vss sky130_fd_pr__res_high_po_0p35 l=235   $ 235 kohm
+xrref_bottom bank_low vss vss sky130_fd_pr__res_high_po_0p35 l=65   $ 65 kohm
 xcref bank_reference vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, holds the level against side ripple
 xcref_low bank_low vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF
 cwire_bank_reference bank_reference vss 10f   $ 150 um of met1 along the side drivers

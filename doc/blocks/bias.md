@@ -47,3 +47,7 @@ The currents hardly move across the three corners because the slow corner is hot
 | ff, 1.89 V, 125 °C, low res/cap | 162.7 | 9.5 | schematic |
 
 The worst crossing gives 0.66 to 1.59 times the typical current. A reference with less temperature drift would need a second resistor type or a bandgap, and neither has been tried.
+
+## Into the DCO
+
+The DCO mirrors ibias_dco by 22 into its tail, behind a 440 kHz RC filter on the tail gate (see the DCO's design notes). Every DCO and buffer testbench now runs this block, never an ideal current, so the DCO figures carry its spread. The block itself is unchanged. Its drift partly helps the oscillator: the current rises with temperature as the coil's Q falls, so the tank swing moves less than the current. The process corners work the other way, because low resistance raises the bias current and the coil's Q together, and that is why the fast corner sets the mirror ratio.

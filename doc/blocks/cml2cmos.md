@@ -1,6 +1,6 @@
 # CML-to-CMOS buffer
 
-The buffer turns the tank's differential sine into two CMOS clocks. Each tank node is coupled through a 102 fF MIM capacitor into an inverter, and a 100 kΩ xhigh_po resistor from that inverter's output back to its input biases the input at its own trip point. The tank swing then crosses that trip point at the sine's zero, whatever the tank's common mode is. The first stage already limits to nearly full swing. A second stage, an exact copy of the first, follows, so its trip point matches the level that the first stage's output is biased at. The PMOS sources of both stages hang from tails mirrored six times from the 40 µA that the bias block sinks from xpref. At the typical corner the tails sit in triode, and they cap the crowbar current at the fast corner.
+The buffer turns the tank's differential sine into two CMOS clocks. Each tank node is coupled through a 102 fF MIM capacitor into an inverter, and a 100 kΩ res_high_po resistor (0.35 x 100 µm) from that inverter's output back to its input biases the input at its own trip point. The tank swing then crosses that trip point at the sine's zero, whatever the tank's common mode is. The first stage already limits to nearly full swing. A second stage, an exact copy of the first, follows, so its trip point matches the level that the first stage's output is biased at. The PMOS sources of both stages hang from tails mirrored six times from the 40 µA that the bias block sinks from xpref. At the typical corner the tails sit in triode, and they cap the crowbar current at the fast corner.
 
 A third stage with weak cross-coupled keepers holds the two sides in antiphase. The p side then drives clk_int through two inverters, and the n side drives clk_out through three, so the PHY load never sits on the loop clock. Both outputs are in phase with tank_n. Every stage uses a 3:1 PMOS to NMOS ratio (2.7:1 in the PHY driver), which sets the trip points near mid-supply and balances rise and fall, and that is what holds the duty cycle near 50 %.
 
@@ -11,6 +11,11 @@ A third stage with weak cross-coupled keepers holds the two sides in antiphase. 
 | ibias | in | 40 µA sunk by the bias block from the diode xpref |
 | clk_int | out | loop clock to the four dividers and the prescaler |
 | clk_out | out | PHY clock-tree clock |
+
+## Operating point
+
+The input gates have no DC path but their feedback resistors, so the resistor model matters to the simulator. The first cut used res_xhigh_po, whose body is a voltage-dependent behavioural resistor. ngspice scales behavioural elements together with the sources during source stepping, so at the start of the ramp each gate floated with its resistor, and the loop deck's operating point at the fast corner (1.89 V, -40 °C) stopped with a singular matrix at ap. The resistors are now res_high_po, a plain resistor model that keeps its conductance at any step. The operating point of the oscillator, bias and buffer with their loads converges at every corner and both temperature ends (benches/dco_op.sp, see the DCO's results), and the analog top's operating point at the fast corner now converges by gmin stepping (schematic, hand run).
+
 
 ## Loads
 
