@@ -27,21 +27,21 @@ Testbench: antiphase 0.5 V peak sines around 0.9 V at 1.6 GHz, each through 175 
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| duty cycle at clk_out (%) | 50.6 | 51.4 | 49.5 | schematic |
-| duty cycle at the clkbuf_16 inputs (%) | 50.5 | 51.3 | 49.3 | schematic |
-| duty cycle at clk_int (%) | 49.5 | 50.4 | 49.1 | schematic |
-| swing at clk_int (V) | 1.89 | 1.79 | 1.98 | schematic |
-| swing at the clkbuf_16 inputs (V) | 1.83 | 1.71 | 1.94 | schematic |
-| rise / fall at clk_int (ps) | 82 / 72 | 101 / 98 | 67 / 57 | schematic |
-| rise / fall at clk_out (ps) | 129 / 103 | 150 / 136 | 109 / 72 | schematic |
-| rise / fall at the clkbuf_16 inputs (ps) | 133 / 108 | 154 / 141 | 115 / 79 | schematic |
-| delay to clk_int (ps) | 258 | 316 | 206 | schematic |
-| delay to the clkbuf_16 inputs (ps) | 335 | 408 | 269 | schematic |
-| supply power (mW) | 3.19 | 2.90 | 3.51 | schematic |
+| duty cycle at clk_out (%) | 50.7 | 51.5 | 49.5 | schematic, high_po feedback |
+| duty cycle at the clkbuf_16 inputs (%) | 50.5 | 51.4 | 49.3 | schematic, high_po feedback |
+| duty cycle at clk_int (%) | 49.5 | 50.3 | 49.1 | schematic, high_po feedback |
+| swing at clk_int (V) | 1.89 | 1.79 | 1.98 | schematic, high_po feedback |
+| swing at the clkbuf_16 inputs (V) | 1.83 | 1.71 | 1.94 | schematic, high_po feedback |
+| rise / fall at clk_int (ps) | 82 / 72 | 101 / 99 | 67 / 57 | schematic, high_po feedback |
+| rise / fall at clk_out (ps) | 129 / 103 | 150 / 136 | 109 / 72 | schematic, high_po feedback |
+| rise / fall at the clkbuf_16 inputs (ps) | 133 / 108 | 154 / 141 | 115 / 79 | schematic, high_po feedback |
+| delay to clk_int (ps) | 258 | 316 | 206 | schematic, xhigh_po feedback |
+| delay to the clkbuf_16 inputs (ps) | 335 | 408 | 269 | schematic, xhigh_po feedback |
+| supply power (mW) | 3.20 | 2.92 | 3.52 | schematic, high_po feedback |
 
-Swings above the supply come from overshoot through the drivers' gate-drain capacitance.
+Swings above the supply come from overshoot through the drivers' gate-drain capacitance. The rows marked xhigh_po feedback come from the first cut, before the feedback resistors changed type, and the second run did not print the delays. Both resistors are 100 kΩ, and every figure that was run again moved by 1 % or less.
 
-Hand runs of the same testbench, with the passives moved as noted, covered the frequency range, the tank swing and the crossings that the three corners leave out:
+Hand runs of the same testbench on the first cut (xhigh_po feedback), with the passives moved as noted, covered the frequency range, the tank swing and the crossings that the three corners leave out:
 
 | Case | clk_out duty (%) | clkbuf_16 inputs duty (%) | clk_int duty (%) | Power (mW) | Run |
 |---|---|---|---|---|---|
