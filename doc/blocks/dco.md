@@ -93,7 +93,23 @@ benches/dco_tuning.sp runs coarse 32 and fine 512 for 30 ns and averages over cy
 | DCO current and power | 2.35 mA, 4.23 mW | 2.32 mA, 3.96 mW | 2.44 mA, 4.61 mW | schematic, dco_tuning |
 | bias block power | 75 µW | 71 µW | 82 µW | schematic, dco_tuning |
 
-BANDS_TABLE
+### Bands
+
+benches/dco_bands.sp runs every coarse code at fine 0, 512 and 1023, then the fine code every 32 codes at the coarse code nearest 1.6 GHz with fine 512, each as a 6 ns run from the kick timed over cycles 2 to 7. It prints every frequency as `f_c<coarse>_<fine>` for the loop model, and the figures below. The overlap is f(c, 1023) less f(c + 1, 0), smallest over the pairs that reach into 1.56 to 1.64 GHz.
+
+| Figure | tt (1.8 V, 27 °C) | ss (1.71 V, 125 °C) | ff (1.89 V, -40 °C) |
+|---|---|---|---|
+| lowest, coarse 0 fine 0 | 1.3987 GHz | 1.3175 GHz | 1.4806 GHz |
+| highest, coarse 63 fine 1023 | 1.8277 GHz | 1.7352 GHz | 1.8990 GHz |
+| smallest overlap | 101.2 MHz | 6.4 MHz (96.6 MHz without the faulty run at coarse 47) | 104.6 MHz |
+| coarse code nearest 1.6 GHz at fine 512 | 37 | 53 | 18 |
+| coarse step there | 4.92 MHz | 5.63 MHz | 3.99 MHz |
+| fine step, codes 384 to 640 | 122.9 kHz | 117.3 kHz | 116.8 kHz |
+| fine range above and below fine 512 | +4.14, -3.63 % | +3.99, -3.54 % | +3.91, -3.57 % |
+| wall time on a loaded 8-core machine | 14 min (hand run) | 17.9 min | 18.0 min |
+| run | schematic, hand run of the same deck | schematic, dco_bands | schematic, dco_bands |
+
+1.56 to 1.64 GHz is covered at every corner with room at both ends. The tt run was a hand run with the kit's continuous models before the bank divider moved to res_high_po (which moves no frequency) and before the fine step was taken over codes 384 to 640; its fine step above is recomputed that way from its raw figures. The slow corner's smallest overlap comes from one faulty run (see the failure note on the band bench). The runs take 225 transients of 6 ns, about 6 s each on this machine when loaded, so the bench does not meet its target of 5 CPU-minutes a corner, and it was not run at the two temperature ends.
 
 ### Fine steps at the rollovers
 
@@ -113,5 +129,9 @@ Note that three different rollovers read exactly the same step, and the other tw
 
 ## Caveats
 
-- The fine-step figure of the band bench comes from independent short runs, each from its own kick, so single 32-code steps scatter by about ±8 % from the amplitude's settling. The rollover steps come from the separate fine-step bench with 50-cycle windows.
+- At the slow corner and 125 °C the swing at the low coarse codes is only 0.30 V peak to peak differential (see the failure note on the slow-hot swing). A fixed mirror ratio cannot serve both that corner and the device limit at the cold fast corner, so an amplitude loop or a bias that tracks the coil's loss is still needed.
+- The fast corner at 125 °C draws 7.3 mW against the DCO's 6 mW budget.
+- The start-up bench (benches/dco_startup.sp) now starts the bias block with the supply and runs for 2 µs, because the tail filter's time constant is 0.36 µs. It has not been run on this version, so no start-up time is given.
+- The band bench runs at the three sign-off corners only, not at the temperature ends, and takes about 18 minutes a corner on a loaded machine, over its 5-minute target.
+- The fine-step bench resolves about 0.15 LSB (see its table).
 - Not run yet: the mismatch run of the banks, the extracted layout, the crossings of the specification's ranges beyond the two temperature ends, and the noise and impulse sensitivity runs for the model.

@@ -1,0 +1,5 @@
+# DCO band bench: one run read the previous code
+
+In the band bench at the slow corner one run of 225, coarse 47 with fine 0, read 1.6137 GHz, about 100 MHz above its neighbours and close to coarse 46 with fine 1023, the run before it (schematic, dco_bands at ss). Coarse 47 at fine 512 and 1023 also read about 7 MHz high, so coarse 48 came out below coarse 47. Every run resets the circuit before its code sources are altered, and the other 224 runs follow smooth curves. The smallest band overlap of that run, 6.4 MHz, comes from this point. Without the two pairs that touch coarse 47 the smallest overlap is 96.6 MHz.
+
+The cause is not found yet. Until it is, a band figure that stands out from its neighbours should be taken as suspect, and the run repeated.
