@@ -29,7 +29,7 @@ The ratio of 22 comes from the real bias block. Its current runs from about 68 �
 
 Each coarse unit is two 34 fF MIMs (4 x 4 µm) in series with a 5/0.15 µm NMOS switch at the virtual ground between them. Bit k is one instance of the unit with m = 2^k. The first inverter of a bit drives the switch gates, and a second inverter, the side driver, drives both sides of every unit of the bit through 300 kΩ res_xhigh_po resistors.
 
-The side driver takes its levels from two bank references made inside the DCO by a res_xhigh_po divider across the supply (3.3 µA), each decoupled by a 0.8 pF MIM:
+The side driver takes its levels from two bank references made inside the DCO by a res_high_po divider across the supply (3.3 µA), each decoupled by a 0.8 pF MIM:
 
 | Unit state | Switch gate | Sides held at | Why |
 |---|---|---|---|
@@ -52,7 +52,7 @@ The benches all run the DCO with the real bias block (enabled through a kit buff
 
 ### Device stress
 
-benches/dco_stress.sp takes, for every device of the DCO (coarse switches, their gate and side drivers, fine MOS capacitors, their unit inverters and predrivers, pair, tail and reference diode), the largest voltage across any two of its four terminals over 10 ns of settled oscillation. It runs coarse 0 and 63 with fine 0 and 1023, and coarse 21 with fine 1023 and 42 with fine 0, and keeps the worst. The specification's device limit is 1.95 V, as a row of the project's own at every corner and both temperature ends.
+benches/dco_stress.sp takes, for every device of the DCO (coarse switches, their gate and side drivers, fine MOS capacitors, their unit inverters and predrivers, pair, tail and reference diode), the largest voltage across any two of its four terminals over 10 ns of settled oscillation. It runs coarse 0 and 63 with fine 0 and 1023, and coarse 21 with fine 1023 and 42 with fine 0, and keeps the worst. The limit is the 1.95 V to which the kit models its 1.8 V devices, held as a row of the project's own at every corner and both temperature ends.
 
 | Corner | Largest device voltage (V) | Where | Code | Swing, smallest to largest (V pp differential) | Run |
 |---|---|---|---|---|---|
