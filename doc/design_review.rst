@@ -3,9 +3,20 @@ Design review
 
 The plan was reviewed before any circuit existed by reviewers who had no part in it and saw only the
 requirements and the plan. They worked concrete cases through it and reported only faults they could show.
-A second reading of the plan and the specification added cases S1 to S4. Each row gives the failing case,
-its severity, the fix, and the test or run that covers it now. Where that run does not exist yet the row says
-so, and the item is on the list of open items (``signoff/pending``).
+A second reading of the plan and the specification added cases S1 to S4. The first closed loop at the typical
+corner was then reviewed in the same way (D1 to D13), and so was the plan revised after it (P1 to P5). Each row
+gives the failing case, its severity, the fix, and the test or run that covers it now, with the corner and
+whether the figure comes from the model or the schematic. Where a fix is not built or its row is not met, the
+row says so and names the open item in the list of open items (``signoff/pending``).
+
+Two things apply to many rows. The logic benches run under Icarus on a behavioural DCO, divider and SAFF plant
+(``tests/rtl/``), and eight of them form the ``logic`` command bench of the sign-off configuration, whose rows
+count failed checks and unknown outputs after reset. The recorded transistor loop runs (``runs/loop-*``) were
+made on the netlists and logic from before this round's DCO, divider, buffer and release changes, so each row
+that needs the closed loop on the present design waits for the sign-off run.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -21,92 +32,315 @@ so, and the item is on the list of open items (``signoff/pending``).
      - The divider sampled mc at mid-count while the logic changed mc near the reference's falling edge, so
        with a 45/55 % reference duty a tap could use one modulator bit twice and drop another.
      - mc is captured on the divider's own output edge and applies to the next count.
-     - Divider bench ``divider`` at tt, ss and ff (mc edge swept by -2 to +2 ns, 45 % and 55 % duty, DCO at
-       1.94 GHz), rows ``divider_count_errors`` (0 at every corner) and ``divider_first_edge``, schematic. The
-       planted fault ``divider_mc_midcount`` moves the mc capture into the count and is caught by the first-edge
-       row at ss. The model's check that each tap uses each bit once is not built (``model``).
+     - Divider bench ``divider`` on the real clock buffer at 1.1 times each corner's top frequency, mc edge
+       swept from -2 to +2 ns, 45 % and 55 % duty, at tt, ss and ff, each at -40 and 125 °C. Row
+       ``divider_count_errors`` reads 0 of 24 periods at all six (schematic, ``runs/divider-corners.txt``).
+       The planted fault ``divider_mc_midcount`` is caught by both divider rows (schematic). The model's
+       bit-use check reads 0 violations in 23,956 captures at ss, spreading off and on (model, bits, with the
+       model's own release correction); the same check on the logic's release correction is pending
+       (``model``). The ten-cycle transistor runs counted 51 periods with no error at tt, and 54 at ss with
+       three runts just after the release of taps 1 to 3 (schematic, earlier divider).
    * - R2
      - high
      - Loop models put the modulator terms at 2.7 to 5 ps at 0.8 MHz bandwidth, over the jitter budget.
-     - Bandwidth aimed at 0.6 MHz and held by gain calibration.
-     - Not run yet: needs the C++ model and the gain calibration (``model``, ``gain_calibration``,
-       ``sscg:spec:jitter``).
+     - Bandwidth aimed low and held by gain calibration, detector and filter chosen in the model.
+     - Not met. Five settings were tried in the model at tt, ss and ff, with FIR mode off as comparison. The
+       chosen one gives 2.72 ps at ss with spreading on (model, attempt 3, placeholder device noise) and the
+       best with the bandwidth floor held was 2.64 ps (model, attempt 5), against 2.5 ps. The background gain
+       calibration is not built (``sscg:spec:jitter``, ``gain_calibration``).
    * - R3
      - high
      - At the fraction 2/3 with no spreading the modulator repeats 0,1,1 and the detector gain jumps.
-     - Seeded LSB dither on the modulator input and background gain calibration.
-     - The dither is in the logic, and its unit test checks the modulator mean at 2/3. A one-LSB dither on a
-       24-bit input does not break the 0,1,1 pattern within a run, and larger dithers tried in the behavioural
-       loop did not make it quieter (failure note on the larger dither). The phase transfer at every corner
-       needs the model (``model``, ``sscg:spec:peaking``).
+     - Modulator dither sized in the model, background gain calibration.
+     - Model phase transfer at tt, ss and ff, spreading on and off, 5 and 20 ps: worst peaking 1.54 dB at tt
+       and ff, 0.85 dB at ss (model, attempt 3, dither ±2^-8). The logic's reset value of the dither is still
+       ±2^-25, and the background gain calibration is not built (``gain_calibration``). The sign-off row waits
+       for the model bench (``sscg:spec:peaking``).
    * - R4
      - high
      - The triangle reaches the DCO only through the integral path, so the loop slips or trips loss of lock.
-     - Two-point feed scaled by the measured fine step, lock judged on the integral less the feed.
-     - Not built (``triangle``, ``two_point_feed``, ``sscg:spec:triangle_error``).
+     - Two-point feed after the IIR, scaled by the measured fine range and trimmed in the background; lock
+       judged on the integral alone; settings take effect at the triangle's top.
+     - Built in the logic. Logic bench: ``tb_digital`` with the feed 10 % off either way held lock and trimmed
+       the right way within three periods, ``tb_mistrim`` with the feed held 20 % off never lost lock over two
+       periods, and ``tb_registers`` checks settings at the triangle's top (Icarus). The model's triangle row
+       over ten periods needs the model to run the whole logic top (``sscg:spec:triangle_error``).
    * - R5
      - high
      - A dropout inside a band-search gate makes the trial read fast at any code.
-     - Void gates, reruns and cal_fail.
-     - Not built (``band_search``, ``logic_bench``).
+     - Void gates that restart the search, reruns when the code sits at an end, cal_fail after three searches,
+       a void flag on monitor gates.
+     - Logic bench ``tb_band_search``: a dropout in each of the six trials' gates made the gate void and the
+       search then locked, bands 4 % off either way ended 0.65 % and 0.54 % from the target, and every case
+       that cannot succeed ended in cal_fail. ``tb_monitor`` checks the void monitor gate (Icarus).
    * - R6
      - high
      - clk_mon does not run during reset, so its flops stay unknown; a dead DCO hangs the handshake.
-     - Asynchronous assert and synchronised release of reset in every domain, a clk_mon-alive flag, timeouts.
-     - The clk domain's reset release is synchronised and its unit test checks that no output is unknown after
-       reset. The clk_mon domain and the stopped-DCO case are not built (``dropout_handling``, ``logic_bench``).
+     - Asynchronous assert and synchronised release of reset in every domain, a clk_mon-alive flag, a timeout
+       on every handshake.
+     - Logic bench ``tb_reset`` holds clk_mon and tap0 still after reset: no output unknown
+       (``logic.reset_unknown_outputs``) and cal_fail when clk_mon never starts. ``tb_band_search`` stops
+       clk_mon at trial 3 and expects cal_fail (Icarus).
    * - R7
      - high
      - Lock and registers sat in the clk domain, which stops with the reference.
      - Lock outputs from clk_mon, registers on pclk.
-     - Not built (``dropout_handling``, ``register_block``).
+     - Logic bench ``tb_digital``: lock fell 76 to 80 ns after the reference stopped, status was read during
+       the 10 µs dropout, and relock took 1.27 and 2.61 µs from the reference's return (Icarus, behavioural DCO
+       at typical steps). The model's relock row waits for the model to run the whole logic top
+       (``sscg:spec:relock``).
    * - R8
      - high
      - Relock budgeted inconsistently, and the first divider edge after release came 0.3 to 2.8 ns late.
-     - One 64-cycle window, codes held in the tracking gear, release retimed to the reference edge with a
-       preset reduced by the release latency.
-     - Divider bench row ``divider_first_edge`` at tt, ss and ff: 0.55, 0.66 and 0.89 DCO periods (schematic).
-       Model relock is not built (``sscg:spec:relock``).
+     - One 64-cycle window, codes held and the loop resumed in its own gear, release retimed to the reference
+       edge.
+     - Row ``divider_first_edge``: worst first edge 0.55 and 0.51 DCO periods at tt, 0.85 and 0.79 at ss, 0.69
+       and 0.62 at ff, at -40 and 125 °C (schematic, divider bench). Relock in the logic bench as in R7. Model
+       relock at every corner is pending (``sscg:spec:relock``).
    * - R9
      - medium
      - A common release of all taps leaves tap k offset by up to one DCO cycle.
-     - realign[3:0] releases tap k k cycles after tap 0.
-     - Logic unit test of the release order; the loop bench releases the taps this way at every corner. The
-       model's sweep over the eight delay-line states is not built (``model``).
+     - Taps released one a cycle, tap k on tap 0's output edge, and the whole-cycle offset that leaves
+       corrected in the logic (see D3).
+     - Logic testbench ``tb_release`` (Icarus, ``make unit``) checks the offsets of ``rtl/tap_control.sv``
+       over the eight delay-line states, three start phases, three DCO errors from -5000 to +3000 ppm and four
+       fractions, FIR mode on and off, and shows the old release to miss. The model's relock check over the
+       eight states gives a bandwidth spread of 3.7 % and a jitter spread of 8.2 % (model, ss, attempt 3, with
+       the model's own correction), so the jitter spread is over its 5 % target; the check on the logic's
+       correction is pending (``model``). The closed transistor loop uses the corrected logic, and its runs
+       wait for the sign-off run (``sscg:spec:lock_every_corner``).
    * - R10
      - medium
      - With the MIM corner the band edges move enough to miss 1.64 GHz at the slow corner.
      - Coarse range set from the tank's worst capacitance shift, coverage taken at fine mid-code.
-     - DCO tuning bench by hand at tt, ss and ff; the model bench rows are not built (``sscg:spec:range_low``,
-       ``sscg:spec:range_high``, ``sscg:spec:band_overlap``).
+     - DCO band bench ``dco_bands`` over every band at fine 0, 512 and 1023: 1.3175 to 1.7352 GHz at ss and
+       1.4806 to 1.8990 GHz at ff (schematic, ``runs/dco-bands.txt``), 1.3987 to 1.8277 GHz at tt (schematic,
+       hand run of the same deck). Smallest overlap 101.2, 6.4 and 104.6 MHz at tt, ss and ff; the 6.4 MHz is
+       one suspect run, 96.6 MHz without it. The model bench's range rows and the extracted layout are pending
+       (``sscg:spec:range_low``, ``sscg:spec:range_high``, ``sscg:spec:band_overlap``, ``dco_layout``).
    * - R11
      - medium
      - The planned transistor loop ran 30 to 60 minutes, over the sign-off limit.
-     - Start in the tracking gear from preloaded codes, size the run from a timed ten-cycle run.
-     - The first timed run of twelve reference cycles took 31 ms a time step, five to ten times the plan's
-       estimate, so the run was cut to 80 cycles and the divider redrawn with 99 devices (failure note on the
-       loop run time). The loop bench's ``minutes`` key is set from the timed runs in the README.
+     - Start in the tracking gear from preloaded codes; a whole run only at tt, ten cycles from lock at every
+       corner.
+     - The loop bench's ``minutes`` key is 110. Recorded wall times on a loaded machine: 59 min for the earlier
+       80-cycle whole run at tt, 38 min for the ten-cycle run at tt beside a two-cycle whole run, 30 min for the
+       ten-cycle run at ss, and 6 min for each four-cycle check run (schematic, ``runs/loop-*``). The whole run
+       on the present bench is pending (sign-off run).
    * - S1
      - high
      - A reference dropout shorter than the eight-cycle detector leaves the taps split for good while lock
        stays high.
      - Any missed reference cycle counts as a dropout and realigns the taps.
-     - Not built: the rule is written into the dropout detector's description (``dropout_handling``).
+     - Built in the dropout detector, armed while lock is up (see P4). Logic bench ``tb_dropout`` covers the
+       quiet reference and missed cycles, and a copy with the rule armed without lock fails it in 5 checks
+       (Icarus).
    * - S2
      - high
      - Taps released on reference edges start a fraction of a DCO cycle apart that depends on the start
        phase and the frequency error, and keep that offset.
-     - Taps 1 to 3 are released on tap 0's output edge, a whole number of DCO cycles after tap 0.
-     - Analog top (realign retiming flops) and the loop bench at every corner. The model's check over start
-       phases and frequency errors is not built (``model``).
+     - Taps 1 to 3 are released on tap 0's output edge and their whole-cycle offset is corrected in
+       ``rtl/tap_control.sv``.
+     - Logic testbench ``tb_release`` over the eight delay-line states, start phases of 0, 0.37 and 0.81 DCO
+       cycle and DCO errors of -5000, 0 and +3000 ppm (Icarus). The model's relock check as in R9 (model, ss).
+       The analog top retimes each release in a flop; the transistor loop on the present design is pending
+       (sign-off run).
    * - S3
      - medium
      - Monitor gates aligned with a 2000-cycle triangle start at the same prescaler phase every period, so
        averaging cannot refine the spread depth.
      - A 2002-cycle triangle while depth is measured, averaged over 40 periods.
-     - Not built: the rule is in the monitor's description (``monitor``).
+     - Not built. The host can set a 2002-cycle period and aligned gates, which ``tb_registers`` checks, but
+       nothing averages the 40 periods (``monitor``).
    * - S4
      - high
      - Lock can rise from a stale clk-domain bit as the reference returns, before the taps are realigned.
-     - clk_mon holds the dropout state until the clk domain acknowledges that its lock detector is cleared.
-     - Not built: the rule is in the dropout detector's description (``dropout_handling``).
+     - clk_mon holds the dropout until the clk domain acknowledges that its lock is cleared.
+     - Logic bench ``tb_dropout``: hold and acknowledge, and a stale acknowledge (Icarus).
+
+Review of the first closed loop
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - high
+     - The first loop limit-cycles, with 8 ps rms of deterministic jitter at 2/3 and 6 ps with spreading on
+       at the typical corner, and its phase transfer misses both loop rows at 5 ps.
+     - Detector, filter and dither chosen in the model for jitter at ss and the bandwidth floor at every
+       corner.
+     - Model, five attempts at tt, ss and ff. The first loop's settings give 8.4 ps spreading off and 6.3 ps
+       on at tt, and 2.2 MHz with 4.6 dB at 5 ps (model, attempt 1). The chosen settings give 0.528 to 1.290
+       MHz and at most 1.54 dB at every corner, and 2.72 ps at ss with spreading on (model, attempt 3), so the
+       jitter row is not met (``sscg:spec:jitter``). They need the T/2 stagger, which is not in the analog top
+       (see P5), and gains and filter settings that are not the logic's reset values. The deterministic jitter
+       of the transistor run from clk_int is printed by the loop bench at tt and waits for the sign-off run;
+       the behavioural settling run at ss gave 7.0 ps with the first loop's settings (behavioural, ss).
+   * - D2
+     - high
+     - The lock detector cannot fail, since at ki = 4 the integral never leaves its window: lock rose with the
+       dividers slipping at 20,000 ppm and with one tap stuck.
+     - Lock judged on phase and frequency: tap-sum balance, no long one-sided runs, every tap toggling, the
+       integral steady and no slip of tap 0.
+     - Logic bench ``tb_lock``: true lock at cycles 65 to 113, never with slips of 20,000 and 100,000 ppm or
+       a stuck tap, lock falls on a one-sided sum (Icarus). The planted fault ``lock_any_tap_toggles`` fails
+       row ``logic_bench``.
+   * - D3
+     - high
+     - R9 is not mended: released on tap 0's edges, the taps keep offsets that change from start to start,
+       and with them the jitter (4.3 to 8.1 ps) and bandwidth (1.6 to 2.1 MHz).
+     - Taps 1 to 3 swap their first bits until the whole-cycle offset left by their release is gone, and the
+       loop waits for it (``rtl/tap_control.sv``).
+     - Logic testbench ``tb_release`` as in R9 and S2 (Icarus). Model relock over the eight states: 0.40 to 2.1
+       MHz and 3.9 to 8.6 ps with the release as built, 3.7 % bandwidth and 8.2 % jitter spread with the
+       correction (model, ss, attempts 1 and 3). The jitter spread is over 5 %, of the order of the estimate's
+       own scatter between start phases (6 %). The same check on the logic's correction is pending
+       (``model``).
+   * - D4
+     - high
+     - The step figures measure the modulator: 417 ps of a 479 ps step correction was the modulator residual,
+       the settling rule was loosened after the run, and a nan passed.
+     - The DCO's phase taken from clk_int against a grid locked to the reference, rules fixed in the bench
+       before any run, a figure that cannot be formed fails.
+     - Measurement tests (``make unit``): the modulator pattern on the taps leaves every phase figure
+       unchanged, steps of both signs, a wandering and a drifting DCO never count as settled, and a DCO that
+       stops or a record that ends early fails. The ten-cycle transistor run at tt read -3.0 ps and at ss -40.1
+       ps for a 100 ps step (schematic, earlier netlists). The agreement with the model is not computed yet
+       (``sscg:spec:step_agreement``).
+   * - D5
+     - high
+     - The divider stops counting at tt and ss at -40 °C, where the slave write loses to its keeper, and no
+       bench ran cold.
+     - Counter latches that hold through clocked gates, so no write fights a keeper; divider rows at both
+       temperature ends.
+     - Rows ``divider_count_errors`` and ``divider_first_edge`` at tt, ss and ff, each at -40 and 125 °C: no
+       miscount at any of the six (schematic, divider bench).
+   * - D6
+     - high
+     - Open coarse switches see 2.2 V (tt) to 2.59 V (ff, -40 °C) gate to drain, over the 1.95 V to which the
+       kit models its 1.8 V devices.
+     - Open sides held at a bank reference of 0.55 vdd, closed sides at 0.12 vdd, mirror ratio 22.
+     - Row ``dco_device_stress`` at tt, ss and ff, each at -40 and 125 °C: at most 1.831 V at tt, 1.729 V at ss
+       and 1.929 V at ff, 125 °C (schematic, dco_stress bench). The fast corner keeps 20 to 30 mV of margin.
+   * - D7
+     - high
+     - CI took 85 minutes: the fast-corner loop deck had no operating point and ran into its limit, and the
+       slow and typical runs took about an hour each.
+     - A plain resistor in the buffer's feedback and the tail filter, so source stepping keeps a DC path;
+       the loop bench stops a deck at once when its operating point fails; lock at ss and ff by the two runs.
+     - Row ``dco_operating_point``: the DCO, bias and buffer with their loads converge at tt, ss and ff at -40
+       and 125 °C (schematic, dco_op bench). The analog top converges at ff by gmin stepping (schematic, hand
+       run). Before the buffer fix the loop bench stopped the ff deck 106 s after it started (schematic, ff).
+       CI wall and CPU time are not recorded yet (sign-off run).
+   * - D8
+     - medium
+     - The fine bank is 0.33 LSB short at each 16-code rollover, and with mismatch the 511 to 512 step spreads
+       12 to 113 kHz.
+     - One inverter and one gate line a fine unit.
+     - DCO fine-step bench ``dco_fine_steps`` at tt: rollover steps of 0.90 to 1.06 LSB, read to about 0.15
+       LSB (schematic). The mismatch rows are pending (``sscg:spec:fine_dnl_mismatch``,
+       ``sscg:spec:band_overlap_mismatch``, ``mismatch_bench``).
+   * - D9
+     - medium
+     - DCO and buffer benches used an ideal bias. On the real one the DCO drew up to 9.9 mW with the pair in
+       triode at ff, and the tail gate's 200 MHz pole passed bias noise times 31.
+     - Real bias in every DCO and buffer bench, a 440 kHz pole on the tail gate, mirror ratio 22.
+     - DCO benches on the real bias at tt, ss and ff, each at -40 and 125 °C: DCO current 1.46 to 3.88 mA
+       (schematic, dco_op bench). Not met in two places: 7.3 mW at ff and 125 °C against the DCO's 6 mW
+       budget, and a swing of only 0.30 V peak to peak at ss, 125 °C, coarse 0 (schematic, dco_stress bench).
+       An amplitude control is open. The noise and ISF benches were run before the tail filter and must be
+       run again (``sscg:spec:jitter``).
+   * - D10
+     - medium
+     - The divider bench ran below the fast corner's top from a sharper clock than clk_int, and took its first
+       edge off the lock pattern.
+     - Divider bench on cml2cmos with its real loads at 1.1 times each corner's top, first edge at 26 + 2/3.
+     - Divider rows at 2.014, 1.921 and 2.075 GHz at tt, ss and ff, each at -40 and 125 °C: 0 miscounts,
+       worst first edge 0.85 DCO period at ss, -40 °C (schematic, divider bench).
+   * - D11
+     - medium
+     - The modulator dither did nothing, gain steps were too coarse for calibration, register settings crossed
+       unsynchronised, and the first edges after a dropout reached the filter before the hold.
+     - Dither sized in the model, gains in 1/16 and 1/4096 LSB, settings through a handshake applied at a
+       defined cycle, an asynchronous hold on dropout, the feed after the IIR.
+     - Logic bench: ``tb_registers`` (torn write, settings at the triangle's top), ``tb_dropout`` and
+       ``tb_digital`` (hold, relock) (Icarus). The model chose a ±2^-8 dither (model, attempt 3), but the
+       logic's reset value is still ±2^-25. The background gain correlation is not built
+       (``gain_calibration``).
+   * - D12
+     - medium
+     - Several figures had no recorded run, the datasheet kept a replaced divider's power, this table
+       claimed R9 and S2 covered at every corner, and the simulated cycle count was the one asked for.
+     - Record runs, print what was simulated and check that the run reached its end.
+     - The loop bench prints the reference edges found in the waveform and fails a run that did not reach
+       its end (measurement tests). The README, datasheet and this table give each figure with its run and
+       corner. Static reading at the next review.
+   * - D13
+     - medium
+     - Decks hard-coded the kit's install path, and CI did not install perl and python3 for Verilator.
+     - ``$PDK_ROOT`` everywhere, both installed by ``.ci/run``.
+     - CI on a clean machine is not recorded yet (sign-off run).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - P1
+     - high
+     - A ±10 % gain error around 0.55 MHz reaches 0.495 MHz, and two short fine-step gates read the fine
+       range to ±30 % a count.
+     - Loop aimed at 0.58 MHz and held at 0.52 to 0.64 MHz; fine range from two 150-cycle gates.
+     - Model bandwidth at tt, ss and ff, spreading on and off, 5 and 20 ps: 0.528 to 1.290 MHz (model, attempt
+       3). The floor holds, but the 5 ps case with spreading off runs at 1.2 to 1.3 MHz, over the 0.64 MHz
+       top, and the jitter at ss is 2.72 ps (``sscg:spec:jitter``). The fine range is measured as planned, 19
+       counts, and cold lock took 16.5 µs in the logic bench (``tb_digital``, Icarus, typical steps); cold
+       lock in the model is pending (``sscg:spec:cold_lock``).
+   * - P2
+     - high
+     - With the feed after the IIR, "integral less feed" subtracts the feed twice, and a stuck tap in closed
+       loop passes a balance test.
+     - Integral judged alone, every tap's decision must toggle, thresholds sized on a mistrimmed feed, a slip
+       and a stuck tap.
+     - Logic bench ``tb_lock`` (stuck taps never lock) and ``tb_mistrim`` (feed 20 % off, lock held) (Icarus).
+       The thresholds were sized on the behavioural loop of the logic bench, not yet in the model
+       (``model``).
+   * - P3
+     - high
+     - A whole typical run that settles, steps and gives ten cycles for agreement is 124 to 134 cycles, 91 to
+       98 minutes.
+     - Agreement from the ten-cycle run started in lock at every corner; the whole run at tt only settles and
+       holds lock, 80 cycles.
+     - Loop bench built this way (R11 gives the recorded wall times). The loop bench does not yet run the
+       model, so no agreement is printed (``sscg:spec:step_agreement``).
+   * - P4
+     - medium
+     - A missed-cycle rule fires on a slip during acquisition, and each false dropout restarts in the
+       tracking gear.
+     - Missed-cycle rule armed only while lock is up; resume in the gear the loop was in.
+     - Logic bench ``tb_dropout`` (missed cycles armed by lock; a copy armed without lock fails 5 checks) and
+       ``tb_band_search`` (cold lock with bands 4 % off, 16.5 and 17.3 µs) (Icarus).
+   * - P5
+     - medium
+     - A T/2 stagger taken from clk_int's high time gives threshold steps of 73 and 135 ps at 45 % duty, not
+       half the unstaggered step.
+     - With the stagger, a row holding clk_int's duty to 50 ± 1.5 %, or the staggered edge from the other tank
+       side.
+     - Not built. The model's chosen settings assume the stagger (model, attempt 3), but the analog top does
+       not stagger taps 1 and 3 yet. clk_int's duty is 49.5, 50.3 and 49.1 % at tt, ss and ff (schematic,
+       cml2cmos bench) and 47.5 % at ss, 1.71 V, -40 °C (schematic, hand run of the first buffer), outside
+       the row that the stagger would need.
