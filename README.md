@@ -27,52 +27,139 @@ noise through a four-tap FIR before the nonlinear detector does.
 ## Results
 
 Each figure names the run that made it. "Schematic" means the hand-written SPICE netlists with junction areas
-and estimated wire loads; no block is drawn yet, so no figure comes from an extracted layout.
+and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. "Model" means the
+C++ loop model on parameter files written from the schematic runs. Where two figures share a cell they are at
+-40 and 125 °C. A cell marked pending has no recorded run yet, and says why.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Closed loop on transistors reaches and holds lock | locked | locked, lock at cycle 71 and held | no figure yet, see below | no figure, the deck finds no operating point | schematic, loop bench |
-| Mean frequency error over the last 32 reference cycles | 100 ppm | -76 ppm | no figure yet | no figure | schematic, loop bench |
-| Power of the analog top in lock | 30 mW | 9.9 mW | | | schematic, loop bench |
-| DCO range with the fine code at its ends | 1.56 to 1.64 GHz | 1.406 to 1.831 GHz | 1.319 to 1.746 GHz | 1.478 to 1.886 GHz | schematic, dco_tuning bench |
-| Coarse step near mid-code | about 4 MHz | 5.0 MHz | 5.4 MHz | 4.6 MHz | schematic, dco_tuning bench |
-| Fine step near mid-code | about 94 kHz | 112 kHz | 94 kHz | 113 kHz | schematic, dco_tuning bench |
-| Divider periods that differ from 26 + mc | 0 | 0 | 0 | 0 | schematic, divider bench |
-| First divider edge after realign, from the reference edge | 1 DCO period | 0.55 | 0.66 | 0.89 | schematic, divider bench |
-| clk_out duty cycle at the PHY load | 45 to 55 % | 50.5 % | 51.3 % | 49.3 % | schematic, cml2cmos bench |
-| Prescaler ratio at 1.94 GHz | 16 | 16 | 16 | 16 | schematic, prescaler bench |
+| DCO range, lowest frequency | at most 1.56 GHz | 1.3987 GHz | 1.3175 GHz | 1.4806 GHz | schematic, dco_bands bench (tt by a hand run of the same deck), extracted layout pending |
+| DCO range, highest frequency | at least 1.64 GHz | 1.8277 GHz | 1.7352 GHz | 1.8990 GHz | as above |
+| Smallest adjacent-band overlap | at least 1 MHz | 101.2 MHz | 6.4 MHz (one suspect run, 96.6 MHz without it) | 104.6 MHz | as above |
+| Band overlap under mismatch | at least 1 MHz | pending, no mismatch bench | pending, no mismatch bench | pending, no mismatch bench | |
+| Fine-step error under mismatch | at most 1 LSB | pending, no mismatch bench | pending, no mismatch bench | pending, no mismatch bench | |
+| Cold lock with band search | 25 µs | pending, model has no band search | pending, same | pending, same | model |
+| Relock after a 10 µs dropout | 3 µs | pending, model has no dropout | pending, same | pending, same | model |
+| Loop bandwidth, lowest to highest of four cases | 0.5 to 2 MHz | 0.528 to 1.290 MHz | 0.546 to 1.249 MHz | 0.552 to 1.219 MHz | model, attempt 3 settings |
+| Peaking, worst of four cases | at most 3 dB | 1.54 dB | 0.85 dB | 1.54 dB | model, attempt 3 settings |
+| Jitter 1 to 100 MHz, spreading on | at most 2.5 ps rms, slow corner | not a row here | 2.72 ps, not met | not a row here | model, attempt 3 settings, placeholder device noise |
+| Output frequency against the ideal triangle | 500 ppm | pending, model does not run the logic's triangle | pending, same | pending, same | model |
+| Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | pending, model does not run the logic's triangle | pending, same | pending, same | model |
+| Monitor reading against the DCO frequency | ±0.05 % | pending, model has no monitor | pending, same | pending, same | model |
+| Prescaler ratio at 1.4, 1.6 and 1.94 GHz | 16 | 16 | 16 | 16 | schematic, prescaler bench |
+| Power of the analog top in lock | 30 mW at typical | 9.93 mW (whole run) | 9.29 mW (ten-cycle run), not a row | no figure | schematic, loop bench, netlists before this round's block changes |
+| Closed loop on transistors locks, whole run | locked, typical | pending, sign-off run | not a row | not a row | schematic, loop bench |
+| Closed loop locks at every corner | locked | ten-cycle run passes, whole run pending (sign-off run) | not locked (see below) | no figure, no operating point (since mended), pending (sign-off run) | schematic, loop bench, with the behavioural settling run at ss |
+| Model against transistors on a phase step | within 20 % | pending, loop bench does not run the model | pending, same | pending, same | model and schematic |
+| Logic bench, failed checks | 0 | 0 in every bench, command bench pending (sign-off run) | no corner | no corner | Icarus, logic bench |
+| Outputs unknown after reset | 0 | 0 | no corner | no corner | Icarus, tb_reset |
+| Flow setup and hold slack, slow and fast Liberty | at least 0 ns | pending, no flow script | no corner | no corner | OpenROAD flow |
+| Flow derate | at least 5 % | pending, no flow script | no corner | no corner | OpenROAD flow |
+| Routing violations | 0 | pending, no flow script | no corner | no corner | OpenROAD flow |
+| Logic power, and total power with it | 30 mW (logic alone a stretch row) | pending, no flow script | no corner | no corner | OpenROAD flow and loop bench |
+| Divider periods that differ from 26 + mc | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, divider bench |
+| First divider edge after realign | 1 DCO period | 0.55, 0.51 | 0.85, 0.79 | 0.69, 0.62 | schematic, divider bench |
+| Largest voltage on a DCO device | 1.95 V | 1.831, 1.832 V | 1.729, 1.723 V | 1.924, 1.929 V | schematic, dco_stress bench |
+| DCO, bias and buffer operating point | converges | yes, yes | yes, yes | yes, yes | schematic, dco_op bench |
 
-The loop bench starts in the tracking gear from codes found on the same corner's transistors (a preload
-search on the oscillator and its buffer), releases the four taps one a reference cycle, steps the reference
-phase by 100 ps at cycle 8 and runs 80 reference cycles. At the typical corner the loop locked: the lock flag rose at cycle 71 and stayed high,
-no tap slipped a cycle, the mean frequency over the last 32 cycles was 1.599878 GHz (-76 ppm), and the
-tap-averaged phase error, averaged over 12 cycles, stayed within 80 ps of its final mean from 39 cycles after
-the step. The four taps keep the modulator's pattern, so a single cycle's mean swings by about ±150 ps. The
-run took 59 minutes on a loaded machine, 44 s a reference cycle, and the bench's `minutes` key is set to 80 for
-that reason. At the slow corner the first run stopped in the preload search, whose frequency window did not
-fit the slow DCO (since mended), and a hand run of the mended bench had not finished when these figures were
-written. At the fast corner the deck finds no operating point (failure note on the fast-corner operating point),
-so that corner gives no figure either. The run was sized from a timed run of twelve reference cycles with the first divider, which took
-712 s for 22,757 time steps (31 ms a step, about 1,300 devices).
+The model figures are for the settings chosen in the model (Loop model, Loop settings): the corrected release, a
+T/2 stagger on taps 1 and 3, Kp 480 kHz and Ki 1750 Hz per unit of tap sum, IIR shift 4 and a ±2^-8 dither. The
+analog top does not stagger taps 1 and 3 yet, and those gains and filter settings are not the logic's reset
+values, so the design as built is not yet the one these rows describe. Their timing and noise parameters are
+partly placeholders, and the bands other than 0, 31, 32 and 63 are interpolated. The first loop's settings give
+8.4 ps of deterministic jitter and 4.6 dB of peaking at tt in the same model (attempt 1). The jitter row is not
+met by any setting tried. The best with the bandwidth floor held is 2.64 ps at ss (attempt 5).
 
-Every other row of the specification waits for parts that are not built yet: the C++ loop model (lock time,
-relock, bandwidth, peaking, jitter, triangle tracking, peak power reduction, monitor error and the agreement
-with the transistors), the mismatch bench, the band search, the triangle and two-point feed, the monitor, the
-DCO layout and the logic's flow. `signoff/pending` lists each with its reason.
+The DCO band figures are from the schematic band bench, at the three sign-off corners only. The slow corner's
+smallest overlap comes from one run that read the code before it (failure note on the band bench). The sign-off
+range rows read the model bench, which is not in the configuration yet, so they stay open there.
+
+The logic bench figures come from the Icarus benches as recorded in the logic's own document (Loop logic,
+Testbenches). In those benches cold lock took 16.5 µs and relock 1.27 to 2.61 µs on a behavioural DCO with the
+typical corner's steps, and the monitor read 3413 counts against 3413 to 3414. These are logic checks, not the
+specification's model rows.
+
+### Closed loop on transistors
+
+The loop bench (`scripts/loop-bench`, bench `loop`) runs the analog top with every block as transistors and the
+loop core `sscg_logic` through d_cosim. It first searches the codes for 1.6 GHz on the oscillator, buffer and
+bias of that corner, then runs the whole deck for four reference cycles at those codes and moves the fine code
+by the frequency error it sees there, because inside the analog top the DCO runs a few hundred ppm away from the
+search's figure. The loop starts in the tracking gear, releases the four taps one a cycle and delays the
+reference by 100 ps at cycle 8.
+
+Every phase figure is the DCO's own phase, taken from clk_int's rising edges against a grid locked to the
+reference with the step taken out, never the tap mean, which carries the modulator's pattern. The rules are fixed
+in the bench before any run. At every corner a ten-cycle run from lock must count 26 + mc DCO cycles in every
+divider period and lower the fine code after the later reference. At the typical corner a whole run of 80
+cycles must also raise lock and hold it, stay within 100 ppm over the last 32 cycles with no slip or miscount,
+and keep the DCO's phase within 40 ps of its last-32-cycle mean through those cycles. At ss and ff a settling run
+on a behavioural DCO and dividers, fitted to that corner's search, check run and ten-cycle delays, stands in for
+the whole run. The bench's limit is 110 minutes.
+
+The recorded loop runs predate this round's DCO, divider, buffer and release changes. At the typical corner the
+ten-cycle run counted 51 periods without error and moved the fine code by -2 LSB, the right sign, though the
+DCO's own correction was only -3.0 ps for the 100 ps step (runs/loop-tt-ten). At the slow corner three runts of taps 1 to 3
+just after their release were counted as short periods and the fine code rose by 32 LSB, because the release had
+left the taps about 110 ps late, while the behavioural settling run locked at cycle 76 with -15.8 ppm
+(runs/loop-ss-ten). At the fast corner the deck had no operating point, a fault of the buffer's input bias since
+mended (runs/loop-ff-ten). An earlier whole run at the typical corner, on the older tap-mean bench, raised lock at
+cycle 71 and held it with -76 ppm (runs/loop-tt). The sign-off run will give these rows on the present design.
+
+### Loop model
+
+The model (`src/model/`, Loop model) is an event-driven C++17 simulator built around the Verilated
+`sscg_logic`. It integrates the DCO phase exactly between code changes, lets the four taps count DCO edges and
+decide as the SAFFs do, and adds device noise as seeded random processes. It measures the phase transfer with
+sinusoidal reference modulation, jitter from the DCO's own edges, and the relock over the eight delay-line
+states, and it replays the typical transistor run. It runs the loop core only, so cold lock, relock after a
+dropout, the triangle, peak power reduction and the monitor wait for it to run the whole logic top.
+
+### Logic bench
+
+The logic bench (`scripts/logic-bench`, bench `logic`) compiles eight self-checking Icarus benches with the
+whole of rtl/ and sums their failed checks. They close the loop around a behavioural DCO, four dividers and SAFFs
+in SystemVerilog and cover cold lock, band search with dropouts and a calibration that cannot succeed, lock and
+loss of lock, the feed mistrimmed, dropouts, the monitor, the registers and a reset test that fails on any
+unknown output. The planted fault `lock_any_tap_toggles` must make it fail. `tests/rtl/run.sh` runs these and the
+unit benches of the loop core (filter, taps, modulator and the tap release).
+
+### Model bench
+
+The model bench is to run the block benches at a corner, write the model's parameter file from them and print
+the model's rows (range, bandwidth, peaking, jitter and the rest). It is not in the sign-off configuration yet,
+so every model row stays open in sign-off. The model figures above come from runs of the model program on the
+parameter files in tests/cases/model/, recorded under runs/model/.
 
 ## Using it
 
-On a fresh machine of this kind (with ngspice 45, Verilator, Icarus Verilog, g++ and the sky130A kit under
+On a fresh machine of this kind (with ngspice, Verilator, Icarus Verilog, g++ and the sky130A kit under
 `$PDK_ROOT`):
 
 ```
-make          # builds the tools and runs the closed loop on transistors at the typical corner
+make          # builds the tools and runs the loop bench at the typical corner, recorded in runs/loop-tt
 make test     # what CI runs: unit tests, then signoff run on signoff/sscg.toml, then the open items
 ```
 
-Other targets: `make behavioural` closes the loop on a behavioural DCO and dividers around the same logic,
-`make divider-corners` runs the divider bench at tt, ss and ff, and `make blocks` runs every block bench at tt.
-The longer sweeps record their output under `runs/`.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make tools` | loopmeas and its tests, the d_cosim library of the logic, the model and its tests |
+| `make unit` | the measurement tests and every Icarus bench in tests/rtl/ |
+| `make model`, `make test-model` | the loop model, and its tests |
+| `make test-measure`, `make test-noise` | the measurement tests, and the known-answer tests of the noise benches' kick analysis |
+| `make signoff` | `signoff run` on the configuration alone |
+| `make behavioural` | the closed loop on a behavioural DCO and dividers around the same logic, in build/behavioural |
+| `make divider-corners` | the divider bench at tt, ss and ff at -40 and 125 °C, recorded in runs/divider-corners.txt |
+| `make dco-corners` | the DCO tuning bench at tt, ss and ff, written to runs/dco-tuning.txt |
+| `make blocks` | every block bench at tt, recorded in runs/blocks-tt.txt |
+| `make plots` | the plots in doc/plots from the recorded runs |
+| `make clean` | removes build/ |
+
+Note that `make dco-corners` overwrites runs/dco-tuning.txt, which also holds the stress, operating-point,
+fine-step and buffer runs, and that `make plots` still reads the fine-code sweep that the tuning bench no longer
+prints, so it stops with a message until it reads the band bench.
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). It judges what the
 project builds and is not part of it. Only a last line of `SIGNOFF PASS` is signed off. A last line of
@@ -84,11 +171,13 @@ prints. Rows with no colon in that list are parts of the specification that are 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and `analog_top.spice`, the level above them |
-| `benches/` | ngspice testbenches of the blocks and the closed-loop decks |
+| `benches/` | ngspice testbenches of the blocks and the closed-loop deck |
 | `rtl/` | the synthesisable SystemVerilog logic |
 | `sim/` | the d_cosim wrapper of the logic and the behavioural closed loop |
 | `src/measure/` | `loopmeas`, which reads ngspice waveforms and measures phase, frequency, lock and power |
-| `scripts/` | the closed-loop bench that signoff runs, its preload search, and the CI test driver |
+| `src/model/` | the C++ loop model |
+| `scripts/` | the loop and logic benches that signoff runs, the preload search, plots and the CI test driver |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | unit tests of the measurement code and the logic, and planted faults |
-| `doc/` | block notes, the logic, the review table and notes on design failures |
+| `tests/` | tests of the measurement, the model, the noise analysis and the logic, inputs in `tests/cases/`, planted faults |
+| `runs/` | recorded runs of the longer sweeps, the loop bench and the model |
+| `doc/` | block notes, the logic, the loop model, the datasheet, the review table and notes on design failures |
