@@ -1,11 +1,15 @@
 # Datasheet: 1.6 GHz spread-spectrum clock generator
 
 SKY130, 1.8 V ±5 %, -40 to 125 °C. Fractional-N bang-bang digital PLL with four-tap FIR-embedded binary
-phase detection, LC DCO with 6-bit coarse and 10-bit fine banks, 60 MHz reference, 1.600 GHz output.
-Every figure below names its run. None comes from an extracted layout, because no block is drawn yet, and
-none comes from the C++ loop model, which is not built yet.
+phase detection, LC DCO with 6-bit coarse and 10-bit fine banks, 60 MHz reference, 1.600 GHz output with a
+30 kHz, -5000 ppm down-spread triangle. Every figure below names its run. "Schematic" figures come from the
+hand-written netlists with junction areas and estimated wire loads, and "model" figures from the C++ loop model
+on parameter files written from those runs. No block is drawn yet, so none comes from an extracted layout.
 
-## Pins of the analog top
+## Pins
+
+The analog top holds the bias, DCO, buffer, reference buffer, four dividers and SAFFs, the prescaler and the
+realign retiming flops.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -20,55 +24,103 @@ none comes from the C++ loop model, which is not built yet.
 | clk_mon | out | DCO clock divided by 16 for the monitor |
 | clk_out | out | PHY clock |
 
+The logic top, `sscg_digital`, connects to those pins and gives the host these:
+
+| Pin | Direction | Description |
+|---|---|---|
+| pclk | in | host register clock |
+| rst_n | in | asynchronous reset of every clock domain |
+| addr[5:0], wdata[15:0], write | in | register write, taken on a pclk edge with write high |
+| rdata[15:0] | out | read data for addr |
+| lock | out | lock, from the clk_mon domain, low whenever clk_mon is not running |
+| loss_of_lock | out | rises when lock falls and stays up until lock returns |
+| cal_fail | out | calibration has given up, lock is never claimed |
+
+The logic's slip and missed-cycle checks need divider 0's retimed output, which the analog top does not bring
+out yet.
+
+## Registers
+
+Writes land in a staged copy. Writing 1 to CONTROL bit 0 checks it and, if every value is in range, applies it
+whole at the triangle's top. The full map with every bit and reset value is in Loop logic, Registers.
+
+| Address | Name | Contents |
+|---|---|---|
+| 0x00 | CONTROL | apply, monitor measurement, calibrate again, clear status |
+| 0x01 | MODE | spreading, FIR mode, bypass, open loop, acquisition gear, monitor gate alignment, enable |
+| 0x02, 0x03 | RATIO_LOW, RATIO_HIGH | modulator fraction, 24 bits (2/3 = 0xaaaaab) |
+| 0x04, 0x05 | SPREAD_DEPTH, SPREAD_HALF_PERIOD | triangle depth and half period (8738 and 1000 give -5000 ppm at 30 kHz) |
+| 0x06 to 0x09 | KP_TRACK, KI_TRACK, KP_ACQUIRE, KI_ACQUIRE | loop gains of both gears |
+| 0x0a | FILTER | IIR shift and modulator dither |
+| 0x0b | MONITOR_GATE | monitor gate length in reference cycles |
+| 0x0c to 0x0f | COARSE_PRELOAD, INTEGRAL_LOW, INTEGRAL_HIGH, GAIN_REFERENCE | preloads for bypass and open loop, gain reference span |
+| 0x10 | STATUS | lock, loss of lock, cal_fail, dropout, refusals and their causes |
+| 0x11 to 0x15 | CALIBRATION, FINE_SPAN, GAIN_SCALE, FEED_GAIN_LOW, FEED_GAIN_HIGH | band-search result, measured fine range, gain and feed scales |
+| 0x16, 0x17 | MONITOR_COUNT, MONITOR_STATUS | last monitor count and its flags |
+| 0x18 | FINE_CODE | fine code in force |
+
 ## Performance
 
-Each row of the specification, with its limit and where it stands.
+Where a cell holds two figures they are at -40 and 125 °C. A pending cell has no recorded run yet.
 
-| Row | Limit | Result | Run |
-|---|---|---|---|
-| DCO range, 1.56 to 1.64 GHz covered at every corner | covered | covered at tt, ss and ff with fine at its ends and at mid-range | schematic, dco_tuning bench (the model bench and layout are not built) |
-| Adjacent-band overlap | 1 MHz | not measured over every band | model bench not built |
-| Band overlap and fine DNL under mismatch | 1 MHz, 1 LSB | not measured | mismatch bench not built |
-| Cold lock with band search | 25 µs | not measured | model and band search not built |
-| Relock after a 10 µs dropout | 3 µs | not measured | model and dropout handling not built |
-| Loop bandwidth | 0.5 to 2 MHz | not measured | model not built |
-| Peaking | 3 dB | not measured | model not built |
-| Jitter, 1 to 100 MHz, ss, spreading on | 2.5 ps rms | not estimated | model and noise benches not built |
-| Triangle tracking | 500 ppm | not measured | triangle and model not built |
-| Peak power reduction at 100 kHz RBW | 10 dB (15 dB stretch) | not measured | triangle and model not built |
-| Monitor reading, 2048-cycle gate | ±0.05 % | not measured | monitor and model not built |
-| Power at typical, on transistors | 30 mW | 9.9 mW for the analog top in lock, logic not included | schematic, loop bench, tt |
-| Lock on transistors at typical | locked | locked, -76 ppm, no slip | schematic, loop bench, tt |
-| Lock on transistors at every corner | locked | tt locked; ss not yet run to the end; ff finds no operating point | schematic, loop bench |
-| Model against transistors on a phase step | 20 % | not compared | model not built |
-| Logic bench and reset test, flow slack and routing | 0 failures, no negative slack | not run | logic bench and flow not built |
-| Divider count against 26 + mc, R1 sweep | 0 errors | 0 at tt, ss and ff | schematic, divider bench |
-| Divider first edge after realign | 1 DCO period | 0.55, 0.66, 0.89 at tt, ss, ff | schematic, divider bench |
+| Row | Limit | Typical | Slow | Fast | Run |
+|---|---|---|---|---|---|
+| DCO range, lowest frequency | at most 1.56 GHz | 1.3987 GHz | 1.3175 GHz | 1.4806 GHz | schematic, dco_bands bench (tt by a hand run of the same deck) |
+| DCO range, highest frequency | at least 1.64 GHz | 1.8277 GHz | 1.7352 GHz | 1.8990 GHz | as above |
+| Smallest adjacent-band overlap | at least 1 MHz | 101.2 MHz | 6.4 MHz (one suspect run, 96.6 MHz without it) | 104.6 MHz | as above |
+| Band overlap and fine-step error under mismatch | 1 MHz, 1 LSB | pending, no mismatch bench | pending | pending | |
+| Cold lock with band search | 25 µs | pending, model has no band search | pending | pending | model |
+| Relock after a 10 µs dropout | 3 µs | pending, model has no dropout | pending | pending | model |
+| Loop bandwidth, lowest to highest of four cases | 0.5 to 2 MHz | 0.528 to 1.290 MHz | 0.546 to 1.249 MHz | 0.552 to 1.219 MHz | model, attempt 3 settings |
+| Peaking, worst of four cases | at most 3 dB | 1.54 dB | 0.85 dB | 1.54 dB | model, attempt 3 settings |
+| Jitter 1 to 100 MHz, spreading on | 2.5 ps rms at the slow corner | not a row here | 2.72 ps, not met | not a row here | model, attempt 3 settings, placeholder device noise |
+| Output frequency against the ideal triangle | 500 ppm | pending, model does not run the logic's triangle | pending | pending | model |
+| Peak power reduction at 100 kHz RBW | 10 dB (15 dB stretch) | pending, model does not run the logic's triangle | pending | pending | model |
+| Monitor reading against the DCO frequency | ±0.05 % | pending, model has no monitor | pending | pending | model |
+| Prescaler ratio at 1.4, 1.6 and 1.94 GHz | 16 | 16 | 16 | 16 | schematic, prescaler bench |
+| Power, analog top in lock | 30 mW at typical, with the logic | 9.93 mW | 9.29 mW, not a row | no figure | schematic, loop bench, netlists before this round's block changes |
+| Closed loop on transistors locks | locked | ten-cycle run passes, whole run pending (sign-off run) | not locked | no figure, pending (sign-off run) | schematic, loop bench |
+| Model against transistors on a phase step | within 20 % | pending | pending | pending | model and schematic |
+| Divider periods that differ from 26 + mc | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, divider bench |
+| First divider edge after realign | 1 DCO period | 0.55, 0.51 | 0.85, 0.79 | 0.69, 0.62 | schematic, divider bench |
+| Largest voltage on a DCO device | 1.95 V | 1.831, 1.832 V | 1.729, 1.723 V | 1.924, 1.929 V | schematic, dco_stress bench |
 
-## Power at the typical corner
+The model rows use the settings chosen in the model (Loop model, Loop settings), which include a stagger of taps
+1 and 3 that the analog top does not have yet and gains that are not the logic's reset values. The loop runs on
+transistors were made before this round's changes to the DCO, divider, buffer and tap release. The logic bench,
+reset test and flow rows are given in the README's results.
 
-| Block | Budget (mW) | Simulated (mW) | Run |
-|---|---|---|---|
-| DCO core and banks | 6.0 | 5.85 | schematic, dco_tuning bench, coarse 32, fine 512 |
-| cml2cmos with the PHY load | 5.0 | 3.19 | schematic, cml2cmos bench |
-| four dividers | 5.0 | 0.95 | schematic, divider_top bench, four times one divider (clock pin charge is the buffer's) |
-| prescaler | 1.0 | 0.07 | schematic, prescaler bench at 1.6 GHz |
-| refbuf and four SAFFs | 1.0 | 0.12 | schematic, refbuf and saff benches |
-| bias | 0.5 | 0.33 | schematic, bias bench, with the currents it sinks |
-| whole analog top in lock | 30 (limit with the logic) | 9.9 | schematic, loop bench at tt |
+## Power
+
+Each block on its own bench with its real loads. The DCO and buffer rows include the reference diodes that the
+bias block's sinks feed, so the bias row is the bias block's own supply.
+
+| Block | Budget at typical (mW) | Typical (mW) | Slow (mW) | Fast (mW) | Run |
+|---|---|---|---|---|---|
+| DCO core and banks | 6.0 | 4.23 | 3.96 | 4.61 | schematic, dco_tuning bench, coarse 32, fine 512 |
+| cml2cmos with the PHY load | 5.0 | 3.20 | 2.92 | 3.52 | schematic, cml2cmos bench at 1.6 GHz |
+| four dividers | 5.0 | 0.57 | 0.56 | 0.61 | schematic, divider_top bench at 1.6 GHz, four times 0.142, 0.139 and 0.153 mW (the clock pin's charge is the buffer's) |
+| prescaler | 1.0 | 0.072 | 0.067 | 0.077 | schematic, prescaler bench at 1.6 GHz |
+| refbuf and four SAFFs | 1.0 | 0.12 | 0.11 | 0.13 | schematic, refbuf and saff benches |
+| bias, own supply | 0.5 | 0.075 | 0.071 | 0.082 | schematic, bias bench |
+| logic | 2.0 | pending, no flow script | | | OpenROAD flow |
+| whole analog top in lock | | 9.93 | 9.29 | no figure | schematic, loop bench, netlists before this round's block changes (whole run at tt, ten-cycle run at ss) |
+
+Over the temperature ends the DCO draws 2.50 to 7.33 mW, and at the fast corner and 125 °C it is over its 6 mW
+budget (schematic, dco_op bench). The loop bench's analog-top figures include the DCO with its earlier mirror
+ratio of 31.
 
 ## Plots
 
-- `doc/plots/dco_tuning.png`: DCO frequency against fine code at coarse 0, 32 and 63, at tt, ss and ff
-  (schematic, dco_tuning bench). The shaded band is 1.56 to 1.64 GHz.
-- `doc/plots/lock_transient.png`: the closed loop on transistors at tt, tap-averaged phase error and fine
-  code by reference cycle, with the 100 ps reference step at cycle 8 (schematic, loop bench).
-
-Both are drawn by `scripts/plots` from the runs recorded under `runs/`.
+- `doc/plots/dco_tuning.png`: DCO frequency against fine code at coarse 0, 32 and 63, at tt, ss and ff, with
+  1.56 to 1.64 GHz shaded (schematic, dco_tuning bench on the DCO before its bank references and tail filter).
+- `doc/plots/lock_transient.png`: the earlier typical closed loop on transistors, tap-averaged phase error and
+  fine code by reference cycle, with the 100 ps reference step at cycle 8 (schematic, loop bench, runs/loop-tt).
+  The tap average carries the modulator's pattern, so this plot shows no settling of the DCO's own phase.
 
 ## Not yet characterised
 
-Band search, the triangle and two-point feed, gain calibration, the monitor, dropout handling, the register
-block, the C++ loop model (and with it lock time, relock, bandwidth, peaking, jitter, triangle tracking, peak
-power reduction and the monitor error), the mismatch bench, the DCO layout and the logic's flow. The list of
-open items, `signoff/pending`, holds each of them.
+The closed loop on transistors on the present design at every corner, the model's cold lock, relock, triangle,
+peak power reduction and monitor rows (the model runs the loop core only), the model bench, the agreement of the
+model with the transistors, the mismatch bench, the background gain calibration, the stagger of taps 1 and 3,
+the DCO layout and the logic's flow. The list of open items, `signoff/pending`, holds each of them.
