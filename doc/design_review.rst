@@ -45,9 +45,9 @@ Review of the plan
      - Loop models put the modulator terms at 2.7 to 5 ps at 0.8 MHz bandwidth, over the jitter budget.
      - Bandwidth aimed low and held by gain calibration, detector and filter chosen in the model.
      - Not met. Five settings were tried in the model at tt, ss and ff, with FIR mode off as comparison. The
-       chosen one gives 2.72 ps at ss with spreading on (model, attempt 3, placeholder device noise) and the
-       best with the bandwidth floor held was 2.64 ps (model, attempt 5), against 2.5 ps. The background gain
-       calibration is not built (``sscg:spec:jitter``, ``gain_calibration``).
+       chosen one gives 2.72 ps at ss with spreading on (model, attempt 3, placeholder device noise) against
+       2.5 ps, and no setting tried held the 0.52 MHz floor with less. The background gain calibration is not
+       built (``sscg:spec:jitter``, ``gain_calibration``).
    * - R3
      - high
      - At the fraction 2/3 with no spreading the modulator repeats 0,1,1 and the detector gain jumps.

@@ -67,8 +67,8 @@ T/2 stagger on taps 1 and 3, Kp 480 kHz and Ki 1750 Hz per unit of tap sum, IIR 
 analog top does not stagger taps 1 and 3 yet, and those gains and filter settings are not the logic's reset
 values, so the design as built is not yet the one these rows describe. Their timing and noise parameters are
 partly placeholders, and the bands other than 0, 31, 32 and 63 are interpolated. The first loop's settings give
-8.4 ps of deterministic jitter and 4.6 dB of peaking at tt in the same model (attempt 1). The jitter row is not
-met by any setting tried. The best with the bandwidth floor held is 2.64 ps at ss (attempt 5).
+8.4 ps of deterministic jitter with spreading off and 4.6 dB of peaking at tt in the same model (attempt 1). The
+jitter row is not met by any setting tried that holds the loop's 0.52 MHz floor, and 2.72 ps is the best of them.
 
 The DCO band figures are from the schematic band bench, at the three sign-off corners only. The slow corner's
 smallest overlap comes from one run that read the code before it (failure note on the band bench). The sign-off
@@ -95,7 +95,8 @@ divider period and lower the fine code after the later reference. At the typical
 cycles must also raise lock and hold it, stay within 100 ppm over the last 32 cycles with no slip or miscount,
 and keep the DCO's phase within 40 ps of its last-32-cycle mean through those cycles. At ss and ff a settling run
 on a behavioural DCO and dividers, fitted to that corner's search, check run and ten-cycle delays, stands in for
-the whole run. The bench's limit is 110 minutes.
+the whole run. The whole run also prints the DCO's deterministic jitter from clk_int over its last 32 cycles,
+which is a noiseless figure and not random jitter. The bench's limit is 110 minutes.
 
 The recorded loop runs predate this round's DCO, divider, buffer and release changes. At the typical corner the
 ten-cycle run counted 51 periods without error and moved the fine code by -2 LSB, the right sign, though the
