@@ -102,7 +102,7 @@ The recorded loop runs predate this round's DCO, divider, buffer and release cha
 ten-cycle run counted 51 periods without error and moved the fine code by -2 LSB, the right sign, though the
 DCO's own correction was only -3.0 ps for the 100 ps step (runs/loop-tt-ten). At the slow corner three runts of taps 1 to 3
 just after their release were counted as short periods and the fine code rose by 32 LSB, because the release had
-left the taps about 110 ps late, while the behavioural settling run locked at cycle 76 with -15.8 ppm
+left the taps about 110 ps later than at the typical corner, while the behavioural settling run locked at cycle 76 with -15.8 ppm
 (runs/loop-ss-ten). At the fast corner the deck had no operating point, a fault of the buffer's input bias since
 mended (runs/loop-ff-ten). An earlier whole run at the typical corner, on the older tap-mean bench, raised lock at
 cycle 71 and held it with -76 ppm (runs/loop-tt). The sign-off run will give these rows on the present design.
