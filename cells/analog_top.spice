@@ -13,20 +13,39 @@ xdco vdd vss tank_p tank_n ct ibias_dco coarse0 coarse1 coarse2 coarse3 coarse4 
 xcoil tank_p tank_n ct coil
 xbuf vdd vss tank_p tank_n ibias_buf clk_int clk_out cml2cmos
 
+* Stagger clock for taps 1 and 3
+* A second buffer on the swapped tank sides gives clk_stagger, in antiphase with clk_int. Its edges
+* sit half a DCO period from clk_int's by the tank's own symmetry, whatever the buffers' duty cycle.
+* Each tank side then carries one p-side and one n-side buffer input, so the tank stays balanced.
+* The buffer has its own bias block, so both buffers see the 40 uA they were designed for, and
+* the spare DCO sink of that block is tied off. Its PHY output drives only its stub.
+xbias_stagger vdd vss en vss ibias_stagger bias
+xbuf_stagger vdd vss tank_n tank_p ibias_stagger clk_stagger clk_stagger_out cml2cmos
+
 * Taps
 xdiv0 vdd vss clk_int mc0 hold0 out0 divider
-xdiv1 vdd vss clk_int mc1 hold1 out1 divider
+xdiv1 vdd vss clk_stagger mc1 hold1 out1 divider
 xdiv2 vdd vss clk_int mc2 hold2 out2 divider
-xdiv3 vdd vss clk_int mc3 hold3 out3 divider
+xdiv3 vdd vss clk_stagger mc3 hold3 out3 divider
 xsaff0 vdd vss ref out0 early0 saff
 xsaff1 vdd vss ref out1 early1 saff
 xsaff2 vdd vss ref out2 early2 saff
 xsaff3 vdd vss ref out3 early3 saff
 
+* Tap load balance
+* Tap 0 also clocks the three retiming flops. Without a matching load on the other taps its edge
+* came 26 ps after theirs (tt, 125 C), which shifts one detector threshold and the stagger with it.
+* Each other tap gets a clkinv_2 (5.2 fF, against 5.3 fF of three flop clock pins) and a route as
+* long as tap 0's.
+xbalance1 out1 vss vss vdd vdd balance1 sky130_fd_sc_hd__clkinv_2
+xbalance2 out2 vss vss vdd vdd balance2 sky130_fd_sc_hd__clkinv_2
+xbalance3 out3 vss vss vdd vdd balance3 sky130_fd_sc_hd__clkinv_2
+
 * Realign retiming
 * Tap 0 is released on a reference edge and taps 1 to 3 on tap 0's output edges, so that each
 * later tap starts a whole number of DCO cycles after tap 0 (27, 53 and 80 at the fraction 2/3)
 * whatever the DCO phase at release. The request sets the flop at once and is released on the edge.
+* Taps 1 and 3 synchronise the release to clk_stagger, so they start half a cycle off that count.
 xnreq0 realign0 vss vss vdd vdd nreq0 sky130_fd_sc_hd__inv_1
 xnreq1 realign1 vss vss vdd vdd nreq1 sky130_fd_sc_hd__inv_1
 xnreq2 realign2 vss vss vdd vdd nreq2 sky130_fd_sc_hd__inv_1
@@ -40,10 +59,15 @@ xhold3 out0 realign3 nreq3 vss vss vdd vdd hold3 sky130_fd_sc_hd__dfstp_1
 xpre vdd vss clk_int clk_mon prescaler
 
 * Wire loads
-cwire_clk_int clk_int vss 40f        $ 450 um of met3 to four dividers and the prescaler
+cwire_clk_int clk_int vss 27f        $ 300 um of met3 to dividers 0 and 2 and the prescaler
+cwire_clk_stagger clk_stagger vss 31f   $ 345 um of met3 beside clk_int to dividers 1 and 3, 45 um longer to match the prescaler's 4 fF clock pin
+cwire_clk_stagger_out clk_stagger_out vss 2f   $ 20 um stub, unused PHY output of the stagger buffer
+cwire_tank_p tank_p vss 3f           $ 30 um of met4 from the tank to the stagger buffer
+cwire_tank_n tank_n vss 3f           $ same on the n side
 cwire_out0 out0 vss 20f              $ 200 um of met2 to the SAFF and the retiming flops
-cwire_out1 out1 vss 12f              $ 120 um of met2 to the SAFF
-cwire_out2 out2 vss 12f              $ 120 um of met2 to the SAFF
-cwire_out3 out3 vss 12f              $ 120 um of met2 to the SAFF
+cwire_out1 out1 vss 20f              $ 200 um of met2 to the SAFF, length-matched to out0
+cwire_out2 out2 vss 20f              $ 200 um of met2 to the SAFF, length-matched to out0
+cwire_out3 out3 vss 20f              $ 200 um of met2 to the SAFF, length-matched to out0
 cwire_ibias_buf ibias_buf vss 15f    $ 150 um of met2 from the bias block
+cwire_ibias_stagger ibias_stagger vss 15f   $ 150 um of met2 from the second bias block
 .ends

@@ -1,0 +1,231 @@
+T/2 stagger of taps 1 and 3 on the real DCO, both clock buffers and four taps
+.include ../cells/coil.spice
+.include ../cells/dco.spice
+.include ../cells/bias.spice
+.include ../cells/cml2cmos.spice
+.include ../cells/refbuf.spice
+.include ../cells/divider.spice
+.include ../cells/prescaler.spice
+.include phy_load.spice
+.param vdd=1.8
+.param coarse=32 fine=512
+.param tref={1/60e6} tfirst=2n tstop=42n
+.csparam supply={vdd}
+.csparam tstop={tstop}
+
+* Supplies
+* The stagger buffer and its bias block have supplies of their own for the power figures, and
+* the logic's drivers and the PHY tree a third.
+vdd vdd 0 {vdd}
+vstagger vdd_stagger 0 {vdd}
+vbias_stagger vdd_bias_stagger 0 {vdd}
+vddd vddd 0 {vdd}
+
+* Enable and reference
+ven en_src 0 {vdd}
+ren en_src en_in 1k
+xden en_in 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+vref ref_src 0 pulse(0 {vdd} {tfirst} 100p 100p {tref/2-100p} {tref})
+rref ref_src ref_in 50
+
+* Codes, mc pattern and realign through the logic's output drivers
+* mc is held at 0 0 1 1, so taps 0 and 1 count 26 and taps 2 and 3 count 27. Every realign bit
+* falls before the first reference edge, so tap 0 starts on it and taps 1 to 3 on tap 0's first edge.
+.subckt stagger_bit out vdd level=0
+vbit in_src 0 {level}
+rbit in_src in 1k
+xbuf in 0 0 vdd vdd out sky130_fd_sc_hd__buf_2
+.ends stagger_bit
+
+* The codes are static, so plain sources through about a buffer's output resistance stand in
+* for their drivers and keep the run short.
+.subckt stagger_code out level=0
+vcode code_src 0 {level}
+rcode code_src out 500
+.ends stagger_code
+xcoarse0 coarse0 stagger_code level={vdd*(floor(coarse/1)-2*floor(coarse/2))}
+xcoarse1 coarse1 stagger_code level={vdd*(floor(coarse/2)-2*floor(coarse/4))}
+xcoarse2 coarse2 stagger_code level={vdd*(floor(coarse/4)-2*floor(coarse/8))}
+xcoarse3 coarse3 stagger_code level={vdd*(floor(coarse/8)-2*floor(coarse/16))}
+xcoarse4 coarse4 stagger_code level={vdd*(floor(coarse/16)-2*floor(coarse/32))}
+xcoarse5 coarse5 stagger_code level={vdd*(floor(coarse/32)-2*floor(coarse/64))}
+xfine0 fine0 stagger_code level={vdd*(floor(fine/1)-2*floor(fine/2))}
+xfine1 fine1 stagger_code level={vdd*(floor(fine/2)-2*floor(fine/4))}
+xfine2 fine2 stagger_code level={vdd*(floor(fine/4)-2*floor(fine/8))}
+xfine3 fine3 stagger_code level={vdd*(floor(fine/8)-2*floor(fine/16))}
+xfine4 fine4 stagger_code level={vdd*(floor(fine/16)-2*floor(fine/32))}
+xfine5 fine5 stagger_code level={vdd*(floor(fine/32)-2*floor(fine/64))}
+xfine6 fine6 stagger_code level={vdd*(floor(fine/64)-2*floor(fine/128))}
+xfine7 fine7 stagger_code level={vdd*(floor(fine/128)-2*floor(fine/256))}
+xfine8 fine8 stagger_code level={vdd*(floor(fine/256)-2*floor(fine/512))}
+xfine9 fine9 stagger_code level={vdd*(floor(fine/512)-2*floor(fine/1024))}
+xmc0 mc0 vddd stagger_bit level=0
+xmc1 mc1 vddd stagger_bit level=0
+xmc2 mc2 vddd stagger_bit level={vdd}
+xmc3 mc3 vddd stagger_bit level={vdd}
+vrealign realign_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+rrealign realign_src realign_in 1k
+xrealign0 realign_in 0 0 vddd vddd realign0 sky130_fd_sc_hd__buf_2
+xrealign1 realign_in 0 0 vddd vddd realign1 sky130_fd_sc_hd__buf_2
+xrealign2 realign_in 0 0 vddd vddd realign2 sky130_fd_sc_hd__buf_2
+xrealign3 realign_in 0 0 vddd vddd realign3 sky130_fd_sc_hd__buf_2
+
+* Device under test: the analog top's clock and tap path
+* This is the analog top's netlist from the bias to the flip-flops, with the stagger buffer and
+* its bias block moved onto their own supplies. A change there must be made here as well. Each
+* flip-flop is reduced to its data input inverter, the only part of it that loads a tap.
+xbias vdd 0 en ibias_dco ibias_buf bias
+xrefbuf vdd 0 ref_in ref clk_logic refbuf
+xdco vdd 0 tank_p tank_n ct ibias_dco coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 dco
+xcoil tank_p tank_n ct coil
+xbuf vdd 0 tank_p tank_n ibias_buf clk_int clk_out cml2cmos
+xbias_stagger vdd_bias_stagger 0 en 0 ibias_stagger bias
+xbuf_stagger vdd_stagger 0 tank_n tank_p ibias_stagger clk_stagger clk_stagger_out cml2cmos
+xdiv0 vdd 0 clk_int mc0 hold0 out0 divider
+xdiv1 vdd 0 clk_stagger mc1 hold1 out1 divider
+xdiv2 vdd 0 clk_int mc2 hold2 out2 divider
+xdiv3 vdd 0 clk_stagger mc3 hold3 out3 divider
+xsaffp0 saff0 out0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.395 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsaffn0 saff0 out0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.395 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsaffp1 saff1 out1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.395 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsaffn1 saff1 out1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.395 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsaffp2 saff2 out2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.395 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsaffn2 saff2 out2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.395 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsaffp3 saff3 out3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.395 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsaffn3 saff3 out3 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.395 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbalance1 out1 0 0 vdd vdd balance1 sky130_fd_sc_hd__clkinv_2
+xbalance2 out2 0 0 vdd vdd balance2 sky130_fd_sc_hd__clkinv_2
+xbalance3 out3 0 0 vdd vdd balance3 sky130_fd_sc_hd__clkinv_2
+xnreq0 realign0 0 0 vdd vdd nreq0 sky130_fd_sc_hd__inv_1
+xnreq1 realign1 0 0 vdd vdd nreq1 sky130_fd_sc_hd__inv_1
+xnreq2 realign2 0 0 vdd vdd nreq2 sky130_fd_sc_hd__inv_1
+xnreq3 realign3 0 0 vdd vdd nreq3 sky130_fd_sc_hd__inv_1
+xhold0 ref realign0 nreq0 0 0 vdd vdd hold0 sky130_fd_sc_hd__dfstp_1
+xhold1 out0 realign1 nreq1 0 0 vdd vdd hold1 sky130_fd_sc_hd__dfstp_1
+xhold2 out0 realign2 nreq2 0 0 vdd vdd hold2 sky130_fd_sc_hd__dfstp_1
+xhold3 out0 realign3 nreq3 0 0 vdd vdd hold3 sky130_fd_sc_hd__dfstp_1
+xpre vdd 0 clk_int clk_mon prescaler
+cwire_clk_int clk_int 0 27f
+cwire_clk_stagger clk_stagger 0 31f
+cwire_clk_stagger_out clk_stagger_out 0 2f
+cwire_tank_p tank_p 0 3f
+cwire_tank_n tank_n 0 3f
+cwire_out0 out0 0 20f
+cwire_out1 out1 0 20f
+cwire_out2 out2 0 20f
+cwire_out3 out3 0 20f
+cwire_ibias_buf ibias_buf 0 15f
+cwire_ibias_stagger ibias_stagger 0 15f
+
+* PHY clock tree
+xphy clk_out clk_phy vddd 0 phy_load
+
+* The tank starts near its final amplitude, as in the DCO tuning testbench.
+.ic v(tank_p)=0.63 v(tank_n)=0.53 v(ct)=0.58
+
+* Analysis
+.options method=trap
+.tran 2p {tstop} 0 10p
+
+* Measures
+* The DCO period is taken over whole cycles from 20 ns on. The first edge of taps 1 and 3 after
+* 30 ns is compared with the first edge of tap 0 and of tap 2 after a point 13 DCO periods before
+* it, and each difference is taken modulo the DCO period into [0, T). A missing edge leaves its
+* pairs unmeasured and is counted in missing_edges.
+.control
+run
+let half = supply/2
+let vdiff = v(tank_p) - v(tank_n)
+meas tran tcycle_first when vdiff=0 rise=1 from=20n
+meas tran tcycle_tenth when vdiff=0 rise=11 from=20n
+let tcycle_count = floor((tstop - tcycle_first)/((tcycle_tenth - tcycle_first)/10)) - 2
+let tcycle_index = tcycle_count + 1
+meas tran tcycle_last when vdiff=0 rise=$&tcycle_index from=20n
+let period = (tcycle_last - tcycle_first)/tcycle_count
+let period_ps = 1e12*period
+let frequency_ghz = 1e-9/period
+echo "dco_frequency_ghz = $&frequency_ghz"
+echo "dco_period_ps = $&period_ps"
+
+* Tap edges
+let missing = 0
+let pairs = 0
+let total = 0
+let worst = 0
+let lowest = period
+let highest = 0
+foreach late 1 3
+  let tlate = -1
+  meas tran tlate when v(out$late)=$&half rise=1 from=30n > /dev/null
+  if tlate < 0
+    let missing = missing + 1
+  else
+    let window = tlate - 13*period
+    foreach early 0 2
+      let tearly = -1
+      meas tran tearly when v(out$early)=$&half rise=1 from=$&window > /dev/null
+      if tearly < 0
+        let missing = missing + 1
+      else
+        let delay = tlate - tearly
+        let offset = delay - period*floor(delay/period)
+        let deviation = 100*abs(offset - period/2)/(period/2)
+        let pairs = pairs + 1
+        let total = total + offset
+        if deviation > worst
+          let worst = deviation
+        end
+        if offset < lowest
+          let lowest = offset
+        end
+        if offset > highest
+          let highest = offset
+        end
+      end
+    end
+  end
+end
+let stagger_ps = 1e12*total/pairs
+let lowest_ps = 1e12*lowest
+let highest_ps = 1e12*highest
+echo "missing_edges = $&missing"
+echo "stagger_pairs = $&pairs"
+echo "stagger_ps = $&stagger_ps"
+echo "stagger_lowest_ps = $&lowest_ps"
+echo "stagger_highest_ps = $&highest_ps"
+echo "stagger_error_pct = $&worst"
+
+* The same offset between the two clocks' falling edges, which move the dividers
+let clock_total = 0
+let clock_worst = 0
+let j = 1
+while j <= 20
+  meas tran tlate when v(clk_stagger)=$&half fall=$&j from=20n > /dev/null
+  let window = tlate - period
+  meas tran tearly when v(clk_int)=$&half fall=1 from=$&window > /dev/null
+  let delay = tlate - tearly
+  let offset = delay - period*floor(delay/period)
+  let clock_total = clock_total + offset
+  let deviation = 100*abs(offset - period/2)/(period/2)
+  if deviation > clock_worst
+    let clock_worst = deviation
+  end
+  let j = j + 1
+end
+let clock_stagger_ps = 1e12*clock_total/20
+echo "clock_stagger_ps = $&clock_stagger_ps"
+echo "clock_stagger_error_pct = $&clock_worst"
+
+* Supply power over whole DCO cycles
+meas tran istagger avg i(vstagger) from=tcycle_first to=tcycle_last
+meas tran ibias_stagger avg i(vbias_stagger) from=tcycle_first to=tcycle_last
+meas tran itop avg i(vdd) from=tcycle_first to=tcycle_last
+let buffer_mw = -1e3*supply*istagger
+let bias_mw = -1e3*supply*ibias_stagger
+let top_mw = -1e3*supply*itop
+echo "stagger_buffer_power_mw = $&buffer_mw"
+echo "stagger_bias_power_mw = $&bias_mw"
+echo "clock_path_power_mw = $&top_mw"
+.endc
+.end
