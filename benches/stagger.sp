@@ -171,6 +171,8 @@ foreach late 1 3
         let delay = tlate - tearly
         let offset = delay - period*floor(delay/period)
         let deviation = 100*abs(offset - period/2)/(period/2)
+        let cycles = delay/period
+        echo "tap{$late}_after_tap{$early}_cycles = $&cycles"
         let pairs = pairs + 1
         let total = total + offset
         if deviation > worst
