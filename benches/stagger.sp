@@ -131,8 +131,8 @@ xphy clk_out clk_phy vddd 0 phy_load
 * Measures
 * The DCO period is taken over whole cycles from 20 ns on. The first edge of taps 1 and 3 after
 * 30 ns is compared with the first edge of tap 0 and of tap 2 after a point 13 DCO periods before
-* it, and each difference is taken modulo the DCO period into [0, T). A missing edge leaves its
-* pairs unmeasured and is counted in missing_edges.
+* it, and each difference is taken modulo the DCO period into [0, T). A missing edge is counted
+* in missing_edges and makes the error nan.
 .control
 run
 let half = supply/2
@@ -188,15 +188,19 @@ foreach late 1 3
     end
   end
 end
-let stagger_ps = 1e12*total/pairs
-let lowest_ps = 1e12*lowest
-let highest_ps = 1e12*highest
 echo "missing_edges = $&missing"
 echo "stagger_pairs = $&pairs"
-echo "stagger_ps = $&stagger_ps"
-echo "stagger_lowest_ps = $&lowest_ps"
-echo "stagger_highest_ps = $&highest_ps"
-echo "stagger_error_pct = $&worst"
+if missing = 0
+  let stagger_ps = 1e12*total/pairs
+  let lowest_ps = 1e12*lowest
+  let highest_ps = 1e12*highest
+  echo "stagger_ps = $&stagger_ps"
+  echo "stagger_lowest_ps = $&lowest_ps"
+  echo "stagger_highest_ps = $&highest_ps"
+  echo "stagger_error_pct = $&worst"
+else
+  echo "stagger_error_pct = nan"
+end
 
 * The same offset between the two clocks' falling edges, which move the dividers
 let clock_total = 0
