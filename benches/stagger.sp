@@ -124,6 +124,12 @@ xphy clk_out clk_phy vddd 0 phy_load
 * The tank starts near its final amplitude, as in the DCO tuning testbench.
 .ic v(tank_p)=0.63 v(tank_n)=0.53 v(ct)=0.58
 
+* Buffer inputs near their trip point
+* Without these the operating point at ff and -40 C fails (singular at xbuf_stagger.gp) and
+* ngspice falls back to a transient operating point that runs for many minutes.
+.nodeset v(xbuf.gp)=0.9 v(xbuf.gn)=0.9 v(xbuf.ap)=0.9 v(xbuf.an)=0.9
+.nodeset v(xbuf_stagger.gp)=0.9 v(xbuf_stagger.gn)=0.9 v(xbuf_stagger.ap)=0.9 v(xbuf_stagger.an)=0.9
+
 * Analysis
 .options method=trap
 .tran 2p {tstop} 0 10p
