@@ -125,8 +125,8 @@ xphy clk_out clk_phy vddd 0 phy_load
 .ic v(tank_p)=0.63 v(tank_n)=0.53 v(ct)=0.58
 
 * Buffer inputs near their trip point
-* Without these the operating point at ff and -40 C fails (singular at xbuf_stagger.gp) and
-* ngspice falls back to a transient operating point that runs for many minutes.
+* These let the operating point converge at ff and -40 C without the tank's .ic, but not yet
+* with it (singular at xbuf_stagger.gp, then a transient operating point of many minutes).
 .nodeset v(xbuf.gp)=0.9 v(xbuf.gn)=0.9 v(xbuf.ap)=0.9 v(xbuf.an)=0.9
 .nodeset v(xbuf_stagger.gp)=0.9 v(xbuf_stagger.gn)=0.9 v(xbuf_stagger.ap)=0.9 v(xbuf_stagger.an)=0.9
 

@@ -1,0 +1,60 @@
+# Analog top
+
+The analog top holds every block but the logic: the bias, the reference buffer, the DCO with its coil, two CML-to-CMOS buffers, the four taps of the phase detector with their realign retiming, and the monitor prescaler. It is a wiring level with no devices of its own apart from kit cells, and the decks include it above the leaf cells. Every logic output enters through a kit buffer in the logic, so the ports below are those of the logic's pins.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | 1.8 V |
+| en | in | enables both bias blocks |
+| ref_in | in | 60 MHz reference |
+| clk_logic | out | inverted reference, the logic's clock |
+| early[3:0] | out | tap decisions, 1 = divider edge before the reference edge |
+| mc[3:0] | in | modulus of each tap's next count, 1 = 27 |
+| realign[3:0] | in | high holds a tap's divider |
+| coarse[5:0], fine[9:0] | in | DCO codes |
+| clk_mon | out | DCO clock divided by 16 |
+| clk_out | out | PHY clock |
+
+## Taps
+
+Each tap is a 26/27 divider followed by a sense-amplifier flip-flop. The divider counts its clock, takes its mc bit on its own output edge and moves its output on a falling clock edge. The SAFF samples that output on the rising edge of ref and reports early. The logic sums the four decisions half a reference cycle later.
+
+Taps 0 and 2 count clk_int, the loop clock of the main buffer. Taps 1 and 3 count clk_stagger, which comes from a second buffer and is in antiphase with clk_int. Their edges therefore land half a DCO period after those of taps 0 and 2 with the same count.
+
+## Realign retiming
+
+A high realign bit sets a sky130_fd_sc_hd__dfstp_1 at once, and the flop's output holds its divider. Tap 0's flop is clocked by ref and taps 1 to 3 by tap 0's output, so a release waits for the next reference edge (tap 0) or the next tap 0 edge (the others). Each later tap then starts a whole number of DCO cycles after tap 0, plus half a cycle for taps 1 and 3, whatever the DCO phase at the release. The divider's flop A synchronises the release to its own clock.
+
+The hold flops fall about 250 ps after tap 0's edge (tt, 125 °C). That is 115 ps before the next falling edge of clk_int, which tap 2 needs, and 200 ps after a falling edge of clk_stagger, 430 ps before the next one, for taps 1 and 3. The staggered taps have the larger margin.
+
+## The stagger
+
+At the fraction 2/3 the four taps' thresholds fall on a grid of a third of a DCO period (208 ps), and the bang-bang loop wanders between them. Moving taps 1 and 3 by half a period interleaves their thresholds with those of taps 0 and 2, so the steps become a sixth of a period (104 ps). The loop model chose this for the jitter row.
+
+Taking the half period from the other edge of clk_int would make it clk_int's high time. A duty of 45 % then gives steps of 73 and 135 ps, and clk_int measured 47.5 % at ss, 1.71 V, -40 °C. We take it from the tank instead. The second buffer (xbuf_stagger) is a copy of cml2cmos with tank_p and tank_n swapped. Because the tank is differential and symmetric, tank_p crosses its own mean exactly half a period after tank_n does, and the two buffers turn equal crossings into equal delays, so the duty cycle of either buffer never enters. What remains is the mismatch of the two buffers and their loads.
+
+The loads are balanced for that reason. clk_int carries dividers 0 and 2 and the prescaler (4 fF), and clk_stagger carries dividers 1 and 3 on a route 45 µm longer, so both see about 57 fF. Each tank side carries one p-side and one n-side buffer input. The stagger buffer's PHY output drives only a stub, which does not reach its loop clock because the two output chains meet only at the weak keepers. The second buffer has its own bias block, because two reference diodes on one 40 µA output would each get 20 µA and halve the tail limit of the main buffer too. Its DCO sink is tied to vss.
+
+Tap 0 also clocks the three realign flops and carries 200 µm of route to them. Taps 1 to 3 carry a sky130_fd_sc_hd__clkinv_2 and routes of the same length, so the four tap outputs see the same load. Without them tap 0 rose 26 ps after the others (see the note on the tap 0 load skew).
+
+The second buffer's input capacitance on the tank lowers the DCO frequency by 1.33 MHz (1.5835 to 1.5822 GHz at coarse 32, fine 512, tt, 27 °C, schematic, hand run of the stagger testbench without the second buffer). That is 0.08 %, a third of a coarse step, and the band search takes it up.
+
+## Results
+
+Testbench (stagger): the analog top's netlist from the bias to the flip-flops, with the real DCO and coil at coarse 32 and fine 512, started near its final amplitude, the real bias blocks, both buffers and the PHY clock tree. The stagger buffer and its bias block run on supplies of their own for the power figures. mc is held at 0 0 1 1 through kit buffers, so taps 0 and 1 count 26 and taps 2 and 3 count 27. All realign bits fall before the first reference edge, so tap 0 starts there and taps 1 to 3 on tap 0's first edge. The SAFFs are reduced to their data input inverter, their only load on a tap. The DCO period is measured from the tank over whole cycles from 20 ns. The first edge of taps 1 and 3 after 30 ns is compared with the nearest following edges of taps 0 and 2 (taken from 13 periods before it), each difference modulo the period. stagger_ps is the mean of the four offsets and stagger_error_pct the worst departure from half a period, in percent of half a period. The clock figures compare 20 falling edges of clk_stagger with those of clk_int in the same way. Power is averaged over whole DCO cycles. The run is 42 ns with a 10 ps step cap and takes about 3.5 CPU-minutes. The output of the six runs is in runs/stagger-corners.txt.
+
+| Figure | Limit | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C | Run |
+|---|---|---|---|---|---|---|---|---|
+| DCO frequency (GHz) |  | 1.584 | 1.577 | 1.509 | 1.495 | none | 1.651 | schematic, stagger bench |
+| half DCO period (ps) |  | 315.7 | 317.0 | 331.3 | 334.4 | none | 302.8 | schematic, stagger bench |
+| stagger, mean of four tap pairs (ps) |  | none | 318.8 | none | 336.9 | none | 304.4 | schematic, stagger bench |
+| stagger error, worst pair (%) | 3 | nan | 1.06 | nan | 1.23 | none | 1.00 | schematic, stagger bench |
+| clk_stagger after clk_int (ps) |  | 316.1 | 317.4 | 331.9 | 335.1 | none | 303.2 | schematic, stagger bench |
+| clock stagger error, worst of 20 (%) |  | 0.17 | 0.22 | 0.22 | 0.33 | none | 0.25 | schematic, stagger bench |
+| tap 1 after tap 0, same count (cycles) |  | none | +0.50 | none | +0.51 | none | -0.50 | schematic, stagger bench |
+| stagger buffer power (mW) |  | 1.49 | 1.73 | 1.22 | 1.40 | none | 2.15 | schematic, stagger bench |
+| second bias block power (mW) |  | 0.062 | 0.092 | 0.048 | 0.071 | none | 0.124 | schematic, stagger bench |
+
+Each corner runs at both temperature ends at its own supply and passives. At -40 °C the tap dividers did not count at tt, and taps 1 and 3 gave no edge at ss (see the note on the cold divider), so the tap figures are missing there and the stagger row fails, while the clocks themselves stay within 0.25 % of half a period. At ff and -40 °C the testbench found no operating point (gmin and source stepping failed, singular at xbuf_stagger.gp, the same kind of failure as the loop deck's at the fast corner), and the run was stopped in ngspice's transient fallback after 5.8 CPU-minutes, so that corner has no figure. The tap figures that were measured sit 1.0 to 1.2 % from half a period. Up to 0.3 % of that is between the two clocks, and the rest is the small load difference left between tap 0 and the other taps. The whole-cycle figure changes sign at ff (see the note on the staggered taps' release cycle).
+
+The stagger costs the second buffer and its bias block, 1.7 mW at tt and 125 °C in the table above. The buffer's own PHY chain still switches its stub and accounts for part of that. A cml2cmos variant without the PHY chain would save it, but the leaf cell keeps one design for both buffers so that their loop-clock paths match. The power figures include driving clk_stagger's dividers and route, not the dividers themselves.
