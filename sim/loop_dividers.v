@@ -1,7 +1,8 @@
 `timescale 1ps/1fs
 // Behavioural 26/27 dividers with the analog top's realignment retiming.
-// Each divider counts DCO rising edges and rises on the last edge of its
-// count, capturing its mc bit there for the next count. realign[0] is retimed
+// Each divider counts DCO edges and rises on the last edge of its count,
+// capturing its mc bit there for the next count. Taps 1 and 3 count falling
+// edges, as the analog top clocks them from the buffer on the swapped tank. realign[0] is retimed
 // to the reference rising edge and realign[1..3] to tap 0's output edge, and
 // a released divider rises on the 26th or 27th DCO edge after its release.
 module loop_dividers (
@@ -30,8 +31,9 @@ module loop_dividers (
       reg [4:0] count   = 5'd0;
       reg [4:0] modulus = 5'd26;
       reg       high    = 1'b0;
+      wire      tap_clock = (k % 2 == 1) ? !dco : dco;
 
-      always @(posedge dco)
+      always @(posedge tap_clock)
         if (hold[k]) begin
           count   <= 5'd0;
           high    <= 1'b0;
