@@ -1,5 +1,6 @@
 #include "analysis.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -113,6 +114,89 @@ double peaking_db(const std::vector<TransferPoint>& sweep) {
   double peak = 0;
   for (const auto& point : sweep) peak = std::max(peak, point.magnitude);
   return peak > 0 ? 20 * std::log10(peak) : NAN;
+}
+
+}  // namespace model
+
+namespace model {
+
+double worst_bandwidth(const std::vector<double>& cases, double low, double high) {
+  if (cases.empty() || !(low > 0) || !(high > low)) return NAN;
+  double worst = NAN, margin = INFINITY;
+  for (double value : cases) {
+    if (!(value > 0)) return NAN;
+    const double nearest = std::min(value / low, high / value);
+    if (nearest < margin) margin = nearest, worst = value;
+  }
+  return worst;
+}
+
+double step_correction(const std::vector<double>& reference_edges, const std::vector<double>& clock_edges,
+                       double record_begin, double record_end, double step_time, double ratio, int span) {
+  for (double edge : reference_edges)
+    if (!std::isfinite(edge)) throw std::runtime_error("a reference edge is not finite");
+  for (double edge : clock_edges)
+    if (!std::isfinite(edge)) throw std::runtime_error("a clock edge is not finite");
+  if (!std::is_sorted(reference_edges.begin(), reference_edges.end()) || !std::is_sorted(clock_edges.begin(), clock_edges.end()))
+    throw std::runtime_error("edges out of order");
+  if (reference_edges.size() < 3) throw std::runtime_error("fewer than three reference edges");
+  if (!(ratio > 1) || span < 1) throw std::runtime_error("bad ratio or span");
+
+  // Whole cycles inside the record
+  std::vector<double> cycles;
+  const std::size_t count = reference_edges.size();
+  for (std::size_t k = 0; k < count; ++k) {
+    const double before = k > 0 ? reference_edges[k] - reference_edges[k - 1] : reference_edges[1] - reference_edges[0];
+    const double after = k + 1 < count ? reference_edges[k + 1] - reference_edges[k] : before;
+    if (reference_edges[k] - before / 2 >= record_begin && reference_edges[k] + after / 2 <= record_end)
+      cycles.push_back(reference_edges[k]);
+  }
+
+  // Period by least squares, the edges from the step on with their own offset
+  const std::size_t step_edge =
+      std::lower_bound(reference_edges.begin(), reference_edges.end(), step_time) - reference_edges.begin();
+  double slope_sum = 0, weight_sum = 0;
+  for (const bool after : {false, true}) {
+    const std::size_t begin = after ? std::min(step_edge, count) : 0;
+    const std::size_t end = after ? count : std::min(step_edge, count);
+    if (end - begin < 2) continue;
+    double mean_index = 0, mean_edge = 0;
+    for (std::size_t k = begin; k < end; ++k) {
+      mean_index += static_cast<double>(k) / (end - begin);
+      mean_edge += reference_edges[k] / (end - begin);
+    }
+    for (std::size_t k = begin; k < end; ++k) {
+      slope_sum += (k - mean_index) * (reference_edges[k] - mean_edge);
+      weight_sum += (k - mean_index) * (k - mean_index);
+    }
+  }
+  if (!(weight_sum > 0)) throw std::runtime_error("too few reference edges on either side of the step");
+  const double period = slope_sum / weight_sum;
+
+  std::size_t step = 0;
+  while (step < cycles.size() && cycles[step] < step_time) ++step;
+  if (step == 0 || step + span >= cycles.size())
+    throw std::runtime_error("the step needs a whole cycle before it and " + std::to_string(span) + " after it");
+  const double origin = cycles[step - 1];
+  const double grid = period / ratio;
+
+  // Clock edge 0 is the one nearest the grid's start
+  if (clock_edges.empty()) throw std::runtime_error("no clock edge");
+  auto nearest = std::lower_bound(clock_edges.begin(), clock_edges.end(), origin);
+  if (nearest == clock_edges.end() || (nearest != clock_edges.begin() && origin - *(nearest - 1) <= *nearest - origin))
+    --nearest;
+  if (std::abs(*nearest - origin) > grid) throw std::runtime_error("no clock edge within a period of the grid's start");
+  std::vector<double> errors;
+  for (auto edge = nearest; edge != clock_edges.end(); ++edge)
+    errors.push_back(*edge - (origin + static_cast<double>(edge - nearest) * grid));
+
+  auto lag = [&](double index) {
+    if (index > static_cast<double>(errors.size()) - 1) throw std::runtime_error("the clock stops before the last grid edge");
+    const std::size_t below = static_cast<std::size_t>(std::floor(index));
+    if (below + 1 == errors.size()) return errors[below];
+    return errors[below] + (index - below) * (errors[below + 1] - errors[below]);
+  };
+  return lag((1 + span) * ratio) - lag(ratio);
 }
 
 }  // namespace model

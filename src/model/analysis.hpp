@@ -32,4 +32,14 @@ struct TransferPoint {
 double bandwidth(const std::vector<TransferPoint>& sweep);
 double peaking_db(const std::vector<TransferPoint>& sweep);
 
+// The case nearest an end of the window [low, high], by ratio; NaN when a case has none
+double worst_bandwidth(const std::vector<double>& cases, double low, double high);
+
+// DCO phase correction after a reference step, as the loop bench's meter takes it: a grid of
+// reference_period / ratio from the reference edge one cycle before the step, the DCO's lag read at
+// grid edge k * ratio from its counted edges, and the lag span cycles after the step less at the
+// step. Reference edges whose half-period window leaves [record_begin, record_end] are dropped.
+double step_correction(const std::vector<double>& reference_edges, const std::vector<double>& clock_edges,
+                       double record_begin, double record_end, double step_time, double ratio, int span);
+
 }  // namespace model

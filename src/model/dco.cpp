@@ -62,6 +62,20 @@ double DcoTuning::fine_step(int coarse, int fine) const {
   return (frequency(coarse, high) - frequency(coarse, low)) / (high - low);
 }
 
+void DcoTuning::pin(int coarse, int fine, double frequency, double gain) {
+  if (coarse < 0 || coarse > 63 || fine < 0 || fine > 1023) throw std::runtime_error("pinned code out of range");
+  if (!(frequency > 0) || !(gain > 0) || !std::isfinite(frequency) || !std::isfinite(gain))
+    throw std::runtime_error("the pinned frequency and fine gain must be positive");
+  curve_coarse_ = coarse;
+  curve_.clear();
+  curve_[0] = frequency - fine * gain;
+  curve_[fine] = frequency;
+  curve_[1023] = frequency + (1023 - fine) * gain;
+  table_[coarse][0] = curve_[0];
+  table_[coarse][1] = frequency + (512 - fine) * gain;
+  table_[coarse][2] = curve_[1023];
+}
+
 void DcoTuning::nearest_codes(double target, int& coarse, int& fine) const {
   auto best_fine = [&](int band) {
     int best = 0;

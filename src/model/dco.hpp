@@ -18,6 +18,10 @@ class DcoTuning {
   // mid-range frequency is nearest; and the fine code nearest the target there
   void nearest_codes(double target, int& coarse, int& fine) const;
 
+  // Makes the band straight through a measured point with a measured fine gain, as a
+  // transistor run's preload trial sees it
+  void pin(int coarse, int fine, double frequency, double gain);
+
  private:
   double table_[64][3];
   int curve_coarse_;

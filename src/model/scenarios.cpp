@@ -22,10 +22,11 @@ const double ps = 1e-12;
 
 const char* usage =
     "usage: sscg_model SCENARIO --params FILE [options]\n"
-    "scenarios: replay step transfer jitter bits relock\n"
+    "scenarios: replay tenstep step transfer jitter bits relock\n"
     "  --seed N              noise seed (1)\n"
     "  --kp LSB, --ki LSB    tracking gains in fine LSB per unit of tap sum (3.5, 0.015625)\n"
     "  --kp-hz HZ, --ki-hz HZ  the same in DCO hertz, scaled by the corner's fine step\n"
+    "  --kp-track N, --ki-track N  the same as the logic's registers, in 1/16 and 1/4096 LSB\n"
     "  --iir N               IIR shift (3)\n"
     "  --dither N            modulator dither shift (25)\n"
     "  --stagger 0|1         taps 1 and 3 on the falling DCO edge (0)\n"
@@ -36,7 +37,14 @@ const char* usage =
     "  --coarse N --fine N   preload codes (nearest to 1.6 GHz)\n"
     "  --start-phase CYCLES  DCO phase at time zero (0)\n"
     "  --offset-ppm PPM      DCO frequency offset (0)\n"
-    "  --step-ps PS          reference step of the step scenario (100)\n"
+    "  --step-ps PS          reference step of the step and tenstep scenarios (100)\n"
+    "  --step-cycle N        tenstep: reference edge that the step starts on (8)\n"
+    "  --step-cycles N       tenstep: cycles over which the correction is taken (10)\n"
+    "  --frequency-hz HZ     tenstep: measured DCO frequency at the preload codes\n"
+    "  --fine-gain-hz HZ     tenstep: measured fine gain at the preload codes, Hz per LSB\n"
+    "  --start-edge-ps PS    tenstep: a clk_int rising edge of the transistor run before the first code change,\n"
+    "                        which sets the start phase\n"
+    "  --spread 0|1          jitter: that mode alone, without the per-source runs\n"
     "  --noise 0|1           device noise in the transfer scenario (0)\n"
     "  --phase FILE          recorded phase table for replay (runs/loop-tt/phase.txt)\n"
     "  --fit 0|1             fit the replay's start phase and offset (1)\n";
@@ -46,7 +54,9 @@ class Options {
   Options(const std::vector<std::string>& arguments) {
     static const std::vector<std::string> known = {
         "params", "seed", "kp", "ki", "kp-hz", "ki-hz", "iir", "dither", "stagger", "fir", "coarse", "fine",
-        "start-phase", "offset-ppm", "step-ps", "noise", "phase", "fit", "compensate", "offsets", "quick"};
+        "start-phase", "offset-ppm", "step-ps", "noise", "phase", "fit", "compensate", "offsets", "quick",
+        "kp-track", "ki-track", "step-cycle", "step-cycles", "frequency-hz", "fine-gain-hz", "spread",
+        "start-edge-ps"};
     for (std::size_t i = 1; i < arguments.size(); i += 2) {
       const std::string& flag = arguments[i];
       if (flag.rfind("--", 0) != 0) throw std::runtime_error("unexpected '" + flag + "'");
@@ -138,10 +148,14 @@ LoopConfig base(const Context& c) {
   logic.fir_mode = o.number("fir", 1) != 0;
   logic.iir_shift = static_cast<int>(o.number("iir", 3));
   logic.dither_shift = static_cast<int>(o.number("dither", 25));
+  if (o.has("kp-hz") + o.has("kp") + o.has("kp-track") > 1 || o.has("ki-hz") + o.has("ki") + o.has("ki-track") > 1)
+    throw std::runtime_error("give each gain one way only");
   logic.kp_track = static_cast<int>(std::lround(o.has("kp-hz") ? 16 * o.number("kp-hz", 0) / c.fine_step
-                                                                 : 16 * o.number("kp", 3.5)));
+                                                : o.has("kp-track") ? o.number("kp-track", 0)
+                                                                    : 16 * o.number("kp", 3.5)));
   logic.ki_track = static_cast<int>(std::lround(o.has("ki-hz") ? 4096 * o.number("ki-hz", 0) / c.fine_step
-                                                                 : 4096 * o.number("ki", 1.0 / 64)));
+                                                : o.has("ki-track") ? o.number("ki-track", 0)
+                                                                    : 4096 * o.number("ki", 1.0 / 64)));
   if (logic.kp_track < 1 || logic.kp_track > 1023 || logic.ki_track < 0 || logic.ki_track > 1023)
     throw std::runtime_error("gains outside the logic's kp and ki ranges");
   if (logic.iir_shift < 0 || logic.iir_shift > 7 || logic.dither_shift < 8 || logic.dither_shift > 25)
@@ -326,6 +340,53 @@ int replay(const Context& c) {
   return 0;
 }
 
+// Ten cycles from lock with a reference step, started as the transistor run
+
+int tenstep(const Context& c) {
+  Report& r = c.report;
+  const Options& o = c.options;
+  const double step_ps = o.number("step-ps", 100);
+  const int step_cycle = static_cast<int>(o.number("step-cycle", 8));
+  const int span = static_cast<int>(o.number("step-cycles", 10));
+  if (step_cycle < 2 || step_cycle > 1000 || span < 1 || span > 1000) throw std::runtime_error("step cycle or span out of range");
+
+  // The transistor run lasts step + span + 2 cycles from ref_in's first edge
+  LoopConfig config = base(c);
+  if (o.has("start-edge-ps")) {
+    if (o.has("start-phase")) throw std::runtime_error("--start-edge-ps and --start-phase exclude each other");
+    // The model's DCO edges are the clk_int edges that the dividers count
+    const double edge = o.number("start-edge-ps", 0) * ps;
+    if (!(edge >= 0) || edge >= step_cycle * reference_period)
+      throw std::runtime_error("--start-edge-ps must lie between time zero and the step");
+    const double phase = -c.tuning.frequency(c.coarse, c.fine) * (1 + config.offset_ppm * 1e-6) * edge;
+    config.start_phase = phase - std::floor(phase);
+  }
+  config.cycles = step_cycle + span + 2;
+  config.step_ps = step_ps;
+  config.step_cycle = step_cycle;
+  config.record_edges_from = 0;
+  print_settings(c, config);
+  const LoopResult result = c.loop.run(config);
+
+  std::vector<double> reference;
+  for (const auto& record : result.cycles) reference.push_back(record.ref_edge);
+  const double first = result.cycles[0].ideal_time;
+  const double record_end = first + config.cycles * reference_period;
+  const double step_time = first + (step_cycle - 0.25) * reference_period;
+  const double correction =
+      step_correction(reference, result.edges, 0, record_end, step_time, 26 + 11184811.0 / 16777216, span);
+
+  int fine_sum = 0;
+  for (int n = 1; n <= span; ++n) fine_sum += result.cycles[step_cycle + n].fine - result.cycles[step_cycle].fine;
+  r.note("DCO's own phase against a grid from the reference edge before the step, as the loop bench's meter takes it");
+  r.figure("start_phase_cycles", config.start_phase, 4);
+  r.figure("step_ps", step_ps, 1);
+  r.figure("step_cycles", span, 0);
+  r.figure("fine_correction_lsb", fine_sum, 0);
+  r.figure("step_correction_ps", correction / ps, 3);
+  return 0;
+}
+
 // Step response of the DCO's own phase
 
 int step(const Context& c) {
@@ -416,6 +477,7 @@ int transfer(const Context& c) {
   r.note(noise ? "device noise on" : "noiseless runs, the detector's own pattern only");
 
   double low = INFINITY, high = -INFINITY, peaking = -INFINITY;
+  std::vector<double> cases;
   for (bool spread : {false, true})
     for (double amplitude : {5.0, 20.0}) {
       config.spread = spread;
@@ -433,6 +495,7 @@ int transfer(const Context& c) {
       r.figure("peaking_" + name + tag + "_db", pk, 2);
       low = std::min(low, bw);
       high = std::max(high, bw);
+      cases.push_back(bw);
       peaking = std::max(peaking, pk);
       if (std::isnan(bw)) low = NAN;
     }
@@ -440,6 +503,8 @@ int transfer(const Context& c) {
   r.figure("bandwidth" + tag + "_mhz", low, 3);
   r.figure("bandwidth_low" + tag + "_mhz", low, 3);
   r.figure("bandwidth_high" + tag + "_mhz", high, 3);
+  r.note("bandwidth_worst_mhz is the case nearest an end of the specification's 0.5 to 2 MHz, by ratio");
+  r.figure("bandwidth_worst" + tag + "_mhz", worst_bandwidth(cases, 0.5, 2.0), 3);
   r.figure("peaking" + tag + "_db", peaking, 2);
   return 0;
 }
@@ -468,7 +533,9 @@ int jitter(const Context& c) {
   print_settings(c, config);
   const Params& p = c.params;
   r.note("deterministic figures come from noiseless runs and are not random jitter");
+  const bool one_mode = c.options.has("spread");
   for (bool spread : {false, true}) {
+    if (one_mode && spread != (c.options.number("spread", 0) != 0)) continue;
     config.spread = spread;
     const std::string mode = spread ? "spread_on" : "spread_off";
     if (spread) r.note("triangle driven by the model in the spread_on figures");
@@ -492,6 +559,7 @@ int jitter(const Context& c) {
                               {"saff", {false, false, false, true, false}},
                               {"divider", {false, false, false, false, true}}};
     for (const auto& source : sources) {
+      if (one_mode) break;
       config.noise = source.switches;
       const double alone = jitter_run(c, config);
       const std::string tag = placeholder_tag(p, source.switches);
@@ -571,13 +639,22 @@ int run_model(const std::vector<std::string>& arguments, std::ostream& out, std:
     const Options options(arguments);
     const Params params = Params::read(options.text("params"));
     require_keys(params);
-    const DcoTuning tuning(params);
+    DcoTuning tuning(params);
+    if (options.has("frequency-hz") || options.has("fine-gain-hz")) {
+      if (!options.has("frequency-hz") || !options.has("fine-gain-hz") || !options.has("coarse") || !options.has("fine"))
+        throw std::runtime_error("--frequency-hz and --fine-gain-hz go together, with --coarse and --fine");
+      tuning.pin(static_cast<int>(options.number("coarse", 0)), static_cast<int>(options.number("fine", 0)),
+                 options.number("frequency-hz", 0), options.number("fine-gain-hz", 0));
+    }
     const Loop loop(params, tuning);
     Report report(out);
     Context context{options, params, tuning, loop, report};
 
     int coarse = 0, fine = 0;
     tuning.nearest_codes(ratio_top * reference_frequency, coarse, fine);
+    for (const char* name : {"coarse", "fine", "kp-track", "ki-track", "step-cycle", "step-cycles", "iir", "dither", "seed"})
+      if (options.has(name) && options.number(name, 0) != std::floor(options.number(name, 0)))
+        throw std::runtime_error(std::string("--") + name + " takes a whole number");
     context.coarse = static_cast<int>(options.number("coarse", coarse));
     context.fine = static_cast<int>(options.number("fine", fine));
     if (context.coarse < 0 || context.coarse > 63 || context.fine < 0 || context.fine > 1023)
@@ -591,6 +668,7 @@ int run_model(const std::vector<std::string>& arguments, std::ostream& out, std:
     int status = 0;
     if (scenario == "replay") status = replay(context);
     else if (scenario == "step") status = step(context);
+    else if (scenario == "tenstep") status = tenstep(context);
     else if (scenario == "transfer") status = transfer(context);
     else if (scenario == "jitter") status = jitter(context);
     else if (scenario == "bits") status = bits(context);

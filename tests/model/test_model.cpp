@@ -1,8 +1,10 @@
 // Unit tests of the loop model on cases with known answers
+#include <algorithm>
 #include <cmath>
 #include <complex>
 #include <fstream>
 #include <functional>
+#include <map>
 #include <iostream>
 #include <sstream>
 #include <stdexcept>
@@ -189,6 +191,110 @@ void transfer_figures() {
   near(std::arg(tone(x, t, 0.6e6, 0, x.size())), -pi / 2, 1e-3, "tone phase of a sine");
 }
 
+// The worst of four bandwidths is the one nearest an end of the window, in either order
+void worst_of_cases() {
+  std::vector<double> cases = {0.52, 1.3, 0.9, 1.95};
+  near(worst_bandwidth(cases, 0.5, 2.0), 1.95, 1e-12, "1.95 MHz is nearer 2 than 0.52 is to 0.5");
+  std::reverse(cases.begin(), cases.end());
+  near(worst_bandwidth(cases, 0.5, 2.0), 1.95, 1e-12, "the same in reverse order");
+  near(worst_bandwidth({0.6, 0.55, 1.0}, 0.5, 2.0), 0.55, 1e-12, "the lowest when all sit low");
+  near(worst_bandwidth({1.0, 0.55, 0.6}, 0.5, 2.0), 0.55, 1e-12, "the lowest in the other order");
+  check(std::isnan(worst_bandwidth({0.6, NAN, 1.0}, 0.5, 2.0)), "a case with no bandwidth makes the worst nan");
+  check(std::isnan(worst_bandwidth({}, 0.5, 2.0)), "no case gives nan");
+}
+
+// Ten-cycle step: a DCO that falls behind 6 ps a cycle from the step on has corrected 60 ps
+// after ten cycles, and one that runs ahead gives the opposite sign
+void step_correction_known() {
+  const double ratio = 26 + 11184811.0 / 16777216, period = 1 / 60e6, grid = period / ratio;
+  const double first = 2e-9, delay = 450e-12, step_ps = 100e-12;
+  const int step_cycle = 8, cycles = 20;
+  std::vector<double> reference;
+  for (int n = 0; n < cycles; ++n) reference.push_back(first + n * period + (n >= step_cycle ? step_ps : 0) + delay);
+  const double step_at = first + step_cycle * period + delay;
+  auto clock = [&](double rate) {
+    std::vector<double> edges;
+    for (int m = 0; m < cycles * 27; ++m) {
+      const double ideal = first + 0.3 * grid + m * grid;
+      const double after = std::max(0.0, (ideal - step_at) / period);
+      edges.push_back(ideal + rate * after);
+    }
+    return edges;
+  };
+  const double end = first + cycles * period, step_time = first + (step_cycle - 0.25) * period;
+  near(step_correction(reference, clock(6e-12), 0, end, step_time, ratio, 10) / 1e-12, 60, 0.2, "6 ps a cycle for ten cycles");
+  near(step_correction(reference, clock(-6e-12), 0, end, step_time, ratio, 10) / 1e-12, -60, 0.2, "the other sign");
+  near(step_correction(reference, clock(6e-12), 0, end, step_time, ratio, 5) / 1e-12, 30, 0.2, "five cycles");
+
+  // Missing or garbled input
+  auto garbled = reference;
+  garbled[3] = NAN;
+  check(throws([&] { step_correction(garbled, clock(6e-12), 0, end, step_time, ratio, 10); }), "a nan edge fails");
+  check(throws([&] { step_correction(reference, clock(6e-12), 0, end - 4 * period, step_time, ratio, 10); }),
+        "too few cycles after the step fails");
+  auto short_clock = clock(6e-12);
+  short_clock.resize(short_clock.size() / 2);
+  check(throws([&] { step_correction(reference, short_clock, 0, end, step_time, ratio, 10); }), "a clock that stops fails");
+  check(throws([&] { step_correction(reference, {}, 0, end, step_time, ratio, 10); }), "no clock fails");
+}
+
+// A pinned band is straight through the measured point. In the ten-cycle scenario a later
+// reference leaves the DCO later and the fine code lower than the same start without the step,
+// and a start edge sets the start phase that it came from.
+void ten_step_scenario() {
+  const Params params = Params::read(cases + "tt_schematic.params");
+  DcoTuning tuning(params);
+  tuning.pin(32, 660, 1.6e9, 112e3);
+  near(tuning.frequency(32, 670), 1.6e9 + 10 * 112e3, 1e-3, "pinned band at 670");
+  near(tuning.fine_step(32, 660), 112e3, 1e-6, "pinned fine gain");
+
+  const std::vector<std::string> command = {"tenstep", "--params", cases + "tt_schematic.params", "--coarse", "32",
+                                            "--fine", "660", "--frequency-hz", "1.6e9", "--fine-gain-hz", "112e3"};
+  auto figures = [&](std::vector<std::string> extra) {
+    auto arguments = command;
+    arguments.insert(arguments.end(), extra.begin(), extra.end());
+    std::ostringstream out, error;
+    check(run_model(arguments, out, error) == 0, "tenstep runs: " + error.str());
+    std::map<std::string, double> values;
+    std::istringstream lines(out.str());
+    for (std::string line; std::getline(lines, line);) {
+      const auto equals = line.find(" = ");
+      if (equals == std::string::npos) continue;
+      try {
+        values[line.substr(0, equals)] = std::stod(line.substr(equals + 3));
+      } catch (const std::exception&) {
+      }
+    }
+    check(values.count("step_correction_ps") && values.count("fine_correction_lsb"), "tenstep prints its figures");
+    return values;
+  };
+  for (const char* phase : {"0.2", "0.6"}) {
+    auto stepped = figures({"--start-phase", phase});
+    auto still = figures({"--start-phase", phase, "--step-ps", "0"});
+    const double moved = stepped["step_correction_ps"] - still["step_correction_ps"];
+    check(moved > 2 && moved < 100, std::string("at start phase ") + phase + " the step moves the correction by " +
+                                        std::to_string(moved) + " ps");
+    check(stepped["fine_correction_lsb"] < still["fine_correction_lsb"], "the step lowers the fine code");
+  }
+
+  // A clk_int edge at 3 ns is phase 0 at 3 ns
+  auto from_edge = figures({"--start-edge-ps", "3000"});
+  const double expected = -1.6e9 * 3e-9 - std::floor(-1.6e9 * 3e-9);
+  near(from_edge["start_phase_cycles"], expected, 1e-4, "start phase from an edge");
+  auto from_phase = figures({"--start-phase", std::to_string(expected)});
+  near(from_edge["step_correction_ps"], from_phase["step_correction_ps"], 0.01, "the same run either way");
+
+  std::ostringstream out2, error2;
+  auto edge_and_phase = command;
+  for (const char* word : {"--start-edge-ps", "3000", "--start-phase", "0.2"}) edge_and_phase.push_back(word);
+  check(run_model(edge_and_phase, out2, error2) != 0, "a start edge and a start phase together fail");
+  auto without_gain = command;
+  without_gain.resize(command.size() - 2);
+  check(run_model(without_gain, out2, error2) != 0, "a frequency without a fine gain fails");
+  check(run_model({"tenstep", "--params", cases + "tt_schematic.params", "--fine", "6x0"}, out2, error2) != 0,
+        "a garbled code fails");
+}
+
 // Parameter files: a missing key, an unparsed line or a non-finite value fails
 void parameter_failures() {
   const std::string good = read_text(cases + "tt_schematic.params");
@@ -247,6 +353,9 @@ int main() {
       {"transfer figures", transfer_figures},
       {"parameter failures", parameter_failures},
       {"bit use", bit_use},
+      {"worst bandwidth of the four cases", worst_of_cases},
+      {"ten-cycle step correction", step_correction_known},
+      {"ten-cycle step scenario", ten_step_scenario},
   };
   int passed = 0, failed = 0;
   for (const auto& [name, body] : tests) {
