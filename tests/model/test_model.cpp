@@ -1,6 +1,7 @@
 // Unit tests of the loop model on cases with known answers
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <complex>
 #include <fstream>
 #include <functional>
@@ -318,6 +319,65 @@ void parameter_failures() {
         "the program fails on a garbled option");
 }
 
+// The bench's parameter writer: figures of the typical block benches give known keys, a
+// placeholder stays marked, and a garbled, missing or unmarked input fails
+int write_params(const std::string& corner, const std::string& figures, const std::string& placeholders,
+                 const std::string& out) {
+  const std::string command = "scripts/model-params " + corner + " " + figures + " " + placeholders + " " + out +
+                              " > /dev/null 2>&1";
+  return std::system(command.c_str());
+}
+
+void copy_figures(const std::string& to, const std::string& skip, const std::string& change_from = "",
+                  const std::string& change_to = "") {
+  std::system(("rm -rf " + to + " && mkdir -p " + to).c_str());
+  for (const char* bench : {"dco_tuning", "dco_startup", "bias", "cml2cmos", "refbuf", "saff", "prescaler"}) {
+    if (skip == bench) continue;
+    std::string text = read_text(cases + "figures/" + bench + ".txt");
+    if (!change_from.empty() && text.find(change_from) != std::string::npos)
+      text.replace(text.find(change_from), change_from.size(), change_to);
+    std::ofstream(to + "/" + bench + ".txt") << text;
+  }
+}
+
+void parameter_writer() {
+  const std::string work = "build/model/writer", placeholders = "src/model/placeholder.params";
+  check(write_params("tt", cases + "figures", placeholders, work + ".tt.params") == 0, "the typical figures are written");
+  const Params tt = Params::read(work + ".tt.params");
+  require_keys(tt);
+  near(tt.get("refbuf_delay_ps"), 444.1054, 1e-3, "refbuf delay from 4.441054e-10 s");
+  near(tt.get("refbuf_logic_delay_ps"), 470.7747, 1e-3, "clk_logic delay from a long .meas name");
+  near(tt.get("saff_delay_ps"), 344.658, 1e-3, "SAFF resolution at 10 ps");
+  near(tt.get("clk_int_duty"), 0.495063, 1e-6, "clk_int duty from per cent");
+  near(tt.get("dco_startup_ns"), 192.2148, 1e-3, "DCO start-up in ns");
+  near(tt.get("f_c32_1023"), 1.64307, 1e-6, "a measured band end in GHz");
+  const double low = std::pow(1.58311, -2), band0 = std::pow(1.44853, -2);
+  near(tt.get("f_c16_512"), 1 / std::sqrt(band0 + (low - band0) * 16 / 32), 1e-5, "band 16 interpolated in 1/f^2");
+  check(tt.placeholder("f_c16_512") && !tt.placeholder("f_c32_512"), "only the interpolated bands are placeholders");
+  check(tt.placeholder("code_latency_ps") && !tt.placeholder("refbuf_delay_ps"), "placeholders stay marked");
+  near(tt.get("divider_delay_tap1_ps"), 572, 1e-9, "typical divider delay");
+
+  check(write_params("ss", cases + "figures", placeholders, work + ".ss.params") == 0, "the slow corner is written");
+  near(Params::read(work + ".ss.params").get("divider_delay_tap1_ps"), 662, 1e-9, "a corner's own placeholder");
+
+  copy_figures(work + "/garbled", "", "delay_ref_rise = 4.441054e-10", "delay_ref_rise = 4.44l054e-10");
+  check(write_params("tt", work + "/garbled", placeholders, work + ".bad.params") != 0, "a garbled figure fails");
+  copy_figures(work + "/missing", "", "delay_ref_rise = 4.441054e-10\n", "");
+  check(write_params("tt", work + "/missing", placeholders, work + ".bad.params") != 0, "a missing figure fails");
+  copy_figures(work + "/no_saff", "saff");
+  check(write_params("tt", work + "/no_saff", placeholders, work + ".bad.params") != 0, "a bench that did not run fails");
+  copy_figures(work + "/repeat", "", "tres_10ps = 3.44658E-10", "tres_10ps = 3.44658E-10\ntres_10ps = 4.1E-10");
+  check(write_params("tt", work + "/repeat", placeholders, work + ".bad.params") != 0, "a repeated figure that disagrees fails");
+
+  std::string unmarked = read_text(placeholders);
+  unmarked.replace(unmarked.find("# placeholder, estimate"), 23, "# estimate");
+  std::ofstream(work + ".unmarked") << unmarked;
+  check(write_params("tt", cases + "figures", work + ".unmarked", work + ".bad.params") != 0,
+        "a placeholder that does not say so fails");
+  check(write_params("tt", cases + "figures", "tests/cases/model/nokit.params", work + ".bad.params") != 0,
+        "a missing placeholder file fails");
+}
+
 // Each tap uses each modulator bit once, spreading on and off
 void bit_use() {
   const Params params = Params::read(cases + "tt_schematic.params");
@@ -354,6 +414,7 @@ int main() {
       {"parameter failures", parameter_failures},
       {"bit use", bit_use},
       {"worst bandwidth of the four cases", worst_of_cases},
+      {"parameter writer of the model bench", parameter_writer},
       {"ten-cycle step correction", step_correction_known},
       {"ten-cycle step scenario", ten_step_scenario},
   };
