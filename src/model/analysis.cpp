@@ -200,3 +200,73 @@ double step_correction(const std::vector<double>& reference_edges, const std::ve
 }
 
 }  // namespace model
+
+namespace model {
+
+double triangle_error_ppm(const std::vector<double>& dco_phase, const std::vector<double>& ideal_phase, std::size_t begin,
+                          std::size_t end, int window) {
+  if (window < 1 || dco_phase.size() != ideal_phase.size() || end > dco_phase.size() || begin + window >= end)
+    throw std::runtime_error("the triangle record is shorter than its window");
+  double worst = 0;
+  for (std::size_t n = begin; n + window < end; ++n) {
+    const double dco = dco_phase[n + window] - dco_phase[n];
+    const double ideal = ideal_phase[n + window] - ideal_phase[n];
+    if (!std::isfinite(dco) || !(ideal > 0)) throw std::runtime_error("a phase in the triangle record is not finite");
+    worst = std::max(worst, std::abs(dco / ideal - 1) * 1e6);
+  }
+  return worst;
+}
+
+double peak_power_reduction_db(const std::vector<double>& phase, double sample_rate, double rbw) {
+  const std::size_t count = phase.size();
+  if (count < 1024) throw std::runtime_error("too few samples for a spectrum");
+  if (!(rbw > 0) || !(rbw < sample_rate / 4)) throw std::runtime_error("RBW outside the spectrum");
+  for (double value : phase)
+    if (!std::isfinite(value)) throw std::runtime_error("a phase sample is not finite");
+
+  // The mean frequency moves to zero, and the Hann-windowed record is padded to a power of two
+  const double slope = (phase.back() - phase.front()) / (count - 1);
+  std::size_t n = 1;
+  while (n < 2 * count) n *= 2;
+  std::vector<std::complex<double>> data(n, 0.0);
+  for (std::size_t i = 0; i < count; ++i) {
+    const double w = 0.5 - 0.5 * std::cos(2 * pi * (i + 0.5) / count);
+    const double turns = phase[i] - phase.front() - slope * i;
+    data[i] = w * std::polar(1.0, 2 * pi * (turns - std::floor(turns)));
+  }
+  fft(data);
+
+  std::vector<double> power(n);
+  double total = 0;
+  for (std::size_t k = 0; k < n; ++k) total += power[k] = std::norm(data[k]);
+  const std::size_t span = static_cast<std::size_t>(std::floor(rbw / (sample_rate / n)));
+  if (span < 8) throw std::runtime_error("the record is too short for the RBW");
+
+  // Sliding window around the circle of bins
+  double inside = 0, largest = 0;
+  for (std::size_t k = 0; k < span; ++k) inside += power[k];
+  for (std::size_t k = 0; k < n; ++k) {
+    largest = std::max(largest, inside);
+    inside += power[(k + span) % n] - power[k];
+  }
+  return -10 * std::log10(largest / total);
+}
+
+double settled_time(const std::vector<double>& times, const std::vector<int>& lock, const std::vector<double>& error,
+                    double band, std::size_t from) {
+  const std::size_t count = times.size();
+  const std::size_t tail = 32;
+  if (lock.size() != count || error.size() != count || from >= count) throw std::runtime_error("settling records differ in length");
+  if (count < from + tail) return NAN;
+  for (std::size_t i = from; i < count; ++i)
+    if (!std::isfinite(error[i]) || !std::isfinite(times[i])) throw std::runtime_error("a settling sample is not finite");
+
+  double mean = 0;
+  for (std::size_t i = count - tail; i < count; ++i) mean += error[i] / tail;
+  std::size_t first = count;
+  while (first > from && lock[first - 1] && std::abs(error[first - 1] - mean) <= band) --first;
+  if (first + tail > count) return NAN;
+  return times[first] - times[from];
+}
+
+}  // namespace model

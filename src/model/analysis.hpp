@@ -35,6 +35,22 @@ double peaking_db(const std::vector<TransferPoint>& sweep);
 // The case nearest an end of the window [low, high], by ratio; NaN when a case has none
 double worst_bandwidth(const std::vector<double>& cases, double low, double high);
 
+// Largest deviation (ppm) of the DCO frequency averaged over window reference cycles from the
+// ideal averaged alike, from the phases (cycles) at each reference edge, windows starting in
+// [begin, end - window]
+double triangle_error_ppm(const std::vector<double>& dco_phase, const std::vector<double>& ideal_phase, std::size_t begin,
+                          std::size_t end, int window);
+
+// Peak power reduction (dB) of a carrier against an unspread one of the same power: the largest
+// share of the power that a rectangular RBW window holds, from the carrier's phase (cycles)
+// sampled at sample_rate
+double peak_power_reduction_db(const std::vector<double>& phase, double sample_rate, double rbw);
+
+// Time from times[from] to the first sample from which lock stays high and the error stays within
+// band of its mean over the last 32 samples; NaN when that is less than 32 samples before the end
+double settled_time(const std::vector<double>& times, const std::vector<int>& lock, const std::vector<double>& error,
+                    double band, std::size_t from);
+
 // DCO phase correction after a reference step, as the loop bench's meter takes it: a grid of
 // reference_period / ratio from the reference edge one cycle before the step, the DCO's lag read at
 // grid edge k * ratio from its counted edges, and the lag span cycles after the step less at the

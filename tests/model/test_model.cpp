@@ -319,6 +319,82 @@ void parameter_failures() {
         "the program fails on a garbled option");
 }
 
+// Triangle error: a DCO 100 ppm fast on the ideal triangle reads 100 ppm, a 300 ppm
+// excursion inside one window counts by its share of the window, and the ideal reads 0
+void triangle_error_known() {
+  std::vector<double> ideal(4000), fast(4000), bump(4000);
+  double phase = 0;
+  for (int n = 0; n < 4000; ++n) {
+    ideal[n] = phase;
+    fast[n] = phase * (1 + 100e-6);
+    phase += 26 + Loop::triangle(n);
+  }
+  bump = ideal;
+  for (int n = 2000; n < 4000; ++n) bump[n] += (n >= 2008 ? 8 : n - 2000) * (26 + 2.0 / 3) * 300e-6;
+  near(triangle_error_ppm(ideal, ideal, 0, 4000, 32), 0, 1e-6, "the ideal triangle");
+  near(triangle_error_ppm(fast, ideal, 0, 4000, 32), 100, 0.01, "100 ppm fast");
+  near(triangle_error_ppm(bump, ideal, 0, 4000, 32), 300.0 * 8 / 32, 1.0, "eight cycles 300 ppm fast in a 32-cycle window");
+  auto garbled = fast;
+  garbled[100] = NAN;
+  check(throws([&] { triangle_error_ppm(garbled, ideal, 0, 4000, 32); }), "a nan phase fails");
+  check(throws([&] { triangle_error_ppm(fast, ideal, 3990, 4000, 32); }), "a record shorter than the window fails");
+}
+
+// Peak power reduction: a tone keeps all its power in the RBW, a carrier that spends half its
+// time on each of two frequencies 2 MHz apart loses 3 dB, and ten periods of the ideal 30 kHz
+// triangle give 15.59 dB, as a plain DFT of exactly those ten periods with the power of its
+// 3 kHz lines summed over 100 kHz gives (the lines at the triangle's turning points stand
+// 3.4 dB above the 19 dB of an even spread)
+void peak_power_known() {
+  const double rate = 60e6, rbw = 100e3;
+  const int count = 20000;
+  std::vector<double> tone(count), spread(count);
+  std::vector<double> pair(count);
+  double phase = 0;
+  for (int n = 0; n < count; ++n) {
+    tone[n] = n * (26 + 2.0 / 3);
+    spread[n] = phase;
+    phase += 26 + Loop::triangle(n);
+  }
+  near(peak_power_reduction_db(tone, rate, rbw), 0, 0.05, "a tone");
+  near(peak_power_reduction_db(spread, rate, rbw), 15.59, 0.2, "ten periods of the ideal triangle");
+
+  // Half the record 1 MHz above the mean, half 1 MHz below
+  double hop = 0;
+  for (int n = 0; n < count; ++n) {
+    pair[n] = hop;
+    hop += (n < count / 2 ? 1e6 : -1e6) / rate;
+  }
+  near(peak_power_reduction_db(pair, rate, rbw), 3.0, 0.3, "half the time on each of two frequencies");
+  auto garbled = tone;
+  garbled[7] = NAN;
+  check(throws([&] { peak_power_reduction_db(garbled, rate, rbw); }), "a nan phase fails");
+  check(throws([&] { peak_power_reduction_db(std::vector<double>(100, 0.0), rate, rbw); }), "a short record fails");
+}
+
+// Settling: lock that stays high and an error inside its band from a known sample, in either
+// order of the two conditions, and none when the record ends first
+void settling_known() {
+  const int count = 200;
+  std::vector<double> times(count), error(count);
+  std::vector<int> lock(count);
+  for (int n = 0; n < count; ++n) {
+    times[n] = n * reference_period;
+    error[n] = n < 60 ? 100e-12 : 1e-12 * (n % 2);
+    lock[n] = n >= 80;
+  }
+  near(settled_time(times, lock, error, 5e-12, 0) / reference_period, 80, 1e-9, "lock rises after the error settles");
+  for (int n = 0; n < count; ++n) lock[n] = n >= 40;
+  near(settled_time(times, lock, error, 5e-12, 0) / reference_period, 60, 1e-9, "the error settles after lock rises");
+  near(settled_time(times, lock, error, 5e-12, 10) / reference_period, 50, 1e-9, "timed from the start sample");
+  lock[150] = 0;
+  near(settled_time(times, lock, error, 5e-12, 0) / reference_period, 151, 1e-9, "a drop of lock restarts it");
+  lock[190] = 0;
+  check(std::isnan(settled_time(times, lock, error, 5e-12, 0)), "too short a settled tail gives nan");
+  error[20] = NAN;
+  check(throws([&] { settled_time(times, lock, error, 5e-12, 0); }), "a nan error fails");
+}
+
 // The bench's parameter writer: figures of the typical block benches give known keys, a
 // placeholder stays marked, and a garbled, missing or unmarked input fails
 int write_params(const std::string& corner, const std::string& figures, const std::string& placeholders,
@@ -415,6 +491,9 @@ int main() {
       {"bit use", bit_use},
       {"worst bandwidth of the four cases", worst_of_cases},
       {"parameter writer of the model bench", parameter_writer},
+      {"triangle error", triangle_error_known},
+      {"peak power reduction", peak_power_known},
+      {"settling time", settling_known},
       {"ten-cycle step correction", step_correction_known},
       {"ten-cycle step scenario", ten_step_scenario},
   };

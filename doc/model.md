@@ -73,32 +73,80 @@ One `name = value` line a key, with # comments. A comment that contains the word
 | dco_flicker_fm | rad² Hz² | a_flicker |
 | refbuf_jitter_fs, saff_jitter_fs, divider_jitter_fs | fs rms | white jitter on each edge |
 
-tests/cases/model/tt_schematic.params, ss_schematic.params and ff_schematic.params are written from the recorded schematic runs, and each value's comment names its run. These are placeholders until the block benches that write the file exist:
+In the model bench the file is written at every corner by scripts/model-params from that corner's block benches (see Model bench below). A key that no bench measures yet comes from src/model/placeholder.params, where each value names its source and says placeholder. A plain key there holds at every corner and `key.ss` overrides it at ss. These keys are placeholders today:
 
-- the bands other than coarse 0, 31, 32 and 63, interpolated in 1/f² (the slow and fast corners lock on interpolated bands, 51 and 20),
-- every noise value (DCO white and flicker FM, refbuf, SAFF and divider jitter),
-- code latency, retime delay, divider_sync, the tap 0 divider delay at ss and ff, and the temperature drift.
+- code latency, retime delay, divider_sync, the four divider delays, the SAFF threshold and the temperature drift,
+- the DCO white and flicker FM and the refbuf, SAFF and divider jitter, until the ISF and noise benches exist,
+- with the dco_tuning bench, every band other than 0, 31, 32, 33 and 63, interpolated in 1/f² (the slow and fast corners lock on interpolated bands).
+
+tests/cases/model/tt_schematic.params, ss_schematic.params and ff_schematic.params are the earlier hand-written files of the schematic runs, kept for the tests and the recorded attempts. Their typical fine curve comes from the transistor loop bench's own preload trials (code 660 measured, 448 and 576 from its measured 112031 Hz/LSB), because the dco_tuning bench's points give a slope of 115 to 118 kHz/LSB above code 576 while the loop run shows 112 kHz/LSB.
 
 The drift and start-up keys are read and checked, but no scenario uses them yet, because cold lock and band search are not modelled.
-
-The typical fine curve comes from the transistor loop bench's own preload trials (code 660 measured, 448 and 576 from its measured 112031 Hz/LSB), because the dco_tuning bench's points give a slope of 115 to 118 kHz/LSB above code 576 while the loop run shows 112 kHz/LSB.
 
 ## Scenarios
 
 | Scenario | What it runs | Run time (s) |
 |---|---|---|
+| tenstep | the ten-cycle transistor run of the loop bench started alike, with its step_correction_ps (see Agreement below) | 0.01 |
 | replay | the typical transistor run (coarse 32, fine 660, kp 56, ki 64, IIR shift 3, dither 25, 100 ps step at cycle 8), start phase and frequency offset fitted on the tap errors of the cycles before the first update, then the fine codes compared cycle by cycle | 0.5 |
 | step | 100 ps reference step after 1,500 cycles, the DCO time error averaged over eight start phases | 0.03 |
-| transfer | the four cases at 17 frequencies, four runs each | 3 |
-| jitter | noiseless run, each source alone and all sources, spreading off and on | 5 |
+| transfer | the four cases at 17 frequencies, four runs each; bandwidth_worst_mhz is the case nearest an end of 0.5 to 2 MHz by ratio | 3 |
+| jitter | noiseless run, each source alone and all sources, spreading off and on; with `--spread 1` only the noiseless and the total run with spreading on | 5 |
 | bits | 3,000 cycles spreading off and on, bit-use violations | 0.03 |
 | relock | line[0] forced after the three clk_logic edges that start the release, eight states, bandwidth at 20 ps with spreading off and deterministic jitter | 7 |
 
 Run times are wall seconds on one core of this machine, at the slow corner with the chosen settings.
 
+## Model bench
+
+Bench `model` of the sign-off configuration runs scripts/model-bench once a corner, with every block as a cell. The script works in two stages.
+
+Stage one runs the block decks one after another through scripts/run-deck, so each one sees this corner's models and netlists, and keeps their figures under `model-blocks/` in the run folder. scripts/model-params then writes the corner's parameter file from those figures, with the placeholders described above. A deck that fails, a figure that is missing, garbled or printed twice with different values, or a divider or prescaler that does not divide as the model does, stops the bench with exit status 1. `scripts/model-bench params FILE` runs stage one alone and leaves the file at FILE, for the loop bench.
+
+| Deck | Keys | Wall time at tt (s) |
+|---|---|---|
+| dco_tuning (or dco_bands once it exists) | f_c<k>_<fine>, the fine curve, range_low_ghz and range_high_ghz | 195 |
+| dco_startup | dco_startup_ns | 311 |
+| bias | bias_startup_ns | 3 |
+| cml2cmos | clk_int_duty | 13 |
+| refbuf | refbuf_delay_ps, refbuf_logic_delay_ps | 31 |
+| saff | saff_delay_ps | 70 |
+| prescaler | divides by 16 at the top of the range | 31 |
+| dco_isf, noise_refbuf, noise_saff, noise_divider (once they exist) | the noise keys | |
+
+ngspice prints a .meas result whose name has 20 characters or more against its `=` sign (`delay_clk_logic_rise=  4.7e-10`). run-deck's reader skips such lines, so the model bench reads them from the deck's log itself.
+
+Stage two runs the model with the chosen settings of attempt 3 (`--compensate 1 --stagger 1 --kp-hz 480000 --ki-hz 1750 --iir 4 --dither 8`), so Kp and Ki follow the corner's own fine step as the gain calibration will make them. It prints these rows:
+
+| Figure | From |
+|---|---|
+| range_low_ghz, range_high_ghz | the DCO bench: the lowest and highest of the band ends with the fine code at 0 and 1023 |
+| band_overlap_mhz | the dco_bands bench; not printed with dco_tuning, which has bands 0, 31 to 33 and 63 only |
+| bandwidth_mhz | transfer: the case of the four nearest an end of 0.5 to 2 MHz |
+| peaking_db | transfer: the largest of the four cases |
+| jitter_ps | jitter with spreading on, the loop's own pattern and every device noise source together |
+| jitter_deterministic_ps | the same run without device noise, for reference |
+| bit_use_violations | bits |
+| relock_bandwidth_spread_pct, relock_jitter_spread_pct | relock over the eight delay-line states |
+
+Every model row is preceded by a `#` line that lists the placeholder keys it depends on. Today that is every timing placeholder for the loop rows and, for jitter_ps, the noise placeholders as well. cold_lock_us, relock_us, triangle_error_ppm, ppr_db and monitor_error_pct are not printed until the logic has its band search, dropout detector, triangle and monitor, so sign-off reports them as not measured.
+
+## Agreement with the ten-cycle transistor run
+
+The loop bench runs ten reference cycles on transistors from preloaded codes, with ref_in 100 ps late from its edge 8 on, and measures step_correction_ps on the DCO's own phase (a grid of T_ref / 26.6667 from the ref edge before the step, the clk_int lag at grid edge k · 26.6667, the lag ten cycles after the step less at the step). The tenstep scenario starts the model alike and takes exactly that measure from its own ref and DCO edges:
+
+```
+build/bin/sscg_model tenstep --params FILE --coarse C --fine F --frequency-hz HZ --fine-gain-hz G \
+    --kp-track 56 --ki-track 64 --iir 3 --dither 25 --stagger 0 --compensate 0 [--start-edge-ps T]
+```
+
+FILE comes from `scripts/model-bench params FILE` at the same corner. C and F are the preload codes, HZ is the preload trial's measured frequency at them (1.6 GHz × (1 + preload_error_ppm · 10⁻⁶)) and G its fine gain (preload_fine_gain_hz). The model's band C is made straight through (F, HZ) with slope G. The gains, IIR shift and dither are those of the transistor deck. T is the time in ps of a clk_int rising edge of the transistor run before the fine code first moves. It sets the model's start phase, and without it the model starts at phase 0. The scenario prints step_correction_ps, and the loop bench prints step_agreement_pct = |model − transistors| / |transistors| × 100.
+
+The start phase matters. The loop has not settled from its release when the step comes at cycle 8, so the correction over the ten cycles is mostly the answer to the start error. At tt with coarse 32, fine 660 and 112 kHz/LSB the model gives −35.5 to +39.3 ps over ten start phases, and the 100 ps step changes the figure by 0 to 37 ps depending on the phase (model, tenstep, tt). Without `--start-edge-ps` the agreement row compares two different starts.
+
 ## Tests
 
-`make test-model` runs seven tests, each sized to catch a factor of 2, a swapped sign or the wrong edge:
+`make test-model` runs eleven tests, each sized to catch a factor of 2, a swapped sign or the wrong edge:
 
 | Test | Known answer |
 |---|---|
@@ -109,6 +157,10 @@ Run times are wall seconds on one core of this machine, at the slow corner with 
 | transfer figures | a first-order response gives its corner within 3 %, the largest point sets the peaking, a sweep that never falls gives nan |
 | parameter failures | a missing key, a word for a number, a line without a value, inf, a key given twice, trailing text and a missing file each fail, and the program exits non-zero |
 | bit use | no violation in 800 cycles spreading off and on, and a repeated bit is counted |
+| worst bandwidth | of 0.52, 1.3, 0.9 and 1.95 MHz the worst is 1.95 in either order, of three low ones the lowest in either order, and a nan case or no case gives nan |
+| parameter writer | the typical figures give the refbuf delays (one from a long .meas name), SAFF resolution, clk_int duty, DCO start-up and band 16 interpolated in 1/f², placeholders stay marked and ss takes its own; a garbled figure, a missing figure, a bench that did not run, a repeated figure that disagrees, an unmarked placeholder and a missing placeholder file each fail |
+| step correction | a DCO that falls behind 6 ps a cycle from the step on gives 60 ps over ten cycles within 0.2 ps, −60 ps the other way and 30 ps over five; a nan edge, too few cycles, a clock that stops and no clock each fail |
+| ten-cycle scenario | a pinned band is straight with the given gain; at two start phases the 100 ps step makes the correction larger and the fine code lower than the same start without it; a start edge at 3 ns gives the start phase it came from and the same run; a frequency without a fine gain, a garbled code and a start edge with a start phase each fail |
 
 ## Results
 
