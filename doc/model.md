@@ -1,11 +1,12 @@
 # Loop model
 
-The loop model is an event-driven C++17 simulator of the whole loop around the Verilated logic. The DCO is a phase that we integrate exactly between code changes, the four taps are dividers and SAFFs that act on the DCO's edges, and the logic is `sscg_logic` itself, built by Verilator from rtl/. Every loop figure that the specification asks of the model (bandwidth, peaking, jitter) comes from here, and the same program replays the typical transistor run to check itself against it.
+The loop model is an event-driven C++17 simulator of the whole loop around the Verilated logic. The DCO is a phase that we integrate exactly between code changes, the four taps are dividers and SAFFs that act on the DCO's edges, and the logic is `sscg_logic` itself, built by Verilator from rtl/. Every loop figure that the specification asks of the model (bandwidth, peaking, jitter) comes from here, on parameters that the block benches measure at the same corner, and the same program replays the typical transistor run to check itself against it.
 
 ```
 make model        # build/bin/sscg_model, with the logic Verilated under build/model/
 make test-model   # build/bin/test_model, ends with "N passed, M failed"
 build/bin/sscg_model SCENARIO --params tests/cases/model/ss_schematic.params [settings]
+signoff sim signoff/sscg.toml model --corner ss   # the model bench: block benches, then the model
 ```
 
 ## Events
@@ -124,8 +125,8 @@ Stage two runs the model with the chosen settings of attempt 3 (`--compensate 1 
 | band_overlap_mhz | the dco_bands bench; not printed with dco_tuning, which has bands 0, 31 to 33 and 63 only |
 | bandwidth_mhz | transfer: the case of the four nearest an end of 0.5 to 2 MHz |
 | peaking_db | transfer: the largest of the four cases |
-| jitter_ps | jitter with spreading on, the loop's own pattern and every device noise source together |
-| jitter_deterministic_ps | the same run without device noise, for reference |
+| jitter_ps | at ss only: jitter with spreading on, the loop's own pattern and every device noise source together |
+| jitter_deterministic_ps | at ss only: the same run without device noise, for reference |
 | bit_use_violations | bits |
 | relock_bandwidth_spread_pct, relock_jitter_spread_pct | relock over the eight delay-line states |
 
