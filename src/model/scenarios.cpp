@@ -42,11 +42,13 @@ const char* usage =
     "  --step-cycles N       tenstep: cycles over which the correction is taken (10)\n"
     "  --frequency-hz HZ     tenstep: measured DCO frequency at the preload codes\n"
     "  --fine-gain-hz HZ     tenstep: measured fine gain at the preload codes, Hz per LSB\n"
+    "  --phase FILE          tenstep: the transistor run's phase table, whose tap errors before the step\n"
+    "                        set the start phase and frequency offset\n"
     "  --start-edge-ps PS    tenstep: a clk_int rising edge of the transistor run before the first code change,\n"
     "                        which sets the start phase\n"
     "  --spread 0|1          jitter: that mode alone, without the per-source runs\n"
     "  --noise 0|1           device noise in the transfer scenario (0)\n"
-    "  --phase FILE          recorded phase table for replay (runs/loop-tt/phase.txt)\n"
+    "  --phase FILE          replay: recorded phase table (runs/loop-tt/phase.txt)\n"
     "  --fit 0|1             fit the replay's start phase and offset (1)\n";
 
 class Options {
@@ -200,26 +202,55 @@ struct Recorded {
   std::vector<int> fine;
 };
 
-Recorded read_phase_table(const std::string& path) {
+// The loop bench's table: columns found by name, so the older table with a mean column and the
+// newer one with the DCO phase columns both read
+Recorded read_phase_table(const std::string& path, std::size_t fewest_rows) {
   std::ifstream file(path);
   if (!file) throw std::runtime_error(path + ": cannot open the phase table");
   Recorded recorded;
   std::string line;
   std::getline(file, line);
-  if (line.rfind("cycle time_s e0_ps e1_ps e2_ps e3_ps mean_ps fine", 0) != 0)
-    throw std::runtime_error(path + ": unexpected header");
+  std::vector<std::string> header;
+  {
+    std::istringstream words(line);
+    for (std::string word; words >> word;) header.push_back(word);
+  }
+  auto column = [&](const std::string& name) {
+    const auto found = std::find(header.begin(), header.end(), name);
+    if (found == header.end()) throw std::runtime_error(path + ": no " + name + " column");
+    return static_cast<std::size_t>(found - header.begin());
+  };
+  const std::size_t cycle_column = column("cycle"), fine_column = column("fine");
+  std::size_t error_column[4];
+  for (int k = 0; k < 4; ++k) error_column[k] = column("e" + std::to_string(k) + "_ps");
+
+  auto number = [&](const std::string& word) {
+    if (word == "nan") return static_cast<double>(NAN);
+    std::size_t used = 0;
+    double value = NAN;
+    try {
+      value = std::stod(word, &used);
+    } catch (const std::exception&) {
+      used = 0;
+    }
+    if (used != word.size() || !std::isfinite(value)) throw std::runtime_error(path + ": '" + word + "' is not a number");
+    return value;
+  };
   while (std::getline(file, line)) {
     std::istringstream words(line);
     std::vector<std::string> w;
     for (std::string word; words >> word;) w.push_back(word);
-    if (w.size() != 8) throw std::runtime_error(path + ": a row without eight columns");
-    recorded.cycle.push_back(std::stoi(w[0]));
+    if (w.size() != header.size()) throw std::runtime_error(path + ": a row without " + std::to_string(header.size()) + " columns");
+    const double cycle = number(w[cycle_column]), fine = number(w[fine_column]);
+    if (cycle != static_cast<double>(recorded.cycle.size()) || !(fine >= 0 && fine <= 1023 && fine == std::floor(fine)))
+      throw std::runtime_error(path + ": a row out of order or a fine code out of range");
+    recorded.cycle.push_back(static_cast<int>(cycle));
     std::vector<double> e;
-    for (int k = 0; k < 4; ++k) e.push_back(w[2 + k] == "nan" ? NAN : std::stod(w[2 + k]));
+    for (int k = 0; k < 4; ++k) e.push_back(number(w[error_column[k]]));
     recorded.errors.push_back(e);
-    recorded.fine.push_back(std::stoi(w[7]));
+    recorded.fine.push_back(static_cast<int>(fine));
   }
-  if (recorded.cycle.size() < 20) throw std::runtime_error(path + ": too few rows");
+  if (recorded.cycle.size() < fewest_rows) throw std::runtime_error(path + ": too few rows");
   return recorded;
 }
 
@@ -235,11 +266,10 @@ LoopConfig replay_config(const Context& c, int cycles) {
   return config;
 }
 
-double replay_cost(const Context& c, const Recorded& recorded, double phase, double ppm, int last_row) {
-  LoopConfig config = replay_config(c, last_row + table_shift + 2);
+double fit_cost(const Loop& loop, LoopConfig config, const Recorded& recorded, double phase, double ppm, int last_row) {
   config.start_phase = phase;
   config.offset_ppm = ppm;
-  const LoopResult result = c.loop.run(config);
+  const LoopResult result = loop.run(config);
   double cost = 0;
   for (int row = 0; row <= last_row; ++row)
     for (int k = 0; k < 4; ++k) {
@@ -251,35 +281,40 @@ double replay_cost(const Context& c, const Recorded& recorded, double phase, dou
   return cost;
 }
 
+// Start phase and frequency offset that bring the model's tap errors nearest the table's over
+// rows 0 to last_row: a coarse grid, then two finer ones about the best point
+void fit_start(const Loop& loop, const LoopConfig& config, const Recorded& recorded, int last_row, double& phase,
+               double& ppm) {
+  double best = INFINITY;
+  double phase_step = 1.0 / 32, ppm_step = 25;
+  double phase_low = 0, phase_high = 1 - phase_step / 2, ppm_low = -1000, ppm_high = 1000;
+  for (int round = 0; round < 3; ++round) {
+    double best_phase = phase, best_ppm = ppm;
+    for (double x = phase_low; x <= phase_high + 1e-12; x += phase_step)
+      for (double y = ppm_low; y <= ppm_high + 1e-9; y += ppm_step) {
+        const double cost = fit_cost(loop, config, recorded, x, y, last_row);
+        if (cost < best) best = cost, best_phase = x, best_ppm = y;
+      }
+    phase = best_phase;
+    ppm = best_ppm;
+    phase_low = phase - 2 * phase_step, phase_high = phase + 2 * phase_step;
+    ppm_low = ppm - 2 * ppm_step, ppm_high = ppm + 2 * ppm_step;
+    phase_step /= 8;
+    ppm_step /= 8;
+  }
+}
+
 int replay(const Context& c) {
   Report& r = c.report;
-  const Recorded recorded = read_phase_table(c.options.has("phase") ? c.options.text("phase") : "runs/loop-tt/phase.txt");
+  const Recorded recorded = read_phase_table(c.options.has("phase") ? c.options.text("phase") : "runs/loop-tt/phase.txt", 20);
 
   // The rows before the loop's first update (fine still at the preload)
   int last_row = 0;
   while (last_row + 1 < static_cast<int>(recorded.fine.size()) && recorded.fine[last_row + 1] == recorded.fine[0]) ++last_row;
 
   double phase = c.options.number("start-phase", 0), ppm = c.options.number("offset-ppm", 0);
-  if (c.options.number("fit", 1) != 0) {
-    // Coarse grid, then two finer ones about the best point
-    double best = INFINITY;
-    double phase_step = 1.0 / 32, ppm_step = 25;
-    double phase_low = 0, phase_high = 1 - phase_step / 2, ppm_low = -1000, ppm_high = 1000;
-    for (int round = 0; round < 3; ++round) {
-      double best_phase = phase, best_ppm = ppm;
-      for (double x = phase_low; x <= phase_high + 1e-12; x += phase_step)
-        for (double y = ppm_low; y <= ppm_high + 1e-9; y += ppm_step) {
-          const double cost = replay_cost(c, recorded, x, y, last_row);
-          if (cost < best) best = cost, best_phase = x, best_ppm = y;
-        }
-      phase = best_phase;
-      ppm = best_ppm;
-      phase_low = phase - 2 * phase_step, phase_high = phase + 2 * phase_step;
-      ppm_low = ppm - 2 * ppm_step, ppm_high = ppm + 2 * ppm_step;
-      phase_step /= 8;
-      ppm_step /= 8;
-    }
-  }
+  if (c.options.number("fit", 1) != 0)
+    fit_start(c.loop, replay_config(c, last_row + table_shift + 2), recorded, last_row, phase, ppm);
 
   const int rows = static_cast<int>(recorded.fine.size());
   LoopConfig config = replay_config(c, rows + table_shift + 1);
@@ -361,6 +396,26 @@ int tenstep(const Context& c) {
     const double phase = -c.tuning.frequency(c.coarse, c.fine) * (1 + config.offset_ppm * 1e-6) * edge;
     config.start_phase = phase - std::floor(phase);
   }
+
+  // Start phase and frequency offset fitted on the transistor run's tap errors before the step
+  int fitted = 0;
+  double fit_rms = NAN;
+  if (o.has("phase")) {
+    if (o.has("start-edge-ps") || o.has("start-phase") || o.has("offset-ppm"))
+      throw std::runtime_error("--phase excludes --start-edge-ps, --start-phase and --offset-ppm");
+    const Recorded recorded = read_phase_table(o.text("phase"), step_cycle + span - table_shift + 1);
+    const int last_row = step_cycle - table_shift - 1;
+    for (int row = 0; row <= last_row; ++row)
+      for (double error : recorded.errors[row]) fitted += !std::isnan(error);
+    if (fitted < 4) throw std::runtime_error(o.text("phase") + ": fewer than four tap errors before the step");
+    LoopConfig fit = config;
+    fit.cycles = last_row + table_shift + 2;
+    double phase = 0, ppm = 0;
+    fit_start(c.loop, fit, recorded, last_row, phase, ppm);
+    config.start_phase = phase;
+    config.offset_ppm = ppm;
+    fit_rms = std::sqrt(fit_cost(c.loop, fit, recorded, phase, ppm, last_row) / fitted);
+  }
   config.cycles = step_cycle + span + 2;
   config.step_ps = step_ps;
   config.step_cycle = step_cycle;
@@ -380,6 +435,11 @@ int tenstep(const Context& c) {
   for (int n = 1; n <= span; ++n) fine_sum += result.cycles[step_cycle + n].fine - result.cycles[step_cycle].fine;
   r.note("DCO's own phase against a grid from the reference edge before the step, as the loop bench's meter takes it");
   r.figure("start_phase_cycles", config.start_phase, 4);
+  r.figure("offset_ppm", config.offset_ppm, 2);
+  if (fitted > 0) {
+    r.figure("fit_tap_errors", fitted, 0);
+    r.figure("fit_rms_ps", fit_rms, 2);
+  }
   r.figure("step_ps", step_ps, 1);
   r.figure("step_cycles", span, 0);
   r.figure("fine_correction_lsb", fine_sum, 0);

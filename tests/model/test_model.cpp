@@ -285,6 +285,50 @@ void ten_step_scenario() {
   auto from_phase = figures({"--start-phase", std::to_string(expected)});
   near(from_edge["step_correction_ps"], from_phase["step_correction_ps"], 0.01, "the same run either way");
 
+  // A table written from a model run with a known start is fitted back to that start, and the
+  // correction is that run's
+  {
+    LoopConfig config;
+    config.cycles = 21;
+    config.start_phase = 0.4;
+    config.offset_ppm = 200;
+    config.step_ps = 100;
+    config.step_cycle = 8;
+    config.logic.coarse_preload = 32;
+    config.logic.integral_preload = 660u << 12;
+    const Loop loop(params, tuning);
+    const LoopResult result = loop.run(config);
+    const std::string table = "build/model/ten-known.txt";
+    std::ofstream file(table);
+    file << "cycle time_s e0_ps e1_ps e2_ps e3_ps dco_ps ref_ps error_ps fine\n";
+    for (int row = 0; row < 19; ++row) {
+      const CycleRecord& record = result.cycles[row + 1];
+      file << row << " " << record.ref_edge;
+      for (double edge : record.tap_edge) file << " " << (std::isnan(edge) ? std::string("nan") : std::to_string(edge / 1e-12));
+      file << " - - - " << record.fine << "\n";
+    }
+    file.close();
+    auto fitted = figures({"--phase", table});
+    near(fitted["start_phase_cycles"], 0.4, 0.01, "fitted start phase");
+    near(fitted["offset_ppm"], 200, 10, "fitted offset");
+    auto direct = figures({"--start-phase", "0.4", "--offset-ppm", "200"});
+    near(fitted["step_correction_ps"], direct["step_correction_ps"], 1.0, "the fitted start gives the known run's correction");
+
+    std::string text = read_text(table);
+    std::ofstream(table + ".garbled") << text.substr(0, text.rfind(" - - -")) + " - - - 6x0\n";
+    std::ostringstream out3, error3;
+    auto garbled = command;
+    garbled.push_back("--phase");
+    garbled.push_back(table + ".garbled");
+    check(run_model(garbled, out3, error3) != 0, "a garbled table fails");
+    std::ofstream(table + ".short") << text.substr(0, text.find("\n5 "));
+    garbled.back() = table + ".short";
+    check(run_model(garbled, out3, error3) != 0, "a table that ends before the span fails");
+    std::ofstream(table + ".columns") << "cycle time_s e0_ps e1_ps e2_ps fine\n0 1e-8 nan nan nan 660\n";
+    garbled.back() = table + ".columns";
+    check(run_model(garbled, out3, error3) != 0, "a table without a tap's column fails");
+  }
+
   std::ostringstream out2, error2;
   auto edge_and_phase = command;
   for (const char* word : {"--start-edge-ps", "3000", "--start-phase", "0.2"}) edge_and_phase.push_back(word);

@@ -138,12 +138,14 @@ The loop bench runs ten reference cycles on transistors from preloaded codes, wi
 
 ```
 build/bin/sscg_model tenstep --params FILE --coarse C --fine F --frequency-hz HZ --fine-gain-hz G \
-    --kp-track 56 --ki-track 64 --iir 3 --dither 25 --stagger 0 --compensate 0 [--start-edge-ps T]
+    --kp-track 56 --ki-track 64 --iir 3 --dither 25 --stagger 0 --compensate 0 --phase TABLE
 ```
 
-FILE comes from `scripts/model-bench params FILE` at the same corner. C and F are the preload codes, HZ is the preload trial's measured frequency at them (1.6 GHz × (1 + preload_error_ppm · 10⁻⁶)) and G its fine gain (preload_fine_gain_hz). The model's band C is made straight through (F, HZ) with slope G. The gains, IIR shift and dither are those of the transistor deck. T is the time in ps of a clk_int rising edge of the transistor run before the fine code first moves. It sets the model's start phase, and without it the model starts at phase 0. The scenario prints step_correction_ps, and the loop bench prints step_agreement_pct = |model − transistors| / |transistors| × 100.
+FILE comes from `scripts/model-bench params FILE` at the same corner. C and F are the preload codes, HZ is the preload trial's measured frequency at them (1.6 GHz × (1 + preload_error_ppm · 10⁻⁶)) and G its fine gain (preload_fine_gain_hz). The model's band C is made straight through (F, HZ) with slope G. The gains, IIR shift and dither are those of the transistor deck. TABLE is the ten-cycle run's phase table (ten/phase.txt). The model's start phase and a frequency offset on top of HZ are fitted to its tap errors of the cycles before the step (rows 0 to 6, six tap errors at tt), as the replay does, and the scenario prints them with the fit's rms. The loop's answer after the step is not part of the fit. The scenario prints step_correction_ps, and the loop bench prints step_agreement_pct = |model − transistors| / |transistors| × 100.
 
-The start phase matters. The loop has not settled from its release when the step comes at cycle 8, so the correction over the ten cycles is mostly the answer to the start error. At tt with coarse 32, fine 660 and 112 kHz/LSB the model gives −35.5 to +39.3 ps over ten start phases, and the 100 ps step changes the figure by 0 to 37 ps depending on the phase (model, tenstep, tt). Without `--start-edge-ps` the agreement row compares two different starts.
+Instead of `--phase`, `--start-edge-ps T` takes the start phase from one clk_int rising edge of the transistor run at T ps, before the fine code first moves, and leaves the frequency at HZ. Without either the model starts at phase 0.
+
+The start matters. The loop has not settled from its release when the step comes at cycle 8, so the correction over the ten cycles is mostly the answer to the start error. At tt with coarse 32, fine 660 and 112 kHz/LSB the model gives −35.5 to +39.3 ps over ten start phases, and the 100 ps step changes the figure by 0 to 37 ps depending on the phase (model, tenstep, tt). The frequency matters as much. The typical ten-cycle transistor run (coarse 32, fine 660, preload trial at −18.75 ppm and 112266 Hz/LSB) gives step_correction_ps = −62.1 with a fine correction of −2 LSB, so its DCO gains about 6 ps a cycle on the grid with the code nearly still, which is +370 ppm against the preload trial. With the trial's frequency and the start phase of its first clk_int edge (20277 ps) the model gives +41.4 ps. With `--phase` the fit finds the start and the offset, and the model gives the figures in the table below.
 
 ## Tests
 
