@@ -27,6 +27,8 @@ void LogicPort::reset(const LogicSettings& s) {
   top.early = 0;
   top.start = 1;
   top.realign_request = 0;
+  top.freeze = 0;
+  top.slip = 0;
   top.fir_mode = s.fir_mode;
   top.fraction = s.fraction & 0xffffff;
   top.dither_shift = s.dither_shift & 0x1f;
@@ -68,6 +70,7 @@ LogicOutputs LogicPort::outputs() const {
   out.fine = top.fine;
   out.lock = top.lock;
   out.acquire = top.acquire;
+  out.running = top.running;
   out.tap_sum = (top.tap_sum & 0x8) ? static_cast<int>(top.tap_sum) - 16 : static_cast<int>(top.tap_sum);
   out.integral_code = top.integral_code;
   out.overload = top.modulator_overload;

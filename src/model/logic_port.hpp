@@ -28,6 +28,7 @@ struct LogicOutputs {
   int fine = 0;
   bool lock = false;
   bool acquire = false;
+  bool running = false;
   int tap_sum = 0;
   int integral_code = 0;
   bool overload = false;

@@ -22,7 +22,7 @@ const double ps = 1e-12;
 
 const char* usage =
     "usage: sscg_model SCENARIO --params FILE [options]\n"
-    "scenarios: replay tenstep step transfer jitter bits relock\n"
+    "scenarios: replay tenstep whole step transfer jitter bits relock\n"
     "  --seed N              noise seed (1)\n"
     "  --kp LSB, --ki LSB    tracking gains in fine LSB per unit of tap sum (3.5, 0.015625)\n"
     "  --kp-hz HZ, --ki-hz HZ  the same in DCO hertz, scaled by the corner's fine step\n"
@@ -46,6 +46,7 @@ const char* usage =
     "                        set the start phase and frequency offset\n"
     "  --start-edge-ps PS    tenstep: a clk_int rising edge of the transistor run before the first code change,\n"
     "                        which sets the start phase\n"
+    "  --cycles N            whole: run length in reference cycles (600)\n"
     "  --spread 0|1          jitter: that mode alone, without the per-source runs\n"
     "  --noise 0|1           device noise in the transfer scenario (0)\n"
     "  --phase FILE          replay: recorded phase table (runs/loop-tt/phase.txt)\n"
@@ -58,7 +59,7 @@ class Options {
         "params", "seed", "kp", "ki", "kp-hz", "ki-hz", "iir", "dither", "stagger", "fir", "coarse", "fine",
         "start-phase", "offset-ppm", "step-ps", "noise", "phase", "fit", "compensate", "offsets", "quick",
         "kp-track", "ki-track", "step-cycle", "step-cycles", "frequency-hz", "fine-gain-hz", "spread",
-        "start-edge-ps"};
+        "start-edge-ps", "cycles"};
     for (std::size_t i = 1; i < arguments.size(); i += 2) {
       const std::string& flag = arguments[i];
       if (flag.rfind("--", 0) != 0) throw std::runtime_error("unexpected '" + flag + "'");
@@ -377,6 +378,54 @@ int replay(const Context& c) {
 
 // Ten cycles from lock with a reference step, started as the transistor run
 
+// The start of a transistor run of the loop bench: a start phase from one of its clk_int edges,
+// or start phase and frequency offset fitted on its tap errors before the step
+struct Start {
+  int fitted = 0;
+  double fit_rms = NAN;
+};
+
+Start start_as_transistors(const Context& c, LoopConfig& config, int step_cycle, std::size_t fewest_rows) {
+  const Options& o = c.options;
+  Start start;
+  if (o.has("start-edge-ps")) {
+    if (o.has("start-phase")) throw std::runtime_error("--start-edge-ps and --start-phase exclude each other");
+    // The model's DCO edges are the clk_int edges that the dividers count
+    const double edge = o.number("start-edge-ps", 0) * ps;
+    if (!(edge >= 0) || edge >= step_cycle * reference_period)
+      throw std::runtime_error("--start-edge-ps must lie between time zero and the step");
+    const double phase = -c.tuning.frequency(c.coarse, c.fine) * (1 + config.offset_ppm * 1e-6) * edge;
+    config.start_phase = phase - std::floor(phase);
+  }
+  if (o.has("phase")) {
+    if (o.has("start-edge-ps") || o.has("start-phase") || o.has("offset-ppm"))
+      throw std::runtime_error("--phase excludes --start-edge-ps, --start-phase and --offset-ppm");
+    const Recorded recorded = read_phase_table(o.text("phase"), fewest_rows);
+    const int last_row = step_cycle - table_shift - 1;
+    for (int row = 0; row <= last_row; ++row)
+      for (double error : recorded.errors[row]) start.fitted += !std::isnan(error);
+    if (start.fitted < 4) throw std::runtime_error(o.text("phase") + ": fewer than four tap errors before the step");
+    LoopConfig fit = config;
+    fit.cycles = last_row + table_shift + 2;
+    fit.step_cycle = step_cycle;
+    double phase = 0, ppm = 0;
+    fit_start(c.loop, fit, recorded, last_row, phase, ppm);
+    config.start_phase = phase;
+    config.offset_ppm = ppm;
+    start.fit_rms = std::sqrt(fit_cost(c.loop, fit, recorded, phase, ppm, last_row) / start.fitted);
+  }
+  return start;
+}
+
+void print_start(Report& r, const LoopConfig& config, const Start& start) {
+  r.figure("start_phase_cycles", config.start_phase, 4);
+  r.figure("offset_ppm", config.offset_ppm, 2);
+  if (start.fitted > 0) {
+    r.figure("fit_tap_errors", start.fitted, 0);
+    r.figure("fit_rms_ps", start.fit_rms, 2);
+  }
+}
+
 int tenstep(const Context& c) {
   Report& r = c.report;
   const Options& o = c.options;
@@ -387,38 +436,10 @@ int tenstep(const Context& c) {
 
   // The transistor run lasts step + span + 2 cycles from ref_in's first edge
   LoopConfig config = base(c);
-  if (o.has("start-edge-ps")) {
-    if (o.has("start-phase")) throw std::runtime_error("--start-edge-ps and --start-phase exclude each other");
-    // The model's DCO edges are the clk_int edges that the dividers count
-    const double edge = o.number("start-edge-ps", 0) * ps;
-    if (!(edge >= 0) || edge >= step_cycle * reference_period)
-      throw std::runtime_error("--start-edge-ps must lie between time zero and the step");
-    const double phase = -c.tuning.frequency(c.coarse, c.fine) * (1 + config.offset_ppm * 1e-6) * edge;
-    config.start_phase = phase - std::floor(phase);
-  }
-
-  // Start phase and frequency offset fitted on the transistor run's tap errors before the step
-  int fitted = 0;
-  double fit_rms = NAN;
-  if (o.has("phase")) {
-    if (o.has("start-edge-ps") || o.has("start-phase") || o.has("offset-ppm"))
-      throw std::runtime_error("--phase excludes --start-edge-ps, --start-phase and --offset-ppm");
-    const Recorded recorded = read_phase_table(o.text("phase"), step_cycle + span - table_shift + 1);
-    const int last_row = step_cycle - table_shift - 1;
-    for (int row = 0; row <= last_row; ++row)
-      for (double error : recorded.errors[row]) fitted += !std::isnan(error);
-    if (fitted < 4) throw std::runtime_error(o.text("phase") + ": fewer than four tap errors before the step");
-    LoopConfig fit = config;
-    fit.cycles = last_row + table_shift + 2;
-    double phase = 0, ppm = 0;
-    fit_start(c.loop, fit, recorded, last_row, phase, ppm);
-    config.start_phase = phase;
-    config.offset_ppm = ppm;
-    fit_rms = std::sqrt(fit_cost(c.loop, fit, recorded, phase, ppm, last_row) / fitted);
-  }
-  config.cycles = step_cycle + span + 2;
   config.step_ps = step_ps;
   config.step_cycle = step_cycle;
+  const Start start = start_as_transistors(c, config, step_cycle, step_cycle + span - table_shift + 1);
+  config.cycles = step_cycle + span + 2;
   config.record_edges_from = 0;
   print_settings(c, config);
   const LoopResult result = c.loop.run(config);
@@ -434,16 +455,52 @@ int tenstep(const Context& c) {
   int fine_sum = 0;
   for (int n = 1; n <= span; ++n) fine_sum += result.cycles[step_cycle + n].fine - result.cycles[step_cycle].fine;
   r.note("DCO's own phase against a grid from the reference edge before the step, as the loop bench's meter takes it");
-  r.figure("start_phase_cycles", config.start_phase, 4);
-  r.figure("offset_ppm", config.offset_ppm, 2);
-  if (fitted > 0) {
-    r.figure("fit_tap_errors", fitted, 0);
-    r.figure("fit_rms_ps", fit_rms, 2);
-  }
+  print_start(r, config, start);
   r.figure("step_ps", step_ps, 1);
   r.figure("step_cycles", span, 0);
   r.figure("fine_correction_lsb", fine_sum, 0);
   r.figure("step_correction_ps", correction / ps, 3);
+  return 0;
+}
+
+// The whole transistor run started alike, with the step and without: the reference edge from
+// which the product's lock detector stays high to the end
+
+int lock_rise(const LoopResult& result, int hold) {
+  const int count = static_cast<int>(result.cycles.size());
+  int first = count;
+  while (first > 0 && result.cycles[first - 1].lock) --first;
+  return first + hold <= count ? first : -1;
+}
+
+int whole(const Context& c) {
+  Report& r = c.report;
+  const Options& o = c.options;
+  const int step_cycle = static_cast<int>(o.number("step-cycle", 8));
+  const int cycles = static_cast<int>(o.number("cycles", 600));
+  const int hold = 64;
+  if (step_cycle < 2 || cycles < step_cycle + 2 * hold || cycles > 100000) throw std::runtime_error("step cycle or length out of range");
+
+  LoopConfig config = base(c);
+  config.step_ps = o.number("step-ps", 100);
+  config.step_cycle = step_cycle;
+  const Start start = start_as_transistors(c, config, step_cycle, step_cycle);
+  config.cycles = cycles;
+  print_settings(c, config);
+  print_start(r, config, start);
+  r.note("lock_rise_cycle counts ref_in edges from the first; lock must then stay high to the end, at least 64 cycles");
+  r.figure("cycles", cycles, 0);
+
+  for (const bool stepped : {true, false}) {
+    LoopConfig run = config;
+    if (!stepped) run.step_ps = 0;
+    const LoopResult result = c.loop.run(run);
+    const int rise = lock_rise(result, hold);
+    const std::string name = stepped ? "step" : "no_step";
+    r.figure("lock_rise_cycle_" + name, rise < 0 ? NAN : rise, 0);
+    r.figure("lock_rise_us_" + name, rise < 0 ? NAN : (result.cycles[rise].ideal_time) * 1e6, 3);
+    if (stepped) r.figure("lock_rise_cycle", rise < 0 ? NAN : rise, 0);
+  }
   return 0;
 }
 
@@ -712,7 +769,7 @@ int run_model(const std::vector<std::string>& arguments, std::ostream& out, std:
 
     int coarse = 0, fine = 0;
     tuning.nearest_codes(ratio_top * reference_frequency, coarse, fine);
-    for (const char* name : {"coarse", "fine", "kp-track", "ki-track", "step-cycle", "step-cycles", "iir", "dither", "seed"})
+    for (const char* name : {"coarse", "fine", "kp-track", "ki-track", "step-cycle", "step-cycles", "iir", "dither", "seed", "cycles"})
       if (options.has(name) && options.number(name, 0) != std::floor(options.number(name, 0)))
         throw std::runtime_error(std::string("--") + name + " takes a whole number");
     context.coarse = static_cast<int>(options.number("coarse", coarse));
@@ -729,6 +786,7 @@ int run_model(const std::vector<std::string>& arguments, std::ostream& out, std:
     if (scenario == "replay") status = replay(context);
     else if (scenario == "step") status = step(context);
     else if (scenario == "tenstep") status = tenstep(context);
+    else if (scenario == "whole") status = whole(context);
     else if (scenario == "transfer") status = transfer(context);
     else if (scenario == "jitter") status = jitter(context);
     else if (scenario == "bits") status = bits(context);
