@@ -252,6 +252,14 @@ double peak_power_reduction_db(const std::vector<double>& phase, double sample_r
   return -10 * std::log10(largest / total);
 }
 
+int lock_rise_cycle(const std::vector<int>& lock, int hold) {
+  const int count = static_cast<int>(lock.size());
+  if (hold < 1) throw std::runtime_error("the lock hold must be at least a cycle");
+  int first = count;
+  while (first > 0 && lock[first - 1]) --first;
+  return first + hold <= count ? first : -1;
+}
+
 double settled_time(const std::vector<double>& times, const std::vector<int>& lock, const std::vector<double>& error,
                     double band, std::size_t from) {
   const std::size_t count = times.size();

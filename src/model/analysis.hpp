@@ -51,6 +51,9 @@ double peak_power_reduction_db(const std::vector<double>& phase, double sample_r
 double settled_time(const std::vector<double>& times, const std::vector<int>& lock, const std::vector<double>& error,
                     double band, std::size_t from);
 
+// First cycle from which lock stays high to the end, or -1 when that is fewer than hold cycles
+int lock_rise_cycle(const std::vector<int>& lock, int hold);
+
 // DCO phase correction after a reference step, as the loop bench's meter takes it: a grid of
 // reference_period / ratio from the reference edge one cycle before the step, the DCO's lag read at
 // grid edge k * ratio from its counted edges, and the lag span cycles after the step less at the

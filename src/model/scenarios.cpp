@@ -466,12 +466,6 @@ int tenstep(const Context& c) {
 // The whole transistor run started alike, with the step and without: the reference edge from
 // which the product's lock detector stays high to the end
 
-int lock_rise(const LoopResult& result, int hold) {
-  const int count = static_cast<int>(result.cycles.size());
-  int first = count;
-  while (first > 0 && result.cycles[first - 1].lock) --first;
-  return first + hold <= count ? first : -1;
-}
 
 int whole(const Context& c) {
   Report& r = c.report;
@@ -495,7 +489,9 @@ int whole(const Context& c) {
     LoopConfig run = config;
     if (!stepped) run.step_ps = 0;
     const LoopResult result = c.loop.run(run);
-    const int rise = lock_rise(result, hold);
+    std::vector<int> lock;
+    for (const auto& record : result.cycles) lock.push_back(record.lock);
+    const int rise = lock_rise_cycle(lock, hold);
     const std::string name = stepped ? "step" : "no_step";
     r.figure("lock_rise_cycle_" + name, rise < 0 ? NAN : rise, 0);
     r.figure("lock_rise_us_" + name, rise < 0 ? NAN : (result.cycles[rise].ideal_time) * 1e6, 3);

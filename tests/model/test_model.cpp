@@ -439,6 +439,32 @@ void settling_known() {
   check(throws([&] { settled_time(times, lock, error, 5e-12, 0); }), "a nan error fails");
 }
 
+// Lock rise: the first cycle of the high run that reaches the end, and none when that run is
+// shorter than the hold; in the whole scenario a larger step makes lock rise no earlier
+void lock_rise_known() {
+  std::vector<int> lock(200, 0);
+  for (int n = 80; n < 200; ++n) lock[n] = 1;
+  check(lock_rise_cycle(lock, 64) == 80, "lock from cycle 80");
+  lock[150] = 0;
+  check(lock_rise_cycle(lock, 32) == 151, "a drop restarts it");
+  check(lock_rise_cycle(lock, 64) == -1, "a high run shorter than the hold gives none");
+  lock[199] = 0;
+  check(lock_rise_cycle(lock, 1) == -1, "lock low at the end gives none");
+
+  auto rise = [](const char* step) {
+    std::ostringstream out, error;
+    check(run_model({"whole", "--params", cases + "tt_schematic.params", "--coarse", "32", "--fine", "660",
+                     "--start-phase", "0.3", "--step-ps", step}, out, error) == 0, "whole runs: " + error.str());
+    std::istringstream lines(out.str());
+    for (std::string line; std::getline(lines, line);)
+      if (line.rfind("lock_rise_cycle_step = ", 0) == 0) return std::stoi(line.substr(23));
+    throw std::runtime_error("no lock_rise_cycle_step");
+  };
+  const int small = rise("100"), large = rise("1000");
+  check(small > 8 && large > small, "lock rises at " + std::to_string(small) + " after 100 ps and " + std::to_string(large) +
+                                        " after 1000 ps");
+}
+
 // The bench's parameter writer: figures of the typical block benches give known keys, a
 // placeholder stays marked, and a garbled, missing or unmarked input fails
 int write_params(const std::string& corner, const std::string& figures, const std::string& placeholders,
@@ -538,6 +564,7 @@ int main() {
       {"triangle error", triangle_error_known},
       {"peak power reduction", peak_power_known},
       {"settling time", settling_known},
+      {"lock rise", lock_rise_known},
       {"ten-cycle step correction", step_correction_known},
       {"ten-cycle step scenario", ten_step_scenario},
   };

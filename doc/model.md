@@ -26,7 +26,7 @@ Time runs from one event to the next in a queue. Between two events the DCO freq
 | prescaler edge | every 16th DCO edge | clk_mon edge into the logic port |
 | host write | as listed | register write into the logic port |
 
-The logic has no clk_mon domain and no host port yet, so those two calls do nothing and report that. Every access to the Verilated ports is in src/model/logic_port.cpp, so that when the logic's top grows its band search, triangle, monitor, register and clk_mon ports only that file changes.
+The model Verilates `sscg_logic`, the clk-domain core of the digital top `sscg_digital`. The core has no clk_mon domain and no host port, so those two calls do nothing and report that, and its freeze and slip inputs are held low. The band search, calibration, triangle with its two-point feed, monitor, dropout detector and register block live in `sscg_digital` and are not in the model yet. Every access to the Verilated ports is in src/model/logic_port.cpp, so the move to `sscg_digital` changes that file and the events that feed it (pclk, clk_mon, tap 0, the reference dropout).
 
 ## Equations
 
@@ -46,7 +46,7 @@ Jitter. The edge errors of 20,000 reference cycles after 1,500 cycles of settlin
 
 Phase transfer. The reference gets A sin(2π f_m t) from cycle 750, and over the 4,000 cycles after cycle 1,500 (two triangle periods) the model projects the DCO time error and the stimulus onto e^(−j2πf_m t). H is their ratio, averaged as a complex number over four runs with the sine a quarter period apart and the DCO started at four phases, so that only the response that follows the stimulus adds up. Every f_m is a multiple of 15 kHz, so the window holds whole periods of both the stimulus and the triangle: 0.105, 0.195, 0.3, 0.405, 0.495, 0.555, 0.615, 0.705, 0.795, 0.9, 1.005, 1.2, 1.5, 1.995, 3.0, 4.005 and 4.995 MHz. The bandwidth is the first fall of |H| through −3 dB, interpolated in log frequency, and a sweep without one prints nan and fails. Peaking is the largest |H| in dB.
 
-Spreading. The logic has no triangle and no two-point feed yet. Until it does, the model drives the fraction input with the 30 kHz triangle (0.6667 down to 0.5333 and back, 2,000 reference cycles a period) and the feed input with (fraction − 2/3) · 60 MHz / fine step, in 1/64 LSB. Every figure made this way says "model_triangle" in its name or has the note "triangle driven by the model".
+Spreading. The core the model runs has no triangle and no two-point feed. Until the model runs `sscg_digital`, it drives the fraction input with the 30 kHz triangle (0.6667 down to 0.5333 and back, 2,000 reference cycles a period) and the feed input with (fraction − 2/3) · 60 MHz / fine step, in 1/64 LSB. Every figure made this way says "model_triangle" in its name or has the note "triangle driven by the model".
 
 Gains. `--kp-hz` and `--ki-hz` give the proportional and integral gains in DCO hertz per unit of tap sum, and the model divides them by the corner's fine step at the preload code, as the gain calibration will. `--kp` and `--ki` give them in fine LSB.
 
@@ -89,6 +89,7 @@ The drift and start-up keys are read and checked, but no scenario uses them yet,
 | Scenario | What it runs | Run time (s) |
 |---|---|---|
 | tenstep | the ten-cycle transistor run of the loop bench started alike, with its step_correction_ps (see Agreement below) | 0.01 |
+| whole | the whole transistor run of the loop bench started alike (options as tenstep, `--cycles`, 600 by default), with the step and without, and the first reference edge from which lock stays high to the end (at least 64 cycles) | 1 |
 | replay | the typical transistor run (coarse 32, fine 660, kp 56, ki 64, IIR shift 3, dither 25, 100 ps step at cycle 8), start phase and frequency offset fitted on the tap errors of the cycles before the first update, then the fine codes compared cycle by cycle | 0.5 |
 | step | 100 ps reference step after 1,500 cycles, the DCO time error averaged over eight start phases | 0.03 |
 | transfer | the four cases at 17 frequencies, four runs each; bandwidth_worst_mhz is the case nearest an end of 0.5 to 2 MHz by ratio | 3 |
@@ -130,7 +131,7 @@ Stage two runs the model with the chosen settings of attempt 3 (`--compensate 1 
 | bit_use_violations | bits |
 | relock_bandwidth_spread_pct, relock_jitter_spread_pct | relock over the eight delay-line states |
 
-Every model row is preceded by a `#` line that lists the placeholder keys it depends on. Today that is every timing placeholder for the loop rows and, for jitter_ps, the noise placeholders as well. cold_lock_us, relock_us, triangle_error_ppm, ppr_db and monitor_error_pct are not printed until the logic has its band search, dropout detector, triangle and monitor, so sign-off reports them as not measured.
+Every model row is preceded by a `#` line that lists the placeholder keys it depends on, and says so when the loop's band is an interpolated one. Today that is every timing placeholder for the loop rows and, for jitter_ps, the noise placeholders as well. cold_lock_us, relock_us, triangle_error_ppm, ppr_db and monitor_error_pct are not printed until the model runs `sscg_digital` with its band search, dropout detector, triangle and monitor, so sign-off reports them as not measured. Their measures are in src/model/analysis.cpp with tests already (triangle_error_ppm over 32-cycle averages, peak_power_reduction_db in a sliding 100 kHz window, settled_time for lock held and the DCO phase settled, lock_rise_cycle).
 
 ## Agreement with the ten-cycle transistor run
 
@@ -145,11 +146,21 @@ FILE comes from `scripts/model-bench params FILE` at the same corner. C and F ar
 
 Instead of `--phase`, `--start-edge-ps T` takes the start phase from one clk_int rising edge of the transistor run at T ps, before the fine code first moves, and leaves the frequency at HZ. Without either the model starts at phase 0.
 
-The start matters. The loop has not settled from its release when the step comes at cycle 8, so the correction over the ten cycles is mostly the answer to the start error. At tt with coarse 32, fine 660 and 112 kHz/LSB the model gives −35.5 to +39.3 ps over ten start phases, and the 100 ps step changes the figure by 0 to 37 ps depending on the phase (model, tenstep, tt). The frequency matters as much. The typical ten-cycle transistor run (coarse 32, fine 660, preload trial at −18.75 ppm and 112266 Hz/LSB) gives step_correction_ps = −62.1 with a fine correction of −2 LSB, so its DCO gains about 6 ps a cycle on the grid with the code nearly still, which is +370 ppm against the preload trial. With the trial's frequency and the start phase of its first clk_int edge (20277 ps) the model gives +41.4 ps. With `--phase` the fit finds the start and the offset, and the model gives the figures in the table below.
+The start matters. The loop has not settled from its release when the step comes at cycle 8, so the correction over the ten cycles is mostly the answer to the start error. At tt with coarse 32, fine 660 and 112 kHz/LSB the model gives −35.5 to +39.3 ps over ten start phases, and the 100 ps step changes the figure by 0 to 37 ps depending on the phase (model, tenstep, tt). The frequency matters as much. The typical ten-cycle transistor run (coarse 32, fine 660, preload trial at −18.75 ppm and 112266 Hz/LSB) gives step_correction_ps = −62.1 with a fine correction of −2 LSB, so its DCO gains about 6 ps a cycle on the grid with the code nearly still, which is +370 ppm against the preload trial. With the trial's frequency and the start phase of its first clk_int edge (20277 ps) the model gives +41.4 ps. With `--phase` the fit finds the start and the offset, and the model agrees:
+
+| Run | Start phase (cycles) | Offset (ppm) | Fit rms (ps) | Fine correction (LSB) | step_correction_ps |
+|---|---|---|---|---|---|
+| transistors, ten cycles, tt | | | | −2 | −62.15 |
+| model, tenstep, tt, tests/cases/model/tt_schematic.params | 0.3174 | +353.9 | 0.54 | −2 | −55.39 |
+| model, tenstep, tt, parameter file of the model bench | 0.3174 | +353.1 | 0.54 | −2 | −55.26 |
+
+That is 11 % apart, against the specification's 20 %. The offset the fit finds is the preload fault already seen in the replay, and it belongs to the transistor deck, not the model.
+
+The same start gives the lock rise of the whole run with the product's lock detector (`whole`, coarse 32, fine 660, 1599.97 MHz, 112266 Hz/LSB, `--phase` on the ten-cycle table, either parameter file): lock rises at ref_in edge 71 (1.185 µs) and stays high, with the 100 ps step and without it. That is the end of the detector's first whole 64-cycle window after the loop starts at edge 7. A 300 ps step moves it to 87, one part of 16 cycles later, and 1000 ps to 135 (model, whole, tt).
 
 ## Tests
 
-`make test-model` runs eleven tests, each sized to catch a factor of 2, a swapped sign or the wrong edge:
+`make test-model` runs fifteen tests, each sized to catch a factor of 2, a swapped sign or the wrong edge:
 
 | Test | Known answer |
 |---|---|
@@ -163,7 +174,11 @@ The start matters. The loop has not settled from its release when the step comes
 | worst bandwidth | of 0.52, 1.3, 0.9 and 1.95 MHz the worst is 1.95 in either order, of three low ones the lowest in either order, and a nan case or no case gives nan |
 | parameter writer | the typical figures give the refbuf delays (one from a long .meas name), SAFF resolution, clk_int duty, DCO start-up and band 16 interpolated in 1/f², placeholders stay marked and ss takes its own; a garbled figure, a missing figure, a bench that did not run, a repeated figure that disagrees, an unmarked placeholder and a missing placeholder file each fail |
 | step correction | a DCO that falls behind 6 ps a cycle from the step on gives 60 ps over ten cycles within 0.2 ps, −60 ps the other way and 30 ps over five; a nan edge, too few cycles, a clock that stops and no clock each fail |
-| ten-cycle scenario | a pinned band is straight with the given gain; at two start phases the 100 ps step makes the correction larger and the fine code lower than the same start without it; a start edge at 3 ns gives the start phase it came from and the same run; a frequency without a fine gain, a garbled code and a start edge with a start phase each fail |
+| triangle error | a DCO 100 ppm fast on the ideal triangle reads 100 ppm, eight cycles 300 ppm fast read 75 ppm in a 32-cycle window, the ideal reads 0; a nan phase and a record shorter than the window fail |
+| peak power reduction | a tone gives 0 dB, half the record 1 MHz above and half below gives 3 dB, ten periods of the ideal triangle give 15.59 dB as a plain DFT of exactly those periods does (the lines at the turning points stand 3.4 dB above an even spread); a nan phase and a short record fail |
+| settling time | lock and a settled error from a known cycle, in either order of the two, from a later start, restarted by a drop of lock; too short a tail gives nan and a nan error fails |
+| lock rise | lock high from cycle 80 gives 80, a drop at 150 gives 151, a high run shorter than the hold or lock low at the end gives none; in `whole` a 1000 ps step makes lock rise later than a 100 ps step |
+| ten-cycle scenario | a pinned band is straight with the given gain; at two start phases the 100 ps step makes the correction larger and the fine code lower than the same start without it; a start edge at 3 ns gives the start phase it came from and the same run; a table written from a model run started at phase 0.4 and +200 ppm is fitted back within 0.01 cycles and 10 ppm and gives that run's correction within 1 ps; a garbled table, a table that ends too soon, a table without a tap's column, a frequency without a fine gain, a garbled code and a start edge with a start phase each fail |
 
 ## Results
 
