@@ -332,7 +332,7 @@ LoopResult Loop::run(const LoopConfig& config) const {
         first_edge[k] = true;
         pending_cycle[k] = -1;
         if (k == 0) tap0_counts.clear();
-        bits.reset_tap(k);
+        bits.reset_tap(k, settings.fir_mode ? k : 0);
         bits.capture(k, settings.fir_mode ? k : 0, mc[k], true);
         break;
       }

@@ -417,6 +417,16 @@ Start start_as_transistors(const Context& c, LoopConfig& config, int step_cycle,
   return start;
 }
 
+// A start that does not repeat the transistor taps before the step compares two different runs
+const double fit_rms_limit_ps = 5;
+
+void check_start(Report& r, const Start& start) {
+  if (start.fitted > 0 && !(start.fit_rms <= fit_rms_limit_ps)) {
+    r.note("the fitted start misses the transistor tap errors by more than 5 ps rms, so the runs are not alike");
+    r.fail();
+  }
+}
+
 void print_start(Report& r, const LoopConfig& config, const Start& start) {
   r.figure("start_phase_cycles", config.start_phase, 4);
   r.figure("offset_ppm", config.offset_ppm, 2);
@@ -456,6 +466,7 @@ int tenstep(const Context& c) {
   for (int n = 1; n <= span; ++n) fine_sum += result.cycles[step_cycle + n].fine - result.cycles[step_cycle].fine;
   r.note("DCO's own phase against a grid from the reference edge before the step, as the loop bench's meter takes it");
   print_start(r, config, start);
+  check_start(r, start);
   r.figure("step_ps", step_ps, 1);
   r.figure("step_cycles", span, 0);
   r.figure("fine_correction_lsb", fine_sum, 0);
@@ -482,6 +493,7 @@ int whole(const Context& c) {
   config.cycles = cycles;
   print_settings(c, config);
   print_start(r, config, start);
+  check_start(r, start);
   r.note("lock_rise_cycle counts ref_in edges from the first; lock must then stay high to the end, at least 64 cycles");
   r.figure("cycles", cycles, 0);
 

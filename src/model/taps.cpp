@@ -12,6 +12,10 @@ void BitUseCheck::capture(int tap, int lag, int mc, bool counting) {
   last_edge_[tap] = edge;
 
   // The bit is the one tap 0 saw lag cycles before
+  if (skip_[tap] > 0) {
+    --skip_[tap];
+    return;
+  }
   const long source = edge - lag;
   if (source >= 0 && history_[source] != mc) ++violations_;
 }

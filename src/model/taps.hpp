@@ -59,13 +59,19 @@ class BitUseCheck {
  public:
   void logic_edge(int mc0) { history_.push_back(mc0); }
   void capture(int tap, int lag, int mc, bool counting);
-  void reset_tap(int tap) { last_edge_[tap] = -1; }
+  // The logic flips tap k's mc over its first k counts after a release in FIR mode, to set the
+  // tap's offset from tap 0, so those captures are not checked against tap 0's bit
+  void reset_tap(int tap, int skip = 0) {
+    last_edge_[tap] = -1;
+    skip_[tap] = skip;
+  }
   int violations() const { return violations_; }
   long captures() const { return captures_; }
 
  private:
   std::vector<int> history_;
   long last_edge_[4] = {-1, -1, -1, -1};
+  int skip_[4] = {0, 0, 0, 0};
   int violations_ = 0;
   long captures_ = 0;
 };

@@ -315,6 +315,28 @@ void ten_step_scenario() {
     near(fitted["step_correction_ps"], direct["step_correction_ps"], 1.0, "the fitted start gives the known run's correction");
 
     std::string text = read_text(table);
+
+    // Tap 0 moved 300 ps against the others cannot be repeated by any start
+    {
+      std::istringstream lines(text);
+      std::ofstream moved(table + ".moved");
+      std::string line;
+      std::getline(lines, line);
+      moved << line << "\n";
+      while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::vector<std::string> w;
+        for (std::string word; words >> word;) w.push_back(word);
+        if (w[2] != "nan") w[2] = std::to_string(std::stod(w[2]) + 300);
+        for (const auto& word : w) moved << word << " ";
+        moved << "\n";
+      }
+    }
+    std::ostringstream out4, error4;
+    auto moved = command;
+    moved.push_back("--phase");
+    moved.push_back(table + ".moved");
+    check(run_model(moved, out4, error4) != 0, "a table that no start repeats fails");
     std::ofstream(table + ".garbled") << text.substr(0, text.rfind(" - - -")) + " - - - 6x0\n";
     std::ostringstream out3, error3;
     auto garbled = command;
