@@ -105,20 +105,22 @@ Bench `model` of the sign-off configuration runs scripts/model-bench once a corn
 
 Stage one runs the block decks one after another through scripts/run-deck, so each one sees this corner's models and netlists, and keeps their figures under `model-blocks/` in the run folder. scripts/model-params then writes the corner's parameter file from those figures, with the placeholders described above. A deck that fails, a figure that is missing, garbled or printed twice with different values, or a divider or prescaler that does not divide as the model does, stops the bench with exit status 1. `scripts/model-bench params FILE` runs stage one alone and leaves the file at FILE, for the loop bench.
 
-| Deck | Keys | Wall time at tt (s) |
-|---|---|---|
-| dco_tuning (or dco_bands once it exists) | f_c<k>_<fine>, the fine curve, range_low_ghz and range_high_ghz | 195 |
-| dco_startup | dco_startup_ns | 311 |
-| bias | bias_startup_ns | 3 |
-| cml2cmos | clk_int_duty | 13 |
-| refbuf | refbuf_delay_ps, refbuf_logic_delay_ps | 31 |
-| saff | saff_delay_ps | 70 |
-| prescaler | divides by 16 at the top of the range | 31 |
-| dco_isf, noise_refbuf, noise_saff, noise_divider (once they exist) | the noise keys | |
+| Deck | Keys |
+|---|---|
+| dco_tuning (dco_bands once it exists) | f_c<k>_<fine>, the fine curve, range_low_ghz and range_high_ghz |
+| bias | bias_startup_ns |
+| cml2cmos | clk_int_duty |
+| refbuf | refbuf_delay_ps, refbuf_logic_delay_ps |
+| saff | saff_delay_ps |
+| prescaler | divides by 16 at the top of the range, else the bench stops |
+| dco_isf | dco_white_fm and dco_flicker_fm (its a_white and a_flicker) |
+| noise_refbuf, noise_saff, noise_divider | refbuf_jitter_fs, saff_jitter_fs, divider_jitter_fs |
+
+The dco_startup deck takes four to five minutes and only feeds the cold start, which the model does not run yet, so dco_startup_ns comes from the placeholder file (the deck's schematic figures) until it does. The divider's counts are left to the divider bench, which checks them at every corner and both temperature ends.
 
 ngspice prints a .meas result whose name has 20 characters or more against its `=` sign (`delay_clk_logic_rise=  4.7e-10`). run-deck's reader skips such lines, so the model bench reads them from the deck's log itself.
 
-Stage two runs the model with the chosen settings of attempt 3 (`--compensate 1 --stagger 1 --kp-hz 480000 --ki-hz 1750 --iir 4 --dither 8`), so Kp and Ki follow the corner's own fine step as the gain calibration will make them. It prints these rows:
+Stage two runs the model with the chosen settings of attempt 3 (`--compensate 0 --stagger 1 --kp-hz 480000 --ki-hz 1750 --iir 4 --dither 8`), so Kp and Ki follow the corner's own fine step as the gain calibration will make them. The logic now corrects the release of taps 1 to 3 itself (it flips tap k's mc over its first k counts), so the model's own correction stays off, and the bit-use check skips those k counts. With the logic's correction the transfer at tt is the same as with the model's (0.535 MHz and 1.05 dB, model, tt). It prints these rows:
 
 | Figure | From |
 |---|---|
@@ -154,9 +156,9 @@ The start matters. The loop has not settled from its release when the step comes
 | model, tenstep, tt, tests/cases/model/tt_schematic.params | 0.3174 | +353.9 | 0.54 | −2 | −55.39 |
 | model, tenstep, tt, parameter file of the model bench | 0.3174 | +353.1 | 0.54 | −2 | −55.26 |
 
-That is 11 % apart, against the specification's 20 %. The offset the fit finds is the preload fault already seen in the replay, and it belongs to the transistor deck, not the model.
+That is 11 % apart, against the specification's 20 %. Both runs have the logic as it was before the corrected release. With the corrected release in the model, the same table can no longer be fitted (226.8 ps rms), so the scenario fails, as it must: the ten-cycle transistor run has to be made again with the same logic before the two are compared. The offset the fit finds is the preload fault already seen in the replay, and it belongs to the transistor deck, not the model.
 
-The same start gives the lock rise of the whole run with the product's lock detector (`whole`, coarse 32, fine 660, 1599.97 MHz, 112266 Hz/LSB, `--phase` on the ten-cycle table, either parameter file): lock rises at ref_in edge 71 (1.185 µs) and stays high, with the 100 ps step and without it. That is the end of the detector's first whole 64-cycle window after the loop starts at edge 7. A 300 ps step moves it to 87, one part of 16 cycles later, and 1000 ps to 135 (model, whole, tt).
+The lock rise of the whole run with the product's lock detector comes from `whole` (coarse 32, fine 660, 112266 Hz/LSB, tests/cases/model/tt_schematic.params, logic with the corrected release). At the preload trial's 1599.97 MHz lock rises at ref_in edge 71 (1.185 µs) and stays high, with the 100 ps step and without it, from each of eight start phases and from the start edge at 20277 ps. That is the end of the detector's first whole 64-cycle window after the loop starts at edge 7. With the +354 ppm that the earlier transistor run showed, lock rises at edge 71 to 103 with the step and 71 to 87 without it over the eight start phases. A 300 ps step moves it one part of 16 cycles later, and 1000 ps to edge 135 (model, whole, tt).
 
 ## Tests
 
@@ -208,7 +210,7 @@ For comparison, FIR mode off (every tap on mc[0], where the release as built alr
 
 Where the jitter comes from: almost all of it is deterministic, 1.9 ps in 1 to 2 MHz and 1.9 ps in 2 to 5 MHz, with 0.4 ps above 5 MHz (model, ss, spreading on, attempt 3). The detector's thresholds sit in steps of a sixth of a DCO period (104 ps) with the stagger, and the loop's bang-bang response to those steps is a wander just above the bandwidth. The placeholder device noise adds about 0.3 ps in quadrature. The levers left are in the logic: a modulator dither larger than ±2^-8 (sigma_delta clamps dither_shift at 8), a second filter pole near 1.5 MHz that cuts 1 to 5 MHz without the phase lag of IIR shift 5, and the background gain calibration, which would let the spread-off and spread-on modes run at the same bandwidth.
 
-The chosen detector needs work outside the model. The stagger needs the analog top to retime taps 1 and 3 on the other clk_int edge and a clk_int duty row of 50 ± 1.5 %. The cml2cmos notes record 47.5 % at clk_int at ss, 1.71 V, −40 °C (schematic), outside that row. The corrected release needs the logic (or the divider's preset) to add −1 to +2 whole DCO cycles to the first count of taps 1 to 3, computed from the delay-line bits at the release and the fraction.
+The chosen detector needs work outside the model. The stagger needs the analog top to retime taps 1 and 3 on the other clk_int edge and a clk_int duty row of 50 ± 1.5 %. The cml2cmos notes record 47.5 % at clk_int at ss, 1.71 V, −40 °C (schematic), outside that row. The corrected release is now in the logic, which flips tap k's mc over its first k counts after a release.
 
 ### Model checks
 
