@@ -184,6 +184,26 @@ The lock rise of the whole run with the product's lock detector comes from `whol
 
 ## Results
 
+### Model bench at the three corners
+
+The bench's own output is kept in runs/model/bench-tt.txt, bench-ss.txt and bench-ff.txt. All loop figures are from the model on the corner's schematic block benches, with the placeholders listed above.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| range_low_ghz | 1.4055 | 1.3192 | @FF_LOW@ |
+| range_high_ghz | 1.8307 | 1.7459 | @FF_HIGH@ |
+| bandwidth_mhz | 0.535 | 0.530 | @FF_BW@ |
+| peaking_db | 1.05 | 1.44 | @FF_PK@ |
+| jitter_ps (ss only) | | 3.47 | |
+| jitter_deterministic_ps | | 2.70 | |
+| bit_use_violations | 0 | 0 | @FF_BITS@ |
+| relock spread of bandwidth and jitter (%) | 3.68, 3.06 | 3.62, 1.68 | @FF_RELOCK@ |
+| CPU time of the bench (min) | 12.8 | | @FF_CPU@ |
+
+At ss the bench stops in stage one. noise_refbuf and noise_saff reach one of their operating points only through ngspice's transient operating point (gmin and source stepping fail), and run-deck counts any "failed" in the log as a failed run, so sign-off reports every model row at ss as not measured. The ss column above comes from the same stage-one figures with the two noise decks' own sign-off figures at ss (1158.7 fs and 122.4 fs), run by hand through scripts/model-params and the model (runs/model/hand-ss.txt, with its parameter file beside it).
+
+The measured noise makes the jitter row worse. The DCO's white FM from the ISF bench is 238 rad² Hz at tt and 410 at ss, against the 6.3 and 25 of the placeholders, and it alone adds about 1.5 ps in quadrature at tt. With every measured source the total with spreading on is 3.19 ps at tt and 3.47 ps at ss, against the specification's 2.5 ps (model, jitter, schematic noise benches).
+
 ### Replay of the typical transistor run
 
 Fitted on the ten tap errors of cycles 4 to 7 (before the first update): a DCO start phase of 0.314 cycles and a frequency offset of +378 ppm against the preload trial's 1.6 GHz − 18.75 ppm, with 0.6 ps rms residual. The offset agrees with the DCO period seen in the run's own tap errors (about +400 ppm at code 660), so the preload trial on the analog top did not hold in the closed loop.
