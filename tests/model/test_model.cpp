@@ -537,6 +537,22 @@ void parameter_writer() {
   copy_figures(work + "/repeat", "", "tres_10ps = 3.44658E-10", "tres_10ps = 3.44658E-10\ntres_10ps = 4.1E-10");
   check(write_params("tt", work + "/repeat", placeholders, work + ".bad.params") != 0, "a repeated figure that disagrees fails");
 
+  // Every band from the band bench, and the fine curve from its swept band
+  check(write_params("tt", cases + "figures-bands", placeholders, work + ".bands.params") == 0, "the band figures are written");
+  const Params bands = Params::read(work + ".bands.params");
+  require_keys(bands);
+  near(bands.get("fine_curve_coarse"), 37, 0, "the swept band");
+  near(bands.get("fine_curve_512"), 1.59968, 1e-6, "the swept band's mid-range");
+  near(bands.get("f_c16_512"), 1.50515, 1e-9, "band 16 measured");
+  check(!bands.placeholder("f_c16_512") && !bands.placeholder("fine_curve_32"), "no band is a placeholder");
+  std::system(("rm -rf " + work + "/bands && cp -r " + cases + "figures-bands " + work + "/bands").c_str());
+  {
+    std::string text = read_text(work + "/bands/dco_bands.txt");
+    text.replace(text.find("nearest_coarse = 37"), 19, "nearest_coarse = 37.5");
+    std::ofstream(work + "/bands/dco_bands.txt") << text;
+  }
+  check(write_params("tt", work + "/bands", placeholders, work + ".bad.params") != 0, "a swept band that is no code fails");
+
   std::string unmarked = read_text(placeholders);
   unmarked.replace(unmarked.find("# placeholder, estimate"), 23, "# estimate");
   std::ofstream(work + ".unmarked") << unmarked;
