@@ -107,7 +107,7 @@ Stage one runs the block decks one after another through scripts/run-deck, so ea
 
 | Deck | Keys |
 |---|---|
-| dco_tuning (dco_bands once it exists) | f_c<k>_<fine>, the fine curve, range_low_ghz and range_high_ghz |
+| dco_bands, or dco_tuning where it is missing | f_c<k>_<fine>, the fine curve (the band dco_bands sweeps in fine steps, its nearest_coarse), range_low_ghz, range_high_ghz and band_overlap_mhz |
 | bias | bias_startup_ns |
 | cml2cmos | clk_int_duty |
 | refbuf | refbuf_delay_ps, refbuf_logic_delay_ps |
