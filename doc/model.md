@@ -190,17 +190,17 @@ The bench's own output is kept in runs/model/bench-tt.txt, bench-ss.txt and benc
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| range_low_ghz | 1.4055 | 1.3192 | @FF_LOW@ |
-| range_high_ghz | 1.8307 | 1.7459 | @FF_HIGH@ |
-| bandwidth_mhz | 0.535 | 0.530 | @FF_BW@ |
-| peaking_db | 1.05 | 1.44 | @FF_PK@ |
+| range_low_ghz | 1.4055 | 1.3192 | 1.4780 |
+| range_high_ghz | 1.8307 | 1.7459 | 1.8858 |
+| bandwidth_mhz | 0.535 | 0.530 | 0.525 |
+| peaking_db | 1.05 | 1.44 | 1.23 |
 | jitter_ps (ss only) | | 3.47 | |
 | jitter_deterministic_ps | | 2.70 | |
-| bit_use_violations | 0 | 0 | @FF_BITS@ |
-| relock spread of bandwidth and jitter (%) | 3.68, 3.06 | 3.62, 1.68 | @FF_RELOCK@ |
-| CPU time of the bench (min) | 12.8 | | @FF_CPU@ |
+| bit_use_violations | 0 | 0 | 0 |
+| relock spread of bandwidth and jitter (%) | 3.68, 3.06 | 3.62, 1.68 | 1.43, 8.34 |
+| CPU time of the bench (min) | 12.8 | 10.3, stopped | 11.4, stopped |
 
-At ss the bench stops in stage one. noise_refbuf and noise_saff reach one of their operating points only through ngspice's transient operating point (gmin and source stepping fail), and run-deck counts any "failed" in the log as a failed run, so sign-off reports every model row at ss as not measured. The ss column above comes from the same stage-one figures with the two noise decks' own sign-off figures at ss (1158.7 fs and 122.4 fs), run by hand through scripts/model-params and the model (runs/model/hand-ss.txt, with its parameter file beside it).
+At ss and ff the bench stops in stage one, so sign-off reports every model row there as not measured. run-deck counts any "failed" in a deck's log as a failed run. At ss noise_refbuf and noise_saff reach one of their operating points only through ngspice's transient operating point (gmin and source stepping fail), and at ff noise_refbuf logs "Dynamic gmin stepping failed" before true gmin stepping succeeds. The ss and ff columns above come from the same stage-one figures with the noise decks' own sign-off figures at that corner, run by hand through scripts/model-params and the model (runs/model/hand-ss.txt and hand-ff.txt, with their parameter files beside them). At ff the jitter with spreading on would be 5.62 ps, because the ISF bench gives a_flicker = 2.8 × 10⁹ rad² Hz² there, a hundred times the typical value.
 
 The measured noise makes the jitter row worse. The DCO's white FM from the ISF bench is 238 rad² Hz at tt and 410 at ss, against the 6.3 and 25 of the placeholders, and it alone adds about 1.5 ps in quadrature at tt. With every measured source the total with spreading on is 3.19 ps at tt and 3.47 ps at ss, against the specification's 2.5 ps (model, jitter, schematic noise benches).
 
