@@ -156,7 +156,7 @@ The start matters. The loop has not settled from its release when the step comes
 | model, tenstep, tt, tests/cases/model/tt_schematic.params | 0.3174 | +353.9 | 0.54 | −2 | −55.39 |
 | model, tenstep, tt, parameter file of the model bench | 0.3174 | +353.1 | 0.54 | −2 | −55.26 |
 
-That is 11 % apart, against the specification's 20 %. Both runs have the logic as it was before the corrected release. With the corrected release in the model, the same table can no longer be fitted (226.8 ps rms), so the scenario fails, as it must: the ten-cycle transistor run has to be made again with the same logic before the two are compared. The offset the fit finds is the preload fault already seen in the replay, and it belongs to the transistor deck, not the model.
+That is 11 % apart, against the specification's 20 %. Both runs have the logic as it was before the corrected release. With the corrected release in the model, the same table can no longer be fitted (226.8 ps rms), so the scenario fails, as it must: the ten-cycle transistor run has to be made again with the same logic before the two are compared. The same holds for the ten-cycle run kept in runs/loop-tt-ten (fine 655 after the check run, step_correction_ps = −3.0), which also predates the corrected release: the fit misses its taps by 228 ps rms. The offset the fit finds is the preload fault already seen in the replay, and it belongs to the transistor deck, not the model.
 
 The lock rise of the whole run with the product's lock detector comes from `whole` (coarse 32, fine 660, 112266 Hz/LSB, tests/cases/model/tt_schematic.params, logic with the corrected release). At the preload trial's 1599.97 MHz lock rises at ref_in edge 71 (1.185 µs) and stays high, with the 100 ps step and without it, from each of eight start phases and from the start edge at 20277 ps. That is the end of the detector's first whole 64-cycle window after the loop starts at edge 7. With the +354 ppm that the earlier transistor run showed, lock rises at edge 71 to 103 with the step and 71 to 87 without it over the eight start phases. A 300 ps step moves it one part of 16 cycles later, and 1000 ps to edge 135 (model, whole, tt).
 
