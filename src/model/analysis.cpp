@@ -1,5 +1,6 @@
 #include "analysis.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -113,6 +114,167 @@ double peaking_db(const std::vector<TransferPoint>& sweep) {
   double peak = 0;
   for (const auto& point : sweep) peak = std::max(peak, point.magnitude);
   return peak > 0 ? 20 * std::log10(peak) : NAN;
+}
+
+}  // namespace model
+
+namespace model {
+
+double worst_bandwidth(const std::vector<double>& cases, double low, double high) {
+  if (cases.empty() || !(low > 0) || !(high > low)) return NAN;
+  double worst = NAN, margin = INFINITY;
+  for (double value : cases) {
+    if (!(value > 0)) return NAN;
+    const double nearest = std::min(value / low, high / value);
+    if (nearest < margin) margin = nearest, worst = value;
+  }
+  return worst;
+}
+
+double step_correction(const std::vector<double>& reference_edges, const std::vector<double>& clock_edges,
+                       double record_begin, double record_end, double step_time, double ratio, int span) {
+  for (double edge : reference_edges)
+    if (!std::isfinite(edge)) throw std::runtime_error("a reference edge is not finite");
+  for (double edge : clock_edges)
+    if (!std::isfinite(edge)) throw std::runtime_error("a clock edge is not finite");
+  if (!std::is_sorted(reference_edges.begin(), reference_edges.end()) || !std::is_sorted(clock_edges.begin(), clock_edges.end()))
+    throw std::runtime_error("edges out of order");
+  if (reference_edges.size() < 3) throw std::runtime_error("fewer than three reference edges");
+  if (!(ratio > 1) || span < 1) throw std::runtime_error("bad ratio or span");
+
+  // Whole cycles inside the record
+  std::vector<double> cycles;
+  const std::size_t count = reference_edges.size();
+  for (std::size_t k = 0; k < count; ++k) {
+    const double before = k > 0 ? reference_edges[k] - reference_edges[k - 1] : reference_edges[1] - reference_edges[0];
+    const double after = k + 1 < count ? reference_edges[k + 1] - reference_edges[k] : before;
+    if (reference_edges[k] - before / 2 >= record_begin && reference_edges[k] + after / 2 <= record_end)
+      cycles.push_back(reference_edges[k]);
+  }
+
+  // Period by least squares, the edges from the step on with their own offset
+  const std::size_t step_edge =
+      std::lower_bound(reference_edges.begin(), reference_edges.end(), step_time) - reference_edges.begin();
+  double slope_sum = 0, weight_sum = 0;
+  for (const bool after : {false, true}) {
+    const std::size_t begin = after ? std::min(step_edge, count) : 0;
+    const std::size_t end = after ? count : std::min(step_edge, count);
+    if (end - begin < 2) continue;
+    double mean_index = 0, mean_edge = 0;
+    for (std::size_t k = begin; k < end; ++k) {
+      mean_index += static_cast<double>(k) / (end - begin);
+      mean_edge += reference_edges[k] / (end - begin);
+    }
+    for (std::size_t k = begin; k < end; ++k) {
+      slope_sum += (k - mean_index) * (reference_edges[k] - mean_edge);
+      weight_sum += (k - mean_index) * (k - mean_index);
+    }
+  }
+  if (!(weight_sum > 0)) throw std::runtime_error("too few reference edges on either side of the step");
+  const double period = slope_sum / weight_sum;
+
+  std::size_t step = 0;
+  while (step < cycles.size() && cycles[step] < step_time) ++step;
+  if (step == 0 || step + span >= cycles.size())
+    throw std::runtime_error("the step needs a whole cycle before it and " + std::to_string(span) + " after it");
+  const double origin = cycles[step - 1];
+  const double grid = period / ratio;
+
+  // Clock edge 0 is the one nearest the grid's start
+  if (clock_edges.empty()) throw std::runtime_error("no clock edge");
+  auto nearest = std::lower_bound(clock_edges.begin(), clock_edges.end(), origin);
+  if (nearest == clock_edges.end() || (nearest != clock_edges.begin() && origin - *(nearest - 1) <= *nearest - origin))
+    --nearest;
+  if (std::abs(*nearest - origin) > grid) throw std::runtime_error("no clock edge within a period of the grid's start");
+  std::vector<double> errors;
+  for (auto edge = nearest; edge != clock_edges.end(); ++edge)
+    errors.push_back(*edge - (origin + static_cast<double>(edge - nearest) * grid));
+
+  auto lag = [&](double index) {
+    if (index > static_cast<double>(errors.size()) - 1) throw std::runtime_error("the clock stops before the last grid edge");
+    const std::size_t below = static_cast<std::size_t>(std::floor(index));
+    if (below + 1 == errors.size()) return errors[below];
+    return errors[below] + (index - below) * (errors[below + 1] - errors[below]);
+  };
+  return lag((1 + span) * ratio) - lag(ratio);
+}
+
+}  // namespace model
+
+namespace model {
+
+double triangle_error_ppm(const std::vector<double>& dco_phase, const std::vector<double>& ideal_phase, std::size_t begin,
+                          std::size_t end, int window) {
+  if (window < 1 || dco_phase.size() != ideal_phase.size() || end > dco_phase.size() || begin + window >= end)
+    throw std::runtime_error("the triangle record is shorter than its window");
+  double worst = 0;
+  for (std::size_t n = begin; n + window < end; ++n) {
+    const double dco = dco_phase[n + window] - dco_phase[n];
+    const double ideal = ideal_phase[n + window] - ideal_phase[n];
+    if (!std::isfinite(dco) || !(ideal > 0)) throw std::runtime_error("a phase in the triangle record is not finite");
+    worst = std::max(worst, std::abs(dco / ideal - 1) * 1e6);
+  }
+  return worst;
+}
+
+double peak_power_reduction_db(const std::vector<double>& phase, double sample_rate, double rbw) {
+  const std::size_t count = phase.size();
+  if (count < 1024) throw std::runtime_error("too few samples for a spectrum");
+  if (!(rbw > 0) || !(rbw < sample_rate / 4)) throw std::runtime_error("RBW outside the spectrum");
+  for (double value : phase)
+    if (!std::isfinite(value)) throw std::runtime_error("a phase sample is not finite");
+
+  // The mean frequency moves to zero, and the Hann-windowed record is padded to a power of two
+  const double slope = (phase.back() - phase.front()) / (count - 1);
+  std::size_t n = 1;
+  while (n < 2 * count) n *= 2;
+  std::vector<std::complex<double>> data(n, 0.0);
+  for (std::size_t i = 0; i < count; ++i) {
+    const double w = 0.5 - 0.5 * std::cos(2 * pi * (i + 0.5) / count);
+    const double turns = phase[i] - phase.front() - slope * i;
+    data[i] = w * std::polar(1.0, 2 * pi * (turns - std::floor(turns)));
+  }
+  fft(data);
+
+  std::vector<double> power(n);
+  double total = 0;
+  for (std::size_t k = 0; k < n; ++k) total += power[k] = std::norm(data[k]);
+  const std::size_t span = static_cast<std::size_t>(std::floor(rbw / (sample_rate / n)));
+  if (span < 8) throw std::runtime_error("the record is too short for the RBW");
+
+  // Sliding window around the circle of bins
+  double inside = 0, largest = 0;
+  for (std::size_t k = 0; k < span; ++k) inside += power[k];
+  for (std::size_t k = 0; k < n; ++k) {
+    largest = std::max(largest, inside);
+    inside += power[(k + span) % n] - power[k];
+  }
+  return -10 * std::log10(largest / total);
+}
+
+int lock_rise_cycle(const std::vector<int>& lock, int hold) {
+  const int count = static_cast<int>(lock.size());
+  if (hold < 1) throw std::runtime_error("the lock hold must be at least a cycle");
+  int first = count;
+  while (first > 0 && lock[first - 1]) --first;
+  return first + hold <= count ? first : -1;
+}
+
+double settled_time(const std::vector<double>& times, const std::vector<int>& lock, const std::vector<double>& error,
+                    double band, std::size_t from) {
+  const std::size_t count = times.size();
+  const std::size_t tail = 32;
+  if (lock.size() != count || error.size() != count || from >= count) throw std::runtime_error("settling records differ in length");
+  if (count < from + tail) return NAN;
+  for (std::size_t i = from; i < count; ++i)
+    if (!std::isfinite(error[i]) || !std::isfinite(times[i])) throw std::runtime_error("a settling sample is not finite");
+
+  double mean = 0;
+  for (std::size_t i = count - tail; i < count; ++i) mean += error[i] / tail;
+  std::size_t first = count;
+  while (first > from && lock[first - 1] && std::abs(error[first - 1] - mean) <= band) --first;
+  if (first + tail > count) return NAN;
+  return times[first] - times[from];
 }
 
 }  // namespace model

@@ -22,10 +22,11 @@ const double ps = 1e-12;
 
 const char* usage =
     "usage: sscg_model SCENARIO --params FILE [options]\n"
-    "scenarios: replay step transfer jitter bits relock\n"
+    "scenarios: replay tenstep whole step transfer jitter bits relock\n"
     "  --seed N              noise seed (1)\n"
     "  --kp LSB, --ki LSB    tracking gains in fine LSB per unit of tap sum (3.5, 0.015625)\n"
     "  --kp-hz HZ, --ki-hz HZ  the same in DCO hertz, scaled by the corner's fine step\n"
+    "  --kp-track N, --ki-track N  the same as the logic's registers, in 1/16 and 1/4096 LSB\n"
     "  --iir N               IIR shift (3)\n"
     "  --dither N            modulator dither shift (25)\n"
     "  --stagger 0|1         taps 1 and 3 on the falling DCO edge (0)\n"
@@ -36,9 +37,19 @@ const char* usage =
     "  --coarse N --fine N   preload codes (nearest to 1.6 GHz)\n"
     "  --start-phase CYCLES  DCO phase at time zero (0)\n"
     "  --offset-ppm PPM      DCO frequency offset (0)\n"
-    "  --step-ps PS          reference step of the step scenario (100)\n"
+    "  --step-ps PS          reference step of the step and tenstep scenarios (100)\n"
+    "  --step-cycle N        tenstep: reference edge that the step starts on (8)\n"
+    "  --step-cycles N       tenstep: cycles over which the correction is taken (10)\n"
+    "  --frequency-hz HZ     tenstep: measured DCO frequency at the preload codes\n"
+    "  --fine-gain-hz HZ     tenstep: measured fine gain at the preload codes, Hz per LSB\n"
+    "  --phase FILE          tenstep: the transistor run's phase table, whose tap errors before the step\n"
+    "                        set the start phase and frequency offset\n"
+    "  --start-edge-ps PS    tenstep: a clk_int rising edge of the transistor run before the first code change,\n"
+    "                        which sets the start phase\n"
+    "  --cycles N            whole: run length in reference cycles (600)\n"
+    "  --spread 0|1          jitter: that mode alone, without the per-source runs\n"
     "  --noise 0|1           device noise in the transfer scenario (0)\n"
-    "  --phase FILE          recorded phase table for replay (runs/loop-tt/phase.txt)\n"
+    "  --phase FILE          replay: recorded phase table (runs/loop-tt/phase.txt)\n"
     "  --fit 0|1             fit the replay's start phase and offset (1)\n";
 
 class Options {
@@ -46,7 +57,9 @@ class Options {
   Options(const std::vector<std::string>& arguments) {
     static const std::vector<std::string> known = {
         "params", "seed", "kp", "ki", "kp-hz", "ki-hz", "iir", "dither", "stagger", "fir", "coarse", "fine",
-        "start-phase", "offset-ppm", "step-ps", "noise", "phase", "fit", "compensate", "offsets", "quick"};
+        "start-phase", "offset-ppm", "step-ps", "noise", "phase", "fit", "compensate", "offsets", "quick",
+        "kp-track", "ki-track", "step-cycle", "step-cycles", "frequency-hz", "fine-gain-hz", "spread",
+        "start-edge-ps", "cycles"};
     for (std::size_t i = 1; i < arguments.size(); i += 2) {
       const std::string& flag = arguments[i];
       if (flag.rfind("--", 0) != 0) throw std::runtime_error("unexpected '" + flag + "'");
@@ -138,10 +151,14 @@ LoopConfig base(const Context& c) {
   logic.fir_mode = o.number("fir", 1) != 0;
   logic.iir_shift = static_cast<int>(o.number("iir", 3));
   logic.dither_shift = static_cast<int>(o.number("dither", 25));
+  if (o.has("kp-hz") + o.has("kp") + o.has("kp-track") > 1 || o.has("ki-hz") + o.has("ki") + o.has("ki-track") > 1)
+    throw std::runtime_error("give each gain one way only");
   logic.kp_track = static_cast<int>(std::lround(o.has("kp-hz") ? 16 * o.number("kp-hz", 0) / c.fine_step
-                                                                 : 16 * o.number("kp", 3.5)));
+                                                : o.has("kp-track") ? o.number("kp-track", 0)
+                                                                    : 16 * o.number("kp", 3.5)));
   logic.ki_track = static_cast<int>(std::lround(o.has("ki-hz") ? 4096 * o.number("ki-hz", 0) / c.fine_step
-                                                                 : 4096 * o.number("ki", 1.0 / 64)));
+                                                : o.has("ki-track") ? o.number("ki-track", 0)
+                                                                    : 4096 * o.number("ki", 1.0 / 64)));
   if (logic.kp_track < 1 || logic.kp_track > 1023 || logic.ki_track < 0 || logic.ki_track > 1023)
     throw std::runtime_error("gains outside the logic's kp and ki ranges");
   if (logic.iir_shift < 0 || logic.iir_shift > 7 || logic.dither_shift < 8 || logic.dither_shift > 25)
@@ -186,26 +203,55 @@ struct Recorded {
   std::vector<int> fine;
 };
 
-Recorded read_phase_table(const std::string& path) {
+// The loop bench's table: columns found by name, so the older table with a mean column and the
+// newer one with the DCO phase columns both read
+Recorded read_phase_table(const std::string& path, std::size_t fewest_rows) {
   std::ifstream file(path);
   if (!file) throw std::runtime_error(path + ": cannot open the phase table");
   Recorded recorded;
   std::string line;
   std::getline(file, line);
-  if (line.rfind("cycle time_s e0_ps e1_ps e2_ps e3_ps mean_ps fine", 0) != 0)
-    throw std::runtime_error(path + ": unexpected header");
+  std::vector<std::string> header;
+  {
+    std::istringstream words(line);
+    for (std::string word; words >> word;) header.push_back(word);
+  }
+  auto column = [&](const std::string& name) {
+    const auto found = std::find(header.begin(), header.end(), name);
+    if (found == header.end()) throw std::runtime_error(path + ": no " + name + " column");
+    return static_cast<std::size_t>(found - header.begin());
+  };
+  const std::size_t cycle_column = column("cycle"), fine_column = column("fine");
+  std::size_t error_column[4];
+  for (int k = 0; k < 4; ++k) error_column[k] = column("e" + std::to_string(k) + "_ps");
+
+  auto number = [&](const std::string& word) {
+    if (word == "nan") return static_cast<double>(NAN);
+    std::size_t used = 0;
+    double value = NAN;
+    try {
+      value = std::stod(word, &used);
+    } catch (const std::exception&) {
+      used = 0;
+    }
+    if (used != word.size() || !std::isfinite(value)) throw std::runtime_error(path + ": '" + word + "' is not a number");
+    return value;
+  };
   while (std::getline(file, line)) {
     std::istringstream words(line);
     std::vector<std::string> w;
     for (std::string word; words >> word;) w.push_back(word);
-    if (w.size() != 8) throw std::runtime_error(path + ": a row without eight columns");
-    recorded.cycle.push_back(std::stoi(w[0]));
+    if (w.size() != header.size()) throw std::runtime_error(path + ": a row without " + std::to_string(header.size()) + " columns");
+    const double cycle = number(w[cycle_column]), fine = number(w[fine_column]);
+    if (cycle != static_cast<double>(recorded.cycle.size()) || !(fine >= 0 && fine <= 1023 && fine == std::floor(fine)))
+      throw std::runtime_error(path + ": a row out of order or a fine code out of range");
+    recorded.cycle.push_back(static_cast<int>(cycle));
     std::vector<double> e;
-    for (int k = 0; k < 4; ++k) e.push_back(w[2 + k] == "nan" ? NAN : std::stod(w[2 + k]));
+    for (int k = 0; k < 4; ++k) e.push_back(number(w[error_column[k]]));
     recorded.errors.push_back(e);
-    recorded.fine.push_back(std::stoi(w[7]));
+    recorded.fine.push_back(static_cast<int>(fine));
   }
-  if (recorded.cycle.size() < 20) throw std::runtime_error(path + ": too few rows");
+  if (recorded.cycle.size() < fewest_rows) throw std::runtime_error(path + ": too few rows");
   return recorded;
 }
 
@@ -221,11 +267,10 @@ LoopConfig replay_config(const Context& c, int cycles) {
   return config;
 }
 
-double replay_cost(const Context& c, const Recorded& recorded, double phase, double ppm, int last_row) {
-  LoopConfig config = replay_config(c, last_row + table_shift + 2);
+double fit_cost(const Loop& loop, LoopConfig config, const Recorded& recorded, double phase, double ppm, int last_row) {
   config.start_phase = phase;
   config.offset_ppm = ppm;
-  const LoopResult result = c.loop.run(config);
+  const LoopResult result = loop.run(config);
   double cost = 0;
   for (int row = 0; row <= last_row; ++row)
     for (int k = 0; k < 4; ++k) {
@@ -237,35 +282,40 @@ double replay_cost(const Context& c, const Recorded& recorded, double phase, dou
   return cost;
 }
 
+// Start phase and frequency offset that bring the model's tap errors nearest the table's over
+// rows 0 to last_row: a coarse grid, then two finer ones about the best point
+void fit_start(const Loop& loop, const LoopConfig& config, const Recorded& recorded, int last_row, double& phase,
+               double& ppm) {
+  double best = INFINITY;
+  double phase_step = 1.0 / 32, ppm_step = 25;
+  double phase_low = 0, phase_high = 1 - phase_step / 2, ppm_low = -1000, ppm_high = 1000;
+  for (int round = 0; round < 3; ++round) {
+    double best_phase = phase, best_ppm = ppm;
+    for (double x = phase_low; x <= phase_high + 1e-12; x += phase_step)
+      for (double y = ppm_low; y <= ppm_high + 1e-9; y += ppm_step) {
+        const double cost = fit_cost(loop, config, recorded, x, y, last_row);
+        if (cost < best) best = cost, best_phase = x, best_ppm = y;
+      }
+    phase = best_phase;
+    ppm = best_ppm;
+    phase_low = phase - 2 * phase_step, phase_high = phase + 2 * phase_step;
+    ppm_low = ppm - 2 * ppm_step, ppm_high = ppm + 2 * ppm_step;
+    phase_step /= 8;
+    ppm_step /= 8;
+  }
+}
+
 int replay(const Context& c) {
   Report& r = c.report;
-  const Recorded recorded = read_phase_table(c.options.has("phase") ? c.options.text("phase") : "runs/loop-tt/phase.txt");
+  const Recorded recorded = read_phase_table(c.options.has("phase") ? c.options.text("phase") : "runs/loop-tt/phase.txt", 20);
 
   // The rows before the loop's first update (fine still at the preload)
   int last_row = 0;
   while (last_row + 1 < static_cast<int>(recorded.fine.size()) && recorded.fine[last_row + 1] == recorded.fine[0]) ++last_row;
 
   double phase = c.options.number("start-phase", 0), ppm = c.options.number("offset-ppm", 0);
-  if (c.options.number("fit", 1) != 0) {
-    // Coarse grid, then two finer ones about the best point
-    double best = INFINITY;
-    double phase_step = 1.0 / 32, ppm_step = 25;
-    double phase_low = 0, phase_high = 1 - phase_step / 2, ppm_low = -1000, ppm_high = 1000;
-    for (int round = 0; round < 3; ++round) {
-      double best_phase = phase, best_ppm = ppm;
-      for (double x = phase_low; x <= phase_high + 1e-12; x += phase_step)
-        for (double y = ppm_low; y <= ppm_high + 1e-9; y += ppm_step) {
-          const double cost = replay_cost(c, recorded, x, y, last_row);
-          if (cost < best) best = cost, best_phase = x, best_ppm = y;
-        }
-      phase = best_phase;
-      ppm = best_ppm;
-      phase_low = phase - 2 * phase_step, phase_high = phase + 2 * phase_step;
-      ppm_low = ppm - 2 * ppm_step, ppm_high = ppm + 2 * ppm_step;
-      phase_step /= 8;
-      ppm_step /= 8;
-    }
-  }
+  if (c.options.number("fit", 1) != 0)
+    fit_start(c.loop, replay_config(c, last_row + table_shift + 2), recorded, last_row, phase, ppm);
 
   const int rows = static_cast<int>(recorded.fine.size());
   LoopConfig config = replay_config(c, rows + table_shift + 1);
@@ -322,6 +372,142 @@ int replay(const Context& c) {
     for (int k = 0; k < 4; ++k) line << " " << m.tap_edge[k] / ps << "/" << recorded.errors[row][k];
     line << " fine " << m.fine << "/" << recorded.fine[row];
     r.text("replay_row", line.str());
+  }
+  return 0;
+}
+
+// Ten cycles from lock with a reference step, started as the transistor run
+
+// The start of a transistor run of the loop bench: a start phase from one of its clk_int edges,
+// or start phase and frequency offset fitted on its tap errors before the step
+struct Start {
+  int fitted = 0;
+  double fit_rms = NAN;
+};
+
+Start start_as_transistors(const Context& c, LoopConfig& config, int step_cycle, std::size_t fewest_rows) {
+  const Options& o = c.options;
+  Start start;
+  if (o.has("start-edge-ps")) {
+    if (o.has("start-phase")) throw std::runtime_error("--start-edge-ps and --start-phase exclude each other");
+    // The model's DCO edges are the clk_int edges that the dividers count
+    const double edge = o.number("start-edge-ps", 0) * ps;
+    if (!(edge >= 0) || edge >= step_cycle * reference_period)
+      throw std::runtime_error("--start-edge-ps must lie between time zero and the step");
+    const double phase = -c.tuning.frequency(c.coarse, c.fine) * (1 + config.offset_ppm * 1e-6) * edge;
+    config.start_phase = phase - std::floor(phase);
+  }
+  if (o.has("phase")) {
+    if (o.has("start-edge-ps") || o.has("start-phase") || o.has("offset-ppm"))
+      throw std::runtime_error("--phase excludes --start-edge-ps, --start-phase and --offset-ppm");
+    const Recorded recorded = read_phase_table(o.text("phase"), fewest_rows);
+    const int last_row = step_cycle - table_shift - 1;
+    for (int row = 0; row <= last_row; ++row)
+      for (double error : recorded.errors[row]) start.fitted += !std::isnan(error);
+    if (start.fitted < 4) throw std::runtime_error(o.text("phase") + ": fewer than four tap errors before the step");
+    LoopConfig fit = config;
+    fit.cycles = last_row + table_shift + 2;
+    fit.step_cycle = step_cycle;
+    double phase = 0, ppm = 0;
+    fit_start(c.loop, fit, recorded, last_row, phase, ppm);
+    config.start_phase = phase;
+    config.offset_ppm = ppm;
+    start.fit_rms = std::sqrt(fit_cost(c.loop, fit, recorded, phase, ppm, last_row) / start.fitted);
+  }
+  return start;
+}
+
+// A start that does not repeat the transistor taps before the step compares two different runs
+const double fit_rms_limit_ps = 5;
+
+void check_start(Report& r, const Start& start) {
+  if (start.fitted > 0 && !(start.fit_rms <= fit_rms_limit_ps)) {
+    r.note("the fitted start misses the transistor tap errors by more than 5 ps rms, so the runs are not alike");
+    r.fail();
+  }
+}
+
+void print_start(Report& r, const LoopConfig& config, const Start& start) {
+  r.figure("start_phase_cycles", config.start_phase, 4);
+  r.figure("offset_ppm", config.offset_ppm, 2);
+  if (start.fitted > 0) {
+    r.figure("fit_tap_errors", start.fitted, 0);
+    r.figure("fit_rms_ps", start.fit_rms, 2);
+  }
+}
+
+int tenstep(const Context& c) {
+  Report& r = c.report;
+  const Options& o = c.options;
+  const double step_ps = o.number("step-ps", 100);
+  const int step_cycle = static_cast<int>(o.number("step-cycle", 8));
+  const int span = static_cast<int>(o.number("step-cycles", 10));
+  if (step_cycle < 2 || step_cycle > 1000 || span < 1 || span > 1000) throw std::runtime_error("step cycle or span out of range");
+
+  // The transistor run lasts step + span + 2 cycles from ref_in's first edge
+  LoopConfig config = base(c);
+  config.step_ps = step_ps;
+  config.step_cycle = step_cycle;
+  const Start start = start_as_transistors(c, config, step_cycle, step_cycle + span - table_shift + 1);
+  config.cycles = step_cycle + span + 2;
+  config.record_edges_from = 0;
+  print_settings(c, config);
+  const LoopResult result = c.loop.run(config);
+
+  std::vector<double> reference;
+  for (const auto& record : result.cycles) reference.push_back(record.ref_edge);
+  const double first = result.cycles[0].ideal_time;
+  const double record_end = first + config.cycles * reference_period;
+  const double step_time = first + (step_cycle - 0.25) * reference_period;
+  const double correction =
+      step_correction(reference, result.edges, 0, record_end, step_time, 26 + 11184811.0 / 16777216, span);
+
+  int fine_sum = 0;
+  for (int n = 1; n <= span; ++n) fine_sum += result.cycles[step_cycle + n].fine - result.cycles[step_cycle].fine;
+  r.note("DCO's own phase against a grid from the reference edge before the step, as the loop bench's meter takes it");
+  print_start(r, config, start);
+  check_start(r, start);
+  r.figure("step_ps", step_ps, 1);
+  r.figure("step_cycles", span, 0);
+  r.figure("fine_correction_lsb", fine_sum, 0);
+  r.figure("step_correction_ps", correction / ps, 3);
+  return 0;
+}
+
+// The whole transistor run started alike, with the step and without: the reference edge from
+// which the product's lock detector stays high to the end
+
+
+int whole(const Context& c) {
+  Report& r = c.report;
+  const Options& o = c.options;
+  const int step_cycle = static_cast<int>(o.number("step-cycle", 8));
+  const int cycles = static_cast<int>(o.number("cycles", 600));
+  const int hold = 64;
+  if (step_cycle < 2 || cycles < step_cycle + 2 * hold || cycles > 100000) throw std::runtime_error("step cycle or length out of range");
+
+  LoopConfig config = base(c);
+  config.step_ps = o.number("step-ps", 100);
+  config.step_cycle = step_cycle;
+  const Start start = start_as_transistors(c, config, step_cycle, step_cycle);
+  config.cycles = cycles;
+  print_settings(c, config);
+  print_start(r, config, start);
+  check_start(r, start);
+  r.note("lock_rise_cycle counts ref_in edges from the first; lock must then stay high to the end, at least 64 cycles");
+  r.figure("cycles", cycles, 0);
+
+  for (const bool stepped : {true, false}) {
+    LoopConfig run = config;
+    if (!stepped) run.step_ps = 0;
+    const LoopResult result = c.loop.run(run);
+    std::vector<int> lock;
+    for (const auto& record : result.cycles) lock.push_back(record.lock);
+    const int rise = lock_rise_cycle(lock, hold);
+    const std::string name = stepped ? "step" : "no_step";
+    r.figure("lock_rise_cycle_" + name, rise < 0 ? NAN : rise, 0);
+    r.figure("lock_rise_us_" + name, rise < 0 ? NAN : (result.cycles[rise].ideal_time) * 1e6, 3);
+    if (stepped) r.figure("lock_rise_cycle", rise < 0 ? NAN : rise, 0);
   }
   return 0;
 }
@@ -416,6 +602,7 @@ int transfer(const Context& c) {
   r.note(noise ? "device noise on" : "noiseless runs, the detector's own pattern only");
 
   double low = INFINITY, high = -INFINITY, peaking = -INFINITY;
+  std::vector<double> cases;
   for (bool spread : {false, true})
     for (double amplitude : {5.0, 20.0}) {
       config.spread = spread;
@@ -433,6 +620,7 @@ int transfer(const Context& c) {
       r.figure("peaking_" + name + tag + "_db", pk, 2);
       low = std::min(low, bw);
       high = std::max(high, bw);
+      cases.push_back(bw);
       peaking = std::max(peaking, pk);
       if (std::isnan(bw)) low = NAN;
     }
@@ -440,6 +628,8 @@ int transfer(const Context& c) {
   r.figure("bandwidth" + tag + "_mhz", low, 3);
   r.figure("bandwidth_low" + tag + "_mhz", low, 3);
   r.figure("bandwidth_high" + tag + "_mhz", high, 3);
+  r.note("bandwidth_worst_mhz is the case nearest an end of the specification's 0.5 to 2 MHz, by ratio");
+  r.figure("bandwidth_worst" + tag + "_mhz", worst_bandwidth(cases, 0.5, 2.0), 3);
   r.figure("peaking" + tag + "_db", peaking, 2);
   return 0;
 }
@@ -468,7 +658,9 @@ int jitter(const Context& c) {
   print_settings(c, config);
   const Params& p = c.params;
   r.note("deterministic figures come from noiseless runs and are not random jitter");
+  const bool one_mode = c.options.has("spread");
   for (bool spread : {false, true}) {
+    if (one_mode && spread != (c.options.number("spread", 0) != 0)) continue;
     config.spread = spread;
     const std::string mode = spread ? "spread_on" : "spread_off";
     if (spread) r.note("triangle driven by the model in the spread_on figures");
@@ -492,6 +684,7 @@ int jitter(const Context& c) {
                               {"saff", {false, false, false, true, false}},
                               {"divider", {false, false, false, false, true}}};
     for (const auto& source : sources) {
+      if (one_mode) break;
       config.noise = source.switches;
       const double alone = jitter_run(c, config);
       const std::string tag = placeholder_tag(p, source.switches);
@@ -571,13 +764,22 @@ int run_model(const std::vector<std::string>& arguments, std::ostream& out, std:
     const Options options(arguments);
     const Params params = Params::read(options.text("params"));
     require_keys(params);
-    const DcoTuning tuning(params);
+    DcoTuning tuning(params);
+    if (options.has("frequency-hz") || options.has("fine-gain-hz")) {
+      if (!options.has("frequency-hz") || !options.has("fine-gain-hz") || !options.has("coarse") || !options.has("fine"))
+        throw std::runtime_error("--frequency-hz and --fine-gain-hz go together, with --coarse and --fine");
+      tuning.pin(static_cast<int>(options.number("coarse", 0)), static_cast<int>(options.number("fine", 0)),
+                 options.number("frequency-hz", 0), options.number("fine-gain-hz", 0));
+    }
     const Loop loop(params, tuning);
     Report report(out);
     Context context{options, params, tuning, loop, report};
 
     int coarse = 0, fine = 0;
     tuning.nearest_codes(ratio_top * reference_frequency, coarse, fine);
+    for (const char* name : {"coarse", "fine", "kp-track", "ki-track", "step-cycle", "step-cycles", "iir", "dither", "seed", "cycles"})
+      if (options.has(name) && options.number(name, 0) != std::floor(options.number(name, 0)))
+        throw std::runtime_error(std::string("--") + name + " takes a whole number");
     context.coarse = static_cast<int>(options.number("coarse", coarse));
     context.fine = static_cast<int>(options.number("fine", fine));
     if (context.coarse < 0 || context.coarse > 63 || context.fine < 0 || context.fine > 1023)
@@ -591,6 +793,8 @@ int run_model(const std::vector<std::string>& arguments, std::ostream& out, std:
     int status = 0;
     if (scenario == "replay") status = replay(context);
     else if (scenario == "step") status = step(context);
+    else if (scenario == "tenstep") status = tenstep(context);
+    else if (scenario == "whole") status = whole(context);
     else if (scenario == "transfer") status = transfer(context);
     else if (scenario == "jitter") status = jitter(context);
     else if (scenario == "bits") status = bits(context);

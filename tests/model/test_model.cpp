@@ -1,8 +1,11 @@
 // Unit tests of the loop model on cases with known answers
+#include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <complex>
 #include <fstream>
 #include <functional>
+#include <map>
 #include <iostream>
 #include <sstream>
 #include <stdexcept>
@@ -189,6 +192,176 @@ void transfer_figures() {
   near(std::arg(tone(x, t, 0.6e6, 0, x.size())), -pi / 2, 1e-3, "tone phase of a sine");
 }
 
+// The worst of four bandwidths is the one nearest an end of the window, in either order
+void worst_of_cases() {
+  std::vector<double> cases = {0.52, 1.3, 0.9, 1.95};
+  near(worst_bandwidth(cases, 0.5, 2.0), 1.95, 1e-12, "1.95 MHz is nearer 2 than 0.52 is to 0.5");
+  std::reverse(cases.begin(), cases.end());
+  near(worst_bandwidth(cases, 0.5, 2.0), 1.95, 1e-12, "the same in reverse order");
+  near(worst_bandwidth({0.6, 0.55, 1.0}, 0.5, 2.0), 0.55, 1e-12, "the lowest when all sit low");
+  near(worst_bandwidth({1.0, 0.55, 0.6}, 0.5, 2.0), 0.55, 1e-12, "the lowest in the other order");
+  check(std::isnan(worst_bandwidth({0.6, NAN, 1.0}, 0.5, 2.0)), "a case with no bandwidth makes the worst nan");
+  check(std::isnan(worst_bandwidth({}, 0.5, 2.0)), "no case gives nan");
+}
+
+// Ten-cycle step: a DCO that falls behind 6 ps a cycle from the step on has corrected 60 ps
+// after ten cycles, and one that runs ahead gives the opposite sign
+void step_correction_known() {
+  const double ratio = 26 + 11184811.0 / 16777216, period = 1 / 60e6, grid = period / ratio;
+  const double first = 2e-9, delay = 450e-12, step_ps = 100e-12;
+  const int step_cycle = 8, cycles = 20;
+  std::vector<double> reference;
+  for (int n = 0; n < cycles; ++n) reference.push_back(first + n * period + (n >= step_cycle ? step_ps : 0) + delay);
+  const double step_at = first + step_cycle * period + delay;
+  auto clock = [&](double rate) {
+    std::vector<double> edges;
+    for (int m = 0; m < cycles * 27; ++m) {
+      const double ideal = first + 0.3 * grid + m * grid;
+      const double after = std::max(0.0, (ideal - step_at) / period);
+      edges.push_back(ideal + rate * after);
+    }
+    return edges;
+  };
+  const double end = first + cycles * period, step_time = first + (step_cycle - 0.25) * period;
+  near(step_correction(reference, clock(6e-12), 0, end, step_time, ratio, 10) / 1e-12, 60, 0.2, "6 ps a cycle for ten cycles");
+  near(step_correction(reference, clock(-6e-12), 0, end, step_time, ratio, 10) / 1e-12, -60, 0.2, "the other sign");
+  near(step_correction(reference, clock(6e-12), 0, end, step_time, ratio, 5) / 1e-12, 30, 0.2, "five cycles");
+
+  // Missing or garbled input
+  auto garbled = reference;
+  garbled[3] = NAN;
+  check(throws([&] { step_correction(garbled, clock(6e-12), 0, end, step_time, ratio, 10); }), "a nan edge fails");
+  check(throws([&] { step_correction(reference, clock(6e-12), 0, end - 4 * period, step_time, ratio, 10); }),
+        "too few cycles after the step fails");
+  auto short_clock = clock(6e-12);
+  short_clock.resize(short_clock.size() / 2);
+  check(throws([&] { step_correction(reference, short_clock, 0, end, step_time, ratio, 10); }), "a clock that stops fails");
+  check(throws([&] { step_correction(reference, {}, 0, end, step_time, ratio, 10); }), "no clock fails");
+}
+
+// A pinned band is straight through the measured point. In the ten-cycle scenario a later
+// reference leaves the DCO later and the fine code lower than the same start without the step,
+// and a start edge sets the start phase that it came from.
+void ten_step_scenario() {
+  const Params params = Params::read(cases + "tt_schematic.params");
+  DcoTuning tuning(params);
+  tuning.pin(32, 660, 1.6e9, 112e3);
+  near(tuning.frequency(32, 670), 1.6e9 + 10 * 112e3, 1e-3, "pinned band at 670");
+  near(tuning.fine_step(32, 660), 112e3, 1e-6, "pinned fine gain");
+
+  const std::vector<std::string> command = {"tenstep", "--params", cases + "tt_schematic.params", "--coarse", "32",
+                                            "--fine", "660", "--frequency-hz", "1.6e9", "--fine-gain-hz", "112e3"};
+  auto figures = [&](std::vector<std::string> extra) {
+    auto arguments = command;
+    arguments.insert(arguments.end(), extra.begin(), extra.end());
+    std::ostringstream out, error;
+    check(run_model(arguments, out, error) == 0, "tenstep runs: " + error.str());
+    std::map<std::string, double> values;
+    std::istringstream lines(out.str());
+    for (std::string line; std::getline(lines, line);) {
+      const auto equals = line.find(" = ");
+      if (equals == std::string::npos) continue;
+      try {
+        values[line.substr(0, equals)] = std::stod(line.substr(equals + 3));
+      } catch (const std::exception&) {
+      }
+    }
+    check(values.count("step_correction_ps") && values.count("fine_correction_lsb"), "tenstep prints its figures");
+    return values;
+  };
+  for (const char* phase : {"0.2", "0.6"}) {
+    auto stepped = figures({"--start-phase", phase});
+    auto still = figures({"--start-phase", phase, "--step-ps", "0"});
+    const double moved = stepped["step_correction_ps"] - still["step_correction_ps"];
+    check(moved > 2 && moved < 100, std::string("at start phase ") + phase + " the step moves the correction by " +
+                                        std::to_string(moved) + " ps");
+    check(stepped["fine_correction_lsb"] < still["fine_correction_lsb"], "the step lowers the fine code");
+  }
+
+  // A clk_int edge at 3 ns is phase 0 at 3 ns
+  auto from_edge = figures({"--start-edge-ps", "3000"});
+  const double expected = -1.6e9 * 3e-9 - std::floor(-1.6e9 * 3e-9);
+  near(from_edge["start_phase_cycles"], expected, 1e-4, "start phase from an edge");
+  auto from_phase = figures({"--start-phase", std::to_string(expected)});
+  near(from_edge["step_correction_ps"], from_phase["step_correction_ps"], 0.01, "the same run either way");
+
+  // A table written from a model run with a known start is fitted back to that start, and the
+  // correction is that run's
+  {
+    LoopConfig config;
+    config.cycles = 21;
+    config.start_phase = 0.4;
+    config.offset_ppm = 200;
+    config.step_ps = 100;
+    config.step_cycle = 8;
+    config.logic.coarse_preload = 32;
+    config.logic.integral_preload = 660u << 12;
+    const Loop loop(params, tuning);
+    const LoopResult result = loop.run(config);
+    const std::string table = "build/model/ten-known.txt";
+    std::ofstream file(table);
+    file << "cycle time_s e0_ps e1_ps e2_ps e3_ps dco_ps ref_ps error_ps fine\n";
+    for (int row = 0; row < 19; ++row) {
+      const CycleRecord& record = result.cycles[row + 1];
+      file << row << " " << record.ref_edge;
+      for (double edge : record.tap_edge) file << " " << (std::isnan(edge) ? std::string("nan") : std::to_string(edge / 1e-12));
+      file << " - - - " << record.fine << "\n";
+    }
+    file.close();
+    auto fitted = figures({"--phase", table});
+    near(fitted["start_phase_cycles"], 0.4, 0.01, "fitted start phase");
+    near(fitted["offset_ppm"], 200, 10, "fitted offset");
+    auto direct = figures({"--start-phase", "0.4", "--offset-ppm", "200"});
+    near(fitted["step_correction_ps"], direct["step_correction_ps"], 1.0, "the fitted start gives the known run's correction");
+
+    std::string text = read_text(table);
+
+    // Tap 0 moved 300 ps against the others cannot be repeated by any start
+    {
+      std::istringstream lines(text);
+      std::ofstream moved(table + ".moved");
+      std::string line;
+      std::getline(lines, line);
+      moved << line << "\n";
+      while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::vector<std::string> w;
+        for (std::string word; words >> word;) w.push_back(word);
+        if (w[2] != "nan") w[2] = std::to_string(std::stod(w[2]) + 300);
+        for (const auto& word : w) moved << word << " ";
+        moved << "\n";
+      }
+    }
+    std::ostringstream out4, error4;
+    auto moved = command;
+    moved.push_back("--phase");
+    moved.push_back(table + ".moved");
+    check(run_model(moved, out4, error4) != 0, "a table that no start repeats fails");
+    std::ofstream(table + ".garbled") << text.substr(0, text.rfind(" - - -")) + " - - - 6x0\n";
+    std::ostringstream out3, error3;
+    auto garbled = command;
+    garbled.push_back("--phase");
+    garbled.push_back(table + ".garbled");
+    check(run_model(garbled, out3, error3) != 0, "a garbled table fails");
+    std::ofstream(table + ".short") << text.substr(0, text.find("\n5 "));
+    garbled.back() = table + ".short";
+    check(run_model(garbled, out3, error3) != 0, "a table that ends before the span fails");
+    std::ofstream(table + ".columns") << "cycle time_s e0_ps e1_ps e2_ps fine\n0 1e-8 nan nan nan 660\n";
+    garbled.back() = table + ".columns";
+    check(run_model(garbled, out3, error3) != 0, "a table without a tap's column fails");
+  }
+
+  std::ostringstream out2, error2;
+  auto edge_and_phase = command;
+  for (const char* word : {"--start-edge-ps", "3000", "--start-phase", "0.2"}) edge_and_phase.push_back(word);
+  check(run_model(edge_and_phase, out2, error2) != 0, "a start edge and a start phase together fail");
+  auto without_gain = command;
+  without_gain.resize(command.size() - 2);
+  check(run_model(without_gain, out2, error2) != 0, "a frequency without a fine gain fails");
+  check(run_model({"tenstep", "--params", cases + "tt_schematic.params", "--fine", "6x0"}, out2, error2) != 0,
+        "a garbled code fails");
+}
+
 // Parameter files: a missing key, an unparsed line or a non-finite value fails
 void parameter_failures() {
   const std::string good = read_text(cases + "tt_schematic.params");
@@ -210,6 +383,183 @@ void parameter_failures() {
   check(run_model({"jitter", "--params", cases + "nokit.params"}, out, error) != 0, "the program fails on a missing file");
   check(run_model({"jitter", "--params", cases + "tt_schematic.params", "--kp", "two"}, out, error) != 0,
         "the program fails on a garbled option");
+}
+
+// Triangle error: a DCO 100 ppm fast on the ideal triangle reads 100 ppm, a 300 ppm
+// excursion inside one window counts by its share of the window, and the ideal reads 0
+void triangle_error_known() {
+  std::vector<double> ideal(4000), fast(4000), bump(4000);
+  double phase = 0;
+  for (int n = 0; n < 4000; ++n) {
+    ideal[n] = phase;
+    fast[n] = phase * (1 + 100e-6);
+    phase += 26 + Loop::triangle(n);
+  }
+  bump = ideal;
+  for (int n = 2000; n < 4000; ++n) bump[n] += (n >= 2008 ? 8 : n - 2000) * (26 + 2.0 / 3) * 300e-6;
+  near(triangle_error_ppm(ideal, ideal, 0, 4000, 32), 0, 1e-6, "the ideal triangle");
+  near(triangle_error_ppm(fast, ideal, 0, 4000, 32), 100, 0.01, "100 ppm fast");
+  near(triangle_error_ppm(bump, ideal, 0, 4000, 32), 300.0 * 8 / 32, 1.0, "eight cycles 300 ppm fast in a 32-cycle window");
+  auto garbled = fast;
+  garbled[100] = NAN;
+  check(throws([&] { triangle_error_ppm(garbled, ideal, 0, 4000, 32); }), "a nan phase fails");
+  check(throws([&] { triangle_error_ppm(fast, ideal, 3990, 4000, 32); }), "a record shorter than the window fails");
+}
+
+// Peak power reduction: a tone keeps all its power in the RBW, a carrier that spends half its
+// time on each of two frequencies 2 MHz apart loses 3 dB, and ten periods of the ideal 30 kHz
+// triangle give 15.59 dB, as a plain DFT of exactly those ten periods with the power of its
+// 3 kHz lines summed over 100 kHz gives (the lines at the triangle's turning points stand
+// 3.4 dB above the 19 dB of an even spread)
+void peak_power_known() {
+  const double rate = 60e6, rbw = 100e3;
+  const int count = 20000;
+  std::vector<double> tone(count), spread(count);
+  std::vector<double> pair(count);
+  double phase = 0;
+  for (int n = 0; n < count; ++n) {
+    tone[n] = n * (26 + 2.0 / 3);
+    spread[n] = phase;
+    phase += 26 + Loop::triangle(n);
+  }
+  near(peak_power_reduction_db(tone, rate, rbw), 0, 0.05, "a tone");
+  near(peak_power_reduction_db(spread, rate, rbw), 15.59, 0.2, "ten periods of the ideal triangle");
+
+  // Half the record 1 MHz above the mean, half 1 MHz below
+  double hop = 0;
+  for (int n = 0; n < count; ++n) {
+    pair[n] = hop;
+    hop += (n < count / 2 ? 1e6 : -1e6) / rate;
+  }
+  near(peak_power_reduction_db(pair, rate, rbw), 3.0, 0.3, "half the time on each of two frequencies");
+  auto garbled = tone;
+  garbled[7] = NAN;
+  check(throws([&] { peak_power_reduction_db(garbled, rate, rbw); }), "a nan phase fails");
+  check(throws([&] { peak_power_reduction_db(std::vector<double>(100, 0.0), rate, rbw); }), "a short record fails");
+}
+
+// Settling: lock that stays high and an error inside its band from a known sample, in either
+// order of the two conditions, and none when the record ends first
+void settling_known() {
+  const int count = 200;
+  std::vector<double> times(count), error(count);
+  std::vector<int> lock(count);
+  for (int n = 0; n < count; ++n) {
+    times[n] = n * reference_period;
+    error[n] = n < 60 ? 100e-12 : 1e-12 * (n % 2);
+    lock[n] = n >= 80;
+  }
+  near(settled_time(times, lock, error, 5e-12, 0) / reference_period, 80, 1e-9, "lock rises after the error settles");
+  for (int n = 0; n < count; ++n) lock[n] = n >= 40;
+  near(settled_time(times, lock, error, 5e-12, 0) / reference_period, 60, 1e-9, "the error settles after lock rises");
+  near(settled_time(times, lock, error, 5e-12, 10) / reference_period, 50, 1e-9, "timed from the start sample");
+  lock[150] = 0;
+  near(settled_time(times, lock, error, 5e-12, 0) / reference_period, 151, 1e-9, "a drop of lock restarts it");
+  lock[190] = 0;
+  check(std::isnan(settled_time(times, lock, error, 5e-12, 0)), "too short a settled tail gives nan");
+  error[20] = NAN;
+  check(throws([&] { settled_time(times, lock, error, 5e-12, 0); }), "a nan error fails");
+}
+
+// Lock rise: the first cycle of the high run that reaches the end, and none when that run is
+// shorter than the hold; in the whole scenario a larger step makes lock rise no earlier
+void lock_rise_known() {
+  std::vector<int> lock(200, 0);
+  for (int n = 80; n < 200; ++n) lock[n] = 1;
+  check(lock_rise_cycle(lock, 64) == 80, "lock from cycle 80");
+  lock[150] = 0;
+  check(lock_rise_cycle(lock, 32) == 151, "a drop restarts it");
+  check(lock_rise_cycle(lock, 64) == -1, "a high run shorter than the hold gives none");
+  lock[199] = 0;
+  check(lock_rise_cycle(lock, 1) == -1, "lock low at the end gives none");
+
+  auto rise = [](const char* step) {
+    std::ostringstream out, error;
+    check(run_model({"whole", "--params", cases + "tt_schematic.params", "--coarse", "32", "--fine", "660",
+                     "--start-phase", "0.3", "--step-ps", step}, out, error) == 0, "whole runs: " + error.str());
+    std::istringstream lines(out.str());
+    for (std::string line; std::getline(lines, line);)
+      if (line.rfind("lock_rise_cycle_step = ", 0) == 0) return std::stoi(line.substr(23));
+    throw std::runtime_error("no lock_rise_cycle_step");
+  };
+  const int small = rise("100"), large = rise("1000");
+  check(small > 8 && large > small, "lock rises at " + std::to_string(small) + " after 100 ps and " + std::to_string(large) +
+                                        " after 1000 ps");
+}
+
+// The bench's parameter writer: figures of the typical block benches give known keys, a
+// placeholder stays marked, and a garbled, missing or unmarked input fails
+int write_params(const std::string& corner, const std::string& figures, const std::string& placeholders,
+                 const std::string& out) {
+  const std::string command = "scripts/model-params " + corner + " " + figures + " " + placeholders + " " + out +
+                              " > /dev/null 2>&1";
+  return std::system(command.c_str());
+}
+
+void copy_figures(const std::string& to, const std::string& skip, const std::string& change_from = "",
+                  const std::string& change_to = "") {
+  std::system(("rm -rf " + to + " && mkdir -p " + to).c_str());
+  for (const char* bench : {"dco_tuning", "dco_startup", "bias", "cml2cmos", "refbuf", "saff", "prescaler"}) {
+    if (skip == bench) continue;
+    std::string text = read_text(cases + "figures/" + bench + ".txt");
+    if (!change_from.empty() && text.find(change_from) != std::string::npos)
+      text.replace(text.find(change_from), change_from.size(), change_to);
+    std::ofstream(to + "/" + bench + ".txt") << text;
+  }
+}
+
+void parameter_writer() {
+  const std::string work = "build/model/writer", placeholders = "src/model/placeholder.params";
+  check(write_params("tt", cases + "figures", placeholders, work + ".tt.params") == 0, "the typical figures are written");
+  const Params tt = Params::read(work + ".tt.params");
+  require_keys(tt);
+  near(tt.get("refbuf_delay_ps"), 444.1054, 1e-3, "refbuf delay from 4.441054e-10 s");
+  near(tt.get("refbuf_logic_delay_ps"), 470.7747, 1e-3, "clk_logic delay from a long .meas name");
+  near(tt.get("saff_delay_ps"), 344.658, 1e-3, "SAFF resolution at 10 ps");
+  near(tt.get("clk_int_duty"), 0.495063, 1e-6, "clk_int duty from per cent");
+  near(tt.get("dco_startup_ns"), 192.2148, 1e-3, "DCO start-up in ns");
+  near(tt.get("f_c32_1023"), 1.64307, 1e-6, "a measured band end in GHz");
+  const double low = std::pow(1.58311, -2), band0 = std::pow(1.44853, -2);
+  near(tt.get("f_c16_512"), 1 / std::sqrt(band0 + (low - band0) * 16 / 32), 1e-5, "band 16 interpolated in 1/f^2");
+  check(tt.placeholder("f_c16_512") && !tt.placeholder("f_c32_512"), "only the interpolated bands are placeholders");
+  check(tt.placeholder("code_latency_ps") && !tt.placeholder("refbuf_delay_ps"), "placeholders stay marked");
+  near(tt.get("divider_delay_tap1_ps"), 572, 1e-9, "typical divider delay");
+
+  check(write_params("ss", cases + "figures", placeholders, work + ".ss.params") == 0, "the slow corner is written");
+  near(Params::read(work + ".ss.params").get("divider_delay_tap1_ps"), 662, 1e-9, "a corner's own placeholder");
+
+  copy_figures(work + "/garbled", "", "delay_ref_rise = 4.441054e-10", "delay_ref_rise = 4.44l054e-10");
+  check(write_params("tt", work + "/garbled", placeholders, work + ".bad.params") != 0, "a garbled figure fails");
+  copy_figures(work + "/missing", "", "delay_ref_rise = 4.441054e-10\n", "");
+  check(write_params("tt", work + "/missing", placeholders, work + ".bad.params") != 0, "a missing figure fails");
+  copy_figures(work + "/no_saff", "saff");
+  check(write_params("tt", work + "/no_saff", placeholders, work + ".bad.params") != 0, "a bench that did not run fails");
+  copy_figures(work + "/repeat", "", "tres_10ps = 3.44658E-10", "tres_10ps = 3.44658E-10\ntres_10ps = 4.1E-10");
+  check(write_params("tt", work + "/repeat", placeholders, work + ".bad.params") != 0, "a repeated figure that disagrees fails");
+
+  // Every band from the band bench, and the fine curve from its swept band
+  check(write_params("tt", cases + "figures-bands", placeholders, work + ".bands.params") == 0, "the band figures are written");
+  const Params bands = Params::read(work + ".bands.params");
+  require_keys(bands);
+  near(bands.get("fine_curve_coarse"), 37, 0, "the swept band");
+  near(bands.get("fine_curve_512"), 1.59968, 1e-6, "the swept band's mid-range");
+  near(bands.get("f_c16_512"), 1.50515, 1e-9, "band 16 measured");
+  check(!bands.placeholder("f_c16_512") && !bands.placeholder("fine_curve_32"), "no band is a placeholder");
+  std::system(("rm -rf " + work + "/bands && cp -r " + cases + "figures-bands " + work + "/bands").c_str());
+  {
+    std::string text = read_text(work + "/bands/dco_bands.txt");
+    text.replace(text.find("nearest_coarse = 37"), 19, "nearest_coarse = 37.5");
+    std::ofstream(work + "/bands/dco_bands.txt") << text;
+  }
+  check(write_params("tt", work + "/bands", placeholders, work + ".bad.params") != 0, "a swept band that is no code fails");
+
+  std::string unmarked = read_text(placeholders);
+  unmarked.replace(unmarked.find("# placeholder, estimate"), 23, "# estimate");
+  std::ofstream(work + ".unmarked") << unmarked;
+  check(write_params("tt", cases + "figures", work + ".unmarked", work + ".bad.params") != 0,
+        "a placeholder that does not say so fails");
+  check(write_params("tt", cases + "figures", "tests/cases/model/nokit.params", work + ".bad.params") != 0,
+        "a missing placeholder file fails");
 }
 
 // Each tap uses each modulator bit once, spreading on and off
@@ -247,6 +597,14 @@ int main() {
       {"transfer figures", transfer_figures},
       {"parameter failures", parameter_failures},
       {"bit use", bit_use},
+      {"worst bandwidth of the four cases", worst_of_cases},
+      {"parameter writer of the model bench", parameter_writer},
+      {"triangle error", triangle_error_known},
+      {"peak power reduction", peak_power_known},
+      {"settling time", settling_known},
+      {"lock rise", lock_rise_known},
+      {"ten-cycle step correction", step_correction_known},
+      {"ten-cycle step scenario", ten_step_scenario},
   };
   int passed = 0, failed = 0;
   for (const auto& [name, body] : tests) {

@@ -1,11 +1,12 @@
 # Loop model
 
-The loop model is an event-driven C++17 simulator of the whole loop around the Verilated logic. The DCO is a phase that we integrate exactly between code changes, the four taps are dividers and SAFFs that act on the DCO's edges, and the logic is `sscg_logic` itself, built by Verilator from rtl/. Every loop figure that the specification asks of the model (bandwidth, peaking, jitter) comes from here, and the same program replays the typical transistor run to check itself against it.
+The loop model is an event-driven C++17 simulator of the whole loop around the Verilated logic. The DCO is a phase that we integrate exactly between code changes, the four taps are dividers and SAFFs that act on the DCO's edges, and the logic is `sscg_logic` itself, built by Verilator from rtl/. Every loop figure that the specification asks of the model (bandwidth, peaking, jitter) comes from here, on parameters that the block benches measure at the same corner, and the same program replays the typical transistor run to check itself against it.
 
 ```
 make model        # build/bin/sscg_model, with the logic Verilated under build/model/
 make test-model   # build/bin/test_model, ends with "N passed, M failed"
 build/bin/sscg_model SCENARIO --params tests/cases/model/ss_schematic.params [settings]
+signoff sim signoff/sscg.toml model --corner ss   # the model bench: block benches, then the model
 ```
 
 ## Events
@@ -25,7 +26,7 @@ Time runs from one event to the next in a queue. Between two events the DCO freq
 | prescaler edge | every 16th DCO edge | clk_mon edge into the logic port |
 | host write | as listed | register write into the logic port |
 
-The logic has no clk_mon domain and no host port yet, so those two calls do nothing and report that. Every access to the Verilated ports is in src/model/logic_port.cpp, so that when the logic's top grows its band search, triangle, monitor, register and clk_mon ports only that file changes.
+The model Verilates `sscg_logic`, the clk-domain core of the digital top `sscg_digital`. The core has no clk_mon domain and no host port, so those two calls do nothing and report that, and its freeze and slip inputs are held low. The band search, calibration, triangle with its two-point feed, monitor, dropout detector and register block live in `sscg_digital` and are not in the model yet. Every access to the Verilated ports is in src/model/logic_port.cpp, so the move to `sscg_digital` changes that file and the events that feed it (pclk, clk_mon, tap 0, the reference dropout).
 
 ## Equations
 
@@ -45,7 +46,7 @@ Jitter. The edge errors of 20,000 reference cycles after 1,500 cycles of settlin
 
 Phase transfer. The reference gets A sin(2π f_m t) from cycle 750, and over the 4,000 cycles after cycle 1,500 (two triangle periods) the model projects the DCO time error and the stimulus onto e^(−j2πf_m t). H is their ratio, averaged as a complex number over four runs with the sine a quarter period apart and the DCO started at four phases, so that only the response that follows the stimulus adds up. Every f_m is a multiple of 15 kHz, so the window holds whole periods of both the stimulus and the triangle: 0.105, 0.195, 0.3, 0.405, 0.495, 0.555, 0.615, 0.705, 0.795, 0.9, 1.005, 1.2, 1.5, 1.995, 3.0, 4.005 and 4.995 MHz. The bandwidth is the first fall of |H| through −3 dB, interpolated in log frequency, and a sweep without one prints nan and fails. Peaking is the largest |H| in dB.
 
-Spreading. The logic has no triangle and no two-point feed yet. Until it does, the model drives the fraction input with the 30 kHz triangle (0.6667 down to 0.5333 and back, 2,000 reference cycles a period) and the feed input with (fraction − 2/3) · 60 MHz / fine step, in 1/64 LSB. Every figure made this way says "model_triangle" in its name or has the note "triangle driven by the model".
+Spreading. The core the model runs has no triangle and no two-point feed. Until the model runs `sscg_digital`, it drives the fraction input with the 30 kHz triangle (0.6667 down to 0.5333 and back, 2,000 reference cycles a period) and the feed input with (fraction − 2/3) · 60 MHz / fine step, in 1/64 LSB. Every figure made this way says "model_triangle" in its name or has the note "triangle driven by the model".
 
 Gains. `--kp-hz` and `--ki-hz` give the proportional and integral gains in DCO hertz per unit of tap sum, and the model divides them by the corner's fine step at the preload code, as the gain calibration will. `--kp` and `--ki` give them in fine LSB.
 
@@ -73,32 +74,95 @@ One `name = value` line a key, with # comments. A comment that contains the word
 | dco_flicker_fm | rad² Hz² | a_flicker |
 | refbuf_jitter_fs, saff_jitter_fs, divider_jitter_fs | fs rms | white jitter on each edge |
 
-tests/cases/model/tt_schematic.params, ss_schematic.params and ff_schematic.params are written from the recorded schematic runs, and each value's comment names its run. These are placeholders until the block benches that write the file exist:
+In the model bench the file is written at every corner by scripts/model-params from that corner's block benches (see Model bench below). A key that no bench measures yet comes from src/model/placeholder.params, where each value names its source and says placeholder. A plain key there holds at every corner and `key.ss` overrides it at ss. These keys are placeholders today:
 
-- the bands other than coarse 0, 31, 32 and 63, interpolated in 1/f² (the slow and fast corners lock on interpolated bands, 51 and 20),
-- every noise value (DCO white and flicker FM, refbuf, SAFF and divider jitter),
-- code latency, retime delay, divider_sync, the tap 0 divider delay at ss and ff, and the temperature drift.
+- code latency, retime delay, divider_sync, the four divider delays, the SAFF threshold and the temperature drift,
+- the DCO white and flicker FM and the refbuf, SAFF and divider jitter, until the ISF and noise benches exist,
+- with the dco_tuning bench, every band other than 0, 31, 32, 33 and 63, interpolated in 1/f² (the slow and fast corners lock on interpolated bands).
+
+tests/cases/model/tt_schematic.params, ss_schematic.params and ff_schematic.params are the earlier hand-written files of the schematic runs, kept for the tests and the recorded attempts. Their typical fine curve comes from the transistor loop bench's own preload trials (code 660 measured, 448 and 576 from its measured 112031 Hz/LSB), because the dco_tuning bench's points give a slope of 115 to 118 kHz/LSB above code 576 while the loop run shows 112 kHz/LSB.
 
 The drift and start-up keys are read and checked, but no scenario uses them yet, because cold lock and band search are not modelled.
-
-The typical fine curve comes from the transistor loop bench's own preload trials (code 660 measured, 448 and 576 from its measured 112031 Hz/LSB), because the dco_tuning bench's points give a slope of 115 to 118 kHz/LSB above code 576 while the loop run shows 112 kHz/LSB.
 
 ## Scenarios
 
 | Scenario | What it runs | Run time (s) |
 |---|---|---|
+| tenstep | the ten-cycle transistor run of the loop bench started alike, with its step_correction_ps (see Agreement below) | 0.01 |
+| whole | the whole transistor run of the loop bench started alike (options as tenstep, `--cycles`, 600 by default), with the step and without, and the first reference edge from which lock stays high to the end (at least 64 cycles) | 1 |
 | replay | the typical transistor run (coarse 32, fine 660, kp 56, ki 64, IIR shift 3, dither 25, 100 ps step at cycle 8), start phase and frequency offset fitted on the tap errors of the cycles before the first update, then the fine codes compared cycle by cycle | 0.5 |
 | step | 100 ps reference step after 1,500 cycles, the DCO time error averaged over eight start phases | 0.03 |
-| transfer | the four cases at 17 frequencies, four runs each | 3 |
-| jitter | noiseless run, each source alone and all sources, spreading off and on | 5 |
+| transfer | the four cases at 17 frequencies, four runs each; bandwidth_worst_mhz is the case nearest an end of 0.5 to 2 MHz by ratio | 3 |
+| jitter | noiseless run, each source alone and all sources, spreading off and on; with `--spread 1` only the noiseless and the total run with spreading on | 5 |
 | bits | 3,000 cycles spreading off and on, bit-use violations | 0.03 |
 | relock | line[0] forced after the three clk_logic edges that start the release, eight states, bandwidth at 20 ps with spreading off and deterministic jitter | 7 |
 
 Run times are wall seconds on one core of this machine, at the slow corner with the chosen settings.
 
+## Model bench
+
+Bench `model` of the sign-off configuration runs scripts/model-bench once a corner, with every block as a cell. The script works in two stages.
+
+Stage one runs the block decks one after another through scripts/run-deck, so each one sees this corner's models and netlists, and keeps their figures under `model-blocks/` in the run folder. scripts/model-params then writes the corner's parameter file from those figures, with the placeholders described above. A deck that fails, a figure that is missing, garbled or printed twice with different values, or a divider or prescaler that does not divide as the model does, stops the bench with exit status 1. `scripts/model-bench params FILE` runs stage one alone and leaves the file at FILE, for the loop bench.
+
+| Deck | Keys |
+|---|---|
+| dco_bands, or dco_tuning where it is missing | f_c<k>_<fine>, the fine curve (the band dco_bands sweeps in fine steps, its nearest_coarse), range_low_ghz, range_high_ghz and band_overlap_mhz |
+| bias | bias_startup_ns |
+| cml2cmos | clk_int_duty |
+| refbuf | refbuf_delay_ps, refbuf_logic_delay_ps |
+| saff | saff_delay_ps |
+| prescaler | divides by 16 at the top of the range, else the bench stops |
+| dco_isf | dco_white_fm and dco_flicker_fm (its a_white and a_flicker) |
+| noise_refbuf, noise_saff, noise_divider | refbuf_jitter_fs, saff_jitter_fs, divider_jitter_fs |
+
+The dco_startup deck takes four to five minutes and only feeds the cold start, which the model does not run yet, so dco_startup_ns comes from the placeholder file (the deck's schematic figures) until it does. The divider's counts are left to the divider bench, which checks them at every corner and both temperature ends.
+
+ngspice prints a .meas result whose name has 20 characters or more against its `=` sign (`delay_clk_logic_rise=  4.7e-10`). run-deck's reader skips such lines, so the model bench reads them from the deck's log itself.
+
+Stage two runs the model with the chosen settings of attempt 3 (`--compensate 0 --stagger 1 --kp-hz 480000 --ki-hz 1750 --iir 4 --dither 8`), so Kp and Ki follow the corner's own fine step as the gain calibration will make them. The logic now corrects the release of taps 1 to 3 itself (it flips tap k's mc over its first k counts), so the model's own correction stays off, and the bit-use check skips those k counts. With the logic's correction the transfer at tt is the same as with the model's (0.535 MHz and 1.05 dB, model, tt). It prints these rows:
+
+| Figure | From |
+|---|---|
+| range_low_ghz, range_high_ghz | the DCO bench: the lowest and highest of the band ends with the fine code at 0 and 1023 |
+| band_overlap_mhz | the dco_bands bench; not printed with dco_tuning, which has bands 0, 31 to 33 and 63 only |
+| bandwidth_mhz | transfer: the case of the four nearest an end of 0.5 to 2 MHz |
+| peaking_db | transfer: the largest of the four cases |
+| jitter_ps | at ss only: jitter with spreading on, the loop's own pattern and every device noise source together |
+| jitter_deterministic_ps | at ss only: the same run without device noise, for reference |
+| bit_use_violations | bits |
+| relock_bandwidth_spread_pct, relock_jitter_spread_pct | relock over the eight delay-line states |
+
+Every model row is preceded by a `#` line that lists the placeholder keys it depends on, and says so when the loop's band is an interpolated one. Today that is every timing placeholder for the loop rows and, for jitter_ps, the noise placeholders as well. cold_lock_us, relock_us, triangle_error_ppm, ppr_db and monitor_error_pct are not printed until the model runs `sscg_digital` with its band search, dropout detector, triangle and monitor, so sign-off reports them as not measured. Their measures are in src/model/analysis.cpp with tests already (triangle_error_ppm over 32-cycle averages, peak_power_reduction_db in a sliding 100 kHz window, settled_time for lock held and the DCO phase settled, lock_rise_cycle).
+
+## Agreement with the ten-cycle transistor run
+
+The loop bench runs ten reference cycles on transistors from preloaded codes, with ref_in 100 ps late from its edge 8 on, and measures step_correction_ps on the DCO's own phase (a grid of T_ref / 26.6667 from the ref edge before the step, the clk_int lag at grid edge k · 26.6667, the lag ten cycles after the step less at the step). The tenstep scenario starts the model alike and takes exactly that measure from its own ref and DCO edges:
+
+```
+build/bin/sscg_model tenstep --params FILE --coarse C --fine F --frequency-hz HZ --fine-gain-hz G \
+    --kp-track 56 --ki-track 64 --iir 3 --dither 25 --stagger 0 --compensate 0 --phase TABLE
+```
+
+FILE comes from `scripts/model-bench params FILE` at the same corner. C and F are the preload codes, HZ is the preload trial's measured frequency at them (1.6 GHz × (1 + preload_error_ppm · 10⁻⁶)) and G its fine gain (preload_fine_gain_hz). The model's band C is made straight through (F, HZ) with slope G. The gains, IIR shift and dither are those of the transistor deck. TABLE is the ten-cycle run's phase table (ten/phase.txt). The model's start phase and a frequency offset on top of HZ are fitted to its tap errors of the cycles before the step (rows 0 to 6, six tap errors at tt), as the replay does, and the scenario prints them with the fit's rms. The loop's answer after the step is not part of the fit. The scenario prints step_correction_ps, and the loop bench prints step_agreement_pct = |model − transistors| / |transistors| × 100.
+
+Instead of `--phase`, `--start-edge-ps T` takes the start phase from one clk_int rising edge of the transistor run at T ps, before the fine code first moves, and leaves the frequency at HZ. Without either the model starts at phase 0.
+
+The start matters. The loop has not settled from its release when the step comes at cycle 8, so the correction over the ten cycles is mostly the answer to the start error. At tt with coarse 32, fine 660 and 112 kHz/LSB the model gives −35.5 to +39.3 ps over ten start phases, and the 100 ps step changes the figure by 0 to 37 ps depending on the phase (model, tenstep, tt). The frequency matters as much. The typical ten-cycle transistor run (coarse 32, fine 660, preload trial at −18.75 ppm and 112266 Hz/LSB) gives step_correction_ps = −62.1 with a fine correction of −2 LSB, so its DCO gains about 6 ps a cycle on the grid with the code nearly still, which is +370 ppm against the preload trial. With the trial's frequency and the start phase of its first clk_int edge (20277 ps) the model gives +41.4 ps. With `--phase` the fit finds the start and the offset, and the model agrees:
+
+| Run | Start phase (cycles) | Offset (ppm) | Fit rms (ps) | Fine correction (LSB) | step_correction_ps |
+|---|---|---|---|---|---|
+| transistors, ten cycles, tt | | | | −2 | −62.15 |
+| model, tenstep, tt, tests/cases/model/tt_schematic.params | 0.3174 | +353.9 | 0.54 | −2 | −55.39 |
+| model, tenstep, tt, parameter file of the model bench | 0.3174 | +353.1 | 0.54 | −2 | −55.26 |
+
+That is 11 % apart, against the specification's 20 %. Both runs have the logic as it was before the corrected release. With the corrected release in the model, the same table can no longer be fitted (226.8 ps rms), so the scenario fails, as it must: the ten-cycle transistor run has to be made again with the same logic before the two are compared. The same holds for the ten-cycle run kept in runs/loop-tt-ten (fine 655 after the check run, step_correction_ps = −3.0), which also predates the corrected release: the fit misses its taps by 228 ps rms. The offset the fit finds is the preload fault already seen in the replay, and it belongs to the transistor deck, not the model.
+
+The lock rise of the whole run with the product's lock detector comes from `whole` (coarse 32, fine 660, 112266 Hz/LSB, tests/cases/model/tt_schematic.params, logic with the corrected release). At the preload trial's 1599.97 MHz lock rises at ref_in edge 71 (1.185 µs) and stays high, with the 100 ps step and without it, from each of eight start phases and from the start edge at 20277 ps. That is the end of the detector's first whole 64-cycle window after the loop starts at edge 7. With the +354 ppm that the earlier transistor run showed, lock rises at edge 71 to 103 with the step and 71 to 87 without it over the eight start phases. A 300 ps step moves it one part of 16 cycles later, and 1000 ps to edge 135 (model, whole, tt).
+
 ## Tests
 
-`make test-model` runs seven tests, each sized to catch a factor of 2, a swapped sign or the wrong edge:
+`make test-model` runs fifteen tests, each sized to catch a factor of 2, a swapped sign or the wrong edge:
 
 | Test | Known answer |
 |---|---|
@@ -109,8 +173,38 @@ Run times are wall seconds on one core of this machine, at the slow corner with 
 | transfer figures | a first-order response gives its corner within 3 %, the largest point sets the peaking, a sweep that never falls gives nan |
 | parameter failures | a missing key, a word for a number, a line without a value, inf, a key given twice, trailing text and a missing file each fail, and the program exits non-zero |
 | bit use | no violation in 800 cycles spreading off and on, and a repeated bit is counted |
+| worst bandwidth | of 0.52, 1.3, 0.9 and 1.95 MHz the worst is 1.95 in either order, of three low ones the lowest in either order, and a nan case or no case gives nan |
+| parameter writer | the typical figures give the refbuf delays (one from a long .meas name), SAFF resolution, clk_int duty, DCO start-up and band 16 interpolated in 1/f², placeholders stay marked and ss takes its own; a garbled figure, a missing figure, a bench that did not run, a repeated figure that disagrees, an unmarked placeholder and a missing placeholder file each fail |
+| step correction | a DCO that falls behind 6 ps a cycle from the step on gives 60 ps over ten cycles within 0.2 ps, −60 ps the other way and 30 ps over five; a nan edge, too few cycles, a clock that stops and no clock each fail |
+| triangle error | a DCO 100 ppm fast on the ideal triangle reads 100 ppm, eight cycles 300 ppm fast read 75 ppm in a 32-cycle window, the ideal reads 0; a nan phase and a record shorter than the window fail |
+| peak power reduction | a tone gives 0 dB, half the record 1 MHz above and half below gives 3 dB, ten periods of the ideal triangle give 15.59 dB as a plain DFT of exactly those periods does (the lines at the turning points stand 3.4 dB above an even spread); a nan phase and a short record fail |
+| settling time | lock and a settled error from a known cycle, in either order of the two, from a later start, restarted by a drop of lock; too short a tail gives nan and a nan error fails |
+| lock rise | lock high from cycle 80 gives 80, a drop at 150 gives 151, a high run shorter than the hold or lock low at the end gives none; in `whole` a 1000 ps step makes lock rise later than a 100 ps step |
+| ten-cycle scenario | a pinned band is straight with the given gain; at two start phases the 100 ps step makes the correction larger and the fine code lower than the same start without it; a start edge at 3 ns gives the start phase it came from and the same run; a table written from a model run started at phase 0.4 and +200 ppm is fitted back within 0.01 cycles and 10 ppm and gives that run's correction within 1 ps; a garbled table, a table that ends too soon, a table without a tap's column, a frequency without a fine gain, a garbled code and a start edge with a start phase each fail |
 
 ## Results
+
+### Model bench at the three corners
+
+The bench's own output is kept in runs/model/bench-tt.txt, bench-ss.txt and bench-ff.txt. All loop figures are from the model on the corner's schematic block benches, with the placeholders listed above.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| range_low_ghz | 1.4055 | 1.3192 | 1.4780 |
+| range_high_ghz | 1.8307 | 1.7459 | 1.8858 |
+| bandwidth_mhz | 0.535 | 0.530 | 0.525 |
+| peaking_db | 1.05 | 1.44 | 1.23 |
+| jitter_ps (ss only) | | 3.47 | |
+| jitter_deterministic_ps | | 2.70 | |
+| bit_use_violations | 0 | 0 | 0 |
+| relock spread of bandwidth and jitter (%) | 3.68, 3.06 | 3.62, 1.68 | 1.43, 8.34 |
+| CPU time of the bench (min) | 12.8 | 10.3, stopped | 11.4, stopped |
+
+At ss and ff the bench stops in stage one, so sign-off reports every model row there as not measured. run-deck counts any "failed" in a deck's log as a failed run. At ss noise_refbuf and noise_saff reach one of their operating points only through ngspice's transient operating point (gmin and source stepping fail), and at ff noise_refbuf logs "Dynamic gmin stepping failed" before true gmin stepping succeeds. The ss and ff columns above come from the same stage-one figures with the noise decks' own sign-off figures at that corner, run by hand through scripts/model-params and the model (runs/model/hand-ss.txt and hand-ff.txt, with their parameter files beside them). At ff the jitter with spreading on would be 5.62 ps, because the ISF bench gives a_flicker = 2.8 × 10⁹ rad² Hz² there, a hundred times the typical value.
+
+With the redesigned DCO merged, the bench runs dco_bands in place of dco_tuning, and at tt it stops there after 16.6 CPU-minutes (runs/model/bench-tt-bands.txt). The run of band 55 at fine 1023 ends in "timestep too small" at a bank switch's body node, so the deck prints an empty f_c55_1023 and run-deck fails it. Even when it runs through, dco_bands takes 14 to 18 minutes a corner, so the bench with it and the ISF deck (6 minutes) is about 25 CPU-minutes a corner, twice its budget. On the band bench's own typical figures (an earlier hand run of the deck) the fine step at the preload is 125.6 kHz and the model's worst bandwidth falls to 0.484 MHz, in the 5 ps spreading-on case, under the specification's 0.5 MHz (model, transfer, tt, not a bench run).
+
+The measured noise makes the jitter row worse. The DCO's white FM from the ISF bench is 238 rad² Hz at tt and 410 at ss, against the 6.3 and 25 of the placeholders, and it alone adds about 1.5 ps in quadrature at tt. With every measured source the total with spreading on is 3.19 ps at tt and 3.47 ps at ss, against the specification's 2.5 ps (model, jitter, schematic noise benches).
 
 ### Replay of the typical transistor run
 
@@ -138,7 +232,7 @@ For comparison, FIR mode off (every tap on mc[0], where the release as built alr
 
 Where the jitter comes from: almost all of it is deterministic, 1.9 ps in 1 to 2 MHz and 1.9 ps in 2 to 5 MHz, with 0.4 ps above 5 MHz (model, ss, spreading on, attempt 3). The detector's thresholds sit in steps of a sixth of a DCO period (104 ps) with the stagger, and the loop's bang-bang response to those steps is a wander just above the bandwidth. The placeholder device noise adds about 0.3 ps in quadrature. The levers left are in the logic: a modulator dither larger than ±2^-8 (sigma_delta clamps dither_shift at 8), a second filter pole near 1.5 MHz that cuts 1 to 5 MHz without the phase lag of IIR shift 5, and the background gain calibration, which would let the spread-off and spread-on modes run at the same bandwidth.
 
-The chosen detector needs work outside the model. The stagger needs the analog top to retime taps 1 and 3 on the other clk_int edge and a clk_int duty row of 50 ± 1.5 %. The cml2cmos notes record 47.5 % at clk_int at ss, 1.71 V, −40 °C (schematic), outside that row. The corrected release needs the logic (or the divider's preset) to add −1 to +2 whole DCO cycles to the first count of taps 1 to 3, computed from the delay-line bits at the release and the fraction.
+The chosen detector needs work outside the model. The stagger needs the analog top to retime taps 1 and 3 on the other clk_int edge and a clk_int duty row of 50 ± 1.5 %. The cml2cmos notes record 47.5 % at clk_int at ss, 1.71 V, −40 °C (schematic), outside that row. The corrected release is now in the logic, which flips tap k's mc over its first k counts after a release.
 
 ### Model checks
 
