@@ -83,6 +83,7 @@ let band = vector(64 * 3)
 let fine_curve = vector(33)
 let nearest = 32
 let nearest_error = 1e12
+let failed_runs = 0
 let pass = 0
 while pass < 2
   let runs = 64 * 3
@@ -99,6 +100,11 @@ while pass < 2
       let coarse_code = nearest
       let fine_code = 32 * run - floor(run / 32)
     end
+    set c = "$&coarse_code"
+    set f = "$&fine_code"
+
+    * A failed measure keeps its old value, so both start at -1, and a run that measures nothing
+    * gives -1, which stops the bench from printing its range figures.
     reset
     let bit = 0
     while bit < 6
@@ -114,20 +120,27 @@ while pass < 2
       alter vf$b dc = $&level
       let bit = bit + 1
     end
-    set c = "$&coarse_code"
-    set f = "$&fine_code"
-
     tran 5p 6n 0 12.5p
     set tran_plot = $curplot
     let vdiff = v(tank_p) - v(tank_n)
+    let t_first = -1
+    let t_last = -1
     meas tran t_first when vdiff=0 rise=2
     meas tran t_last when vdiff=0 rise=7
-    let frequency = 5 / (t_last - t_first) / 1e9
-    set frequency = "$&frequency"
+    let measured = -1
+    if t_first > 0
+      if t_last > t_first
+        let measured = 5 / (t_last - t_first) / 1e9
+      end
+    end
+    set frequency = "$&measured"
     setplot $result_plot
     destroy $tran_plot
 
     echo "f_c{$c}_{$f} = $frequency"
+    if $frequency < 0
+      let failed_runs = failed_runs + 1
+    end
     if pass = 0
       let band[run] = $frequency
       if fine_index = 1
@@ -191,18 +204,23 @@ let coarse_step = (band[3 * above + 1] - band[3 * below + 1]) / (above - below) 
 let fine_up = (fine_curve[32] - fine_curve[16]) / fine_curve[16] * 100
 let fine_down = (fine_curve[16] - fine_curve[0]) / fine_curve[16] * 100
 
-if pairs > 0
-  echo "range_low_ghz = $&low"
-  echo "range_high_ghz = $&high"
-  echo "band_overlap_mhz = $&overlap"
-  echo "band_pairs_in_range = $&pairs"
-  echo "fine_step_khz = $&fine_step"
-  echo "coarse_step_mhz = $&coarse_step"
-  echo "nearest_coarse = $&nearest"
-  echo "fine_range_up_pct = $&fine_up"
-  echo "fine_range_down_pct = $&fine_down"
+echo "failed_runs = $&failed_runs"
+if failed_runs > 0
+  echo "no range figures: $&failed_runs runs measured no frequency"
 else
-  echo "no band pair reaches 1.56 to 1.64 GHz"
+  if pairs > 0
+    echo "range_low_ghz = $&low"
+    echo "range_high_ghz = $&high"
+    echo "band_overlap_mhz = $&overlap"
+    echo "band_pairs_in_range = $&pairs"
+    echo "fine_step_khz = $&fine_step"
+    echo "coarse_step_mhz = $&coarse_step"
+    echo "nearest_coarse = $&nearest"
+    echo "fine_range_up_pct = $&fine_up"
+    echo "fine_range_down_pct = $&fine_down"
+  else
+    echo "no band pair reaches 1.56 to 1.64 GHz"
+  end
 end
 .endc
 .end
