@@ -179,8 +179,9 @@ Review of the first closed loop
      - Model, five attempts at tt, ss and ff. The first loop's settings give 8.4 ps spreading off and 6.3 ps
        on at tt, and 2.2 MHz with 4.6 dB at 5 ps (model, attempt 1). The chosen settings give 0.528 to 1.290
        MHz and at most 1.54 dB at every corner, and 2.72 ps at ss with spreading on (model, attempt 3), so the
-       jitter row is not met (``sscg:spec:jitter``). They need the T/2 stagger, which is not in the analog top
-       (see P5), and gains and filter settings that are not the logic's reset values. The deterministic jitter
+       jitter row is not met (``sscg:spec:jitter``). The T/2 stagger is now in the analog top (see P5), the
+       corrected release in the logic, and the loop bench runs these gains, scaled by each corner's fine
+       gain, with IIR shift 4 and the 2^-8 dither. The deterministic jitter
        of the transistor run from clk_int is printed by the loop bench at tt and waits for the sign-off run;
        the behavioural settling run at ss gave 7.0 ps with the first loop's settings (behavioural, ss).
    * - D2
@@ -340,7 +341,9 @@ Review of the revised plan
        half the unstaggered step.
      - With the stagger, a row holding clk_int's duty to 50 ± 1.5 %, or the staggered edge from the other tank
        side.
-     - Not built. The model's chosen settings assume the stagger (model, attempt 3), but the analog top does
-       not stagger taps 1 and 3 yet. clk_int's duty is 49.5, 50.3 and 49.1 % at tt, ss and ff (schematic,
-       cml2cmos bench) and 47.5 % at ss, 1.71 V, -40 °C (schematic, hand run of the first buffer), outside
-       the row that the stagger would need.
+     - The staggered edge is taken from the other tank side: a second cml2cmos on the swapped tank clocks
+       the dividers of taps 1 and 3, so the offset does not depend on clk_int's duty. Rows ``stagger_error``
+       (at most 3 % of half a DCO period) and ``stagger_missing_edges`` on the ``stagger`` bench at every
+       corner and both temperature ends: 0.97 to 1.20 % at tt, ss and ff at -40 and 125 °C except ff at
+       -40 °C, where the bench finds no operating point (schematic, stagger bench, hand run before the
+       sign-off run). The second buffer and its bias cost 1.2 to 2.2 mW and move the DCO by -0.08 %.
