@@ -33,16 +33,16 @@ C++ loop model on parameter files written from the schematic runs. Where two fig
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| DCO range, lowest frequency | at most 1.56 GHz | 1.3987 GHz | 1.3175 GHz | 1.4806 GHz | schematic, dco_bands bench (tt by a hand run of the same deck), extracted layout pending |
-| DCO range, highest frequency | at least 1.64 GHz | 1.8277 GHz | 1.7352 GHz | 1.8990 GHz | as above |
-| Smallest adjacent-band overlap | at least 1 MHz | 101.2 MHz | 6.4 MHz (one suspect run, 96.6 MHz without it) | 104.6 MHz | as above |
+| DCO range, lowest frequency | at most 1.56 GHz | no figure, band bench stops at coarse 55 | 1.3175 GHz | 1.4808 GHz | schematic, dco_bands deck in the model bench (signoff sim, before the sign-off run) |
+| DCO range, highest frequency | at least 1.64 GHz | no figure, as above | 1.7352 GHz | 1.8990 GHz | as above |
+| Smallest adjacent-band overlap | at least 1 MHz | no figure, as above | 6.4 MHz (band 47 at fine 0 reads high) | 104.6 MHz | as above |
 | Band overlap under mismatch | at least 1 MHz | pending, no mismatch bench | pending, no mismatch bench | pending, no mismatch bench | |
 | Fine-step error under mismatch | at most 1 LSB | pending, no mismatch bench | pending, no mismatch bench | pending, no mismatch bench | |
 | Cold lock with band search | 25 µs | pending, model has no band search | pending, same | pending, same | model |
 | Relock after a 10 µs dropout | 3 µs | pending, model has no dropout | pending, same | pending, same | model |
-| Loop bandwidth, lowest to highest of four cases | 0.5 to 2 MHz | 0.528 to 1.290 MHz | 0.546 to 1.249 MHz | 0.552 to 1.219 MHz | model, attempt 3 settings |
-| Peaking, worst of four cases | at most 3 dB | 1.54 dB | 0.85 dB | 1.54 dB | model, attempt 3 settings |
-| Jitter 1 to 100 MHz, spreading on | at most 2.5 ps rms, slow corner | not a row here | 2.72 ps, not met | not a row here | model, attempt 3 settings, placeholder device noise |
+| Loop bandwidth, lowest of four cases | 0.5 to 2 MHz | no figure, model bench stops with the band bench | 0.589 MHz | 0.537 MHz | model bench, chosen settings, this round's netlists |
+| Peaking, worst of four cases | at most 3 dB | no figure, as above | 1.25 dB | 1.23 dB | as above |
+| Jitter 1 to 100 MHz, spreading on | at most 2.5 ps rms, slow corner | not a row here | 3.17 ps, not met (3.17 ps deterministic) | not a row here | model bench, measured device noise, triangle driven by the model |
 | Output frequency against the ideal triangle | 500 ppm | pending, model does not run the logic's triangle | pending, same | pending, same | model |
 | Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | pending, model does not run the logic's triangle | pending, same | pending, same | model |
 | Monitor reading against the DCO frequency | ±0.05 % | pending, model has no monitor | pending, same | pending, same | model |
@@ -62,17 +62,20 @@ C++ loop model on parameter files written from the schematic runs. Where two fig
 | Largest voltage on a DCO device | 1.95 V | 1.831, 1.832 V | 1.729, 1.723 V | 1.924, 1.929 V | schematic, dco_stress bench |
 | DCO, bias and buffer operating point | converges | yes, yes | yes, yes | yes, yes | schematic, dco_op bench |
 
-The model figures are for the settings chosen in the model (Loop model, Loop settings): the corrected release, a
-T/2 stagger on taps 1 and 3, Kp 480 kHz and Ki 1750 Hz per unit of tap sum, IIR shift 4 and a ±2^-8 dither. The
-analog top does not stagger taps 1 and 3 yet, and those gains and filter settings are not the logic's reset
-values, so the design as built is not yet the one these rows describe. Their timing and noise parameters are
-partly placeholders, and the bands other than 0, 31, 32 and 63 are interpolated. The first loop's settings give
-8.4 ps of deterministic jitter with spreading off and 4.6 dB of peaking at tt in the same model (attempt 1). The
-jitter row is not met by any setting tried that holds the loop's 0.52 MHz floor, and 2.72 ps is the best of them.
+The model figures are for the settings chosen in the model (Loop model, Loop settings): the corrected release,
+now in the logic, the T/2 stagger of taps 1 and 3, now in the analog top (a second buffer on the swapped tank),
+Kp 480 kHz and Ki 1750 Hz per unit of tap sum scaled by the corner's fine step, IIR shift 4 and a ±2^-8 dither.
+They come from the model bench, which measures the blocks at the corner and runs the model on them; its timing
+parameters (code latency, divider delays and release timing) are still placeholders, and it says so beside each
+row. The first loop's settings give 8.4 ps of deterministic jitter with spreading off and 4.6 dB of peaking at tt
+(model, attempt 1). No setting tried holds the loop's 0.52 MHz floor with less than 2.72 ps (model, attempt 3,
+placeholder noise), and on this round's netlists the slow corner gives 3.17 ps, nearly all of it the loop's own
+pattern.
 
-The DCO band figures are from the schematic band bench, at the three sign-off corners only. The slow corner's
-smallest overlap comes from one run that read the code before it (failure note on the band bench). The sign-off
-range rows read the model bench, which is not in the configuration yet, so they stay open there.
+The DCO band figures are from the band deck inside the model bench, at the three sign-off corners only. At tt
+one run of that deck (coarse 55, fine 1023) stops at its first time step, so the model bench gives no figure
+there (failure note on the band bench run at coarse 55). The slow corner's smallest overlap is set by band 47 at
+fine 0, which reads about 100 MHz high in every run so far; the cause is not found.
 
 The logic bench figures come from the Icarus benches as recorded in the logic's own document (Loop logic,
 Testbenches). In those benches cold lock took 16.5 µs and relock 1.27 to 2.61 µs on a behavioural DCO with the
@@ -91,8 +94,8 @@ reference by 100 ps at cycle 8.
 Every phase figure is the DCO's own phase, taken from clk_int's rising edges against a grid locked to the
 reference with the step taken out, never the tap mean, which carries the modulator's pattern. The rules are fixed
 in the bench before any run. At every corner a ten-cycle run from lock must count 26 + mc DCO cycles in every
-divider period and lower the fine code after the later reference. At the typical corner a whole run of 80
-cycles must also raise lock and hold it, stay within 100 ppm over the last 32 cycles with no slip or miscount,
+divider period and lower the fine code after the later reference. At the typical corner a whole run of 88
+cycles, without the step, must also raise lock and hold it, stay within 100 ppm over the last 32 cycles with no slip or miscount,
 and keep the DCO's phase within 40 ps of its last-32-cycle mean through those cycles. At ss and ff a settling run
 on a behavioural DCO and dividers, fitted to that corner's search, check run and ten-cycle delays, stands in for
 the whole run. The whole run also prints the DCO's deterministic jitter from clk_int over its last 32 cycles,
@@ -127,10 +130,12 @@ unit benches of the loop core (filter, taps, modulator and the tap release).
 
 ### Model bench
 
-The model bench is to run the block benches at a corner, write the model's parameter file from them and print
-the model's rows (range, bandwidth, peaking, jitter and the rest). It is not in the sign-off configuration yet,
-so every model row stays open in sign-off. The model figures above come from runs of the model program on the
-parameter files in tests/cases/model/, recorded under runs/model/.
+The model bench (`scripts/model-bench`, bench `model`) runs the block benches at a corner through the corner's
+netlists, writes the model's parameter file from their figures (a value no bench measures yet comes from a
+labelled file of placeholders) and prints the model's rows: range, band overlap, bandwidth, peaking, jitter at
+ss, and the model's own checks. The band deck takes about 15 to 19 minutes a corner of the bench's 20 to 25.
+The loop bench runs a light part of it (bias, buffer, refbuf and SAFF) to start the model alike for the
+agreement row.
 
 ## Using it
 
