@@ -47,10 +47,10 @@ C++ loop model on parameter files written from the schematic runs. Where two fig
 | Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | pending, model does not run the logic's triangle | pending, same | pending, same | model |
 | Monitor reading against the DCO frequency | ±0.05 % | pending, model has no monitor | pending, same | pending, same | model |
 | Prescaler ratio at 1.4, 1.6 and 1.94 GHz | 16 | 16 | 16 | 16 | schematic, prescaler bench |
-| Power of the analog top in lock | 30 mW at typical | 9.93 mW (whole run) | 9.29 mW (ten-cycle run), not a row | no figure | schematic, loop bench, netlists before this round's block changes |
-| Closed loop on transistors locks, whole run | locked, typical | pending, sign-off run | not a row | not a row | schematic, loop bench |
-| Closed loop locks at every corner | locked | ten-cycle run passes, whole run pending (sign-off run) | not locked (see below) | no figure, no operating point (since mended), pending (sign-off run) | schematic, loop bench, with the behavioural settling run at ss |
-| Model against transistors on a phase step | within 20 % | pending, loop bench does not run the model | pending, same | pending, same | model and schematic |
+| Power of the analog top in lock | 30 mW at typical | no figure, the whole run does not finish in its bench's 110 minutes | 9.12 mW (ten-cycle run), not a row | not a row | schematic, loop bench in the sign-off run |
+| Closed loop on transistors locks, whole run | locked, typical | no figure, the whole run does not finish in its bench's 110 minutes | not a row | not a row | schematic, loop bench in the sign-off run |
+| Closed loop locks at every corner | locked | no figure (as above) | not locked: the ten-cycle run counts right but raises the fine code by 40 LSB after the later reference | pending, sign-off run | schematic, loop bench in the sign-off run |
+| Model against transistors on a phase step | within 20 % | pending, sign-off run | no figure: the model could not be fitted to the ten-cycle run's start within 5 ps rms | pending, sign-off run | model and schematic, loop bench in the sign-off run |
 | Logic bench, failed checks | 0 | 0 in every bench, command bench pending (sign-off run) | no corner | no corner | Icarus, logic bench |
 | Outputs unknown after reset | 0 | 0 | no corner | no corner | Icarus, tb_reset |
 | Flow setup and hold slack, slow and fast Liberty | at least 0 ns | pending, no flow script | no corner | no corner | OpenROAD flow |
@@ -58,8 +58,9 @@ C++ loop model on parameter files written from the schematic runs. Where two fig
 | Routing violations | 0 | pending, no flow script | no corner | no corner | OpenROAD flow |
 | Logic power, and total power with it | 30 mW (logic alone a stretch row) | pending, no flow script | no corner | no corner | OpenROAD flow and loop bench |
 | Divider periods that differ from 26 + mc | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, divider bench |
-| First divider edge after realign | 1 DCO period | 0.55, 0.51 | 0.85, 0.79 | 0.69, 0.62 | schematic, divider bench |
-| Largest voltage on a DCO device | 1.95 V | 1.831, 1.832 V | 1.729, 1.723 V | 1.924, 1.929 V | schematic, dco_stress bench |
+| First divider edge after realign | 1 DCO period | 0.54, 0.50 | 1.89 (not met), 0.80 | 0.68, 0.61 | schematic, divider bench in the sign-off run |
+| Largest voltage on a DCO device | 1.95 V | 1.831 V, no figure at 125 °C (false operating point, 7.8e7 V) | 1.729, 1.723 V | 1.924, 1.929 V | schematic, dco_stress bench in the sign-off run |
+| Stagger of taps 1 and 3 against half a DCO period | 3 % | 1.06, 1.06 % | 0.97, 1.20 % | no figure at -40 °C (no operating point), 1.20 % | schematic, stagger bench in the sign-off run |
 | DCO, bias and buffer operating point | converges | yes, yes | yes, yes | yes, yes | schematic, dco_op bench |
 
 The model figures are for the settings chosen in the model (Loop model, Loop settings): the corrected release,
@@ -101,14 +102,16 @@ on a behavioural DCO and dividers, fitted to that corner's search, check run and
 the whole run. The whole run also prints the DCO's deterministic jitter from clk_int over its last 32 cycles,
 which is a noiseless figure and not random jitter. The bench's limit is 110 minutes.
 
-The recorded loop runs predate this round's DCO, divider, buffer and release changes. At the typical corner the
-ten-cycle run counted 51 periods without error and moved the fine code by -2 LSB, the right sign, though the
-DCO's own correction was only -3.0 ps for the 100 ps step (runs/loop-tt-ten). At the slow corner three runts of taps 1 to 3
-just after their release were counted as short periods and the fine code rose by 32 LSB, because the release had
-left the taps about 110 ps later than at the typical corner, while the behavioural settling run locked at cycle 76 with -15.8 ppm
-(runs/loop-ss-ten). At the fast corner the deck had no operating point, a fault of the buffer's input bias since
-mended (runs/loop-ff-ten). An earlier whole run at the typical corner, on the older tap-mean bench, raised lock at
-cycle 71 and held it with -76 ppm (runs/loop-tt). The sign-off run will give these rows on the present design.
+In the sign-off run of this round (schematic, every block as changed this round, the chosen settings) the
+check runs found the DCO inside the analog top -639, -807 and -283 ppm from the preload search at tt, ss and ff,
+because the search's deck lacks the second buffer's load, and moved the fine code by it. At ss the ten-cycle run
+counted every divider period right but raised the fine code by 40 LSB after the 100 ps later reference, the
+wrong sign, with the DCO's own correction at -83 ps: the loop was still pulling in its start error when the step
+came. The bench then stopped on a fault of its own message (since mended), so the ss settling run did not run.
+At tt each reference cycle of the transistor deck took about 100 s of CPU while the other benches ran, so the
+88-cycle whole run cannot finish within the bench's 110 minutes, and tt gives no loop figure in that run.
+Earlier runs, on the netlists before this round's changes, are kept under runs/loop-tt-ten, runs/loop-ss-ten,
+runs/loop-ff-ten and runs/loop-tt.
 
 ### Loop model
 
