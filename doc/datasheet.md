@@ -65,30 +65,40 @@ Where a cell holds two figures they are at -40 and 125 °C. A pending cell has n
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| DCO range, lowest frequency | at most 1.56 GHz | 1.3987 GHz | 1.3175 GHz | 1.4806 GHz | schematic, dco_bands bench (tt by a hand run of the same deck) |
-| DCO range, highest frequency | at least 1.64 GHz | 1.8277 GHz | 1.7352 GHz | 1.8990 GHz | as above |
-| Smallest adjacent-band overlap | at least 1 MHz | 101.2 MHz | 6.4 MHz (one suspect run, 96.6 MHz without it) | 104.6 MHz | as above |
-| Band overlap and fine-step error under mismatch | 1 MHz, 1 LSB | pending, no mismatch bench | pending | pending | |
-| Cold lock with band search | 25 µs | pending, model has no band search | pending | pending | model |
-| Relock after a 10 µs dropout | 3 µs | pending, model has no dropout | pending | pending | model |
-| Loop bandwidth, lowest to highest of four cases | 0.5 to 2 MHz | 0.528 to 1.290 MHz | 0.546 to 1.249 MHz | 0.552 to 1.219 MHz | model, attempt 3 settings |
-| Peaking, worst of four cases | at most 3 dB | 1.54 dB | 0.85 dB | 1.54 dB | model, attempt 3 settings |
-| Jitter 1 to 100 MHz, spreading on | 2.5 ps rms at the slow corner | not a row here | 2.72 ps, not met | not a row here | model, attempt 3 settings, placeholder device noise |
-| Output frequency against the ideal triangle | 500 ppm | pending, model does not run the logic's triangle | pending | pending | model |
-| Peak power reduction at 100 kHz RBW | 10 dB (15 dB stretch) | pending, model does not run the logic's triangle | pending | pending | model |
-| Monitor reading against the DCO frequency | ±0.05 % | pending, model has no monitor | pending | pending | model |
+| DCO range, lowest frequency | at most 1.56 GHz | no figure, band bench stops at coarse 55 | 1.3175 GHz | 1.4808 GHz | schematic, dco_bands deck in the model bench (signoff sim, before the sign-off run) |
+| DCO range, highest frequency | at least 1.64 GHz | no figure, as above | 1.7352 GHz | 1.8990 GHz | as above |
+| Smallest adjacent-band overlap | at least 1 MHz | no figure, as above | 6.4 MHz (band 47 at fine 0 reads high) | 104.6 MHz | as above |
+| Band overlap under mismatch | at least 1 MHz | pending, no mismatch bench | pending, no mismatch bench | pending, no mismatch bench | |
+| Fine-step error under mismatch | at most 1 LSB | pending, no mismatch bench | pending, no mismatch bench | pending, no mismatch bench | |
+| Cold lock with band search | 25 µs | pending, model has no band search | pending, same | pending, same | model |
+| Relock after a 10 µs dropout | 3 µs | pending, model has no dropout | pending, same | pending, same | model |
+| Loop bandwidth, lowest of four cases | 0.5 to 2 MHz | no figure, model bench stops with the band bench | 0.589 MHz | 0.537 MHz | model bench, chosen settings, this round's netlists |
+| Peaking, worst of four cases | at most 3 dB | no figure, as above | 1.25 dB | 1.23 dB | as above |
+| Jitter 1 to 100 MHz, spreading on | at most 2.5 ps rms, slow corner | not a row here | 3.17 ps, not met (3.17 ps deterministic) | not a row here | model bench, measured device noise, triangle driven by the model |
+| Output frequency against the ideal triangle | 500 ppm | pending, model does not run the logic's triangle | pending, same | pending, same | model |
+| Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | pending, model does not run the logic's triangle | pending, same | pending, same | model |
+| Monitor reading against the DCO frequency | ±0.05 % | pending, model has no monitor | pending, same | pending, same | model |
 | Prescaler ratio at 1.4, 1.6 and 1.94 GHz | 16 | 16 | 16 | 16 | schematic, prescaler bench |
-| Power, analog top in lock | 30 mW at typical, with the logic | 9.93 mW | 9.29 mW, not a row | no figure | schematic, loop bench, netlists before this round's block changes |
-| Closed loop on transistors locks | locked | ten-cycle run passes, whole run pending (sign-off run) | not locked | no figure, pending (sign-off run) | schematic, loop bench |
-| Model against transistors on a phase step | within 20 % | pending | pending | pending | model and schematic |
+| Power of the analog top in lock | 30 mW at typical | no figure, the whole run does not finish in its bench's 110 minutes | 9.12 mW (ten-cycle run), not a row | not a row | schematic, loop bench in the sign-off run |
+| Closed loop on transistors locks, whole run | locked, typical | no figure, the whole run does not finish in its bench's 110 minutes | not a row | not a row | schematic, loop bench in the sign-off run |
+| Closed loop locks at every corner | locked | no figure (as above) | not locked: the ten-cycle run counts right but raises the fine code by 40 LSB after the later reference | pending, sign-off run | schematic, loop bench in the sign-off run |
+| Model against transistors on a phase step | within 20 % | pending, sign-off run | no figure: the model could not be fitted to the ten-cycle run's start within 5 ps rms | pending, sign-off run | model and schematic, loop bench in the sign-off run |
+| Logic bench, failed checks | 0 | 0 in every bench, command bench pending (sign-off run) | no corner | no corner | Icarus, logic bench |
+| Outputs unknown after reset | 0 | 0 | no corner | no corner | Icarus, tb_reset |
+| Flow setup and hold slack, slow and fast Liberty | at least 0 ns | pending, no flow script | no corner | no corner | OpenROAD flow |
+| Flow derate | at least 5 % | pending, no flow script | no corner | no corner | OpenROAD flow |
+| Routing violations | 0 | pending, no flow script | no corner | no corner | OpenROAD flow |
+| Logic power, and total power with it | 30 mW (logic alone a stretch row) | pending, no flow script | no corner | no corner | OpenROAD flow and loop bench |
 | Divider periods that differ from 26 + mc | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, divider bench |
-| First divider edge after realign | 1 DCO period | 0.55, 0.51 | 0.85, 0.79 | 0.69, 0.62 | schematic, divider bench |
-| Largest voltage on a DCO device | 1.95 V | 1.831, 1.832 V | 1.729, 1.723 V | 1.924, 1.929 V | schematic, dco_stress bench |
+| First divider edge after realign | 1 DCO period | 0.54, 0.50 | 1.89 (not met), 0.80 | 0.68, 0.61 | schematic, divider bench in the sign-off run |
+| Largest voltage on a DCO device | 1.95 V | 1.831 V, no figure at 125 °C (false operating point, 7.8e7 V) | 1.729, 1.723 V | 1.924, 1.929 V | schematic, dco_stress bench in the sign-off run |
+| Stagger of taps 1 and 3 against half a DCO period | 3 % | 1.06, 1.06 % | 0.97, 1.20 % | no figure at -40 °C (no operating point), 1.20 % | schematic, stagger bench in the sign-off run |
+| DCO, bias and buffer operating point | converges | yes, yes | yes, yes | yes, yes | schematic, dco_op bench |
 
-The model rows use the settings chosen in the model (Loop model, Loop settings), which include a stagger of taps
-1 and 3 that the analog top does not have yet and gains that are not the logic's reset values. The loop runs on
-transistors were made before this round's changes to the DCO, divider, buffer and tap release. The logic bench,
-reset test and flow rows are given in the README's results.
+The model rows use the settings chosen in the model (Loop model, Loop settings): the corrected release in the
+logic, the stagger of taps 1 and 3 from the second buffer on the swapped tank, and the gains scaled by each
+corner's fine step. Figures marked as the sign-off run come from this round's single whole sign-off run; the
+README gives the same table with its notes.
 
 ## Power
 
@@ -120,7 +130,7 @@ ratio of 31.
 
 ## Not yet characterised
 
-The closed loop on transistors on the present design at every corner, the model's cold lock, relock, triangle,
-peak power reduction and monitor rows (the model runs the loop core only), the model bench, the agreement of the
-model with the transistors, the mismatch bench, the background gain calibration, the stagger of taps 1 and 3,
-the DCO layout and the logic's flow. The list of open items, `signoff/pending`, holds each of them.
+The whole closed loop on transistors at tt within the sign-off time, lock at ss and ff, the model's cold lock,
+relock, triangle, peak power reduction and monitor rows (the model runs the loop core only), the model rows at tt
+(the band deck stops there), the agreement of the model with the transistors, the mismatch bench, the background
+gain calibration, the DCO layout and the logic's flow. The list of open items, `signoff/pending`, holds each of them.
