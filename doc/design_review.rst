@@ -94,8 +94,10 @@ Review of the plan
      - Relock budgeted inconsistently, and the first divider edge after release came 0.3 to 2.8 ns late.
      - One 64-cycle window, codes held and the loop resumed in its own gear, release retimed to the reference
        edge.
-     - Row ``divider_first_edge``: worst first edge 0.55 and 0.51 DCO periods at tt, 0.85 and 0.79 at ss, 0.69
-       and 0.62 at ff, at -40 and 125 °C (schematic, divider bench). Relock in the logic bench as in R7. Model
+     - Row ``divider_first_edge``: first edge 0.54 and 0.50 DCO periods at tt, 1.89 and 0.80 at ss, 0.68 and
+       0.61 at ff, at -40 and 125 °C (schematic, divider bench in the sign-off run). The ss, -40 °C point is one
+       cycle late on the mended buffer and is on the list of open items (failure note on the first edge at ss,
+       -40 °C). Relock in the logic bench as in R7. Model
        relock at every corner is pending (``sscg:spec:relock``).
    * - R9
      - medium
@@ -228,8 +230,10 @@ Review of the first closed loop
      - Open coarse switches see 2.2 V (tt) to 2.59 V (ff, -40 °C) gate to drain, over the 1.95 V to which the
        kit models its 1.8 V devices.
      - Open sides held at a bank reference of 0.55 vdd, closed sides at 0.12 vdd, mirror ratio 22.
-     - Row ``dco_device_stress`` at tt, ss and ff, each at -40 and 125 °C: at most 1.831 V at tt, 1.729 V at ss
-       and 1.929 V at ff, 125 °C (schematic, dco_stress bench). The fast corner keeps 20 to 30 mV of margin.
+     - Row ``dco_device_stress`` at tt, ss and ff, each at -40 and 125 °C: at most 1.831 V at tt, -40 °C, 1.729 V
+       at ss and 1.929 V at ff, 125 °C (schematic, dco_stress bench in the sign-off run). The fast corner keeps 20
+       to 30 mV of margin. At tt, 125 °C one run finds a false operating point and reads 7.8e7 V, so that point
+       has no figure and the row is on the list of open items.
    * - D7
      - high
      - CI took 85 minutes: the fast-corner loop deck had no operating point and ran into its limit, and the
@@ -263,8 +267,9 @@ Review of the first closed loop
      - The divider bench ran below the fast corner's top from a sharper clock than clk_int, and took its first
        edge off the lock pattern.
      - Divider bench on cml2cmos with its real loads at 1.1 times each corner's top, first edge at 26 + 2/3.
-     - Divider rows at 2.014, 1.921 and 2.075 GHz at tt, ss and ff, each at -40 and 125 °C: 0 miscounts,
-       worst first edge 0.85 DCO period at ss, -40 °C (schematic, divider bench).
+     - Divider rows at 2.014, 1.921 and 2.075 GHz at tt, ss and ff, each at -40 and 125 °C: 0 miscounts, first
+       edge within a DCO period at five points and 1.89 at ss, -40 °C (schematic, divider bench in the sign-off
+       run), which is on the list of open items.
    * - D11
      - medium
      - The modulator dither did nothing, gain steps were too coarse for calibration, register settings crossed
