@@ -14,9 +14,9 @@ include mk/noise.mk
 
 tools: build/bin/loopmeas build/bin/test_measure build/cosim/sscg_cosim.so build/bin/sscg_model build/bin/test_model
 
-# Closed loop on transistors at the typical corner
+# Closed loop on transistors at the typical corner, with the whole run (over two hours)
 loop: tools
-	set -o pipefail; signoff sim $(CONFIG) loop --corner tt | tee build/loop-tt.txt
+	set -o pipefail; LOOP_WHOLE=1 signoff sim $(CONFIG) loop --corner tt | tee build/loop-tt.txt
 	mkdir -p runs/loop-tt
 	cp build/loop-tt.txt runs/loop-tt/summary.txt
 	cp build/signoff/sscg.sim.loop/spec/loop/tt/figures.txt build/signoff/sscg.sim.loop/spec/loop/tt/phase.txt runs/loop-tt/
