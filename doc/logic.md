@@ -364,7 +364,8 @@ We checked that the benches catch planted faults, each in a scratch copy of rtl/
 ## Not built yet
 
 - The background correlation that holds the loop gain within ±10 % after the calibration. The gains are scaled once from the measured fine range, to within about one count in 18 (6 %), and then stay.
-- Compensation of the tap release offsets (design review, row D3), which the model must decide. The lock detector's toggle rule counts over 512 cycles partly because of them.
+- A tap release correction that follows the staggered taps' starting cycle per corner. tap_control corrects each tap's first k counts by round(k f) less the sum of the bits tap 0 counted before it, on the assumption that taps 1 to 3 start on the DCO edge after tap 0's counted edge (tests/rtl/tb_release.sv). With the stagger, taps 1 and 3 start half a cycle later at tt and ss and half a cycle earlier at ff.
+- A tap 0 output on the analog top. The slip and missed-cycle checks of tap_monitor need it, and the analog top does not bring it out yet.
 - A faster feed trim. The present trim moves 1/128 a period.
 - A frequency check against the monitor count in the lock detector. The slip check on tap 0 stands in for it.
 - While the monitor measures spread depth, the triangle runs 2002 cycles a period and 40 periods are averaged. The host can do this with SPREAD_HALF_PERIOD 1001 and aligned gates, but nothing averages for it.
