@@ -79,8 +79,8 @@ Where a cell holds two figures they are at -40 and 125 °C. A pending cell has n
 | Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | pending, model does not run the logic's triangle | pending, same | pending, same | model |
 | Monitor reading against the DCO frequency | ±0.05 % | pending, model has no monitor | pending, same | pending, same | model |
 | Prescaler ratio at 1.4, 1.6 and 1.94 GHz | 16 | 16 | 16 | 16 | schematic, prescaler bench |
-| Power of the analog top in lock | 30 mW at typical | no figure, the whole run does not finish in its bench's 110 minutes | 9.12 mW (ten-cycle run), not a row | not a row | schematic, loop bench in the sign-off run |
-| Closed loop on transistors locks, whole run | locked, typical | no figure, the whole run does not finish in its bench's 110 minutes | not a row | not a row | schematic, loop bench in the sign-off run |
+| Power of the analog top in lock | 30 mW at typical | pending, ten-cycle run of the second sign-off run | 9.12 mW (ten-cycle run), not a row | not a row | schematic, loop bench in the sign-off run |
+| Closed loop on transistors locks, whole run | locked, typical | no figure, the whole run is left to make loop (over two CPU-hours) | not a row | not a row | schematic, loop bench in the sign-off run |
 | Closed loop locks at every corner | locked | no figure (as above) | not locked: the ten-cycle run counts right but raises the fine code by 40 LSB after the later reference | pending, sign-off run | schematic, loop bench in the sign-off run |
 | Model against transistors on a phase step | within 20 % | pending, sign-off run | no figure: the model could not be fitted to the ten-cycle run's start within 5 ps rms | pending, sign-off run | model and schematic, loop bench in the sign-off run |
 | Logic bench, failed checks | 0 | 0 in every bench, command bench pending (sign-off run) | no corner | no corner | Icarus, logic bench |
