@@ -122,8 +122,11 @@ ratio of 31.
 
 ## Plots
 
-- `doc/plots/dco_tuning.png`: DCO frequency against fine code at coarse 0, 32 and 63, at tt, ss and ff, with
-  1.56 to 1.64 GHz shaded (schematic, dco_tuning bench on the DCO before its bank references and tail filter).
+- `doc/plots/dco_tuning.png`: each coarse band from fine 0 to fine 1023 at tt, ss and ff, with 1.56 to 1.64
+  GHz shaded (schematic, dco_bands deck; ss and ff from the model bench of the first sign-off run, tt from a hand
+  run of the same deck before the last bank changes). The spikes at tt band 28, ss band 47 (fine 0) and ss band
+  51 (fine 1023) are single runs that read far off their neighbours; their cause is not found, and the ss one
+  sets that corner's smallest overlap of 6.4 MHz.
 - `doc/plots/lock_transient.png`: the earlier typical closed loop on transistors, tap-averaged phase error and
   fine code by reference cycle, with the 100 ps reference step at cycle 8 (schematic, loop bench, runs/loop-tt).
   The tap average carries the modulator's pattern, so this plot shows no settling of the DCO's own phase.
