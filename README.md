@@ -147,7 +147,7 @@ On a fresh machine of this kind (with ngspice, Verilator, Icarus Verilog, g++ an
 `$PDK_ROOT`):
 
 ```
-make          # builds the tools and runs the loop bench at the typical corner, recorded in runs/loop-tt
+make          # builds the tools and runs the loop bench at tt with the whole transistor run (over two CPU-hours), in runs/loop-tt
 make test     # what CI runs: unit tests, then signoff run on signoff/sscg.toml, then the open items
 ```
 
@@ -168,8 +168,8 @@ Other targets:
 | `make clean` | removes build/ |
 
 Note that `make dco-corners` overwrites runs/dco-tuning.txt, which also holds the stress, operating-point,
-fine-step and buffer runs, and that `make plots` still reads the fine-code sweep that the tuning bench no longer
-prints, so it stops with a message until it reads the band bench.
+fine-step and buffer runs. `make plots` needs gnuplot, draws the bands from the recorded band deck runs, and still
+draws the lock transient from the earlier typical run in runs/loop-tt.
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). It judges what the
 project builds and is not part of it. Only a last line of `SIGNOFF PASS` is signed off. A last line of
