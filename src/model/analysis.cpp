@@ -217,6 +217,22 @@ double triangle_error_ppm(const std::vector<double>& dco_phase, const std::vecto
   return worst;
 }
 
+std::vector<double> ideal_triangle_phase(const std::vector<double>& fraction, std::size_t& start) {
+  if (fraction.empty()) throw std::runtime_error("no fraction record");
+  const double top = fraction.front();
+  start = 0;
+  while (start < fraction.size() && std::isfinite(fraction[start]) && fraction[start] > top - 1e-9) ++start;
+  if (start == fraction.size() || !std::isfinite(fraction[start])) throw std::runtime_error("the triangle never starts");
+  std::vector<double> phase(fraction.size());
+  double sum = 0;
+  for (std::size_t n = 0; n < fraction.size(); ++n) {
+    phase[n] = sum;
+    const int position = n < start ? -1 : static_cast<int>(n - start + 1);
+    sum += 26 + top - 2.0 / 3 + Loop::triangle(position);
+  }
+  return phase;
+}
+
 double peak_power_reduction_db(const std::vector<double>& phase, double sample_rate, double rbw) {
   const std::size_t count = phase.size();
   if (count < 1024) throw std::runtime_error("too few samples for a spectrum");

@@ -41,6 +41,11 @@ double worst_bandwidth(const std::vector<double>& cases, double low, double high
 double triangle_error_ppm(const std::vector<double>& dco_phase, const std::vector<double>& ideal_phase, std::size_t begin,
                           std::size_t end, int window);
 
+// Ideal DCO phase (cycles) of the 30 kHz triangle, aligned on a record of the modulator's fraction:
+// the ideal leaves the record's first value, its top, on the cycle where the record first does.
+// start is set to that cycle; a record that never leaves its top fails.
+std::vector<double> ideal_triangle_phase(const std::vector<double>& fraction, std::size_t& start);
+
 // Peak power reduction (dB) of a carrier against an unspread one of the same power: the largest
 // share of the power that a rectangular RBW window holds, from the carrier's phase (cycles)
 // sampled at sample_rate

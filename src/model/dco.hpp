@@ -1,6 +1,7 @@
 // DCO frequency of the codes and its phase, integrated exactly between changes
 #pragma once
 
+#include <cmath>
 #include <map>
 
 #include "params.hpp"
@@ -36,14 +37,21 @@ class DcoPhase {
 
   double time() const { return time_; }
   double phase() const { return phase_; }
-  double frequency() const { return code_frequency_ * scale_ + noise_frequency_; }
+  double frequency() const { return running_ ? code_frequency_ * scale_ + noise_frequency_ : 0.0; }
+  bool running() const { return running_; }
 
   void advance(double time) {
     phase_ += frequency() * (time - time_);
     time_ = time;
   }
   double phase_at(double time) const { return phase_ + frequency() * (time - time_); }
-  double time_of(double phase) const { return time_ + (phase - phase_) / frequency(); }
+  double time_of(double phase) const { return running_ ? time_ + (phase - phase_) / frequency() : INFINITY; }
+
+  // A stopped DCO holds its phase
+  void set_running(double time, bool running) {
+    advance(time);
+    running_ = running;
+  }
 
   void set_code_frequency(double frequency) { code_frequency_ = frequency; }
   void set_noise_frequency(double frequency) { noise_frequency_ = frequency; }
@@ -55,6 +63,7 @@ class DcoPhase {
   double code_frequency_;
   double noise_frequency_ = 0;
   double scale_ = 1;
+  bool running_ = true;
 };
 
 }  // namespace model

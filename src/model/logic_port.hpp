@@ -32,6 +32,16 @@ struct LogicOutputs {
   int tap_sum = 0;
   int integral_code = 0;
   bool overload = false;
+
+  // Digital top only
+  bool loop_ready = true;
+  bool cal_fail = false;
+  bool loss_of_lock = false;
+  bool core_lock = false;
+  bool monitor_gate = false;
+  int band = 0;
+  std::uint32_t fraction = 0;   // modulator fraction in force, 2^-24
+  std::uint32_t feed_trim = 0;
 };
 
 class LogicPort {
@@ -58,6 +68,36 @@ class LogicPort {
   // Domains and ports the logic does not have yet; they report whether they were used
   bool clk_mon_edge();
   bool host_write(int address, int data);
+
+ private:
+  struct Core;
+  std::unique_ptr<Core> core_;
+};
+
+// The digital top sscg_digital, with its clk, clk_mon, pclk and tap0 domains
+class DigitalPort {
+ public:
+  DigitalPort();
+  ~DigitalPort();
+  DigitalPort(const DigitalPort&) = delete;
+  DigitalPort& operator=(const DigitalPort&) = delete;
+
+  // rst_n asserted with every clock low, then released; each domain leaves reset on its own clock
+  void reset();
+
+  // One rising clk edge with the SAFF decisions (1 = early)
+  LogicOutputs clock(const int early[4]);
+  LogicOutputs outputs() const;
+
+  void clk_mon_edge();
+  void tap0_edge();
+
+  // One pclk cycle, with a register write on its rising edge when write is set
+  void pclk_edge(bool write, int address, int data);
+  int read(int address);
+
+  // Scales the feed gain in force, for the model's mistrimmed-feed check
+  void scale_feed_trim(double factor);
 
  private:
   struct Core;

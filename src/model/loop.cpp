@@ -1,6 +1,7 @@
 #include "loop.hpp"
 
 #include <algorithm>
+#include <functional>
 #include <cmath>
 #include <memory>
 #include <queue>
@@ -20,7 +21,7 @@ const double fs = 1e-15;
 // ref_in's first rising edge, as in the transistor bench
 const double first_reference_edge = 2e-9;
 
-enum Type { ref_rise, saff_decide, ref_fall, code_change, noise_step, divider_out, release, host_write };
+enum Type { ref_rise, saff_decide, ref_fall, code_change, noise_step, divider_out, release, host_write, pclk_edge, dco_on, dco_off };
 
 struct Event {
   double time;
@@ -83,8 +84,16 @@ LoopResult Loop::run(const LoopConfig& config) const {
     settings.fraction = fraction_word(triangle(0));
     settings.feed = feed_of(0);
   }
-  port.reset(settings);
-  LogicOutputs logic = port.outputs();
+  std::unique_ptr<DigitalPort> top;
+  if (config.digital) {
+    if (config.spread || config.force_line_cycle >= 0 || config.compensated_release)
+      throw std::runtime_error("the digital top makes its own triangle and release");
+    top = std::make_unique<DigitalPort>();
+    top->reset();
+  } else {
+    port.reset(settings);
+  }
+  LogicOutputs logic = top ? top->outputs() : port.outputs();
   int coarse = logic.coarse, fine = logic.fine;
   int mc[4];
   std::copy(logic.mc, logic.mc + 4, mc);
@@ -92,6 +101,7 @@ LoopResult Loop::run(const LoopConfig& config) const {
   // DCO and noise
   DcoPhase dco(config.start_phase, tuning_.frequency(coarse, fine));
   dco.set_offset_ppm(config.offset_ppm);
+  if (config.dco_start > 0) dco.set_running(0, false);
   std::unique_ptr<DcoNoise> dco_noise;
   if (config.noise.dco_white || config.noise.dco_flicker)
     dco_noise = std::make_unique<DcoNoise>(config.noise.dco_white ? p.get("dco_white_fm") : 0.0,
@@ -136,8 +146,13 @@ LoopResult Loop::run(const LoopConfig& config) const {
   };
 
   result.cycles.resize(config.cycles);
+  auto absent = [&](int n) {
+    const double edge = first_reference_edge + n * reference_period;
+    return edge >= config.reference_stop && edge < config.reference_restart;
+  };
   const double sine_start = first_reference_edge + config.sine_cycle * reference_period;
-  auto schedule_cycle = [&](int n) {
+  std::function<bool(int)> schedule_cycle = [&](int n) {
+    if (n >= config.cycles) return false;
     CycleRecord& record = result.cycles[n];
     std::fill(record.tap_edge, record.tap_edge + 4, NAN);
     record.ideal_time = first_reference_edge + n * reference_period;
@@ -149,12 +164,34 @@ LoopResult Loop::run(const LoopConfig& config) const {
     record.ref_edge = edge + refbuf_delay + refbuf_jitter.draw();
     push(record.ref_edge, ref_rise, n);
     for (int k = 0; k < 4; ++k) push(record.ref_edge + saff_threshold + saff_jitter[k].draw(), saff_decide, k, n);
+    if (absent(n)) {
+      record.present = false;
+      record.ref_edge = NAN;
+      record.dco_phase = NAN;
+      record.fraction = n > 0 ? result.cycles[n - 1].fraction : settings.fraction / 16777216.0;
+      return schedule_cycle(n + 1);
+    }
     push(edge + reference_period / 2 + refbuf_logic_delay + refbuf_jitter.draw(), ref_fall, n);
+    return true;
   };
 
+  if (absent(0)) throw std::runtime_error("the reference must be there at the first edge");
   schedule_cycle(0);
   if (dco_noise) push(0, noise_step);
-  for (std::size_t i = 0; i < config.host_writes.size(); ++i) push(config.host_writes[i].time, host_write, static_cast<int>(i));
+  if (config.dco_start > 0) push(config.dco_start, dco_on);
+  if (config.dco_stop < config.dco_restart) {
+    push(config.dco_stop, dco_off);
+    push(config.dco_restart, dco_on);
+  }
+
+  // Host writes: on pclk for the digital top, which runs until its handshakes are done
+  std::size_t next_write = 0;
+  if (top) {
+    push(config.pclk_period / 2, pclk_edge);
+  } else {
+    for (std::size_t i = 0; i < config.host_writes.size(); ++i) push(config.host_writes[i].time, host_write, static_cast<int>(i));
+  }
+  bool trim_scaled = config.feed_trim_scale == 1;
 
   bool recording = false;
   double next_record = 0;
@@ -168,13 +205,15 @@ LoopResult Loop::run(const LoopConfig& config) const {
     // prescaler. Each one may queue an earlier event, so the queue is read again.
     double when = event.time;
     int what = -1;
-    for (int k = 0; k < 4; ++k) {
+    for (int k = 0; k < 4 && dco.running(); ++k) {
       if (taps[k].held || std::isnan(taps[k].target)) continue;
       const double time = dco.time_of(taps[k].target);
       if (time < when) when = time, what = k;
     }
-    if (recording && dco.time_of(next_record) < when) when = dco.time_of(next_record), what = 4;
-    if (dco.time_of(next_prescaler) < when) when = dco.time_of(next_prescaler), what = 5;
+    if (dco.running()) {
+      if (recording && dco.time_of(next_record) < when) when = dco.time_of(next_record), what = 4;
+      if (dco.time_of(next_prescaler) < when) when = dco.time_of(next_prescaler), what = 5;
+    }
 
     if (what >= 0) {
       dco.advance(when);
@@ -186,7 +225,8 @@ LoopResult Loop::run(const LoopConfig& config) const {
         result.edges.push_back(when);
         next_record += 1;
       } else {
-        port.clk_mon_edge();
+        if (top) top->clk_mon_edge();
+        else port.clk_mon_edge();
         ++result.clk_mon_edges;
         next_prescaler += 16;
       }
@@ -222,7 +262,20 @@ LoopResult Loop::run(const LoopConfig& config) const {
 
       case ref_fall: {
         const int n = event.index;
-        logic = port.clock(early);
+        if (top) {
+          result.cycles[n].fraction = logic.fraction / 16777216.0;
+          logic = top->clock(early);
+          if (!trim_scaled && logic.feed_trim != 0) {
+            top->scale_feed_trim(config.feed_trim_scale);
+            logic = top->outputs();
+            trim_scaled = true;
+          }
+          result.cycles[n].monitor_gate = logic.monitor_gate;
+          result.cycles[n].loop_ready = logic.loop_ready;
+          if (logic.loop_ready && result.loop_ready_cycle < 0) result.loop_ready_cycle = n;
+        } else {
+          logic = port.clock(early);
+        }
         if (config.force_line_cycle >= 0 && n >= config.force_line_cycle && n < config.force_line_cycle + 3) {
           port.force_delay_line(1, config.force_line_bits >> (n - config.force_line_cycle));
           logic = port.outputs();
@@ -275,8 +328,7 @@ LoopResult Loop::run(const LoopConfig& config) const {
           port.set_fraction(fraction_word(triangle(n + 1)));
           port.set_feed(feed_of(n + 1));
         }
-        if (n + 1 < config.cycles) schedule_cycle(n + 1);
-        else done = true;
+        if (!schedule_cycle(n + 1)) done = true;
         break;
       }
 
@@ -304,6 +356,7 @@ LoopResult Loop::run(const LoopConfig& config) const {
         }
         bits.capture(k, settings.fir_mode ? k : 0, mc[k], !taps[k].held);
         taps[k].output_edge(event.time, mc[k]);
+        if (k == 0 && top) top->tap0_edge();
 
         // Table of tap errors against the nearest reference edge
         for (int n = std::max(0, current - 1); n <= std::min(current + 1, config.cycles - 1); ++n) {
@@ -342,6 +395,25 @@ LoopResult Loop::run(const LoopConfig& config) const {
         if (!port.host_write(write.address, write.data)) ++result.host_writes_refused;
         break;
       }
+
+      case pclk_edge:
+        if (next_write < config.host_writes.size() && config.host_writes[next_write].time <= event.time) {
+          const HostWrite& write = config.host_writes[next_write++];
+          top->pclk_edge(true, write.address, write.data);
+        } else {
+          top->pclk_edge(false, 0, 0);
+        }
+        push(event.time + config.pclk_period, pclk_edge);
+        break;
+
+      case dco_on:
+        dco.set_running(event.time, true);
+        next_prescaler = std::ceil(dco.phase() / 16) * 16;
+        break;
+
+      case dco_off:
+        dco.set_running(event.time, false);
+        break;
     }
   }
 
@@ -349,10 +421,20 @@ LoopResult Loop::run(const LoopConfig& config) const {
   double ideal = 0;
   for (int n = 0; n < config.cycles; ++n) {
     result.cycles[n].ideal_phase = ideal;
-    ideal += 26 + (config.spread ? triangle(n) : settings.fraction / 16777216.0);
+    ideal += 26 + (config.spread ? triangle(n) : top ? result.cycles[n].fraction : settings.fraction / 16777216.0);
   }
   for (auto& record : result.cycles)
     record.dco_error = (record.ideal_phase - record.dco_phase) / result.nominal_frequency;
+
+  if (top) {
+    result.band = logic.band;
+    result.cal_fail = logic.cal_fail;
+    result.monitor_count = top->read(0x16) | (static_cast<long>(top->read(0x17) & 3) << 16);
+    result.monitor_status = top->read(0x17);
+    result.calibration = top->read(0x11);
+    result.fine_span = top->read(0x12);
+    result.status = top->read(0x10);
+  }
 
   result.bit_violations = bits.violations();
   result.bit_captures = bits.captures();

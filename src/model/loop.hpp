@@ -71,6 +71,15 @@ struct LoopConfig {
   unsigned force_line_bits = 0;
 
   std::vector<HostWrite> host_writes;
+
+  // Digital top: the logic is sscg_digital, its settings come from host writes on pclk, clk_mon
+  // is the DCO divided by 16 and tap0 is tap 0's output. Its own triangle drives the fraction.
+  bool digital = false;
+  double pclk_period = 20e-9;
+  double dco_start = 0;                                  // s; the DCO is still before
+  double dco_stop = NAN, dco_restart = NAN;              // DCO dropout
+  double reference_stop = NAN, reference_restart = NAN;  // ref_in edges missing in between
+  double feed_trim_scale = 1;                            // feed gain off by this once calibrated
 };
 
 struct CycleRecord {
@@ -85,6 +94,10 @@ struct CycleRecord {
   double ideal_phase = 0;    // ideal DCO phase at ideal_time, cycles
   double dco_phase = 0;      // DCO phase at ideal_time, cycles
   double dco_error = 0;      // DCO time error against the ideal grid (s), positive when late
+  bool present = true;       // false while the reference is away
+  double fraction = 0;       // modulator fraction in force at this cycle's clk_logic edge
+  int monitor_gate = 0;
+  int loop_ready = 0;
 };
 
 struct LoopResult {
@@ -98,6 +111,16 @@ struct LoopResult {
   int modulator_overloads = 0;
   int release_corrections[4] = {0, 0, 0, 0};   // whole DCO cycles added at each tap's release
   double nominal_frequency = 0;
+
+  // Digital top: registers read at the end, and the cycle at which the loop started
+  int loop_ready_cycle = -1;
+  int band = -1;
+  bool cal_fail = false;
+  long monitor_count = -1;
+  int monitor_status = 0;
+  int calibration = 0;
+  int fine_span = 0;
+  int status = 0;
 
   // Ideal grid: time at which the ideal phase reaches the given value
   double ideal_time_of(double phase) const;

@@ -22,7 +22,8 @@ const double ps = 1e-12;
 
 const char* usage =
     "usage: sscg_model SCENARIO --params FILE [options]\n"
-    "scenarios: replay tenstep whole step transfer jitter bits relock\n"
+    "scenarios: replay tenstep whole step transfer jitter bits relock (the loop core)\n"
+    "           cold dropout spread monitor (the digital top)\n"
     "  --seed N              noise seed (1)\n"
     "  --kp LSB, --ki LSB    tracking gains in fine LSB per unit of tap sum (3.5, 0.015625)\n"
     "  --kp-hz HZ, --ki-hz HZ  the same in DCO hertz, scaled by the corner's fine step\n"
@@ -59,7 +60,7 @@ class Options {
         "params", "seed", "kp", "ki", "kp-hz", "ki-hz", "iir", "dither", "stagger", "fir", "coarse", "fine",
         "start-phase", "offset-ppm", "step-ps", "noise", "phase", "fit", "compensate", "offsets", "quick",
         "kp-track", "ki-track", "step-cycle", "step-cycles", "frequency-hz", "fine-gain-hz", "spread",
-        "start-edge-ps", "cycles"};
+        "start-edge-ps", "cycles", "trace", "only"};
     for (std::size_t i = 1; i < arguments.size(); i += 2) {
       const std::string& flag = arguments[i];
       if (flag.rfind("--", 0) != 0) throw std::runtime_error("unexpected '" + flag + "'");
@@ -753,6 +754,268 @@ int relock(const Context& c) {
   return 0;
 }
 
+
+// Digital top
+
+// The gain registers hold the gains at the gain reference span of 15 counts, the fine range that a
+// 150-cycle gate counts at this fine step
+const int gain_reference_span = 15;
+const double gain_reference_step_hz = gain_reference_span * 16 * reference_frequency / (150 * 1023.0);
+
+enum Address { control = 0x00, mode = 0x01, kp_track = 0x06, ki_track = 0x07, filter = 0x0a };
+
+// Register values for the options, as a host writes them
+struct Registers {
+  int kp = 0, ki = 0, iir = 0, dither = 0;
+  bool fir = true;
+};
+
+Registers registers(const Context& c) {
+  const Options& o = c.options;
+  Registers r;
+  if (o.has("kp-hz") + o.has("kp") + o.has("kp-track") > 1 || o.has("ki-hz") + o.has("ki") + o.has("ki-track") > 1)
+    throw std::runtime_error("give each gain one way only");
+  r.kp = static_cast<int>(std::lround(o.has("kp-hz") ? 16 * o.number("kp-hz", 0) / gain_reference_step_hz
+                                      : o.has("kp-track") ? o.number("kp-track", 0)
+                                                          : 16 * o.number("kp", 3.5)));
+  r.ki = static_cast<int>(std::lround(o.has("ki-hz") ? 4096 * o.number("ki-hz", 0) / gain_reference_step_hz
+                                      : o.has("ki-track") ? o.number("ki-track", 0)
+                                                          : 4096 * o.number("ki", 1.0 / 64)));
+  r.iir = static_cast<int>(o.number("iir", 3));
+  r.dither = static_cast<int>(o.number("dither", 25));
+  r.fir = o.number("fir", 1) != 0;
+  if (r.kp < 1 || r.kp > 1023 || r.ki < 0 || r.ki > 1023) throw std::runtime_error("gains outside the logic's kp and ki ranges");
+  if (r.iir < 0 || r.iir > 7 || r.dither < 8 || r.dither > 25) throw std::runtime_error("IIR shift or dither shift outside its range");
+  return r;
+}
+
+// A cold start of the digital top: reset released at time zero with the enable up, the DCO running
+// after the bias and DCO start-up, and the settings written and applied from 50 ns on
+LoopConfig digital_base(const Context& c, bool spread) {
+  const Options& o = c.options;
+  if (o.number("compensate", 0) != 0) throw std::runtime_error("the digital top corrects the release itself");
+  LoopConfig config;
+  config.digital = true;
+  config.stagger = o.number("stagger", 0) != 0;
+  config.dco_start = (c.params.get("bias_startup_ns") + c.params.get("dco_startup_ns")) * 1e-9;
+  const Registers r = registers(c);
+  const int mode_word = (spread ? 1 : 0) | (r.fir ? 2 : 0) | 0x10 | 0x100;
+  const double at = 50e-9;
+  config.host_writes = {{at, kp_track, r.kp}, {at, ki_track, r.ki}, {at, filter, r.iir | r.dither << 8},
+                        {at, mode, mode_word}, {at, control, 1}};
+  return config;
+}
+
+void print_registers(const Context& c, const LoopConfig& config) {
+  Report& r = c.report;
+  const Registers g = registers(c);
+  r.text("params", c.params.origin());
+  r.text("logic", "sscg_digital");
+  r.figure("register_kp_track", g.kp, 0);
+  r.figure("register_ki_track", g.ki, 0);
+  r.figure("register_iir_shift", g.iir, 0);
+  r.figure("register_dither_shift", g.dither, 0);
+  r.figure("fir_mode", g.fir, 0);
+  r.figure("stagger", config.stagger, 0);
+  r.figure("dco_start_ns", config.dco_start * 1e9, 1);
+}
+
+// Cycle table of a digital run, for --trace FILE
+void write_trace(const Context& c, const LoopResult& result) {
+  if (!c.options.has("trace")) return;
+  std::ofstream file(c.options.text("trace"));
+  if (!file) throw std::runtime_error(c.options.text("trace") + ": cannot write the trace");
+  file << "cycle time_us present lock loop_ready gate fine tap_sum fraction dco_error_ps early\n";
+  for (std::size_t n = 0; n < result.cycles.size(); ++n) {
+    const CycleRecord& record = result.cycles[n];
+    file << n << " " << record.ideal_time * 1e6 << " " << record.present << " " << record.lock << " " << record.loop_ready
+         << " " << record.monitor_gate << " " << record.fine << " " << record.tap_sum << " " << record.fraction << " "
+         << record.dco_error / ps << " " << record.early[0] << record.early[1] << record.early[2] << record.early[3] << "\n";
+  }
+}
+
+std::vector<int> lock_record(const LoopResult& result) {
+  std::vector<int> lock;
+  for (const auto& record : result.cycles) lock.push_back(record.lock);
+  return lock;
+}
+
+// Cold lock including the band search, from reset release, the first reference edge from which
+// lock stays high to the end of the run
+const int cold_cycles = 2400;
+const int cold_hold = 600;
+
+double cold_lock_time(const LoopResult& result) {
+  const int rise = lock_rise_cycle(lock_record(result), cold_hold);
+  return rise < 0 ? NAN : result.cycles[rise].ideal_time;
+}
+
+int cold(const Context& c) {
+  Report& r = c.report;
+  double worst = -INFINITY;
+  bool first = true;
+  for (const bool spread : {true, false})
+    for (int phase = 0; phase < 8; ++phase) {
+      LoopConfig config = digital_base(c, spread);
+      if (first) print_registers(c, config), first = false;
+      config.start_phase = phase / 8.0;
+      config.dco_start += phase * reference_period / 8;
+      config.cycles = cold_cycles;
+      if (c.options.has("only") && c.options.text("only") != (spread ? "on" : "off")) continue;
+      const LoopResult result = c.loop.run(config);
+      if (phase == 0) write_trace(c, result);
+      const double time = cold_lock_time(result);
+      const std::string name = std::string(spread ? "spread_on" : "spread_off") + "_phase_" + std::to_string(phase);
+      r.figure("cold_lock_" + name + "_us", time * 1e6, 3);
+      r.figure("cold_band_" + name, result.band, 0);
+      r.figure("cold_loop_start_" + name + "_us",
+               result.loop_ready_cycle < 0 ? NAN : result.cycles[result.loop_ready_cycle].ideal_time * 1e6, 3);
+      if (result.cal_fail) r.note("cal_fail set in " + name), r.fail();
+      worst = std::isnan(time) || std::isnan(worst) ? NAN : std::max(worst, time);
+    }
+  r.note("from reset release with the enable up, DCO start-up included; lock held to the end of 40 us");
+  r.figure("cold_lock_us", worst * 1e6, 3);
+  return 0;
+}
+
+// Relock after a reference dropout with the codes held, from the reference's return to the first
+// edge from which lock stays high and the DCO time error stays within 20 ps of its final mean
+const double relock_band = 20e-12;
+const double dropout_length = 10e-6;
+
+int dropout(const Context& c) {
+  Report& r = c.report;
+  double worst = -INFINITY;
+  bool first = true;
+  for (const bool spread : {false, true})
+    for (int phase = 0; phase < 4; ++phase) {
+      LoopConfig config = digital_base(c, spread);
+      if (first) print_registers(c, config), first = false;
+      config.start_phase = phase / 4.0;
+      const int stop_cycle = 1500 + 500 * phase;
+      config.reference_stop = 2e-9 + (stop_cycle - 0.5 + phase / 4.0) * reference_period;
+      config.reference_restart = config.reference_stop + dropout_length;
+      const int back = static_cast<int>(std::ceil((config.reference_restart - 2e-9) / reference_period));
+      config.cycles = back + 600;
+      if (c.options.has("only") && c.options.text("only") != (spread ? "on" : "off") + std::to_string(phase)) continue;
+      const LoopResult result = c.loop.run(config);
+      write_trace(c, result);
+      std::vector<double> times, errors;
+      for (const auto& record : result.cycles) {
+        times.push_back(record.ideal_time);
+        errors.push_back(record.dco_error);
+      }
+      const auto lock = lock_record(result);
+      const std::string name = std::string(spread ? "spread_on" : "spread_off") + "_phase_" + std::to_string(phase);
+      int missing = 0;
+      for (const auto& record : result.cycles) missing += !record.present;
+      const bool held_before = lock[stop_cycle - 1] == 1;
+      double time = NAN;
+      if (!held_before) r.note("lock was not up before the dropout in " + name);
+      else time = settled_time(times, lock, errors, relock_band, back);
+      if (missing != 600 || result.cycles[back].present == false) r.note("the dropout is not 600 cycles in " + name), time = NAN;
+      r.figure("relock_" + name + "_us", time * 1e6, 3);
+      worst = std::isnan(time) || std::isnan(worst) ? NAN : std::max(worst, time);
+    }
+  r.note("10 us reference dropout after cold lock, lock up before it; timed from the reference's return");
+  r.figure("relock_us", worst * 1e6, 3);
+  return 0;
+}
+
+// Triangle tracking over ten periods from the first top after lock, with the feed gain 20 % low
+// and high once calibrated, against the ideal triangle; peak power reduction of the calibrated run
+const int triangle_periods = 10;
+const int triangle_lead = 3000;
+
+int spread(const Context& c) {
+  Report& r = c.report;
+  double worst = -INFINITY;
+  bool first = true;
+  for (const double scale : {0.8, 1.2, 1.0}) {
+    LoopConfig config = digital_base(c, true);
+    if (first) print_registers(c, config), first = false;
+    config.feed_trim_scale = scale;
+    config.cycles = triangle_lead + triangle_periods * triangle_cycles + 64;
+    const LoopResult result = c.loop.run(config);
+    if (scale == 0.8) write_trace(c, result);
+    std::vector<double> fraction, phase;
+    for (const auto& record : result.cycles) {
+      fraction.push_back(record.fraction);
+      phase.push_back(record.dco_phase);
+    }
+    // The first clk edge finds the logic still in reset, so the fraction is the top's from there
+    fraction[0] = fraction[1];
+    std::size_t start = 0;
+    const auto ideal = ideal_triangle_phase(fraction, start);
+    const auto lock = lock_record(result);
+    int rise = static_cast<int>(lock.size());
+    while (rise > 0 && lock[rise - 1]) --rise;
+    std::size_t from = start - 1;
+    while (from < static_cast<std::size_t>(rise)) from += triangle_cycles;
+    const std::size_t to = from + triangle_periods * triangle_cycles;
+    const std::string name = scale == 1 ? "calibrated" : scale < 1 ? "feed_low_20pct" : "feed_high_20pct";
+    if (to >= phase.size()) {
+      r.note("lock did not hold from a top early enough for ten periods in " + name);
+      r.figure("triangle_error_" + name + "_ppm", NAN);
+      worst = NAN;
+      continue;
+    }
+    const double error = triangle_error_ppm(phase, ideal, from, to + 1, 32);
+    r.figure("triangle_error_" + name + "_ppm", error, 1);
+    r.figure("triangle_from_cycle_" + name, from, 0);
+    if (scale == 1) {
+      const std::vector<double> carrier(phase.begin() + from, phase.begin() + to);
+      r.figure("ppr_db", peak_power_reduction_db(carrier, reference_frequency, 100e3), 2);
+    } else {
+      worst = std::isnan(worst) ? NAN : std::max(worst, error);
+    }
+  }
+  r.note("32-cycle averages over ten periods from the first top with lock held to the end");
+  r.figure("triangle_error_ppm", worst, 1);
+  return 0;
+}
+
+// Monitor reading of the locked DCO, spreading off, over the default 2048-cycle gate, against the
+// DCO's own mean frequency over the gate's reference cycles
+int monitor(const Context& c) {
+  Report& r = c.report;
+  double worst = 0;
+  bool first = true;
+  for (int phase = 0; phase < 4; ++phase) {
+    LoopConfig config = digital_base(c, false);
+    if (first) print_registers(c, config), first = false;
+    config.start_phase = phase / 4.0;
+    config.host_writes.push_back({30e-6 + phase * 0.37e-6, control, 2});
+    config.cycles = 1800 + 2048 + 300;
+    const LoopResult result = c.loop.run(config);
+    if (phase == 0) write_trace(c, result);
+    // The host's gate is the last one; the calibration's come before it
+    int close = config.cycles;
+    while (close > 0 && !result.cycles[close - 1].monitor_gate) --close;
+    int open = close;
+    while (open > 0 && result.cycles[open - 1].monitor_gate) --open;
+    if (close == 0) open = -1;
+    const std::string name = "phase_" + std::to_string(phase);
+    double error = NAN;
+    if (open < 0 || close - open != 2048 || result.monitor_count <= 0 || (result.monitor_status & 0x30))
+      r.note("no clean 2048-cycle gate in " + name + ": cycles " + std::to_string(open) + " to " + std::to_string(close) +
+             ", count " + std::to_string(result.monitor_count) + ", status " + std::to_string(result.monitor_status));
+    else if (!result.cycles[open - 1].loop_ready)
+      r.note("the loop was not running when the gate opened in " + name);
+    else {
+      const double reading = result.monitor_count * 16 * reference_frequency / 2048;
+      const double dco = (result.cycles[close].dco_phase - result.cycles[open].dco_phase) / (2048 * reference_period);
+      error = (reading / dco - 1) * 100;
+      r.figure("monitor_count_" + name, result.monitor_count, 0);
+      r.figure("monitor_dco_" + name + "_mhz", dco / 1e6, 4);
+    }
+    r.figure("monitor_error_" + name + "_pct", error, 4);
+    worst = std::isnan(error) || std::isnan(worst) ? NAN : std::max(worst, std::abs(error));
+  }
+  r.figure("monitor_error_pct", worst, 4);
+  return 0;
+}
+
 }  // namespace
 
 int run_model(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& error) {
@@ -799,6 +1062,10 @@ int run_model(const std::vector<std::string>& arguments, std::ostream& out, std:
     else if (scenario == "jitter") status = jitter(context);
     else if (scenario == "bits") status = bits(context);
     else if (scenario == "relock") status = relock(context);
+    else if (scenario == "cold") status = cold(context);
+    else if (scenario == "dropout") status = dropout(context);
+    else if (scenario == "spread") status = spread(context);
+    else if (scenario == "monitor") status = monitor(context);
     else throw std::runtime_error("unknown scenario '" + scenario + "'");
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     report.figure("run_time_s", seconds, 1);
