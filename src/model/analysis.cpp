@@ -277,9 +277,9 @@ int lock_rise_cycle(const std::vector<int>& lock, int hold) {
 }
 
 double settled_time(const std::vector<double>& times, const std::vector<int>& lock, const std::vector<double>& error,
-                    double band, std::size_t from) {
+                    double band, std::size_t from, std::size_t tail) {
   const std::size_t count = times.size();
-  const std::size_t tail = 32;
+  if (tail < 1) throw std::runtime_error("the settled tail must be at least a sample");
   if (lock.size() != count || error.size() != count || from >= count) throw std::runtime_error("settling records differ in length");
   if (count < from + tail) return NAN;
   for (std::size_t i = from; i < count; ++i)

@@ -52,9 +52,9 @@ std::vector<double> ideal_triangle_phase(const std::vector<double>& fraction, st
 double peak_power_reduction_db(const std::vector<double>& phase, double sample_rate, double rbw);
 
 // Time from times[from] to the first sample from which lock stays high and the error stays within
-// band of its mean over the last 32 samples; NaN when that is less than 32 samples before the end
+// band of its mean over the last tail samples; NaN when that is less than tail samples before the end
 double settled_time(const std::vector<double>& times, const std::vector<int>& lock, const std::vector<double>& error,
-                    double band, std::size_t from);
+                    double band, std::size_t from, std::size_t tail = 32);
 
 // First cycle from which lock stays high to the end, or -1 when that is fewer than hold cycles
 int lock_rise_cycle(const std::vector<int>& lock, int hold);

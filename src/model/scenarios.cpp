@@ -640,10 +640,10 @@ int transfer(const Context& c) {
 const int jitter_settle = 1500;
 const int jitter_record = 20000;
 
-double jitter_run(const Context& c, LoopConfig config, std::vector<double>* bands = nullptr) {
-  config.cycles = jitter_settle + jitter_record + 2;
+double jitter_run(const Context& c, LoopConfig config, std::vector<double>* bands = nullptr, int record = jitter_record) {
+  config.cycles = jitter_settle + record + 2;
   config.record_edges_from = jitter_settle;
-  config.record_edges_to = jitter_settle + jitter_record;
+  config.record_edges_to = jitter_settle + record;
   const LoopResult result = c.loop.run(config);
   const auto errors = edge_errors(result, jitter_settle);
   if (bands) {
@@ -722,6 +722,11 @@ int bits(const Context& c) {
   return violations == 0 ? 0 : 1;
 }
 
+// The spectrum takes the first 2^k DCO edges, so 20,000 cycles give 164 us and a scatter of the
+// estimate between start phases of 2 to 3 % rms, which alone makes a spread over eight states of
+// 6 to 8 %. Four times the record halves that scatter.
+const int relock_jitter_record = 80000;
+
 int relock(const Context& c) {
   Report& r = c.report;
   LoopConfig config = base(c);
@@ -731,7 +736,7 @@ int relock(const Context& c) {
     config.force_line_cycle = 3;
     config.force_line_bits = state;
     const double bw = bandwidth(transfer_sweep(c, config, 20, sweep_mhz)) / 1e6;
-    const double j = jitter_run(c, config) / ps;
+    const double j = jitter_run(c, config, nullptr, relock_jitter_record) / ps;
     LoopConfig short_run = config;
     short_run.cycles = 100;
     const LoopResult release = c.loop.run(short_run);
@@ -842,7 +847,7 @@ std::vector<int> lock_record(const LoopResult& result) {
 
 // Cold lock including the band search, from reset release, the first reference edge from which
 // lock stays high to the end of the run
-const int cold_cycles = 2400;
+const int cold_cycles = 6000;
 const int cold_hold = 600;
 
 double cold_lock_time(const LoopResult& result) {
@@ -873,15 +878,21 @@ int cold(const Context& c) {
       if (result.cal_fail) r.note("cal_fail set in " + name), r.fail();
       worst = std::isnan(time) || std::isnan(worst) ? NAN : std::max(worst, time);
     }
-  r.note("from reset release with the enable up, DCO start-up included; lock held to the end of 40 us");
+  r.note("from reset release with the enable up, DCO start-up included; lock held to the end of 100 us");
   r.figure("cold_lock_us", worst * 1e6, 3);
   return 0;
 }
 
-// Relock after a reference dropout with the codes held, from the reference's return to the first
-// edge from which lock stays high and the DCO time error stays within 20 ps of its final mean
-const double relock_band = 20e-12;
+// Relock after a reference dropout with the codes held, from the reference's return. The clk
+// domain stops with the reference, so the triangle and the modulator resume where they stopped, and
+// the run is compared cycle for cycle with the same run without the dropout: the DCO phase has
+// settled once its time error differs from that run's by its mean over the last 300 cycles within
+// 30 ps. Taken alone, the time error also carries the loop's slow tracking error of the triangle,
+// 100 ps and more, and the difference still carries both runs' own wander, up to 27 ps peak to peak.
+const double relock_band = 30e-12;
+const int relock_tail = 300;
 const double dropout_length = 10e-6;
+const int relock_record = 600;
 
 int dropout(const Context& c) {
   Report& r = c.report;
@@ -889,32 +900,41 @@ int dropout(const Context& c) {
   bool first = true;
   for (const bool spread : {false, true})
     for (int phase = 0; phase < 4; ++phase) {
+      const std::string name = std::string(spread ? "spread_on" : "spread_off") + "_phase_" + std::to_string(phase);
+      if (c.options.has("only") && c.options.text("only") != name) continue;
       LoopConfig config = digital_base(c, spread);
       if (first) print_registers(c, config), first = false;
       config.start_phase = phase / 4.0;
-      const int stop_cycle = 1500 + 500 * phase;
-      config.reference_stop = 2e-9 + (stop_cycle - 0.5 + phase / 4.0) * reference_period;
+      const int stop = 4500 + 500 * phase;
+      LoopConfig still = config;
+      still.cycles = stop + relock_record;
+      config.reference_stop = 2e-9 + (stop - 0.5) * reference_period;
       config.reference_restart = config.reference_stop + dropout_length;
       const int back = static_cast<int>(std::ceil((config.reference_restart - 2e-9) / reference_period));
-      config.cycles = back + 600;
-      if (c.options.has("only") && c.options.text("only") != (spread ? "on" : "off") + std::to_string(phase)) continue;
+      config.cycles = back + relock_record;
+
       const LoopResult result = c.loop.run(config);
+      const LoopResult reference = c.loop.run(still);
       write_trace(c, result);
-      std::vector<double> times, errors;
-      for (const auto& record : result.cycles) {
-        times.push_back(record.ideal_time);
-        errors.push_back(record.dco_error);
-      }
-      const auto lock = lock_record(result);
-      const std::string name = std::string(spread ? "spread_on" : "spread_off") + "_phase_" + std::to_string(phase);
       int missing = 0;
       for (const auto& record : result.cycles) missing += !record.present;
-      const bool held_before = lock[stop_cycle - 1] == 1;
+      std::vector<double> times, difference;
+      std::vector<int> lock;
+      for (int m = 0; m < relock_record; ++m) {
+        times.push_back(m * reference_period);
+        difference.push_back(result.cycles[back + m].dco_error - reference.cycles[stop + m].dco_error);
+        lock.push_back(result.cycles[back + m].lock);
+      }
       double time = NAN;
-      if (!held_before) r.note("lock was not up before the dropout in " + name);
-      else time = settled_time(times, lock, errors, relock_band, back);
-      if (missing != 600 || result.cycles[back].present == false) r.note("the dropout is not 600 cycles in " + name), time = NAN;
+      if (!result.cycles[stop - 1].lock || !reference.cycles[stop - 1].lock)
+        r.note("lock was not up before the dropout in " + name);
+      else if (missing != back - stop || !result.cycles[back].present || result.cycles[back - 1].present)
+        r.note("the dropout is not " + std::to_string(back - stop) + " cycles in " + name);
+      else
+        time = settled_time(times, lock, difference, relock_band, 0, relock_tail);
       r.figure("relock_" + name + "_us", time * 1e6, 3);
+      const int rise = lock_rise_cycle(lock, relock_tail);
+      r.figure("relock_lock_only_" + name + "_us", rise < 0 ? NAN : rise * reference_period * 1e6, 3);
       worst = std::isnan(time) || std::isnan(worst) ? NAN : std::max(worst, time);
     }
   r.note("10 us reference dropout after cold lock, lock up before it; timed from the reference's return");
