@@ -586,6 +586,139 @@ void bit_use() {
   check(bits.violations() == 1, "a repeated bit is a violation");
 }
 
+
+// Digital top
+
+// A cold start of sscg_digital with the settings written over pclk, as the scenarios make it
+LoopConfig digital_start(int mode_word, int cycles) {
+  LoopConfig config;
+  config.digital = true;
+  config.stagger = true;
+  config.dco_start = 0.35e-6;
+  config.cycles = cycles;
+  config.host_writes = {{50e-9, 0x06, 82}, {50e-9, 0x07, 76}, {50e-9, 0x0a, 4 | 8 << 8}, {50e-9, 0x01, mode_word},
+                        {50e-9, 0x00, 1}};
+  return config;
+}
+
+// In open loop the DCO holds the preload codes, so a 2048-cycle host gate counts its frequency / 16
+// over 2048 reference cycles to within one count
+void monitor_count_exact() {
+  const Params params = Params::read(cases + "tt_schematic.params");
+  const DcoTuning tuning(params);
+  const Loop loop(params, tuning);
+  LoopConfig config = digital_start(0x10a, 300 + 2048 + 300);
+  config.host_writes.push_back({5e-6, 0x00, 2});
+  const LoopResult result = loop.run(config);
+  const double frequency = tuning.frequency(32, 512);
+  int gate = 0;
+  for (const auto& record : result.cycles) {
+    gate += record.monitor_gate;
+    check(record.fine == 512 || !record.present, "the open loop holds fine 512");
+  }
+  check(gate == 2048, "the host gate is 2048 cycles, not " + std::to_string(gate));
+  check((result.monitor_status & 0x30) == 0, "the gate is neither void nor timed out");
+  near(result.monitor_count, frequency / 16 * 2048 / reference_frequency, 1.0, "monitor count");
+}
+
+// A fraction record that spreads 20 % deeper than the ideal triangle is 20 % of the offset off
+// the ideal at the bottom, 0.2 x 5000 ppm x 26.667 / 26.533 less the 32-cycle window's rounding
+// of the corner; the start is found where the record leaves its top
+void feed_gain_error_known() {
+  const int count = 8000, start = 300;
+  std::vector<double> fraction(count), phase(count);
+  double sum = 0;
+  for (int n = 0; n < count; ++n) {
+    const double ideal = Loop::triangle(n < start ? -1 : n - start + 1);
+    fraction[n] = ideal;
+    phase[n] = sum;
+    sum += 26 + 2.0 / 3 - 1.2 * (2.0 / 3 - ideal);
+  }
+  std::size_t found = 0;
+  const auto ideal = ideal_triangle_phase(fraction, found);
+  check(found == start, "the triangle starts at cycle " + std::to_string(found));
+  near(triangle_error_ppm(ideal, ideal, 0, count, 32), 0, 1e-6, "the ideal against itself");
+  const double bottom = 0.2 * 5000 * (26 + 2.0 / 3) / (26 + spread_bottom);
+  near(triangle_error_ppm(phase, ideal, 0, count, 32), bottom * (1 - 8.0 / 1000), 3, "20 % deeper triangle");
+  check(throws([&] { ideal_triangle_phase(std::vector<double>(100, 2.0 / 3), found); }), "a record that never spreads fails");
+}
+
+// A 10 us reference dropout takes out exactly 600 reference cycles, while the held DCO runs on;
+// a DCO stopped for 1 us ends exactly 1 us x its frequency behind the same run without the stop
+void dropout_known_length() {
+  const Params params = Params::read(cases + "tt_schematic.params");
+  const DcoTuning tuning(params);
+  const Loop loop(params, tuning);
+  LoopConfig config = digital_start(0x10a, 1000);
+  config.reference_stop = 2e-9 + 99.5 * reference_period;
+  config.reference_restart = config.reference_stop + 10e-6;
+  const LoopResult result = loop.run(config);
+  int missing = 0;
+  for (const auto& record : result.cycles) missing += !record.present;
+  check(missing == 600, std::to_string(missing) + " cycles missing");
+  check(!result.cycles[100].present && !result.cycles[699].present && result.cycles[700].present && result.cycles[99].present,
+        "cycles 100 to 699 are missing");
+  const double frequency = tuning.frequency(32, 512);
+  near(result.cycles[700].dco_phase - result.cycles[99].dco_phase, frequency * 601 * reference_period, 1e-6,
+       "DCO phase across the dropout");
+
+  LoopConfig still = digital_start(0x10a, 200), stopped = still;
+  stopped.dco_stop = 1e-6;
+  stopped.dco_restart = 2e-6;
+  const LoopResult a = loop.run(still), b = loop.run(stopped);
+  near(a.cycles[190].dco_phase - b.cycles[190].dco_phase, frequency * 1e-6, 1e-6, "DCO phase lost in a 1 us stop");
+}
+
+// Bands 20 MHz apart with 1.6 GHz between bands 10 and 11 at mid fine code: the search must leave
+// the reset band 32 (2.03 GHz) and settle on band 10, and the loop lock there
+void cold_lock_far_band() {
+  std::string text = read_text(cases + "tt_schematic.params"), kept;
+  std::istringstream lines(text);
+  for (std::string line; std::getline(lines, line);)
+    if (line.rfind("f_c", 0) != 0 && line.rfind("fine_curve", 0) != 0) kept += line + "\n";
+  std::ostringstream bands;
+  bands.precision(10);
+  for (int k = 0; k < 64; ++k)
+    for (int code : {0, 512, 1023}) bands << "f_c" << k << "_" << code << " = " << 1.39 + 0.02 * k + (code - 512) * 98e-6 << "\n";
+  bands << "fine_curve_coarse = 10\nfine_curve_0 = " << 1.59 - 512 * 98e-6 << "\nfine_curve_1023 = " << 1.59 + 511 * 98e-6 << "\n";
+  const Params params = Params::parse(kept + bands.str(), "far bands");
+  require_keys(params);
+  const DcoTuning tuning(params);
+  const Loop loop(params, tuning);
+  const LoopResult result = loop.run(digital_start(0x113, 2400));
+  check(!result.cal_fail, "the calibration does not fail");
+  check(result.band == 10, "band " + std::to_string(result.band) + " found");
+  check(result.cycles[300].fine == 512 && result.cycles.back().fine != 512, "the search runs at fine 512, the loop leaves it");
+  std::vector<int> lock;
+  for (const auto& record : result.cycles) lock.push_back(record.lock);
+  check(lock_rise_cycle(lock, 600) > 0, "lock rises and holds");
+}
+
+// The digital scenarios print the register values a host writes, and fail on a parameter file
+// without the start-up keys they use
+void digital_scenarios() {
+  std::ostringstream out, error;
+  check(run_model({"monitor", "--params", cases + "tt_schematic.params", "--stagger", "1", "--kp-hz", "480000", "--ki-hz",
+                   "1750", "--iir", "4", "--dither", "8"},
+                  out, error) == 0,
+        "the monitor scenario runs: " + error.str());
+  std::map<std::string, double> values;
+  std::istringstream lines(out.str());
+  for (std::string name, equals, value; lines >> name >> equals && std::getline(lines, value);)
+    if (equals == "=") values[name] = std::atof(value.c_str());
+  check(values["register_kp_track"] == 82 && values["register_ki_track"] == 76, "480 kHz and 1750 Hz are registers 82 and 76");
+  check(values.count("monitor_error_pct") && values["monitor_error_pct"] < 0.05, "the monitor reads within 0.05 %");
+
+  std::string text = read_text(cases + "tt_schematic.params"), kept;
+  std::istringstream file(text);
+  for (std::string line; std::getline(file, line);)
+    if (line.rfind("dco_startup_ns", 0) != 0) kept += line + "\n";
+  const std::string path = "build/model/no_startup.params";
+  std::ofstream(path) << kept;
+  std::ostringstream out2, error2;
+  check(run_model({"cold", "--params", path}, out2, error2) != 0, "a file without dco_startup_ns fails");
+}
+
 }  // namespace
 
 int main() {
@@ -605,6 +738,11 @@ int main() {
       {"lock rise", lock_rise_known},
       {"ten-cycle step correction", step_correction_known},
       {"ten-cycle step scenario", ten_step_scenario},
+      {"monitor count of a constant-frequency DCO", monitor_count_exact},
+      {"triangle of a known feed gain error", feed_gain_error_known},
+      {"dropouts of known length", dropout_known_length},
+      {"cold lock from a far band through the band search", cold_lock_far_band},
+      {"digital scenarios", digital_scenarios},
   };
   int passed = 0, failed = 0;
   for (const auto& [name, body] : tests) {
