@@ -26,7 +26,33 @@ Time runs from one event to the next in a queue. Between two events the DCO freq
 | prescaler edge | every 16th DCO edge | clk_mon edge into the logic port |
 | host write | as listed | register write into the logic port |
 
-The model Verilates `sscg_logic`, the clk-domain core of the digital top `sscg_digital`. The core has no clk_mon domain and no host port, so those two calls do nothing and report that, and its freeze and slip inputs are held low. The band search, calibration, triangle with its two-point feed, monitor, dropout detector and register block live in `sscg_digital` and are not in the model yet. Every access to the Verilated ports is in src/model/logic_port.cpp, so the move to `sscg_digital` changes that file and the events that feed it (pclk, clk_mon, tap 0, the reference dropout).
+The model Verilates both `sscg_logic`, the clk-domain core, and the digital top `sscg_digital`. The loop scenarios (replay, tenstep, whole, step, transfer, jitter, bits, relock) run the core with its settings on its ports, as before, so their figures are unchanged. The digital scenarios (cold, dropout, spread, monitor) run the top with every domain: clk on the reference's falling edge, clk_mon on every 16th DCO edge, tap0 on tap 0's output edges and pclk at 50 MHz for the host writes. Every access to either model's ports is in src/model/logic_port.cpp.
+
+### Digital top
+
+A digital run starts as a cold start. Reset is released at time zero with the enable up, the DCO starts after bias_startup_ns + dco_startup_ns, and the settings are written from 50 ns on, as a host would, and applied with CONTROL bit 0. The band search and the fine-range gates count clk_mon against the DCO's per-band frequencies of the parameter file.
+
+| Register | Value | Why |
+|---|---|---|
+| KP_TRACK | 82 | 480 kHz per unit of tap sum at the gain reference span of 15 counts, 93.84 kHz a fine step |
+| KI_TRACK | 76 | 1750 Hz alike |
+| FILTER | 0x0804 | IIR shift 4, dither shift 8 |
+| MODE | 0x113 or 0x112 | spreading on or off, FIR mode, acquisition gear, enable |
+
+The calibration scales the gains by 15 / span, so a corner's own fine step sets the gains in force, as `--kp-hz` does for the core. The reset defaults of `sscg_digital` are still kp 56, ki 64, IIR shift 3 and dither shift 25.
+
+The reference can drop out for a time (no ref_in edges, so clk stops while the dividers, the prescaler and clk_mon run on) and the DCO can stop and start again, holding its phase.
+
+| Scenario | What it runs | Row |
+|---|---|---|
+| cold | cold start at eight start phases (DCO phase k/8 and start time k/8 of a reference period later), spreading on and off, 100 µs; the time from reset release to the reference edge from which lock stays high for at least 600 cycles | cold_lock_us, the worst of the sixteen |
+| dropout | 10 µs reference dropout after 4500 + 500 k cycles, k = 0 to 3, spreading on and off; timed from the reference's return | relock_us |
+| spread | spreading on, the feed gain in force scaled by 0.8, 1.2 and 1.0 once the calibration sets it; ten periods from the first triangle top after lock | triangle_error_ppm (worst of 0.8 and 1.2), ppr_db (1.0) |
+| monitor | spreading off, a host gate of 2048 cycles at 30 µs, four start phases | monitor_error_pct |
+
+Relock is settled when lock stays high and the DCO time error differs from that of the same run without the dropout by its mean over the last 300 cycles within 30 ps. The clk domain stops with the reference, so the triangle and the modulator resume where they stopped, and cycle m after the return is compared with cycle m after the stop of that run. The time error alone also carries the loop's slow tracking error of the triangle (100 ps and more at ss), and the difference still carries the two runs' own wander (up to 27 ps peak to peak, model, ss). A first rule of 20 ps around the mean of the last 32 cycles judged that wander, not the relock, and was replaced.
+
+The triangle error compares 32-cycle averages of the DCO frequency with the ideal 30 kHz triangle, aligned on the cycle at which the logic's fraction leaves its top. The monitor error compares count × 16 × 60 MHz / 2048 with the DCO's mean frequency over the gate's reference cycles.
 
 ## Equations
 
@@ -46,7 +72,7 @@ Jitter. The edge errors of 20,000 reference cycles after 1,500 cycles of settlin
 
 Phase transfer. The reference gets A sin(2π f_m t) from cycle 750, and over the 4,000 cycles after cycle 1,500 (two triangle periods) the model projects the DCO time error and the stimulus onto e^(−j2πf_m t). H is their ratio, averaged as a complex number over four runs with the sine a quarter period apart and the DCO started at four phases, so that only the response that follows the stimulus adds up. Every f_m is a multiple of 15 kHz, so the window holds whole periods of both the stimulus and the triangle: 0.105, 0.195, 0.3, 0.405, 0.495, 0.555, 0.615, 0.705, 0.795, 0.9, 1.005, 1.2, 1.5, 1.995, 3.0, 4.005 and 4.995 MHz. The bandwidth is the first fall of |H| through −3 dB, interpolated in log frequency, and a sweep without one prints nan and fails. Peaking is the largest |H| in dB.
 
-Spreading. The core the model runs has no triangle and no two-point feed. Until the model runs `sscg_digital`, it drives the fraction input with the 30 kHz triangle (0.6667 down to 0.5333 and back, 2,000 reference cycles a period) and the feed input with (fraction − 2/3) · 60 MHz / fine step, in 1/64 LSB. Every figure made this way says "model_triangle" in its name or has the note "triangle driven by the model".
+Spreading. The core has no triangle and no two-point feed, so in the core scenarios the model drives the fraction input with the 30 kHz triangle (0.6667 down to 0.5333 and back, 2,000 reference cycles a period) and the feed input with (fraction − 2/3) · 60 MHz / fine step, in 1/64 LSB. Every figure made this way says "model_triangle" in its name or has the note "triangle driven by the model".
 
 Gains. `--kp-hz` and `--ki-hz` give the proportional and integral gains in DCO hertz per unit of tap sum, and the model divides them by the corner's fine step at the preload code, as the gain calibration will. `--kp` and `--ki` give them in fine LSB.
 
@@ -82,7 +108,7 @@ In the model bench the file is written at every corner by scripts/model-params f
 
 tests/cases/model/tt_schematic.params, ss_schematic.params and ff_schematic.params are the earlier hand-written files of the schematic runs, kept for the tests and the recorded attempts. Their typical fine curve comes from the transistor loop bench's own preload trials (code 660 measured, 448 and 576 from its measured 112031 Hz/LSB), because the dco_tuning bench's points give a slope of 115 to 118 kHz/LSB above code 576 while the loop run shows 112 kHz/LSB.
 
-The drift and start-up keys are read and checked, but no scenario uses them yet, because cold lock and band search are not modelled.
+The start-up keys set the DCO's start in the digital scenarios. The drift key is read and checked, but no scenario uses it yet.
 
 ## Scenarios
 
@@ -95,7 +121,8 @@ The drift and start-up keys are read and checked, but no scenario uses them yet,
 | transfer | the four cases at 17 frequencies, four runs each; bandwidth_worst_mhz is the case nearest an end of 0.5 to 2 MHz by ratio | 3 |
 | jitter | noiseless run, each source alone and all sources, spreading off and on; with `--spread 1` only the noiseless and the total run with spreading on | 5 |
 | bits | 3,000 cycles spreading off and on, bit-use violations | 0.03 |
-| relock | line[0] forced after the three clk_logic edges that start the release, eight states, bandwidth at 20 ps with spreading off and deterministic jitter | 7 |
+| relock | line[0] forced after the three clk_logic edges that start the release, eight states, bandwidth at 20 ps with spreading off and deterministic jitter over 80,000 cycles | 12 |
+| cold, dropout, spread, monitor | the digital top, see Digital top | 0.4, 0.8, 1.0, 0.2 |
 
 Run times are wall seconds on one core of this machine, at the slow corner with the chosen settings.
 
@@ -116,7 +143,7 @@ Stage one runs the block decks one after another through scripts/run-deck, so ea
 | dco_isf | dco_white_fm and dco_flicker_fm (its a_white and a_flicker) |
 | noise_refbuf, noise_saff, noise_divider | refbuf_jitter_fs, saff_jitter_fs, divider_jitter_fs |
 
-The dco_startup deck takes four to five minutes and only feeds the cold start, which the model does not run yet, so dco_startup_ns comes from the placeholder file (the deck's schematic figures) until it does. The divider's counts are left to the divider bench, which checks them at every corner and both temperature ends.
+The dco_startup deck takes four to five minutes and only feeds the cold start, so dco_startup_ns comes from the placeholder file (the deck's schematic figures) until it does. The divider's counts are left to the divider bench, which checks them at every corner and both temperature ends.
 
 ngspice prints a .meas result whose name has 20 characters or more against its `=` sign (`delay_clk_logic_rise=  4.7e-10`). run-deck's reader skips such lines, so the model bench reads them from the deck's log itself.
 
@@ -133,7 +160,11 @@ Stage two runs the model with the chosen settings of attempt 3 (`--compensate 0 
 | bit_use_violations | bits |
 | relock_bandwidth_spread_pct, relock_jitter_spread_pct | relock over the eight delay-line states |
 
-Every model row is preceded by a `#` line that lists the placeholder keys it depends on, and says so when the loop's band is an interpolated one. Today that is every timing placeholder for the loop rows and, for jitter_ps, the noise placeholders as well. cold_lock_us, relock_us, triangle_error_ppm, ppr_db and monitor_error_pct are not printed until the model runs `sscg_digital` with its band search, dropout detector, triangle and monitor, so sign-off reports them as not measured. Their measures are in src/model/analysis.cpp with tests already (triangle_error_ppm over 32-cycle averages, peak_power_reduction_db in a sliding 100 kHz window, settled_time for lock held and the DCO phase settled, lock_rise_cycle).
+| cold_lock_us, relock_us, triangle_error_ppm, ppr_db, monitor_error_pct | the digital scenarios, see Digital top |
+
+Every model row is preceded by a `#` line that lists the placeholder keys it depends on, and says so when the loop's band is an interpolated one. A digital row whose run fails or gives nan is printed as nan, so the other rows are still judged, and the bench then ends with exit status 1.
+
+The relock check's jitter comes from 80,000-cycle records. With the 20,000 cycles of the jitter scenario the spectrum holds 164 µs of edges, and the estimate scatters by 2 to 3 % rms between DCO start phases at the same state, which alone makes a spread of 6 to 8 % over eight states. At ss the 20,000-cycle spread was 7.4 % at start phase 0 and 7.1 % at 0.5, with the states in a different order, and the 80,000-cycle spread 1.9 % and 2.5 % (model, relock, ss schematic parameter file).
 
 ## Agreement with the ten-cycle transistor run
 
@@ -237,3 +268,20 @@ The chosen detector needs work outside the model. The stagger needs the analog t
 ### Model checks
 
 Each tap used each modulator bit exactly once: 0 violations in 23,956 captures at ss, spreading off and on (model, bits). With the release as built the eight delay-line states give 3.9 to 8.6 ps and 0.40 to 2.1 MHz, two with no −3 dB point in the sweep (model, relock, ss, attempt 1), which is the fault of row D3 of the design review. With the corrected release the bandwidth spread is 3.7 % and the jitter spread 8.2 % (attempt 3).
+
+### Digital top at the three corners
+
+From the hand runs of runs/model/digital-top-schematic.txt, on the schematic parameter files of tests/cases/model (model, tt's band values placeholders):
+
+| Row | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| cold_lock_us, spreading on (worst of eight) | 20.8 | 21.1 | 22.7 | 25 |
+| cold_lock_us, spreading on and off | 34.9 | 35.0 | 34.9 | 25 |
+| relock_us, cases that ran | 1.27 to 2.62 | 1.27 to 2.83 | 1.27 to 3.67 | 3 |
+| relock_us | nan | nan | nan | 3 |
+| triangle_error_ppm (feed 20 % low and high) | 204.7 | 231.2 | 222.8 | 500 |
+| ppr_db | 15.81 | 15.82 | 15.78 | 10, 15 stretch |
+| monitor_error_pct | 0.0195 | 0.0098 | 0.0195 | 0.05 |
+| relock_jitter_spread_pct (core, 80,000 cycles) | 3.03 | 1.91 | 1.10 | 5 |
+
+With spreading off the lock detector's toggle rule holds lock back until about 35 µs, and in two of the four spreading-off dropout cases at each corner lock is not up or not held around the dropout, so relock_us is nan (failure note on the lock detector's toggle rule with spreading off). The monitor counts 3413 (ss) or 3414 against 3413.3, one count being 0.029 %.
