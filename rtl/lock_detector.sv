@@ -7,7 +7,10 @@
 // Lock falls on a saturated integral, a slip, or a sum of +-4 held for
 // ONE_SIDED cycles. The toggle ages survive clear, because after a
 // realignment one tap can sit on one side for several windows while the loop
-// is in fact locked; forget wipes them.
+// is in fact locked; forget wipes them. The toggle rule holds only while the
+// fraction has moved within TOGGLE_SPAN cycles: the taps are thresholds spread
+// over a DCO period, and with a fixed fraction such as 2/3 the FIR places the
+// outer ones beyond the loop's own wander, so in a true lock they never change.
 module lock_detector #(
   parameter int WINDOW      = 64,
   parameter int BALANCE     = 96,
@@ -25,6 +28,7 @@ module lock_detector #(
   input  logic              code_at_end,
   input  logic signed [3:0] tap_sum,
   input  logic [3:0]        early,
+  input  logic [23:0]       fraction,
   input  logic              slip,
   output logic              lock
 );
@@ -43,6 +47,9 @@ module lock_detector #(
   logic [3:0]                 last_early;
   logic                       last_positive;
   logic [AGE_BITS-1:0]        age [4];
+  logic [AGE_BITS-1:0]        still;
+  logic [23:0]                last_fraction;
+  logic                       sweeping;
 
   // The part in progress and the three before it
   logic signed [SUM_BITS-1:0] sum_now,  sum_before  [3];
@@ -93,7 +100,7 @@ module lock_detector #(
   assign passed = parts_seen >= 3'd3
                && balance <= SUM_BITS'(BALANCE) && balance >= -SUM_BITS'(BALANCE)
                && !bad_next && !bad_before[0] && !bad_before[1] && !bad_before[2]
-               && recent == 4'b1111
+               && (recent == 4'b1111 || !sweeping)
                && (window_high - window_low) <= 16'(CODE_SPAN);
 
   // Loss of lock
@@ -161,6 +168,19 @@ module lock_detector #(
         lock <= 1'b0;
       else if (last && passed)
         lock <= 1'b1;
+    end
+
+  // Cycles since the fraction last moved
+  assign sweeping = still < AGE_BITS'(TOGGLE_SPAN);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      last_fraction <= '0;
+      still         <= AGE_BITS'(TOGGLE_SPAN);
+    end else begin
+      last_fraction <= fraction;
+      if (fraction != last_fraction)             still <= '0;
+      else if (still != AGE_BITS'(TOGGLE_SPAN)) still <= still + 1'b1;
     end
 
   // Cycles since each tap's decision last changed

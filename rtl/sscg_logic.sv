@@ -202,6 +202,7 @@ module sscg_logic (
     .code_at_end (integral_at_end),
     .tap_sum     (tap_sum),
     .early       (early),
+    .fraction    (fraction),
     .slip        (slip),
     .lock        (lock_judged)
   );

@@ -887,9 +887,10 @@ int cold(const Context& c) {
 // domain stops with the reference, so the triangle and the modulator resume where they stopped, and
 // the run is compared cycle for cycle with the same run without the dropout: the DCO phase has
 // settled once its time error differs from that run's by its mean over the last 300 cycles within
-// 30 ps. Taken alone, the time error also carries the loop's slow tracking error of the triangle,
-// 100 ps and more, and the difference still carries both runs' own wander, up to 27 ps peak to peak.
-const double relock_band = 30e-12;
+// half the detector's threshold step, a twelfth of a DCO period. Taken alone, the time error also
+// carries the loop's slow tracking error of the triangle, 100 ps and more, and between two runs the
+// phase can sit anywhere within a threshold step, up to 76 ps apart with spreading off at ss.
+const double relock_band = 1 / (12 * ratio_top * reference_frequency);
 const int relock_tail = 300;
 const double dropout_length = 10e-6;
 const int relock_record = 600;

@@ -12,6 +12,8 @@ module tb_lock;
   logic        lock, acquire, overload, running, slip;
   logic        force_taps = 0;
   logic [3:0]  forced = 4'b0000;
+  logic [23:0] fraction = 24'haaaaab;
+  bit          sweep = 0;
   logic signed [3:0] tap_sum;
   int          failures = 0;
 
@@ -23,7 +25,7 @@ module tb_lock;
   sscg_logic dut (
     .clk(clk), .rst_n(rst_n), .early(force_taps ? forced : early),
     .start(start), .realign_request(1'b0), .freeze(1'b0), .slip(slip),
-    .fir_mode(1'b1), .fraction(24'haaaaab), .dither_shift(5'd19), .feed(16'sd0),
+    .fir_mode(1'b1), .fraction(fraction), .dither_shift(5'd19), .feed(16'sd0),
     .coarse_preload(6'd32), .integral_preload(preload), .gear_preload(1'b0),
     .kp_track(10'd56), .ki_track(10'd64), .kp_acquire(10'd112), .ki_acquire(10'd256), .iir_shift(3'd3),
     .mc(mc), .realign(realign), .coarse(coarse), .fine(fine), .lock(lock), .acquire(acquire), .running(running),
@@ -31,6 +33,17 @@ module tb_lock;
   );
 
   always #8.333 clk = !clk;
+
+  // Slow triangle on the fraction, 2/3 down to 0.6 and back, for the plant and the logic alike;
+  // the toggle rule holds only while the fraction moves
+  int sweep_position = 0;
+  always @(posedge clk) begin
+    real value;
+    sweep_position = sweep ? (sweep_position + 1) % 1334 : 0;
+    value = 2.0 / 3.0 - 1.0e-4 * ((sweep_position < 667) ? sweep_position : 1334 - sweep_position);
+    plant.fraction <= value;
+    fraction <= 24'($rtoi(value * 16777216.0 + 0.5));
+  end
 
   task automatic check(input bit condition, input string message);
     if (!condition) begin
@@ -93,8 +106,9 @@ module tb_lock;
     $display("slipping: offset_ppm = %0.0f lock_cycle = %0d", plant.offset_ppm, rose);
     check(rose == 0, "lock with the dividers slipping at 100000 ppm");
 
-    // One tap stuck either way: the integrator balances the other three
+    // One tap stuck either way while the fraction sweeps: the integrator balances the other three
     plant.offset_ppm = 0.0;
+    sweep = 1;
     for (int k = 0; k < 4; k++) begin
       plant.stuck_mask  = 4'b0001 << k;
       plant.stuck_value = (k % 2) ? 4'b1111 : 4'b0000;
@@ -103,6 +117,12 @@ module tb_lock;
       check(rose == 0, $sformatf("lock with tap %0d stuck", k));
     end
     plant.stuck_mask = 4'b0000;
+
+    // The same sweep with every tap sound locks
+    run_case(3000, rose, fell);
+    $display("sweeping, no tap stuck: lock_cycle = %0d fell = %0d", rose, fell);
+    check(rose >= 64 && rose <= 1000 && !fell, "no lock held while the fraction sweeps");
+    sweep = 0;
 
     // Loss of lock: a sum of +4 held for 32 cycles, then -4
     for (int side = 0; side < 2; side++) begin

@@ -1,9 +1,9 @@
-# Lock detector: toggle rule holds lock back with spreading off
+# Lock detector: toggle rule held lock back with spreading off
 
-With spreading off, the digital top in the loop model phase-locks about 2 µs after the calibration starts the loop, but lock rises only 34.7 to 35.0 µs after reset in most start phases, against the specification's 25 µs for cold lock (model, cold, tt, ss and ff schematic parameter files). With spreading on, lock rises at 17.3 to 22.7 µs.
+With spreading off, the digital top in the loop model phase-locked about 2 µs after the calibration started the loop, but lock rose only 34.7 to 35.0 µs after reset in most start phases, against the specification's 25 µs for cold lock (model, cold, tt, ss and ff schematic parameter files). With spreading on, lock rose at 17.3 to 22.7 µs.
 
-The cause is the toggle rule of the lock detector, which asks every tap's decision to change within 512 cycles. With a fixed fraction of 2/3, the FIR places the taps at fixed fractions of a DCO period around the reference, and the loop's own wander is a few picoseconds. So a tap that sits a third of a period away never changes its decision. In a 1000-cycle stretch of a true lock at ss, tap 2 changed twice and tap 1 eighteen times, against 379 and 356 for taps 0 and 3 (model, cold, ss). With spreading on, the fraction sweeps and moves every tap across the reference, so the rule passes.
+The cause was the toggle rule of the lock detector, which asked every tap's decision to change within 512 cycles. The four taps are thresholds spread over a DCO period in steps of about a sixth of it. With a fixed fraction of 2/3 the modulator's pattern repeats every three cycles, so the FIR puts each tap at the same few offsets every time, and the loop's own wander is a few picoseconds. In a 1000-cycle stretch of a true lock at ss, tap 2 changed its decision twice and tap 1 eighteen times, against 379 and 356 for taps 0 and 3 (model, cold, ss). A rule that asks for one toggle since the preloads instead does not help either, because the acquisition from the calibrated start code need not carry the phase across the outer thresholds (tap 1 had not toggled at cycle 1982 of the same run). With spreading on the fraction moves every cycle, the pattern never repeats, and every tap crosses the reference.
 
-The same rule leaves some relock cases with spreading off without lock before the dropout, so relock_us prints nan there.
+The fix is in lock_detector: the toggle rule holds only while the fraction has moved within the last 512 cycles. With spreading on nothing changes. With spreading off a stuck tap no longer keeps lock low, because it cannot be told from a tap that the FIR places outside the loop's wander. tb_lock now runs its stuck-tap cases with the fraction sweeping from 2/3 to 0.6 and back, where every stuck tap still keeps lock low, and checks that the same sweep with sound taps locks (cycle 81).
 
-The fix belongs in the logic and is not made yet. The rule is meant to catch a stuck tap, so it could judge only the taps whose offset from the reference is under a fraction of a DCO period, or count a tap as alive when its decision agrees with the sign that the modulator's offsets predict. Either change must keep tb_lock's stuck-tap cases failing lock.
+After the fix, cold lock with spreading off is 16.8 to 21.1 µs, and the worst of both modes is 20.8, 21.1 and 22.7 µs at tt, ss and ff (model, cold, schematic parameter files).
