@@ -193,6 +193,12 @@ int DigitalPort::read(int address) {
   return top.rdata;
 }
 
+void DigitalPort::set_feed_trim(std::uint32_t value) {
+  auto& top = core_->top;
+  top.rootp->sscg_digital__DOT__feed_trim = value & 0xfffff;
+  top.eval();
+}
+
 void DigitalPort::scale_feed_trim(double factor) {
   auto& top = core_->top;
   auto& trim = top.rootp->sscg_digital__DOT__feed_trim;

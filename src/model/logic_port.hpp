@@ -98,6 +98,7 @@ class DigitalPort {
 
   // Scales the feed gain in force, for the model's mistrimmed-feed check
   void scale_feed_trim(double factor);
+  void set_feed_trim(std::uint32_t value);
 
  private:
   struct Core;

@@ -79,15 +79,15 @@ LoopResult Loop::run(const LoopConfig& config) const {
   auto feed_of = [&](int cycle) {
     return static_cast<int>(std::lround((triangle(cycle) - 2.0 / 3) * reference_frequency / config.feed_step_hz * 64));
   };
-  if (config.spread) {
+  if (config.spread && !config.digital) {
     if (!(config.feed_step_hz > 0)) throw std::runtime_error("spreading needs the fine step for the feed");
     settings.fraction = fraction_word(triangle(0));
     settings.feed = feed_of(0);
   }
   std::unique_ptr<DigitalPort> top;
   if (config.digital) {
-    if (config.spread || config.force_line_cycle >= 0 || config.compensated_release)
-      throw std::runtime_error("the digital top makes its own triangle and release");
+    if (config.force_line_cycle >= 0 || config.compensated_release)
+      throw std::runtime_error("the digital top makes its own release");
     top = std::make_unique<DigitalPort>();
     top->reset();
   } else {
@@ -191,7 +191,13 @@ LoopResult Loop::run(const LoopConfig& config) const {
   } else {
     for (std::size_t i = 0; i < config.host_writes.size(); ++i) push(config.host_writes[i].time, host_write, static_cast<int>(i));
   }
-  bool trim_scaled = config.feed_trim_scale == 1;
+  bool trim_scaled = config.feed_trim_scale == 1 && config.feed_trim_value == 0;
+
+  // With the digital top, spreading is the MODE register's bit 0 in the host's writes
+  std::vector<HostWrite> writes = config.host_writes;
+  if (top && config.spread)
+    for (auto& write : writes)
+      if (write.address == 0x01) write.data |= 1;
 
   bool recording = false;
   double next_record = 0;
@@ -266,6 +272,7 @@ LoopResult Loop::run(const LoopConfig& config) const {
           result.cycles[n].fraction = logic.fraction / 16777216.0;
           logic = top->clock(early);
           if (!trim_scaled && logic.feed_trim != 0) {
+            if (config.feed_trim_value != 0) top->set_feed_trim(static_cast<std::uint32_t>(std::lround(config.feed_trim_value)));
             top->scale_feed_trim(config.feed_trim_scale);
             logic = top->outputs();
             trim_scaled = true;
@@ -323,7 +330,7 @@ LoopResult Loop::run(const LoopConfig& config) const {
           }
         }
 
-        if (config.spread) {
+        if (config.spread && !top) {
           fraction_now = triangle(n + 1);
           port.set_fraction(fraction_word(triangle(n + 1)));
           port.set_feed(feed_of(n + 1));
@@ -397,8 +404,8 @@ LoopResult Loop::run(const LoopConfig& config) const {
       }
 
       case pclk_edge:
-        if (next_write < config.host_writes.size() && config.host_writes[next_write].time <= event.time) {
-          const HostWrite& write = config.host_writes[next_write++];
+        if (next_write < writes.size() && writes[next_write].time <= event.time) {
+          const HostWrite& write = writes[next_write++];
           top->pclk_edge(true, write.address, write.data);
         } else {
           top->pclk_edge(false, 0, 0);
@@ -421,7 +428,7 @@ LoopResult Loop::run(const LoopConfig& config) const {
   double ideal = 0;
   for (int n = 0; n < config.cycles; ++n) {
     result.cycles[n].ideal_phase = ideal;
-    ideal += 26 + (config.spread ? triangle(n) : top ? result.cycles[n].fraction : settings.fraction / 16777216.0);
+    ideal += 26 + (top ? result.cycles[n].fraction : config.spread ? triangle(n) : settings.fraction / 16777216.0);
   }
   for (auto& record : result.cycles)
     record.dco_error = (record.ideal_phase - record.dco_phase) / result.nominal_frequency;

@@ -80,6 +80,7 @@ struct LoopConfig {
   double dco_stop = NAN, dco_restart = NAN;              // DCO dropout
   double reference_stop = NAN, reference_restart = NAN;  // ref_in edges missing in between
   double feed_trim_scale = 1;                            // feed gain off by this once calibrated
+  double feed_trim_value = 0;                            // feed gain set to this once calibrated, when not 0
 };
 
 struct CycleRecord {

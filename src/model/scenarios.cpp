@@ -51,7 +51,10 @@ const char* usage =
     "  --spread 0|1          jitter: that mode alone, without the per-source runs\n"
     "  --noise 0|1           device noise in the transfer scenario (0)\n"
     "  --phase FILE          replay: recorded phase table (runs/loop-tt/phase.txt)\n"
-    "  --fit 0|1             fit the replay's start phase and offset (1)\n";
+    "  --fit 0|1             fit the replay's start phase and offset (1)\n"
+    "  --logic core|digital  loop scenarios on the core (core) or on the digital top in bypass\n"
+    "  --trace FILE          digital scenarios: cycle table of a run\n"
+    "  --only CASE           digital scenarios: that case alone\n";
 
 class Options {
  public:
@@ -60,7 +63,7 @@ class Options {
         "params", "seed", "kp", "ki", "kp-hz", "ki-hz", "iir", "dither", "stagger", "fir", "coarse", "fine",
         "start-phase", "offset-ppm", "step-ps", "noise", "phase", "fit", "compensate", "offsets", "quick",
         "kp-track", "ki-track", "step-cycle", "step-cycles", "frequency-hz", "fine-gain-hz", "spread",
-        "start-edge-ps", "cycles", "trace", "only"};
+        "start-edge-ps", "cycles", "trace", "only", "logic"};
     for (std::size_t i = 1; i < arguments.size(); i += 2) {
       const std::string& flag = arguments[i];
       if (flag.rfind("--", 0) != 0) throw std::runtime_error("unexpected '" + flag + "'");
@@ -126,6 +129,8 @@ struct Context {
   double fine_step = 0;
 };
 
+void write_trace(const Context& c, const LoopResult& result);
+
 // Settings common to every run
 LoopConfig base(const Context& c) {
   LoopConfig config;
@@ -164,6 +169,25 @@ LoopConfig base(const Context& c) {
     throw std::runtime_error("gains outside the logic's kp and ki ranges");
   if (logic.iir_shift < 0 || logic.iir_shift > 7 || logic.dither_shift < 8 || logic.dither_shift > 25)
     throw std::runtime_error("IIR shift or dither shift outside its range");
+
+  // The same loop on the digital top in bypass: the preloads and gains written as registers, the
+  // gain scale 1 (span preload equal to the gain reference), the tracking gear from the start, and
+  // the feed gain in force set to the model's 60 MHz x 64 / fine step once the top has scaled it
+  const std::string logic_name = o.has("logic") ? o.text("logic") : "core";
+  if (logic_name == "digital") {
+    if (config.compensated_release) throw std::runtime_error("the digital top corrects the release itself");
+    config.digital = true;
+    const std::uint32_t integral = logic.integral_preload;
+    const int mode_word = (logic.fir_mode ? 2 : 0) | 0x4 | 0x100;
+    const double at = 50e-9;
+    config.host_writes = {{at, 0x06, logic.kp_track},      {at, 0x07, logic.ki_track},
+                          {at, 0x0a, logic.iir_shift | logic.dither_shift << 8},
+                          {at, 0x0c, logic.coarse_preload}, {at, 0x0d, static_cast<int>(integral & 0xffff)},
+                          {at, 0x0e, static_cast<int>(integral >> 16)}, {at, 0x01, mode_word}, {at, 0x00, 1}};
+    config.feed_trim_value = 64 * reference_frequency / c.fine_step;
+  } else if (logic_name != "core") {
+    throw std::runtime_error("--logic takes core or digital");
+  }
   return config;
 }
 
@@ -573,6 +597,7 @@ double transfer_point(const Context& c, LoopConfig config, double frequency, dou
     config.sine_phase = run * 3.14159265358979323846 / 2;
     config.start_phase = c.options.number("start-phase", 0) + run / double(runs);
     const LoopResult result = c.loop.run(config);
+    if (run == 0) write_trace(c, result);
     std::vector<double> x, s, t;
     for (const auto& record : result.cycles) {
       x.push_back(record.dco_error);
