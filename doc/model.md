@@ -285,3 +285,10 @@ From the hand runs of runs/model/digital-top-schematic.txt, on the schematic par
 Relock at ff misses by 0.2 µs in one case, spreading on with the dropout at cycle 5500: lock is back 1.8 µs after the reference returns, and the DCO phase takes until 3.2 µs to come within 52 ps of where the run without the dropout has it. Lock alone is back within 1.27 to 2.07 µs in every case at every corner. The monitor counts 3413 (ss) or 3414 against 3413.3, one count being 0.029 %.
 
 With spreading off, the lock detector's toggle rule held lock back until about 35 µs, because the FIR keeps the outer taps beyond the loop's own wander at a fixed fraction of 2/3. The rule now holds only while the fraction moves (failure note on the lock detector's toggle rule with spreading off).
+
+### Loop scenarios on the digital top
+
+`--logic digital` runs the loop scenarios (transfer, jitter, bits, step) on the digital top in bypass. The preloads, gains, IIR shift and dither are written as registers, the span preload equals the gain reference so that the gains in force are the registers, the loop starts in the tracking gear, and the feed gain in force is set to the model's 60 MHz × 64 / fine step once the top has scaled it (the background trim then runs as in the product). The relock, tenstep, whole and replay scenarios stay on the core, because they preset the delay line or count cycles from reset.
+
+At ss the jitter with spreading on is 2.735 ps deterministic on the top against 2.703 ps on the core, and the bit-use check finds no violation in 23,404 captures. The spreading-on bandwidths agree within 0.07 MHz at every corner, but the spreading-off ones do not: with 20 ps the top gives 0.416, 0.307 and 0.287 MHz at tt, ss and ff against 0.610, 0.596 and 0.636 on the core, because with a fixed fraction the loop keeps an operating point that depends on the cycle it started on (failure note on the spreading-off bandwidth's dependence on the start). The model bench prints these figures beside the bandwidth row.
+
