@@ -1097,6 +1097,9 @@ int run_model(const std::vector<std::string>& arguments, std::ostream& out, std:
 
     const auto start = std::chrono::steady_clock::now();
     const std::string& scenario = arguments[0];
+    if (options.has("logic") && options.text("logic") == "digital" &&
+        (scenario == "replay" || scenario == "tenstep" || scenario == "whole" || scenario == "relock"))
+      throw std::runtime_error("the " + scenario + " scenario runs on the core alone");
     report.text("scenario", scenario);
     report.text("run", "model");
     int status = 0;

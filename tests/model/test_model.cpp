@@ -709,6 +709,16 @@ void digital_scenarios() {
   check(values["register_kp_track"] == 82 && values["register_ki_track"] == 76, "480 kHz and 1750 Hz are registers 82 and 76");
   check(values.count("monitor_error_pct") && values["monitor_error_pct"] < 0.05, "the monitor reads within 0.05 %");
 
+  // The bit-use check on the digital top in bypass, and the scenarios that count from reset refuse it
+  std::ostringstream out3, error3;
+  check(run_model({"bits", "--params", cases + "tt_schematic.params", "--stagger", "1", "--dither", "8", "--logic", "digital"},
+                  out3, error3) == 0,
+        "bits runs on the digital top: " + error3.str());
+  check(out3.str().find("bit_use_violations = 0\n") != std::string::npos, "no bit-use violation on the digital top");
+  std::ostringstream out4, error4;
+  check(run_model({"tenstep", "--params", cases + "tt_schematic.params", "--logic", "digital"}, out4, error4) != 0,
+        "tenstep refuses the digital top");
+
   std::string text = read_text(cases + "tt_schematic.params"), kept;
   std::istringstream file(text);
   for (std::string line; std::getline(file, line);)
