@@ -694,6 +694,19 @@ void cold_lock_far_band() {
   check(lock_rise_cycle(lock, 600) > 0, "lock rises and holds");
 }
 
+// With spreading off the fraction stays at 2/3 and the outer taps never change their decision in a
+// true lock, so lock must not wait for them: it rises within the specification's 25 us and holds
+void cold_lock_spread_off() {
+  const Params params = Params::read(cases + "ss_schematic.params");
+  const DcoTuning tuning(params);
+  const Loop loop(params, tuning);
+  const LoopResult result = loop.run(digital_start(0x112, 2400));
+  std::vector<int> lock;
+  for (const auto& record : result.cycles) lock.push_back(record.lock);
+  const int rise = lock_rise_cycle(lock, 600);
+  check(rise > 0 && result.cycles[rise].ideal_time < 25e-6, "lock rises at cycle " + std::to_string(rise));
+}
+
 // The digital scenarios print the register values a host writes, and fail on a parameter file
 // without the start-up keys they use
 void digital_scenarios() {
@@ -752,6 +765,7 @@ int main() {
       {"triangle of a known feed gain error", feed_gain_error_known},
       {"dropouts of known length", dropout_known_length},
       {"cold lock from a far band through the band search", cold_lock_far_band},
+      {"cold lock with spreading off", cold_lock_spread_off},
       {"digital scenarios", digital_scenarios},
   };
   int passed = 0, failed = 0;
