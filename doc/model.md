@@ -282,7 +282,7 @@ From the hand runs of runs/model/digital-top-schematic.txt, on the schematic par
 | monitor_error_pct | 0.0195 | 0.0098 | 0.0195 | 0.05 |
 | relock_jitter_spread_pct (core, 80,000 cycles) | 3.03 | 1.91 | 1.10 | 5 |
 
-Relock at ff misses by 0.2 µs in one case, spreading on with the dropout at cycle 5500: lock is back 1.8 µs after the reference returns, and the DCO phase takes until 3.2 µs to come within 52 ps of where the run without the dropout has it. There the taps are released within 52 ps of the old phase, but the loop then slews about 900 ps in 100 cycles to a new point and creeps the last 100 ps back over another 100 (runs/model/digital-top-experiments.txt), so the loop's resting point after a release differs from the one before the dropout by more than a DCO period. This depends on the release timing, whose keys (retime_delay_ps, divider_sync_ps) are still placeholders. Lock alone is back within 1.27 to 2.07 µs in every case at every corner. The monitor counts 3413 (ss) or 3414 against 3413.3, one count being 0.029 %.
+Relock at ff misses by 0.2 µs in one case, spreading on with the dropout at cycle 5500: lock is back 1.8 µs after the reference returns, and the DCO phase takes until 3.2 µs to come within 52 ps of where the run without the dropout has it. There the taps are released within 52 ps of the old phase, but the loop then slews about 900 ps in 100 cycles to a new point and creeps the last 100 ps back over another 100 (runs/model/digital-top-experiments.txt), so the release does not put the taps where the loop comes to rest. Where they land depends on the release timing, whose keys (retime_delay_ps, divider_sync_ps) are still placeholders, so this case should be run again once the divider bench measures them. Lock alone is back within 1.27 to 2.07 µs in every case at every corner. The monitor counts 3413 (ss) or 3414 against 3413.3, one count being 0.029 %.
 
 With spreading off, the lock detector's toggle rule held lock back until about 35 µs, because the FIR keeps the outer taps beyond the loop's own wander at a fixed fraction of 2/3. The rule now holds only while the fraction moves (failure note on the lock detector's toggle rule with spreading off).
 
