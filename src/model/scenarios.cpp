@@ -912,10 +912,9 @@ int cold(const Context& c) {
 // domain stops with the reference, so the triangle and the modulator resume where they stopped, and
 // the run is compared cycle for cycle with the same run without the dropout: the DCO phase has
 // settled once its time error differs from that run's by its mean over the last 300 cycles within
-// half the detector's threshold step, a twelfth of a DCO period. Taken alone, the time error also
-// carries the loop's slow tracking error of the triangle, 100 ps and more, and between two runs the
-// phase can sit anywhere within a threshold step, up to 76 ps apart with spreading off at ss.
-const double relock_band = 1 / (12 * ratio_top * reference_frequency);
+// 20 ps. Taken alone, the time error also carries the loop's slow tracking error of the triangle,
+// 100 ps and more, which is the same in both runs.
+const double relock_band = 20e-12;
 const int relock_tail = 300;
 const double dropout_length = 10e-6;
 const int relock_record = 600;

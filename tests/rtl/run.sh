@@ -9,6 +9,7 @@ trap 'rm -rf "$build"' EXIT
 
 passed=0
 failed=0
+misses=0
 
 for bench in "$here"/tb_*.sv; do
   name="$(basename "$bench" .sv)"
@@ -22,7 +23,8 @@ for bench in "$here"/tb_*.sv; do
   fi
 
   timeout 600 vvp -n "$build/$name.vvp" >"$log" 2>&1
-  grep -E '^(FAIL|input =)' "$log"
+  grep -E '^(FAIL|MISS|input =)' "$log"
+  misses=$((misses + $(grep -c '^MISS' "$log")))
 
   # A bench passes only if it reached its own result line with no failures
   result="$(grep -E "^RESULT $name [0-9]+$" "$log" | awk '{print $3}')"
@@ -35,5 +37,7 @@ for bench in "$here"/tb_*.sv; do
   fi
 done
 
+# Listed misses are known faults of the design, printed and not counted as failures
+echo "listed misses: $misses"
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]

@@ -118,6 +118,19 @@ module tb_lock;
     end
     plant.stuck_mask = 4'b0000;
 
+    // The same stuck taps at a fixed 2/3. A stuck tap cannot be told from an outer tap that the FIR
+    // keeps beyond the loop's wander, so lock may rise here: a listed miss, printed and not counted
+    sweep = 0;
+    for (int k = 0; k < 4; k++) begin
+      plant.stuck_mask  = 4'b0001 << k;
+      plant.stuck_value = (k % 2) ? 4'b1111 : 4'b0000;
+      run_case(3000, rose, fell);
+      $display("stuck tap %0d at %0d, fraction fixed: lock_cycle = %0d", k, k % 2, rose);
+      if (rose != 0) $display("MISS lock with tap %0d stuck at a fixed fraction of 2/3", k);
+    end
+    plant.stuck_mask = 4'b0000;
+    sweep = 1;
+
     // The same sweep with every tap sound locks
     run_case(3000, rose, fell);
     $display("sweeping, no tap stuck: lock_cycle = %0d fell = %0d", rose, fell);

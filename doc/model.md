@@ -50,7 +50,7 @@ The reference can drop out for a time (no ref_in edges, so clk stops while the d
 | spread | spreading on, the feed gain in force scaled by 0.8, 1.2 and 1.0 once the calibration sets it; ten periods from the first triangle top after lock | triangle_error_ppm (worst of 0.8 and 1.2), ppr_db (1.0) |
 | monitor | spreading off, a host gate of 2048 cycles at 30 µs, four start phases | monitor_error_pct |
 
-Relock is settled when lock stays high and the DCO time error differs from that of the same run without the dropout by its mean over the last 300 cycles within half the detector's threshold step, a twelfth of a DCO period (52 ps). The clk domain stops with the reference, so the triangle and the modulator resume where they stopped, and cycle m after the return is compared with cycle m after the stop of that run. The time error alone also carries the loop's slow tracking error of the triangle (100 ps and more at ss). Between two runs the phase can also sit anywhere within a threshold step, and with spreading off the difference wandered over 76 ps peak to peak at ss long after lock. Two earlier rules, 20 ps around the mean of the last 32 cycles and then 30 ps around the mean of the last 300, judged that wander rather than the relock and were replaced.
+Relock is settled when lock stays high and the DCO time error differs from that of the same run without the dropout by its mean over the last 300 cycles within 20 ps. The clk domain stops with the reference, so the triangle and the modulator resume where they stopped, and cycle m after the return is compared with cycle m after the stop of that run. The time error alone also carries the loop's slow tracking error of the triangle (100 ps and more at ss), which the comparison removes. The 20 ps band is the one the scenario was first written with. Wider bands (30 ps, then 52 ps, half the detector's threshold step) were tried after the first results and are not used, because a rule may not be loosened once it has judged a run. With 20 ps several cases never settle within the 600-cycle record: with spreading off the difference keeps wandering by up to 76 ps peak to peak at ss long after lock, as the loop moves between the detector's threshold steps, and the row prints nan.
 
 The triangle error compares 32-cycle averages of the DCO frequency with the ideal 30 kHz triangle, aligned on the cycle at which the logic's fraction leaves its top. The monitor error compares count × 16 × 60 MHz / 2048 with the DCO's mean frequency over the gate's reference cycles.
 
@@ -276,13 +276,13 @@ From the hand runs of runs/model/digital-top-schematic.txt, on the schematic par
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | cold_lock_us (worst of sixteen) | 20.8 | 21.1 | 22.7 | 25 |
-| relock_us (worst of eight) | 1.98 | 2.15 | 3.20 | 3 |
+| relock_us (worst of eight, 20 ps rule) | no figure, 3 of 8 cases settle | no figure, 5 of 8 | no figure, 5 of 8 | 3 |
 | triangle_error_ppm (feed 20 % low and high) | 204.7 | 231.2 | 222.8 | 500 |
 | ppr_db | 15.81 | 15.82 | 15.78 | 10, 15 stretch |
 | monitor_error_pct | 0.0195 | 0.0098 | 0.0195 | 0.05 |
 | relock_jitter_spread_pct (core, 80,000 cycles) | 3.03 | 1.91 | 1.10 | 5 |
 
-Relock at ff misses by 0.2 µs in one case, spreading on with the dropout at cycle 5500: lock is back 1.8 µs after the reference returns, and the DCO phase takes until 3.2 µs to come within 52 ps of where the run without the dropout has it. There the taps are released within 52 ps of the old phase, but the loop then slews about 900 ps in 100 cycles to a new point and creeps the last 100 ps back over another 100 (runs/model/digital-top-experiments.txt), so the release does not put the taps where the loop comes to rest. Where they land depends on the release timing, whose keys (retime_delay_ps, divider_sync_ps) are still placeholders, so this case should be run again once the divider bench measures them. Lock alone is back within 1.27 to 2.07 µs in every case at every corner. The monitor counts 3413 (ss) or 3414 against 3413.3, one count being 0.029 %.
+Lock is back within 1.27 to 1.80 µs of the reference's return in every relock case at every corner, but the DCO phase often does not settle within 20 ps of the undisturbed run (model, dropout, with the 20 ps rule, runs/model/relock-20ps.txt). Where it settles, it does so 1.27 to 4.92 µs after the return; with spreading off most cases never settle in the record. The loop comes back to a different point among the detector's threshold steps and keeps moving between them. In one ff case (spreading on, dropout at cycle 5500) the taps are released within 52 ps of the old phase, and the loop then slews about 900 ps in 100 cycles before creeping back (runs/model/digital-top-experiments.txt). The release timing keys (retime_delay_ps, divider_sync_ps) are still placeholders, so these cases should be run again once the divider bench measures them. The monitor counts 3413 (ss) or 3414 against 3413.3, one count being 0.029 %.
 
 With spreading off, the lock detector's toggle rule held lock back until about 35 µs, because the FIR keeps the outer taps beyond the loop's own wander at a fixed fraction of 2/3. The rule now holds only while the fraction moves (failure note on the lock detector's toggle rule with spreading off).
 
