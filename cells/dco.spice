@@ -10,8 +10,8 @@
 xcp tank_p side_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult={copies}   $ 34 fF, span set by the MIM corners
 xcn tank_n side_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult={copies}
 xsw side_p switch_gate side_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult={copies} ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 155 ohm on, unit Q near 37
-xrp side_p side_bias vss sky130_fd_pr__res_xhigh_po w=0.35 l=40 mult={copies}   $ 300 kohm, under 5 % of the tank loss with every unit open
-xrn side_n side_bias vss sky130_fd_pr__res_xhigh_po w=0.35 l=40 mult={copies}
+xrp side_p side_bias vss sky130_fd_pr__res_high_po_0p35 l=300 mult={copies}   $ 300 kohm, under 5 % of the tank loss with every unit open
+xrn side_n side_bias vss sky130_fd_pr__res_high_po_0p35 l=300 mult={copies}
 .ends dco_coarse_unit
 
 * Fine unit: one MOS capacitor a side, with its own driver
