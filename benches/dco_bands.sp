@@ -60,7 +60,7 @@ cwire_clk_int clk_int 0 80f   $ flop clocks of the four dividers and the prescal
 xphy clk_out clk_phy vdd_buffer 0 phy_load
 cwire_ibias_buffer ibias_buffer 0 15f   $ 150 um of met2 from the bias block
 
-* Kick: 2.5 pC across the tank in the first 150 ps, close to its final amplitude
+* Kick: 2.5 pC across the tank in the first 150 ps
 * Each run resets the circuit before its codes are altered: a transient that follows another one
 * otherwise starts from the last state instead of an operating point. A .ic on the tank is avoided for
 * the same reason.
@@ -79,11 +79,15 @@ set result_plot = $curplot
 
 * Every coarse code at fine 0, 512 and 1023, then the fine curve every 32nd code at the band nearest
 * 1.6 GHz. Each is a short run from the kicked tank at 50 steps a cycle, timed over cycles 2 to 7.
+* The swing is still decaying from the kick then, so a figure can sit a few MHz from the settled
+* frequency (see the failure note on the band bench's unsettled tank).
 let band = vector(64 * 3)
 let fine_curve = vector(33)
 let nearest = 32
 let nearest_error = 1e12
 let failed_runs = 0
+set measure_tested = 0
+set measure_error = 0
 let pass = 0
 while pass < 2
   let runs = 64 * 3
@@ -103,39 +107,87 @@ while pass < 2
     set c = "$&coarse_code"
     set f = "$&fine_code"
 
-    * A failed measure keeps its old value, so both start at -1, and a run that measures nothing
-    * gives -1, which stops the bench from printing its range figures.
-    reset
-    let bit = 0
-    while bit < 6
-      let level = $supply_level * (floor(coarse_code / 2^bit) - 2 * floor(coarse_code / 2^(bit + 1)))
-      set b = "$&bit"
-      alter vc$b dc = $&level
-      let bit = bit + 1
-    end
-    let bit = 0
-    while bit < 10
-      let level = $supply_level * (floor(fine_code / 2^bit) - 2 * floor(fine_code / 2^(bit + 1)))
-      set b = "$&bit"
-      alter vf$b dc = $&level
-      let bit = bit + 1
-    end
-    tran 5p 6n 0 12.5p
-    set tran_plot = $curplot
-    let vdiff = v(tank_p) - v(tank_n)
-    let t_first = -1
-    let t_last = -1
-    meas tran t_first when vdiff=0 rise=2
-    meas tran t_last when vdiff=0 rise=7
-    let measured = -1
-    if t_first > 0
-      if t_last > t_first
-        let measured = 5 / (t_last - t_first) / 1e9
+    * The fine curve's ends and middle are runs of the first pass already
+    let reuse = -1
+    if pass = 1
+      if run = 0
+        let reuse = 3 * nearest
+      end
+      if run = 16
+        let reuse = 3 * nearest + 1
+      end
+      if run = 32
+        let reuse = 3 * nearest + 2
       end
     end
-    set frequency = "$&measured"
-    setplot $result_plot
-    destroy $tran_plot
+    if reuse >= 0
+      let measured = band[reuse]
+      set frequency = "$&measured"
+    else
+      * A failed measure keeps its old value, so both start at -1, and a run that measures nothing
+      * gives -1, which stops the bench from printing its range figures.
+      reset
+      let bit = 0
+      while bit < 6
+        let level = $supply_level * (floor(coarse_code / 2^bit) - 2 * floor(coarse_code / 2^(bit + 1)))
+        set b = "$&bit"
+        alter vc$b dc = $&level
+        let bit = bit + 1
+      end
+      let bit = 0
+      while bit < 10
+        let level = $supply_level * (floor(fine_code / 2^bit) - 2 * floor(fine_code / 2^(bit + 1)))
+        set b = "$&bit"
+        alter vf$b dc = $&level
+        let bit = bit + 1
+      end
+      save v(tank_p) v(tank_n)
+      tran 5p 6n 0 12.5p
+      set tran_plot = $curplot
+
+      * Period over cycles 2 to 7. The first run also times two sines of known frequency on its own time
+      * points. A run with fewer than seven cycles fails its measure, and run-deck fails on that error.
+      let signals = 1
+      if $measure_tested = 0
+        let signals = 3
+      end
+      let signal = 0
+      while signal < signals
+        if signal = 0
+          let vdiff = v(tank_p) - v(tank_n)
+        end
+        if signal = 1
+          let vdiff = sin(2 * pi * 1.6e9 * time + 0.3)
+        end
+        if signal = 2
+          let vdiff = sin(2 * pi * 1.25e9 * time + 0.3)
+        end
+        let t_first = -1
+        let t_last = -1
+        meas tran t_first when vdiff=0 rise=2
+        meas tran t_last when vdiff=0 rise=7
+        let measured = -1
+        if t_first > 0
+          if t_last > t_first
+            let measured = 5 / (t_last - t_first) / 1e9
+          end
+        end
+        if signal = 0
+          set frequency = "$&measured"
+        else
+          let known = 1.6
+          if signal = 2
+            let known = 1.25
+          end
+          let measure_error = $measure_error + abs(measured - known)
+          set measure_error = "$&measure_error"
+        end
+        let signal = signal + 1
+      end
+      setplot $result_plot
+      set measure_tested = 1
+      destroy $tran_plot
+    end
 
     echo "f_c{$c}_{$f} = $frequency"
     if $frequency < 0
@@ -204,13 +256,57 @@ let coarse_step = (band[3 * above + 1] - band[3 * below + 1]) / (above - below) 
 let fine_up = (fine_curve[32] - fine_curve[16]) / fine_curve[16] * 100
 let fine_down = (fine_curve[16] - fine_curve[0]) / fine_curve[16] * 100
 
+* Band order: adjacent coarse codes at one fine code whose frequency does not rise. The count runs
+* first on a made-up band with one reversal planted at fine 512, which must give exactly 1.
+let planted = vector(64 * 3)
+let planted[34] = planted[31] - 0.5
+let check = 0
+while check < 2
+  let series = planted
+  if check = 1
+    let series = band
+  end
+  let count = 0
+  let k = 0
+  while k < 63
+    let i = 0
+    while i < 3
+      if series[3 * (k + 1) + i] <= series[3 * k + i]
+        let count = count + 1
+      end
+      let i = i + 1
+    end
+    let k = k + 1
+  end
+  if check = 0
+    let order_test = count
+  else
+    let reversals = count
+  end
+  let check = check + 1
+end
+
 echo "failed_runs = $&failed_runs"
+echo "measure_test_error_ghz = $measure_error"
+echo "order_test_reversals = $&order_test"
+let usable = 1
 if failed_runs > 0
   echo "no range figures: $&failed_runs runs measured no frequency"
-else
+  let usable = 0
+end
+if $measure_error > 1e-4
+  echo "no range figures: the period measure missed its known answers"
+  let usable = 0
+end
+if order_test <> 1
+  echo "no range figures: the band order count missed its known answer"
+  let usable = 0
+end
+if usable = 1
   if pairs > 0
     echo "range_low_ghz = $&low"
     echo "range_high_ghz = $&high"
+    echo "band_reversals = $&reversals"
     echo "band_overlap_mhz = $&overlap"
     echo "band_pairs_in_range = $&pairs"
     echo "fine_step_khz = $&fine_step"

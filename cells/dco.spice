@@ -6,6 +6,8 @@
 * The switch sits at the virtual ground between the two MIMs. An open unit has both sides held near
 * 1.0 V through poly, so the junctions stay reverse biased over the whole swing, and its gate-to-side
 * voltage is that level plus the side swing instead of vdd plus the swing.
+* The side resistors are high_po. With xhigh_po, whose body is a behavioural resistance that turns
+* negative far off the rails, the operating point put sides near 1e8 V at some codes.
 .subckt dco_coarse_unit tank_p tank_n switch_gate side_bias vss copies=1
 xcp tank_p side_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult={copies}   $ 34 fF, span set by the MIM corners
 xcn tank_n side_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult={copies}
