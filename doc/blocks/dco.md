@@ -27,7 +27,7 @@ The ratio of 22 comes from the real bias block. Its current runs from about 68 �
 
 ## Coarse bank
 
-Each coarse unit is two 34 fF MIMs (4 x 4 µm) in series with a 5/0.15 µm NMOS switch at the virtual ground between them. Bit k is one instance of the unit with m = 2^k. The first inverter of a bit drives the switch gates, and a second inverter, the side driver, drives both sides of every unit of the bit through 300 kΩ res_xhigh_po resistors.
+Each coarse unit is two 34 fF MIMs (4 x 4 µm) in series with a 5/0.15 µm NMOS switch at the virtual ground between them. Bit k is one instance of the unit with m = 2^k. The first inverter of a bit drives the switch gates, and a second inverter, the side driver, drives both sides of every unit of the bit through 300 kΩ res_high_po resistors (0.35 x 300 µm). These were res_xhigh_po at first, whose model let the operating point put the sides near 1e8 V at some codes (see the failure note on the coarse side resistors).
 
 The side driver takes its levels from two bank references made inside the DCO by a res_high_po divider across the supply (3.3 µA), each decoupled by a 0.8 pF MIM:
 
@@ -57,13 +57,13 @@ benches/dco_stress.sp takes, for every device of the DCO (coarse switches, their
 | Corner | Largest device voltage (V) | Where | Code | Swing, smallest to largest (V pp differential) | Run |
 |---|---|---|---|---|---|
 | tt, -40 °C | 1.831 | coarse switch and its gate driver | 21, 1023 | 1.17 to 2.06 | schematic, dco_stress |
-| tt, 125 °C | 1.832 | coarse switch and its gate driver | 21, 1023 | 0.89 to 1.81 | schematic, dco_stress |
-| ss, -40 °C | 1.729 | coarse switch and its gate driver | 21, 1023 | 0.64 to 1.41 | schematic, dco_stress |
-| ss, 125 °C | 1.723 | bank drivers | 63, 1023 | 0.30 to 1.13 | schematic, dco_stress |
-| ff, -40 °C | 1.924 | bank drivers | 63, 1023 | 2.02 to 2.70 | schematic, dco_stress |
-| ff, 125 °C | 1.929 | coarse switch and its gate driver | 0, 1023 | 1.75 to 2.56 | schematic, dco_stress |
+| tt, 125 °C | 1.831 | coarse switch and its gate driver | 21, 1023 | 0.89 to 1.80 | schematic, dco_stress |
+| ss, -40 °C | 1.729 | coarse switch and its gate driver | 21, 1023 | 0.64 to 1.40 | schematic, dco_stress |
+| ss, 125 °C | 1.723 | bank drivers | 63, 1023 | 0.30 to 1.12 | schematic, dco_stress |
+| ff, -40 °C | 1.923 | bank drivers | 63, 1023 | 2.02 to 2.69 | schematic, dco_stress |
+| ff, 125 °C | 1.929 | coarse switch and its gate driver | 0, 1023 | 1.75 to 2.55 | schematic, dco_stress |
 
-The tt and ff runs and the ss run at -40 °C were made before the bank divider moved from res_xhigh_po to res_high_po. That change moves no DC level at those corners (the operating-point table below is after it), and it mended a false operating point at ss and 125 °C, where the run above is after the change. The fast corner keeps only 20 to 30 mV of margin. It is set by the switch gate lines and the bank drivers, whose nodes sit at a rail and carry a little of the tank's ripple past it. Before the bank references, open switches saw 2.2 V at typical and 2.59 V at the fast corner and -40 °C.
+All six runs are with the coarse sides on res_high_po. With res_xhigh_po the run at tt and 125 °C started coarse 42 from a false operating point and printed 7.8e7 V, while the other five read within 2 mV of the figures above. The fast corner keeps only 20 to 30 mV of margin. It is set by the switch gate lines and the bank drivers, whose nodes sit at a rail and carry a little of the tank's ripple past it. Before the bank references, open switches saw 2.2 V at typical and 2.59 V at the fast corner and -40 °C.
 
 ### Operating point and supply
 
@@ -78,7 +78,7 @@ benches/dco_op.sp solves the operating point of the DCO, the bias block and the 
 | ff, -40 °C | yes | 2.38 | 4.49 | 0.655 | 1.046, 0.229 | schematic, dco_op |
 | ff, 125 °C | yes | 3.88 | 7.33 | 0.843 | 1.046, 0.229 | schematic, dco_op |
 
-The DCO stays within its 6 mW budget at every corner but the fast corner at 125 °C, where the bias block gives 162 µA and the DCO draws 7.3 mW (it drew 9.9 mW with the ratio of 31).
+The run with the coarse sides on res_high_po reads the same to the last digit shown, because the side resistors carry no DC current. The DCO stays within its 6 mW budget at every corner but the fast corner at 125 °C, where the bias block gives 162 µA and the DCO draws 7.3 mW (it drew 9.9 mW with the ratio of 31).
 
 ### Mid-code
 
@@ -95,21 +95,39 @@ benches/dco_tuning.sp runs coarse 32 and fine 512 for 30 ns and averages over cy
 
 ### Bands
 
-benches/dco_bands.sp runs every coarse code at fine 0, 512 and 1023, then the fine code every 32 codes at the coarse code nearest 1.6 GHz with fine 512, each as a 6 ns run from the kick timed over cycles 2 to 7. It prints every frequency as `f_c<coarse>_<fine>` for the loop model, and the figures below. The overlap is f(c, 1023) less f(c + 1, 0), smallest over the pairs that reach into 1.56 to 1.64 GHz.
+benches/dco_bands.sp runs every coarse code at fine 0, 512 and 1023, then the fine code every 32 codes at the coarse code nearest 1.6 GHz with fine 512, each as a 6 ns run from the kick timed over cycles 2 to 7. The three codes that the fine curve shares with the first pass are not run again, so a corner takes 222 runs. The bench prints every frequency as `f_c<coarse>_<fine>` for the loop model, and the figures below. The overlap is f(c, 1023) less f(c + 1, 0), smallest over the pairs that reach into 1.56 to 1.64 GHz.
 
-| Figure | tt (1.8 V, 27 °C) | ss (1.71 V, 125 °C) | ff (1.89 V, -40 °C) |
-|---|---|---|---|
-| lowest, coarse 0 fine 0 | 1.3987 GHz | 1.3175 GHz | 1.4806 GHz |
-| highest, coarse 63 fine 1023 | 1.8277 GHz | 1.7352 GHz | 1.8990 GHz |
-| smallest overlap | 101.2 MHz | 6.4 MHz (96.6 MHz without the faulty run at coarse 47) | 104.6 MHz |
-| coarse code nearest 1.6 GHz at fine 512 | 37 | 53 | 18 |
-| coarse step there | 4.92 MHz | 5.63 MHz | 3.99 MHz |
-| fine step, codes 384 to 640 | 122.9 kHz | 117.3 kHz | 116.8 kHz |
-| fine range above and below fine 512 | +4.14, -3.63 % | +3.99, -3.54 % | +3.91, -3.57 % |
-| wall time on a loaded 8-core machine | 14 min (hand run) | 17.9 min | 18.0 min |
-| run | schematic, hand run of the same deck | schematic, dco_bands | schematic, dco_bands |
+The bench checks itself before it prints a range figure. The period measure times 1.6 and 1.25 GHz sines on the first run's own time points and must read both within 0.1 MHz (it reads them within 3 kHz). After the sweep it counts adjacent coarse codes at one fine code whose frequency does not rise (band_reversals), and the same count must find exactly the one reversal planted in a made-up band.
 
-1.56 to 1.64 GHz is covered at every corner with room at both ends. The tt run was a hand run with the kit's continuous models before the bank divider moved to res_high_po (which moves no frequency) and before the fine step was taken over codes 384 to 640; its fine step above is recomputed that way from its raw figures. The slow corner's smallest overlap comes from one faulty run (see the failure note on the band bench). The runs take 225 transients of 6 ns, about 6 s each on this machine when loaded, so the bench does not meet its target of 5 CPU-minutes a corner, and it was not run at the two temperature ends.
+| Corner | Lowest, coarse 0 fine 0 (GHz) | Highest, coarse 63 fine 1023 (GHz) | Smallest overlap (MHz) | Nearest 1.6 GHz at fine 512 | Coarse step there (MHz) | Fine step, codes 384 to 640 (kHz) | Fine range above and below fine 512 (%) | CPU time (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 27 °C | 1.3993 | 1.8242 | 101.3 | 37 | 4.63 | 119.4 | +4.12, -3.67 | 12.3 |
+| tt, -40 °C | 1.4016 | 1.8228 | 100.9 | 37 | 4.67 | 121.8 | +4.05, -3.65 | 13.3 |
+| tt, 125 °C | 1.3936 | 1.8173 | 102.3 | 38 | 4.65 | 122.2 | +4.13, -3.66 | 11.2 |
+| ss, -40 °C | 1.3324 | 1.7396 | 92.7 | 51 | 5.49 | 113.4 | +3.79, -3.48 | 9.9 |
+| ss, 125 °C | 1.3175 | 1.7295 | 97.3 | 53 | 5.52 | 116.6 | +3.97, -3.56 | 11.4 |
+| ff, -40 °C | 1.4807 | 1.8946 | 104.9 | 18 | 3.77 | 116.6 | +3.90, -3.56 | 14.4 |
+| ff, 125 °C | 1.4774 | 1.8961 | 105.9 | 19 | 4.08 | 119.0 | +3.97, -3.65 | 10.8 |
+
+Every run is schematic, dco_bands, with the coarse sides on res_high_po, by `signoff sim` at the corner and temperature named, and at tt and 27 °C by scripts/run-deck as the model bench runs it. The CPU time is ngspice's user time on a loaded 8-core machine. 1.56 to 1.64 GHz is covered everywhere with more than 4 % of room at both ends, and no band is out of order at any corner (band_reversals = 0).
+
+The figures are timed while the swing is still settling from the kick, so each one sits 0.7 to 6.7 MHz from the frequency of the settled oscillator (see the failure note on the band bench's unsettled tank). The range and overlap keep ample margin over that, but the band values that the loop model takes carry the offset.
+
+At the slow corner and 125 °C the same bench before the coarse sides moved to res_high_po read as below (schematic, dco_bands inside the model bench of the first sign-off run of this round, and this round's run).
+
+| Figure | res_xhigh_po sides, 225 runs | res_high_po sides, 222 runs |
+|---|---|---|
+| lowest, coarse 0 fine 0 | 1.3175 GHz | 1.3175 GHz |
+| highest, coarse 63 fine 1023 | 1.7352 GHz | 1.7295 GHz |
+| coarse 47 at fine 0, 512 and 1023 | 1.6137, 1.5737, 1.6346 GHz | 1.5096, 1.5629, 1.6222 GHz |
+| coarse 51 at fine 1023 | 1.6947 GHz | 1.6485 GHz |
+| smallest overlap | 6.4 MHz | 97.3 MHz |
+| coarse code nearest 1.6 GHz at fine 512 | 53 | 53 |
+| coarse step there | 5.63 MHz | 5.52 MHz |
+| fine step, codes 384 to 640 | 117.3 kHz | 116.6 kHz |
+| time for the corner | BEFORE_TIME | 11.4 min CPU |
+
+Coarse 47 and coarse 51 at fine 1023 were runs from false operating points (see the failure note on the coarse side resistors). Apart from them the move to res_high_po shifted the bands by -5.7 to +0.4 MHz at ss and by -4.4 to -0.1 MHz at ff (ff, -40 °C, against the same sign-off run), most at the top, where every unit is open and carries the longer resistor's poly capacitance. The coarse step near 1.6 GHz is 2 to 6 % smaller, and the fine step moved by less than 1 % at ss and ff.
 
 ### Fine steps at the rollovers
 
@@ -132,6 +150,8 @@ Note that three different rollovers read exactly the same step, and the other tw
 - At the slow corner and 125 °C the swing at the low coarse codes is only 0.30 V peak to peak differential (see the failure note on the slow-hot swing). A fixed mirror ratio cannot serve both that corner and the device limit at the cold fast corner, so an amplitude loop or a bias that tracks the coil's loss is still needed.
 - The fast corner at 125 °C draws 7.3 mW against the DCO's 6 mW budget.
 - The start-up bench (benches/dco_startup.sp) now starts the bias block with the supply and runs for 2 µs, because the tail filter's time constant is 0.36 µs. It has not been run on this version, so no start-up time is given.
-- The band bench runs at the three sign-off corners only, not at the temperature ends, and takes about 18 minutes a corner on a loaded machine, over its 5-minute target.
+- The band bench's figures are timed before the swing has settled and sit up to 6.7 MHz from the settled frequency (see the failure note on the band bench's unsettled tank).
+- The band bench takes 10 to 14 CPU-minutes a corner on a loaded machine, over its target of about 6. Each of its 222 runs costs about 0.7 s to rebuild the circuit and about 2.9 s for the 6 ns transient at 50 steps a cycle, and neither the rebuild (a transient that follows another starts from the wrong state) nor the run length (the window ends at cycle 7) can go without changing what the bench measures.
+- The coarse side resistors are 300 µm of high_po each, about 38 mm of poly for the 126 of them, against 5 mm of xhigh_po before. The kit's model puts the poly's capacitance at the two ends, but on silicon it is spread along a line whose RC product is about 3 ns. By our estimate an open side then sees about 75 kΩ at 1.6 GHz instead of 300 kΩ, which would take about 12 % of the coil's loss with every unit open rather than 3 %. The layout should keep the poly near the switch short (for example a short first section), and the extracted run should split each resistor into sections.
 - The fine-step bench resolves about 0.15 LSB (see its table).
 - Not run yet: the mismatch run of the banks, the extracted layout, the crossings of the specification's ranges beyond the two temperature ends, and the noise and impulse sensitivity runs for the model.
