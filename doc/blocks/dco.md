@@ -113,7 +113,7 @@ Every run is schematic, dco_bands, with the coarse sides on res_high_po, by `sig
 
 The figures are timed while the swing is still settling from the kick, so each one sits 0.7 to 6.7 MHz from the frequency of the settled oscillator (see the failure note on the band bench's unsettled tank). The range and overlap keep ample margin over that, but the band values that the loop model takes carry the offset.
 
-At the slow corner and 125 °C the same bench before the coarse sides moved to res_high_po read as below (schematic, dco_bands inside the model bench of the first sign-off run of this round, and this round's run).
+At the slow corner and 125 °C the bench before and after the move of the coarse sides to res_high_po reads as below. Both were run by `signoff sim` in the same session on the same loaded machine, and the run with res_xhigh_po repeats the figures of the first sign-off run of this round exactly (schematic, dco_bands).
 
 | Figure | res_xhigh_po sides, 225 runs | res_high_po sides, 222 runs |
 |---|---|---|
@@ -125,7 +125,8 @@ At the slow corner and 125 °C the same bench before the coarse sides moved to r
 | coarse code nearest 1.6 GHz at fine 512 | 53 | 53 |
 | coarse step there | 5.63 MHz | 5.52 MHz |
 | fine step, codes 384 to 640 | 117.3 kHz | 116.6 kHz |
-| time for the corner | BEFORE_TIME | 11.4 min CPU |
+| operating points that needed gmin stepping | 106 | 0 |
+| CPU time for the corner | 13.5 min | 11.4 min |
 
 Coarse 47 and coarse 51 at fine 1023 were runs from false operating points (see the failure note on the coarse side resistors). Apart from them the move to res_high_po shifted the bands by -5.7 to +0.4 MHz at ss and by -4.4 to -0.1 MHz at ff (ff, -40 °C, against the same sign-off run), most at the top, where every unit is open and carries the longer resistor's poly capacitance. The coarse step near 1.6 GHz is 2 to 6 % smaller, and the fine step moved by less than 1 % at ss and ff.
 
