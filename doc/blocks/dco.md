@@ -111,7 +111,7 @@ The bench checks itself before it prints a range figure. The period measure time
 
 Every run is schematic, dco_bands, with the coarse sides on res_high_po, by `signoff sim` at the corner and temperature named, and at tt and 27 °C by scripts/run-deck as the model bench runs it. The CPU time is ngspice's user time on a loaded 8-core machine. 1.56 to 1.64 GHz is covered everywhere with more than 4 % of room at both ends, and no band is out of order at any corner (band_reversals = 0).
 
-The figures are timed while the swing is still settling from the kick, so each one sits 0.7 to 6.7 MHz from the frequency of the settled oscillator (see the failure note on the band bench's unsettled tank). The range and overlap keep ample margin over that, but the band values that the loop model takes carry the offset.
+The figures are timed while the swing is still settling from the kick, so each one sits 0.2 to 6.7 MHz from the frequency of the settled oscillator (see the failure note on the band bench's unsettled tank). The range and overlap keep ample margin over that, but the band values that the loop model takes carry the offset.
 
 At the slow corner and 125 °C the bench before and after the move of the coarse sides to res_high_po reads as below. Both were run by `signoff sim` in the same session on the same loaded machine, and the run with res_xhigh_po repeats the figures of the first sign-off run of this round exactly (schematic, dco_bands).
 
