@@ -11,3 +11,5 @@ A second attempt with Gear integration, a 1 ps step and a 10 Gohm shunt on every
 1.777 GHz, against 1.624 GHz at fine 512 of the same band, a step twice that of the band's lower half. That
 value was not trusted and the retry was taken out. The cause at coarse 55 is not found, so the range, band
 overlap, bandwidth and peaking rows have no figure at tt (model bench) and are on the list of open items.
+
+The cause was found later: the coarse side resistors were res_xhigh_po, whose behavioural body the operating point could drive to a false solution with side nodes at 1e7 to 1e9 V. They are now res_high_po, and the fault is gone at every code and corner (failure note on the coarse side resistors' false operating point).

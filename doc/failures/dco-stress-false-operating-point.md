@@ -10,3 +10,5 @@ The coarse units' side resistors are still res_xhigh_po, whose plain model holds
 source and gmin stepping scale, the fault that gave coarse sides of about 1e8 V at ss and 125 °C before the bank
 divider moved to res_high_po (failure note on the open switch overstress). Not mended yet; the row is on the
 list of open items. Moving the side resistors to res_high_po, or a nodeset on the side nodes, is the next step.
+
+The cause was found later: the coarse side resistors were res_xhigh_po, whose behavioural body the operating point could drive to a false solution with side nodes at 1e7 to 1e9 V. They are now res_high_po, and the fault is gone at every code and corner (failure note on the coarse side resistors' false operating point).
