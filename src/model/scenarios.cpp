@@ -53,6 +53,7 @@ const char* usage =
     "  --phase FILE          replay: recorded phase table (runs/loop-tt/phase.txt)\n"
     "  --fit 0|1             fit the replay's start phase and offset (1)\n"
     "  --logic core|digital  loop scenarios on the core (core) or on the digital top in bypass\n"
+    "  --starts N            transfer on the digital top: every case from N start cycles (1)\n"
     "  --trace FILE          digital scenarios: cycle table of a run\n"
     "  --only CASE           digital scenarios: that case alone\n";
 
@@ -63,7 +64,7 @@ class Options {
         "params", "seed", "kp", "ki", "kp-hz", "ki-hz", "iir", "dither", "stagger", "fir", "coarse", "fine",
         "start-phase", "offset-ppm", "step-ps", "noise", "phase", "fit", "compensate", "offsets", "quick",
         "kp-track", "ki-track", "step-cycle", "step-cycles", "frequency-hz", "fine-gain-hz", "spread",
-        "start-edge-ps", "cycles", "trace", "only", "logic"};
+        "start-edge-ps", "cycles", "trace", "only", "logic", "starts"};
     for (std::size_t i = 1; i < arguments.size(); i += 2) {
       const std::string& flag = arguments[i];
       if (flag.rfind("--", 0) != 0) throw std::runtime_error("unexpected '" + flag + "'");
@@ -627,6 +628,16 @@ int transfer(const Context& c) {
   const std::string tag = noise ? placeholder_tag(c.params, config.noise) : "";
   r.note(noise ? "device noise on" : "noiseless runs, the detector's own pattern only");
 
+  // Start cycles: the host's writes moved by 0 to starts - 1 reference cycles
+  const double starts_option = c.options.number("starts", 1);
+  if (!(starts_option >= 1 && starts_option <= 64 && starts_option == std::floor(starts_option)))
+    throw std::runtime_error("--starts takes a whole number from 1 to 64");
+  const int starts = static_cast<int>(starts_option);
+  if (starts > 1 && !config.digital) throw std::runtime_error("--starts needs --logic digital");
+  const std::vector<HostWrite> writes = config.host_writes;
+  if (starts > 1) r.note("every case from " + std::to_string(starts) + " start cycles, the host writes moved by 0 to " +
+                         std::to_string(starts - 1) + " reference cycles");
+
   double low = INFINITY, high = -INFINITY, peaking = -INFINITY;
   std::vector<double> cases;
   for (bool spread : {false, true})
@@ -635,20 +646,35 @@ int transfer(const Context& c) {
       const std::string name = std::string(spread ? "spread_on_model_triangle" : "spread_off") + "_" +
                                std::to_string(static_cast<int>(amplitude)) + "ps";
       if (spread) r.note("triangle driven by the model in the spread_on cases");
-      const auto sweep = transfer_sweep(c, config, amplitude, sweep_mhz);
-      for (const auto& point : sweep) {
-        std::ostringstream label;
-        label << "transfer_" << name << "_" << std::fixed << std::setprecision(3) << point.frequency / 1e6 << "mhz_db";
-        r.figure(label.str(), 20 * std::log10(point.magnitude), 2);
+      double case_low = INFINITY, case_high = -INFINITY, case_peaking = -INFINITY;
+      for (int start = 0; start < starts; ++start) {
+        config.host_writes = writes;
+        for (auto& write : config.host_writes) write.time += start * reference_period;
+        const std::string suffix = starts > 1 ? "_start_" + std::to_string(start) : "";
+        const auto sweep = transfer_sweep(c, config, amplitude, sweep_mhz);
+        for (const auto& point : sweep) {
+          std::ostringstream label;
+          label << "transfer_" << name << suffix << "_" << std::fixed << std::setprecision(3) << point.frequency / 1e6
+                << "mhz_db";
+          r.figure(label.str(), 20 * std::log10(point.magnitude), 2);
+        }
+        const double bw = bandwidth(sweep) / 1e6, pk = peaking_db(sweep);
+        r.figure("bandwidth_" + name + suffix + tag + "_mhz", bw, 3);
+        r.figure("peaking_" + name + suffix + tag + "_db", pk, 2);
+        cases.push_back(bw);
+        if (std::isnan(bw)) case_low = NAN;
+        if (!std::isnan(case_low)) case_low = std::min(case_low, bw);
+        case_high = std::max(case_high, bw);
+        case_peaking = std::isnan(pk) || std::isnan(case_peaking) ? NAN : std::max(case_peaking, pk);
       }
-      const double bw = bandwidth(sweep) / 1e6, pk = peaking_db(sweep);
-      r.figure("bandwidth_" + name + tag + "_mhz", bw, 3);
-      r.figure("peaking_" + name + tag + "_db", pk, 2);
-      low = std::min(low, bw);
-      high = std::max(high, bw);
-      cases.push_back(bw);
-      peaking = std::max(peaking, pk);
-      if (std::isnan(bw)) low = NAN;
+      if (starts > 1) {
+        r.figure("bandwidth_" + name + "_low" + tag + "_mhz", case_low, 3);
+        r.figure("bandwidth_" + name + "_high" + tag + "_mhz", case_high, 3);
+        r.figure("peaking_" + name + "_worst" + tag + "_db", case_peaking, 2);
+      }
+      if (!std::isnan(low)) low = std::isnan(case_low) ? NAN : std::min(low, case_low);
+      high = std::max(high, case_high);
+      peaking = std::isnan(case_peaking) || std::isnan(peaking) ? NAN : std::max(peaking, case_peaking);
     }
   r.note("bandwidth_mhz is the lowest of the four cases, the one nearest the floor");
   r.figure("bandwidth" + tag + "_mhz", low, 3);

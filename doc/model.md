@@ -118,7 +118,7 @@ The start-up keys set the DCO's start in the digital scenarios. The drift key is
 | whole | the whole transistor run of the loop bench started alike (options as tenstep, `--cycles`, 600 by default), with the step and without, and the first reference edge from which lock stays high to the end (at least 64 cycles) | 1 |
 | replay | the typical transistor run (coarse 32, fine 660, kp 56, ki 64, IIR shift 3, dither 25, 100 ps step at cycle 8), start phase and frequency offset fitted on the tap errors of the cycles before the first update, then the fine codes compared cycle by cycle | 0.5 |
 | step | 100 ps reference step after 1,500 cycles, the DCO time error averaged over eight start phases | 0.03 |
-| transfer | the four cases at 17 frequencies, four runs each; bandwidth_worst_mhz is the case nearest an end of 0.5 to 2 MHz by ratio | 3 |
+| transfer | the four cases at 17 frequencies, four runs each; bandwidth_worst_mhz is the case nearest an end of 0.5 to 2 MHz by ratio; on the digital top `--starts N` repeats every case with the host's writes moved by 0 to N − 1 reference cycles | 3, 19 a start on the top |
 | jitter | noiseless run, each source alone and all sources, spreading off and on; with `--spread 1` only the noiseless and the total run with spreading on | 5 |
 | bits | 3,000 cycles spreading off and on, bit-use violations | 0.03 |
 | relock | line[0] forced after the three clk_logic edges that start the release, eight states, bandwidth at 20 ps with spreading off and deterministic jitter over 80,000 cycles | 12 |
@@ -149,12 +149,14 @@ ngspice prints a .meas result whose name has 20 characters or more against its `
 
 Stage two runs the model with the chosen settings of attempt 3 (`--compensate 0 --stagger 1 --kp-hz 480000 --ki-hz 1750 --iir 4 --dither 8`), so Kp and Ki follow the corner's own fine step as the gain calibration will make them. The logic now corrects the release of taps 1 to 3 itself (it flips tap k's mc over its first k counts), so the model's own correction stays off, and the bit-use check skips those k counts. With the logic's correction the transfer at tt is the same as with the model's (0.535 MHz and 1.05 dB, model, tt). It prints these rows:
 
+The bandwidth and peaking rows are judged on the digital top as the product runs it, with the settings written as registers in bypass, because the loop core started on the first cycle after reset hides the spreading-off operating points that other starts give (failure note on the spreading-off bandwidth's dependence on the start). Each of the four cases (spreading off and on, 5 and 20 ps) is swept from eight start cycles, the host's writes moved by 0, 1, ... 7 reference cycles, and the rows are the worst of those 32 sweeps. The set of start cycles was fixed before any of its results were seen and must not be made smaller. The lowest and highest bandwidth and the worst peaking of each case follow the rows for reference.
+
 | Figure | From |
 |---|---|
 | range_low_ghz, range_high_ghz | the DCO bench: the lowest and highest of the band ends with the fine code at 0 and 1023 |
 | band_overlap_mhz | the dco_bands bench; not printed with dco_tuning, which has bands 0, 31 to 33 and 63 only |
-| bandwidth_mhz | transfer: the case of the four nearest an end of 0.5 to 2 MHz |
-| peaking_db | transfer: the largest of the four cases |
+| bandwidth_mhz | transfer on the digital top, `--starts 8`: of the 32 sweeps (four cases, eight start cycles) the one nearest an end of 0.5 to 2 MHz |
+| peaking_db | the same runs: the largest peaking of the 32 sweeps |
 | jitter_ps | at ss only: jitter with spreading on, the loop's own pattern and every device noise source together |
 | jitter_deterministic_ps | at ss only: the same run without device noise, for reference |
 | bit_use_violations | bits |
