@@ -154,6 +154,8 @@ LogicOutputs DigitalPort::outputs() const {
   out.band = root.sscg_digital__DOT__band;
   out.fraction = (root.sscg_digital__DOT__ratio - root.sscg_digital__DOT__offset) & 0xffffff;
   out.feed_trim = root.sscg_digital__DOT__feed_trim;
+  out.gain_trim = root.sscg_digital__DOT__gain_trim;
+  out.dither = (root.sscg_digital__DOT__u_logic__DOT__u_sigma_delta__DOT__lfsr & 1) ? 1 : -1;
   return out;
 }
 
@@ -196,6 +198,12 @@ int DigitalPort::read(int address) {
 void DigitalPort::set_feed_trim(std::uint32_t value) {
   auto& top = core_->top;
   top.rootp->sscg_digital__DOT__feed_trim = value & 0xfffff;
+  top.eval();
+}
+
+void DigitalPort::set_gain_trim(int value) {
+  auto& top = core_->top;
+  top.rootp->sscg_digital__DOT__u_gain_control__DOT__trim = value & 0xff;
   top.eval();
 }
 

@@ -42,6 +42,8 @@ struct LogicOutputs {
   int band = 0;
   std::uint32_t fraction = 0;   // modulator fraction in force, 2^-24
   std::uint32_t feed_trim = 0;
+  int gain_trim = 0;
+  int dither = 0;   // modulator dither sign for the next cycle, +1 or -1
 };
 
 class LogicPort {
@@ -99,6 +101,7 @@ class DigitalPort {
   // Scales the feed gain in force, for the model's mistrimmed-feed check
   void scale_feed_trim(double factor);
   void set_feed_trim(std::uint32_t value);
+  void set_gain_trim(int value);
 
  private:
   struct Core;

@@ -54,6 +54,9 @@ const char* usage =
     "  --fit 0|1             fit the replay's start phase and offset (1)\n"
     "  --logic core|digital  loop scenarios on the core (core) or on the digital top in bypass\n"
     "  --starts N            transfer on the digital top: every case from N start cycles (1)\n"
+    "  --gain-enable 0|1     digital top: background gain calibration (on, the reset value)\n"
+    "  --gain-target N       digital top: its correlation target (the reset value)\n"
+    "  --gain-trim N         digital top: gain trim set to N/64 once the loop starts, to start it far off\n"
     "  --trace FILE          digital scenarios: cycle table of a run\n"
     "  --only CASE           digital scenarios: that case alone\n";
 
@@ -64,7 +67,8 @@ class Options {
         "params", "seed", "kp", "ki", "kp-hz", "ki-hz", "iir", "dither", "stagger", "fir", "coarse", "fine",
         "start-phase", "offset-ppm", "step-ps", "noise", "phase", "fit", "compensate", "offsets", "quick",
         "kp-track", "ki-track", "step-cycle", "step-cycles", "frequency-hz", "fine-gain-hz", "spread",
-        "start-edge-ps", "cycles", "trace", "only", "logic", "starts"};
+        "start-edge-ps", "cycles", "trace", "only", "logic", "starts", "gain-enable",
+        "gain-target", "gain-trim"};
     for (std::size_t i = 1; i < arguments.size(); i += 2) {
       const std::string& flag = arguments[i];
       if (flag.rfind("--", 0) != 0) throw std::runtime_error("unexpected '" + flag + "'");
@@ -184,7 +188,21 @@ LoopConfig base(const Context& c) {
     config.host_writes = {{at, 0x06, logic.kp_track},      {at, 0x07, logic.ki_track},
                           {at, 0x0a, logic.iir_shift | logic.dither_shift << 8},
                           {at, 0x0c, logic.coarse_preload}, {at, 0x0d, static_cast<int>(integral & 0xffff)},
-                          {at, 0x0e, static_cast<int>(integral >> 16)}, {at, 0x01, mode_word}, {at, 0x00, 1}};
+                          {at, 0x0e, static_cast<int>(integral >> 16)}, {at, 0x01, mode_word}};
+    if (o.has("gain-enable") || o.has("gain-target") || o.has("gain-trim")) {
+      const double target = o.number("gain-target", 0);
+      if (!(target >= -128 && target <= 127 && target == std::floor(target)))
+        throw std::runtime_error("--gain-target takes a whole number from -128 to 127");
+      const int enable = o.number("gain-enable", 1) != 0;
+      config.host_writes.push_back({at, 0x19, enable | (static_cast<int>(target) & 0xff) << 8});
+    }
+    config.host_writes.push_back({at, 0x00, 1});
+    if (o.has("gain-trim")) {
+      const double trim = o.number("gain-trim", 64);
+      if (!(trim >= 24 && trim <= 192 && trim == std::floor(trim)))
+        throw std::runtime_error("--gain-trim takes a whole number from 24 to 192");
+      config.gain_trim_start = static_cast<int>(trim);
+    }
     config.feed_trim_value = 64 * reference_frequency / c.fine_step;
   } else if (logic_name != "core") {
     throw std::runtime_error("--logic takes core or digital");
@@ -587,7 +605,17 @@ const int transfer_window = 2 * triangle_cycles;
 // The loop's own wander is not tied to the stimulus, so the ratio is averaged
 // over four runs with the sine a quarter period apart and the DCO started at
 // four phases, and only the part that follows the stimulus adds up.
-double transfer_point(const Context& c, LoopConfig config, double frequency, double amplitude_ps) {
+struct TrimRange {
+  int low = 1 << 20;
+  int high = -1;
+  double products = 0;   // successive half tap sums' products and their squares, over the measured cycles
+  double power = 0;
+  long cycles = 0;
+  double block_products[3] = {}, block_power[3] = {};
+};
+
+double transfer_point(const Context& c, LoopConfig config, double frequency, double amplitude_ps,
+                      TrimRange* trims = nullptr) {
   const int runs = 4;
   config.cycles = transfer_settle + transfer_window;
   config.sine_ps = amplitude_ps;
@@ -599,6 +627,29 @@ double transfer_point(const Context& c, LoopConfig config, double frequency, dou
     config.start_phase = c.options.number("start-phase", 0) + run / double(runs);
     const LoopResult result = c.loop.run(config);
     if (run == 0) write_trace(c, result);
+    if (trims && result.gain_trim >= 0) {
+      trims->low = std::min(trims->low, result.gain_trim);
+      trims->high = std::max(trims->high, result.gain_trim);
+    }
+    if (trims)
+      for (std::size_t n = transfer_settle + 1; n < result.cycles.size(); ++n, ++trims->cycles) {
+        const int h = result.cycles[n].tap_sum / 2;
+        trims->products += h * (result.cycles[n - 1].tap_sum / 2);
+        trims->power += h * h;
+      }
+    if (trims)
+      for (int b = 0; b < 3; ++b) {
+        const std::size_t size = 3u << b;
+        double last = 0;
+        for (std::size_t n = transfer_settle; n + size <= result.cycles.size(); n += size) {
+          double sum = 0;
+          for (std::size_t m = n; m < n + size; ++m) sum += result.cycles[m].tap_sum;
+          if (n > transfer_settle) trims->block_products[b] += sum * last;
+          trims->block_power[b] += sum * sum;
+          last = sum;
+        }
+
+      }
     std::vector<double> x, s, t;
     for (const auto& record : result.cycles) {
       x.push_back(record.dco_error);
@@ -613,9 +664,10 @@ double transfer_point(const Context& c, LoopConfig config, double frequency, dou
 }
 
 std::vector<TransferPoint> transfer_sweep(const Context& c, const LoopConfig& config, double amplitude_ps,
-                                          const std::vector<double>& frequencies_mhz) {
+                                          const std::vector<double>& frequencies_mhz, TrimRange* trims = nullptr) {
   std::vector<TransferPoint> sweep;
-  for (double mhz : frequencies_mhz) sweep.push_back({mhz * 1e6, transfer_point(c, config, mhz * 1e6, amplitude_ps)});
+  for (double mhz : frequencies_mhz)
+    sweep.push_back({mhz * 1e6, transfer_point(c, config, mhz * 1e6, amplitude_ps, trims)});
   return sweep;
 }
 
@@ -651,7 +703,16 @@ int transfer(const Context& c) {
         config.host_writes = writes;
         for (auto& write : config.host_writes) write.time += start * reference_period;
         const std::string suffix = starts > 1 ? "_start_" + std::to_string(start) : "";
-        const auto sweep = transfer_sweep(c, config, amplitude, sweep_mhz);
+        TrimRange trims;
+        const auto sweep = transfer_sweep(c, config, amplitude, sweep_mhz, &trims);
+        r.figure("tap_correlation_" + name + suffix + "_per_32", 32 * trims.products / std::max(1L, trims.cycles), 2);
+        r.figure("tap_correlation_" + name + suffix + "_normalised", trims.products / trims.power, 3);
+        for (int b = 0; b < 3; ++b)
+          r.figure("block_" + std::to_string(3 << b) + "_rho_" + name + suffix, trims.block_products[b] / trims.block_power[b], 3);
+        if (trims.high >= 0) {
+          r.figure("gain_trim_" + name + suffix + "_low", trims.low, 0);
+          r.figure("gain_trim_" + name + suffix + "_high", trims.high, 0);
+        }
         for (const auto& point : sweep) {
           std::ostringstream label;
           label << "transfer_" << name << suffix << "_" << std::fixed << std::setprecision(3) << point.frequency / 1e6

@@ -12,6 +12,7 @@ Reset is asserted asynchronously in every domain and released through that domai
 | bit_sync | any | two-flop synchroniser for one level |
 | reset_sync | any | asynchronous assert, two-flop release |
 | calibration | clk | band search, fine-step measurement, gain and feed scaling, reruns and cal_fail |
+| gain_control | clk | background loop-gain trim from the correlation of successive tap sums |
 | serial_divide | clk | one quotient bit a cycle, for the scale factors and the triangle step |
 | monitor_control | clk | monitor gate, aligned or not with the triangle, and the wait for its count |
 | triangle | clk | down-spread triangle offset on the modulator fraction |
@@ -53,8 +54,8 @@ tap0 is not among the analog top's logic ports yet. The analog top must bring ou
 
 | Signal | From | To | Crossing |
 |---|---|---|---|
-| settings and commands (174 bits) | pclk | clk | handshake, 255 pclk cycles to time out |
-| status (92 bits) | clk | pclk | handshake, sent again as soon as the last word has arrived |
+| settings and commands (183 bits) | pclk | clk | handshake, 255 pclk cycles to time out |
+| status (100 bits) | clk | pclk | handshake, sent again as soon as the last word has arrived |
 | lock, loss_of_lock, dropout | clk_mon | pclk | bit_sync each |
 | monitor count and void flag (19 bits) | clk_mon | clk | handshake, the wait timed out in monitor_control |
 | monitor gate | clk | clk_mon | bit_sync, both edges delayed alike |
@@ -132,6 +133,9 @@ Out-of-range values are refused: the accepted copy stays as it was, STATUS bit 9
 | | | 5 | | timed out (clk_mon dead) |
 | | | 6 | | toggles with every new result |
 | 0x18 | FINE_CODE | 9:0 | | fine code in force |
+| 0x19 | GAIN_CONTROL | 0 | 0 | background gain calibration on |
+| | | 15:8 | 0 | correlation target, signed, in the units of the window sum (see Background gain calibration) |
+| 0x1a | GAIN_TRIM | 7:0 | | gain trim in force on the tracking gains, 1/64 (64 is unity) |
 
 Status from clk reaches pclk a few cycles late and stays at its last value while the reference is away. Lock, loss of lock and dropout come straight from clk_mon, so they can be read during a dropout.
 
