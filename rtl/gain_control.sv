@@ -1,11 +1,14 @@
 // Background loop-gain calibration, clk domain. A bang-bang loop whose gain
-// is too low makes runs of decisions of one sign, and one whose gain is too
-// high makes decisions that alternate, so we sum the product of successive
-// half tap sums over a window and compare it with the target: above it the
-// trim on Kp and Ki rises by about 3 %, below it falls by as much. The trim
-// is held while the loop is not tracking and goes back to unity on clear.
+// is too low wanders, so successive stretches of its tap sum agree in sign,
+// and one whose gain is too high overshoots, so they alternate. We sum the
+// tap sum over blocks of 12 cycles, which a whole number of the modulator's
+// patterns at 1/3 and 2/3 fill, and over a window of 32 blocks compare the
+// normalised correlation of successive block sums with the target: above it
+// the trim on Kp and Ki rises by about 3 %, below it falls by as much. The
+// trim is held while the loop is not tracking and goes back to unity on clear.
 module gain_control #(
-  parameter int WINDOW = 32,
+  parameter int BLOCK  = 12,
+  parameter int BLOCKS = 32,
   parameter logic [7:0] UNITY   = 8'd64,
   parameter logic [7:0] LOWEST  = 8'd24,
   parameter logic [7:0] HIGHEST = 8'd192
@@ -21,23 +24,35 @@ module gain_control #(
   output logic [7:0]        trim
 );
 
-  // Product of this and the last half tap sum, -4 to 4
-  logic signed [2:0]  half, half_last;
-  logic signed [5:0]  product;
-  logic               have_last;
+  localparam int CYCLE_BITS = $clog2(BLOCK);
+  localparam int BLOCK_BITS = $clog2(BLOCKS);
 
-  assign half    = 3'(tap_sum >>> 1);
-  assign product = 6'(half * half_last);
+  // Block sums, at most 4 * BLOCK either way
+  logic signed [9:0]      block_sum, block_next, block_last;
+  logic [CYCLE_BITS-1:0]  cycle;
+  logic [BLOCK_BITS-1:0]  blocks;
+  logic                   have_last, block_end, window_end;
 
-  // Window sum, at most 4 * WINDOW either way
-  localparam int COUNT_BITS = $clog2(WINDOW);
+  assign block_next = block_sum + 10'(tap_sum);
+  assign block_end  = cycle == CYCLE_BITS'(BLOCK - 1);
+  assign window_end = block_end && have_last && blocks == BLOCK_BITS'(BLOCKS - 1);
 
-  logic signed [11:0]     correlation, correlation_next;
-  logic [COUNT_BITS-1:0]  count;
-  logic                   window_end;
+  // Correlation and power over the window
+  logic signed [19:0] product;
+  logic        [19:0] square;
+  logic signed [27:0] correlation, correlation_next;
+  logic        [27:0] power, power_next;
 
-  assign correlation_next = correlation + 12'(product);
-  assign window_end       = count == COUNT_BITS'(WINDOW - 1);
+  assign product          = 20'(block_next * block_last);
+  assign square           = 20'(block_next * block_next);
+  assign correlation_next = correlation + 28'(product);
+  assign power_next       = power + 28'(square);
+
+  // Normalised against the target, in 1/128: 128 * correlation against target * power
+  logic signed [36:0] scaled_correlation, scaled_power;
+
+  assign scaled_correlation = 37'(correlation_next) <<< 7;
+  assign scaled_power       = 37'(target) * $signed({9'd0, power_next});
 
   // Trim steps of 1/32 of itself, at least one code
   logic [7:0] step, raised, lowered;
@@ -49,28 +64,44 @@ module gain_control #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       trim        <= UNITY;
-      correlation <= '0;
-      count       <= '0;
-      half_last   <= '0;
+      block_sum   <= '0;
+      block_last  <= '0;
+      cycle       <= '0;
+      blocks      <= '0;
       have_last   <= 1'b0;
+      correlation <= '0;
+      power       <= '0;
     end else if (clear || !enable || !tracking) begin
       if (clear) trim <= UNITY;
-      correlation <= '0;
-      count       <= '0;
+      block_sum   <= '0;
+      cycle       <= '0;
+      blocks      <= '0;
       have_last   <= 1'b0;
+      correlation <= '0;
+      power       <= '0;
+    end else if (!block_end) begin
+      cycle     <= cycle + 1'b1;
+      block_sum <= block_next;
     end else begin
-      half_last <= half;
-      have_last <= 1'b1;
+      cycle      <= '0;
+      block_sum  <= '0;
+      block_last <= block_next;
+      have_last  <= 1'b1;
 
+      // The first block of a run only starts the chain
       if (have_last) begin
-        count <= count + 1'b1;
         if (window_end) begin
+          blocks      <= '0;
           correlation <= '0;
-          count       <= '0;
-          if (correlation_next > 12'(target))      trim <= raised;
-          else if (correlation_next < 12'(target)) trim <= lowered;
+          power       <= '0;
+          if (power_next != 0) begin
+            if (scaled_correlation > scaled_power)      trim <= raised;
+            else if (scaled_correlation < scaled_power) trim <= lowered;
+          end
         end else begin
+          blocks      <= blocks + 1'b1;
           correlation <= correlation_next;
+          power       <= power_next;
         end
       end
     end

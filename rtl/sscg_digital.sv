@@ -31,7 +31,7 @@ module sscg_digital (
 
   // Reset values of the settings, shared by the host copy and the clk copy
   localparam logic [15:0] DEPTH_DEFAULT       = 16'd8738;
-  localparam logic [7:0]  GAIN_TARGET         = 8'd0;
+  localparam logic [7:0]  GAIN_TARGET         = 8'hd3;  // -45/128
   localparam logic [15:0] HALF_PERIOD_DEFAULT = 16'd1000;
   localparam logic [23:0] STEP_DEFAULT =
     24'((32'(DEPTH_DEFAULT) * 256 + 32'(HALF_PERIOD_DEFAULT) / 2) / 32'(HALF_PERIOD_DEFAULT));
@@ -469,13 +469,16 @@ module sscg_digital (
     end
 
   // Background gain calibration, from unity again whenever the calibration
-  // has scaled the gains
+  // has scaled the gains or new settings apply. It runs only in lock and
+  // while the triangle moves the fraction: at a fixed fraction the loop's own
+  // pattern among the taps' thresholds sets the block correlation, not the
+  // loop gain, so the trim is held.
   gain_control u_gain_control (
     .clk      (clk),
     .rst_n    (rst_clk_n),
-    .clear    (scaled || restart),
+    .clear    (scaled || restart || apply_now),
     .enable   (gain_enable),
-    .tracking (running && !acquire),
+    .tracking (running && !acquire && spreading && core_lock),
     .tap_sum  (tap_sum),
     .target   (gain_target),
     .trim     (gain_trim)

@@ -134,7 +134,7 @@ Out-of-range values are refused: the accepted copy stays as it was, STATUS bit 9
 | | | 6 | | toggles with every new result |
 | 0x18 | FINE_CODE | 9:0 | | fine code in force |
 | 0x19 | GAIN_CONTROL | 0 | 0 | background gain calibration on |
-| | | 15:8 | 0 | correlation target, signed, in the units of the window sum (see Background gain calibration) |
+| | | 15:8 | 0xd3 | correlation target, signed, in 1/128 (−45) |
 | 0x1a | GAIN_TRIM | 7:0 | | gain trim in force on the tracking gains, 1/64 (64 is unity) |
 
 Status from clk reaches pclk a few cycles late and stays at its last value while the reference is away. Lock, loss of lock and dropout come straight from clk_mon, so they can be read during a dropout.
@@ -166,6 +166,29 @@ The search runs again when the integral stays at an end for 1024 cycles or the l
 The triangle offset grows from 0 at the top by step every cycle for half_period cycles and falls back alike. The modulator gets ratio − offset. The step is (depth × 256 + half_period / 2) / half_period, 2237 for the defaults, so the bottom is 2 237 000 / 2^24 = 0.13334 below 2/3 and the period is 2000 cycles (tb_registers). The triangle runs only once the calibration has started the loop, and sits at its top otherwise.
 
 The feed into the loop filter is −offset × feed gain / 2^24, in 1/64 LSB after the IIR. The feed gain starts from the calibration and is trimmed in the background. Over each period the tap sum is summed with the sign of the ramp (+ while the fraction rises). A feed that is too small leaves the DCO slow on the way up and fast on the way down, so the sum comes out positive. At each top with lock up, a sum above 64 raises the feed gain by 1/128 and one below −64 lowers it alike. In tb_digital a feed set 10 % low or high moved one step the right way within three periods, with lock held throughout. The trim is slow, 0.8 % a period, so a feed 10 % off takes about 13 periods (0.43 ms) to come back.
+
+## Background gain calibration
+
+The one-time scaling from the fine span sets the DCO's part of the loop gain, but the bang-bang detector's gain depends on how the phase error spreads around the taps' thresholds, and that changes with the corner, the stimulus and the cycle at which the loop started. The block gain_control trims the tracking Kp and Ki together, by the same factor, from how the tap sum behaves in operation. A loop whose gain is too low wanders, so successive stretches of its tap sum agree in sign, and a loop whose gain is too high overshoots, so they alternate.
+
+We sum the tap sum over blocks of 12 cycles and, over a window of 32 blocks (384 cycles, 6.4 µs), accumulate the products of successive block sums (the correlation) and their squares (the power). At the end of the window 128 × correlation is compared with target × power. Above it the trim rises by trim/32 (at least one code), below it it falls alike, and it stays where it is on a tie or on a window without any decision. The trim is in 1/64, from 24 to 192 (0.375 to 3), and 64 after reset. The gains in force are the registers × gain reference / span × trim / 64.
+
+The block of 12 cycles is a whole number of the modulator's short patterns at 1/3 and 2/3. The correlation of successive single tap sums, the usual measure for a one-bit detector, does not work here. The four taps see the modulator's quantization error, and that pattern sets the tap-sum statistics: over a factor of two in the gain the lag-one correlation moved by less than 0.01, while its scatter between start cycles was about as large (model, tt, transfer on the digital top). The block correlation moved from −0.33 to −0.45 over the same factor two with spreading on (5 ps case).
+
+The trim runs only in lock, in the tracking gear, with the calibration done and the triangle running. With spreading off the fraction is fixed, the loop settles among the taps' thresholds, and the block correlation follows that operating point rather than the loop gain. In that state a free-running trim settled at 0.56 to 0.6 of unity and took the 20 ps bandwidth down from 0.36 to 0.27 MHz at tt (model). So the trim is held there. It returns to unity whenever the cold-start calibration has scaled the gains, on a restart and when new settings apply, because a new ratio or new gains make the old trim meaningless. A ratio change in tb_registers loses lock for about 1,900 cycles, and a trim left below unity made that longer than the 2,048 cycles after which the search runs again.
+
+The target of −45/128 was chosen on the model at tt so that the spreading-on bandwidth sits near 0.58 MHz. Successive windows move the trim by about 3 % at most, so from half of unity it takes about 25 windows (0.16 ms) to come back. Its wander in lock is a few codes either way.
+
+| Case (tb_gain_control) | Trim after |
+|---|---|
+| block sums of one sign, one window, from 64 | 66 |
+| block sums alternating, one window, from 68 | 66 |
+| correlation 0 at targets 0, −1/128 and +1/128 | 64, 66, 62 |
+| correlation 0.8 (102.4/128) at targets 102 and 103 | 66, 62 |
+| no decisions, two windows | 64 |
+| disabled, or part of a window before a hold | 64 |
+| many windows one way | 192 and 24, one code a step at 24 |
+| clear, reset | 64 |
 
 ## Lock detector
 
