@@ -175,9 +175,17 @@ We sum the tap sum over blocks of 12 cycles and, over a window of 32 blocks (384
 
 The block of 12 cycles is a whole number of the modulator's short patterns at 1/3 and 2/3. The correlation of successive single tap sums, the usual measure for a one-bit detector, does not work here. The four taps see the modulator's quantization error, and that pattern sets the tap-sum statistics: over a factor of two in the gain the lag-one correlation moved by less than 0.01, while its scatter between start cycles was about as large (model, tt, transfer on the digital top). The block correlation moved from −0.33 to −0.45 over the same factor two with spreading on (5 ps case).
 
-The trim runs only in lock, in the tracking gear, with the calibration done and the triangle running. With spreading off the fraction is fixed, the loop settles among the taps' thresholds, and the block correlation follows that operating point rather than the loop gain. In that state a free-running trim settled at 0.56 to 0.6 of unity and took the 20 ps bandwidth down from 0.36 to 0.27 MHz at tt (model). So the trim is held there. It returns to unity whenever the cold-start calibration has scaled the gains, on a restart and when new settings apply, because a new ratio or new gains make the old trim meaningless. A ratio change in tb_registers loses lock for about 1,900 cycles, and a trim left below unity made that longer than the 2,048 cycles after which the search runs again.
+The trim runs only in lock, in the tracking gear, with the calibration done and the triangle running. With spreading off the fraction is fixed, the loop settles among the taps' thresholds, and the block correlation follows that operating point rather than the loop gain. In that state a free-running trim (target −38/128) settled at 0.56 to 0.6 of unity and took the 20 ps bandwidth from 0.36 and 0.42 down to 0.27 and 0.29 MHz at tt (model, two start cycles). So the trim is held there. It returns to unity whenever the cold-start calibration has scaled the gains, on a restart and when new settings apply, because a new ratio or new gains make the old trim meaningless. A ratio change in tb_registers loses lock for nearly the 2,048 cycles after which the search runs again, and a trim left a few percent below unity made it longer than that.
 
-The target of −45/128 was chosen on the model at tt so that the spreading-on bandwidth sits near 0.58 MHz. Successive windows move the trim by about 3 % at most, so from half of unity it takes about 25 windows (0.16 ms) to come back. Its wander in lock is a few codes either way.
+The calibration is off after reset (GAIN_CONTROL bit 0), because it does not yet hold the loop's 0.52 to 0.64 MHz window. The target of −45/128 was chosen on the model at tt so that the spreading-on bandwidth sits near 0.58 MHz. With it on, and the trim settled over 20,000 cycles before each sweep, the spreading-on bandwidths over the eight start cycles of the bandwidth row were as follows (model, transfer on the digital top).
+
+| Corner | 5 ps, calibration off | 5 ps, on | 20 ps, calibration off | 20 ps, on | Settled trims |
+|---|---|---|---|---|---|
+| tt | 0.559 to 0.601 | 0.527 to 0.668 | 0.545 to 0.565 | 0.570 to 0.675 | 60 to 72 |
+| ss | 0.515 to 0.582 | 0.410 to 0.549 | 0.530 to 0.561 | 0.469 to 0.576 | 50 to 61 |
+| ff | 0.504 to 0.620 | 0.460 to 0.565 | 0.562 to 0.587 | 0.514 to 0.584 | 54 to 60 |
+
+So the block correlation at a given bandwidth differs between corners, and at one corner the trim settles at different values from different starts. A fixed target makes the slow and fast corners worse and widens the spread at tt. The trim does move the right way: from 32 and from 128 it came back to between 52 and 78 within 120,000 cycles at tt (model test). A window moves it by about 3 % at most, so coming back from half of unity takes at least 25 windows (0.16 ms), but near the target the sign of a window's decision is nearly random, so in the model it took tens of thousands of cycles and the trim then wanders by several codes.
 
 | Case (tb_gain_control) | Trim after |
 |---|---|

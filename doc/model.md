@@ -149,7 +149,20 @@ ngspice prints a .meas result whose name has 20 characters or more against its `
 
 Stage two runs the model with the chosen settings of attempt 3 (`--compensate 0 --stagger 1 --kp-hz 480000 --ki-hz 1750 --iir 4 --dither 8`), so Kp and Ki follow the corner's own fine step as the gain calibration will make them. The logic now corrects the release of taps 1 to 3 itself (it flips tap k's mc over its first k counts), so the model's own correction stays off, and the bit-use check skips those k counts. With the logic's correction the transfer at tt is the same as with the model's (0.535 MHz and 1.05 dB, model, tt). It prints these rows:
 
-The bandwidth and peaking rows are judged on the digital top as the product runs it, with the settings written as registers in bypass, because the loop core started on the first cycle after reset hides the spreading-off operating points that other starts give (failure note on the spreading-off bandwidth's dependence on the start). Each of the four cases (spreading off and on, 5 and 20 ps) is swept from eight start cycles, the host's writes moved by 0, 1, ... 7 reference cycles, and the rows are the worst of those 32 sweeps. The set of start cycles was fixed before any of its results were seen and must not be made smaller. The lowest and highest bandwidth and the worst peaking of each case follow the rows for reference.
+The bandwidth and peaking rows are judged on the digital top as the product runs it, with the settings written as registers in bypass, because the loop core started on the first cycle after reset hides the spreading-off operating points that other starts give (failure note on the spreading-off bandwidth's dependence on the start). Each of the four cases (spreading off and on, 5 and 20 ps) is swept from eight start cycles, the host's writes moved by 0, 1, ... 7 reference cycles, and the rows are the worst of those 32 sweeps. The set of start cycles was fixed before any of its results were seen and must not be made smaller. The lowest and highest bandwidth and the worst peaking of each case follow the rows for reference. The transfer on the digital top takes about 19 s a start, so the rows take about 2.5 CPU-minutes a corner. The core's transfer and the comparison run on the top that the bench ran before are left out.
+
+Under this rule the rows are well outside the specification with spreading off (model, runs/model/bandwidth-start-cycles-before.txt):
+
+| Case | tt (MHz) | ss (MHz) | ff (MHz) |
+|---|---|---|---|
+| spreading off, 5 ps | 1.025 to 1.252 | 0.386 to 1.209 | 0.420 to 1.162 |
+| spreading off, 20 ps | 0.357 to 0.580 | 0.251 to 0.503 | 0.272 to 0.583 |
+| spreading on, 5 ps | 0.559 to 0.601 | 0.515 to 0.582 | 0.504 to 0.620 |
+| spreading on, 20 ps | 0.545 to 0.565 | 0.530 to 0.561 | 0.562 to 0.587 |
+| bandwidth_mhz | 0.357 | 0.251 | 0.272 |
+| peaking_db | 2.88 | 1.95 | 1.70 |
+
+The background gain calibration (Loop logic, Background gain calibration) is off after reset and so does not change these rows. `--gain-target N` turns it on with that target in the model's digital runs, `--gain-trim N` starts the trim at N/64 once the loop runs, and `--gain-settle N` lets the transfer settle the trim over N cycles without the sine before each case and start. The transfer also prints, for reference, the normalised correlation of successive half tap sums and of successive 12-cycle block sums over its measured cycles.
 
 | Figure | From |
 |---|---|
@@ -292,5 +305,5 @@ With spreading off, the lock detector's toggle rule held lock back until about 3
 
 `--logic digital` runs the loop scenarios (transfer, jitter, bits, step) on the digital top in bypass. The preloads, gains, IIR shift and dither are written as registers, the span preload equals the gain reference so that the gains in force are the registers, the loop starts in the tracking gear, and the feed gain in force is set to the model's 60 MHz × 64 / fine step once the top has scaled it (the background trim then runs as in the product). The relock, tenstep, whole and replay scenarios stay on the core, because they preset the delay line or count cycles from reset.
 
-At ss the jitter with spreading on is 2.735 ps deterministic on the top against 2.703 ps on the core, and the bit-use check finds no violation in 23,404 captures. The spreading-on bandwidths agree within 0.07 MHz at every corner, but the spreading-off ones do not: with 20 ps the top gives 0.416, 0.307 and 0.287 MHz at tt, ss and ff against 0.610, 0.596 and 0.636 on the core, because with a fixed fraction the loop keeps an operating point that depends on the cycle it started on (failure note on the spreading-off bandwidth's dependence on the start). The model bench prints these figures beside the bandwidth row.
+At ss the jitter with spreading on is 2.735 ps deterministic on the top against 2.703 ps on the core, and the bit-use check finds no violation in 23,404 captures. The spreading-on bandwidths agree within 0.07 MHz at every corner, but the spreading-off ones do not: with 20 ps the top gives 0.416, 0.307 and 0.287 MHz at tt, ss and ff against 0.610, 0.596 and 0.636 on the core, because with a fixed fraction the loop keeps an operating point that depends on the cycle it started on (failure note on the spreading-off bandwidth's dependence on the start). The bandwidth and peaking rows are now judged on the top over eight start cycles (Model bench).
 
