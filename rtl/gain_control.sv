@@ -1,11 +1,8 @@
 // Background loop-gain calibration, clk domain. A bang-bang loop whose gain
-// is too low wanders, so successive stretches of its tap sum agree in sign,
-// and one whose gain is too high overshoots, so they alternate. We sum the
-// tap sum over blocks of 12 cycles, which a whole number of the modulator's
-// patterns at 1/3 and 2/3 fill, and over a window of 32 blocks compare the
-// normalised correlation of successive block sums with the target: above it
-// the trim on Kp and Ki rises by about 3 %, below it falls by as much. The
-// trim is held while the loop is not tracking and goes back to unity on clear.
+// is too low wanders, so successive 12-cycle sums of its tap sum agree in
+// sign, and one whose gain is too high overshoots, so they alternate. Every
+// 32 blocks the normalised correlation of successive block sums is compared
+// with the target, and the trim on Kp and Ki rises or falls by about 3 %.
 module gain_control #(
   parameter int BLOCK  = 12,
   parameter int BLOCKS = 32,
@@ -27,7 +24,9 @@ module gain_control #(
   localparam int CYCLE_BITS = $clog2(BLOCK);
   localparam int BLOCK_BITS = $clog2(BLOCKS);
 
-  // Block sums, at most 4 * BLOCK either way
+  // Block sums, at most 4 * BLOCK either way. Twelve cycles hold whole
+  // periods of the modulator's short patterns at 1/3 and 2/3, which would
+  // otherwise swamp the correlation of single tap sums.
   logic signed [9:0]      block_sum, block_next, block_last;
   logic [CYCLE_BITS-1:0]  cycle;
   logic [BLOCK_BITS-1:0]  blocks;

@@ -155,7 +155,6 @@ LogicOutputs DigitalPort::outputs() const {
   out.fraction = (root.sscg_digital__DOT__ratio - root.sscg_digital__DOT__offset) & 0xffffff;
   out.feed_trim = root.sscg_digital__DOT__feed_trim;
   out.gain_trim = root.sscg_digital__DOT__gain_trim;
-  out.dither = (root.sscg_digital__DOT__u_logic__DOT__u_sigma_delta__DOT__lfsr & 1) ? 1 : -1;
   return out;
 }
 

@@ -43,7 +43,6 @@ struct LogicOutputs {
   std::uint32_t fraction = 0;   // modulator fraction in force, 2^-24
   std::uint32_t feed_trim = 0;
   int gain_trim = 0;
-  int dither = 0;   // modulator dither sign for the next cycle, +1 or -1
 };
 
 class LogicPort {

@@ -100,7 +100,6 @@ struct CycleRecord {
   double fraction = 0;       // modulator fraction in force at this cycle's clk_logic edge
   int monitor_gate = 0;
   int loop_ready = 0;
-  int dither = 0;
 };
 
 struct LoopResult {
