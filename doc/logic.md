@@ -12,6 +12,7 @@ Reset is asserted asynchronously in every domain and released through that domai
 | bit_sync | any | two-flop synchroniser for one level |
 | reset_sync | any | asynchronous assert, two-flop release |
 | calibration | clk | band search, fine-step measurement, gain and feed scaling, reruns and cal_fail |
+| gain_control | clk | background loop-gain trim from the correlation of successive tap sums |
 | serial_divide | clk | one quotient bit a cycle, for the scale factors and the triangle step |
 | monitor_control | clk | monitor gate, aligned or not with the triangle, and the wait for its count |
 | triangle | clk | down-spread triangle offset on the modulator fraction |
@@ -53,8 +54,8 @@ tap0 is not among the analog top's logic ports yet. The analog top must bring ou
 
 | Signal | From | To | Crossing |
 |---|---|---|---|
-| settings and commands (174 bits) | pclk | clk | handshake, 255 pclk cycles to time out |
-| status (92 bits) | clk | pclk | handshake, sent again as soon as the last word has arrived |
+| settings and commands (183 bits) | pclk | clk | handshake, 255 pclk cycles to time out |
+| status (100 bits) | clk | pclk | handshake, sent again as soon as the last word has arrived |
 | lock, loss_of_lock, dropout | clk_mon | pclk | bit_sync each |
 | monitor count and void flag (19 bits) | clk_mon | clk | handshake, the wait timed out in monitor_control |
 | monitor gate | clk | clk_mon | bit_sync, both edges delayed alike |
@@ -132,6 +133,9 @@ Out-of-range values are refused: the accepted copy stays as it was, STATUS bit 9
 | | | 5 | | timed out (clk_mon dead) |
 | | | 6 | | toggles with every new result |
 | 0x18 | FINE_CODE | 9:0 | | fine code in force |
+| 0x19 | GAIN_CONTROL | 0 | 0 | background gain calibration on |
+| | | 15:8 | 0xd3 | correlation target, signed, in 1/128 (−45) |
+| 0x1a | GAIN_TRIM | 7:0 | | gain trim in force on the tracking gains, 1/64 (64 is unity) |
 
 Status from clk reaches pclk a few cycles late and stays at its last value while the reference is away. Lock, loss of lock and dropout come straight from clk_mon, so they can be read during a dropout.
 
@@ -162,6 +166,37 @@ The search runs again when the integral stays at an end for 1024 cycles or the l
 The triangle offset grows from 0 at the top by step every cycle for half_period cycles and falls back alike. The modulator gets ratio − offset. The step is (depth × 256 + half_period / 2) / half_period, 2237 for the defaults, so the bottom is 2 237 000 / 2^24 = 0.13334 below 2/3 and the period is 2000 cycles (tb_registers). The triangle runs only once the calibration has started the loop, and sits at its top otherwise.
 
 The feed into the loop filter is −offset × feed gain / 2^24, in 1/64 LSB after the IIR. The feed gain starts from the calibration and is trimmed in the background. Over each period the tap sum is summed with the sign of the ramp (+ while the fraction rises). A feed that is too small leaves the DCO slow on the way up and fast on the way down, so the sum comes out positive. At each top with lock up, a sum above 64 raises the feed gain by 1/128 and one below −64 lowers it alike. In tb_digital a feed set 10 % low or high moved one step the right way within three periods, with lock held throughout. The trim is slow, 0.8 % a period, so a feed 10 % off takes about 13 periods (0.43 ms) to come back.
+
+## Background gain calibration
+
+The one-time scaling from the fine span sets the DCO's part of the loop gain, but the bang-bang detector's gain depends on how the phase error spreads around the taps' thresholds, and that changes with the corner, the stimulus and the cycle at which the loop started. The block gain_control trims the tracking Kp and Ki together, by the same factor, from how the tap sum behaves in operation. A loop whose gain is too low wanders, so successive stretches of its tap sum agree in sign, and a loop whose gain is too high overshoots, so they alternate.
+
+We sum the tap sum over blocks of 12 cycles and, over a window of 32 blocks (384 cycles, 6.4 µs), accumulate the products of successive block sums (the correlation) and their squares (the power). At the end of the window 128 × correlation is compared with target × power. Above it the trim rises by trim/32 (at least one code), below it it falls alike, and it stays where it is on a tie or on a window without any decision. The trim is in 1/64, from 24 to 192 (0.375 to 3), and 64 after reset. The gains in force are the registers × gain reference / span × trim / 64.
+
+The block of 12 cycles is a whole number of the modulator's short patterns at 1/3 and 2/3. The correlation of successive single tap sums, the usual measure for a one-bit detector, does not work here. The four taps see the modulator's quantization error, and that pattern sets the tap-sum statistics: over a factor of two in the gain the lag-one correlation moved by less than 0.01, while its scatter between start cycles was about as large (model, tt, transfer on the digital top). The block correlation moved from −0.33 to −0.45 over the same factor two with spreading on (5 ps case).
+
+The trim runs only in lock, in the tracking gear, with the calibration done and the triangle running. With spreading off the fraction is fixed, the loop settles among the taps' thresholds, and the block correlation follows that operating point rather than the loop gain. In that state a free-running trim (target −38/128) settled at 0.56 to 0.6 of unity and took the 20 ps bandwidth from 0.36 and 0.42 down to 0.27 and 0.29 MHz at tt (model, two start cycles). So the trim is held there. It returns to unity whenever the cold-start calibration has scaled the gains, on a restart and when new settings apply, because a new ratio or new gains make the old trim meaningless. A ratio change in tb_registers loses lock for nearly the 2,048 cycles after which the search runs again, and a trim left a few percent below unity made it longer than that.
+
+The calibration is off after reset (GAIN_CONTROL bit 0), because it does not yet hold the loop's 0.52 to 0.64 MHz window. The target of −45/128 was chosen on the model at tt so that the spreading-on bandwidth sits near 0.58 MHz. With it on, and the trim settled over 20,000 cycles before each sweep, the spreading-on bandwidths over the eight start cycles of the bandwidth row were as follows (model, transfer on the digital top).
+
+| Corner | 5 ps, calibration off | 5 ps, on | 20 ps, calibration off | 20 ps, on | Settled trims |
+|---|---|---|---|---|---|
+| tt | 0.559 to 0.601 | 0.527 to 0.668 | 0.545 to 0.565 | 0.570 to 0.675 | 60 to 72 |
+| ss | 0.515 to 0.582 | 0.410 to 0.549 | 0.530 to 0.561 | 0.469 to 0.576 | 50 to 61 |
+| ff | 0.504 to 0.620 | 0.460 to 0.565 | 0.562 to 0.587 | 0.514 to 0.584 | 54 to 60 |
+
+So the block correlation at a given bandwidth differs between corners, and at one corner the trim settles at different values from different starts. A fixed target makes the slow and fast corners worse and widens the spread at tt. The trim does move the right way: from 32 and from 128 it came back to between 52 and 78 within 120,000 cycles at tt (model test). A window moves it by about 3 % at most, so coming back from half of unity takes at least 25 windows (0.16 ms), but near the target the sign of a window's decision is nearly random, so in the model it took tens of thousands of cycles and the trim then wanders by several codes.
+
+| Case (tb_gain_control) | Trim after |
+|---|---|
+| block sums of one sign, one window, from 64 | 66 |
+| block sums alternating, one window, from 68 | 66 |
+| correlation 0 at targets 0, −1/128 and +1/128 | 64, 66, 62 |
+| correlation 0.8 (102.4/128) at targets 102 and 103 | 66, 62 |
+| no decisions, two windows | 64 |
+| disabled, or part of a window before a hold | 64 |
+| many windows one way | 192 and 24, one code a step at 24 |
+| clear, reset | 64 |
 
 ## Lock detector
 
