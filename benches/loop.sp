@@ -60,7 +60,12 @@ rfine9 a_fine9 d_fine9 1k
 + v(mc0) v(mc1) v(mc2) v(mc3) v(early0) v(early1) v(early2) v(early3)
 
 .control
+* ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. That doubled the time points and
+* rejected one in four, and made this deck's DCO run 500 ppm faster than the same circuit in the
+* preload search, whose steps are longer, so the deck keeps the default of every other deck.
+set xtrtol=7
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -1,4 +1,4 @@
-Oscillator and clock buffer at fixed codes, for the loop's preload
+Oscillator, both clock buffers and the clock loads at fixed codes, for the loop's preload
 * Filled in and run by scripts/loop-preload, which replaces the @ names
 .include @HEADER@
 .include @NETLIST@
@@ -10,16 +10,30 @@ Oscillator and clock buffer at fixed codes, for the loop's preload
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 
-* The tank and its loads as in the analog top: the taps and the prescaler lie behind the buffer,
-* so their clock inputs stand as a wire load on clk_int
+* The tank and every load on it as in the analog top: both buffers with their own bias blocks, the
+* PHY load, and on each clock the dividers and the prescaler that it drives, the dividers held in
+* their preset as in the loop deck before the release
 xbias vdd 0 en ibias_dco ibias_buf bias
 xdco vdd 0 tank_p tank_n ct ibias_dco coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 dco
 xcoil tank_p tank_n ct coil
 xbuf vdd 0 tank_p tank_n ibias_buf clk_int clk_out cml2cmos
 xphy clk_out clk_phy vddd 0 phy_load
-cwire_clk_int clk_int 0 80f   $ four divider and one prescaler clock inputs with their wire
-cwire_ibias_buf ibias_buf 0 15f   $ 150 um of met2 from the bias block
+xbias_stagger vdd 0 en 0 ibias_stagger bias
+xbuf_stagger vdd 0 tank_n tank_p ibias_stagger clk_stagger clk_stagger_out cml2cmos
+xdiv0 vdd 0 clk_int 0 vdd out0 divider
+xdiv1 vdd 0 clk_stagger 0 vdd out1 divider
+xdiv2 vdd 0 clk_int 0 vdd out2 divider
+xdiv3 vdd 0 clk_stagger 0 vdd out3 divider
+xpre vdd 0 clk_int clk_mon prescaler
+xpmon clk_mon 0 0 vddd vddd pin_mon sky130_fd_sc_hd__clkbuf_4
+cwire_clk_int clk_int 0 27f   $ as in the analog top
+cwire_clk_stagger clk_stagger 0 31f   $ as in the analog top
+cwire_clk_stagger_out clk_stagger_out 0 2f   $ as in the analog top
+cwire_tank_p tank_p 0 3f   $ as in the analog top
+cwire_tank_n tank_n 0 3f   $ as in the analog top
+cwire_ibias_buf ibias_buf 0 15f   $ as in the analog top
+cwire_ibias_stagger ibias_stagger 0 15f   $ as in the analog top
 
 * Codes and static logic levels, through the drivers' input resistance
 .param coarse=@COARSE@ fine=@FINE@
@@ -64,13 +78,13 @@ renable enable_source en 1k
 
 * Analysis
 .options method=trap klu
-.tran 1p 70n 0 12.5p
+.tran 1p 47n 0 12.5p
 
 * Measures
 .meas tran edge_first when v(clk_int)={vdd/2} rise=30
-.meas tran edge_last when v(clk_int)={vdd/2} rise=80
-.meas tran frequency param='50 / (edge_last - edge_first)'
-.meas tran ct_mean avg v(ct) from=50n to=70n
-.meas tran swing_p pp v(tank_p) from=50n to=70n
-.meas tran current avg i(vdd) from=50n to=70n
+.meas tran edge_last when v(clk_int)={vdd/2} rise=70
+.meas tran frequency param='40 / (edge_last - edge_first)'
+.meas tran ct_mean avg v(ct) from=37n to=47n
+.meas tran swing_p pp v(tank_p) from=37n to=47n
+.meas tran current avg i(vdd) from=37n to=47n
 .end

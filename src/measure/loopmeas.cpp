@@ -51,6 +51,9 @@ const char* const usage =
     "  --step-time SECONDS    reference phase step\n"
     "  --step-cycles N        cycles over which the step's correction is taken (default 10)\n"
     "  --band-ps PS           settling band of the DCO's phase error about its last-32-cycle mean\n"
+    "  --settled-before N     the DCO's own phase over the N cycles up to the step must stay inside\n"
+    "                         --start-band-ps about its mean (needs --step-time)\n"
+    "  --start-band-ps PS     band of --settled-before\n"
     "  --fine COLUMN,...      fine code bits, LSB first\n"
     "  --jitter-cycles N      deterministic jitter of the DCO over the last N reference cycles\n"
     "  --frequency-window T1,T2  mean DCO frequency between two times\n"
@@ -58,8 +61,8 @@ const char* const usage =
 
 const std::set<std::string> known_options = {
     "wave", "ref", "vdd", "vth", "end", "clk", "ratio", "grid-start", "taps", "mc", "early", "lock",
-    "supply", "power-window", "step-time", "step-cycles", "band-ps", "fine", "jitter-cycles", "frequency-window",
-    "table"};
+    "supply", "power-window", "step-time", "step-cycles", "band-ps", "settled-before", "start-band-ps", "fine", "jitter-cycles",
+    "frequency-window", "table"};
 
 class Options {
  public:
@@ -320,7 +323,10 @@ std::string measure_loop(const Options& options) {
       Signal all;
       for (const auto& output : outputs) all.insert(all.end(), output.begin(), output.end());
       std::sort(all.begin(), all.end());
-      report.figure("divider_delay_ps", mean_delay(clock, all, 1.5 * phase.grid_period) * 1e12);
+      const auto clock_names = options.list("clk");
+      if (clock_names.size() != 1) throw std::runtime_error("the divider delay needs clk_int, not the tank");
+      const Signal falling = crossings(time, wave.column(clock_names[0]), threshold, Direction::falling);
+      report.figure("divider_delay_ps", divider_delay(clock, falling, all) * 1e12);
     }
   } else if (options.has("mc")) {
     throw std::runtime_error("--mc needs --taps");
@@ -366,6 +372,24 @@ std::string measure_loop(const Options& options) {
       report.count("fine_correction_lsb", sum);
       report.count("fine_correction_sign", (sum > 0) - (sum < 0));
     }
+  }
+
+  // Start settled: over the N cycles before the step and at the step's own edge, before any
+  // answer to it, the DCO's own phase against a grid from the window's first edge stays inside the
+  // band about its mean. A loop still pulling in its release drifts out of it.
+  if (options.has("settled-before")) {
+    if (!stepped || !clocked) throw std::runtime_error("--settled-before needs --step-time and --clk");
+    const double band = options.number("start-band-ps") * 1e-12;
+    if (!(band > 0)) throw std::runtime_error("--start-band-ps must be positive");
+    const std::size_t span = whole_count(options, "settled-before", 2, 1000);
+    if (span > step) throw std::runtime_error("the settled window starts before the first whole reference cycle");
+    const Phase before = dco_phase(cycles, clock, step - span, reference_period, ratio);
+    double mean = 0;
+    for (std::size_t k = 0; k <= span; ++k) mean += before.dco[k] / static_cast<double>(span + 1);
+    double spread = 0;
+    for (std::size_t k = 0; k <= span; ++k) spread = std::max(spread, std::abs(before.dco[k] - mean));
+    report.figure("start_spread_ps", spread * 1e12);
+    report.count("start_settled", spread <= band);
   }
 
   // Settling of the DCO's phase error about its last-32-cycle mean. It has

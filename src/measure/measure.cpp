@@ -260,6 +260,25 @@ double mean_delay(const Signal& causes, const Signal& effects, double longest) {
   return sum / count;
 }
 
+// The divider's output latch opens in the clock's low half, so an output edge
+// follows a falling clock edge, and the edge it counted is the rising edge just
+// before that one. Taking the latest rising edge instead loses a whole period
+// whenever the latch delay exceeds half a period (ss).
+double divider_delay(const Signal& clock_rising, const Signal& clock_falling, const Signal& outputs) {
+  double sum = 0;
+  int count = 0;
+  for (const double output : outputs) {
+    const auto fall = std::upper_bound(clock_falling.begin(), clock_falling.end(), output);
+    if (fall == clock_falling.begin()) continue;
+    const auto rise = std::lower_bound(clock_rising.begin(), clock_rising.end(), *(fall - 1));
+    if (rise == clock_rising.begin()) continue;
+    sum += output - *(rise - 1);
+    ++count;
+  }
+  if (count == 0) throw std::runtime_error("no divider edge follows a whole clock cycle");
+  return sum / count;
+}
+
 double mean_frequency(const Signal& clock_edges, double begin, double end) {
   // Whole clock periods between the first and last edges in the window,
   // which avoids the one-count error of counting edges over the window

@@ -48,6 +48,7 @@ struct CountCheck {
 CountCheck check_counts(const Signal& tap_edges, const Signal& clock_edges, const Signal& time,
                         const Signal& mc, double threshold);
 double mean_delay(const Signal& causes, const Signal& effects, double longest);
+double divider_delay(const Signal& clock_rising, const Signal& clock_falling, const Signal& outputs);
 
 double mean_frequency(const Signal& clock_edges, double begin, double end);
 Lock lock_state(const Signal& time, const Signal& flag, double threshold);

@@ -496,6 +496,22 @@ void delays_after_causes() {
   throws([&] { mean_delay({5e-9}, {1e-9}, 1e-9); }, "no cause before the effect");
 }
 
+void divider_delay_from_counted_edge() {
+  // Outputs 0.875 and 1.04 periods after the counted rising edge, the second landing just after
+  // the next rising edge as at the slow corner. The latest rising edge would give 0.04 periods.
+  const double period = 625e-12;
+  const Signal rising = periodic(1e-9, period, 200);
+  const Signal falling = periodic(1e-9 + period / 2, period, 200);
+  for (const double lag : {0.875, 1.04}) {
+    Signal outputs;
+    for (int k = 10; k < 180; k += 27) outputs.push_back(rising[k] + lag * period);
+    near(divider_delay(rising, falling, outputs), lag * period, 1e-15, "divider delay of " + std::to_string(lag));
+    // Rising and falling edges swapped put the counted edge half a period off
+    check(std::abs(divider_delay(falling, rising, outputs) - lag * period) > 0.4 * period, "clock edges swapped");
+  }
+  throws([&] { divider_delay(rising, falling, {0.5e-9}); }, "output before the clock");
+}
+
 // Reader
 
 void reader_ngspice_layout() {
@@ -726,6 +742,31 @@ void loop_pattern_stays_on_the_taps() {
   near(figure(with, "step_correction_ps"), 60, 0.01, "step_correction_ps with the pattern");
 }
 
+void loop_start_settled() {
+  // A still DCO before the step is settled. One that drifts 800 ppm, 13 ps a cycle, moves 39 ps
+  // either side of its mean over six cycles and is not, and a 50 ps wander is not either.
+  const std::vector<std::string> window{"--settled-before", "6", "--start-band-ps", "30"};
+  Case still;
+  Run run = run_case(still, "loop_start_still", window);
+  near(figure(run, "start_spread_ps"), 0, 0.01, "start_spread_ps of a still DCO");
+  near(figure(run, "start_settled"), 1, 0, "still DCO's start settled");
+
+  Case drifting;
+  drifting.ppm = 800;
+  run = run_case(drifting, "loop_start_drift", window);
+  near(figure(run, "start_spread_ps"), 3 * 800e-6 * reference_period * 1e12, 0.05, "start_spread_ps of a drift");
+  near(figure(run, "start_settled"), 0, 0, "drifting DCO's start settled");
+
+  Case wandering;
+  wandering.wander = 50e-12;
+  run = run_case(wandering, "loop_start_wander", window);
+  near(figure(run, "start_settled"), 0, 0, "wandering DCO's start settled");
+
+  fails_cleanly({"--wave", scratch + "loop_start_still.dat", "--ref", "v(ref)", "--vdd", "1.8", "--clk", "v(clk_int)",
+                 "--step-time", text(synthetic_loop(still).step_time), "--settled-before", "6"},
+                "settled window without its band");
+}
+
 void loop_not_settled() {
   // A DCO that wanders 50 ps at 5 MHz never holds the 40 ps band, though its mean frequency is right
   Case wandering;
@@ -853,6 +894,8 @@ void tank_clock() {
 int main() {
   const std::vector<std::pair<std::string, void (*)()>> tests{
       {"sine_edges", sine_edges},
+      {"loop_start_settled", loop_start_settled},
+      {"divider_delay_from_counted_edge", divider_delay_from_counted_edge},
       {"square_edges_at_threshold", square_edges_at_threshold},
       {"reference_cycles_inside_record", reference_cycles_inside_record},
       {"phase_error_signs_in_both_orders", phase_error_signs_in_both_orders},
