@@ -78,13 +78,13 @@ renable enable_source en 1k
 
 * Analysis
 .options method=trap klu
-.tran 1p 47n 0 12.5p
+.tran 1p 55n 0 12.5p
 
 * Measures
 .meas tran edge_first when v(clk_int)={vdd/2} rise=30
 .meas tran edge_last when v(clk_int)={vdd/2} rise=70
 .meas tran frequency param='40 / (edge_last - edge_first)'
-.meas tran ct_mean avg v(ct) from=37n to=47n
-.meas tran swing_p pp v(tank_p) from=37n to=47n
-.meas tran current avg i(vdd) from=37n to=47n
+.meas tran ct_mean avg v(ct) from=45n to=55n
+.meas tran swing_p pp v(tank_p) from=45n to=55n
+.meas tran current avg i(vdd) from=45n to=55n
 .end
