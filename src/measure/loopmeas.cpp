@@ -45,6 +45,7 @@ const char* const usage =
     "  --taps COLUMN,...      divider outputs, for slips and counts\n"
     "  --mc COLUMN,...        each divider's mc, for the count of DCO cycles a divider period\n"
     "  --early COLUMN,...     SAFF outputs, for their delay from the reference edge\n"
+    "  --delay-taps K,...     taps, counted from 0, whose divider is clocked by --clk (default all)\n"
     "  --lock COLUMN          lock flag; also judges frequency, slips and settling\n"
     "  --supply COLUMN        supply current, negative when sourcing\n"
     "  --power-window T1,T2   power window (default the last 32 reference cycles)\n"
@@ -60,7 +61,7 @@ const char* const usage =
     "  --table FILE           phase table per reference cycle\n";
 
 const std::set<std::string> known_options = {
-    "wave", "ref", "vdd", "vth", "end", "clk", "ratio", "grid-start", "taps", "mc", "early", "lock",
+    "wave", "ref", "vdd", "vth", "end", "clk", "ratio", "grid-start", "taps", "mc", "early", "delay-taps", "lock",
     "supply", "power-window", "step-time", "step-cycles", "band-ps", "settled-before", "start-band-ps", "fine", "jitter-cycles",
     "frequency-window", "table"};
 
@@ -320,8 +321,19 @@ std::string measure_loop(const Options& options) {
     }
 
     if (clocked) {
+      // Taps 1 and 3 of the analog top count clk_stagger, half a period off clk_int
+      std::vector<std::size_t> chosen;
+      if (options.has("delay-taps")) {
+        for (const double k : options.numbers("delay-taps")) {
+          if (!(k >= 0 && k < static_cast<double>(outputs.size()) && k == std::floor(k)))
+            throw std::runtime_error("--delay-taps names a tap that is not in --taps");
+          chosen.push_back(static_cast<std::size_t>(k));
+        }
+      } else {
+        for (std::size_t j = 0; j < outputs.size(); ++j) chosen.push_back(j);
+      }
       Signal all;
-      for (const auto& output : outputs) all.insert(all.end(), output.begin(), output.end());
+      for (const std::size_t j : chosen) all.insert(all.end(), outputs[j].begin(), outputs[j].end());
       std::sort(all.begin(), all.end());
       const auto clock_names = options.list("clk");
       if (clock_names.size() != 1) throw std::runtime_error("the divider delay needs clk_int, not the tank");
@@ -330,6 +342,8 @@ std::string measure_loop(const Options& options) {
     }
   } else if (options.has("mc")) {
     throw std::runtime_error("--mc needs --taps");
+  } else if (options.has("delay-taps")) {
+    throw std::runtime_error("--delay-taps needs --taps");
   }
 
   if (options.has("early")) {

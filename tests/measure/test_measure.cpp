@@ -816,6 +816,16 @@ void loop_frequency_off() {
 }
 
 void loop_failures() {
+  {
+    const Synthetic synthetic = synthetic_loop(Case());
+    write_wrdata(synthetic.wave, scratch + "loop_delay_taps.dat");
+    for (const char* taps : {"4", "1.5", "-1", "x"}) {
+      std::vector<std::string> arguments = loop_arguments(scratch + "loop_delay_taps.dat", synthetic);
+      arguments.insert(arguments.end(), {"--delay-taps", taps});
+      fails_cleanly(arguments, std::string("--delay-taps ") + taps);
+    }
+  }
+
   Case stops;
   stops.stop = 2e-9 + 25 * reference_period;
   const Run stopped = run_case(stops, "loop_stops");

@@ -12,3 +12,8 @@ which holds as long as the latch delay stays under one DCO period. The unit test
 periods after their counted edges and checks both figures, and checks that swapped rising and falling
 edges give a figure half a period off. loopmeas now refuses a divider delay taken from a tank pair in
 place of clk_int.
+
+Taps 1 and 3 count clk_stagger, whose rising edges sit half a period from clk_int's, so the first run with
+the new rule read 710 ps at the typical corner as the mean of 556 ps on taps 0 and 2 and about 870 ps on
+taps 1 and 3 (schematic, tt, ten-cycle run). The loop bench now takes the delay on taps 0 and 2 alone
+(`--delay-taps 0,2`), which re-reads that run as 556.5 ps.

@@ -22,7 +22,7 @@ and the start counts as settled when the DCO's own phase over cycles 10 to 16 st
 | reference step | +100.13 ps (later) |
 | fine correction over ten cycles | +1 LSB, sign +1 (wrong for a later reference) |
 | step_correction_ps (DCO's own phase, ten cycles) | -4.26 |
-| divider delay from the counted edge | 710.2 ps |
+| divider delay from the counted edge, taps 0 and 2 | 556.5 ps (the run printed 710.2 ps, the mean with taps 1 and 3, see below) |
 | SAFF delay from the reference edge | 239.2 ps |
 | power over the ten cycles after the step | 9.79 mW |
 | ten-cycle run: CPU, accepted and rejected time points, Newton iterations | 1,904 s, 39,596, 2,718, 176,491 |
@@ -40,12 +40,16 @@ above the preload once they ran, so the dividers' clock load differs between hel
 300 ppm. The preload search holds the dividers as the loop deck does before the release, and agrees with it
 while they are held (failure note on the preload search without the stagger buffer).
 
+The run printed a divider delay of 710 ps, the mean over all four taps. Taps 1 and 3 count clk_stagger,
+so their delay from clk_int's edges is half a period off; loopmeas re-read the same record with
+`--delay-taps 0,2` as 556.5 ps, and the bench now asks for that.
+
 The model could not be started alike: its best start (phase 0.287, -349 ppm) missed the transistor tap errors
 by 13.8 ps rms before the step against its limit of 5 ps, so no agreement figure was printed. Its own step
 correction was +4.0 ps with the fine code +1 LSB, also inside the dead zone.
 
 The behavioural settling run (behavioural DCO and dividers, the logic through d_cosim, start error +245 ppm,
-fine gain 116.25 kHz/LSB, divider delay 710 ps, SAFF delay 239 ps, 100 ps step at cycle 24) locked: lock rose
+fine gain 116.25 kHz/LSB, divider delay 710 ps as the run printed it, SAFF delay 239 ps, 100 ps step at cycle 24) locked: lock rose
 at cycle 76 and held, +65.9 ppm over the last 32 cycles, no slip, no miscount over 634 periods, settled 82
 cycles after the step, and 5.5 ps rms deterministic jitter from 1 to 100 MHz over the last 64 cycles. Its
 fine correction to the step was +15 LSB, because it was still acquiring its +245 ppm start.
