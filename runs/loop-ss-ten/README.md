@@ -29,23 +29,24 @@ the six cycles before it).
 | locked (behavioural settling run and ten-cycle run together) | 0 |
 
 The count is now right at this corner and the runts after each release are gone with this round's divider.
-The step still got a correction of the wrong sign, for a reason that the start rule did not see. Every tap
-ran late after the release: over cycles 7 to 14 the tap errors average about +100 ps on tap 0 and +450 to
-+700 ps on taps 1 to 3, where at the typical corner tap 2 sits about 250 ps before tap 0. So taps 1 to 3
-start about one DCO period later against tap 0 than at the typical corner. The loop answers with a
-steady ramp of the integral: the fine code climbed by one LSB every two cycles from 400 at cycle 7 to 411 at
-cycle 26, and the DCO's own phase moved earlier by 0.5 ps a cycle at first and 7 ps a cycle by the end. Over
-the six cycles before the step the ramp had only begun, so the DCO's phase stayed within 2.25 ps of its mean
-and the start counted as settled. The step's ten cycles are then the ramp's, not the step's.
+The step still got a correction of the wrong sign, for a reason that the start rule did not see. Tap 2 starts
+one DCO period later against tap 0 than at the typical corner. From cycle 8 on, tap 2's error averages 397 ps
+more than tap 0's at ss and 228 ps less at tt, a difference of 625 ps, while taps 1 and 3 keep the same
+distance from tap 0 at both corners (513 and 315 ps). With one tap a period late the four decisions no longer
+balance about the typical lock point, and the loop answers with a steady ramp of the integral: the fine code
+climbed by one LSB every two cycles from 400 at cycle 7 to 411 at cycle 26, and the DCO's own phase moved
+earlier by 0.5 ps a cycle at first and 7 ps a cycle by the end. Over the six cycles before the step the ramp
+had only begun, so the DCO's phase stayed within 2.25 ps of its mean and the start counted as settled. The
+step's ten cycles are then the ramp's, not the step's.
 
-The release of taps 1 to 3 on tap 0's output edges belongs to the analog top and the logic (failure note on
+The release of taps 1 to 3 on tap 0's output edges (tap 2 through its hold flop, clocked by out0) belongs to the analog top and the logic (failure note on
 staggered taps starting one DCO cycle apart between corners). The start rule is too weak for a ramp that
 starts slowly; a rule on the drift over the last cycles before the step, or on the integral's movement, must
 be fixed before the next run.
 
 The model could not be started alike: its best start (phase 0.970, -674 ppm) missed the transistor tap
-errors by 270 ps rms before the step, against its limit of 5 ps, because its release does not put taps 1 to 3
-a period late. Its own step correction was +38.5 ps with +21 LSB, so no agreement figure was printed.
+errors by 270 ps rms before the step, against its limit of 5 ps, because its release does not put tap 2 a period
+late. Its own step correction was +38.5 ps with +21 LSB, so no agreement figure was printed.
 
 The behavioural settling run (behavioural DCO and dividers, the logic through d_cosim, start error +10.7 ppm,
 fine gain 117.5 kHz/LSB, divider delay 498 ps as the run printed it, SAFF delay 329 ps, 100 ps step at cycle 24)
