@@ -22,3 +22,11 @@ zone: the fine code stayed between 704 and 705 and the DCO's own phase moved 4 p
 (schematic, tt, ten-cycle run). So a settled start alone does not give the step a correction of the right
 sign, because of the dead zone described in the failure note on the uncorrected reference delay, which
 belongs to the detector and the logic.
+
+At the slow corner the start also passed the rule (2.25 ps), yet the loop was not at rest: tap 2 starts one
+DCO period later against tap 0 than at the typical corner, and the integral had begun a slow ramp that
+moved the DCO's own phase earlier by 0.5 ps a cycle before the step and 7 ps a cycle by the end. The fine
+correction was +21 LSB, of the wrong sign (schematic, ss, ten-cycle run). The six-cycle band does not see a
+ramp that starts slowly. The next rule, fixed before its run, has to bound the drift of the DCO's own phase
+over the last cycles before the step as well as its spread, and the release of tap 2 has to be mended in the
+analog top or the logic.
