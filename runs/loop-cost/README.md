@@ -5,27 +5,27 @@ a machine with seven to eight of its eight cores busy. The figures before come f
 earlier in runs/loop-ss-ten (git history) and from the last sign-off run; the figures after come from the
 records in runs/loop-tt-ten and runs/loop-ss-ten.
 
-| Part of the bench, one corner | Before | After, tt | After, ss |
-|---|---|---|---|
-| preload search | 6 trials of 70 ns, about 50 s each (oscillator and one buffer) | 3 trials, about 140 s each | 5 trials, about 140 s each |
-| check run, 4 cycles | 355 to 700 s | none (taken from the ten-cycle run's cycles 1 to 4) | none |
-| ten-cycle run | 20 cycles, 1,780 to 2,300 s | 28 cycles, 1,904 s CPU | 28 cycles, 1,599 s CPU |
-| ten-cycle run, per reference cycle | 89 to 115 s | 68 s | 57 s |
-| accepted time points a reference cycle | 1,659 | 1,414 | 1,384 |
-| rejected time points | about 28 % (trtol 1, tt profile) | 6.9 % | 3.3 % |
-| model's block benches for the agreement | about 100 s | 102 s | 119 s |
-| behavioural settling run | 64 s | 51 s | 71 s |
-| whole bench | about 3,000 s and more, wall | 2,441 CPU-s, 2,487 s wall | 2,448 CPU-s, 2,514 s wall |
+| Part of the bench, one corner | Before | After, tt | After, ss | After, ff |
+|---|---|---|---|---|
+| preload search | 6 trials of 70 ns, about 50 s each (oscillator and one buffer) | 3 trials, about 140 s each | 5 trials, about 140 s each | 5 trials |
+| check run, 4 cycles | 355 to 700 s | none (taken from the ten-cycle run's cycles 1 to 4) | none | none |
+| ten-cycle run | 20 cycles, 1,780 to 2,300 s | 28 cycles, 1,904 s CPU | 28 cycles, 1,599 s CPU | 28 cycles, 2,118 s CPU |
+| ten-cycle run, per reference cycle | 89 to 115 s | 68 s | 57 s | 76 s |
+| accepted time points a reference cycle | 1,659 | 1,414 | 1,384 | 1,451 |
+| rejected time points | about 28 % (trtol 1, tt profile) | 6.9 % | 3.3 % | 9.5 % |
+| model's block benches for the agreement | about 100 s | 102 s | 119 s | about 100 s |
+| behavioural settling run | 64 s | 51 s | 71 s | 64 s |
+| whole bench | about 3,000 s and more, wall | 2,441 CPU-s, 2,487 s wall | 2,448 CPU-s, 2,514 s wall | 3,144 CPU-s, 3,225 s wall |
 
 Most of the saving a cycle comes from the time-step control (failure note on the loop deck under XSPICE).
-With trtol back at 7 the run takes 1,384 to 1,414 time points a reference cycle against a floor of 1,333 that
+With trtol back at 7 the run takes 1,384 to 1,451 time points a reference cycle against a floor of 1,333 that
 the 12.5 ps ceiling sets (50 steps a DCO period), so the steps are now set by the ceiling, not by the edges.
 What is left is device evaluation: 4.1 to 4.5 Newton iterations a time point, about 10 ms each on this loaded
 machine, of which loading the BSIM4 devices is about 80 %. A quiet machine ran the same deck at 38 ms a time
 point (schematic, tt, first 30 ns).
 
 The ten-cycle run grew from 20 to 28 cycles, because the step must now wait for a start that is shown to be
-settled. So the bench still costs about 41 CPU-minutes a corner, not the 25 asked. The next cuts that keep
+settled. So the bench still costs 41 to 52 CPU-minutes a corner, not the 25 asked. The next cuts that keep
 what is measured are the preload trials (a quarter of the bench: the held dividers make each trial cost as
 much as two reference cycles of the loop deck) and the number of cycles before the step, which the release
 of tap 2 and the start rule decide (failure note on the step taken during the release's pull-in).
