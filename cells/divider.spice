@@ -1,26 +1,27 @@
 * Divider 26/27 with a TSPC 2/3 prescaler and a static Johnson counter
 .subckt divider vdd vss clk mc realign out
 
-* Release delay
-* Flop A is also the release synchroniser. It takes realign through two slow inverters, which
-* moves the first divider edge about 0.3 clk period later and centres it on the reference edge
-* over the corners. The presets take realign directly.
-xd1 realign_b realign vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, slow rise on the release
-xd2 realign_b realign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
-xd3 realign_a realign_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum
-xd4 realign_a realign_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, slow fall on the release
+* Release synchroniser
+* realign reaches flop A through a static flop on the falling clk edge. Its output, running, only
+* moves early in a clk-low half and has settled before the next rising edge, where it gates the
+* discharge of a_n2. A release close to a clk edge then starts A on one clk edge or the next,
+* never on a short first A pulse that the counter misses. The presets take realign directly.
+xd1 realign_b realign vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ drives the synchroniser's pass gate without kickback
+xd2 realign_b realign vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ same
+xk5 clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum, clocks only the synchroniser
+xk6 clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
+xsync vdd vss realign_b clk clk_b realign running running_store divider_flop
 
-* Prescaler flop A, next A = NOR(A, B, realign)
-xa1 a_a realign_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ four in series must charge a_n1 in half a clk period
-xa2 a_b b a_a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ same
+* Prescaler flop A, next A = NOR(A, B), held low until running
+xa2 a_b b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ three in series must charge a_n1 in half a clk period
 xa3 a_c a a_b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ same
 xa4 a_n1 clk a_c vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ same
 xa5 a_n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
 xa6 a_n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
-xa7 a_n1 realign_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
 xa8 a_n2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ precharge within half a clk period
 xa9 a_n2 clk a_d vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ fast discharge keeps the dip on a small
-xa10 a_d a_n1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ same
+xa10 a_d a_n1 a_f vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ wider for the third device in the stack
+xa16 a_f running vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ release gate, still while the divider runs
 xa11 a a_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ seven pass gates, the abar inverter and the output latch
 xa12 a clk a_e vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ A fall clocks the counter
 xa13 a_e a_n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same
