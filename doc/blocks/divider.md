@@ -4,14 +4,14 @@ Each tap divides clk_int by 26 or 27 with a pulse-swallow divider. A TSPC 2/3 pr
 
 We chose twelve steps with two fixed swallows over thirteen steps with one. A search of four-flop counters with up to 16 transistors of next-state logic found no thirteen-state sequence with a single flop or simple gate that is high for half the count, and out must be high for roughly half the period to give the SAFF the right sign over a wide phase error.
 
-The cell has 118 devices: 64 at the top level and three counter flops of 18.
+The cell has 135 devices: 63 at the top level, three counter flops of 18 and a fourth copy of that flop as the release synchroniser.
 
 | Port | Direction | Meaning |
 |---|---|---|
 | vdd, vss | supply | 1.8 V |
-| clk | in | clk_int, CMOS DCO clock, 9 µm of gate (about 13 fF) |
+| clk | in | clk_int, CMOS DCO clock, 12.4 µm of gate (about 18 fF) |
 | mc | in | 1 = count 27, from a kit buf_2, captured on the rising edge of out |
-| realign | in | high holds the counter and the prescaler, the release is synchronised to clk by flop A |
+| realign | in | high holds the counter and the prescaler, the release is synchronised to the falling clk edge |
 | out | out | rising edge every 26 + mc clk periods |
 
 ## Counter
@@ -38,13 +38,13 @@ A transmission gate on mc is open while out is low and closes on the rising edge
 
 ## Realignment
 
-realign is the third input of flop A's NOR, through two slow inverters (see below). While it is high, A is low, so the counter masters hold and the slaves follow them. The masters' hold gates then pull m low (Johnson state 100), and realign also clears the half-flag master m and the arm node. A master is cleared only once A has fallen, at most one clk period after realign rises. Flop A is the synchroniser. A rises on the first clk edge after its delayed realign has been low through a clk-low half, and the counter steps one clk period later. A release right at that edge can shorten A's first high period. Only one Johnson flop changes on any step, so the counter then leaves either the preset state or the next one, and the first edge moves by one prescaler period.
+realign goes through one inverter into a release synchroniser, a copy of the counter flop clocked on the falling clk edge by clk and a local inverter. Its output, running, is the third device of a_n2's discharge stack, at the foot. While running is low, a_n2 stays high, A is held low by its clk-high pull-down, and the counter masters hold while the slaves follow them. The masters' hold gates then pull m low (Johnson state 100), and realign also clears the half-flag master m and the arm node. A master is cleared only once A has fallen, at most one clk period after realign rises.
 
-The arm node is set in Johnson state 000 and then held by a weak pfet, so the master stays shut through the first j2-high half after release, and out stays low through the first count. Without the keeper, the master's pass gate pumped the floating arm node to 2.45 V. If out was high when realign came, it falls at the first output-latch window after release. While the master is cleared, mb is high and enables the mc swallow, so the first count after release swallows in the first state 011, about three prescaler periods after release. The mc latch is open then (out is low), and the first count uses mc as it was just after release.
+running rises about 0.17 ns after the falling clk edge that samples the release (ss, -40 °C), early in the clk-low half, while a_n2 is precharged and its stack is open at the clk device. At the next rising edge a_n2 falls as in normal counting, A rises, and the counter steps one clk period later. A release near the sampling edge can therefore start A on that rising edge or the next, but A's first high period is always whole. Before the synchroniser, realign entered flop A's NOR directly and could change while a_n1 was being charged, and a release in a narrow band left a_n1 part way up, gave a short first A pulse that the counter missed, and put the first edge one prescaler period late (see the failure note on the short first pulse). The synchroniser's master has half a clk period to resolve, less the slave's delay, about 90 ps at ss and -40 °C.
 
-The preset state and the output latch's clk-low window are chosen so that the first output edge comes (26 + mc) clk periods after the realign flop's clock edge, to within the spread of the release phase over one clk period. Where in that period it lands depends on delays that are not counted in clk periods: the realign flop's clock-to-output, flop A's setup and the output latch. The realign flop (dfstp_1) alone takes 0.21 ns at tt, 0.29 ns at ss and 0.16 ns at ff (schematic, hand run), and out rises 0.26 to 0.35 ns after its clk edge, so the window moves by about 0.75 clk period between ff and ss (schematic, divider bench). At the lock fraction the first count after release is 26 (the pattern 0 1 1 starts with 0), so the edge is due 2/3 of a period before the reference edge. Without any added delay the first edge came up to 1.12 periods early at ff, 125 °C (see the failure note on the first edge at the lock fraction).
+The arm node is set in Johnson state 000 and then held by a weak pfet, so the master stays shut through the first j2-high half after release, and out stays low through the first count. Without the keeper, the master's pass gate pumped the floating arm node to 2.45 V. If out was high when realign came, it falls at the first output-latch window after release. While the master is cleared, mb is high and enables the mc swallow, so the first count after release swallows in the first state 011, about three prescaler periods after release. The mc latch is open then (out is low), so the first count uses mc as it is at that point, about 3.6 ns after the reference edge at ff. The logic changes mc on the reference's falling edge, 6 ns after it, and the divider bench's earliest mc change (2 ns early in a 45 % period) comes at 3.8 ns, so this is the release's tightest timing.
 
-So realign reaches flop A through two inverters with 0.3 µm long devices on the release edge (xd1 to xd4). They add 0.12 ns at ff, 0.15 ns at tt and 0.19 ns at ss, about 0.25 to 0.37 clk period, and move every corner toward the middle of the window. The delay grows at ss, where the edge is already latest, so it cannot centre every corner exactly. The presets take realign directly, because they have no timing to meet.
+The preset state and the output latch's clk-low window are chosen so that the first output edge comes (26 + mc) clk periods after the realign flop's clock edge, to within the spread of the release phase over one clk period. Where in that period it lands depends on delays that are not counted in clk periods: the realign flop's clock-to-output (0.21 ns at tt, 0.29 ns at ss and 0.16 ns at ff, schematic, hand run), the synchroniser's setup and the output latch, after which out rises 0.26 to 0.35 ns after its clk edge. At the lock fraction the first count after release is 26 (the pattern 0 1 1 starts with 0), so the edge is due 2/3 of a period before the reference edge. The presets take realign directly, because they have no timing to meet.
 
 ## Results
 
@@ -60,13 +60,22 @@ The divider testbench's figures, every one from the schematic through `signoff s
 |---|---|---|---|---|---|---|---|
 | clk (GHz) | | 2.014 | 2.014 | 1.921 | 1.921 | 2.075 | 2.075 |
 | count errors of 24 periods | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| worst first edge (clk periods) | 1 | 0.55 | 0.51 | 0.85 | 0.79 | 0.69 | 0.62 |
-| first edge, release phase 0 | | -0.30 | -0.26 | 0.35 | 0.29 | -0.69 | -0.62 |
-| first edge, release phase 1/4 | | -0.55 | -0.51 | 0.10 | 0.04 | 0.06 | 0.13 |
-| first edge, release phase 2/4 | | 0.20 | 0.24 | 0.85 | 0.79 | -0.19 | -0.12 |
-| first edge, release phase 3/4 | | -0.05 | -0.01 | 0.60 | 0.54 | -0.44 | -0.37 |
+| worst first edge (clk periods) | 1 | 0.52 | 0.53 | 0.65 | 0.82 | 0.66 | 0.59 |
+| first edge, release phase 0 | | -0.27 | -0.22 | 0.40 | 0.33 | -0.66 | -0.59 |
+| first edge, release phase 1/4 | | -0.52 | 0.53 | 0.15 | 0.08 | 0.08 | 0.16 |
+| first edge, release phase 2/4 | | 0.23 | 0.28 | -0.10 | 0.82 | -0.17 | -0.09 |
+| first edge, release phase 3/4 | | -0.02 | 0.03 | 0.65 | 0.57 | -0.42 | -0.34 |
 
-A first edge is positive when it comes after the reference edge. Each column steps down by 0.25 from one release phase to the next and wraps up by one clk period once, so the bench reads four points of a one-period window. The whole window lies up to a quarter period beyond the outermost points. At ss -40 °C a second run with every release phase moved by 1/8 read 0.23, -0.02, 0.73 and 0.48 (schematic, divider bench with shifted phases), which puts the wrap between 3/8 and 1/2 and the latest first edge below 0.98 periods. At ff -40 °C the earliest can reach 0.94 periods. The release phase spreads the first edge over one clk period and the corners move that window by about 0.75 period, which fills most of the ±1 period and leaves little margin at either end.
+A first edge is positive when it comes after the reference edge. Each column steps down by 0.25 from one release phase to the next and wraps up by one clk period once, where the synchroniser moves to the next falling clk edge, so the bench reads four points of a one-period window. The window reaches up to a quarter period beyond the outermost points, and hand runs of the same bench cut after the first edge found where it ends at the corners nearest the limit:
+
+| Corner | Release phases run | First edges (clk periods) | Wrap between | Window |
+|---|---|---|---|---|
+| ss -40 °C | 0.55, 0.60, 0.65, 0.70 | -0.15, -0.20, 0.75, 0.70 | 0.60 and 0.65 | -0.25 to 0.80 |
+| ss 125 °C | 0.30, 0.35, 0.40, 0.45 | 0.03, -0.02, -0.07, -0.12 | 0.45 and 0.50 | -0.17 to 0.88 |
+| ff -40 °C | 0.05, 0.10, 0.15, 0.20 | -0.71, 0.24, 0.19, 0.14 | 0.05 and 0.10 | -0.76 to 0.29 |
+| ff 125 °C | 0.05, 0.10, 0.15, 0.20 | -0.63, 0.31, 0.26, 0.21 | 0.05 and 0.10 | -0.69 to 0.36 |
+
+So every release phase keeps at least 0.12 period from the limit at ss and 125 °C and 0.24 at ff and -40 °C (schematic, divider bench cut after the first edge). The corners still move the window by about 0.6 period, because the realign flop's clock-to-output and the output latch are times, not clk periods.
 
 One run of the divider bench takes 4.2 to 5.4 minutes of CPU on one core and 5 to 6.5 minutes of wall time on this machine with other work running (323 s CPU on average over the six runs above), and the bench's minutes key is 15.
 
