@@ -124,12 +124,6 @@ xphy clk_out clk_phy vddd 0 phy_load
 * The tank starts near its final amplitude, as in the DCO tuning testbench.
 .ic v(tank_p)=0.63 v(tank_n)=0.53 v(ct)=0.58
 
-* Buffer inputs near their trip point
-* These let the operating point converge at ff and -40 C without the tank's .ic, but not yet
-* with it (singular at xbuf_stagger.gp, then a transient operating point of many minutes).
-.nodeset v(xbuf.gp)=0.9 v(xbuf.gn)=0.9 v(xbuf.ap)=0.9 v(xbuf.an)=0.9
-.nodeset v(xbuf_stagger.gp)=0.9 v(xbuf_stagger.gn)=0.9 v(xbuf_stagger.ap)=0.9 v(xbuf_stagger.an)=0.9
-
 * Analysis
 .options method=trap
 .tran 2p {tstop} 0 10p

@@ -6,11 +6,15 @@
 * moves early in a clk-low half and has settled before the next rising edge, where it gates the
 * discharge of a_n2. A release close to a clk edge then starts A on one clk edge or the next,
 * never on a short first A pulse that the counter misses. The presets take realign directly.
+* The flop's own preset acts on its master only, while clk is low. xk7 clears the slave as well,
+* so running is low during realign whatever clk does, and a deck's operating point, where clk sits
+* high, has one solution for it.
 xd1 realign_b realign vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ drives the synchroniser's pass gate without kickback
 xd2 realign_b realign vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ same
 xk5 clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum, clocks only the synchroniser
 xk6 clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
 xsync vdd vss realign_b clk clk_b realign running running_store divider_flop
+xk7 running_store realign_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ clears running with the clock stopped, beats the slave's minimum hold stack
 
 * Prescaler flop A, next A = NOR(A, B), held low until running
 xa2 a_b b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ three in series must charge a_n1 in half a clk period
