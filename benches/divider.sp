@@ -135,6 +135,7 @@ cwire_out3 out3 0 20f
 * Analysis
 .options method=trap
 .tran 20p {tstop}
+.save v(out0) v(out1) v(out2) v(out3)
 
 * Measures
 * Each first edge is compared with the next edge of the tap's own reference copy, and each of the six

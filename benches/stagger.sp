@@ -9,7 +9,7 @@ T/2 stagger of taps 1 and 3 on the real DCO, both clock buffers and four taps
 .include phy_load.spice
 .param vdd=1.8
 .param coarse=32 fine=512
-.param tref={1/60e6} tfirst=2n tstop=42n
+.param tref={1/60e6} tfirst=2n tstop=45n
 .csparam supply={vdd}
 .csparam tstop={tstop}
 
@@ -127,6 +127,7 @@ xphy clk_out clk_phy vddd 0 phy_load
 * Analysis
 .options method=trap
 .tran 2p {tstop} 0 10p
+.save v(tank_p) v(tank_n) v(out0) v(out1) v(out2) v(out3) v(clk_int) v(clk_stagger) i(vstagger) i(vbias_stagger) i(vdd)
 
 * Measures
 * The DCO period is taken over whole cycles from 20 ns on. The first edge of taps 1 and 3 after

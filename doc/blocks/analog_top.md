@@ -23,7 +23,7 @@ Taps 0 and 2 count clk_int, the loop clock of the main buffer. Taps 1 and 3 coun
 
 ## Realign retiming
 
-A high realign bit sets a sky130_fd_sc_hd__dfstp_1 at once, and the flop's output holds its divider. Tap 0's flop is clocked by ref and taps 1 to 3 by tap 0's output, so a release waits for the next reference edge (tap 0) or the next tap 0 edge (the others). Each later tap then starts a whole number of DCO cycles after tap 0, plus half a cycle for taps 1 and 3, whatever the DCO phase at the release. The divider's flop A synchronises the release to its own clock.
+A high realign bit sets a sky130_fd_sc_hd__dfstp_1 at once, and the flop's output holds its divider. Tap 0's flop is clocked by ref and taps 1 to 3 by tap 0's output, so a release waits for the next reference edge (tap 0) or the next tap 0 edge (the others). Each later tap then starts a whole number of DCO cycles after tap 0, plus half a cycle for taps 1 and 3, whatever the DCO phase at the release. Each divider's release synchroniser, a static flop on the falling edge of its own clock, then starts the divider on whole clock cycles.
 
 The hold flops fall about 250 ps after tap 0's edge (tt, 125 °C). That is 115 ps before the next falling edge of clk_int, which tap 2 needs, and 200 ps after a falling edge of clk_stagger, 430 ps before the next one, for taps 1 and 3. The staggered taps have the larger margin.
 
@@ -41,20 +41,21 @@ The second buffer's input capacitance on the tank lowers the DCO frequency by 1.
 
 ## Results
 
-Testbench (stagger): the analog top's netlist from the bias to the flip-flops, with the real DCO and coil at coarse 32 and fine 512, started near its final amplitude, the real bias blocks, both buffers and the PHY clock tree. The stagger buffer and its bias block run on supplies of their own for the power figures. mc is held at 0 0 1 1 through kit buffers, so taps 0 and 1 count 26 and taps 2 and 3 count 27. All realign bits fall before the first reference edge, so tap 0 starts there and taps 1 to 3 on tap 0's first edge. The SAFFs are reduced to their data input inverter, their only load on a tap. The DCO period is measured from the tank over whole cycles from 20 ns. The first edge of taps 1 and 3 after 30 ns is compared with the nearest following edges of taps 0 and 2 (taken from 13 periods before it), each difference modulo the period. stagger_ps is the mean of the four offsets and stagger_error_pct the worst departure from half a period, in percent of half a period. The clock figures compare 20 falling edges of clk_stagger with those of clk_int in the same way. Power is averaged over whole DCO cycles. The run is 42 ns with a 10 ps step cap and takes about 3.5 CPU-minutes. The output of the six runs is in runs/stagger-corners.txt.
+Testbench (stagger): the analog top's netlist from the bias to the flip-flops, with the real DCO and coil at coarse 32 and fine 512, started near its final amplitude, the real bias blocks, both buffers and the PHY clock tree. The stagger buffer and its bias block run on supplies of their own for the power figures. mc is held at 0 0 1 1 through kit buffers, so taps 0 and 1 count 26 and taps 2 and 3 count 27. All realign bits fall before the first reference edge, so tap 0 starts there and taps 1 to 3 on tap 0's first edge. The SAFFs are reduced to their data input inverter, their only load on a tap. The DCO period is measured from the tank over whole cycles from 20 ns. The first edge of taps 1 and 3 after 30 ns is compared with the nearest following edges of taps 0 and 2 (taken from 13 periods before it), each difference modulo the period. stagger_ps is the mean of the four offsets and stagger_error_pct the worst departure from half a period, in percent of half a period. The clock figures compare 20 falling edges of clk_stagger with those of clk_int in the same way. Power is averaged over whole DCO cycles. The run is 45 ns with a 10 ps step cap, saves only the vectors that the measures read, and takes about 4 CPU-minutes. The output of the six runs is in runs/stagger-corners.txt.
 
 | Figure | Limit | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C | Run |
 |---|---|---|---|---|---|---|---|---|
-| DCO frequency (GHz) |  | 1.584 | 1.577 | 1.509 | 1.495 | none | 1.651 | schematic, stagger bench |
-| half DCO period (ps) |  | 315.7 | 317.0 | 331.3 | 334.4 | none | 302.8 | schematic, stagger bench |
-| stagger, mean of four tap pairs (ps) |  | none | 318.8 | none | 336.9 | none | 304.4 | schematic, stagger bench |
-| stagger error, worst pair (%) | 3 | nan | 1.06 | nan | 1.23 | none | 1.00 | schematic, stagger bench |
-| clk_stagger after clk_int (ps) |  | 316.1 | 317.4 | 331.9 | 335.1 | none | 303.2 | schematic, stagger bench |
-| clock stagger error, worst of 20 (%) |  | 0.17 | 0.22 | 0.22 | 0.33 | none | 0.25 | schematic, stagger bench |
-| tap 1 after tap 0, same count (cycles) |  | none | +0.50 | none | +0.51 | none | -0.50 | schematic, stagger bench |
-| stagger buffer power (mW) |  | 1.49 | 1.73 | 1.22 | 1.40 | none | 2.15 | schematic, stagger bench |
-| second bias block power (mW) |  | 0.062 | 0.092 | 0.048 | 0.071 | none | 0.124 | schematic, stagger bench |
+| DCO frequency (GHz) |  | 1.580 | 1.572 | 1.504 | 1.486 | 1.660 | 1.658 | schematic, stagger bench |
+| half DCO period (ps) |  | 316.4 | 318.1 | 332.4 | 336.6 | 301.2 | 301.6 | schematic, stagger bench |
+| stagger, mean of four tap pairs (ps) |  | 318.4 | 320.1 | 334.1 | 339.4 | 302.9 | 303.2 | schematic, stagger bench |
+| stagger error, worst pair (%) | 3 | 1.25 | 1.30 | 1.00 | 1.42 | 1.14 | 1.18 | schematic, stagger bench |
+| missing tap edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic, stagger bench |
+| clk_stagger after clk_int (ps) |  | 316.9 | 318.5 | 333.0 | 337.2 | 301.7 | 301.9 | schematic, stagger bench |
+| clock stagger error, worst of 20 (%) |  | 0.20 | 0.21 | 0.27 | 0.33 | 0.20 | 0.20 | schematic, stagger bench |
+| tap 1 after tap 0, same count (cycles) |  | +0.51 | +0.51 | +0.50 | +0.51 | +0.51 | +0.50 | schematic, stagger bench |
+| stagger buffer power (mW) |  | 1.54 | 1.79 | 1.20 | 1.42 | 1.85 | 2.24 | schematic, stagger bench |
+| second bias block power (mW) |  | 0.062 | 0.092 | 0.048 | 0.071 | 0.082 | 0.124 | schematic, stagger bench |
 
-Each corner runs at both temperature ends at its own supply and passives. At -40 °C the tap dividers did not count at tt, and taps 1 and 3 gave no edge at ss (see the note on the cold divider), so the tap figures are missing there and the stagger row fails, while the clocks themselves stay within 0.25 % of half a period. At ff and -40 °C the testbench found no operating point (gmin and source stepping failed, singular at xbuf_stagger.gp, the same kind of failure as the loop deck's at the fast corner), and the run was stopped in ngspice's transient fallback after 5.8 CPU-minutes, so that corner has no figure. The tap figures that were measured sit 1.0 to 1.2 % from half a period. Up to 0.3 % of that is between the two clocks, and the rest is the small load difference left between tap 0 and the other taps. The whole-cycle figure changes sign at ff (see the note on the staggered taps' release cycle).
+Each corner runs at both temperature ends at its own supply and passives. Every point now has its figures. Three things stood in the way before: the dividers' release (see the note on the short first pulse, which also mended the cold tt run), the testbench's nodesets on the buffer inputs at ff and -40 °C (see the note on the stagger testbench's operating point), and a run that ended before the staggered taps' first edges at ss and -40 °C (see the note on the short stagger run). The tap figures sit 1.0 to 1.4 % from half a period. Up to 0.33 % of that is between the two clocks, and the rest is the load difference left between tap 0 and the other taps and the synchroniser's clock inverter. Tap 1 now lands half a cycle after tap 0 at every point, so the whole-cycle sign change at ff that the note on the staggered taps' release cycle describes is gone with the synchroniser.
 
-The stagger costs the second buffer and its bias block, 1.7 mW at tt and 125 °C in the table above. The buffer's own PHY chain still switches its stub and accounts for part of that. A cml2cmos variant without the PHY chain would save it, but the leaf cell keeps one design for both buffers so that their loop-clock paths match. The power figures include driving clk_stagger's dividers and route, not the dividers themselves.
+The stagger costs the second buffer and its bias block, 1.9 mW at tt and 125 °C in the table above. The buffer's own PHY chain still switches its stub and accounts for part of that. A cml2cmos variant without the PHY chain would save it, but the leaf cell keeps one design for both buffers so that their loop-clock paths match. The power figures include driving clk_stagger's dividers and route, not the dividers themselves.

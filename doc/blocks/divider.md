@@ -4,7 +4,7 @@ Each tap divides clk_int by 26 or 27 with a pulse-swallow divider. A TSPC 2/3 pr
 
 We chose twelve steps with two fixed swallows over thirteen steps with one. A search of four-flop counters with up to 16 transistors of next-state logic found no thirteen-state sequence with a single flop or simple gate that is high for half the count, and out must be high for roughly half the period to give the SAFF the right sign over a wide phase error.
 
-The cell has 135 devices: 63 at the top level, three counter flops of 18 and a fourth copy of that flop as the release synchroniser.
+The cell has 136 devices: 64 at the top level, three counter flops of 18 and a fourth copy of that flop as the release synchroniser.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -39,6 +39,8 @@ A transmission gate on mc is open while out is low and closes on the rising edge
 ## Realignment
 
 realign goes through one inverter into a release synchroniser, a copy of the counter flop clocked on the falling clk edge by clk and a local inverter. Its output, running, is the third device of a_n2's discharge stack, at the foot. While running is low, a_n2 stays high, A is held low by its clk-high pull-down, and the counter masters hold while the slaves follow them. The masters' hold gates then pull m low (Johnson state 100), and realign also clears the half-flag master m and the arm node. A master is cleared only once A has fallen, at most one clk period after realign rises.
+
+The synchroniser's own preset clears only its master, and only while clk is low, so a pfet on the slave node (xk7, gated by the inverted realign) clears running as well. running is then low whenever realign is high, also with clk stopped or sitting high in an operating point, where the slave would otherwise be a free latch with three DC solutions.
 
 running rises about 0.17 ns after the falling clk edge that samples the release (ss, -40 °C), early in the clk-low half, while a_n2 is precharged and its stack is open at the clk device. At the next rising edge a_n2 falls as in normal counting, A rises, and the counter steps one clk period later. A release near the sampling edge can therefore start A on that rising edge or the next, but A's first high period is always whole. Before the synchroniser, realign entered flop A's NOR directly and could change while a_n1 was being charged, and a release in a narrow band left a_n1 part way up, gave a short first A pulse that the counter missed, and put the first edge one prescaler period late (see the failure note on the short first pulse). The synchroniser's master has half a clk period to resolve, less the slave's delay, about 90 ps at ss and -40 °C.
 
@@ -77,7 +79,7 @@ A first edge is positive when it comes after the reference edge. Each column ste
 
 So every release phase keeps at least 0.12 period from the limit at ss and 125 °C and 0.24 at ff and -40 °C (schematic, divider bench cut after the first edge). The corners still move the window by about 0.6 period, because the realign flop's clock-to-output and the output latch are times, not clk periods.
 
-One run of the divider bench takes 4.2 to 5.4 minutes of CPU on one core and 5 to 6.5 minutes of wall time on this machine with other work running (323 s CPU on average over the six runs above), and the bench's minutes key is 15.
+One run of the divider bench at ss and -40 °C took 301 s of CPU with every vector saved, and 298 s with only the four outputs saved and a 50 ps step ceiling (schematic, before the synchroniser, one core, `signoff sim`). The step is held near 15 ps by the truncation error at the clock and divider edges, not by the 20 ps ceiling, and about 35 s of each run goes to reading and expanding the kit's models. The bench now saves only the four outputs. With the synchroniser the same point took 249 s, and the six points together 2346 s on two cores with other work running (391 s each on average). A looser truncation tolerance (trtol 14) saved 9 % on a run cut after the first edge and moved the first edges by 0.0003 period, and was left out. The bench's minutes key is 15.
 
 The count testbench figures, each from the schematic through `signoff sim` of the divider_top bench at the corner of its column (the locked corners: tt 27 °C, ss 125 °C, ff -40 °C):
 
