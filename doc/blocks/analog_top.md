@@ -56,6 +56,6 @@ Testbench (stagger): the analog top's netlist from the bias to the flip-flops, w
 | stagger buffer power (mW) |  | 1.54 | 1.79 | 1.20 | 1.42 | 1.85 | 2.24 | schematic, stagger bench |
 | second bias block power (mW) |  | 0.062 | 0.092 | 0.048 | 0.071 | 0.082 | 0.124 | schematic, stagger bench |
 
-Each corner runs at both temperature ends at its own supply and passives. Every point now has its figures. Three things stood in the way before: the dividers' release (see the note on the short first pulse, which also mended the cold tt run), the testbench's nodesets on the buffer inputs at ff and -40 °C (see the note on the stagger testbench's operating point), and a run that ended before the staggered taps' first edges at ss and -40 °C (see the note on the short stagger run). The tap figures sit 1.0 to 1.4 % from half a period. Up to 0.33 % of that is between the two clocks, and the rest is the load difference left between tap 0 and the other taps and the synchroniser's clock inverter. Tap 1 now lands half a cycle after tap 0 at every point, so the whole-cycle sign change at ff that the note on the staggered taps' release cycle describes is gone with the synchroniser.
+Each corner runs at both temperature ends at its own supply and passives. Every point now has its figures. Three things stood in the way before: the tap dividers at tt and -40 °C, which count since the divider got its release synchroniser (see the note on the short first pulse, the cold tt case itself was not traced further), the testbench's nodesets on the buffer inputs at ff and -40 °C (see the note on the stagger testbench's operating point), and a run that ended before the staggered taps' first edges at ss and -40 °C (see the note on the short stagger run). The tap figures sit 1.0 to 1.4 % from half a period. Up to 0.33 % of that is between the two clocks, and the rest is the load difference left between tap 0 and the other taps and the synchroniser's clock inverter. Tap 1 now lands half a cycle after tap 0 at every point, so the whole-cycle sign change at ff that the note on the staggered taps' release cycle describes is gone with the synchroniser.
 
 The stagger costs the second buffer and its bias block, 1.9 mW at tt and 125 °C in the table above. The buffer's own PHY chain still switches its stub and accounts for part of that. A cml2cmos variant without the PHY chain would save it, but the leaf cell keeps one design for both buffers so that their loop-clock paths match. The power figures include driving clk_stagger's dividers and route, not the dividers themselves.
