@@ -19,7 +19,7 @@ The input gates have no DC path but their feedback resistors, so the resistor mo
 
 ## Loads
 
-clk_int carries five TSPC-like clock inputs (nfet 1 µm and pfet 1.2 µm, about 4 fF each) and 40 fF of wire. clk_out drives 1 mm of met4 as three pi sections, ending in eight sky130_fd_sc_hd__clkbuf_16 inputs. The met4 figures come from the PDK's Magic technology file, extraction style ngspice, typical section: 47 mΩ/sq, 8.42 aF/µm² to substrate, 36.68 aF/µm of fringe on each edge, and a sidewall term of 94 aF/µm over (spacing + 0.57 µm) to each neighbour. The PDK's typical rescap parameters give the same 0.047 Ω/sq for met4. For a route 0.6 µm wide at 0.6 µm from grounded neighbours on both sides that is 78 Ω and 239 fF, so clk_out sees about 300 fF with the clock buffers.
+The block testbench loads clk_int with five TSPC-like clock inputs (nfet 1 µm and pfet 1.2 µm, about 4 fF each) and 40 fF of wire. In the analog top clk_int carries two dividers with 12.4 µm of clock gate each (about 18 fF, since the dividers got their release synchroniser), the monitor prescaler and 27 fF of route, and clk_stagger the other two dividers. The divider testbench drives four dividers, the prescaler and 40 fF from this buffer, so the heavier load is covered there. clk_out drives 1 mm of met4 as three pi sections, ending in eight sky130_fd_sc_hd__clkbuf_16 inputs. The met4 figures come from the PDK's Magic technology file, extraction style ngspice, typical section: 47 mΩ/sq, 8.42 aF/µm² to substrate, 36.68 aF/µm of fringe on each edge, and a sidewall term of 94 aF/µm over (spacing + 0.57 µm) to each neighbour. The PDK's typical rescap parameters give the same 0.047 Ω/sq for met4. For a route 0.6 µm wide at 0.6 µm from grounded neighbours on both sides that is 78 Ω and 239 fF, so clk_out sees about 300 fF with the clock buffers.
 
 ## Results
 
