@@ -93,4 +93,4 @@ With the earlier flop, hand runs of the count testbench at ss (1.71 V, 125 °C, 
 
 ## Faults
 
-tests/faults/divider_mc_midcount.patch clocks the mc latch with the inverted output, so the latch is open while out is high and the swallow takes mc part way through the count. The latch is then closed from the release to the first rising edge of out, and the first count uses whatever bit it held before the release. With the release synchroniser, the divider bench on the patched netlist at tt and -40 °C read first edges of 0.73, 0.48, 1.23 and 0.98 periods and one miscounted period, so both rows fail there. At ss and 125 °C the held bit was 0 and the figures matched the correct divider within 0.001 period (schematic, divider bench on the patched netlist). Before the synchroniser the fault also showed at ss 125 °C and ff -40 °C (worst 1.79 and 1.05 periods).
+tests/faults/divider_mc_midcount.patch clocks the mc latch with the inverted output, so the latch is open while out is high and the swallow takes mc part way through the count. The latch is then closed from the release to the first rising edge of out, and the first count uses whatever bit it held before the release. With the release synchroniser, the divider bench on the patched netlist at tt and -40 °C read first edges of 0.73, 0.48, 1.23 and 0.98 periods and one miscounted period, and at ff and -40 °C 0.33, 1.08, 0.83 and 0.58 periods and one miscounted period, so both rows fail at both points. At ss and 125 °C the held bit was 0 and the figures matched the correct divider within 0.001 period (schematic, divider bench on the patched netlist). Before the synchroniser the fault also showed at ss 125 °C (worst 1.79 periods).
