@@ -9,7 +9,7 @@ T/2 stagger of taps 1 and 3 on the real DCO, both clock buffers and four taps
 .include phy_load.spice
 .param vdd=1.8
 .param coarse=32 fine=512
-.param tref={1/60e6} tfirst=2n tstop=42n
+.param tref={1/60e6} tfirst=2n tstop=45n
 .csparam supply={vdd}
 .csparam tstop={tstop}
 
@@ -124,15 +124,10 @@ xphy clk_out clk_phy vddd 0 phy_load
 * The tank starts near its final amplitude, as in the DCO tuning testbench.
 .ic v(tank_p)=0.63 v(tank_n)=0.53 v(ct)=0.58
 
-* Buffer inputs near their trip point
-* These let the operating point converge at ff and -40 C without the tank's .ic, but not yet
-* with it (singular at xbuf_stagger.gp, then a transient operating point of many minutes).
-.nodeset v(xbuf.gp)=0.9 v(xbuf.gn)=0.9 v(xbuf.ap)=0.9 v(xbuf.an)=0.9
-.nodeset v(xbuf_stagger.gp)=0.9 v(xbuf_stagger.gn)=0.9 v(xbuf_stagger.ap)=0.9 v(xbuf_stagger.an)=0.9
-
 * Analysis
 .options method=trap
 .tran 2p {tstop} 0 10p
+.save v(tank_p) v(tank_n) v(out0) v(out1) v(out2) v(out3) v(clk_int) v(clk_stagger) i(vstagger) i(vbias_stagger) i(vdd)
 
 * Measures
 * The DCO period is taken over whole cycles from 20 ns on. The first edge of taps 1 and 3 after
