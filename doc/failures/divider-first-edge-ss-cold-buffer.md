@@ -10,3 +10,5 @@ The release into flop A has little margin at that point: the divider notes put t
 the old buffer, and a change of the clock edge's shape moves the release by a clock period. The edge now catches
 the next DCO cycle. Not mended yet; the row is on the list of open items. A release path with margin at every
 corner, or a preset that absorbs one cycle either way, is the next thing to try.
+
+Mended later: the release now goes through a static flop on the falling clk edge that gates flop A's second stage, so a release near a clk edge can no longer give a short first A pulse; the first edge is 0.52 to 0.82 DCO periods at all six points (schematic, divider bench; failure note on the short first A pulse).
