@@ -206,19 +206,21 @@ Lock is judged on phase and frequency over the last 64 loop cycles, at the end o
 |---|---|---|
 | tap sum over the window, either way | BALANCE | 96 |
 | longest run of one sign of the tap sum | LONGEST_RUN | 16 |
-| every tap's decision has changed within the last | TOGGLE_SPAN | 512 cycles |
+| every tap's decision has changed within the last, while the fraction has moved within as many cycles | TOGGLE_SPAN | 512 cycles |
 | integral's movement over the window | CODE_SPAN | 128 (2 LSB, in 1/64 LSB) |
 | no slip of tap 0 against the reference | | |
 
 Lock falls when the integral sits at an end, on a slip, or when the sum stays at +4 (or −4) for 32 cycles (ONE_SIDED). The window and thresholds are parameters of lock_detector for the model to size. The defaults were set on tb_lock's behavioural loop (tracking gains kp 56, ki 64, IIR shift 3) and on tb_digital. BALANCE leaves room for a feed 20 % off, which by hand arithmetic needs a mean tap sum of about one during the ramps, and CODE_SPAN for the integral's ramp in that case (about 1 LSB a window). In tb_mistrim, with the feed held 20 % low or high, lock came back 2.08 to 2.87 µs after dropouts that ended mid-ramp and then held over two periods. At kp 56 and ki 64 the integral can move at most 4 LSB in a window, so the code rule alone never catches a slip. The run-length rule catches slips at 20,000 ppm, where the phase turns through a reference cycle every 50 cycles and the sum stays one-sided for about 25 of them. The slip check catches fast slips: in tb_lock with the slip input tied low, a 100,000 ppm slip raised lock at cycle 65. The slip check samples a toggle of tap 0 in clk, which must change in every cycle once the divider runs.
 
-The toggle rule catches a stuck tap, which the integrator otherwise balances with the other three. It counts over 512 cycles rather than the window because after a realignment one tap can sit on one side for several windows while the loop is locked (the release offsets of the taps differ from start to start). Its ages are kept through a hold and cleared when the loop is loaded from its preloads.
+The toggle rule catches a stuck tap, which the integrator otherwise balances with the other three. It counts over 512 cycles rather than the window because after a realignment one tap can sit on one side for several windows while the loop is locked (the release offsets of the taps differ from start to start). Its ages are kept through a hold and cleared when the loop is loaded from its preloads. The rule holds only while the fraction has moved within the last 512 cycles. At a fixed fraction such as 2/3 with spreading off, the FIR places the outer taps beyond the loop's own wander, so in a true lock they never change (tap 2 changed twice in 1000 locked cycles at ss in the model), and the rule held lock back to about 35 µs. With spreading off a stuck tap therefore no longer keeps lock low. tb_lock keeps those four cases as listed misses and checks the stuck taps again with the fraction sweeping, where each still keeps lock low.
 
-| Case (tb_lock, 2/3, no spreading) | Lock |
+| Case (tb_lock, 2/3 unless marked) | Lock |
 |---|---|
 | true lock, ±300 ppm and 0, start phase +150 and −250 ps | cycle 65 to 113, held to cycle 1000 |
 | dividers slipping at ±20,000 ppm and 100,000 ppm, 3000 cycles | never |
-| one tap stuck early or late, each tap, 3000 cycles | never |
+| one tap stuck early or late, each tap, fraction sweeping from 2/3 to 0.6 and back, 3000 cycles | never |
+| one tap stuck early or late, each tap, fixed 2/3, 3000 cycles | rises (listed miss) |
+| fraction sweeping, no tap stuck | cycle 81 |
 | sum held at +4 or −4 after lock | falls on the 32nd cycle |
 | integral saturated | never |
 
