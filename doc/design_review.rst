@@ -12,8 +12,8 @@ row says so and names the open item in the list of open items (``signoff/pending
 Two things apply to many rows. The logic benches run under Icarus on a behavioural DCO, divider and SAFF plant
 (``tests/rtl/``), and eight of them form the ``logic`` command bench of the sign-off configuration, whose rows
 count failed checks and unknown outputs after reset. The recorded transistor loop runs (``runs/loop-*``) were
-made on the netlists and logic from before this round's DCO, divider, buffer and release changes, so each row
-that needs the closed loop on the present design waits for the sign-off run.
+of the present design (``runs/loop-tt-ten``, ``runs/loop-ss-ten``, ``runs/loop-ff-ten``) were made before the
+divider's new release synchroniser was merged, and the sign-off run repeats them on the present netlists.
 
 Review of the plan
 ------------------
@@ -181,11 +181,12 @@ Review of the first closed loop
      - Model, five attempts at tt, ss and ff. The first loop's settings give 8.4 ps spreading off and 6.3 ps
        on at tt, and 2.2 MHz with 4.6 dB at 5 ps (model, attempt 1). The chosen settings give 0.528 to 1.290
        MHz and at most 1.54 dB at every corner, and 2.72 ps at ss with spreading on (model, attempt 3), so the
-       jitter row is not met (``sscg:spec:jitter``). The T/2 stagger is now in the analog top (see P5), the
-       corrected release in the logic, and the loop bench runs these gains, scaled by each corner's fine
-       gain, with IIR shift 4 and the 2^-8 dither. The deterministic jitter
-       of the transistor run from clk_int is printed by the loop bench at tt and waits for the sign-off run;
-       the behavioural settling run at ss gave 7.0 ps with the first loop's settings (behavioural, ss).
+       jitter row is not met (``sscg:spec:jitter``): 2.96 ps at ss in the model bench on this round's schematic
+       runs. The T/2 stagger is in the analog top (see P5), the corrected release in the logic, and the loop
+       bench runs these gains, scaled by each corner's fine gain, with IIR shift 4 and the 2^-8 dither. The
+       behavioural settling runs gave 5.5, 3.2 and 6.2 ps of deterministic jitter at tt, ss and ff
+       (behavioural, loop bench hand runs). Judged on the digital top over eight start cycles, the bandwidth
+       with spreading off falls to 0.19 to 0.26 MHz (see P1).
    * - D2
      - high
      - The lock detector cannot fail, since at ki = 4 the integral never leaves its window: lock rose with the
@@ -193,8 +194,10 @@ Review of the first closed loop
      - Lock judged on phase and frequency: tap-sum balance, no long one-sided runs, every tap toggling, the
        integral steady and no slip of tap 0.
      - Logic bench ``tb_lock``: true lock at cycles 65 to 113, never with slips of 20,000 and 100,000 ppm or
-       a stuck tap, lock falls on a one-sided sum (Icarus). The planted fault ``lock_any_tap_toggles`` fails
-       row ``logic_bench``.
+       a stuck tap while the fraction moves, lock falls on a one-sided sum (Icarus). With spreading off at a
+       fixed fraction the toggle rule is off, because an outer tap never toggles in a true lock, so a stuck
+       tap there is not caught: four listed misses in ``tb_lock`` (``stuck_tap_fixed_fraction``). The planted
+       fault ``lock_any_tap_toggles`` fails row ``logic_bench``.
    * - D3
      - high
      - R9 is not mended: released on tap 0's edges, the taps keep offsets that change from start to start,
@@ -204,8 +207,8 @@ Review of the first closed loop
      - Logic testbench ``tb_release`` as in R9 and S2 (Icarus). Model relock over the eight states: 0.40 to 2.1
        MHz and 3.9 to 8.6 ps with the release as built, 3.7 % bandwidth and 8.2 % jitter spread with the
        correction (model, ss, attempts 1 and 3). The jitter spread is over 5 %, of the order of the estimate's
-       own scatter between start phases (6 %). The same check on the logic's correction is pending
-       (``model``).
+       own scatter between start phases (6 %). With 80,000-cycle records the spread is 1.48 % (tt) and 1.44 %
+       (ff) for jitter and 3.5 to 4.1 % for bandwidth (model bench).
    * - D4
      - high
      - The step figures measure the modulator: 417 ps of a 479 ps step correction was the modulator residual,
@@ -214,9 +217,9 @@ Review of the first closed loop
        before any run, a figure that cannot be formed fails.
      - Measurement tests (``make unit``): the modulator pattern on the taps leaves every phase figure
        unchanged, steps of both signs, a wandering and a drifting DCO never count as settled, and a DCO that
-       stops or a record that ends early fails. The ten-cycle transistor run at tt read -3.0 ps and at ss -40.1
-       ps for a 100 ps step (schematic, earlier netlists). The agreement with the model is not computed yet
-       (``sscg:spec:step_agreement``).
+       stops or a record that ends early fails. The ten-cycle transistor runs read -4.3, -46.1 and +70.1 ps at
+       tt, ss and ff for a 100 ps step at cycle 16 (schematic, loop bench hand runs). The model could not be
+       started within 5 ps rms of those runs, so no agreement is printed (``sscg:spec:step_agreement``).
    * - D5
      - high
      - The divider stops counting at tt and ss at -40 °C, where the slave write loses to its keeper, and no
@@ -224,7 +227,8 @@ Review of the first closed loop
      - Counter latches that hold through clocked gates, so no write fights a keeper; divider rows at both
        temperature ends.
      - Rows ``divider_count_errors`` and ``divider_first_edge`` at tt, ss and ff, each at -40 and 125 °C: no
-       miscount at any of the six (schematic, divider bench).
+       miscount at any of the six, first edge 0.52 to 0.82 DCO periods (schematic, divider bench, with the
+       release synchroniser).
    * - D6
      - high
      - Open coarse switches see 2.2 V (tt) to 2.59 V (ff, -40 °C) gate to drain, over the 1.95 V to which the
@@ -232,8 +236,8 @@ Review of the first closed loop
      - Open sides held at a bank reference of 0.55 vdd, closed sides at 0.12 vdd, mirror ratio 22.
      - Row ``dco_device_stress`` at tt, ss and ff, each at -40 and 125 °C: at most 1.831 V at tt, -40 °C, 1.729 V
        at ss and 1.929 V at ff, 125 °C (schematic, dco_stress bench in the sign-off run). The fast corner keeps 20
-       to 30 mV of margin. At tt, 125 °C one run finds a false operating point and reads 7.8e7 V, so that point
-       has no figure and the row is on the list of open items.
+       to 30 mV of margin. The false operating point at tt, 125 °C came from the coarse side resistors'
+       res_xhigh_po model; on res_high_po that point reads 1.831 V (schematic, dco_stress bench).
    * - D7
      - high
      - CI took 85 minutes: the fast-corner loop deck had no operating point and ran into its limit, and the
@@ -243,7 +247,9 @@ Review of the first closed loop
      - Row ``dco_operating_point``: the DCO, bias and buffer with their loads converge at tt, ss and ff at -40
        and 125 °C (schematic, dco_op bench). The analog top converges at ff by gmin stepping (schematic, hand
        run). Before the buffer fix the loop bench stopped the ff deck 106 s after it started (schematic, ff).
-       CI wall and CPU time are not recorded yet (sign-off run).
+       The loop bench now lets ngspice keep trtol 7 and folds the check run into the ten-cycle run, 57 to 76
+       CPU-seconds a reference cycle against 89 to 115 before; the sign-off's CPU time is in the closing
+       record of the sign-off run.
    * - D8
      - medium
      - The fine bank is 0.33 LSB short at each 16-code rollover, and with mismatch the 511 to 512 step spreads
@@ -268,8 +274,9 @@ Review of the first closed loop
        edge off the lock pattern.
      - Divider bench on cml2cmos with its real loads at 1.1 times each corner's top, first edge at 26 + 2/3.
      - Divider rows at 2.014, 1.921 and 2.075 GHz at tt, ss and ff, each at -40 and 125 °C: 0 miscounts, first
-       edge within a DCO period at five points and 1.89 at ss, -40 °C (schematic, divider bench in the sign-off
-       run), which is on the list of open items.
+       edge 0.52 to 0.82 DCO periods at all six, after a release synchroniser on the falling clk edge mended the
+       1.89 at ss, -40 °C (schematic, divider bench). The planted fault ``divider_mc_midcount`` gives 1.23 and
+       1.08 and a miscount at tt and ff, -40 °C (schematic, patched copy).
    * - D11
      - medium
      - The modulator dither did nothing, gain steps were too coarse for calibration, register settings crossed
@@ -277,8 +284,9 @@ Review of the first closed loop
      - Dither sized in the model, gains in 1/16 and 1/4096 LSB, settings through a handshake applied at a
        defined cycle, an asynchronous hold on dropout, the feed after the IIR.
      - Logic bench: ``tb_registers`` (torn write, settings at the triangle's top), ``tb_dropout`` and
-       ``tb_digital`` (hold, relock) (Icarus). The model chose a ±2^-8 dither (model, attempt 3), but the
-       logic's reset value is still ±2^-25. The background gain correlation is not built
+       ``tb_digital`` (hold, relock) (Icarus). The model chose a ±2^-8 dither (model, attempt 3) and writes it
+       as a register; the logic's reset value is still ±2^-25. The background gain correlation is built
+       (``rtl/gain_control.sv``, ``tb_gain_control``) but does not hold the band, so it is off after reset
        (``gain_calibration``).
    * - D12
      - medium
@@ -292,7 +300,7 @@ Review of the first closed loop
      - medium
      - Decks hard-coded the kit's install path, and CI did not install perl and python3 for Verilator.
      - ``$PDK_ROOT`` everywhere, both installed by ``.ci/run``.
-     - CI on a clean machine is not recorded yet (sign-off run).
+     - ``.ci/run`` on a clean clone with an empty HOME (the landing CI of each commit).
 
 Review of the revised plan
 --------------------------
@@ -311,11 +319,11 @@ Review of the revised plan
      - A ±10 % gain error around 0.55 MHz reaches 0.495 MHz, and two short fine-step gates read the fine
        range to ±30 % a count.
      - Loop aimed at 0.58 MHz and held at 0.52 to 0.64 MHz; fine range from two 150-cycle gates.
-     - Model bandwidth at tt, ss and ff, spreading on and off, 5 and 20 ps: 0.528 to 1.290 MHz (model, attempt
-       3). The floor holds, but the 5 ps case with spreading off runs at 1.2 to 1.3 MHz, over the 0.64 MHz
-       top, and the jitter at ss is 2.72 ps (``sscg:spec:jitter``). The fine range is measured as planned, 19
-       counts, and cold lock took 16.5 µs in the logic bench (``tb_digital``, Icarus, typical steps); cold
-       lock in the model is pending (``sscg:spec:cold_lock``).
+     - Model bench rows ``bandwidth`` and ``peaking`` on the digital top, worst of spreading on and off at 5
+       and 20 ps over eight start cycles: with spreading on 0.49 to 0.63 MHz, with spreading off at 20 ps down
+       to 0.255, 0.188 and 0.193 MHz at tt, ss and ff, peaking at most 2.21 dB (model bench). The row is open
+       (``sscg:spec:bandwidth``). The fine range is measured as planned, and cold lock with band search is
+       21.1, 24.8 and 23.5 µs at tt, ss and ff (model bench, digital top).
    * - P2
      - high
      - With the feed after the IIR, "integral less feed" subtracts the feed twice, and a stuck tap in closed
@@ -323,16 +331,17 @@ Review of the revised plan
      - Integral judged alone, every tap's decision must toggle, thresholds sized on a mistrimmed feed, a slip
        and a stuck tap.
      - Logic bench ``tb_lock`` (stuck taps never lock) and ``tb_mistrim`` (feed 20 % off, lock held) (Icarus).
-       The thresholds were sized on the behavioural loop of the logic bench, not yet in the model
-       (``model``).
+       In the model on the digital top the feed 20 % off gives 167 to 216 ppm of triangle error with lock held
+       (model bench), and the toggle rule now holds only while the fraction moves (see D2).
    * - P3
      - high
      - A whole typical run that settles, steps and gives ten cycles for agreement is 124 to 134 cycles, 91 to
        98 minutes.
      - Agreement from the ten-cycle run started in lock at every corner; the whole run at tt only settles and
        holds lock, 80 cycles.
-     - Loop bench built this way (R11 gives the recorded wall times). The loop bench does not yet run the
-       model, so no agreement is printed (``sscg:spec:step_agreement``).
+     - Loop bench built this way, with the step at cycle 16 after a settled start. The whole run at tt needs
+       about 70 cycles before the lock detector can judge, 84 to 100 CPU-minutes, so it runs with ``make loop``
+       (``sscg:spec:lock_typical_transistors``). No agreement figure yet (``sscg:spec:step_agreement``).
    * - P4
      - medium
      - A missed-cycle rule fires on a slip during acquisition, and each false dropout restarts in the
@@ -349,6 +358,5 @@ Review of the revised plan
      - The staggered edge is taken from the other tank side: a second cml2cmos on the swapped tank clocks
        the dividers of taps 1 and 3, so the offset does not depend on clk_int's duty. Rows ``stagger_error``
        (at most 3 % of half a DCO period) and ``stagger_missing_edges`` on the ``stagger`` bench at every
-       corner and both temperature ends: 0.97 to 1.20 % at tt, ss and ff at -40 and 125 °C except ff at
-       -40 °C, where the bench finds no operating point (schematic, stagger bench, hand run before the
-       sign-off run). The second buffer and its bias cost 1.2 to 2.2 mW and move the DCO by -0.08 %.
+       corner and both temperature ends: 1.00 to 1.42 % and no missing edge at tt, ss and ff at -40 and
+       125 °C (schematic, stagger bench, with the buffer nodesets removed). The second buffer and its bias cost 1.2 to 2.2 mW and move the DCO by -0.08 %.
