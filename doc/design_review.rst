@@ -94,10 +94,9 @@ Review of the plan
      - Relock budgeted inconsistently, and the first divider edge after release came 0.3 to 2.8 ns late.
      - One 64-cycle window, codes held and the loop resumed in its own gear, release retimed to the reference
        edge.
-     - Row ``divider_first_edge``: first edge 0.54 and 0.50 DCO periods at tt, 1.89 and 0.80 at ss, 0.68 and
-       0.61 at ff, at -40 and 125 °C (schematic, divider bench in the sign-off run). The ss, -40 °C point is one
-       cycle late on the mended buffer and is on the list of open items (failure note on the first edge at ss,
-       -40 °C). Relock in the logic bench as in R7. Model
+     - Row ``divider_first_edge``: first edge 0.52 and 0.53 DCO periods at tt, 0.65 and 0.82 at ss, 0.66 and
+       0.59 at ff, at -40 and 125 °C (schematic, divider bench, with the release synchroniser that mended the
+       1.89 at ss, -40 °C). Relock in the logic bench as in R7. Model
        relock at every corner is pending (``sscg:spec:relock``).
    * - R9
      - medium
@@ -115,11 +114,10 @@ Review of the plan
      - medium
      - With the MIM corner the band edges move enough to miss 1.64 GHz at the slow corner.
      - Coarse range set from the tank's worst capacitance shift, coverage taken at fine mid-code.
-     - DCO band bench ``dco_bands`` over every band at fine 0, 512 and 1023: 1.3175 to 1.7352 GHz at ss and
-       1.4806 to 1.8990 GHz at ff (schematic, ``runs/dco-bands.txt``), 1.3987 to 1.8277 GHz at tt (schematic,
-       hand run of the same deck). Smallest overlap 101.2, 6.4 and 104.6 MHz at tt, ss and ff; the 6.4 MHz is
-       one suspect run, 96.6 MHz without it. The model bench's range rows and the extracted layout are pending
-       (``sscg:spec:range_low``, ``sscg:spec:range_high``, ``sscg:spec:band_overlap``, ``dco_layout``).
+     - DCO band bench ``dco_bands`` over every band at fine 0, 512 and 1023, inside the model bench: 1.3993 to
+       1.8242 GHz at tt, 1.3175 to 1.7295 GHz at ss and 1.4805 to 1.8946 GHz at ff, smallest overlap 101.3, 97.3
+       and 104.9 MHz (schematic, model bench). The 6.4 MHz overlap of earlier runs was a false operating point
+       of the res_xhigh_po side resistors. The extracted layout is pending (``dco_layout``).
    * - R11
      - medium
      - The planned transistor loop ran 30 to 60 minutes, over the sign-off limit.

@@ -65,40 +65,37 @@ Where a cell holds two figures they are at -40 and 125 °C. A pending cell has n
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| DCO range, lowest frequency | at most 1.56 GHz | no figure, band bench stops at coarse 55 | 1.3175 GHz | 1.4808 GHz | schematic, dco_bands deck in the model bench (signoff sim, before the sign-off run) |
-| DCO range, highest frequency | at least 1.64 GHz | no figure, as above | 1.7352 GHz | 1.8990 GHz | as above |
-| Smallest adjacent-band overlap | at least 1 MHz | no figure, as above | 6.4 MHz (band 47 at fine 0 reads high) | 104.6 MHz | as above |
-| Band overlap under mismatch | at least 1 MHz | pending, no mismatch bench | pending, no mismatch bench | pending, no mismatch bench | |
-| Fine-step error under mismatch | at most 1 LSB | pending, no mismatch bench | pending, no mismatch bench | pending, no mismatch bench | |
-| Cold lock with band search | 25 µs | pending, model has no band search | pending, same | pending, same | model |
-| Relock after a 10 µs dropout | 3 µs | pending, model has no dropout | pending, same | pending, same | model |
-| Loop bandwidth, lowest of four cases | 0.5 to 2 MHz | no figure, model bench stops with the band bench | 0.589 MHz | 0.537 MHz | model bench, chosen settings, this round's netlists |
-| Peaking, worst of four cases | at most 3 dB | no figure, as above | 1.25 dB | 1.23 dB | as above |
-| Jitter 1 to 100 MHz, spreading on | at most 2.5 ps rms, slow corner | not a row here | 3.17 ps, not met (3.17 ps deterministic) | not a row here | model bench, measured device noise, triangle driven by the model |
-| Output frequency against the ideal triangle | 500 ppm | pending, model does not run the logic's triangle | pending, same | pending, same | model |
-| Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | pending, model does not run the logic's triangle | pending, same | pending, same | model |
-| Monitor reading against the DCO frequency | ±0.05 % | pending, model has no monitor | pending, same | pending, same | model |
+| DCO range, lowest frequency | at most 1.56 GHz | 1.3993 GHz | 1.3175 GHz | 1.4805 GHz | schematic, band deck in the model bench |
+| DCO range, highest frequency | at least 1.64 GHz | 1.8242 GHz | 1.7295 GHz | 1.8946 GHz | as above |
+| Smallest adjacent-band overlap | at least 1 MHz | 101.3 MHz | 97.3 MHz | 104.9 MHz | as above |
+| Band overlap and fine-step error under mismatch | 1 MHz, 1 LSB | open, no mismatch bench | | | |
+| Cold lock with band search, worst of 16 | 25 µs | 21.1 µs | 24.8 µs | 23.5 µs | model bench, digital top |
+| Relock after a 10 µs dropout | 3 µs | no figure, open | no figure, open | no figure, open | model bench, digital top: lock is back in 1.27 to 1.80 µs, but the DCO phase does not always settle within 20 ps |
+| Loop bandwidth, worst of four cases over eight start cycles | 0.5 to 2 MHz | 0.255 MHz, open | 0.188 MHz, open | 0.193 MHz, open | model bench, digital top |
+| Peaking, worst of the same | at most 3 dB | 2.15 dB | 2.16 dB | 2.21 dB | as above |
+| Jitter 1 to 100 MHz, spreading on | at most 2.5 ps rms, slow corner | not a row here | 2.96 ps, open | not a row here | model bench, measured device noise |
+| Output frequency against the ideal triangle | 500 ppm | 168 ppm | 167 ppm | 216 ppm | model bench, digital top, feed gain 20 % off at the start |
+| Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | 15.7 dB | 15.9 dB | 15.8 dB | as above |
+| Monitor reading against the DCO frequency | 0.05 % | 0.0196 % | 0.0196 % | 0.0195 % | model bench, digital top |
 | Prescaler ratio at 1.4, 1.6 and 1.94 GHz | 16 | 16 | 16 | 16 | schematic, prescaler bench |
-| Power of the analog top in lock | 30 mW at typical | pending, ten-cycle run of the second sign-off run | 9.12 mW (ten-cycle run), not a row | not a row | schematic, loop bench in the sign-off run |
-| Closed loop on transistors locks, whole run | locked, typical | no figure, the whole run is left to make loop (over two CPU-hours) | not a row | not a row | schematic, loop bench in the sign-off run |
-| Closed loop locks at every corner | locked | no figure (as above) | not locked: the ten-cycle run counts right but raises the fine code by 40 LSB after the later reference | pending, sign-off run | schematic, loop bench in the sign-off run |
-| Model against transistors on a phase step | within 20 % | pending, sign-off run | no figure: the model could not be fitted to the ten-cycle run's start within 5 ps rms | pending, sign-off run | model and schematic, loop bench in the sign-off run |
-| Logic bench, failed checks | 0 | 0 in every bench, command bench pending (sign-off run) | no corner | no corner | Icarus, logic bench |
+| Power of the analog top in lock | 30 mW at typical | 9.79 mW | 9.11 mW, not a row | 10.73 mW, not a row | schematic, ten-cycle run of the loop bench |
+| Closed loop on transistors locks, whole run | locked, typical | no figure, open: the whole run is left to make loop | not a row | not a row | schematic, loop bench |
+| Closed loop locks at every corner | locked | no, open | no, open | yes | schematic, loop bench (behavioural settling run and ten-cycle transistor run) |
+| Model against transistors on a phase step | within 20 % | no figure, open | no figure, open | no figure, open | model and schematic, loop bench |
+| Logic bench, failed checks | 0 | 0 (4 listed misses) | no corner | no corner | Icarus, logic bench |
 | Outputs unknown after reset | 0 | 0 | no corner | no corner | Icarus, tb_reset |
-| Flow setup and hold slack, slow and fast Liberty | at least 0 ns | pending, no flow script | no corner | no corner | OpenROAD flow |
-| Flow derate | at least 5 % | pending, no flow script | no corner | no corner | OpenROAD flow |
-| Routing violations | 0 | pending, no flow script | no corner | no corner | OpenROAD flow |
-| Logic power, and total power with it | 30 mW (logic alone a stretch row) | pending, no flow script | no corner | no corner | OpenROAD flow and loop bench |
+| Flow slack, derate, routing, logic power | | open, no flow script | | | OpenROAD flow |
 | Divider periods that differ from 26 + mc | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, divider bench |
-| First divider edge after realign | 1 DCO period | 0.54, 0.50 | 1.89 (not met), 0.80 | 0.68, 0.61 | schematic, divider bench in the sign-off run |
-| Largest voltage on a DCO device | 1.95 V | 1.831 V, no figure at 125 °C (false operating point, 7.8e7 V) | 1.729, 1.723 V | 1.924, 1.929 V | schematic, dco_stress bench in the sign-off run |
-| Stagger of taps 1 and 3 against half a DCO period | 3 % | 1.06, 1.06 % | 0.97, 1.20 % | no figure at -40 °C (no operating point), 1.20 % | schematic, stagger bench in the sign-off run |
+| First divider edge after realign | 1 DCO period | 0.52, 0.53 | 0.65, 0.82 | 0.66, 0.59 | schematic, divider bench |
+| Largest voltage on a DCO device | 1.95 V | 1.831, 1.831 V | 1.729, 1.723 V | 1.923, 1.929 V | schematic, dco_stress bench |
+| Stagger of taps 1 and 3 against half a DCO period | 3 % | 1.25, 1.30 % | 1.00, 1.42 % | 1.14, 1.18 % | schematic, stagger bench |
 | DCO, bias and buffer operating point | converges | yes, yes | yes, yes | yes, yes | schematic, dco_op bench |
 
 The model rows use the settings chosen in the model (Loop model, Loop settings): the corrected release in the
 logic, the stagger of taps 1 and 3 from the second buffer on the swapped tank, and the gains scaled by each
-corner's fine step. Figures marked as the sign-off run come from this round's single whole sign-off run; the
-README gives the same table with its notes.
+corner's fine step. The model bench figures come from `signoff sim` of the model bench at each corner, the loop
+figures from the loop bench's hand runs, and the block rows from the block benches' hand runs at both
+temperature ends. The README gives the same table with its notes.
 
 ## Power
 
@@ -114,19 +111,16 @@ bias block's sinks feed, so the bias row is the bias block's own supply.
 | refbuf and four SAFFs | 1.0 | 0.12 | 0.11 | 0.13 | schematic, refbuf and saff benches |
 | bias, own supply | 0.5 | 0.075 | 0.071 | 0.082 | schematic, bias bench |
 | logic | 2.0 | pending, no flow script | | | OpenROAD flow |
-| whole analog top in lock | | 9.93 | 9.29 | no figure | schematic, loop bench, netlists before this round's block changes (whole run at tt, ten-cycle run at ss) |
+| whole analog top in lock | | 9.79 | 9.11 | 10.73 | schematic, ten-cycle runs of the loop bench (hand runs), before the divider's release synchroniser |
 
 Over the temperature ends the DCO draws 2.50 to 7.33 mW, and at the fast corner and 125 °C it is over its 6 mW
-budget (schematic, dco_op bench). The loop bench's analog-top figures include the DCO with its earlier mirror
-ratio of 31.
+budget (schematic, dco_op bench).
 
 ## Plots
 
 - `doc/plots/dco_tuning.png`: each coarse band from fine 0 to fine 1023 at tt, ss and ff, with 1.56 to 1.64
-  GHz shaded (schematic, dco_bands deck; ss and ff from the model bench of the first sign-off run, tt from a hand
-  run of the same deck before the last bank changes). The spikes at tt band 28, ss band 47 (fine 0) and ss band
-  51 (fine 1023) are single runs that read far off their neighbours; their cause is not found, and the ss one
-  sets that corner's smallest overlap of 6.4 MHz.
+  GHz shaded (schematic, dco_bands deck in the model bench, `signoff sim` at each corner, coarse sides on
+  res_high_po).
 - `doc/plots/lock_transient.png`: the earlier typical closed loop on transistors, tap-averaged phase error and
   fine code by reference cycle, with the 100 ps reference step at cycle 8 (schematic, loop bench, runs/loop-tt).
   The tap average carries the modulator's pattern, so this plot shows no settling of the DCO's own phase.
