@@ -158,8 +158,8 @@ Other targets:
 | `make clean` | removes build/ |
 
 Note that `make dco-corners` overwrites runs/dco-tuning.txt, which also holds the stress, operating-point,
-fine-step and buffer runs. `make plots` needs gnuplot, draws the bands from the recorded band deck runs, and still
-draws the lock transient from the earlier typical run in runs/loop-tt.
+fine-step and buffer runs. `make plots` needs gnuplot and draws the bands from the model bench's recorded band deck runs and the lock
+transient from the loop bench's recorded runs at tt.
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). It judges what the
 project builds and is not part of it. Only a last line of `SIGNOFF PASS` is signed off. A last line of

@@ -121,9 +121,10 @@ budget (schematic, dco_op bench).
 - `doc/plots/dco_tuning.png`: each coarse band from fine 0 to fine 1023 at tt, ss and ff, with 1.56 to 1.64
   GHz shaded (schematic, dco_bands deck in the model bench, `signoff sim` at each corner, coarse sides on
   res_high_po).
-- `doc/plots/lock_transient.png`: the earlier typical closed loop on transistors, tap-averaged phase error and
-  fine code by reference cycle, with the 100 ps reference step at cycle 8 (schematic, loop bench, runs/loop-tt).
-  The tap average carries the modulator's pattern, so this plot shows no settling of the DCO's own phase.
+- `doc/plots/lock_transient.png`: the DCO's own phase error against the reference-locked grid and the fine
+  code at tt, for the behavioural settling run (lock rose at cycle 76) and the ten-cycle transistor run with its
+  100 ps reference step at cycle 16 (loop bench hand runs, runs/loop-tt-ten). The settling run's phase settles
+  to a static offset of about -600 ps, which the bang-bang loop does not need to remove.
 
 ## Not yet characterised
 
