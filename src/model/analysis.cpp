@@ -38,11 +38,14 @@ void fft(std::vector<std::complex<double>>& data) {
   }
 }
 
-double band_rms(const std::vector<double>& samples, double sample_rate, double low, double high) {
+namespace {
+
+// One-sided power spectral density of the first power-of-two samples, detrended and Hann-windowed,
+// bin k at k * sample_rate / n
+std::vector<double> density(const std::vector<double>& samples, double sample_rate) {
   std::size_t n = 1;
   while (n * 2 <= samples.size()) n *= 2;
   if (n < 1024) throw std::runtime_error("too few samples for a spectrum");
-  if (!(high <= sample_rate / 2) || !(low > sample_rate / n)) throw std::runtime_error("band outside the spectrum");
   for (std::size_t i = 0; i < n; ++i)
     if (!std::isfinite(samples[i])) throw std::runtime_error("a sample is not finite");
 
@@ -68,13 +71,50 @@ double band_rms(const std::vector<double>& samples, double sample_rate, double l
   window_power /= n;
   fft(data);
 
+  std::vector<double> result(n / 2, 0.0);
+  for (std::size_t k = 1; k < n / 2; ++k) result[k] = 2 * std::norm(data[k]) / (double(n) * window_power * sample_rate);
+  return result;
+}
+
+}  // namespace
+
+double band_rms(const std::vector<double>& samples, double sample_rate, double low, double high) {
+  const std::vector<double> psd = density(samples, sample_rate);
+  const double resolution = sample_rate / (2.0 * psd.size());
+  if (!(high <= sample_rate / 2) || !(low > resolution)) throw std::runtime_error("band outside the spectrum");
   double variance = 0;
-  for (std::size_t k = 1; k < n / 2; ++k) {
-    const double frequency = k * sample_rate / n;
+  for (std::size_t k = 1; k < psd.size(); ++k) {
+    const double frequency = k * resolution;
     if (frequency < low || frequency > high) continue;
-    variance += 2 * std::norm(data[k]) / (double(n) * n * window_power);
+    variance += psd[k] * resolution;
   }
   return std::sqrt(variance);
+}
+
+std::vector<SpectrumPoint> phase_noise(const std::vector<double>& time_errors, double sample_rate,
+                                       double carrier_frequency, double low, double high, int bins_per_decade) {
+  if (bins_per_decade < 1) throw std::runtime_error("a spectrum needs at least one bin a decade");
+  const std::vector<double> psd = density(time_errors, sample_rate);
+  const double resolution = sample_rate / (2.0 * psd.size());
+  if (!(high <= sample_rate / 2) || !(low > resolution)) throw std::runtime_error("band outside the spectrum");
+  const double phase_scale = std::pow(2 * pi * carrier_frequency, 2);
+  std::vector<SpectrumPoint> points;
+  const int bins = static_cast<int>(std::ceil(std::log10(high / low) * bins_per_decade - 1e-9));
+  for (int b = 0; b < bins; ++b) {
+    const double from = low * std::pow(10.0, double(b) / bins_per_decade);
+    const double to = std::min(high, low * std::pow(10.0, double(b + 1) / bins_per_decade));
+    double sum = 0;
+    int count = 0;
+    for (std::size_t k = 1; k < psd.size(); ++k) {
+      const double frequency = k * resolution;
+      if (frequency < from || frequency >= to) continue;
+      sum += psd[k];
+      ++count;
+    }
+    if (count == 0) continue;
+    points.push_back({std::sqrt(from * to), 10 * std::log10(phase_scale * sum / count / 2)});
+  }
+  return points;
 }
 
 std::vector<double> edge_errors(const LoopResult& result, int first_cycle) {

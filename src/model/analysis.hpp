@@ -15,6 +15,17 @@ void fft(std::vector<std::complex<double>>& data);   // in place, power-of-two s
 // power-of-two samples
 double band_rms(const std::vector<double>& samples, double sample_rate, double low, double high);
 
+struct SpectrumPoint {
+  double frequency;   // Hz, geometric centre of the bin
+  double dbc_hz;      // single-sideband phase noise L(f)
+};
+
+// Phase noise of a carrier at carrier_frequency from its time errors (s) sampled at sample_rate, the same
+// detrended, Hann-windowed spectrum as band_rms, averaged into bins_per_decade logarithmic bins from low
+// to high; L(f) is half the phase's one-sided spectral density
+std::vector<SpectrumPoint> phase_noise(const std::vector<double>& time_errors, double sample_rate,
+                                       double carrier_frequency, double low, double high, int bins_per_decade);
+
 // DCO edge errors against the ideal grid (s), from the recorded edges
 std::vector<double> edge_errors(const LoopResult& result, int first_cycle);
 

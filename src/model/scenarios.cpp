@@ -49,6 +49,7 @@ const char* usage =
     "                        which sets the start phase\n"
     "  --cycles N            whole: run length in reference cycles (600)\n"
     "  --spread 0|1          jitter: that mode alone, without the per-source runs\n"
+    "  --spectrum PREFIX     jitter: phase noise by source, 100 kHz to 100 MHz, in PREFIX-spread_on.txt and _off\n"
     "  --noise 0|1           device noise in the transfer scenario (0)\n"
     "  --phase FILE          replay: recorded phase table (runs/loop-tt/phase.txt)\n"
     "  --fit 0|1             fit the replay's start phase and offset (1)\n"
@@ -68,7 +69,7 @@ class Options {
         "params", "seed", "kp", "ki", "kp-hz", "ki-hz", "iir", "dither", "stagger", "fir", "coarse", "fine",
         "start-phase", "offset-ppm", "step-ps", "noise", "phase", "fit", "compensate", "offsets", "quick",
         "kp-track", "ki-track", "step-cycle", "step-cycles", "frequency-hz", "fine-gain-hz", "spread",
-        "start-edge-ps", "cycles", "trace", "only", "logic", "starts", "gain-enable",
+        "start-edge-ps", "cycles", "trace", "spectrum", "only", "logic", "starts", "gain-enable",
         "gain-target", "gain-trim", "gain-settle"};
     for (std::size_t i = 1; i < arguments.size(); i += 2) {
       const std::string& flag = arguments[i];
@@ -768,17 +769,39 @@ int transfer(const Context& c) {
 const int jitter_settle = 1500;
 const int jitter_record = 20000;
 
-double jitter_run(const Context& c, LoopConfig config, std::vector<double>* bands = nullptr, int record = jitter_record) {
+double jitter_run(const Context& c, LoopConfig config, std::vector<double>* bands = nullptr, int record = jitter_record,
+                  std::vector<SpectrumPoint>* spectrum = nullptr) {
   config.cycles = jitter_settle + record + 2;
   config.record_edges_from = jitter_settle;
   config.record_edges_to = jitter_settle + record;
   const LoopResult result = c.loop.run(config);
   const auto errors = edge_errors(result, jitter_settle);
+  if (spectrum) *spectrum = phase_noise(errors, result.nominal_frequency, result.nominal_frequency, 100e3, 100e6, 10);
   if (bands) {
     const double edges[] = {1e6, 2e6, 5e6, 10e6, 20e6, 100e6};
     for (int i = 0; i < 5; ++i) bands->push_back(band_rms(errors, result.nominal_frequency, edges[i], edges[i + 1]));
   }
   return band_rms(errors, result.nominal_frequency, 1e6, 100e6);
+}
+
+// Phase noise of each run of the jitter scenario, one column a run, L(f) in dBc/Hz; each source alone
+// also carries the loop's own pattern, which is the deterministic column
+void write_spectra(const std::string& file,
+                   const std::vector<std::pair<std::string, std::vector<SpectrumPoint>>>& spectra) {
+  std::ofstream out(file);
+  if (!out) throw std::runtime_error("cannot write " + file);
+  out << "frequency_hz";
+  for (const auto& run : spectra) out << " " << run.first << "_dbc_hz";
+  out << "\n";
+  const std::size_t rows = spectra.front().second.size();
+  for (const auto& run : spectra)
+    if (run.second.size() != rows) throw std::runtime_error("spectra of unequal length");
+  for (std::size_t i = 0; i < rows; ++i) {
+    out << spectra.front().second[i].frequency;
+    for (const auto& run : spectra) out << " " << run.second[i].dbc_hz;
+    out << "\n";
+  }
+  if (!out) throw std::runtime_error("cannot write " + file);
 }
 
 int jitter(const Context& c) {
@@ -796,7 +819,10 @@ int jitter(const Context& c) {
 
     config.noise = NoiseSwitches{};
     std::vector<double> bands;
-    const double deterministic = jitter_run(c, config, &bands);
+    std::vector<std::pair<std::string, std::vector<SpectrumPoint>>> spectra;
+    const bool spectrum = c.options.has("spectrum");
+    spectra.emplace_back("deterministic", std::vector<SpectrumPoint>{});
+    const double deterministic = jitter_run(c, config, &bands, jitter_record, spectrum ? &spectra.back().second : nullptr);
     r.figure("jitter_deterministic_" + mode + "_ps", deterministic / ps, 3);
     const char* band_names[] = {"1_2", "2_5", "5_10", "10_20", "20_100"};
     for (int i = 0; i < 5; ++i)
@@ -815,7 +841,8 @@ int jitter(const Context& c) {
     for (const auto& source : sources) {
       if (one_mode) break;
       config.noise = source.switches;
-      const double alone = jitter_run(c, config);
+      spectra.emplace_back(source.name, std::vector<SpectrumPoint>{});
+      const double alone = jitter_run(c, config, nullptr, jitter_record, spectrum ? &spectra.back().second : nullptr);
       const std::string tag = placeholder_tag(p, source.switches);
       r.figure("jitter_with_" + std::string(source.name) + "_" + mode + tag + "_ps", alone / ps, 3);
       const double excess = alone * alone - deterministic * deterministic;
@@ -823,8 +850,10 @@ int jitter(const Context& c) {
                (excess >= 0 ? 1 : -1) * std::sqrt(std::abs(excess)) / ps, 3);
     }
     config.noise = NoiseSwitches{true, true, true, true, true};
-    const double total = jitter_run(c, config);
+    spectra.emplace_back("total", std::vector<SpectrumPoint>{});
+    const double total = jitter_run(c, config, nullptr, jitter_record, spectrum ? &spectra.back().second : nullptr);
     r.figure("jitter_total_" + mode + placeholder_tag(p, config.noise) + "_ps", total / ps, 3);
+    if (spectrum) write_spectra(c.options.text("spectrum") + "-" + mode + ".txt", spectra);
   }
   return 0;
 }

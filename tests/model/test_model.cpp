@@ -6,6 +6,7 @@
 #include <fstream>
 #include <functional>
 #include <map>
+#include <random>
 #include <iostream>
 #include <sstream>
 #include <stdexcept>
@@ -111,6 +112,37 @@ void open_loop_step() {
   const double expected = slow / tuning.frequency(32, step_fine) * reference_period;
   const double slope = (result.cycles[50].dco_error - result.cycles[30].dco_error) / 20;
   near(slope / expected, 1.0, 0.02, "DCO phase per cycle against 4 kp g / f");
+}
+
+// White time error of known rms gives a flat phase noise of known level, and a sine lands in its own bin
+void phase_noise_known() {
+  const double rate = ratio_top * reference_frequency;
+  const std::size_t n = 1 << 17;
+  const double sigma = 1e-12;
+  std::mt19937_64 generator(7);
+  std::normal_distribution<double> gauss(0.0, sigma);
+  std::vector<double> x(n);
+  for (auto& value : x) value = gauss(generator);
+  // L(f) = (2 pi f0)^2 sigma^2 / rate for white time error sampled at rate, f0 = rate
+  const double expected = 10 * std::log10(std::pow(2 * pi * rate, 2) * sigma * sigma / rate);
+  const auto flat = phase_noise(x, rate, rate, 1e6, 100e6, 5);
+  check(flat.size() == 10, "ten bins over two decades at five a decade");
+  double mean = 0;
+  for (const auto& point : flat) mean += point.dbc_hz / flat.size();
+  near(mean, expected, 0.3, "white time error level (dBc/Hz)");
+  for (const auto& point : flat) near(point.dbc_hz, expected, 1.5, "white time error bin at " + std::to_string(point.frequency));
+
+  // A 10 MHz sine of 2 ps: the bin holding it carries its power, the ones two bins away do not
+  std::vector<double> tone_samples(n);
+  for (std::size_t i = 0; i < n; ++i) tone_samples[i] = 2e-12 * std::sin(2 * pi * 10.2e6 * i / rate);
+  const auto tone_points = phase_noise(tone_samples, rate, rate, 1e6, 100e6, 5);
+  std::size_t peak = 0;
+  for (std::size_t i = 0; i < tone_points.size(); ++i)
+    if (tone_points[i].dbc_hz > tone_points[peak].dbc_hz) peak = i;
+  check(tone_points[peak].frequency > 6.3e6 && tone_points[peak].frequency < 15.9e6, "the sine's bin is the one at 10 MHz");
+  check(tone_points[peak + 2].dbc_hz < tone_points[peak].dbc_hz - 40, "no sine power two bins above");
+  check(throws([&] { phase_noise(std::vector<double>(500, 0.0), rate, rate, 1e6, 100e6, 5); }), "too few samples fail");
+  check(throws([&] { phase_noise(x, rate, rate, 1e6, 1e9, 5); }), "a band past Nyquist fails");
 }
 
 // A known sinusoidal time error integrates to its rms in band, and not out of it
@@ -783,6 +815,7 @@ int main() {
       {"divider count on a constant-frequency DCO", divider_count},
       {"open-loop answer to a phase step", open_loop_step},
       {"sinusoidal time error integrates to its rms", sine_integration},
+      {"phase noise of a known time error", phase_noise_known},
       {"white FM phase variance", white_fm},
       {"transfer figures", transfer_figures},
       {"parameter failures", parameter_failures},

@@ -119,7 +119,7 @@ The start-up keys set the DCO's start in the digital scenarios. The drift key is
 | replay | the typical transistor run (coarse 32, fine 660, kp 56, ki 64, IIR shift 3, dither 25, 100 ps step at cycle 8), start phase and frequency offset fitted on the tap errors of the cycles before the first update, then the fine codes compared cycle by cycle | 0.5 |
 | step | 100 ps reference step after 1,500 cycles, the DCO time error averaged over eight start phases | 0.03 |
 | transfer | the four cases at 17 frequencies, four runs each; bandwidth_worst_mhz is the case nearest an end of 0.5 to 2 MHz by ratio; on the digital top `--starts N` repeats every case with the host's writes moved by 0 to N − 1 reference cycles | 3, 19 a start on the top |
-| jitter | noiseless run, each source alone and all sources, spreading off and on; with `--spread 1` only the noiseless and the total run with spreading on | 5 |
+| jitter | noiseless run, each source alone and all sources, spreading off and on; with `--spread 1` only the noiseless and the total run with spreading on; `--spectrum PREFIX` writes L(f) of every run in 10 bins a decade from 100 kHz to 100 MHz | 5 |
 | bits | 3,000 cycles spreading off and on, bit-use violations | 0.03 |
 | relock | line[0] forced after the three clk_logic edges that start the release, eight states, bandwidth at 20 ps with spreading off and deterministic jitter over 80,000 cycles | 12 |
 | cold, dropout, spread, monitor | the digital top, see Digital top | 0.4, 0.8, 1.0, 0.2 |
