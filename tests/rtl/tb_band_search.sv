@@ -33,12 +33,7 @@ module tb_band_search;
 
   `include "host_port.svh"
 
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      $display("FAIL %s", message);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   // Lock must never be claimed while cal_fail is up
   always @(posedge clk) if (lock && cal_fail) begin

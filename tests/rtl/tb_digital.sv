@@ -33,12 +33,7 @@ module tb_digital;
 
   `include "host_port.svh"
 
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      $display("FAIL %s", message);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   // Lock held from the first rise until the end of the run
   realtime lock_rise = 0;

@@ -18,12 +18,7 @@ module tb_dropout;
   always #5 clk_mon = !clk_mon;
   always #8.333 if (reference_running) reference_toggle = !reference_toggle;
 
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      $display("FAIL %s", message);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   task automatic mon_cycles(input int count);
     repeat (count) @(posedge clk_mon);

@@ -16,12 +16,7 @@ module tb_gain_control;
     .tap_sum(sum), .target(target), .trim(trim)
   );
 
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      $display("FAIL %s", message);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   // Tap sums set block by block (12 cycles a block) from the negative edge
   typedef enum {STEADY, ALTERNATE, PAIRS, HALVES, QUIET} pattern_t;

@@ -45,12 +45,7 @@ module tb_lock;
     fraction <= 24'($rtoi(value * 16777216.0 + 0.5));
   end
 
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      $display("FAIL %s", message);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   // Restarts the loop from the preload and counts the cycles it runs.
   // Returns the running cycle on which lock first rose, or 0, and whether

@@ -41,12 +41,7 @@ module tb_loop_filter;
     .tap_sum(tap_sum), .integral_code(integral_code), .modulator_overload(overload)
   );
 
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      $display("FAIL %s", message);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   task automatic cycles(input int count);
     repeat (count) @(posedge clk);

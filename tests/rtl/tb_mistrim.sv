@@ -30,12 +30,7 @@ module tb_mistrim;
   always #8.333 if (reference_running) clk = !clk; else clk = clk;
   always #10 pclk = !pclk;
 
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      $display("FAIL %s", message);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   // Lock falls counted only while no dropout is under way
   int falls = 0;

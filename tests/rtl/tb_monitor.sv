@@ -33,12 +33,7 @@ module tb_monitor;
   always #8.333 clk = !clk;
   always #(mon_half_ns) if (mon_running) clk_mon = !clk_mon;
 
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      $display("FAIL %s", message);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   task automatic measure(input int gate_cycles);
     @(negedge clk) begin start = 1; cycles = 17'(gate_cycles); end

@@ -32,12 +32,7 @@ module tb_registers;
 
   `include "host_port.svh"
 
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      $display("FAIL %s", message);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   // Every value the modulator sees must be a whole setting, old or new
   logic [23:0] ratio_old = 24'haaaaab, ratio_new = 24'haaaaab;
