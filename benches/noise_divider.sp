@@ -33,6 +33,11 @@ cwire_out out 0 20f
 vhold hold 0 {vdd/2} ac 1
 rhold out hold r=1e12 noisy=0
 
+* The half flag and the output latch are bistable at DC. The nodeset picks the state of a falling
+* out (mb high, passed to x), which the run below checks, because at ss the operating point otherwise
+* lands with mb low and out driven high.
+.nodeset v(xdiv.x)={vdd} v(xdiv.mb)={vdd} v(xdiv.m)=0
+
 * Analysis
 * KLU breaks .noise.
 .options method=trap sparse
