@@ -38,8 +38,8 @@ let idco = i(vmeas_dco)
 let ibuf = i(vmeas_buf)
 let idd = -i(vsupply)
 
-meas tran idco_ua avg idco from=1.8u to=2u
-meas tran ibuf_ua avg ibuf from=1.8u to=2u
+meas tran idco_a avg idco from=1.8u to=2u
+meas tran ibuf_a avg ibuf from=1.8u to=2u
 meas tran idd_on avg idd from=1.8u to=2u
 meas tran idco_off avg idco from=3.3u to=3.5u
 meas tran ibuf_off avg ibuf from=3.3u to=3.5u
@@ -49,15 +49,15 @@ meas tran vdco_pin avg v(dco_pin) from=1.8u to=2u
 meas tran vbuf_pin avg v(buf_pin) from=1.8u to=2u
 meas tran vsup avg v(vdd) from=1.8u to=2u
 
-let ion = idco_ua * 1e6
-let ibon = ibuf_ua * 1e6
+let ion = idco_a * 1e6
+let ibon = ibuf_a * 1e6
 let ioff = idco_off * 1e9
 let iboff = ibuf_off * 1e9
 let ddoff = idd_off * 1e9
 let power = idd_on * vsup * 1e6
 let dropdco = vsup - vdco_pin
 let dropbuf = vsup - vbuf_pin
-let iratio = idco_again / idco_ua
+let iratio = idco_again / idco_a
 echo "ibias_dco_ua = $&ion"
 echo "ibias_buf_ua = $&ibon"
 echo "ibias_dco_off_na = $&ioff"
@@ -71,7 +71,7 @@ echo "reenable_ratio = $&iratio"
 * start-up: from the supply's 10 % point and from the enable edge to 95 % of the final current
 let vstart = 0.1 * vsup
 let vramp = 0.9 * vsup
-let ifinal = 0.95 * idco_ua
+let ifinal = 0.95 * idco_a
 meas tran tramp when v(vdd)=$&vstart rise=1
 meas tran tsettle when idco=$&ifinal rise=1
 let startup = (tsettle - tramp) * 1e9
