@@ -41,13 +41,13 @@ corner. Where two figures share a cell they are at -40 and 125 °C.
 | Relock after a 10 µs dropout | 3 µs | no figure, open | no figure, open | no figure, open | model bench, digital top: lock is back in 1.27 to 1.80 µs, but the DCO phase does not always settle within 20 ps |
 | Loop bandwidth, worst of four cases over eight start cycles | 0.5 to 2 MHz | 0.255 MHz, open | 0.188 MHz, open | 0.193 MHz, open | model bench, digital top |
 | Peaking, worst of the same | at most 3 dB | 2.15 dB | 2.16 dB | 2.21 dB | as above |
-| Jitter 1 to 100 MHz, spreading on | at most 2.5 ps rms, slow corner | not a row here | 2.96 ps, open | not a row here | model bench, measured device noise |
+| Jitter 1 to 100 MHz, spreading on | at most 2.5 ps rms, slow corner | not a row here | 3.01 ps, open | not a row here | model bench, measured device noise |
 | Output frequency against the ideal triangle | 500 ppm | 168 ppm | 167 ppm | 216 ppm | model bench, digital top, feed gain 20 % off at the start |
 | Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | 15.7 dB | 15.9 dB | 15.8 dB | as above |
 | Monitor reading against the DCO frequency | 0.05 % | 0.0196 % | 0.0196 % | 0.0195 % | model bench, digital top |
 | Power of the analog top in lock | 30 mW at typical | 9.79 mW | 9.11 mW, not a row | 10.73 mW, not a row | schematic, ten-cycle run of the loop bench |
 | Closed loop on transistors locks, whole run | locked, typical | no figure, open: the whole run is left to make loop | not a row | not a row | schematic, loop bench |
-| Closed loop locks at every corner | locked | no, open | no, open | yes | schematic, loop bench (behavioural settling run and ten-cycle transistor run) |
+| Closed loop locks at every corner | locked | no, open | no, open | yes in the hand run; in the sign-off run the ten-cycle deck has no operating point since the divider's release synchroniser | schematic, loop bench (behavioural settling run and ten-cycle transistor run) |
 | Model against transistors on a phase step | within 20 % | no figure, open | no figure, open | no figure, open | model and schematic, loop bench |
 | Logic bench, failed checks | 0 | 0 (4 listed misses) | no corner | no corner | Icarus, logic bench |
 | Outputs unknown after reset | 0 | 0 | no corner | no corner | Icarus, tb_reset |
