@@ -108,7 +108,7 @@ class Report {
   explicit Report(std::ostream& out) : out_(out) {}
   void figure(const std::string& name, double value, int digits = 4) {
     if (!std::isfinite(value)) {
-      failed_ = true;
+      not_finite_ = true;
       out_ << name << " = nan\n";
       return;
     }
@@ -118,11 +118,13 @@ class Report {
   void text(const std::string& name, const std::string& value) { out_ << name << " = " << value << "\n"; }
   void note(const std::string& value) { out_ << "note = " << value << "\n"; }
   bool failed() const { return failed_; }
+  bool not_finite() const { return not_finite_; }
   void fail() { failed_ = true; }
 
  private:
   std::ostream& out_;
   bool failed_ = false;
+  bool not_finite_ = false;
 };
 
 struct Context {
@@ -1249,11 +1251,18 @@ int run_model(const std::vector<std::string>& arguments, std::ostream& out, std:
     else throw std::runtime_error("unknown scenario '" + scenario + "'");
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     report.figure("run_time_s", seconds, 1);
+    // A failed check exits 1; a run that ended with every figure printed but some not finite exits 3,
+    // so that a caller can tell a figure the run could not form from a run that failed
     if (report.failed()) {
-      error << "sscg_model: a figure is not finite or a check could not run\n";
+      error << "sscg_model: a check could not run\n";
       return 1;
     }
-    return status;
+    if (status != 0) return status;
+    if (report.not_finite()) {
+      error << "sscg_model: a figure is not finite\n";
+      return 3;
+    }
+    return 0;
   } catch (const std::exception& failure) {
     error << "sscg_model: " << failure.what() << "\n";
     return 1;

@@ -177,7 +177,7 @@ The background gain calibration (Loop logic, Background gain calibration) is off
 
 | cold_lock_us, relock_us, triangle_error_ppm, ppr_db, monitor_error_pct | the digital scenarios, see Digital top |
 
-Every model row is preceded by a `#` line that lists the placeholder keys it depends on, and says so when the loop's band is an interpolated one. A digital row whose run fails or gives nan is printed as nan, so the other rows are still judged, and the bench then ends with exit status 1.
+Every model row is preceded by a `#` line that lists the placeholder keys it depends on, and says so when the loop's band is an interpolated one. A digital row that is missing, or whose scenario fails, is printed as nan and the bench then ends with exit status 1. The model exits with status 3 when its run ended with every figure printed but some not finite, and 1 on a failed check or an error. A relock that the dropout scenario could not time within its record (status 3, relock_us = nan) is the one case printed as nan without failing the bench, so signoff judges that row alone as missing while the other rows still count.
 
 The relock check's jitter comes from 80,000-cycle records. With the 20,000 cycles of the jitter scenario the spectrum holds 164 µs of edges, and the estimate scatters by 2 to 3 % rms between DCO start phases at the same state, which alone makes a spread of 6 to 8 % over eight states. At ss the 20,000-cycle spread was 7.4 % at start phase 0 and 7.1 % at 0.5, with the states in a different order, and the 80,000-cycle spread 1.9 % and 2.5 % (model, relock, ss schematic parameter file).
 
