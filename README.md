@@ -45,9 +45,9 @@ corner. Where two figures share a cell they are at -40 and 125 °C.
 | Output frequency against the ideal triangle | 500 ppm | 168 ppm | 167 ppm | 216 ppm | model bench, digital top, feed gain 20 % off at the start |
 | Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | 15.7 dB | 15.9 dB | 15.8 dB | as above |
 | Monitor reading against the DCO frequency | 0.05 % | 0.0196 % | 0.0196 % | 0.0195 % | model bench, digital top |
-| Power of the analog top in lock | 30 mW at typical | 9.79 mW | 9.11 mW, not a row | 10.73 mW, not a row | schematic, ten-cycle run of the loop bench |
+| Power of the analog top in lock | 30 mW at typical | 9.94 mW | 9.25 mW, not a row | no figure (no operating point) | schematic, ten-cycle run of the loop bench |
 | Closed loop on transistors locks, whole run | locked, typical | no figure, open: the whole run is left to make loop | not a row | not a row | schematic, loop bench |
-| Closed loop locks at every corner | locked | no, open | no, open | yes in the hand run; in the sign-off run the ten-cycle deck has no operating point since the divider's release synchroniser | schematic, loop bench (behavioural settling run and ten-cycle transistor run) |
+| Closed loop locks at every corner | locked | no, open (3 miscounts, wrong sign) | no, open (wrong sign) | no figure, open: the ten-cycle deck has no operating point since the divider's release synchroniser | schematic, loop bench (behavioural settling run and ten-cycle transistor run) |
 | Model against transistors on a phase step | within 20 % | no figure, open | no figure, open | no figure, open | model and schematic, loop bench |
 | Logic bench, failed checks | 0 | 0 (4 listed misses) | no corner | no corner | Icarus, logic bench |
 | Outputs unknown after reset | 0 | 0 | no corner | no corner | Icarus, tb_reset |
@@ -55,13 +55,12 @@ corner. Where two figures share a cell they are at -40 and 125 °C.
 | Divider periods that differ from 26 + mc | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, divider bench |
 | First divider edge after realign | 1 DCO period | 0.52, 0.53 | 0.65, 0.82 | 0.66, 0.59 | schematic, divider bench |
 | Largest voltage on a DCO device | 1.95 V | 1.831, 1.831 V | 1.729, 1.723 V | 1.923, 1.929 V | schematic, dco_stress bench |
-| Stagger of taps 1 and 3 against half a DCO period | 3 % | 1.25, 1.30 % | 1.00, 1.42 % | 1.14, 1.18 % | schematic, stagger bench |
+| Stagger of taps 1 and 3 against half a DCO period | 3 % | 1.03, 1.27 % | 1.14, 1.42 % | 1.14, 1.21 % | schematic, stagger bench |
 | DCO, bias and buffer operating point | converges | yes, yes | yes, yes | yes, yes | schematic, dco_op bench |
 
-The model bench figures are from `signoff sim` of the model bench at each corner (hand runs before the last
-sign-off run); the loop bench figures from its hand runs at each corner (runs/loop-tt-ten, runs/loop-ss-ten,
-runs/loop-ff-ten); the block rows from the block benches' hand runs at both temperature ends. Every row that is
-not met, and every part not built yet, is on the list of open items with its reason.
+Every figure in the table is from the last sign-off run (`.ci/run` on a clean clone of 7fe5b7a), the model
+bench, the loop bench and the block benches at each corner and, for the block rows, at both temperature ends.
+Every row that is not met, and every part not built yet, is on the list of open items with its reason.
 
 The model figures are for the settings chosen in the model (Loop model, Loop settings): the corrected release
 in the logic, the T/2 stagger of taps 1 and 3 in the analog top, Kp 480 kHz and Ki 1750 Hz per unit of tap sum

@@ -78,9 +78,9 @@ Where a cell holds two figures they are at -40 and 125 °C. A pending cell has n
 | Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | 15.7 dB | 15.9 dB | 15.8 dB | as above |
 | Monitor reading against the DCO frequency | 0.05 % | 0.0196 % | 0.0196 % | 0.0195 % | model bench, digital top |
 | Prescaler ratio at 1.4, 1.6 and 1.94 GHz | 16 | 16 | 16 | 16 | schematic, prescaler bench |
-| Power of the analog top in lock | 30 mW at typical | 9.79 mW | 9.11 mW, not a row | 10.73 mW, not a row | schematic, ten-cycle run of the loop bench |
+| Power of the analog top in lock | 30 mW at typical | 9.94 mW | 9.25 mW, not a row | no figure (no operating point) | schematic, ten-cycle run of the loop bench |
 | Closed loop on transistors locks, whole run | locked, typical | no figure, open: the whole run is left to make loop | not a row | not a row | schematic, loop bench |
-| Closed loop locks at every corner | locked | no, open | no, open | yes in the hand run; in the sign-off run the ten-cycle deck has no operating point since the divider's release synchroniser | schematic, loop bench (behavioural settling run and ten-cycle transistor run) |
+| Closed loop locks at every corner | locked | no, open (3 miscounts, wrong sign) | no, open (wrong sign) | no figure, open: the ten-cycle deck has no operating point since the divider's release synchroniser | schematic, loop bench (behavioural settling run and ten-cycle transistor run) |
 | Model against transistors on a phase step | within 20 % | no figure, open | no figure, open | no figure, open | model and schematic, loop bench |
 | Logic bench, failed checks | 0 | 0 (4 listed misses) | no corner | no corner | Icarus, logic bench |
 | Outputs unknown after reset | 0 | 0 | no corner | no corner | Icarus, tb_reset |
@@ -88,14 +88,13 @@ Where a cell holds two figures they are at -40 and 125 °C. A pending cell has n
 | Divider periods that differ from 26 + mc | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, divider bench |
 | First divider edge after realign | 1 DCO period | 0.52, 0.53 | 0.65, 0.82 | 0.66, 0.59 | schematic, divider bench |
 | Largest voltage on a DCO device | 1.95 V | 1.831, 1.831 V | 1.729, 1.723 V | 1.923, 1.929 V | schematic, dco_stress bench |
-| Stagger of taps 1 and 3 against half a DCO period | 3 % | 1.25, 1.30 % | 1.00, 1.42 % | 1.14, 1.18 % | schematic, stagger bench |
+| Stagger of taps 1 and 3 against half a DCO period | 3 % | 1.03, 1.27 % | 1.14, 1.42 % | 1.14, 1.21 % | schematic, stagger bench |
 | DCO, bias and buffer operating point | converges | yes, yes | yes, yes | yes, yes | schematic, dco_op bench |
 
 The model rows use the settings chosen in the model (Loop model, Loop settings): the corrected release in the
 logic, the stagger of taps 1 and 3 from the second buffer on the swapped tank, and the gains scaled by each
-corner's fine step. The model bench figures come from `signoff sim` of the model bench at each corner, the loop
-figures from the loop bench's hand runs, and the block rows from the block benches' hand runs at both
-temperature ends. The README gives the same table with its notes.
+corner's fine step. Every figure in the table is from the last sign-off run (`.ci/run` on a clean clone of
+7fe5b7a). The README gives the same table with its notes.
 
 ## Power
 
@@ -111,7 +110,7 @@ bias block's sinks feed, so the bias row is the bias block's own supply.
 | refbuf and four SAFFs | 1.0 | 0.12 | 0.11 | 0.13 | schematic, refbuf and saff benches |
 | bias, own supply | 0.5 | 0.075 | 0.071 | 0.082 | schematic, bias bench |
 | logic | 2.0 | pending, no flow script | | | OpenROAD flow |
-| whole analog top in lock | | 9.79 | 9.11 | 10.73 | schematic, ten-cycle runs of the loop bench (hand runs), before the divider's release synchroniser |
+| whole analog top in lock | | 9.94 | 9.25 | no figure (no operating point) | schematic, ten-cycle runs of the loop bench in the sign-off run |
 
 Over the temperature ends the DCO draws 2.50 to 7.33 mW, and at the fast corner and 125 °C it is over its 6 mW
 budget (schematic, dco_op bench).
