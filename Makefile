@@ -1,11 +1,11 @@
 # Clock generator: tools, benches and sign-off
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
-.PHONY: all tools loop test unit signoff behavioural divider-corners dco-corners blocks plots clean model test-model
+.PHONY: all tools first loop test unit signoff behavioural divider-corners dco-corners blocks plots clean model test-model
 
 CONFIG := signoff/sscg.toml
 
-all: loop
+all: first
 
 include mk/measure.mk
 include mk/cosim.mk
@@ -15,7 +15,12 @@ include mk/logic.mk
 
 tools: build/bin/loopmeas build/bin/test_measure build/cosim/sscg_cosim.so build/bin/sscg_model build/bin/test_model build/bin/sscg_logic_bench build/bin/test_logic_bench
 
-# Closed loop on transistors at the typical corner, with the whole run (over two hours)
+# First result: the block benches and the loop model at tt, then signoff's table of the rows
+first: tools
+	set -o pipefail; signoff sim $(CONFIG) model --corner tt | tee build/model-tt.txt
+	cat build/signoff/sscg.sim.model/spec/table.md
+
+# Closed loop on transistors at the typical corner, with the whole run
 loop: tools
 	set -o pipefail; LOOP_WHOLE=1 signoff sim $(CONFIG) loop --corner tt | tee build/loop-tt.txt
 	mkdir -p runs/loop-tt
