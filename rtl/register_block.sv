@@ -10,7 +10,7 @@ module register_block #(
   parameter logic [15:0] DEPTH_LIMIT      = 16'd19200,
   parameter logic [15:0] HALF_PERIOD_MIN  = 16'd16,
   parameter logic [15:0] GATE_MIN         = 16'd63,
-  parameter logic [181:0] DEFAULTS        = '0
+  parameter logic [172:0] DEFAULTS        = '0
 ) (
   input  logic         pclk,
   input  logic         rst_n,
@@ -22,11 +22,11 @@ module register_block #(
   output logic         enable,
   output logic         send,
   output logic [2:0]   command,
-  output logic [181:0] settings,
+  output logic [172:0] settings,
   input  logic         busy,
   input  logic         timed_out,
 
-  input  logic [99:0]  status,
+  input  logic [91:0]  status,
   input  logic         lock,
   input  logic         loss_of_lock,
   input  logic         dropout
@@ -40,7 +40,7 @@ module register_block #(
                          INTEGRAL_LOW = 6'h0d, INTEGRAL_HIGH = 6'h0e, GAIN_REFERENCE = 6'h0f,
                          STATUS = 6'h10, CALIBRATION = 6'h11, FINE_SPAN = 6'h12, GAIN_SCALE = 6'h13,
                          FEED_GAIN_LOW = 6'h14, FEED_GAIN_HIGH = 6'h15, MONITOR_COUNT = 6'h16,
-                         MONITOR_STATUS = 6'h17, FINE_CODE = 6'h18, GAIN_CONTROL = 6'h19, GAIN_TRIM = 6'h1a;
+                         MONITOR_STATUS = 6'h17, FINE_CODE = 6'h18;
 
   // Staged settings
   logic [23:0] ratio;
@@ -54,11 +54,9 @@ module register_block #(
   logic [5:0]  coarse_preload;
   logic [21:0] integral_preload;
   logic [7:0]  gain_reference, span_preload;
-  logic        gain_enable;
-  logic [7:0]  gain_target;
-  logic [181:0] staged;
+  logic [172:0] staged;
 
-  assign staged = {threshold_width, gain_enable, gain_target, ratio, spread_on, depth, half_period, kp_track, ki_track,
+  assign staged = {threshold_width, ratio, spread_on, depth, half_period, kp_track, ki_track,
                    kp_acquire, ki_acquire, iir_shift, dither_shift, gate, align, fir_mode, bypass, open_loop, gear,
                    coarse_preload, integral_preload, gain_reference, span_preload};
 
@@ -81,7 +79,7 @@ module register_block #(
   always_ff @(posedge pclk or negedge rst_n)
     if (!rst_n) begin
       enable <= 1'b1;
-      {threshold_width, gain_enable, gain_target, ratio, spread_on, depth, half_period, kp_track, ki_track,
+      {threshold_width, ratio, spread_on, depth, half_period, kp_track, ki_track,
        kp_acquire, ki_acquire, iir_shift, dither_shift, gate, align, fir_mode, bypass, open_loop, gear,
        coarse_preload, integral_preload, gain_reference, span_preload} <= DEFAULTS;
     end else if (write) begin
@@ -115,10 +113,6 @@ module register_block #(
         GAIN_REFERENCE: begin
           gain_reference <= wdata[7:0];
           span_preload   <= wdata[15:8];
-        end
-        GAIN_CONTROL: begin
-          gain_enable <= wdata[0];
-          gain_target <= wdata[15:8];
         end
         default: ;
       endcase
@@ -188,9 +182,8 @@ module register_block #(
   logic [19:0] feed_gain;
   logic [17:0] monitor_count;
   logic [9:0]  fine;
-  logic [7:0]  gain_trim;
 
-  assign {gain_trim, cal_fail, loop_ready, acquire, failures, voids, band, span, gain_scale, feed_gain,
+  assign {cal_fail, loop_ready, acquire, failures, voids, band, span, gain_scale, feed_gain,
           monitor_count, monitor_void, monitor_timed_out, monitor_sequence, fine, applied_toggle, overload_seen} = status;
 
   // An accepted copy is waiting in clk until the triangle's top
@@ -226,8 +219,6 @@ module register_block #(
       MONITOR_COUNT:      rdata = monitor_count[15:0];
       MONITOR_STATUS:     rdata = {9'd0, monitor_sequence, monitor_timed_out, monitor_void, 2'd0, monitor_count[17:16]};
       FINE_CODE:          rdata = {6'd0, fine};
-      GAIN_CONTROL:       rdata = {gain_target, 7'd0, gain_enable};
-      GAIN_TRIM:          rdata = {8'd0, gain_trim};
       default:            rdata = 16'd0;
     endcase
 

@@ -31,14 +31,12 @@ module sscg_digital (
 
   // Reset values of the settings, shared by the host copy and the clk copy
   localparam logic [15:0] DEPTH_DEFAULT       = 16'd8738;
-  localparam logic [7:0]  GAIN_TARGET         = 8'hd3;  // -45/128
   localparam logic [15:0] HALF_PERIOD_DEFAULT = 16'd1000;
   localparam logic [23:0] STEP_DEFAULT =
     24'((32'(DEPTH_DEFAULT) * 256 + 32'(HALF_PERIOD_DEFAULT) / 2) / 32'(HALF_PERIOD_DEFAULT));
 
-  localparam logic [181:0] DEFAULTS = {
+  localparam logic [172:0] DEFAULTS = {
     2'd2,                // threshold dither over T/6, with spreading off
-    1'b0, GAIN_TARGET,   // gain calibration off, its target
     24'haaaaab,          // ratio, 2/3
     1'b1,                // spreading on
     DEPTH_DEFAULT,       // depth, 2^-16 of the fraction (-5000 ppm)
@@ -69,8 +67,8 @@ module sscg_digital (
 
   logic         host_send, host_busy, host_timed_out;
   logic [2:0]   host_command;
-  logic [181:0] host_settings;
-  logic [99:0]  status_clk, status_pclk;
+  logic [172:0] host_settings;
+  logic [91:0]  status_clk, status_pclk;
   logic         lock_pclk, loss_pclk, dropout_pclk;
   logic         dropout, mon_lock, mon_loss;
 
@@ -98,14 +96,14 @@ module sscg_digital (
   );
 
   // Settings and commands to clk, status back
-  logic [184:0] received;
+  logic [175:0] received;
   logic         received_valid;
   // The status word is resent whenever it can be, so nothing waits on it
   // verilator lint_off UNUSEDSIGNAL
   logic         status_busy, status_timed_out, status_valid;
   // verilator lint_on UNUSEDSIGNAL
 
-  handshake #(.WIDTH(185), .TIMEOUT(255)) u_settings_crossing (
+  handshake #(.WIDTH(176), .TIMEOUT(255)) u_settings_crossing (
     .source_clk   (pclk),
     .source_rst_n (rst_pclk_n),
     .send         (host_send),
@@ -119,7 +117,7 @@ module sscg_digital (
   );
 
   // The status word is sent again whenever the last one has arrived
-  handshake #(.WIDTH(100), .TIMEOUT(255)) u_status_crossing (
+  handshake #(.WIDTH(92), .TIMEOUT(255)) u_status_crossing (
     .source_clk   (clk),
     .source_rst_n (rst_clk_n),
     .send         (1'b1),
@@ -136,7 +134,7 @@ module sscg_digital (
   // clk: settings in force
   //--------------------------------------------------------------------------
 
-  logic [181:0] active, pending;
+  logic [172:0] active, pending;
   logic         pending_ready, step_start, step_done;
   logic [23:0]  step, pending_step, step_quotient;
   logic         realign_request, restart, host_request, host_start, applied_toggle;
@@ -157,10 +155,8 @@ module sscg_digital (
   logic [5:0]  coarse_preload;
   logic [21:0] integral_preload;
   logic [7:0]  gain_reference, span_preload;
-  logic        gain_enable;
-  logic [7:0]  gain_target;
 
-  assign {threshold_width, gain_enable, gain_target, ratio, spread_on, depth, half_period, kp_track, ki_track,
+  assign {threshold_width, ratio, spread_on, depth, half_period, kp_track, ki_track,
           kp_acquire, ki_acquire, iir_shift, dither_shift, gate_less_one, align, fir_mode, bypass, open_loop, gear,
           coarse_preload, integral_preload, gain_reference, span_preload} = active;
 
@@ -209,10 +205,10 @@ module sscg_digital (
       restart         <= 1'b0;
 
       if (received_valid) begin
-        if (received[184]) restart      <= 1'b1;
-        if (received[183]) host_request <= 1'b1;
-        if (received[182]) begin
-          pending       <= received[181:0];
+        if (received[175]) restart      <= 1'b1;
+        if (received[174]) host_request <= 1'b1;
+        if (received[173]) begin
+          pending       <= received[172:0];
           pending_ready <= 1'b0;
           step_start    <= 1'b1;
         end
@@ -395,16 +391,7 @@ module sscg_digital (
     return (product > 19'd1023) ? 10'd1023 : product[9:0];
   endfunction
 
-  // Tracking gains also carry the background trim, in 1/64
-  function automatic logic [9:0] trimmed_gain(input logic [9:0] gain, input logic [15:0] scale,
-                                              input logic [7:0] trim);
-    logic [33:0] product;
-    product = 34'((34'(gain) * 34'(scale) * 34'(trim) + 34'd8192) >> 14);
-    return (product > 34'd1023) ? 10'd1023 : product[9:0];
-  endfunction
-
   logic [9:0] kp_track_used, ki_track_used, kp_acquire_used, ki_acquire_used;
-  logic [7:0] gain_trim;
 
   always_ff @(posedge clk or negedge rst_clk_n)
     if (!rst_clk_n) begin
@@ -413,8 +400,8 @@ module sscg_digital (
       kp_acquire_used <= '0;
       ki_acquire_used <= '0;
     end else begin
-      kp_track_used   <= trimmed_gain(kp_track, gain_scale, gain_trim);
-      ki_track_used   <= trimmed_gain(ki_track, gain_scale, gain_trim);
+      kp_track_used   <= scaled_gain(kp_track, gain_scale);
+      ki_track_used   <= scaled_gain(ki_track, gain_scale);
       kp_acquire_used <= scaled_gain(kp_acquire, gain_scale);
       ki_acquire_used <= scaled_gain(ki_acquire, gain_scale);
     end
@@ -469,22 +456,6 @@ module sscg_digital (
         correlation <= falling ? correlation - 20'(tap_sum) : correlation + 20'(tap_sum);
       end
     end
-
-  // Background gain calibration, from unity again whenever the calibration
-  // has scaled the gains or new settings apply. It runs only in lock and
-  // while the triangle moves the fraction: at a fixed fraction the loop's own
-  // pattern among the taps' thresholds sets the block correlation, not the
-  // loop gain, so the trim is held.
-  gain_control u_gain_control (
-    .clk      (clk),
-    .rst_n    (rst_clk_n),
-    .clear    (scaled || restart || apply_now),
-    .enable   (gain_enable),
-    .tracking (running && !acquire && spreading && core_lock),
-    .tap_sum  (tap_sum),
-    .target   (gain_target),
-    .trim     (gain_trim)
-  );
 
   sscg_logic u_logic (
     .clk                (clk),
@@ -544,7 +515,7 @@ module sscg_digital (
   assign lock         = mon_lock && alive;
   assign loss_of_lock = mon_loss || dco_lost || (mon_lock && !alive);
 
-  assign status_clk = {gain_trim, cal_fail, loop_ready, acquire, failures, voids, band, span, gain_scale, feed_trim,
+  assign status_clk = {cal_fail, loop_ready, acquire, failures, voids, band, span, gain_scale, feed_trim,
                        host_count, host_void, host_timeout, host_sequence, fine, applied_toggle, overload_seen};
 
   //--------------------------------------------------------------------------

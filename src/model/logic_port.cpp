@@ -155,7 +155,9 @@ LogicOutputs DigitalPort::outputs() const {
   out.band = root.sscg_digital__DOT__band;
   out.fraction = (root.sscg_digital__DOT__ratio - root.sscg_digital__DOT__offset) & 0xffffff;
   out.feed_trim = root.sscg_digital__DOT__feed_trim;
-  out.gain_trim = root.sscg_digital__DOT__gain_trim;
+  out.integral = root.sscg_digital__DOT__u_logic__DOT__integral;
+  out.freeze = root.sscg_digital__DOT__u_logic__DOT__freeze;
+  out.dropout = root.sscg_digital__DOT__dropout;
   return out;
 }
 
@@ -198,12 +200,6 @@ int DigitalPort::read(int address) {
 void DigitalPort::set_feed_trim(std::uint32_t value) {
   auto& top = core_->top;
   top.rootp->sscg_digital__DOT__feed_trim = value & 0xfffff;
-  top.eval();
-}
-
-void DigitalPort::set_gain_trim(int value) {
-  auto& top = core_->top;
-  top.rootp->sscg_digital__DOT__u_gain_control__DOT__trim = value & 0xff;
   top.eval();
 }
 

@@ -43,7 +43,9 @@ struct LogicOutputs {
   int band = 0;
   std::uint32_t fraction = 0;   // modulator fraction in force, 2^-24
   std::uint32_t feed_trim = 0;
-  int gain_trim = 0;
+  std::uint32_t integral = 0;   // the whole integral, 10.12 bits
+  bool freeze = false;          // the loop core's asynchronous hold
+  bool dropout = false;         // held in clk_mon
 };
 
 class LogicPort {
@@ -101,7 +103,6 @@ class DigitalPort {
   // Scales the feed gain in force, for the model's mistrimmed-feed check
   void scale_feed_trim(double factor);
   void set_feed_trim(std::uint32_t value);
-  void set_gain_trim(int value);
 
  private:
   struct Core;

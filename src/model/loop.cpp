@@ -177,7 +177,6 @@ LoopResult Loop::run(const LoopConfig& config) const {
     for (std::size_t i = 0; i < config.host_writes.size(); ++i) push(config.host_writes[i].time, host_write, static_cast<int>(i));
   }
   bool trim_scaled = config.feed_trim_scale == 1 && config.feed_trim_value == 0;
-  bool gain_trim_set = config.gain_trim_start == 0;
 
   // With the digital top, spreading is the MODE register's bit 0 in the host's writes
   std::vector<HostWrite> writes = config.host_writes;
@@ -262,11 +261,6 @@ LoopResult Loop::run(const LoopConfig& config) const {
             top->scale_feed_trim(config.feed_trim_scale);
             logic = top->outputs();
             trim_scaled = true;
-          }
-          if (!gain_trim_set && logic.feed_trim != 0) {
-            top->set_gain_trim(config.gain_trim_start);
-            logic = top->outputs();
-            gain_trim_set = true;
           }
           result.cycles[n].monitor_gate = logic.monitor_gate;
           result.cycles[n].loop_ready = logic.loop_ready;
@@ -427,7 +421,6 @@ LoopResult Loop::run(const LoopConfig& config) const {
   if (top) {
     result.band = logic.band;
     result.cal_fail = logic.cal_fail;
-    result.gain_trim = logic.gain_trim;
     result.monitor_count = top->read(0x16) | (static_cast<long>(top->read(0x17) & 3) << 16);
     result.monitor_status = top->read(0x17);
     result.calibration = top->read(0x11);

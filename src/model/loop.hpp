@@ -81,7 +81,6 @@ struct LoopConfig {
   double reference_stop = NAN, reference_restart = NAN;  // ref_in edges missing in between
   double feed_trim_scale = 1;                            // feed gain off by this once calibrated
   double feed_trim_value = 0;                            // feed gain set to this once calibrated, when not 0
-  int gain_trim_start = 0;                               // gain trim set to this once calibrated, when not 0
 };
 
 struct CycleRecord {
@@ -116,7 +115,6 @@ struct LoopResult {
 
   // Digital top: registers read at the end, and the cycle at which the loop started
   int loop_ready_cycle = -1;
-  int gain_trim = -1;           // background gain trim at the end, 1/64
   int band = -1;
   bool cal_fail = false;
   long monitor_count = -1;

@@ -56,10 +56,6 @@ const char* usage =
     "  --fit 0|1             fit the replay's start phase and offset (1)\n"
     "  --logic core|digital  loop scenarios on the core (core) or on the digital top in bypass\n"
     "  --starts N            transfer on the digital top: every case from N start cycles (1)\n"
-    "  --gain-enable 0|1     digital top: background gain calibration (off, the reset value)\n"
-    "  --gain-target N       digital top: its correlation target in 1/128, and the calibration on\n"
-    "  --gain-trim N         digital top: gain trim set to N/64 once the loop starts, to start it far off\n"
-    "  --gain-settle N       transfer on the digital top: settle the gain trim over N cycles first (0)\n"
     "  --trace FILE          digital scenarios: cycle table of a run\n"
     "  --only CASE           digital scenarios: that case alone\n";
 
@@ -70,8 +66,7 @@ class Options {
         "params", "seed", "kp", "ki", "kp-hz", "ki-hz", "iir", "dither", "threshold", "stagger", "fir", "coarse", "fine",
         "start-phase", "offset-ppm", "step-ps", "noise", "phase", "fit", "compensate", "offsets", "quick",
         "kp-track", "ki-track", "step-cycle", "step-cycles", "frequency-hz", "fine-gain-hz", "spread",
-        "start-edge-ps", "cycles", "trace", "spectrum", "only", "logic", "starts", "gain-enable",
-        "gain-target", "gain-trim", "gain-settle"};
+        "start-edge-ps", "cycles", "trace", "spectrum", "only", "logic", "starts"};
     for (std::size_t i = 1; i < arguments.size(); i += 2) {
       const std::string& flag = arguments[i];
       if (flag.rfind("--", 0) != 0) throw std::runtime_error("unexpected '" + flag + "'");
@@ -199,21 +194,7 @@ LoopConfig base(const Context& c) {
                           {at, 0x0a, logic.iir_shift | logic.threshold_width << 4 | logic.dither_shift << 8},
                           {at, 0x0c, logic.coarse_preload}, {at, 0x0d, static_cast<int>(integral & 0xffff)},
                           {at, 0x0e, static_cast<int>(integral >> 16)}, {at, 0x01, mode_word}};
-    if (o.has("gain-enable") || o.has("gain-target")) {
-      const int enable = o.number("gain-enable", 1) != 0;
-      if (enable && !o.has("gain-target")) throw std::runtime_error("the gain calibration needs --gain-target");
-      const double target = o.number("gain-target", 0);
-      if (!(target >= -128 && target <= 127 && target == std::floor(target)))
-        throw std::runtime_error("--gain-target takes a whole number from -128 to 127");
-      config.host_writes.push_back({at, 0x19, enable | (static_cast<int>(target) & 0xff) << 8});
-    }
     config.host_writes.push_back({at, 0x00, 1});
-    if (o.has("gain-trim")) {
-      const double trim = o.number("gain-trim", 64);
-      if (!(trim >= 24 && trim <= 192 && trim == std::floor(trim)))
-        throw std::runtime_error("--gain-trim takes a whole number from 24 to 192");
-      config.gain_trim_start = static_cast<int>(trim);
-    }
     config.feed_trim_value = 64 * reference_frequency / c.fine_step;
   } else if (logic_name != "core") {
     throw std::runtime_error("--logic takes core or digital");
@@ -618,12 +599,10 @@ const int transfer_window = 2 * triangle_cycles;
 // over four runs with the sine a quarter period apart and the DCO started at
 // four phases, and only the part that follows the stimulus adds up.
 struct TapStatistics {
-  int low = 1 << 20;
-  int high = -1;
   double products = 0;   // successive half tap sums' products and their squares, over the measured cycles
   double power = 0;
   long cycles = 0;
-  double block_products = 0, block_power = 0;   // the same of 12-cycle block sums, as gain_control has them
+  double block_products = 0, block_power = 0;   // the same of 12-cycle block sums
 };
 
 double transfer_point(const Context& c, LoopConfig config, double frequency, double amplitude_ps,
@@ -639,10 +618,6 @@ double transfer_point(const Context& c, LoopConfig config, double frequency, dou
     config.start_phase = c.options.number("start-phase", 0) + run / double(runs);
     const LoopResult result = c.loop.run(config);
     if (run == 0) write_trace(c, result);
-    if (trims && result.gain_trim >= 0) {
-      trims->low = std::min(trims->low, result.gain_trim);
-      trims->high = std::max(trims->high, result.gain_trim);
-    }
     if (trims) {
       for (std::size_t n = transfer_settle + 1; n < result.cycles.size(); ++n, ++trims->cycles) {
         const int h = result.cycles[n].tap_sum / 2;
@@ -696,16 +671,6 @@ int transfer(const Context& c) {
   if (starts > 1 && !config.digital) throw std::runtime_error("--starts needs --logic digital");
   const std::vector<HostWrite> writes = config.host_writes;
 
-  // The background gain calibration converges over tens of thousands of cycles, so on request each
-  // case and start first runs that long without the sine (from --gain-trim if given) and the sweep
-  // starts from the trim it left
-  const double settle_option = c.options.number("gain-settle", 0);
-  if (!(settle_option >= 0 && settle_option <= 1e6 && settle_option == std::floor(settle_option)))
-    throw std::runtime_error("--gain-settle takes a whole number of cycles up to 1000000");
-  const int gain_settle = static_cast<int>(settle_option);
-  if (gain_settle > 0 && !config.digital) throw std::runtime_error("--gain-settle needs --logic digital");
-  if (gain_settle > 0) r.note("each case and start first settled the gain trim over " + std::to_string(gain_settle) +
-                              " cycles without the sine");
   if (starts > 1) r.note("every case from " + std::to_string(starts) + " start cycles, the host writes moved by 0 to " +
                          std::to_string(starts - 1) + " reference cycles");
 
@@ -723,23 +688,10 @@ int transfer(const Context& c) {
         config.host_writes = writes;
         for (auto& write : config.host_writes) write.time += start * reference_period;
         const std::string suffix = starts > 1 ? "_start_" + std::to_string(start) : "";
-        if (gain_settle > 0) {
-          LoopConfig quiet = config;
-          quiet.cycles = gain_settle;
-          const LoopResult settled = c.loop.run(quiet);
-          if (settled.gain_trim < 24 || settled.gain_trim > 192)
-            throw std::runtime_error("the gain trim after settling is out of its range");
-          config.gain_trim_start = settled.gain_trim;
-          r.figure("gain_trim_settled_" + name + suffix, settled.gain_trim, 0);
-        }
         TapStatistics trims;
         const auto sweep = transfer_sweep(c, config, amplitude, sweep_mhz, &trims);
         r.figure("tap_correlation_" + name + suffix, trims.products / trims.power, 3);
         r.figure("block_correlation_" + name + suffix, trims.block_products / trims.block_power, 3);
-        if (trims.high >= 0) {
-          r.figure("gain_trim_" + name + suffix + "_low", trims.low, 0);
-          r.figure("gain_trim_" + name + suffix + "_high", trims.high, 0);
-        }
         for (const auto& point : sweep) {
           std::ostringstream label;
           label << "transfer_" << name << suffix << "_" << std::fixed << std::setprecision(3) << point.frequency / 1e6

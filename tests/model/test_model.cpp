@@ -821,40 +821,6 @@ void cold_lock_spread_off() {
   check(rise > 0 && result.cycles[rise].ideal_time < 25e-6, "lock rises at cycle " + std::to_string(rise));
 }
 
-// The background gain calibration on the digital top in bypass, the settings of the transfer scenario
-// written as registers at tt (coarse 32, fine 660, kp 67, ki 62, IIR shift 4, dither shift 8) and the
-// trim set to start once the loop runs
-LoopResult gain_run(const Loop& loop, bool spread, int trim, int cycles) {
-  LoopConfig config;
-  config.digital = true;
-  config.stagger = true;
-  config.spread = spread;
-  config.cycles = cycles;
-  config.feed_step_hz = 115.42e3;
-  config.feed_trim_value = 64 * reference_frequency / config.feed_step_hz;
-  config.gain_trim_start = trim;
-  const double at = 50e-9;
-  config.host_writes = {{at, 0x06, 67},  {at, 0x07, 62},    {at, 0x0a, 4 | 2 << 4 | 8 << 8},
-                        {at, 0x0c, 32},  {at, 0x0d, (660 << 12) & 0xffff}, {at, 0x0e, 660 >> 4},
-                        {at, 0x01, 0x106}, {at, 0x19, 1 | (-45 & 0xff) << 8}, {at, 0x00, 1}};
-  return loop.run(config);
-}
-
-// A loop started with its gain trim at half or twice unity is brought back near unity with spreading on,
-// where the target holds the spreading-on bandwidth near 0.58 MHz at tt, and the trim is held with spreading off
-void gain_calibration_from_far_off() {
-  const Params params = Params::read(cases + "tt_schematic.params");
-  const DcoTuning tuning(params);
-  const Loop loop(params, tuning);
-  for (int trim : {32, 128}) {
-    const LoopResult result = gain_run(loop, true, trim, 120000);
-    check(result.gain_trim >= 52 && result.gain_trim <= 78,
-          "from trim " + std::to_string(trim) + " the trim ends at " + std::to_string(result.gain_trim));
-    const LoopResult held = gain_run(loop, false, trim, 6000);
-    check(held.gain_trim == trim, "spreading off moved the trim from " + std::to_string(trim) + " to " + std::to_string(held.gain_trim));
-  }
-}
-
 // The digital scenarios print the register values a host writes, and fail on a parameter file
 // without the start-up keys they use
 void digital_scenarios() {
@@ -919,7 +885,6 @@ int main() {
       {"cold lock at the reset values alone", cold_lock_at_reset_values},
       {"spreading-off gain independent of the start", spread_off_gain_independent_of_start},
       {"digital scenarios", digital_scenarios},
-      {"gain calibration from a trim far off", gain_calibration_from_far_off},
   };
   int passed = 0, failed = 0;
   for (const auto& [name, body] : tests) {
