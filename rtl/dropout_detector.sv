@@ -4,7 +4,8 @@
 // held until the clk domain acknowledges with its own lock cleared and the
 // reference toggles again; the acknowledge must be seen low first, so a stale
 // one from the last dropout never releases a new one. Lock falls and loss of
-// lock rises in the cycle after the detection.
+// lock rises in the cycle after the detection. stopped is raised by the quiet
+// rule alone, because clk is still then, and may hold clk logic at once.
 module dropout_detector #(
   parameter int QUIET = 8
 ) (
@@ -15,6 +16,7 @@ module dropout_detector #(
   input  logic core_lock,
   input  logic acknowledge,
   output logic dropout,
+  output logic stopped,
   output logic detected,
   output logic lock,
   output logic loss_of_lock,
@@ -54,9 +56,11 @@ module dropout_detector #(
     if (!rst_n) begin
       missed_last     <= 1'b0;
       dropout         <= 1'b0;
+      stopped         <= 1'b0;
       acknowledge_low <= 1'b0;
     end else begin
       missed_last <= missed_seen;
+      if (quiet_now) stopped <= 1'b1;
       if (!dropout) begin
         dropout         <= detected;
         acknowledge_low <= !acknowledge_seen;
@@ -64,6 +68,7 @@ module dropout_detector #(
         acknowledge_low <= 1'b1;
       end else if (acknowledge_low && !detected) begin
         dropout <= 1'b0;
+        stopped <= 1'b0;
       end
     end
 

@@ -70,7 +70,7 @@ module sscg_digital (
   logic [172:0] host_settings;
   logic [91:0]  status_clk, status_pclk;
   logic         lock_pclk, loss_pclk, dropout_pclk;
-  logic         dropout, mon_lock, mon_loss;
+  logic         dropout, stopped, mon_lock, mon_loss;
 
   bit_sync u_lock_pclk    (.clk(pclk), .rst_n(rst_pclk_n), .d(lock),         .q(lock_pclk));
   bit_sync u_loss_pclk    (.clk(pclk), .rst_n(rst_pclk_n), .d(loss_of_lock), .q(loss_pclk));
@@ -235,11 +235,12 @@ module sscg_digital (
   logic [3:0] beat_gap;
   logic dropout_clk, acknowledge, reference_toggle;
   logic tap_toggle, missed_toggle, tap_clk, tap_last, tap_armed, slip;
-  logic core_lock;
+  logic core_lock, mon_lock_clk;
 
   bit_sync u_heartbeat_sync (.clk(clk), .rst_n(rst_clk_n), .d(heartbeat),  .q(heartbeat_clk));
   bit_sync u_dropout_sync   (.clk(clk), .rst_n(rst_clk_n), .d(dropout),    .q(dropout_clk));
   bit_sync u_tap_sync       (.clk(clk), .rst_n(rst_clk_n), .d(tap_toggle), .q(tap_clk));
+  bit_sync u_mon_lock_sync  (.clk(clk), .rst_n(rst_clk_n), .d(mon_lock),   .q(mon_lock_clk));
 
   // clk_mon alive: its heartbeat changes every four clk_mon cycles
   always_ff @(posedge clk or negedge rst_clk_n)
@@ -463,7 +464,8 @@ module sscg_digital (
     .early              (early),
     .start              (loop_ready && !open_loop),
     .realign_request    (realign_request),
-    .freeze             (dropout),
+    .freeze             (stopped),
+    .hold               (dropout_clk),
     .slip               (slip),
     .fir_mode           (fir_mode),
     .fraction           (ratio - offset),
@@ -498,8 +500,7 @@ module sscg_digital (
     else if (overload) overload_seen <= 1'b1;
 
   // A clk_mon that stops with lock up cannot lower its own lock output, so
-  // clk takes it down through the alive flag and raises loss of lock. The
-  // clk_mon lock flop is read here only once clk_mon has stopped.
+  // clk takes it down through the alive flag and raises loss of lock.
   logic dco_lost, alive_last;
 
   always_ff @(posedge clk or negedge rst_clk_n)
@@ -508,8 +509,8 @@ module sscg_digital (
       alive_last <= 1'b0;
     end else begin
       alive_last <= alive;
-      if (core_lock && alive)                   dco_lost <= 1'b0;
-      else if (alive_last && !alive && mon_lock) dco_lost <= 1'b1;
+      if (core_lock && alive)                        dco_lost <= 1'b0;
+      else if (alive_last && !alive && mon_lock_clk) dco_lost <= 1'b1;
     end
 
   assign lock         = mon_lock && alive;
@@ -532,6 +533,7 @@ module sscg_digital (
     .core_lock        (core_lock),
     .acknowledge      (acknowledge),
     .dropout          (dropout),
+    .stopped          (stopped),
     .detected         (detected),
     .lock             (mon_lock),
     .loss_of_lock     (mon_loss),

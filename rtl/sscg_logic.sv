@@ -4,7 +4,8 @@
 // four dividers. After reset, start or a realignment request the dividers are
 // released tap by tap and the filter resumes once every tap decides again.
 // freeze holds the loop at once, without waiting for a clock edge, so the
-// first edges after a reference dropout feed the filter nothing.
+// first edges after a reference dropout feed the filter nothing; it may only
+// rise while clk is stopped. hold does the same from a clk edge.
 module sscg_logic (
   input  logic        clk,
   input  logic        rst_n,
@@ -13,6 +14,7 @@ module sscg_logic (
   input  logic        start,
   input  logic        realign_request,
   input  logic        freeze,
+  input  logic        hold,
   input  logic        slip,
   input  logic        fir_mode,
   input  logic [23:0] fraction,
@@ -51,7 +53,7 @@ module sscg_logic (
     .rst_sync_n (rst_sync_n)
   );
 
-  // Asynchronous hold, released through two flops
+  // Asynchronous hold, released through two flops, and the synchronous one
   logic thawed, frozen;
 
   reset_sync u_freeze_sync (
@@ -60,7 +62,7 @@ module sscg_logic (
     .rst_sync_n (thawed)
   );
 
-  assign frozen = !thawed;
+  assign frozen = !thawed || hold;
 
   // Tap sum, positive when the dividers are late
   always_comb begin
@@ -104,7 +106,7 @@ module sscg_logic (
     .run      (run_ready)
   );
 
-  assign run     = run_ready && thawed;
+  assign run     = run_ready && !frozen;
   assign running = run;
 
   // Coarse code, only the preload for now
@@ -244,6 +246,6 @@ module sscg_logic (
     .lock        (lock_judged)
   );
 
-  assign lock = lock_judged && thawed;
+  assign lock = lock_judged && !frozen;
 
 endmodule

@@ -42,6 +42,7 @@ module sscg_cosim (
     .start              (1'b1),
     .realign_request    (1'b0),
     .freeze             (1'b0),
+    .hold               (1'b0),
     .slip               (1'b0),
     .fir_mode           (preload[4][0]),
     .fraction           (preload[3][23:0]),

@@ -100,6 +100,63 @@ double held_rise_after(const std::vector<Transition>& trace, double from, double
   return rise;
 }
 
+// Held codes
+
+void check_codes(const std::vector<CodeChange>& trace) {
+  if (trace.empty()) throw std::runtime_error("code trace: empty");
+  for (std::size_t i = 0; i < trace.size(); ++i) {
+    if (!std::isfinite(trace[i].time)) throw std::runtime_error("code trace: a time is not finite");
+    if (i == 0) continue;
+    if (trace[i].time < trace[i - 1].time) throw std::runtime_error("code trace: times go back");
+    if (trace[i].value == trace[i - 1].value) throw std::runtime_error("code trace: two entries with the same value");
+  }
+}
+
+long changes_within(const std::vector<CodeChange>& trace, double from, double to) {
+  check_codes(trace);
+  if (!std::isfinite(from) || !std::isfinite(to)) throw std::runtime_error("code trace: an interval end is not finite");
+  long count = 0;
+  for (std::size_t i = 1; i < trace.size(); ++i)
+    if (trace[i].time > from && trace[i].time < to) ++count;
+  return count;
+}
+
+namespace {
+
+void check_edges(const std::vector<double>& edges) {
+  for (std::size_t i = 0; i < edges.size(); ++i) {
+    if (!std::isfinite(edges[i])) throw std::runtime_error("clock edges: a time is not finite");
+    if (i > 0 && edges[i] <= edges[i - 1]) throw std::runtime_error("clock edges: times do not rise");
+  }
+}
+
+}  // namespace
+
+double edge_after(const std::vector<double>& clock_edges, double time, int count) {
+  check_edges(clock_edges);
+  if (count < 1) throw std::runtime_error("clock edges: the count must be at least 1");
+  const auto first = std::upper_bound(clock_edges.begin(), clock_edges.end(), time);
+  if (clock_edges.end() - first < count) return NAN;
+  return *(first + (count - 1));
+}
+
+std::vector<double> rises_while_running(const std::vector<Transition>& trace, const std::vector<double>& clock_edges,
+                                        double period, double margin) {
+  check_trace(trace);
+  check_edges(clock_edges);
+  if (!(period > 0) || !(margin >= 0)) throw std::runtime_error("asynchronous hold: a bad period or margin");
+  std::vector<double> bad;
+  for (std::size_t i = 1; i < trace.size(); ++i) {
+    if (!trace[i].level) continue;
+    const double rise = trace[i].time;
+    const auto next = std::lower_bound(clock_edges.begin(), clock_edges.end(), rise);
+    const bool overdue = next == clock_edges.begin() || rise - *(next - 1) > 1.25 * period;
+    const bool clear = next == clock_edges.end() || *next - rise >= margin;
+    if (!overdue || !clear) bad.push_back(rise);
+  }
+  return bad;
+}
+
 // Slips and frequency
 
 long slipped_cycles(const std::vector<int>& edges, const std::vector<bool>& running, long from, long to) {
@@ -134,6 +191,8 @@ enum Type { ref_rise, saff_decide, ref_fall, tick, code_change, divider_out, rel
 
 const double ps = 1e-12;
 
+long mc_word(const LogicOutputs& out) { return out.mc[0] | out.mc[1] << 1 | out.mc[2] << 2 | out.mc[3] << 3; }
+
 }  // namespace
 
 Plant::Plant(const Params& p, const DcoTuning& tuning, bool stagger, double start_phase)
@@ -160,6 +219,12 @@ Plant::Plant(const Params& p, const DcoTuning& tuning, bool stagger, double star
   push(10e-9, pclk_edge);
   lock_trace_.push_back({0, logic_.lock});
   loss_trace_.push_back({0, logic_.loss_of_lock});
+  freeze_trace_.push_back({0, logic_.freeze});
+  dropout_trace_.push_back({0, logic_.dropout});
+  fine_trace_.push_back({0, logic_.fine});
+  coarse_trace_.push_back({0, logic_.coarse});
+  integral_trace_.push_back({0, static_cast<long>(logic_.integral)});
+  mc_trace_.push_back({0, mc_word(logic_)});
   schedule_cycle(0);
 }
 
@@ -192,8 +257,20 @@ long Plant::cycle_of(double time) const {
 
 void Plant::observe() {
   const LogicOutputs out = port_.outputs();
-  if (out.lock != lock_trace_.back().level) lock_trace_.push_back({now_, out.lock});
-  if (out.loss_of_lock != loss_trace_.back().level) loss_trace_.push_back({now_, out.loss_of_lock});
+  const auto level = [this](std::vector<Transition>& trace, bool value) {
+    if (value != trace.back().level) trace.push_back({now_, value});
+  };
+  const auto code = [this](std::vector<CodeChange>& trace, long value) {
+    if (value != trace.back().value) trace.push_back({now_, value});
+  };
+  level(lock_trace_, out.lock);
+  level(loss_trace_, out.loss_of_lock);
+  level(freeze_trace_, out.freeze);
+  level(dropout_trace_, out.dropout);
+  code(fine_trace_, out.fine);
+  code(coarse_trace_, out.coarse);
+  code(integral_trace_, static_cast<long>(out.integral));
+  code(mc_trace_, mc_word(out));
 }
 
 void Plant::write(int address, int data) { writes_.emplace_back(address, data); }
@@ -232,6 +309,7 @@ long Plant::slips(long from, long to) const {
 
 void Plant::clock_logic() {
   logic_ = port_.clock(early_);
+  clock_edges_.push_back(now_);
   observe();
   for (int k = 0; k < 4; ++k) {
     if (logic_.realign[k]) {

@@ -60,6 +60,28 @@ double rise_after(const std::vector<Transition>& trace, double from);
 // Rise after from that the level holds until end, or NaN when it is low at end or never rose
 double held_rise_after(const std::vector<Transition>& trace, double from, double end);
 
+// A code against time: the first entry gives the value from time zero, and every later one a
+// change. Throws unless the times are finite and rising and every entry differs from the one
+// before it.
+struct CodeChange {
+  double time;
+  long value;
+};
+void check_codes(const std::vector<CodeChange>& trace);
+// Changes strictly after from and strictly before to
+long changes_within(const std::vector<CodeChange>& trace, double from, double to);
+
+// The count-th clock edge strictly after time, or NaN. Throws unless the edges are finite and
+// rising and count is at least 1.
+double edge_after(const std::vector<double>& clock_edges, double time, int count);
+
+// Rises of an asynchronous hold that do not come while the clock is stopped. A rise counts as
+// made with the clock stopped when the last clock edge before it lies more than 1.25 periods back
+// (an edge is overdue) and the next one comes at least margin after it. Throws on a garbled trace
+// or edge list, a period that is not positive or a negative margin.
+std::vector<double> rises_while_running(const std::vector<Transition>& trace, const std::vector<double>& clock_edges,
+                                        double period, double margin);
+
 // Cycles in [from, to), clipped to the record, in which a running divider gave other than one
 // output edge. A cycle counts only when it and its neighbours are running. Throws when the two
 // records differ in length or a count is negative.
@@ -117,6 +139,15 @@ class Plant {
   const std::vector<TapEdge>& tap_edges() const { return tap_edges_; }
   const std::vector<Transition>& lock_trace() const { return lock_trace_; }
   const std::vector<Transition>& loss_trace() const { return loss_trace_; }
+  // clk edges, the asynchronous freeze of the loop core and the dropout held in clk_mon
+  const std::vector<double>& clock_edges() const { return clock_edges_; }
+  const std::vector<Transition>& freeze_trace() const { return freeze_trace_; }
+  const std::vector<Transition>& dropout_trace() const { return dropout_trace_; }
+  // Held codes as every evaluation of the logic left them, clk edges or not
+  const std::vector<CodeChange>& fine_trace() const { return fine_trace_; }
+  const std::vector<CodeChange>& coarse_trace() const { return coarse_trace_; }
+  const std::vector<CodeChange>& integral_trace() const { return integral_trace_; }
+  const std::vector<CodeChange>& mc_trace() const { return mc_trace_; }
   // Cycles in [from, to) with tap 0 running in which tap 0 gave other than one edge
   long slips(long from, long to) const;
 
@@ -147,7 +178,9 @@ class Plant {
   std::vector<CycleState> cycles_;
   std::vector<TapEdge> tap_edges_;
   std::vector<int> tap0_count_;
-  std::vector<Transition> lock_trace_, loss_trace_;
+  std::vector<Transition> lock_trace_, loss_trace_, freeze_trace_, dropout_trace_;
+  std::vector<CodeChange> fine_trace_, coarse_trace_, integral_trace_, mc_trace_;
+  std::vector<double> clock_edges_;
   long scheduled_ = -1;
 };
 

@@ -54,6 +54,11 @@ const double fall_limit = 0.2e-6;       // lock and loss of lock after the refer
 const double frequency_limit_ppm = 100;
 const double monitor_limit = 0.0005;    // the specification's monitor reading
 
+// An asynchronous hold must rise with clk stopped and reach every flop it holds before clk runs
+// again. We allow it 4 ns, about three buffer levels of fanout at the slow corner with room; the
+// flow must confirm it as a recovery check.
+const double async_margin = 4e-9;
+
 struct Corner {
   std::string name;
   Params params;
@@ -257,6 +262,69 @@ void dco_stop_trial3(Bench& bench, const Corner& corner) {
   bench.check("status", (plant.read(status) & cal_fail_bit) != 0, "STATUS does not show cal_fail");
 }
 
+// Held codes through a dropout. While the reference is away clk is stopped, and nothing may move
+// fine, coarse, the integral or mc, since the DCO and the dividers run on them. The asynchronous
+// freeze may rise only then. Once clk has had two edges to take in the dropout held in clk_mon,
+// fine, coarse and the integral stay until clk_mon releases it; mc keeps running with the delay
+// line, but the dividers are held.
+void check_held_codes(Bench& bench, const Plant& plant, double first_missing, double end) {
+  const auto& edges = plant.clock_edges();
+  const auto before = std::lower_bound(edges.begin(), edges.end(), first_missing);
+  const double last = before == edges.begin() ? NAN : *(before - 1);
+  const double back = edge_after(edges, end, 1);
+  const struct {
+    const char* name;
+    const std::vector<CodeChange>& trace;
+  } codes[] = {{"fine", plant.fine_trace()},
+               {"coarse", plant.coarse_trace()},
+               {"integral", plant.integral_trace()},
+               {"mc", plant.mc_trace()}};
+  bench.check("clock_gap", std::isfinite(last) && std::isfinite(back), "no clk edge before or after the gap");
+  if (std::isfinite(last) && std::isfinite(back)) {
+    std::string moved;
+    for (const auto& code : codes) {
+      const long changes = changes_within(code.trace, last, back);
+      if (changes > 0) moved += " " + std::string(code.name) + " " + std::to_string(changes) + " times;";
+    }
+    bench.figure("clock_gap_ns", (back - last) * 1e9, 1);
+    bench.check("codes_in_gap", moved.empty(), "with clk stopped" + moved);
+  }
+
+  // Each rise of the asynchronous freeze against the clk edges around it
+  const auto around = [&](double rise) {
+    const auto next = std::lower_bound(edges.begin(), edges.end(), rise);
+    const std::string after = next == edges.begin() ? "no clk edge before" : number((rise - *(next - 1)) * 1e9, 1) + " ns after a clk edge";
+    const std::string before = next == edges.end() ? "none after" : number((*next - rise) * 1e9, 1) + " ns before the next";
+    return " " + number((rise - first_missing) * 1e9, 1) + " ns after the first missing edge, " + after + ", " + before + ";";
+  };
+  long rises = 0;
+  for (const auto& change : plant.freeze_trace()) {
+    if (change.time <= 0 || !change.level) continue;
+    ++rises;
+    bench.note("freeze rose" + around(change.time));
+  }
+  bench.figure("freeze_rises", rises, 0);
+  std::string when;
+  for (double rise : rises_while_running(plant.freeze_trace(), edges, cycle_time, async_margin)) when += around(rise);
+  bench.check("async_freeze", when.empty(), "the asynchronous freeze rose with clk running:" + when);
+
+  const double held = rise_after(plant.dropout_trace(), first_missing);
+  bench.check("held_dropout", std::isfinite(held), "no dropout held in clk_mon");
+  if (!std::isfinite(held)) return;
+  const double from = edge_after(edges, held, 2);
+  double to = fall_after(plant.dropout_trace(), held);
+  if (!std::isfinite(to)) to = plant.cycles().back().time;
+  if (!std::isfinite(from)) return;
+  std::string moved;
+  for (const auto& code : codes) {
+    if (code.name == std::string("mc")) continue;
+    const long changes = changes_within(code.trace, from, to);
+    if (changes > 0) moved += " " + std::string(code.name) + " " + std::to_string(changes) + " times;";
+  }
+  bench.figure("held_ns", (to - from) * 1e9, 1);
+  bench.check("codes_in_hold", moved.empty(), "while the dropout was held" + moved);
+}
+
 // Reference dropouts after cold lock, at seeded random points of the triangle and of the cycle
 
 void dropout(Bench& bench, const Corner& corner, int missing, double length, unsigned seed) {
@@ -311,6 +379,8 @@ void dropout(Bench& bench, const Corner& corner, int missing, double length, uns
   bench.check("cal_fail", !record.back().out.cal_fail, "cal_fail is set");
   check_spacing(bench, plant, "spacing_before", first_missing - 200, first_missing - 1, true);
   check_spacing(bench, plant, "spacing_after", back + 200, back + 400, true);
+
+  check_held_codes(bench, plant, edge_time(first_missing), end);
 
   if (long_gap) {
     const auto& reads = plant.reads();
@@ -720,8 +790,11 @@ int main(int argc, char** argv) {
   }
   const Corner& tt = corners[0];
 
-  // Cases that fail on the product and stay in as listed misses, by case:check
-  const std::set<std::string> listed = {};
+  // Cases that fail on the product and stay in as listed misses, by case:check. The quiet rule
+  // fires 103 to 112 ns after the first missing edge, so a dropout of 4 to 6 cycles can bring clk
+  // back just before or after its asynchronous freeze.
+  const std::set<std::string> listed = {"dropout_4_cycles_seed2:async_freeze", "dropout_5_cycles_seed1:async_freeze",
+                                        "dropout_5_cycles_seed2:async_freeze", "dropout_6_cycles_seed1:async_freeze"};
 
   std::vector<Case> cases;
   for (const auto& corner : corners)

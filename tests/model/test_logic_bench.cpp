@@ -218,6 +218,55 @@ void frequency_garbled() {
   throws([&] { frequency_error_ppm(phase, wrong, 100, 200); }, "a ratio given as a fraction");
 }
 
+// A code that changes at 10, 20 and 30 ns; clk edges every 16 ns from 0 to 64 ns, stopped to
+// 200 ns and running again from there
+const std::vector<CodeChange> code = {{0, 5}, {10e-9, 6}, {20e-9, 7}, {30e-9, 6}};
+const std::vector<double> edges = {0, 16e-9, 32e-9, 48e-9, 64e-9, 200e-9, 216e-9, 232e-9};
+
+void codes_known() {
+  check(changes_within(code, 0, 40e-9) == 3, "three changes over 0 to 40 ns");
+  check(changes_within(code, 15e-9, 25e-9) == 1, "one change over 15 to 25 ns");
+  check(changes_within(code, 10e-9, 30e-9) == 1, "changes at the ends are outside");
+  check(changes_within(code, 31e-9, 100e-9) == 0, "none after the last");
+  check(changes_within({{0, 3}}, 0, 1) == 0, "a code that never changes");
+  check(same(edge_after(edges, 20e-9, 1), 32e-9) && same(edge_after(edges, 20e-9, 2), 48e-9), "edges after 20 ns");
+  check(same(edge_after(edges, 16e-9, 1), 32e-9), "an edge at the time is not after it");
+  check(same(edge_after(edges, 70e-9, 1), 200e-9), "the edge after a stop");
+  check(std::isnan(edge_after(edges, 220e-9, 2)), "a second edge past the end");
+}
+
+void freeze_known() {
+  // At 150 ns the clock is stopped (86 ns since its last edge) and its next edge is 50 ns away
+  check(rises_while_running({{0, false}, {150e-9, true}}, edges, 16e-9, 4e-9).empty(), "a rise with clk stopped");
+  check(rises_while_running({{0, false}, {150e-9, true}, {300e-9, false}}, edges, 16e-9, 4e-9).empty(), "a rise and a fall");
+  check(rises_while_running({{0, false}, {300e-9, true}}, edges, 16e-9, 4e-9).empty(), "a rise after the last edge");
+  check(rises_while_running({{0, false}, {250e-9, true}}, edges, 16e-9, 4e-9).size() == 1, "a rise 18 ns after the last edge");
+
+  // Between two running edges, 3 ns before a returning edge, or at it
+  const auto running = rises_while_running({{0, false}, {40e-9, true}}, edges, 16e-9, 4e-9);
+  check(running.size() == 1 && same(running[0], 40e-9), "a rise between running edges");
+  check(rises_while_running({{0, false}, {197e-9, true}}, edges, 16e-9, 4e-9).size() == 1, "a rise 3 ns before the return");
+  check(rises_while_running({{0, false}, {200e-9, true}}, edges, 16e-9, 4e-9).size() == 1, "a rise on the returning edge");
+  check(rises_while_running({{0, false}, {195e-9, true}}, edges, 16e-9, 4e-9).empty(), "a rise 5 ns before the return");
+
+  // Only rises count: a fall with clk running is the release through the synchroniser
+  check(rises_while_running({{0, true}, {40e-9, false}}, edges, 16e-9, 4e-9).empty(), "a fall read as a rise");
+}
+
+void freeze_garbled() {
+  throws([] { changes_within({}, 0, 1); }, "an empty code trace");
+  throws([] { changes_within({{0, 1}, {2e-9, 2}, {1e-9, 3}}, 0, 1); }, "code times that go back");
+  throws([] { changes_within({{0, 1}, {1e-9, 1}}, 0, 1); }, "two entries with one code");
+  throws([] { changes_within({{0, 1}, {NAN, 2}}, 0, 1); }, "a code time that is not finite");
+  throws([] { changes_within(code, 0, NAN); }, "an interval that does not end");
+  throws([] { edge_after({0, 2e-9, 1e-9}, 0, 1); }, "edges that go back");
+  throws([] { edge_after(edges, 0, 0); }, "a count of 0");
+  throws([] { rises_while_running({{0, false}, {1e-9, true}}, {0, NAN}, 16e-9, 4e-9); }, "an edge that is not finite");
+  throws([] { rises_while_running({{0, false}, {1e-9, false}}, edges, 16e-9, 4e-9); }, "two entries with one level");
+  throws([] { rises_while_running({{0, false}}, edges, 0, 4e-9); }, "a period of 0");
+  throws([] { rises_while_running({{0, false}}, edges, 16e-9, -1e-9); }, "a negative margin");
+}
+
 }  // namespace
 
 int main() {
@@ -233,6 +282,9 @@ int main() {
       {"slips of garbled records", slips_garbled},
       {"frequency of a known DCO", frequency_known},
       {"frequency of garbled records", frequency_garbled},
+      {"held codes of a known trace", codes_known},
+      {"asynchronous hold against known clk edges", freeze_known},
+      {"held codes and hold of garbled records", freeze_garbled},
   };
   int failed = 0;
   for (const auto& [name, body] : tests) {

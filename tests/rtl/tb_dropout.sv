@@ -1,17 +1,18 @@
 // Dropout detector alone: quiet reference, missed cycles armed only with lock up,
-// lock and loss of lock at once, the hold until acknowledged, a stale acknowledge
+// lock and loss of lock at once, the hold until acknowledged, a stale acknowledge,
+// the asynchronous freeze from the quiet rule alone
 `timescale 1ns/1ps
 module tb_dropout;
 
   logic clk_mon = 0, rst_n = 1'bx;
   logic reference_toggle = 0, missed_toggle = 0, core_lock = 0, acknowledge = 0;
-  logic dropout, detected, lock, loss_of_lock, heartbeat;
+  logic dropout, freeze, detected, lock, loss_of_lock, heartbeat;
   bit   reference_running = 1;
   int   failures = 0;
 
   dropout_detector dut (
     .clk_mon(clk_mon), .rst_n(rst_n), .reference_toggle(reference_toggle), .missed_toggle(missed_toggle),
-    .core_lock(core_lock), .acknowledge(acknowledge), .dropout(dropout), .detected(detected),
+    .core_lock(core_lock), .acknowledge(acknowledge), .dropout(dropout), .stopped(freeze), .detected(detected),
     .lock(lock), .loss_of_lock(loss_of_lock), .heartbeat(heartbeat)
   );
 
@@ -60,6 +61,7 @@ module tb_dropout;
     $display("quiet dropout after %0.1f ns", $realtime - stopped);
     check($realtime - stopped <= 120.0, "quiet reference not caught within 12 cycles");
     #1 check(!lock && loss_of_lock, "lock not down and loss of lock not up with the dropout");
+    check(freeze, "no freeze with the quiet reference");
 
     // Held while the reference is away, acknowledge or not
     core_lock = 0;
@@ -69,6 +71,7 @@ module tb_dropout;
     // Reference back: released once acknowledged
     reference_running = 1;
     wait (!dropout);
+    #1 check(!freeze, "freeze held after the release");
     mon_cycles(2);
     check(!lock, "lock up before the core locks again");
     core_lock = 1;
@@ -79,6 +82,7 @@ module tb_dropout;
     missed_toggle = !missed_toggle;
     mon_cycles(4);
     check(dropout && !lock, "missed cycle with lock up not caught");
+    check(!freeze, "a missed cycle raised the freeze");
     core_lock = 0;
     wait (!dropout);
 

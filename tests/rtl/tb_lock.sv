@@ -24,7 +24,7 @@ module tb_lock;
   // Tracking gains in the current units: kp 56/16 LSB, ki 64/4096 LSB
   sscg_logic dut (
     .clk(clk), .rst_n(rst_n), .early(force_taps ? forced : early),
-    .start(start), .realign_request(1'b0), .freeze(1'b0), .slip(slip),
+    .start(start), .realign_request(1'b0), .freeze(1'b0), .hold(1'b0), .slip(slip),
     .fir_mode(1'b1), .fraction(fraction), .dither_shift(5'd19), .threshold_width(2'd0), .feed(16'sd0),
     .coarse_preload(6'd32), .integral_preload(preload), .gear_preload(1'b0),
     .kp_track(10'd56), .ki_track(10'd64), .kp_acquire(10'd112), .ki_acquire(10'd256), .iir_shift(3'd3),

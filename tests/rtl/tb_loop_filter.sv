@@ -33,7 +33,7 @@ module tb_loop_filter;
 
   sscg_logic dut (
     .clk(clk), .rst_n(rst_n), .early(early),
-    .start(1'b1), .realign_request(1'b0), .freeze(1'b0), .slip(1'b0), .fir_mode(1'b1), .fraction(24'haaaaab),
+    .start(1'b1), .realign_request(1'b0), .freeze(1'b0), .hold(1'b0), .slip(1'b0), .fir_mode(1'b1), .fraction(24'haaaaab),
     .dither_shift(5'd25), .threshold_width(2'd0), .feed(16'sd0),
     .coarse_preload(6'd0), .integral_preload(22'h200000), .gear_preload(1'b0),
     .kp_track(10'd80), .ki_track(10'd320), .kp_acquire(10'd160), .ki_acquire(10'd1023), .iir_shift(3'd2),

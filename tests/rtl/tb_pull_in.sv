@@ -1,4 +1,5 @@
-// Integral held after a dropout until the tap sum first changes sign
+// Integral held after a dropout until the tap sum first changes sign, after the
+// asynchronous freeze and after the synchronous hold
 `timescale 1ns/1ps
 module tb_pull_in;
 
@@ -7,7 +8,7 @@ module tb_pull_in;
   always #8.333 clk = !clk;
 
   logic [3:0] early = 4'b0000;
-  logic       freeze = 0, start = 0;
+  logic       freeze = 0, hold = 0, start = 0;
   logic [3:0] mc, realign;
   logic [5:0] coarse;
   logic [9:0] fine, integral_code;
@@ -16,7 +17,7 @@ module tb_pull_in;
 
   sscg_logic dut (
     .clk(clk), .rst_n(rst_n), .early(early),
-    .start(start), .realign_request(1'b0), .freeze(freeze), .slip(1'b0), .fir_mode(1'b1), .fraction(24'haaaaab),
+    .start(start), .realign_request(1'b0), .freeze(freeze), .hold(hold), .slip(1'b0), .fir_mode(1'b1), .fraction(24'haaaaab),
     .dither_shift(5'd25), .threshold_width(2'd0), .feed(16'sd0),
     .coarse_preload(6'd0), .integral_preload(22'h200000), .gear_preload(1'b0),
     .kp_track(10'd80), .ki_track(10'd320), .kp_acquire(10'd160), .ki_acquire(10'd1023), .iir_shift(3'd2),
@@ -40,6 +41,7 @@ module tb_pull_in;
   endtask
 
   logic [21:0] held;
+  logic [9:0]  held_fine;
 
   initial begin
     #20 rst_n = 1;
@@ -91,6 +93,20 @@ module tb_pull_in;
     held = dut.integral;
     cycles(4);
     check(dut.integral == held + 22'(4 * 4 * 320), "no integral after the time-out");
+
+    // The synchronous hold keeps the codes from the first edge that sees it, and pulls in alike
+    @(posedge clk) #1 hold = 1;
+    held = dut.integral;
+    held_fine = fine;
+    cycles(20);
+    check(dut.integral == held && fine == held_fine, "the codes moved under the synchronous hold");
+    check(realign == 4'b1111 && !dut.run, "the dividers not held under the synchronous hold");
+    hold = 0;
+    wait (dut.run);
+    #1 check(dut.pulling, "no pull-in after the synchronous hold");
+    held = dut.integral;
+    cycles(40);
+    check(dut.integral == held, "integral moved after the synchronous hold while the late taps were slewed out");
 
     // Reset clears it
     dropout();

@@ -14,7 +14,7 @@ module tb_taps;
 
   sscg_logic dut (
     .clk(clk), .rst_n(rst_n), .early(early),
-    .start(start), .realign_request(realign_request), .freeze(1'b0), .slip(1'b0), .fir_mode(fir_mode), .fraction(24'haaaaab), .dither_shift(5'd25), .threshold_width(2'd0), .feed(16'sd0),
+    .start(start), .realign_request(realign_request), .freeze(1'b0), .hold(1'b0), .slip(1'b0), .fir_mode(fir_mode), .fraction(24'haaaaab), .dither_shift(5'd25), .threshold_width(2'd0), .feed(16'sd0),
     .coarse_preload(6'd37), .integral_preload(22'h200000), .gear_preload(1'b0),
     .kp_track(10'd80), .ki_track(10'd320), .kp_acquire(10'd160), .ki_acquire(10'd1023), .iir_shift(3'd2),
     .mc(mc), .realign(realign), .coarse(coarse), .fine(fine), .lock(lock), .acquire(acquire), .running(),
