@@ -12,7 +12,6 @@ Reset is asserted asynchronously in every domain and released through that domai
 | bit_sync | any | two-flop synchroniser for one level |
 | reset_sync | any | asynchronous assert, two-flop release |
 | calibration | clk | band search, fine-step measurement, gain and feed scaling, reruns and cal_fail |
-| gain_control | clk | background loop-gain trim from the correlation of successive tap sums |
 | serial_divide | clk | one quotient bit a cycle, for the scale factors and the triangle step |
 | monitor_control | clk | monitor gate, aligned or not with the triangle, and the wait for its count |
 | triangle | clk | down-spread triangle offset on the modulator fraction |
@@ -22,7 +21,7 @@ Reset is asserted asynchronously in every domain and released through that domai
 | tap_control | clk | modulator delay line, FIR mode, tap-by-tap realignment |
 | lock_detector | clk | lock on phase and frequency, loss of lock |
 | monitor_counter | clk_mon | counts clk_mon while the gate is open, flags a void gate |
-| dropout_detector | clk_mon | quiet reference and missed cycles, held dropout, lock outputs, heartbeat |
+| dropout_detector | clk_mon | quiet reference and missed cycles, held dropout, the quiet rule's freeze, lock outputs, heartbeat |
 | tap_monitor | tap0 | tap 0 toggle and missed-cycle toggle |
 
 ## Ports of sscg_digital
@@ -52,23 +51,36 @@ tap0 is not among the analog top's logic ports yet. The analog top must bring ou
 
 ## Clock-domain crossings
 
-| Signal | From | To | Crossing |
+Every signal that leaves its domain is listed here with the way it crosses. A two-flop synchroniser (bit_sync) carries a level, and a handshake carries a held word with its own request and acknowledge toggles through bit_sync. Three crossings are asynchronous by design, and the table gives the reason each is safe.
+
+| Signal | From | To | Scheme |
 |---|---|---|---|
-| settings and commands (185 bits) | pclk | clk | handshake, 255 pclk cycles to time out |
-| status (100 bits) | clk | pclk | handshake, sent again as soon as the last word has arrived |
-| lock, loss_of_lock, dropout | clk_mon | pclk | bit_sync each |
+| settings and commands (176 bits) | pclk | clk | handshake, 255 pclk cycles to time out |
+| status (92 bits) | clk | pclk | handshake, sent again as soon as the last word has arrived |
 | monitor count and void flag (19 bits) | clk_mon | clk | handshake, the wait timed out in monitor_control |
+| lock, loss_of_lock, held dropout | clk_mon | pclk | bit_sync each |
 | monitor gate | clk | clk_mon | bit_sync, both edges delayed alike |
 | heartbeat (clk_mon / 8) | clk_mon | clk | bit_sync, then the alive flag |
-| held dropout, as freeze | clk_mon | clk | asynchronous assert of the loop hold, two-flop release |
-| held dropout, for the acknowledge | clk_mon | clk | bit_sync |
+| held dropout, as the loop's hold | clk_mon | clk | bit_sync (dropout_clk), holding the loop from the next clk edge |
+| held dropout, for the acknowledge and the calibration | clk_mon | clk | the same bit_sync |
+| lock output of clk_mon (mon_lock) | clk_mon | clk | bit_sync, read by the dead-DCO flag |
+| quiet-reference freeze (stopped) | clk_mon | clk | asynchronous assert of the loop hold, two-flop release; safe only while clk is stopped (below) |
 | acknowledge (dropout seen and core lock clear) | clk | clk_mon | bit_sync |
 | core lock | clk | clk_mon | bit_sync |
 | reference toggle (clk / 2) | clk | clk_mon, tap0 | bit_sync in each |
 | tap 0 toggle | tap0 | clk | bit_sync |
 | missed-cycle toggle | tap0 | clk_mon | bit_sync |
+| rst_n | pin | clk, clk_mon, pclk, tap0 | asynchronous assert, released through each domain's reset_sync |
+| lock and loss_of_lock pins | clk_mon and clk | pins | AND and OR of flops from both domains, sampled by logic only through the pclk bit_syncs |
+| en | pclk | analog top | register flop, changed only by a host write |
+| early[3:0] | SAFFs | clk | sampled on clk, half a reference cycle after the SAFFs decide |
+| mc[3:0] | clk | dividers | each divider takes its bit on its own output edge, about half a cycle after clk at lock |
+| realign[3:0] | clk | dividers | retimed by the analog top to the next reference edge (tap 0) and tap 0's next edge (taps 1 to 3) |
+| coarse, fine | clk | DCO | register outputs, which change only on clk edges |
 
-The reference toggle and the heartbeat are divided down so that a 100 MHz clock can see every change of a 60 MHz one. The held data of a handshake is stable for at least two target cycles when the target copies it, so those paths can take a multicycle or false-path constraint in the flow. The lock output is the AND of the clk_mon lock flop and the clk alive flag, two flops in different domains. It is a status pin, and the AND only moves when one of them changes. clk, clk_mon, pclk and tap0 are asynchronous to each other.
+The reference toggle and the heartbeat are divided down so that a 100 MHz clock can see every change of a 60 MHz one. The held word of a handshake has been stable for at least two target cycles when the target copies it, so those paths can take a multicycle or false-path constraint in the flow. The lock pin is the AND of the clk_mon lock flop and the clk alive flag, and it only moves when one of them changes. clk, clk_mon, pclk and tap0 are asynchronous to each other.
+
+The quiet-reference freeze is the only asynchronous hold of clk logic. It drives the reset of the loop core's freeze synchroniser, so that the first clk edges after a long dropout already find the filter held. That is safe only if clk is stopped when it rises and stays stopped until the hold has reached every flop it holds. The quiet rule fires after 8 clk_mon cycles without a reference toggle, 103 to 112 ns after the first missing edge in the logic bench, so after a long dropout clk has long stopped. A dropout of 4 to 6 cycles, though, can bring clk back within a few nanoseconds of the freeze, or before it (Logic bench, Results). The missed-cycle rule fires 71 to 79 ns after the first missing edge, when a short dropout has already ended and clk runs, so it only enters clk through dropout_clk and holds the loop from a clk edge (Design review, review of the corners work, E8). The release of the freeze and of the hold both pass two clk flops.
 
 ## Registers
 
@@ -134,9 +146,10 @@ Out-of-range values are refused: the accepted copy stays as it was, STATUS bit 9
 | | | 5 | | timed out (clk_mon dead) |
 | | | 6 | | toggles with every new result |
 | 0x18 | FINE_CODE | 9:0 | | fine code in force |
-| 0x19 | GAIN_CONTROL | 0 | 0 | background gain calibration on |
-| | | 15:8 | 0xd3 | correlation target, signed, in 1/128 (−45) |
-| 0x1a | GAIN_TRIM | 7:0 | | gain trim in force on the tracking gains, 1/64 (64 is unity) |
+| 0x19 | | | | reserved |
+| 0x1a | | | | reserved |
+
+A reserved address, and every address above 0x1a, reads 0 and ignores writes. 0x19 and 0x1a held the background gain calibration, which is not built (Background gain calibration).
 
 Status from clk reaches pclk a few cycles late and stays at its last value while the reference is away. Lock, loss of lock and dropout come straight from clk_mon, so they can be read during a dropout.
 
@@ -170,36 +183,19 @@ The feed into the loop filter is −offset × feed gain / 2^24, in 1/64 LSB afte
 
 ## Background gain calibration
 
-The one-time scaling from the fine span sets the DCO's part of the loop gain, but the bang-bang detector's gain depends on how the phase error spreads around the taps' thresholds, and that changes with the corner, the stimulus and the cycle at which the loop started. The block gain_control trims the tracking Kp and Ki together, by the same factor, from how the tap sum behaves in operation. A loop whose gain is too low wanders, so successive stretches of its tap sum agree in sign, and a loop whose gain is too high overshoots, so they alternate.
+Background gain calibration is not built. The gains are scaled once, after band search, by the fine range that the monitor measures (Cold lock), and then stay. The bang-bang detector's own gain still depends on how the phase error spreads around the taps' thresholds, and that changes with the corner, the stimulus and the cycle at which the loop started, so the one-time scaling does not by itself hold the bandwidth within ±10 % (Not built yet).
 
-We sum the tap sum over blocks of 12 cycles and, over a window of 32 blocks (384 cycles, 6.4 µs), accumulate the products of successive block sums (the correlation) and their squares (the power). At the end of the window 128 × correlation is compared with target × power. Above it the trim rises by trim/32 (at least one code), below it it falls alike, and it stays where it is on a tie or on a window without any decision. The trim is in 1/64, from 24 to 192 (0.375 to 3), and 64 after reset. The gains in force are the registers × gain reference / span × trim / 64.
+A first background calibration was built and taken out again, with its block, its two registers and its testbench (Design review, review of the corners work, E13). It summed the tap sum over blocks of 12 cycles, correlated successive block sums over 384 cycles and trimmed the tracking Kp and Ki together toward a fixed correlation target. With it on, the spreading-on bandwidth over the eight start cycles of the bandwidth row left the loop's 0.52 to 0.64 MHz window at the slow and fast corners (model, transfer on the digital top, trim settled over 20,000 cycles before each sweep).
 
-The block of 12 cycles is a whole number of the modulator's short patterns at 1/3 and 2/3. The correlation of successive single tap sums, the usual measure for a one-bit detector, does not work here. The four taps see the modulator's quantization error, and that pattern sets the tap-sum statistics: over a factor of two in the gain the lag-one correlation moved by less than 0.01, while its scatter between start cycles was about as large (model, tt, transfer on the digital top). The block correlation moved from −0.33 to −0.45 over the same factor two with spreading on (5 ps case).
+| Corner | 5 ps, off | 5 ps, on | 20 ps, off | 20 ps, on |
+|---|---|---|---|---|
+| tt | 0.559 to 0.601 | 0.527 to 0.668 | 0.545 to 0.565 | 0.570 to 0.675 |
+| ss | 0.515 to 0.582 | 0.410 to 0.549 | 0.530 to 0.561 | 0.469 to 0.576 |
+| ff | 0.504 to 0.620 | 0.460 to 0.565 | 0.562 to 0.587 | 0.514 to 0.584 |
 
-The trim runs only in lock, in the tracking gear, with the calibration done and the triangle running. With spreading off the fraction is fixed, the loop settles among the taps' thresholds, and the block correlation follows that operating point rather than the loop gain. In that state a free-running trim (target −38/128) settled at 0.56 to 0.6 of unity and took the 20 ps bandwidth from 0.36 and 0.42 down to 0.27 and 0.29 MHz at tt (model, two start cycles). So the trim is held there. It returns to unity whenever the cold-start calibration has scaled the gains, on a restart and when new settings apply, because a new ratio or new gains make the old trim meaningless. A ratio change in tb_registers loses lock for nearly the 2,048 cycles after which the search runs again, and a trim left a few percent below unity made it longer than that.
+The block correlation at a given bandwidth differs between corners, and at one corner the trim settled at different values from different starts, because the modulator's pattern among the taps' thresholds sets most of it (failure notes on the gain calibration's tap correlation and on its band).
 
-The calibration is off after reset (GAIN_CONTROL bit 0), because it does not yet hold the loop's 0.52 to 0.64 MHz window. The target of −45/128 was chosen on the model at tt so that the spreading-on bandwidth sits near 0.58 MHz. With it on, and the trim settled over 20,000 cycles before each sweep, the spreading-on bandwidths over the eight start cycles of the bandwidth row were as follows (model, transfer on the digital top).
-
-| Corner | 5 ps, calibration off | 5 ps, on | 20 ps, calibration off | 20 ps, on | Settled trims |
-|---|---|---|---|---|---|
-| tt | 0.559 to 0.601 | 0.527 to 0.668 | 0.545 to 0.565 | 0.570 to 0.675 | 60 to 72 |
-| ss | 0.515 to 0.582 | 0.410 to 0.549 | 0.530 to 0.561 | 0.469 to 0.576 | 50 to 61 |
-| ff | 0.504 to 0.620 | 0.460 to 0.565 | 0.562 to 0.587 | 0.514 to 0.584 | 54 to 60 |
-
-So the block correlation at a given bandwidth differs between corners, and at one corner the trim settles at different values from different starts. A fixed target makes the slow and fast corners worse and widens the spread at tt. The trim does move the right way: from 32 and from 128 it came back to between 52 and 78 within 120,000 cycles at tt (model test). A window moves it by about 3 % at most, so coming back from half of unity takes at least 25 windows (0.16 ms), but near the target the sign of a window's decision is nearly random, so in the model it took tens of thousands of cycles and the trim then wanders by several codes.
-
-With the new reset values the spreading-off loop no longer depends on its start, so we let the trim run with spreading off as well (a scratch build, target −45/128, trim settled over 20,000 cycles before each sweep). It did not help. The trims settled at 27 to 48 with spreading off and 78 to 89 with spreading on, and the 20 ps bandwidth with spreading off fell to 0.40 and 0.43 MHz, while the spreading-on cases rose to 0.67 to 0.75 MHz (model, transfer on the digital top, tt, two start cycles, runs/model/threshold-dither-attempts.txt). The trim therefore stays held with spreading off and the calibration stays off after reset. We also correlated the tap sum with the threshold dither's level at lags of 0 to 11 cycles, as a known injected perturbation. Those correlations were the same for the 5 ps and the 20 ps stimulus and changed between start cycles by more than their size, because the modulator's own response to the level dominates them.
-
-| Case (tb_gain_control) | Trim after |
-|---|---|
-| block sums of one sign, one window, from 64 | 66 |
-| block sums alternating, one window, from 68 | 66 |
-| correlation 0 at targets 0, −1/128 and +1/128 | 64, 66, 62 |
-| correlation 0.8 (102.4/128) at targets 102 and 103 | 66, 62 |
-| no decisions, two windows | 64 |
-| disabled, or part of a window before a hold | 64 |
-| many windows one way | 192 and 24, one code a step at 24 |
-| clear, reset | 64 |
+A scheme that can be measured, which is not built either, injects its own perturbation instead of reading the loop's pattern. A pseudo-random sequence of ±1 LSB is added to the fine code after the IIR, and the sign of the tap sum is correlated with it at lags of 1 and 2 cycles over 2^16 cycles (1.09 ms). The sequence is independent of the modulator, so the correlation measures the loop's response to a known disturbance rather than the modulator's pattern. A sign-sign update then moves the gain trim one step after every 2^16 cycles, by the sign of the correlation against its target. Before it goes in, it needs its measured bandwidth at every corner and at both stimulus amplitudes, with spreading on and off.
 
 ## Lock detector
 
@@ -242,17 +238,17 @@ A host measurement (CONTROL bit 1) opens the gate for MONITOR_GATE + 1 reference
 
 clk_mon sees the reference through a toggle that changes on every clk edge. A dropout is no change for 8 clk_mon cycles at any time, or, while lock is up, a missed reference cycle. The missed-cycle rule runs on tap0: it samples the reference toggle on every divider edge and flags two edges with no reference edge between them. It is armed only while lock is up, because during acquisition the same pattern is an ordinary slip.
 
-The dropout is held in clk_mon. In the same cycle lock falls and loss of lock rises. The held dropout asserts the loop's hold asynchronously (freeze in sscg_logic), so the first returning clk edges find the filter frozen, the realign bits high and the lock detector cleared. Codes and gear are kept. Once the reference is back, clk sees the held dropout, its lock is already clear, and it raises its acknowledge. clk_mon releases the dropout when it has seen the acknowledge low and then high with the reference toggling again. The freeze then lifts two clk cycles later, the taps are released one a cycle and the loop resumes in the gear it was in.
+The dropout is held in clk_mon. In the same cycle lock falls and loss of lock rises. How the loop is held depends on the rule that caught the dropout. The quiet-reference rule fires while clk is stopped, so it also raises stopped, which asserts the loop's hold asynchronously (freeze in sscg_logic). The first returning clk edges then find the filter frozen, the realign bits high and the lock detector cleared. The missed-cycle rule fires 71 to 79 ns after the first missing edge, when a short dropout has already ended and clk runs again. An asynchronous hold at that moment could reach some flops on one edge and others on the next, and tear the 10-bit fine code, so the held dropout enters clk through a two-flop synchroniser (dropout_clk) and holds the loop from a clk edge (hold in sscg_logic). The returning edges before that edge still feed the filter. Codes and gear are kept under either hold. Once the reference is back, clk sees the held dropout, its lock is already clear, and it raises its acknowledge. clk_mon releases the dropout when it has seen the acknowledge low and then high with the reference toggling again. The freeze and the hold then lift two clk cycles later, the taps are released one a cycle and the loop resumes in the gear it was in.
 
-The codes still hold the frequency the loop had, so after the return the loop only has to slew out the phase error that the realignment leaves, up to about a DCO period. While it does, the tap sum keeps one sign for tens of cycles. The integral path is therefore held (Ki taken as 0) from the freeze until the tap sum first changes sign, or for at most 255 running cycles, so that it does not wind up during the slew and overshoot afterwards. A cold start and a realignment on new settings are not affected.
+The codes still hold the frequency the loop had, so after the return the loop only has to slew out the phase error that the realignment leaves, up to about a DCO period. While it does, the tap sum keeps one sign for tens of cycles. The integral path is therefore held (Ki taken as 0) from the freeze or the hold until the tap sum first changes sign, or for at most 255 running cycles, so that it does not wind up during the slew and overshoot afterwards. A cold start and a realignment on new settings are not affected.
 
-| Step after the reference returns (tb_digital, second run) | clk edge | ns |
+| Step after the reference returns (tb_digital, 10 µs dropout) | clk edge | ns |
 |---|---|---|
 | first edge: frozen, realign high | 1 | 16 |
-| held dropout seen in clk | 2 | 33 |
+| held dropout seen in clk, the hold up | 2 | 33 |
 | acknowledge raised | 3 | 50 |
-| dropout released in clk_mon | | 71 |
-| freeze lifted | 6 | 100 |
+| dropout released in clk_mon | | 72 |
+| freeze and hold lifted | 6 | 100 |
 | realign[0] to realign[3] released | 7 to 10 | 116 to 166 |
 | first filter update | 11 | 183 |
 | lock, after settling and a passing window | 156 | 2613 |
@@ -261,11 +257,11 @@ Two runs of tb_digital with the dropout at different points of the triangle gave
 
 In tb_digital lock fell 76 to 80 ns after the reference stopped, the fine code and gear were unchanged when the loop resumed, and the status read during the dropout showed it.
 
-If the DCO itself stops, clk_mon stops with it and cannot lower its own lock flop. clk then sees no heartbeat for 12 cycles, its alive flag falls, and with it the lock output, while loss of lock rises. In tb_digital this took 250 ns.
+If the DCO itself stops, clk_mon stops with it and cannot lower its own lock flop. clk then sees no heartbeat for 12 cycles, its alive flag falls, and with it the lock output, while loss of lock rises. In tb_digital this took 230 ns. The dead-DCO flag in clk reads the clk_mon lock flop through its own synchroniser, which has settled long before the alive flag falls.
 
 ## Loop core: sscg_logic
 
-sscg_logic is the clk-domain loop and keeps its original ports, with freeze, slip and running added. The transistor loop deck uses it directly through the d_cosim wrapper (below).
+sscg_logic is the clk-domain loop and keeps its original ports, with freeze, hold, slip and running added. The transistor loop deck uses it directly through the d_cosim wrapper (below).
 
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
@@ -274,7 +270,8 @@ sscg_logic is the clk-domain loop and keeps its original ports, with freeze, sli
 | early | in | 4 | SAFF decisions, 1 = divider edge before the reference edge (DCO fast) |
 | start | in | 1 | low holds the loop idle, taking the preloads and holding realign high |
 | realign_request | in | 1 | high holds the loop and all realign bits, codes and gear kept |
-| freeze | in | 1 | as realign_request, but asserted without a clock edge and released after two |
+| freeze | in | 1 | as hold, but asserted without a clock edge and released after two; it may rise only while clk is stopped |
+| hold | in | 1 | high holds the loop and all realign bits from the next edge, codes and gear kept, lock low at once, integral held after it until the tap sum turns |
 | slip | in | 1 | a cycle in which tap 0 did not advance exactly once |
 | fir_mode | in | 1 | 1 = tap k gets y delayed k + 1 cycles, 0 = every tap gets mc[0] |
 | fraction | in | 24 | modulator input, 2/3 = 24'hAAAAAB |
@@ -290,7 +287,7 @@ sscg_logic is the clk-domain loop and keeps its original ports, with freeze, sli
 | realign | out | 4 | divider hold, released tap by tap |
 | coarse | out | 6 | coarse code |
 | fine | out | 10 | fine code, 0 to 1023 |
-| lock | out | 1 | lock flag, low at once with freeze |
+| lock | out | 1 | lock flag, low at once with freeze or hold |
 | acquire | out | 1 | 1 while in the acquisition gear |
 | running | out | 1 | the filter updates in this cycle |
 | tap_sum | out | 4 | signed tap sum, for observation |
@@ -372,7 +369,7 @@ The integrator ranges are ±16, ±64 and ±32, so x2 has eight times its worst s
 
 The modulator bit y is registered, and mc[0] is y delayed by one more cycle, mc[k] by k + 1. With the FIR mode off every divider gets mc[0].
 
-realign[3:0] is high in reset, while start is low and while realign_request or freeze is high. On release realign[0] falls on one clk edge and realign[k] k edges later. The analog top retimes tap 0's release to the next reference rising edge and each later tap's to tap 0's next output edge, so tap k's first edge comes two cycles after realign[k] falls, and the sum is whole two edges after realign[3] falls. The loop filter therefore takes its first update on that edge, and the lock detector is cleared until then.
+realign[3:0] is high in reset, while start is low and while realign_request, freeze or hold is high. On release realign[0] falls on one clk edge and realign[k] k edges later. The analog top retimes tap 0's release to the next reference rising edge and each later tap's to tap 0's next output edge, so tap k's first edge comes two cycles after realign[k] falls, and the sum is whole two edges after realign[3] falls. The loop filter therefore takes its first update on that edge, and the lock detector is cleared until then.
 
 | Edge after the first release | realign | loop filter |
 |---|---|---|
@@ -391,14 +388,14 @@ The script Verilates rtl/*.sv of the tree it runs in, with one job, into the run
 
 ### Cases and their rules
 
-Every check prints `FAIL case: what` when it fails. A check that fails on the product and is kept as a known fault is listed in the program by case and check, and then prints `MISS case: what` and is not counted. There is no listed miss at present. Random phases come from fixed seeds. Times are taken from the ideal reference edge, and a lock time is the rise after which lock stays high to the end of the run.
+Every check prints `FAIL case: what` when it fails. A check that fails on the product and is kept as a known fault is listed in the program by case and check, and then prints `MISS case: what` and is not counted. The four listed misses at present are asynchronous freezes that rose with clk running (Results). Random phases come from fixed seeds. Times are taken from the ideal reference edge, and a lock time is the rise after which lock stays high to the end of the run.
 
 | Case | Run | Checks |
 |---|---|---|
 | cold, each corner, spreading on and off | reset released at 0, DCO running after the bias and DCO start-up, 6000 cycles | no cal_fail; lock by 25 µs; tap spacing over the last 200 cycles; mean frequency over the last 2000 cycles within 100 ppm of the ratio in force |
 | out_of_reach_high, _low | DCO tuned 20 % high or 15 % low, so no band reaches 26.2 to 26.8 × 60 MHz | cal_fail set; lock never rises; STATUS bit 2 |
 | dco_stop_trial3 | the DCO stops 0.3 µs into the third search gate | cal_fail set; lock never rises; STATUS bit 2 |
-| dropout, 1 to 6 missing edges and 10 µs, two seeds each | after cold lock with spreading on, at a random cycle from 2500 to 4499 and a random point of the cycle | lock up before; lock falls and loss of lock rises within 0.2 µs of the first missing edge; relock within 3 µs of the return; coarse code and band held; no cal_fail; tap spacing before and 200 cycles after the return. With 10 µs also the fine code held to the first returning edge, and a STATUS read 5 µs in showing lock 0, loss of lock 1 and the held dropout |
+| dropout, 1 to 6 missing edges and 10 µs, two seeds each | after cold lock with spreading on, at a random cycle from 2500 to 4499 and a random point of the cycle | lock up before; lock falls and loss of lock rises within 0.2 µs of the first missing edge; relock within 3 µs of the return; coarse code and band held; no cal_fail; tap spacing before and 200 cycles after the return. Held codes: fine, coarse, the integral and mc unchanged at every evaluation of the logic while clk is stopped; the asynchronous freeze risen only with a clk edge overdue by more than a quarter cycle and the next one at least 4 ns away; fine, coarse and the integral unchanged from the third clk edge after the dropout is held in clk_mon until clk_mon releases it. With 10 µs also the fine code held to the first returning edge, and a STATUS read 5 µs in showing lock 0, loss of lock 1 and the held dropout |
 | dropout_in_trial, trials 1 to 6 | a 10 µs dropout from a random cycle inside that trial's gate | a void gate counted (CALIBRATION 15:12); no cal_fail; lock within 25 µs of the return; mean frequency at the end as in cold |
 | dropout_in_monitor_gate | spreading off; a 2048-cycle host gate with a 10 µs dropout inside, then a clean gate | the first result void; the second not void or timed out, 2048 cycles long, and within 0.05 % of the DCO edges over it / 16 |
 | spread_ten_periods | from the first top with lock up, ten periods with SPREAD_DEPTH written at every bottom (7864 and 8738 in turn) and applied | lock and loss of lock steady throughout; no sticky loss, refusal or timeout in STATUS; each period's bottom within 1000 of 256 × the depth written at the bottom before it; no step of the fraction larger than the triangle's |
@@ -419,18 +416,21 @@ Model, sscg_digital at the commit of this text, noiseless, parameter files of th
 
 | Case | Figure |
 |---|---|
-| cold lock, tt, spreading on and off | 17.53 and 17.53 µs, band 34, frequency error 1.5 ppm |
-| cold lock, ss | 18.67 and 17.07 µs, band 50 |
-| cold lock, ff | 19.40 and 19.40 µs, band 18 |
+| cold lock, tt, spreading on and off | 21.01 and 17.53 µs, band 34, frequency error 0.80 and 0.55 ppm |
+| cold lock, ss | 17.34 and 17.07 µs, band 50, frequency error 1.73 and 0.70 ppm |
+| cold lock, ff | 19.40 and 19.40 µs, band 18, frequency error 1.44 and 0.94 ppm |
 | tap spacing, every cold run and every dropout | 1, 1, 2 cycles |
 | out of reach, 20 % high and 15 % low | cal_fail at 10.7 and 9.4 µs, lock never |
 | DCO stopped in trial 3 | cal_fail 1.9 µs after the stop |
-| dropouts of 1 to 6 edges, tt | lock falls 71 to 79 ns after the first missing edge, relock 1.27 to 1.58 µs |
+| dropouts of 1 to 6 edges, tt | lock falls 71 to 79 ns after the first missing edge, relock 1.27 to 1.57 µs |
 | 10 µs dropouts, tt | lock falls 72 and 79 ns, relock 1.27 µs, STATUS 0x11a during the dropout |
-| dropout in each search trial | one void gate each, lock 17.6 to 21.6 µs after the return |
+| held codes, every dropout | none moved with clk stopped or while the dropout was held |
+| asynchronous freeze, dropouts of 1 to 3 edges | never raised (the missed-cycle rule holds through dropout_clk) |
+| asynchronous freeze, dropouts of 4 to 6 edges and 10 µs | raised 103 to 112 ns after the first missing edge; with clk running in four cases, kept as listed misses: 4 edges seed 2 (10.7 ns after a returning edge), 5 edges seeds 1 and 2 (1.9 and 0.7 ns before the returning edge), 6 edges seed 1 (2.5 ns before it) |
+| dropout in each search trial | one void gate each, lock 17.6 to 21.3 µs after the return |
 | dropout in a monitor gate | void; clean gate 3413 against 3413.34 |
 | ten periods with writes at the bottom | lock held, worst bottom 184 below 256 × depth, largest step 2237 |
-| bypass lock; slips at ±20 000 ppm; stuck taps | lock at 2.6 µs; 77 and 95 slipped cycles with lock never up; lock never up with any tap stuck |
+| bypass lock; slips at ±20 000 ppm; stuck taps | lock at 2.3 µs; 77 and 88 slipped cycles with lock never up; lock never up with any tap stuck |
 | torn write, refused values, FIR mode | changed once at cycle 3132; all eight refused with their causes; realign 496 cycles after the apply (the wait for the top), lock 1.1 µs after |
 
 The planted fault of the configuration (lock_any_tap_toggles, which asks that any tap toggled instead of every tap) makes the four stuck-tap cases fail: `failures = 4`. Each group of checks was also shown to fail on a deliberate test bug applied to a scratch copy (tests/cases/logic/bugs/).
@@ -444,6 +444,8 @@ The planted fault of the configuration (lock_any_tap_toggles, which asks that an
 | no_release_correction | 29: the tap spacing of the cold runs at tt and ff, of the dropouts and of FIR mode on (tap 2 one cycle late, or other taps after a return) |
 | ratio_unchecked | 9: refused_values, the two ratios not refused, and every later apply refused as busy |
 | reference_gap_clocks_logic, the plant clocking the logic through a dropout | 54: every dropout case (lock never falls, no STATUS flags), the void gates |
+| missed_cycle_freezes_async, the held dropout from either rule on the asynchronous freeze | 6: async_freeze in the dropouts of 1 to 3 edges, each seed (the freeze 73 to 79 ns after the first missing edge, the nearest running clk edge 0.3 to 3.6 ns away); the 4-edge seed 2 case adds its listed miss |
+| dropout_hold_removed, the missed-cycle rule holding nothing | 13: the held codes in the two 2-edge dropouts and the 4-edge seed 1 (fine moved 215 to 724 times, the integral 10 to 983 times), tap spacing after the return in seven of the eight dropouts of 1 to 4 edges, relock in the same three |
 
 ## Testbenches
 
@@ -456,8 +458,8 @@ The planted fault of the configuration (lock_any_tap_toggles, which asks that an
 | tb_registers | reset values, refused values with their causes, torn write, settings at the triangle's top, triangle period and depth, FIR-mode realignment, a monitor gate aligned with the top | 0 failures |
 | tb_lock | true lock, slips, stuck taps, loss of lock | 0 failures (table above) |
 | tb_mistrim | feed held 20 % low and 20 % high: three 10 µs dropouts ending mid-ramp, then two periods | 0 failures: relock 1.54 to 2.61 µs, lock never fell |
-| tb_pull_in | after a dropout the integral stays while the tap sum keeps its sign, late and early, and moves from the cycle after it turns; a sum that never turns releases it after 255 cycles; a cold start and reset do not set it | 0 failures |
-| tb_dropout | quiet reference, missed cycles armed by lock, hold and acknowledge, stale acknowledge, heartbeat | 0 failures, dropout 99 ns after the reference stopped |
+| tb_pull_in | after a dropout the integral stays while the tap sum keeps its sign, late and early, and moves from the cycle after it turns; a sum that never turns releases it after 255 cycles; the synchronous hold keeps the codes and the dividers held and pulls in alike; a cold start and reset do not set it | 0 failures |
+| tb_dropout | quiet reference, missed cycles armed by lock, hold and acknowledge, stale acknowledge, heartbeat, the asynchronous freeze raised by the quiet rule and not by a missed cycle, and lowered with the release | 0 failures, dropout 99 ns after the reference stopped |
 | tb_monitor | counts at two frequencies and two gates, void gate, dead and stopped clk_mon | 0 failures |
 | tb_reset | sscg_logic outputs never unknown once reset is asserted; sscg_digital with clk_mon and tap0 held still | 0 failures, reset_unknown_outputs = 0, cal_fail after clk_mon never starts |
 | tb_sigma_delta | the modulator against its equations at 0.2 to 0.8, the dither at 2^-8, the threshold dither at every window (bit-exact, no overload, its own sum exactly between −7 and 7 level steps), runaway outside the range | 0 failures |
@@ -469,11 +471,11 @@ We checked that the benches catch planted faults, each in a scratch copy of rtl/
 
 `verilator --lint-only -Wall --top-module sscg_digital rtl/*.sv` is clean. Three waivers (lint_off UNUSEDSIGNAL around the declarations) cover signals that are left unused on purpose: the busy, timeout and valid outputs of the status crossing and the clk_mon side of the monitor crossing, where nothing waits on them, the depth in the clk copy of the settings, which acts through the step, and the six lowest integral bits in sscg_logic, below the lock detector's resolution.
 
-`yosys -p "read_slang rtl/*.sv; synth -top sscg_digital"` reads and maps the top with no warning from the reader. The generic netlist has 17 644 cells, 2564 of them flops. The only other message is ABC noting that one of its networks is combinational. The four gain multipliers, the feed multiplier and the wide comparisons of the calibration are most of the logic. The gain multipliers work on settings that change rarely, so one time-shared multiplier would do for all four if the flow shows the area or power is too high.
+`yosys -p "read_slang rtl/*.sv; synth -top sscg_digital"` reads and maps the top with no warning from the reader. The generic netlist has 18 873 cells, 2660 of them flops (Yosys 0.69, at the commit of this text). With the background gain calibration still in, the same run gave 24 294 cells and 2819 flops. The only other message is ABC noting that one of its networks is combinational. The four gain multipliers, the feed multiplier and the wide comparisons of the calibration are most of the logic. The gain multipliers work on settings that change rarely, so one time-shared multiplier would do for all four if the flow shows the area or power is too high.
 
 ## Not built yet
 
-- A background measure of the loop gain that holds the bandwidth within ±10 % after the calibration, in every mode and at both stimulus amplitudes. The gains are scaled once from the measured fine range, to within about one count in 18 (6 %), and then stay. With spreading off the 5 ps bandwidth is about twice the 20 ps one (Loop model, Model bench), which a trim settled without a stimulus cannot mend.
+- A background measure of the loop gain that holds the bandwidth within ±10 % after the calibration, in every mode and at both stimulus amplitudes. The gains are scaled once from the measured fine range, to within about one count in 18 (6 %), and then stay. With spreading off the 5 ps bandwidth is about twice the 20 ps one (Loop model, Model bench), which a trim settled without a stimulus cannot mend. Background gain calibration describes a scheme that can be measured.
 - A tap release correction that follows the staggered taps' starting cycle per corner. tap_control corrects each tap's first k counts by round(k f) less the sum of the bits tap 0 counted before it, on the assumption that taps 1 to 3 start on the DCO edge after tap 0's counted edge (tests/rtl/tb_release.sv). With the stagger, taps 1 and 3 start half a cycle later at tt and ss and half a cycle earlier at ff.
 - A tap 0 output on the analog top. The slip and missed-cycle checks of tap_monitor need it, and the analog top does not bring it out yet.
 - A faster feed trim. The present trim moves 1/128 a period.
@@ -482,7 +484,7 @@ We checked that the benches catch planted faults, each in a scratch copy of rtl/
 
 ## d_cosim wrapper
 
-The transistor loop deck runs sscg_logic, not sscg_digital. The deck starts in the tracking gear from preloaded codes, with no band search, calibration or register traffic, and it has no prescaler clock or host clock to give. sscg_logic is the part of the logic that acts during that run, and it is the same module that sscg_digital instantiates. freeze and slip are tied low in the wrapper, so lock there is judged on the tap sum, the toggles and the integral alone.
+The transistor loop deck runs sscg_logic, not sscg_digital. The deck starts in the tracking gear from preloaded codes, with no band search, calibration or register traffic, and it has no prescaler clock or host clock to give. sscg_logic is the part of the logic that acts during that run, and it is the same module that sscg_digital instantiates. freeze, hold and slip are tied low in the wrapper, so lock there is judged on the tap sum, the toggles and the integral alone.
 
 `sim/sscg_cosim.v` wraps sscg_logic for ngspice's d_cosim with one input and one output vector, because vlnggen orders the ports by Verilator's header. d_cosim maps the first node of each A-line vector to the vector's MSB, and the wrapper lays the bits out so that the A-line reads in port order:
 
