@@ -164,7 +164,7 @@ Before, the rows were well outside the specification with spreading off, because
 
 Before, ss and ff ran from 0.251 and 0.272 MHz (20 ps, spreading off). The rows do not hold the loop's own window of 0.52 to 0.64 MHz in every case. With spreading off the 5 ps case runs at about twice the 20 ps bandwidth, because the bang-bang detector's gain still falls with the stimulus, and the 5 ps figure of one start moves by about 3 % with the DCO's start phase alone (1.247 and 1.282 MHz at start phases 0.13 and 0.37, tt). The worst peaking, 2.04 to 2.24 dB in the spreading-on 5 ps case, is over the plan's 2 dB though inside the specification's 3 dB.
 
-The background gain calibration (Loop logic, Background gain calibration) is off after reset and so does not change these rows. A trim settled without a stimulus cannot bring the 5 ps and 20 ps cases together, and the block correlation running with spreading off took the 20 ps case down to 0.40 MHz (runs/model/threshold-dither-attempts.txt). `--gain-target N` turns it on with that target in the model's digital runs, `--gain-trim N` starts the trim at N/64 once the loop runs, and `--gain-settle N` lets the transfer settle the trim over N cycles without the sine before each case and start. The transfer also prints, for reference, the normalised correlation of successive half tap sums and of successive 12-cycle block sums over its measured cycles.
+Background gain calibration is not built (Loop logic, Background gain calibration). The block-correlation trim that was tried did not hold these rows at the slow and fast corners, a trim settled without a stimulus cannot bring the 5 ps and 20 ps cases together, and the block correlation running with spreading off took the 20 ps case down to 0.40 MHz (runs/model/threshold-dither-attempts.txt). It was taken out of the logic together with the model's options for it. The transfer still prints, for reference, the normalised correlation of successive half tap sums and of successive 12-cycle block sums over its measured cycles.
 
 | Figure | From |
 |---|---|
