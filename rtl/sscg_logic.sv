@@ -4,7 +4,7 @@
 // four dividers. After reset, start or a realignment request the dividers are
 // released tap by tap and the filter resumes once every tap decides again.
 // freeze holds the loop at once, without waiting for a clock edge, so the
-// first edges after a reference dropout feed the filter nothing; it may only
+// first edges after a reference dropout feed the filter nothing. It may only
 // rise while clk is stopped. hold does the same from a clk edge.
 module sscg_logic (
   input  logic        clk,

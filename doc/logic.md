@@ -270,7 +270,7 @@ sscg_logic is the clk-domain loop and keeps its original ports, with freeze, hol
 | early | in | 4 | SAFF decisions, 1 = divider edge before the reference edge (DCO fast) |
 | start | in | 1 | low holds the loop idle, taking the preloads and holding realign high |
 | realign_request | in | 1 | high holds the loop and all realign bits, codes and gear kept |
-| freeze | in | 1 | as hold, but asserted without a clock edge and released after two; it may rise only while clk is stopped |
+| freeze | in | 1 | as hold, but asserted without a clock edge and released after two. It must rise only while clk is stopped |
 | hold | in | 1 | high holds the loop and all realign bits from the next edge, codes and gear kept, lock low at once, integral held after it until the tap sum turns |
 | slip | in | 1 | a cycle in which tap 0 did not advance exactly once |
 | fir_mode | in | 1 | 1 = tap k gets y delayed k + 1 cycles, 0 = every tap gets mc[0] |

@@ -4,4 +4,4 @@ The held dropout in clk_mon drove the loop core's asynchronous freeze for both o
 
 Fix: only the quiet rule raises the asynchronous freeze (stopped). The held dropout enters clk through a two-flop synchroniser and holds the loop from a clk edge (hold in sscg_logic), and the lock output of clk_mon that the dead-DCO flag reads got its own synchroniser.
 
-What is left: the quiet rule fires 103 to 112 ns after the first missing edge, and a dropout of 4 to 6 cycles can bring clk back just before or after that. Four of the logic bench's twelve short dropouts raise the freeze with clk running (0.7 to 2.5 ns before a returning edge, or 10.7 ns after one), and they stay as listed misses. Closing that window needs the freeze taken in on a clk edge as well, for example sampled on the falling edge of clk, which gives it half a cycle to settle before the next loop update.
+What is left: the quiet rule fires 103 to 112 ns after the first missing edge, and a dropout of 4 to 6 cycles can bring clk back just before or after that. Four of the logic bench's twelve short dropouts raise the freeze with clk running (0.7 to 2.5 ns before a returning edge, or 10.7 ns after one), and they stay as listed misses. One way to close the window, not tried here, is to take the freeze in on the falling edge of clk (the reference's rising edge), which leaves it half a cycle to settle before the next loop update. The logic bench would then need clk's falling edge in its plant, which it does not model yet.
