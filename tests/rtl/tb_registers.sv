@@ -1,4 +1,4 @@
-// Register block through the digital top: reset values, refused out-of-range
+// Register block through the digital top: reset values, reserved addresses, refused out-of-range
 // settings, torn writes, settings applied whole at the triangle's top, the
 // triangle's period and depth, and a FIR-mode change that realigns
 `timescale 1ns/1ps
@@ -73,6 +73,13 @@ module tb_registers;
     for (int a = 1; a < 16; a++) begin
       host_read(6'(a), value);
       check(value == defaults[a], $sformatf("register %h reads %h after reset, expected %h", a, value, defaults[a]));
+    end
+
+    // Reserved addresses read 0 and keep nothing written to them
+    for (int a = 6'h19; a < 6'h20; a++) begin
+      host_write(6'(a), 16'hffff);
+      host_read(6'(a), value);
+      check(value == 0, $sformatf("reserved register %h reads %h after ffff was written", a, value));
     end
 
     // The threshold dither field reads back alone, and reaches the modulator

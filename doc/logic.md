@@ -455,7 +455,7 @@ The planted fault of the configuration (lock_any_tap_toggles, which asks that an
 |---|---|---|
 | tb_digital | cold lock, spreading with the feed 10 % off either way, 10 µs dropout and relock, monitor reading with spreading off and the gate asked for at the bottom, the DCO stopping with lock up | 0 failures: cold lock 16.51 µs, span 19 counts, relock 2.61 µs, monitor 3413 of 3413 to 3414, lock down and loss of lock up 230 ns after the DCO stopped (at the present reset values, with the threshold dither while the monitor runs with spreading off) |
 | tb_band_search | bands 4 % off either way, small steps, targets out of reach, clk_mon stopped at trial 3, a dropout in each of the six trials' gates, reruns | 0 failures: band error −0.65 and −0.54 %, every dropout gate void and the search then locked, cal_fail in every failing case, third search gives cal_fail |
-| tb_registers | reset values, refused values with their causes, torn write, settings at the triangle's top, triangle period and depth, FIR-mode realignment, a monitor gate aligned with the top | 0 failures |
+| tb_registers | reset values, reserved addresses 0x19 to 0x1f reading 0 after a write, refused values with their causes, torn write, settings at the triangle's top, triangle period and depth, FIR-mode realignment, a monitor gate aligned with the top | 0 failures |
 | tb_lock | true lock, slips, stuck taps, loss of lock | 0 failures (table above) |
 | tb_mistrim | feed held 20 % low and 20 % high: three 10 µs dropouts ending mid-ramp, then two periods | 0 failures: relock 1.54 to 2.61 µs, lock never fell |
 | tb_pull_in | after a dropout the integral stays while the tap sum keeps its sign, late and early, and moves from the cycle after it turns; a sum that never turns releases it after 255 cycles; the synchronous hold keeps the codes and the dividers held and pulls in alike; a cold start and reset do not set it | 0 failures |
@@ -465,7 +465,7 @@ The planted fault of the configuration (lock_any_tap_toggles, which asks that an
 | tb_sigma_delta | the modulator against its equations at 0.2 to 0.8, the dither at 2^-8, the threshold dither at every window (bit-exact, no overload, its own sum exactly between −7 and 7 level steps), runaway outside the range | 0 failures |
 | tb_loop_filter, tb_taps | loop core as before | 0 failures |
 
-We checked that the benches catch planted faults, each in a scratch copy of rtl/: apply without range checks (tb_registers, 2007 failures), any command sending the staged copy (tb_registers, 1), the missed-cycle rule armed without lock (tb_dropout, 5), no toggle rule (tb_lock, 4), no void flag (tb_monitor, 1), the search's comparison inverted (tb_band_search, 10), loss_of_lock without a reset value in clk_mon (tb_reset, 3), a monitor gate that ignores its alignment (tb_registers, 1), the T/6 window's step doubled (tb_sigma_delta, 1), the threshold dither's level added whole instead of its difference (tb_sigma_delta, 6), the threshold dither left on with spreading on (tb_registers, 1), the FILTER field taken from bits 7:6 (tb_registers, 1), the integral not held after a dropout (tb_pull_in, 3, and tb_mistrim, 1), the hold ended on the same sign instead of a turn (tb_pull_in, 3) and the hold without its time-out (tb_pull_in, 2).
+We checked that the benches catch planted faults, each in a scratch copy of rtl/: apply without range checks (tb_registers, 2007 failures), any command sending the staged copy (tb_registers, 1), the missed-cycle rule armed without lock (tb_dropout, 5), the gain registers of the earlier design still in (tb_registers, 2), no toggle rule (tb_lock, 4), no void flag (tb_monitor, 1), the search's comparison inverted (tb_band_search, 10), loss_of_lock without a reset value in clk_mon (tb_reset, 3), a monitor gate that ignores its alignment (tb_registers, 1), the T/6 window's step doubled (tb_sigma_delta, 1), the threshold dither's level added whole instead of its difference (tb_sigma_delta, 6), the threshold dither left on with spreading on (tb_registers, 1), the FILTER field taken from bits 7:6 (tb_registers, 1), the integral not held after a dropout (tb_pull_in, 3, and tb_mistrim, 1), the hold ended on the same sign instead of a turn (tb_pull_in, 3) and the hold without its time-out (tb_pull_in, 2).
 
 ## Lint and synthesis
 
