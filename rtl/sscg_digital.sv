@@ -499,6 +499,14 @@ module sscg_digital (
     if (!rst_clk_n)    overload_seen <= 1'b0;
     else if (overload) overload_seen <= 1'b1;
 
+  // The core's lock is an AND of three flops, which can pulse when two of
+  // them change on one edge, so it leaves clk from a flop of its own.
+  logic core_lock_sent;
+
+  always_ff @(posedge clk or negedge rst_clk_n)
+    if (!rst_clk_n) core_lock_sent <= 1'b0;
+    else            core_lock_sent <= core_lock;
+
   // A clk_mon that stops with lock up cannot lower its own lock output, so
   // clk takes it down through the alive flag and raises loss of lock.
   logic dco_lost, alive_last;
@@ -530,7 +538,7 @@ module sscg_digital (
     .rst_n            (rst_mon_n),
     .reference_toggle (reference_toggle),
     .missed_toggle    (missed_toggle),
-    .core_lock        (core_lock),
+    .core_lock        (core_lock_sent),
     .acknowledge      (acknowledge),
     .dropout          (dropout),
     .stopped          (stopped),

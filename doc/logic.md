@@ -51,7 +51,7 @@ tap0 is not among the analog top's logic ports yet. The analog top must bring ou
 
 ## Clock-domain crossings
 
-Every signal that leaves its domain is listed here with the way it crosses. A two-flop synchroniser (bit_sync) carries a level, and a handshake carries a held word with its own request and acknowledge toggles through bit_sync. Three crossings are asynchronous by design, and the table gives the reason each is safe.
+Every signal that leaves its domain is listed here with the way it crosses. A two-flop synchroniser (bit_sync) carries a level from a flop, and a handshake carries a held word with its own request and acknowledge toggles through bit_sync. Only the reset and the quiet-reference freeze are asserted asynchronously, and the last paragraph of this section says when the freeze is safe. The rows from en on are the ports to the analog top.
 
 | Signal | From | To | Scheme |
 |---|---|---|---|
@@ -66,7 +66,7 @@ Every signal that leaves its domain is listed here with the way it crosses. A tw
 | lock output of clk_mon (mon_lock) | clk_mon | clk | bit_sync, read by the dead-DCO flag |
 | quiet-reference freeze (stopped) | clk_mon | clk | asynchronous assert of the loop hold, two-flop release; safe only while clk is stopped (below) |
 | acknowledge (dropout seen and core lock clear) | clk | clk_mon | bit_sync |
-| core lock | clk | clk_mon | bit_sync |
+| core lock | clk | clk_mon | a flop in clk (the core's lock is an AND of three flops), then bit_sync |
 | reference toggle (clk / 2) | clk | clk_mon, tap0 | bit_sync in each |
 | tap 0 toggle | tap0 | clk | bit_sync |
 | missed-cycle toggle | tap0 | clk_mon | bit_sync |
@@ -209,7 +209,7 @@ Lock is judged on phase and frequency over the last 64 loop cycles, at the end o
 | integral's movement over the window | CODE_SPAN | 128 (2 LSB, in 1/64 LSB) |
 | no slip of tap 0 against the reference | | |
 
-Lock falls when the integral sits at an end, on a slip, or when the sum stays at +4 (or −4) for 32 cycles (ONE_SIDED). The window and thresholds are parameters of lock_detector for the model to size. The defaults were set on tb_lock's behavioural loop (tracking gains kp 56, ki 64, IIR shift 3) and on tb_digital. BALANCE leaves room for a feed 20 % off, which by hand arithmetic needs a mean tap sum of about one during the ramps, and CODE_SPAN for the integral's ramp in that case (about 1 LSB a window). In tb_mistrim, with the feed held 20 % low or high, lock came back 2.08 to 2.87 µs after dropouts that ended mid-ramp and then held over two periods. At the present reset values (kp 82, ki 76, IIR shift 4, dither shift 8) one of those relocks first took 3.14 µs, because the integral wound up while the loop slewed out the phase after the return and the loop rang. With the integral held during that slew (Dropout and relock) they take 1.54 to 2.61 µs (failure note on relock with the feed mistrimmed at the chosen gains). The thresholds have not been sized again at these gains. At kp 56 and ki 64 the integral can move at most 4 LSB in a window, so the code rule alone never catches a slip. The run-length rule catches slips at 20,000 ppm, where the phase turns through a reference cycle every 50 cycles and the sum stays one-sided for about 25 of them. The slip check catches fast slips: in tb_lock with the slip input tied low, a 100,000 ppm slip raised lock at cycle 65. The slip check samples a toggle of tap 0 in clk, which must change in every cycle once the divider runs.
+Lock falls when the integral sits at an end, on a slip, or when the sum stays at +4 (or −4) for 32 cycles (ONE_SIDED). The window and thresholds are parameters of lock_detector for the model to size. The defaults were set on tb_lock's behavioural loop (tracking gains kp 56, ki 64, IIR shift 3) and on tb_digital. BALANCE leaves room for a feed 20 % off, which by hand arithmetic needs a mean tap sum of about one during the ramps, and CODE_SPAN for the integral's ramp in that case (about 1 LSB a window). In tb_mistrim, with the feed held 20 % low or high, lock came back 2.08 to 2.87 µs after dropouts that ended mid-ramp and then held over two periods. At the present reset values (kp 82, ki 76, IIR shift 4, dither shift 8) one of those relocks first took 3.14 µs, because the integral wound up while the loop slewed out the phase after the return and the loop rang. With the integral held during that slew (Dropout and relock) they take 1.29 to 2.09 µs (failure note on relock with the feed mistrimmed at the chosen gains). The thresholds have not been sized again at these gains. At kp 56 and ki 64 the integral can move at most 4 LSB in a window, so the code rule alone never catches a slip. The run-length rule catches slips at 20,000 ppm, where the phase turns through a reference cycle every 50 cycles and the sum stays one-sided for about 25 of them. The slip check catches fast slips: in tb_lock with the slip input tied low, a 100,000 ppm slip raised lock at cycle 65. The slip check samples a toggle of tap 0 in clk, which must change in every cycle once the divider runs.
 
 The toggle rule catches a stuck tap, which the integrator otherwise balances with the other three. It counts over 512 cycles rather than the window because after a realignment one tap can sit on one side for several windows while the loop is locked (the release offsets of the taps differ from start to start). Its ages are kept through a hold and cleared when the loop is loaded from its preloads. The rule holds only while the fraction has moved within the last 512 cycles. At a fixed fraction such as 2/3 with spreading off, the FIR places the outer taps beyond the loop's own wander, so in a true lock they never change (tap 2 changed twice in 1000 locked cycles at ss in the model), and the rule held lock back to about 35 µs. With spreading off a stuck tap therefore no longer keeps lock low. tb_lock keeps those four cases as listed misses and checks the stuck taps again with the fraction sweeping, where each still keeps lock low.
 
@@ -251,9 +251,9 @@ The codes still hold the frequency the loop had, so after the return the loop on
 | freeze and hold lifted | 6 | 100 |
 | realign[0] to realign[3] released | 7 to 10 | 116 to 166 |
 | first filter update | 11 | 183 |
-| lock, after settling and a passing window | 156 | 2613 |
+| lock, after settling and a passing window | 157 | 2630 |
 
-Two runs of tb_digital with the dropout at different points of the triangle gave relock times of 1.27 and 2.61 µs. The settling after the release is most of it, because the first divider edges land anywhere within one DCO cycle of the reference.
+Two runs of tb_digital with the dropout at different points of the triangle gave relock times of 1.27 and 2.61 µs, and the present one gives 2.63 µs, one clk cycle later because the core's lock now leaves clk from a flop. The settling after the release is most of it, because the first divider edges land anywhere within one DCO cycle of the reference.
 
 In tb_digital lock fell 76 to 80 ns after the reference stopped, the fine code and gear were unchanged when the loop resumed, and the status read during the dropout showed it.
 
@@ -416,21 +416,21 @@ Model, sscg_digital at the commit of this text, noiseless, parameter files of th
 
 | Case | Figure |
 |---|---|
-| cold lock, tt, spreading on and off | 21.01 and 17.53 µs, band 34, frequency error 0.80 and 0.55 ppm |
-| cold lock, ss | 17.34 and 17.07 µs, band 50, frequency error 1.73 and 0.70 ppm |
-| cold lock, ff | 19.40 and 19.40 µs, band 18, frequency error 1.44 and 0.94 ppm |
+| cold lock, tt, spreading on and off | 21.02 and 17.55 µs, band 34, frequency error 0.80 and 0.55 ppm |
+| cold lock, ss | 17.36 and 17.09 µs, band 50, frequency error 1.73 and 0.70 ppm |
+| cold lock, ff | 19.42 and 19.42 µs, band 18, frequency error 1.44 and 0.94 ppm |
 | tap spacing, every cold run and every dropout | 1, 1, 2 cycles |
 | out of reach, 20 % high and 15 % low | cal_fail at 10.7 and 9.4 µs, lock never |
 | DCO stopped in trial 3 | cal_fail 1.9 µs after the stop |
-| dropouts of 1 to 6 edges, tt | lock falls 71 to 79 ns after the first missing edge, relock 1.27 to 1.57 µs |
-| 10 µs dropouts, tt | lock falls 72 and 79 ns, relock 1.27 µs, STATUS 0x11a during the dropout |
+| dropouts of 1 to 6 edges, tt | lock falls 71 to 79 ns after the first missing edge, relock 1.28 to 1.59 µs |
+| 10 µs dropouts, tt | lock falls 72 and 79 ns, relock 1.29 µs, STATUS 0x11a during the dropout |
 | held codes, every dropout | none moved with clk stopped or while the dropout was held |
 | asynchronous freeze, dropouts of 1 to 3 edges | never raised (the missed-cycle rule holds through dropout_clk) |
 | asynchronous freeze, dropouts of 4 to 6 edges and 10 µs | raised 103 to 112 ns after the first missing edge; with clk running in four cases, kept as listed misses: 4 edges seed 2 (10.7 ns after a returning edge), 5 edges seeds 1 and 2 (1.9 and 0.7 ns before the returning edge), 6 edges seed 1 (2.5 ns before it) |
 | dropout in each search trial | one void gate each, lock 17.6 to 21.3 µs after the return |
 | dropout in a monitor gate | void; clean gate 3413 against 3413.34 |
 | ten periods with writes at the bottom | lock held, worst bottom 184 below 256 × depth, largest step 2237 |
-| bypass lock; slips at ±20 000 ppm; stuck taps | lock at 2.3 µs; 77 and 88 slipped cycles with lock never up; lock never up with any tap stuck |
+| bypass lock; slips at ±20 000 ppm; stuck taps | lock at 2.35 µs; 77 and 88 slipped cycles with lock never up; lock never up with any tap stuck |
 | torn write, refused values, FIR mode | changed once at cycle 3132; all eight refused with their causes; realign 496 cycles after the apply (the wait for the top), lock 1.1 µs after |
 
 The planted fault of the configuration (lock_any_tap_toggles, which asks that any tap toggled instead of every tap) makes the four stuck-tap cases fail: `failures = 4`. Each group of checks was also shown to fail on a deliberate test bug applied to a scratch copy (tests/cases/logic/bugs/).
@@ -453,11 +453,11 @@ The planted fault of the configuration (lock_any_tap_toggles, which asks that an
 
 | Bench | What it checks | Result (commit of this text) |
 |---|---|---|
-| tb_digital | cold lock, spreading with the feed 10 % off either way, 10 µs dropout and relock, monitor reading with spreading off and the gate asked for at the bottom, the DCO stopping with lock up | 0 failures: cold lock 16.51 µs, span 19 counts, relock 2.61 µs, monitor 3413 of 3413 to 3414, lock down and loss of lock up 230 ns after the DCO stopped (at the present reset values, with the threshold dither while the monitor runs with spreading off) |
+| tb_digital | cold lock, spreading with the feed 10 % off either way, 10 µs dropout and relock, monitor reading with spreading off and the gate asked for at the bottom, the DCO stopping with lock up | 0 failures: cold lock 16.53 µs, span 19 counts, relock 2.63 µs, monitor 3413 of 3413 to 3414, lock down and loss of lock up 230 ns after the DCO stopped (at the present reset values, with the threshold dither while the monitor runs with spreading off) |
 | tb_band_search | bands 4 % off either way, small steps, targets out of reach, clk_mon stopped at trial 3, a dropout in each of the six trials' gates, reruns | 0 failures: band error −0.65 and −0.54 %, every dropout gate void and the search then locked, cal_fail in every failing case, third search gives cal_fail |
 | tb_registers | reset values, reserved addresses 0x19 to 0x1f reading 0 after a write, refused values with their causes, torn write, settings at the triangle's top, triangle period and depth, FIR-mode realignment, a monitor gate aligned with the top | 0 failures |
 | tb_lock | true lock, slips, stuck taps, loss of lock | 0 failures (table above) |
-| tb_mistrim | feed held 20 % low and 20 % high: three 10 µs dropouts ending mid-ramp, then two periods | 0 failures: relock 1.54 to 2.61 µs, lock never fell |
+| tb_mistrim | feed held 20 % low and 20 % high: three 10 µs dropouts ending mid-ramp, then two periods | 0 failures: relock 1.29 to 2.09 µs, lock never fell |
 | tb_pull_in | after a dropout the integral stays while the tap sum keeps its sign, late and early, and moves from the cycle after it turns; a sum that never turns releases it after 255 cycles; the synchronous hold keeps the codes and the dividers held and pulls in alike; a cold start and reset do not set it | 0 failures |
 | tb_dropout | quiet reference, missed cycles armed by lock, hold and acknowledge, stale acknowledge, heartbeat, the asynchronous freeze raised by the quiet rule and not by a missed cycle, and lowered with the release | 0 failures, dropout 99 ns after the reference stopped |
 | tb_monitor | counts at two frequencies and two gates, void gate, dead and stopped clk_mon | 0 failures |
