@@ -471,7 +471,7 @@ We checked that the benches catch planted faults, each in a scratch copy of rtl/
 
 `verilator --lint-only -Wall --top-module sscg_digital rtl/*.sv` is clean. Three waivers (lint_off UNUSEDSIGNAL around the declarations) cover signals that are left unused on purpose: the busy, timeout and valid outputs of the status crossing and the clk_mon side of the monitor crossing, where nothing waits on them, the depth in the clk copy of the settings, which acts through the step, and the six lowest integral bits in sscg_logic, below the lock detector's resolution.
 
-`yosys -p "read_slang rtl/*.sv; synth -top sscg_digital"` reads and maps the top with no warning from the reader. The generic netlist has 18 873 cells, 2660 of them flops (Yosys 0.69, at the commit of this text). With the background gain calibration still in, the same run gave 24 294 cells and 2819 flops. The only other message is ABC noting that one of its networks is combinational. The four gain multipliers, the feed multiplier and the wide comparisons of the calibration are most of the logic. The gain multipliers work on settings that change rarely, so one time-shared multiplier would do for all four if the flow shows the area or power is too high.
+`yosys -p "read_slang rtl/*.sv; synth -top sscg_digital"` reads and maps the top with no warning from the reader. The generic netlist has 18 394 cells, 2661 of them flops (Yosys 0.69, at the commit of this text). With the background gain calibration still in, the same run gave 24 294 cells and 2819 flops. The only other message is ABC noting that one of its networks is combinational. The four gain multipliers, the feed multiplier and the wide comparisons of the calibration are most of the logic. The gain multipliers work on settings that change rarely, so one time-shared multiplier would do for all four if the flow shows the area or power is too high.
 
 ## Not built yet
 
