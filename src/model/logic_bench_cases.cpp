@@ -55,8 +55,8 @@ const double frequency_limit_ppm = 100;
 const double monitor_limit = 0.0005;    // the specification's monitor reading
 
 // An asynchronous hold must rise with clk stopped and reach every flop it holds before clk runs
-// again. We allow it 4 ns, about three buffer levels of fanout at the slow corner with room; the
-// flow must confirm it as a recovery check.
+// again. The bench allows it 4 ns before the next clk edge, which the flow must confirm as a
+// recovery check.
 const double async_margin = 4e-9;
 
 struct Corner {
