@@ -213,7 +213,7 @@ module sscg_logic (
     .rst_n            (rst_sync_n),
     .load             (idle),
     .run              (run),
-    .tap_sum          (tap_sum),
+    .early            (early),
     .kp               (acquire ? kp_acquire : kp_track),
     .ki               (pulling ? 10'd0 : acquire ? ki_acquire : ki_track),
     .iir_shift        (iir_shift),
