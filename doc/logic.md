@@ -310,6 +310,8 @@ Each tap adds +1 when late and -1 when early, so the sum runs from -4 to +4 and 
 
 A ki of 1 moves the integral by 1/1024 LSB a cycle at a full sum, so Ki well below one LSB a cycle is available, and both gains have steps far finer than the ±10 % of the calibration. The filter holds its state while the taps are held and until two cycles after realign[3] falls (see below).
 
+The decisions are ready at the reference's rising edge, half a reference cycle (8.33 ns) before the clk edge that takes the update, and the arithmetic above takes far longer than that. The filter therefore works out the next integral, IIR state and fine code for each of the five tap sums that can occur (−4, −2, 0, 2 and 4, because four ±1 decisions always give an even sum) from its registers and settings alone, during the whole cycle before. The four early bits are decoded into a one-hot choice of one of the five, and only that choice depends on them. The gains in force come from the acquire and pulling flops and the registered gains, so they are ready with the rest. The fine code still changes on the clk edge after the decisions, and every value is exactly that of the filter written as the equations above. tb_loop_filter keeps that former filter as a reference (tests/rtl/loop_filter_reference.sv) and runs both side by side over 60,000 cycles of random decisions, gains, IIR shifts, feeds, loads and resets, with the integral and the fine code often at their ends. They agree on every cycle, and a rounding constant off by one or a clamp value off by one makes them differ. The model prints the same figures, to the last digit, with either filter: the replay of the typical transistor run (12 of 79 fine codes matched with this tree's model at tt), the step and bits scenarios at tt, ss and ff, and the transfer and relock scenarios at ss (schematic parameter files). Timing is under Lint and synthesis.
+
 | Setting | Default | Value |
 |---|---|---|
 | kp_track | 56 | 3.5 LSB per unit of tap sum |
@@ -469,7 +471,33 @@ We checked that the benches catch planted faults, each in a scratch copy of rtl/
 
 `verilator --lint-only -Wall --top-module sscg_digital rtl/*.sv` is clean. Three waivers (lint_off UNUSEDSIGNAL around the declarations) cover signals that are left unused on purpose: the busy, timeout and valid outputs of the status crossing and the clk_mon side of the monitor crossing, where nothing waits on them, the depth in the clk copy of the settings, which acts through the step, and the six lowest integral bits in sscg_logic, below the lock detector's resolution.
 
-`yosys -p "read_slang rtl/*.sv; synth -top sscg_digital"` reads and maps the top with no warning from the reader. The generic netlist has 17 644 cells, 2564 of them flops. The only other message is ABC noting that one of its networks is combinational. The four gain multipliers, the feed multiplier and the wide comparisons of the calibration are most of the logic. The gain multipliers work on settings that change rarely, so one time-shared multiplier would do for all four if the flow shows the area or power is too high.
+`yosys -p "read_slang rtl/*.sv; synth -top sscg_digital"` reads and maps the top with no warning from the reader. The generic netlist, which this Yosys (0.69) flattens, has 26 862 cells, 2819 of them flops. The only other message is ABC noting that one of its networks is combinational. The four gain multipliers, the feed multiplier, the wide comparisons of the calibration and the loop filter's five next states are most of the logic. The gain multipliers work on settings that change rarely, so one time-shared multiplier would do for all four if the flow shows the area or power is too high.
+
+### Loop filter timing
+
+The decisions are ready at the reference's rising edge, which is clk's falling edge, so every path from early[3:0] to a register has half a cycle (8.33 ns), and a path between registers has a whole one (16.67 ns). `scripts/logic-timing` gives the loop filter's paths both ways. It synthesises the top as above with `synth -flatten`, counts gate levels with `scripts/logic-depth` (every Yosys internal gate is one level, and a path ends on a flop's data or enable pin), then maps the netlist to the slow-corner Liberty (sky130_fd_sc_hd__ss_100C_1v60) with `dfflibmap` and `abc -liberty`, without sizing or buffering, and times it with OpenSTA with clk at 16.667 ns and early launched on its falling edge. The steps, with the folder build/timing, are these.
+
+```
+yosys -p "read_slang rtl/*.sv --top sscg_digital; synth -flatten -top sscg_digital; write_json generic.json"
+scripts/logic-depth generic.json --from '^early$' --to 'u_loop_filter\.' --to-file loop_filter.sv
+scripts/logic-depth generic.json --from 'u_loop_filter\.' --from-file loop_filter.sv --to 'u_loop_filter\.' --to-file loop_filter.sv
+yosys -p "read_json generic.json; rename -wire -suffix _reg t:\$_DFF*; dfflibmap -liberty LIB; abc -liberty LIB; opt_clean;
+          hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; write_verilog -noattr mapped.v"
+sta build/timing/timing.tcl    # create_clock -period 16.667 clk, set_input_delay 0 -clock_fall early, report_checks
+```
+
+The filter's registers are integral, iir and fine, picked by the flops' source file, because the port wires that carry other registers into the filter share their names. Arrival times count from clk's rising edge, so an early path starts at 8.33 ns.
+
+| Path (scripts/logic-timing, ss 100 °C 1.60 V, no sizing) | Before | After |
+|---|---|---|
+| early to the filter's registers, gate levels | 127 (fine) | 14 |
+| early to the filter's registers, arrival and slack | 49.99 ns, −33.50 ns | 14.07 ns, +2.14 ns |
+| filter register to filter register, gate levels | 119 | 112 |
+| filter register to filter register, arrival and slack | 37.30 ns, −20.80 ns | 32.39 ns, −16.04 ns |
+| any register to the filter, arrival and slack | 39.80 ns, −23.30 ns | 36.30 ns, −19.93 ns |
+| generic cells, mapped area | 24 294, 196 437 µm² | 26 862, 212 929 µm² |
+
+Before is rtl/ at commit 0064946, whose filter worked on the tap sum after the decisions (kept as tests/rtl/loop_filter_reference.sv), and after is the filter that picks one of five next states. The early path now meets the half cycle at the slow corner even unsized. The path between the filter's registers does not meet the whole cycle in this mapping (failure note on the loop filter update too slow for half a reference cycle), and the worst path into the filter starts at the IIR shift setting, which changes only when new settings apply. Other registers also take early and have half a cycle. In the same mapped netlist the background gain calibration's registers arrive at up to 42.6 ns (through the status crossing) and the feed trim's correlation and the lock detector's lock flop at 21.8 and 21.9 ns, against about 16.4 ns.
 
 ## Not built yet
 
