@@ -463,9 +463,10 @@ The planted fault of the configuration (lock_any_tap_toggles, which asks that an
 | tb_monitor | counts at two frequencies and two gates, void gate, dead and stopped clk_mon | 0 failures |
 | tb_reset | sscg_logic outputs never unknown once reset is asserted; sscg_digital with clk_mon and tap0 held still | 0 failures, reset_unknown_outputs = 0, cal_fail after clk_mon never starts |
 | tb_sigma_delta | the modulator against its equations at 0.2 to 0.8, the dither at 2^-8, the threshold dither at every window (bit-exact, no overload, its own sum exactly between −7 and 7 level steps), runaway outside the range | 0 failures |
-| tb_loop_filter, tb_taps | loop core as before | 0 failures |
+| tb_loop_filter | sign through the tap sum, gains, IIR steps, feed and clamps, and the former filter alongside on 60,000 cycles of random decisions, gains, IIR shifts, feeds, loads and resets | 0 failures, no cycle on which the two differ |
+| tb_taps | loop core as before | 0 failures |
 
-We checked that the benches catch planted faults, each in a scratch copy of rtl/: apply without range checks (tb_registers, 2007 failures), any command sending the staged copy (tb_registers, 1), the missed-cycle rule armed without lock (tb_dropout, 5), no toggle rule (tb_lock, 4), no void flag (tb_monitor, 1), the search's comparison inverted (tb_band_search, 10), loss_of_lock without a reset value in clk_mon (tb_reset, 3), a monitor gate that ignores its alignment (tb_registers, 1), the T/6 window's step doubled (tb_sigma_delta, 1), the threshold dither's level added whole instead of its difference (tb_sigma_delta, 6), the threshold dither left on with spreading on (tb_registers, 1), the FILTER field taken from bits 7:6 (tb_registers, 1), the integral not held after a dropout (tb_pull_in, 3, and tb_mistrim, 1), the hold ended on the same sign instead of a turn (tb_pull_in, 3) and the hold without its time-out (tb_pull_in, 2).
+We checked that the benches catch planted faults, each in a scratch copy of rtl/: apply without range checks (tb_registers, 2007 failures), any command sending the staged copy (tb_registers, 1), the missed-cycle rule armed without lock (tb_dropout, 5), no toggle rule (tb_lock, 4), no void flag (tb_monitor, 1), the search's comparison inverted (tb_band_search, 10), loss_of_lock without a reset value in clk_mon (tb_reset, 3), a monitor gate that ignores its alignment (tb_registers, 1), the T/6 window's step doubled (tb_sigma_delta, 1), the threshold dither's level added whole instead of its difference (tb_sigma_delta, 6), the threshold dither left on with spreading on (tb_registers, 1), the FILTER field taken from bits 7:6 (tb_registers, 1), the integral not held after a dropout (tb_pull_in, 3, and tb_mistrim, 1), the hold ended on the same sign instead of a turn (tb_pull_in, 3), the hold without its time-out (tb_pull_in, 2), and in the loop filter's five next states the rounding half off by one (tb_loop_filter, 3), the integral's top clamped one code low (2), a logical shift in the IIR (1) and the fine code clamped at 1022 (3).
 
 ## Lint and synthesis
 
