@@ -17,7 +17,7 @@ Reset is asserted asynchronously in every domain and released through that domai
 | monitor_control | clk | monitor gate, aligned or not with the triangle, and the wait for its count |
 | triangle | clk | down-spread triangle offset on the modulator fraction |
 | sscg_logic | clk | loop core: tap sum, gear, preloads, filter, modulator and taps |
-| loop_filter | clk | PI filter, output IIR, two-point feed, clamp to fine[9:0] |
+| loop_filter | clk | PI filter, output IIR, two-point feed, clamp to fine[9:0], worked out for all five tap sums and picked by early[3:0] |
 | sigma_delta | clk | third-order single-loop modulator with dither, and the threshold dither used with spreading off |
 | tap_control | clk | modulator delay line, FIR mode, tap-by-tap realignment |
 | lock_detector | clk | lock on phase and frequency, loss of lock |
@@ -449,7 +449,7 @@ The planted fault of the configuration (lock_any_tap_toggles, which asks that an
 
 ## Testbenches
 
-`tests/rtl/run.sh` compiles every tests/rtl/tb_*.sv with the whole of rtl/ under Icarus and passes a bench only if it prints `RESULT tb_NAME 0`. dco_plant.svh is a behavioural DCO in time (coarse and fine steps, prescaler, four 26/27 dividers released like the analog top, SAFF decisions), loop_plant.svh a cycle model of the DCO phase at each tap, and host_port.svh the register port tasks. The whole set takes about 3 minutes on one core.
+`tests/rtl/run.sh` compiles every tests/rtl/tb_*.sv with the whole of rtl/ under Icarus and passes a bench only if it prints `RESULT tb_NAME 0`. dco_plant.svh is a behavioural DCO in time (coarse and fine steps, prescaler, four 26/27 dividers released like the analog top, SAFF decisions), loop_plant.svh a cycle model of the DCO phase at each tap, and host_port.svh the register port tasks. The whole set took 5 min 25 s on one core at commit 2fc4d9d, about 25 s of it the loop filter's side-by-side comparison.
 
 | Bench | What it checks | Result (commit of this text) |
 |---|---|---|
