@@ -389,7 +389,7 @@ realign[3:0] is high in reset, while start is low and while realign_request or f
 
 The logic bench (`scripts/logic-bench`, bench `logic`) closes the logic's loops around the model rather than around a SystemVerilog plant. The program `sscg_logic_bench` (src/model/logic_bench*.cpp) runs the Verilated `sscg_digital` with the model's own DCO tuning and phase (`DcoTuning`, `DcoPhase`), its 26/27 dividers with mc capture and realign retiming (`Divider`) and its SAFF decision, on the parameter files of the three corners (tests/cases/model/{tt,ss,ff}_schematic.params). clk is the inverted reference, clk_mon is every 16th DCO edge, tap0 is divider 0's output and the host writes on a 20 ns pclk. The settings are the ones the model bench runs, written as a host would write them: Kp 480 kHz and Ki 1750 Hz per unit of tap sum at the gain reference span, IIR shift 4, dither 2^-8, taps 1 and 3 on the falling DCO edge. The plant has three faults of its own to inject: a DCO frequency offset (dividers that slip, or a band target out of reach), a stopped DCO and a SAFF stuck at one level. Device noise is off.
 
-The script Verilates rtl/*.sv of the tree it runs in, with one job, into the run folder, so a fault patched into rtl/ by signoff reaches the bench. It then runs the tests of the bench's own measurements, the cases, and the Icarus reset test tests/rtl/tb_reset.sv, and prints `failures = N` (failed checks of the cases and of the reset test) and `reset_unknown_outputs = N`. A build that fails, a crash, a measurement test that fails or a missing count ends the script with a non-zero status. A whole run takes 100 to 115 CPU-seconds (98 and 113 s in two runs of `signoff sim signoff/sscg.toml logic`), nearly all of it the two Verilator builds and the compile. The cases take about 4 s. The SystemVerilog-plant benches stay unit tests in tests/rtl/run.sh, because their 3 minutes would not fit the bench's budget.
+The script Verilates rtl/*.sv of the tree it runs in, with one job, into the run folder, so a fault patched into rtl/ by signoff reaches the bench. It then runs the tests of the bench's own measurements, the cases, and the Icarus reset test tests/rtl/tb_reset.sv, and prints `failures = N` (failed checks of the cases and of the reset test) and `reset_unknown_outputs = N`. A build that fails, a crash, a measurement test that fails or a missing count ends the script with a non-zero status. A whole run takes 100 to 115 CPU-seconds (98 and 113 s in two runs of `signoff sim signoff/sscg.toml logic`), nearly all of it the two Verilator builds and the compile. The cases take about 4 s. The SystemVerilog-plant benches stay unit tests in tests/rtl/run.sh, because their 5 minutes would not fit the bench's budget.
 
 ### Cases and their rules
 
