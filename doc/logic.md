@@ -16,7 +16,7 @@ Reset is asserted asynchronously in every domain and released through that domai
 | monitor_control | clk | monitor gate, aligned or not with the triangle, and the wait for its count |
 | triangle | clk | down-spread triangle offset on the modulator fraction |
 | sscg_logic | clk | loop core: tap sum, gear, preloads, filter, modulator and taps |
-| loop_filter | clk | PI filter, output IIR, two-point feed, clamp to fine[9:0] |
+| loop_filter | clk | PI filter, output IIR, two-point feed, clamp to fine[9:0], worked out for all five tap sums and picked by early[3:0] |
 | sigma_delta | clk | third-order single-loop modulator with dither, and the threshold dither used with spreading off |
 | tap_control | clk | modulator delay line, FIR mode, tap-by-tap realignment |
 | lock_detector | clk | lock on phase and frequency, loss of lock |
@@ -307,6 +307,8 @@ Each tap adds +1 when late and -1 when early, so the sum runs from -4 to +4 and 
 
 A ki of 1 moves the integral by 1/1024 LSB a cycle at a full sum, so Ki well below one LSB a cycle is available, and both gains have steps far finer than the ±10 % of the calibration. The filter holds its state while the taps are held and until two cycles after realign[3] falls (see below).
 
+The decisions are ready at the reference's rising edge, half a reference cycle (8.33 ns) before the clk edge that takes the update, and the arithmetic above takes far longer than that. The filter therefore works out the next integral, IIR state and fine code for each of the five tap sums that can occur (−4, −2, 0, 2 and 4, because four ±1 decisions always give an even sum) from its registers and settings alone, during the whole cycle before. The four early bits are decoded into a one-hot choice of one of the five, and only that choice depends on them. The gains in force come from the acquire and pulling flops and the registered gains, so they are ready with the rest. The fine code still changes on the clk edge after the decisions, and every value is exactly that of the filter written as the equations above. tb_loop_filter keeps that former filter as a reference (tests/rtl/loop_filter_reference.sv) and runs both side by side over 60,000 cycles of random decisions, gains, IIR shifts, feeds, loads and resets, with the integral and the fine code often at their ends. They agree on every cycle, and a rounding constant off by one or a clamp value off by one makes them differ. The model prints the same figures, to the last digit, with either filter: the replay of the typical transistor run (12 of 79 fine codes matched with this tree's model at tt), the step and bits scenarios at tt, ss and ff, and the transfer and relock scenarios at ss (schematic parameter files). Timing is under Lint and synthesis.
+
 | Setting | Default | Value |
 |---|---|---|
 | kp_track | 56 | 3.5 LSB per unit of tap sum |
@@ -384,7 +386,7 @@ realign[3:0] is high in reset, while start is low and while realign_request, fre
 
 The logic bench (`scripts/logic-bench`, bench `logic`) closes the logic's loops around the model rather than around a SystemVerilog plant. The program `sscg_logic_bench` (src/model/logic_bench*.cpp) runs the Verilated `sscg_digital` with the model's own DCO tuning and phase (`DcoTuning`, `DcoPhase`), its 26/27 dividers with mc capture and realign retiming (`Divider`) and its SAFF decision, on the parameter files of the three corners (tests/cases/model/{tt,ss,ff}_schematic.params). clk is the inverted reference, clk_mon is every 16th DCO edge, tap0 is divider 0's output and the host writes on a 20 ns pclk. The settings are the ones the model bench runs, written as a host would write them: Kp 480 kHz and Ki 1750 Hz per unit of tap sum at the gain reference span, IIR shift 4, dither 2^-8, taps 1 and 3 on the falling DCO edge. The plant has three faults of its own to inject: a DCO frequency offset (dividers that slip, or a band target out of reach), a stopped DCO and a SAFF stuck at one level. Device noise is off.
 
-The script Verilates rtl/*.sv of the tree it runs in, with one job, into the run folder, so a fault patched into rtl/ by signoff reaches the bench. It then runs the tests of the bench's own measurements, the cases, and the Icarus reset test tests/rtl/tb_reset.sv, and prints `failures = N` (failed checks of the cases and of the reset test) and `reset_unknown_outputs = N`. A build that fails, a crash, a measurement test that fails or a missing count ends the script with a non-zero status. A whole run takes 100 to 115 CPU-seconds (98 and 113 s in two runs of `signoff sim signoff/sscg.toml logic`), nearly all of it the two Verilator builds and the compile. The cases take about 4 s. The SystemVerilog-plant benches stay unit tests in tests/rtl/run.sh, because their 3 minutes would not fit the bench's budget.
+The script Verilates rtl/*.sv of the tree it runs in, with one job, into the run folder, so a fault patched into rtl/ by signoff reaches the bench. It then runs the tests of the bench's own measurements, the cases, and the Icarus reset test tests/rtl/tb_reset.sv, and prints `failures = N` (failed checks of the cases and of the reset test) and `reset_unknown_outputs = N`. A build that fails, a crash, a measurement test that fails or a missing count ends the script with a non-zero status. A whole run takes 100 to 115 CPU-seconds (98 and 113 s in two runs of `signoff sim signoff/sscg.toml logic`), nearly all of it the two Verilator builds and the compile. The cases take about 4 s. The SystemVerilog-plant benches stay unit tests in tests/rtl/run.sh, because their 5 minutes would not fit the bench's budget.
 
 ### Cases and their rules
 
@@ -449,7 +451,7 @@ The planted fault of the configuration (lock_any_tap_toggles, which asks that an
 
 ## Testbenches
 
-`tests/rtl/run.sh` compiles every tests/rtl/tb_*.sv with the whole of rtl/ under Icarus and passes a bench only if it prints `RESULT tb_NAME 0`. dco_plant.svh is a behavioural DCO in time (coarse and fine steps, prescaler, four 26/27 dividers released like the analog top, SAFF decisions), loop_plant.svh a cycle model of the DCO phase at each tap, and host_port.svh the register port tasks. The whole set takes about 3 minutes on one core.
+`tests/rtl/run.sh` compiles every tests/rtl/tb_*.sv with the whole of rtl/ under Icarus and passes a bench only if it prints `RESULT tb_NAME 0`. dco_plant.svh is a behavioural DCO in time (coarse and fine steps, prescaler, four 26/27 dividers released like the analog top, SAFF decisions), loop_plant.svh a cycle model of the DCO phase at each tap, and host_port.svh the register port tasks. The whole set took 5 min 25 s on one core at commit 2fc4d9d, about 25 s of it the loop filter's side-by-side comparison.
 
 | Bench | What it checks | Result (commit of this text) |
 |---|---|---|
@@ -463,15 +465,42 @@ The planted fault of the configuration (lock_any_tap_toggles, which asks that an
 | tb_monitor | counts at two frequencies and two gates, void gate, dead and stopped clk_mon | 0 failures |
 | tb_reset | sscg_logic outputs never unknown once reset is asserted; sscg_digital with clk_mon and tap0 held still | 0 failures, reset_unknown_outputs = 0, cal_fail after clk_mon never starts |
 | tb_sigma_delta | the modulator against its equations at 0.2 to 0.8, the dither at 2^-8, the threshold dither at every window (bit-exact, no overload, its own sum exactly between −7 and 7 level steps), runaway outside the range | 0 failures |
-| tb_loop_filter, tb_taps | loop core as before | 0 failures |
+| tb_loop_filter | sign through the tap sum, gains, IIR steps, feed and clamps, and the former filter alongside on 60,000 cycles of random decisions, gains, IIR shifts, feeds, loads and resets | 0 failures, no cycle on which the two differ |
+| tb_taps | loop core as before | 0 failures |
 
-We checked that the benches catch planted faults, each in a scratch copy of rtl/: apply without range checks (tb_registers, 2007 failures), any command sending the staged copy (tb_registers, 1), the missed-cycle rule armed without lock (tb_dropout, 5), the gain registers of the earlier design still in (tb_registers, 2), the synchronous hold ignored by the loop core (tb_pull_in, 4), the freeze raised by either rule (tb_dropout, 1), no toggle rule (tb_lock, 4), no void flag (tb_monitor, 1), the search's comparison inverted (tb_band_search, 10), loss_of_lock without a reset value in clk_mon (tb_reset, 3), a monitor gate that ignores its alignment (tb_registers, 1), the T/6 window's step doubled (tb_sigma_delta, 1), the threshold dither's level added whole instead of its difference (tb_sigma_delta, 6), the threshold dither left on with spreading on (tb_registers, 1), the FILTER field taken from bits 7:6 (tb_registers, 1), the integral not held after a dropout (tb_pull_in, 3, and tb_mistrim, 1), the hold ended on the same sign instead of a turn (tb_pull_in, 3) and the hold without its time-out (tb_pull_in, 2).
+We checked that the benches catch planted faults, each in a scratch copy of rtl/: apply without range checks (tb_registers, 2007 failures), any command sending the staged copy (tb_registers, 1), the missed-cycle rule armed without lock (tb_dropout, 5), the gain registers of the earlier design still in (tb_registers, 2), the synchronous hold ignored by the loop core (tb_pull_in, 4), the freeze raised by either rule (tb_dropout, 1), no toggle rule (tb_lock, 4), no void flag (tb_monitor, 1), the search's comparison inverted (tb_band_search, 10), loss_of_lock without a reset value in clk_mon (tb_reset, 3), a monitor gate that ignores its alignment (tb_registers, 1), the T/6 window's step doubled (tb_sigma_delta, 1), the threshold dither's level added whole instead of its difference (tb_sigma_delta, 6), the threshold dither left on with spreading on (tb_registers, 1), the FILTER field taken from bits 7:6 (tb_registers, 1), the integral not held after a dropout (tb_pull_in, 3, and tb_mistrim, 1), the hold ended on the same sign instead of a turn (tb_pull_in, 3), the hold without its time-out (tb_pull_in, 2), and in the loop filter's five next states the rounding half off by one (tb_loop_filter, 3), the integral's top clamped one code low (2), a logical shift in the IIR (1) and the fine code clamped at 1022 (3).
 
 ## Lint and synthesis
 
 `verilator --lint-only -Wall --top-module sscg_digital rtl/*.sv` is clean. Three waivers (lint_off UNUSEDSIGNAL around the declarations) cover signals that are left unused on purpose: the busy, timeout and valid outputs of the status crossing and the clk_mon side of the monitor crossing, where nothing waits on them, the depth in the clk copy of the settings, which acts through the step, and the six lowest integral bits in sscg_logic, below the lock detector's resolution.
 
-`yosys -p "read_slang rtl/*.sv; synth -top sscg_digital"` reads and maps the top with no warning from the reader. The generic netlist has 18 394 cells, 2661 of them flops (Yosys 0.69, at the commit of this text). With the background gain calibration still in, the same run gave 24 294 cells and 2819 flops. The only other message is ABC noting that one of its networks is combinational. The four gain multipliers, the feed multiplier and the wide comparisons of the calibration are most of the logic. The gain multipliers work on settings that change rarely, so one time-shared multiplier would do for all four if the flow shows the area or power is too high.
+`yosys -p "read_slang rtl/*.sv; synth -top sscg_digital"` reads and maps the top with no warning from the reader. The generic netlist, which this Yosys (0.69) flattens, has 26 862 cells, 2819 of them flops. The only other message is ABC noting that one of its networks is combinational. The four gain multipliers, the feed multiplier, the wide comparisons of the calibration and the loop filter's five next states are most of the logic. The gain multipliers work on settings that change rarely, so one time-shared multiplier would do for all four if the flow shows the area or power is too high.
+
+### Loop filter timing
+
+The decisions are ready at the reference's rising edge, which is clk's falling edge, so every path from early[3:0] to a register has half a cycle (8.33 ns), and a path between registers has a whole one (16.67 ns). `scripts/logic-timing` gives the loop filter's paths both ways. It synthesises the top as above with `synth -flatten`, counts gate levels with `scripts/logic-depth` (every Yosys internal gate is one level, and a path ends on a flop's data or enable pin), then maps the netlist to the slow-corner Liberty (sky130_fd_sc_hd__ss_100C_1v60) with `dfflibmap` and `abc -liberty`, without sizing or buffering, and times it with OpenSTA with clk at 16.667 ns and early launched on its falling edge. The steps, with the folder build/timing, are these.
+
+```
+yosys -p "read_slang rtl/*.sv --top sscg_digital; synth -flatten -top sscg_digital; write_json generic.json"
+scripts/logic-depth generic.json --from '^early$' --to 'u_loop_filter\.' --to-file loop_filter.sv
+scripts/logic-depth generic.json --from 'u_loop_filter\.' --from-file loop_filter.sv --to 'u_loop_filter\.' --to-file loop_filter.sv
+yosys -p "read_json generic.json; rename -wire -suffix _reg t:\$_DFF*; dfflibmap -liberty LIB; abc -liberty LIB; opt_clean;
+          hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; write_verilog -noattr mapped.v"
+sta build/timing/timing.tcl    # create_clock -period 16.667 clk, set_input_delay 0 -clock_fall early, report_checks
+```
+
+The filter's registers are integral, iir and fine, picked by the flops' source file, because the port wires that carry other registers into the filter share their names. Arrival times count from clk's rising edge, so an early path starts at 8.33 ns.
+
+| Path (scripts/logic-timing, ss 100 °C 1.60 V, no sizing) | Before | After |
+|---|---|---|
+| early to the filter's registers, gate levels | 127 (fine) | 14 |
+| early to the filter's registers, arrival and slack | 49.99 ns, −33.50 ns | 14.07 ns, +2.14 ns |
+| filter register to filter register, gate levels | 119 | 112 |
+| filter register to filter register, arrival and slack | 37.30 ns, −20.80 ns | 32.39 ns, −16.04 ns |
+| any register to the filter, arrival and slack | 39.80 ns, −23.30 ns | 36.30 ns, −19.93 ns |
+| generic cells, mapped area | 24 294, 196 437 µm² | 26 862, 212 929 µm² |
+
+Before is rtl/ at commit 0064946, whose filter worked on the tap sum after the decisions (kept as tests/rtl/loop_filter_reference.sv), and after is the filter that picks one of five next states. The early path now meets the half cycle at the slow corner even unsized. The path between the filter's registers does not meet the whole cycle in this mapping (failure note on the loop filter update too slow for half a reference cycle), and the worst path into the filter starts at the IIR shift setting, which changes only when new settings apply. Other registers also take early and have half a cycle. In the same mapped netlist the background gain calibration's registers arrive at up to 42.6 ns (through the status crossing) and the feed trim's correlation and the lock detector's lock flop at 21.8 and 21.9 ns, against about 16.4 ns.
 
 ## Not built yet
 
