@@ -474,7 +474,7 @@ We checked that the benches catch planted faults, each in a scratch copy of rtl/
 
 `verilator --lint-only -Wall --top-module sscg_digital rtl/*.sv` is clean. Three waivers (lint_off UNUSEDSIGNAL around the declarations) cover signals that are left unused on purpose: the busy, timeout and valid outputs of the status crossing and the clk_mon side of the monitor crossing, where nothing waits on them, the depth in the clk copy of the settings, which acts through the step, and the six lowest integral bits in sscg_logic, below the lock detector's resolution.
 
-`yosys -p "read_slang rtl/*.sv; synth -top sscg_digital"` reads and maps the top with no warning from the reader. The generic netlist, which this Yosys (0.69) flattens, has 26 862 cells, 2819 of them flops. The only other message is ABC noting that one of its networks is combinational. The four gain multipliers, the feed multiplier, the wide comparisons of the calibration and the loop filter's five next states are most of the logic. The gain multipliers work on settings that change rarely, so one time-shared multiplier would do for all four if the flow shows the area or power is too high.
+`yosys -p "read_slang rtl/*.sv; synth -top sscg_digital"` reads and maps the top with no warning from the reader. The generic netlist, which this Yosys (0.69) flattens, has 21 087 cells, 2661 of them flops. The only other message is ABC noting that one of its networks is combinational. The four gain multipliers, the feed multiplier, the wide comparisons of the calibration and the loop filter's five next states are most of the logic. The gain multipliers work on settings that change rarely, so one time-shared multiplier would do for all four if the flow shows the area or power is too high.
 
 ### Loop filter timing
 
@@ -493,14 +493,14 @@ The filter's registers are integral, iir and fine, picked by the flops' source f
 
 | Path (scripts/logic-timing, ss 100 °C 1.60 V, no sizing) | Before | After |
 |---|---|---|
-| early to the filter's registers, gate levels | 127 (fine) | 14 |
-| early to the filter's registers, arrival and slack | 49.99 ns, −33.50 ns | 14.07 ns, +2.14 ns |
-| filter register to filter register, gate levels | 119 | 112 |
-| filter register to filter register, arrival and slack | 37.30 ns, −20.80 ns | 32.39 ns, −16.04 ns |
-| any register to the filter, arrival and slack | 39.80 ns, −23.30 ns | 36.30 ns, −19.93 ns |
-| generic cells, mapped area | 24 294, 196 437 µm² | 26 862, 212 929 µm² |
+| early to the filter's registers, gate levels | 127 (fine) | 12 |
+| early to the filter's registers, arrival and slack | 49.99 ns, −33.50 ns | 17.00 ns, −0.65 ns |
+| filter register to filter register, gate levels | 119 | 113 |
+| filter register to filter register, arrival and slack | 37.30 ns, −20.80 ns | 34.65 ns, −18.30 ns |
+| any register to the filter, arrival and slack | 39.80 ns, −23.30 ns | 38.29 ns, −21.95 ns |
+| generic cells, mapped area | 24 294, 196 437 µm² | 21 087, 178 952 µm² |
 
-Before is rtl/ at commit 0064946, whose filter worked on the tap sum after the decisions (kept as tests/rtl/loop_filter_reference.sv), and after is the filter that picks one of five next states. The early path now meets the half cycle at the slow corner even unsized. The path between the filter's registers does not meet the whole cycle in this mapping (failure note on the loop filter update too slow for half a reference cycle), and the worst path into the filter starts at the IIR shift setting, which changes only when new settings apply. Other registers also take early and have half a cycle. In the same mapped netlist the background gain calibration's registers arrive at up to 42.6 ns (through the status crossing) and the feed trim's correlation and the lock detector's lock flop at 21.8 and 21.9 ns, against about 16.4 ns.
+Before is rtl/ at commit 0064946, whose filter worked on the tap sum after the decisions (kept as tests/rtl/loop_filter_reference.sv), and after is the filter that picks one of five next states, with the background gain calibration taken out. The early path falls from 127 to 12 gate levels. Unsized, its arrival depends on how ABC happens to map the rest of the netlist: 14.07 ns (2.14 ns of slack) with the gain calibration still in, and 17.00 ns (0.65 ns late) without it, so the half cycle is closed only by the flow's sizing, which is not built. The path between the filter's registers does not meet the whole cycle in this mapping (failure note on the loop filter update too slow for half a reference cycle), and the worst path into the filter starts at a setting register of the status crossing, which changes only when new settings apply. Other registers also take early and have half a cycle. In the same mapped netlist the feed trim's correlation and the lock detector's lock flop are 37 gate levels from early.
 
 ## Not built yet
 
