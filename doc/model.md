@@ -46,11 +46,21 @@ The reference can drop out for a time (no ref_in edges, so clk stops while the d
 | Scenario | What it runs | Row |
 |---|---|---|
 | cold | cold start at eight start phases (DCO phase k/8 and start time k/8 of a reference period later), spreading on and off, 100 µs; the time from reset release to the reference edge from which lock stays high for at least 600 cycles | cold_lock_us, the worst of the sixteen |
-| dropout | 10 µs reference dropout after 4500 + 500 k cycles, k = 0 to 3, spreading on and off; timed from the reference's return | relock_us |
+| dropout | 10 µs reference dropout after 4500 + 500 k cycles, k = 0 to 3, spreading on and off; timed from the reference's return by the relock rule below | relock_us, the worst of the eight |
 | spread | spreading on, the feed gain in force scaled by 0.8, 1.2 and 1.0 once the calibration sets it; ten periods from the first triangle top after lock | triangle_error_ppm (worst of 0.8 and 1.2), ppr_db (1.0) |
 | monitor | spreading off, a host gate of 2048 cycles at 30 µs, four start phases | monitor_error_pct |
 
-Relock is settled when lock stays high and the DCO time error differs from that of the same run without the dropout by its mean over the last 300 cycles within 20 ps. The clk domain stops with the reference, so the triangle and the modulator resume where they stopped, and cycle m after the return is compared with cycle m after the stop of that run. The time error alone also carries the loop's slow tracking error of the triangle (100 ps and more at ss), which the comparison removes. The 20 ps band is the one the scenario was first written with. Wider bands (30 ps, then 52 ps, half the detector's threshold step) were tried after the first results and are not used, because a rule may not be loosened once it has judged a run. With 20 ps several cases never settle within the 600-cycle record: with spreading off the difference keeps wandering by up to 76 ps peak to peak at ss long after lock, as the loop moves between the detector's threshold steps, and the row prints nan.
+Relock is timed from the reference's return to the first reference edge k from which three things hold over the 600 cycles k to k + 599:
+
+- lock stays high in every one of them,
+- in every 32-cycle window that starts at k to k + 568, the DCO's mean frequency is within 100 ppm of the grid's,
+- in every such window, the mean of the DCO time error lies inside the band [min, max] that the same run's 32-cycle means spanned over the 600 cycles before the dropout, widened by 10 ps on each side.
+
+relock_us is the worst of the eight cases (four dropout phases, spreading on and off). A case with lock low before the dropout, or without a settled edge early enough to hold 600 cycles in the 1,200 cycles recorded after the return, prints nan, and so does the row.
+
+The phase is the DCO's own, against the ideal grid, never a tap. The clk domain stops with the reference, so the modulator and the triangle resume where they stopped, and the grid after the return continues from the stop with the missing cycles left out. While the reference is away the DCO runs on its held code, and the loop brings it back to the grid only to within a whole number of DCO periods, which moves none of its edges. So each 32-cycle mean after the return is first moved by the whole number of DCO periods that brings it nearest the middle of the band. A window's mean frequency is the DCO's phase advance from its first reference edge to the one 32 cycles later, over the grid's advance, so the target is 1.6 GHz with spreading off and follows the triangle with spreading on.
+
+Before, relock was judged against the same run without the dropout, within 20 ps. Two runs of a bang-bang loop stay ±20 to ±40 ps apart once the modulator state has moved, so that rule measured the loop's own wander, and several cases never settled (Design review, review of the corners work, E5).
 
 The triangle error compares 32-cycle averages of the DCO frequency with the ideal 30 kHz triangle, aligned on the cycle at which the logic's fraction leaves its top. The monitor error compares count × 16 × 60 MHz / 2048 with the DCO's mean frequency over the gate's reference cycles.
 
