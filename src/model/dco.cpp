@@ -62,6 +62,19 @@ double DcoTuning::fine_step(int coarse, int fine) const {
   return (frequency(coarse, high) - frequency(coarse, low)) / (high - low);
 }
 
+// The nearest whole count, the one a gate gives most often: a gate of x prescaler periods holds
+// floor(x) or floor(x) + 1 edges, the second with probability frac(x)
+int DcoTuning::gate_count(int coarse, int fine, double gate_time) const {
+  return static_cast<int>(std::lround(frequency(coarse, fine) / prescaler_ratio * gate_time));
+}
+
+double DcoTuning::calibrated_fine_step(int coarse, double reference_frequency) const {
+  const double gate_time = step_gate_cycles / reference_frequency;
+  const int span = gate_count(coarse, 1023, gate_time) - gate_count(coarse, 0, gate_time);
+  if (span < 1) throw std::runtime_error("no fine range in counts at coarse " + std::to_string(coarse));
+  return span * prescaler_ratio / gate_time / 1023;
+}
+
 void DcoTuning::pin(int coarse, int fine, double frequency, double gain) {
   if (coarse < 0 || coarse > 63 || fine < 0 || fine > 1023) throw std::runtime_error("pinned code out of range");
   if (!(frequency > 0) || !(gain > 0) || !std::isfinite(frequency) || !std::isfinite(gain))

@@ -8,6 +8,10 @@
 
 namespace model {
 
+// The gain calibration's two step gates, in reference cycles, and the prescaler ahead of the counter
+constexpr int step_gate_cycles = 150;
+constexpr int prescaler_ratio = 16;
+
 class DcoTuning {
  public:
   explicit DcoTuning(const Params& params);
@@ -22,6 +26,11 @@ class DcoTuning {
   // Makes the band straight through a measured point with a measured fine gain, as a
   // transistor run's preload trial sees it
   void pin(int coarse, int fine, double frequency, double gain);
+
+  // Fine step as the gain calibration measures it: prescaler edges counted over a gate at fine 0
+  // and at fine 1023, their difference over the 1023 codes
+  int gate_count(int coarse, int fine, double gate_time) const;
+  double calibrated_fine_step(int coarse, double reference_frequency) const;
 
  private:
   double table_[64][3];

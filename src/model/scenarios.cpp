@@ -26,7 +26,7 @@ const char* usage =
     "           cold dropout spread monitor (the digital top)\n"
     "  --seed N              noise seed (1)\n"
     "  --kp LSB, --ki LSB    tracking gains in fine LSB per unit of tap sum (3.5, 0.015625)\n"
-    "  --kp-hz HZ, --ki-hz HZ  the same in DCO hertz, scaled by the corner's fine step\n"
+    "  --kp-hz HZ, --ki-hz HZ  the same in DCO hertz, scaled by the fine step the calibration measures\n"
     "  --kp-track N, --ki-track N  the same as the logic's registers, in 1/16 and 1/4096 LSB\n"
     "  --iir N               IIR shift (3)\n"
     "  --dither N            modulator dither shift (25)\n"
@@ -136,7 +136,7 @@ struct Context {
   Report& report;
   int coarse = 0;
   int fine = 0;
-  double fine_step = 0;
+  double fine_step = 0;   // as the calibration measures it, for the gains and the feed
 };
 
 void write_trace(const Context& c, const LoopResult& result);
@@ -226,7 +226,8 @@ void print_settings(const Context& c, const LoopConfig& config) {
   r.text("params", c.params.origin());
   r.figure("preload_coarse", c.coarse, 0);
   r.figure("preload_fine", c.fine, 0);
-  r.figure("fine_step_khz", c.fine_step / 1e3, 2);
+  r.figure("fine_step_khz", c.fine_step / 1e3, 3);
+  r.figure("feed_gain_64ths", 64 * reference_frequency / c.fine_step, 1);
   r.figure("kp_track_sixteenths", config.logic.kp_track, 0);
   r.figure("ki_track_4096ths", config.logic.ki_track, 0);
   r.figure("iir_shift", config.logic.iir_shift, 0);
@@ -1257,7 +1258,7 @@ int run_model(const std::vector<std::string>& arguments, std::ostream& out, std:
     context.fine = static_cast<int>(options.number("fine", fine));
     if (context.coarse < 0 || context.coarse > 63 || context.fine < 0 || context.fine > 1023)
       throw std::runtime_error("preload codes out of range");
-    context.fine_step = tuning.fine_step(context.coarse, context.fine);
+    context.fine_step = tuning.calibrated_fine_step(context.coarse, reference_frequency);
 
     const auto start = std::chrono::steady_clock::now();
     const std::string& scenario = arguments[0];

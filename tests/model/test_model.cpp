@@ -855,6 +855,52 @@ void gain_calibration_from_far_off() {
   }
 }
 
+// Gains and feed from the fine step as the calibration counts it. Band 32 runs 1.5312 to 1.6688 GHz,
+// 239.25 and 260.75 prescaler periods in a 150-cycle gate, so the counts are 239 and 261 and the step
+// 22 x 6.4 MHz / 1023. The curve is 300 kHz a code about the preload (fine 500), more than twice
+// that, so the local slope gives kp 26; whole counts by floor give kp 58, none at all 57
+void calibrated_gains_known() {
+  std::string text = read_text(cases + "tt_schematic.params"), kept;
+  std::istringstream lines(text);
+  for (std::string line; std::getline(lines, line);)
+    if (line.rfind("f_c32_", 0) != 0 && line.rfind("fine_curve", 0) != 0) kept += line + "\n";
+  kept += "f_c32_0 = 1.5312\nf_c32_512 = 1.6036\nf_c32_1023 = 1.6688\n"
+          "fine_curve_coarse = 32\nfine_curve_400 = 1.5700\nfine_curve_600 = 1.6300\n";
+  const Params params = Params::parse(kept, "known counts");
+  require_keys(params);
+  const DcoTuning tuning(params);
+  const double gate = 150 / reference_frequency, step = 22 * 6.4e6 / 1023;
+  check(tuning.gate_count(32, 0, gate) == 239 && tuning.gate_count(32, 1023, gate) == 261, "counts 239 and 261");
+  near(tuning.calibrated_fine_step(32, reference_frequency), step, 0.01, "calibrated fine step");
+  near(tuning.fine_step(32, 500), 300e3, 1, "local slope at the preload");
+
+  const std::string path = "build/model/known_counts.params";
+  std::ofstream(path) << kept;
+  std::ostringstream out, error;
+  run_model({"bits", "--params", path, "--kp-hz", "480000", "--ki-hz", "1750", "--stagger", "1", "--iir", "4", "--dither", "8"},
+            out, error);
+  std::map<std::string, double> values;
+  std::istringstream printed(out.str());
+  for (std::string name, equals, value; printed >> name >> equals && std::getline(printed, value);)
+    if (equals == "=") values[name] = std::atof(value.c_str());
+  check(values.count("preload_coarse") && values["preload_coarse"] == 32 && values["preload_fine"] == 500,
+        "preload at coarse 32, fine 500: " + error.str());
+  near(values["fine_step_khz"], step / 1e3, 0.001, "printed fine step");
+  check(values["kp_track_sixteenths"] == 56, "kp_track " + std::to_string(values["kp_track_sixteenths"]) + ", expected 56");
+  check(values["ki_track_4096ths"] == 52, "ki_track " + std::to_string(values["ki_track_4096ths"]) + ", expected 52");
+  near(values["feed_gain_64ths"], 613800.0 / 22, 0.05, "feed gain, the calibration's 613800 / span");
+
+  // A band whose ends fall within one count has no fine range to scale by
+  std::string flat;
+  std::istringstream again(kept);
+  for (std::string line; std::getline(again, line);)
+    if (line.rfind("f_c5_", 0) != 0) flat += line + "\n";
+  flat += "f_c5_0 = 1.0\nf_c5_512 = 1.00005\nf_c5_1023 = 1.0001\n";
+  const Params flat_params = Params::parse(flat, "flat band");
+  const DcoTuning flat_tuning(flat_params);
+  check(throws([&] { flat_tuning.calibrated_fine_step(5, reference_frequency); }), "a band without a count of range fails");
+}
+
 // The digital scenarios print the register values a host writes, and fail on a parameter file
 // without the start-up keys they use
 void digital_scenarios() {
@@ -919,6 +965,7 @@ int main() {
       {"cold lock at the reset values alone", cold_lock_at_reset_values},
       {"spreading-off gain independent of the start", spread_off_gain_independent_of_start},
       {"digital scenarios", digital_scenarios},
+      {"gains and feed from the calibrated fine step", calibrated_gains_known},
       {"gain calibration from a trim far off", gain_calibration_from_far_off},
   };
   int passed = 0, failed = 0;
