@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace model {
 
@@ -316,21 +317,72 @@ int lock_rise_cycle(const std::vector<int>& lock, int hold) {
   return first + hold <= count ? first : -1;
 }
 
-double settled_time(const std::vector<double>& times, const std::vector<int>& lock, const std::vector<double>& error,
-                    double band, std::size_t from, std::size_t tail) {
-  const std::size_t count = times.size();
-  if (tail < 1) throw std::runtime_error("the settled tail must be at least a sample");
-  if (lock.size() != count || error.size() != count || from >= count) throw std::runtime_error("settling records differ in length");
-  if (count < from + tail) return NAN;
-  for (std::size_t i = from; i < count; ++i)
-    if (!std::isfinite(error[i]) || !std::isfinite(times[i])) throw std::runtime_error("a settling sample is not finite");
+namespace {
 
-  double mean = 0;
-  for (std::size_t i = count - tail; i < count; ++i) mean += error[i] / tail;
-  std::size_t first = count;
-  while (first > from && lock[first - 1] && std::abs(error[first - 1] - mean) <= band) --first;
-  if (first + tail > count) return NAN;
-  return times[first] - times[from];
+void check_record(const PhaseRecord& record, std::size_t fewest, const char* which) {
+  const std::size_t count = record.dco_phase.size();
+  if (count < fewest) throw std::runtime_error(std::string("the record ") + which + " the dropout is too short");
+  if (record.grid_phase.size() != count || record.lock.size() != count)
+    throw std::runtime_error(std::string("the record ") + which + " the dropout has columns of unequal length");
+  for (std::size_t i = 0; i < count; ++i)
+    if (!std::isfinite(record.dco_phase[i]) || !std::isfinite(record.grid_phase[i]))
+      throw std::runtime_error(std::string("a phase ") + which + " the dropout is not finite");
+}
+
+double mean_error(const PhaseRecord& record, std::size_t first, int window, double nominal_frequency) {
+  double sum = 0;
+  for (std::size_t i = first; i < first + window; ++i) sum += record.grid_phase[i] - record.dco_phase[i];
+  return sum / window / nominal_frequency;
+}
+
+}  // namespace
+
+int relock_cycle(const PhaseRecord& before, const PhaseRecord& after, double nominal_frequency, const RelockRule& rule) {
+  if (rule.window < 1 || rule.hold < rule.window || !(nominal_frequency > 0)) throw std::runtime_error("no relock rule");
+  const std::size_t hold = rule.hold, window = rule.window;
+  check_record(before, hold, "before");
+  check_record(after, hold + 1, "after");
+
+  // Band of the means over the last hold cycles before the dropout
+  const std::size_t start = before.dco_phase.size() - hold;
+  double low = INFINITY, high = -INFINITY;
+  for (std::size_t j = start; j + window <= start + hold; ++j) {
+    const double mean = mean_error(before, j, rule.window, nominal_frequency);
+    low = std::min(low, mean);
+    high = std::max(high, mean);
+  }
+  low -= rule.margin;
+  high += rule.margin;
+  const double middle = (low + high) / 2, period = 1 / nominal_frequency;
+
+  // Windows after the return that meet the frequency and phase conditions
+  const std::size_t count = after.dco_phase.size();
+  std::vector<int> good(count - window, 0);
+  for (std::size_t j = 0; j + window < count; ++j) {
+    const double dco = after.dco_phase[j + window] - after.dco_phase[j];
+    const double grid = after.grid_phase[j + window] - after.grid_phase[j];
+    double mean = mean_error(after, j, rule.window, nominal_frequency);
+    mean -= std::round((mean - middle) / period) * period;
+    good[j] = std::abs(dco / grid - 1) * 1e6 <= rule.ppm && mean >= low && mean <= high;
+  }
+
+  for (std::size_t k = 0; k + hold < count; ++k) {
+    bool settled = true;
+    for (std::size_t i = k; i < k + hold && settled; ++i) settled = after.lock[i] != 0;
+    for (std::size_t j = k; j + window <= k + hold && settled; ++j) settled = good[j] != 0;
+    if (settled) return static_cast<int>(k);
+  }
+  return -1;
+}
+
+double latest_time(const std::vector<double>& times) {
+  if (times.empty()) return NAN;
+  double latest = -INFINITY;
+  for (double time : times) {
+    if (std::isnan(time)) return NAN;
+    latest = std::max(latest, time);
+  }
+  return latest;
 }
 
 }  // namespace model

@@ -62,10 +62,31 @@ std::vector<double> ideal_triangle_phase(const std::vector<double>& fraction, st
 // sampled at sample_rate
 double peak_power_reduction_db(const std::vector<double>& phase, double sample_rate, double rbw);
 
-// Time from times[from] to the first sample from which lock stays high and the error stays within
-// band of its mean over the last tail samples; NaN when that is less than tail samples before the end
-double settled_time(const std::vector<double>& times, const std::vector<int>& lock, const std::vector<double>& error,
-                    double band, std::size_t from, std::size_t tail = 32);
+// DCO phase and the ideal grid's phase (cycles) at each reference edge, and lock there
+struct PhaseRecord {
+  std::vector<double> dco_phase;
+  std::vector<double> grid_phase;
+  std::vector<int> lock;
+};
+
+struct RelockRule {
+  int hold = 600;           // cycles that every condition must hold
+  int window = 32;          // cycles of each mean
+  double ppm = 100;         // mean frequency against the grid's
+  double margin = 10e-12;   // on each side of the band from before the dropout
+};
+
+// First cycle k of the record after the return from which lock stays high over hold cycles and
+// every window that starts at k to k + hold - window has its mean frequency within ppm of the grid's
+// and its mean time error (grid - dco) / nominal_frequency inside the band that the windows of the
+// last hold cycles before the dropout spanned, widened by margin. A mean after the return is first
+// moved by the whole DCO periods that bring it nearest the band's middle. -1 when no k leaves hold
+// cycles and one more edge in the record.
+int relock_cycle(const PhaseRecord& before, const PhaseRecord& after, double nominal_frequency,
+                 const RelockRule& rule = RelockRule());
+
+// Latest of the cases' times; NaN when there is no case or a case has none
+double latest_time(const std::vector<double>& times);
 
 // First cycle from which lock stays high to the end, or -1 when that is fewer than hold cycles
 int lock_rise_cycle(const std::vector<int>& lock, int hold);

@@ -1067,20 +1067,17 @@ int cold(const Context& c) {
   return 0;
 }
 
-// Relock after a reference dropout with the codes held, from the reference's return. The clk
-// domain stops with the reference, so the triangle and the modulator resume where they stopped, and
-// the run is compared cycle for cycle with the same run without the dropout: the DCO phase has
-// settled once its time error differs from that run's by its mean over the last 300 cycles within
-// 20 ps. Taken alone, the time error also carries the loop's slow tracking error of the triangle,
-// 100 ps and more, which is the same in both runs.
-const double relock_band = 20e-12;
-const int relock_tail = 300;
+// Relock after a reference dropout with the codes held, timed from the reference's return by the
+// relock rule of the model's documentation. The clk domain stops with the reference, so the
+// modulator and the triangle resume where they stopped, and the grid after the return leaves the
+// missing cycles out.
 const double dropout_length = 10e-6;
-const int relock_record = 600;
+const int relock_record = 1200;
 
 int dropout(const Context& c) {
   Report& r = c.report;
-  double worst = -INFINITY;
+  const RelockRule rule;
+  std::vector<double> times;
   bool first = true;
   for (const bool spread : {false, true})
     for (int phase = 0; phase < 4; ++phase) {
@@ -1090,46 +1087,51 @@ int dropout(const Context& c) {
       if (first) print_registers(c, config), first = false;
       config.start_phase = phase / 4.0;
       const int stop = 4500 + 500 * phase;
-      LoopConfig still = config;
-      still.cycles = stop + relock_record;
       config.reference_stop = 2e-9 + (stop - 0.5) * reference_period;
       config.reference_restart = config.reference_stop + dropout_length;
       const int back = static_cast<int>(std::ceil((config.reference_restart - 2e-9) / reference_period));
       config.cycles = back + relock_record;
 
       const LoopResult result = c.loop.run(config);
-      const LoopResult reference = c.loop.run(still);
       write_trace(c, result);
       int missing = 0;
       for (const auto& record : result.cycles) missing += !record.present;
-      std::vector<double> times, difference;
-      std::vector<int> lock;
-      for (int m = 0; m < relock_record; ++m) {
-        times.push_back(m * reference_period);
-        difference.push_back(result.cycles[back + m].dco_error - reference.cycles[stop + m].dco_error);
-        lock.push_back(result.cycles[back + m].lock);
+      const double skipped = result.cycles[back].ideal_phase - result.cycles[stop].ideal_phase;
+      PhaseRecord before, after;
+      for (int n = stop - rule.hold; n < stop; ++n) {
+        before.dco_phase.push_back(result.cycles[n].dco_phase);
+        before.grid_phase.push_back(result.cycles[n].ideal_phase);
+        before.lock.push_back(result.cycles[n].lock);
+      }
+      for (int n = back; n < back + relock_record; ++n) {
+        after.dco_phase.push_back(result.cycles[n].dco_phase);
+        after.grid_phase.push_back(result.cycles[n].ideal_phase - skipped);
+        after.lock.push_back(result.cycles[n].lock);
       }
       if (c.options.has("trace")) {
         std::ofstream file(c.options.text("trace") + ".relock");
-        file << "cycle_after_return difference_ps lock tap_sum fine\n";
+        file << "cycle_after_return error_ps lock tap_sum fine\n";
         for (int m = 0; m < relock_record; ++m)
-          file << m << " " << difference[m] / ps << " " << lock[m] << " " << result.cycles[back + m].tap_sum << " "
-               << result.cycles[back + m].fine << "\n";
+          file << m << " " << (after.grid_phase[m] - after.dco_phase[m]) / result.nominal_frequency / ps << " "
+               << after.lock[m] << " " << result.cycles[back + m].tap_sum << " " << result.cycles[back + m].fine << "\n";
       }
       double time = NAN;
-      if (!result.cycles[stop - 1].lock || !reference.cycles[stop - 1].lock)
+      if (!result.cycles[stop - 1].lock)
         r.note("lock was not up before the dropout in " + name);
       else if (missing != back - stop || !result.cycles[back].present || result.cycles[back - 1].present)
         r.note("the dropout is not " + std::to_string(back - stop) + " cycles in " + name);
-      else
-        time = settled_time(times, lock, difference, relock_band, 0, relock_tail);
+      else {
+        const int settled = relock_cycle(before, after, result.nominal_frequency, rule);
+        if (settled >= 0) time = settled * reference_period;
+      }
       r.figure("relock_" + name + "_us", time * 1e6, 3);
-      const int rise = lock_rise_cycle(lock, relock_tail);
+      const int rise = lock_rise_cycle(after.lock, rule.hold);
       r.figure("relock_lock_only_" + name + "_us", rise < 0 ? NAN : rise * reference_period * 1e6, 3);
-      worst = std::isnan(time) || std::isnan(worst) ? NAN : std::max(worst, time);
+      times.push_back(time);
     }
-  r.note("10 us reference dropout after cold lock, lock up before it; timed from the reference's return");
-  r.figure("relock_us", worst * 1e6, 3);
+  r.note("10 us reference dropout after cold lock; timed from the reference's return to lock held 600 cycles, "
+         "the 32-cycle frequency within 100 ppm and the 32-cycle DCO phase back in its band from before, plus 10 ps");
+  r.figure("relock_us", latest_time(times) * 1e6, 3);
   return 0;
 }
 

@@ -470,27 +470,77 @@ void peak_power_known() {
   check(throws([&] { peak_power_reduction_db(std::vector<double>(100, 0.0), rate, rbw); }), "a short record fails");
 }
 
-// Settling: lock that stays high and an error inside its band from a known sample, in either
-// order of the two conditions, and none when the record ends first
-void settling_known() {
-  const int count = 200;
-  std::vector<double> times(count), error(count);
-  std::vector<int> lock(count);
-  for (int n = 0; n < count; ++n) {
-    times[n] = n * reference_period;
-    error[n] = n < 60 ? 100e-12 : 1e-12 * (n % 2);
-    lock[n] = n >= 80;
+// Relock rule on records of known time error e(n) against a grid of 26.667 DCO cycles a reference
+// cycle at 1.6 GHz. Before the dropout e is 30 ps, then 50 ps from cycle 300, so the band is 20 to 60 ps
+PhaseRecord phase_record(const std::vector<double>& error) {
+  const double frequency = 1.6e9;
+  PhaseRecord record;
+  for (std::size_t n = 0; n < error.size(); ++n) {
+    record.grid_phase.push_back(n * (26 + 2.0 / 3));
+    record.dco_phase.push_back(record.grid_phase.back() - error[n] * frequency);
+    record.lock.push_back(1);
   }
-  near(settled_time(times, lock, error, 5e-12, 0) / reference_period, 80, 1e-9, "lock rises after the error settles");
-  for (int n = 0; n < count; ++n) lock[n] = n >= 40;
-  near(settled_time(times, lock, error, 5e-12, 0) / reference_period, 60, 1e-9, "the error settles after lock rises");
-  near(settled_time(times, lock, error, 5e-12, 10) / reference_period, 50, 1e-9, "timed from the start sample");
-  lock[150] = 0;
-  near(settled_time(times, lock, error, 5e-12, 0) / reference_period, 151, 1e-9, "a drop of lock restarts it");
-  lock[190] = 0;
-  check(std::isnan(settled_time(times, lock, error, 5e-12, 0)), "too short a settled tail gives nan");
-  error[20] = NAN;
-  check(throws([&] { settled_time(times, lock, error, 5e-12, 0); }), "a nan error fails");
+  return record;
+}
+
+void relock_known() {
+  const double f0 = 1.6e9, period = 1 / f0;
+  std::vector<double> early(600);
+  for (int n = 0; n < 600; ++n) early[n] = n < 300 ? 30e-12 : 50e-12;
+  const PhaseRecord before = phase_record(early);
+  auto settling = [&](double from, double to) {
+    std::vector<double> error(1000);
+    for (int m = 0; m < 1000; ++m) error[m] = m < 100 ? from : to;
+    return phase_record(error);
+  };
+
+  // Out of the band until cycle 100, then 40 ps; the windows that reach back over the jump carry 300 ppm
+  check(relock_cycle(before, settling(200e-12, 40e-12), f0) == 100, "settles at cycle 100");
+  check(relock_cycle(before, settling(200e-12, 40e-12 + period), f0) == 100, "a whole DCO period later is the same phase");
+  check(relock_cycle(before, settling(200e-12, 40e-12 + period / 2), f0) == -1, "half a period off never settles");
+  check(relock_cycle(before, settling(200e-12, 200e-12), f0) == -1, "never back in the band gives none");
+  check(relock_cycle(before, settling(200e-12, -40e-12), f0) == -1, "the band's sign");
+
+  // 10 ps on each side of 30 to 50 ps
+  check(relock_cycle(before, settling(200e-12, 59e-12), f0) == 100, "9 ps above the band counts");
+  check(relock_cycle(before, settling(200e-12, 61e-12), f0) == -1, "11 ps above the band does not");
+  check(relock_cycle(before, settling(200e-12, 21e-12), f0) == 100, "9 ps below the band counts");
+  check(relock_cycle(before, settling(200e-12, 19e-12), f0) == -1, "11 ps below the band does not");
+
+  // A triangle of period 64 cycles in e: 2.5 ps a cycle is 150 ppm, 0.833 ps a cycle 50 ppm, and both
+  // stay inside the band that the 150 ppm one spans before the dropout
+  auto wobble = [&](double slope, int count) {
+    std::vector<double> error(count);
+    for (int m = 0; m < count; ++m) error[m] = 40e-12 + slope * (std::abs(m % 64 - 32) - 16);
+    return error;
+  };
+  const PhaseRecord wide = phase_record(wobble(2.5e-12, 600));
+  check(relock_cycle(wide, phase_record(wobble(2.5e-12, 1000)), f0) == -1, "150 ppm fails");
+  check(relock_cycle(wide, phase_record(wobble(2.5e-12 / 3, 1000)), f0) == 0, "50 ppm passes");
+
+  // Lock low at cycle 300 restarts the hold from 301, and the record must then reach cycle 901
+  PhaseRecord dropped = settling(200e-12, 40e-12);
+  dropped.lock[300] = 0;
+  check(relock_cycle(before, dropped, f0) == 301, "a drop of lock moves the time to 301");
+  dropped.dco_phase.resize(901), dropped.grid_phase.resize(901), dropped.lock.resize(901);
+  check(relock_cycle(before, dropped, f0) == -1, "a record that ends before the hold gives none");
+
+  // Missing, short or garbled records fail
+  const PhaseRecord good = settling(200e-12, 40e-12);
+  check(throws([&] { relock_cycle(PhaseRecord(), good, f0); }), "an empty record before fails");
+  check(throws([&] { relock_cycle(before, PhaseRecord(), f0); }), "an empty record after fails");
+  check(throws([&] { relock_cycle(phase_record(std::vector<double>(599, 30e-12)), good, f0); }), "599 cycles before fail");
+  PhaseRecord garbled = good;
+  garbled.dco_phase[500] = NAN;
+  check(throws([&] { relock_cycle(before, garbled, f0); }), "a nan phase fails");
+  garbled = good;
+  garbled.lock.pop_back();
+  check(throws([&] { relock_cycle(before, garbled, f0); }), "columns of unequal length fail");
+
+  // The worst of the cases is the latest, in either order, and a case without a time makes it nan
+  check(latest_time({1.2e-6, 2.5e-6}) == 2.5e-6 && latest_time({2.5e-6, 1.2e-6}) == 2.5e-6, "the latest in either order");
+  check(std::isnan(latest_time({NAN, 1.2e-6})) && std::isnan(latest_time({1.2e-6, NAN})), "a case without a time");
+  check(std::isnan(latest_time({})), "no case");
 }
 
 // Lock rise: the first cycle of the high run that reaches the end, and none when that run is
@@ -953,7 +1003,7 @@ int main() {
       {"parameter writer of the model bench", parameter_writer},
       {"triangle error", triangle_error_known},
       {"peak power reduction", peak_power_known},
-      {"settling time", settling_known},
+      {"relock time", relock_known},
       {"lock rise", lock_rise_known},
       {"ten-cycle step correction", step_correction_known},
       {"ten-cycle step scenario", ten_step_scenario},

@@ -132,7 +132,7 @@ The start-up keys set the DCO's start in the digital scenarios. The drift key is
 | jitter | noiseless run, each source alone and all sources, spreading off and on; with `--spread 1` only the noiseless and the total run with spreading on; `--spectrum PREFIX` writes L(f) of every run in 10 bins a decade from 100 kHz to 100 MHz | 5 |
 | bits | 3,000 cycles spreading off and on, bit-use violations | 0.03 |
 | relock | line[0] forced after the three clk_logic edges that start the release, eight states, bandwidth at 20 ps with spreading off and deterministic jitter over 80,000 cycles | 12 |
-| cold, dropout, spread, monitor | the digital top, see Digital top; with `--trace FILE` the dropout scenario also writes FILE.relock, the DCO time error against the run without the dropout, cycle by cycle after the return | 0.4, 0.8, 1.0, 0.2 |
+| cold, dropout, spread, monitor | the digital top, see Digital top; with `--trace FILE` the dropout scenario also writes FILE.relock, the DCO time error against the grid that leaves out the missing cycles, cycle by cycle after the return | 0.4, 0.8, 1.0, 0.2 |
 
 Run times are wall seconds on one core of this machine, at the slow corner with the chosen settings.
 
@@ -236,7 +236,7 @@ The lock rise of the whole run with the product's lock detector comes from `whol
 | step correction | a DCO that falls behind 6 ps a cycle from the step on gives 60 ps over ten cycles within 0.2 ps, −60 ps the other way and 30 ps over five; a nan edge, too few cycles, a clock that stops and no clock each fail |
 | triangle error | a DCO 100 ppm fast on the ideal triangle reads 100 ppm, eight cycles 300 ppm fast read 75 ppm in a 32-cycle window, the ideal reads 0; a nan phase and a record shorter than the window fail |
 | peak power reduction | a tone gives 0 dB, half the record 1 MHz above and half below gives 3 dB, ten periods of the ideal triangle give 15.59 dB as a plain DFT of exactly those periods does (the lines at the turning points stand 3.4 dB above an even spread); a nan phase and a short record fail |
-| settling time | lock and a settled error from a known cycle, in either order of the two, from a later start, restarted by a drop of lock; too short a tail gives nan and a nan error fails |
+| relock time | a record 200 ps out until cycle 100 and 40 ps after, against a band of 30 to 50 ps before the dropout, settles at cycle 100, and the same a whole DCO period later; half a period off, −40 ps, 11 ps above or below the band and a triangle wobble of 150 ppm never settle, while 9 ps above or below and 50 ppm do; a drop of lock at cycle 300 moves it to 301, and a record that then ends at cycle 901 gives none; an empty record before or after, 599 cycles before, a nan phase and columns of unequal length fail; the worst of two cases is the later in either order, and nan when a case has none |
 | lock rise | lock high from cycle 80 gives 80, a drop at 150 gives 151, a high run shorter than the hold or lock low at the end gives none; in `whole` a 1000 ps step makes lock rise later than a 100 ps step |
 | ten-cycle scenario | a pinned band is straight with the given gain; at two start phases the 100 ps step makes the correction larger and the fine code lower than the same start without it; a start edge at 3 ns gives the start phase it came from and the same run; a table written from a model run started at phase 0.4 and +200 ppm is fitted back within 0.01 cycles and 10 ppm and gives that run's correction within 1 ps; a garbled table, a table that ends too soon, a table without a tap's column, a frequency without a fine gain, a garbled code and a start edge with a start phase each fail |
 | reset values | the digital top with no register write at all, spreading on, at ss locks within 25 µs and holds for 600 cycles; the monitor scenario with the chosen settings writes only the mode and the apply |
