@@ -1074,6 +1074,17 @@ int cold(const Context& c) {
 const double dropout_length = 10e-6;
 const int relock_record = 1200;
 
+// Phases and lock of cycles [from, to), the grid moved back by skipped cycles of DCO phase
+PhaseRecord phase_record(const LoopResult& result, int from, int to, double skipped) {
+  PhaseRecord record;
+  for (int n = from; n < to; ++n) {
+    record.dco_phase.push_back(result.cycles[n].dco_phase);
+    record.grid_phase.push_back(result.cycles[n].ideal_phase - skipped);
+    record.lock.push_back(result.cycles[n].lock);
+  }
+  return record;
+}
+
 int dropout(const Context& c) {
   Report& r = c.report;
   const RelockRule rule;
@@ -1097,17 +1108,17 @@ int dropout(const Context& c) {
       int missing = 0;
       for (const auto& record : result.cycles) missing += !record.present;
       const double skipped = result.cycles[back].ideal_phase - result.cycles[stop].ideal_phase;
-      PhaseRecord before, after;
-      for (int n = stop - rule.hold; n < stop; ++n) {
-        before.dco_phase.push_back(result.cycles[n].dco_phase);
-        before.grid_phase.push_back(result.cycles[n].ideal_phase);
-        before.lock.push_back(result.cycles[n].lock);
-      }
-      for (int n = back; n < back + relock_record; ++n) {
-        after.dco_phase.push_back(result.cycles[n].dco_phase);
-        after.grid_phase.push_back(result.cycles[n].ideal_phase - skipped);
-        after.lock.push_back(result.cycles[n].lock);
-      }
+      const PhaseRecord before = phase_record(result, stop - rule.hold, stop, 0);
+      const PhaseRecord after = phase_record(result, back, back + relock_record, skipped);
+
+      // For reference, the same rule on the same run without the dropout, from the cycle it would have stopped on
+      LoopConfig still = config;
+      still.reference_stop = still.reference_restart = NAN;
+      still.cycles = stop + relock_record;
+      const LoopResult undisturbed = c.loop.run(still);
+      const int steady = relock_cycle(phase_record(undisturbed, stop - rule.hold, stop, 0),
+                                      phase_record(undisturbed, stop, stop + relock_record, 0),
+                                      undisturbed.nominal_frequency, rule);
       if (c.options.has("trace")) {
         std::ofstream file(c.options.text("trace") + ".relock");
         file << "cycle_after_return error_ps lock tap_sum fine\n";
@@ -1127,6 +1138,10 @@ int dropout(const Context& c) {
       r.figure("relock_" + name + "_us", time * 1e6, 3);
       const int rise = lock_rise_cycle(after.lock, rule.hold);
       r.figure("relock_lock_only_" + name + "_us", rise < 0 ? NAN : rise * reference_period * 1e6, 3);
+      // Not a row, so a run that never settles prints none rather than nan
+      std::ostringstream without;
+      without << std::fixed << std::setprecision(3) << steady * reference_period * 1e6;
+      r.text("relock_without_dropout_" + name + "_us", steady < 0 ? "none" : without.str());
       times.push_back(time);
     }
   r.note("10 us reference dropout after cold lock; timed from the reference's return to lock held 600 cycles, "

@@ -60,6 +60,8 @@ relock_us is the worst of the eight cases (four dropout phases, spreading on and
 
 The phase is the DCO's own, against the ideal grid, never a tap. The clk domain stops with the reference, so the modulator and the triangle resume where they stopped, and the grid after the return continues from the stop with the missing cycles left out. While the reference is away the DCO runs on its held code, and the loop brings it back to the grid only to within a whole number of DCO periods, which moves none of its edges. So each 32-cycle mean after the return is first moved by the whole number of DCO periods that brings it nearest the middle of the band. A window's mean frequency is the DCO's phase advance from its first reference edge to the one 32 cycles later, over the grid's advance, so the target is 1.6 GHz with spreading off and follows the triangle with spreading on.
 
+For reference, the scenario also applies the same rule to the same run without the dropout, from the cycle on which the reference would have stopped, and prints that as relock_without_dropout (none when it never holds within the record). It is not a row.
+
 Before, relock was judged against the same run without the dropout, within 20 ps. Two runs of a bang-bang loop stay ±20 to ±40 ps apart once the modulator state has moved, so that rule measured the loop's own wander, and several cases never settled (Design review, review of the corners work, E5).
 
 The triangle error compares 32-cycle averages of the DCO frequency with the ideal 30 kHz triangle, aligned on the cycle at which the logic's fraction leaves its top. The monitor error compares count × 16 × 60 MHz / 2048 with the DCO's mean frequency over the gate's reference cycles.
