@@ -938,7 +938,7 @@ const double gain_reference_step_hz = gain_reference_span * 16 * reference_frequ
 enum Address { control = 0x00, mode = 0x01, kp_track = 0x06, ki_track = 0x07, filter = 0x0a };
 
 // Reset values of those registers in sscg_digital
-const int reset_kp_track = 82, reset_ki_track = 76, reset_filter = 0x0824, reset_mode = 0x113;
+const int reset_kp_track = 86, reset_ki_track = 76, reset_filter = 0x0824, reset_mode = 0x113;
 
 // Register values for the options, as a host writes them
 struct Registers {

@@ -678,7 +678,7 @@ LoopConfig digital_start(int mode_word, int cycles) {
   config.stagger = true;
   config.dco_start = 0.35e-6;
   config.cycles = cycles;
-  config.host_writes = {{50e-9, 0x06, 82}, {50e-9, 0x07, 76}, {50e-9, 0x0a, 4 | 2 << 4 | 8 << 8}, {50e-9, 0x01, mode_word},
+  config.host_writes = {{50e-9, 0x06, 86}, {50e-9, 0x07, 76}, {50e-9, 0x0a, 4 | 2 << 4 | 8 << 8}, {50e-9, 0x01, mode_word},
                         {50e-9, 0x00, 1}};
   return config;
 }
@@ -955,15 +955,15 @@ void calibrated_gains_known() {
 // without the start-up keys they use
 void digital_scenarios() {
   std::ostringstream out, error;
-  check(run_model({"monitor", "--params", cases + "tt_schematic.params", "--stagger", "1", "--kp-hz", "480000", "--ki-hz",
-                   "1750", "--iir", "4", "--dither", "8"},
+  check(run_model({"monitor", "--params", cases + "tt_schematic.params", "--stagger", "1", "--kp-hz", "504400", "--ki-hz",
+                   "1741.2", "--iir", "4", "--dither", "8"},
                   out, error) == 0,
         "the monitor scenario runs: " + error.str());
   std::map<std::string, double> values;
   std::istringstream lines(out.str());
   for (std::string name, equals, value; lines >> name >> equals && std::getline(lines, value);)
     if (equals == "=") values[name] = std::atof(value.c_str());
-  check(values["register_kp_track"] == 82 && values["register_ki_track"] == 76, "480 kHz and 1750 Hz are registers 82 and 76");
+  check(values["register_kp_track"] == 86 && values["register_ki_track"] == 76, "504.4 kHz and 1741.2 Hz are registers 86 and 76");
   check(values["register_writes"] == 2, "only the mode and the apply differ from the reset values with spreading off");
   check(values.count("monitor_error_pct") && values["monitor_error_pct"] < 0.05, "the monitor reads within 0.05 %");
 
