@@ -1121,7 +1121,7 @@ int dropout(const Context& c) {
                                       undisturbed.nominal_frequency, rule);
       if (c.options.has("trace")) {
         std::ofstream file(c.options.text("trace") + ".relock");
-        file << "cycle_after_return error_ps lock tap_sum fine\n";
+        file << "cycle_after_return error_ps lock tap_sum fine\n" << std::fixed << std::setprecision(2);
         for (int m = 0; m < relock_record; ++m)
           file << m << " " << (after.grid_phase[m] - after.dco_phase[m]) / result.nominal_frequency / ps << " "
                << after.lock[m] << " " << result.cycles[back + m].tap_sum << " " << result.cycles[back + m].fine << "\n";
