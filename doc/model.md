@@ -34,12 +34,12 @@ A digital run starts as a cold start. Reset is released at time zero with the en
 
 | Register | Value | Why |
 |---|---|---|
-| KP_TRACK | 82 | 480 kHz per unit of tap sum at the gain reference span of 15 counts, 93.84 kHz a fine step |
-| KI_TRACK | 76 | 1750 Hz alike |
+| KP_TRACK | 86 | 504.4 kHz per unit of tap sum at the gain reference span of 15 counts, 93.84 kHz a fine step (attempt 7) |
+| KI_TRACK | 76 | 1741.2 Hz alike |
 | FILTER | 0x0824 | IIR shift 4, threshold dither over T/6 with spreading off, dither shift 8 |
 | MODE | 0x113 or 0x112 | spreading on or off, FIR mode, acquisition gear, enable |
 
-The calibration scales the gains by 15 / span, so a corner's own fine step sets the gains in force, as `--kp-hz` does for the core. These values are the reset values of `sscg_digital`, so a digital scenario writes only the registers that differ from them (with the chosen settings, the MODE word with spreading off and the apply) and prints how many it wrote as register_writes. With spreading on the product runs from reset with no write at all. `--threshold N` sets the threshold dither's window (0 none, 1 to 3 for T/12, T/6 and T/3, 2 by default on the digital top). On the core it is 0 unless given, because the replay, tenstep and whole scenarios follow transistor runs whose logic had none, and the core turns it off whenever the model drives its triangle.
+The calibration scales the gains by 15 / span, so a corner's own fine step sets the gains in force, as `--kp-hz` does for the core and for the top in bypass (see Gains). These values are the reset values of `sscg_digital`, so a digital scenario writes only the registers that differ from them (with the chosen settings, the MODE word with spreading off and the apply) and prints how many it wrote as register_writes. With spreading on the product runs from reset with no write at all. `--threshold N` sets the threshold dither's window (0 none, 1 to 3 for T/12, T/6 and T/3, 2 by default on the digital top). On the core it is 0 unless given, because the replay, tenstep and whole scenarios follow transistor runs whose logic had none, and the core turns it off whenever the model drives its triangle.
 
 The reference can drop out for a time (no ref_in edges, so clk stops while the dividers, the prescaler and clk_mon run on) and the DCO can stop and start again, holding its phase.
 
@@ -84,9 +84,13 @@ Jitter. The edge errors of 20,000 reference cycles after 1,500 cycles of settlin
 
 Phase transfer. The reference gets A sin(2π f_m t) from cycle 750, and over the 4,000 cycles after cycle 1,500 (two triangle periods) the model projects the DCO time error and the stimulus onto e^(−j2πf_m t). H is their ratio, averaged as a complex number over four runs with the sine a quarter period apart and the DCO started at four phases, so that only the response that follows the stimulus adds up. Every f_m is a multiple of 15 kHz, so the window holds whole periods of both the stimulus and the triangle: 0.105, 0.195, 0.3, 0.405, 0.495, 0.555, 0.615, 0.705, 0.795, 0.9, 1.005, 1.2, 1.5, 1.995, 3.0, 4.005 and 4.995 MHz. The bandwidth is the first fall of |H| through −3 dB, interpolated in log frequency, and a sweep without one prints nan and fails. Peaking is the largest |H| in dB.
 
-Spreading. The core has no triangle and no two-point feed, so in the core scenarios the model drives the fraction input with the 30 kHz triangle (0.6667 down to 0.5333 and back, 2,000 reference cycles a period) and the feed input with (fraction − 2/3) · 60 MHz / fine step, in 1/64 LSB. Every figure made this way says "model_triangle" in its name or has the note "triangle driven by the model".
+Spreading. The core has no triangle and no two-point feed, so in the core scenarios the model drives the fraction input with the 30 kHz triangle (0.6667 down to 0.5333 and back, 2,000 reference cycles a period) and the feed input with (fraction − 2/3) · 60 MHz / fine step, in 1/64 LSB, with the fine step of the calibration (see Gains). Every figure made this way says "model_triangle" in its name or has the note "triangle driven by the model".
 
-Gains. `--kp-hz` and `--ki-hz` give the proportional and integral gains in DCO hertz per unit of tap sum, and the model divides them by the corner's fine step at the preload code, as the gain calibration will. `--kp` and `--ki` give them in fine LSB.
+Gains. `--kp-hz` and `--ki-hz` give the proportional and integral gains in DCO hertz per unit of tap sum, and `--kp` and `--ki` give them in fine LSB. The model turns hertz into LSB with the fine step as the product's calibration measures it, never with the curve's local slope (Design review, review of the corners work, E1). The calibration counts prescaler edges (DCO / 16) over a gate of 150 reference cycles at fine 0 and again at fine 1023, so for the preload band the model takes
+
+count(c) = round(150 · f(c) / (16 · 60 MHz)), span = count(1023) − count(0), fine step = span · 16 · 60 MHz / (150 · 1023),
+
+from the parameter file's frequencies at fine 0 and 1023. A gate of x prescaler periods holds floor(x) or floor(x) + 1 edges, the second with probability frac(x), so the nearest whole count is the one a gate gives most often. Kp and Ki in force are 16 · Kp / step and 4096 · Ki / step, rounded, and the feed is 64 · 60 MHz / step (613800 / span, as the calibration divides it). The core and the digital top in bypass both take these, and the scenarios print fine_step_khz, feed_gain_64ths, kp_track_sixteenths and ki_track_4096ths. The digital scenarios (cold, dropout, spread, monitor) need none of this, because there the logic's own calibration scales its registers. Given as a register R times 93.84 kHz / 16 (or / 4096 for Ki), a gain in bypass comes out as the calibration's R · 15 / span.
 
 ## Parameter file
 
@@ -159,7 +163,7 @@ The dco_startup deck takes four to five minutes and only feeds the cold start, s
 
 ngspice prints a .meas result whose name has 20 characters or more against its `=` sign (`delay_clk_logic_rise=  4.7e-10`). run-deck's reader skips such lines, so the model bench reads them from the deck's log itself.
 
-Stage two runs the model with the chosen settings of attempt 3 and the threshold dither of attempt 6 (`--compensate 0 --stagger 1 --kp-hz 480000 --ki-hz 1750 --iir 4 --dither 8 --threshold 2`), which are the logic's reset values, so Kp and Ki follow the corner's own fine step as the gain calibration will make them. The logic now corrects the release of taps 1 to 3 itself (it flips tap k's mc over its first k counts), so the model's own correction stays off, and the bit-use check skips those k counts. With the logic's correction the transfer at tt is the same as with the model's (0.535 MHz and 1.05 dB, model, tt). It prints these rows:
+Stage two runs the model with the settings of attempt 7 (`--compensate 0 --stagger 1 --kp-hz 504400 --ki-hz 1741.2 --iir 4 --dither 8 --threshold 2`), which are the logic's reset values, so Kp and Ki follow the corner's own fine step as the gain calibration makes them. The logic now corrects the release of taps 1 to 3 itself (it flips tap k's mc over its first k counts), so the model's own correction stays off, and the bit-use check skips those k counts. With the logic's correction the transfer at tt is the same as with the model's (0.535 MHz and 1.05 dB, model, tt). It prints these rows:
 
 The bandwidth and peaking rows are judged on the digital top as the product runs it, with the settings written as registers in bypass, because the loop core started on the first cycle after reset hides the spreading-off operating points that other starts give (failure note on the spreading-off bandwidth's dependence on the start). Each of the four cases (spreading off and on, 5 and 20 ps) is swept from eight start cycles, the host's writes moved by 0, 1, ... 7 reference cycles, and the rows are the worst of those 32 sweeps. The set of start cycles was fixed before any of its results were seen and must not be made smaller. The lowest and highest bandwidth and the worst peaking of each case follow the rows for reference. The transfer on the digital top takes about 19 s a start, so the rows take about 2.5 CPU-minutes a corner. The core's transfer and the comparison run on the top that the bench ran before are left out.
 
@@ -175,6 +179,19 @@ Before, the rows were well outside the specification with spreading off, because
 | peaking_db | 2.88 | 2.17 | 2.24 | 2.04 |
 
 Before, ss and ff ran from 0.251 and 0.272 MHz (20 ps, spreading off). The rows do not hold the loop's own window of 0.52 to 0.64 MHz in every case. With spreading off the 5 ps case runs at about twice the 20 ps bandwidth, because the bang-bang detector's gain still falls with the stimulus, and the 5 ps figure of one start moves by about 3 % with the DCO's start phase alone (1.247 and 1.282 MHz at start phases 0.13 and 0.37, tt). The worst peaking, 2.04 to 2.24 dB in the spreading-on 5 ps case, is over the plan's 2 dB though inside the specification's 3 dB.
+
+Those figures had the gains scaled by the fine curve's local slope. With the fine step as the calibration counts it (Gains) the gains move by one step at most on these parameter files, but the spreading-on 5 ps case at ss fell to 0.503 MHz in one start (model, runs/model/calibrated-step.md, which lists every row before and after). The reset KP_TRACK was therefore raised from 82 to 86 (attempt 7), and the rows are now (model, tests/cases/model schematic parameter files, runs/model/attempt-7.md):
+
+| Case | tt (MHz) | ss (MHz) | ff (MHz) |
+|---|---|---|---|
+| spreading off, 5 ps | 1.235 to 1.295 | 1.220 to 1.270 | 1.194 to 1.277 |
+| spreading off, 20 ps | 0.661 to 0.687 | 0.631 to 0.650 | 0.641 to 0.660 |
+| spreading on, 5 ps | 0.563 to 0.629 | 0.550 to 0.626 | 0.543 to 0.638 |
+| spreading on, 20 ps | 0.560 to 0.602 | 0.554 to 0.600 | 0.560 to 0.610 |
+| bandwidth_mhz | 0.560 | 0.550 | 0.543 |
+| peaking_db | 1.91 | 1.69 | 1.93 |
+
+Every spreading-on case now lies in the window and the worst peaking is under the plan's 2 dB. With spreading off the 20 ps case runs over the window's top at every corner, by up to 7 % at tt, and no single Kp holds both ends: at KP_TRACK 82 the spreading-on floor was missed at ss while the spreading-off 20 ps case at tt was already at 0.654 MHz.
 
 The background gain calibration (Loop logic, Background gain calibration) is off after reset and so does not change these rows. A trim settled without a stimulus cannot bring the 5 ps and 20 ps cases together, and the block correlation running with spreading off took the 20 ps case down to 0.40 MHz (runs/model/threshold-dither-attempts.txt). `--gain-target N` turns it on with that target in the model's digital runs, `--gain-trim N` starts the trim at N/64 once the loop runs, and `--gain-settle N` lets the transfer settle the trim over N cycles without the sine before each case and start. The transfer also prints, for reference, the normalised correlation of successive half tap sums and of successive 12-cycle block sums over its measured cycles.
 
@@ -243,7 +260,8 @@ The lock rise of the whole run with the product's lock detector comes from `whol
 | ten-cycle scenario | a pinned band is straight with the given gain; at two start phases the 100 ps step makes the correction larger and the fine code lower than the same start without it; a start edge at 3 ns gives the start phase it came from and the same run; a table written from a model run started at phase 0.4 and +200 ppm is fitted back within 0.01 cycles and 10 ppm and gives that run's correction within 1 ps; a garbled table, a table that ends too soon, a table without a tap's column, a frequency without a fine gain, a garbled code and a start edge with a start phase each fail |
 | reset values | the digital top with no register write at all, spreading on, at ss locks within 25 µs and holds for 600 cycles; the monitor scenario with the chosen settings writes only the mode and the apply |
 | spreading-off gain from eight starts | on the digital top at tt with spreading off, the answer to a 20 ps reference sine at 1.2 MHz (above the bandwidth, so in proportion to the loop gain) from start cycles 0 to 7 agrees within 1 dB; with the old reset dither it spreads over 2.0 dB |
-| spreading-off bandwidth from two starts (listed miss) | the first form of the start test: the spreading-off bandwidth at 5 and 20 ps from two start cycles within 5 %. It fails at 5 ps (1.208 against 1.276 MHz, model, tt), where the DCO's start phase alone moves the figure by about 3 %, so it prints a MISS line and is not counted |
+| gains from the calibrated fine step | band 32 from 1.5312 to 1.6688 GHz holds 239.25 and 260.75 prescaler periods in a 150-cycle gate, so the counts are 239 and 261 and the step 22 × 6.4 MHz / 1023 = 137.634 kHz; about the preload (fine 500) the curve rises 300 kHz a code. At 480 kHz and 1750 Hz the model must give kp_track 56, ki_track 52 and the feed 613800 / 22 = 27900; the local slope would give 26, counts by floor 58 and no rounding 57. A band whose ends lie within one count fails |
+| spreading-off bandwidth from two starts (listed miss) | the first form of the start test: the spreading-off bandwidth at 5 and 20 ps from two start cycles within 5 %. It failed at 5 ps (1.208 against 1.276 MHz, model, tt), where the DCO's start phase alone moves the figure by about 3 %, so it prints a MISS line and is not counted. With the calibrated fine step it passes at tt and prints a pass line, and it stays listed |
 
 ## Results
 
@@ -277,7 +295,7 @@ With the SAFF threshold of the saff bench (0 ps at tt) the model repeats the fin
 
 ### Loop settings
 
-Six attempts are recorded in runs/model/attempt-1.md to attempt-6.md. Attempts 1 to 5 were judged on the core, attempt 6 on the digital top over eight start cycles. All figures are from the model at the three schematic corners, noiseless for the transfer, with the triangle driven by the model when spreading is on.
+Seven attempts are recorded in runs/model/attempt-1.md to attempt-7.md. Attempts 1 to 5 were judged on the core, attempts 6 and 7 on the digital top over eight start cycles. Attempts 1 to 6 scaled the gains by the fine curve's local slope, attempt 7 by the calibrated fine step. All figures are from the model at the three schematic corners, noiseless for the transfer, with the triangle driven by the model when spreading is on.
 
 | Attempt | Release, stagger | Kp, Ki (Hz), IIR, dither | Bandwidth, lowest to highest (MHz) | Worst peaking (dB) | Jitter at ss, spreading on (ps) | Relock spread, bandwidth and jitter (%) |
 |---|---|---|---|---|---|---|
@@ -287,10 +305,11 @@ Six attempts are recorded in runs/model/attempt-1.md to attempt-6.md. Attempts 1
 | 4 | corrected, taps 1 and 3 | 621 k, 441, 5, 8 | 0.488 to 0.982 | 3.55 | 1.81 deterministic, 1.89 total | 5.5, 5.5 |
 | 5 | corrected, taps 1 and 3 | 470 k, 1750, 4, 10 | 0.515 to 1.184 | 1.33 | 2.64 deterministic, 2.67 total | 0.4, 4.9 |
 | 6 | corrected, taps 1 and 3, threshold dither over T/6 with spreading off | 480 k, 1750, 4, 8, as reset values | 0.529 to 1.276 (digital top, eight starts) | 2.24 | as attempt 3 | 3.4, 1.3 |
+| 7 | as attempt 6 | 504.4 k, 1741.2, 4, 8, as reset values | 0.543 to 1.295 (digital top, eight starts) | 1.93 | 2.86 deterministic, 2.97 total | 2.0, 2.1 |
 
 Totals use placeholder device noise. Attempt 1 is the first closed loop's settings and repeats the figures of row D1 of the design review (8.5 ps with spreading off, 2.2 MHz and 4.6 dB at 5 ps). The corrected release and the stagger take the deterministic jitter from 6.4 to 2.2 ps at the same gains, but the bandwidth with spreading on falls to 0.41 MHz. Raising Kp to hold 0.52 MHz brings the jitter back to 2.7 ps. A slower IIR pole (attempt 4) gets 1.9 ps at 0.52 MHz, but its pole is under the bandwidth and the spread-on cases peak at 3.2 to 3.6 dB at tt and ff. A sweep of Kp, Ki and dither at IIR shift 4 (attempt 5 is its best point) found no setting that held 0.52 MHz with less than 2.56 ps.
 
-The settings chosen are those of attempt 3: corrected release, T/2 stagger on taps 1 and 3, Kp 480 kHz and Ki 1750 Hz per unit of tap sum (kp_track 67, 68 and 73 and ki_track 62, 63 and 68 at tt, ss and ff), IIR shift 4 and dither shift 8. They hold every case above 0.52 MHz and under 1.6 dB at every corner. The jitter row is not met: the best figure with the bandwidth floor held is 2.72 ps at the slow corner with spreading on (model, placeholder noise), against 2.5 ps. Two limits of the loop window are missed as well. The spread-off 5 ps case runs at 1.2 to 1.3 MHz, over the 0.64 MHz top of the window though inside the specification's 2 MHz, and the jitter spread over the eight release states is 8 %, of the order of the estimate's own scatter between DCO start phases (6 % spreading off).
+The settings chosen were those of attempt 3: corrected release, T/2 stagger on taps 1 and 3, Kp 480 kHz and Ki 1750 Hz per unit of tap sum (kp_track 67, 68 and 73 and ki_track 62, 63 and 68 at tt, ss and ff by the local slope), IIR shift 4 and dither shift 8. They held every case above 0.52 MHz and under 1.6 dB at every corner. Attempt 7 keeps them but for the gains, now the reset registers KP_TRACK 86 and KI_TRACK 76 (504.4 kHz and 1741.2 Hz), which the calibrated fine step puts in force as kp_track 72, 72 and 76 and ki_track 63, 63 and 67 at tt, ss and ff. The jitter row is not met: the best figure with the bandwidth floor held is 2.72 ps at the slow corner with spreading on (model, placeholder noise), against 2.5 ps. Two limits of the loop window are missed as well. The spread-off 5 ps case runs at 1.2 to 1.3 MHz, over the 0.64 MHz top of the window though inside the specification's 2 MHz, and the jitter spread over the eight release states is 8 %, of the order of the estimate's own scatter between DCO start phases (6 % spreading off).
 
 For comparison, FIR mode off (every tap on mc[0], where the release as built already gives the same offsets at every start) with the stagger, Kp 280 kHz and dither shift 10 reaches 2.45 ps deterministic and 2.49 ps with placeholder noise at ss with spreading on, at 0.524 MHz and 2.7 dB, but its floor falls to 0.519 MHz at tt and 0.491 MHz at ff (model, runs/model/fir-off-ss.txt). At matched bandwidth the four-tap FIR buys little over four taps on one bit here, because the jitter is set by the threshold steps and the loop's response to them, not by the modulator's noise.
 
@@ -300,25 +319,27 @@ The chosen detector needs work outside the model. The stagger needs the analog t
 
 ### Model checks
 
-Each tap used each modulator bit exactly once: 0 violations in 23,956 captures at ss, spreading off and on (model, bits). With the release as built the eight delay-line states give 3.9 to 8.6 ps and 0.40 to 2.1 MHz, two with no −3 dB point in the sweep (model, relock, ss, attempt 1), which is the fault of row D3 of the design review. With the corrected release the bandwidth spread is 3.7 % and the jitter spread 8.2 % (attempt 3).
+Each tap used each modulator bit exactly once: 0 violations in 23,956 captures at ss, spreading off and on (model, bits). With the release as built the eight delay-line states give 3.9 to 8.6 ps and 0.40 to 2.1 MHz, two with no −3 dB point in the sweep (model, relock, ss, attempt 1), which is the fault of row D3 of the design review. With the corrected release the bandwidth spread is 3.7 % and the jitter spread 8.2 % (attempt 3). With the logic's own correction and the gains of attempt 7 the bandwidth spread is 1.08, 2.01 and 2.27 % and the jitter spread 2.56, 2.10 and 1.24 % at tt, ss and ff, with no bit-use violation at any corner (model, runs/model/attempt-7.md).
 
 ### Digital top at the three corners
 
-From the hand runs of runs/model/digital-top-threshold-dither.txt and relock-pull-in.txt, with the logic at its reset values (no register written with spreading on), on the schematic parameter files of tests/cases/model (model, tt's band values placeholders):
+From runs/model/run-rows with the logic at its reset values of attempt 7 (no register written with spreading on), on the schematic parameter files of tests/cases/model (model, tt's band values placeholders, runs/model/attempt-7.md and relock-e5.md):
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | cold_lock_us (worst of sixteen) | 21.0 | 22.5 | 20.5 | 25 |
-| relock_us (worst of eight, 20 ps rule) | no figure, 7 of 8 cases settle | no figure, 6 of 8 | no figure, 5 of 8 | 3 |
-| triangle_error_ppm (feed 20 % low and high) | 213.4 | 239.9 | 207.5 | 500 |
-| ppr_db | 15.82 | 15.95 | 15.77 | 10, 15 stretch |
+| relock_us (worst of eight) | no figure, 2 of 8 cases settle | no figure, 2 of 8 | no figure, 2 of 8 | 3 |
+| triangle_error_ppm (feed 20 % low and high) | 236.4 | 246.6 | 221.0 | 500 |
+| ppr_db | 15.83 | 15.89 | 15.83 | 10, 15 stretch |
 | monitor_error_pct | 0.0098 | 0.0098 | 0.0195 | 0.05 |
-| relock_bandwidth_spread_pct (core, eight release states) | 3.15 | 3.37 | 4.54 | 5 |
-| relock_jitter_spread_pct (core, 80,000 cycles) | 2.03 | 1.28 | 1.75 | 5 |
+| relock_bandwidth_spread_pct (core, eight release states) | 1.08 | 2.01 | 2.27 | 5 |
+| relock_jitter_spread_pct (core, 80,000 cycles) | 2.56 | 2.10 | 1.24 | 5 |
+
+Under the relock rule above, the two spreading-off cases that settle (dropout phases 2 and 3) do so 1.267 µs after the return at every corner, when lock rises, and the other six never do within the record. They fail the same rule on the same run without the dropout, from the cycle of the stop, and after the return the 32-cycle mean phase stays within 33 ps of that run's from cycle 200 on (phase 0, every corner). So the rule judges the loop's own course rather than its recovery. With spreading off the band before the dropout is 11 to 12 ps wide where it fails, and the undisturbed loop drifts 66 to 76 ps below it. With spreading on the 32-cycle mean phase carries the tracking error of the triangle, whose 600 cycles before the dropout (0.3 of a period) span about 300 ps, and the undisturbed loop goes 230 to 243 ps above that (model, runs/model/relock-e5.md). At the earlier reset values (KP_TRACK 82, scaled by the local slope), the 20 ps rule let 7, 6 and 5 of the eight cases settle at tt, ss and ff, and cold lock, the triangle error and the peak power reduction were 21.0, 22.5 and 20.5 µs, 213.4, 239.9 and 207.5 ppm and 15.82, 15.95 and 15.77 dB.
 
 Before the threshold dither and the new reset values (runs/model/digital-top-schematic.txt) cold lock took 20.8, 21.1 and 22.7 µs and 3, 5 and 5 of the eight relock cases settled.
 
-Lock is back within 1.27 to 1.80 µs of the reference's return in every relock case at every corner, but the DCO phase often does not settle within 20 ps of the undisturbed run (model, dropout, with the 20 ps rule, runs/model/relock-pull-in.txt). Where it settles, it does so 1.27 to 3.78 µs after the return. The realignment leaves the loop up to a DCO period from the point it settles on, which it slews out at about 9 ps a cycle (the integral is held meanwhile, so it no longer overshoots), and after that the two runs drift apart by ±20 to ±40 ps over hundreds of cycles (failure note on relock after the realignment). Before the threshold dither, with spreading off most cases never settled in the record, because the loop came back to a different point among the detector's threshold steps (runs/model/relock-20ps.txt). In one ff case (spreading on, dropout at cycle 5500) the taps are released within 52 ps of the old phase, and the loop then slews about 900 ps in 100 cycles before creeping back (runs/model/digital-top-experiments.txt). The release timing keys (retime_delay_ps, divider_sync_ps) are still placeholders, so these cases should be run again once the divider bench measures them. The monitor counts 3413 (ss) or 3414 against 3413.3, one count being 0.029 %.
+Lock is back within 1.27 to 1.80 µs of the reference's return in every relock case at every corner. Under the earlier 20 ps rule the DCO phase often did not settle within 20 ps of the undisturbed run (model, dropout, runs/model/relock-pull-in.txt). Where it settled, it did so 1.27 to 3.78 µs after the return. The realignment leaves the loop up to a DCO period from the point it settles on, which it slews out at about 9 ps a cycle (the integral is held meanwhile, so it no longer overshoots), and after that the two runs drift apart by ±20 to ±40 ps over hundreds of cycles (failure note on relock after the realignment). Before the threshold dither, with spreading off most cases never settled in the record, because the loop came back to a different point among the detector's threshold steps (runs/model/relock-20ps.txt). In one ff case (spreading on, dropout at cycle 5500) the taps are released within 52 ps of the old phase, and the loop then slews about 900 ps in 100 cycles before creeping back (runs/model/digital-top-experiments.txt). The release timing keys (retime_delay_ps, divider_sync_ps) are still placeholders, so these cases should be run again once the divider bench measures them. The monitor counts 3413 (ss) or 3414 against 3413.3, one count being 0.029 %.
 
 With spreading off, the lock detector's toggle rule held lock back until about 35 µs, because the FIR keeps the outer taps beyond the loop's own wander at a fixed fraction of 2/3. The rule now holds only while the fraction moves (failure note on the lock detector's toggle rule with spreading off).
 
