@@ -191,7 +191,7 @@ Those figures had the gains scaled by the fine curve's local slope. With the fin
 | bandwidth_mhz | 0.560 | 0.550 | 0.543 |
 | peaking_db | 1.91 | 1.69 | 1.93 |
 
-Every spreading-on case now lies in the window and the worst peaking is under the plan's 2 dB. With spreading off the 20 ps case runs over the window's top at every corner, by up to 7 % at tt, and no single Kp holds both ends: at KP_TRACK 82 the spreading-on floor was missed at ss while the spreading-off 20 ps case at tt was already at 0.654 MHz.
+Every spreading-on case now lies in the window and the worst peaking is under the plan's 2 dB. The calibrated step matters most on the model bench's own file at ss (runs/model/ss-model-bench.params, band 53), where it is 118.866 kHz against the local slope's 101.25 kHz. There KP_TRACK 82 fell to 0.477 MHz, under the specification's 0.5 MHz, and KP_TRACK 86 gives 0.530 MHz, 2.07 dB, and a jitter of 2.721 ps deterministic and 2.714 ps with the measured device noise, against 2.959 ps with the local slope's gains (model, runs/model/calibrated-step.md and attempt-7.md). With spreading off the 20 ps case runs over the window's top at every corner, by up to 7 % at tt, and no single Kp holds both ends: at KP_TRACK 82 the spreading-on floor was missed at ss while the spreading-off 20 ps case at tt was already at 0.654 MHz.
 
 The background gain calibration (Loop logic, Background gain calibration) is off after reset and so does not change these rows. A trim settled without a stimulus cannot bring the 5 ps and 20 ps cases together, and the block correlation running with spreading off took the 20 ps case down to 0.40 MHz (runs/model/threshold-dither-attempts.txt). `--gain-target N` turns it on with that target in the model's digital runs, `--gain-trim N` starts the trim at N/64 once the loop runs, and `--gain-settle N` lets the transfer settle the trim over N cycles without the sine before each case and start. The transfer also prints, for reference, the normalised correlation of successive half tap sums and of successive 12-cycle block sums over its measured cycles.
 
@@ -267,7 +267,7 @@ The lock rise of the whole run with the product's lock detector comes from `whol
 
 ### Model bench at the three corners
 
-The bench's own output is kept in runs/model/bench-tt.txt, bench-ss.txt and bench-ff.txt. All loop figures are from the model on the corner's schematic block benches, with the placeholders listed above.
+The bench's own output is kept in runs/model/bench-tt.txt, bench-ss.txt and bench-ff.txt. All loop figures are from the model on the corner's schematic block benches, with the placeholders listed above. These bench runs predate the calibrated fine step and attempt 7's reset Kp and were not made again with them.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

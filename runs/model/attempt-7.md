@@ -57,6 +57,25 @@ The worst peaking is in the spreading-on 5 ps case at every corner.
 
 relock_us is nan at every corner under the new relock rule, which relock-e5.md explains.
 
+## On the model bench's parameter file at ss
+
+On runs/model/ss-model-bench.params (band 53, fine step 118.866 kHz from counts 241 and 260, measured device noise) the same settings give kp_track 68 and ki_track 60 in force and these rows (raw output attempt-7-bench-params-ss.txt):
+
+| Row | KP_TRACK 82 | KP_TRACK 86 |
+|---|---|---|
+| bandwidth_mhz | 0.477 | 0.530 |
+| peaking_db | 1.32 | 2.07 |
+| spreading off, 5 ps (MHz) | 1.085 to 1.150 | 1.137 to 1.180 |
+| spreading off, 20 ps (MHz) | 0.546 to 0.563 | 0.560 to 0.580 |
+| spreading on, 5 ps (MHz) | 0.477 to 0.608 | 0.530 to 0.610 |
+| spreading on, 20 ps (MHz) | 0.502 to 0.557 | 0.530 to 0.579 |
+| jitter_deterministic_ps | 2.561 | 2.721 |
+| jitter_ps (measured noise) | 2.615 | 2.714 |
+| relock_bandwidth_spread_pct, relock_jitter_spread_pct | 3.52, 2.68 | 2.72, 1.60 |
+| triangle_error_ppm | 182.5 | 176.0 |
+
+Here every case of attempt 7 lies in the window of 0.52 to 0.64 MHz, the lowest at 0.530 MHz, and the peaking is just over the plan's 2 dB. With the gains of the local slope, 14 % higher than the calibration sets them, this file gave 2.959 ps (calibrated-step.md), the 2.96 ps of the last sign-off run.
+
 ## Result
 
-The bandwidth row is back inside 0.52 to 0.64 MHz at every corner (0.543 to 0.560 MHz) and the worst peaking is under 2 dB (1.69 to 1.93 dB). Every spreading-on case lies within the window. With spreading off the 20 ps case now runs at 0.631 to 0.687 MHz, over the window's top at all three corners (at KP_TRACK 82 only tt was over it, at 0.654 MHz), and the 5 ps case at 1.19 to 1.30 MHz as before. No single Kp holds both ends: at KP_TRACK 82 the spreading-on 5 ps case at ss was already under the floor while the spreading-off 20 ps case at tt was over the top. The jitter row at ss moves from 2.76 to 2.97 ps (placeholder noise), further from the specification's 2.5 ps.
+The bandwidth row is back inside 0.52 to 0.64 MHz at every corner (0.543 to 0.560 MHz) and the worst peaking is under 2 dB (1.69 to 1.93 dB) on the tests/cases files. On the model bench's file at ss the row is 0.530 MHz with 2.07 dB and 2.71 ps. Every spreading-on case lies within the window. With spreading off the 20 ps case now runs at 0.631 to 0.687 MHz, over the window's top at all three corners (at KP_TRACK 82 only tt was over it, at 0.654 MHz), and the 5 ps case at 1.19 to 1.30 MHz as before. No single Kp holds both ends: at KP_TRACK 82 the spreading-on 5 ps case at ss was already under the floor while the spreading-off 20 ps case at tt was over the top. The jitter row at ss moves from 2.76 to 2.97 ps (placeholder noise), further from the specification's 2.5 ps.

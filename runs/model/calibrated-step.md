@@ -36,3 +36,22 @@ On these parameter files the whole-range step is within 3 % of the local slope, 
 | monitor_error_pct | 0.0098 | 0.0098 | 0.0098 | 0.0098 | 0.0195 | 0.0195 |
 
 The digital scenarios (cold, dropout, spread, monitor) do not change, because there the logic's own calibration sets the gains from the registers, as before. The loop scenarios move by one gain step and by the feed. At ss the spreading-on 5 ps case now falls to 0.503 MHz in one of its eight starts, under the loop's window of 0.52 to 0.64 MHz though inside the specification's 0.5 MHz, so the reset gains were chosen again (attempt-7.md). The worst peaking falls at every corner, to 1.74 to 2.01 dB.
+
+## On the model bench's parameter file at ss
+
+The review's figures come from the model bench's own parameter file at ss (runs/model/ss-model-bench.params, band 53 from the dco_bands bench, measured device noise). The same rows were run on it with the same script, before and after (raw output calibrated-step-bench-params-before-ss.txt and calibrated-step-bench-params-after-ss.txt). There the preload is coarse 53, fine 531, the counts at fine 0 and 1023 are 241 and 260 (240.8 and 259.6 periods), and the fine step goes from 101.25 kHz by the local slope to 118.866 kHz, against the review's 117.6 kHz without the rounding of the counts.
+
+| Row | before | after |
+|---|---|---|
+| kp_track, ki_track in force | 76, 71 | 65, 60 |
+| bandwidth_mhz | 0.577 | 0.477 |
+| peaking_db | 2.20 | 1.32 |
+| spreading off, 5 ps (MHz) | 1.187 to 1.241 | 1.085 to 1.150 |
+| spreading off, 20 ps (MHz) | 0.603 to 0.624 | 0.546 to 0.563 |
+| spreading on, 5 ps (MHz) | 0.577 to 0.641 | 0.477 to 0.608 |
+| spreading on, 20 ps (MHz) | 0.588 to 0.611 | 0.502 to 0.557 |
+| jitter_deterministic_ps | 2.996 | 2.561 |
+| jitter_ps (measured noise) | 2.959 | 2.615 |
+| relock_bandwidth_spread_pct, relock_jitter_spread_pct | 4.25, 2.24 | 3.52, 2.68 |
+
+At the reset Kp of 480 kHz the bandwidth falls under the specification's 0.5 MHz on this file, which is the loop that was built. The digital rows (cold lock 21.369 µs, triangle error 182.5 ppm, peak power reduction 15.85 dB, monitor 0.0196 %) do not change.
