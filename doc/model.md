@@ -309,7 +309,7 @@ Seven attempts are recorded in runs/model/attempt-1.md to attempt-7.md. Attempts
 
 Totals use placeholder device noise. Attempt 1 is the first closed loop's settings and repeats the figures of row D1 of the design review (8.5 ps with spreading off, 2.2 MHz and 4.6 dB at 5 ps). The corrected release and the stagger take the deterministic jitter from 6.4 to 2.2 ps at the same gains, but the bandwidth with spreading on falls to 0.41 MHz. Raising Kp to hold 0.52 MHz brings the jitter back to 2.7 ps. A slower IIR pole (attempt 4) gets 1.9 ps at 0.52 MHz, but its pole is under the bandwidth and the spread-on cases peak at 3.2 to 3.6 dB at tt and ff. A sweep of Kp, Ki and dither at IIR shift 4 (attempt 5 is its best point) found no setting that held 0.52 MHz with less than 2.56 ps.
 
-The settings chosen were those of attempt 3: corrected release, T/2 stagger on taps 1 and 3, Kp 480 kHz and Ki 1750 Hz per unit of tap sum (kp_track 67, 68 and 73 and ki_track 62, 63 and 68 at tt, ss and ff by the local slope), IIR shift 4 and dither shift 8. They held every case above 0.52 MHz and under 1.6 dB at every corner. Attempt 7 keeps them but for the gains, now the reset registers KP_TRACK 86 and KI_TRACK 76 (504.4 kHz and 1741.2 Hz), which the calibrated fine step puts in force as kp_track 72, 72 and 76 and ki_track 63, 63 and 67 at tt, ss and ff. The jitter row is not met: the best figure with the bandwidth floor held is 2.72 ps at the slow corner with spreading on (model, placeholder noise), against 2.5 ps. Two limits of the loop window are missed as well. The spread-off 5 ps case runs at 1.2 to 1.3 MHz, over the 0.64 MHz top of the window though inside the specification's 2 MHz, and the jitter spread over the eight release states is 8 %, of the order of the estimate's own scatter between DCO start phases (6 % spreading off).
+The settings chosen were those of attempt 3: corrected release, T/2 stagger on taps 1 and 3, Kp 480 kHz and Ki 1750 Hz per unit of tap sum (kp_track 67, 68 and 73 and ki_track 62, 63 and 68 at tt, ss and ff by the local slope), IIR shift 4 and dither shift 8. They held every case above 0.52 MHz and under 1.6 dB at every corner. Attempt 7 keeps them but for the gains, now the reset registers KP_TRACK 86 and KI_TRACK 76 (504.4 kHz and 1741.2 Hz), which the calibrated fine step puts in force as kp_track 72, 72 and 76 and ki_track 63, 63 and 67 at tt, ss and ff. The jitter row is not met: the best figure with the bandwidth floor held is 2.72 ps at the slow corner with spreading on (model, placeholder noise), against 2.5 ps. With attempt 7 it is 2.97 ps on the tests/cases file (placeholder noise) and 2.71 ps on the model bench's file with the measured device noise (failure note on the gains scaled by the local slope). Two limits of the loop window are missed as well. The spread-off 5 ps case runs at 1.2 to 1.3 MHz, over the 0.64 MHz top of the window though inside the specification's 2 MHz, and the jitter spread over the eight release states is 8 %, of the order of the estimate's own scatter between DCO start phases (6 % spreading off).
 
 For comparison, FIR mode off (every tap on mc[0], where the release as built already gives the same offsets at every start) with the stagger, Kp 280 kHz and dither shift 10 reaches 2.45 ps deterministic and 2.49 ps with placeholder noise at ss with spreading on, at 0.524 MHz and 2.7 dB, but its floor falls to 0.519 MHz at tt and 0.491 MHz at ff (model, runs/model/fir-off-ss.txt). At matched bandwidth the four-tap FIR buys little over four taps on one bit here, because the jitter is set by the threshold steps and the loop's response to them, not by the modulator's noise.
 
