@@ -26,7 +26,7 @@ const char* usage =
     "           cold dropout spread monitor (the digital top)\n"
     "  --seed N              noise seed (1)\n"
     "  --kp LSB, --ki LSB    tracking gains in fine LSB per unit of tap sum (3.5, 0.015625)\n"
-    "  --kp-hz HZ, --ki-hz HZ  the same in DCO hertz, scaled by the corner's fine step\n"
+    "  --kp-hz HZ, --ki-hz HZ  the same in DCO hertz, scaled by the fine step the calibration measures\n"
     "  --kp-track N, --ki-track N  the same as the logic's registers, in 1/16 and 1/4096 LSB\n"
     "  --iir N               IIR shift (3)\n"
     "  --dither N            modulator dither shift (25)\n"
@@ -131,7 +131,7 @@ struct Context {
   Report& report;
   int coarse = 0;
   int fine = 0;
-  double fine_step = 0;
+  double fine_step = 0;   // as the calibration measures it, for the gains and the feed
 };
 
 void write_trace(const Context& c, const LoopResult& result);
@@ -207,7 +207,8 @@ void print_settings(const Context& c, const LoopConfig& config) {
   r.text("params", c.params.origin());
   r.figure("preload_coarse", c.coarse, 0);
   r.figure("preload_fine", c.fine, 0);
-  r.figure("fine_step_khz", c.fine_step / 1e3, 2);
+  r.figure("fine_step_khz", c.fine_step / 1e3, 3);
+  r.figure("feed_gain_64ths", 64 * reference_frequency / c.fine_step, 1);
   r.figure("kp_track_sixteenths", config.logic.kp_track, 0);
   r.figure("ki_track_4096ths", config.logic.ki_track, 0);
   r.figure("iir_shift", config.logic.iir_shift, 0);
@@ -889,7 +890,7 @@ const double gain_reference_step_hz = gain_reference_span * 16 * reference_frequ
 enum Address { control = 0x00, mode = 0x01, kp_track = 0x06, ki_track = 0x07, filter = 0x0a };
 
 // Reset values of those registers in sscg_digital
-const int reset_kp_track = 82, reset_ki_track = 76, reset_filter = 0x0824, reset_mode = 0x113;
+const int reset_kp_track = 86, reset_ki_track = 76, reset_filter = 0x0824, reset_mode = 0x113;
 
 // Register values for the options, as a host writes them
 struct Registers {
@@ -1018,20 +1019,28 @@ int cold(const Context& c) {
   return 0;
 }
 
-// Relock after a reference dropout with the codes held, from the reference's return. The clk
-// domain stops with the reference, so the triangle and the modulator resume where they stopped, and
-// the run is compared cycle for cycle with the same run without the dropout: the DCO phase has
-// settled once its time error differs from that run's by its mean over the last 300 cycles within
-// 20 ps. Taken alone, the time error also carries the loop's slow tracking error of the triangle,
-// 100 ps and more, which is the same in both runs.
-const double relock_band = 20e-12;
-const int relock_tail = 300;
+// Relock after a reference dropout with the codes held, timed from the reference's return by the
+// relock rule of the model's documentation. The clk domain stops with the reference, so the
+// modulator and the triangle resume where they stopped, and the grid after the return leaves the
+// missing cycles out.
 const double dropout_length = 10e-6;
-const int relock_record = 600;
+const int relock_record = 1200;
+
+// Phases and lock of cycles [from, to), the grid moved back by skipped cycles of DCO phase
+PhaseRecord phase_record(const LoopResult& result, int from, int to, double skipped) {
+  PhaseRecord record;
+  for (int n = from; n < to; ++n) {
+    record.dco_phase.push_back(result.cycles[n].dco_phase);
+    record.grid_phase.push_back(result.cycles[n].ideal_phase - skipped);
+    record.lock.push_back(result.cycles[n].lock);
+  }
+  return record;
+}
 
 int dropout(const Context& c) {
   Report& r = c.report;
-  double worst = -INFINITY;
+  const RelockRule rule;
+  std::vector<double> times;
   bool first = true;
   for (const bool spread : {false, true})
     for (int phase = 0; phase < 4; ++phase) {
@@ -1041,46 +1050,55 @@ int dropout(const Context& c) {
       if (first) print_registers(c, config), first = false;
       config.start_phase = phase / 4.0;
       const int stop = 4500 + 500 * phase;
-      LoopConfig still = config;
-      still.cycles = stop + relock_record;
       config.reference_stop = 2e-9 + (stop - 0.5) * reference_period;
       config.reference_restart = config.reference_stop + dropout_length;
       const int back = static_cast<int>(std::ceil((config.reference_restart - 2e-9) / reference_period));
       config.cycles = back + relock_record;
 
       const LoopResult result = c.loop.run(config);
-      const LoopResult reference = c.loop.run(still);
       write_trace(c, result);
       int missing = 0;
       for (const auto& record : result.cycles) missing += !record.present;
-      std::vector<double> times, difference;
-      std::vector<int> lock;
-      for (int m = 0; m < relock_record; ++m) {
-        times.push_back(m * reference_period);
-        difference.push_back(result.cycles[back + m].dco_error - reference.cycles[stop + m].dco_error);
-        lock.push_back(result.cycles[back + m].lock);
-      }
+      const double skipped = result.cycles[back].ideal_phase - result.cycles[stop].ideal_phase;
+      const PhaseRecord before = phase_record(result, stop - rule.hold, stop, 0);
+      const PhaseRecord after = phase_record(result, back, back + relock_record, skipped);
+
+      // For reference, the same rule on the same run without the dropout, from the cycle it would have stopped on
+      LoopConfig still = config;
+      still.reference_stop = still.reference_restart = NAN;
+      still.cycles = stop + relock_record;
+      const LoopResult undisturbed = c.loop.run(still);
+      const int steady = relock_cycle(phase_record(undisturbed, stop - rule.hold, stop, 0),
+                                      phase_record(undisturbed, stop, stop + relock_record, 0),
+                                      undisturbed.nominal_frequency, rule);
       if (c.options.has("trace")) {
         std::ofstream file(c.options.text("trace") + ".relock");
-        file << "cycle_after_return difference_ps lock tap_sum fine\n";
+        file << "cycle_after_return error_ps lock tap_sum fine\n" << std::fixed << std::setprecision(2);
         for (int m = 0; m < relock_record; ++m)
-          file << m << " " << difference[m] / ps << " " << lock[m] << " " << result.cycles[back + m].tap_sum << " "
-               << result.cycles[back + m].fine << "\n";
+          file << m << " " << (after.grid_phase[m] - after.dco_phase[m]) / result.nominal_frequency / ps << " "
+               << after.lock[m] << " " << result.cycles[back + m].tap_sum << " " << result.cycles[back + m].fine << "\n";
       }
       double time = NAN;
-      if (!result.cycles[stop - 1].lock || !reference.cycles[stop - 1].lock)
+      if (!result.cycles[stop - 1].lock)
         r.note("lock was not up before the dropout in " + name);
       else if (missing != back - stop || !result.cycles[back].present || result.cycles[back - 1].present)
         r.note("the dropout is not " + std::to_string(back - stop) + " cycles in " + name);
-      else
-        time = settled_time(times, lock, difference, relock_band, 0, relock_tail);
+      else {
+        const int settled = relock_cycle(before, after, result.nominal_frequency, rule);
+        if (settled >= 0) time = settled * reference_period;
+      }
       r.figure("relock_" + name + "_us", time * 1e6, 3);
-      const int rise = lock_rise_cycle(lock, relock_tail);
+      const int rise = lock_rise_cycle(after.lock, rule.hold);
       r.figure("relock_lock_only_" + name + "_us", rise < 0 ? NAN : rise * reference_period * 1e6, 3);
-      worst = std::isnan(time) || std::isnan(worst) ? NAN : std::max(worst, time);
+      // Not a row, so a run that never settles prints none rather than nan
+      std::ostringstream without;
+      without << std::fixed << std::setprecision(3) << steady * reference_period * 1e6;
+      r.text("relock_without_dropout_" + name + "_us", steady < 0 ? "none" : without.str());
+      times.push_back(time);
     }
-  r.note("10 us reference dropout after cold lock, lock up before it; timed from the reference's return");
-  r.figure("relock_us", worst * 1e6, 3);
+  r.note("10 us reference dropout after cold lock; timed from the reference's return to lock held 600 cycles, "
+         "the 32-cycle frequency within 100 ppm and the 32-cycle DCO phase back in its band from before, plus 10 ps");
+  r.figure("relock_us", latest_time(times) * 1e6, 3);
   return 0;
 }
 
@@ -1209,7 +1227,7 @@ int run_model(const std::vector<std::string>& arguments, std::ostream& out, std:
     context.fine = static_cast<int>(options.number("fine", fine));
     if (context.coarse < 0 || context.coarse > 63 || context.fine < 0 || context.fine > 1023)
       throw std::runtime_error("preload codes out of range");
-    context.fine_step = tuning.fine_step(context.coarse, context.fine);
+    context.fine_step = tuning.calibrated_fine_step(context.coarse, reference_frequency);
 
     const auto start = std::chrono::steady_clock::now();
     const std::string& scenario = arguments[0];

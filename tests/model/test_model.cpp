@@ -470,27 +470,77 @@ void peak_power_known() {
   check(throws([&] { peak_power_reduction_db(std::vector<double>(100, 0.0), rate, rbw); }), "a short record fails");
 }
 
-// Settling: lock that stays high and an error inside its band from a known sample, in either
-// order of the two conditions, and none when the record ends first
-void settling_known() {
-  const int count = 200;
-  std::vector<double> times(count), error(count);
-  std::vector<int> lock(count);
-  for (int n = 0; n < count; ++n) {
-    times[n] = n * reference_period;
-    error[n] = n < 60 ? 100e-12 : 1e-12 * (n % 2);
-    lock[n] = n >= 80;
+// Relock rule on records of known time error e(n) against a grid of 26.667 DCO cycles a reference
+// cycle at 1.6 GHz. Before the dropout e is 30 ps, then 50 ps from cycle 300, so the band is 20 to 60 ps
+PhaseRecord phase_record(const std::vector<double>& error) {
+  const double frequency = 1.6e9;
+  PhaseRecord record;
+  for (std::size_t n = 0; n < error.size(); ++n) {
+    record.grid_phase.push_back(n * (26 + 2.0 / 3));
+    record.dco_phase.push_back(record.grid_phase.back() - error[n] * frequency);
+    record.lock.push_back(1);
   }
-  near(settled_time(times, lock, error, 5e-12, 0) / reference_period, 80, 1e-9, "lock rises after the error settles");
-  for (int n = 0; n < count; ++n) lock[n] = n >= 40;
-  near(settled_time(times, lock, error, 5e-12, 0) / reference_period, 60, 1e-9, "the error settles after lock rises");
-  near(settled_time(times, lock, error, 5e-12, 10) / reference_period, 50, 1e-9, "timed from the start sample");
-  lock[150] = 0;
-  near(settled_time(times, lock, error, 5e-12, 0) / reference_period, 151, 1e-9, "a drop of lock restarts it");
-  lock[190] = 0;
-  check(std::isnan(settled_time(times, lock, error, 5e-12, 0)), "too short a settled tail gives nan");
-  error[20] = NAN;
-  check(throws([&] { settled_time(times, lock, error, 5e-12, 0); }), "a nan error fails");
+  return record;
+}
+
+void relock_known() {
+  const double f0 = 1.6e9, period = 1 / f0;
+  std::vector<double> early(600);
+  for (int n = 0; n < 600; ++n) early[n] = n < 300 ? 30e-12 : 50e-12;
+  const PhaseRecord before = phase_record(early);
+  auto settling = [&](double from, double to) {
+    std::vector<double> error(1000);
+    for (int m = 0; m < 1000; ++m) error[m] = m < 100 ? from : to;
+    return phase_record(error);
+  };
+
+  // Out of the band until cycle 100, then 40 ps; the windows that reach back over the jump carry 300 ppm
+  check(relock_cycle(before, settling(200e-12, 40e-12), f0) == 100, "settles at cycle 100");
+  check(relock_cycle(before, settling(200e-12, 40e-12 + period), f0) == 100, "a whole DCO period later is the same phase");
+  check(relock_cycle(before, settling(200e-12, 40e-12 + period / 2), f0) == -1, "half a period off never settles");
+  check(relock_cycle(before, settling(200e-12, 200e-12), f0) == -1, "never back in the band gives none");
+  check(relock_cycle(before, settling(200e-12, -40e-12), f0) == -1, "the band's sign");
+
+  // 10 ps on each side of 30 to 50 ps
+  check(relock_cycle(before, settling(200e-12, 59e-12), f0) == 100, "9 ps above the band counts");
+  check(relock_cycle(before, settling(200e-12, 61e-12), f0) == -1, "11 ps above the band does not");
+  check(relock_cycle(before, settling(200e-12, 21e-12), f0) == 100, "9 ps below the band counts");
+  check(relock_cycle(before, settling(200e-12, 19e-12), f0) == -1, "11 ps below the band does not");
+
+  // A triangle of period 64 cycles in e: 2.5 ps a cycle is 150 ppm, 0.833 ps a cycle 50 ppm, and both
+  // stay inside the band that the 150 ppm one spans before the dropout
+  auto wobble = [&](double slope, int count) {
+    std::vector<double> error(count);
+    for (int m = 0; m < count; ++m) error[m] = 40e-12 + slope * (std::abs(m % 64 - 32) - 16);
+    return error;
+  };
+  const PhaseRecord wide = phase_record(wobble(2.5e-12, 600));
+  check(relock_cycle(wide, phase_record(wobble(2.5e-12, 1000)), f0) == -1, "150 ppm fails");
+  check(relock_cycle(wide, phase_record(wobble(2.5e-12 / 3, 1000)), f0) == 0, "50 ppm passes");
+
+  // Lock low at cycle 300 restarts the hold from 301, and the record must then reach cycle 901
+  PhaseRecord dropped = settling(200e-12, 40e-12);
+  dropped.lock[300] = 0;
+  check(relock_cycle(before, dropped, f0) == 301, "a drop of lock moves the time to 301");
+  dropped.dco_phase.resize(901), dropped.grid_phase.resize(901), dropped.lock.resize(901);
+  check(relock_cycle(before, dropped, f0) == -1, "a record that ends before the hold gives none");
+
+  // Missing, short or garbled records fail
+  const PhaseRecord good = settling(200e-12, 40e-12);
+  check(throws([&] { relock_cycle(PhaseRecord(), good, f0); }), "an empty record before fails");
+  check(throws([&] { relock_cycle(before, PhaseRecord(), f0); }), "an empty record after fails");
+  check(throws([&] { relock_cycle(phase_record(std::vector<double>(599, 30e-12)), good, f0); }), "599 cycles before fail");
+  PhaseRecord garbled = good;
+  garbled.dco_phase[500] = NAN;
+  check(throws([&] { relock_cycle(before, garbled, f0); }), "a nan phase fails");
+  garbled = good;
+  garbled.lock.pop_back();
+  check(throws([&] { relock_cycle(before, garbled, f0); }), "columns of unequal length fail");
+
+  // The worst of the cases is the latest, in either order, and a case without a time makes it nan
+  check(latest_time({1.2e-6, 2.5e-6}) == 2.5e-6 && latest_time({2.5e-6, 1.2e-6}) == 2.5e-6, "the latest in either order");
+  check(std::isnan(latest_time({NAN, 1.2e-6})) && std::isnan(latest_time({1.2e-6, NAN})), "a case without a time");
+  check(std::isnan(latest_time({})), "no case");
 }
 
 // Lock rise: the first cycle of the high run that reaches the end, and none when that run is
@@ -628,7 +678,7 @@ LoopConfig digital_start(int mode_word, int cycles) {
   config.stagger = true;
   config.dco_start = 0.35e-6;
   config.cycles = cycles;
-  config.host_writes = {{50e-9, 0x06, 82}, {50e-9, 0x07, 76}, {50e-9, 0x0a, 4 | 2 << 4 | 8 << 8}, {50e-9, 0x01, mode_word},
+  config.host_writes = {{50e-9, 0x06, 86}, {50e-9, 0x07, 76}, {50e-9, 0x0a, 4 | 2 << 4 | 8 << 8}, {50e-9, 0x01, mode_word},
                         {50e-9, 0x00, 1}};
   return config;
 }
@@ -821,19 +871,65 @@ void cold_lock_spread_off() {
   check(rise > 0 && result.cycles[rise].ideal_time < 25e-6, "lock rises at cycle " + std::to_string(rise));
 }
 
+// Gains and feed from the fine step as the calibration counts it. Band 32 runs 1.5312 to 1.6688 GHz,
+// 239.25 and 260.75 prescaler periods in a 150-cycle gate, so the counts are 239 and 261 and the step
+// 22 x 6.4 MHz / 1023. The curve is 300 kHz a code about the preload (fine 500), more than twice
+// that, so the local slope gives kp 26; whole counts by floor give kp 58, none at all 57
+void calibrated_gains_known() {
+  std::string text = read_text(cases + "tt_schematic.params"), kept;
+  std::istringstream lines(text);
+  for (std::string line; std::getline(lines, line);)
+    if (line.rfind("f_c32_", 0) != 0 && line.rfind("fine_curve", 0) != 0) kept += line + "\n";
+  kept += "f_c32_0 = 1.5312\nf_c32_512 = 1.6036\nf_c32_1023 = 1.6688\n"
+          "fine_curve_coarse = 32\nfine_curve_400 = 1.5700\nfine_curve_600 = 1.6300\n";
+  const Params params = Params::parse(kept, "known counts");
+  require_keys(params);
+  const DcoTuning tuning(params);
+  const double gate = 150 / reference_frequency, step = 22 * 6.4e6 / 1023;
+  check(tuning.gate_count(32, 0, gate) == 239 && tuning.gate_count(32, 1023, gate) == 261, "counts 239 and 261");
+  near(tuning.calibrated_fine_step(32, reference_frequency), step, 0.01, "calibrated fine step");
+  near(tuning.fine_step(32, 500), 300e3, 1, "local slope at the preload");
+
+  const std::string path = "build/model/known_counts.params";
+  std::ofstream(path) << kept;
+  std::ostringstream out, error;
+  run_model({"bits", "--params", path, "--kp-hz", "480000", "--ki-hz", "1750", "--stagger", "1", "--iir", "4", "--dither", "8"},
+            out, error);
+  std::map<std::string, double> values;
+  std::istringstream printed(out.str());
+  for (std::string name, equals, value; printed >> name >> equals && std::getline(printed, value);)
+    if (equals == "=") values[name] = std::atof(value.c_str());
+  check(values.count("preload_coarse") && values["preload_coarse"] == 32 && values["preload_fine"] == 500,
+        "preload at coarse 32, fine 500: " + error.str());
+  near(values["fine_step_khz"], step / 1e3, 0.001, "printed fine step");
+  check(values["kp_track_sixteenths"] == 56, "kp_track " + std::to_string(values["kp_track_sixteenths"]) + ", expected 56");
+  check(values["ki_track_4096ths"] == 52, "ki_track " + std::to_string(values["ki_track_4096ths"]) + ", expected 52");
+  near(values["feed_gain_64ths"], 613800.0 / 22, 0.05, "feed gain, the calibration's 613800 / span");
+
+  // A band whose ends fall within one count has no fine range to scale by
+  std::string flat;
+  std::istringstream again(kept);
+  for (std::string line; std::getline(again, line);)
+    if (line.rfind("f_c5_", 0) != 0) flat += line + "\n";
+  flat += "f_c5_0 = 1.0\nf_c5_512 = 1.00005\nf_c5_1023 = 1.0001\n";
+  const Params flat_params = Params::parse(flat, "flat band");
+  const DcoTuning flat_tuning(flat_params);
+  check(throws([&] { flat_tuning.calibrated_fine_step(5, reference_frequency); }), "a band without a count of range fails");
+}
+
 // The digital scenarios print the register values a host writes, and fail on a parameter file
 // without the start-up keys they use
 void digital_scenarios() {
   std::ostringstream out, error;
-  check(run_model({"monitor", "--params", cases + "tt_schematic.params", "--stagger", "1", "--kp-hz", "480000", "--ki-hz",
-                   "1750", "--iir", "4", "--dither", "8"},
+  check(run_model({"monitor", "--params", cases + "tt_schematic.params", "--stagger", "1", "--kp-hz", "504400", "--ki-hz",
+                   "1741.2", "--iir", "4", "--dither", "8"},
                   out, error) == 0,
         "the monitor scenario runs: " + error.str());
   std::map<std::string, double> values;
   std::istringstream lines(out.str());
   for (std::string name, equals, value; lines >> name >> equals && std::getline(lines, value);)
     if (equals == "=") values[name] = std::atof(value.c_str());
-  check(values["register_kp_track"] == 82 && values["register_ki_track"] == 76, "480 kHz and 1750 Hz are registers 82 and 76");
+  check(values["register_kp_track"] == 86 && values["register_ki_track"] == 76, "504.4 kHz and 1741.2 Hz are registers 86 and 76");
   check(values["register_writes"] == 2, "only the mode and the apply differ from the reset values with spreading off");
   check(values.count("monitor_error_pct") && values["monitor_error_pct"] < 0.05, "the monitor reads within 0.05 %");
 
@@ -873,7 +969,7 @@ int main() {
       {"parameter writer of the model bench", parameter_writer},
       {"triangle error", triangle_error_known},
       {"peak power reduction", peak_power_known},
-      {"settling time", settling_known},
+      {"relock time", relock_known},
       {"lock rise", lock_rise_known},
       {"ten-cycle step correction", step_correction_known},
       {"ten-cycle step scenario", ten_step_scenario},
@@ -885,6 +981,7 @@ int main() {
       {"cold lock at the reset values alone", cold_lock_at_reset_values},
       {"spreading-off gain independent of the start", spread_off_gain_independent_of_start},
       {"digital scenarios", digital_scenarios},
+      {"gains and feed from the calibrated fine step", calibrated_gains_known},
   };
   int passed = 0, failed = 0;
   for (const auto& [name, body] : tests) {
