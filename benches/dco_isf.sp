@@ -297,33 +297,49 @@ let kick_linearity = doubled/single
 let phase_spread = vecmax(abs(kick_phase[0,23]-phase[0,23]))
 
 * Noise sources at the cycle's bias points
-* The held tank takes every device's noise current. The pair's share is what enters tank_p at 1 and
-* 10 MHz less the held coil copy's, and the tail's is what enters ct, less the same.
+* The held tank takes every device's noise current. The pair's share is what enters tank_p less the
+* held coil copy's, and the tail's is what enters ct, less the same. Each is read at seven offsets,
+* three a decade from 1 to 100 MHz, kept point after point in one vector per source.
 alter rforce_p r=1e-3
 alter rforce_n r=1e-3
 alter rforce_ct r=1e-3
-let pair_1m = vector(24)
-let pair_10m = vector(24)
-let tail_1m = vector(8)
-let tail_10m = vector(8)
-let coil_held_p_1m = 0
-let coil_held_p_10m = 0
-let coil_held_ct_1m = 0
-let coil_held_ct_10m = 0
+let count = 7
+let last = count - 1
+let offsets = vector(count)*0
+let pair_s = vector(24*count)*0
+let tail_s = vector(8*count)*0
+let coil_held_p = vector(count)*0
+let coil_held_ct = vector(count)*0
+let mean_bias_s = vector(count)*0
 let coil_held_p_carrier = 0
 let coil_loss = 0
-let mean_bias_1m = 0
-let mean_bias_10m = 0
 let mean_bias_carrier = 0
+let m = 0
 
-noise v(held_p) vforce_p dec 1 1e6 1e7
+noise v(held_p) vforce_p dec 3 1e6 1e8
 setplot previous
-let const.coil_held_p_1m[0] = onoise_spectrum[0]^2*1e6
-let const.coil_held_p_10m[0] = onoise_spectrum[1]^2*1e6
-noise v(held_ct) vforce_p dec 1 1e6 1e7
+let const.m = length(onoise_spectrum)
+if m ne count
+  echo "dco_isf: the noise sweep gave $&m offsets, not 7"
+  quit 1
+end
+let const.m = 0
+while m < count
+  let const.offsets[m] = real(frequency[m])
+  let const.coil_held_p[m] = onoise_spectrum[m]^2*1e6
+  let const.m = m + 1
+end
+if abs(offsets[0]/1e6-1) gt 1e-6 or abs(offsets[3]/1e7-1) gt 1e-6 or abs(offsets[last]/1e8-1) gt 1e-6
+  echo "dco_isf: the noise sweep does not run through 1, 10 and 100 MHz"
+  quit 1
+end
+noise v(held_ct) vforce_p dec 3 1e6 1e8
 setplot previous
-let const.coil_held_ct_1m[0] = onoise_spectrum[0]^2*1e6
-let const.coil_held_ct_10m[0] = onoise_spectrum[1]^2*1e6
+let const.m = 0
+while m < count
+  let const.coil_held_ct[m] = onoise_spectrum[m]^2*1e6
+  let const.m = m + 1
+end
 setplot const
 
 let k = 0
@@ -335,17 +351,23 @@ while k < 36
   let value = bias_ct[k]
   alter vforce_ct dc = $&value
   if k lt 24
-    noise v(tank_p,force_p) vforce_p dec 1 1e6 1e7
+    noise v(tank_p,force_p) vforce_p dec 3 1e6 1e8
     setplot previous
-    let const.pair_1m[k] = onoise_spectrum[0]^2*1e6 - coil_held_p_1m
-    let const.pair_10m[k] = onoise_spectrum[1]^2*1e6 - coil_held_p_10m
+    let const.m = 0
+    while m < count
+      let const.pair_s[k*count+m] = onoise_spectrum[m]^2*1e6 - coil_held_p[m]
+      let const.m = m + 1
+    end
     setplot const
   end
   if k ge 28
-    noise v(ct,force_ct) vforce_p dec 1 1e6 1e7
+    noise v(ct,force_ct) vforce_p dec 3 1e6 1e8
     setplot previous
-    let const.tail_1m[k-28] = onoise_spectrum[0]^2*1e6 - coil_held_ct_1m
-    let const.tail_10m[k-28] = onoise_spectrum[1]^2*1e6 - coil_held_ct_10m
+    let const.m = 0
+    while m < count
+      let const.tail_s[(k-28)*count+m] = onoise_spectrum[m]^2*1e6 - coil_held_ct[m]
+      let const.m = m + 1
+    end
     setplot const
   end
   let k = k + 1
@@ -353,7 +375,7 @@ end
 
 * Tank loss near the carrier
 * The coil's loss comes from the open copy. The banks and the buffer input are what the held tank
-* takes at the carrier beyond the pair's white noise and the held coil, at the cycle's mean bias.
+* takes at the carrier beyond the pair's 100 MHz floor and the held coil, at the cycle's mean bias.
 * That difference is printed with its sign (in pA^2/Hz) and counts only where it is positive.
 let offset = frequency + 1e6
 let offset_end = offset + 1e6
@@ -369,41 +391,134 @@ let value = mean(bias_n[0,23])
 alter vforce_n dc = $&value
 let value = mean(bias_ct[0,23])
 alter vforce_ct dc = $&value
-noise v(tank_p,force_p) vforce_p dec 1 1e6 1e7
+noise v(tank_p,force_p) vforce_p dec 3 1e6 1e8
 setplot previous
-let const.mean_bias_1m[0] = onoise_spectrum[0]^2*1e6
-let const.mean_bias_10m[0] = onoise_spectrum[1]^2*1e6
+let const.m = 0
+while m < count
+  let const.mean_bias_s[m] = onoise_spectrum[m]^2*1e6
+  let const.m = m + 1
+end
 noise v(tank_p,force_p) vforce_p lin 2 $&offset $&offset_end
 setplot previous
 let const.mean_bias_carrier[0] = onoise_spectrum[0]^2*1e6
 setplot const
-let mean_bias_flicker = (mean_bias_1m - mean_bias_10m)/(1/1e6 - 1/1e7)
-let bank_loss = mean_bias_carrier - coil_held_p_carrier - (mean_bias_10m - coil_held_p_10m - mean_bias_flicker/1e7)
+let bank_loss = mean_bias_carrier - coil_held_p_carrier - (mean_bias_s[last] - coil_held_p[last])
 
-* White and flicker parts, from S(f) = S_white*(1 + f_corner/f) through the 1 and 10 MHz points
-let pair_flicker = (pair_1m - pair_10m)/(1/1e6 - 1/1e7)
-let pair_white = pair_10m - pair_flicker/1e7
-let tail_flicker = (tail_1m - tail_10m)/(1/1e6 - 1/1e7)
-let tail_white = tail_10m - tail_flicker/1e7
-
-* A bias point with less noise at 1 MHz than at 10 MHz has no flicker to speak of. Its small
-* negative estimate is set to zero, so that the amplitude weighting below stays real.
-let pair_flicker = pair_flicker*(pair_flicker gt 0)
-let tail_flicker = tail_flicker*(tail_flicker gt 0)
+* Spectral fit
+* Each bias point's density is split into a white floor, its value at the top offset, and the
+* excess over that floor, which is baseband noise upconverted through the sensitivity's mean. The
+* excess is taken on the spectrum's envelope from the top offset down, so it is never negative
+* and a bump at a higher offset is carried down to the lower ones. The filtered tail falls faster
+* than 1/f above its pole, so no two-point 1/f fit holds for it. Each source's a_flicker is instead
+* the largest f^3 S_phi(f) of its excess over the offsets, a bound that holds at every offset.
+let count = length(offsets)
+let last = count - 1
+let given = 0
+let given = (count gt 1)*(length(pair_s) eq 24*count)*(length(tail_s) eq 8*count)
+if given eq 0
+  echo "dco_isf: the spectra do not have 24 and 8 bias points at every offset"
+  quit 1
+end
+let a_white = -1
+let a_flicker = -1
+let a_white_pair = -1
+let a_white_tail = -1
+let a_white_coil = -1
+let a_white_banks = -1
+let a_flicker_pair = -1
+let a_flicker_tail = -1
+let psd_margin_min_db = -1
+let pair_white = vector(24)*0
+let tail_white = vector(8)*0
+let pair_excess = vector(24*count)*0
+let tail_excess = vector(8*count)*0
+let pair_bound = vector(24)*0
+let tail_bound = vector(8)*0
+let k = 0
+while k < 24
+  let envelope = pair_s[k*count+last]
+  let pair_white[k] = envelope
+  let m = last
+  while m ge 0
+    let value = pair_s[k*count+m]
+    let envelope = envelope + (value-envelope)*(value gt envelope)
+    let pair_excess[k*count+m] = envelope - pair_white[k]
+    let pair_bound[k] = pair_bound[k] + (pair_excess[k*count+m]*offsets[m]-pair_bound[k])*(pair_excess[k*count+m]*offsets[m] gt pair_bound[k])
+    let m = m - 1
+  end
+  let k = k + 1
+end
+let k = 0
+while k < 8
+  let envelope = tail_s[k*count+last]
+  let tail_white[k] = envelope
+  let m = last
+  while m ge 0
+    let value = tail_s[k*count+m]
+    let envelope = envelope + (value-envelope)*(value gt envelope)
+    let tail_excess[k*count+m] = envelope - tail_white[k]
+    let tail_bound[k] = tail_bound[k] + (tail_excess[k*count+m]*offsets[m]-tail_bound[k])*(tail_excess[k*count+m]*offsets[m] gt tail_bound[k])
+    let m = m - 1
+  end
+  let k = k + 1
+end
+let lowest_pair = vecmin(pair_white)
+let lowest_tail = vecmin(tail_white)
+if lowest_pair lt 0 or lowest_tail lt 0 or coil_loss lt 0
+  echo "dco_isf: a white floor is negative (pair $&lowest_pair, tail $&lowest_tail, coil $&coil_loss A^2/Hz)"
+  quit 1
+end
 
 * Phase noise, Hajimiri's form per source
 * The pair's devices sit one on each tank side, so the tank_p figure counts twice. Coil and bank
-* losses act across the tank, through the difference of the two sides' sensitivities. Flicker is
-* taken through each source's sensitivity weighted by its own noise amplitude over the cycle.
+* losses act across the tank, through the difference of the two sides' sensitivities. The excess
+* is taken through each source's sensitivity weighted by its own noise amplitude over the cycle.
 let scale = 1/(4*pi^2*q_max^2)
 let a_white_pair = 2*mean(gamma_tank^2*pair_white*tank_weight)*24*scale
 let a_white_tail = mean(gamma_tail^2*tail_white*tail_weight)*8*scale
 let a_white_coil = isf_diff_rms^2*coil_loss*scale
 let a_white_banks = isf_diff_rms^2*bank_loss*(bank_loss gt 0)*scale
-let a_flicker_pair = 2*(mean(gamma_tank*sqrt(pair_flicker)*tank_weight)*24)^2*scale
-let a_flicker_tail = (mean(gamma_tail*sqrt(tail_flicker)*tail_weight)*8)^2*scale
+let low_pair = vector(count)*0
+let low_tail = vector(count)*0
+let m = 0
+while m < count
+  let sum_pair = 0
+  let k = 0
+  while k < 24
+    let sum_pair = sum_pair + gamma_tank[k]*sqrt(pair_excess[k*count+m])*tank_weight[k]
+    let k = k + 1
+  end
+  let sum_tail = 0
+  let k = 0
+  while k < 8
+    let sum_tail = sum_tail + gamma_tail[k]*sqrt(tail_excess[k*count+m])*tail_weight[k]
+    let k = k + 1
+  end
+  let low_pair[m] = 2*sum_pair^2*scale
+  let low_tail[m] = sum_tail^2*scale
+  let m = m + 1
+end
+let a_flicker_pair = vecmax(low_pair*offsets)
+let a_flicker_tail = vecmax(low_tail*offsets)
 let a_white = a_white_pair + a_white_tail + a_white_coil + a_white_banks
 let a_flicker = a_flicker_pair + a_flicker_tail
+
+* The model's phase PSD against the bench's own at every offset
+let psd_bench = (a_white + low_pair + low_tail)/offsets^2
+let psd_model = (a_white + a_flicker/offsets)/offsets^2
+let psd_margin_min_db = 10*log10(vecmin(psd_model/psd_bench))
+if not (a_white gt 0 and a_white lt 1e30 and a_flicker ge 0 and a_flicker lt 1e30)
+  echo "dco_isf: the fit gave a_white = $&a_white and a_flicker = $&a_flicker"
+  quit 1
+end
+if not (a_white_pair ge 0 and a_white_tail ge 0 and a_white_coil ge 0 and a_white_banks ge 0 and a_flicker_pair ge 0 and a_flicker_tail ge 0)
+  echo "dco_isf: a term of the fit is negative or missing"
+  quit 1
+end
+if not (psd_margin_min_db gt -1e-6)
+  echo "dco_isf: the fitted phase PSD falls $&psd_margin_min_db dB below the bench's own"
+  quit 1
+end
 let pn_1m = (a_white/1e12 + a_flicker/1e18)/2
 let pn_10m = (a_white/1e14 + a_flicker/1e21)/2
 let dco_pn_1mhz_dbc = 10*log10(pn_1m)
@@ -414,14 +529,36 @@ let pn_corner_hz = a_flicker/a_white
 let dco_jitter_fs = sqrt(a_white*(1/1e6 - 1/1e8) + a_flicker/2*(1/1e12 - 1/1e16))/(2*pi*frequency)*1e15
 
 * Source densities, mean over the cycle's bias points
+* Offsets 0, 3 and 6 of the sweep are 1, 10 and 100 MHz. A source's corner is that of its flicker
+* bound over its white floor.
+let pair_1m = vector(24)*0
+let pair_10m = vector(24)*0
+let tail_1m = vector(8)*0
+let tail_10m = vector(8)*0
+let k = 0
+while k < 24
+  let pair_1m[k] = pair_s[k*count]
+  let pair_10m[k] = pair_s[k*count+3]
+  let k = k + 1
+end
+let k = 0
+while k < 8
+  let tail_1m[k] = tail_s[k*count]
+  let tail_10m[k] = tail_s[k*count+3]
+  let k = k + 1
+end
 let pair_1mhz_pa_rthz = sqrt(mean(pair_1m))*1e12
 let pair_10mhz_pa_rthz = sqrt(mean(pair_10m))*1e12
-let pair_corner_mhz = mean(pair_flicker)/mean(pair_white)/1e6
+let pair_100mhz_pa_rthz = sqrt(mean(pair_white))*1e12
+let pair_corner_mhz = mean(pair_bound)/mean(pair_white)/1e6
 let tail_1mhz_pa_rthz = sqrt(mean(tail_1m))*1e12
 let tail_10mhz_pa_rthz = sqrt(mean(tail_10m))*1e12
-let tail_corner_mhz = mean(tail_flicker)/mean(tail_white)/1e6
+let tail_100mhz_pa_rthz = sqrt(mean(tail_white))*1e12
+let tail_corner_mhz = mean(tail_bound)/mean(tail_white)/1e6
 let coil_loss_pa_rthz = sqrt(coil_loss)*1e12
 let bank_loss_pa2_hz = bank_loss*1e24
+let offsets_mhz = offsets/1e6
+let psd_margin_db = 10*log10(psd_model/psd_bench)
 
 * Figures
 let kicks = 40
@@ -451,6 +588,8 @@ echo "pair_corner_mhz = $&pair_corner_mhz"
 echo "tail_1mhz_pa_rthz = $&tail_1mhz_pa_rthz"
 echo "tail_10mhz_pa_rthz = $&tail_10mhz_pa_rthz"
 echo "tail_corner_mhz = $&tail_corner_mhz"
+echo "pair_100mhz_pa_rthz = $&pair_100mhz_pa_rthz"
+echo "tail_100mhz_pa_rthz = $&tail_100mhz_pa_rthz"
 echo "coil_loss_pa_rthz = $&coil_loss_pa_rthz"
 echo "bank_loss_pa2_hz = $&bank_loss_pa2_hz"
 echo "a_white = $&a_white"
@@ -461,12 +600,14 @@ echo "a_white_coil = $&a_white_coil"
 echo "a_white_banks = $&a_white_banks"
 echo "a_flicker_pair = $&a_flicker_pair"
 echo "a_flicker_tail = $&a_flicker_tail"
+echo "psd_margin_min_db = $&psd_margin_min_db"
 echo "pn_corner_hz = $&pn_corner_hz"
 echo "dco_pn_1mhz_dbc = $&dco_pn_1mhz_dbc"
 echo "dco_pn_10mhz_dbc = $&dco_pn_10mhz_dbc"
 echo "dco_jitter_fs = $&dco_jitter_fs"
 
-* Kick table for the log
+* Kick table and phase PSD terms for the log
 print kick_phase kick_shift
+print offsets_mhz low_pair low_tail psd_margin_db
 .endc
 .end

@@ -22,7 +22,7 @@ check() {
   fi
 }
 
-# Deck from a tank netlist and the bench's kicks, analysis and kick code
+# Deck from a tank netlist and the bench's kicks, analysis and kick code, ended by the standard input
 assemble() {
   local tank=$1 deck=$2 gneg=$3
   {
@@ -32,7 +32,14 @@ assemble() {
     sed -n '/^\* Charge kicks/,/^\* Device under test/p' "$bench" | sed '$d'
     cat "$tank"
     sed -n '/^\* Analysis/,/^\* Noise sources at the cycle/p' "$bench" | sed '$d'
-    cat <<'END'
+    cat
+    echo ".endc"
+    echo ".end"
+  } > "$deck"
+}
+
+kick_figures() {
+  cat <<'END'
 let first_gamma = gamma_tank[0]
 echo "isf_rms = $&isf_rms"
 echo "isf_dc = $&isf_dc"
@@ -41,10 +48,29 @@ echo "isf_tail_rms = $&isf_tail_rms"
 echo "kick_linearity = $&kick_linearity"
 echo "first_gamma = $&first_gamma"
 echo "null_shift = $&null_shift"
-.endc
-.end
 END
-  } > "$deck"
+}
+
+# The bench's spectral fit on the ideal tank's sensitivities, with a case's spectra in place of the
+# .noise runs. Each case sets white and expected_flicker (A^2/Hz and A^2) for the ratios below. The
+# expected flicker is for exactly 0.5 cos x, so it is scaled to the cosine that the tank's own
+# isf_rms and isf_dc give, to keep the kicks' few percent out of this check.
+fit() {
+  local name=$1
+  {
+    cat "tests/cases/noise/fit_$name.sp"
+    sed -n '/^\* Spectral fit/,/^\* Source densities/p' "$bench" | sed '$d'
+    cat <<'END'
+let white_ratio = a_white_pair/(2*isf_rms^2*white*scale)
+let mean_gamma = isf_dc + sqrt(2*(isf_rms^2 - isf_dc^2))/2
+let flicker_ratio = a_flicker_pair/(expected_flicker*(mean_gamma/0.25)^2*scale)
+echo "white_ratio = $&white_ratio"
+echo "flicker_ratio = $&flicker_ratio"
+echo "a_flicker_tail = $&a_flicker_tail"
+echo "psd_margin_min_db = $&psd_margin_min_db"
+END
+  } | assemble tests/cases/noise/ideal_tank.spice "$work/fit_$name.sp" 10m
+  ngspice -b "$work/fit_$name.sp" > "$work/fit_$name.log" 2>&1
 }
 
 figure() {
@@ -52,7 +78,7 @@ figure() {
 }
 
 # Known answer: Gamma = 0.5 cos x, rms 0.354, mean 0, across the tank cos x, rms 0.707
-assemble tests/cases/noise/ideal_tank.spice "$work/ideal.sp" 10m
+kick_figures | assemble tests/cases/noise/ideal_tank.spice "$work/ideal.sp" 10m
 ngspice -b "$work/ideal.sp" > "$work/ideal.log" 2>&1
 status=$?
 check "ideal tank exit status" "$status" 0 0
@@ -65,10 +91,38 @@ check "ideal tank first kick, just after a rising crossing" "$(figure first_gamm
 check "ideal tank null kicks (rad)" "$(figure null_shift "$work/ideal.log")" -0.002 0.002
 
 # Garbled input: a tank that does not oscillate must stop the bench with an error
-assemble tests/cases/noise/dead_tank.spice "$work/dead.sp" 0
+kick_figures | assemble tests/cases/noise/dead_tank.spice "$work/dead.sp" 0
 ngspice -b "$work/dead.sp" > "$work/dead.log" 2>&1
 status=$?
 check "dead tank exit status is non-zero" "$status" 1 255
+
+# Spectral fit
+# A case's noise amplitude over the cycle goes as 1 + cos x, so on Gamma = 0.5 cos x its excess is
+# taken through a mean sensitivity of 0.25. The low-passed source sets its bound at the lowest
+# offset and the bump at 46 MHz at a high one.
+fit filtered
+check "filtered source exit status" "$?" 0 0
+check "filtered source, white floor over 2 isf_rms^2 S" "$(figure white_ratio "$work/fit_filtered.log")" 0.97 1.03
+check "filtered source, flicker bound over its known value" "$(figure flicker_ratio "$work/fit_filtered.log")" 0.95 1.05
+check "filtered source, tail without excess" "$(figure a_flicker_tail "$work/fit_filtered.log")" 0 0
+check "filtered source, model PSD over the bench's at the closest offset (dB)" "$(figure psd_margin_min_db "$work/fit_filtered.log")" 0 0.01
+
+fit bump
+check "bump at 46 MHz exit status" "$?" 0 0
+check "bump at 46 MHz, flicker bound over its known value" "$(figure flicker_ratio "$work/fit_bump.log")" 0.95 1.05
+check "bump at 46 MHz, model PSD over the bench's at the closest offset (dB)" "$(figure psd_margin_min_db "$work/fit_bump.log")" 0 0.01
+
+fit flicker
+check "1/f source exit status" "$?" 0 0
+check "1/f source, white floor over 2 isf_rms^2 S" "$(figure white_ratio "$work/fit_flicker.log")" 0.97 1.03
+check "1/f source, flicker bound over its known value" "$(figure flicker_ratio "$work/fit_flicker.log")" 0.95 1.05
+
+fit negative
+check "negative white floor exit status is non-zero" "$?" 1 255
+check "negative white floor stops with its message" "$(grep -c 'white floor is negative' "$work/fit_negative.log")" 1 1
+
+fit missing
+check "missing pair spectrum exit status is non-zero" "$?" 1 255
 
 echo "$passed passed, $failed failed"
 [[ $failed -eq 0 ]]

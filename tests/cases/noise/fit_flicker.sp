@@ -1,0 +1,25 @@
+* 1/f source into tank_p with a 1 MHz corner
+let white = 1e-22
+let knee = 1e-22*1e6
+let count = 7
+let offsets = vector(count)*0
+let pair_s = vector(24*count)*0
+let tail_s = vector(8*count)*0 + white
+let coil_loss = 0
+let bank_loss = 0
+let m = 0
+while m < count
+  let offsets[m] = 1e6*10^(m/3)
+  let m = m + 1
+end
+let k = 0
+while k < 24
+  let amplitude_k = 1 + cos(2*pi*kick_phase[k])
+  let m = 0
+  while m < count
+    let pair_s[k*count+m] = white + knee*amplitude_k^2/offsets[m]
+    let m = m + 1
+  end
+  let k = k + 1
+end
+let expected_flicker = 2*0.25^2*knee*(1 - 1e6/1e8)
