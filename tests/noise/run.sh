@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# Kick analysis of the DCO impulse sensitivity bench on tanks with a known answer.
-# The kicks and the control block are cut from benches/dco_isf.sp up to its noise section, so the
-# code under test is the bench's own. Run from the project's root.
+# Kick analysis and spectral fit of the DCO impulse sensitivity bench on tanks with a known answer.
+# The kicks, the control block up to the noise section and the fit are cut from benches/dco_isf.sp,
+# so the code under test is the bench's own. Run from the project's root.
 set -uo pipefail
 cd "$(dirname "$0")/../.."
 

@@ -281,11 +281,11 @@ The bench's own output is kept in runs/model/bench-tt.txt, bench-ss.txt and benc
 | relock spread of bandwidth and jitter (%) | 3.68, 3.06 | 3.62, 1.68 | 1.43, 8.34 |
 | CPU time of the bench (min) | 12.8 | 10.3, stopped | 11.4, stopped |
 
-At ss and ff the bench stops in stage one, so sign-off reports every model row there as not measured. run-deck counts any "failed" in a deck's log as a failed run. At ss noise_refbuf and noise_saff reach one of their operating points only through ngspice's transient operating point (gmin and source stepping fail), and at ff noise_refbuf logs "Dynamic gmin stepping failed" before true gmin stepping succeeds. The ss and ff columns above come from the same stage-one figures with the noise decks' own sign-off figures at that corner, run by hand through scripts/model-params and the model (runs/model/hand-ss.txt and hand-ff.txt, with their parameter files beside them). At ff the jitter with spreading on would be 5.62 ps, because the ISF bench gives a_flicker = 2.8 × 10⁹ rad² Hz² there, a hundred times the typical value.
+At ss and ff the bench stops in stage one, so sign-off reports every model row there as not measured. run-deck counts any "failed" in a deck's log as a failed run. At ss noise_refbuf and noise_saff reach one of their operating points only through ngspice's transient operating point (gmin and source stepping fail), and at ff noise_refbuf logs "Dynamic gmin stepping failed" before true gmin stepping succeeds. The ss and ff columns above come from the same stage-one figures with the noise decks' own sign-off figures at that corner, run by hand through scripts/model-params and the model (runs/model/hand-ss.txt and hand-ff.txt, with their parameter files beside them). At ff the jitter with spreading on would be 5.62 ps, because the ISF bench gave a_flicker = 2.8 × 10⁹ rad² Hz² there before the tail filter, a hundred times the typical value.
 
 With the redesigned DCO merged, the bench runs dco_bands in place of dco_tuning, and at tt it stops there after 16.6 CPU-minutes (runs/model/bench-tt-bands.txt). The run of band 55 at fine 1023 ends in "timestep too small" at a bank switch's body node, so the deck prints an empty f_c55_1023 and run-deck fails it. Even when it runs through, dco_bands takes 14 to 18 minutes a corner, so the bench with it and the ISF deck (6 minutes) is about 25 CPU-minutes a corner, twice its budget. On the band bench's own typical figures (an earlier hand run of the deck) the fine step at the preload is 125.6 kHz and the model's worst bandwidth falls to 0.484 MHz, in the 5 ps spreading-on case, under the specification's 0.5 MHz (model, transfer, tt, not a bench run).
 
-The measured noise makes the jitter row worse. The DCO's white FM from the ISF bench is 238 rad² Hz at tt and 410 at ss, against the 6.3 and 25 of the placeholders, and it alone adds about 1.5 ps in quadrature at tt. With every measured source the total with spreading on is 3.19 ps at tt and 3.47 ps at ss, against the specification's 2.5 ps (model, jitter, schematic noise benches).
+The measured noise makes the jitter row worse. The DCO's white FM from the ISF bench is 238 rad² Hz at tt and 410 at ss, against the 6.3 and 25 of the placeholders, and it alone adds about 1.5 ps in quadrature at tt. With every measured source the total with spreading on is 3.19 ps at tt and 3.47 ps at ss, against the specification's 2.5 ps (model, jitter, schematic noise benches). These DCO figures are from the DCO before the 0.44 MHz low-pass on its tail gate, when the bias block's noise reached the tank through the mirror. With the filter, the ISF bench gives a_white = 0.78 rad² Hz at tt and 6.5 at ss, below the placeholders, and a_flicker = 3.5 × 10³ and 6.9 × 10⁶ rad² Hz² (2.9 × 10⁸ at ff), with 89 fs and 337 fs of free-running jitter from 1 to 100 MHz (schematic, dco_isf bench). The model has not been run again with them.
 
 ### Replay of the typical transistor run
 

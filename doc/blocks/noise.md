@@ -26,7 +26,7 @@ The sensitivity is normalised as Γ(x) = Δφ q_max / q, with q_max = C_tank V_a
 
 The kicks drift a little from their nominal points over the run, so every cycle average weights each kick by half the span to its neighbours on the measured phases. An even mean biased Gamma_dc by -0.03 on an ideal tank (failure note on the impulse sensitivity mean).
 
-The kick analysis is checked by `tests/noise/run.sh` (make target test-noise in mk/noise.mk), which cuts the kicks and the control block from the bench and runs them on an ideal tank of the coil's 4.0 nH, where Γ = 0.5 cos x: isf_rms must be 0.336 to 0.372, isf_dc within ±0.02, isf_diff_rms 0.672 to 0.742, isf_tail_rms under 0.01 with ct held, kick_linearity 1.95 to 2.05, the first kick's Γ 0.45 to 0.52 and the null kicks' shift within ±2 mrad. A tank that does not oscillate must stop the bench with an error. The present version passes all nine cases. With a 10 ps step cap or with 6 % kicks and shorter lines, the held centre tap read 0.014 to 0.018 and the linearity 1.93, which is why the bench keeps 9 ps, 8 % and 16 periods a kick.
+The kick analysis is checked by `tests/noise/run.sh` (make target test-noise in mk/noise.mk), which cuts the kicks and the control block from the bench and runs them on an ideal tank of the coil's 4.0 nH, where Γ = 0.5 cos x: isf_rms must be 0.336 to 0.372, isf_dc within ±0.02, isf_diff_rms 0.672 to 0.742, isf_tail_rms under 0.01 with ct held, kick_linearity 1.95 to 2.05, the first kick's Γ 0.45 to 0.52 and the null kicks' shift within ±2 mrad. A tank that does not oscillate must stop the bench with an error. The same script checks the spectral fit (below). The present version passes all 23 cases. With a 10 ps step cap or with 6 % kicks and shorter lines, the held centre tap read 0.014 to 0.018 and the linearity 1.93, which is why the bench keeps 9 ps, 8 % and 16 periods a kick.
 
 ## DCO noise sources
 
@@ -34,22 +34,28 @@ For `.noise` the three tank nodes are held by noiseless 1 mΩ resistors to volta
 
 | Source | Node | How it is taken |
 |---|---|---|
-| pair | tank_p | at 1 and 10 MHz at each of the 24 tank points, less a held copy of the coil |
-| tail | ct | at 1 and 10 MHz at each of the 8 centre-tap points, less the held coil copy. This includes the reference diode and the bias block, which reach the tail through the mirror |
+| pair | tank_p | at seven offsets from 1 to 100 MHz, three a decade, at each of the 24 tank points, less a held copy of the coil |
+| tail | ct | at the same offsets at each of the 8 centre-tap points, less the held coil copy. This includes the tail device's own noise and that of the reference diode, the bias block and the 200 kΩ filter resistor, which reach the tail gate through the 200 kΩ and 1.8 pF low-pass (a pole at about 0.44 MHz) |
 | coil loss | across the tank | a copy of the coil with its ends held and ct open, 1 MHz from the carrier |
-| banks and buffer input | across the tank | what the held tank takes 1 MHz from the carrier beyond the pair's white noise and the held coil, at the cycle's mean bias |
+| banks and buffer input | across the tank | what the held tank takes 1 MHz from the carrier beyond the pair's 100 MHz floor and the held coil, at the cycle's mean bias |
 
-White and flicker parts of each point come from S(f) = S_white (1 + f_c/f) through its 1 and 10 MHz values. The tables give the mean over the cycle points.
+Because of the pole, the tail's noise does not follow white plus 1/f. At tt it falls from 578 to 48 pA/√Hz between 1 and 10 MHz, a factor of 145 in density, and a white-plus-1/f fit through those two points gives a negative white part (failure note on the DCO noise fit after the tail filter). The bench therefore fits every source in a form that needs no shape. The white floor of a bias point is its density at 100 MHz. The excess over the floor is taken at each offset on the spectrum's envelope from 100 MHz down, so it is never negative and a bump at a higher offset is carried down to the lower ones. The tables give the mean over the cycle points. A negative floor, a spectrum that is missing or has the wrong number of points, or a sweep that does not run through 1, 10 and 100 MHz stops the bench with an error.
 
 ## DCO phase noise
 
-Each source goes through Hajimiri's form, L(Δf) = Γ_rms² (i_n²/Δf) / (2 q_max² Δω²), with i_n²/Δf the one-sided density of a current into a node and Γ the sensitivity of that node. Cyclostationary sources are weighted point by point, as the mean of Γ(x)² S(x) for white noise and as the square of the mean of Γ(x) √S(x) for flicker, which then goes through the upconversion of the Γ_dc term. The pair has one device at each tank node, so its tank_p share counts twice. Coil and bank losses act across the tank and use isf_diff. The model takes the one-sided phase PSD
+Each source goes through Hajimiri's form, L(Δf) = Γ_rms² (i_n²/Δf) / (2 q_max² Δω²), with i_n²/Δf the one-sided density of a current into a node and Γ the sensitivity of that node. Cyclostationary sources are weighted point by point, as the mean of Γ(x)² S(x) for the white floor and as the square of the mean of Γ(x) √E(x) for the excess E, the baseband noise that goes through the upconversion of the Γ_dc term. The pair has one device at each tank node, so its tank_p share counts twice. Coil and bank losses act across the tank and use isf_diff. The bench's own phase PSD at an offset f is
+
+S_φ(f) = [Σ mean(Γ² S_white) + Σ mean(Γ √E(f))²] / (4π² q_max² f²).
+
+The model takes the one-sided phase PSD
 
 S_φ(f) = a_white/f² + a_flicker/f³, with L(f) = S_φ(f)/2,
 
-where a_white (rad² Hz) and a_flicker (rad² Hz²) are the sums over the sources, a_white = Σ mean(Γ² S_white)/(4π² q_max²) and a_flicker = Σ mean(Γ √K)²/(4π² q_max²) with K = S_white f_c. dco_jitter_fs integrates S_φ from 1 to 100 MHz, before any loop.
+where a_white (rad² Hz) is the sum of the white terms, Σ mean(Γ² S_white)/(4π² q_max²), and a_flicker (rad² Hz²) is the sum over the sources of the largest f mean(Γ √E(f))²/(4π² q_max²) over the seven offsets. For a white-plus-1/f source this is the usual flicker term, taken at 1 MHz. For the filtered tail, whose excess falls faster than 1/f, it is set at 1 MHz and lies above the bench's own PSD at the higher offsets. Either way the model's PSD is never below the bench's own at any offset from 1 to 100 MHz. The bench prints the smallest ratio of the two as psd_margin_min_db and stops with an error when it is below zero, when a term is negative or missing, or when a_white is not positive. dco_jitter_fs integrates the model's S_φ from 1 to 100 MHz, before any loop.
 
-The main assumptions: the held-node noise at each bias point is the noise of the moving circuit at that point (the devices' capacitive currents are left out), the white density at the carrier equals the one at 10 MHz for the transistors, the coil's current into ct and the tank's current into tank_p are not correlated, and the bank loss is taken as a differential source.
+The fit is checked by the same test script on the ideal tank's sensitivities, with spectra given in place of the `.noise` runs and a noise amplitude of 1 + cos x over the cycle, so that the excess goes through a mean sensitivity of 0.25. A source low-passed at 0.44 MHz and a bump at 46 MHz must each give a_flicker within 5 % of its known value (the first sets the bound at 1 MHz, the second at 46 MHz) with a margin of 0 to 0.01 dB, a 1/f source with a 1 MHz corner must give its flicker within 5 %, the white floor must be within 3 % of 2 isf_rms² S, and a negative floor and a missing pair spectrum must stop the fit.
+
+The main assumptions: the held-node noise at each bias point is the noise of the moving circuit at that point (the devices' capacitive currents are left out), the white density at the carrier is at most the one at 100 MHz for the transistors, the coil's current into ct and the tank's current into tank_p are not correlated, and the bank loss is taken as a differential source.
 
 ## Edge jitter
 
@@ -74,40 +80,45 @@ All figures are from the schematic netlists, run through `signoff sim` at each l
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| DCO frequency (GHz) | 1.584 | 1.497 | 1.654 | schematic, dco_isf bench |
-| differential amplitude (V peak) | 0.961 | 0.517 | 1.405 | schematic, dco_isf bench |
-| q_max (fC) | 2425 | 1460 | 3252 | schematic, dco_isf bench |
-| kick charge q (fC) | 194 | 117 | 260 | schematic, dco_isf bench |
-| kick_linearity (2q against q) | 1.991 | 2.024 | 2.171 | schematic, dco_isf bench |
-| isf_rms, tank_p | 0.391 | 0.390 | 0.479 | schematic, dco_isf bench |
-| isf_dc, tank_p | -0.004 | 0.051 | -0.169 | schematic, dco_isf bench |
-| isf_diff_rms, across the tank | 0.701 | 0.700 | 0.840 | schematic, dco_isf bench |
-| isf_tail_rms, ct | 0.164 | 0.126 | 0.388 | schematic, dco_isf bench |
-| isf_tail_dc, ct | -0.036 | 0.027 | -0.458 | schematic, dco_isf bench |
-| pair into tank_p at 1 MHz (pA/√Hz) | 110 | 141 | 95 | schematic, dco_isf bench |
-| pair into tank_p at 10 MHz (pA/√Hz) | 45 | 57 | 42 | schematic, dco_isf bench |
-| pair flicker corner (MHz) | 12.1 | 12.8 | 8.3 | schematic, dco_isf bench |
-| tail into ct at 1 MHz (pA/√Hz) | 2537 | 2381 | 2685 | schematic, dco_isf bench |
-| tail into ct at 10 MHz (pA/√Hz) | 1579 | 1587 | 1569 | schematic, dco_isf bench |
-| tail flicker corner (MHz) | 2.13 | 1.61 | 2.73 | schematic, dco_isf bench |
+| DCO frequency (GHz) | 1.579 | 1.487 | 1.661 | schematic, dco_isf bench |
+| differential amplitude (V peak) | 0.708 | 0.305 | 1.137 | schematic, dco_isf bench |
+| q_max (fC) | 1797 | 875 | 2610 | schematic, dco_isf bench |
+| kick charge q (fC) | 144 | 70 | 209 | schematic, dco_isf bench |
+| kick_linearity (2q against q) | 1.979 | 1.985 | 2.212 | schematic, dco_isf bench |
+| isf_rms, tank_p | 0.376 | 0.383 | 0.489 | schematic, dco_isf bench |
+| isf_dc, tank_p | 0.009 | 0.036 | -0.188 | schematic, dco_isf bench |
+| isf_diff_rms, across the tank | 0.698 | 0.721 | 0.826 | schematic, dco_isf bench |
+| isf_tail_rms, ct | 0.115 | 0.090 | 0.432 | schematic, dco_isf bench |
+| isf_tail_dc, ct | -0.0004 | 0.032 | -0.383 | schematic, dco_isf bench |
+| pair into tank_p at 1 MHz (pA/√Hz) | 124 | 122 | 94 | schematic, dco_isf bench |
+| pair into tank_p at 10 MHz (pA/√Hz) | 49 | 50 | 40 | schematic, dco_isf bench |
+| pair into tank_p at 100 MHz, its white floor (pA/√Hz) | 24 | 27 | 23 | schematic, dco_isf bench |
+| pair corner of the flicker bound (MHz) | 31.5 | 24.7 | 19.1 | schematic, dco_isf bench |
+| tail into ct at 1 MHz (pA/√Hz) | 578 | 455 | 735 | schematic, dco_isf bench |
+| tail into ct at 10 MHz (pA/√Hz) | 48 | 42 | 57 | schematic, dco_isf bench |
+| tail into ct at 100 MHz, its white floor (pA/√Hz) | 18 | 19 | 17 | schematic, dco_isf bench |
+| tail corner of the flicker bound (MHz) | 1013 | 544 | 1807 | schematic, dco_isf bench |
 | coil loss across the tank (pA/√Hz) | 6.4 | 9.7 | 4.2 | schematic, dco_isf bench |
-| banks and buffer input (pA²/Hz) | 19.1 | -123.1 | 19.5 | schematic, dco_isf bench |
-| a_white (rad² Hz) | 238.3 | 409.6 | 687.1 | schematic, dco_isf bench |
-| of which tail | 237.6 | 406.5 | 686.9 | schematic, dco_isf bench |
-| of which pair | 0.50 | 2.55 | 0.12 | schematic, dco_isf bench |
-| of which coil | 0.09 | 0.54 | 0.03 | schematic, dco_isf bench |
-| of which banks | 0.04 | 0 (negative difference) | 0.03 | schematic, dco_isf bench |
-| a_flicker (rad² Hz²) | 2.55e+07 | 2.93e+07 | 2.62e+09 | schematic, dco_isf bench |
-| of which tail | 2.55e+07 | 2.91e+07 | 2.62e+09 | schematic, dco_isf bench |
-| of which pair | 2.55e+04 | 2.17e+05 | 1.23e+04 | schematic, dco_isf bench |
-| phase noise at 1 MHz (dBc/Hz) | -98.8 | -96.6 | -87.8 | schematic, dco_isf bench |
-| phase noise at 10 MHz (dBc/Hz) | -119.2 | -116.9 | -113.2 | schematic, dco_isf bench |
-| free-running jitter, 1 to 100 MHz (fs) | 1584 | 2179 | 4293 | schematic, dco_isf bench |
-| bench wall time (s) | 292 | 269 | 352 | schematic, dco_isf bench |
+| banks and buffer input (pA²/Hz) | 6.1 | -93.3 | 4.5 | schematic, dco_isf bench |
+| a_white (rad² Hz) | 0.783 | 6.52 | 0.642 | schematic, dco_isf bench |
+| of which pair | 0.567 | 4.79 | 0.379 | schematic, dco_isf bench |
+| of which tail | 0.034 | 0.102 | 0.207 | schematic, dco_isf bench |
+| of which coil | 0.158 | 1.63 | 0.045 | schematic, dco_isf bench |
+| of which banks | 0.024 | 0 (negative difference) | 0.011 | schematic, dco_isf bench |
+| a_flicker (rad² Hz²) | 3.47e+03 | 6.88e+06 | 2.95e+08 | schematic, dco_isf bench |
+| of which tail | 785 | 6.79e+06 | 2.94e+08 | schematic, dco_isf bench |
+| of which pair | 2.68e+03 | 9.21e+04 | 3.36e+05 | schematic, dco_isf bench |
+| psd_margin_min_db, model over bench at the closest offset (dB) | 0.0002 | 0.006 | 0.001 | schematic, dco_isf bench |
+| phase noise at 1 MHz (dBc/Hz) | -124.1 | -111.7 | -98.3 | schematic, dco_isf bench |
+| phase noise at 10 MHz (dBc/Hz) | -144.1 | -134.4 | -128.2 | schematic, dco_isf bench |
+| free-running jitter, 1 to 100 MHz (fs) | 89 | 337 | 1165 | schematic, dco_isf bench |
+| bench wall time, two corners side by side (s) | 216 | 210 | 239 | schematic, dco_isf bench |
 
-At every corner the tail carries almost all of the noise, and most of the tail's noise is the bias block's, multiplied by the mirror (failure note on the DCO phase noise set by the bias block). Free-running, the DCO alone would put 1.6 ps (tt) to 2.2 ps (ss) into the 1 to 100 MHz band, against the 0.8 ps that the jitter budget allows it (SSCG architecture, Budgets). The loop high-passes this only below about 0.6 MHz, so these figures stand as they are for the band.
+The tail filter has moved the noise out of the tail. At tt the white floor is set by the pair (0.57 of 0.78 rad² Hz) and the coil, and the phase noise is white down to its corner of 4.4 kHz. At ss the tail's low-passed noise at 1 MHz still sets a_flicker (6.8 × 10⁶ of 6.9 × 10⁶ rad² Hz²), so the corner of the phase noise is near 1 MHz there. The corner of a source's flicker bound is its bound over its white floor. For the tail it is far above the band (1 GHz at tt), which only says that the filtered bias noise at 1 MHz is many times the tail device's own floor. The pair's excess falls slower than 1/f up to about 10 MHz, so its bound is set there rather than at 1 MHz.
 
-Two figures are weak. At ss the bank term comes out negative (the pair's white noise at the carrier is below its 10 MHz fit), so the banks count zero there. At ff the swing is 2.8 V peak to peak, the doubled kicks give 2.17 instead of 2, and the kick points drift by 0.11 of a cycle, so the ff sensitivities (above all isf_tail_dc, which sets a_flicker) are outside the linear range that the bench checks and must not be used until the DCO's amplitude at ff is brought down.
+Free-running, the DCO puts 89 fs (tt) and 337 fs (ss) into the 1 to 100 MHz band, against the 0.8 ps that the jitter budget allows it (SSCG architecture, Budgets). Before the tail filter the same bench gave 1.6 and 2.2 ps (failure note on the DCO phase noise set by the bias block). Because the tail's excess falls faster than 1/f above its pole, the model's PSD lies above the bench's own at the higher offsets, by up to 1.0 dB at ss and 12 dB at ff. Integrated by hand from the PSD terms that the bench prints in its log, the bench's own PSD gives 89, 320 and 911 fs at tt, ss and ff, against the 89, 337 and 1165 fs that the model is given. The loop high-passes the DCO's noise only below about 0.6 MHz, so these figures stand as they are for the band.
+
+Two figures are weak. At ss the bank term comes out negative (the pair's 100 MHz floor at the cycle's mean bias is above what the held tank takes at the carrier), so the banks count zero there. That is on the safe side, because the pair's floor then already counts more than the carrier shows. At ff the swing is 2.3 V peak to peak, the doubled kicks give 2.21 instead of 2, and the kick points drift by 0.09 of a cycle, so the ff sensitivities (above all isf_tail_dc, which sets a_flicker through the tail) are outside the linear range that the bench checks and must not be used until the DCO's amplitude at ff is brought down.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
