@@ -316,6 +316,8 @@ let coil_loss = 0
 let mean_bias_carrier = 0
 let m = 0
 
+* Loops over a noise plot keep their index in the constants plot, where the noise plot's own names
+* fall back to, so that the index is the same vector on both plots.
 noise v(held_p) vforce_p dec 3 1e6 1e8
 setplot previous
 let const.m = length(onoise_spectrum)
@@ -413,6 +415,7 @@ let bank_loss = mean_bias_carrier - coil_held_p_carrier - (mean_bias_s[last] - c
 * the largest f^3 S_phi(f) of its excess over the offsets, a bound that holds at every offset.
 let count = length(offsets)
 let last = count - 1
+* A failed let keeps the old value, so a missing spectrum leaves given at 0.
 let given = 0
 let given = (count gt 1)*(length(pair_s) eq 24*count)*(length(tail_s) eq 8*count)
 if given eq 0

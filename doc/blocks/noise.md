@@ -39,7 +39,7 @@ For `.noise` the three tank nodes are held by noiseless 1 mΩ resistors to volta
 | coil loss | across the tank | a copy of the coil with its ends held and ct open, 1 MHz from the carrier |
 | banks and buffer input | across the tank | what the held tank takes 1 MHz from the carrier beyond the pair's 100 MHz floor and the held coil, at the cycle's mean bias |
 
-Because of the pole, the tail's noise does not follow white plus 1/f. At tt it falls from 578 to 48 pA/√Hz between 1 and 10 MHz, a factor of 145 in density, and a white-plus-1/f fit through those two points gives a negative white part (failure note on the DCO noise fit after the tail filter). The bench therefore fits every source in a form that needs no shape. The white floor of a bias point is its density at 100 MHz. The excess over the floor is taken at each offset on the spectrum's envelope from 100 MHz down, so it is never negative and a bump at a higher offset is carried down to the lower ones. The tables give the mean over the cycle points. A negative floor, a spectrum that is missing or has the wrong number of points, or a sweep that does not run through 1, 10 and 100 MHz stops the bench with an error.
+Because of the pole, the tail's noise does not follow white plus 1/f. At tt it falls from 578 to 48 pA/√Hz between 1 and 10 MHz, a factor of 145 in density, and a white-plus-1/f fit through those two points gives a negative white part (failure note on the DCO noise fit after the tail filter). The bench therefore fits every source without assuming a shape for it. The white floor of a bias point is its density at 100 MHz. The excess over the floor is taken at each offset on the spectrum's envelope from 100 MHz down, so it is never negative and a bump at a higher offset is carried down to the lower ones. The tables give the mean over the cycle points. A negative floor, a spectrum that is missing or has the wrong number of points, or a sweep that does not run through 1, 10 and 100 MHz stops the bench with an error.
 
 ## DCO phase noise
 
@@ -76,7 +76,7 @@ The divider's clocked stages have no DC operating point at an edge (node a is dy
 
 ## Results
 
-All figures are from the schematic netlists, run through `signoff sim` at each locked corner (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). The DCO figures are at coarse 32 and fine 512 on the real bias. Densities are one-sided, and the noise sources' figures are means over the cycle's bias points.
+All figures are from the schematic netlists, from one run of each of the four benches through `signoff sim signoff/sscg.toml BENCH --corner tt,ss,ff` at the locked corners (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C), on the DCO with its tail filter. Two corners ran side by side, which the wall times include. The edge benches' figures are those of the run before the tail filter within a few percent (the divider's ff figure was 118 fs). The DCO figures are at coarse 32 and fine 512 on the real bias. Densities are one-sided, and the noise sources' figures are means over the cycle's bias points.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
@@ -127,17 +127,17 @@ Two figures are weak. At ss the bank term comes out negative (the pair's 100 MHz
 | refbuf clk_logic driver (fs) | 42 | 61 | 31 | schematic, noise_refbuf bench |
 | refbuf_jitter_fs, ref edge | 308 | 1159 | 404 | schematic, noise_refbuf bench |
 | refbuf_logic_jitter_fs, clk_logic edge | 310 | 1160 | 404 | schematic, noise_refbuf bench |
-| refbuf bench wall time (s) | 7 | 10 | 21 | schematic, noise_refbuf bench |
+| refbuf bench wall time (s) | 6 | 9 | 18 | schematic, noise_refbuf bench |
 | SAFF threshold noise at d (µV rms) | 1500 | 1791 | 1205 | schematic, noise_saff bench |
 | d slope at the threshold (V/ns) | 18.3 | 14.6 | 20.6 | schematic, noise_saff bench |
 | saff_jitter_fs | 82 | 122 | 59 | schematic, noise_saff bench |
-| SAFF bench wall time (s) | 34 | 47 | 152 | schematic, noise_saff bench |
-| divider out fall, 10-90 % (ps) | 187 | 1203 | 107 | schematic, noise_divider bench |
-| divider out rise, 10-90 % (ps) | 164 | 203 | 136 | schematic, noise_divider bench |
-| divider_jitter_fs, falling out | 244 | 837 | 118 | schematic, noise_divider bench |
-| divider bench wall time (s) | 44 | 35 | 41 | schematic, noise_divider bench |
+| SAFF bench wall time (s) | 33 | 40 | 142 | schematic, noise_saff bench |
+| divider out fall, 10-90 % (ps) | 198 | 1265 | 109 | schematic, noise_divider bench |
+| divider out rise, 10-90 % (ps) | 164 | 204 | 137 | schematic, noise_divider bench |
+| divider_jitter_fs, falling out | 244 | 837 | 115 | schematic, noise_divider bench |
+| divider bench wall time (s) | 43 | 43 | 36 | schematic, noise_divider bench |
 
-The reference buffer's figure is set by its Schmitt input on the 1 ns pad edge. At ss it reaches 1.16 ps, which on its own exceeds the 0.8 ps that the same budget allows the refbuf, SAFF and divider together. The divider's figure is for the falling edge, whose 10-90 % time is 1.2 ns at ss.
+The reference buffer's figure is set by its Schmitt input on the 1 ns pad edge. At ss it reaches 1.16 ps, which on its own exceeds the 0.8 ps that the same budget allows the refbuf, SAFF and divider together. The divider's figure is for the falling edge, whose 10-90 % time is 1.27 ns at ss.
 
 ## Running
 
@@ -146,4 +146,4 @@ signoff sim signoff/sscg.toml dco_isf --corner tt
 signoff sim signoff/sscg.toml noise_refbuf --corner ss
 ```
 
-The DCO bench's second transient is about 45,000 time steps, 4.5 to 6 minutes on one core (ff is the longest). The three edge benches are short transients with a handful of DC and noise analyses.
+The DCO bench takes 3.5 to 4 minutes a corner with two corners side by side (ff is the longest), most of it in the second transient. The three edge benches are short transients with a handful of DC and noise analyses.
