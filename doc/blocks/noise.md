@@ -35,7 +35,7 @@ For `.noise` the three tank nodes are held by noiseless 1 mΩ resistors to volta
 | Source | Node | How it is taken |
 |---|---|---|
 | pair | tank_p | at seven offsets from 1 to 100 MHz, three a decade, at each of the 24 tank points, less a held copy of the coil |
-| tail | ct | at the same offsets at each of the 8 centre-tap points, less the held coil copy. This includes the tail device's own noise and that of the reference diode, the bias block and the 200 kΩ filter resistor, which reach the tail gate through the 200 kΩ and 1.8 pF low-pass (a pole at about 0.44 MHz) |
+| tail | ct | at the same offsets at each of the 8 centre-tap points, less the held coil copy. This includes the tail device's own noise, and that of the reference diode, the bias block and the 200 kΩ filter resistor. Their noise reaches the tail gate only through the 200 kΩ and 1.8 pF low-pass (a pole at about 0.44 MHz) and is then multiplied by the mirror |
 | coil loss | across the tank | a copy of the coil with its ends held and ct open, 1 MHz from the carrier |
 | banks and buffer input | across the tank | what the held tank takes 1 MHz from the carrier beyond the pair's 100 MHz floor and the held coil, at the cycle's mean bias |
 
