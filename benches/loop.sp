@@ -17,10 +17,10 @@ rreset reset_source reset 1k
 venable enable_source 0 {vdd}
 renable enable_source d_en 1k
 
-* Logic
-aadc [clk_logic reset early0 early1 early2 early3] [l_clk l_reset l_e0 l_e1 l_e2 l_e3] adc
+* Logic, with tap 0 for its slip check
+aadc [clk_logic reset early0 early1 early2 early3 tap0] [l_clk l_reset l_e0 l_e1 l_e2 l_e3 l_tap0] adc
 .model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-alogic [l_clk l_reset l_e0 l_e1 l_e2 l_e3]
+alogic [l_clk l_reset l_e0 l_e1 l_e2 l_e3 l_tap0]
 + [l_mc0 l_mc1 l_mc2 l_mc3 l_ra0 l_ra1 l_ra2 l_ra3
 +  l_c0 l_c1 l_c2 l_c3 l_c4 l_c5
 +  l_f0 l_f1 l_f2 l_f3 l_f4 l_f5 l_f6 l_f7 l_f8 l_f9
@@ -65,7 +65,7 @@ rfine9 a_fine9 d_fine9 1k
 .tran 1p @END@ 0 12.5p
 .save v(xtop.ref) v(xtop.out0) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.clk_int) v(lock) i(vdd)
 + v(d_fine0) v(d_fine1) v(d_fine2) v(d_fine3) v(d_fine4) v(d_fine5) v(d_fine6) v(d_fine7) v(d_fine8) v(d_fine9)
-+ v(mc0) v(mc1) v(mc2) v(mc3) v(early0) v(early1) v(early2) v(early3)
++ v(mc0) v(mc1) v(mc2) v(mc3) v(early0) v(early1) v(early2) v(early3) v(tap0)
 
 .control
 * ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. That doubled the time points and
@@ -79,7 +79,7 @@ set wr_vecnames
 set numdgt=12
 wrdata loop.dat v(xtop.ref) v(xtop.out0) v(xtop.out1) v(xtop.out2) v(xtop.out3) v(xtop.clk_int) v(lock) i(vdd)
 + v(d_fine0) v(d_fine1) v(d_fine2) v(d_fine3) v(d_fine4) v(d_fine5) v(d_fine6) v(d_fine7) v(d_fine8) v(d_fine9)
-+ v(mc0) v(mc1) v(mc2) v(mc3) v(early0) v(early1) v(early2) v(early3)
++ v(mc0) v(mc1) v(mc2) v(mc3) v(early0) v(early1) v(early2) v(early3) v(tap0)
 echo loop_done
 .endc
 .end

@@ -97,6 +97,17 @@ xsaffn3 saff3 out3 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.395 ad=0.145 as=0.145 p
 xbalance1 out1 0 0 vdd vdd balance1 sky130_fd_sc_hd__clkinv_2
 xbalance2 out2 0 0 vdd vdd balance2 sky130_fd_sc_hd__clkinv_2
 xbalance3 out3 0 0 vdd vdd balance3 sky130_fd_sc_hd__clkinv_2
+xtap0_p1 tap0_b out0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtap0_n1 tap0_b out0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtap0_p2 tap0 tap0_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtap0_n2 tap0 tap0_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtap1_p1 tap1_b out1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtap1_n1 tap1_b out1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtap2_p1 tap2_b out2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtap2_n1 tap2_b out2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtap3_p1 tap3_b out3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtap3_n1 tap3_b out3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptap0 tap0 0 0 vddd vddd pin_tap0 sky130_fd_sc_hd__clkbuf_4
 xnreq0 realign0 0 0 vdd vdd nreq0 sky130_fd_sc_hd__inv_1
 xnreq1 realign1 0 0 vdd vdd nreq1 sky130_fd_sc_hd__inv_1
 xnreq2 realign2 0 0 vdd vdd nreq2 sky130_fd_sc_hd__inv_1
@@ -115,6 +126,11 @@ cwire_out0 out0 0 20f
 cwire_out1 out1 0 20f
 cwire_out2 out2 0 20f
 cwire_out3 out3 0 20f
+cwire_tap0 tap0 0 30f
+cwire_tap0_b tap0_b 0 1f
+cwire_tap1_b tap1_b 0 1f
+cwire_tap2_b tap2_b 0 1f
+cwire_tap3_b tap3_b 0 1f
 cwire_ibias_buf ibias_buf 0 15f
 cwire_ibias_stagger ibias_stagger 0 15f
 

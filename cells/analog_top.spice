@@ -1,7 +1,7 @@
 * Analog top of the clock generator: every block but the logic
 .subckt analog_top vdd vss en ref_in clk_logic early0 early1 early2 early3 mc0 mc1 mc2 mc3
 + realign0 realign1 realign2 realign3 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 clk_mon clk_out
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 clk_mon tap0 clk_out
 
 * Bias and reference
 xbias vdd vss en ibias_dco ibias_buf bias
@@ -41,6 +41,20 @@ xbalance1 out1 vss vss vdd vdd balance1 sky130_fd_sc_hd__clkinv_2
 xbalance2 out2 vss vss vdd vdd balance2 sky130_fd_sc_hd__clkinv_2
 xbalance3 out3 vss vss vdd vdd balance3 sky130_fd_sc_hd__clkinv_2
 
+* Tap 0 to the logic
+* The logic's slip check counts tap 0's edges. Two inverters keep its route and clock pin off out0,
+* and each other tap carries a copy of the first inverter, so the four taps stay equally loaded.
+xtap0_p1 tap0_b out0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum, about 2 fF on out0
+xtap0_n1 tap0_b out0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
+xtap0_p2 tap0 tap0_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 100 ps edge into 33 fF, as clk_mon's driver
+xtap0_n2 tap0 tap0_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same
+xtap1_p1 tap1_b out1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ balance, copy of tap 0's first inverter
+xtap1_n1 tap1_b out1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ balance
+xtap2_p1 tap2_b out2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ balance
+xtap2_n1 tap2_b out2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ balance
+xtap3_p1 tap3_b out3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ balance
+xtap3_n1 tap3_b out3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ balance
+
 * Realign retiming
 * Tap 0 is released on a reference edge and taps 1 to 3 on tap 0's output edges, so that each
 * later tap starts a whole number of DCO cycles after tap 0 (27, 53 and 80 at the fraction 2/3)
@@ -68,6 +82,11 @@ cwire_out0 out0 vss 20f              $ 200 um of met2 to the SAFF and the retimi
 cwire_out1 out1 vss 20f              $ 200 um of met2 to the SAFF, length-matched to out0
 cwire_out2 out2 vss 20f              $ 200 um of met2 to the SAFF, length-matched to out0
 cwire_out3 out3 vss 20f              $ 200 um of met2 to the SAFF, length-matched to out0
+cwire_tap0 tap0 vss 30f              $ 250 um of met2 to the logic's tap 0 clock root
+cwire_tap0_b tap0_b vss 1f           $ 10 um between the two inverters
+cwire_tap1_b tap1_b vss 1f           $ same stub on each balance inverter
+cwire_tap2_b tap2_b vss 1f           $ same
+cwire_tap3_b tap3_b vss 1f           $ same
 cwire_ibias_buf ibias_buf vss 15f    $ 150 um of met2 from the bias block
 cwire_ibias_stagger ibias_stagger vss 15f   $ 150 um of met2 from the second bias block
 .ends

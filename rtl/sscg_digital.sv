@@ -238,12 +238,11 @@ module sscg_digital (
   logic heartbeat, heartbeat_clk, heartbeat_last, alive;
   logic [3:0] beat_gap;
   logic dropout_clk, acknowledge, reference_toggle;
-  logic tap_toggle, missed_toggle, tap_clk, tap_last, tap_armed, slip;
+  logic missed_toggle, slip;
   logic core_lock;
 
   bit_sync u_heartbeat_sync (.clk(clk), .rst_n(rst_clk_n), .d(heartbeat),  .q(heartbeat_clk));
   bit_sync u_dropout_sync   (.clk(clk), .rst_n(rst_clk_n), .d(dropout),    .q(dropout_clk));
-  bit_sync u_tap_sync       (.clk(clk), .rst_n(rst_clk_n), .d(tap_toggle), .q(tap_clk));
 
   // clk_mon alive: its heartbeat changes every four clk_mon cycles
   always_ff @(posedge clk or negedge rst_clk_n)
@@ -258,24 +257,15 @@ module sscg_digital (
       alive <= beat_gap < 4'd12;
     end
 
-  // Reference toggle for clk_mon and tap 0, acknowledge of a held dropout,
-  // and the slip check: tap 0's toggle must change every cycle once the
-  // divider runs
+  // Reference toggle for clk_mon and tap 0, acknowledge of a held dropout
   always_ff @(posedge clk or negedge rst_clk_n)
     if (!rst_clk_n) begin
       reference_toggle <= 1'b0;
       acknowledge      <= 1'b0;
-      tap_last         <= 1'b0;
-      tap_armed        <= 1'b0;
     end else begin
       reference_toggle <= !reference_toggle;
       acknowledge      <= dropout_clk && !core_lock;
-      tap_last         <= tap_clk;
-      if (realign[0])            tap_armed <= 1'b0;
-      else if (tap_clk != tap_last) tap_armed <= 1'b1;
     end
-
-  assign slip = tap_armed && tap_clk == tap_last;
 
   //--------------------------------------------------------------------------
   // clk: monitor control, shared by calibration and the host
@@ -597,8 +587,15 @@ module sscg_digital (
     .tap0             (tap0),
     .rst_n            (rst_n),
     .reference_toggle (reference_toggle),
-    .tap_toggle       (tap_toggle),
     .missed_toggle    (missed_toggle)
+  );
+
+  slip_check u_slip_check (
+    .clk   (clk),
+    .tap0  (tap0),
+    .rst_n (rst_n),
+    .hold  (realign[0]),
+    .slip  (slip)
   );
 
 endmodule

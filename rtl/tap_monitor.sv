@@ -1,13 +1,11 @@
-// Flops clocked by tap 0's divider output. One toggles on every divider edge,
-// for the slip check in clk. The other compares the reference toggle at
-// successive divider edges and flips missed whenever two edges saw no
-// reference edge between them. Near lock the reference toggle changes half a
-// cycle from these edges, and the missed-cycle rule is used only then.
+// Missed-cycle check on tap 0's divider output. The reference toggle is
+// compared at successive divider edges, and missed flips whenever two edges
+// saw no reference edge between them. Near lock the reference toggle changes
+// half a cycle from these edges, and the missed-cycle rule is used only then.
 module tap_monitor (
   input  logic tap0,
   input  logic rst_n,
   input  logic reference_toggle,
-  output logic tap_toggle,
   output logic missed_toggle
 );
 
@@ -28,11 +26,9 @@ module tap_monitor (
 
   always_ff @(posedge tap0 or negedge rst_tap_n)
     if (!rst_tap_n) begin
-      tap_toggle     <= 1'b0;
       reference_last <= 1'b0;
       missed_toggle  <= 1'b0;
     end else begin
-      tap_toggle     <= !tap_toggle;
       reference_last <= reference_seen;
       if (reference_seen == reference_last) missed_toggle <= !missed_toggle;
     end

@@ -12,12 +12,14 @@ ve0 early0 0 pwl(0 0 600n 0 600.1n {vdd})
 ve1 early1 0 pwl(0 0 600n 0 600.1n {vdd})
 ve2 early2 0 0
 ve3 early3 0 0
+* tap 0 at the reference rate, rising with the reference, so the slip check sees one edge a cycle
+vtap0 tap0 0 pulse(0 {vdd} 16.667n 100p 100p 8.233n 16.667n)
 
 * Logic
-aadc [clk rst_n early0 early1 early2 early3] [d_clk d_rst d_e0 d_e1 d_e2 d_e3] adc
+aadc [clk rst_n early0 early1 early2 early3 tap0] [d_clk d_rst d_e0 d_e1 d_e2 d_e3 d_tap0] adc
 .model adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 
-alogic [d_clk d_rst d_e0 d_e1 d_e2 d_e3]
+alogic [d_clk d_rst d_e0 d_e1 d_e2 d_e3 d_tap0]
 + [d_mc0 d_mc1 d_mc2 d_mc3 d_ra0 d_ra1 d_ra2 d_ra3
 +  d_c0 d_c1 d_c2 d_c3 d_c4 d_c5
 +  d_f0 d_f1 d_f2 d_f3 d_f4 d_f5 d_f6 d_f7 d_f8 d_f9

@@ -23,8 +23,8 @@ vrst rst_n 0 pwl(0 0 70n 0 70.1n {vdd})
 arst [rst_n] [d_rst] adc
 .model adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 
-* Logic
-alogic [d_clk d_rst d_e0 d_e1 d_e2 d_e3]
+* Logic, with divider 0's output for its slip check
+alogic [d_clk d_rst d_e0 d_e1 d_e2 d_e3 d_div0]
 + [d_mc0 d_mc1 d_mc2 d_mc3 d_ra0 d_ra1 d_ra2 d_ra3
 +  d_c0 d_c1 d_c2 d_c3 d_c4 d_c5
 +  d_f0 d_f1 d_f2 d_f3 d_f4 d_f5 d_f6 d_f7 d_f8 d_f9

@@ -1,14 +1,16 @@
 // d_cosim wrapper around sscg_logic, simulation only
 module sscg_cosim (
-  input  wire [5:0]  din,
+  input  wire [6:0]  din,
   output wire [29:0] dout
 );
 
   // vlnggen maps the first node of each A-line vector to its MSB, so the
   // vectors are laid out MSB first in A-line order.
-  wire       clk   = din[5];
-  wire       rst_n = din[4];
-  wire [3:0] early = {din[0], din[1], din[2], din[3]};
+  // A-line order: clk rst_n early0..3 tap0
+  wire       clk   = din[6];
+  wire       rst_n = din[5];
+  wire [3:0] early = {din[1], din[2], din[3], din[4]};
+  wire       tap0  = din[0];
 
   // Preloads and settings, defaults overridden by preload.mem
   reg [31:0] preload [0:11];
@@ -32,8 +34,17 @@ module sscg_cosim (
   wire [3:0] mc, realign;
   wire [5:0] coarse;
   wire [9:0] fine, integral_code;
-  wire       lock, acquire, overload;
+  wire       lock, acquire, overload, slip;
   wire [3:0] tap_sum;
+
+  // Slip check on divider 0's output, as in the digital top
+  slip_check u_slip_check (
+    .clk   (clk),
+    .tap0  (tap0),
+    .rst_n (rst_n),
+    .hold  (realign[0]),
+    .slip  (slip)
+  );
 
   sscg_logic logic_core (
     .clk                (clk),
@@ -42,7 +53,7 @@ module sscg_cosim (
     .start              (1'b1),
     .realign_request    (1'b0),
     .freeze             (1'b0),
-    .slip               (1'b0),
+    .slip               (slip),
     .fir_mode           (preload[4][0]),
     .fraction           (preload[3][23:0]),
     .dither_shift       (preload[10][4:0]),

@@ -744,6 +744,10 @@ int main(int argc, char** argv) {
   cases.push_back({"bypass_lock", [&](Bench& b) { bypass_lock(b, tt); }});
   cases.push_back({"slip_fast", [&](Bench& b) { slip(b, tt, 20000); }});
   cases.push_back({"slip_slow", [&](Bench& b) { slip(b, tt, -20000); }});
+  for (const int ppm : {50000, 100000}) {
+    cases.push_back({"slip_fast_" + std::to_string(ppm), [&, ppm](Bench& b) { slip(b, tt, ppm); }});
+    cases.push_back({"slip_slow_" + std::to_string(ppm), [&, ppm](Bench& b) { slip(b, tt, -ppm); }});
+  }
   for (int tap = 0; tap < 4; ++tap)
     cases.push_back({"stuck_tap_" + std::to_string(tap), [&, tap](Bench& b) { stuck_tap(b, tt, tap); }});
   cases.push_back({"torn_write", [&](Bench& b) { torn_write(b, tt); }});
