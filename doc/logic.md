@@ -23,7 +23,8 @@ Reset is asserted asynchronously in every domain and released through that domai
 | lock_detector | clk | lock on phase and frequency, loss of lock |
 | monitor_counter | clk_mon | counts clk_mon while the gate is open, flags a void gate |
 | dropout_detector | clk_mon | quiet reference and missed cycles, held dropout, lock outputs, heartbeat |
-| tap_monitor | tap0 | tap 0 toggle and missed-cycle toggle |
+| tap_monitor | tap0 | missed-cycle toggle |
+| slip_check | tap0, clk | tap 0's edges counted in each clk cycle, a slip when there are other than one |
 
 ## Ports of sscg_digital
 
@@ -34,7 +35,7 @@ Reset is asserted asynchronously in every domain and released through that domai
 | pclk | in | 1 | host register clock |
 | rst_n | in | 1 | asynchronous reset of all domains |
 | early | in | 4 | SAFF decisions, 1 = divider edge before the reference edge |
-| tap0 | in | 1 | divider 0's retimed output |
+| tap0 | in | 1 | divider 0's retimed output, buffered in the analog top |
 | addr | in | 6 | register address |
 | wdata | in | 16 | write data, taken on a pclk edge with write high |
 | write | in | 1 | write strobe |
@@ -48,7 +49,7 @@ Reset is asserted asynchronously in every domain and released through that domai
 | cal_fail | out | 1 | calibration has given up, lock is never claimed |
 | en | out | 1 | bias and DCO enable, from the MODE register |
 
-tap0 is not among the analog top's logic ports yet. The analog top must bring out divider 0's retimed output (it already drives SAFF 0) for the slip check and the missed-cycle rule.
+The analog top brings tap0 out through a buffer of its own, so the route to the logic does not load divider 0 (analog top note).
 
 ## Clock-domain crossings
 
@@ -65,7 +66,7 @@ tap0 is not among the analog top's logic ports yet. The analog top must bring ou
 | acknowledge (dropout seen and core lock clear) | clk | clk_mon | bit_sync |
 | core lock | clk | clk_mon | bit_sync |
 | reference toggle (clk / 2) | clk | clk_mon, tap0 | bit_sync in each |
-| tap 0 toggle | tap0 | clk | bit_sync |
+| tap 0 edge count, 4-bit Gray | tap0 | clk | two flops a bit |
 | missed-cycle toggle | tap0 | clk_mon | bit_sync |
 
 The reference toggle and the heartbeat are divided down so that a 100 MHz clock can see every change of a 60 MHz one. The held data of a handshake is stable for at least two target cycles when the target copies it, so those paths can take a multicycle or false-path constraint in the flow. The lock output is the AND of the clk_mon lock flop and the clk alive flag, two flops in different domains. It is a status pin, and the AND only moves when one of them changes. clk, clk_mon, pclk and tap0 are asynchronous to each other.
@@ -213,7 +214,7 @@ Lock is judged on phase and frequency over the last 64 loop cycles, at the end o
 | integral's movement over the window | CODE_SPAN | 128 (2 LSB, in 1/64 LSB) |
 | no slip of tap 0 against the reference | | |
 
-Lock falls when the integral sits at an end, on a slip, or when the sum stays at +4 (or −4) for 32 cycles (ONE_SIDED). The window and thresholds are parameters of lock_detector for the model to size. The defaults were set on tb_lock's behavioural loop (tracking gains kp 56, ki 64, IIR shift 3) and on tb_digital. BALANCE leaves room for a feed 20 % off, which by hand arithmetic needs a mean tap sum of about one during the ramps, and CODE_SPAN for the integral's ramp in that case (about 1 LSB a window). In tb_mistrim, with the feed held 20 % low or high, lock came back 2.08 to 2.87 µs after dropouts that ended mid-ramp and then held over two periods. At the present reset values (kp 82, ki 76, IIR shift 4, dither shift 8) one of those relocks first took 3.14 µs, because the integral wound up while the loop slewed out the phase after the return and the loop rang. With the integral held during that slew (Dropout and relock) they take 1.54 to 2.61 µs (failure note on relock with the feed mistrimmed at the chosen gains). The thresholds have not been sized again at these gains. At kp 56 and ki 64 the integral can move at most 4 LSB in a window, so the code rule alone never catches a slip. The run-length rule catches slips at 20,000 ppm, where the phase turns through a reference cycle every 50 cycles and the sum stays one-sided for about 25 of them. The slip check catches fast slips: in tb_lock with the slip input tied low, a 100,000 ppm slip raised lock at cycle 65. The slip check samples a toggle of tap 0 in clk, which must change in every cycle once the divider runs.
+Lock falls when the integral sits at an end, on a slip, or when the sum stays at +4 (or −4) for 32 cycles (ONE_SIDED). The window and thresholds are parameters of lock_detector for the model to size. The defaults were set on tb_lock's behavioural loop (tracking gains kp 56, ki 64, IIR shift 3) and on tb_digital. BALANCE leaves room for a feed 20 % off, which by hand arithmetic needs a mean tap sum of about one during the ramps, and CODE_SPAN for the integral's ramp in that case (about 1 LSB a window). In tb_mistrim, with the feed held 20 % low or high, lock came back 2.08 to 2.87 µs after dropouts that ended mid-ramp and then held over two periods. At the present reset values (kp 82, ki 76, IIR shift 4, dither shift 8) one of those relocks first took 3.14 µs, because the integral wound up while the loop slewed out the phase after the return and the loop rang. With the integral held during that slew (Dropout and relock) they take 1.54 to 2.61 µs (failure note on relock with the feed mistrimmed at the chosen gains). The thresholds have not been sized again at these gains. At kp 56 and ki 64 the integral can move at most 4 LSB in a window, so the code rule alone never catches a slip. The run-length rule catches slips at 20,000 ppm, where the phase turns through a reference cycle every 50 cycles and the sum stays one-sided for about 25 of them. Faster slips keep the sum balanced and its runs short, so only the slip check catches them. In tb_lock with the slip input tied low, a 100,000 ppm slip raised lock at cycle 65, and in the logic bench with the check removed lock rose at cycle 140 at ±50,000 and ±100,000 ppm.
 
 The toggle rule catches a stuck tap, which the integrator otherwise balances with the other three. It counts over 512 cycles rather than the window because after a realignment one tap can sit on one side for several windows while the loop is locked (the release offsets of the taps differ from start to start). Its ages are kept through a hold and cleared when the loop is loaded from its preloads. The rule holds only while the fraction has moved within the last 512 cycles. At a fixed fraction such as 2/3 with spreading off, the FIR places the outer taps beyond the loop's own wander, so in a true lock they never change (tap 2 changed twice in 1000 locked cycles at ss in the model), and the rule held lock back to about 35 µs. With spreading off a stuck tap therefore no longer keeps lock low. tb_lock keeps those four cases as listed misses and checks the stuck taps again with the fraction sweeping, where each still keeps lock low.
 
@@ -226,6 +227,12 @@ The toggle rule catches a stuck tap, which the integrator otherwise balances wit
 | fraction sweeping, no tap stuck | cycle 81 |
 | sum held at +4 or −4 after lock | falls on the 32nd cycle |
 | integral saturated | never |
+
+### Slip check
+
+slip_check counts tap 0's edges in tap0 with a 4-bit counter and passes the count into clk as Gray code, two flops a bit. Only one bit changes at an edge, so a sample taken during a change still reads one of the two counts around it. Every clk cycle the check takes the difference from the count of the cycle before, which is the number of tap 0 edges in one reference cycle, two cycles back. Once the divider runs it must be exactly one. A slipping divider gives a cycle with none or two, and a divider that miscounts gives several. The check is armed by the first edge after realign[0] falls and disarmed while realign[0] is high, so a held divider and the cycles before its first edge are no slip. At lock tap 0's edges fall near the reference rising edge, half a cycle from clk's, so the sampling is clear of them. Reset releases the tap0 side after two tap 0 edges, and those edges are not counted.
+
+The check used to sample one toggle of tap 0 in clk and ask that it change every cycle. That sees zero or two edges in a cycle but reads three as one, so a divider counting about a third of its modulus would never be flagged. A 16-step count reads 0 to 15 edges as they are. No divider gives 16 in one reference cycle, because the DCO gives about 27 cycles there and the divider's first stage divides by at least 2. The same module serves sscg_digital and the d_cosim wrapper.
 
 ## Monitor
 
@@ -404,6 +411,7 @@ Every check prints `FAIL case: what` when it fails. A check that fails on the pr
 | spread_ten_periods | from the first top with lock up, ten periods with SPREAD_DEPTH written at every bottom (7864 and 8738 in turn) and applied | lock and loss of lock steady throughout; no sticky loss, refusal or timeout in STATUS; each period's bottom within 1000 of 256 × the depth written at the bottom before it; no step of the fraction larger than the triangle's |
 | bypass_lock | bypass from the codes nearest 1.6 GHz, tracking gear, spreading on | lock rises and holds (so the two cases below are not empty) |
 | slip_fast, slip_slow | as bypass_lock with the DCO 20 000 ppm fast or slow | tap 0 slips in at least 20 cycles; lock never high within 5 to 64 cycles after a slip |
+| slip_fast_50000, slip_slow_50000, slip_fast_100000, slip_slow_100000 | as slip_fast and slip_slow at 50 000 and 100 000 ppm, where the tap sum changes sign every 10 or 5 cycles and only the slip check sees the slips | as slip_fast |
 | stuck_tap_0 to _3 | as bypass_lock with that tap's SAFF stuck early from reset, 6000 cycles | lock never rises |
 | torn_write | spreading off; RATIO_LOW at cycle 2500, RATIO_HIGH at 3000, apply at 3100 | the ratio in force is only ever the old or the new one, changes once, after the apply |
 | refused_values | eight bad settings in turn, each applied, read and restored: ratio 0x333332 and 0xcccccd, depth 19201, half period 15, a spread bottom under 0.2, gate 62, gain reference 0, bypass with span preload 0 | refused (STATUS bit 9) with its cause bit, nothing waiting or busy; lock held through all of them; a valid apply afterwards accepted |
@@ -431,6 +439,7 @@ Model, sscg_digital at the commit of this text, noiseless, parameter files of th
 | dropout in a monitor gate | void; clean gate 3413 against 3413.34 |
 | ten periods with writes at the bottom | lock held, worst bottom 184 below 256 × depth, largest step 2237 |
 | bypass lock; slips at ±20 000 ppm; stuck taps | lock at 2.6 µs; 77 and 95 slipped cycles with lock never up; lock never up with any tap stuck |
+| slips at +50 000, −50 000, +100 000 and −100 000 ppm | 194, 196, 389 and 391 slipped cycles in 4000, lock never up |
 | torn write, refused values, FIR mode | changed once at cycle 3132; all eight refused with their causes; realign 496 cycles after the apply (the wait for the top), lock 1.1 µs after |
 
 The planted fault of the configuration (lock_any_tap_toggles, which asks that any tap toggled instead of every tap) makes the four stuck-tap cases fail: `failures = 4`. Each group of checks was also shown to fail on a deliberate test bug applied to a scratch copy (tests/cases/logic/bugs/).
@@ -444,6 +453,9 @@ The planted fault of the configuration (lock_any_tap_toggles, which asks that an
 | no_release_correction | 29: the tap spacing of the cold runs at tt and ff, of the dropouts and of FIR mode on (tap 2 one cycle late, or other taps after a return) |
 | ratio_unchecked | 9: refused_values, the two ratios not refused, and every later apply refused as busy |
 | reference_gap_clocks_logic, the plant clocking the logic through a dropout | 54: every dropout case (lock never falls, no STATUS flags), the void gates |
+| slip_check_removed, the slip check never flagging a slip | 4: slip_fast_50000, slip_slow_50000, slip_fast_100000 and slip_slow_100000, lock high in 227 to 287 cycles from cycle 140 on; slip_fast and slip_slow still pass on the run-length rule |
+
+`tests/logic/run-bugs.sh`, a stage of the unit tests in `scripts/test-all`, keeps slip_check_removed in that state. It runs the slip cases on the tree as it is, where they must pass, then copies rtl/, src/, mk/ and the test inputs to a temporary folder, applies the patch, builds the bench there and runs only the slip cases (`--only slip_`). Each of the four fast cases that fails counts as passed, and the script ends with `N passed, N failed`. A patch that does not apply, a build that fails or a bench without its count is a failure. It takes about 80 CPU-seconds, nearly all of it the build. The other bugs of the table are not rerun there.
 
 ## Testbenches
 
@@ -460,10 +472,11 @@ The planted fault of the configuration (lock_any_tap_toggles, which asks that an
 | tb_dropout | quiet reference, missed cycles armed by lock, hold and acknowledge, stale acknowledge, heartbeat | 0 failures, dropout 99 ns after the reference stopped |
 | tb_monitor | counts at two frequencies and two gates, void gate, dead and stopped clk_mon | 0 failures |
 | tb_reset | sscg_logic outputs never unknown once reset is asserted; sscg_digital with clk_mon and tap0 held still | 0 failures, reset_unknown_outputs = 0, cal_fail after clk_mon never starts |
+| tb_slip_check | slip_check alone: one edge a cycle, one cycle with 0, 2 or 3 edges, 20 cycles of three, tap 0 5 % and 10 % fast and slow, a held divider and its release, a dead divider; each cycle's slip against the edge count of the cycle it judges | 0 failures: one slip for each odd cycle, 20 for the 20 cycles of three, 20, 22, 38 and 45 slips over 400 tap edges at 5 % fast, 5 % slow, 10 % fast and 10 % slow (19, 21, 36 and 44 by the frequency difference alone), none around the held divider |
 | tb_sigma_delta | the modulator against its equations at 0.2 to 0.8, the dither at 2^-8, the threshold dither at every window (bit-exact, no overload, its own sum exactly between −7 and 7 level steps), runaway outside the range | 0 failures |
 | tb_loop_filter, tb_taps | loop core as before | 0 failures |
 
-We checked that the benches catch planted faults, each in a scratch copy of rtl/: apply without range checks (tb_registers, 2007 failures), any command sending the staged copy (tb_registers, 1), the missed-cycle rule armed without lock (tb_dropout, 5), no toggle rule (tb_lock, 4), no void flag (tb_monitor, 1), the search's comparison inverted (tb_band_search, 10), loss_of_lock without a reset value in clk_mon (tb_reset, 3), a monitor gate that ignores its alignment (tb_registers, 1), the T/6 window's step doubled (tb_sigma_delta, 1), the threshold dither's level added whole instead of its difference (tb_sigma_delta, 6), the threshold dither left on with spreading on (tb_registers, 1), the FILTER field taken from bits 7:6 (tb_registers, 1), the integral not held after a dropout (tb_pull_in, 3, and tb_mistrim, 1), the hold ended on the same sign instead of a turn (tb_pull_in, 3) and the hold without its time-out (tb_pull_in, 2).
+We checked that the benches catch planted faults, each in a scratch copy of rtl/: apply without range checks (tb_registers, 2007 failures), any command sending the staged copy (tb_registers, 1), the missed-cycle rule armed without lock (tb_dropout, 5), no toggle rule (tb_lock, 4), no void flag (tb_monitor, 1), the search's comparison inverted (tb_band_search, 10), loss_of_lock without a reset value in clk_mon (tb_reset, 3), a monitor gate that ignores its alignment (tb_registers, 1), the T/6 window's step doubled (tb_sigma_delta, 1), the threshold dither's level added whole instead of its difference (tb_sigma_delta, 6), the threshold dither left on with spreading on (tb_registers, 1), the FILTER field taken from bits 7:6 (tb_registers, 1), the integral not held after a dropout (tb_pull_in, 3, and tb_mistrim, 1), the hold ended on the same sign instead of a turn (tb_pull_in, 3), the hold without its time-out (tb_pull_in, 2), the slip check on the parity of the count alone, as the toggle check was (tb_slip_check, 3), a slip only for a cycle without an edge (tb_slip_check, 6), no slip ever (tb_slip_check, 10) and the check not disarmed by realign[0] (tb_slip_check, 1).
 
 ## Lint and synthesis
 
@@ -475,20 +488,19 @@ We checked that the benches catch planted faults, each in a scratch copy of rtl/
 
 - A background measure of the loop gain that holds the bandwidth within ±10 % after the calibration, in every mode and at both stimulus amplitudes. The gains are scaled once from the measured fine range, to within about one count in 18 (6 %), and then stay. With spreading off the 5 ps bandwidth is about twice the 20 ps one (Loop model, Model bench), which a trim settled without a stimulus cannot mend.
 - A tap release correction that follows the staggered taps' starting cycle per corner. tap_control corrects each tap's first k counts by round(k f) less the sum of the bits tap 0 counted before it, on the assumption that taps 1 to 3 start on the DCO edge after tap 0's counted edge (tests/rtl/tb_release.sv). With the stagger, taps 1 and 3 start half a cycle later at tt and ss and half a cycle earlier at ff.
-- A tap 0 output on the analog top. The slip and missed-cycle checks of tap_monitor need it, and the analog top does not bring it out yet.
 - A faster feed trim. The present trim moves 1/128 a period.
 - A frequency check against the monitor count in the lock detector. The slip check on tap 0 stands in for it.
 - While the monitor measures spread depth, the triangle runs 2002 cycles a period and 40 periods are averaged. The host can do this with SPREAD_HALF_PERIOD 1001 and aligned gates, but nothing averages for it.
 
 ## d_cosim wrapper
 
-The transistor loop deck runs sscg_logic, not sscg_digital. The deck starts in the tracking gear from preloaded codes, with no band search, calibration or register traffic, and it has no prescaler clock or host clock to give. sscg_logic is the part of the logic that acts during that run, and it is the same module that sscg_digital instantiates. freeze and slip are tied low in the wrapper, so lock there is judged on the tap sum, the toggles and the integral alone.
+The transistor loop deck runs sscg_logic, not sscg_digital. The deck starts in the tracking gear from preloaded codes, with no band search, calibration or register traffic, and it has no prescaler clock or host clock to give. sscg_logic is the part of the logic that acts during that run, and it is the same module that sscg_digital instantiates. The wrapper also holds a slip_check on tap0, the analog top's buffered tap 0 output, and feeds its slip to sscg_logic as the digital top does, so lock there is judged on every rule of the lock detector. freeze is tied low, because the deck has no dropout detector.
 
-`sim/sscg_cosim.v` wraps sscg_logic for ngspice's d_cosim with one input and one output vector, because vlnggen orders the ports by Verilator's header. d_cosim maps the first node of each A-line vector to the vector's MSB, and the wrapper lays the bits out so that the A-line reads in port order:
+`sim/sscg_cosim.v` wraps sscg_logic for ngspice's d_cosim with one input and one output vector, because vlnggen orders the ports by Verilator's header. d_cosim maps the first node of each A-line vector to the vector's MSB, and the wrapper lays the bits out so that the A-line reads in port order. The input vector is clk, rst_n, early[0] to early[3] and tap0:
 
 ```
 .model sscg d_cosim simulation="./sscg_cosim.so" delay=10p
-alogic [d_clk d_rst d_e0 d_e1 d_e2 d_e3]
+alogic [d_clk d_rst d_e0 d_e1 d_e2 d_e3 d_tap0]
 + [d_mc0 d_mc1 d_mc2 d_mc3 d_ra0 d_ra1 d_ra2 d_ra3
 +  d_c0 d_c1 d_c2 d_c3 d_c4 d_c5
 +  d_f0 d_f1 d_f2 d_f3 d_f4 d_f5 d_f6 d_f7 d_f8 d_f9
@@ -512,11 +524,11 @@ At time zero the wrapper reads `preload.mem` from the current folder with $readm
 | 8 | ki acquisition | 10 |
 | 9 | IIR shift | 3 |
 
-`sim/build_cosim.sh OUTDIR` builds `OUTDIR/sscg_cosim.so` with `ngspice vlnggen` from the sources, in OUTDIR. `sim/cosim_demo.sp`, run in that folder, drives clk, rst_n and early through adc_bridge and shows the release and the filter responding: realign[3] falls three cycles after realign[0], fine first moves two cycles after that, and with all taps late from then to 600 ns the fine code climbs from 512 to 526 with the preload.mem gains (kp 56, ki 64).
+`sim/build_cosim.sh OUTDIR` builds `OUTDIR/sscg_cosim.so` with `ngspice vlnggen` from the sources, in OUTDIR. `sim/cosim_demo.sp`, run in that folder, drives clk, rst_n, early and a tap0 at the reference rate through adc_bridge and shows the release and the filter responding: realign[3] falls three cycles after realign[0], fine first moves two cycles after that, and with all taps late from then to 600 ns the fine code climbs from 512 to 526 with the preload.mem gains (kp 56, ki 64).
 
 ## Behavioural closed loop
 
-`sim/run_loop.sh OUTDIR [OFFSET_PPM STEP_PS START_DEG]` builds the logic and `sim/loop_dividers.v`, then runs `sim/loop_behavioural.sp` through the same case as the transistor loop (170 reference cycles, tracking gear, preloaded code 512, a 250 ps reference phase step at cycle 24; the transistor bench now runs 80 cycles with a 100 ps step at cycle 8). The DCO is a d_osc at 1.6 GHz + (fine - fine0) × 94 kHz, with fine0 set so that code 512 is OFFSET_PPM fast, and it starts at START_DEG of its cycle. The four dividers are behavioural 26/27 counters in a second Verilated library that capture mc on their own output edge and retime realign like the analog top. Four d_dff detectors are clocked by a 60 MHz PWL reference, whose edges from cycle 24 on are delayed by STEP_PS. With LOOP_REUSE=1 the libraries already in OUTDIR are kept. The run takes about 25 s.
+`sim/run_loop.sh OUTDIR [OFFSET_PPM STEP_PS START_DEG]` builds the logic and `sim/loop_dividers.v`, then runs `sim/loop_behavioural.sp` through the same case as the transistor loop (170 reference cycles, tracking gear, preloaded code 512, a 250 ps reference phase step at cycle 24; the transistor bench now runs 80 cycles with a 100 ps step at cycle 8). The DCO is a d_osc at 1.6 GHz + (fine - fine0) × 94 kHz, with fine0 set so that code 512 is OFFSET_PPM fast, and it starts at START_DEG of its cycle. The four dividers are behavioural 26/27 counters in a second Verilated library that capture mc on their own output edge and retime realign like the analog top, and divider 0's output is also the logic's tap0. Four d_dff detectors are clocked by a 60 MHz PWL reference, whose edges from cycle 24 on are delayed by STEP_PS. With LOOP_REUSE=1 the libraries already in OUTDIR are kept. The run takes about 25 s.
 
 The script reads the waveforms with loopmeas, as the transistor bench does, and prints its figures (lock, slips, the last-32-cycle frequency from DCO edges). The tap-averaged phase still carries the modulator's pattern of ±100 ps or more, so loopmeas' settling figure (30 ps band on the raw tap average) never settles here. The deck therefore also prints `dco_settle_cycles`, the cycles after the step until the DCO's own phase error (the tap average less the modulator's share) stays within 20 ps of its mean over the last 32 cycles.
 

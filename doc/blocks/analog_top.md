@@ -1,6 +1,6 @@
 # Analog top
 
-The analog top holds every block but the logic: the bias, the reference buffer, the DCO with its coil, two CML-to-CMOS buffers, the four taps of the phase detector with their realign retiming, and the monitor prescaler. It is a wiring level with no devices of its own apart from kit cells, and the decks include it above the leaf cells. Every logic output enters through a kit buffer in the logic, so the ports below are those of the logic's pins.
+The analog top holds every block but the logic: the bias, the reference buffer, the DCO with its coil, two CML-to-CMOS buffers, the four taps of the phase detector with their realign retiming, and the monitor prescaler. It is a wiring level, and the decks include it above the leaf cells. Its only devices besides kit cells are the buffer that takes tap 0 to the logic and the three inverters that balance it. Every logic output enters through a kit buffer in the logic, so the ports below are those of the logic's pins.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -13,6 +13,7 @@ The analog top holds every block but the logic: the bias, the reference buffer, 
 | realign[3:0] | in | high holds a tap's divider |
 | coarse[5:0], fine[9:0] | in | DCO codes |
 | clk_mon | out | DCO clock divided by 16 |
+| tap0 | out | divider 0's output, buffered, for the logic's slip check and missed-cycle rule |
 | clk_out | out | PHY clock |
 
 ## Taps
@@ -20,6 +21,12 @@ The analog top holds every block but the logic: the bias, the reference buffer, 
 Each tap is a 26/27 divider followed by a sense-amplifier flip-flop. The divider counts its clock, takes its mc bit on its own output edge and moves its output on a falling clock edge. The SAFF samples that output on the rising edge of ref and reports early. The logic sums the four decisions half a reference cycle later.
 
 Taps 0 and 2 count clk_int, the loop clock of the main buffer. Taps 1 and 3 count clk_stagger, which comes from a second buffer and is in antiphase with clk_int. Their edges therefore land half a DCO period after those of taps 0 and 2 with the same count.
+
+## Tap 0 to the logic
+
+The logic counts tap 0's edges in its slip check and samples the reference toggle on them for the missed-cycle rule (Loop logic). out0 already drives SAFF 0, the three realign flops and their route, so a second route of 250 µm and the logic's clock pin would skew tap 0 against the other taps. tap0 is therefore driven by two inverters. The first is of minimum size and puts about 2 fF on out0. The second (4/2 µm) gives a 100 ps edge into the route and the logic's clock root, estimated at 30 fF and a clkbuf_4 pin, as the prescaler's output does for clk_mon. Each of out1 to out3 carries a copy of the first inverter, so the four tap outputs keep the same load. The loop deck loads tap0 with a sky130_fd_sc_hd__clkbuf_4, as it does clk_logic and clk_mon.
+
+The added 2 fF is about 5 % of a tap output's load. It delays all four tap edges alike, by a few picoseconds from the divider's 35 fF at 60 ps edges (an estimate, not measured), and the realign flops' clock with them.
 
 ## Realign retiming
 
