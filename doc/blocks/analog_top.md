@@ -26,7 +26,7 @@ Taps 0 and 2 count clk_int, the loop clock of the main buffer. Taps 1 and 3 coun
 
 The logic counts tap 0's edges in its slip check and samples the reference toggle on them for the missed-cycle rule (Loop logic). out0 already drives SAFF 0, the three realign flops and their route, so a second route of 250 µm and the logic's clock pin would skew tap 0 against the other taps. tap0 is therefore driven by two inverters. The first is of minimum size and puts about 2 fF on out0. The second (4/2 µm) gives a 100 ps edge into the route and the logic's clock root, estimated at 30 fF and a clkbuf_4 pin, as the prescaler's output does for clk_mon. Each of out1 to out3 carries a copy of the first inverter, so the four tap outputs keep the same load. The loop deck loads tap0 with a sky130_fd_sc_hd__clkbuf_4, as it does clk_logic and clk_mon.
 
-The added 2 fF is about 5 % of a tap output's load. It delays all four tap edges alike, by a few picoseconds from the divider's 35 fF at 60 ps edges (an estimate, not measured), and the realign flops' clock with them.
+The added 2 fF is about 5 % of a tap output's load. It delays all four tap edges alike, by an estimated 3 ps at 60 ps edges, and the realign flops' clock with them, which takes those picoseconds from tap 2's release margin. This delay has not been measured.
 
 ## Realign retiming
 
@@ -66,3 +66,5 @@ Testbench (stagger): the analog top's netlist from the bias to the flip-flops, w
 Each corner runs at both temperature ends at its own supply and passives. Every point now has its figures. Three things stood in the way before: the tap dividers at tt and -40 °C, which count since the divider got its release synchroniser (see the note on the short first pulse, the cold tt case itself was not traced further), the testbench's nodesets on the buffer inputs at ff and -40 °C (see the note on the stagger testbench's operating point), and a run that ended before the staggered taps' first edges at ss and -40 °C (see the note on the short stagger run). The tap figures sit 1.0 to 1.4 % from half a period. Up to 0.33 % of that is between the two clocks, and the rest is the load difference left between tap 0 and the other taps and the synchroniser's clock inverter. Tap 1 now lands half a cycle after tap 0 at every point, so the whole-cycle sign change at ff that the note on the staggered taps' release cycle describes is gone with the synchroniser.
 
 The stagger costs the second buffer and its bias block, 1.9 mW at tt and 125 °C in the table above. The buffer's own PHY chain still switches its stub and accounts for part of that. A cml2cmos variant without the PHY chain would save it, but the leaf cell keeps one design for both buffers so that their loop-clock paths match. The power figures include driving clk_stagger's dividers and route, not the dividers themselves.
+
+The table predates the tap 0 buffer, which the stagger testbench now carries as the analog top does. With it the testbench at tt gave a worst stagger error of 1.06 % at -40 °C and 1.27 % at 125 °C, tap 1 0.504 and 0.505 cycles after tap 0, and no missing edge (schematic, `signoff sim signoff/sscg.toml stagger --corner tt --at temp=-40,125`). The commit before the buffer gave 1.267 % and 0.505 cycles at tt and 125 °C in the same testbench, so the buffer and its balance inverters move the stagger by less than 0.01 % of half a period. The clock path's power rose by 7.5 µW, the tap0 driver's share. The ss and ff points were not run again.
