@@ -553,6 +553,6 @@ Lock rose at cycle 76 and stayed high in every run, with no slip. These twelve r
 
 With the present lock detector the deck's default case (300 ppm, 250 ps, start 0°) raised lock at cycle 124, after the DCO's phase had settled (cycle 97), with 18 ppm over the last 32 cycles and no slip. Three cases with 100 ps steps (0 ppm at 0°, 300 ppm at 137.5°, -300 ppm and -100 ps at 275°) raised lock at cycles 76, 108 and 76. The detector now needs a settled phase and a whole passing window, so a transistor run of about 80 cycles with its step at cycle 8 can end before lock rises, and the loop bench's length has to allow for it.
 
-With the slip check fed from divider 0 in the wrapper, the default case (`make behavioural`) still raised lock at cycle 124 and held it, with 4.7 ppm over the last 32 cycles and no slip. With the DCO 50,000 ppm fast at code 512 (`sim/run_loop.sh OUTDIR 50000 250 0`), beyond the fine range, the taps slipped in 32 cycles and lock never rose. The same case with the slip check removed (the deliberate test bug slip_check_removed applied to a copy) raised lock at cycle 76 and held it to the end, so the wrapper's check is what keeps lock low there.
+With the slip check fed from divider 0 in the wrapper, the default case (`make behavioural`) still raised lock at cycle 124 and held it, with 4.7 ppm over the last 32 cycles and no slip. With the DCO 50,000 ppm fast at code 512 (`sim/run_loop.sh OUTDIR 50000 250 0`), beyond the fine range, loopmeas counted 32 slips over the four taps and lock never rose. The same case with the slip check removed (the deliberate test bug slip_check_removed applied to a copy) raised lock at cycle 76 and held it to the end, so the wrapper's check is what keeps lock low there.
 
 For sweeps we use an event model of the same loop in C++ around the Verilated logic, with the DCO phase integrated exactly between code changes. It runs a case in about 10 ms, so that gains, IIR placement and dither variants could be compared over hundreds of runs. It agrees with the deck on the lock cycle and on the spread of the frequency error (rms 16.5 ppm there, 12.9 ppm over the twelve deck runs), not run by run, because the deck's d_osc moves its edges by up to a time step.
