@@ -26,7 +26,7 @@ Taps 0 and 2 count clk_int, the loop clock of the main buffer. Taps 1 and 3 coun
 
 The logic counts tap 0's edges in its slip check and samples the reference toggle on them for the missed-cycle rule (Loop logic). out0 already drives SAFF 0, the three realign flops and their route, so a second route of 250 µm and the logic's clock pin would skew tap 0 against the other taps. tap0 is therefore driven by two inverters. The first is of minimum size and puts about 2 fF on out0. The second (4/2 µm) gives a 100 ps edge into the route and the logic's clock root, estimated at 30 fF and a clkbuf_4 pin, as the prescaler's output does for clk_mon. Each of out1 to out3 carries a copy of the first inverter, so the four tap outputs keep the same load. The loop deck loads tap0 with a sky130_fd_sc_hd__clkbuf_4, as it does clk_logic and clk_mon.
 
-The added 2 fF is about 5 % of a tap output's load. It delays all four tap edges alike, by an estimated 3 ps at 60 ps edges, and the realign flops' clock with them, which takes those picoseconds from tap 2's release margin. This delay has not been measured.
+The added 2 fF is about 5 % of a tap output's load. It delays all four tap edges alike, and the realign flops' clock with them, which takes the same time from tap 2's release margin. In the ten-cycle loop run at tt the divider delay of taps 0 and 2 rose from 562.2 to 565.4 ps, and tap0 rose 179 ps after out0, exactly once in every reference cycle from the release on (schematic, `signoff sim signoff/sscg.toml loop --corner tt`, runs/loop-tt-ten-tap0).
 
 ## Realign retiming
 
