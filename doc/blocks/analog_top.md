@@ -1,6 +1,6 @@
 # Analog top
 
-The analog top holds every block but the logic: the bias, the reference buffer, the DCO with its coil, two CML-to-CMOS buffers, the four taps of the phase detector with their realign retiming, and the monitor prescaler. It is a wiring level with no devices of its own apart from kit cells, and the decks include it above the leaf cells. Every logic output enters through a kit buffer in the logic, so the ports below are those of the logic's pins.
+The analog top holds every block but the logic: the bias, the reference buffer, the DCO with its coil, two CML-to-CMOS buffers, the four taps of the phase detector with their realign retiming, and the monitor prescaler. It is a wiring level, and the decks include it above the leaf cells. Its only devices besides kit cells are the buffer that takes tap 0 to the logic and the three inverters that balance it. Every logic output enters through a kit buffer in the logic, so the ports below are those of the logic's pins.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -13,6 +13,7 @@ The analog top holds every block but the logic: the bias, the reference buffer, 
 | realign[3:0] | in | high holds a tap's divider |
 | coarse[5:0], fine[9:0] | in | DCO codes |
 | clk_mon | out | DCO clock divided by 16 |
+| tap0 | out | divider 0's output, buffered, for the logic's slip check and missed-cycle rule |
 | clk_out | out | PHY clock |
 
 ## Taps
@@ -20,6 +21,12 @@ The analog top holds every block but the logic: the bias, the reference buffer, 
 Each tap is a 26/27 divider followed by a sense-amplifier flip-flop. The divider counts its clock, takes its mc bit on its own output edge and moves its output on a falling clock edge. The SAFF samples that output on the rising edge of ref and reports early. The logic sums the four decisions half a reference cycle later.
 
 Taps 0 and 2 count clk_int, the loop clock of the main buffer. Taps 1 and 3 count clk_stagger, which comes from a second buffer and is in antiphase with clk_int. Their edges therefore land half a DCO period after those of taps 0 and 2 with the same count.
+
+## Tap 0 to the logic
+
+The logic counts tap 0's edges in its slip check and samples the reference toggle on them for the missed-cycle rule (Loop logic). out0 already drives SAFF 0, the three realign flops and their route, so a second route of 250 µm and the logic's clock pin would skew tap 0 against the other taps. tap0 is therefore driven by two inverters. The first is of minimum size and puts about 2 fF on out0. The second (4/2 µm) gives a 100 ps edge into the route and the logic's clock root, estimated at 30 fF and a clkbuf_4 pin, as the prescaler's output does for clk_mon. Each of out1 to out3 carries a copy of the first inverter, so the four tap outputs keep the same load. The loop deck loads tap0 with a sky130_fd_sc_hd__clkbuf_4, as it does clk_logic and clk_mon.
+
+The added 2 fF is about 5 % of a tap output's load. It delays all four tap edges alike, and the realign flops' clock with them, which takes the same time from tap 2's release margin. In the ten-cycle loop run at tt the divider delay of taps 0 and 2 rose from 562.2 to 565.4 ps, and tap0 rose 179 ps after out0, exactly once in every reference cycle from the release on (schematic, `signoff sim signoff/sscg.toml loop --corner tt`, runs/loop-tt-ten-tap0).
 
 ## Realign retiming
 
@@ -59,3 +66,5 @@ Testbench (stagger): the analog top's netlist from the bias to the flip-flops, w
 Each corner runs at both temperature ends at its own supply and passives. Every point now has its figures. Three things stood in the way before: the tap dividers at tt and -40 °C, which count since the divider got its release synchroniser (see the note on the short first pulse, the cold tt case itself was not traced further), the testbench's nodesets on the buffer inputs at ff and -40 °C (see the note on the stagger testbench's operating point), and a run that ended before the staggered taps' first edges at ss and -40 °C (see the note on the short stagger run). The tap figures sit 1.0 to 1.4 % from half a period. Up to 0.33 % of that is between the two clocks, and the rest is the load difference left between tap 0 and the other taps and the synchroniser's clock inverter. Tap 1 now lands half a cycle after tap 0 at every point, so the whole-cycle sign change at ff that the note on the staggered taps' release cycle describes is gone with the synchroniser.
 
 The stagger costs the second buffer and its bias block, 1.9 mW at tt and 125 °C in the table above. The buffer's own PHY chain still switches its stub and accounts for part of that. A cml2cmos variant without the PHY chain would save it, but the leaf cell keeps one design for both buffers so that their loop-clock paths match. The power figures include driving clk_stagger's dividers and route, not the dividers themselves.
+
+The table predates the tap 0 buffer, which the stagger testbench now carries as the analog top does. With it the six points gave worst stagger errors of 1.06 and 1.27 % at tt, 1.12 and 1.41 % at ss and 1.17 and 1.24 % at ff (-40 and 125 °C), tap 1 0.504 to 0.506 cycles after tap 0, and no missing edge (schematic, stagger testbench, runs/stagger-corners-tap0.txt). The commit before the buffer gave 1.267 % and 0.505 cycles at tt and 125 °C in the same testbench, so the buffer and its balance inverters move the stagger by less than 0.01 % of half a period there. The clock path's power rose by 7.5 µW, the tap0 driver's share.
