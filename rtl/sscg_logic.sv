@@ -62,11 +62,15 @@ module sscg_logic (
 
   assign frozen = !thawed;
 
-  // Tap sum, positive when the dividers are late
+  // Tap sum, positive when the dividers are late. A probed tap's answer is
+  // left out, see lock_detector.
+  logic [3:0] loop_early, probe, probed, displaced, tap_bits;
+  logic       probe_bit;
+
   always_comb begin
     tap_sum = '0;
     for (int k = 0; k < 4; k++)
-      tap_sum = early[k] ? tap_sum - 4'sd1 : tap_sum + 4'sd1;
+      tap_sum = loop_early[k] ? tap_sum - 4'sd1 : tap_sum + 4'sd1;
   end
 
   // Idle for the first cycle after reset and while start is low, which is
@@ -99,6 +103,11 @@ module sscg_logic (
     .y        (y),
     .fir_mode (fir_mode),
     .fraction (fraction),
+    .probe    (probe),
+    .probe_bit(probe_bit),
+    .probed   (probed),
+    .displaced(displaced),
+    .tap_bits (tap_bits),
     .mc       (mc),
     .realign  (realign),
     .run      (run_ready)
@@ -239,8 +248,14 @@ module sscg_logic (
     .code_at_end (integral_at_end),
     .tap_sum     (tap_sum),
     .early       (early),
-    .fraction    (fraction),
     .slip        (slip),
+    .fraction    (fraction),
+    .tap_bits    (tap_bits),
+    .probed      (probed),
+    .displaced   (displaced),
+    .probe       (probe),
+    .probe_bit   (probe_bit),
+    .loop_early  (loop_early),
     .lock        (lock_judged)
   );
 

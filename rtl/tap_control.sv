@@ -4,7 +4,8 @@
 // released one a cycle, tap 0 first. A tap released on tap 0's edge starts
 // off by the sum of (bit - fraction) over tap 0's counts before it, so in FIR
 // mode its first counts swap bits until the whole-cycle part of that is gone,
-// and the loop may run once every tap decides on a corrected count.
+// and the loop may run once every tap decides on a corrected count. A probe
+// from the lock detector exchanges two bits of one tap.
 module tap_control (
   input  logic        clk,
   input  logic        rst_n,
@@ -12,6 +13,11 @@ module tap_control (
   input  logic        y,
   input  logic        fir_mode,
   input  logic [23:0] fraction,
+  input  logic [3:0]  probe,
+  input  logic        probe_bit,
+  output logic [3:0]  probed,
+  output logic [3:0]  displaced,
+  output logic [3:0]  tap_bits,
   output logic [3:0]  mc,
   output logic [3:0]  realign,
   output logic        run
@@ -76,7 +82,31 @@ module tap_control (
           correction[k] <= line[k] ? correction[k] + 3'sd1 : correction[k] - 3'sd1;
     end
 
-  assign mc = fir_mode ? line ^ flip : {4{line[0]}};
+  // Probe of one tap. Its bit is flipped where the lock detector asks, which
+  // moves the tap one DCO period, and its next bit of the other value is
+  // flipped back. The tap so exchanges two of its bits and keeps its long-run
+  // count.
+  logic [3:0] undo;
+  logic       displaced_bit;
+
+  assign tap_bits = fir_mode ? line ^ flip : {4{line[0]}};
+
+  always_comb
+    for (int k = 0; k < 4; k++) begin
+      probed[k] = probe[k] && run && !hold && displaced == 4'b0000 && tap_bits[k] == probe_bit;
+      undo[k]   = displaced[k] && tap_bits[k] != displaced_bit;
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      displaced     <= '0;
+      displaced_bit <= 1'b0;
+    end else begin
+      displaced <= hold ? 4'b0000 : (displaced & ~undo) | probed;
+      if (probed != 4'b0000) displaced_bit <= probe_bit;
+    end
+
+  assign mc = tap_bits ^ probed ^ undo;
 
   // Tap k decides one cycle after its release at the tap 0 edge after
   // realign[k] falls, so the sum is whole two cycles after realign[3] falls.

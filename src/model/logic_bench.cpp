@@ -42,10 +42,34 @@ Spacing tap_spacing(const std::vector<TapEdge>& edges, long from, long to, const
   }
   if (length <= history) throw std::runtime_error("tap spacing: range shorter than the lags");
   for (int k = 1; k < 4; ++k) {
+    // Own bit less the FIR's, which is tap 0's bit lag[k] counts before
+    const auto change = [&](long n) { return bit[4 * n + k] - bit[4 * (n - lag[k])]; };
+    // A probe's exchange has no other changed bit near it
+    const auto alone = [&](long from, long to) {
+      for (long m = std::max(from, static_cast<long>(history)); m < std::min(to, length); ++m)
+        if (change(m) != 0) return false;
+      return true;
+    };
     bool first = true;
+    long exchange_end = -1;
+    int moved_by = 0;
     for (long n = history; n < length; ++n) {
       double w = phase[4 * n + k] - edge_offset[k] - phase[4 * n];
       for (int j = 0; j < lag[k]; ++j) w += bit[4 * (n - j)];
+      if (n == exchange_end) {
+        moved_by = 0;
+      } else if (n > exchange_end && change(n) != 0) {
+        long partner = n + 1;
+        while (partner < length && partner <= n + swap_span && change(partner) == 0) ++partner;
+        const bool open = partner == length && partner <= n + swap_span;
+        if ((open || (partner <= n + swap_span && change(partner) == -change(n))) && alone(n - swap_gap, n) &&
+            alone(partner + 1, partner + 1 + swap_gap)) {
+          exchange_end = partner;
+          moved_by = change(n);
+          ++result.swaps[k];
+        }
+      }
+      w -= moved_by;
       const double whole = std::round(w);
       if (std::abs(w - whole) > 1e-6)
         throw std::runtime_error("tap spacing: tap " + std::to_string(k) + " is not a whole number of DCO cycles from tap 0");

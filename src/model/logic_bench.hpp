@@ -36,10 +36,18 @@ struct TapEdge {
 // w_k = P_k - edge_offset_k - P_0 + (sum of tap 0's last lag[k] bits) is fixed by the release,
 // and a correct release makes it round(k * fraction). Throws on a missing or doubled edge, a
 // phase that is not finite, a bit that is not 0 or 1, or a w that is not a whole number.
-// moved[k] is set when w_k did not stay the same over the range.
+// moved[k] is set when w_k did not stay the same over the range. The lock detector's probe
+// makes tap k exchange two of its bits of different value, at most swap_span counts apart,
+// which moves its edge by the first one's change until the second: two changed bits of a tap,
+// one up and one down, with no other changed bit within swap_gap counts, are taken as such an
+// exchange and counted in swaps[k], and so is a changed bit whose partner would lie after the
+// range.
+constexpr long swap_span = 8;
+constexpr long swap_gap = 8;
 struct Spacing {
   int whole[4] = {0, 0, 0, 0};
   bool moved[4] = {false, false, false, false};
+  int swaps[4] = {0, 0, 0, 0};
   long cycles = 0;
 };
 Spacing tap_spacing(const std::vector<TapEdge>& edges, long from, long to, const double edge_offset[4],

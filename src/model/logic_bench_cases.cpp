@@ -130,7 +130,7 @@ void cold_writes(Plant& plant, bool spread) {
   plant.write(control, 1);
 }
 
-void bypass_writes(Plant& plant, const Corner& corner) {
+void bypass_writes(Plant& plant, const Corner& corner, bool spread = true) {
   int coarse = 0, fine = 0;
   corner.tuning->nearest_codes((26 + 2.0 / 3) * reference_hz, coarse, fine);
   const double step = corner.tuning->fine_step(coarse, fine);
@@ -141,7 +141,7 @@ void bypass_writes(Plant& plant, const Corner& corner) {
   plant.write(coarse_preload, coarse);
   plant.write(integral_low, static_cast<int>(integral & 0xffff));
   plant.write(integral_high, static_cast<int>(integral >> 16));
-  plant.write(mode, spread_bit | fir_bit | bypass_bit | enable_bit);
+  plant.write(mode, (spread ? spread_bit : 0) | fir_bit | bypass_bit | enable_bit);
   plant.write(control, 1);
 }
 
@@ -165,7 +165,8 @@ void check_spacing(Bench& bench, const Plant& plant, const std::string& key, lon
     const int expected = fir ? expected_whole(k, fraction) : 0;
     right = right && spacing.whole[k] == expected && !spacing.moved[k];
     text += " tap " + std::to_string(k) + " " + std::to_string(spacing.whole[k]) + (spacing.moved[k] ? " (moved)" : "") +
-            " against " + std::to_string(expected) + ";";
+            " against " + std::to_string(expected) +
+            (spacing.swaps[k] ? ", " + std::to_string(spacing.swaps[k]) + " probe exchanges" : "") + ";";
   }
   bench.note(key + " over cycles " + std::to_string(from) + " to " + std::to_string(to) + ":" + text);
   bench.check(key, right, key + ":" + text);
@@ -503,15 +504,55 @@ void spread_writes(Bench& bench, const Corner& corner) {
               "the fraction jumps by " + std::to_string(worst_step) + " in one cycle");
 }
 
-// Lock detector at the tracking gains in bypass, spreading on
+// Probes of the lock detector over the record: the edge after a probe's swap marks the tap, and
+// the next edge samples its answer, which is the other decision
+struct Probes {
+  long probes = 0, answered = 0, probes_locked = 0, answered_locked = 0;
+  long per_tap[4] = {0, 0, 0, 0}, answered_per_tap[4] = {0, 0, 0, 0};
+};
 
-void bypass_lock(Bench& bench, const Corner& corner) {
+Probes count_probes(const Plant& plant) {
+  Probes result;
+  const auto& cycles = plant.cycles();
+  for (std::size_t n = 1; n < cycles.size(); ++n) {
+    const int due = cycles[n - 1].out.probe_due;
+    for (int k = 0; k < 4; ++k) {
+      if (!(due >> k & 1)) continue;
+      const bool answer = cycles[n].early[k] != cycles[n - 1].early[k];
+      const bool locked = cycles[n].out.core_lock;
+      ++result.probes, ++result.per_tap[k];
+      result.answered += answer, result.answered_per_tap[k] += answer;
+      result.probes_locked += locked, result.answered_locked += locked && answer;
+    }
+  }
+  return result;
+}
+
+void probe_figures(Bench& bench, const Probes& probes) {
+  bench.figure("probes", probes.probes, 0);
+  bench.figure("probes_answered", probes.answered, 0);
+  std::string text;
+  for (int k = 0; k < 4; ++k)
+    text += " tap " + std::to_string(k) + " " + std::to_string(probes.answered_per_tap[k]) + " of " +
+            std::to_string(probes.per_tap[k]) + ";";
+  bench.note("probes answered:" + text);
+}
+
+// Lock detector at the tracking gains in bypass. With spreading off some sound taps never change
+// by themselves, so lock waits on their probes, and every probe made in lock must be answered.
+
+void bypass_lock(Bench& bench, const Corner& corner, bool spread) {
   Plant plant(corner.params, *corner.tuning, true, 0.0);
-  bypass_writes(plant, corner);
+  bypass_writes(plant, corner, spread);
   plant.run(4000);
   const double rise = held_rise_after(plant.lock_trace(), 0, plant.cycles().back().time);
   bench.figure("lock_us", rise * 1e6);
   bench.check("lock", std::isfinite(rise), "the unfaulted loop in bypass does not lock and hold");
+  bench.check("lock_time", rise <= cold_lock_limit, "lock held to the end from " + number(rise * 1e6) + " us, limit 25 us");
+  const Probes probes = count_probes(plant);
+  probe_figures(bench, probes);
+  bench.check("answers", probes.answered_locked == probes.probes_locked,
+              std::to_string(probes.answered_locked) + " of " + std::to_string(probes.probes_locked) + " probes in lock answered");
 }
 
 void slip(Bench& bench, const Corner& corner, double ppm) {
@@ -537,16 +578,23 @@ void slip(Bench& bench, const Corner& corner, double ppm) {
               "lock high in " + std::to_string(bad) + " cycles within 64 of a slip, first at cycle " + std::to_string(first_bad));
 }
 
-void stuck_tap(Bench& bench, const Corner& corner, int tap) {
+// A tap stuck early (level 1) or late (level 0). The integrator balances the other three, and
+// with spreading off at 2/3 a sound outer tap may not change either, so only the probe tells them
+// apart.
+void stuck_tap(Bench& bench, const Corner& corner, int tap, int level, bool spread) {
   Plant plant(corner.params, *corner.tuning, true, 0.0);
-  plant.stick_tap(tap, 1);
-  bypass_writes(plant, corner);
+  plant.stick_tap(tap, level);
+  bypass_writes(plant, corner, spread);
   const long cycles = 6000;
   plant.run(cycles);
   long high = 0;
   for (const auto& state : plant.cycles()) high += state.out.lock;
   bench.figure("lock_cycles", high, 0);
-  bench.check("lock_low", !lock_ever(plant), "lock rose with tap " + std::to_string(tap) + " stuck early");
+  const Probes probes = count_probes(plant);
+  probe_figures(bench, probes);
+  bench.check("lock_low", !lock_ever(plant),
+              "lock rose with tap " + std::to_string(tap) + " stuck " + (level ? "early" : "late") + ", spreading " +
+                  (spread ? "on" : "off"));
 }
 
 // Registers
@@ -741,11 +789,18 @@ int main(int argc, char** argv) {
     cases.push_back({"dropout_in_trial_" + std::to_string(trial), [&, trial](Bench& b) { dropout_in_trial(b, tt, trial, 2000 + trial); }});
   cases.push_back({"dropout_in_monitor_gate", [&](Bench& b) { dropout_in_monitor(b, tt, 3001); }});
   cases.push_back({"spread_ten_periods", [&](Bench& b) { spread_writes(b, tt); }});
-  cases.push_back({"bypass_lock", [&](Bench& b) { bypass_lock(b, tt); }});
+  cases.push_back({"bypass_lock", [&](Bench& b) { bypass_lock(b, tt, true); }});
+  cases.push_back({"bypass_lock_spread_off", [&](Bench& b) { bypass_lock(b, tt, false); }});
   cases.push_back({"slip_fast", [&](Bench& b) { slip(b, tt, 20000); }});
   cases.push_back({"slip_slow", [&](Bench& b) { slip(b, tt, -20000); }});
   for (int tap = 0; tap < 4; ++tap)
-    cases.push_back({"stuck_tap_" + std::to_string(tap), [&, tap](Bench& b) { stuck_tap(b, tt, tap); }});
+    cases.push_back({"stuck_tap_" + std::to_string(tap), [&, tap](Bench& b) { stuck_tap(b, tt, tap, 1, true); }});
+  for (int tap = 0; tap < 4; ++tap) {
+    const std::string name = "stuck_tap_" + std::to_string(tap);
+    cases.push_back({name + "_late", [&, tap](Bench& b) { stuck_tap(b, tt, tap, 0, true); }});
+    cases.push_back({name + "_spread_off", [&, tap](Bench& b) { stuck_tap(b, tt, tap, 1, false); }});
+    cases.push_back({name + "_late_spread_off", [&, tap](Bench& b) { stuck_tap(b, tt, tap, 0, false); }});
+  }
   cases.push_back({"torn_write", [&](Bench& b) { torn_write(b, tt); }});
   cases.push_back({"refused_values", [&](Bench& b) { refused_values(b, tt); }});
   cases.push_back({"fir_mode_change", [&](Bench& b) { fir_change(b, tt); }});

@@ -79,6 +79,7 @@ LogicOutputs LogicPort::outputs() const {
   out.tap_sum = (top.tap_sum & 0x8) ? static_cast<int>(top.tap_sum) - 16 : static_cast<int>(top.tap_sum);
   out.integral_code = top.integral_code;
   out.overload = top.modulator_overload;
+  out.probe_due = top.rootp->sscg_logic__DOT__u_lock_detector__DOT__answer_due;
   return out;
 }
 
@@ -148,6 +149,7 @@ LogicOutputs DigitalPort::outputs() const {
   out.tap_sum = (sum & 0x8) ? sum - 16 : sum;
   out.integral_code = root.sscg_digital__DOT__u_logic__DOT__integral_code;
   out.overload = root.sscg_digital__DOT__overload;
+  out.probe_due = root.sscg_digital__DOT__u_logic__DOT__u_lock_detector__DOT__answer_due;
   out.loop_ready = root.sscg_digital__DOT__loop_ready;
   out.running = out.loop_ready;
   out.core_lock = root.sscg_digital__DOT__core_lock;

@@ -33,6 +33,7 @@ struct LogicOutputs {
   int tap_sum = 0;
   int integral_code = 0;
   bool overload = false;
+  int probe_due = 0;            // taps whose probe answer the next clk edge samples
 
   // Digital top only
   bool loop_ready = true;

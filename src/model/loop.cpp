@@ -436,6 +436,7 @@ LoopResult Loop::run(const LoopConfig& config) const {
   }
 
   result.bit_violations = bits.violations();
+  result.bit_swaps = bits.swaps();
   result.bit_captures = bits.captures();
   return result;
 }

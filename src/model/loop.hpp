@@ -107,6 +107,7 @@ struct LoopResult {
   std::vector<double> edges;    // DCO rising edges, from record_edges_from
   double first_edge_phase = 0;  // DCO phase of edges[0]
   int bit_violations = 0;
+  int bit_swaps = 0;
   long bit_captures = 0;
   long clk_mon_edges = 0;
   int host_writes_refused = 0;

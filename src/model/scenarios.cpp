@@ -874,17 +874,19 @@ int bits(const Context& c) {
   Report& r = c.report;
   LoopConfig config = base(c);
   print_settings(c, config);
-  long violations = 0, captures = 0;
+  long violations = 0, captures = 0, swaps = 0;
   for (bool spread : {false, true}) {
     config.spread = spread;
     config.cycles = 3000;
     const LoopResult result = c.loop.run(config);
     violations += result.bit_violations;
     captures += result.bit_captures;
+    swaps += result.bit_swaps;
   }
   r.note("spreading off and on, 3000 cycles each, triangle driven by the model when on");
   r.figure("bit_use_captures", captures, 0);
   r.figure("bit_use_violations", violations, 0);
+  r.figure("bit_use_probe_swaps", swaps, 0);
   if (captures < 4 * 2 * 2900) r.fail();
   return violations == 0 ? 0 : 1;
 }

@@ -55,8 +55,17 @@ inline int saff_decision(double decision_time, double last_out, double high_time
 // Each tap must use each modulator bit once, in order: tap k's count that
 // starts at a reference cycle whose last clk_logic edge was e uses the bit
 // that mc[0] carried after edge e - k (lag k, or 0 with the FIR mode off).
+// The lock detector's probe exchanges two bits of different value of one
+// tap, at most swap_span counts apart: two changed bits of a tap, one up and
+// one down within that span, are counted as a swap and not as violations,
+// unless the tap's last changed bit before them is closer than swap_gap
+// counts. A changed bit still waiting for its partner at the end is left
+// unjudged.
 class BitUseCheck {
  public:
+  static constexpr long swap_span = 8;
+  static constexpr long swap_gap = 8;
+
   void logic_edge(int mc0) { history_.push_back(mc0); }
   void capture(int tap, int lag, int mc, bool counting);
   // The logic flips tap k's mc over its first k counts after a release in FIR mode, to set the
@@ -64,15 +73,21 @@ class BitUseCheck {
   void reset_tap(int tap, int skip = 0) {
     last_edge_[tap] = -1;
     skip_[tap] = skip;
+    changed_[tap] = -1;
+    last_change_[tap] = -swap_gap;
   }
   int violations() const { return violations_; }
+  int swaps() const { return swaps_; }
   long captures() const { return captures_; }
 
  private:
   std::vector<int> history_;
   long last_edge_[4] = {-1, -1, -1, -1};
   int skip_[4] = {0, 0, 0, 0};
+  long changed_[4] = {-1, -1, -1, -1};   // an unpaired changed bit's edge
+  long last_change_[4] = {-swap_gap, -swap_gap, -swap_gap, -swap_gap};
   int violations_ = 0;
+  int swaps_ = 0;
   long captures_ = 0;
 };
 

@@ -5,6 +5,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "logic_bench.hpp"
@@ -88,6 +89,53 @@ void spacing_swapped() {
   // A staggered tap measured as if it counted rising edges is not whole
   const double unstaggered[4] = {0, 0, 0, 0};
   throws([&] { tap_spacing(taps(whole), 5, 35, unstaggered, fir_lag); }, "a tap on the other DCO edge");
+}
+
+// Tap k exchanges its bits of cycles n and m, as the lock detector's probe makes it, so its
+// edges from n to m - 1 move by the change of the bit at n. With move false they stay.
+void probe_exchange(std::vector<TapEdge>& edges, int k, long n, long m, bool move = true) {
+  TapEdge& one = edges[4 * n + k];
+  TapEdge& two = edges[4 * m + k];
+  check(one.bit != two.bit, "the exchanged bits are equal");
+  std::swap(one.bit, two.bit);
+  if (move)
+    for (long j = n; j < m; ++j) edges[4 * j + k].phase += one.bit - two.bit;
+}
+
+void spacing_probe() {
+  const int whole[4] = {0, 1, 1, 2};
+  auto edges = taps(whole);
+  probe_exchange(edges, 2, 20, 21);
+  Spacing s = tap_spacing(edges, 5, 35, stagger, fir_lag);
+  check(!s.moved[2] && s.whole[2] == 1 && s.swaps[2] == 1, "a probe's swap reads as moved or is not counted");
+  check(s.swaps[1] == 0 && s.swaps[3] == 0, "a swap counted on a tap without one");
+
+  // Tap 1's bits of cycles 20 and 21 are 1 and 1, so its first 1 after a 0 goes to cycle 22's 0
+  edges = taps(whole);
+  probe_exchange(edges, 1, 20, 22);
+  s = tap_spacing(edges, 5, 35, stagger, fir_lag);
+  check(!s.moved[1] && s.whole[1] == 1 && s.swaps[1] == 1, "an exchange two counts apart reads as moved or is not counted");
+
+  // The last count of the range, whose partner lies after it
+  edges = taps(whole);
+  probe_exchange(edges, 2, 34, 35);
+  s = tap_spacing(edges, 5, 35, stagger, fir_lag);
+  check(!s.moved[2] && s.swaps[2] == 1, "a swap at the end of the range reads as moved");
+
+  // A swap whose edge does not move, or an edge that moves without a swap, is a moved tap
+  edges = taps(whole);
+  probe_exchange(edges, 2, 20, 21, false);
+  check(tap_spacing(edges, 5, 35, stagger, fir_lag).moved[2], "swapped bits without the move read as steady");
+  edges = taps(whole);
+  edges[4 * 20 + 2].phase += 1;
+  check(tap_spacing(edges, 5, 35, stagger, fir_lag).moved[2], "a one-cycle move without a swap reads as steady");
+
+  // Two swaps closer than the probes can be
+  edges = taps(whole);
+  probe_exchange(edges, 2, 20, 21);
+  probe_exchange(edges, 2, 23, 24);
+  s = tap_spacing(edges, 5, 35, stagger, fir_lag);
+  check(s.moved[2], "two swaps three counts apart read as steady");
 }
 
 void spacing_garbled() {
@@ -224,6 +272,7 @@ int main() {
   const std::vector<std::pair<std::string, std::function<void()>>> tests = {
       {"tap spacing of known offsets", spacing_known},
       {"tap spacing with a swapped sign or edge", spacing_swapped},
+      {"tap spacing across a probe", spacing_probe},
       {"tap spacing of garbled edges", spacing_garbled},
       {"lock timing of a known trace", timing_known},
       {"lock timing with swapped edges", timing_swapped},

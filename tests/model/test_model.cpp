@@ -616,6 +616,49 @@ void bit_use() {
   bits.capture(0, 0, 1, true);
   bits.capture(0, 0, 1, true);
   check(bits.violations() == 1, "a repeated bit is a violation");
+
+  // A probe's exchange of two different bits is no violation; the same two flips on equal bits
+  // are, and so is a second exchange closer than the probes can be
+  const auto captured = [](const std::vector<int>& line, const std::vector<int>& taken, BitUseCheck& check_bits) {
+    for (std::size_t e = 0; e < line.size(); ++e) {
+      check_bits.logic_edge(line[e]);
+      check_bits.capture(1, 1, e >= 1 ? taken[e - 1] : line[0], e >= 1);
+    }
+  };
+  const std::vector<int> line = {0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1};
+  std::vector<int> taken(line.begin(), line.end() - 1);
+  std::swap(taken[9], taken[10]);
+  BitUseCheck one;
+  captured(line, taken, one);
+  check(one.swaps() == 1 && one.violations() == 0,
+        "a swap reads as " + std::to_string(one.swaps()) + " swaps and " + std::to_string(one.violations()) + " violations");
+
+  // The first 1 after a 0 exchanged with the next 0, two counts later
+  taken.assign(line.begin(), line.end() - 1);
+  std::swap(taken[10], taken[12]);
+  BitUseCheck rotated;
+  captured(line, taken, rotated);
+  check(rotated.swaps() == 1 && rotated.violations() == 0, "an exchange two counts apart is a violation");
+
+  taken.assign(line.begin(), line.end() - 1);
+  taken[10] = !taken[10];
+  taken[11] = !taken[11];
+  BitUseCheck equal;
+  captured(line, taken, equal);
+  check(equal.swaps() == 0 && equal.violations() >= 1, "two flipped equal bits are no violation");
+
+  taken.assign(line.begin(), line.end() - 1);
+  std::swap(taken[9], taken[10]);
+  std::swap(taken[12], taken[13]);
+  BitUseCheck close;
+  captured(line, taken, close);
+  check(close.violations() >= 1, "two swaps three counts apart are no violation");
+
+  taken.assign(line.begin(), line.end() - 1);
+  taken[9] = !taken[9];
+  BitUseCheck single;
+  captured(line, taken, single);
+  check(single.violations() == 1 && single.swaps() == 0, "a single flipped bit is not one violation");
 }
 
 

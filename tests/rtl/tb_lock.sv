@@ -34,8 +34,7 @@ module tb_lock;
 
   always #8.333 clk = !clk;
 
-  // Slow triangle on the fraction, 2/3 down to 0.6 and back, for the plant and the logic alike;
-  // the toggle rule holds only while the fraction moves
+  // Slow triangle on the fraction, 2/3 down to 0.6 and back, for the plant and the logic alike
   int sweep_position = 0;
   always @(posedge clk) begin
     real value;
@@ -46,6 +45,18 @@ module tb_lock;
   end
 
   `include "check.svh"
+
+  // Probes and their answers, counted on the edge that samples the answer
+  int probes = 0, answers = 0;
+  always @(posedge clk) begin
+    logic [3:0] due, changed;
+    due     = dut.u_lock_detector.answer_due;
+    changed = early ^ dut.u_lock_detector.last_early;
+    if (due != 0 && running) begin
+      probes++;
+      answers += (changed & due) != 0;
+    end
+  end
 
   // Restarts the loop from the preload and counts the cycles it runs.
   // Returns the running cycle on which lock first rose, or 0, and whether
@@ -58,6 +69,8 @@ module tb_lock;
     ran  = 0;
     rose = 0;
     fell = 0;
+    probes = 0;
+    answers = 0;
     while (ran < cycles) begin
       @(posedge clk); #1;
       if (running) ran++;
@@ -79,8 +92,8 @@ module tb_lock;
       plant.start_ps   = (i < 3) ? 150.0 : -250.0;
       plant.seed       = 11 + i;
       run_case(1000, rose, fell);
-      $display("true lock: offset_ppm = %0.0f start_ps = %0.0f lock_cycle = %0d fell = %0d",
-               plant.offset_ppm, plant.start_ps, rose, fell);
+      $display("true lock: offset_ppm = %0.0f start_ps = %0.0f lock_cycle = %0d fell = %0d probes = %0d answered = %0d",
+               plant.offset_ppm, plant.start_ps, rose, fell, probes, answers);
       check(rose >= 64 && rose <= 600, $sformatf("no lock within 600 cycles at %0.0f ppm", plant.offset_ppm));
       check(!fell, $sformatf("lock fell at %0.0f ppm", plant.offset_ppm));
     end
@@ -113,15 +126,16 @@ module tb_lock;
     end
     plant.stuck_mask = 4'b0000;
 
-    // The same stuck taps at a fixed 2/3. A stuck tap cannot be told from an outer tap that the FIR
-    // keeps beyond the loop's wander, so lock may rise here: a listed miss, printed and not counted
+    // The same stuck taps at a fixed 2/3, where a sound outer tap may never change by itself:
+    // the probes find the stuck one
     sweep = 0;
     for (int k = 0; k < 4; k++) begin
       plant.stuck_mask  = 4'b0001 << k;
       plant.stuck_value = (k % 2) ? 4'b1111 : 4'b0000;
       run_case(3000, rose, fell);
-      $display("stuck tap %0d at %0d, fraction fixed: lock_cycle = %0d", k, k % 2, rose);
-      if (rose != 0) $display("MISS lock with tap %0d stuck at a fixed fraction of 2/3", k);
+      $display("stuck tap %0d at %0d, fraction fixed: lock_cycle = %0d probes = %0d answered = %0d",
+               k, k % 2, rose, probes, answers);
+      check(rose == 0, $sformatf("lock with tap %0d stuck at a fixed fraction of 2/3", k));
     end
     plant.stuck_mask = 4'b0000;
     sweep = 1;

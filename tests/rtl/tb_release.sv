@@ -10,6 +10,7 @@ module tb_release;
 
   tap_control dut (
     .clk(clk), .rst_n(rst_n), .hold(hold), .y(y), .fir_mode(fir_mode), .fraction(fraction),
+    .probe(4'b0000), .probe_bit(1'b0), .probed(), .displaced(), .tap_bits(),
     .mc(mc), .realign(realign), .run(run)
   );
 

@@ -27,6 +27,20 @@ module tb_taps;
   logic [7:0] history;
   always @(posedge clk) #1 history = {history[6:0], dut.y};
 
+  // mc against the taps' own bits: at most one tap differs, and only on a probe's flip or undo
+  int flips;
+
+  task automatic check_flips(input string name);
+    logic [3:0] differs, allowed;
+    differs = mc ^ dut.u_tap_control.tap_bits;
+    allowed = dut.u_tap_control.probed | dut.u_tap_control.undo;
+    if ((differs & ~allowed) != 0 || !$onehot0(differs)) begin
+      $display("FAIL %s: mc = %b, own bits = %b, probe flips = %b", name, mc, dut.u_tap_control.tap_bits, allowed);
+      failures++;
+    end
+    flips += differs != 0;
+  endtask
+
   task automatic expect_release(input string name, input logic [9:0] held);
     logic [3:0] expected [6] = '{4'b1111, 4'b1110, 4'b1100, 4'b1000, 4'b0000, 4'b0000};
     logic       expected_run [6] = '{0, 0, 0, 0, 0, 1};
@@ -54,23 +68,32 @@ module tb_taps;
     // idle has just cleared, realign[0] falls on the next edge
     expect_release("reset", 10'd512);
 
-    // Delay line, FIR mode on: mc[k] is y delayed k + 1 cycles
+    // Delay line, FIR mode on: mc[k] is y delayed k + 1 cycles. The fixed decisions leave every
+    // tap quiet, so the lock detector probes them: a probed tap's flip and its undo are the only
+    // bits that may differ, one at a time.
     repeat (10) @(posedge clk);
+    flips = 0;
     for (int n = 0; n < 200; n++) begin
       @(posedge clk); #2;
+      check_flips("fir");
       for (int k = 0; k < 4; k++)
-        if (mc[k] !== history[k + 1]) begin
-          $display("FAIL fir: mc[%0d] = %b, y %0d cycles ago = %b", k, mc[k], k + 1, history[k + 1]);
+        if (dut.u_tap_control.tap_bits[k] !== history[k + 1]) begin
+          $display("FAIL fir: tap %0d's bit = %b, y %0d cycles ago = %b", k, dut.u_tap_control.tap_bits[k], k + 1,
+                   history[k + 1]);
           failures++;
         end
+    end
+    if (flips == 0) begin
+      $display("FAIL fir: no probe of a quiet tap in 200 cycles"); failures++;
     end
 
     // FIR mode off: every tap gets mc[0]
     fir_mode = 0;
     for (int n = 0; n < 200; n++) begin
       @(posedge clk); #2;
-      if (mc !== {4{history[1]}}) begin
-        $display("FAIL single: mc = %b, y a cycle ago = %b", mc, history[1]); failures++;
+      check_flips("single");
+      if (dut.u_tap_control.tap_bits !== {4{history[1]}}) begin
+        $display("FAIL single: bits = %b, y a cycle ago = %b", dut.u_tap_control.tap_bits, history[1]); failures++;
       end
     end
     fir_mode = 1;
