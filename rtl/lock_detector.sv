@@ -1,12 +1,13 @@
 // Lock detector on phase and frequency, judged every WINDOW/4 cycles over the
 // last WINDOW: the tap sum balanced with no long one-sided run, the integral
 // steady, no slip, and every tap's decision changed within TOGGLE_SPAN running
-// cycles. A tap quiet for PROBE_AGE cycles is probed, one tap at a time:
-// tap_control swaps two neighbouring modulator bits of that tap, which moves
-// its next edge one DCO period toward the reference, and a sound tap answers
-// with the other decision two edges later, which counts as a change. The loop
-// is given the tap's previous decision in place of the answer. Lock falls on a
-// saturated integral, a slip, or a sum of +-4 held for ONE_SIDED cycles.
+// cycles. A tap quiet for PROBE_AGE cycles is probed, one tap at a time: at
+// the end of its range nearest the reference, tap_control exchanges two of its
+// modulator bits, which moves its edge one DCO period toward the reference,
+// and a sound tap answers with the other decision two edges later, which
+// counts as a change. The loop keeps the tap's earlier decision while the tap
+// is displaced, and lock falls on a saturated integral, a slip, or a sum of
+// +-4 held for ONE_SIDED cycles.
 module lock_detector #(
   parameter int WINDOW      = 64,
   parameter int BALANCE     = 96,

@@ -42,7 +42,7 @@ struct TapEdge {
 // one up and one down, with no other changed bit within swap_gap counts, are taken as such an
 // exchange and counted in swaps[k], and so is a changed bit whose partner would lie after the
 // range.
-constexpr long swap_span = 8;
+constexpr long swap_span = 16;
 constexpr long swap_gap = 8;
 struct Spacing {
   int whole[4] = {0, 0, 0, 0};

@@ -260,7 +260,7 @@ void dco_stop_trial3(Bench& bench, const Corner& corner) {
 
 // Reference dropouts after cold lock, at seeded random points of the triangle and of the cycle
 
-void dropout(Bench& bench, const Corner& corner, int missing, double length, unsigned seed) {
+void dropout(Bench& bench, const Corner& corner, int missing, double length, unsigned seed, bool spread = true) {
   std::mt19937 random(seed);
   std::uniform_int_distribution<long> start_cycle(2500, 4499);
   std::uniform_real_distribution<double> uniform(0.05, 0.95);
@@ -273,7 +273,7 @@ void dropout(Bench& bench, const Corner& corner, int missing, double length, uns
   const bool long_gap = length > 0;
 
   Plant plant(corner.params, *corner.tuning, true, start_phase);
-  cold_writes(plant, true);
+  cold_writes(plant, spread);
   plant.on_cycle = [&](Plant& p, long n) {
     if (n != first_missing - 10) return;
     p.reference_gap(start, end);
@@ -531,6 +531,8 @@ Probes count_probes(const Plant& plant) {
 void probe_figures(Bench& bench, const Probes& probes) {
   bench.figure("probes", probes.probes, 0);
   bench.figure("probes_answered", probes.answered, 0);
+  bench.figure("probes_in_lock", probes.probes_locked, 0);
+  bench.figure("probes_in_lock_answered", probes.answered_locked, 0);
   std::string text;
   for (int k = 0; k < 4; ++k)
     text += " tap " + std::to_string(k) + " " + std::to_string(probes.answered_per_tap[k]) + " of " +
@@ -785,6 +787,9 @@ int main(int argc, char** argv) {
                        [&, missing, seed](Bench& b) { dropout(b, tt, missing, 0, 100 * missing + seed); }});
   for (unsigned seed : {1u, 2u})
     cases.push_back({"dropout_10us_seed" + std::to_string(seed), [&, seed](Bench& b) { dropout(b, tt, 0, 10e-6, 1000 + seed); }});
+  for (unsigned seed : {1u, 2u})
+    cases.push_back({"dropout_10us_spread_off_seed" + std::to_string(seed),
+                     [&, seed](Bench& b) { dropout(b, tt, 0, 10e-6, 1000 + seed, false); }});
   for (int trial = 1; trial <= 6; ++trial)
     cases.push_back({"dropout_in_trial_" + std::to_string(trial), [&, trial](Bench& b) { dropout_in_trial(b, tt, trial, 2000 + trial); }});
   cases.push_back({"dropout_in_monitor_gate", [&](Bench& b) { dropout_in_monitor(b, tt, 3001); }});

@@ -780,11 +780,12 @@ const int jitter_settle = 1500;
 const int jitter_record = 20000;
 
 double jitter_run(const Context& c, LoopConfig config, std::vector<double>* bands = nullptr, int record = jitter_record,
-                  std::vector<SpectrumPoint>* spectrum = nullptr) {
+                  std::vector<SpectrumPoint>* spectrum = nullptr, int* exchanges = nullptr) {
   config.cycles = jitter_settle + record + 2;
   config.record_edges_from = jitter_settle;
   config.record_edges_to = jitter_settle + record;
   const LoopResult result = c.loop.run(config);
+  if (exchanges) *exchanges = result.bit_swaps;
   const auto errors = edge_errors(result, jitter_settle);
   if (spectrum) *spectrum = phase_noise(errors, result.nominal_frequency, result.nominal_frequency, 100e3, 100e6, 10);
   if (bands) {
@@ -832,8 +833,11 @@ int jitter(const Context& c) {
     std::vector<std::pair<std::string, std::vector<SpectrumPoint>>> spectra;
     const bool spectrum = c.options.has("spectrum");
     spectra.emplace_back("deterministic", std::vector<SpectrumPoint>{});
-    const double deterministic = jitter_run(c, config, &bands, jitter_record, spectrum ? &spectra.back().second : nullptr);
+    int exchanges = 0;
+    const double deterministic =
+        jitter_run(c, config, &bands, jitter_record, spectrum ? &spectra.back().second : nullptr, &exchanges);
     r.figure("jitter_deterministic_" + mode + "_ps", deterministic / ps, 3);
+    r.figure("probe_exchanges_deterministic_" + mode, exchanges, 0);
     const char* band_names[] = {"1_2", "2_5", "5_10", "10_20", "20_100"};
     for (int i = 0; i < 5; ++i)
       r.figure("jitter_deterministic_" + mode + "_" + band_names[i] + "mhz_ps", bands[i] / ps, 3);
@@ -861,8 +865,9 @@ int jitter(const Context& c) {
     }
     config.noise = NoiseSwitches{true, true, true, true, true};
     spectra.emplace_back("total", std::vector<SpectrumPoint>{});
-    const double total = jitter_run(c, config, nullptr, jitter_record, spectrum ? &spectra.back().second : nullptr);
+    const double total = jitter_run(c, config, nullptr, jitter_record, spectrum ? &spectra.back().second : nullptr, &exchanges);
     r.figure("jitter_total_" + mode + placeholder_tag(p, config.noise) + "_ps", total / ps, 3);
+    r.figure("probe_exchanges_total_" + mode, exchanges, 0);
     if (spectrum) write_spectra(c.options.text("spectrum") + "-" + mode + ".txt", spectra);
   }
   return 0;

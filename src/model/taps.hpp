@@ -63,7 +63,7 @@ inline int saff_decision(double decision_time, double last_out, double high_time
 // unjudged.
 class BitUseCheck {
  public:
-  static constexpr long swap_span = 8;
+  static constexpr long swap_span = 16;
   static constexpr long swap_gap = 8;
 
   void logic_edge(int mc0) { history_.push_back(mc0); }

@@ -625,7 +625,8 @@ void bit_use() {
       check_bits.capture(1, 1, e >= 1 ? taken[e - 1] : line[0], e >= 1);
     }
   };
-  const std::vector<int> line = {0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1};
+  std::vector<int> line;
+  for (int i = 0; i < 45; ++i) line.push_back(i % 3 == 0 ? 0 : 1);
   std::vector<int> taken(line.begin(), line.end() - 1);
   std::swap(taken[9], taken[10]);
   BitUseCheck one;

@@ -209,21 +209,41 @@ Lock is judged on phase and frequency over the last 64 loop cycles, at the end o
 |---|---|---|
 | tap sum over the window, either way | BALANCE | 96 |
 | longest run of one sign of the tap sum | LONGEST_RUN | 16 |
-| every tap's decision has changed within the last, while the fraction has moved within as many cycles | TOGGLE_SPAN | 512 cycles |
+| every tap's decision has changed, or answered a probe, within the last | TOGGLE_SPAN | 512 cycles |
 | integral's movement over the window | CODE_SPAN | 128 (2 LSB, in 1/64 LSB) |
 | no slip of tap 0 against the reference | | |
 
 Lock falls when the integral sits at an end, on a slip, or when the sum stays at +4 (or −4) for 32 cycles (ONE_SIDED). The window and thresholds are parameters of lock_detector for the model to size. The defaults were set on tb_lock's behavioural loop (tracking gains kp 56, ki 64, IIR shift 3) and on tb_digital. BALANCE leaves room for a feed 20 % off, which by hand arithmetic needs a mean tap sum of about one during the ramps, and CODE_SPAN for the integral's ramp in that case (about 1 LSB a window). In tb_mistrim, with the feed held 20 % low or high, lock came back 2.08 to 2.87 µs after dropouts that ended mid-ramp and then held over two periods. At the present reset values (kp 82, ki 76, IIR shift 4, dither shift 8) one of those relocks first took 3.14 µs, because the integral wound up while the loop slewed out the phase after the return and the loop rang. With the integral held during that slew (Dropout and relock) they take 1.54 to 2.61 µs (failure note on relock with the feed mistrimmed at the chosen gains). The thresholds have not been sized again at these gains. At kp 56 and ki 64 the integral can move at most 4 LSB in a window, so the code rule alone never catches a slip. The run-length rule catches slips at 20,000 ppm, where the phase turns through a reference cycle every 50 cycles and the sum stays one-sided for about 25 of them. The slip check catches fast slips: in tb_lock with the slip input tied low, a 100,000 ppm slip raised lock at cycle 65. The slip check samples a toggle of tap 0 in clk, which must change in every cycle once the divider runs.
 
-The toggle rule catches a stuck tap, which the integrator otherwise balances with the other three. It counts over 512 cycles rather than the window because after a realignment one tap can sit on one side for several windows while the loop is locked (the release offsets of the taps differ from start to start). Its ages are kept through a hold and cleared when the loop is loaded from its preloads. The rule holds only while the fraction has moved within the last 512 cycles. At a fixed fraction such as 2/3 with spreading off, the FIR places the outer taps beyond the loop's own wander, so in a true lock they never change (tap 2 changed twice in 1000 locked cycles at ss in the model), and the rule held lock back to about 35 µs. With spreading off a stuck tap therefore no longer keeps lock low. tb_lock keeps those four cases as listed misses and checks the stuck taps again with the fraction sweeping, where each still keeps lock low.
+The toggle rule catches a stuck tap, which the integrator otherwise balances with the other three. It counts over 512 cycles rather than the window because after a realignment one tap can sit on one side for several windows while the loop is locked (the release offsets of the taps differ from start to start). Its ages are kept through a hold and cleared when the loop is loaded from its preloads. The rule holds with spreading on and off alike.
+
+A sound tap need not change by itself, though. The modulator walks each tap's edge through a range of about one DCO period, and at a fixed fraction such as 2/3 with spreading off the FIR and the T/2 stagger can put that whole range on one side of the reference, so in a true lock the tap never changes. Tap 2 changed twice in 1000 locked cycles at ss in the model, and the design review found sound taps that went 592 to 1,209 cycles without a change (Design review, review of the corners work, E7). Until the probe below, the rule was therefore held off while the fraction stood still, and with spreading off a stuck tap gave lock.
+
+### Probe of a quiet tap
+
+A tap whose decision has not changed for PROBE_AGE cycles is quiet, and the lock detector probes it: the tap's edge is moved by one DCO period toward the reference for a few counts, and a sound tap must answer with the other decision. A stuck tap never answers, and so never counts as changed. Quiet taps are probed one at a time, taken in turn after the tap probed last.
+
+| Rule | Parameter | Default |
+|---|---|---|
+| a tap is quiet when its decision has not changed for | PROBE_AGE | 256 cycles (half of TOGGLE_SPAN) |
+| the probed tap's position is watched for | PROBE_WATCH | 32 cycles |
+| the flip then waits for the tap's front for at most | PROBE_WAIT | 64 cycles |
+| front: within this of the furthest position seen while watching | CLOSE | 1/16 DCO period |
+| after a flip, or a probe given up, the next probe starts no sooner than | PROBE_GAP | 16 cycles |
+
+A move of one period crosses the reference surely only from the end of the tap's range nearest to it, because the range itself is about a period wide. So the lock detector follows the probed tap's lead, its position in DCO periods toward the other decision, from the tap's own modulator bits: each count adds b − f for a tap that is early (its edge must move later) and f − b for a tap that is late. It watches for 32 cycles and keeps the furthest lead, and then asks for the flip as soon as the lead is back within 1/16 period of it. tap_control flips the tap's bit if it is the one that moves the tap the right way, a 0 raised to 1 for an early tap (one DCO cycle more in that count) and a 1 lowered to 0 for a late tap. On the tap's next bit of the other value it flips that bit back. The tap therefore counts the same bits with two of them exchanged, and its edges are one period off from the flipped count up to the restoring one. At 2/3 that is one count for an early tap and up to four for a late one, and in general up to the modulator's longest run of equal bits, at most 10 (the longest runs were 10 zeros at a fraction of 0.2 and 9 ones at 0.8 over 100,000 cycles of sigma_delta under Icarus). The long-run count stays 26 + the modulator bit. Every tap still uses every modulator bit exactly once, and a probe only changes the order: two bits of one tap, at most 10 counts apart, are exchanged. Two flips are at least 48 cycles apart (PROBE_GAP, then PROBE_WATCH). The model's bit-use check and the logic bench's tap spacing accept exactly such an exchange, two changed bits of opposite value at most 16 counts apart with no other changed bit within 8 counts, and count it. Anything else is still a violation or a moved tap.
+
+The answer comes two clk edges after the flip. The flipped mc is set on clk edge n, the divider captures it on its own output edge about half a cycle later, near the reference rising edge, and uses it for the count that ends at the next reference rising edge, where the SAFF decides. That decision is sampled on clk edge n + 2. The expected answer is the other decision (late for a tap that was early). While the tap is displaced, and on the edge after it is back, its decisions count as a change only if the decision on edge n + 2 is the expected answer. The loop is given the tap's decision from before the probe while it is displaced (loop_early), so the probe does not reach the DCO: the model's jitter and bandwidth with the probe equal those without it to the last printed digit (runs/model/probe.md).
+
+With spreading on the taps are rarely quiet for long and few probes are made. In the logic bench's spreading-off lock in bypass, 17 of 18 probes were answered and every one made with lock up (tt). A probe made before the loop has settled may go unanswered and is simply made again later. Before the probe looked for the tap's front, a flip at the first suitable bit was answered in only 6 of 24 probes in lock, because it often moved the tap from the middle of its range to the other end of it.
 
 | Case (tb_lock, 2/3 unless marked) | Lock |
 |---|---|
-| true lock, ±300 ppm and 0, start phase +150 and −250 ps | cycle 65 to 113, held to cycle 1000 |
+| true lock, ±300 ppm and 0, start phase +150 and −250 ps | cycle 65 to 81, held to cycle 1000, no probe needed |
 | dividers slipping at ±20,000 ppm and 100,000 ppm, 3000 cycles | never |
 | one tap stuck early or late, each tap, fraction sweeping from 2/3 to 0.6 and back, 3000 cycles | never |
-| one tap stuck early or late, each tap, fixed 2/3, 3000 cycles | rises (listed miss) |
-| fraction sweeping, no tap stuck | cycle 81 |
+| one tap stuck early or late, each tap, fixed 2/3, 3000 cycles | never (47 to 52 probes of the stuck tap) |
+| fraction sweeping, no tap stuck | cycle 65 |
 | sum held at +4 or −4 after lock | falls on the 32nd cycle |
 | integral saturated | never |
 
@@ -387,7 +407,7 @@ realign[3:0] is high in reset, while start is low and while realign_request or f
 
 The logic bench (`scripts/logic-bench`, bench `logic`) closes the logic's loops around the model rather than around a SystemVerilog plant. The program `sscg_logic_bench` (src/model/logic_bench*.cpp) runs the Verilated `sscg_digital` with the model's own DCO tuning and phase (`DcoTuning`, `DcoPhase`), its 26/27 dividers with mc capture and realign retiming (`Divider`) and its SAFF decision, on the parameter files of the three corners (tests/cases/model/{tt,ss,ff}_schematic.params). clk is the inverted reference, clk_mon is every 16th DCO edge, tap0 is divider 0's output and the host writes on a 20 ns pclk. The settings are the ones the model bench runs, written as a host would write them: Kp 480 kHz and Ki 1750 Hz per unit of tap sum at the gain reference span, IIR shift 4, dither 2^-8, taps 1 and 3 on the falling DCO edge. The plant has three faults of its own to inject: a DCO frequency offset (dividers that slip, or a band target out of reach), a stopped DCO and a SAFF stuck at one level. Device noise is off.
 
-The script Verilates rtl/*.sv of the tree it runs in, with one job, into the run folder, so a fault patched into rtl/ by signoff reaches the bench. It then runs the tests of the bench's own measurements, the cases, and the Icarus reset test tests/rtl/tb_reset.sv, and prints `failures = N` (failed checks of the cases and of the reset test) and `reset_unknown_outputs = N`. A build that fails, a crash, a measurement test that fails or a missing count ends the script with a non-zero status. A whole run takes 100 to 115 CPU-seconds (98 and 113 s in two runs of `signoff sim signoff/sscg.toml logic`), nearly all of it the two Verilator builds and the compile. The cases take about 4 s. The SystemVerilog-plant benches stay unit tests in tests/rtl/run.sh, because their 3 minutes would not fit the bench's budget.
+The script Verilates rtl/*.sv of the tree it runs in, with one job, into the run folder, so a fault patched into rtl/ by signoff reaches the bench. It then runs the tests of the bench's own measurements, the cases, and the Icarus reset test tests/rtl/tb_reset.sv, and prints `failures = N` (failed checks of the cases and of the reset test) and `reset_unknown_outputs = N`. A build that fails, a crash, a measurement test that fails or a missing count ends the script with a non-zero status. A whole run takes 100 to 115 CPU-seconds (98 and 113 s in two runs of `signoff sim signoff/sscg.toml logic`), nearly all of it the two Verilator builds and the compile. The cases take about 7 s. The SystemVerilog-plant benches stay unit tests in tests/rtl/run.sh, because their 3 minutes would not fit the bench's budget.
 
 ### Cases and their rules
 
@@ -398,18 +418,18 @@ Every check prints `FAIL case: what` when it fails. A check that fails on the pr
 | cold, each corner, spreading on and off | reset released at 0, DCO running after the bias and DCO start-up, 6000 cycles | no cal_fail; lock by 25 µs; tap spacing over the last 200 cycles; mean frequency over the last 2000 cycles within 100 ppm of the ratio in force |
 | out_of_reach_high, _low | DCO tuned 20 % high or 15 % low, so no band reaches 26.2 to 26.8 × 60 MHz | cal_fail set; lock never rises; STATUS bit 2 |
 | dco_stop_trial3 | the DCO stops 0.3 µs into the third search gate | cal_fail set; lock never rises; STATUS bit 2 |
-| dropout, 1 to 6 missing edges and 10 µs, two seeds each | after cold lock with spreading on, at a random cycle from 2500 to 4499 and a random point of the cycle | lock up before; lock falls and loss of lock rises within 0.2 µs of the first missing edge; relock within 3 µs of the return; coarse code and band held; no cal_fail; tap spacing before and 200 cycles after the return. With 10 µs also the fine code held to the first returning edge, and a STATUS read 5 µs in showing lock 0, loss of lock 1 and the held dropout |
+| dropout, 1 to 6 missing edges and 10 µs, two seeds each, and 10 µs with spreading off, two seeds | after cold lock with spreading on (or off), at a random cycle from 2500 to 4499 and a random point of the cycle | lock up before; lock falls and loss of lock rises within 0.2 µs of the first missing edge; relock within 3 µs of the return; coarse code and band held; no cal_fail; tap spacing before and 200 cycles after the return. With 10 µs also the fine code held to the first returning edge, and a STATUS read 5 µs in showing lock 0, loss of lock 1 and the held dropout |
 | dropout_in_trial, trials 1 to 6 | a 10 µs dropout from a random cycle inside that trial's gate | a void gate counted (CALIBRATION 15:12); no cal_fail; lock within 25 µs of the return; mean frequency at the end as in cold |
 | dropout_in_monitor_gate | spreading off; a 2048-cycle host gate with a 10 µs dropout inside, then a clean gate | the first result void; the second not void or timed out, 2048 cycles long, and within 0.05 % of the DCO edges over it / 16 |
 | spread_ten_periods | from the first top with lock up, ten periods with SPREAD_DEPTH written at every bottom (7864 and 8738 in turn) and applied | lock and loss of lock steady throughout; no sticky loss, refusal or timeout in STATUS; each period's bottom within 1000 of 256 × the depth written at the bottom before it; no step of the fraction larger than the triangle's |
-| bypass_lock | bypass from the codes nearest 1.6 GHz, tracking gear, spreading on | lock rises and holds (so the two cases below are not empty) |
+| bypass_lock, bypass_lock_spread_off | bypass from the codes nearest 1.6 GHz, tracking gear, spreading on or off, 4000 cycles | lock rises by 25 µs and holds (so the cases below are not empty); every probe made with lock up is answered |
 | slip_fast, slip_slow | as bypass_lock with the DCO 20 000 ppm fast or slow | tap 0 slips in at least 20 cycles; lock never high within 5 to 64 cycles after a slip |
-| stuck_tap_0 to _3 | as bypass_lock with that tap's SAFF stuck early from reset, 6000 cycles | lock never rises |
+| stuck_tap_K, _K_late, _K_spread_off, _K_late_spread_off, each tap K of 0 to 3 | as bypass_lock with that tap's SAFF stuck early (or late) from reset, spreading on (or off), 6000 cycles | lock never rises |
 | torn_write | spreading off; RATIO_LOW at cycle 2500, RATIO_HIGH at 3000, apply at 3100 | the ratio in force is only ever the old or the new one, changes once, after the apply |
 | refused_values | eight bad settings in turn, each applied, read and restored: ratio 0x333332 and 0xcccccd, depth 19201, half period 15, a spread bottom under 0.2, gate 62, gain reference 0, bypass with span preload 0 | refused (STATUS bit 9) with its cause bit, nothing waiting or busy; lock held through all of them; a valid apply afterwards accepted |
 | fir_mode_change | FIR mode off at cycle 2500, on again 1500 cycles after the release | each change realigns all four dividers; tap spacing with FIR off and on; lock within 25 µs of the second release |
 
-Tap spacing is measured on the DCO edges that the dividers counted. For tap k at cycle n, w = P_k − stagger_k − P_0 + the sum of the last k bits tap 0 counted (none with FIR mode off). The bits cancel, so w stays a whole number of DCO cycles set at the release, and the release that the FIR wants gives round(k × fraction): 1, 1 and 2 for taps 1 to 3 anywhere from 0.533 to 0.667, and 0 with FIR mode off. A tap that is one DCO cycle off, or whose w moves, fails.
+Tap spacing is measured on the DCO edges that the dividers counted. For tap k at cycle n, w = P_k − stagger_k − P_0 + the sum of the last k bits tap 0 counted (none with FIR mode off). The bits cancel, so w stays a whole number of DCO cycles set at the release, and the release that the FIR wants gives round(k × fraction): 1, 1 and 2 for taps 1 to 3 anywhere from 0.533 to 0.667, and 0 with FIR mode off. A tap that is one DCO cycle off, or whose w moves, fails. A probe's exchange of two bits moves w by one between the two counts, and is taken out as described under Probe of a quiet tap. The probes are counted from the lock detector's answer_due and the tap's decision on the next edge.
 
 The bench's measurements (tap spacing, lock and loss-of-lock timing, slipped cycles and mean frequency) have tests of their own in tests/model/test_logic_bench.cpp, with known answers, a swapped sign or edge and garbled records, and the script runs them before the cases.
 
@@ -419,25 +439,26 @@ Model, sscg_digital at the commit of this text, noiseless, parameter files of th
 
 | Case | Figure |
 |---|---|
-| cold lock, tt, spreading on and off | 17.53 and 17.53 µs, band 34, frequency error 1.5 ppm |
-| cold lock, ss | 18.67 and 17.07 µs, band 50 |
+| cold lock, tt, spreading on and off | 20.46 and 18.33 µs, band 34, frequency error 0.8 and 0.55 ppm |
+| cold lock, ss | 17.34 and 18.41 µs, band 50 |
 | cold lock, ff | 19.40 and 19.40 µs, band 18 |
 | tap spacing, every cold run and every dropout | 1, 1, 2 cycles |
 | out of reach, 20 % high and 15 % low | cal_fail at 10.7 and 9.4 µs, lock never |
 | DCO stopped in trial 3 | cal_fail 1.9 µs after the stop |
 | dropouts of 1 to 6 edges, tt | lock falls 71 to 79 ns after the first missing edge, relock 1.27 to 1.58 µs |
-| 10 µs dropouts, tt | lock falls 72 and 79 ns, relock 1.27 µs, STATUS 0x11a during the dropout |
+| 10 µs dropouts, tt | lock falls 72 and 79 ns, relock 1.27 µs, STATUS 0x11a during the dropout; with spreading off 78 and 76 ns, relock 1.27 and 1.54 µs |
 | dropout in each search trial | one void gate each, lock 17.6 to 21.6 µs after the return |
 | dropout in a monitor gate | void; clean gate 3413 against 3413.34 |
 | ten periods with writes at the bottom | lock held, worst bottom 184 below 256 × depth, largest step 2237 |
-| bypass lock; slips at ±20 000 ppm; stuck taps | lock at 2.6 µs; 77 and 95 slipped cycles with lock never up; lock never up with any tap stuck |
+| bypass lock, spreading on and off | lock at 2.33 µs in both; 17 of 18 probes answered with spreading off, all 15 made with lock up |
+| slips at ±20 000 ppm; stuck taps | 77 and 95 slipped cycles with lock never up; lock never up with any tap stuck early or late, spreading on or off, the stuck tap answering none of its 46 to 91 probes |
 | torn write, refused values, FIR mode | changed once at cycle 3132; all eight refused with their causes; realign 496 cycles after the apply (the wait for the top), lock 1.1 µs after |
 
-The planted fault of the configuration (lock_any_tap_toggles, which asks that any tap toggled instead of every tap) makes the four stuck-tap cases fail: `failures = 4`. Each group of checks was also shown to fail on a deliberate test bug applied to a scratch copy (tests/cases/logic/bugs/).
+The planted fault of the configuration (lock_any_tap_toggles, which asks that any tap changed or answered instead of every tap) makes the sixteen stuck-tap cases fail: `failures = 16` (runs/model/probe/logic-bench-lock-any-tap-toggles.txt). The eight spreading-off stuck-tap cases also fail on the logic from before the probe, when the toggle rule was off at a fixed fraction (runs/model/probe/logic-bench-new-cases-rtl-0064946.txt). Each group of checks was also shown to fail on a deliberate test bug applied to a scratch copy (tests/cases/logic/bugs/).
 
 | Test bug | Failed checks |
 |---|---|
-| planted fault lock_any_tap_toggles | 4: stuck_tap_0 to _3, lock rose |
+| planted fault lock_any_tap_toggles | 16: every stuck-tap case, lock rose |
 | search_inverted, the search's comparison the wrong way round | 146: every cold run and dropout (cal_fail, no lock), the search trials, the ten periods, refused values and FIR mode (no lock to start from) |
 | monitor_never_void | 7: dropout_in_trial_1 to _6 and dropout_in_monitor_gate, no void gate |
 | settings_at_once, accepted settings not waiting for the top | 1: spread_ten_periods, lock never up at a top, because the triangle no longer runs |
@@ -454,14 +475,14 @@ The planted fault of the configuration (lock_any_tap_toggles, which asks that an
 | tb_digital | cold lock, spreading with the feed 10 % off either way, 10 µs dropout and relock, monitor reading with spreading off and the gate asked for at the bottom, the DCO stopping with lock up | 0 failures: cold lock 16.51 µs, span 19 counts, relock 2.61 µs, monitor 3413 of 3413 to 3414, lock down and loss of lock up 230 ns after the DCO stopped (at the present reset values, with the threshold dither while the monitor runs with spreading off) |
 | tb_band_search | bands 4 % off either way, small steps, targets out of reach, clk_mon stopped at trial 3, a dropout in each of the six trials' gates, reruns | 0 failures: band error −0.65 and −0.54 %, every dropout gate void and the search then locked, cal_fail in every failing case, third search gives cal_fail |
 | tb_registers | reset values, refused values with their causes, torn write, settings at the triangle's top, triangle period and depth, FIR-mode realignment, a monitor gate aligned with the top | 0 failures |
-| tb_lock | true lock, slips, stuck taps, loss of lock | 0 failures (table above) |
+| tb_lock | true lock, slips, stuck taps with the fraction sweeping and fixed, loss of lock | 0 failures (table above) |
 | tb_mistrim | feed held 20 % low and 20 % high: three 10 µs dropouts ending mid-ramp, then two periods | 0 failures: relock 1.54 to 2.61 µs, lock never fell |
 | tb_pull_in | after a dropout the integral stays while the tap sum keeps its sign, late and early, and moves from the cycle after it turns; a sum that never turns releases it after 255 cycles; a cold start and reset do not set it | 0 failures |
 | tb_dropout | quiet reference, missed cycles armed by lock, hold and acknowledge, stale acknowledge, heartbeat | 0 failures, dropout 99 ns after the reference stopped |
 | tb_monitor | counts at two frequencies and two gates, void gate, dead and stopped clk_mon | 0 failures |
 | tb_reset | sscg_logic outputs never unknown once reset is asserted; sscg_digital with clk_mon and tap0 held still | 0 failures, reset_unknown_outputs = 0, cal_fail after clk_mon never starts |
 | tb_sigma_delta | the modulator against its equations at 0.2 to 0.8, the dither at 2^-8, the threshold dither at every window (bit-exact, no overload, its own sum exactly between −7 and 7 level steps), runaway outside the range | 0 failures |
-| tb_loop_filter, tb_taps | loop core as before | 0 failures |
+| tb_loop_filter, tb_taps | loop core as before; tb_taps checks the delay line on the taps' own bits and that mc differs from them only on a probe's flip and undo, one tap at a time, and sees at least one probe | 0 failures |
 
 We checked that the benches catch planted faults, each in a scratch copy of rtl/: apply without range checks (tb_registers, 2007 failures), any command sending the staged copy (tb_registers, 1), the missed-cycle rule armed without lock (tb_dropout, 5), no toggle rule (tb_lock, 4), no void flag (tb_monitor, 1), the search's comparison inverted (tb_band_search, 10), loss_of_lock without a reset value in clk_mon (tb_reset, 3), a monitor gate that ignores its alignment (tb_registers, 1), the T/6 window's step doubled (tb_sigma_delta, 1), the threshold dither's level added whole instead of its difference (tb_sigma_delta, 6), the threshold dither left on with spreading on (tb_registers, 1), the FILTER field taken from bits 7:6 (tb_registers, 1), the integral not held after a dropout (tb_pull_in, 3, and tb_mistrim, 1), the hold ended on the same sign instead of a turn (tb_pull_in, 3) and the hold without its time-out (tb_pull_in, 2).
 
