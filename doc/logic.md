@@ -19,8 +19,8 @@ Reset is asserted asynchronously in every domain and released through that domai
 | sscg_logic | clk | loop core: tap sum, gear, preloads, filter, modulator and taps |
 | loop_filter | clk | PI filter, output IIR, two-point feed, clamp to fine[9:0] |
 | sigma_delta | clk | third-order single-loop modulator with dither, and the threshold dither used with spreading off |
-| tap_control | clk | modulator delay line, FIR mode, tap-by-tap realignment |
-| lock_detector | clk | lock on phase and frequency, loss of lock |
+| tap_control | clk | modulator delay line, FIR mode, tap-by-tap realignment, the probe's bit exchange |
+| lock_detector | clk | lock on phase and frequency, loss of lock, probe of a quiet tap |
 | monitor_counter | clk_mon | counts clk_mon while the gate is open, flags a void gate |
 | dropout_detector | clk_mon | quiet reference and missed cycles, held dropout, lock outputs, heartbeat |
 | tap_monitor | tap0 | tap 0 toggle and missed-cycle toggle |
@@ -233,7 +233,7 @@ A tap whose decision has not changed for PROBE_AGE cycles is quiet, and the lock
 
 A move of one period crosses the reference surely only from the end of the tap's range nearest to it, because the range itself is about a period wide. So the lock detector follows the probed tap's lead, its position in DCO periods toward the other decision, from the tap's own modulator bits: each count adds b − f for a tap that is early (its edge must move later) and f − b for a tap that is late. It watches for 32 cycles and keeps the furthest lead, and then asks for the flip as soon as the lead is back within 1/16 period of it. tap_control flips the tap's bit if it is the one that moves the tap the right way, a 0 raised to 1 for an early tap (one DCO cycle more in that count) and a 1 lowered to 0 for a late tap. On the tap's next bit of the other value it flips that bit back. The tap therefore counts the same bits with two of them exchanged, and its edges are one period off from the flipped count up to the restoring one. At 2/3 that is one count for an early tap and up to four for a late one, and in general up to the modulator's longest run of equal bits, at most 10 (the longest runs were 10 zeros at a fraction of 0.2 and 9 ones at 0.8 over 100,000 cycles of sigma_delta under Icarus). The long-run count stays 26 + the modulator bit. Every tap still uses every modulator bit exactly once, and a probe only changes the order: two bits of one tap, at most 10 counts apart, are exchanged. Two flips are at least 48 cycles apart (PROBE_GAP, then PROBE_WATCH). The model's bit-use check and the logic bench's tap spacing accept exactly such an exchange, two changed bits of opposite value at most 16 counts apart with no other changed bit within 8 counts, and count it. Anything else is still a violation or a moved tap.
 
-The answer comes two clk edges after the flip. The flipped mc is set on clk edge n, the divider captures it on its own output edge about half a cycle later, near the reference rising edge, and uses it for the count that ends at the next reference rising edge, where the SAFF decides. That decision is sampled on clk edge n + 2. The expected answer is the other decision (late for a tap that was early). While the tap is displaced, and on the edge after it is back, its decisions count as a change only if the decision on edge n + 2 is the expected answer. The loop is given the tap's decision from before the probe while it is displaced (loop_early), so the probe does not reach the DCO: the model's jitter and bandwidth with the probe equal those without it to the last printed digit (runs/model/probe.md).
+The answer comes two clk edges after the flip. The flipped mc is set on clk edge n, the divider captures it on its own output edge about half a cycle later, near the reference rising edge, and uses it for the count that ends at the next reference rising edge, where the SAFF decides. That decision is sampled on clk edge n + 2. The expected answer is the other decision (late for a tap that was early). While the tap is displaced, and on the edge after it is back, its decisions count as a change only if the decision on edge n + 2 is the expected answer. The loop is given the tap's decision from before the probe while it is displaced (loop_early), so the probe itself does not move the DCO. It can still reach the loop where the tap would have changed by itself while displaced, and through lock, which gates the feed trim's correlation. In the model the jitter at ss with spreading on and off was the same to the last digit with and without the probe, the bandwidth and peaking rows at tt, ss and ff were the same, and the largest change of any single sweep was 0.9 % (runs/model/probe.md).
 
 With spreading on the taps are rarely quiet for long and few probes are made. In the logic bench's spreading-off lock in bypass, 17 of 18 probes were answered and every one made with lock up (tt). A probe made before the loop has settled may go unanswered and is simply made again later. Before the probe looked for the tap's front, a flip at the first suitable bit was answered in only 6 of 24 probes in lock, because it often moved the tap from the middle of its range to the other end of it.
 

@@ -7,3 +7,6 @@ The cause was the toggle rule of the lock detector, which asked every tap's deci
 The fix is in lock_detector: the toggle rule holds only while the fraction has moved within the last 512 cycles. With spreading on nothing changes. With spreading off a stuck tap no longer keeps lock low, because it cannot be told from a tap that the FIR places outside the loop's wander. tb_lock now runs its stuck-tap cases with the fraction sweeping from 2/3 to 0.6 and back, where every stuck tap still keeps lock low, and checks that the same sweep with sound taps locks (cycle 81).
 
 After the fix, cold lock with spreading off is 16.8 to 21.1 µs, and the worst of both modes is 20.8, 21.1 and 22.7 µs at tt, ss and ff (model, cold, schematic parameter files).
+
+The exemption was later replaced by a probe of each quiet tap, so that a stuck tap keeps lock low with
+spreading off too (failure note on probes that moved a quiet tap within its own range).
