@@ -235,14 +235,14 @@ A move of one period crosses the reference surely only from the end of the tap's
 
 The answer comes two clk edges after the flip. The flipped mc is set on clk edge n, the divider captures it on its own output edge about half a cycle later, near the reference rising edge, and uses it for the count that ends at the next reference rising edge, where the SAFF decides. That decision is sampled on clk edge n + 2. The expected answer is the other decision (late for a tap that was early). While the tap is displaced, and on the edge after it is back, its decisions count as a change only if the decision on edge n + 2 is the expected answer. The loop is given the tap's decision from before the probe while it is displaced (loop_early), so the probe itself does not move the DCO. It can still reach the loop where the tap would have changed by itself while displaced, and through lock, which gates the feed trim's correlation. In the model the jitter at ss with spreading on and off was the same to the last digit with and without the probe, the bandwidth and peaking rows at tt, ss and ff were the same, and the largest change of any single sweep was 0.9 % (runs/model/probe.md).
 
-With spreading on the taps are rarely quiet for long and few probes are made. In the logic bench's spreading-off lock in bypass, 17 of 18 probes were answered and every one made with lock up (tt). A probe made before the loop has settled may go unanswered and is simply made again later. Before the probe looked for the tap's front, a flip at the first suitable bit was answered in only 6 of 24 probes in lock, because it often moved the tap from the middle of its range to the other end of it.
+With spreading on the taps are rarely quiet for long and few probes are made. In the logic bench's spreading-off lock in bypass, 17 of 18 probes were answered, among them all 17 made with lock up (tt). A probe made before the loop has settled may go unanswered and is simply made again later. Before the probe looked for the tap's front, a flip at the first suitable bit was answered in only 6 of 24 probes in lock, because it often moved the tap from the far end of its range to the near end, still on the same side (failure note on probes that moved a quiet tap within its own range).
 
 | Case (tb_lock, 2/3 unless marked) | Lock |
 |---|---|
 | true lock, ±300 ppm and 0, start phase +150 and −250 ps | cycle 65 to 81, held to cycle 1000, no probe needed |
 | dividers slipping at ±20,000 ppm and 100,000 ppm, 3000 cycles | never |
 | one tap stuck early or late, each tap, fraction sweeping from 2/3 to 0.6 and back, 3000 cycles | never |
-| one tap stuck early or late, each tap, fixed 2/3, 3000 cycles | never (47 to 52 probes of the stuck tap) |
+| one tap stuck early or late, each tap, fixed 2/3, 3000 cycles | never (47 to 52 probes in each run) |
 | fraction sweeping, no tap stuck | cycle 65 |
 | sum held at +4 or −4 after lock | falls on the 32nd cycle |
 | integral saturated | never |
@@ -446,12 +446,12 @@ Model, sscg_digital at the commit of this text, noiseless, parameter files of th
 | out of reach, 20 % high and 15 % low | cal_fail at 10.7 and 9.4 µs, lock never |
 | DCO stopped in trial 3 | cal_fail 1.9 µs after the stop |
 | dropouts of 1 to 6 edges, tt | lock falls 71 to 79 ns after the first missing edge, relock 1.27 to 1.58 µs |
-| 10 µs dropouts, tt | lock falls 72 and 79 ns, relock 1.27 µs, STATUS 0x11a during the dropout; with spreading off 78 and 76 ns, relock 1.27 and 1.54 µs |
+| 10 µs dropouts, tt | lock falls 72 and 79 ns, relock 1.27 µs, STATUS 0x11a during the dropout, and with spreading off 78 and 76 ns, relock 1.27 and 1.54 µs |
 | dropout in each search trial | one void gate each, lock 17.6 to 21.6 µs after the return |
 | dropout in a monitor gate | void; clean gate 3413 against 3413.34 |
 | ten periods with writes at the bottom | lock held, worst bottom 184 below 256 × depth, largest step 2237 |
-| bypass lock, spreading on and off | lock at 2.33 µs in both; 17 of 18 probes answered with spreading off, all 15 made with lock up |
-| slips at ±20 000 ppm; stuck taps | 77 and 95 slipped cycles with lock never up; lock never up with any tap stuck early or late, spreading on or off, the stuck tap answering none of its 46 to 91 probes |
+| bypass lock, spreading on and off | lock at 2.33 µs in both, and with spreading off 17 of 18 probes answered, among them all 17 made with lock up |
+| slips at ±20 000 ppm, stuck taps | 77 and 95 slipped cycles with lock never up; lock never up with any tap stuck early or late, spreading on or off, the stuck tap answering none of its 46 to 91 probes |
 | torn write, refused values, FIR mode | changed once at cycle 3132; all eight refused with their causes; realign 496 cycles after the apply (the wait for the top), lock 1.1 µs after |
 
 The planted fault of the configuration (lock_any_tap_toggles, which asks that any tap changed or answered instead of every tap) makes the sixteen stuck-tap cases fail: `failures = 16` (runs/model/probe/logic-bench-lock-any-tap-toggles.txt). The eight spreading-off stuck-tap cases also fail on the logic from before the probe, when the toggle rule was off at a fixed fraction (runs/model/probe/logic-bench-new-cases-rtl-0064946.txt). Each group of checks was also shown to fail on a deliberate test bug applied to a scratch copy (tests/cases/logic/bugs/).
@@ -490,7 +490,7 @@ We checked that the benches catch planted faults, each in a scratch copy of rtl/
 
 `verilator --lint-only -Wall --top-module sscg_digital rtl/*.sv` is clean. Three waivers (lint_off UNUSEDSIGNAL around the declarations) cover signals that are left unused on purpose: the busy, timeout and valid outputs of the status crossing and the clk_mon side of the monitor crossing, where nothing waits on them, the depth in the clk copy of the settings, which acts through the step, and the six lowest integral bits in sscg_logic, below the lock detector's resolution.
 
-`yosys -p "read_slang rtl/*.sv; synth -top sscg_digital"` reads and maps the top with no warning from the reader. The generic netlist has 17 644 cells, 2564 of them flops. The only other message is ABC noting that one of its networks is combinational. The four gain multipliers, the feed multiplier and the wide comparisons of the calibration are most of the logic. The gain multipliers work on settings that change rarely, so one time-shared multiplier would do for all four if the flow shows the area or power is too high. The quiet-tap probe took the generic netlist from 24 294 to 25 122 cells and from 2819 to 2869 flops (yosys on this tree and on the one before the probe), most of it the probed tap's 28-bit lead and its furthest value; its comparison of the two sits between clk and mc, which the dividers capture half a cycle later.
+`yosys -p "read_slang rtl/*.sv; synth -top sscg_digital"` reads and maps the top with no warning from the reader. The generic netlist has 17 644 cells, 2564 of them flops. The only other message is ABC noting that one of its networks is combinational. The four gain multipliers, the feed multiplier and the wide comparisons of the calibration are most of the logic. The gain multipliers work on settings that change rarely, so one time-shared multiplier would do for all four if the flow shows the area or power is too high. The quiet-tap probe took the generic netlist from 24 294 to 25 122 cells and from 2819 to 2869 flops (yosys on this tree and on the one before the probe), most of it the probed tap's 28-bit lead and its furthest value. Their comparison sits on the path from clk to mc, which the dividers capture half a cycle later.
 
 ## Not built yet
 

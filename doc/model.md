@@ -119,7 +119,7 @@ The start-up keys set the DCO's start in the digital scenarios. The drift key is
 | replay | the typical transistor run (coarse 32, fine 660, kp 56, ki 64, IIR shift 3, dither 25, 100 ps step at cycle 8), start phase and frequency offset fitted on the tap errors of the cycles before the first update, then the fine codes compared cycle by cycle | 0.5 |
 | step | 100 ps reference step after 1,500 cycles, the DCO time error averaged over eight start phases | 0.03 |
 | transfer | the four cases at 17 frequencies, four runs each; bandwidth_worst_mhz is the case nearest an end of 0.5 to 2 MHz by ratio; on the digital top `--starts N` repeats every case with the host's writes moved by 0 to N − 1 reference cycles | 3, 19 a start on the top |
-| jitter | noiseless run, each source alone and all sources, spreading off and on; with `--spread 1` only the noiseless and the total run with spreading on; `--spectrum PREFIX` writes L(f) of every run in 10 bins a decade from 100 kHz to 100 MHz; the noiseless and the total run also print how many probe exchanges the lock detector made | 5 |
+| jitter | noiseless run, each source alone and all sources, spreading off and on; with `--spread 1` only the noiseless and the total run with spreading on; `--spectrum PREFIX` writes L(f) of every run in 10 bins a decade from 100 kHz to 100 MHz, and the noiseless and the total run also print how many probe exchanges the lock detector made | 5 |
 | bits | 3,000 cycles spreading off and on, bit-use violations, and the lock detector's probe exchanges (Loop logic, Probe of a quiet tap), which are not violations | 0.03 |
 | relock | line[0] forced after the three clk_logic edges that start the release, eight states, bandwidth at 20 ps with spreading off and deterministic jitter over 80,000 cycles | 12 |
 | cold, dropout, spread, monitor | the digital top, see Digital top; with `--trace FILE` the dropout scenario also writes FILE.relock, the DCO time error against the run without the dropout, cycle by cycle after the return | 0.4, 0.8, 1.0, 0.2 |
@@ -220,7 +220,7 @@ The lock rise of the whole run with the product's lock detector comes from `whol
 | white FM | phase variance over 64 steps is a_white τ / 2 within 5 % |
 | transfer figures | a first-order response gives its corner within 3 %, the largest point sets the peaking, a sweep that never falls gives nan |
 | parameter failures | a missing key, a word for a number, a line without a value, inf, a key given twice, trailing text and a missing file each fail, and the program exits non-zero |
-| bit use | no violation in 800 cycles spreading off and on, and a repeated bit is counted; a probe's exchange of two bits, one or two counts apart, is counted as an exchange, while two flipped equal bits, a single flipped bit and two exchanges three counts apart are violations |
+| bit use | no violation in 800 cycles spreading off and on, and a repeated bit is counted. A probe's exchange of two bits, one or two counts apart, is counted as an exchange, while two flipped equal bits, a single flipped bit and two exchanges three counts apart are violations |
 | worst bandwidth | of 0.52, 1.3, 0.9 and 1.95 MHz the worst is 1.95 in either order, of three low ones the lowest in either order, and a nan case or no case gives nan |
 | parameter writer | the typical figures give the refbuf delays (one from a long .meas name), SAFF resolution, clk_int duty, DCO start-up and band 16 interpolated in 1/f², placeholders stay marked and ss takes its own; a garbled figure, a missing figure, a bench that did not run, a repeated figure that disagrees, an unmarked placeholder and a missing placeholder file each fail |
 | step correction | a DCO that falls behind 6 ps a cycle from the step on gives 60 ps over ten cycles within 0.2 ps, −60 ps the other way and 30 ps over five; a nan edge, too few cycles, a clock that stops and no clock each fail |
