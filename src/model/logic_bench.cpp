@@ -244,6 +244,11 @@ void Plant::stick_tap(int tap, int level) {
   stuck_level_ = level;
 }
 
+void Plant::late_release(int tap, int cycles) {
+  late_tap_ = tap;
+  late_cycles_ = cycles;
+}
+
 long Plant::slips(long from, long to) const {
   std::vector<int> edges(cycles_.size(), 0);
   std::vector<bool> running(cycles_.size(), false);
@@ -369,6 +374,7 @@ void Plant::run(long cycles) {
         const int k = event.index;
         if (!taps_[k].held || !taps_[k].release_requested) break;
         taps_[k].release(dco_.phase_at(event.time + sync_), logic_.mc[k]);
+        if (k == late_tap_) taps_[k].target += late_cycles_;
         bit_in_use_[k] = logic_.mc[k];
         break;
       }

@@ -118,6 +118,7 @@ class Plant {
   void stop_dco(double time);
   void set_dco_offset_ppm(double ppm);
   void stick_tap(int tap, int level);             // tap -1 frees it
+  void late_release(int tap, int cycles);         // every release of the tap that many DCO cycles late
 
   double now() const { return now_; }
   double edge_offset(int tap) const { return taps_[tap].edge_offset; }
@@ -149,6 +150,7 @@ class Plant {
   int early_[4] = {0, 0, 0, 0};
   int bit_in_use_[4] = {0, 0, 0, 0};
   int stuck_tap_ = -1, stuck_level_ = 1;
+  int late_tap_ = -1, late_cycles_ = 0;
   std::vector<std::pair<double, double>> gaps_;
   std::deque<std::pair<int, int>> writes_;
   std::vector<Read> reads_;

@@ -599,6 +599,39 @@ void stuck_tap(Bench& bench, const Corner& corner, int tap, int level, bool spre
                   (spread ? "on" : "off"));
 }
 
+// A tap released one DCO period late at every release. Its range then lies a period further from
+// the reference, where the other taps cannot balance it away.
+void late_tap(Bench& bench, const Corner& corner, int tap, bool spread) {
+  Plant plant(corner.params, *corner.tuning, true, 0.0);
+  plant.late_release(tap, 1);
+  bypass_writes(plant, corner, spread);
+  const long cycles = 6000;
+  plant.run(cycles);
+  long high = 0;
+  for (const auto& state : plant.cycles()) high += state.out.lock;
+  bench.figure("lock_cycles", high, 0);
+  const Probes probes = count_probes(plant);
+  probe_figures(bench, probes);
+
+  // The fault must show as one whole cycle on that tap
+  const double offsets[4] = {plant.edge_offset(0), plant.edge_offset(1), plant.edge_offset(2), plant.edge_offset(3)};
+  const int lag[4] = {0, 1, 2, 3};
+  const int expected = expected_whole(tap, fraction_of(plant.cycles().at(cycles - 200))) + 1;
+  int whole = 0;
+  try {
+    const Spacing spacing = tap_spacing(plant.tap_edges(), cycles - 200, cycles, offsets, lag);
+    whole = spacing.whole[tap];
+  } catch (const std::exception& error) {
+    bench.note(std::string("spacing could not be measured: ") + error.what());
+    whole = -100;
+  }
+  bench.figure("whole_cycles", whole, 0);
+  bench.check("late", whole == expected, "tap " + std::to_string(tap) + " sits " + std::to_string(whole) + " whole cycles from tap 0, not " +
+                                             std::to_string(expected));
+  bench.check("lock_low", !lock_ever(plant),
+              "lock rose with tap " + std::to_string(tap) + " released a period late, spreading " + (spread ? "on" : "off"));
+}
+
 // Registers
 
 void torn_write(Bench& bench, const Corner& corner) {
@@ -770,8 +803,11 @@ int main(int argc, char** argv) {
   }
   const Corner& tt = corners[0];
 
-  // Cases that fail on the product and stay in as listed misses, by case:check
-  const std::set<std::string> listed = {};
+  // Cases that fail on the product and stay in as listed misses, by case:check. A tap released a
+  // period late is balanced by the loop like a sound one, and changes by itself or answers its
+  // probes, so lock rises.
+  const std::set<std::string> listed = {"late_tap_1:lock_low", "late_tap_2:lock_low", "late_tap_2_spread_off:lock_low",
+                                        "late_tap_3:lock_low", "late_tap_3_spread_off:lock_low"};
 
   std::vector<Case> cases;
   for (const auto& corner : corners)
@@ -806,6 +842,10 @@ int main(int argc, char** argv) {
     cases.push_back({name + "_spread_off", [&, tap](Bench& b) { stuck_tap(b, tt, tap, 1, false); }});
     cases.push_back({name + "_late_spread_off", [&, tap](Bench& b) { stuck_tap(b, tt, tap, 0, false); }});
   }
+  for (int tap = 1; tap < 4; ++tap)
+    for (const bool spread : {true, false})
+      cases.push_back({"late_tap_" + std::to_string(tap) + (spread ? "" : "_spread_off"),
+                       [&, tap, spread](Bench& b) { late_tap(b, tt, tap, spread); }});
   cases.push_back({"torn_write", [&](Bench& b) { torn_write(b, tt); }});
   cases.push_back({"refused_values", [&](Bench& b) { refused_values(b, tt); }});
   cases.push_back({"fir_mode_change", [&](Bench& b) { fir_change(b, tt); }});

@@ -235,7 +235,7 @@ A move of one period crosses the reference surely only from the end of the tap's
 
 The answer comes two clk edges after the flip. The flipped mc is set on clk edge n, the divider captures it on its own output edge about half a cycle later, near the reference rising edge, and uses it for the count that ends at the next reference rising edge, where the SAFF decides. That decision is sampled on clk edge n + 2. The expected answer is the other decision (late for a tap that was early). While the tap is displaced, and on the edge after it is back, its decisions count as a change only if the decision on edge n + 2 is the expected answer. The loop is given the tap's decision from before the probe while it is displaced (loop_early), so the probe itself does not move the DCO. It can still reach the loop where the tap would have changed by itself while displaced, and through lock, which gates the feed trim's correlation. In the model the jitter at ss with spreading on and off was the same to the last digit with and without the probe, the bandwidth and peaking rows at tt, ss and ff were the same, and the largest change of any single sweep was 0.9 % (runs/model/probe.md).
 
-With spreading on the taps are rarely quiet for long and few probes are made. In the logic bench's spreading-off lock in bypass, 17 of 18 probes were answered, among them all 17 made with lock up (tt). A probe made before the loop has settled may go unanswered and is simply made again later. Before the probe looked for the tap's front, a flip at the first suitable bit was answered in only 6 of 24 probes in lock, because it often moved the tap from the far end of its range to the near end, still on the same side (failure note on probes that moved a quiet tap within its own range).
+With spreading on the taps are rarely quiet for long and few probes are made. In the logic bench's spreading-off lock in bypass, 17 of 18 probes were answered, among them all 17 made with lock up (tt). A probe made before the loop has settled may go unanswered and is simply made again later. The design review expected the probe to catch a tap released a period late as well. In the logic bench it does not: the loop balances such a tap like a sound one, which then changes by itself or answers its probes, and lock rose in five of the six cases (taps 1 to 3, spreading on and off). Only the tap spacing, which the bench measures and the logic does not, shows the fault. Before the probe looked for the tap's front, a flip at the first suitable bit was answered in only 6 of 24 probes in lock, because it often moved the tap from the far end of its range to the near end, still on the same side (failure note on probes that moved a quiet tap within its own range).
 
 | Case (tb_lock, 2/3 unless marked) | Lock |
 |---|---|
@@ -411,7 +411,7 @@ The script Verilates rtl/*.sv of the tree it runs in, with one job, into the run
 
 ### Cases and their rules
 
-Every check prints `FAIL case: what` when it fails. A check that fails on the product and is kept as a known fault is listed in the program by case and check, and then prints `MISS case: what` and is not counted. There is no listed miss at present. Random phases come from fixed seeds. Times are taken from the ideal reference edge, and a lock time is the rise after which lock stays high to the end of the run.
+Every check prints `FAIL case: what` when it fails. A check that fails on the product and is kept as a known fault is listed in the program by case and check, and then prints `MISS case: what` and is not counted. Five are listed at present, the lock checks of the cases with a tap released a period late. Random phases come from fixed seeds. Times are taken from the ideal reference edge, and a lock time is the rise after which lock stays high to the end of the run.
 
 | Case | Run | Checks |
 |---|---|---|
@@ -425,6 +425,7 @@ Every check prints `FAIL case: what` when it fails. A check that fails on the pr
 | bypass_lock, bypass_lock_spread_off | bypass from the codes nearest 1.6 GHz, tracking gear, spreading on or off, 4000 cycles | lock rises by 25 µs and holds (so the cases below are not empty); every probe made with lock up is answered |
 | slip_fast, slip_slow | as bypass_lock with the DCO 20 000 ppm fast or slow | tap 0 slips in at least 20 cycles; lock never high within 5 to 64 cycles after a slip |
 | stuck_tap_K, _K_late, _K_spread_off, _K_late_spread_off, each tap K of 0 to 3 | as bypass_lock with that tap's SAFF stuck early (or late) from reset, spreading on (or off), 6000 cycles | lock never rises |
+| late_tap_K, _K_spread_off, each tap K of 1 to 3 | as bypass_lock with every release of that tap one DCO cycle late, spreading on (or off), 6000 cycles | the tap one whole cycle further from tap 0 than the FIR wants (so the fault is in place); lock never rises (listed miss in five of the six cases) |
 | torn_write | spreading off; RATIO_LOW at cycle 2500, RATIO_HIGH at 3000, apply at 3100 | the ratio in force is only ever the old or the new one, changes once, after the apply |
 | refused_values | eight bad settings in turn, each applied, read and restored: ratio 0x333332 and 0xcccccd, depth 19201, half period 15, a spread bottom under 0.2, gate 62, gain reference 0, bypass with span preload 0 | refused (STATUS bit 9) with its cause bit, nothing waiting or busy; lock held through all of them; a valid apply afterwards accepted |
 | fir_mode_change | FIR mode off at cycle 2500, on again 1500 cycles after the release | each change realigns all four dividers; tap spacing with FIR off and on; lock within 25 µs of the second release |
@@ -451,6 +452,7 @@ Model, sscg_digital at the commit of this text, noiseless, parameter files of th
 | dropout in a monitor gate | void; clean gate 3413 against 3413.34 |
 | ten periods with writes at the bottom | lock held, worst bottom 184 below 256 × depth, largest step 2237 |
 | bypass lock, spreading on and off | lock at 2.33 µs in both, and with spreading off 17 of 18 probes answered, among them all 17 made with lock up |
+| a tap released a period late | lock rises with tap 1, 2 or 3 late and spreading on, and with tap 2 or 3 late and spreading off (five listed misses); with tap 1 late and spreading off it never rises |
 | slips at ±20 000 ppm, stuck taps | 77 and 95 slipped cycles with lock never up; lock never up with any tap stuck early or late, spreading on or off, the stuck tap answering none of its 46 to 91 probes |
 | torn write, refused values, FIR mode | changed once at cycle 3132; all eight refused with their causes; realign 496 cycles after the apply (the wait for the top), lock 1.1 µs after |
 
