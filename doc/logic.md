@@ -235,7 +235,7 @@ A move of one period crosses the reference surely only from the end of the tap's
 
 The answer comes two clk edges after the flip. The flipped mc is set on clk edge n, the divider captures it on its own output edge about half a cycle later, near the reference rising edge, and uses it for the count that ends at the next reference rising edge, where the SAFF decides. That decision is sampled on clk edge n + 2. The expected answer is the other decision (late for a tap that was early). While the tap is displaced, and on the edge after it is back, its decisions count as a change only if the decision on edge n + 2 is the expected answer. The loop is given the tap's decision from before the probe while it is displaced (loop_early), so the probe itself does not move the DCO. It can still reach the loop where the tap would have changed by itself while displaced, and through lock, which gates the feed trim's correlation. In the model the jitter at ss with spreading on and off was the same to the last digit with and without the probe, the bandwidth and peaking rows at tt, ss and ff were the same, and the largest change of any single sweep was 0.9 % (runs/model/probe.md).
 
-With spreading on the taps are rarely quiet for long and few probes are made. In the logic bench's spreading-off lock in bypass, 17 of 18 probes were answered, among them all 17 made with lock up (tt). A probe made before the loop has settled may go unanswered and is simply made again later. The design review expected the probe to catch a tap released a period late as well. In the logic bench it does not: the loop balances such a tap like a sound one, which then changes by itself or answers its probes, and lock rose in five of the six cases (taps 1 to 3, spreading on and off). Only the tap spacing, which the bench measures and the logic does not, shows the fault. Before the probe looked for the tap's front, a flip at the first suitable bit was answered in only 6 of 24 probes in lock, because it often moved the tap from the far end of its range to the near end, still on the same side (failure note on probes that moved a quiet tap within its own range).
+With spreading on the taps are rarely quiet for long and few probes are made. In the logic bench's spreading-off lock in bypass, 17 of 18 probes were answered, among them all 17 made with lock up (tt). A probe made before the loop has settled may go unanswered and is simply made again later. The design review expected the probe to catch a tap released a period late as well. In the logic bench it does not: the loop balances such a tap like a sound one, which then changes by itself or answers its probes, and lock rose in five of the six cases (taps 1 to 3, spreading on and off). Only the tap spacing, which the bench measures and the logic does not, shows the fault. Without the probe, lock stayed low with tap 1 or tap 3 late and spreading on, which did not change by themselves, and rose with tap 1 late and spreading off (failure note on lock with a tap released a period late). Before the probe looked for the tap's front, a flip at the first suitable bit was answered in only 6 of 24 probes in lock, because it often moved the tap from the far end of its range to the near end, still on the same side (failure note on probes that moved a quiet tap within its own range).
 
 | Case (tb_lock, 2/3 unless marked) | Lock |
 |---|---|
@@ -456,11 +456,11 @@ Model, sscg_digital at the commit of this text, noiseless, parameter files of th
 | slips at ±20 000 ppm, stuck taps | 77 and 95 slipped cycles with lock never up; lock never up with any tap stuck early or late, spreading on or off, the stuck tap answering none of its 46 to 91 probes |
 | torn write, refused values, FIR mode | changed once at cycle 3132; all eight refused with their causes; realign 496 cycles after the apply (the wait for the top), lock 1.1 µs after |
 
-The planted fault of the configuration (lock_any_tap_toggles, which asks that any tap changed or answered instead of every tap) makes the sixteen stuck-tap cases fail: `failures = 16` (runs/model/probe/logic-bench-lock-any-tap-toggles.txt). The eight spreading-off stuck-tap cases also fail on the logic from before the probe, when the toggle rule was off at a fixed fraction (runs/model/probe/logic-bench-new-cases-rtl-0064946.txt). Each group of checks was also shown to fail on a deliberate test bug applied to a scratch copy (tests/cases/logic/bugs/).
+The planted fault of the configuration (lock_any_tap_toggles, which asks that any tap changed or answered instead of every tap) makes the sixteen stuck-tap cases and late_tap_1_spread_off fail: `failures = 17` (runs/model/probe/logic-bench-lock-any-tap-toggles.txt). The eight spreading-off stuck-tap cases also fail on the logic from before the probe, when the toggle rule was off at a fixed fraction, and so does late_tap_1_spread_off (runs/model/probe/logic-bench-new-cases-rtl-0064946.txt). Each group of checks was also shown to fail on a deliberate test bug applied to a scratch copy (tests/cases/logic/bugs/).
 
 | Test bug | Failed checks |
 |---|---|
-| planted fault lock_any_tap_toggles | 16: every stuck-tap case, lock rose |
+| planted fault lock_any_tap_toggles | 17: every stuck-tap case and late_tap_1_spread_off, lock rose |
 | search_inverted, the search's comparison the wrong way round | 146: every cold run and dropout (cal_fail, no lock), the search trials, the ten periods, refused values and FIR mode (no lock to start from) |
 | monitor_never_void | 7: dropout_in_trial_1 to _6 and dropout_in_monitor_gate, no void gate |
 | settings_at_once, accepted settings not waiting for the top | 1: spread_ten_periods, lock never up at a top, because the triangle no longer runs |

@@ -68,7 +68,10 @@ after-bits-ss.txt).
 ## Logic bench
 
 sscg_logic_bench-before.txt and sscg_logic_bench-after.txt are the logic bench's cases on the logic
-without and with the probe (each with its own cases), logic-bench.txt is scripts/logic-bench with the
-probe (`failures = 0`), logic-bench-lock-any-tap-toggles.txt the same with the planted fault
-(`failures = 16`), and logic-bench-new-cases-rtl-0064946.txt the new cases on the logic without the probe,
-where the eight spreading-off stuck-tap cases raise lock (`failures = 8`).
+without and with the probe, each with the cases of its own tree. logic-bench.txt is scripts/logic-bench
+with the probe (`failures = 0`, five listed misses for a tap released a period late), and
+logic-bench-lock-any-tap-toggles.txt the same with the planted fault (`failures = 17`, the sixteen
+stuck-tap cases and late_tap_1_spread_off). logic-bench-new-cases-rtl-0064946.txt runs this tree's cases on
+the logic without the probe: the eight spreading-off stuck-tap cases and late_tap_1_spread_off raise lock
+(`failures = 9`), while late_tap_1 and late_tap_3 keep lock low there, which they no longer do with the
+probe.
