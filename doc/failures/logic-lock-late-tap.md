@@ -11,8 +11,9 @@ further out, the loop moves the DCO phase until the sum is balanced again, and t
 itself or answers its probes, because a move of one period brings it back to where a sound tap would be. Only with tap 1 late and spreading off did it stay quiet and leave every probe
 unanswered. On the logic from before the probe, lock stayed low with tap 1 or tap 3 late and spreading on,
 because those taps did not change by themselves within 512 cycles, and rose in the three other cases that
-it rises in now; with tap 1 late and spreading off it rose there too, because the toggle rule was off. So
-the probe trades two of these cases for one.
+it rises in now; with tap 1 late and spreading off it rose there too, because the toggle rule was off. With the
+probe, lock therefore rises in two of the six cases where it stayed low before, and stays low in one where
+it rose.
 
 This is not fixed. The five cases stay in as listed misses. The whole-cycle place of each tap is checked
 by the stagger bench's row on it (review E11) and by the logic bench's tap spacing, neither of which the
