@@ -64,11 +64,15 @@ module sscg_logic (
 
   assign frozen = !thawed || hold;
 
-  // Tap sum, positive when the dividers are late
+  // Tap sum, positive when the dividers are late. A probed tap's answer is
+  // left out, see lock_detector.
+  logic [3:0] loop_early, probe, probed, displaced, tap_bits;
+  logic       probe_bit;
+
   always_comb begin
     tap_sum = '0;
     for (int k = 0; k < 4; k++)
-      tap_sum = early[k] ? tap_sum - 4'sd1 : tap_sum + 4'sd1;
+      tap_sum = loop_early[k] ? tap_sum - 4'sd1 : tap_sum + 4'sd1;
   end
 
   // Idle for the first cycle after reset and while start is low, which is
@@ -101,6 +105,11 @@ module sscg_logic (
     .y        (y),
     .fir_mode (fir_mode),
     .fraction (fraction),
+    .probe    (probe),
+    .probe_bit(probe_bit),
+    .probed   (probed),
+    .displaced(displaced),
+    .tap_bits (tap_bits),
     .mc       (mc),
     .realign  (realign),
     .run      (run_ready)
@@ -243,6 +252,12 @@ module sscg_logic (
     .early       (early),
     .fraction    (fraction),
     .slip        (slip),
+    .tap_bits    (tap_bits),
+    .probed      (probed),
+    .displaced   (displaced),
+    .probe       (probe),
+    .probe_bit   (probe_bit),
+    .loop_early  (loop_early),
     .lock        (lock_judged)
   );
 

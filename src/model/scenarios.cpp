@@ -733,11 +733,12 @@ const int jitter_settle = 1500;
 const int jitter_record = 20000;
 
 double jitter_run(const Context& c, LoopConfig config, std::vector<double>* bands = nullptr, int record = jitter_record,
-                  std::vector<SpectrumPoint>* spectrum = nullptr) {
+                  std::vector<SpectrumPoint>* spectrum = nullptr, int* exchanges = nullptr) {
   config.cycles = jitter_settle + record + 2;
   config.record_edges_from = jitter_settle;
   config.record_edges_to = jitter_settle + record;
   const LoopResult result = c.loop.run(config);
+  if (exchanges) *exchanges = result.bit_swaps;
   const auto errors = edge_errors(result, jitter_settle);
   if (spectrum) *spectrum = phase_noise(errors, result.nominal_frequency, result.nominal_frequency, 100e3, 100e6, 10);
   if (bands) {
@@ -785,8 +786,11 @@ int jitter(const Context& c) {
     std::vector<std::pair<std::string, std::vector<SpectrumPoint>>> spectra;
     const bool spectrum = c.options.has("spectrum");
     spectra.emplace_back("deterministic", std::vector<SpectrumPoint>{});
-    const double deterministic = jitter_run(c, config, &bands, jitter_record, spectrum ? &spectra.back().second : nullptr);
+    int exchanges = 0;
+    const double deterministic =
+        jitter_run(c, config, &bands, jitter_record, spectrum ? &spectra.back().second : nullptr, &exchanges);
     r.figure("jitter_deterministic_" + mode + "_ps", deterministic / ps, 3);
+    r.figure("probe_exchanges_deterministic_" + mode, exchanges, 0);
     const char* band_names[] = {"1_2", "2_5", "5_10", "10_20", "20_100"};
     for (int i = 0; i < 5; ++i)
       r.figure("jitter_deterministic_" + mode + "_" + band_names[i] + "mhz_ps", bands[i] / ps, 3);
@@ -814,8 +818,9 @@ int jitter(const Context& c) {
     }
     config.noise = NoiseSwitches{true, true, true, true, true};
     spectra.emplace_back("total", std::vector<SpectrumPoint>{});
-    const double total = jitter_run(c, config, nullptr, jitter_record, spectrum ? &spectra.back().second : nullptr);
+    const double total = jitter_run(c, config, nullptr, jitter_record, spectrum ? &spectra.back().second : nullptr, &exchanges);
     r.figure("jitter_total_" + mode + placeholder_tag(p, config.noise) + "_ps", total / ps, 3);
+    r.figure("probe_exchanges_total_" + mode, exchanges, 0);
     if (spectrum) write_spectra(c.options.text("spectrum") + "-" + mode + ".txt", spectra);
   }
   return 0;
@@ -827,17 +832,19 @@ int bits(const Context& c) {
   Report& r = c.report;
   LoopConfig config = base(c);
   print_settings(c, config);
-  long violations = 0, captures = 0;
+  long violations = 0, captures = 0, swaps = 0;
   for (bool spread : {false, true}) {
     config.spread = spread;
     config.cycles = 3000;
     const LoopResult result = c.loop.run(config);
     violations += result.bit_violations;
     captures += result.bit_captures;
+    swaps += result.bit_swaps;
   }
   r.note("spreading off and on, 3000 cycles each, triangle driven by the model when on");
   r.figure("bit_use_captures", captures, 0);
   r.figure("bit_use_violations", violations, 0);
+  r.figure("bit_use_probe_swaps", swaps, 0);
   if (captures < 4 * 2 * 2900) r.fail();
   return violations == 0 ? 0 : 1;
 }
