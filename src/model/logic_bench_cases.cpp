@@ -36,11 +36,12 @@ enum Status {
   other_bit = 1 << 12, refused_busy_bit = 1 << 13, timed_out_bit = 1 << 14
 };
 
-// Loop settings as the model bench runs them: Kp 480 kHz and Ki 1750 Hz per unit of tap sum, IIR
-// shift 4, dither 2^-8, taps 1 and 3 staggered. The gain registers hold them at the gain reference
-// span of 15 counts; in bypass the span is the preload, so they are scaled by the band's own step.
-const double kp_hz = 480e3;
-const double ki_hz = 1750;
+// Loop settings as the model bench runs them: Kp 504.4 kHz and Ki 1741.2 Hz per unit of tap sum (the
+// reset registers 86 and 76), IIR shift 4, dither 2^-8, taps 1 and 3 staggered. The gain registers hold
+// them at the gain reference span of 15 counts; in bypass they are scaled by the band's step as the
+// calibration counts it.
+const double kp_hz = 504400;
+const double ki_hz = 1741.2;
 const int iir_shift = 4;
 const int dither_shift = 8;
 const double reference_step_hz = 15 * 16 * reference_hz / (150 * 1023.0);
@@ -138,7 +139,7 @@ void cold_writes(Plant& plant, bool spread) {
 void bypass_writes(Plant& plant, const Corner& corner, bool spread = true) {
   int coarse = 0, fine = 0;
   corner.tuning->nearest_codes((26 + 2.0 / 3) * reference_hz, coarse, fine);
-  const double step = corner.tuning->fine_step(coarse, fine);
+  const double step = corner.tuning->calibrated_fine_step(coarse, reference_hz);
   const std::uint32_t integral = static_cast<std::uint32_t>(fine) << 12;
   plant.write(kp_track, static_cast<int>(std::lround(16 * kp_hz / step)));
   plant.write(ki_track, static_cast<int>(std::lround(4096 * ki_hz / step)));
