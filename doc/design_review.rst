@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed by reviewers who had no part in it and saw only the
 requirements and the plan. They worked concrete cases through it and reported only faults they could show.
 A second reading of the plan and the specification added cases S1 to S4. The first closed loop at the typical
-corner was then reviewed in the same way (D1 to D13), and so was the plan revised after it (P1 to P5). Each row
+corner was then reviewed in the same way (D1 to D13), and so was the plan revised after it (P1 to P5) and the
+work on the logic, the model and the corners (E1 to E15). Each row
 gives the failing case, its severity, the fix, and the test or run that covers it now, with the corner and
 whether the figure comes from the model or the schematic. Where a fix is not built or its row is not met, the
 row says so and names the open item in the list of open items (``signoff/pending``).
@@ -194,9 +195,8 @@ Review of the first closed loop
      - Lock judged on phase and frequency: tap-sum balance, no long one-sided runs, every tap toggling, the
        integral steady and no slip of tap 0.
      - Logic testbench ``tb_lock``: true lock at cycles 65 to 113, never with slips of 20,000 and 100,000 ppm or
-       a stuck tap while the fraction moves, lock falls on a one-sided sum (Icarus). With spreading off at a
-       fixed fraction the toggle rule is off, because an outer tap never toggles in a true lock, so a stuck
-       tap there is not caught: four listed misses in ``tb_lock`` (``stuck_tap_fixed_fraction``). The planted
+       a stuck tap while the fraction moves, lock falls on a one-sided sum (Icarus). The fixed-fraction exemption of the toggle rule is gone: a tap quiet for 256
+       cycles is probed, and stuck taps at a fixed fraction now keep lock low (see E7). The planted
        fault ``lock_any_tap_toggles`` fails row ``logic_bench``.
    * - D3
      - high
@@ -271,8 +271,10 @@ Review of the first closed loop
      - DCO benches on the real bias at tt, ss and ff, each at -40 and 125 °C: DCO current 1.46 to 3.88 mA
        (schematic, dco_op bench). Not met in two places: 7.3 mW at ff and 125 °C against the DCO's 6 mW
        budget, and a swing of only 0.30 V peak to peak at ss, 125 °C, coarse 0 (schematic, dco_stress bench).
-       An amplitude control is open. The noise and ISF benches were run before the tail filter and must be
-       run again (``sscg:spec:jitter``).
+       An amplitude control is open. The noise and ISF benches were run again with the tail filter, whose
+       low-passed noise the fit now bounds without a negative term: a_white 0.78, 6.5 and 0.64 rad² Hz,
+       a_flicker 3.5e3, 6.9e6 and 2.9e8 rad² Hz², free-running jitter from 1 to 100 MHz 89, 337 and 1165 fs
+       at tt, ss and ff (schematic, dco_isf bench). The ff sensitivities are outside the kicks' linear range.
    * - D10
      - medium
      - The divider bench ran below the fast corner's top from a sharper clock than clk_int, and took its first
@@ -340,7 +342,7 @@ Review of the revised plan
        and a stuck tap.
      - Logic testbench ``tb_lock`` (stuck taps never lock) and ``tb_mistrim`` (feed 20 % off, lock held) (Icarus).
        In the model on the digital top the feed 20 % off gives 167 to 216 ppm of triangle error with lock held
-       (model bench), and the toggle rule now holds only while the fraction moves (see D2).
+       (model bench), and a quiet tap is probed instead of the toggle rule being waived at a fixed fraction (see E7).
    * - P3
      - high
      - A whole typical run that settles, steps and gives ten cycles for agreement is 124 to 134 cycles, 91 to
@@ -368,3 +370,142 @@ Review of the revised plan
        (at most 3 % of half a DCO period) and ``stagger_missing_edges`` on the ``stagger`` bench at every
        corner and both temperature ends: 1.00 to 1.42 % and no missing edge at tt, ss and ff at -40 and
        125 °C (schematic, stagger bench, with the buffer nodesets removed). The second buffer and its bias cost 1.2 to 2.2 mW and move the DCO by -0.08 %.
+
+Review of the corners work
+--------------------------
+
+Held on the design after the work on the logic, the model and the corners. The first nine rows below are
+repairs of the logic and the model. E2 to E4, E10, E11 and E14 concern the loop on transistors and are open
+until the loop bench is rebuilt around them, and E12 waits for the DCO's layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - E1
+     - high
+     - The model scaled Kp, Ki and the feed by the fine curve's local slope (101.25 kHz at ss), while the
+       calibration scales them by the whole fine range (118.9 kHz), so the loop rows were of a loop that is not
+       built.
+     - The model takes the fine step as the calibration counts it, from two 150-cycle gates at fine 0 and
+       1023 in whole prescaler counts.
+     - Model test ``gains and feed from the calibrated fine step`` (counts 239 and 261 give kp 56, ki 52 and
+       the feed 27,900; the local slope would give kp 26). Every model row before and after on the three
+       schematic parameter files (``runs/model/calibrated-step.md``). On the model bench's ss file the
+       bandwidth fell to 0.477 MHz at the old reset Kp, so KP_TRACK was raised from 82 to 86 (model,
+       ``runs/model/attempt-7.md``), which gives 0.543 to 0.560 MHz worst of 32 sweeps at the three corners.
+       The spreading-off 20 ps case then runs at 0.63 to 0.69 MHz, over the plan's window of 0.52 to
+       0.64 MHz, and the jitter at ss rises (``sscg:spec:jitter``).
+   * - E2
+     - high
+     - The loop deck's DCO runs 309 and 420 ppm fast at tt and ff against the preload deck, because trap
+       integration and the XSPICE breakpoints shorten its step, so no ten-cycle run starts settled.
+     - Codes corrected once from the loop deck's own held cycles.
+     - Open, not built (``sscg:spec:lock_every_corner``).
+   * - E3
+     - high
+     - The 100 ps step is under the 104 ps threshold spacing, and the "wrong sign" is the start's drift.
+     - A 300 ps step after a settled start, the sign judged with the drift taken out.
+     - Open, not built (``sscg:spec:lock_every_corner``).
+   * - E4
+     - high
+     - No agreement figure can come out: its transistor figure is drift, and the model's start is fitted to
+       tap errors.
+     - The model starts from the transistor run's measured DCO phase, frequency, codes and release cycles.
+     - Open, not built (``sscg:spec:step_agreement``).
+   * - E5
+     - high
+     - The relock rule against the run without the dropout measured the loop's own wander.
+     - relock is timed to the first edge from which lock holds 600 cycles, the 32-cycle mean frequency stays
+       within 100 ppm, and the 32-cycle mean DCO phase stays within the band of the 600 cycles before the
+       dropout plus 10 ps.
+     - Rule written in the loop model's notes before its first run, with model tests on records of known
+       answer (settling cycle, 9 and 11 ps against the band, 50 and 150 ppm, a lock drop, empty and garbled
+       records, the worst picked in both orders). Not met: lock is back in 1.27 to 1.80 µs in every case, but
+       only the two later spreading-off dropout phases meet the rule at each corner (1.27 µs), and every
+       case that fails also fails the rule on the same run without the dropout, because the band of 600
+       cycles holds 0.3 of a triangle period with spreading on and 11 to 12 ps with spreading off (model,
+       ``runs/model/relock-e5.md``; ``sscg:spec:relock``).
+   * - E6
+     - high
+     - Lock rose with the dividers slipping at 30,000 to 150,000 ppm, because the slip check had no source.
+     - The analog top brings divider 0's output out as tap0 through a buffer. ``slip_check`` counts tap 0's
+       edges in each reference cycle (a Gray count crossing into clk), in the digital top and in the d_cosim
+       wrapper alike.
+     - Logic bench slip cases at ±50,000 and ±100,000 ppm (lock never up, 194 to 391 slipped cycles in
+       4000). With the check removed by the deliberate test bug ``slip_check_removed`` they fail, which the
+       unit-test stage ``tests/logic/run-bugs.sh`` checks on every CI run. Icarus bench ``tb_slip_check``.
+       The ten-cycle loop run at tt ran with the port, one tap0 edge a cycle (schematic,
+       ``runs/loop-tt-ten-tap0``).
+   * - E7
+     - high
+     - A stuck tap at a fixed fraction gave lock, and dropping the fixed-fraction exemption would flag true
+       locks.
+     - A tap quiet for the lock window is probed through its own modulator bits, and lock needs every tap
+       toggled or answered.
+     - Logic bench: each tap stuck early and late, spreading on and off (16 cases), keeps lock low, the stuck tap
+       answering none of its probes; a true lock with spreading off locks at 2.33 µs with 17 of 18 probes
+       answered. ``tb_lock``'s four stuck-tap cases at a fixed fraction, listed misses before, pass. The
+       planted fault ``lock_any_tap_toggles`` fails 17 checks. With and without the probe the model gives the
+       same jitter at ss spreading on and off and the same worst bandwidth and peaking at every corner; the
+       largest change of one sweep is 0.9 % (model, ``runs/model/probe.md``). A tap released a period late is
+       not caught: lock rises in five of six such cases, listed misses (``late_tap_lock``).
+   * - E8
+     - high
+     - The dropout freeze was asserted asynchronously while clk still ran, so the held fine code could be torn.
+     - Only the quiet-reference rule freezes asynchronously. The missed-cycle rule holds the loop through a
+       synchroniser from a clk edge, and mon_lock and the core's lock cross through synchronisers.
+     - Logic bench dropouts of 1 to 6 cycles and 10 µs at seeded phases: no held code changes while clk is
+       stopped, and the held codes stay from the third clk edge after the hold. Two deliberate test bugs
+       (the missed-cycle rule on the asynchronous freeze, the hold removed) fail 6 and 13 checks. Crossing
+       table in the loop logic notes. Not met in four of twelve short dropouts (4 to 6 cycles): the
+       quiet-reference rule fires 103 to 112 ns after the first missing edge, so the freeze can rise within
+       a few nanoseconds of the returning clk edge. They stand as listed misses (``quiet_freeze_margin``).
+   * - E9
+     - high
+     - The path from early to the fine code was 126 gate levels against half a reference cycle.
+     - The filter computes its five next states from registers, and early only selects one.
+     - ``tb_loop_filter`` runs the former filter alongside on 60,000 random cycles with no difference. Yosys
+       gate levels from early to the filter's registers, 127 before and 12 after (``scripts/logic-timing``,
+       loop logic notes). Unsized at the ss Liberty the path arrives at 17.00 ns against 16.67 ns, and the
+       path between the filter's registers, 34.65 ns against a whole cycle, needs the flow's sizing
+       (``sscg:spec:flow_setup_slack``). The model's replay of the recorded typical run gives the same
+       count before and after the change, 12 of 79 fine codes (model, tt).
+   * - E10
+     - high
+     - Tap 2's release: no fixed delay serves launch-to-hold from 384 ps at ff -40 °C to 711 ps at ss 125 °C.
+     - Holds armed a divider period ahead and released on tap 0's next output edge.
+     - Open, not built (``tap2_release``).
+   * - E11
+     - high
+     - The stagger row takes offsets modulo a period and passed tap 2 a period late.
+     - A row on each tap's whole-cycle place against tap 0 at the lock code and both temperature ends.
+     - Open, not built (``tap2_release``).
+   * - E12
+     - medium
+     - The fine range is 7.8 % at 119 kHz a step, so the overlap row says little of margin.
+     - Fine range brought to ±3 % when the DCO is re-centred for its layout.
+     - Open, with the layout (``dco_layout``).
+   * - E13
+     - medium
+     - The background gain calibration, one register bit away, put ss and ff outside 0.52 to 0.64 MHz.
+     - Taken out until a scheme is measured.
+     - ``gain_control`` and registers 0x19 and 0x1a are gone (they read 0, ``tb_registers``). The scheme that
+       can be measured is described in the loop logic notes and not built (``gain_calibration``).
+   * - E14
+     - medium
+     - The whole typical transistor run left sign-off.
+     - Back in sign-off from the corrected codes, as the one long bench.
+     - Open, not built (``sscg:spec:lock_typical_transistors``).
+   * - E15
+     - medium
+     - Device noise adds nothing to the jitter, and gains alone cannot reach 2.5 ps with the bandwidth floor
+       held.
+     - A second filter pole near 1.5 MHz or a finer threshold grid, once the specification is built.
+     - Open (``sscg:spec:jitter``). The DCO noise bench now fits the tail's low-passed noise without a
+       negative term (schematic, dco_isf bench at tt, ss and ff).

@@ -63,18 +63,19 @@ bench, the loop bench and the block benches at each corner and, for the block ro
 Every row that is not met, and every part not built yet, is on the list of open items with its reason.
 
 The model figures are for the settings chosen in the model (Loop model, Loop settings): the corrected release
-in the logic, the T/2 stagger of taps 1 and 3 in the analog top, Kp 480 kHz and Ki 1750 Hz per unit of tap sum
-scaled by the corner's fine step, IIR shift 4 and a ±2^-8 dither. They are the digital top's reset values. The
-calibration scales the gains by the measured fine step, and the bandwidth sweep, which runs in bypass, writes
-the scaled gains itself.
+in the logic, the T/2 stagger of taps 1 and 3 in the analog top, Kp 504.4 kHz and Ki 1741.2 Hz per unit of tap
+sum (reset registers 86 and 76), IIR shift 4 and a ±2^-8 dither. They are the digital top's reset values. The
+calibration scales the gains by the fine step that it measures with two 150-cycle gates at fine 0 and 1023, and
+the model scales them by that same count, never by the fine curve's local slope. The bandwidth sweep, which runs
+in bypass, writes the gains so scaled itself.
 Timing parameters that no bench measures yet (code latency, release timing) are placeholders, and the bench says
 so beside each row.
 
 The bandwidth is the open row that matters most. With spreading on, the loop holds 0.49 to 0.63 MHz at every
 corner. With spreading off at a fixed fraction of 2/3 the bang-bang detector's gain depends on where among the
 four taps' thresholds the loop comes to rest, and that moves with the cycle on which the loop started, so the
-worst of eight start cycles falls to 0.19 to 0.26 MHz. The background gain calibration is built but does not hold
-the band, so it stays off after reset (failure note on the gain calibration's tap correlation).
+worst of eight start cycles falls to 0.19 to 0.26 MHz. No background gain calibration is built: the block
+correlation that was tried did not hold the band and was taken out of the logic.
 
 ### Closed loop on transistors
 
@@ -121,16 +122,18 @@ digital top `sscg_digital` around the model's DCO, four dividers and SAFFs (`ssc
 parameter files of the three corners. Its 41 cases cover cold lock at each corner, a band target out of reach,
 the DCO stopped in trial 3, dropouts of 1 to 6 cycles and 10 µs at seeded phases with the tap spacing checked
 after the return, a dropout inside each search trial and inside a monitor gate, ten triangle periods with
-register writes at the bottom, slipping dividers and stuck taps, a torn write, refused register values and a
-FIR mode change. It then runs the Icarus reset test, which holds clk_mon still for 1 µs and fails on any unknown
+register writes at the bottom, dividers slipping at ±20,000, ±50,000 and ±100,000 ppm, each tap stuck early and
+late with spreading on and off, taps released a period late, a torn write, refused register values and a FIR
+mode change. Its dropout cases also check that no held code moves while the reference is away. It then runs the Icarus reset test, which holds clk_mon still for 1 µs and fails on any unknown
 output. The planted fault `lock_any_tap_toggles` must make it fail. The cases and their rules are in the logic
 notes (`doc/logic.md`).
 
 `tests/rtl/run.sh` (`make unit`) runs the older Icarus benches around a SystemVerilog plant and the unit benches
-of the loop core (filter, taps, modulator, the tap release and the gain calibration). A line starting `MISS` is
-a listed miss, a known fault of the design that is printed and not counted: tb_lock's four stuck-tap cases at
-a fixed fraction, where the lock detector cannot tell a stuck tap from an outer tap that never toggles in a true
-lock.
+of the loop core (filter, taps, modulator, the tap release and the slip check). A line starting `MISS` is a
+listed miss, a known fault of the design that is printed and not counted. The logic bench lists nine: the
+quiet-reference freeze rising within a few nanoseconds of a returning clk edge in four short dropouts, and lock
+rising in five cases with a tap released a period late. `tests/logic/run-bugs.sh`, a stage of `make test`,
+applies the deliberate test bug that removes the slip check to a copy and expects the fast slip cases to fail.
 
 ### Model bench
 
@@ -142,11 +145,12 @@ to start the model alike for the agreement row.
 
 ## Using it
 
-On a fresh machine of this kind (with ngspice, Verilator, Icarus Verilog, g++ and the sky130A kit under
+On a fresh machine of this kind (with ngspice, Verilator, Icarus Verilog, Yosys, g++ and the sky130A kit under
 `$PDK_ROOT`):
 
 ```
-make          # builds the tools and runs the loop bench at tt with the whole transistor run (about 1.5 CPU-hours), in runs/loop-tt
+make          # builds the tools (about 2 minutes on 4 cores), runs the model bench at tt (about 13 minutes on one core) and prints its table
+make loop     # the loop bench at tt with the whole transistor run (about 1.5 CPU-hours), in runs/loop-tt
 make test     # what CI runs: unit tests, then signoff run on signoff/sscg.toml, then the open items
 ```
 
@@ -157,7 +161,7 @@ Other targets:
 | `make tools` | loopmeas and its tests, the d_cosim library of the logic, the model and its tests |
 | `make unit` | the measurement tests and every Icarus bench in tests/rtl/ |
 | `make model`, `make test-model` | the loop model, and its tests |
-| `make test-measure`, `make test-noise` | the measurement tests, and the known-answer tests of the noise benches' kick analysis |
+| `make test-measure`, `make test-noise` | the measurement tests, and the known-answer tests of the DCO noise bench's kick analysis and spectral fit |
 | `make signoff` | `signoff run` on the configuration alone |
 | `make behavioural` | the closed loop on a behavioural DCO and dividers around the same logic, in build/behavioural |
 | `make divider-corners` | the divider bench at tt, ss and ff at -40 and 125 °C, recorded in runs/divider-corners.txt |
