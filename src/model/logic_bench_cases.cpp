@@ -651,6 +651,17 @@ void slip(Bench& bench, const Corner& corner, double ppm) {
               "lock high in " + std::to_string(bad) + " cycles within 64 of a slip, first at cycle " + std::to_string(first_bad));
 }
 
+// 6000 cycles in bypass, with the cycles of lock and the probes printed
+const long fault_cycles = 6000;
+
+void run_with_fault(Bench& bench, Plant& plant) {
+  plant.run(fault_cycles);
+  long high = 0;
+  for (const auto& state : plant.cycles()) high += state.out.lock;
+  bench.figure("lock_cycles", high, 0);
+  probe_figures(bench, count_probes(plant));
+}
+
 // A tap stuck early (level 1) or late (level 0). The integrator balances the other three, and
 // with spreading off at 2/3 a sound outer tap may not change either, so only the probe tells them
 // apart.
@@ -658,13 +669,7 @@ void stuck_tap(Bench& bench, const Corner& corner, int tap, int level, bool spre
   Plant plant(corner.params, *corner.tuning, true, 0.0);
   plant.stick_tap(tap, level);
   bypass_writes(plant, corner, spread);
-  const long cycles = 6000;
-  plant.run(cycles);
-  long high = 0;
-  for (const auto& state : plant.cycles()) high += state.out.lock;
-  bench.figure("lock_cycles", high, 0);
-  const Probes probes = count_probes(plant);
-  probe_figures(bench, probes);
+  run_with_fault(bench, plant);
   bench.check("lock_low", !lock_ever(plant),
               "lock rose with tap " + std::to_string(tap) + " stuck " + (level ? "early" : "late") + ", spreading " +
                   (spread ? "on" : "off"));
@@ -676,21 +681,15 @@ void late_tap(Bench& bench, const Corner& corner, int tap, bool spread) {
   Plant plant(corner.params, *corner.tuning, true, 0.0);
   plant.late_release(tap, 1);
   bypass_writes(plant, corner, spread);
-  const long cycles = 6000;
-  plant.run(cycles);
-  long high = 0;
-  for (const auto& state : plant.cycles()) high += state.out.lock;
-  bench.figure("lock_cycles", high, 0);
-  const Probes probes = count_probes(plant);
-  probe_figures(bench, probes);
+  run_with_fault(bench, plant);
 
   // The fault must show as one whole cycle on that tap
   const double offsets[4] = {plant.edge_offset(0), plant.edge_offset(1), plant.edge_offset(2), plant.edge_offset(3)};
   const int lag[4] = {0, 1, 2, 3};
-  const int expected = expected_whole(tap, fraction_of(plant.cycles().at(cycles - 200))) + 1;
+  const int expected = expected_whole(tap, fraction_of(plant.cycles().at(fault_cycles - 200))) + 1;
   int whole = 0;
   try {
-    const Spacing spacing = tap_spacing(plant.tap_edges(), cycles - 200, cycles, offsets, lag);
+    const Spacing spacing = tap_spacing(plant.tap_edges(), fault_cycles - 200, fault_cycles, offsets, lag);
     whole = spacing.whole[tap];
   } catch (const std::exception& error) {
     bench.note(std::string("spacing could not be measured: ") + error.what());
