@@ -22,6 +22,7 @@ realign retiming flops.
 | realign[3:0] | in | high holds a tap's divider, released on a reference edge (tap 0) or tap 0's output edge (taps 1 to 3) |
 | coarse[5:0], fine[9:0] | in | DCO codes, higher = faster |
 | clk_mon | out | DCO clock divided by 16 for the monitor |
+| tap0 | out | divider 0's output, buffered, for the logic's slip check and missed-cycle rule |
 | clk_out | out | PHY clock |
 
 The logic top, `sscg_digital`, connects to those pins and gives the host these:
@@ -35,9 +36,6 @@ The logic top, `sscg_digital`, connects to those pins and gives the host these:
 | lock | out | lock, from the clk_mon domain, low whenever clk_mon is not running |
 | loss_of_lock | out | rises when lock falls and stays up until lock returns |
 | cal_fail | out | calibration has given up, lock is never claimed |
-
-The logic's slip and missed-cycle checks need divider 0's retimed output, which the analog top does not bring
-out yet.
 
 ## Registers
 
@@ -58,6 +56,7 @@ whole at the triangle's top. The full map with every bit and reset value is in L
 | 0x11 to 0x15 | CALIBRATION, FINE_SPAN, GAIN_SCALE, FEED_GAIN_LOW, FEED_GAIN_HIGH | band-search result, measured fine range, gain and feed scales |
 | 0x16, 0x17 | MONITOR_COUNT, MONITOR_STATUS | last monitor count and its flags |
 | 0x18 | FINE_CODE | fine code in force |
+| 0x19 to 0x3f | reserved | read 0, writes ignored |
 
 ## Performance
 
