@@ -289,9 +289,13 @@ The measured noise makes the jitter row worse. The DCO's white FM from the ISF b
 
 ### Replay of the typical transistor run
 
+The transistor run was made with the logic as it was before the release correction (failure note on tap offsets that changed from one release to the next). The present tap_control takes one DCO period out of tap 2's first two counts after its release in that run, so the model's tap 2 sits one DCO period earlier against tap 0 than the transistors' did, and no start phase and frequency offset can fit that. The fit misses the ten tap errors of cycles 4 to 7 by 245 ps rms (start phase 0.387 cycles, −1056 ppm), and the model repeats the fine code of 12 of the 79 cycles, cycles 0 to 9 and two later ones, with up to 24 LSB between the two (model, replay, tt, commit 1e0d164, runs/model/replay-tt.txt). The replay drives the core's ports, and none of them turns the correction off in FIR mode, so the replay cannot undo it. The transistor run has to be made again with the present logic before the replay checks the model again.
+
+On a copy of the tree whose tap_control leaves every correction at zero, the replay prints the older model's record line for line (runs/model/replay-tt-before-release-correction.txt, made by runs/model/replay-before-release-correction). Only the fine step differs, 112.61 kHz from the calibration's counts against the local slope's 115.42 kHz, and the replay does not use it because its gains are given in sixteenths and 4096ths and its feed is zero. The rest of this section is from that copy.
+
 Fitted on the ten tap errors of cycles 4 to 7 (before the first update): a DCO start phase of 0.314 cycles and a frequency offset of +378 ppm against the preload trial's 1.6 GHz − 18.75 ppm, with 0.6 ps rms residual. The offset agrees with the DCO period seen in the run's own tap errors (about +400 ppm at code 660), so the preload trial on the analog top did not hold in the closed loop.
 
-With the SAFF threshold of the saff bench (0 ps at tt) the model repeats the fine code of 41 of the 79 cycles, every one of cycles 0 to 25, and stays within 3 LSB after that (model, replay, tt, runs/model/replay-tt.txt). The first miss is a cycle where three taps came 19 ps before the reference at the divider output and the transistors still read them late. With a threshold of −15 to −20 ps the match is 62 of 79 and the first miss moves to cycle 32. So in the loop the SAFFs decide about 15 to 20 ps before the ref node's edge, as measured between those two nodes, which the saff bench does not see. The parameter files keep the bench's threshold.
+With the SAFF threshold of the saff bench (0 ps at tt) the model repeats the fine code of 41 of the 79 cycles, every one of cycles 0 to 25, and stays within 3 LSB after that. The first miss is a cycle where three taps came 19 ps before the reference at the divider output and the transistors still read them late. With a threshold of −15 to −20 ps the match is 62 of 79 and the first miss moves to cycle 32. So in the loop the SAFFs decide about 15 to 20 ps before the ref node's edge, as measured between those two nodes, which the saff bench does not see. The parameter files keep the bench's threshold.
 
 ### Loop settings
 
