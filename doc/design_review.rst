@@ -475,7 +475,9 @@ until the loop bench is rebuilt around them, and E12 waits for the DCO's layout.
        loop logic notes). Unsized at the ss Liberty the path arrives at 17.00 ns against 16.67 ns, and the
        path between the filter's registers, 34.65 ns against a whole cycle, needs the flow's sizing
        (``sscg:spec:flow_setup_slack``). The model's replay of the recorded typical run gives the same
-       count before and after the change, 12 of 79 fine codes (model, tt).
+       count before and after the change, 12 of 79 fine codes (model, tt). The recorded run predates the
+       logic's release correction, which the replay cannot switch off; on a copy of the logic without it
+       the model repeats the old record, 41 of 79 (``runs/model/replay-tt-before-release-correction.txt``).
    * - E10
      - high
      - Tap 2's release: no fixed delay serves launch-to-hold from 384 ps at ff -40 °C to 711 ps at ss 125 °C.
