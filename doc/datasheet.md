@@ -64,22 +64,22 @@ Where a cell holds two figures they are at -40 and 125 °C. A pending cell has n
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| DCO range, lowest frequency | at most 1.56 GHz | 1.3993 GHz | 1.3175 GHz | 1.4805 GHz | schematic, band deck in the model bench |
+| DCO range, lowest frequency | at most 1.56 GHz | 1.3993 GHz | 1.3175 GHz | 1.4807 GHz | schematic, band deck in the model bench |
 | DCO range, highest frequency | at least 1.64 GHz | 1.8242 GHz | 1.7295 GHz | 1.8946 GHz | as above |
 | Smallest adjacent-band overlap | at least 1 MHz | 101.3 MHz | 97.3 MHz | 104.9 MHz | as above |
 | Band overlap and fine-step error under mismatch | 1 MHz, 1 LSB | open, no mismatch bench | | | |
-| Cold lock with band search, worst of 16 | 25 µs | 20.3 µs | 21.4 µs | 24.0 µs | model bench, digital top |
-| Relock after a 10 µs dropout | 3 µs | no figure, open | no figure, open | 4.9 µs, open | model bench, digital top: lock is back in 1.27 to 1.80 µs, but the DCO phase does not always come within 20 ps of the run without the dropout |
-| Loop bandwidth, worst of four cases over eight start cycles | 0.5 to 2 MHz | 0.540 MHz | 0.577 MHz | 0.526 MHz | model bench, digital top |
-| Peaking, worst of the same | at most 3 dB | 1.93 dB | 2.20 dB | 2.50 dB | as above |
-| Jitter 1 to 100 MHz, spreading on | at most 2.5 ps rms, slow corner | not a row here | 2.96 ps, open | not a row here | model bench, measured device noise |
-| Output frequency against the ideal triangle | 500 ppm | 169 ppm | 183 ppm | 206 ppm | model bench, digital top, feed gain 20 % off at the start |
-| Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | 16.0 dB | 15.9 dB | 16.0 dB | as above |
-| Monitor reading against the DCO frequency | 0.05 % | 0.0196 % | 0.0196 % | 0.0196 % | model bench, digital top |
+| Cold lock with band search, worst of 16 | 25 µs | 20.3 µs | 21.4 µs | 21.9 µs | model bench, digital top |
+| Relock after a 10 µs dropout | 3 µs | no figure, open | no figure, open | no figure, open | model bench, digital top: lock is back in 1.28 to 1.82 µs, but by the relock rule (Loop model) only the two later spreading-off dropout phases settle, and the cases that fail also fail the rule on the run without the dropout |
+| Loop bandwidth, worst of four cases over eight start cycles | 0.5 to 2 MHz | 0.540 MHz | 0.518 MHz | 0.553 MHz | model bench, digital top |
+| Peaking, worst of the same | at most 3 dB | 2.25 dB | 1.87 dB | 2.51 dB | as above |
+| Jitter 1 to 100 MHz, spreading on | at most 2.5 ps rms, slow corner | not a row here | 2.68 ps, open | not a row here | model bench, measured device noise |
+| Output frequency against the ideal triangle | 500 ppm | 187 ppm | 176 ppm | 205 ppm | model bench, digital top, feed gain 20 % off at the start |
+| Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | 15.9 dB | 15.9 dB | 15.8 dB | as above |
+| Monitor reading against the DCO frequency | 0.05 % | 0.0196 % | 0.0195 % | 0.0196 % | model bench, digital top |
 | Prescaler ratio at 1.4, 1.6 and 1.94 GHz | 16 | 16 | 16 | 16 | schematic, prescaler bench |
-| Power of the analog top in lock | 30 mW at typical | 9.94 mW | 9.25 mW, not a row | 10.85 mW, not a row | schematic, ten-cycle run of the loop bench |
+| Power of the analog top in lock | 30 mW at typical | 9.95 mW | 9.26 mW, not a row | 10.86 mW, not a row | schematic, ten-cycle run of the loop bench |
 | Closed loop on transistors locks, whole run | locked, typical | no figure, open: the whole run is left to make loop | not a row | not a row | schematic, loop bench |
-| Closed loop locks at every corner | locked | no, open (start not settled, wrong sign) | no, open (tap 2 a period late, wrong sign) | no, open (start not settled) | schematic, loop bench (behavioural settling run and ten-cycle transistor run) |
+| Closed loop locks at every corner | locked | no, open (start not settled) | no, open (tap 2 a period late) | no, open (start not settled) | schematic, loop bench (behavioural settling run and ten-cycle transistor run) |
 | Model against transistors on a phase step | within 20 % | no figure, open | no figure, open | no figure, open | model and schematic, loop bench |
 | Logic bench, failed checks | 0 | 0 | no corner | no corner | model, logic bench |
 | Outputs unknown after reset | 0 | 0 | no corner | no corner | Icarus, tb_reset |
@@ -87,13 +87,13 @@ Where a cell holds two figures they are at -40 and 125 °C. A pending cell has n
 | Divider periods that differ from 26 + mc | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, divider bench |
 | First divider edge after realign | 1 DCO period | 0.51, 0.53 | 0.65, 0.83 | 0.66, 0.58 | schematic, divider bench |
 | Largest voltage on a DCO device | 1.95 V | 1.831, 1.831 V | 1.729, 1.723 V | 1.923, 1.929 V | schematic, dco_stress bench |
-| Stagger of taps 1 and 3 against half a DCO period | 3 % | 1.04, 1.27 % | 1.14, 1.42 % | 1.13, 1.22 % | schematic, stagger bench |
+| Stagger of taps 1 and 3 against half a DCO period | 3 % | 1.06, 1.27 % | 1.12, 1.41 % | 1.17, 1.24 % | schematic, stagger bench |
 | DCO, bias and buffer operating point | converges | yes, yes | yes, yes | yes, yes | schematic, dco_op bench |
 
 The model rows use the settings chosen in the model (Loop model, Loop settings): the corrected release in the
 logic, the stagger of taps 1 and 3 from the second buffer on the swapped tank, and the gains scaled by each
 corner's fine step. Every figure in the table is from the last sign-off run (`.ci/run` on a clean clone of
-45f15cd). The README gives the same table with its notes.
+2408e50). The README gives the same table with its notes.
 
 ## Power
 
