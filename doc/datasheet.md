@@ -124,10 +124,10 @@ budget (schematic, dco_op bench).
   100 ps reference step at cycle 16 (loop bench hand runs, runs/loop-tt-ten). The settling run's phase settles
   to a static offset of about -600 ps, which the bang-bang loop does not need to remove.
 - `doc/plots/phase_noise.png`: L(f) at ss with spreading on, from the model's jitter scenario on the model bench's
-  ss parameter file, the loop alone without noise and with each device noise source alone and all together
-  (model, runs/model/phase-noise-ss-spread_on.txt). The loop's own pattern sets the curve at every offset from
-  100 kHz to 50 MHz, and device noise shows only above about 50 MHz. Integrated from 1 to 100 MHz that is 3.00 ps
-  without noise and 2.96 ps with every source (runs/model/jitter-by-source-ss.txt).
+  ss parameter file of the sign-off run on 2408e50, the loop alone without noise and with each device noise
+  source alone and all together (model, runs/model/phase-noise-ss-spread_on.txt). The loop's own pattern sets
+  the curve at every offset from 100 kHz to about 30 MHz, and device noise shows only above that. Integrated
+  from 1 to 100 MHz that is 2.705 ps without noise and 2.684 ps with every source (runs/model/jitter-by-source-ss.txt).
 
 ## Not yet characterised
 
