@@ -66,17 +66,17 @@ Each edge block is taken at the point where it switches, and its noise there is 
 | refbuf | Schmitt input | ref_in 20 mV below the rising trip, found by bisection of operating points started from the rising edge's branch | input-referred from ns, the node between the input nfets, integrated to 0.5/t(10-90) of the ref_in edge at the pin | ref_in at the pin, 0.8 vdd/t(10-90) |
 | refbuf | ref and clk_logic drivers | output held at mid-swing, ref_in where the transient has it at that output's crossing | held current at 100 MHz over 0.625 t(10-90) of that output, σ_q² = S τ/2 | driver's current into the held output |
 | SAFF | data chain to d_true and d_bar | d where d_true = d_bar, by a 1 mV and a 10 µV sweep | input-referred v(d_true, d_bar), integrated to 0.5/t(10-90) of d | d at the pin, around the threshold |
-| divider | out driver | out held at mid-swing, clk low | as the refbuf drivers | as the refbuf drivers |
+| divider | out pull-up driver | out held at mid-swing, clk low, a, m and q2 held at their levels at out's rising crossing | as the refbuf drivers, over 0.625 t(10-90) of the rising out | as the refbuf drivers |
 
 A DC sweep cannot place the Schmitt stage. Through the hysteresis its result depends on its own history, and in the HSPICE-compatible mode that signoff selects it lands on a spurious middle branch (failure note on the reference buffer's trip search). The noise is therefore read at ns, whose gain from ref_in stays moderate on either branch, rather than at sch, whose gain runs to infinity at the fold. refbuf_jitter_fs is the root sum of squares of the input stage and the ref driver, and refbuf_logic_jitter_fs that of the input stage and the clk_logic driver. The reference source and its 50 Ω are taken as noiseless. The middle inverters of each chain have edges many times faster than the input and are not counted.
 
 The SAFF's figure is the threshold's noise as seen at the d pin. The StrongARM pair itself is not counted, because its latch has no DC operating point during the decision.
 
-The divider's clocked stages have no DC operating point at an edge (node a is dynamic), so only the output driver is counted. At DC the output latch settles in the state of a falling out, with x high, so the figure is that of the pull-down driver over the falling edge. The rising edge, on which the SAFF decides, has a pull-up of the same width but needs a held high on a, which no DC operating point gives. Until it is measured, the model takes the falling edge's figure for both. Note that the falling edge is slow at ss (x is restored through a weak keeper), which makes that figure pessimistic there.
+The divider's clocked stages have no DC operating point at an edge (node a is dynamic), so only the output driver is counted, on the rising edge of out, on which the SAFF decides. out rises while the pass chain from mb pulls x low, and a is then high only by its own charge, because clk is low and a_n2 is precharged. For the operating point the bench therefore holds a at the level that the transient has at out's rising mid-swing crossing, through a noiseless 1 mΩ resistor that is open in the transient. It holds m and q2 in the same way, so that mb and s2 are driven by their own gates and their noise, and that of the pass chain, reaches x. A nodeset on the half flag and j2 did not do, because at ff the operating point needs gmin stepping, which dropped the nodeset and landed with j2 high and m near mid-rail. The bench stops with an error when the held output is not pulled up or x is above 10 % of the supply. The model takes this figure for both edges of out, because only the rising one is sampled.
 
 ## Results
 
-All figures are from the schematic netlists, from one run of each of the four benches through `signoff sim signoff/sscg.toml BENCH --corner tt,ss,ff` at the locked corners (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C), on the DCO with its tail filter. Two corners ran side by side, which the wall times include. The edge benches' figures are those of the run before the tail filter within a few percent (the divider's ff figure was 118 fs). The DCO figures are at coarse 32 and fine 512 on the real bias. Densities are one-sided, and the noise sources' figures are means over the cycle's bias points.
+All figures are from the schematic netlists, from one run of each of the four benches through `signoff sim signoff/sscg.toml BENCH --corner tt,ss,ff` at the locked corners (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C), on the DCO with its tail filter. Two corners ran side by side, which the wall times include, except for the divider bench, whose three corners ran one after another. The refbuf and SAFF figures are those of the run before the tail filter within a few percent. The divider's figures are from the bench on the rising edge of out. The DCO figures are at coarse 32 and fine 512 on the real bias. Densities are one-sided, and the noise sources' figures are means over the cycle's bias points.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
@@ -134,10 +134,12 @@ Two figures are weak. At ss the bank term comes out negative (the pair's 100 MHz
 | SAFF bench wall time (s) | 33 | 40 | 142 | schematic, noise_saff bench |
 | divider out fall, 10-90 % (ps) | 198 | 1265 | 109 | schematic, noise_divider bench |
 | divider out rise, 10-90 % (ps) | 164 | 204 | 137 | schematic, noise_divider bench |
-| divider_jitter_fs, falling out | 244 | 837 | 115 | schematic, noise_divider bench |
-| divider bench wall time (s) | 43 | 43 | 36 | schematic, noise_divider bench |
+| divider pull-up current at mid-swing (mA) | 0.434 | 0.367 | 0.505 | schematic, noise_divider bench |
+| divider pull-up noise at 100 MHz (pA/√Hz) | 6.3 | 6.5 | 9.0 | schematic, noise_divider bench |
+| divider_jitter_fs, rising out | 104 | 141 | 117 | schematic, noise_divider bench |
+| divider bench wall time (s) | 45 | 46 | 46 | schematic, noise_divider bench |
 
-The reference buffer's figure is set by its Schmitt input on the 1 ns pad edge. At ss it reaches 1.16 ps, which on its own exceeds the 0.8 ps that the same budget allows the refbuf, SAFF and divider together. The divider's figure is for the falling edge, whose 10-90 % time is 1.27 ns at ss.
+The reference buffer's figure is set by its Schmitt input on the 1 ns pad edge. At ss it reaches 1.16 ps, which on its own exceeds the 0.8 ps that the same budget allows the refbuf, SAFF and divider together. The divider's figure is for the rising edge of out. The bench's earlier version took the falling edge, through the pull-down driver, and gave 244, 837 and 115 fs at tt, ss and ff (schematic). The pull-up drives less current (0.43 mA against 1.52 mA at tt), but its held output carries much less noise (6.3 pA/√Hz at tt, against about 48 pA/√Hz worked back from the falling edge's figures), and the falling edge at ss is slow (1.27 ns 10-90 %), so the figure is lower at tt and ss and about the same at ff.
 
 ## Running
 

@@ -14,3 +14,6 @@ The bench now sets mb high, m low and x high as a nodeset, the state of a fallin
 operating point does not pull out down. At ss it reads 1.07 mA and 844 fs, at tt 1.52 mA and 250 fs, at ff
 2.04 mA and 118 fs (schematic, noise_divider). Its 10-90 % fall time of out at ss, 1227 ps against 196 ps at tt,
 is not understood yet.
+
+The bench has since moved to the rising edge of out and holds a, m and q2 for its operating point instead of the
+nodeset (noise page, Edge jitter).
