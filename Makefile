@@ -1,7 +1,7 @@
 # Clock generator: tools, benches and sign-off
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
-.PHONY: all tools first loop test unit signoff behavioural divider-corners dco-corners blocks plots clean model test-model
+.PHONY: all tools first loop test unit signoff behavioural divider-corners divider-limit stagger-corners dco-corners blocks plots clean model test-model test-stagger
 
 CONFIG := signoff/sscg.toml
 
@@ -44,6 +44,10 @@ model: build/bin/sscg_model
 test-model: build/bin/test_model
 	build/bin/test_model
 
+# Known-answer tests of the stagger bench's measures
+test-stagger:
+	tests/stagger/run.sh
+
 # Closed loop on behavioural oscillator and dividers, for tuning the logic
 behavioural: build/cosim/sscg_cosim.so
 	sim/run_loop.sh build/behavioural
@@ -51,6 +55,25 @@ behavioural: build/cosim/sscg_cosim.so
 # Longer sweeps, recorded under runs/
 divider-corners:
 	set -o pipefail; signoff sim $(CONFIG) divider --corner tt,ss,ff --at temp=-40,125 | tee runs/divider-corners.txt
+
+stagger-corners:
+	set -o pipefail; signoff sim -j 2 $(CONFIG) stagger --corner tt,ss,ff --at temp=-40,125 | tee runs/stagger-corners-reset.txt
+
+# Divider's highest counting frequency at ss, 1.71 V and -40 C: 1.10 to 1.25 times the ss top of
+# 1.746 GHz. Rows fail above the limit, so signoff's status is not the target's. The target fails
+# only when a frequency has no count_errors figure.
+DIVIDER_LIMIT_HZ := 1.921e9,1.973e9,2.026e9,2.05e9,2.096e9,2.183e9
+
+divider-limit:
+	mkdir -p build
+	command="signoff sim -j 2 $(CONFIG) divider --corner ss --at temp=-40 --at fclk=$(DIVIDER_LIMIT_HZ)"; \
+	start=$$(date +%s); \
+	$$command > build/divider-limit.txt 2>&1; \
+	{ echo "# $$command"; \
+	  echo "# schematic, commit $$(git rev-parse --short HEAD); $$(( $$(date +%s) - start )) s wall on two cores"; \
+	  cat build/divider-limit.txt; } > runs/divider-limit.txt
+	cat runs/divider-limit.txt
+	test $$(grep -c '^divider ss .*fclk=.*count_errors=' runs/divider-limit.txt) -eq $$(tr , '\n' <<< '$(DIVIDER_LIMIT_HZ)' | wc -l)
 
 dco-corners:
 	set -o pipefail; signoff sim $(CONFIG) dco_tuning --corner tt,ss,ff | tee runs/dco-tuning.txt

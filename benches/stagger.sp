@@ -222,25 +222,42 @@ else
 end
 
 * The same offset between the two clocks' falling edges, which move the dividers
+* Both measures are set to -1 before each use, because a failed measure keeps its old value.
+let clock_missing = 0
 let clock_total = 0
 let clock_worst = 0
 let j = 1
 while j <= 20
-  meas tran tlate when v(clk_stagger)=$&half fall=$&j from=20n > /dev/null
-  let window = tlate - period
-  meas tran tearly when v(clk_int)=$&half fall=1 from=$&window > /dev/null
-  let delay = tlate - tearly
-  let offset = delay - period*floor(delay/period)
-  let clock_total = clock_total + offset
-  let deviation = 100*abs(offset - period/2)/(period/2)
-  if deviation > clock_worst
-    let clock_worst = deviation
+  let clock_late = -1
+  meas tran clock_late when v(clk_stagger)=$&half fall=$&j from=20n > /dev/null
+  if clock_late < 0
+    let clock_missing = clock_missing + 1
+  else
+    let window = clock_late - period
+    let clock_early = -1
+    meas tran clock_early when v(clk_int)=$&half fall=1 from=$&window > /dev/null
+    if clock_early < 0
+      let clock_missing = clock_missing + 1
+    else
+      let delay = clock_late - clock_early
+      let offset = delay - period*floor(delay/period)
+      let clock_total = clock_total + offset
+      let deviation = 100*abs(offset - period/2)/(period/2)
+      if deviation > clock_worst
+        let clock_worst = deviation
+      end
+    end
   end
   let j = j + 1
 end
-let clock_stagger_ps = 1e12*clock_total/20
-echo "clock_stagger_ps = $&clock_stagger_ps"
-echo "clock_stagger_error_pct = $&clock_worst"
+echo "clock_missing_edges = $&clock_missing"
+if clock_missing = 0
+  let clock_stagger_ps = 1e12*clock_total/20
+  echo "clock_stagger_ps = $&clock_stagger_ps"
+  echo "clock_stagger_error_pct = $&clock_worst"
+else
+  echo "clock_stagger_error_pct = nan"
+end
 
 * Supply power over whole DCO cycles
 meas tran istagger avg i(vstagger) from=tcycle_first to=tcycle_last

@@ -1,0 +1,92 @@
+#!/usr/bin/env bash
+# Measures of the stagger bench on ideal taps and clocks with a known answer. The analysis and the
+# control block are cut from benches/stagger.sp, so the code under test is the bench's own.
+# Run from the project's root.
+set -uo pipefail
+cd "$(dirname "$0")/../.."
+
+bench=benches/stagger.sp
+work=build/tests/stagger
+mkdir -p "$work"
+passed=0
+failed=0
+
+check() {
+  local name=$1 value=$2 low=$3 high=$4
+  if [[ -n $value ]] && awk -v v="$value" -v l="$low" -v h="$high" 'BEGIN { exit !(v >= l && v <= h) }'; then
+    echo "pass  $name = $value (within $low to $high)"
+    passed=$((passed + 1))
+  else
+    echo "FAIL  $name = ${value:-missing} (expected $low to $high)"
+    failed=$((failed + 1))
+  fi
+}
+
+check_word() {
+  local name=$1 value=$2 expected=$3
+  if [[ $value == "$expected" ]]; then
+    echo "pass  $name = $value"
+    passed=$((passed + 1))
+  else
+    echo "FAIL  $name = ${value:-missing} (expected $expected)"
+    failed=$((failed + 1))
+  fi
+}
+
+figure() {
+  awk -v name="$1" '$1 == name && $2 == "=" { value = $3 } END { print value }' "$2"
+}
+
+# Deck from the ideal sources with a case's parameters and the bench's analysis and measures
+run_case() {
+  local name=$1 parameters=$2
+  {
+    echo "Stagger measures, case $name"
+    echo ".param $parameters"
+    echo ".param tstop=45n"
+    echo ".csparam supply=1.8"
+    echo ".csparam tstop={tstop}"
+    cat tests/cases/stagger/ideal_taps.spice
+    sed -n '/^\* Analysis/,/^\* Measures/p' "$bench" | sed '$d'
+    sed -n '/^\.control/,/^\.endc/p' "$bench"
+    echo ".end"
+  } > "$work/$name.sp"
+  ngspice -b "$work/$name.sp" > "$work/$name.log" 2>&1
+}
+
+# Known answer: offsets of 0.52 and 0.49 periods (4 and 2 % of half a period), 315.6 ps mean, and
+# clocks 0.515 periods apart (3 %). Both orders, so the worst is picked whichever tap has it.
+run_case late_tap1 "late1=9.52 late3=9.49 clock_offset=0.515 clock_stop=1 tap1_stop=1"
+check "tap 1 late, exit status" "$?" 0 0
+check "tap 1 late, dco_period_ps" "$(figure dco_period_ps "$work/late_tap1.log")" 624.5 625.5
+check "tap 1 late, stagger_error_pct" "$(figure stagger_error_pct "$work/late_tap1.log")" 3.95 4.05
+check "tap 1 late, stagger_ps" "$(figure stagger_ps "$work/late_tap1.log")" 315.1 316.1
+check "tap 1 late, stagger_lowest_ps" "$(figure stagger_lowest_ps "$work/late_tap1.log")" 305.8 306.8
+check "tap 1 late, stagger_highest_ps" "$(figure stagger_highest_ps "$work/late_tap1.log")" 324.5 325.5
+check "tap 1 late, tap1_after_tap0_cycles" "$(figure tap1_after_tap0_cycles "$work/late_tap1.log")" 9.515 9.525
+check "tap 1 late, missing_edges" "$(figure missing_edges "$work/late_tap1.log")" 0 0
+check "tap 1 late, clock_stagger_ps" "$(figure clock_stagger_ps "$work/late_tap1.log")" 321.4 322.4
+check "tap 1 late, clock_stagger_error_pct" "$(figure clock_stagger_error_pct "$work/late_tap1.log")" 2.95 3.05
+check "tap 1 late, clock_missing_edges" "$(figure clock_missing_edges "$work/late_tap1.log")" 0 0
+
+run_case late_tap3 "late1=9.49 late3=9.52 clock_offset=0.485 clock_stop=1 tap1_stop=1"
+check "tap 3 late, exit status" "$?" 0 0
+check "tap 3 late, stagger_error_pct" "$(figure stagger_error_pct "$work/late_tap3.log")" 3.95 4.05
+check "tap 3 late, tap3_after_tap2_cycles" "$(figure tap3_after_tap2_cycles "$work/late_tap3.log")" 9.515 9.525
+check "tap 3 late, clock_stagger_ps" "$(figure clock_stagger_ps "$work/late_tap3.log")" 302.6 303.6
+check "tap 3 late, clock_stagger_error_pct" "$(figure clock_stagger_error_pct "$work/late_tap3.log")" 2.95 3.05
+
+# Missing edges: a failed measure must never pass on the value of an earlier one
+run_case clock_stops "late1=9.52 late3=9.49 clock_offset=0.515 clock_stop=25n tap1_stop=1"
+check "clk_stagger stopping at 25 ns, exit status" "$?" 0 0
+check "clk_stagger stopping at 25 ns, clock_missing_edges" "$(figure clock_missing_edges "$work/clock_stops.log")" 1 20
+check_word "clk_stagger stopping at 25 ns, clock_stagger_error_pct" "$(figure clock_stagger_error_pct "$work/clock_stops.log")" nan
+check "clk_stagger stopping at 25 ns, stagger_error_pct" "$(figure stagger_error_pct "$work/clock_stops.log")" 3.95 4.05
+
+run_case tap1_stops "late1=9.52 late3=9.49 clock_offset=0.515 clock_stop=1 tap1_stop=30n"
+check "tap 1 stopping at 30 ns, exit status" "$?" 0 0
+check "tap 1 stopping at 30 ns, missing_edges" "$(figure missing_edges "$work/tap1_stops.log")" 1 1
+check_word "tap 1 stopping at 30 ns, stagger_error_pct" "$(figure stagger_error_pct "$work/tap1_stops.log")" nan
+
+echo "$passed passed, $failed failed"
+[[ $failed -eq 0 ]]

@@ -48,7 +48,7 @@ The second buffer's input capacitance on the tank lowers the DCO frequency by 1.
 
 ## Results
 
-Testbench (stagger): the analog top's netlist from the bias to the flip-flops, with the real DCO and coil at coarse 32 and fine 512, started near its final amplitude, the real bias blocks, both buffers and the PHY clock tree. The stagger buffer and its bias block run on supplies of their own for the power figures. mc is held at 0 0 1 1 through kit buffers, so taps 0 and 1 count 26 and taps 2 and 3 count 27. All realign bits fall before the first reference edge, so tap 0 starts there and taps 1 to 3 on tap 0's first edge. The SAFFs are reduced to their data input inverter, their only load on a tap. The DCO period is measured from the tank over whole cycles from 20 ns. The first edge of taps 1 and 3 after 30 ns is compared with the nearest following edges of taps 0 and 2 (taken from 13 periods before it), each difference modulo the period. stagger_ps is the mean of the four offsets and stagger_error_pct the worst departure from half a period, in percent of half a period. The clock figures compare 20 falling edges of clk_stagger with those of clk_int in the same way. Power is averaged over whole DCO cycles. The run is 45 ns with a 10 ps step cap, saves only the vectors that the measures read, and takes about 4 CPU-minutes. The output of the six runs is in runs/stagger-corners.txt.
+Testbench (stagger): the analog top's netlist from the bias to the flip-flops, with the real DCO and coil at coarse 32 and fine 512, started near its final amplitude, the real bias blocks, both buffers and the PHY clock tree. The stagger buffer and its bias block run on supplies of their own for the power figures. mc is held at 0 0 1 1 through kit buffers, so taps 0 and 1 count 26 and taps 2 and 3 count 27. All realign bits fall before the first reference edge, so tap 0 starts there and taps 1 to 3 on tap 0's first edge. The SAFFs are reduced to their data input inverter, their only load on a tap. The DCO period is measured from the tank over whole cycles from 20 ns. The first edge of taps 1 and 3 after 30 ns is compared with the nearest following edges of taps 0 and 2 (taken from 13 periods before it), each difference modulo the period. stagger_ps is the mean of the four offsets and stagger_error_pct the worst departure from half a period, in percent of half a period. The clock figures compare 20 falling edges of clk_stagger with those of clk_int in the same way. Every measure is set to -1 before it is taken, because a failed measure in ngspice keeps its old value. A missing clock edge is counted in clock_missing_edges and makes the clock error nan, as a missing tap edge does for the tap error. `tests/stagger/run.sh` (make target test-stagger) runs the bench's measures on ideal taps and clocks. Tap offsets of 0.52 and 0.49 periods must give 4.0 % with either tap as the later one, clocks 0.515 and 0.485 periods apart must give 3.0 %, and a clock or a tap that stops must give nan. Power is averaged over whole DCO cycles. The run is 45 ns with a 10 ps step cap, saves only the vectors that the measures read, and takes about 4 CPU-minutes. The output of the six runs is in runs/stagger-corners.txt.
 
 | Figure | Limit | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C | Run |
 |---|---|---|---|---|---|---|---|---|
