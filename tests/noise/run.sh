@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# Kick analysis and spectral fit of the DCO impulse sensitivity bench on tanks with a known answer.
-# The kicks, the control block up to the noise section and the fit are cut from benches/dco_isf.sp,
-# so the code under test is the bench's own. Run from the project's root.
+# Kick analysis and spectral fit of the DCO impulse sensitivity bench, and the divider noise bench's
+# edge jitter, on circuits with a known answer. The parts under test are cut from benches/dco_isf.sp
+# and benches/noise_divider.sp, so the code is the benches' own. Run from the project's root.
 set -uo pipefail
 cd "$(dirname "$0")/../.."
 
@@ -123,6 +123,40 @@ check "negative white floor stops with its message" "$(grep -c 'white floor is n
 
 fit missing
 check "missing pair spectrum exit status is non-zero" "$?" 1 255
+
+# Divider edge jitter
+# A 2 kohm pull-up into 100 fF gives a rising 10-90 % time of 2.197 RC = 439 ps, a held current of
+# 0.45 mA and a noise current of 4kT/R, so sqrt(4kT/R 0.625 t / 2)/I = 74.9 fs at 27 C. The falling
+# edge takes about 900 ps, so taking it would read about 1.4 times more.
+divider_case() {
+  local name=$1 drive_dc=$2 x_dc=$3
+  {
+    echo "Divider noise bench on a resistor, case $name"
+    echo ".param vdd=1.8 rdrive=2k drive_dc=$drive_dc x_dc=$x_dc"
+    cat tests/cases/noise/resistor_divider.spice
+    echo "vdd vdd 0 {vdd}"
+    echo "vclk clk 0 0"
+    echo "xdiv vdd 0 clk 0 0 out divider"
+    echo "cout out 0 100f"
+    sed -n '/^\* Output hold for .noise/,/^\.end$/p' benches/noise_divider.sp
+  } > "$work/divider_$name.sp"
+  ngspice -b "$work/divider_$name.sp" > "$work/divider_$name.log" 2>&1
+}
+
+divider_case pull_up 1.8 0
+check "divider on a resistor exit status" "$?" 0 0
+check "divider on a resistor, out_rise_ps" "$(figure out_rise_ps "$work/divider_pull_up.log")" 430 448
+check "divider on a resistor, out_current_ma" "$(figure out_current_ma "$work/divider_pull_up.log")" 0.445 0.455
+check "divider on a resistor, out_noise_pa_rthz" "$(figure out_noise_pa_rthz "$work/divider_pull_up.log")" 2.82 2.94
+check "divider on a resistor, divider_jitter_fs" "$(figure divider_jitter_fs "$work/divider_pull_up.log")" 72.7 77.1
+
+divider_case pull_down 0 0
+check "divider pulled down at DC exit status is non-zero" "$?" 1 255
+check "divider pulled down at DC stops with its message" "$(grep -c 'not pulled up' "$work/divider_pull_down.log")" 1 1
+
+divider_case x_high 1.8 1.8
+check "divider with x high exit status is non-zero" "$?" 1 255
+check "divider with x high stops with its message" "$(grep -c 'x is not low' "$work/divider_x_high.log")" 1 1
 
 echo "$passed passed, $failed failed"
 [[ $failed -eq 0 ]]

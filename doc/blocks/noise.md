@@ -26,7 +26,7 @@ The sensitivity is normalised as Γ(x) = Δφ q_max / q, with q_max = C_tank V_a
 
 The kicks drift a little from their nominal points over the run, so every cycle average weights each kick by half the span to its neighbours on the measured phases. An even mean biased Gamma_dc by -0.03 on an ideal tank (failure note on the impulse sensitivity mean).
 
-The kick analysis is checked by `tests/noise/run.sh` (make target test-noise in mk/noise.mk), which cuts the kicks and the control block from the bench and runs them on an ideal tank of the coil's 4.0 nH, where Γ = 0.5 cos x: isf_rms must be 0.336 to 0.372, isf_dc within ±0.02, isf_diff_rms 0.672 to 0.742, isf_tail_rms under 0.01 with ct held, kick_linearity 1.95 to 2.05, the first kick's Γ 0.45 to 0.52 and the null kicks' shift within ±2 mrad. A tank that does not oscillate must stop the bench with an error. The same script checks the spectral fit (below). The present version passes all 23 cases. With a 10 ps step cap or with 6 % kicks and shorter lines, the held centre tap read 0.014 to 0.018 and the linearity 1.93, which is why the bench keeps 9 ps, 8 % and 16 periods a kick.
+The kick analysis is checked by `tests/noise/run.sh` (make target test-noise in mk/noise.mk), which cuts the kicks and the control block from the bench and runs them on an ideal tank of the coil's 4.0 nH, where Γ = 0.5 cos x: isf_rms must be 0.336 to 0.372, isf_dc within ±0.02, isf_diff_rms 0.672 to 0.742, isf_tail_rms under 0.01 with ct held, kick_linearity 1.95 to 2.05, the first kick's Γ 0.45 to 0.52 and the null kicks' shift within ±2 mrad. A tank that does not oscillate must stop the bench with an error. The same script checks the spectral fit (below). The present version passes all 23 of the script's cases for this bench. With a 10 ps step cap or with 6 % kicks and shorter lines, the held centre tap read 0.014 to 0.018 and the linearity 1.93, which is why the bench keeps 9 ps, 8 % and 16 periods a kick.
 
 ## DCO noise sources
 
@@ -72,7 +72,7 @@ A DC sweep cannot place the Schmitt stage. Through the hysteresis its result dep
 
 The SAFF's figure is the threshold's noise as seen at the d pin. The StrongARM pair itself is not counted, because its latch has no DC operating point during the decision.
 
-The divider's clocked stages have no DC operating point at an edge (node a is dynamic), so only the output driver is counted, on the rising edge of out, on which the SAFF decides. out rises while the pass chain from mb pulls x low, and a is then high only by its own charge, because clk is low and a_n2 is precharged. For the operating point the bench therefore holds a at the level that the transient has at out's rising mid-swing crossing, through a noiseless 1 mΩ resistor that is open in the transient. It holds m and q2 in the same way, so that mb and s2 are driven by their own gates and their noise, and that of the pass chain, reaches x. A nodeset on the half flag and j2 did not do, because at ff the operating point needs gmin stepping, which dropped the nodeset and landed with j2 high and m near mid-rail. The bench stops with an error when the held output is not pulled up or x is above 10 % of the supply. The model takes this figure for both edges of out, because only the rising one is sampled.
+The divider's clocked stages have no DC operating point at an edge (node a is dynamic), so only the output driver is counted, on the rising edge of out, on which the SAFF decides. out rises while the pass chain from mb pulls x low, and a is then high only by its own charge, because clk is low and a_n2 is precharged. For the operating point the bench therefore holds a at the level that the transient has at out's rising mid-swing crossing, through a noiseless 1 mΩ resistor that is open in the transient. It holds m and q2 in the same way, so that mb and s2 are driven by their own gates and their noise, and that of the pass chain, reaches x. A nodeset on the half flag and j2 did not do, because at ff the operating point needs gmin stepping, which dropped the nodeset and landed with j2 high and m near mid-rail. The bench stops with an error when the held output is not pulled up or x is above 10 % of the supply. `tests/noise/run.sh` runs the bench's hold, noise and jitter code on a stand-in divider whose output is a 2 kΩ resistor into 100 fF, with a falling edge twice as slow as the rising one. It must read 74.9 fs within 3 %, and a stand-in pulled down at DC or with x high must stop the bench. The model takes this figure for both edges of out, because only the rising one is sampled.
 
 ## Results
 
