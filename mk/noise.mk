@@ -1,4 +1,4 @@
-# Known-answer tests of the DCO noise bench's kick analysis and spectral fit
+# Known-answer tests of the DCO noise bench and the divider noise bench
 .PHONY: test-noise
 test-noise:
 	tests/noise/run.sh
