@@ -62,7 +62,7 @@ stagger-corners:
 # Divider's highest counting frequency at ss, 1.71 V and -40 C: 1.10 to 1.25 times the ss top of
 # 1.746 GHz. Rows fail above the limit, so signoff's status is not the target's. The target fails
 # only when a frequency has no count_errors figure.
-DIVIDER_LIMIT_HZ := 1.921e9,1.973e9,2.026e9,2.05e9,2.096e9,2.183e9
+DIVIDER_LIMIT_HZ := 1.921e9,1.991e9,2.05e9,2.096e9,2.183e9
 
 divider-limit:
 	mkdir -p build
