@@ -57,7 +57,15 @@ divider-corners:
 	set -o pipefail; signoff sim $(CONFIG) divider --corner tt,ss,ff --at temp=-40,125 | tee runs/divider-corners.txt
 
 stagger-corners:
-	set -o pipefail; signoff sim -j 2 $(CONFIG) stagger --corner tt,ss,ff --at temp=-40,125 | tee runs/stagger-corners-reset.txt
+	mkdir -p build
+	command="signoff sim -j 2 $(CONFIG) stagger --corner tt,ss,ff --at temp=-40,125"; \
+	start=$$(date +%s); \
+	$$command > build/stagger-corners.txt; status=$$?; \
+	{ echo "# $$command"; \
+	  echo "# schematic, commit $$(git rev-parse --short HEAD); $$(( $$(date +%s) - start )) s wall on two cores"; \
+	  cat build/stagger-corners.txt; } > runs/stagger-corners-reset.txt; \
+	cat runs/stagger-corners-reset.txt; \
+	exit $$status
 
 # Divider's highest counting frequency at ss, 1.71 V and -40 C: 1.10 to 1.25 times the ss top of
 # 1.746 GHz. Rows fail above the limit, so signoff's status is not the target's. The target fails

@@ -68,3 +68,5 @@ Each corner runs at both temperature ends at its own supply and passives. Every 
 The stagger costs the second buffer and its bias block, 1.9 mW at tt and 125 °C in the table above. The buffer's own PHY chain still switches its stub and accounts for part of that. A cml2cmos variant without the PHY chain would save it, but the leaf cell keeps one design for both buffers so that their loop-clock paths match. The power figures include driving clk_stagger's dividers and route, not the dividers themselves.
 
 The table predates the tap 0 buffer, which the stagger testbench now carries as the analog top does. With it the six points gave worst stagger errors of 1.06 and 1.27 % at tt, 1.12 and 1.41 % at ss and 1.17 and 1.24 % at ff (-40 and 125 °C), tap 1 0.504 to 0.506 cycles after tap 0, and no missing edge (schematic, stagger testbench, runs/stagger-corners-tap0.txt). The commit before the buffer gave 1.267 % and 0.505 cycles at tt and 125 °C in the same testbench, so the buffer and its balance inverters move the stagger by less than 0.01 % of half a period there. The clock path's power rose by 7.5 µW, the tap0 driver's share.
+
+With the clock measures reset before each use, the six points were run again (schematic, stagger testbench, `make stagger-corners`, runs/stagger-corners-reset.txt). Every figure is the same as in runs/stagger-corners-tap0.txt to the printed digits, and no clock edge is missing at any point, so no earlier figure rested on a stale measure.
