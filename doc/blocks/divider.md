@@ -79,17 +79,20 @@ A first edge is positive when it comes after the reference edge. Each column ste
 
 So every release phase keeps at least 0.12 period from the limit at ss and 125 °C and 0.24 at ff and -40 °C (schematic, divider bench cut after the first edge). The corners still move the window by about 0.6 period, because the realign flop's clock-to-output and the output latch are times, not clk periods.
 
-The rows clock the divider at 1.1 times each corner's top. `make divider-limit` runs the same bench at ss, 1.71 V and -40 °C at five clock frequencies from 1.1 to 1.25 times the ss top of 1.746 GHz, set through the deck's fclk, with the ss tank swing of 0.26 V a side at every frequency (schematic, runs/divider-limit.txt, 653 s on two cores):
+The rows clock the divider at 1.1 times each corner's top. `make divider-limit` runs the same bench at ss, 1.71 V and -40 °C at five clock frequencies from 1.1 to 1.25 times the ss top of 1.746 GHz, set through the deck's fclk, with the ss tank swing of 0.26 V a side at every frequency (schematic, runs/divider-limit.txt, 653 s on two cores). Three spot checks between the first two points were run by hand with the same command and are appended to that file:
 
 | clk (GHz) | Times the ss top | Count errors of 24 periods | Worst first edge (clk periods) |
 |---|---|---|---|
 | 1.921 | 1.10 | 0 | 0.65 |
+| 1.938 | 1.11 | 0 | 0.61 |
+| 1.956 | 1.12 | 0 | 0.82 |
+| 1.973 | 1.13 | 0 | 0.78 |
 | 1.991 | 1.14 | 4 | 0.74 |
 | 2.050 | 1.17 | 24 | 0.86 |
 | 2.096 | 1.20 | 24 | 0.76 |
 | 2.183 | 1.25 | 24 | 1.81 |
 
-So in the cold at ss the divider counts up to somewhere between 1.10 and 1.14 times the top, and the rows' 1.1 times has almost no margin there. Above it the output latch writes x high too slowly, out stays near mid-rail between two latch windows and crosses the threshold several times (see the failure note on the output latch's high write in the cold). At 2.183 GHz taps 0 to 2 gave five and tap 3 four of the seven edges that the bench looks for, and tap 0's first edge came 1.81 periods late.
+So in the cold at ss the divider counts up to 1.973 GHz, 1.13 times the top, and fails at 1.991 GHz, 1.14 times. The rows' 1.1 times leaves a margin of only 3 % there. Above it the output latch writes x high too slowly, out stays near mid-rail between two latch windows and crosses the threshold several times (see the failure note on the output latch's high write in the cold). At 2.183 GHz taps 0 to 2 gave five and tap 3 four of the seven edges that the bench looks for, and tap 0's first edge came 1.81 periods late.
 
 One run of the divider bench at ss and -40 °C took 301 s of CPU with every vector saved, and 298 s with only the four outputs saved and a 50 ps step ceiling (schematic, before the synchroniser, one core, `signoff sim`). The step is held near 15 ps by the truncation error at the clock and divider edges, not by the 20 ps ceiling, and about 35 s of each run goes to reading and expanding the kit's models. The bench now saves only the four outputs. With the synchroniser the same point took 249 s, and the six points together 2346 s on two cores with other work running (391 s each on average). A looser truncation tolerance (trtol 14) saved 9 % on a run cut after the first edge and moved the first edges by 0.0003 period, and was left out. The bench's minutes key is 15.
 

@@ -1,8 +1,9 @@
 # Divider: output latch writes x high too slowly at ss and -40 C above 1.1 times the top
 
 The divider counts at 1.921 GHz, 1.1 times the top DCO frequency at ss, but not much above it in the
-cold. At ss, 1.71 V and -40 C it miscounted 4 of 24 periods at 1.991 GHz and all 24 at 2.05, 2.096 and
-2.183 GHz (schematic, divider bench, `make divider-limit`, runs/divider-limit.txt).
+cold. At ss, 1.71 V and -40 C it counted right up to 1.973 GHz (1.13 times the top), miscounted 4 of 24
+periods at 1.991 GHz and all 24 at 2.05, 2.096 and 2.183 GHz (schematic, divider bench,
+`make divider-limit` and spot checks, runs/divider-limit.txt).
 
 A hand run of the divider bench at 2.05 GHz with the dividers' inner nodes saved shows the cause on
 every tap. The output latch passes mb into x through three nmos in series, only in the clk-low halves
@@ -20,4 +21,4 @@ finish it, and the low write into x is ratioed against that same keeper. The fix
 rebuild the output latch as the counter's latches were, with a full-swing write and a clocked hold that
 is cut off while the latch is open, in place of the nmos chain and the keeper. It has not been made or
 simulated. Until then the divider rows run at 1.1 times each corner's top, where it counts, and at ss
-and -40 C the margin above that is less than 1.14 times the top.
+and -40 C the margin above that is 3 %.
