@@ -92,7 +92,7 @@ The rows clock the divider at 1.1 times each corner's top. `make divider-limit` 
 | 2.096 | 1.20 | 24 | 0.76 |
 | 2.183 | 1.25 | 24 | 1.81 |
 
-So in the cold at ss the divider counts up to 1.973 GHz, 1.13 times the top, and fails at 1.991 GHz, 1.14 times. The rows' 1.1 times leaves a margin of only 3 % there. Above it the output latch writes x high too slowly, out stays near mid-rail between two latch windows and crosses the threshold several times (see the failure note on the output latch's high write in the cold). At 2.183 GHz taps 0 to 2 gave five and tap 3 four of the seven edges that the bench looks for, and tap 0's first edge came 1.81 periods late.
+So in the cold at ss the divider counts up to 1.973 GHz, 1.13 times the top, and fails at 1.991 GHz, 1.14 times. The rows' 1.1 times leaves a margin of about 3 % there. Above it the output latch writes x high too slowly, out stays near mid-rail between two latch windows and crosses the threshold several times (see the failure note on the output latch's high write in the cold). At 2.183 GHz taps 0 to 2 gave five and tap 3 four of the seven edges that the bench looks for, and tap 0's first edge came 1.81 periods late.
 
 One run of the divider bench at ss and -40 °C took 301 s of CPU with every vector saved, and 298 s with only the four outputs saved and a 50 ps step ceiling (schematic, before the synchroniser, one core, `signoff sim`). The step is held near 15 ps by the truncation error at the clock and divider edges, not by the 20 ps ceiling, and about 35 s of each run goes to reading and expanding the kit's models. The bench now saves only the four outputs. With the synchroniser the same point took 249 s, and the six points together 2346 s on two cores with other work running (391 s each on average). A looser truncation tolerance (trtol 14) saved 9 % on a run cut after the first edge and moved the first edges by 0.0003 period, and was left out. The bench's minutes key is 15.
 

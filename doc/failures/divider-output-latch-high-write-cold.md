@@ -21,4 +21,4 @@ finish it, and the low write into x is ratioed against that same keeper. The fix
 rebuild the output latch as the counter's latches were, with a full-swing write and a clocked hold that
 is cut off while the latch is open, in place of the nmos chain and the keeper. It has not been made or
 simulated. Until then the divider rows run at 1.1 times each corner's top, where it counts, and at ss
-and -40 C the margin above that is 3 %.
+and -40 C the margin above that is about 3 %.
