@@ -512,3 +512,11 @@ until the loop bench is rebuilt around them, and E12 waits for the DCO's layout.
      - A second filter pole near 1.5 MHz or a finer threshold grid, once the specification is built.
      - Open (``sscg:spec:jitter``). The DCO noise bench now fits the tail's low-passed noise without a
        negative term (schematic, dco_isf bench at tt, ss and ff).
+
+The review also passed on smaller finds. The stagger bench reused two clock measures without resetting them;
+they now have names of their own, are reset before each use, and a missing clock edge is counted, with no
+figure moved at the six points (schematic, ``runs/stagger-corners-reset.txt``) and known-answer tests in
+``tests/stagger/run.sh``. ``noise_divider`` now takes the rising edge on which the SAFF decides: 104, 141 and
+117 fs at tt, ss and ff (schematic). The divider at ss, 1.71 V and -40 °C counts up to 1.973 GHz and
+miscounts from 1.991 GHz, 1.14 times the ss top (``runs/divider-limit.txt``); its output latch is not yet
+mended (``divider_margin_cold``). The noise page and the model notes were run again after the tail filter.
