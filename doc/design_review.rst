@@ -407,7 +407,9 @@ until the loop bench is rebuilt around them, and E12 waits for the DCO's layout.
      - The loop deck's DCO runs 309 and 420 ppm fast at tt and ff against the preload deck, because trap
        integration and the XSPICE breakpoints shorten its step, so no ten-cycle run starts settled.
      - Codes corrected once from the loop deck's own held cycles.
-     - Open, not built (``sscg:spec:lock_every_corner``).
+     - Open, not built (``sscg:spec:lock_every_corner``). Most of the 309 and 420 ppm was the meter's
+       reference period tilted by the step in the same record; held runs of the deck without a step read
+       -7.4, -309.6 and +127.8 ppm at tt, ss and ff (failure note on the start error tilted by the step).
    * - E3
      - high
      - The 100 ps step is under the 104 ps threshold spacing, and the "wrong sign" is the start's drift.

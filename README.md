@@ -100,9 +100,10 @@ to 68 CPU-seconds a cycle it runs with `make loop` and not in sign-off.
 In the last sign-off run every divider period counted right at every corner (0 of 82) and every behavioural
 settling run locked (lock from cycle 76), so `locked` is 0 at all three corners only because of the ten-cycle
 runs. At tt and ff the start is not settled (the DCO's own phase drifts -2.47 and -3.40 ps a cycle before the
-step, against 1 ps allowed), because the loop deck's DCO runs 309 and 433 ppm fast at the codes where the
-preload search measured +28.9 and +12.5 ppm. At ss the start is settled but tap 2 is released a DCO period
-late. The 100 ps step is under the 104 ps threshold spacing, so the fine correction after it (DCO step
+step, against 1 ps allowed). The printed start errors of 309 and 433 ppm are mostly the meter's reference
+period tilted by the step in the same record; held runs of the deck without a step read -7.4, -309.6 and
++127.8 ppm at tt, ss and ff (failure note on the start error tilted by the step). At ss the start is settled
+but tap 2 is released a DCO period late. The 100 ps step is under the 104 ps threshold spacing, so the fine correction after it (DCO step
 corrections -15.6, -51.0 and -14.8 ps at tt, ss and ff) mostly follows the start's drift. The model, which
 fits its start to the tap errors, could not be started alike, so there is no agreement figure.
 
