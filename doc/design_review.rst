@@ -12,7 +12,7 @@ row says so and names the open item in the list of open items (``signoff/pending
 
 Two things apply to many rows. The logic testbenches run under Icarus on a behavioural DCO, divider and SAFF
 plant (``tests/rtl/``, ``make unit``). The ``logic`` command bench of the sign-off configuration closes the
-Verilated digital top around the model's DCO, dividers and SAFFs instead (``sscg_logic_bench``, 41 cases from
+Verilated digital top around the model's DCO, dividers and SAFFs instead (``sscg_logic_bench``, 66 cases from
 cold lock at each corner's parameters to torn writes and refused register values), then runs the Icarus reset
 test; its rows count failed checks and unknown outputs after reset. The recorded transistor loop runs (``runs/loop-*``) were
 of the present design (``runs/loop-tt-ten``, ``runs/loop-ss-ten``, ``runs/loop-ff-ten``) were made before the

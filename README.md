@@ -120,7 +120,7 @@ a dropout, the triangle, peak power reduction, the monitor and the bandwidth row
 
 The logic bench (`scripts/logic-bench`, bench `logic`) Verilates rtl/ of the tree it runs in and closes the
 digital top `sscg_digital` around the model's DCO, four dividers and SAFFs (`sscg_logic_bench`), on the
-parameter files of the three corners. Its 41 cases cover cold lock at each corner, a band target out of reach,
+parameter files of the three corners. Its 66 cases cover cold lock at each corner, a band target out of reach,
 the DCO stopped in trial 3, dropouts of 1 to 6 cycles and 10 µs at seeded phases with the tap spacing checked
 after the return, a dropout inside each search trial and inside a monitor gate, ten triangle periods with
 register writes at the bottom, dividers slipping at ±20,000, ±50,000 and ±100,000 ppm, each tap stuck early and
