@@ -443,27 +443,27 @@ The bench's measurements (tap spacing, lock and loss-of-lock timing, slipped cyc
 
 ### Results
 
-Model, sscg_digital at the commit of this text, noiseless, parameter files of the three corners (schematic block runs).
+Model, sscg_digital as in the sign-off run on 2408e50 (the logic bench of that run), noiseless, parameter files of the three corners (schematic block runs).
 
 | Case | Figure |
 |---|---|
-| cold lock, tt, spreading on and off | 20.46 and 18.33 µs, band 34, frequency error 0.8 and 0.55 ppm |
-| cold lock, ss | 17.34 and 18.41 µs, band 50 |
-| cold lock, ff | 19.40 and 19.40 µs, band 18 |
+| cold lock, tt, spreading on and off | 20.49 and 18.35 µs, band 34, frequency error 1.44 and 0.51 ppm |
+| cold lock, ss | 17.36 and 18.42 µs, band 50 |
+| cold lock, ff | 19.42 and 19.42 µs, band 18 |
 | tap spacing, every cold run and every dropout | 1, 1, 2 cycles |
 | out of reach, 20 % high and 15 % low | cal_fail at 10.7 and 9.4 µs, lock never |
 | DCO stopped in trial 3 | cal_fail 1.9 µs after the stop |
-| dropouts of 1 to 6 edges, tt | lock falls 71 to 79 ns after the first missing edge, relock 1.27 to 1.58 µs |
-| 10 µs dropouts, tt | lock falls 72 and 79 ns, relock 1.27 µs, STATUS 0x11a during the dropout, and with spreading off 78 and 76 ns, relock 1.27 and 1.54 µs |
+| dropouts of 1 to 6 edges, tt | lock falls 71 to 79 ns after the first missing edge, relock 1.28 to 1.59 µs |
+| 10 µs dropouts, tt | lock falls 72 and 79 ns, relock 1.29 µs, STATUS 0x11a during the dropout, and with spreading off 78 and 76 ns, relock 1.29 and 1.56 µs |
 | held codes, every dropout | none moved with clk stopped or while the dropout was held |
 | asynchronous freeze, dropouts of 1 to 3 edges | never raised (the missed-cycle rule holds through dropout_clk) |
 | asynchronous freeze, dropouts of 4 to 6 edges and 10 µs | raised 103 to 112 ns after the first missing edge; with clk running in four cases, kept as listed misses: 4 edges seed 2 (10.7 ns after a returning edge), 5 edges seeds 1 and 2 (1.9 and 0.7 ns before the returning edge), 6 edges seed 1 (2.5 ns before it) |
 | dropout in each search trial | one void gate each, lock 17.6 to 21.6 µs after the return |
 | dropout in a monitor gate | void; clean gate 3413 against 3413.34 |
 | ten periods with writes at the bottom | lock held, worst bottom 184 below 256 × depth, largest step 2237 |
-| bypass lock, spreading on and off | lock at 2.33 µs in both, and with spreading off 17 of 18 probes answered, among them all 17 made with lock up |
+| bypass lock, spreading on and off | lock at 2.35 µs in both, and with spreading off 17 of 18 probes answered, among them all 17 made with lock up |
 | a tap released a period late | lock rises with tap 1, 2 or 3 late and spreading on, and with tap 2 or 3 late and spreading off (five listed misses); with tap 1 late and spreading off it never rises |
-| slips at ±20 000 ppm, stuck taps | 77 and 95 slipped cycles with lock never up; lock never up with any tap stuck early or late, spreading on or off, the stuck tap answering none of its 46 to 91 probes |
+| slips at ±20 000 ppm, stuck taps | 77 and 83 slipped cycles with lock never up; lock never up with any tap stuck early or late, spreading on or off, the stuck tap answering none of its 46 to 91 probes |
 | slips at +50 000, −50 000, +100 000 and −100 000 ppm | 194, 196, 389 and 391 slipped cycles in 4000, lock never up |
 | torn write, refused values, FIR mode | changed once at cycle 3132; all eight refused with their causes; realign 496 cycles after the apply (the wait for the top), lock 1.1 µs after |
 
