@@ -182,8 +182,8 @@ Review of the first closed loop
      - Model, five attempts at tt, ss and ff. The first loop's settings give 8.4 ps spreading off and 6.3 ps
        on at tt, and 2.2 MHz with 4.6 dB at 5 ps (model, attempt 1). The chosen settings give 0.528 to 1.290
        MHz and at most 1.54 dB at every corner, and 2.72 ps at ss with spreading on (model, attempt 3), so the
-       jitter row is not met (``sscg:spec:jitter``): 2.68 ps at ss in the model bench of the sign-off run on
-       2408e50, with the gains as the calibration sets them (see E1). The T/2 stagger is in the analog top (see P5), the corrected release in the logic, and the loop
+       jitter row is not met (``sscg:spec:jitter``): 2.66 ps at ss in the model bench of the sign-off run on
+       17d00c0, with the gains as the calibration sets them (see E1). The T/2 stagger is in the analog top (see P5), the corrected release in the logic, and the loop
        bench runs these gains, scaled by each corner's fine gain, with IIR shift 4 and the 2^-8 dither. The
        behavioural settling runs gave 5.5, 3.2 and 6.2 ps of deterministic jitter at tt, ss and ff
        (behavioural, loop bench hand runs). Judged on the digital top over eight start cycles, the bandwidth
@@ -399,7 +399,7 @@ until the loop bench is rebuilt around them, and E12 waits for the DCO's layout.
        schematic parameter files (``runs/model/calibrated-step.md``). On the model bench's ss file the
        bandwidth fell to 0.477 MHz at the old reset Kp, so KP_TRACK was raised from 82 to 86 (model,
        ``runs/model/attempt-7.md``), which gives 0.543 to 0.560 MHz worst of 32 sweeps at the three corners on
-       those files, and 0.540, 0.518 and 0.553 MHz at tt, ss and ff in the sign-off run on 2408e50 (model bench).
+       those files, and 0.540, 0.518 and 0.553 MHz at tt, ss and ff in the sign-off runs on 2408e50 and 17d00c0 (model bench).
        The spreading-off 20 ps case then runs at 0.63 to 0.69 MHz, over the plan's window of 0.52 to
        0.64 MHz, and the jitter at ss rises (``sscg:spec:jitter``).
    * - E2

@@ -41,7 +41,7 @@ corner. Where two figures share a cell they are at -40 and 125 °C.
 | Relock after a 10 µs dropout | 3 µs | no figure, open | no figure, open | no figure, open | model bench, digital top: lock is back in 1.28 to 1.82 µs, but by the relock rule (Loop model) only the two later spreading-off dropout phases settle, and the cases that fail also fail the rule on the run without the dropout |
 | Loop bandwidth, worst of four cases over eight start cycles | 0.5 to 2 MHz | 0.540 MHz | 0.518 MHz | 0.553 MHz | model bench, digital top |
 | Peaking, worst of the same | at most 3 dB | 2.25 dB | 1.87 dB | 2.51 dB | as above |
-| Jitter 1 to 100 MHz, spreading on | at most 2.5 ps rms, slow corner | not a row here | 2.68 ps, open | not a row here | model bench, measured device noise |
+| Jitter 1 to 100 MHz, spreading on | at most 2.5 ps rms, slow corner | not a row here | 2.66 ps, open | not a row here | model bench, measured device noise |
 | Output frequency against the ideal triangle | 500 ppm | 187 ppm | 176 ppm | 205 ppm | model bench, digital top, feed gain 20 % off at the start |
 | Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | 15.9 dB | 15.9 dB | 15.8 dB | as above |
 | Monitor reading against the DCO frequency | 0.05 % | 0.0196 % | 0.0195 % | 0.0196 % | model bench, digital top |
@@ -58,7 +58,7 @@ corner. Where two figures share a cell they are at -40 and 125 °C.
 | Stagger of taps 1 and 3 against half a DCO period | 3 % | 1.06, 1.27 % | 1.12, 1.41 % | 1.17, 1.24 % | schematic, stagger bench |
 | DCO, bias and buffer operating point | converges | yes, yes | yes, yes | yes, yes | schematic, dco_op bench |
 
-Every figure in the table is from the last sign-off run (`.ci/run` on a clean clone of 2408e50), the model
+Every figure in the table is from the last sign-off run (`.ci/run` on a clean clone of 17d00c0), the model
 bench, the loop bench and the block benches at each corner and, for the block rows, at both temperature ends.
 Every row that is not met, and every part not built yet, is on the list of open items with its reason.
 

@@ -72,7 +72,7 @@ Where a cell holds two figures they are at -40 and 125 °C. A pending cell has n
 | Relock after a 10 µs dropout | 3 µs | no figure, open | no figure, open | no figure, open | model bench, digital top: lock is back in 1.28 to 1.82 µs, but by the relock rule (Loop model) only the two later spreading-off dropout phases settle, and the cases that fail also fail the rule on the run without the dropout |
 | Loop bandwidth, worst of four cases over eight start cycles | 0.5 to 2 MHz | 0.540 MHz | 0.518 MHz | 0.553 MHz | model bench, digital top |
 | Peaking, worst of the same | at most 3 dB | 2.25 dB | 1.87 dB | 2.51 dB | as above |
-| Jitter 1 to 100 MHz, spreading on | at most 2.5 ps rms, slow corner | not a row here | 2.68 ps, open | not a row here | model bench, measured device noise |
+| Jitter 1 to 100 MHz, spreading on | at most 2.5 ps rms, slow corner | not a row here | 2.66 ps, open | not a row here | model bench, measured device noise |
 | Output frequency against the ideal triangle | 500 ppm | 187 ppm | 176 ppm | 205 ppm | model bench, digital top, feed gain 20 % off at the start |
 | Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | 15.9 dB | 15.9 dB | 15.8 dB | as above |
 | Monitor reading against the DCO frequency | 0.05 % | 0.0196 % | 0.0195 % | 0.0196 % | model bench, digital top |
@@ -93,7 +93,7 @@ Where a cell holds two figures they are at -40 and 125 °C. A pending cell has n
 The model rows use the settings chosen in the model (Loop model, Loop settings): the corrected release in the
 logic, the stagger of taps 1 and 3 from the second buffer on the swapped tank, and the gains scaled by each
 corner's fine step. Every figure in the table is from the last sign-off run (`.ci/run` on a clean clone of
-2408e50). The README gives the same table with its notes.
+17d00c0). The README gives the same table with its notes.
 
 ## Power
 
@@ -124,10 +124,10 @@ budget (schematic, dco_op bench).
   100 ps reference step at cycle 16 (loop bench hand runs, runs/loop-tt-ten). The settling run's phase settles
   to a static offset of about -600 ps, which the bang-bang loop does not need to remove.
 - `doc/plots/phase_noise.png`: L(f) at ss with spreading on, from the model's jitter scenario on the model bench's
-  ss parameter file of the sign-off run on 2408e50, the loop alone without noise and with each device noise
+  ss parameter file of the sign-off run on 17d00c0, the loop alone without noise and with each device noise
   source alone and all together (model, runs/model/phase-noise-ss-spread_on.txt). The loop's own pattern sets
   the curve at every offset from 100 kHz to about 30 MHz, and device noise shows only above that. Integrated
-  from 1 to 100 MHz that is 2.705 ps without noise and 2.684 ps with every source (runs/model/jitter-by-source-ss.txt).
+  from 1 to 100 MHz that is 2.705 ps without noise and 2.662 ps with every source (runs/model/jitter-by-source-ss.txt).
 
 ## Not yet characterised
 

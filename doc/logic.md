@@ -443,7 +443,7 @@ The bench's measurements (tap spacing, lock and loss-of-lock timing, slipped cyc
 
 ### Results
 
-Model, sscg_digital as in the sign-off run on 2408e50 (the logic bench of that run), noiseless, parameter files of the three corners (schematic block runs).
+Model, sscg_digital as in the sign-off runs on 2408e50 and 17d00c0 (the logic bench of those runs, which gave the same figures), noiseless, parameter files of the three corners (schematic block runs).
 
 | Case | Figure |
 |---|---|
