@@ -22,7 +22,7 @@ const double ps = 1e-12;
 
 const char* usage =
     "usage: sscg_model SCENARIO --params FILE [options]\n"
-    "scenarios: replay tenstep whole step transfer jitter bits relock (the loop core)\n"
+    "scenarios: replay tenstep whole lockphase step transfer jitter bits relock (the loop core)\n"
     "           cold dropout spread monitor (the digital top)\n"
     "  --seed N              noise seed (1)\n"
     "  --kp LSB, --ki LSB    tracking gains in fine LSB per unit of tap sum (3.5, 0.015625)\n"
@@ -50,9 +50,12 @@ const char* usage =
     "                        set the start phase and frequency offset\n"
     "  --start-edge-ps PS    tenstep: a clk_int rising edge of the transistor run before the first code change,\n"
     "                        which sets the start phase\n"
+    "  --reference-delay-ps PS  tenstep, whole, lockphase: the transistor run's reference came PS later than\n"
+    "                        the model's, so the start edge stands PS earlier against the model's reference\n"
     "  --table FILE          tenstep: per-cycle table numbered as the loop bench's, tap errors, decisions,\n"
     "                        tap sum, fine code and the DCO's own lag\n"
     "  --cycles N            whole: run length in reference cycles (600)\n"
+    "  --start-band-ps PS, --start-drift-ps PS  lockphase: the loop bench's start rule (30, 1)\n"
     "  --spread 0|1          jitter: that mode alone, without the per-source runs\n"
     "  --spectrum PREFIX     jitter: phase noise by source, 100 kHz to 100 MHz, in PREFIX-spread_on.txt and _off\n"
     "  --noise 0|1           device noise in the transfer scenario (0)\n"
@@ -71,7 +74,7 @@ class Options {
         "start-phase", "offset-ppm", "step-ps", "noise", "phase", "fit", "compensate", "offsets", "quick",
         "kp-track", "ki-track", "step-cycle", "step-cycles", "frequency-hz", "fine-gain-hz", "spread",
         "start-edge-ps", "cycles", "trace", "spectrum", "only", "logic", "starts", "drift-cycles", "transistor-ps",
-        "table"};
+        "table", "reference-delay-ps", "start-band-ps", "start-drift-ps"};
     for (std::size_t i = 1; i < arguments.size(); i += 2) {
       const std::string& flag = arguments[i];
       if (flag.rfind("--", 0) != 0) throw std::runtime_error("unexpected '" + flag + "'");
@@ -452,11 +455,14 @@ Start start_as_transistors(const Context& c, LoopConfig& config, int step_cycle,
   if (o.has("start-edge-ps")) {
     if (o.has("start-phase")) throw std::runtime_error("--start-edge-ps and --start-phase exclude each other");
     // The model's DCO edges are the clk_int edges that the dividers count
-    const double edge = o.number("start-edge-ps", 0) * ps;
+    const double edge = (o.number("start-edge-ps", 0) - o.number("reference-delay-ps", 0)) * ps;
     if (!(edge >= 0) || edge >= step_cycle * reference_period)
-      throw std::runtime_error("--start-edge-ps must lie between time zero and the step");
+      throw std::runtime_error("--start-edge-ps less the reference delay must lie between time zero and the step");
     const double phase = -c.tuning.frequency(c.coarse, c.fine) * (1 + config.offset_ppm * 1e-6) * edge;
     config.start_phase = phase - std::floor(phase);
+  }
+  else if (o.has("reference-delay-ps")) {
+    throw std::runtime_error("--reference-delay-ps needs --start-edge-ps");
   }
   if (o.has("phase")) {
     if (o.has("start-edge-ps") || o.has("start-phase") || o.has("offset-ppm"))
@@ -605,6 +611,113 @@ int whole(const Context& c) {
     r.figure("lock_rise_cycle_" + name, rise < 0 ? NAN : rise, 0);
     r.figure("lock_rise_us_" + name, rise < 0 ? NAN : (result.cycles[rise].ideal_time) * 1e6, 3);
     if (stepped) r.figure("lock_rise_cycle", rise < 0 ? NAN : rise, 0);
+  }
+  return 0;
+}
+
+// Reference delay that starts a transistor run in lock. In lock the bang-bang loop wanders by
+// some tens of ps over tens of cycles, so whether the DCO's own phase is steady over the few
+// cycles before the step depends on where in that wander the step falls. Delays over one DCO
+// period are tried in 10 ps steps, each run as the loop bench's ten-cycle run, and the delay is
+// the one whose worst drift within 30 ps either side is least, so that a model some tens of ps
+// off the transistors still starts where the drift is small. Worsts are compared to 0.05 ps a
+// cycle, and of equal ones the middle of the longest run is taken.
+int lockphase(const Context& c) {
+  Report& r = c.report;
+  const Options& o = c.options;
+  const double step_ps = o.number("step-ps", 300);
+  const int step_cycle = static_cast<int>(o.number("step-cycle", 16));
+  const int span = static_cast<int>(o.number("step-cycles", 10));
+  const int drift_cycles = static_cast<int>(o.number("drift-cycles", 6));
+  const double band_ps = o.number("start-band-ps", 30), drift_ps = o.number("start-drift-ps", 1);
+  const double spacing_ps = 10, reach_ps = 30, rounding = 0.05;
+  if (!o.has("start-edge-ps")) throw std::runtime_error("lockphase starts from --start-edge-ps");
+  if (step_cycle < 4 || step_cycle > 1000 || span < 1 || span > 1000 || drift_cycles < 2 || drift_cycles > step_cycle - 1)
+    throw std::runtime_error("step cycle, span or drift window out of range");
+  if (!(band_ps > 0) || !(drift_ps > 0)) throw std::runtime_error("the start band and drift must be positive");
+
+  LoopConfig config = base(c);
+  config.step_ps = step_ps;
+  config.step_cycle = step_cycle;
+  start_as_transistors(c, config, step_cycle, step_cycle);
+  config.cycles = step_cycle + span + 2;
+  config.record_edges_from = 0;
+  print_settings(c, config);
+  print_start(r, config, Start{});
+  const double frequency = c.tuning.frequency(c.coarse, c.fine) * (1 + config.offset_ppm * 1e-6);
+
+  // One run a delay against the model's reference, on which the start edge already stands
+  struct Trial {
+    double delay_ps, drift_ps, spread_ps, correction_ps, worst_ps = 0, rounded_ps = 0;
+  };
+  std::vector<Trial> trials;
+  const int steps = static_cast<int>(std::lround(1 / 1.6e9 / ps / spacing_ps / 2));
+  for (int k = -steps; k <= steps; ++k) {
+    const double delay = k * spacing_ps;
+    LoopConfig run = config;
+    const double phase = config.start_phase + frequency * delay * ps;
+    run.start_phase = phase - std::floor(phase);
+    const LoopResult result = c.loop.run(run);
+    std::vector<double> reference;
+    for (const auto& record : result.cycles) reference.push_back(record.ref_edge);
+    const double first = result.cycles[0].ideal_time;
+    const StepAnswer answer = step_answer(reference, result.edges, 0, first + run.cycles * reference_period,
+                                          first + (step_cycle - 0.25) * reference_period, 26 + 11184811.0 / 16777216,
+                                          span, drift_cycles);
+    double mean = 0, spread = 0;
+    for (int n = step_cycle - drift_cycles; n <= step_cycle; ++n) mean += result.cycles[n + table_shift].dco_error / (drift_cycles + 1);
+    for (int n = step_cycle - drift_cycles; n <= step_cycle; ++n)
+      spread = std::max(spread, std::fabs(result.cycles[n + table_shift].dco_error - mean));
+    trials.push_back({delay, answer.drift / ps, spread / ps, answer.correction / ps});
+  }
+
+  // Worst drift within reach, out of the start rule where the spread is
+  const int near = static_cast<int>(reach_ps / spacing_ps);
+  for (std::size_t k = 0; k < trials.size(); ++k) {
+    double worst = 0;
+    for (int j = -near; j <= near; ++j) {
+      const long i = static_cast<long>(k) + j;
+      if (i < 0 || i >= static_cast<long>(trials.size())) {
+        worst = INFINITY;
+        continue;
+      }
+      const Trial& t = trials[static_cast<std::size_t>(i)];
+      worst = std::max(worst, t.spread_ps <= band_ps ? std::fabs(t.drift_ps) : INFINITY);
+    }
+    trials[k].worst_ps = worst;
+    trials[k].rounded_ps = std::isfinite(worst) ? std::round(worst / rounding) * rounding : INFINITY;
+  }
+  double least = INFINITY;
+  for (const Trial& t : trials) least = std::min(least, t.rounded_ps);
+  std::size_t best_first = 0, best_length = 0;
+  for (std::size_t k = 0; k < trials.size();) {
+    std::size_t end = k;
+    while (end < trials.size() && trials[end].rounded_ps == least) ++end;
+    if (end - k > best_length) {
+      best_first = k;
+      best_length = end - k;
+    }
+    k = end > k ? end : k + 1;
+  }
+  const Trial& chosen = trials[best_first + (best_length - 1) / 2];
+
+  if (o.has("table")) {
+    std::ofstream file(o.text("table"));
+    file << "delay_ps drift_ps_per_cycle spread_ps step_correction_ps worst_ps_per_cycle\n";
+    for (const Trial& t : trials) file << t.delay_ps << " " << t.drift_ps << " " << t.spread_ps << " " << t.correction_ps << " " << t.worst_ps << "\n";
+    if (!file) throw std::runtime_error(o.text("table") + ": cannot write the table");
+  }
+  r.note("drift and spread of the DCO's own phase over the drift window, as the loop bench's meter takes them");
+  r.figure("trials", trials.size(), 0);
+  r.figure("reference_delay_ps", chosen.delay_ps, 1);
+  r.figure("start_drift_ps_per_cycle", chosen.drift_ps, 3);
+  r.figure("start_spread_ps", chosen.spread_ps, 3);
+  r.figure("worst_drift_near_ps_per_cycle", chosen.worst_ps, 3);
+  r.figure("plateau_ps", best_length * spacing_ps, 0);
+  r.figure("step_correction_ps", chosen.correction_ps, 3);
+  if (!(chosen.worst_ps <= drift_ps)) {
+    r.note("no delay keeps the drift within the start rule 30 ps either side");
+    r.fail();
   }
   return 0;
 }
@@ -1298,7 +1411,8 @@ int run_model(const std::vector<std::string>& arguments, std::ostream& out, std:
     const auto start = std::chrono::steady_clock::now();
     const std::string& scenario = arguments[0];
     if (options.has("logic") && options.text("logic") == "digital" &&
-        (scenario == "replay" || scenario == "tenstep" || scenario == "whole" || scenario == "relock"))
+        (scenario == "replay" || scenario == "tenstep" || scenario == "whole" || scenario == "lockphase" ||
+         scenario == "relock"))
       throw std::runtime_error("the " + scenario + " scenario runs on the core alone");
     report.text("scenario", scenario);
     report.text("run", "model");
@@ -1307,6 +1421,7 @@ int run_model(const std::vector<std::string>& arguments, std::ostream& out, std:
     else if (scenario == "step") status = step(context);
     else if (scenario == "tenstep") status = tenstep(context);
     else if (scenario == "whole") status = whole(context);
+    else if (scenario == "lockphase") status = lockphase(context);
     else if (scenario == "transfer") status = transfer(context);
     else if (scenario == "jitter") status = jitter(context);
     else if (scenario == "bits") status = bits(context);

@@ -540,6 +540,67 @@ void ten_step_scenario() {
         "a garbled code fails");
 }
 
+// The start in lock: a reference later by D is the start edge D earlier, the delay chosen is
+// where the ten-cycle run's own drift is within the start rule, and a DCO that starts 40 ps
+// later needs a reference 40 ps later, modulo a DCO period.
+void lock_phase_scenario() {
+  const std::vector<std::string> command = {"--params", cases + "tt_schematic.params", "--coarse", "32", "--fine", "660",
+                                            "--frequency-hz", "1.6e9", "--fine-gain-hz", "112e3", "--stagger", "1",
+                                            "--compensate", "1", "--offsets", "0,0,0", "--iir", "4", "--dither", "8",
+                                            "--step-ps", "300", "--step-cycle", "16", "--step-cycles", "10",
+                                            "--drift-cycles", "6"};
+  auto figures = [&](const std::string& scenario, std::vector<std::string> extra) {
+    std::vector<std::string> arguments = {scenario};
+    arguments.insert(arguments.end(), command.begin(), command.end());
+    arguments.insert(arguments.end(), extra.begin(), extra.end());
+    std::ostringstream out, error;
+    check(run_model(arguments, out, error) == 0, scenario + " runs: " + error.str());
+    std::map<std::string, double> values;
+    std::istringstream lines(out.str());
+    for (std::string line; std::getline(lines, line);) {
+      const auto equals = line.find(" = ");
+      if (equals == std::string::npos) continue;
+      try {
+        values[line.substr(0, equals)] = std::stod(line.substr(equals + 3));
+      } catch (const std::exception&) {
+      }
+    }
+    return values;
+  };
+
+  auto delayed = figures("tenstep", {"--start-edge-ps", "19100", "--reference-delay-ps", "250"});
+  auto earlier = figures("tenstep", {"--start-edge-ps", "18850"});
+  near(delayed["start_phase_cycles"], earlier["start_phase_cycles"], 1e-6, "a later reference is an earlier start edge");
+  near(delayed["step_correction_ps"], earlier["step_correction_ps"], 1e-6, "the same run either way");
+
+  auto chosen = figures("lockphase", {"--start-edge-ps", "19000"});
+  check(chosen.count("reference_delay_ps") && chosen.count("start_drift_ps_per_cycle"), "lockphase prints its delay");
+  check(std::fabs(chosen["start_drift_ps_per_cycle"]) <= 1, "the chosen start within the 1 ps a cycle rule");
+  const double delay = chosen["reference_delay_ps"];
+  auto started = figures("tenstep", {"--start-edge-ps", "19000", "--reference-delay-ps", std::to_string(delay)});
+  near(started["step_drift_ps_per_cycle"], chosen["start_drift_ps_per_cycle"], 1e-3, "tenstep repeats the chosen start's drift");
+
+  const double period_ps = 1e12 / 1.6e9;
+  auto later = figures("lockphase", {"--start-edge-ps", "19040"});
+  const double moved = later["reference_delay_ps"] - delay;
+  near(moved - period_ps * std::round((moved - 40) / period_ps), 40, 10, "a DCO 40 ps later wants a reference 40 ps later");
+  auto measured_late = figures("lockphase", {"--start-edge-ps", "19100", "--reference-delay-ps", "100"});
+  near(measured_late["reference_delay_ps"], delay, 1e-6, "an edge measured behind a delayed reference");
+
+  std::ostringstream out, error;
+  std::vector<std::string> bad = {"lockphase"};
+  bad.insert(bad.end(), command.begin(), command.end());
+  check(run_model(bad, out, error) != 0, "lockphase without a start edge fails");
+  for (const char* word : {"--start-edge-ps", "19000", "--start-drift-ps", "1x"}) bad.push_back(word);
+  check(run_model(bad, out, error) != 0, "a garbled drift rule fails");
+  bad.back() = "0";
+  check(run_model(bad, out, error) != 0, "a zero drift rule fails");
+  bad.back() = "0.000001";
+  check(run_model(bad, out, error) != 0, "a drift rule that no delay meets fails");
+  check(run_model({"tenstep", "--params", cases + "tt_schematic.params", "--reference-delay-ps", "100"}, out, error) != 0,
+        "a reference delay without a start edge fails");
+}
+
 // Parameter files: a missing key, an unparsed line or a non-finite value fails
 void parameter_failures() {
   const std::string good = read_text(cases + "tt_schematic.params");
@@ -1166,6 +1227,7 @@ int main() {
       {"lock rise", lock_rise_known},
       {"ten-cycle step correction", step_correction_known},
       {"ten-cycle step scenario", ten_step_scenario},
+      {"start in lock", lock_phase_scenario},
       {"step with its drift taken out", step_drift_known},
       {"step agreement", step_agreement_known},
       {"release offset sign", release_offset_sign},
