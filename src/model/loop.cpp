@@ -127,6 +127,7 @@ LoopResult Loop::run(const LoopConfig& config) const {
   int pending_cycle[4] = {-1, -1, -1, -1};
   double pending_counted[4] = {0, 0, 0, 0};
   double fraction_now = settings.fraction / 16777216.0;
+  bool tap0_placed = false;
 
   // Events
   EventQueue queue;
@@ -372,6 +373,16 @@ LoopResult Loop::run(const LoopConfig& config) const {
         const int k = event.index;
         if (!taps[k].held || !taps[k].release_requested) break;
         taps[k].release(dco.phase_at(event.time + sync), mc[k]);
+        if (k == 0 && std::isfinite(config.tap0_first_edge) && !tap0_placed) {
+          // The codes are still until every tap runs, so the DCO phase at that edge is known now
+          const double shift = std::round(dco.phase_at(config.tap0_first_edge - taps[0].delay) - taps[0].target);
+          if (std::abs(shift) > 1)
+            throw std::runtime_error("tap 0's first edge of the transistor run is " + std::to_string(static_cast<long>(shift)) +
+                                     " DCO cycles from the model's, more than the release can differ by");
+          taps[0].target += shift;
+          result.release_corrections[0] = static_cast<int>(shift);
+          tap0_placed = true;
+        }
         bit_in_use[k] = mc[k];
         first_edge[k] = true;
         pending_cycle[k] = -1;

@@ -45,6 +45,10 @@ struct LoopConfig {
   bool compensated_release = false;
   int release_offsets[4] = {0, 0, 0, 0};   // whole DCO cycles added to the intended offsets
 
+  // Tap 0's first edge as a transistor run had it (s, none when NAN): the first count after the
+  // first release is moved by the whole DCO cycles, at most one, that put the edge nearest to it
+  double tap0_first_edge = NAN;
+
   // Spreading: the model drives fraction and feed until the logic has its triangle
   bool spread = false;
   double feed_step_hz = 0;     // fine step that scales the feed

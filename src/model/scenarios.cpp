@@ -52,6 +52,9 @@ const char* usage =
     "                        which sets the start phase\n"
     "  --reference-delay-ps PS  tenstep, whole, lockphase: the transistor run's reference came PS later than\n"
     "                        the model's, so the start edge stands PS earlier against the model's reference\n"
+    "  --tap0-edge-ps PS     tenstep: tap 0's first output edge in the transistor run, on the start edge's\n"
+    "                        clock; tap 0's first count is moved by the whole DCO cycle, if any, that puts\n"
+    "                        the model's first edge nearest to it\n"
     "  --table FILE          tenstep: per-cycle table numbered as the loop bench's, tap errors, decisions,\n"
     "                        tap sum, fine code and the DCO's own lag\n"
     "  --cycles N            whole: run length in reference cycles (600)\n"
@@ -74,7 +77,7 @@ class Options {
         "start-phase", "offset-ppm", "step-ps", "noise", "phase", "fit", "compensate", "offsets", "quick",
         "kp-track", "ki-track", "step-cycle", "step-cycles", "frequency-hz", "fine-gain-hz", "spread",
         "start-edge-ps", "cycles", "trace", "spectrum", "only", "logic", "starts", "drift-cycles", "transistor-ps",
-        "table", "reference-delay-ps", "start-band-ps", "start-drift-ps"};
+        "table", "reference-delay-ps", "start-band-ps", "start-drift-ps", "tap0-edge-ps"};
     for (std::size_t i = 1; i < arguments.size(); i += 2) {
       const std::string& flag = arguments[i];
       if (flag.rfind("--", 0) != 0) throw std::runtime_error("unexpected '" + flag + "'");
@@ -520,6 +523,12 @@ int tenstep(const Context& c) {
   config.step_cycle = step_cycle;
   const Start start = start_as_transistors(c, config, step_cycle, step_cycle + span - table_shift + 1);
   config.cycles = step_cycle + span + 2;
+  if (o.has("tap0-edge-ps")) {
+    if (!o.has("start-edge-ps")) throw std::runtime_error("--tap0-edge-ps needs --start-edge-ps");
+    config.tap0_first_edge = (o.number("tap0-edge-ps", 0) - o.number("reference-delay-ps", 0)) * ps;
+    if (!(config.tap0_first_edge > 0) || config.tap0_first_edge >= step_cycle * reference_period)
+      throw std::runtime_error("--tap0-edge-ps less the reference delay must lie between time zero and the step");
+  }
   config.record_edges_from = 0;
   print_settings(c, config);
   const LoopResult result = c.loop.run(config);
@@ -538,6 +547,7 @@ int tenstep(const Context& c) {
   r.note("DCO's own phase against a grid from the reference edge before the step, as the loop bench's meter takes it");
   print_start(r, config, start);
   check_start(r, start);
+  if (o.has("tap0-edge-ps")) r.figure("tap0_release_shift_cycles", result.release_corrections[0], 0);
   r.figure("step_ps", step_ps, 1);
   r.figure("step_cycles", span, 0);
   if (drift_cycles == 0) {

@@ -346,6 +346,92 @@ void release_offset_sign() {
   near((early.cycles[n].tap_edge[2] - placed.cycles[n].tap_edge[2]) / period, -1, 0.05, "tap 2 a period earlier");
 }
 
+// Tap 0's first edge from a transistor run: a period after the model's own moves tap 0 and the
+// taps started from it by that period, a period before moves them back, the model's own edge
+// moves nothing, and two periods away is a different release, which fails
+void tap0_first_edge() {
+  const Params params = Params::read(cases + "tt_schematic.params");
+  DcoTuning tuning(params);
+  tuning.pin(32, 660, 1.6e9, 112e3);
+  const Loop loop(params, tuning);
+  LoopConfig config;
+  config.cycles = 14;
+  config.start_phase = 0.3;
+  config.stagger = true;
+  config.compensated_release = true;
+  config.logic.coarse_preload = 32;
+  config.logic.integral_preload = 660u << 12;
+  config.logic.ki_track = 0;
+  config.logic.kp_track = 1;
+  const LoopResult own = loop.run(config);
+  int first = 0;
+  while (first < config.cycles && std::isnan(own.cycles[first].tap_edge[0])) ++first;
+  check(first > 0 && first < 10, "tap 0 starts inside the run");
+  const double edge = own.cycles[first].ref_edge + own.cycles[first].tap_edge[0];
+  const double period = 1 / 1.6e9;
+  const int n = 12;
+
+  config.tap0_first_edge = edge + period + 10e-12;
+  const LoopResult late = loop.run(config);
+  check(late.release_corrections[0] == 1, "one cycle later, found " + std::to_string(late.release_corrections[0]));
+  near((late.cycles[first].tap_edge[0] - own.cycles[first].tap_edge[0]) / period, 1, 0.01, "first tap 0 edge a period later");
+  near((late.cycles[n].tap_edge[0] - own.cycles[n].tap_edge[0]) / period, 1, 0.05, "tap 0 a period later");
+  near((late.cycles[n].tap_edge[2] - own.cycles[n].tap_edge[2]) / period, 1, 0.05, "tap 2 a period later with tap 0");
+
+  config.tap0_first_edge = edge - period - 10e-12;
+  const LoopResult early = loop.run(config);
+  check(early.release_corrections[0] == -1, "one cycle earlier, found " + std::to_string(early.release_corrections[0]));
+  near((early.cycles[first].tap_edge[0] - own.cycles[first].tap_edge[0]) / period, -1, 0.01, "first tap 0 edge a period earlier");
+
+  config.tap0_first_edge = edge + 20e-12;
+  const LoopResult same = loop.run(config);
+  check(same.release_corrections[0] == 0, "the model's own edge moves nothing");
+  near(same.cycles[n].tap_edge[0], own.cycles[n].tap_edge[0], 1e-15, "tap 0 in place");
+
+  config.tap0_first_edge = edge + 2 * period;
+  check(throws([&] { loop.run(config); }), "an edge two periods away fails");
+
+  // The same through tenstep, on the start edge's clock
+  const std::vector<std::string> command = {"tenstep", "--params", cases + "tt_schematic.params", "--coarse", "32",
+                                            "--fine", "660", "--frequency-hz", "1.6e9", "--fine-gain-hz", "112e3",
+                                            "--start-edge-ps", "3000", "--stagger", "1", "--compensate", "1"};
+  auto run = [&](std::vector<std::string> extra, std::string& text) {
+    auto arguments = command;
+    arguments.insert(arguments.end(), extra.begin(), extra.end());
+    std::ostringstream out, error;
+    const int status = run_model(arguments, out, error);
+    text = out.str();
+    return status;
+  };
+  std::string text;
+  const std::string path = "build/model/tap0-table.txt";
+  check(run({"--table", path}, text) == 0, "tenstep runs");
+  check(text.find("tap0_release_shift_cycles") == std::string::npos, "no shift printed without the edge");
+  std::istringstream lines(read_text(path));
+  std::string line;
+  std::getline(lines, line);
+  double table_edge = NAN;
+  while (std::isnan(table_edge) && std::getline(lines, line)) {
+    std::istringstream words(line);
+    std::string cycle, ref, e0;
+    words >> cycle >> ref >> e0;
+    if (e0 != "nan") table_edge = std::stod(ref) / 1e-12 + std::stod(e0);
+  }
+  check(std::isfinite(table_edge), "the table has a tap 0 edge");
+  check(run({"--tap0-edge-ps", std::to_string(table_edge + 630)}, text) == 0, "tenstep runs with the edge");
+  check(text.find("tap0_release_shift_cycles = 1\n") != std::string::npos, "a period later is one cycle: " + text);
+  check(run({"--tap0-edge-ps", std::to_string(table_edge - 630)}, text) == 0, "tenstep runs with an earlier edge");
+  check(text.find("tap0_release_shift_cycles = -1\n") != std::string::npos, "a period earlier is minus one cycle");
+  check(run({"--tap0-edge-ps", std::to_string(table_edge + 1300)}, text) != 0, "two periods later fails");
+  check(run({"--tap0-edge-ps", "8x00"}, text) != 0, "a garbled edge fails");
+  check(run({"--tap0-edge-ps", "-5"}, text) != 0, "an edge before time zero fails");
+  auto without_start = command;
+  without_start.resize(command.size() - 6);
+  for (const char* word : {"--start-phase", "0.2", "--tap0-edge-ps", "90000"}) without_start.push_back(word);
+  std::ostringstream out, error;
+  check(run_model(without_start, out, error) != 0, "an edge without a start edge fails");
+}
+
 // A pinned band is straight through the measured point. In the ten-cycle scenario a later
 // reference leaves the DCO later and the fine code lower than the same start without the step,
 // and a start edge sets the start phase that it came from.
@@ -1231,6 +1317,7 @@ int main() {
       {"step with its drift taken out", step_drift_known},
       {"step agreement", step_agreement_known},
       {"release offset sign", release_offset_sign},
+      {"tap 0's first edge from a transistor run", tap0_first_edge},
       {"monitor count of a constant-frequency DCO", monitor_count_exact},
       {"triangle of a known feed gain error", feed_gain_error_known},
       {"dropouts of known length", dropout_known_length},
