@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Cycle-by-cycle comparison of a ten-cycle transistor record with a model tenstep table.
 
-Usage: compare.py LOOP_DAT PHASE_TABLE MODEL_TABLE START_EDGE_PS START_PHASE FREQUENCY_HZ
+Usage: compare.py LOOP_DAT PHASE_TABLE MODEL_TABLE START_EDGE_PS START_PHASE FREQUENCY_HZ [VDD]
 PHASE_TABLE is loopmeas's --table of the record, MODEL_TABLE the tenstep --table of the model run
-started at START_EDGE_PS (its start_phase_cycles is START_PHASE) and FREQUENCY_HZ.
+started at START_EDGE_PS (its start_phase_cycles is START_PHASE) and FREQUENCY_HZ. Edges are taken
+at VDD / 2, as loopmeas takes them (VDD 1.8 V unless given).
 """
 import sys
 
@@ -67,6 +68,8 @@ def main(record, phase_table, model_table, start_edge_ps, start_phase, frequency
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 7:
+    if len(sys.argv) not in (7, 8):
         raise SystemExit(__doc__)
+    if len(sys.argv) == 8:
+        THRESHOLD = float(sys.argv[7]) / 2
     main(sys.argv[1], sys.argv[2], sys.argv[3], float(sys.argv[4]), float(sys.argv[5]), float(sys.argv[6]))
