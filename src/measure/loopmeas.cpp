@@ -42,7 +42,7 @@ const char* const usage =
     "  --ratio N              DCO cycles a reference cycle (default 26 + 0xaaaaab / 2^24)\n"
     "  --grid-start SECONDS   the DCO grid starts at the first reference edge after this\n"
     "                         (default one cycle before the step, else the first whole cycle)\n"
-    "  --taps COLUMN,...      divider outputs, for slips and counts\n"
+    "  --taps COLUMN,...      divider outputs, for slips and counts, tap 0 first\n"
     "  --mc COLUMN,...        each divider's mc, for the count of DCO cycles a divider period\n"
     "  --early COLUMN,...     SAFF outputs, for their delay from the reference edge\n"
     "  --delay-taps K,...     taps, counted from 0, whose divider is clocked by --clk (default all)\n"
@@ -321,6 +321,9 @@ std::string measure_loop(const Options& options) {
       slips += count_slips(cycles, outputs.back());
     }
     report.count("slips", slips);
+
+    // Tap 0's first edge, which places a model's first count as the run had it
+    if (!outputs[0].empty()) report.figure("tap0_first_edge_s", outputs[0].front(), 12);
 
     if (options.has("mc")) {
       const auto mc = options.list("mc");

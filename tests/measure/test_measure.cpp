@@ -691,6 +691,17 @@ void loop_step_on_the_dco() {
   near(figure(run, "ref_cycles"), 59, 0, "ref_cycles");
   near(figure(run, "ref_hz"), 60e6, 1e-3, "ref_hz");
   near(figure(run, "slips"), 0, 0, "slips");
+  near(figure(run, "tap0_first_edge_s"), reference_edges()[1] + 25e-12, 1e-13, "tap0_first_edge_s");
+  {
+    // The first --taps column is tap 0, whatever its name
+    const Synthetic synthetic = synthetic_loop(Case());
+    write_wrdata(synthetic.wave, scratch + "loop_tap_order.dat");
+    std::vector<std::string> arguments = loop_arguments(scratch + "loop_tap_order.dat", synthetic);
+    *std::find(arguments.begin(), arguments.end(), "v(out0),v(out1),v(out2),v(out3)") = "v(out1),v(out0),v(out2),v(out3)";
+    const Run swapped = run_loopmeas(arguments);
+    check(swapped.status == 0, "taps in another order: " + swapped.errors);
+    near(figure(swapped, "tap0_first_edge_s"), reference_edges()[2] + 25e-12, 1e-13, "first edge of the first tap column");
+  }
   near(figure(run, "reference_step_ps"), 100, 1e-3, "reference_step_ps");
   near(figure(run, "step_correction_ps"), 60, 0.01, "step_correction_ps");
   near(figure(run, "step_error_before_ps"), anchor + 25 - 100, 0.01, "step_error_before_ps");
