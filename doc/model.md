@@ -219,12 +219,13 @@ The loop bench runs 28 reference cycles on transistors from codes corrected by a
 ```
 build/bin/sscg_model tenstep --params FILE --coarse C --fine F --frequency-hz HZ --fine-gain-hz G \
     --kp-track KP --ki-track KI --iir 4 --dither 8 --stagger 1 --compensate 1 --offsets O1,O2,O3 \
-    --start-edge-ps T --step-ps 300 --step-cycle 16 --step-cycles 10 --drift-cycles 6 --transistor-ps P
+    --start-edge-ps T --tap0-edge-ps E --step-ps 300 --step-cycle 16 --step-cycles 10 --drift-cycles 6 \
+    --transistor-ps P
 ```
 
-FILE comes from `scripts/model-bench params FILE` at the same corner (bias, buffer, refbuf and SAFF decks). C and F are the corrected codes, HZ the transistor run's mean DCO frequency over cycles 1 to 3 and T one of its clk_int rising edges there, before the fine code first moves. G is the search's fine gain, and the model's band C is made straight through (F, HZ) with slope G. O1 to O3 are each tap's place against tap 0 in whole DCO periods, as the bench's meter finds them. The gains, IIR shift and dither are those of the transistor deck. The scenario prints step_correction_ps with its drift, and step_agreement_pct = |model − transistors| / |transistors| × 100 against P.
+FILE comes from `scripts/model-bench params FILE` at the same corner (bias, buffer, refbuf and SAFF decks). C and F are the corrected codes, HZ the transistor run's mean DCO frequency over cycles 1 to 3 and T one of its clk_int rising edges there, before the fine code first moves. G is the search's fine gain, and the model's band C is made straight through (F, HZ) with slope G. O1 to O3 are each tap's place against tap 0 in whole DCO periods, as the bench's meter finds them. E is tap 0's first edge in the run (the meter's tap0_first_edge_s), and the model moves tap 0's first count by the whole DCO cycle, if any, that puts its own first edge nearest to it (tap0_release_shift_cycles, at most one either way, or the run fails). The gains, IIR shift and dither are those of the transistor deck. The scenario prints step_correction_ps with its drift, and step_agreement_pct = |model − transistors| / |transistors| × 100 against P.
 
-The reference buffer's delay follows ref_in's edge, because its input is a Schmitt trigger: 444 ps from the 50 % point of the refbuf bench's 1 ns edge and 218 ps for the loop bench's 100 ps edge (schematic, tt). The model times ref as the loop bench drives ref_in, so the model bench runs the refbuf deck a second time at 100 ps and takes both buffer delays from that run. With the 1 ns figure the model's ref came 176 ps late against the loop deck's, every tap looked early, and the typical agreement was 111.8 % (failure note on the model's reference edge). With it mended, the model started from the typical run's state makes every SAFF decision and puts out every fine code that the transistors did, and agrees within 4.6 % (runs/loop-agreement). At ss and ff the starts of the records so far were still pulling in, and the model's codes part from the transistors' before the step (133.6 % and 86.3 %, runs/loop-bypass-try). `tenstep --table FILE` writes the run cycle by cycle in the loop bench's numbering, for a comparison with the transistor record.
+The reference buffer's delay follows ref_in's edge, because its input is a Schmitt trigger: 444 ps from the 50 % point of the refbuf bench's 1 ns edge and 218 ps for the loop bench's 100 ps edge (schematic, tt). The model times ref as the loop bench drives ref_in, so the model bench runs the refbuf deck a second time at 100 ps and takes both buffer delays from that run. With the 1 ns figure the model's ref came 176 ps late against the loop deck's, every tap looked early, and the typical agreement was 111.8 % (failure note on the model's reference edge). With it mended, the model started from the typical run's state makes every SAFF decision and puts out every fine code that the transistors did, and agrees within 4.6 % (runs/loop-agreement). At ss and ff the starts of the records so far were still pulling in, and the model's codes part from the transistors' before the step (133.6 % and 86.3 %, runs/loop-bypass-try). `tenstep --table FILE` writes the run cycle by cycle in the loop bench's numbering, for a comparison with the transistor record. The model's own release of tap 0, 250 ps before the releasing ref edge (retime_delay_ps plus divider_sync_ps, both placeholders), matches the tt and ff records of the clean-clone CI run on 482e4f5, but at ss the transistors started one DCO edge later, every model tap sat a period early against ref, and the agreement was 129.8 %. With E the model repeats the ss record's decisions and codes through row 21 and agrees within 1.3 % (failure note on tap 0's release at the slow corner, runs/loop-agreement/slow-corner.md).
 
 The lock rise of the whole run with the product's lock detector comes from `whole` (coarse 32, fine 660, 112266 Hz/LSB, tests/cases/model/tt_schematic.params, logic with the corrected release). At the preload trial's 1599.97 MHz lock rises at ref_in edge 71 (1.185 µs) and stays high, with the 100 ps step and without it, from each of eight start phases and from the start edge at 20277 ps. That is the end of the detector's first whole 64-cycle window after the loop starts at edge 7. With the +354 ppm that the earlier transistor run showed, lock rises at edge 71 to 103 with the step and 71 to 87 without it over the eight start phases. A 300 ps step moves it one part of 16 cycles later, and 1000 ps to edge 135 (model, whole, tt).
 
@@ -249,6 +250,7 @@ The lock rise of the whole run with the product's lock detector comes from `whol
 | relock time | a record 200 ps out until cycle 100 and 40 ps after, against a band of 30 to 50 ps before the dropout, settles at cycle 100, and the same a whole DCO period later; half a period off, −40 ps, 11 ps above or below the band and a triangle wobble of 150 ppm never settle, while 9 ps above or below and 50 ppm do; a drop of lock at cycle 300 moves it to 301, and a record that then ends at cycle 901 gives none; an empty record before or after, 599 cycles before, a nan phase and columns of unequal length fail; the worst of two cases is the later in either order, and nan when a case has none |
 | lock rise | lock high from cycle 80 gives 80, a drop at 150 gives 151, a high run shorter than the hold or lock low at the end gives none; in `whole` a 1000 ps step makes lock rise later than a 100 ps step |
 | ten-cycle scenario | a pinned band is straight with the given gain; at two start phases the 100 ps step makes the correction larger and the fine code lower than the same start without it; a start edge at 3 ns gives the start phase it came from and the same run; the `--table` rows are the loop bench's (row r is reference edge r + 1, with ref 50 ps plus the refbuf delay after the ramp starts and the 300 ps step from edge 16), the DCO at exactly 1.6 GHz from phase 0.2 lags by 3.4 / 1.6 GHz before the release and each row's tap sum comes from its own decisions, and a table that cannot be written fails; a table written from a model run started at phase 0.4 and +200 ppm is fitted back within 0.01 cycles and 10 ppm and gives that run's correction within 1 ps; a garbled table, a table that ends too soon, a table without a tap's column, a frequency without a fine gain, a garbled code and a start edge with a start phase each fail |
+| tap 0's first edge | a transistor edge a period after the model's own moves tap 0 and tap 2 a period later (shift 1), a period before moves tap 0 a period earlier (−1), the model's own edge moves nothing, and an edge two periods away fails; through tenstep an edge 630 ps after the table's first tap 0 edge prints a shift of 1 and 630 ps before −1, while 1300 ps later, a garbled edge, an edge before time zero and an edge without a start edge fail |
 | reset values | the digital top with no register write at all, spreading on, at ss locks within 25 µs and holds for 600 cycles; the monitor scenario with the chosen settings writes only the mode and the apply |
 | spreading-off gain from eight starts | on the digital top at tt with spreading off, the answer to a 20 ps reference sine at 1.2 MHz (above the bandwidth, so in proportion to the loop gain) from start cycles 0 to 7 agrees within 1 dB; with the old reset dither it spreads over 2.0 dB |
 | gains from the calibrated fine step | band 32 from 1.5312 to 1.6688 GHz holds 239.25 and 260.75 prescaler periods in a 150-cycle gate, so the counts are 239 and 261 and the step 22 × 6.4 MHz / 1023 = 137.634 kHz; about the preload (fine 500) the curve rises 300 kHz a code. At 480 kHz and 1750 Hz the model must give kp_track 56, ki_track 52 and the feed 613800 / 22 = 27900; the local slope would give 26, counts by floor 58 and no rounding 57. A band whose ends lie within one count fails |
