@@ -35,7 +35,7 @@ of the same CI run was compared the same way (`tt-*`, start edge 19055.803 ps, s
 ## Where the runs part
 
 From the first tap 0 edge on, every model tap sat a DCO period (625 ps) early against the transistor
-tap. The difference differs per tap only by the divider delay placeholders (t is the transistor run,
+tap. The taps differ from each other only by the divider delay placeholders (t is the transistor run,
 m the model before the fix, errors in ps):
 
 | Row | e0 t − m | e1 t − m | e2 t − m | e3 t − m | early t / m | fine t / m |
@@ -111,6 +111,33 @@ SAFF in the loop wants the tap at least 27 ps ahead of ref, while saff_threshold
 tap 0 placeholder's extra 25.4 ps of delay hides that for tap 0 alone. With the measured 582.8 ps on
 all four taps the typical agreement falls to 99.7 %, so the delays were left as they are until the
 SAFF's threshold in the loop is measured.
+
+## Effect on the start in lock
+
+The present loop bench chooses the ten-cycle run's reference delay with the model's lockphase scenario,
+which releases tap 0 by the same placeholder threshold. On the held run of this CI record at the
+corrected code (1600020125 Hz, start edge 19146.251 ps) lockphase chooses 240 ps, and the model's own
+tenstep from there drifts +0.025 ps a cycle before the step. The DCO edges then lie about 93 ps before
+and 532 ps after the releasing ref edge, and the transistors, whose threshold at ss lies after
++146.7 ps, would start on the later one. The same tenstep with tap 0 one DCO edge later (`--tap0-edge-ps` a period
+after the model's own first edge) drifts −4.63 ps a cycle, so the model predicts that the ss start in
+lock of the present bench misses its 1 ps a cycle for this cause (model, tenstep and lockphase, ss,
+CI parameter file, `ss-lockphase.txt` and the two tables `ss-lockphase-start-*.txt`). No transistor run
+was made to confirm it. A threshold measured at every corner would mend both the start and the
+model's own scenarios. The divider bench's four release phases already bracket it to a quarter of its
+clock period, but the bench prints neither the first count's mc nor the divider delay at its clock,
+which the threshold needs.
+
+```
+build/bin/sscg_model lockphase --params ss-agreement.params --coarse 55 --fine 437 --frequency-hz 1600020125 \
+    --fine-gain-hz 118516 --kp-track 68 --ki-track 60 --iir 4 --dither 8 --stagger 1 --compensate 1 \
+    --offsets 0,0,0 --start-edge-ps 19146.251 --step-ps 300 --step-cycle 16 --step-cycles 10 \
+    --drift-cycles 6 --start-band-ps 30 --start-drift-ps 1
+build/bin/sscg_model tenstep (the same settings) --start-edge-ps 19146.251 --reference-delay-ps 240 \
+    --table ss-lockphase-start-table.txt
+build/bin/sscg_model tenstep (the same settings) --start-edge-ps 19146.251 --reference-delay-ps 240 \
+    --tap0-edge-ps 86707.818 --table ss-lockphase-start-tap0-late-table.txt
+```
 
 ## What the bench must pass
 
