@@ -25,6 +25,6 @@ loop bench must pass the figure for the fix to reach the step_agreement row. The
 threshold is still a placeholder, so its scenarios that release tap 0 without a transistor record
 (whole, lockphase and the model bench) can start one DCO edge off at ss until a bench measures the
 release path at every corner. This includes the loop bench's start in lock, whose reference delay
-lockphase chooses: on this record's held run it puts the DCO edges 93 ps before and 532 ps after the
+lockphase chooses. On this record's held run it puts the DCO edges 93 ps before and 532 ps after the
 releasing ref edge, and with tap 0 one edge later the model drifts −4.63 ps a cycle instead of +0.025
 (model, ss, not confirmed on transistors).
