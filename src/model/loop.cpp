@@ -372,7 +372,8 @@ LoopResult Loop::run(const LoopConfig& config) const {
       case release: {
         const int k = event.index;
         if (!taps[k].held || !taps[k].release_requested) break;
-        taps[k].release(dco.phase_at(event.time + sync), mc[k]);
+        const bool measured = k == 0 && std::isfinite(config.tap0_release);
+        taps[k].release(dco.phase_at(measured ? event.time - retime + config.tap0_release : event.time + sync), mc[k]);
         if (k == 0 && std::isfinite(config.tap0_first_edge) && !tap0_placed) {
           // The codes are still until every tap runs, so the DCO phase at that edge is known now
           const double shift = std::round(dco.phase_at(config.tap0_first_edge - taps[0].delay) - taps[0].target);

@@ -49,6 +49,10 @@ struct LoopConfig {
   // first release is moved by the whole DCO cycles, at most one, that put the edge nearest to it
   double tap0_first_edge = NAN;
 
+  // Tap 0's release as a transistor run measured it (s after the ref edge that releases it, none
+  // when NAN): its first count starts on the first DCO edge after that time
+  double tap0_release = NAN;
+
   // Spreading: the model drives fraction and feed until the logic has its triangle
   bool spread = false;
   double feed_step_hz = 0;     // fine step that scales the feed

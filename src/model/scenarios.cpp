@@ -55,6 +55,10 @@ const char* usage =
     "  --tap0-edge-ps PS     tenstep: tap 0's first output edge in the transistor run, on the start edge's\n"
     "                        clock; tap 0's first count is moved by the whole DCO cycle, if any, that puts\n"
     "                        the model's first edge nearest to it\n"
+    "  --tap0-release-ps PS  tenstep, whole, lockphase: tap 0's first count starts on the first DCO edge PS\n"
+    "                        after the ref edge that releases it, as the transistor run's hold0 gives it\n"
+    "  --release-spread-ps PS  lockphase: each delay is tried with tap 0's release PS earlier and later, and\n"
+    "                        counts by the worse of the two\n"
     "  --table FILE          tenstep: per-cycle table numbered as the loop bench's, tap errors, decisions,\n"
     "                        tap sum, fine code and the DCO's own lag\n"
     "  --cycles N            whole: run length in reference cycles (600)\n"
@@ -77,7 +81,8 @@ class Options {
         "start-phase", "offset-ppm", "step-ps", "noise", "phase", "fit", "compensate", "offsets", "quick",
         "kp-track", "ki-track", "step-cycle", "step-cycles", "frequency-hz", "fine-gain-hz", "spread",
         "start-edge-ps", "cycles", "trace", "spectrum", "only", "logic", "starts", "drift-cycles", "transistor-ps",
-        "table", "reference-delay-ps", "start-band-ps", "start-drift-ps", "tap0-edge-ps"};
+        "table", "reference-delay-ps", "start-band-ps", "start-drift-ps", "tap0-edge-ps", "tap0-release-ps",
+        "release-spread-ps"};
     for (std::size_t i = 1; i < arguments.size(); i += 2) {
       const std::string& flag = arguments[i];
       if (flag.rfind("--", 0) != 0) throw std::runtime_error("unexpected '" + flag + "'");
@@ -166,6 +171,7 @@ LoopConfig base(const Context& c) {
     if (!config.compensated_release) throw std::runtime_error("--offsets needs --compensate 1");
   }
   config.feed_step_hz = c.fine_step;
+  if (o.has("tap0-release-ps")) config.tap0_release = o.number("tap0-release-ps", 0) * ps;
 
   LogicSettings& logic = config.logic;
   logic.coarse_preload = c.coarse;
@@ -662,23 +668,38 @@ int lockphase(const Context& c) {
   };
   std::vector<Trial> trials;
   const int steps = static_cast<int>(std::lround(1 / 1.6e9 / ps / spacing_ps / 2));
+  // A release known to within the spread is tried at both ends, and the worse drift counts
+  const double release_spread_ps = o.number("release-spread-ps", 0);
+  if (o.has("release-spread-ps") && (!o.has("tap0-release-ps") || !(release_spread_ps >= 0)))
+    throw std::runtime_error("--release-spread-ps takes a spread of zero or more about --tap0-release-ps");
+  std::vector<double> releases = {config.tap0_release};
+  if (release_spread_ps > 0) releases = {config.tap0_release - release_spread_ps * ps, config.tap0_release + release_spread_ps * ps};
   for (int k = -steps; k <= steps; ++k) {
     const double delay = k * spacing_ps;
-    LoopConfig run = config;
-    const double phase = config.start_phase + frequency * delay * ps;
-    run.start_phase = phase - std::floor(phase);
-    const LoopResult result = c.loop.run(run);
-    std::vector<double> reference;
-    for (const auto& record : result.cycles) reference.push_back(record.ref_edge);
-    const double first = result.cycles[0].ideal_time;
-    const StepAnswer answer = step_answer(reference, result.edges, 0, first + run.cycles * reference_period,
-                                          first + (step_cycle - 0.25) * reference_period, 26 + 11184811.0 / 16777216,
-                                          span, drift_cycles);
-    double mean = 0, spread = 0;
-    for (int n = step_cycle - drift_cycles; n <= step_cycle; ++n) mean += result.cycles[n + table_shift].dco_error / (drift_cycles + 1);
-    for (int n = step_cycle - drift_cycles; n <= step_cycle; ++n)
-      spread = std::max(spread, std::fabs(result.cycles[n + table_shift].dco_error - mean));
-    trials.push_back({delay, answer.drift / ps, spread / ps, answer.correction / ps});
+    Trial trial{delay, 0, 0, 0};
+    for (const double release : releases) {
+      LoopConfig run = config;
+      const double phase = config.start_phase + frequency * delay * ps;
+      run.start_phase = phase - std::floor(phase);
+      run.tap0_release = release;
+      const LoopResult result = c.loop.run(run);
+      std::vector<double> reference;
+      for (const auto& record : result.cycles) reference.push_back(record.ref_edge);
+      const double first = result.cycles[0].ideal_time;
+      const StepAnswer answer = step_answer(reference, result.edges, 0, first + run.cycles * reference_period,
+                                            first + (step_cycle - 0.25) * reference_period, 26 + 11184811.0 / 16777216,
+                                            span, drift_cycles);
+      double mean = 0, spread = 0;
+      for (int n = step_cycle - drift_cycles; n <= step_cycle; ++n) mean += result.cycles[n + table_shift].dco_error / (drift_cycles + 1);
+      for (int n = step_cycle - drift_cycles; n <= step_cycle; ++n)
+        spread = std::max(spread, std::fabs(result.cycles[n + table_shift].dco_error - mean));
+      if (release == releases.front() || std::fabs(answer.drift / ps) > std::fabs(trial.drift_ps)) {
+        trial.drift_ps = answer.drift / ps;
+        trial.correction_ps = answer.correction / ps;
+      }
+      trial.spread_ps = std::max(trial.spread_ps, spread / ps);
+    }
+    trials.push_back(trial);
   }
 
   // Worst drift within reach, out of the start rule where the spread is
