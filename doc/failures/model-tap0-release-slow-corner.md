@@ -27,4 +27,4 @@ threshold is still a placeholder, so its scenarios that release tap 0 without a 
 release path at every corner. This includes the loop bench's start in lock, whose reference delay
 lockphase chooses. On this record's held run it puts the DCO edges 93 ps before and 532 ps after the
 releasing ref edge, and with tap 0 one edge later the model drifts −4.63 ps a cycle instead of +0.025
-(model, ss, not confirmed on transistors).
+(model, ss). The transistor run at that delay drifted −4.92 ps a cycle (runs/loop-start-lock).
