@@ -112,9 +112,12 @@ top a reference cycle costs 79 to 88 CPU-seconds beside the other benches, and i
 run past CI's time (E14, open), so sign-off runs the ten-cycle run at tt as at ss and ff.
 
 The model's `tenstep` run gives the agreement (E4). It starts from the ten-cycle run's measured state: the
-DCO's phase from a clk_int edge of cycles 1 to 3 and its mean frequency there, the codes, and each tap's place
-against tap 0 in whole DCO periods. It takes the same 300 ps step, its correction is taken the same way, and
-`step_agreement_pct` is the difference of the two corrections over the transistor run's.
+DCO's phase from a clk_int edge of cycles 1 to 3 and its mean frequency there, tap 0's first output edge, the
+codes, and each tap's place against tap 0 in whole DCO periods. It takes the same 300 ps step, its correction
+is taken the same way, and `step_agreement_pct` is the difference of the two corrections over the transistor
+run's. Tap 0's first edge places the model's first count of tap 0 on the DCO edge that the transistors
+counted from, because at ss their release path is slower and starts one edge later than the model's
+placeholder threshold (failure note on the model's tap 0 release at the slow corner).
 
 Taps 1 to 3 are armed on one of tap 0's output edges and started on the next, so their release path is tap
 0's clock to output and two gates at every corner (E10, failure note on the release path longer than a DCO

@@ -12,7 +12,7 @@ DCO edge early at ss and, at some delays, at tt as well (failure note on the mod
 slow corner). And the delay cannot do what was asked of it. Tap 0 is released by a ref edge through hold0,
 so a later reference releases tap 0 later too, and the delay only chooses where within one DCO period tap 0
 starts. With tap 0 released as the transistors release it (hold0's fall, measured in a five-cycle held run,
-less 119 to 198 ps), the model finds no delay that starts tt or ss in lock. The best drift -0.82 and
+less 119 to 198 ps), the model finds no delay that starts tt or ss in lock. The best starts drift -0.82 and
 -3.34 ps a cycle.
 
 The bench is back at the reference's own phase, and the start at tt and ss stays open. A start in lock needs
