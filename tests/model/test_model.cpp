@@ -874,7 +874,8 @@ int write_params(const std::string& corner, const std::string& figures, const st
 void copy_figures(const std::string& to, const std::string& skip, const std::string& change_from = "",
                   const std::string& change_to = "") {
   std::system(("rm -rf " + to + " && mkdir -p " + to).c_str());
-  for (const char* bench : {"dco_tuning", "dco_startup", "bias", "cml2cmos", "refbuf", "refbuf_loop_edge", "saff", "prescaler"}) {
+  for (const char* bench : {"dco_tuning", "dco_startup", "bias", "cml2cmos", "refbuf", "refbuf_loop_edge", "saff", "saff_loop_edge",
+                              "prescaler"}) {
     if (skip == bench) continue;
     std::string text = read_text(cases + "figures/" + bench + ".txt");
     if (!change_from.empty() && text.find(change_from) != std::string::npos)
@@ -891,6 +892,8 @@ void parameter_writer() {
   near(tt.get("refbuf_delay_ps"), 218.1568, 1e-3, "refbuf delay at the loop bench's edge from 2.181568e-10 s");
   near(tt.get("refbuf_logic_delay_ps"), 222.9924, 1e-3, "clk_logic delay at the loop bench's edge");
   near(tt.get("saff_delay_ps"), 344.658, 1e-3, "SAFF resolution at 10 ps");
+  near(tt.get("saff_threshold_ps"), -43.095, 1e-3, "SAFF threshold on the divider's tap edge, a lead");
+  check(!tt.placeholder("saff_threshold_ps"), "the SAFF threshold is measured");
   near(tt.get("clk_int_duty"), 0.495063, 1e-6, "clk_int duty from per cent");
   near(tt.get("dco_startup_ns"), 192.2148, 1e-3, "DCO start-up in ns");
   near(tt.get("f_c32_1023"), 1.64307, 1e-6, "a measured band end in GHz");
@@ -906,6 +909,15 @@ void parameter_writer() {
   copy_figures(work + "/no_edge", "refbuf_loop_edge");
   check(write_params("tt", work + "/no_edge", placeholders, work + ".bad.params") != 0,
         "the refbuf bench without its run at the loop bench's edge fails");
+  copy_figures(work + "/no_tap_edge", "saff_loop_edge");
+  check(write_params("tt", work + "/no_tap_edge", placeholders, work + ".bad.params") != 0,
+        "the saff bench without its run on the divider's tap edge fails");
+  copy_figures(work + "/wide", "", "threshold_late_side = -4.254E-11", "threshold_late_side = -3.954E-11");
+  check(write_params("tt", work + "/wide", placeholders, work + ".bad.params") != 0,
+        "a threshold bracket wider than 2 ps fails");
+  copy_figures(work + "/turned", "", "threshold_early_side = -4.365E-11", "threshold_early_side = -4.154E-11");
+  check(write_params("tt", work + "/turned", placeholders, work + ".bad.params") != 0,
+        "a threshold bracket turned round fails");
   copy_figures(work + "/garbled", "", "delay_ref_rise = 2.181568e-10", "delay_ref_rise = 2.18l568e-10");
   check(write_params("tt", work + "/garbled", placeholders, work + ".bad.params") != 0, "a garbled figure fails");
   copy_figures(work + "/missing", "", "delay_ref_rise = 2.181568e-10\n", "");

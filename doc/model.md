@@ -108,7 +108,7 @@ One `name = value` line a key, with # comments. A comment that contains the word
 | divider_sync_ps | ps | the first counted edge is the first after the release plus this |
 | retime_delay_ps | ps | release to the divider: hold flop clock to output for tap 0, start gate from tap 0's edge for taps 1 to 3 |
 | saff_delay_ps | ps | SAFF resolution, checked against half a reference period |
-| saff_threshold_ps | ps | decision instant after the ref edge |
+| saff_threshold_ps | ps | decision instant after the ref edge: the tap's lead on ref, both at vdd/2, at which the SAFF on the divider's own tap edge turns (negative) |
 | refbuf_delay_ps | ps | ref_in rising to ref rising, from the 50 % point of the loop bench's 100 ps edge |
 | refbuf_logic_delay_ps | ps | ref_in falling to clk_logic rising, likewise |
 | clk_int_duty | | high time of clk_int, the stagger's offset |
@@ -118,7 +118,7 @@ One `name = value` line a key, with # comments. A comment that contains the word
 
 In the model bench the file is written at every corner by scripts/model-params from that corner's block benches (see Model bench below). A key that no bench measures yet comes from src/model/placeholder.params, where each value names its source and says placeholder. A plain key there holds at every corner and `key.ss` overrides it at ss. These keys are placeholders today:
 
-- code latency, retime delay, divider_sync, the four divider delays, the SAFF threshold and the temperature drift,
+- code latency, retime delay, divider_sync, the four divider delays and the temperature drift,
 - the DCO white and flicker FM and the refbuf, SAFF and divider jitter, until the ISF and noise benches exist,
 - with the dco_tuning bench, every band other than 0, 31, 32, 33 and 63, interpolated in 1/f² (the slow and fast corners lock on interpolated bands).
 
@@ -230,6 +230,8 @@ The ten-cycle run must start in lock, and the loop bench places its reference so
 
 The reference buffer's delay follows ref_in's edge, because its input is a Schmitt trigger: 444 ps from the 50 % point of the refbuf bench's 1 ns edge and 218 ps for the loop bench's 100 ps edge (schematic, tt). The model times ref as the loop bench drives ref_in, so the model bench runs the refbuf deck a second time at 100 ps and takes both buffer delays from that run. With the 1 ns figure the model's ref came 176 ps late against the loop deck's, every tap looked early, and the typical agreement was 111.8 % (failure note on the model's reference edge). With it mended, the model started from the typical run's state makes every SAFF decision and puts out every fine code that the transistors did, and agrees within 4.6 % (runs/loop-agreement). At ss and ff the starts of the records so far were still pulling in, and the model's codes part from the transistors' before the step (133.6 % and 86.3 %, runs/loop-bypass-try). `tenstep --table FILE` writes the run cycle by cycle in the loop bench's numbering, for a comparison with the transistor record. The model's own release of tap 0, 250 ps before the releasing ref edge (retime_delay_ps plus divider_sync_ps, both placeholders), matches the tt and ff records of the clean-clone CI run on 482e4f5, but at ss the transistors started one DCO edge later, every model tap sat a period early against ref, and the agreement was 129.8 %. With E the model repeats the ss record's decisions and codes through row 21 and agrees within 1.3 % (failure note on tap 0's release at the slow corner, runs/loop-agreement/slow-corner.md).
 
+The SAFF's threshold follows the tap's edge. The saff deck drives d from an inverter, and there the cell is trimmed to 0 ps at tt, but in the loop the divider's output stage raises the tap in about 200 ps and the SAFF then calls a tap early only when it leads ref by about 40 ps. So the model bench runs a second deck, saff_loop_edge, whenever it runs the saff deck. It drives the SAFF from the divider cell with tap 0's loads, clocked with clk_int's edges from the cml2cmos bench, and finds the turning lead by bisection (−39.7 ps at tt and −55.4 ps at ss, schematic). With the placeholder of 0 ps the model called a tap 26.7 ps ahead of ref early where the transistors called it late, and the typical agreement was 58.4 %. With the measured threshold the model repeats every decision and fine code of the tt and ss records and agrees within 2.1 % and 3.5 % (failure note on the SAFF threshold, runs/loop-agreement/typical-corner.md).
+
 The lock rise of the whole run with the product's lock detector comes from `whole` (coarse 32, fine 660, 112266 Hz/LSB, tests/cases/model/tt_schematic.params, logic with the corrected release). At the preload trial's 1599.97 MHz lock rises at ref_in edge 71 (1.185 µs) and stays high, with the 100 ps step and without it, from each of eight start phases and from the start edge at 20277 ps. That is the end of the detector's first whole 64-cycle window after the loop starts at edge 7. With the +354 ppm that the earlier transistor run showed, lock rises at edge 71 to 103 with the step and 71 to 87 without it over the eight start phases. A 300 ps step moves it one part of 16 cycles later, and 1000 ps to edge 135 (model, whole, tt).
 
 ## Tests
@@ -246,7 +248,7 @@ The lock rise of the whole run with the product's lock detector comes from `whol
 | parameter failures | a missing key, a word for a number, a line without a value, inf, a key given twice, trailing text and a missing file each fail, and the program exits non-zero |
 | bit use | no violation in 800 cycles spreading off and on, and a repeated bit is counted. A probe's exchange of two bits, one or two counts apart, is counted as an exchange, while two flipped equal bits, a single flipped bit and two exchanges three counts apart are violations |
 | worst bandwidth | of 0.52, 1.3, 0.9 and 1.95 MHz the worst is 1.95 in either order, of three low ones the lowest in either order, and a nan case or no case gives nan |
-| parameter writer | the typical figures give the refbuf delays (one from a long .meas name), SAFF resolution, clk_int duty, DCO start-up and band 16 interpolated in 1/f², placeholders stay marked and ss takes its own; a refbuf run without its second run at the loop bench's edge, a garbled figure, a missing figure, a bench that did not run, a repeated figure that disagrees, an unmarked placeholder and a missing placeholder file each fail |
+| parameter writer | the typical figures give the refbuf delays (one from a long .meas name), SAFF resolution, the SAFF threshold from its deck on the divider's edge, clk_int duty, DCO start-up and band 16 interpolated in 1/f², placeholders stay marked and ss takes its own; a refbuf run without its second run at the loop bench's edge, a saff run without its deck on the divider's edge, a threshold bracket wider than 2 ps or turned round, a garbled figure, a missing figure, a bench that did not run, a repeated figure that disagrees, an unmarked placeholder and a missing placeholder file each fail |
 | start in lock | a reference 250 ps late is the start edge 250 ps earlier, the chosen delay's start drift is within 1 ps a cycle and tenstep repeats it, a DCO 40 ps later gives a delay 40 ps later within 10 ps modulo a DCO period, and no start edge, a garbled or zero drift rule and a rule that no delay meets each fail |
 | step correction | a DCO that falls behind 6 ps a cycle from the step on gives 60 ps over ten cycles within 0.2 ps, −60 ps the other way and 30 ps over five; a nan edge, too few cycles, a clock that stops and no clock each fail |
 | triangle error | a DCO 100 ppm fast on the ideal triangle reads 100 ppm, eight cycles 300 ppm fast read 75 ppm in a 32-cycle window, the ideal reads 0; a nan phase and a record shorter than the window fail |
