@@ -230,7 +230,7 @@ The ten-cycle run must start in lock, and the loop bench places its reference so
 
 The reference buffer's delay follows ref_in's edge, because its input is a Schmitt trigger: 444 ps from the 50 % point of the refbuf bench's 1 ns edge and 218 ps for the loop bench's 100 ps edge (schematic, tt). The model times ref as the loop bench drives ref_in, so the model bench runs the refbuf deck a second time at 100 ps and takes both buffer delays from that run. With the 1 ns figure the model's ref came 176 ps late against the loop deck's, every tap looked early, and the typical agreement was 111.8 % (failure note on the model's reference edge). With it mended, the model started from the typical run's state makes every SAFF decision and puts out every fine code that the transistors did, and agrees within 4.6 % (runs/loop-agreement). At ss and ff the starts of the records so far were still pulling in, and the model's codes part from the transistors' before the step (133.6 % and 86.3 %, runs/loop-bypass-try). `tenstep --table FILE` writes the run cycle by cycle in the loop bench's numbering, for a comparison with the transistor record. The model's own release of tap 0, 250 ps before the releasing ref edge (retime_delay_ps plus divider_sync_ps, both placeholders), matches the tt and ff records of the clean-clone CI run on 482e4f5, but at ss the transistors started one DCO edge later, every model tap sat a period early against ref, and the agreement was 129.8 %. With E the model repeats the ss record's decisions and codes through row 21 and agrees within 1.3 % (failure note on tap 0's release at the slow corner, runs/loop-agreement/slow-corner.md).
 
-The SAFF's threshold follows the tap's edge. The saff deck drives d from an inverter, and there the cell is trimmed to 0 ps at tt, but in the loop the divider's output stage raises the tap in about 200 ps and the SAFF then calls a tap early only when it leads ref by about 40 ps. So the model bench runs a second deck, saff_loop_edge, whenever it runs the saff deck. It drives the SAFF from the divider cell with tap 0's loads, clocked with clk_int's edges from the cml2cmos bench, and finds the turning lead by bisection (−39.7 ps at tt and −55.4 ps at ss, schematic). With the placeholder of 0 ps the model called a tap 26.7 ps ahead of ref early where the transistors called it late, and the typical agreement was 58.4 %. With the measured threshold the model repeats every decision and fine code of the tt and ss records and agrees within 2.1 % and 3.5 % (failure note on the SAFF threshold, runs/loop-agreement/typical-corner.md).
+The SAFF's threshold follows the tap's edge. The saff deck drives d from an inverter, and there the cell is trimmed to 0 ps at tt, but in the loop the divider's output stage raises the tap in about 200 ps and the SAFF then calls a tap early only when it leads ref by about 40 ps. So the model bench runs a second deck, saff_loop_edge, whenever it runs the saff deck. It drives the SAFF from the divider cell with tap 0's loads, clocked with clk_int's edges from the cml2cmos bench, and finds the turning lead by bisection (−43.1 ps at tt, −58.4 ps at ss and −32.0 ps at ff, schematic). With the placeholder of 0 ps the model called a tap 26.7 ps ahead of ref early where the transistors called it late, and the typical agreement was 58.4 %. With the measured threshold the model repeats every decision and fine code of the tt and ss records and agrees within 2.1 % and 3.5 %. The ff record still parts at row 19 (19.9 %, as before), because the divider delay placeholders put every model tap 45 to 80 ps late there (failure note on the SAFF threshold, runs/loop-agreement/typical-corner.md).
 
 The lock rise of the whole run with the product's lock detector comes from `whole` (coarse 32, fine 660, 112266 Hz/LSB, tests/cases/model/tt_schematic.params, logic with the corrected release). At the preload trial's 1599.97 MHz lock rises at ref_in edge 71 (1.185 µs) and stays high, with the 100 ps step and without it, from each of eight start phases and from the start edge at 20277 ps. That is the end of the detector's first whole 64-cycle window after the loop starts at edge 7. With the +354 ppm that the earlier transistor run showed, lock rises at edge 71 to 103 with the step and 71 to 87 without it over the eight start phases. A 300 ps step moves it one part of 16 cycles later, and 1000 ps to edge 135 (model, whole, tt).
 
