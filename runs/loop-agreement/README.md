@@ -146,5 +146,6 @@ record (`transistor-start-window-1-3.txt`), and with it the model gives 26.34 ps
 loopmeas.
 
 Only the typical corner was compared here. The slow corner of the clean-clone CI run on 482e4f5 is
-compared in `slow-corner.md`, where tap 0's release in the model, not the reference, was the cause. The loop bench was not run again, so runs/loop-tt-ten-corrected
+compared in `slow-corner.md`, where tap 0's release in the model, not the reference, was the cause. Its typical record
+parts from the model through the SAFF's threshold on the divider's slow tap edge (`typical-corner.md`). The loop bench was not run again, so runs/loop-tt-ten-corrected
 still holds the old agreement. The refbuf deck at the 100 ps edge has not been run at ss and ff.

@@ -110,7 +110,8 @@ latest tap called early leads by 120.3 ps and the earliest tap called late leads
 SAFF in the loop wants the tap at least 27 ps ahead of ref, while saff_threshold_ps is 0 at tt. The
 tap 0 placeholder's extra 25.4 ps of delay hides that for tap 0 alone. With the measured 582.8 ps on
 all four taps the typical agreement falls to 99.7 %, so the delays were left as they are until the
-SAFF's threshold in the loop is measured.
+SAFF's threshold in the loop is measured. typical-corner.md measures it, and with it the measured delay no longer
+harms the typical agreement.
 
 ## Effect on the start in lock
 

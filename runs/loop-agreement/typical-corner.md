@@ -55,7 +55,7 @@ The decision is the SAFF's own. Its early outputs in the record cross vdd/2 227 
 edge and sit at 0 or 1.8 V from 0.5 ns on to the next ref edge. clk_logic rises on ref_in's falling
 edge, half a period later, so no decision reaches the logic late or is read as the previous one.
 `saff-replay.py` drives a lone SAFF with the record's own ref edge and tap edge from ideal sources and
-moves the tap (tt, cells of the run):
+moves the tap (tt, cells of the run, `replay.txt`):
 
 | Tap edge | Tap less ref at vdd/2 (ps) | Decision |
 |---|---|---|
@@ -127,9 +127,16 @@ The delays were not changed here.
 
 ## What is left
 
-On the record's own edges from ideal sources the threshold at tt lies between −43.7 and −46.7 ps, and
-the deck gives −43.1 ps with the reference buffer driving ref. The closest decision of the tt record,
-row 13's tap 3, leads by 39.6 ps in the model, 3.5 ps on the late side. The model's taps 1 to 3 sit
+On each record's own edges from ideal sources (`saff-replay.py`, the tap moved) the threshold lies at or
+beyond the deck's, by up to 5 ps:
+
+| Corner | Record edge used | Tap less ref, called late (ps) | Tap less ref, called early (ps) | Deck (ps) |
+|---|---|---|---|---|
+| tt | row 13, tap 3 | −43.7 | −46.7 | −43.10 |
+| ss | row 22, tap 2 | −62.0 | −63.0 | −58.39 |
+| ff | row 13, tap 3 | −31.6 | −36.6 | −31.98 |
+
+The closest decision of the tt record, row 13's tap 3, leads by 39.6 ps in the model, 3.5 ps on the late side. The model's taps 1 to 3 sit
 10 to 13 ps early there because of their 572 ps placeholder. With loopmeas's 582.8 ps as the delay of
 all four taps (the run's own divider_delay_ps) tap 3 leads by 28.8 ps, every decision still agrees
 and the tt agreement stays 2.11 %, so the 25.4 ps that tap 0's placeholder carries is no longer needed
