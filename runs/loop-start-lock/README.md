@@ -51,6 +51,13 @@ plateaus of 30 to 70 ps only (model), which no fixed delay in the release path h
 
 ## Whole typical run
 
+The whole run (80 cycles, reference 270 ps late, codes confirmed by its own search and held run) did not
+lock. Its DCO's own phase moved from +232 ps at cycle 16 to -438 ps at cycle 72, a whole DCO period, and was
+still moving. Over its last 32 cycles it ran 510.6 ppm fast, the lock flag never rose, and it counted no
+divider period wrong (`tt-command.log`, `tt-whole-figures.txt`, `tt-whole-phase.txt`). It took 6,343
+CPU-seconds, 79 a reference cycle beside three to five other runs.
+
 Model, `whole` with tap 0 released as measured (`tt-whole-lock-rise.txt`): lock rises at edge 88 for
-delays of -200 to 20 ps and at 104 from 40 ps on, so the 270 ps of this attempt puts the rise past its 80
-cycles. The transistor run's result is below.
+delays of -200 to 20 ps and at 104 from 40 ps on, so the 270 ps of this attempt put the rise past its 80
+cycles, as the run showed. A whole run that shows lock by the detector's rules needs at least 96 cycles, about
+two CPU-hours, which CI's 105 minutes do not hold beside the other benches.
