@@ -61,3 +61,11 @@ Model, `whole` with tap 0 released as measured (`tt-whole-lock-rise.txt`): lock 
 delays of -200 to 20 ps and at 104 from 40 ps on, so the 270 ps of this attempt put the rise past its 80
 cycles, as the run showed. A whole run that shows lock by the detector's rules needs at least 96 cycles, about
 two CPU-hours, which CI's 105 minutes do not hold beside the other benches.
+
+## With the SAFF's threshold measured on the divider's tap edge
+
+The SAFF's decision threshold in the model is now measured on the divider's own tap edge (runs/loop-agreement,
+typical-corner.md: -43.1, -58.4 and -32.0 ps at tt, ss and ff). On the parameter files made that way from the
+same decks, the conclusions above stand: lockphase's best starts drift -0.82, -3.34 and -0.59 ps a cycle at
+tt, ss and ff, and whole puts lock's rise at edge 88 for delays of -200 to 20 ps and at 104 or 120 from 40 ps
+on (model, tt).
