@@ -673,7 +673,31 @@ void lock_phase_scenario() {
   auto measured_late = figures("lockphase", {"--start-edge-ps", "19100", "--reference-delay-ps", "100"});
   near(measured_late["reference_delay_ps"], delay, 1e-6, "an edge measured behind a delayed reference");
 
+  // A release one DCO period later puts tap 0's first edge one period later
+  auto first_tap0 = [&](const std::string& release) -> double {
+    const std::string path = "build/model/release-" + release + ".txt";
+    figures("tenstep", {"--start-edge-ps", "19000", "--tap0-release-ps", release, "--table", path});
+    std::istringstream lines(read_text(path));
+    std::string line;
+    std::getline(lines, line);
+    while (std::getline(lines, line)) {
+      std::istringstream words(line);
+      double cycle = 0, ref = 0;
+      std::string e0;
+      words >> cycle >> ref >> e0;
+      if (e0 != "nan") return std::stod(e0);
+    }
+    return NAN;
+  };
+  const double at_zero = first_tap0("0"), a_period_on = first_tap0(std::to_string(period_ps));
+  near(a_period_on - at_zero, period_ps, 1, "tap 0 released a DCO period later");
+  near(first_tap0("10") - at_zero, 0, 1e-6, "a release 10 ps later starts on the same edge here");
+
   std::ostringstream out, error;
+  std::vector<std::string> spread_alone = {"lockphase"};
+  spread_alone.insert(spread_alone.end(), command.begin(), command.end());
+  for (const char* word : {"--start-edge-ps", "19000", "--release-spread-ps", "40"}) spread_alone.push_back(word);
+  check(run_model(spread_alone, out, error) != 0, "a release spread without a release fails");
   std::vector<std::string> bad = {"lockphase"};
   bad.insert(bad.end(), command.begin(), command.end());
   check(run_model(bad, out, error) != 0, "lockphase without a start edge fails");

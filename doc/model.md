@@ -131,7 +131,7 @@ The start-up keys set the DCO's start in the digital scenarios. The drift key is
 | Scenario | What it runs | Run time (s) |
 |---|---|---|
 | tenstep | the ten-cycle transistor run of the loop bench started alike, with its step_correction_ps (see Agreement below) | 0.01 |
-| lockphase | the ten-cycle transistor run started alike at reference delays 10 ps apart over one DCO period, and the delay whose worst start drift within 30 ps either side is least (see Agreement below) | 0.1 |
+| lockphase | the ten-cycle transistor run started alike at reference delays 10 ps apart over one DCO period, and the delay whose worst start drift within 30 ps either side is least, optionally with tap 0's release at both ends of a window (see Agreement below) | 0.1 to 0.2 |
 | whole | the whole transistor run of the loop bench started alike (options as tenstep, `--cycles`, 600 by default), with the step and without, and the first reference edge from which lock stays high to the end (at least 64 cycles) | 1 |
 | replay | the typical transistor run (coarse 32, fine 660, kp 56, ki 64, IIR shift 3, dither 25, 100 ps step at cycle 8), start phase and frequency offset fitted on the tap errors of the cycles before the first update, then the fine codes compared cycle by cycle | 0.5 |
 | step | 100 ps reference step after 1,500 cycles, the DCO time error averaged over eight start phases | 0.03 |
@@ -226,7 +226,7 @@ build/bin/sscg_model tenstep --params FILE --coarse C --fine F --frequency-hz HZ
 
 FILE comes from `scripts/model-bench params FILE` at the same corner (bias, buffer, refbuf and SAFF decks). C and F are the corrected codes, HZ the transistor run's mean DCO frequency over cycles 1 to 3 and T one of its clk_int rising edges there, before the fine code first moves. G is the search's fine gain, and the model's band C is made straight through (F, HZ) with slope G. O1 to O3 are each tap's place against tap 0 in whole DCO periods, as the bench's meter finds them. E is tap 0's first edge in the run (the meter's tap0_first_edge_s), and the model moves tap 0's first count by the whole DCO cycle, if any, that puts its own first edge nearest to it (tap0_release_shift_cycles, at most one either way, or the run fails). The gains, IIR shift and dither are those of the transistor deck. The scenario prints step_correction_ps with its drift, and step_agreement_pct = |model − transistors| / |transistors| × 100 against P.
 
-The ten-cycle run must start in lock, and the loop bench places its reference so that it does. The bang-bang loop in lock wanders some tens of ps over tens of cycles, so whether the DCO's own phase is steady over the six cycles before the step depends on where in that wander the step falls, and the start drift of a run is a step function of the reference's phase. On the clean-clone CI run's typical state, for example, delays of -100 to 60 ps give -0.82 ps a cycle, 100 to 160 ps give +0.55 and 180 to 360 ps give +1.33, and the pattern repeats a DCO period later (model, tenstep, tt). The `lockphase` scenario starts the model from the held run's state at the corrected codes (its clk_int edge moved by the ratio of the held and corrected frequencies, since the phase runs from time zero), runs the ten-cycle run at every delay 10 ps apart over one DCO period, and takes the delay whose worst drift within 30 ps either side is least, compared to 0.05 ps a cycle, the middle of the longest run of equal ones. The 30 ps leave room for a model some tens of ps off the transistors. A rule that no delay meets fails. `--reference-delay-ps D` tells tenstep and whole that the transistor run's reference came D later, so that its measured start edge stands D earlier against the model's reference.
+The `lockphase` scenario asks whether a reference phase can start the ten-cycle run in lock. It starts the model from a transistor run's state, runs the ten-cycle run at every reference delay 10 ps apart over one DCO period, and takes the delay whose worst drift within 30 ps either side is least, compared to 0.05 ps a cycle, the middle of the longest run of equal ones. A rule that no delay meets fails. `--reference-delay-ps D` tells tenstep, whole and lockphase that the transistor run's reference came D later, so that its measured start edge stands D earlier against the model's reference. `--tap0-release-ps R` starts tap 0's first count on the first DCO edge R after its releasing ref edge instead of at the placeholders' threshold. hold0's fall less 158 ps fits the first counted edges of the tt, ss and ff records to within 40 ps (runs/loop-start-lock), and `--release-spread-ps 40` tries each delay at both ends of that window. Released so, no delay starts tt or ss in lock (best drifts -0.82 and -3.34 ps a cycle, ff -0.59), because a later reference also releases tap 0 later and the delay only chooses where within one DCO period tap 0 starts. The loop bench therefore runs at the reference's own phase, and the scenario stays as the record of that analysis (failure note on the start placed by the reference's phase).
 
 The reference buffer's delay follows ref_in's edge, because its input is a Schmitt trigger: 444 ps from the 50 % point of the refbuf bench's 1 ns edge and 218 ps for the loop bench's 100 ps edge (schematic, tt). The model times ref as the loop bench drives ref_in, so the model bench runs the refbuf deck a second time at 100 ps and takes both buffer delays from that run. With the 1 ns figure the model's ref came 176 ps late against the loop deck's, every tap looked early, and the typical agreement was 111.8 % (failure note on the model's reference edge). With it mended, the model started from the typical run's state makes every SAFF decision and puts out every fine code that the transistors did, and agrees within 4.6 % (runs/loop-agreement). At ss and ff the starts of the records so far were still pulling in, and the model's codes part from the transistors' before the step (133.6 % and 86.3 %, runs/loop-bypass-try). `tenstep --table FILE` writes the run cycle by cycle in the loop bench's numbering, for a comparison with the transistor record. The model's own release of tap 0, 250 ps before the releasing ref edge (retime_delay_ps plus divider_sync_ps, both placeholders), matches the tt and ff records of the clean-clone CI run on 482e4f5, but at ss the transistors started one DCO edge later, every model tap sat a period early against ref, and the agreement was 129.8 %. With E the model repeats the ss record's decisions and codes through row 21 and agrees within 1.3 % (failure note on tap 0's release at the slow corner, runs/loop-agreement/slow-corner.md).
 
@@ -249,7 +249,7 @@ The lock rise of the whole run with the product's lock detector comes from `whol
 | bit use | no violation in 800 cycles spreading off and on, and a repeated bit is counted. A probe's exchange of two bits, one or two counts apart, is counted as an exchange, while two flipped equal bits, a single flipped bit and two exchanges three counts apart are violations |
 | worst bandwidth | of 0.52, 1.3, 0.9 and 1.95 MHz the worst is 1.95 in either order, of three low ones the lowest in either order, and a nan case or no case gives nan |
 | parameter writer | the typical figures give the refbuf delays (one from a long .meas name), SAFF resolution, the SAFF threshold from its deck on the divider's edge, clk_int duty, DCO start-up and band 16 interpolated in 1/f², placeholders stay marked and ss takes its own; a refbuf run without its second run at the loop bench's edge, a saff run without its deck on the divider's edge, a threshold bracket wider than 2 ps or turned round, a garbled figure, a missing figure, a bench that did not run, a repeated figure that disagrees, an unmarked placeholder and a missing placeholder file each fail |
-| start in lock | a reference 250 ps late is the start edge 250 ps earlier, the chosen delay's start drift is within 1 ps a cycle and tenstep repeats it, a DCO 40 ps later gives a delay 40 ps later within 10 ps modulo a DCO period, and no start edge, a garbled or zero drift rule and a rule that no delay meets each fail |
+| start in lock | a reference 250 ps late is the start edge 250 ps earlier, the chosen delay's start drift is within 1 ps a cycle and tenstep repeats it, a DCO 40 ps later gives a delay 40 ps later within 10 ps modulo a DCO period, tap 0 released a DCO period later puts its first edge a period later within 1 ps, and no start edge, a garbled or zero drift rule, a rule that no delay meets and a release spread without a release each fail |
 | step correction | a DCO that falls behind 6 ps a cycle from the step on gives 60 ps over ten cycles within 0.2 ps, −60 ps the other way and 30 ps over five; a nan edge, too few cycles, a clock that stops and no clock each fail |
 | triangle error | a DCO 100 ppm fast on the ideal triangle reads 100 ppm, eight cycles 300 ppm fast read 75 ppm in a 32-cycle window, the ideal reads 0; a nan phase and a record shorter than the window fail |
 | peak power reduction | a tone gives 0 dB, half the record 1 MHz above and half below gives 3 dB, ten periods of the ideal triangle give 15.59 dB as a plain DFT of exactly those periods does (the lines at the turning points stand 3.4 dB above an even spread); a nan phase and a short record fail |
