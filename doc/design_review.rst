@@ -413,8 +413,10 @@ for the DCO's layout.
        on the start error tilted by the step). In the clean-clone CI run on 482e4f5 the held runs read +288.4,
        -287.1 and +54.3 ppm at tt, ss and ff, and the ten-cycle runs at the moved codes -20.8, +0.6 and
        -16.4 ppm (schematic). Device bypass, tried to save time, spoiled the ff start and was taken out
-       (failure note on device bypass). The start is settled at ff, not yet at tt and ss
-       (``sscg:spec:lock_every_corner``).
+       (failure note on device bypass). The start is settled at ff, not at tt and ss
+       (``sscg:spec:lock_every_corner``). Placing the start by the reference's phase did not help, because
+       tap 0 is released by a ref edge (failure note on the start placed by the reference's phase,
+       runs/loop-start-lock).
    * - E3
      - high
      - The 100 ps step is under the 104 ps threshold spacing, and the "wrong sign" is the start's drift.
@@ -431,11 +433,15 @@ for the DCO's layout.
      - The model starts from the transistor run's measured DCO phase, frequency, codes and release cycles.
      - ``tenstep`` started from the run's own state (model tests ``step with its drift taken out``, ``step
        agreement`` and ``release offset sign``) and
-       ``step_agreement_pct`` at every corner. With the reference buffer's delay taken at the loop deck's edge
-       (failure note on the model's reference edge) the model repeats every decision of the typical run of
-       runs/loop-tt-ten-corrected (4.6 %). In the clean-clone CI run on 482e4f5: 19.9 % at ff on a settled
-       start, met, and 58.4 and 129.8 % at tt and ss, whose starts were still pulling in
-       (``sscg:spec:step_agreement``).
+       ``step_agreement_pct`` at every corner. Three model faults were found against the transistor
+       records and mended: the reference buffer's delay taken at a 1 ns edge (failure note on the model's
+       reference edge), tap 0 released one DCO edge early at ss (the model now places tap 0's first count by
+       the run's first tap 0 edge, failure note on the model's tap 0 release at the slow corner), and the
+       SAFF threshold taken on the saff bench's fast data edge (now measured on the divider's own tap edge,
+       failure note on the model's SAFF threshold). The model then repeats every SAFF decision and fine
+       code of the tt and ss records (runs/loop-agreement). In the clean-clone CI run on e177f74 the
+       agreement is 2.1, 3.5 and 19.9 % at tt, ss and ff, met at every corner, although the tt and ss
+       starts drift.
    * - E5
      - high
      - The relock rule against the run without the dropout measured the loop's own wander.
@@ -532,7 +538,10 @@ for the DCO's layout.
        cycle 87 but ran 128 ppm fast over its last 32 cycles, still pulling in
        (runs/loop-tt-whole-corrected). Put in sign-off as the long bench started first, it had reached
        about cycle 38 of 88 after 44 CPU-minutes in a clean-clone CI run and would have passed the bench's
-       time-out and CI's 105 minutes, so it is out of sign-off again.
+       time-out and CI's 105 minutes, so it is out of sign-off again. A fourth run, 80 cycles started 150 ps
+       from a start that the model had chosen, did not lock (runs/loop-start-lock). With tap 0 released as
+       the transistors release it, the model puts lock's rise at cycle 88 at best, so a run that shows lock
+       needs at least 96 cycles, about two CPU-hours.
    * - E15
      - medium
      - Device noise adds nothing to the jitter, and gains alone cannot reach 2.5 ps with the bandwidth floor

@@ -37,18 +37,18 @@ corner. Where two figures share a cell they are at -40 and 125 °C.
 | DCO range, highest frequency | at least 1.64 GHz | 1.8242 GHz | 1.7295 GHz | 1.8946 GHz | as above |
 | Smallest adjacent-band overlap | at least 1 MHz | 101.3 MHz | 97.3 MHz | 104.9 MHz | as above |
 | Band overlap and fine-step error under mismatch | 1 MHz, 1 LSB | open, no mismatch bench | | | |
-| Cold lock with band search, worst of 16 | 25 µs | 20.3 µs | 22.7 µs | 23.3 µs | model bench, digital top |
+| Cold lock with band search, worst of 16 | 25 µs | 20.6 µs | 22.7 µs | 23.3 µs | model bench, digital top |
 | Relock after a 10 µs dropout | 3 µs | no figure, open | no figure, open | no figure, open | model bench, digital top: lock is back in 1.28 to 1.82 µs, but by the relock rule (Loop model) only the two later spreading-off dropout phases settle, and the cases that fail also fail the rule on the run without the dropout |
-| Loop bandwidth, worst of four cases over eight start cycles | 0.5 to 2 MHz | 0.529 MHz | 0.522 MHz | 0.554 MHz | model bench, digital top |
-| Peaking, worst of the same | at most 3 dB | 2.44 dB | 1.70 dB | 2.32 dB | as above |
+| Loop bandwidth, worst of four cases over eight start cycles | 0.5 to 2 MHz | 0.548 MHz | 0.517 MHz | 0.550 MHz | model bench, digital top |
+| Peaking, worst of the same | at most 3 dB | 2.08 dB | 1.56 dB | 1.96 dB | as above |
 | Jitter 1 to 100 MHz, spreading on | at most 2.5 ps rms, slow corner | not a row here | 2.71 ps, open | not a row here | model bench, measured device noise |
-| Output frequency against the ideal triangle | 500 ppm | 183 ppm | 232 ppm | 198 ppm | model bench, digital top, feed gain 20 % off at the start |
-| Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | 15.9 dB | 16.0 dB | 15.7 dB | as above |
+| Output frequency against the ideal triangle | 500 ppm | 178 ppm | 256 ppm | 225 ppm | model bench, digital top, feed gain 20 % off at the start |
+| Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | 15.95 dB | 15.92 dB | 15.66 dB | as above |
 | Monitor reading against the DCO frequency | 0.05 % | 0.0196 % | 0.0195 % | 0.0196 % | model bench, digital top |
 | Power of the analog top in lock | 30 mW at typical | 10.11 mW | 9.43 mW, not a row | 11.04 mW, not a row | schematic, ten-cycle run of the loop bench |
-| Closed loop on transistors locks, whole run | locked, typical | no figure, open: the whole run does not fit CI's time and is left to make loop | not a row | not a row | schematic, loop bench |
+| Closed loop on transistors locks, whole run | locked, typical | no figure, open: the whole run needs at least 96 cycles, about two CPU-hours, which CI does not hold (make loop) | not a row | not a row | schematic, loop bench |
 | Closed loop locks at every corner | locked | no, open (start drifts -1.11 ps a cycle) | no, open (start drifts -4.94 ps a cycle) | yes (start settled, -0.88 ps a cycle; behavioural run locked at cycle 93) | schematic, loop bench (behavioural settling run and ten-cycle transistor run) |
-| Model against transistors on a phase step | within 20 % | 58.4 %, open | 129.8 %, open | 19.9 %, met | model and schematic, loop bench |
+| Model against transistors on a phase step | within 20 % | 2.1 %, met | 3.5 %, met | 19.9 %, met | model and schematic, loop bench |
 | Logic bench, failed checks | 0 | 0 | no corner | no corner | model, logic bench |
 | Outputs unknown after reset | 0 | 0 | no corner | no corner | Icarus, tb_reset |
 | Flow slack, derate, routing, logic power | | open, no flow script | | | OpenROAD flow |
@@ -59,8 +59,11 @@ corner. Where two figures share a cell they are at -40 and 125 °C.
 | Each tap's whole-cycle place against its intended count | 0.25 DCO period | 0.007, 0.008 | 0.006, 0.008 | 0.008, 0.008 | schematic, stagger bench at the lock code |
 | DCO, bias and buffer operating point | converges | yes, yes | yes, yes | yes, yes | schematic, dco_op bench |
 
-Every figure in the table is from the last sign-off run (`.ci/run` on a clean clone of 17d00c0), the model
-bench, the loop bench and the block benches at each corner and, for the block rows, at both temperature ends.
+The model bench's figures are from `signoff sim signoff/sscg.toml model` on the tree of 7c0234b, with the SAFF
+threshold measured on the divider's tap edge. In the clean-clone CI run on e177f74 the model bench timed out
+at ss and ff (45 minutes, beside a stray second sign-off run), and its time-out is now 75 minutes, which no
+CI run has checked yet. The loop rows are from that CI run, and the block rows from the runs named in the
+table at each corner and both temperature ends.
 Every row that is not met, and every part not built yet, is on the list of open items with its reason.
 
 The model figures are for the settings chosen in the model (Loop model, Loop settings): the corrected release
@@ -106,10 +109,11 @@ and dividers fitted to that corner to raise lock and hold it within 100 ppm and 
 
 The whole run at tt (`make loop`, LOOP_WHOLE=1) starts at once from the codes, gain and tank level that the
 search and held run gave at tt before, and this run's search and held run must give them again
-(`whole_codes_confirmed`). It runs 88 reference cycles and prints `locked_transistors` by the same lock rule.
-The lock detector judges 64-cycle windows, so lock cannot rise before about cycle 72. On the present analog
-top a reference cycle costs 79 to 88 CPU-seconds beside the other benches, and in a clean-clone CI run with it the loop bench at tt would have
-run past CI's time (E14, open), so sign-off runs the ten-cycle run at tt as at ss and ff.
+(`whole_codes_confirmed`). It runs 96 reference cycles and prints `locked_transistors` by the same lock rule.
+The lock detector judges 64-cycle windows, so lock cannot rise before about cycle 72, and the model, with
+tap 0 released as the transistors release it, puts the rise at cycle 88. On the present analog top a
+reference cycle costs about 80 CPU-seconds beside the other benches, so the run is about two CPU-hours and
+would pass CI's 105 minutes (E14, open). Sign-off runs the ten-cycle run at tt as at ss and ff.
 
 The model's `tenstep` run gives the agreement (E4). It starts from the ten-cycle run's measured state: the
 DCO's phase from a clk_int edge of cycles 1 to 3 and its mean frequency there, tap 0's first output edge, the
@@ -117,20 +121,26 @@ codes, and each tap's place against tap 0 in whole DCO periods. It takes the sam
 is taken the same way, and `step_agreement_pct` is the difference of the two corrections over the transistor
 run's. Tap 0's first edge places the model's first count of tap 0 on the DCO edge that the transistors
 counted from, because at ss their release path is slower and starts one edge later than the model's
-placeholder threshold (failure note on the model's tap 0 release at the slow corner).
+placeholder threshold (failure note on the model's tap 0 release at the slow corner). The SAFF's decision
+threshold comes from a deck that drives the SAFF from the divider itself (`benches/saff_loop_edge.sp`). The
+divider's tap rises in about 200 ps, and the SAFF wants such a tap 32 to 58 ps ahead of ref before it calls
+it early, where the saff bench's fast edge gives 0 (failure note on the model's SAFF threshold taken on the bench's fast data edge).
 
 Taps 1 to 3 are armed on one of tap 0's output edges and started on the next, so their release path is tap
 0's clock to output and two gates at every corner (E10, failure note on the release path longer than a DCO
 period). The stagger bench runs at each corner's lock code at both temperature ends and prints each tap's
 whole-cycle place against tap 0 (`stagger_tap_place`, E11).
 
-Where the loop stands (clean-clone CI run on 482e4f5, schematic): at ff the ten-cycle run starts settled
-(-0.88 ps a cycle), answers the 300 ps step with +23.5 ps and a lower fine code, and the corner locks; the
-model started from that run's state answers +18.8 ps, 19.9 % apart. At tt and ss the start still drifts -1.11
-and -4.94 ps a cycle, because after the release the DCO can start a few hundred ps from the phase at which it
-locks and the bang-bang loop closes that at 2 to 4 ps a cycle, so those corners do not lock by the rule and
-their agreement is 58.4 and 129.8 %. The whole typical run before the new release raised lock at cycle 87 but
-was still pulling in at cycle 88, 128 ppm fast over its last 32 cycles (runs/loop-tt-whole-corrected).
+Where the loop stands (clean-clone CI run on e177f74, schematic): at ff the ten-cycle run starts settled
+(-0.88 ps a cycle), answers the 300 ps step with +23.5 ps and a lower fine code, and the corner locks. At tt
+and ss the start still drifts -1.11 and -4.94 ps a cycle, so those corners do not lock by the rule. Started
+from each run's own state, the model answers the step within 2.1, 3.5 and 19.9 % of the transistors at tt,
+ss and ff, and repeats every SAFF decision and fine code of the tt and ss runs. The start cannot be placed
+in lock by the reference's phase, because tap 0 is released by a ref edge and a later reference releases it
+later too (failure note on the start placed by the reference's phase, runs/loop-start-lock). The whole
+typical run of 80 cycles started that way did not lock (510.6 ppm fast over its last 32 cycles, still
+pulling in), and the one before the new release raised lock at cycle 87 but was still pulling in at cycle 88
+(runs/loop-tt-whole-corrected).
 
 ### Loop model
 

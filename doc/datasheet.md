@@ -68,19 +68,19 @@ Where a cell holds two figures they are at -40 and 125 °C. A pending cell has n
 | DCO range, highest frequency | at least 1.64 GHz | 1.8242 GHz | 1.7295 GHz | 1.8946 GHz | as above |
 | Smallest adjacent-band overlap | at least 1 MHz | 101.3 MHz | 97.3 MHz | 104.9 MHz | as above |
 | Band overlap and fine-step error under mismatch | 1 MHz, 1 LSB | open, no mismatch bench | | | |
-| Cold lock with band search, worst of 16 | 25 µs | 20.3 µs | 22.7 µs | 23.3 µs | model bench, digital top |
+| Cold lock with band search, worst of 16 | 25 µs | 20.6 µs | 22.7 µs | 23.3 µs | model bench, digital top |
 | Relock after a 10 µs dropout | 3 µs | no figure, open | no figure, open | no figure, open | model bench, digital top: lock is back in 1.28 to 1.82 µs, but by the relock rule (Loop model) only the two later spreading-off dropout phases settle, and the cases that fail also fail the rule on the run without the dropout |
-| Loop bandwidth, worst of four cases over eight start cycles | 0.5 to 2 MHz | 0.529 MHz | 0.522 MHz | 0.554 MHz | model bench, digital top |
-| Peaking, worst of the same | at most 3 dB | 2.44 dB | 1.70 dB | 2.32 dB | as above |
+| Loop bandwidth, worst of four cases over eight start cycles | 0.5 to 2 MHz | 0.548 MHz | 0.517 MHz | 0.550 MHz | model bench, digital top (signoff sim on 7c0234b) |
+| Peaking, worst of the same | at most 3 dB | 2.08 dB | 1.56 dB | 1.96 dB | as above |
 | Jitter 1 to 100 MHz, spreading on | at most 2.5 ps rms, slow corner | not a row here | 2.71 ps, open | not a row here | model bench, measured device noise |
-| Output frequency against the ideal triangle | 500 ppm | 183 ppm | 232 ppm | 198 ppm | model bench, digital top, feed gain 20 % off at the start |
-| Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | 15.9 dB | 16.0 dB | 15.7 dB | as above |
+| Output frequency against the ideal triangle | 500 ppm | 178 ppm | 256 ppm | 225 ppm | model bench, digital top, feed gain 20 % off at the start |
+| Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | 15.95 dB | 15.92 dB | 15.66 dB | as above |
 | Monitor reading against the DCO frequency | 0.05 % | 0.0196 % | 0.0195 % | 0.0196 % | model bench, digital top |
 | Prescaler ratio at 1.4, 1.6 and 1.94 GHz | 16 | 16 | 16 | 16 | schematic, prescaler bench |
 | Power of the analog top in lock | 30 mW at typical | 10.11 mW | 9.43 mW, not a row | 11.04 mW, not a row | schematic, ten-cycle run of the loop bench |
-| Closed loop on transistors locks, whole run | locked, typical | no figure, open: the whole run does not fit CI's time and is left to make loop | not a row | not a row | schematic, loop bench |
+| Closed loop on transistors locks, whole run | locked, typical | no figure, open: the whole run needs at least 96 cycles, about two CPU-hours, which CI does not hold (make loop) | not a row | not a row | schematic, loop bench |
 | Closed loop locks at every corner | locked | no, open (start drifts -1.11 ps a cycle) | no, open (start drifts -4.94 ps a cycle) | yes (start settled, -0.88 ps a cycle; behavioural run locked at cycle 93) | schematic, loop bench (behavioural settling run and ten-cycle transistor run) |
-| Model against transistors on a phase step | within 20 % | 58.4 %, open | 129.8 %, open | 19.9 %, met | model and schematic, loop bench |
+| Model against transistors on a phase step | within 20 % | 2.1 %, met | 3.5 %, met | 19.9 %, met | model and schematic, loop bench (clean-clone CI run on e177f74) |
 | Logic bench, failed checks | 0 | 0 | no corner | no corner | model, logic bench |
 | Outputs unknown after reset | 0 | 0 | no corner | no corner | Icarus, tb_reset |
 | Flow slack, derate, routing, logic power | | open, no flow script | | | OpenROAD flow |
@@ -132,6 +132,5 @@ budget (schematic, dco_op bench).
 
 ## Not yet characterised
 
-The whole closed loop on transistors at tt within the sign-off time, lock and the model's agreement at tt and ss
-(met at ff), relock, the jitter at ss, the mismatch bench, the background gain calibration, the DCO layout and
+The whole closed loop on transistors at tt within the sign-off time, lock at tt and ss (met at ff), relock, the jitter at ss, the mismatch bench, the background gain calibration, the DCO layout and
 the logic's flow. The list of open items, `signoff/pending`, holds each of them.
