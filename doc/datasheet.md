@@ -66,7 +66,7 @@ Where a cell holds two figures they are at -40 and 125 °C. A pending cell has n
 |---|---|---|---|---|---|
 | DCO range, lowest frequency | at most 1.56 GHz | 1.3993 GHz | 1.3175 GHz | 1.4807 GHz | schematic, band deck in the model bench |
 | DCO range, highest frequency | at least 1.64 GHz | 1.8242 GHz | 1.7295 GHz | 1.8946 GHz | as above |
-| Smallest adjacent-band overlap | at least 1 MHz | 101.3 MHz | 97.3 MHz | 104.9 MHz | as above |
+| Smallest overlap of adjacent bands that reach into 1.56 to 1.64 GHz | at least 1 MHz | 101.3 MHz | 97.3 MHz | 104.9 MHz | as above |
 | Band overlap and fine-step error under mismatch | 1 MHz, 1 LSB | open, no mismatch bench | | | |
 | Cold lock with band search, worst of 16 | 25 µs | 20.6 µs | 22.7 µs | 23.3 µs | model bench, digital top |
 | Relock after a 10 µs dropout | 3 µs | no figure, open | no figure, open | no figure, open | model bench, digital top: lock is back in 1.28 to 1.82 µs, but by the relock rule (Loop model) only the two later spreading-off dropout phases settle, and the cases that fail also fail the rule on the run without the dropout |
