@@ -23,7 +23,7 @@ const double ps = 1e-12;
 const char* usage =
     "usage: sscg_model SCENARIO --params FILE [options]\n"
     "scenarios: replay tenstep whole lockphase step transfer jitter bits relock (the loop core)\n"
-    "           cold dropout spread monitor (the digital top)\n"
+    "           cold coldplace dropout spread monitor (the digital top)\n"
     "  --seed N              noise seed (1)\n"
     "  --kp LSB, --ki LSB    tracking gains in fine LSB per unit of tap sum (3.5, 0.015625)\n"
     "  --kp-hz HZ, --ki-hz HZ  the same in DCO hertz, scaled by the fine step the calibration measures\n"
@@ -1201,31 +1201,68 @@ double cold_lock_time(const LoopResult& result) {
   return rise < 0 ? NAN : result.cycles[rise].ideal_time;
 }
 
-int cold(const Context& c) {
+// The worst of the sixteen cold starts (eight start phases, spreading on and off) with every DCO
+// frequency moved by offset_ppm; each case's figures are printed when named is set
+double cold_worst(const Context& c, double offset_ppm, bool named) {
   Report& r = c.report;
   double worst = -INFINITY;
-  bool first = true;
   for (const bool spread : {true, false})
     for (int phase = 0; phase < 8; ++phase) {
       LoopConfig config = digital_base(c, spread);
-      if (first) print_registers(c, config), first = false;
+      config.offset_ppm = offset_ppm;
       config.start_phase = phase / 8.0;
       config.dco_start += phase * reference_period / 8;
       config.cycles = cold_cycles;
       if (c.options.has("only") && c.options.text("only") != (spread ? "on" : "off")) continue;
       const LoopResult result = c.loop.run(config);
-      if (phase == 0) write_trace(c, result);
       const double time = cold_lock_time(result);
       const std::string name = std::string(spread ? "spread_on" : "spread_off") + "_phase_" + std::to_string(phase);
+      if (result.cal_fail) r.note("cal_fail set in " + name + " at " + std::to_string(offset_ppm) + " ppm"), r.fail();
+      worst = std::isnan(time) || std::isnan(worst) ? NAN : std::max(worst, time);
+      if (!named) continue;
+      if (phase == 0) write_trace(c, result);
       r.figure("cold_lock_" + name + "_us", time * 1e6, 3);
       r.figure("cold_band_" + name, result.band, 0);
       r.figure("cold_loop_start_" + name + "_us",
                result.loop_ready_cycle < 0 ? NAN : result.cycles[result.loop_ready_cycle].ideal_time * 1e6, 3);
-      if (result.cal_fail) r.note("cal_fail set in " + name), r.fail();
-      worst = std::isnan(time) || std::isnan(worst) ? NAN : std::max(worst, time);
     }
+  return worst;
+}
+
+int cold(const Context& c) {
+  Report& r = c.report;
+  print_registers(c, digital_base(c, true));
+  const double worst = cold_worst(c, c.options.number("offset-ppm", 0), true);
   r.note("from reset release with the enable up, DCO start-up included; lock held to the end of 100 us");
   r.figure("cold_lock_us", worst * 1e6, 3);
+  return 0;
+}
+
+// Cold lock over the DCO's place within a count of the calibration's gates: every DCO frequency
+// moved from -5000 to +5000 ppm in 100 ppm steps, which spans more than one count of the 64-cycle
+// search gate (0.94 %) and of the 150-cycle fine-range gates (0.4 %)
+const int place_steps = 100;
+const double place_spread_ppm = 5000;
+const double cold_limit = 25e-6;
+
+int coldplace(const Context& c) {
+  Report& r = c.report;
+  print_registers(c, digital_base(c, true));
+  double worst = -INFINITY, worst_offset = NAN;
+  int over = 0;
+  for (int step = 0; step <= place_steps; ++step) {
+    const double offset = -place_spread_ppm + 2 * place_spread_ppm * step / place_steps;
+    const double time = cold_worst(c, offset, false);
+    r.figure("cold_place_" + std::to_string(static_cast<int>(std::lround(offset))) + "_ppm_us", time * 1e6, 3);
+    if (std::isnan(time) || time > cold_limit) ++over;
+    if (!std::isnan(worst) && (std::isnan(time) || time > worst)) worst_offset = offset;
+    worst = std::isnan(time) || std::isnan(worst) ? NAN : std::max(worst, time);
+  }
+  r.note("worst of sixteen cold starts at each DCO place, from reset release, DCO start-up included");
+  r.figure("cold_place_tables", place_steps + 1, 0);
+  r.figure("cold_place_over_25us", over, 0);
+  r.figure("cold_place_worst_offset_ppm", worst_offset, 0);
+  r.figure("cold_place_worst_us", worst * 1e6, 3);
   return 0;
 }
 
@@ -1458,6 +1495,7 @@ int run_model(const std::vector<std::string>& arguments, std::ostream& out, std:
     else if (scenario == "bits") status = bits(context);
     else if (scenario == "relock") status = relock(context);
     else if (scenario == "cold") status = cold(context);
+    else if (scenario == "coldplace") status = coldplace(context);
     else if (scenario == "dropout") status = dropout(context);
     else if (scenario == "spread") status = spread(context);
     else if (scenario == "monitor") status = monitor(context);
