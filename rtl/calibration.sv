@@ -3,12 +3,11 @@
 // target for the current ratio. Two 150-cycle gates at the fine code's ends
 // then give the whole fine range in counts (span), from which the gains and
 // the two-point feed are scaled, and the loop starts from the fine code that
-// those two counts put at the target. The search runs again if the integral
-// then stays at an end or the loop stays unlocked for too long (a loop that
-// slips far outside its range pulls its integral nowhere), and cal_fail is
-// set after
-// FAILURES such searches, on a target out of reach, on a dead clk_mon, or on
-// VOIDS gates spoilt by dropouts.
+// those two counts put at the target, corrected for the fine curve's bow. The
+// search runs again if the integral then stays at an end or the loop stays
+// unlocked for too long (a loop that slips far outside its range pulls its
+// integral nowhere), and cal_fail is set after FAILURES such searches, on a
+// target out of reach, on a dead clk_mon, or on VOIDS gates spoilt by dropouts.
 module calibration #(
   parameter int SETTLE     = 15,
   parameter int STEP_GATE  = 150,
@@ -143,6 +142,17 @@ module calibration #(
     .done     (start_done)
   );
 
+  // Bow of the fine curve. The tank's capacitance, not its frequency, falls
+  // linearly with the code, so the code for the target sits above the straight
+  // line by 1.5 x (span / low) x x(1 - x) of the range, where x is the straight
+  // line's fraction and low is close to the target count of 250. 50 / 2^23 is
+  // 1.5 / (1023 x 246).
+  logic [1:0]  bow_step;
+  logic [27:0] bow_product;
+  logic [9:0]  bow;
+
+  assign bow = 10'(({5'd0, bow_product} * 33'd50) >> 23);
+
   // Sequence
   task automatic search_again();
     state     <= SETTLING;
@@ -176,6 +186,8 @@ module calibration #(
       feed_seen     <= 1'b0;
       start_seen    <= 1'b0;
       fine_start    <= 10'd512;
+      bow_step      <= '0;
+      bow_product   <= '0;
     end else if (restart) begin
       state    <= ALIVE;
       trial    <= SEARCH;
@@ -201,6 +213,7 @@ module calibration #(
             gain_seen    <= 1'b0;
             feed_seen    <= 1'b0;
             start_seen   <= 1'b1;
+            bow_step     <= '0;
           end else if (alive && !dropout) begin
             search_again();
           end else if (waited == 8'(ALIVE_WAIT)) begin
@@ -263,6 +276,7 @@ module calibration #(
                     gain_seen    <= 1'b0;
                     feed_seen    <= 1'b0;
                     start_seen   <= 1'b0;
+                    bow_step     <= '0;
                   end
               endcase
             end
@@ -278,9 +292,25 @@ module calibration #(
             feed_gain <= (feed_quotient > 24'hfffff) ? 20'hfffff : feed_quotient[19:0];
           end
           if (start_done) begin
-            start_seen <= 1'b1;
+            bow_step   <= 2'd1;
             fine_start <= (start_quotient > 24'd1023) ? 10'd1023 : start_quotient[9:0];
           end
+          case (bow_step)
+            2'd1: begin
+              bow_product <= 28'(fine_start * (10'd1023 - fine_start));
+              bow_step    <= 2'd2;
+            end
+            2'd2: begin
+              bow_product <= 28'(bow_product[19:0] * span);
+              bow_step    <= 2'd3;
+            end
+            2'd3: begin
+              fine_start <= (11'(fine_start) + 11'(bow) > 11'd1023) ? 10'd1023 : fine_start + bow;
+              start_seen <= 1'b1;
+              bow_step   <= 2'd0;
+            end
+            default: ;
+          endcase
           if (gain_seen && feed_seen && start_seen) begin
             state  <= RUNNING;
             scaled   <= 1'b1;

@@ -15,6 +15,8 @@ module loop_filter (
   input  logic               rst_n,
 
   input  logic               load,
+  input  logic               settle,
+  input  logic [21:0]        settle_value,
   input  logic               run,
   input  logic [3:0]         early,
 
@@ -26,6 +28,7 @@ module loop_filter (
 
   output logic [21:0]        integral,
   output logic               integral_at_end,
+  output logic signed [19:0] control,
   output logic [9:0]         fine
 );
 
@@ -121,11 +124,16 @@ module loop_filter (
       iir      <= $signed({4'b0, integral_preload}) <<< 8;
       fine     <= (integral_preload[21:12] == 10'h3ff) ? 10'h3ff
                                                        : integral_preload[21:12] + integral_preload[11];
+    end else if (settle) begin
+      integral <= settle_value;
+      iir      <= $signed({4'b0, settle_value}) <<< 8;
     end else if (run) begin
       integral <= integral_picked;
       iir      <= iir_picked;
       fine     <= fine_picked;
     end
+
+  assign control = iir[33:14];
 
   assign integral_at_end = (integral == '0) || (integral == INTEGRAL_TOP);
 

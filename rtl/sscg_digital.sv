@@ -42,7 +42,7 @@ module sscg_digital (
     DEPTH_DEFAULT,       // depth, 2^-16 of the fraction (-5000 ppm)
     HALF_PERIOD_DEFAULT, // half period, reference cycles (30 kHz)
     10'd86, 10'd76,      // kp, ki tracking
-    10'd112, 10'd256,    // kp, ki acquisition
+    10'd112, 10'd1023,   // kp, ki acquisition
     3'd4, 5'd8,          // IIR shift, dither shift
     16'd2047,            // monitor gate less one
     2'd0,                // monitor alignment

@@ -135,9 +135,15 @@ module sscg_logic (
   assign coarse = (fresh || !rst_sync_n) ? coarse_preload : coarse_held;
   assign fine   = (fresh || !rst_sync_n) ? fine_preload   : fine_filtered;
 
+  // Integral set from the first long swing, which ends acquisition
+  logic               swing_load;
+  logic [21:0]        swing_value;
+  logic signed [19:0] control;
+
   // Gear: acquisition ends after GEAR_REVERSALS sign reversals of the tap
-  // sum, each within GEAR_GAP cycles of the previous one. A realignment or a
-  // dropout resumes in the gear the loop was in.
+  // sum, each within GEAR_GAP cycles of the previous one, or when the first
+  // long swing has set the integral. A realignment or a dropout resumes in the
+  // gear the loop was in.
   localparam logic [3:0] GEAR_REVERSALS = 4'd8;
   localparam logic [4:0] GEAR_GAP       = 5'd16;
 
@@ -160,6 +166,8 @@ module sscg_logic (
       seen_sign     <= 1'b0;
       reversals     <= '0;
       gap           <= '0;
+    end else if (swing_load) begin
+      acquire <= 1'b0;
     end else if (run && acquire) begin
       if (tap_sum != 0) begin
         seen_sign     <= 1'b1;
@@ -176,6 +184,18 @@ module sscg_logic (
       if (reversal && reversals == GEAR_REVERSALS - 4'd1 && gap < GEAR_GAP)
         acquire <= 1'b0;
     end
+
+  // Frequency from the first long swing
+  swing_mean u_swing_mean (
+    .clk      (clk),
+    .rst_n    (rst_sync_n),
+    .clear    (idle || realign_request || frozen),
+    .active   (run && acquire),
+    .reversal (reversal),
+    .control  (control),
+    .load     (swing_load),
+    .value    (swing_value)
+  );
 
   // After a dropout the codes still hold the right frequency, and the loop
   // only has to slew out the phase error that the realignment leaves. The
@@ -223,6 +243,8 @@ module sscg_logic (
     .clk              (clk),
     .rst_n            (rst_sync_n),
     .load             (idle),
+    .settle           (swing_load),
+    .settle_value     (swing_value),
     .run              (run),
     .early            (early),
     .kp               (acquire ? kp_acquire : kp_track),
@@ -232,6 +254,7 @@ module sscg_logic (
     .integral_preload (integral_preload),
     .integral         (integral),
     .integral_at_end  (integral_at_end),
+    .control          (control),
     .fine             (fine_filtered)
   );
 

@@ -20,9 +20,9 @@ module tb_loop_filter;
   logic [9:0]        fine;
 
   loop_filter filter (
-    .clk(clk), .rst_n(rst_n), .load(load), .run(run), .early(taps),
+    .clk(clk), .rst_n(rst_n), .load(load), .settle(1'b0), .settle_value(22'd0), .run(run), .early(taps),
     .kp(kp), .ki(ki), .iir_shift(shift), .feed(feed), .integral_preload(preload),
-    .integral(integral), .integral_at_end(at_end), .fine(fine)
+    .integral(integral), .integral_at_end(at_end), .control(), .fine(fine)
   );
 
   // Old filter on the same inputs, compared after every clock edge

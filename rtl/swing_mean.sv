@@ -1,0 +1,85 @@
+// Frequency from the first long phase swing of acquisition. While the DCO is
+// off frequency the tap sum keeps one sign, the phase runs away and is pulled
+// back, and over a swing that ends as the sum reverses the mean of the filter's
+// control is the code at which the DCO runs at the target. The first swing of
+// at least SHORTEST cycles is divided out and loaded into the integral. A
+// shorter swing starts the count again from its reversal.
+module swing_mean #(
+  parameter int SHORTEST = 48,
+  parameter int LONGEST  = 1023
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               clear,
+  input  logic               active,
+  input  logic               reversal,
+  input  logic signed [19:0] control,
+  output logic               load,
+  output logic [21:0]        value
+);
+
+  // Control in 1/64 LSB, negative values counted as zero
+  localparam int SUM_BITS = 27;
+
+  logic [16:0]         sample;
+  logic [SUM_BITS-1:0] sum, quotient;
+  logic [9:0]          count;
+  logic                dividing, finished, divide_start, divide_done;
+
+  assign sample = (control < 0) ? '0 : (control > 20'sd65535) ? 17'd65535 : 17'(control);
+
+  serial_divide #(.WIDTH(SUM_BITS)) u_divide (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .start    (divide_start),
+    .dividend (sum + SUM_BITS'(count >> 1)),
+    .divisor  (SUM_BITS'(count)),
+    .quotient (quotient),
+    .done     (divide_done)
+  );
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      sum          <= '0;
+      count        <= '0;
+      dividing     <= 1'b0;
+      finished     <= 1'b0;
+      divide_start <= 1'b0;
+      load         <= 1'b0;
+      value        <= '0;
+    end else if (clear) begin
+      sum          <= '0;
+      count        <= '0;
+      dividing     <= 1'b0;
+      finished     <= 1'b0;
+      divide_start <= 1'b0;
+      load         <= 1'b0;
+    end else begin
+      divide_start <= 1'b0;
+      load         <= 1'b0;
+
+      // Division, then the load
+      if (dividing) begin
+        if (divide_done) begin
+          dividing <= 1'b0;
+          finished <= 1'b1;
+          load     <= 1'b1;
+          value    <= (quotient > SUM_BITS'(16'hffff)) ? 22'h3fffc0 : {quotient[15:0], 6'd0};
+        end
+
+      // Swing in progress
+      end else if (active && !finished) begin
+        if (reversal && count >= 10'(SHORTEST) && count != 10'(LONGEST)) begin
+          dividing     <= 1'b1;
+          divide_start <= 1'b1;
+        end else if (reversal) begin
+          sum   <= SUM_BITS'(sample);
+          count <= 10'd1;
+        end else if (count != 10'(LONGEST)) begin
+          sum   <= sum + SUM_BITS'(sample);
+          count <= count + 1'b1;
+        end
+      end
+    end
+
+endmodule
