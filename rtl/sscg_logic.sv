@@ -192,6 +192,7 @@ module sscg_logic (
     .clear    (idle || realign_request || frozen),
     .active   (run && acquire),
     .reversal (reversal),
+    .positive (tap_sum > 0),
     .control  (control),
     .load     (swing_load),
     .value    (swing_value)

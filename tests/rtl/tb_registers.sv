@@ -62,7 +62,7 @@ module tb_registers;
   logic [15:0] value;
   logic [23:0] peak;
   int          cycles, tops [$];
-  int          defaults [16] = '{0, 16'h0113, 16'haaab, 16'h00aa, 8738, 1000, 86, 76, 112, 256,
+  int          defaults [16] = '{0, 16'h0113, 16'haaab, 16'h00aa, 8738, 1000, 86, 76, 112, 1023,
                                  16'h0824, 2047, 32, 0, 16'h0020, 16'h0f0f};
 
   initial begin

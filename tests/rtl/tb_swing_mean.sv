@@ -1,4 +1,4 @@
-// Swing mean: the mean of a known swing, a short swing that starts the count again, one load only
+// Swing mean: the mean of a known swing, a short first swing, a stretch that must end turning the sum the same way, one load only
 `timescale 1ns/1ps
 
 module tb_swing_mean;
@@ -8,24 +8,25 @@ module tb_swing_mean;
   always #8.333 clk = !clk;
   `include "check.svh"
 
-  logic               clear = 1, active = 0, reversal = 0;
+  logic               clear = 1, active = 0, reversal = 0, positive = 0;
   logic signed [19:0] control = 0;
   logic               load;
   logic [21:0]        value;
   int                 loads = 0;
 
   swing_mean dut (
-    .clk(clk), .rst_n(rst_n), .clear(clear), .active(active), .reversal(reversal),
+    .clk(clk), .rst_n(rst_n), .clear(clear), .active(active), .reversal(reversal), .positive(positive),
     .control(control), .load(load), .value(value)
   );
 
   always @(negedge clk) if (load) loads++;
 
   // One cycle of the swing: control in LSB, and whether the sum reverses
-  task automatic step(input real lsb, input bit reverse);
+  task automatic step(input real lsb, input bit reverse, input bit turns_positive = 0);
     @(negedge clk);
     control  = 20'(int'(lsb * 64));
     reversal = reverse;
+    positive = turns_positive;
     active   = 1;
   endtask
 
@@ -62,20 +63,25 @@ module tb_swing_mean;
     repeat (40) @(posedge clk);
     check(loads == 1, "no second load before clear");
 
-    // A short swing starts the count again from its reversal
+    // A short first swing starts the count again at its reversal, and the stretch runs on through a
+    // reversal the other way to the next one that turns the sum the same way
     clear  = 1;
     active = 0;
     @(negedge clk);
     clear = 0;
     loads = 0;
     for (int n = 0; n < 20; n++) step(100, 0);
-    step(700, 1);
-    for (int n = 0; n < 59; n++) step(n == 58 ? 700 : n % 2 ? 710 : 690, 0);
-    step(0, 1);
+    step(700, 1, 1);
+    for (int n = 0; n < 29; n++) step(n % 2 ? 710 : 690, 0);
+    step(700, 1, 0);
+    for (int n = 0; n < 29; n++) step(n % 2 ? 690 : 710, 0);
+    step(700, 1, 0);
+    for (int n = 0; n < 39; n++) step(700, 0);
+    check(loads == 0, "no load on a reversal that turns the sum the other way");
+    step(0, 1, 1);
     wait_load(got);
-    check(loads == 1, "the swing after the short one is loaded");
-    check(got == 22'(int'(700.0 * 4096)),
-          $sformatf("mean of the second swing, got %0.3f", got / 4096.0));
+    check(loads == 1, "the stretch after the short swing is loaded");
+    check(got == 22'(int'(700.0 * 4096)), $sformatf("mean of the stretch, got %0.3f", got / 4096.0));
 
     // A negative control counts as zero
     clear  = 1;
