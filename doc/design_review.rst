@@ -550,6 +550,29 @@ for the DCO's layout.
      - Open (``sscg:spec:jitter``). The DCO noise bench now fits the tail's low-passed noise without a
        negative term (schematic, dco_isf bench at tt, ss and ff).
 
+Later finds
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - high
+     - Cold lock over 25 µs at many DCO places within a count.
+     - Start code with the bow, acquisition by the first swing's mean.
+     - ``cold_lock_place`` (model bench, 101 places).
+   * - L2
+     - high
+     - The model started the DCO from 0.2 µs placeholders.
+     - Start-up deck in the model bench, tank noise as its disturbance.
+     - ``dco_startup`` (model bench).
+
 The review also passed on smaller finds. The stagger bench reused two clock measures without resetting them;
 they now have names of their own, are reset before each use, and a missing clock edge is counted, with no
 figure moved at the six points (schematic, ``runs/stagger-corners-reset.txt``) and known-answer tests in
