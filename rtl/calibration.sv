@@ -11,7 +11,7 @@
 module calibration #(
   parameter int SETTLE     = 15,
   parameter int STEP_GATE  = 150,
-  parameter int ALIVE_WAIT = 255,
+  parameter int ALIVE_WAIT = 480,
   parameter int REACH      = 2,
   parameter int MIN_SPAN   = 4,
   parameter int END_LIMIT  = 1024,
@@ -61,7 +61,7 @@ module calibration #(
 
   state_t      state;
   trial_t      trial;
-  logic [7:0]  waited;
+  logic [8:0]  waited;
   logic [2:0]  bit_index;
   logic [5:0]  kept;
   logic [9:0]  fine_start;
@@ -216,14 +216,14 @@ module calibration #(
             bow_step     <= '0;
           end else if (alive && !dropout) begin
             search_again();
-          end else if (waited == 8'(ALIVE_WAIT)) begin
+          end else if (waited == 9'(ALIVE_WAIT)) begin
             state <= FAILED;
           end else begin
             waited <= waited + 1'b1;
           end
 
         SETTLING:
-          if (waited < 8'(SETTLE)) begin
+          if (waited < 9'(SETTLE)) begin
             waited <= waited + 1'b1;
           end else if (!monitor_busy && !dropout) begin
             state         <= MEASURING;

@@ -175,7 +175,7 @@ The search is a successive approximation from the MSB with the fine code at 512.
 
 The two step gates give the fine range in counts (span, about 18 at 112 kHz a step). The loop starts from the fine code that puts the target between the two counts, (target − low) × 1023 / span. One count of a 150-cycle gate is about 57 codes, so the start is within about that of the final code. In tb_digital, starting at mid-range took 37.8 µs to lock against 20.8 µs from the interpolated code, both with an earlier lock detector that judged fixed windows. The gains in force are the registers times gain reference / span, so a DCO with a small fine step gets proportionally larger gains, in steps well under 10 %. The feed scale is 613800 / span, in 2^-24 of the fraction offset per 1/64 LSB of feed.
 
-The search runs again when the integral stays at an end for 1024 cycles or the loop stays unlocked for 2048 cycles. The second rule is needed because a loop far outside its range slips, its tap sum averages to zero, and its integral goes nowhere near an end. After the third search cal_fail is set. cal_fail is also set when clk_mon is not alive within 255 cycles of reset, when a count does not come back within 64 cycles of its gate (clk_mon stopped), when the fine range is under 4 counts, and after 15 void gates. A void gate (one that overlapped a dropout) starts the search again from its first trial. While cal_fail is up the loop is held (start low), so lock is never claimed. Writing CONTROL bit 2 starts again.
+The search runs again when the integral stays at an end for 1024 cycles or the loop stays unlocked for 2048 cycles. The second rule is needed because a loop far outside its range slips, its tap sum averages to zero, and its integral goes nowhere near an end. After the third search cal_fail is set. cal_fail is also set when clk_mon is not alive within 480 cycles (8 µs) of reset, about twice the slowest DCO start-up, when a count does not come back within 64 cycles of its gate (clk_mon stopped), when the fine range is under 4 counts, and after 15 void gates. A void gate (one that overlapped a dropout) starts the search again from its first trial. While cal_fail is up the loop is held (start low), so lock is never claimed. Writing CONTROL bit 2 starts again.
 
 ## Triangle and two-point feed
 
