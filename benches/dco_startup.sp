@@ -185,5 +185,6 @@ if started and settled
     echo "critical_share_pct = $&critical_share_pct"
   end
 end
+rusage time
 .endc
 .end
