@@ -919,7 +919,8 @@ void parameter_writer() {
   near(tt.get("saff_threshold_ps"), -43.095, 1e-3, "SAFF threshold on the divider's tap edge, a lead");
   check(!tt.placeholder("saff_threshold_ps"), "the SAFF threshold is measured");
   near(tt.get("clk_int_duty"), 0.495063, 1e-6, "clk_int duty from per cent");
-  near(tt.get("dco_startup_ns"), 192.2148, 1e-3, "DCO start-up in ns");
+  near(tt.get("dco_startup_ns"), 2395.38 - 156.501, 0.01, "DCO start-up from the supply ramp less the bias's, in ns");
+  check(!tt.placeholder("dco_startup_ns"), "the DCO start-up is measured");
   near(tt.get("f_c32_1023"), 1.64307, 1e-6, "a measured band end in GHz");
   const double low = std::pow(1.58311, -2), band0 = std::pow(1.44853, -2);
   near(tt.get("f_c16_512"), 1 / std::sqrt(band0 + (low - band0) * 16 / 32), 1e-5, "band 16 interpolated in 1/f^2");
@@ -946,6 +947,19 @@ void parameter_writer() {
   check(write_params("tt", work + "/garbled", placeholders, work + ".bad.params") != 0, "a garbled figure fails");
   copy_figures(work + "/missing", "", "delay_ref_rise = 2.181568e-10\n", "");
   check(write_params("tt", work + "/missing", placeholders, work + ".bad.params") != 0, "a missing figure fails");
+  copy_figures(work + "/no_startup", "dco_startup");
+  check(write_params("tt", work + "/no_startup", placeholders, work + ".bad.params") != 0,
+        "a start-up bench that did not run fails, as there is no placeholder");
+  check(std::system(("MODEL_DECKS=partial scripts/model-params tt " + work + "/no_startup " + placeholders + " " + work +
+                     ".partial.params > /dev/null 2>&1").c_str()) == 0,
+        "the loop bench's partial run is written without the start-up bench");
+  check(Params::read(work + ".partial.params").placeholder("dco_startup_ns"), "and marks its start-up a placeholder");
+  copy_figures(work + "/unsettled", "", "startup_ns = 2395.38\n", "");
+  check(write_params("tt", work + "/unsettled", placeholders, work + ".bad.params") != 0,
+        "a start-up bench that printed no start-up time fails");
+  copy_figures(work + "/early", "", "startup_ns = 2395.38", "startup_ns = 150");
+  check(write_params("tt", work + "/early", placeholders, work + ".bad.params") != 0,
+        "a DCO start-up before the bias's fails");
   copy_figures(work + "/no_saff", "saff");
   check(write_params("tt", work + "/no_saff", placeholders, work + ".bad.params") != 0, "a bench that did not run fails");
   copy_figures(work + "/repeat", "", "tres_10ps = 3.44658E-10", "tres_10ps = 3.44658E-10\ntres_10ps = 4.1E-10");
