@@ -153,6 +153,7 @@ Stage one runs the block decks one after another through scripts/run-deck, so ea
 |---|---|
 | dco_bands, or dco_tuning where it is missing | f_c<k>_<fine>, the fine curve (the band dco_bands sweeps in fine steps, its nearest_coarse), range_low_ghz, range_high_ghz and band_overlap_mhz |
 | bias | bias_startup_ns |
+| dco_startup | dco_startup_ns, its start-up from the supply ramp less bias_startup_ns, and the bench's own figure dco_startup_us |
 | cml2cmos | clk_int_duty |
 | refbuf, run again with the loop bench's 100 ps ref_in edge (refbuf_loop_edge) | refbuf_delay_ps, refbuf_logic_delay_ps, from the second run |
 | saff | saff_delay_ps |
@@ -160,7 +161,7 @@ Stage one runs the block decks one after another through scripts/run-deck, so ea
 | dco_isf | dco_white_fm and dco_flicker_fm (its a_white and a_flicker) |
 | noise_refbuf, noise_saff, noise_divider | refbuf_jitter_fs, saff_jitter_fs, divider_jitter_fs |
 
-The dco_startup deck takes four to five minutes and only feeds the cold start, so dco_startup_ns comes from the placeholder file (the deck's schematic figures) until it does. The divider's counts are left to the divider bench, which checks them at every corner and both temperature ends.
+The dco_startup deck times the DCO from the start of its supply ramp, so its figure holds the bias block's start-up too. The model adds bias_startup_ns and dco_startup_ns, so the writer takes the bias bench's start-up off the deck's figure, and a deck that printed no start-up (a tank that did not start or a swing that did not settle) stops the bench. In the loop bench's partial run the key is a labelled placeholder of 0, because tenstep does not start the DCO from rest. The divider's counts are left to the divider bench, which checks them at every corner and both temperature ends.
 
 ngspice prints a .meas result whose name has 20 characters or more against its `=` sign (`delay_clk_logic_rise=  4.7e-10`). run-deck's reader skips such lines, so the model bench reads them from the deck's log itself.
 
@@ -248,7 +249,7 @@ The lock rise of the whole run with the product's lock detector comes from `whol
 | parameter failures | a missing key, a word for a number, a line without a value, inf, a key given twice, trailing text and a missing file each fail, and the program exits non-zero |
 | bit use | no violation in 800 cycles spreading off and on, and a repeated bit is counted. A probe's exchange of two bits, one or two counts apart, is counted as an exchange, while two flipped equal bits, a single flipped bit and two exchanges three counts apart are violations |
 | worst bandwidth | of 0.52, 1.3, 0.9 and 1.95 MHz the worst is 1.95 in either order, of three low ones the lowest in either order, and a nan case or no case gives nan |
-| parameter writer | the typical figures give the refbuf delays (one from a long .meas name), SAFF resolution, the SAFF threshold from its deck on the divider's edge, clk_int duty, DCO start-up and band 16 interpolated in 1/f², placeholders stay marked and ss takes its own; a refbuf run without its second run at the loop bench's edge, a saff run without its deck on the divider's edge, a threshold bracket wider than 2 ps or turned round, a garbled figure, a missing figure, a bench that did not run, a repeated figure that disagrees, an unmarked placeholder and a missing placeholder file each fail |
+| parameter writer | the typical figures give the refbuf delays (one from a long .meas name), SAFF resolution, the SAFF threshold from its deck on the divider's edge, clk_int duty, the DCO's start-up less the bias's and band 16 interpolated in 1/f², placeholders stay marked and ss takes its own, and the loop bench's partial run marks the start-up a placeholder; a start-up bench that did not run, printed no start-up time or started before the bias, a refbuf run without its second run at the loop bench's edge, a saff run without its deck on the divider's edge, a threshold bracket wider than 2 ps or turned round, a garbled figure, a missing figure, a bench that did not run, a repeated figure that disagrees, an unmarked placeholder and a missing placeholder file each fail |
 | start in lock | a reference 250 ps late is the start edge 250 ps earlier, the chosen delay's start drift is within 1 ps a cycle and tenstep repeats it, a DCO 40 ps later gives a delay 40 ps later within 10 ps modulo a DCO period, tap 0 released a DCO period later puts its first edge a period later within 1 ps, and no start edge, a garbled or zero drift rule, a rule that no delay meets and a release spread without a release each fail |
 | step correction | a DCO that falls behind 6 ps a cycle from the step on gives 60 ps over ten cycles within 0.2 ps, −60 ps the other way and 30 ps over five; a nan edge, too few cycles, a clock that stops and no clock each fail |
 | triangle error | a DCO 100 ppm fast on the ideal triangle reads 100 ppm, eight cycles 300 ppm fast read 75 ppm in a 32-cycle window, the ideal reads 0; a nan phase and a record shorter than the window fail |
