@@ -146,11 +146,31 @@ benches/dco_fine_steps.sp runs coarse 37 at both sides of the rollovers of bits 
 Note that three different rollovers read exactly the same step, and the other two share another value. The measure resolves about 2 ps over its 50 cycles, which is 0.15 LSB, so these figures show that no rollover is short by the 0.33 LSB of the shared-driver bank, but not how even the steps are below that resolution. A finer check needs longer windows or the mismatch bench's method.
 
 
+### Start-up
+
+benches/dco_startup.sp ramps every supply from 0 in 100 ns with the real bias block enabled, at coarse 32 and fine 512 and with the buffer and its PHY load, and times the differential swing to 90 % of its final value from the start of the ramp. The tank's own thermal noise is injected as seeded gaussian kicks with the power of 4kT/Rp of the coil's loss, so the swing grows from the noise floor (about 40 µV rms) as it would on silicon. The run goes on until the swing has settled, and prints no start-up time when the tank has not started or has not settled by 8 µs.
+
+| Corner | Temperature | Start-up (µs) | Under critical (µs) | Tail at critical (mA) | Final tail (mA) | Final swing (V pp) | CPU (s) | Run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 27 °C | 2.40 | 1.19 | 0.65 | 2.20 | 1.400 | 284 | schematic, dco_startup |
+| tt | -40 °C | 2.49 | 1.21 | 0.38 | 1.75 | 1.516 | 363 | schematic, dco_startup |
+| tt | 125 °C | 2.43 | 1.24 | 1.16 | 2.75 | 1.242 | 305 | schematic, dco_startup |
+| ss | -40 °C | 3.05 | 1.70 | 0.51 | 1.37 | 0.872 | 411 | schematic, dco_startup |
+| ss | 125 °C | 3.18 | 1.99 | 1.49 | 2.18 | 0.619 | 343 | schematic, dco_startup |
+| ff | -40 °C | 1.72 | 0.84 | 0.25 | 2.27 | 2.230 | 987 | schematic, dco_startup |
+| ff | 125 °C | 1.70 | 0.79 | 0.86 | 3.60 | 2.065 | 341 | schematic, dco_startup |
+
+Most of the start-up is the tail filter. The MIM from the tail gate to vdd carries the gate up with the supply, so the tail is off at the end of the ramp, and the 200 kΩ then pulls the gate down towards the mirror's level with the filter's time constant. Until the tail current reaches the critical value the tank loses energy and the swing stays at the noise floor. The deck finds that moment from the kicks: between two kicks the tank rings freely, so the swing late in the interval against early in it says whether the tank loses or gains. The tank crosses critical 0.79 to 1.99 µs after the ramp starts, which is 46 to 63 % of the start-up (about half at tt and ff, 56 and 63 % at ss). The worst case, 3.18 µs at ss and 125 °C, is within the 4 µs start-up budget of the cold-lock row.
+
+The rest is not mostly exponential growth. In a hand run of the same deck at tt (40 ps step, 6 µs record) the swing went from 0.7 mV at 1.0 µs to 0.6 V at 1.43 µs, so it grows from the noise floor to limiting within about 0.25 µs of crossing critical. After that the swing follows the tail current, which still rises with the same time constant from about 1 mA to its final 2.2 mA, and reaching 90 % of the final swing takes another microsecond. The filter therefore sets both parts, and the start-up follows its time constant rather than the noise floor. The pole sits below 1 MHz to keep the bias noise from 1 to 100 MHz off the tail (see the failure note on the tail bias noise), so a shorter start-up through a faster filter would cost that filtering.
+
+
 ## Caveats
 
 - At the slow corner and 125 °C the swing at the low coarse codes is only 0.30 V peak to peak differential (see the failure note on the slow-hot swing). A fixed mirror ratio cannot serve both that corner and the device limit at the cold fast corner, so an amplitude loop or a bias that tracks the coil's loss is still needed.
 - The fast corner at 125 °C draws 7.3 mW against the DCO's 6 mW budget.
-- The start-up bench (benches/dco_startup.sp) now starts the bias block with the supply and runs for 2 µs, because the tail filter's time constant is 0.36 µs. It has not been run on this version, so no start-up time is given.
+- The start-up bench stops at the first 0.5 µs mark where the swing has moved by less than 2 % over the last 0.5 µs, while the swing still creeps up with the tail current. At tt it read 2.40 µs and 1.400 V against 2.44 µs and 1.414 V from the hand run above, so its start-up times are about 2 % early, and more where the swing creeps faster (ss, 125 °C).
+- The start-up bench takes 4.7 to 6.9 CPU-minutes at tt and ss, but 16.5 at ff and -40 °C, the model bench's fast corner, where the 2.2 V swing takes about three times the Newton iterations a step.
 - The band bench's figures are timed before the swing has settled and sit up to 6.7 MHz from the settled frequency (see the failure note on the band bench's unsettled tank).
 - The band bench takes 10 to 14 CPU-minutes a corner on a loaded machine, over its target of about 6. Each of its 222 runs costs about 0.7 s to rebuild the circuit and about 2.9 s for the 6 ns transient at 50 steps a cycle, and neither the rebuild (a transient that follows another starts from the wrong state) nor the run length (the window ends at cycle 7) can go without changing what the bench measures.
 - The coarse side resistors are 300 µm of high_po each, about 38 mm of poly for the 126 of them, against 5 mm of xhigh_po before. The kit's model puts the poly's capacitance at the two ends, but on silicon it is spread along a line whose RC product is about 3 ns. By our estimate an open side then sees about 75 kΩ at 1.6 GHz instead of 300 kΩ, which would take about 12 % of the coil's loss with every unit open rather than 3 %. The layout should keep the poly near the switch short (for example a short first section), and the extracted run should split each resistor into sections.
