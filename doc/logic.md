@@ -157,23 +157,23 @@ Status from clk reaches pclk a few cycles late and stays at its last value while
 
 ## Cold lock
 
-After reset the calibration waits for the clk_mon-alive flag, then searches the coarse code, measures the fine range, scales the gains and the feed, and starts the loop. The figures below are from tb_digital (behavioural DCO with the typical corner's steps, 112 kHz fine and 4.9 MHz coarse, no device noise).
+After reset the calibration waits for the clk_mon-alive flag, then searches the coarse code, measures the fine range, scales the gains and the feed, and starts the loop in the acquisition gear. The budget below is one cold start of the model at ss (parameter file from tests/cases with the start-up deck's 3.02 µs for the DCO after the bias, start phase 0, spreading on).
 
 | Step | Cycles | µs |
 |---|---|---|
-| reset release and clk_mon alive | 9 | 0.15 |
-| six search trials: settle 16, gate start 2, gate 64, count back about 7 | 6 × 89 | 8.9 |
-| fine range: fine at 0 and at 1023, 150-cycle gates | 2 × 176 | 5.9 |
-| gain, feed and start-code division | 27 | 0.45 |
-| release of the four taps | 5 | 0.08 |
-| acquisition, gear step-down and the first passing lock window | 65 | 1.1 |
-| total | | 16.5 |
+| bias and DCO start-up, from reset release | 191 | 3.18 |
+| clk_mon alive, settling of the first trial | 25 | 0.42 |
+| six search trials: settle 16, gate start 2, gate 64, count back about 7 | 6 × 89 | 8.87 |
+| fine range: fine at 0 and at 1023, 150-cycle gates | 2 × 163 | 5.42 |
+| count back, gain, feed and start-code division, bow, release of the four taps | 36 | 0.60 |
+| acquisition, the first swing's mean, tracking and the first passing lock window | 185 | 3.08 |
+| total | | 21.57 |
 
-tb_band_search gave 16.5 and 17.3 µs with the bands 4 % high and 4 % low, and 20.3 µs with a 2.5 MHz coarse step and a 70 kHz fine step. The search and the fine-range gates take 15 µs of it against 13.4 µs in the cold-lock budget of the architecture (Budgets), because each trial spends about 9 cycles on the gate's synchronisers and the handshake of its count.
+The first five steps take 18.5 µs at ss (17.7 µs at tt and 17.0 µs at ff, where the DCO starts sooner), and they hardly depend on the DCO's frequency. The last step does, because it depends on how far the start code is from the code for the target. Over the DCO's place within a count (every DCO frequency moved by -5000 to +5000 ppm in 100 ppm steps, sixteen cold starts at each) it takes 3 to 6 µs, and the row `cold_lock_place` holds the worst of the 101 places to 25 µs. The search and the fine-range gates take 14.3 µs against 13.4 µs in the cold-lock budget of the architecture (Budgets), because each trial spends about 9 cycles on the gate's synchronisers and the handshake of its count.
 
 The search is a successive approximation from the MSB with the fine code at 512. A trial keeps its bit when the 64-cycle count is not above the target, (26 + ratio) × 4, about 106.7. One count is 0.94 %, so the result lands within about one count of the target, and the fine range absorbs the rest. If every bit was kept, the count at code 63 is checked, and if every bit was cleared code 0 is measured. A count more than two counts beyond the target there means the target is out of reach, and cal_fail is set.
 
-The two step gates give the fine range in counts (span, about 18 at 112 kHz a step). The loop starts from the fine code that puts the target between the two counts, (target − low) × 1023 / span. One count of a 150-cycle gate is about 57 codes, so the start is within about that of the final code. In tb_digital, starting at mid-range took 37.8 µs to lock against 20.8 µs from the interpolated code, both with an earlier lock detector that judged fixed windows. The gains in force are the registers times gain reference / span, so a DCO with a small fine step gets proportionally larger gains, in steps well under 10 %. The feed scale is 613800 / span, in 2^-24 of the fraction offset per 1/64 LSB of feed.
+The two step gates give the fine range in counts (span, about 18 at 112 kHz a step). The straight line through the two counts gives the code (target − low) × 1023 / span. The tank's capacitance, not its frequency, falls linearly with the code, so the code for the target sits above that line, by 1.5 × span / low × x(1 − x) of the range at the line's fraction x, about 28 codes at mid-range. The calibration adds that bow, with low taken as 246 counts, in three cycles after the division. The start is then off by the counts' quantization alone. One count of a 150-cycle gate is about 57 codes, so the start can be that far from the final code, plus up to 6 % of the distance from fine 0 for the span's own count. The acquisition gear with swing_mean takes the loop from there (Tap sum and loop filter). The gains in force are the registers times gain reference / span, so a DCO with a small fine step gets proportionally larger gains, in steps well under 10 %. The feed scale is 613800 / span, in 2^-24 of the fraction offset per 1/64 LSB of feed.
 
 The search runs again when the integral stays at an end for 1024 cycles or the loop stays unlocked for 2048 cycles. The second rule is needed because a loop far outside its range slips, its tap sum averages to zero, and its integral goes nowhere near an end. After the third search cal_fail is set. cal_fail is also set when clk_mon is not alive within 480 cycles (8 µs) of reset, about twice the slowest DCO start-up, when a count does not come back within 64 cycles of its gate (clk_mon stopped), when the fine range is under 4 counts, and after 15 void gates. A void gate (one that overlapped a dropout) starts the search again from its first trial. While cal_fail is up the loop is held (start low), so lock is never claimed. Writing CONTROL bit 2 starts again.
 

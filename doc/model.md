@@ -46,6 +46,7 @@ The reference can drop out for a time (no ref_in edges, so clk stops while the d
 | Scenario | What it runs | Row |
 |---|---|---|
 | cold | cold start at eight start phases (DCO phase k/8 and start time k/8 of a reference period later), spreading on and off, 100 µs; the time from reset release to the reference edge from which lock stays high for at least 600 cycles | cold_lock_us, the worst of the sixteen |
+| coldplace | the sixteen cold starts at each of 101 DCO places, every frequency of the tuning table moved by -5000 to +5000 ppm in 100 ppm steps, which spans more than a count of the search gate (0.94 %) and of the fine-range gates (0.4 %) | cold_place_worst_us, the worst of the 1616, and cold_place_over_25us, the places whose worst is over 25 µs |
 | dropout | 10 µs reference dropout after 4500 + 500 k cycles, k = 0 to 3, spreading on and off; timed from the reference's return by the relock rule below | relock_us, the worst of the eight |
 | spread | spreading on, the feed gain in force scaled by 0.8, 1.2 and 1.0 once the calibration sets it; ten periods from the first triangle top after lock | triangle_error_ppm (worst of 0.8 and 1.2), ppr_db (1.0) |
 | monitor | spreading off, a host gate of 2048 cycles at 30 µs, four start phases | monitor_error_pct |
@@ -209,6 +210,7 @@ Background gain calibration is not built (Loop logic, Background gain calibratio
 | relock_bandwidth_spread_pct, relock_jitter_spread_pct | relock over the eight delay-line states |
 
 | cold_lock_us, relock_us, triangle_error_ppm, ppr_db, monitor_error_pct | the digital scenarios, see Digital top |
+| cold_lock_place_us, cold_lock_place_over_25us | coldplace, cold lock over the DCO's place within a count |
 
 Every model row is preceded by a `#` line that lists the placeholder keys it depends on, and says so when the loop's band is an interpolated one. A digital row that is missing, or whose scenario fails, is printed as nan and the bench then ends with exit status 1. The model exits with status 3 when its run ended with every figure printed but some not finite, and 1 on a failed check or an error. A relock that the dropout scenario could not time within its record (status 3, relock_us = nan) is the one case printed as nan without failing the bench, so signoff judges that row alone as missing while the other rows still count.
 
@@ -327,15 +329,16 @@ Each tap used each modulator bit exactly once: 0 violations in 23,956 captures a
 
 ### Digital top at the three corners
 
-From runs/model/run-rows with the logic at its reset values of attempt 7 (no register written with spreading on), on the schematic parameter files of tests/cases/model (model, tt's band values placeholders, runs/model/attempt-7.md and relock-e5.md):
+The cold rows are from the present logic (acquisition by the first swing's mean, start code with the bow) on the schematic parameter files of tests/cases/model with dco_startup_ns set to the start-up deck's figures less the bias's (2.24, 3.02 and 1.58 µs). The triangle, peak power reduction and monitor rows are from the present logic on the same files as they stand. The relock rows are from runs/model/run-rows with the logic at its reset values of attempt 7 (model, tt's band values placeholders, runs/model/attempt-7.md and relock-e5.md).
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| cold_lock_us (worst of sixteen) | 21.0 | 22.5 | 20.5 | 25 |
+| cold_lock_us (worst of sixteen) | 22.1 | 22.7 | 21.5 | 25 |
+| cold_place_worst_us (worst of 101 places) | 23.5 | 24.3 | 21.7 | 25 |
 | relock_us (worst of eight) | no figure, 2 of 8 cases settle | no figure, 2 of 8 | no figure, 2 of 8 | 3 |
-| triangle_error_ppm (feed 20 % low and high) | 236.4 | 246.6 | 221.0 | 500 |
-| ppr_db | 15.83 | 15.89 | 15.83 | 10, 15 stretch |
-| monitor_error_pct | 0.0098 | 0.0098 | 0.0195 | 0.05 |
+| triangle_error_ppm (feed 20 % low and high) | 252.2 | 243.6 | 194.8 | 500 |
+| ppr_db | 15.98 | 15.94 | 15.91 | 10, 15 stretch |
+| monitor_error_pct | 0.0098 | 0.0098 | 0.0196 | 0.05 |
 | relock_bandwidth_spread_pct (core, eight release states) | 1.08 | 2.01 | 2.27 | 5 |
 | relock_jitter_spread_pct (core, 80,000 cycles) | 2.56 | 2.10 | 1.24 | 5 |
 
