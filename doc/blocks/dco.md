@@ -162,7 +162,7 @@ benches/dco_startup.sp ramps every supply from 0 in 100 ns with the real bias bl
 
 Most of the start-up is the tail filter. The MIM from the tail gate to vdd carries the gate up with the supply, so the tail is off at the end of the ramp, and the 200 kΩ then pulls the gate down towards the mirror's level with the filter's time constant. Until the tail current reaches the critical value the tank loses energy and the swing stays at the noise floor. The deck finds that moment from the kicks: between two kicks the tank rings freely, so the swing late in the interval against early in it says whether the tank loses or gains. The tank crosses critical 0.79 to 1.99 µs after the ramp starts, which is 46 to 63 % of the start-up (about half at tt and ff, 56 and 63 % at ss). The worst case, 3.18 µs at ss and 125 °C, is within the 4 µs start-up budget of the cold-lock row.
 
-The rest is not mostly exponential growth. In a hand run of the same deck at tt (40 ps step, 6 µs record) the swing went from 0.7 mV at 1.0 µs to 0.6 V at 1.43 µs, so it grows from the noise floor to limiting within about 0.25 µs of crossing critical. After that the swing follows the tail current, which still rises with the same time constant from about 1 mA to its final 2.2 mA, and reaching 90 % of the final swing takes another microsecond. The filter therefore sets both parts, and the start-up follows its time constant rather than the noise floor. The pole sits below 1 MHz to keep the bias noise from 1 to 100 MHz off the tail (see the failure note on the tail bias noise), so a shorter start-up through a faster filter would cost that filtering. A 50 kΩ resistor would start the tank in 0.94 µs at ss and 125 °C but raise the pole to about 1.4 MHz, and the MIM's plate on vss would start it during the ramp but put supply ripple straight onto the tail's gate. The filter is therefore kept, and the logic's acquisition makes room for the start-up in the cold-lock budget (Loop logic, Cold lock).
+The rest is not mostly exponential growth. In a hand run of the same deck at tt (40 ps step, 6 µs record) the swing went from 0.7 mV at 1.0 µs to 0.6 V at 1.43 µs, so it grows from the noise floor to limiting within about 0.25 µs of crossing critical. After that the swing follows the tail current, which still rises with the same time constant from about 1 mA to its final 2.2 mA, and reaching 90 % of the final swing takes another microsecond. The filter therefore sets both parts, and the start-up follows its time constant rather than the noise floor. The pole sits below 1 MHz to keep the bias noise from 1 to 100 MHz off the tail (see the failure note on the tail bias noise), so a shorter start-up through a faster filter would cost that filtering. In hand runs of the deck with the cell changed (schematic, not kept), a 50 kΩ resistor started the tank in 0.94 µs at ss and 125 °C but raises the pole to about 1.4 MHz, and the MIM's plate on vss started it during the ramp but puts supply ripple straight onto the tail's gate. The filter is therefore kept, and the logic's acquisition makes room for the start-up in the cold-lock budget (Loop logic, Cold lock).
 
 
 ## Caveats
