@@ -2,14 +2,16 @@
 // off frequency the tap sum keeps one sign, the phase runs away and is pulled
 // back, and over a stretch that ends where it began the mean of the filter's
 // control is the code at which the DCO runs at the target. The first stretch
-// runs from the release to the first reversal of the sum, and counts if it is
-// at least SHORTEST cycles long. Otherwise the count starts again at that
-// reversal and runs through any number of reversals to the first one, at least
-// SHORTEST cycles on, that turns the sum the same way, so that the stretch
-// starts and ends on the same side of the detector's dead zone. The mean is
-// divided out and loaded into the integral.
+// runs from the release to the first reversal of the sum. The release leaves
+// the phase up to about a nanosecond from where the sum reverses, so that
+// stretch counts only if it is at least SHORTEST_FIRST cycles long. Otherwise
+// the count starts again at that reversal and runs through any number of
+// reversals to the first one, at least SHORTEST cycles on, that turns the sum
+// the same way, so that the stretch starts and ends on the same side of the
+// detector's dead zone. The mean is divided out and loaded into the integral.
 module swing_mean #(
   parameter int SHORTEST = 48,
+  parameter int SHORTEST_FIRST = 128,
   parameter int LONGEST  = 1023
 ) (
   input  logic               clk,
@@ -78,8 +80,9 @@ module swing_mean #(
 
       // Stretch in progress
       end else if (active && !finished) begin
-        if (reversal && count >= 10'(SHORTEST) && count != 10'(LONGEST)
-            && (!from_reversal || positive == start_positive)) begin
+        if (reversal && count != 10'(LONGEST)
+            && (from_reversal ? count >= 10'(SHORTEST) && positive == start_positive
+                              : count >= 10'(SHORTEST_FIRST))) begin
           dividing     <= 1'b1;
           divide_start <= 1'b1;
         end else if (reversal && (!from_reversal || count == 10'(LONGEST))) begin

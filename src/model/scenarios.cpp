@@ -1351,8 +1351,10 @@ int dropout(const Context& c) {
 
 // Triangle tracking over ten periods from the first top after lock, with the feed gain 20 % low
 // and high once calibrated, against the ideal triangle; peak power reduction of the calibrated run
+// The triangle starts with the loop, up to about 1,130 cycles after reset once the DCO's start-up is
+// counted, and the first top after lock comes a period later, so the lead is 3,600 cycles
 const int triangle_periods = 10;
-const int triangle_lead = 3000;
+const int triangle_lead = 3600;
 
 int spread(const Context& c) {
   Report& r = c.report;

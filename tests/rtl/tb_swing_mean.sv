@@ -1,4 +1,4 @@
-// Swing mean: the mean of a known swing, a short first swing, a stretch that must end turning the sum the same way, one load only
+// Swing mean: the mean of a long first swing, a first swing under 128 cycles, a stretch that must end turning the sum the same way, one load only
 `timescale 1ns/1ps
 
 module tb_swing_mean;
@@ -51,26 +51,26 @@ module tb_swing_mean;
     @(negedge clk);
     clear = 0;
 
-    // A ramp of 100 cycles from 500 LSB ends on a reversal: mean 549.5 LSB
-    for (int n = 0; n < 100; n++) step(500 + n, 0);
+    // A first swing, a ramp of 150 cycles from 500 LSB, ends on a reversal: mean 574.5 LSB
+    for (int n = 0; n < 150; n++) step(500 + n, 0);
     step(650, 1);
     wait_load(got);
-    check(loads == 1, "the swing of 100 cycles is loaded once");
-    check(got == 22'(int'(549.5 * 4096)), $sformatf("mean of the ramp 549.5 LSB, got %0.3f", got / 4096.0));
+    check(loads == 1, "the first swing of 150 cycles is loaded once");
+    check(got == 22'(int'(574.5 * 4096)), $sformatf("mean of the ramp 574.5 LSB, got %0.3f", got / 4096.0));
 
     // Loaded once only
     for (int n = 0; n < 80; n++) step(300, n == 70);
     repeat (40) @(posedge clk);
     check(loads == 1, "no second load before clear");
 
-    // A short first swing starts the count again at its reversal, and the stretch runs on through a
+    // A first swing of 100 cycles starts the count again at its reversal, and the stretch runs on through a
     // reversal the other way to the next one that turns the sum the same way
     clear  = 1;
     active = 0;
     @(negedge clk);
     clear = 0;
     loads = 0;
-    for (int n = 0; n < 20; n++) step(100, 0);
+    for (int n = 0; n < 100; n++) step(100, 0);
     step(700, 1, 1);
     for (int n = 0; n < 29; n++) step(n % 2 ? 710 : 690, 0);
     step(700, 1, 0);
@@ -89,7 +89,7 @@ module tb_swing_mean;
     @(negedge clk);
     clear = 0;
     loads = 0;
-    for (int n = 0; n < 64; n++) step(n < 32 ? -20 : 40, 0);
+    for (int n = 0; n < 128; n++) step(n < 64 ? -20 : 40, 0);
     step(0, 1);
     wait_load(got);
     check(got == 22'(20 * 4096), $sformatf("negative control counted as zero, mean 20 LSB, got %0.3f", got / 4096.0));
