@@ -37,14 +37,16 @@ corner. Where two figures share a cell they are at -40 and 125 °C.
 | DCO range, highest frequency | at least 1.64 GHz | 1.8242 GHz | 1.7295 GHz | 1.8946 GHz | as above |
 | Smallest overlap of adjacent bands that reach into 1.56 to 1.64 GHz | at least 1 MHz | 101.3 MHz | 97.3 MHz | 104.9 MHz | as above |
 | Band overlap and fine-step error under mismatch | 1 MHz, 1 LSB | open, no mismatch bench | | | |
-| Cold lock with band search, worst of 16 | 25 µs | 20.6 µs | 22.7 µs | 23.3 µs | model bench, digital top |
+| DCO start-up from the supply ramp to 90 % of the swing | 4 µs (the cold-lock budget) | 2.49, 2.43 µs | 3.05, 3.18 µs | 1.72, 1.70 µs | schematic, dco_startup deck with the tank's noise (runs/dco-startup.txt), run by the model bench at each corner |
+| Cold lock with band search, worst of 16 | 25 µs | 21.4 µs | 23.2 µs | 21.2 µs | model, digital top, on the parameter files of the clean-clone CI run on 8a29441 |
+| Cold lock, worst over the DCO's place within a count (16 starts at each of 101 places) | 25 µs | 23.5 µs | 24.0 µs | 22.8 µs | as above |
 | Relock after a 10 µs dropout | 3 µs | no figure, open | no figure, open | no figure, open | model bench, digital top: lock is back in 1.28 to 1.82 µs, but by the relock rule (Loop model) only the two later spreading-off dropout phases settle, and the cases that fail also fail the rule on the run without the dropout |
 | Loop bandwidth, worst of four cases over eight start cycles | 0.5 to 2 MHz | 0.548 MHz | 0.517 MHz | 0.550 MHz | model bench, digital top |
 | Peaking, worst of the same | at most 3 dB | 2.08 dB | 1.56 dB | 1.96 dB | as above |
 | Jitter 1 to 100 MHz, spreading on | at most 2.5 ps rms, slow corner | not a row here | 2.71 ps, open | not a row here | model bench, measured device noise |
-| Output frequency against the ideal triangle | 500 ppm | 178 ppm | 256 ppm | 225 ppm | model bench, digital top, feed gain 20 % off at the start |
-| Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | 15.95 dB | 15.92 dB | 15.66 dB | as above |
-| Monitor reading against the DCO frequency | 0.05 % | 0.0196 % | 0.0195 % | 0.0196 % | model bench, digital top |
+| Output frequency against the ideal triangle | 500 ppm | 176 ppm | 209 ppm | 235 ppm | model, digital top, feed gain 20 % off at the start, on the same parameter files |
+| Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | 15.74 dB | 15.83 dB | 15.93 dB | as above |
+| Monitor reading against the DCO frequency | 0.05 % | 0.0196 % | 0.0195 % | 0.0195 % | model, digital top, on the same parameter files |
 | Power of the analog top in lock | 30 mW at typical | 10.11 mW | 9.43 mW, not a row | 11.04 mW, not a row | schematic, ten-cycle run of the loop bench |
 | Closed loop on transistors locks, whole run | locked, typical | no figure, open: the whole run needs at least 96 cycles, about two CPU-hours, which CI does not hold (make loop) | not a row | not a row | schematic, loop bench |
 | Closed loop locks at every corner | locked | no, open (start drifts -1.11 ps a cycle) | no, open (start drifts -4.94 ps a cycle) | yes (start settled, -0.88 ps a cycle; behavioural run locked at cycle 93) | schematic, loop bench (behavioural settling run and ten-cycle transistor run) |
@@ -59,11 +61,12 @@ corner. Where two figures share a cell they are at -40 and 125 °C.
 | Each tap's whole-cycle place against its intended count | 0.25 DCO period | 0.007, 0.008 | 0.006, 0.008 | 0.008, 0.008 | schematic, stagger bench at the lock code |
 | DCO, bias and buffer operating point | converges | yes, yes | yes, yes | yes, yes | schematic, dco_op bench |
 
-The model bench's figures are from `signoff sim signoff/sscg.toml model` on the tree of 7c0234b, with the SAFF
-threshold measured on the divider's tap edge. In the clean-clone CI run on e177f74 the model bench timed out
-at ss and ff (45 minutes, beside a stray second sign-off run), and its time-out is now 75 minutes, which no
-CI run has checked yet. The loop rows are from that CI run, and the block rows from the runs named in the
-table at each corner and both temperature ends.
+The model bench's figures (range, overlap, start-up, bandwidth, peaking, jitter) and the loop and block rows are
+from the clean-clone CI run on 8a29441, which took 60 minutes of wall. That run's model bench failed at tt and ss,
+because the spread scenario's record was too short once the DCO's real start-up was counted and one DCO place at
+ss locked at 28.0 µs. Both are mended (failure note on the cold lock over the DCO's place), and the cold-lock,
+triangle, peak power reduction and monitor figures are from the model of the mended logic on that run's own
+parameter files, with the commands of runs/model/cold-place.md. No CI run has yet checked the mended tree.
 Every row that is not met, and every part not built yet, is on the list of open items with its reason.
 
 The model figures are for the settings chosen in the model (Loop model, Loop settings): the corrected release
@@ -175,8 +178,9 @@ applies the deliberate test bug that removes the slip check to a copy and expect
 
 The model bench (`scripts/model-bench`, bench `model`) runs the block benches at a corner through the corner's
 netlists, writes the model's parameter file from their figures (a value no bench measures yet comes from a
-labelled file of placeholders) and prints the model's rows and its own checks. It takes 20 to 25 CPU-minutes a
-corner, about half of it the band deck. The loop bench runs a light part of it (bias, buffer, refbuf and SAFF)
+labelled file of placeholders) and prints the model's rows and its own checks. It takes 25 to 45 CPU-minutes a
+corner: the band deck 7 to 9, the start-up deck 5 at tt and ss and 16.5 at ff, where the 2.2 V swing slows
+ngspice, and the 1,616 cold starts of the place sweep about 2. The loop bench runs a light part of it (bias, buffer, refbuf and SAFF)
 to start the model alike for the agreement row.
 
 ## Using it

@@ -68,14 +68,16 @@ Where a cell holds two figures they are at -40 and 125 °C. A pending cell has n
 | DCO range, highest frequency | at least 1.64 GHz | 1.8242 GHz | 1.7295 GHz | 1.8946 GHz | as above |
 | Smallest overlap of adjacent bands that reach into 1.56 to 1.64 GHz | at least 1 MHz | 101.3 MHz | 97.3 MHz | 104.9 MHz | as above |
 | Band overlap and fine-step error under mismatch | 1 MHz, 1 LSB | open, no mismatch bench | | | |
-| Cold lock with band search, worst of 16 | 25 µs | 20.6 µs | 22.7 µs | 23.3 µs | model bench, digital top |
+| DCO start-up from the supply ramp to 90 % of the swing | 4 µs (the cold-lock budget) | 2.49, 2.43 µs | 3.05, 3.18 µs | 1.72, 1.70 µs | schematic, dco_startup deck with the tank's noise (runs/dco-startup.txt), run by the model bench at each corner |
+| Cold lock with band search, worst of 16 | 25 µs | 21.4 µs | 23.2 µs | 21.2 µs | model, digital top, on the parameter files of the clean-clone CI run on 8a29441 |
+| Cold lock, worst over the DCO's place within a count (16 starts at each of 101 places) | 25 µs | 23.5 µs | 24.0 µs | 22.8 µs | as above |
 | Relock after a 10 µs dropout | 3 µs | no figure, open | no figure, open | no figure, open | model bench, digital top: lock is back in 1.28 to 1.82 µs, but by the relock rule (Loop model) only the two later spreading-off dropout phases settle, and the cases that fail also fail the rule on the run without the dropout |
-| Loop bandwidth, worst of four cases over eight start cycles | 0.5 to 2 MHz | 0.548 MHz | 0.517 MHz | 0.550 MHz | model bench, digital top (signoff sim on 7c0234b) |
+| Loop bandwidth, worst of four cases over eight start cycles | 0.5 to 2 MHz | 0.548 MHz | 0.517 MHz | 0.550 MHz | model bench, digital top |
 | Peaking, worst of the same | at most 3 dB | 2.08 dB | 1.56 dB | 1.96 dB | as above |
 | Jitter 1 to 100 MHz, spreading on | at most 2.5 ps rms, slow corner | not a row here | 2.71 ps, open | not a row here | model bench, measured device noise |
-| Output frequency against the ideal triangle | 500 ppm | 178 ppm | 256 ppm | 225 ppm | model bench, digital top, feed gain 20 % off at the start |
-| Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | 15.95 dB | 15.92 dB | 15.66 dB | as above |
-| Monitor reading against the DCO frequency | 0.05 % | 0.0196 % | 0.0195 % | 0.0196 % | model bench, digital top |
+| Output frequency against the ideal triangle | 500 ppm | 176 ppm | 209 ppm | 235 ppm | model, digital top, feed gain 20 % off at the start, on the same parameter files |
+| Peak power reduction at 100 kHz RBW | at least 10 dB (15 dB stretch) | 15.74 dB | 15.83 dB | 15.93 dB | as above |
+| Monitor reading against the DCO frequency | 0.05 % | 0.0196 % | 0.0195 % | 0.0195 % | model, digital top, on the same parameter files |
 | Prescaler ratio at 1.4, 1.6 and 1.94 GHz | 16 | 16 | 16 | 16 | schematic, prescaler bench |
 | Power of the analog top in lock | 30 mW at typical | 10.11 mW | 9.43 mW, not a row | 11.04 mW, not a row | schematic, ten-cycle run of the loop bench |
 | Closed loop on transistors locks, whole run | locked, typical | no figure, open: the whole run needs at least 96 cycles, about two CPU-hours, which CI does not hold (make loop) | not a row | not a row | schematic, loop bench |

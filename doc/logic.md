@@ -347,7 +347,7 @@ The decisions are ready at the reference's rising edge, half a reference cycle (
 
 The acquisition gear takes a larger kp and a much larger ki (the digital top's reset values are 112 and 1023, against 86 and 76 for tracking), so that the integral slews across a start error of a count in about a hundred cycles. It ends in one of two ways. The first long swing of the phase sets the integral directly (swing_mean, below), or the tap sum reverses eight times, each within 16 cycles of the previous one, which happens when the loop starts close enough for the phase to cross zero regularly. A realignment request or a dropout resumes in the gear the loop was in.
 
-swing_mean measures the frequency error without a counter. While the DCO is off frequency the tap sum keeps one sign, the phase runs away from the reference and is pulled back, and over a stretch that ends where it began the mean of the filter's output (before the feed) is the code at which the DCO runs at the target. The module adds the IIR output every cycle of acquisition. If the first reversal of the sum comes at least 48 cycles after the release, it divides the sum by the count (27 cycles, serial_divide) and loads the quotient into the integral and the IIR, which ends acquisition. If the first swing is shorter, the count starts again at its reversal and runs through any number of reversals to the first one, at least 48 cycles on, that turns the sum the same way. Such a stretch begins and ends on the same side of the dead zone that the T/2 stagger of taps 1 and 3 leaves in the tap sum, so the zone's width cancels. This is the case when the loop starts close, where the sum flips every few cycles. The first swing from the release is not so exact, because the release leaves the phase up to about a nanosecond from the reference's, and its mean can be off by that phase over the swing, 5 to 10 codes for a swing of 100 cycles. The tracking gains remove the rest.
+swing_mean measures the frequency error without a counter. While the DCO is off frequency the tap sum keeps one sign, the phase runs away from the reference and is pulled back, and over a stretch that ends where it began the mean of the filter's output (before the feed) is the code at which the DCO runs at the target. The module adds the IIR output every cycle of acquisition. If the first reversal of the sum comes at least 128 cycles after the release, it divides the sum by the count (27 cycles, serial_divide) and loads the quotient into the integral and the IIR, which ends acquisition. If the first swing is shorter, the count starts again at its reversal and runs through any number of reversals to the first one, at least 48 cycles on, that turns the sum the same way. Such a stretch begins and ends on the same side of the dead zone that the T/2 stagger of taps 1 and 3 leaves in the tap sum, so the zone's width cancels. This is the case when the loop starts close, where the sum flips every few cycles. The first swing from the release needs the longer count because the release leaves the phase up to about a nanosecond from where the sum reverses, and its mean is off by that phase over the swing: 14 codes for a swing of 68 cycles, which the tracking gains took 400 cycles to remove, and under 8 codes from 128 cycles on.
 
 #### How the tracking gains were chosen
 
@@ -506,7 +506,7 @@ The planted fault of the configuration (lock_any_tap_toggles, which asks that an
 | tb_slip_check | slip_check alone: one edge a cycle, one cycle with 0, 2 or 3 edges, 20 cycles of three, tap 0 5 % and 10 % fast and slow, a held divider and its release, a dead divider; each cycle's slip against the edge count of the cycle it judges | 0 failures: one slip for each odd cycle, 20 for the 20 cycles of three, 20, 22, 38 and 45 slips over 400 tap edges at 5 % fast, 5 % slow, 10 % fast and 10 % slow (19, 21, 36 and 44 by the frequency difference alone), none around the held divider |
 | tb_sigma_delta | the modulator against its equations at 0.2 to 0.8, the dither at 2^-8, the threshold dither at every window (bit-exact, no overload, its own sum exactly between −7 and 7 level steps), runaway outside the range | 0 failures |
 | tb_loop_filter | sign through the tap sum, gains, IIR steps, feed and clamps, and the former filter alongside on 60,000 cycles of random decisions, gains, IIR shifts, feeds, loads and resets | 0 failures, no cycle on which the two differ |
-| tb_swing_mean | swing_mean alone: a 100-cycle ramp from 500 LSB ended by a reversal (mean 549.5 LSB), no second load before clear, a 20-cycle first swing that starts the count again at its reversal, a stretch of 60 cycles that ends turning the sum the other way (no load) and then the same way (mean 700 LSB), negative control counted as zero | 0 failures |
+| tb_swing_mean | swing_mean alone: a 150-cycle first swing, a ramp from 500 LSB ended by a reversal (mean 574.5 LSB), no second load before clear, a 100-cycle first swing that starts the count again at its reversal, a stretch of 60 cycles that ends turning the sum the other way (no load) and then the same way (mean 700 LSB), negative control counted as zero | 0 failures |
 | tb_taps | loop core as before, and it checks the delay line on the taps' own bits and that mc differs from them only on a probe's flip and undo, one tap at a time, and sees at least one probe | 0 failures |
 
 We checked that the benches catch planted faults, each in a scratch copy of rtl/: apply without range checks (tb_registers, 2007 failures), any command sending the staged copy (tb_registers, 1), the missed-cycle rule armed without lock (tb_dropout, 5), the gain registers of the earlier design still in (tb_registers, 2), the synchronous hold ignored by the loop core (tb_pull_in, 4), the freeze raised by either rule (tb_dropout, 1), no toggle rule (tb_lock, 4), no void flag (tb_monitor, 1), the search's comparison inverted (tb_band_search, 10), loss_of_lock without a reset value in clk_mon (tb_reset, 3), a monitor gate that ignores its alignment (tb_registers, 1), the T/6 window's step doubled (tb_sigma_delta, 1), the threshold dither's level added whole instead of its difference (tb_sigma_delta, 6), the threshold dither left on with spreading on (tb_registers, 1), the FILTER field taken from bits 7:6 (tb_registers, 1), the integral not held after a dropout (tb_pull_in, 3, and tb_mistrim, 1), the hold ended on the same sign instead of a turn (tb_pull_in, 3), the hold without its time-out (tb_pull_in, 2), and in the loop filter's five next states the rounding half off by one (tb_loop_filter, 3), the integral's top clamped one code low (2), a logical shift in the IIR (1) the fine code clamped at 1022 (3), the slip check on the parity of the count alone, as the toggle check was (tb_slip_check, 3), a slip only for a cycle without an edge (tb_slip_check, 6), no slip ever (tb_slip_check, 10) and the check not disarmed by realign[0] (tb_slip_check, 1).

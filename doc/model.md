@@ -329,12 +329,11 @@ Each tap used each modulator bit exactly once: 0 violations in 23,956 captures a
 
 ### Digital top at the three corners
 
-The cold rows are from the present logic (acquisition by the first swing's mean, start code with the bow) on the schematic parameter files of tests/cases/model with dco_startup_ns set to the start-up deck's figures less the bias's (2.24, 3.02 and 1.58 µs). The triangle, peak power reduction and monitor rows are from the present logic on the same files as they stand. The relock rows are from runs/model/run-rows with the logic at its reset values of attempt 7 (model, tt's band values placeholders, runs/model/attempt-7.md and relock-e5.md).
+The cold row is from the present logic (acquisition by the first swing's mean, start code with the bow, runs/model/cold-place.md) on the schematic parameter files of tests/cases/model with dco_startup_ns set to the start-up deck's figures less the bias's (2.24, 3.02 and 1.58 µs). The triangle, peak power reduction and monitor rows are from the logic before the first swing's count went to 128 cycles, on the same files as they stand. The relock rows are from runs/model/run-rows with the logic at its reset values of attempt 7 (model, tt's band values placeholders, runs/model/attempt-7.md and relock-e5.md).
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| cold_lock_us (worst of sixteen) | 22.1 | 22.7 | 21.5 | 25 |
-| cold_place_worst_us (worst of 101 places) | 23.5 | 24.3 | 21.7 | 25 |
+| cold_place_worst_us (worst of 101 places) | 23.2 | 24.5 | 22.8 | 25 |
 | relock_us (worst of eight) | no figure, 2 of 8 cases settle | no figure, 2 of 8 | no figure, 2 of 8 | 3 |
 | triangle_error_ppm (feed 20 % low and high) | 252.2 | 243.6 | 194.8 | 500 |
 | ppr_db | 15.98 | 15.94 | 15.91 | 10, 15 stretch |
