@@ -66,7 +66,8 @@ from the clean-clone CI run on 8a29441, which took 60 minutes of wall. That run'
 because the spread scenario's record was too short once the DCO's real start-up was counted and one DCO place at
 ss locked at 28.0 µs. Both are mended (failure note on the cold lock over the DCO's place), and the cold-lock,
 triangle, peak power reduction and monitor figures are from the model of the mended logic on that run's own
-parameter files, with the commands of runs/model/cold-place.md. No CI run has yet checked the mended tree.
+parameter files, with the commands of runs/model/cold-place.md. The clean-clone CI run on 97ce399, the mended logic,
+gave the same model figures at every corner and ended SIGNOFF OPEN with 203 tests passed in 50 minutes of wall.
 Every row that is not met, and every part not built yet, is on the list of open items with its reason.
 
 The model figures are for the settings chosen in the model (Loop model, Loop settings): the corrected release
